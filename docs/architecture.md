@@ -1,0 +1,97 @@
+# crestrx lane architecture: blocks, levels and ports
+
+This page is the contract between the blocks of the lane. Where it differs from the block list
+that the product started from, the reason is given under "Differences".
+
+## Signal path
+```
+rxp/rxn ─ rx_pad ×2 ─ rx_term ─ ctle ─┬─ dfe_sum e ─ lat_in D_e ─ latch D_e ─ L2 D_e ─ tap 2 (e), data_sel e
+                                      │             lat_in E_e ─ latch E_e (trim + dlev)
+                                      │   tap 1 (e) ◄─ tap_sel e ◄─ latch D_o | latch S
+                                      ├─ dfe_sum o  (mirror, other clock edge)
+                                      └─ spare S: lat_in S (summer e or o, or cm) ─ latch S (edge select) ─ L2 S
+ck_p/ck_n 5 GHz ─ clk_buf ─ cka (samplers), ckb (L2s, divider) ─ cml_div2 5→2.5 ─ cml_div2 2.5→1.25
+data_sel e/o ─ cml_demux12 (2.5 GHz, I/Q) ─ cml_demux12 ×2 (1.25 GHz) ─ 8 × 1.25 Gb/s
+  ─ cml2cmos ×8 (+1 for the 1.25 GHz clock) ─ deser4 ×8 with one wordclk ─ d[31:0], ck312
+iref ─ bias ─ one 100 uA current into every ib / iref_in pin; vtt for the termination
+```
+
+## Supplies, corners, devices
+- `vcc` 2.5 V ±5 % (HBT CML data and clock path), `vdd` 1.2 V ±5 % (bias, DACs, switches,
+  CML-to-CMOS, CMOS deserialiser), `vss` 0 V; 0 to 100 °C. Corners: tt; slow = ss MOS, wcs R,
+  C and HBT, vdd 1.14, vcc 2.375, 100 °C; fast = ff, bcs, vdd 1.26, vcc 2.625, 0 °C.
+- HBTs: `npn13G2` (Nx 1 to 10). Measured here (tt, Vce 1.2 V, Nx=1): fT 260 GHz at 0.6 mA,
+  320 GHz at 1.3 mA, peak 340 GHz near 2.3 to 2.9 mA. Every HBT keeps 0.4 V < Vce < 1.6 V
+  at every corner (vcc up to 2.625 V, Vbe 0.75 V hot to 0.95 V cold); each cell says how.
+- MOS: lv devices keep |Vds|, |Vgs| ≤ 1.32 V (the kit allows 1.5 V); any MOS whose drain or gate
+  sits on a vcc-domain node above that uses `sg13_hv_nmos`/`sg13_hv_pmos` (L ≥ 0.45/0.40 um)
+  or an hv cascode.
+- Resistors are rppd (260 ohm/sq, 35 ohm.um per head; count the heads), capacitors cap_cmim.
+- Wire loads: every net that leaves a cell carries an estimated wire capacitance inside the
+  driving cell, an xschem `capa.sym` named `Cw...`, with its length estimate in a comment
+  (0.1 fF/um of Metal2/Metal3 plus the vias). These are parasitic estimates, not circuit parts.
+- Junction areas: MOS instances keep xschem's defaults (the kit computes areas from w, ng).
+
+## Levels between blocks
+| name | where | level |
+|---|---|---|
+| CML-H | outputs of latches, selectors, demux, summers, CTLE | load resistors to vcc; logic stages swing 250 mV single-ended (500 mVppd) ±20 % over corners, common mode vcc − 0.1 to vcc − 0.35 V; linear stages state their swing |
+| CML-L | clocks into latches and dividers; outputs of clk_buf and cml_div2 | emitter-follower outputs: CML-H shifted down one Vbe, common mode about vcc − 1.0 V (±0.15 V over corners); ≥ 300 mVppd differential |
+| CMOS | codes, selects, cml2cmos and deser4 outputs | 0 / vdd |
+| bias current | every `ib` and `iref_in` pin | 100 uA flowing from the bias block into the pin; the pin is a diode-connected NMOS inside the block and sits at ≤ 0.75 V, so the bias block's PMOS outputs stay saturated at vdd = 1.14 V |
+
+Codes are static CMOS levels; in a transistor bench each is fed from 0 or {vdd} through 1 kohm.
+Code bits are separate pins `NAMEk`, bit 0 the LSB, listed LSB first. Signed codes are two's
+complement (bit 5 the sign).
+
+## Clocking
+- `ck` is 5 GHz differential. The rising edge of ck (ck_p − ck_n going positive) samples the
+  even half (e), the falling edge the odd half (o).
+- `cml_latch` is transparent while ck_p > ck_n at its pins and holds while ck_p < ck_n, so it
+  samples on the falling edge at its pins. D_e, E_e (sample on the rising edge of ck) get the
+  clock swapped; D_o, E_o get it straight; each L2 gets the opposite of its first latch.
+- Direct feedback: latch D_o → tap_sel e → dfe_sum e tap 1 → lat_in D_e → latch D_e must settle
+  within 1 UI (100 ps) at the slow corner; likewise o from e. Tap 2 of summer e comes from L2 of
+  D_e, which holds b(2k) through the whole next period.
+- The demux's first level of each half samples that half's L2 output in the middle of its
+  200 ps eye, with the divider's I phase for e and Q phase for o (or as the demux documents).
+- All eight 1.25 Gb/s streams change on one 1.25 GHz edge; the CMOS side samples them half a
+  1.25 GHz period away from it.
+
+## Ports (subcircuit port order = pin order in the schematic)
+| block | ports | notes |
+|---|---|---|
+| `rx_pad` | `pad core vcc vss` | pad capacitance (cap_cmim, value stated) + the kit's ESD diodes, 200 fF of ESD per side |
+| `rx_term` | `in_p in_n vtt vss` | 2 × 50 ohm rppd to the centre tap vtt, decoupled by cap_cmim |
+| `ctle` | `in_p in_n out_p out_n ctle0 ctle1 ctle2 ctle3 ib vcc vdd vss` | degenerated HBT pair, switched emitter capacitance |
+| `dfe_sum` | `in_p in_n t1_p t1_n t2_p t2_n out_p out_n it1p it1n it2p it2n ib vcc vss` | main pair + tap pairs on one load. Current in `it1p` with t1_p > t1_n pulls out_p down (a positive code cancels positive post-cursor ISI); `it1n` is the opposite pair |
+| `tap_dac` | `code0..code5 pd iref_in it_p it_n vdd vss` | signed 6-bit: code ≥ 0 sinks code × I_lsb at it_p, code < 0 sinks |code| × I_lsb at it_n; `pd` high parks it (both off) |
+| `tap_sel` | `a_p a_n b_p b_n sel out_p out_n ib vcc vdd vss` | static CML 2:1 (sel low: a), also used as data_sel |
+| `lat_in` | `a_p a_n b_p b_n cm selb cal out_p out_n vcc vdd vss` | MOS switches: out follows a (selb low) or b (selb high); cal high opens both and shorts both outputs to cm, so the same latch devices are auto-zeroed |
+| `cml_latch` | `d_p d_n ck_p ck_n q_p q_n io_p io_n pd ib vcc vdd vss` | HBT CML latch; io_p/io_n take the trim DAC's sink currents at q_p/q_n; pd high parks it |
+| `cml_latch_sel` | `d_p d_n ck_p ck_n edge q_p q_n io_p io_n pd ib vcc vdd vss` | the spare's latch: two clock pairs, `edge` high swaps which clock phase is transparent, with the same delay |
+| `trim_dac` | `code0..code5 lev0..lev5 iref_in io_p io_n vdd vss` | signed trim: a positive code raises the slicer's threshold (sinks at io_p); lev (unsigned) adds a positive threshold for the error slicers |
+| `clk_buf` | `ck_p ck_n cka_p cka_n ckb_p ckb_n ib vcc vss` | input from the bench; two CML-L outputs |
+| `cml_div2` | `ck_p ck_n q_p q_n qb_p qb_n ib vcc vss` | ÷2; q (master) and qb (slave) in quadrature, CML-L |
+| `cml_demux12` | `d_p d_n ck_p ck_n a_p a_n b_p b_n ib vcc vss` | CML 1:2; both outputs change on the same clock edge |
+| `cml2cmos` | `in_p in_n out vcc vdd vss` | CML-H to 1.2 V CMOS, up to 1.25 Gb/s |
+| `deser4` (SPICE, kit standard cells) | `d ck ld q0 q1 q2 q3 vdd vss` | CMOS 1:4; q0 the oldest bit |
+| `wordclk` (SPICE, kit standard cells) | `ck ld ck312 vdd vss` | ÷4: load strobe for every deser4, and the 312.5 MHz word clock |
+| `bias` (SPICE of leaf cells) | `iref ib0 … ibN vtt vcc vdd vss` | 100 uA into each output pin; vtt from vcc |
+
+## Bit order at the word
+Stream i (i = 0..7) carries bit 8m + i; deser4 i gives q0..q3 = bits 8m + i for four
+successive m. So d[8k + i] = deser4 i's q_k, and d[0] is the earliest bit of the word; the
+divider's start-up state moves the word boundary only (a lag), never the order.
+
+## Differences from the starting block list
+- `dfe_sum` takes two tail currents per tap (`it1p it1n`, `it2p it2n`) and `tap_dac` is
+  instanced once per summer per tap (four in all): a signed weight steers the magnitude current
+  to the normal or the crossed tap pair, so the summer's common mode moves with |code|, which is
+  what the replica must follow.
+- The spare's clock-edge selection is inside its latch (`cml_latch_sel`), so the spare samples
+  with the delay of a regular slicer.
+- `cml_latch` has a `pd` pin for the low-power mode, `lat_in` takes a second input `b` (the spare
+  chooses summer e or o) and needs vdd for its switch drivers.
+- `deser4` takes a shared load strobe `ld` from one `wordclk`, so the eight streams can never
+  start in different word phases.
