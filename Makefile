@@ -15,5 +15,14 @@ cells: $(NETS)
 build/cells/%.spice: cells/%.sch tools/netlist.sh
 	tools/netlist.sh $<
 
+test:
+	python3 -m pytest -q tests
+
+lane: cells
+	signoff sim signoff/crestrx.toml lane --corner tt
+
+signoff: cells
+	signoff run signoff/crestrx.toml
+
 clean:
 	rm -rf build

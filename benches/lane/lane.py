@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""The lane bench: the whole receiver on transistors carrying PRBS7 through the channel.
+
+Run by signoff as a command bench (`signoff run` / `signoff sim ... lane`): it writes its own
+ngspice deck around $SIGNOFF_HEADER (the corner's kit models, .temp, vdd and vcc) and
+$SIGNOFF_NETLIST (every leaf cell's netlist), with the hand-written SPICE levels of spice/, the
+channel of channel/ and the bench's own sources:
+
+  transmitter: PRBS7, 800 mVppd into a matched load (Thevenin +-0.4 V per side behind 50 ohm),
+               30 ps edges, AC-coupled (board capacitors) into the channel
+  clock:       5 GHz differential, 50 ohm per side, 30 ps edges, into clk_buf
+  iref:        100 uA into the pin, with 1 Mohm of source resistance
+  codes:       static 0 / vdd levels through 1 kohm each
+  supplies:    vcc = {vcc}, vdd = {vdd}; their currents give the energy per bit
+
+It runs ngspice (one thread), recovers the bits from d[31:0] at ck312, aligns them with those
+sent and prints `name = number` figures: bit_errors, bits_checked, eye_height_mv, eye_width_ui
+(summer outputs, worse half) and energy_pj_per_bit. It exits non-zero when the simulation or a
+measurement fails.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "lane"))
+import measure  # noqa: E402
+import tx  # noqa: E402
+
+UI = 100e-12
+NBITS = 448            # 44.8 ns: about 12 words, of which the first ones are settling
+SETTLE_WORDS = 3       # words skipped before counting (start-up, pipeline fill)
+SEED = 0x7F            # PRBS7 start state
+BIT_RATE = 10e9
+
+# Codes chosen by hand from a first peak-distortion estimate (docs/codes.md), per corner, and
+# the bench clock's delay that puts the samplers' edge at the summer eye's centre.
+CODES = {
+    "tt":   dict(ctle=15, tap1=0, tap2=0, dlev=0, ck_delay=0.0e-12),
+    "slow": dict(ctle=15, tap1=0, tap2=0, dlev=0, ck_delay=0.0e-12),
+    "fast": dict(ctle=15, tap1=0, tap2=0, dlev=0, ck_delay=0.0e-12),
+}
+
+
+def bits_of(value, n):
+    """Two's complement bits, LSB first."""
+    return [(value >> k) & 1 for k in range(n)]
+
+
+def code_sources(name, value, n, vdd_node="vdd_b"):
+    """One 1 kohm-fed static source a bit: NAMEk at 0 or vdd."""
+    lines = []
+    for k, b in enumerate(bits_of(value & ((1 << n) - 1), n)):
+        src = vdd_node if b else "0"
+        lines.append(f"r_{name}{k} {src} {name}{k} 1k")
+    return lines
+
+
+def write_deck(run, header, netlist, corner, codes):
+    bits = tx.prbs7(NBITS, SEED)
+    (run / "tx_prbs7.sp").write_text("\n".join(tx.pwl_lines(bits, ui=UI, name="tx_prbs7")) + "\n")
+    t_stop = NBITS * UI
+    lines = [
+        "crestrx lane: PRBS7 through the channel, every block on transistors",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    for f in ["slicers.sp", "spare_dec.sp", "demux8.sp", "deser4.sp", "wordclk.sp", "bias.sp",
+              "crestrx_lane.sp"]:
+        lines.append(f".include {ROOT / 'spice' / f}")
+    lines.append(f".include {ROOT / 'channel' / 'channel.sp'}")
+    lines += [
+        "* supplies of the IP (their currents give the energy) and the bench's own supply",
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "vvdd_b vdd_b 0 {vdd}",
+        "* transmitter: Thevenin +-0.4 V per side behind 50 ohm, AC-coupled by board capacitors",
+        f".include {run / 'tx_prbs7.sp'}",
+        "xtx txp txn tx_prbs7",
+        "ccp txp chp 100n",
+        "ccn txn chn 100n",
+        "xch chp chn rxp rxn channel",
+        "* 5 GHz clock, 50 ohm per side, 30 ps edges, AC-coupled into clk_buf's own termination",
+        f"vckp ckp_s 0 pulse(-0.3 0.3 {codes['ck_delay']:.4e} 30p 30p 70p 200p)",
+        f"vckn ckn_s 0 pulse(0.3 -0.3 {codes['ck_delay']:.4e} 30p 30p 70p 200p)",
+        "rckp ckp_s ckp_r 50",
+        "rckn ckn_s ckn_r 50",
+        "cckp ckp_r ck_p 100n",
+        "cckn ckn_r ck_n 100n",
+        "* reference current into the pin",
+        "iiref vdd_b iref 100u",
+        "riref vdd_b iref 1meg",
+    ]
+    lines += code_sources("ctle", codes["ctle"], 4)
+    lines += code_sources("tap1_", codes["tap1"], 6)
+    lines += code_sources("tap2_", codes["tap2"], 6)
+    lines += code_sources("dlev", codes["dlev"], 6)
+    for pos in ["de", "do", "ee", "eo", "s"]:
+        lines += code_sources(f"trim_{pos}", 0, 6)
+    lines += code_sources("spare_pos", 0, 3)
+    lines += code_sources("cal", 0, 5)
+    lines += code_sources("pd_tap2_", 0, 1)
+    lines += code_sources("pd_err_", 0, 1)
+    codes_ports = (" ".join(f"ctle{k}" for k in range(4)) + " "
+                   + " ".join(f"tap1_{k}" for k in range(6)) + " "
+                   + " ".join(f"tap2_{k}" for k in range(6)) + " "
+                   + " ".join(f"dlev{k}" for k in range(6)) + " "
+                   + " ".join(f"trim_{p}{k}" for p in ["de", "do", "ee", "eo", "s"] for k in range(6)) + " "
+                   + " ".join(f"spare_pos{k}" for k in range(3)) + " "
+                   + " ".join(f"cal{k}" for k in range(5)) + " pd_tap2_0 pd_err_0")
+    outs = " ".join(f"d{k}" for k in range(32)) + " ck312"
+    lines.append(f"xlane rxp rxn ck_p ck_n iref vcc vdd 0 {codes_ports} {outs} crestrx_lane")
+    vecs = ([f"v(d{k})" for k in range(32)] + ["v(ck312)",
+            "v(xlane.se_p)", "v(xlane.se_n)", "v(xlane.so_p)", "v(xlane.so_n)",
+            "v(ck_p)", "v(ck_n)", "i(vvcc)", "i(vvdd)"])
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "save " + " ".join(vecs),
+        f"tran 1p {t_stop:.4e} 0 2p",
+        f"wrdata {run / 'lane.dat'} " + " ".join(vecs),
+        ".endc",
+        ".end",
+    ]
+    (run / "lane.sp").write_text("\n".join(lines) + "\n")
+    return bits
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "lane"))
+    run.mkdir(parents=True, exist_ok=True)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vcc = float(os.environ["SIGNOFF_VCC"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    codes = CODES.get(corner, CODES["tt"])
+    sent = write_deck(run, header, netlist, corner, codes)
+    log = run / "lane.log"
+    with open(log, "w") as fh:
+        r = subprocess.run(["ngspice", "-b", str(run / "lane.sp")], cwd=run, stdout=fh,
+                           stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if r.returncode != 0 or "\nError" in text or text.startswith("Error"):
+        sys.stderr.write(text[-3000:])
+        sys.exit("lane: ngspice failed, see lane.log")
+    res = measure.lane_figures(run / "lane.dat", sent, vcc=vcc, vdd=vdd, ui=UI,
+                               settle_words=SETTLE_WORDS, bit_rate=BIT_RATE)
+    for k in ["bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"]:
+        print(f"{k} = {res[k]:.6g}")
+    for k, v in res.items():
+        if k.startswith("info_"):
+            print(f"# {k}: {v}")
+
+
+if __name__ == "__main__":
+    main()

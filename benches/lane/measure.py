@@ -1,0 +1,357 @@
+"""Measurements on the lane bench's ngspice waveform table (numpy only).
+
+The lane bench writes its transient with `set wr_singlescale`, `set wr_vecnames` and
+`wrdata FILE vec ...`: one header line of names (the first is `time`), then rows of numbers.
+From it this module recovers the 32-bit words at ck312, aligns their bits with the sent
+PRBS, folds the eyes of the two half-rate summers and computes the energy per bit.
+
+Conventions (docs/architecture.md): d[j] is bit j of the word and d[0] the earliest bit, so a
+word's bits are already in time order; the even summer is sampled at the rising edge of
+ckp - ckn, the odd one at the falling edge; UI = period / 2 for a half-rate summer. ngspice
+gives a source's current into its + terminal, so a supply that delivers power shows i < 0.
+"""
+import warnings
+from typing import NamedTuple
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform table or an argument that cannot be measured (the message says why)."""
+
+
+class Alignment(NamedTuple):
+    lag: int          # received[k] is compared with sent[k + lag]
+    compared: int     # bits compared after the skipped words
+    errors: int       # bit errors among them
+    ties: int         # lags in the range with the same error rate (1 = unambiguous)
+
+
+class Eye(NamedTuple):
+    height_mv: float        # max over phases of (min over ones - max over zeros), mV
+    width_ui: float         # contiguous open span around the best phase, in UI
+    best_phase: float       # phase offset (s) from the sampling edge with the largest height
+    phases: np.ndarray      # phase offsets (s)
+    heights_mv: np.ndarray  # height at each phase (mV, differential)
+    n_edges: int            # sampling edges folded
+
+
+class WorseHalf(NamedTuple):
+    height_mv: float
+    height_half: str        # "e" or "o": the half with the smaller height
+    width_ui: float
+    width_half: str         # the half with the smaller width
+
+
+def read_wrdata(path, names=None):
+    """Read an ngspice `wrdata` table written with wr_singlescale and wr_vecnames.
+
+    Returns a dict from vector name (lower case, as in the header) to a float array; the
+    first column is under "time". If `names` is given, each must be present (a node may be
+    asked as `v(x)` or `x`, a branch current as `i(v1)` or `v1#branch`) and the dict holds
+    "time" and those names as asked. Raises FileNotFoundError for a missing file and
+    MeasureError for an empty file, a header/column mismatch, a non-numeric or non-finite
+    field, a time column that does not strictly increase, or a missing requested vector.
+    """
+    with open(path) as f:
+        first, header = next(((n, line.lower().split()) for n, line in enumerate(f) if line.strip()),
+                             (None, None))
+    if first is None:
+        raise MeasureError(f"{path}: empty file")
+    if header[0] != "time":
+        raise MeasureError(f"{path}: header must start with 'time' (set wr_vecnames), got {header[0]!r}")
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{path}: repeated column names (set wr_singlescale?): {header}")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")   # a header without rows is reported below
+            table = np.loadtxt(path, skiprows=first + 1, comments=None, ndmin=2)
+    except ValueError:
+        _raise_bad_row(path, len(header))
+        raise
+    if table.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    if table.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows have {table.shape[1]} fields, header has {len(header)}")
+    if not np.all(np.isfinite(table)):
+        row = int(np.argmax(~np.all(np.isfinite(table), axis=1)))
+        raise MeasureError(f"{path}: non-finite value (nan or inf) in data row {row + 1}")
+    steps = np.diff(table[:, 0])
+    if np.any(steps <= 0):
+        row = int(np.argmax(steps <= 0)) + 2
+        raise MeasureError(f"{path}: time does not increase at data row {row} ({table[row - 1, 0]:.9e} s; "
+                           "equal stamps need more digits: set numdgt=12 before wrdata)")
+    columns = {h: table[:, k] for k, h in enumerate(header)}
+    if names is None:
+        return columns
+    out = {"time": columns["time"]}
+    for name in names:
+        key = _column_name(name, columns)
+        if key is None:
+            raise MeasureError(f"{path}: no vector {name!r}; the table has {header[1:]}")
+        out[name] = columns[key]
+    return out
+
+
+def _raise_bad_row(path, n_fields):
+    """Raise MeasureError naming the first data row that is not n_fields numbers."""
+    with open(path) as f:
+        rows = [line.split() for line in f if line.strip()][1:]
+    for n, fields in enumerate(rows, start=1):
+        if len(fields) != n_fields:
+            raise MeasureError(f"{path}: data row {n} has {len(fields)} fields, header has {n_fields}")
+        try:
+            [float(x) for x in fields]
+        except ValueError:
+            raise MeasureError(f"{path}: data row {n} has a non-numeric field: {' '.join(fields)}") from None
+
+
+def _column_name(name, columns):
+    """The header name under which vector `name` is stored, or None (v(x) = x, i(v) = v#branch)."""
+    n = name.lower()
+    candidates = [n]
+    if n.startswith("v(") and n.endswith(")"):
+        candidates.append(n[2:-1])
+    elif n.startswith("i(") and n.endswith(")"):
+        candidates.append(n[2:-1] + "#branch")
+    elif n.endswith("#branch"):
+        candidates.append("i(" + n[:-7] + ")")
+    else:
+        candidates.append("v(" + n + ")")
+    return next((c for c in candidates if c in columns), None)
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses `level` upward (rising) or downward, linearly interpolated.
+
+    An upward crossing is a step with v[k] < level <= v[k+1]; a downward one v[k] > level >= v[k+1].
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    if rising:
+        k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        k = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def clock_edges(t, ckp, ckn, rising=True):
+    """Sampling edges of a differential clock: times where ckp - ckn crosses 0 up (rising) or down."""
+    return crossings(t, np.asarray(ckp, float) - np.asarray(ckn, float), 0.0, rising)
+
+
+def recover_words(t, d_vectors, ck312, vth):
+    """Sample the word at each rising edge of ck312 (its crossing of vth, interpolated).
+
+    d_vectors: 32 arrays (d[0]..d[31]) on the time base t, or an array of shape (32, len(t)).
+    Returns (t_edges, words): the edge times and a uint8 array of shape (edges, 32) with
+    words[m, j] = 1 where d[j] > vth at edge m.
+    """
+    d = np.asarray(d_vectors, float)
+    if d.ndim != 2 or d.shape[0] != 32 or d.shape[1] != len(t):
+        raise MeasureError(f"d_vectors must be 32 vectors of len(t) = {len(t)}, got shape {d.shape}")
+    t_edges = crossings(t, ck312, vth, rising=True)
+    if len(t_edges) == 0:
+        raise MeasureError("ck312 has no rising edge through vth")
+    words = np.array([np.interp(t_edges, t, dj) > vth for dj in d]).T.astype(np.uint8)
+    return t_edges, words
+
+
+def serialize(words):
+    """Bits of the words in time order: word by word, d[0] (the earliest) first within each."""
+    return np.asarray(words, np.uint8).reshape(-1)
+
+
+def align(received, sent, min_bits, skip_words=0, lags=None, word_bits=32):
+    """Find the lag between the received serial bits and the sent sequence, and count errors.
+
+    received[k] is compared with sent[k + lag] for every k >= skip_words * word_bits (the
+    words before are settling) with 0 <= k + lag < len(sent). Every lag in `lags` (an
+    iterable of ints; None: every lag that compares at least min_bits) is tried; lags that
+    compare fewer than min_bits bits are left out. The best lag has the lowest error rate
+    (then the most bits compared, then the first in the range). It is returned with its
+    errors whatever they are: a high count means no lag fits (a wrong bit order, a dead
+    lane). Bits are never re-ordered. Raises MeasureError if no lag compares min_bits.
+    """
+    rx = np.asarray(received, np.uint8)
+    tx = np.asarray(sent, np.uint8)
+    start = skip_words * word_bits
+    if lags is None:
+        lags = range(-(len(rx) - min_bits), len(tx) - start - min_bits + 1)
+    results = []
+    for lag in lags:
+        k0 = max(start, -lag)
+        k1 = min(len(rx), len(tx) - lag)
+        if k1 - k0 >= max(min_bits, 1):
+            errors = int(np.count_nonzero(rx[k0:k1] != tx[k0 + lag:k1 + lag]))
+            results.append((errors / (k1 - k0), -(k1 - k0), lag, errors))
+    if not results:
+        raise MeasureError(f"no lag compares {min_bits} bits ({len(rx)} received, {len(tx)} sent, "
+                           f"{skip_words} words skipped)")
+    rate, neg_n, lag, errors = min(results, key=lambda r: r[:2])
+    ties = sum(1 for r in results if r[0] == rate)
+    return Alignment(int(lag), -neg_n, errors, ties)
+
+
+def sent_bits_at(t_edges, sent, t0, ui, delay):
+    """The sent bit in flight at each edge: sent[n] with n = floor((t_edge - delay - t0) / ui).
+
+    delay is the transmitter-to-sampler delay; -1 marks an edge outside the sent sequence.
+    """
+    n = np.floor((np.asarray(t_edges, float) - delay - t0) / ui).astype(int)
+    inside = (n >= 0) & (n < len(sent))
+    bits = np.full(len(n), -1)
+    bits[inside] = np.asarray(sent)[n[inside]]
+    return bits
+
+
+def eye(t, vp, vn, t_edges, period, bits_at_edges, n_phases=201):
+    """Eye of a half-rate summer output, folded on its sampling edges.
+
+    v = vp - vn is sampled at t_edge + phase for n_phases phases from -period/2 to +period/2
+    (edges whose window leaves the data, and edges whose bit is negative, are dropped). For
+    each phase, height = min of v over edges deciding 1 - max over edges deciding 0, in mV
+    (differential peak-to-peak opening). Eye height = the largest height; eye width = the
+    contiguous span around that phase where height > 0 (ends interpolated, clipped at the
+    phase range), in UI = period / 2. The best phase is the middle of a flat maximum.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(vp, float) - np.asarray(vn, float)
+    t_edges = np.asarray(t_edges, float)
+    bits = np.asarray(bits_at_edges)
+    if len(bits) != len(t_edges):
+        raise MeasureError(f"{len(t_edges)} edges but {len(bits)} bits")
+    keep = (t_edges - period / 2 >= t[0]) & (t_edges + period / 2 <= t[-1]) & (bits >= 0)
+    t_edges, bits = t_edges[keep], bits[keep]
+    if not (np.any(bits == 1) and np.any(bits == 0)):
+        raise MeasureError("the eye needs edges deciding 1 and edges deciding 0")
+    phases = np.linspace(-period / 2, period / 2, n_phases)
+    samples = np.interp(t_edges[:, None] + phases[None, :], t, v)
+    heights = 1e3 * (samples[bits == 1].min(axis=0) - samples[bits == 0].max(axis=0))
+    best = _plateau_centre(heights)
+    width = 0.0
+    if heights[best] > 0:
+        lo = best
+        while lo > 0 and heights[lo - 1] > 0:
+            lo -= 1
+        hi = best
+        while hi < n_phases - 1 and heights[hi + 1] > 0:
+            hi += 1
+        left = phases[lo] if lo == 0 else _zero(phases[lo - 1], phases[lo], heights[lo - 1], heights[lo])
+        right = phases[hi] if hi == n_phases - 1 else _zero(phases[hi], phases[hi + 1], heights[hi], heights[hi + 1])
+        width = (right - left) / (period / 2)
+    return Eye(float(heights[best]), float(width), float(phases[best]), phases, heights, len(t_edges))
+
+
+def _plateau_centre(y, tol=1e-6):
+    """Index of the middle of the first run of values within tol of the largest one."""
+    lo = hi = int(np.argmax(y))
+    while hi + 1 < len(y) and y[hi + 1] >= y[lo] - tol:
+        hi += 1
+    return (lo + hi) // 2
+
+
+def _zero(x0, x1, y0, y1):
+    """Where the line through (x0, y0) and (x1, y1) crosses zero."""
+    return x0 - y0 * (x1 - x0) / (y1 - y0)
+
+
+def worse_half(eye_e, eye_o):
+    """The smaller eye height and the smaller eye width of the two halves, each with its half.
+
+    Each figure is chosen on its own ("e" for eye_e, "o" for eye_o; a tie goes to "e").
+    """
+    h = ("e", eye_e.height_mv) if eye_e.height_mv <= eye_o.height_mv else ("o", eye_o.height_mv)
+    w = ("e", eye_e.width_ui) if eye_e.width_ui <= eye_o.width_ui else ("o", eye_o.width_ui)
+    return WorseHalf(h[1], h[0], w[1], w[0])
+
+
+def supply_power(t, i, v, t_start, t_stop):
+    """Average power (W) that a supply of voltage v delivers over [t_start, t_stop].
+
+    i is ngspice's source current (into the + terminal), so delivered power is -v * i;
+    trapezoidal over the non-uniform steps, the window's ends interpolated. Raises
+    MeasureError for a window that is empty or leaves the data.
+    """
+    t = np.asarray(t, float)
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise MeasureError(f"window [{t_start:g}, {t_stop:g}] s is not inside the data "
+                           f"[{t[0]:g}, {t[-1]:g}] s (or is empty)")
+    inner = t[(t > t_start) & (t < t_stop)]
+    x = np.concatenate(([t_start], inner, [t_stop]))
+    p = -v * np.interp(x, t, np.asarray(i, float))
+    return float(np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(x)) / (t_stop - t_start))
+
+
+def energy_pj_per_bit(t, i_vcc, i_vdd, vcc, vdd, t_start, t_stop, bit_rate):
+    """Energy per bit (pJ): the power both supplies deliver over [t_start, t_stop] / bit_rate.
+
+    Raises MeasureError if the window leaves the data, or if the supplies together absorb
+    power (a sign error: ngspice shows a delivering supply's current as negative).
+    """
+    power = supply_power(t, i_vcc, vcc, t_start, t_stop) + supply_power(t, i_vdd, vdd, t_start, t_stop)
+    if power <= 0:
+        raise MeasureError(f"the supplies deliver {power:g} W: expected > 0 "
+                           "(ngspice gives a delivering supply's current as negative)")
+    return power / bit_rate * 1e12
+
+
+def best_eye(t, vp, vn, t_edges, period, sent, ui, max_delay_bits=127):
+    """Eye of a summer whose delay from the transmitter is unknown: (delay in UI, Eye).
+
+    For each whole-UI delay j < max_delay_bits, the edges are classified by
+    sent_bits_at(t_edges, sent, 0, ui, j * ui); among the eyes whose best phase lies within
+    ui/2 of the edge (so the whole eye fits the fold), the highest is returned (if none
+    does, the highest of all). The fractional delay shows as the best phase.
+    """
+    found = []
+    for j in range(max_delay_bits):
+        try:
+            e = eye(t, vp, vn, t_edges, period, sent_bits_at(t_edges, sent, 0.0, ui, j * ui))
+        except MeasureError:
+            continue
+        found.append((abs(e.best_phase) > ui / 2 + 1e-15, -e.height_mv, j, e))
+    if not found:
+        raise MeasureError("no delay gives an eye with both bits")
+    return min(found, key=lambda f: f[:3])[2:]
+
+
+LANE_VECTORS = dict(ck312="v(ck312)", sum_e=("v(xlane.se_p)", "v(xlane.se_n)"),
+                    sum_o=("v(xlane.so_p)", "v(xlane.so_n)"), clock=("v(ck_p)", "v(ck_n)"),
+                    supplies=("i(vvcc)", "i(vvdd)"))
+
+
+def lane_figures(path, sent, vcc, vdd, ui, settle_words, bit_rate, min_bits=128, vectors=LANE_VECTORS):
+    """The lane bench's figures from its wrdata table, as a dict (see benches/lane/lane.py).
+
+    Words at ck312 (threshold vdd/2) are aligned with `sent` over every lag, skipping
+    settle_words words; the eyes (rising clock edges for the even summer, falling for the
+    odd) and the energy are taken from the edge of the last skipped word to the end. Keys:
+    bit_errors, bits_checked, eye_height_mv, eye_width_ui (each the worse half on its own),
+    energy_pj_per_bit, and info_* strings.
+    """
+    dn = [f"v(d{j})" for j in range(32)]
+    names = dn + [vectors["ck312"], *vectors["sum_e"], *vectors["sum_o"], *vectors["clock"], *vectors["supplies"]]
+    w = read_wrdata(path, names)
+    t = w["time"]
+    t_words, words = recover_words(t, [w[n] for n in dn], w[vectors["ck312"]], vdd / 2)
+    if len(words) <= settle_words:
+        raise MeasureError(f"{len(words)} words at ck312, {settle_words} to skip")
+    a = align(serialize(words), sent, min_bits, skip_words=settle_words)
+    t_start = t_words[settle_words - 1] if settle_words > 0 else t[0]
+    eyes, info = {}, {}
+    for half, rising in (("e", True), ("o", False)):
+        edges = clock_edges(t, *(w[n] for n in vectors["clock"]), rising)
+        p, n = vectors["sum_" + half]
+        delay, eyes[half] = best_eye(t, w[p], w[n], edges[edges >= t_start], 2 * ui, sent, ui)
+        info[f"info_eye_{half}"] = (f"{eyes[half].height_mv:.1f} mV, {eyes[half].width_ui:.3f} UI at "
+                                    f"{eyes[half].best_phase * 1e12:+.1f} ps from the clock edge, "
+                                    f"{delay} UI after sending, {eyes[half].n_edges} edges")
+    worst = worse_half(eyes["e"], eyes["o"])
+    i_vcc, i_vdd = (w[n] for n in vectors["supplies"])
+    energy = energy_pj_per_bit(t, i_vcc, i_vdd, vcc, vdd, t_start, t[-1], bit_rate)
+    info.update(info_lag=f"{a.lag} ({a.ties} lags alike)", info_words=len(words),
+                info_worse=f"height {worst.height_half}, width {worst.width_half}",
+                info_window=f"{t_start * 1e9:.3f} to {t[-1] * 1e9:.3f} ns")
+    return dict(bit_errors=a.errors, bits_checked=a.compared, eye_height_mv=worst.height_mv,
+                eye_width_ui=worst.width_ui, energy_pj_per_bit=energy, **info)

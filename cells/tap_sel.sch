@@ -1,0 +1,110 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tap_sel: static-select CML 2:1 (sel low: a, sel high: b), HBT, CML-H in and out.
+Topology: pair A (Q1 a_p->out_n, Q2 a_n->out_p) and pair B (Q3 b_p->out_n, Q4 b_n->out_p)
+on one rppd load pair R1/R2 to vcc. Each pair has its own tail: lv NMOS mirror (MA, MB, 9 x the
+ib diode MD) under a series rppd RtA/RtB, with a series lv switch (SWA gate selb, SWB gate sel;
+SWD always on beside the diode so the drops match). Only the selected pair carries current.
+Sizes: tail 0.9 mA (Nx=1 HBTs, fT about 310 GHz at 0.9 mA); loads 278 ohm (rppd w=2u l=1.87u,
+2 heads = 35 ohm of it) give 250 mV single-ended swing, CM vcc - 0.125 V.
+RtA/RtB 600 ohm (w=2u l=4.35u) drop 0.54 V so the lv tail drains sit at or below 1.25 V when the
+pair emitters are at vcc - Vbe (1.76 V at vcc 2.625 V cold); the lv devices keep |Vds| <= 1.32 V.
+Vce of the HBTs (on side: base high at vcc, collector at vcc - 0.25 V; off side: collector vcc):
+vcc 2.625 V cold (Vbe 0.87): on 0.62 V, off 0.87 V; vcc 2.375 V hot (Vbe 0.82, swing 0.275): on 0.55 V, off 0.82 V.
+The deselected pair has no tail current; its emitter floats.
+ib: 100 uA into the diode MD (W 10u L 1u), pin at about 0.45 V. Supply: 0.9 mA from vcc.
+Wire load: Cw1/Cw2 5 fF each stand for 50 um of Metal2/3 to the next stage (summer tap bases
+or the demux input), 0.1 fF/um.} -700 -900 0 0 0.3 0.3 {}
+C {iopin.sym} -900 -100 0 0 {name=p1 lab=a_p}
+C {iopin.sym} -900 -80 0 0 {name=p2 lab=a_n}
+C {iopin.sym} -900 -60 0 0 {name=p3 lab=b_p}
+C {iopin.sym} -900 -40 0 0 {name=p4 lab=b_n}
+C {iopin.sym} -900 -20 0 0 {name=p5 lab=sel}
+C {iopin.sym} -900 0 0 0 {name=p6 lab=out_p}
+C {iopin.sym} -900 20 0 0 {name=p7 lab=out_n}
+C {iopin.sym} -900 40 0 0 {name=p8 lab=ib}
+C {iopin.sym} -900 60 0 0 {name=p9 lab=vcc}
+C {iopin.sym} -900 80 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -900 100 0 0 {name=p11 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=2e-6 l=1.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=vcc}
+C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=out_p}
+C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=2e-6 l=1.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -430 0 0 {name=l3 lab=vcc}
+C {lab_pin.sym} 200 -370 0 0 {name=l4 lab=out_n}
+C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=out_n}
+C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=a_p}
+C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=eA}
+C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 -200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=out_p}
+C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=a_n}
+C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=eA}
+C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 -200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 -230 0 0 {name=l13 lab=out_n}
+C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=b_p}
+C {lab_pin.sym} 420 -170 0 0 {name=l15 lab=eB}
+C {lab_pin.sym} 420 -200 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 -200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 -230 0 0 {name=l17 lab=out_p}
+C {lab_pin.sym} 580 -200 0 0 {name=l18 lab=b_n}
+C {lab_pin.sym} 620 -170 0 0 {name=l19 lab=eB}
+C {lab_pin.sym} 620 -200 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RtA w=2e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -30 0 0 {name=l21 lab=eA}
+C {lab_pin.sym} 100 30 0 0 {name=l22 lab=dA}
+C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RtB w=2e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -30 0 0 {name=l23 lab=eB}
+C {lab_pin.sym} 500 30 0 0 {name=l24 lab=dB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MA l=1u w=10u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 170 0 0 {name=l25 lab=dA}
+C {lab_pin.sym} 80 200 0 0 {name=l26 lab=ib}
+C {lab_pin.sym} 120 230 0 0 {name=l27 lab=sA}
+C {lab_pin.sym} 120 200 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=SWA l=0.13u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 370 0 0 {name=l29 lab=sA}
+C {lab_pin.sym} 80 400 0 0 {name=l30 lab=selb}
+C {lab_pin.sym} 120 430 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 120 400 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MB l=1u w=10u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 170 0 0 {name=l33 lab=dB}
+C {lab_pin.sym} 480 200 0 0 {name=l34 lab=ib}
+C {lab_pin.sym} 520 230 0 0 {name=l35 lab=sB}
+C {lab_pin.sym} 520 200 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=SWB l=0.13u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 370 0 0 {name=l37 lab=sB}
+C {lab_pin.sym} 480 400 0 0 {name=l38 lab=sel}
+C {lab_pin.sym} 520 430 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 520 400 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=MD l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 170 0 0 {name=l41 lab=ib}
+C {lab_pin.sym} -220 200 0 0 {name=l42 lab=ib}
+C {lab_pin.sym} -180 230 0 0 {name=l43 lab=sD}
+C {lab_pin.sym} -180 200 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=SWD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 370 0 0 {name=l45 lab=sD}
+C {lab_pin.sym} -220 400 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} -180 430 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} -180 400 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 200 0 0 {name=MPI l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 230 0 0 {name=l49 lab=selb}
+C {lab_pin.sym} -520 200 0 0 {name=l50 lab=sel}
+C {lab_pin.sym} -480 170 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} -480 200 0 0 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 400 0 0 {name=MNI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 370 0 0 {name=l53 lab=selb}
+C {lab_pin.sym} -520 400 0 0 {name=l54 lab=sel}
+C {lab_pin.sym} -480 430 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} -480 400 0 0 {name=l56 lab=vss}
+C {capa.sym} 800 -400 0 0 {name=Cw1 m=1 value=5f}
+C {lab_pin.sym} 800 -430 0 0 {name=l57 lab=out_p}
+C {lab_pin.sym} 800 -370 0 0 {name=l58 lab=vss}
+C {capa.sym} 900 -400 0 0 {name=Cw2 m=1 value=5f}
+C {lab_pin.sym} 900 -430 0 0 {name=l59 lab=out_n}
+C {lab_pin.sym} 900 -370 0 0 {name=l60 lab=vss}

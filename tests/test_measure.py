@@ -1,0 +1,333 @@
+"""Tests of benches/lane/measure.py on synthetic waveforms with known answers (no ngspice)."""
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+_spec = importlib.util.spec_from_file_location("measure", ROOT / "benches/lane/measure.py")
+measure = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(measure)
+MeasureError = measure.MeasureError
+
+UI = 100e-12
+PERIOD = 2 * UI
+
+
+def prbs7(n):
+    """n bits of PRBS7 (x^7 + x^6 + 1), seed all ones."""
+    state, out = 0x7F, []
+    for _ in range(n):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        out.append(bit)
+    return np.array(out, np.uint8)
+
+
+def pwl(points, t):
+    """Piecewise-linear waveform through (time, value) points, on the time base t."""
+    x, y = zip(*points)
+    return np.interp(t, x, y)
+
+
+def time_base(breaks, t_stop, step):
+    """Non-uniform time base: a uniform grid plus every breakpoint of the waveforms."""
+    return np.unique(np.concatenate([np.arange(0, t_stop, step), breaks, [t_stop]]))
+
+
+# ---------------------------------------------------------------- read_wrdata
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+GOOD = (" time            v(d0)           v(ck)           i(vvcc)\n"
+        " 0.0e+00  0.0e+00  1.2e+00 -2.5e-03\n"
+        " 1.0e-12  6.0e-01  1.2e+00 -2.5e-03\n"
+        " 3.5e-12  1.2e+00  0.0e+00 -2.0e-03\n")
+
+
+def test_read_good_file_and_aliases(tmp_path):
+    data = measure.read_wrdata(write(tmp_path / "w.txt", GOOD))
+    assert list(data) == ["time", "v(d0)", "v(ck)", "i(vvcc)"]
+    assert np.allclose(data["time"], [0, 1e-12, 3.5e-12])
+    assert np.allclose(data["v(d0)"], [0, 0.6, 1.2])
+    picked = measure.read_wrdata(tmp_path / "w.txt", ["d0", "V(CK)", "vvcc#branch"])
+    assert list(picked) == ["time", "d0", "V(CK)", "vvcc#branch"]
+    assert np.allclose(picked["vvcc#branch"], [-2.5e-3, -2.5e-3, -2e-3])
+    bare = write(tmp_path / "b.txt", GOOD.replace("v(d0)", "d0   ").replace("i(vvcc)", "vvcc#branch"))
+    picked = measure.read_wrdata(bare, ["v(d0)", "i(vvcc)"])
+    assert np.allclose(picked["v(d0)"], [0, 0.6, 1.2]) and np.allclose(picked["i(vvcc)"][2], -2e-3)
+
+
+def test_read_real_ngspice45_table():
+    data = measure.read_wrdata(ROOT / "tests/cases/measure_ngspice45_wrdata.txt",
+                               ["v(d0)", "v(ck)", "i(vvcc)"])
+    assert len(data["time"]) == 6 and data["time"][1] == 1e-14
+    assert np.all(data["i(vvcc)"] == -2.5e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("\n  \n", "empty"),
+    (" time v(a)\n 0 1\n 1e-12 1 2\n", "row 2 has 3 fields"),
+    (" time v(a) v(b)\n 0 1 2\n 1e-12 1\n", "row 2 has 2 fields"),
+    (" time v(a)\n 0 1\n 1e-12 abc\n", "non-numeric"),
+    (" time v(a)\n 0 1\n 1e-12 nan\n", "non-finite"),
+    (" time v(a)\n 0 1\n 1e-12 1\n 1e-12 1\n", "does not increase at data row 3"),
+    (" time v(a)\n 0 1\n 2e-12 1\n 1e-12 1\n", "does not increase"),
+    (" time v(a) time v(b)\n 0 1 0 2\n 1e-12 1 1e-12 2\n", "repeated"),
+    (" v(a) v(b)\n 0 1\n 1 2\n", "time"),
+    (" time v(a)\n 0 1\n", "fewer than two"),
+    (" time v(a)\n", "fewer than two"),
+    ("\n time v(a) v(b)\n 0 1\n 1e-12 2\n", "rows have 2 fields, header has 3"),
+])
+def test_read_garbled_files_raise(tmp_path, text, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.read_wrdata(write(tmp_path / "w.txt", text))
+
+
+def test_read_missing_file_and_vector(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "none.txt")
+    with pytest.raises(MeasureError, match="no vector 'v\\(d1\\)'"):
+        measure.read_wrdata(write(tmp_path / "w.txt", GOOD), ["v(d0)", "v(d1)"])
+
+
+# ------------------------------------------------------- words and alignment
+
+T312 = 3.2e-9
+N_WORDS = 12
+T_RISE = [1e-9 + m * T312 for m in range(N_WORDS)]
+
+
+def word_points(words):
+    """PWL points of ck312 (50 ps edges, 0/1.2 V) and of d[0..31], which change T/4 after
+    each rising edge (so the falling edge would read the next word)."""
+    ck, d = [(0, 0.0)], [[(0, 1.2 * w)] for w in words[0]]
+    for m, tr in enumerate(T_RISE):
+        ck += [(tr - 25e-12, 0), (tr + 25e-12, 1.2), (tr + T312 / 2 - 25e-12, 1.2),
+               (tr + T312 / 2 + 25e-12, 0)]
+        nxt = words[min(m + 1, len(words) - 1)]
+        for j in range(32):
+            d[j] += [(tr + T312 / 4 - 25e-12, d[j][-1][1]), (tr + T312 / 4 + 25e-12, 1.2 * nxt[j])]
+    return ck, d
+
+
+def word_bench(words):
+    """Time base, ck312 and the 32 d vectors of word_points."""
+    ck, d = word_points(words)
+    t = time_base([p[0] for p in ck + d[0]], T_RISE[-1] + T312, 37e-12)
+    return t, pwl(ck, t), [pwl(p, t) for p in d]
+
+
+def test_crossings_rising_and_falling():
+    t, ck, _ = word_bench(np.zeros((N_WORDS, 32), int))
+    assert np.allclose(measure.crossings(t, ck, 0.6), T_RISE, atol=1e-16, rtol=0)
+    falls = measure.crossings(t, ck, 0.6, rising=False)
+    assert np.allclose(falls, np.array(T_RISE) + T312 / 2, atol=1e-16, rtol=0)
+
+
+def test_recover_words_samples_at_rising_edge():
+    sent = prbs7(32 * N_WORDS)
+    words = sent.reshape(N_WORDS, 32)
+    t, ck, d = word_bench(words)
+    t_edges, got = measure.recover_words(t, d, ck, 0.6)
+    assert np.allclose(t_edges, T_RISE, atol=1e-16, rtol=0)
+    assert got.shape == (N_WORDS, 32) and np.array_equal(got, words)
+    assert np.array_equal(measure.serialize(got), sent)
+    # sampling on the falling edge would read the next word: the edge choice matters here
+    assert not np.array_equal(got[:-1], words[1:])
+    with pytest.raises(MeasureError):
+        measure.recover_words(t, d[:31], ck, 0.6)
+
+
+def test_serialize_puts_d0_first():
+    w = np.zeros((2, 32), np.uint8)
+    w[0, 0], w[1, 31] = 1, 1
+    bits = measure.serialize(w)
+    assert bits[0] == 1 and bits[63] == 1 and bits.sum() == 2
+
+
+def test_swapped_bit_order_shows_as_errors():
+    sent = prbs7(32 * N_WORDS)
+    t, ck, d = word_bench(sent.reshape(N_WORDS, 32))
+    good = measure.serialize(measure.recover_words(t, d, ck, 0.6)[1])
+    swapped = measure.serialize(measure.recover_words(t, d[::-1], ck, 0.6)[1])
+    lags = range(-20, 21)
+    a = measure.align(good, sent, 200, skip_words=1, lags=lags)
+    assert (a.lag, a.compared, a.errors) == (0, 32 * (N_WORDS - 1), 0)
+    b = measure.align(swapped, sent, 200, skip_words=1, lags=lags)
+    assert b.errors > 0.25 * b.compared
+
+
+def rx_stream(sent, lag, n_bits, settle_bits, error_at):
+    """received[k] = sent[k + lag], garbage before settle_bits, flipped bits at error_at."""
+    rx = sent[lag:lag + n_bits].copy()
+    rx[:settle_bits] = np.random.default_rng(3).integers(0, 2, settle_bits)
+    rx[error_at] ^= 1
+    return rx
+
+
+def test_align_finds_lag_and_counts_errors():
+    sent = prbs7(2000)
+    rx = rx_stream(sent, 37, 320, 64, [100, 200, 300])
+    a = measure.align(rx, sent, 200, skip_words=2, lags=range(0, 100))
+    assert a == measure.Alignment(37, 256, 3, 1)
+    # every lag: PRBS7 repeats each 127 bits, so the tie count says the lag is ambiguous
+    b = measure.align(rx, sent, 200, skip_words=2)
+    assert (b.lag, b.compared, b.errors) == (37, 256, 3) and b.ties > 1
+
+
+def test_align_reports_best_lag_when_nothing_fits():
+    sent = prbs7(2000)
+    rx = np.random.default_rng(5).integers(0, 2, 640).astype(np.uint8)
+    a = measure.align(rx, sent, 500, skip_words=2, lags=range(0, 127))
+    assert 0 <= a.lag < 127 and a.compared == 576 and a.errors > 0.3 * a.compared
+    with pytest.raises(MeasureError, match="no lag compares"):
+        measure.align(rx, sent, 700, skip_words=2, lags=range(0, 127))
+
+
+# ------------------------------------------------------------------- the eye
+
+def summer(sent, half, amp, jitter, seed, t_rise=30e-12, delay=0.0):
+    """Differential summer output: the bits of its half (sent index parity 0 or 1; None: all)
+    at +-amp, random levels in the other half's UIs (wrong feedback there); each transition is a
+    linear ramp of t_rise centred on its bit boundary (+ delay) moved by +-jitter."""
+    rng = np.random.default_rng(seed)
+    own = np.arange(len(sent)) % 2 == half if half is not None else np.full(len(sent), True)
+    levels = np.where(own, 2.0 * sent - 1, rng.choice([-1.0, 1.0], len(sent)))
+    shift = rng.choice([-jitter, jitter], len(sent)) + delay
+    points = [(0.0, amp * levels[0])]
+    for k in range(1, len(sent)):
+        tb = k * UI + shift[k]
+        points += [(tb - t_rise / 2, amp * levels[k - 1]), (tb + t_rise / 2, amp * levels[k])]
+    points.append((len(sent) * UI + delay + t_rise, amp * levels[-1]))
+    return points
+
+
+@pytest.fixture(scope="module")
+def lane():
+    sent = prbs7(600)
+    pe = summer(sent, 0, 0.25, 10e-12, 11)   # even: 500 mV, width 1 - 2 * 10/100 = 0.8 UI
+    po = summer(sent, 1, 0.20, 5e-12, 12)    # odd: 400 mV, width 0.9 UI
+    t = time_base([p[0] for p in pe + po], len(sent) * UI, 7e-12)
+    ve, vo = pwl(pe, t), pwl(po, t)
+    ck = 0.2 * np.sin(2 * np.pi * (t - UI / 2) / PERIOD)   # rising at even bit centres
+    return dict(t=t, sent=sent, ep=2.3 + ve / 2, en=2.3 - ve / 2, op=2.3 + vo / 2, on=2.3 - vo / 2,
+                ckp=1.5 + ck, ckn=1.5 - ck)
+
+
+def fold(lane, p, n, rising):
+    edges = measure.clock_edges(lane["t"], lane["ckp"], lane["ckn"], rising)
+    bits = measure.sent_bits_at(edges, lane["sent"], 0.0, UI, 0.0)
+    return measure.eye(lane["t"], p, n, edges, PERIOD, bits)
+
+
+def test_clock_edges_rising_and_falling(lane):
+    rise = measure.clock_edges(lane["t"], lane["ckp"], lane["ckn"], True)
+    fall = measure.clock_edges(lane["t"], lane["ckp"], lane["ckn"], False)
+    assert np.allclose(rise[:3], [0.5 * UI, 2.5 * UI, 4.5 * UI], atol=1e-14, rtol=0)
+    assert np.allclose(fall[:3], [1.5 * UI, 3.5 * UI, 5.5 * UI], atol=1e-14, rtol=0)
+    assert np.array_equal(measure.sent_bits_at(rise[:3], lane["sent"], 0.0, UI, 0.0), lane["sent"][[0, 2, 4]])
+
+
+def test_eye_height_and_width_known(lane):
+    e = fold(lane, lane["ep"], lane["en"], True)
+    o = fold(lane, lane["op"], lane["on"], False)
+    assert e.height_mv == pytest.approx(500, abs=0.5) and e.width_ui == pytest.approx(0.8, abs=0.005)
+    assert o.height_mv == pytest.approx(400, abs=0.5) and o.width_ui == pytest.approx(0.9, abs=0.005)
+    assert abs(e.best_phase) < 1e-12 and e.n_edges == 299   # first edge's window starts at t < 0
+    assert len(e.phases) == len(e.heights_mv) == 201
+
+
+def test_eye_swapped_sign_or_edge_closes(lane):
+    swapped_sign = fold(lane, lane["en"], lane["ep"], True)
+    assert swapped_sign.height_mv < 0 and swapped_sign.width_ui == 0
+    wrong_edge = fold(lane, lane["ep"], lane["en"], False)   # even summer on the odd edge
+    assert wrong_edge.height_mv < 0 and wrong_edge.width_ui == 0
+
+
+def test_eye_needs_both_bits(lane):
+    edges = measure.clock_edges(lane["t"], lane["ckp"], lane["ckn"], True)
+    with pytest.raises(MeasureError):
+        measure.eye(lane["t"], lane["ep"], lane["en"], edges, PERIOD, np.ones(len(edges), int))
+    with pytest.raises(MeasureError):
+        measure.eye(lane["t"], lane["ep"], lane["en"], edges, PERIOD, np.ones(3, int))
+
+
+def test_best_eye_prefers_the_eye_that_fits_the_fold():
+    sent = prbs7(300)
+    pts = summer(sent, None, 0.25, 10e-12, 13, delay=3 * UI + 70e-12)   # every UI open
+    t = time_base([p[0] for p in pts], 30e-9, 7e-12)
+    edges = 0.5 * UI + PERIOD * np.arange(10, 140)
+    j, e = measure.best_eye(t, 2.3 + pwl(pts, t) / 2, 2.3 - pwl(pts, t) / 2, edges, PERIOD, sent, UI)
+    # j = 3 puts the eye at +70 ps, cut by the fold's end; j = 4 centres it at -30 ps
+    assert j == 4 and e.best_phase == pytest.approx(-30e-12, abs=1e-12)
+    assert e.height_mv == pytest.approx(500, abs=0.5) and e.width_ui == pytest.approx(0.8, abs=0.005)
+
+
+def test_worse_half_either_order():
+    a = measure.Eye(300.0, 0.6, 0.0, None, None, 10)
+    b = measure.Eye(200.0, 0.8, 0.0, None, None, 10)
+    assert measure.worse_half(a, b) == measure.WorseHalf(200.0, "o", 0.6, "e")
+    assert measure.worse_half(b, a) == measure.WorseHalf(200.0, "e", 0.6, "o")
+
+
+# ---------------------------------------------------------------- energy
+
+T_E = time_base([1.3e-9, 2.2e-9, 2.21e-9], 10e-9, 0.7e-9)   # non-uniform steps
+
+
+def test_energy_constant_current_exact():
+    i_vcc, i_vdd = np.full(len(T_E), -10e-3), np.full(len(T_E), -2e-3)
+    e = measure.energy_pj_per_bit(T_E, i_vcc, i_vdd, 2.5, 1.2, 1.25e-9, 7.7e-9, 10e9)
+    assert e == pytest.approx((2.5 * 10e-3 + 1.2 * 2e-3) / 10e9 * 1e12, rel=1e-12)   # 2.74 pJ
+
+
+def test_energy_ramp_and_window_ends():
+    i_vcc = -(1e-3 + 1e6 * T_E)          # linear: the trapezoid is exact
+    p = measure.supply_power(T_E, i_vcc, 2.5, 1.25e-9, 7.7e-9)
+    assert p == pytest.approx(2.5 * (1e-3 + 1e6 * (1.25e-9 + 7.7e-9) / 2), rel=1e-12)
+
+
+def test_energy_sign_flip_and_bad_window_raise():
+    i = np.full(len(T_E), 10e-3)          # supplies absorbing power: a sign error
+    with pytest.raises(MeasureError, match="deliver"):
+        measure.energy_pj_per_bit(T_E, i, i, 2.5, 1.2, 1e-9, 9e-9, 10e9)
+    for start, stop in [(-1e-9, 5e-9), (1e-9, 11e-9), (5e-9, 5e-9), (6e-9, 5e-9)]:
+        with pytest.raises(MeasureError, match="window"):
+            measure.energy_pj_per_bit(T_E, -i, -i, 2.5, 1.2, start, stop, 10e9)
+
+
+# ---------------------------------------------------- the whole table, as lane.py uses it
+
+def test_lane_figures_end_to_end(tmp_path):
+    sent = prbs7(448)
+    lag = -40                                  # the first 40 bits of word 0 precede sending
+    rx = np.concatenate([np.zeros(-lag, np.uint8), sent])[:32 * N_WORDS]
+    ck312, d = word_points(rx.reshape(N_WORDS, 32))
+    delay = 3 * UI + 20e-12                    # summers decide odd sent bits on rising edges
+    pe = summer(sent, 1, 0.25, 10e-12, 11, delay=delay)
+    po = summer(sent, 0, 0.20, 5e-12, 12, delay=delay)
+    t = time_base([p[0] for p in ck312 + d[0] + pe + po], 44.8e-9, 7e-12)
+    t = t[np.concatenate([[True], np.diff(t) > 1e-15])]   # stamps that print apart
+    ck = 0.2 * np.sin(2 * np.pi * (t - UI / 2) / PERIOD)
+    ve, vo = pwl(pe, t), pwl(po, t)
+    cols = ([pwl(p, t) for p in d] + [pwl(ck312, t), 2.3 + ve / 2, 2.3 - ve / 2, 2.3 + vo / 2,
+            2.3 - vo / 2, 1.5 + ck, 1.5 - ck, np.full(len(t), -10e-3), np.full(len(t), -2e-3)])
+    names = ["time"] + [f"v(d{j})" for j in range(32)] + [
+        "v(ck312)", "v(xlane.se_p)", "v(xlane.se_n)", "v(xlane.so_p)", "v(xlane.so_n)",
+        "v(ck_p)", "v(ck_n)", "i(vvcc)", "i(vvdd)"]
+    path = tmp_path / "lane.dat"
+    np.savetxt(path, np.column_stack([t] + cols), fmt=" %.12e", header=" ".join(names), comments=" ")
+    r = measure.lane_figures(path, sent, vcc=2.5, vdd=1.2, ui=UI, settle_words=3, bit_rate=10e9)
+    assert (r["bit_errors"], r["bits_checked"]) == (0, 32 * (N_WORDS - 3))
+    assert r["info_lag"].startswith("-40 ")
+    assert r["eye_height_mv"] == pytest.approx(400, abs=0.5)     # the odd half's
+    assert r["eye_width_ui"] == pytest.approx(0.8, abs=0.005)    # the even half's
+    assert r["info_worse"] == "height o, width e"
+    assert "+20.0 ps" in r["info_eye_e"] and "3 UI after" in r["info_eye_e"]
+    assert r["energy_pj_per_bit"] == pytest.approx(2.74, rel=1e-12)

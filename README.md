@@ -1,0 +1,56 @@
+# crestrx
+
+crestrx is a 10 Gb/s NRZ backplane receiver lane for IHP SG13G2: pad to a 32-bit CMOS word at
+312.5 MHz (a 64-bit word at 156.25 MHz once the logic's final 2:1 retiming lands). The data
+path is HBT CML at 2.5 V; bias, trims and control are 1.2 V CMOS; both ±5 %, 0 to 100 °C. Its
+slicers' offsets are to be calibrated in the background at the common mode each slicer really
+sees: a spare slicer takes over one position in rotation, and the freed one is shorted at a
+replica of its summer's common mode and auto-zeroed there.
+
+This is the first cut: every block of the data path is transistors and the lane carries PRBS7
+through the project's channel at the typical corner. The calibration loop (monitor, replica,
+logic), the model, the layout and the flow are not built yet: `signoff/pending` lists every
+open row and part.
+
+```
+ rxp ─┤pad+ESD├─┐                   ┌─ dfe_sum e ─┬─ lat_in ─ D_e ─ L2 ─┬─ tap 2 (e) ─┐
+               ├─ rx_term ─ ctle ───┤             ├─ lat_in ─ E_e (±dlev)│             │
+ rxn ─┤pad+ESD├─┘                   │   tap 1 ◄── tap_sel ◄─ D_o | S     └─ data_sel ─ demux e ─┐
+                                    ├─ dfe_sum o ── (mirror, on the other clock edge)          │
+                                    └─ spare S: lat_in (summer e or o, or cm) ─ latch ─ L2     │
+   ck 5 GHz ─ clk_buf ─ samplers, L2s, cml_div2 ÷2 ÷2      1:4 CML per half → 8 × 1.25 Gb/s ◄─┘
+   iref ─ bias ─ every tail current, vtt               cml2cmos ×9 → deser4 ×8 → d[31:0], ck312
+```
+Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md).
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+On a fresh machine of this kind (Debian, with the kit under `$PDK_ROOT`, ngspice, xschem and
+`signoff` installed), from the project's root:
+
+    bash .ci/run                                  # everything CI does: install, build, test, sign off
+    make cells && make lane                       # the lane at the typical corner (signoff sim)
+    make test                                     # the project's own tests (pytest)
+
+`make test` is the project's test command. `signoff` (the project's sign-off tool, installed on
+the machine; read `signoff help`) judges the specification's rows: only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list, `signoff/pending`, which CI prints.
+
+Python packages: numpy, scipy, matplotlib, pytest (installed by `.ci/run` from PyPI).
+
+## Layout of the project
+| folder | what |
+|---|---|
+| `cells/` | xschem leaf cells (netlisted by `make cells` into `build/cells/`) |
+| `spice/` | hand-written SPICE levels above the leaf cells, up to the lane `crestrx_lane` |
+| `channel/` | the project's own backplane channel model |
+| `benches/blocks/` | block benches (plain ngspice decks; `tools/rundeck.sh DECK CORNER` runs one by hand) |
+| `benches/lane/` | the lane bench, its transmitter and its measurements |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `docs/` | architecture, notes on design failures, plots |
+| `tests/` | the project's own tests; `tests/cases/` inputs the project writes |
