@@ -8,17 +8,17 @@ T {clk_buf: 5 GHz half-rate clock buffer, HBT CML, vcc = 2.5 V.
 Input: 2 x 50 ohm rppd (RT1, RT2) from ck_p / ck_n to the centre tap vtc; vtc = 0.8 vcc (2.0 V at tt)
 from the divider RB1 6 k / RB2 24 k (83 uA), decoupled by CD1 (cap_cmim 20 x 20 um, 0.6 pF). The bench
 AC-couples its 50 ohm source; nominal input 500 mVppd at the pins (1 Vppd open circuit).
-Stage: one CML pair QI1/QI2 (Nx=1), tail MT 1.6 mA (32 units of 50 uA mirrored from the ib diode MD,
-2 units), loads RL1/RL2 160 ohm: 256 mV single-ended swing (CML-H, 510 mVppd). Nx=1 at 0.8 to 1.6 mA
+Stage: one CML pair QI1/QI2 (Nx=1), tail MT 1.6 mA (30 units w=2u l=1u of 50 uA, +7 % from the drain voltage, mirrored from the ib
+diode MD, 2 units), loads RL1/RL2 160 ohm: 256 mV single-ended swing (CML-H, 510 mVppd). Nx=1 at 0.8 to 1.6 mA
 keeps fT near 300 GHz; the load pole is 160 ohm x about 30 fF (pair collectors + 2 follower bases) = 5 ps.
-Outputs: four emitter followers QA1/QA2 (cka) and QB1/QB2 (ckb), Nx=1, 1.3 mA each (26 units) so one
+Outputs: four emitter followers QA1/QA2 (cka) and QB1/QB2 (ckb), Nx=1, 1.3 mA each (24 units) so one
 follower slews its load (six latch clock bases, about 100 fF, plus 10 fF of wire) at 13 V/ns on the fall.
 Each follower's current sink is an lv NMOS behind a 350 ohm rppd (RS*), which drops 0.45 V so the NMOS
 drain stays near 1.0 V (lv limit 1.32 V) while the output sits at vcc - 1.0 V.
 Output: CML-L, common mode vcc - 0.13 - Vbe (about 1.5 V at tt), same swing as the stage.
-Vce: QI1/2: collector low vcc - 0.26, emitter 0.8 vcc + 0.13 - Vbe: Vce 0.95 V at 2.625 V cold (Vbe 0.95),
-0.90 V at 2.375 V hot (Vbe 0.75); tail MT Vds 2.1 - 0.95 = 1.15 V cold, 1.9 - 0.75 = 1.15 V hot.
-QA*/QB*: Vce = 0.13 + Vbe = 1.08 V cold, 0.88 V hot.
+Vce, simulated (benches/blocks/clk_buf_drive.sp): QI1/2 0.92 to 1.38 V, followers 0.85 to 1.18 V over
+slow/tt/fast. The lv NMOS drains peak at 1.31 V (tail) and 1.30 V (follower sinks) at fast (vcc 2.625 V,
+0 C), just inside the 1.32 V lv limit; 1.13 / 1.05 V at slow.
 Current from vcc: 1.6 + 4 x 1.3 + 0.08 = 6.9 mA (budget 8 mA); ib 100 uA from the bias block.
 Wire loads: CWA1/CWA2/CWB1/CWB2 10 fF each = 100 um of Metal2/3 per output side to the latch clocks.
 Port order: ck_p ck_n cka_p cka_n ckb_p ckb_n ib vcc vss.} -900 -1300 0 0 0.3 0.3 {}

@@ -6,25 +6,31 @@ S {}
 E {}
 T {cml2cmos: CML-H (vcc - 0.13 V common mode, 250 mV single-ended) to 1.2 V CMOS, up to 1.25 Gb/s / 1.25 GHz clock.
 
-Topology: two stacked HBT emitter followers per side shift the input down by 2 Vbe (to about 0.6-0.8 V),
-then a 5-transistor NMOS-input CMOS differential stage at vdd and two CMOS inverters. out follows in_p.
-Self-biased: RB (rppd, 60 um) from vdd into the NMOS diode MB sets Iref = (vdd - Vgs)/RB, about 40 uA;
-MS* mirror it (m=3) as the emitter-follower sinks, MT (m=2) as the CMOS stage tail.
+Topology: two stacked HBT emitter followers per side shift the input down by 2 Vbe (to about 0.82-0.89 V
+common mode over the corners, c2c_shifted_cm_v), then a 5-transistor NMOS-input CMOS differential stage
+at vdd and two CMOS inverters. out follows in_p (in_p > in_n gives out high).
+Self-biased: RB (rppd 1 x 60 um, 15.7 kohm) from vdd into the NMOS diode MB (2/1 um) sets
+Iref = (vdd - Vgs)/RB, about 40 uA; MSP/MSN (m=3) mirror it as the emitter-follower sinks, MT (m=3) as
+the CMOS stage tail. No ib pin.
 
-Level shift: Q1 (EF1) emitter feeds Q2's base; R1 (rppd 16 um) between the EF1 and EF2 emitters carries
-Vbe2/R1 (about 45 uA), which is EF1's bias, and ends in the same sink MS, so one lv NMOS sink per side
-(drain at 2 Vbe below the input, about 0.5-0.9 V) serves both followers. No AC current flows in R1.
-Sink current about 120 uA per side at tt: vcc current about 0.25 mA (limit 0.4 mA).
-HBT sizes: Nx=1 at 45-80 uA, fT well above 50 GHz: the followers' poles are far beyond 1.25 GHz.
+Level shift: Q1 (EF1) emitter feeds Q2's base; R1 (rppd 1 x 64 um, 16.7 kohm) between the EF1 and EF2
+emitters carries Vbe2/R1 (about 48 uA), which is EF1's bias, and ends in the same sink MS, so one lv NMOS
+sink per side (drain at 2 Vbe below the input, 0.7-1.0 V) serves both followers; no AC current in R1.
+Sink current about 120 uA per side at tt: vcc current 0.24 mA tt, 0.19 slow, 0.31 fast (limit 0.4 mA).
+HBT sizes: Nx=1 at 48-75 uA (fT well above 50 GHz): the followers' poles are far beyond 1.25 GHz.
 
-Vce: Q1: vcc - Vin + Vbe1 = 0.005..0.26 V + Vbe1 -> about 0.8-1.2 V (cold, vcc 2.625) and 0.75-1.0 V (hot, 2.375).
-Q2's collector is fed through RC (rppd 10 um, about 3 kohm x 80 uA = 0.25 V drop) so that
-Vce2 = vcc - Vin + Vbe1 + Vbe2 - Ic2 RC stays under 1.6 V: about 1.35-1.6 V cold (2.625 V) and 1.0-1.3 V hot
-(2.375 V); the bench prints the worst Vce values at every corner.
+Vce (c2c_tb prints both, transients included): Q1 = vcc - Vin + Vbe1: 0.69-1.05 V over the corners.
+Q2's collector is fed through RC (rppd 1 x 32 um, 8.4 kohm, 0.6 V drop at 72 uA) so that
+Vce2 = vcc - Vin + Vbe1 + Vbe2 - Ic2 RC stays under 1.6 V: 0.54-1.39 V fast (vcc 2.625 V, 0 C),
+0.64-1.33 V slow (vcc 2.375 V, 100 C), 0.65-1.42 V tt.
 
-CMOS stage: M1/M2 lv NMOS 2 um/0.13 um (ng 2), M3/M4 PMOS mirror 2 um/0.13 um; output x at M2's drain
-follows in_p. MI1 (1/2 um) and MI2 (2/4 um) restore rail-to-rail edges and drive the load.
-MOS |Vgs|, |Vds| <= vdd (1.26 V): all lv. The only vcc-domain nodes reach HBTs and rppd only.
+CMOS stage: M1/M2 lv NMOS 2 um/0.13 um (ng 2), M3/M4 PMOS mirror 2 um/0.13 um (ng 2); output x at M2's
+drain. MI1 (P 3 um / N 1 um: threshold raised to balance the stage's slower falling edge, which set the
+duty-cycle distortion) and MI2 (P 4 um / N 2 um) restore rail-to-rail edges and drive the load.
+MOS |Vgs|, |Vds| <= vdd (1.26 V): all lv. Only the HBTs and rppd see vcc-domain voltages.
+
+Measured (c2c_tb, delay from the input's zero crossing to out at vdd/2, load one sg13g2_dfrbpq_1 pin):
+tt 211 ps, slow 282 ps, fast 159 ps (mean data delay); clock duty-cycle distortion -3.8 / -8.8 / +4.8 ps.
 
 Wire loads: Cwout 50 fF = about 500 um of Metal2/Metal3 (0.1 fF/um) from the cell to the deserialiser
 flip-flop. Internal nets are short (under 20 um, under 2 fF) and are not given their own Cw.} -600 -1100 0 0 0.3 0.3 {}

@@ -9,16 +9,20 @@ M is transparent while ck_p > ck_n and takes the slave's output crossed (inversi
 S is transparent while ck_n > ck_p and takes M's output. q = M through emitter followers, qb = S
 through emitter followers: qb follows q half an input period later (90 degrees of the output).
 Latch: data pair QMD1/QMD2, cross pair QML1/QML2, clock pair QMC1/QMC2 (all Nx=1), tail 0.2 mA
-(MTM, 4 units of 50 uA mirrored from the ib diode MD, 2 units, w=2u l=1u each), loads 1.125 k
+(MTM, 8 units of 25 uA mirrored from the ib diode MD, 4 units, w=2u l=1u each), loads 1.125 k
 (rppd 1 x 4.06 um): 225 mV single-ended swing, loop gain I R / 2 Vt = 4.3; pole 1.125 k x about
 20 fF = 23 ps, fast enough for a 100 ps half period at 5 GHz. RM2 is 1.15 k (2 % high) on purpose:
 the only asymmetry, so the simulated divider leaves its balanced operating point in a known state.
-Followers QQ1/QQ2/QQB1/QQB2 (Nx=1) 0.15 mA each (3 units) through 3 k rppd (RE*, 0.45 V drop) so the
-lv NMOS drains stay near 1.0 V while the outputs sit at CML-L, vcc - 0.11 - Vbe.
-Vce (vcc 2.625 V cold, Vbe 0.95 / 2.375 V hot, Vbe 0.75): data and cross pairs Vbe - 0.225 =
-0.73 / 0.53 V; clock pairs about (vcc - 0.11 - Vbe) - (vcc - 1.0 + 0.1 - Vbe) = 0.8 V; followers
-0.11 + Vbe = 1.06 / 0.86 V; tail NMOS Vds = vcc - 1.0 - Vbe about 0.6 V.
-Current from vcc: 2 x 0.2 + 4 x 0.15 = 1.0 mA (budget 1.5 mA at 5 GHz, 1.0 mA at 2.5 GHz).
+RCM / RCS (250 ohm) drop 50 mV common to each latch's loads, so the outputs sit at vcc - 0.9 V or
+lower at slow (the hot Vbe at 0.13 mA is only about 0.73 V).
+Followers QQ1/QQ2/QQB1/QQB2 (Nx=1) 0.13 mA each (5 units) through 3 k rppd (RE*, 0.4 V drop) so the
+lv NMOS drains stay near 1.0 V while the outputs sit at CML-L, vcc - 0.16 - Vbe.
+Vce: data and cross pairs Vbe - 0.225 V with the base high and the collector low; the hot Vbe at 0.2 mA
+is about 0.72 V, so the simulated minimum (benches/blocks/div_chain.sp) is 0.37 V at slow (0.40 V while
+the latch conducts), at or below the contract's 0.4 V: OPEN, see the notes. Clock pairs 0.74 to 1.08 V,
+followers up to 1.10 V; tail NMOS Vds 0.69 to 0.82 V.
+Current from vcc: 2 x 0.21 + 4 x 0.14 = 0.98 mA at tt (budget 1.5 mA at 5 GHz, 1.0 mA at 2.5 GHz;
+1.02 mA at fast, vcc 2.625 V).
 Wire loads: CWQ*/CWQB* 10 fF each = 100 um of Metal2/3 per output side to the next clock pins.
 Port order: ck_p ck_n q_p q_n qb_p qb_n ib vcc vss.} -900 -1300 0 0 0.3 0.3 {}
 C {iopin.sym} -1000 -100 0 0 {name=p1 lab=ck_p}
@@ -31,10 +35,10 @@ C {iopin.sym} -1000 20 0 0 {name=p7 lab=ib}
 C {iopin.sym} -1000 40 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -1000 60 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RM1 w=1e-6 l=4.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vcc}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vm}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=m_p}
 C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RM2 w=1e-6 l=4.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=vcc}
+C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=vm}
 C {lab_pin.sym} 100 30 0 0 {name=l4 lab=m_n}
 C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=QMD1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 170 0 0 {name=l5 lab=m_n}
@@ -72,10 +76,10 @@ C {lab_pin.sym} 480 600 0 0 {name=l30 lab=ib}
 C {lab_pin.sym} 520 630 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 520 600 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RS1 w=1e-6 l=4.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l33 lab=vcc}
+C {lab_pin.sym} 0 770 0 0 {name=l33 lab=vs}
 C {lab_pin.sym} 0 830 0 0 {name=l34 lab=s_p}
 C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=RS2 w=1e-6 l=4.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 770 0 0 {name=l35 lab=vcc}
+C {lab_pin.sym} 100 770 0 0 {name=l35 lab=vs}
 C {lab_pin.sym} 100 830 0 0 {name=l36 lab=s_n}
 C {sg13g2_pr/npn13G2.sym} 200 1000 0 0 {name=QSD1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 970 0 0 {name=l37 lab=s_n}
@@ -181,3 +185,9 @@ C {lab_pin.sym} 2200 30 0 0 {name=l114 lab=vss}
 C {capa.sym} 2300 0 0 0 {name=CWQB2 m=1 value=10f footprint=1206 device="wire 100 um"}
 C {lab_pin.sym} 2300 -30 0 0 {name=l115 lab=qb_n}
 C {lab_pin.sym} 2300 30 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RCM w=1e-6 l=0.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 -30 0 0 {name=l117 lab=vcc}
+C {lab_pin.sym} -200 30 0 0 {name=l118 lab=vm}
+C {sg13g2_pr/rppd.sym} -200 800 0 0 {name=RCS w=1e-6 l=0.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 770 0 0 {name=l119 lab=vcc}
+C {lab_pin.sym} -200 830 0 0 {name=l120 lab=vs}

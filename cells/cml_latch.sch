@@ -24,6 +24,10 @@ Vce at the sampling instant (CML-H input CM vcc - 0.13, clock CM vcc - 1.0 +- 0.
  Q3/Q4 on: Vbe - 0.25 = 0.50 V (2.375 V hot, Vbe 0.75) .. 0.70 V (2.625 V cold, Vbe 0.95)
  Q5/Q6: collector vcc - 0.13 - Vbe - 0.05, emitter vcc - 0.9 - Vbe: 0.62..0.72 V
  (Vce of an HBT does not depend on vcc here: every node is referred to vcc.)
+ Measured in latch_clk2q over a 1.2 ns window with full-swing data: min 0.47 V tt, 0.41 V slow
+ (2.375 V, 100 C), 0.49 V fast (2.625 V, 0 C); max 1.11 V at every corner.
+Self-heating: Nx=1 has rth 11 kK/W, cth 0.43 pJ/K (5 ns): a hold device left on for several ns
+ runs several kelvin hotter, a memory of a few mV in favour of the held state.
 MOS: tail node (Q5/Q6 emitters) at vcc - 0.9 - Vbe = 0.73 V hot .. 0.78 V cold.
 Wire loads: Cwp/Cwn 5 fF on q_p/q_n, 50 um of Metal2 to the cell edge; the routes to the
 next stages are the bench's load (30 fF per side).

@@ -9,15 +9,17 @@ Topology: emitter-degenerated main pair QM1 (in_p -> out_n) / QM2 (in_n -> out_p
 emitter, on one lv NMOS tail MT (18 x the ib diode MD) behind a series rppd Rt; four tap pairs on
 the same loads: tap k pair A (QkA1 tk_p -> out_p, QkA2 tk_n -> out_n, tail itkp) and pair B, crossed
 (QkB1 tk_p -> out_n, QkB2 tk_n -> out_p, tail itkn). Current in itkp with tk_p > tk_n pulls out_p down.
-Sizes: main tail about 2 mA; loads 100 ohm (rppd w=2u l=1.27u m=2: two 200 ohm, 35 ohm of heads each)
-for a 100 ohm x about 120 fF output pole that settles a tap step inside 40 ps; Re 100 ohm (w=4u l=1.27u)
-keeps the main path linear for 400 mVppd in (gain about 0.8); all HBTs Nx=1 (main 1 mA each, taps up to
-0.8 mA: fT about 300 GHz). Rt 150 ohm (w=4u l=2.04u) drops 0.3 V so the lv tail drain sits at or below
-1.2 V (emitters at vcc - 0.2 - Vbe - 0.1 = 1.45 V at vcc 2.625 V cold); lv |Vds| <= 1.32 V.
-Output CM = vcc - 100 ohm x (Imain + Itaps)/2: vcc - 0.1 V at code 0, 50 mV lower per mA of tap current.
-Vce (worst instant: on-side base at its top, collector at the lowest output): main pair, input top
-vcc - 0.1, output bottom vcc - 0.34: 0.58 V cold (Vbe 0.87) .. 0.58 V hot (Vbe 0.82, lower vcc, same drops);
-taps, base at vcc, collector down to vcc - 0.34: 0.48 V hot .. 0.53 V cold; off sides at most 1.2 V (cold).
+Sizes: main tail 2 mA (MT m=18: 1.95 - 2.11 mA over corners); loads 110 ohm (rppd w=2u l=1.423u m=2: two
+220 ohm, 35 ohm of heads each): 110 ohm x about 120 fF gives the output pole that settles a tap step to 5 %
+in 29 ps at the slow corner (sum_step); Re 75 ohm per emitter (w=4u l=0.885u) keeps the main path within
+6 % of linear for 400 mVppd in, gain 0.74 - 0.82, 13.5 - 17 GHz; all HBTs Nx=1 (main 1 mA each, taps up to
+1 mA: fT about 300 GHz). Rt 150 ohm (w=4u l=2.04u) drops 0.3 V so the lv tail drain sits at or below
+1.18 V (emitters at vcc - 0.2 - Vbe - Re x 1 mA, about 1.45 V at vcc 2.625 V cold); lv |Vds| <= 1.32 V.
+Tap gain 0.11 mV/uA (out_p - out_n, +-); output CM = vcc - 110 ohm x (Imain + Itaps)/2: vcc - 0.11 V at
+code 0, 50 - 59 mV lower per mA of total tap current.
+Vce (worst instant: taps at 0.96 mA each both pulling out_n down, +200 mV in so QM1's base is at its top
+and out_n at vcc - 0.42 V): main on side min 0.56 V hot (vcc 2.375 V) .. 0.64 V cold (2.625 V);
+tap on side min 0.42 V hot .. 0.51 V cold; largest Vce (off sides) 1.03 V hot .. 1.11 V cold (sum_main).
 ib: 100 uA into the diode MD (W 10u L 1u), pin at about 0.45 - 0.55 V. Supply: main about 2 mA plus
 the tap currents sunk by the tap DACs at it1p/it1n/it2p/it2n.
 Wire load: Cw1/Cw2 10 fF each stand for 100 um of Metal2/3 to the three lat_in switch networks, 0.1 fF/um.} -800 -1000 0 0 0.3 0.3 {}

@@ -5,16 +5,18 @@ V {}
 S {}
 E {}
 T {tap_dac: 6-bit signed (two's complement, code5 = sign s) tap current DAC, 1.2 V CMOS with hv NMOS output cascodes.
-I_lsb = 30 uA: code >= 0 sinks code x 30 uA at it_p (0.93 mA at +31), code < 0 sinks |code| x 30 uA at it_n
-(0.96 mA at -32). In the summer (tap gain about 0.11 mV/uA, main path 150 - 165 mV out for 200 mV in),
-+31 gives about 0.6 - 0.7 of the main cursor of a 400 mVppd input.
+I_lsb = 30 uA (30.4 - 31.9 uA measured over corners): code >= 0 sinks code x I_lsb at it_p (0.94 - 0.99 mA
+at +31), code < 0 sinks |code| x I_lsb at it_n (0.97 - 1.02 mA at -32). In the summer (tap gain 0.10 - 0.12
+mV/uA, main path 148 - 165 mV out for 200 mV differential in, i.e. the main cursor of a 400 mVppd input),
++31 is 0.65 - 0.70 of that main cursor: the range covers tap weights up to 0.6 of it with margin.
 Topology: lv NMOS mirror from the iref_in diode M0 (10 fingers of W 2u L 1u, 10 uA each); weight-k cell MSk
 (3k fingers = k x 30 uA) feeds two hv NMOS cascodes HPk (to it_p) and HNk (to it_n), which are also the
 steering switches: gp_k = code_k AND NOT s, gn_k = NOT code_k AND s (kit standard-cell inverters and NOR2s on
 vdd). One more unit cell MSX with its cascode HNX is on when s = 1. For s = 1 the inverted bits give
 |code| - 1 and MSX adds the 1, so |code| comes out without an adder.
-Cascode gates are at vdd (1.14 V slow): hv fingers W 6u L 0.45u, 1 per 30 uA (5 uA/um), so the cell drains
-(x_k) sit at about 0.25 V slow .. 0.45 V fast, above the lv cells' Vdsat (about 0.1 V at 5 uA/um, L 1u).
+Cascode gates are at vdd (1.14 V slow): hv devices W 6u L 0.45u ng=2 (two 3 um fingers on one shared drain,
+half the drain junction on the outputs), 1 per 30 uA (5 uA/um), so the cell drains (x_k) sit at about
+0.26 V slow .. 0.48 V fast, above the lv cells' Vdsat (about 0.1 V at 5 uA/um, L 1u).
 The outputs sit on the summer's tap emitters (1.5 - 1.75 V); only the hv cascodes see them; every lv MOS
 stays below 1.32 V.
 The reference is a low-voltage cascode diode: hv HC (gate pdb = vdd, 5 uA/um) over M0, whose gate is tied to
@@ -118,12 +120,12 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1600 -300 0 0 {name=xn4 VDD=vdd VSS=vss pr
 C {lab_pin.sym} 1540 -320 0 0 {name=l56 lab=code4}
 C {lab_pin.sym} 1540 -280 0 0 {name=l57 lab=sb}
 C {lab_pin.sym} 1660 -300 0 0 {name=l58 lab=gn4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=HP0 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=HP0 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l59 lab=it_p}
 C {lab_pin.sym} -20 0 0 0 {name=l60 lab=gp0}
 C {lab_pin.sym} 20 30 0 0 {name=l61 lab=x0}
 C {lab_pin.sym} 20 0 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=HN0 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=HN0 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l63 lab=it_n}
 C {lab_pin.sym} 180 0 0 0 {name=l64 lab=gn0}
 C {lab_pin.sym} 220 30 0 0 {name=l65 lab=x0}
@@ -133,12 +135,12 @@ C {lab_pin.sym} 120 170 0 0 {name=l67 lab=x0}
 C {lab_pin.sym} 80 200 0 0 {name=l68 lab=g}
 C {lab_pin.sym} 120 230 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 120 200 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=HP1 l=0.45u w=6u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=HP1 l=0.45u w=6u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l71 lab=it_p}
 C {lab_pin.sym} 380 0 0 0 {name=l72 lab=gp1}
 C {lab_pin.sym} 420 30 0 0 {name=l73 lab=x1}
 C {lab_pin.sym} 420 0 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=HN1 l=0.45u w=6u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=HN1 l=0.45u w=6u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l75 lab=it_n}
 C {lab_pin.sym} 580 0 0 0 {name=l76 lab=gn1}
 C {lab_pin.sym} 620 30 0 0 {name=l77 lab=x1}
@@ -148,12 +150,12 @@ C {lab_pin.sym} 520 170 0 0 {name=l79 lab=x1}
 C {lab_pin.sym} 480 200 0 0 {name=l80 lab=g}
 C {lab_pin.sym} 520 230 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 520 200 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=HP2 l=0.45u w=6u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=HP2 l=0.45u w=6u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l83 lab=it_p}
 C {lab_pin.sym} 780 0 0 0 {name=l84 lab=gp2}
 C {lab_pin.sym} 820 30 0 0 {name=l85 lab=x2}
 C {lab_pin.sym} 820 0 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=HN2 l=0.45u w=6u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=HN2 l=0.45u w=6u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l87 lab=it_n}
 C {lab_pin.sym} 980 0 0 0 {name=l88 lab=gn2}
 C {lab_pin.sym} 1020 30 0 0 {name=l89 lab=x2}
@@ -163,12 +165,12 @@ C {lab_pin.sym} 920 170 0 0 {name=l91 lab=x2}
 C {lab_pin.sym} 880 200 0 0 {name=l92 lab=g}
 C {lab_pin.sym} 920 230 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 920 200 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=HP3 l=0.45u w=6u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=HP3 l=0.45u w=6u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l95 lab=it_p}
 C {lab_pin.sym} 1180 0 0 0 {name=l96 lab=gp3}
 C {lab_pin.sym} 1220 30 0 0 {name=l97 lab=x3}
 C {lab_pin.sym} 1220 0 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=HN3 l=0.45u w=6u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=HN3 l=0.45u w=6u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l99 lab=it_n}
 C {lab_pin.sym} 1380 0 0 0 {name=l100 lab=gn3}
 C {lab_pin.sym} 1420 30 0 0 {name=l101 lab=x3}
@@ -178,12 +180,12 @@ C {lab_pin.sym} 1320 170 0 0 {name=l103 lab=x3}
 C {lab_pin.sym} 1280 200 0 0 {name=l104 lab=g}
 C {lab_pin.sym} 1320 230 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 1320 200 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=HP4 l=0.45u w=6u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=HP4 l=0.45u w=6u ng=2 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l107 lab=it_p}
 C {lab_pin.sym} 1580 0 0 0 {name=l108 lab=gp4}
 C {lab_pin.sym} 1620 30 0 0 {name=l109 lab=x4}
 C {lab_pin.sym} 1620 0 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=HN4 l=0.45u w=6u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=HN4 l=0.45u w=6u ng=2 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l111 lab=it_n}
 C {lab_pin.sym} 1780 0 0 0 {name=l112 lab=gn4}
 C {lab_pin.sym} 1820 30 0 0 {name=l113 lab=x4}
@@ -193,7 +195,7 @@ C {lab_pin.sym} 1720 170 0 0 {name=l115 lab=x4}
 C {lab_pin.sym} 1680 200 0 0 {name=l116 lab=g}
 C {lab_pin.sym} 1720 230 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 1720 200 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=HNX l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=HNX l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l119 lab=it_n}
 C {lab_pin.sym} 1980 0 0 0 {name=l120 lab=sgn}
 C {lab_pin.sym} 2020 30 0 0 {name=l121 lab=xx}

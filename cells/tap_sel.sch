@@ -6,17 +6,17 @@ S {}
 E {}
 T {tap_sel: static-select CML 2:1 (sel low: a, sel high: b), HBT, CML-H in and out.
 Topology: pair A (Q1 a_p->out_n, Q2 a_n->out_p) and pair B (Q3 b_p->out_n, Q4 b_n->out_p)
-on one rppd load pair R1/R2 to vcc. Each pair has its own tail: lv NMOS mirror (MA, MB, 9 x the
+on one rppd load pair R1/R2 to vcc. Each pair has its own tail: lv NMOS mirror (MA, MB, 8 x the
 ib diode MD) under a series rppd RtA/RtB, with a series lv switch (SWA gate selb, SWB gate sel;
 SWD always on beside the diode so the drops match). Only the selected pair carries current.
-Sizes: tail 0.9 mA (Nx=1 HBTs, fT about 310 GHz at 0.9 mA); loads 278 ohm (rppd w=2u l=1.87u,
-2 heads = 35 ohm of it) give 250 mV single-ended swing, CM vcc - 0.125 V.
+Sizes: tail 0.85 - 0.92 mA over corners (8 x 100 uA plus the tail's higher Vds; Nx=1 HBTs, fT about 310 GHz);
+loads 284 ohm (rppd w=2u l=1.92u, 2 heads = 35 ohm of it) give 246 - 271 mV single-ended swing, CM vcc - 0.12 .. - 0.14 V.
 RtA/RtB 600 ohm (w=2u l=4.35u) drop 0.54 V so the lv tail drains sit at or below 1.25 V when the
 pair emitters are at vcc - Vbe (1.76 V at vcc 2.625 V cold); the lv devices keep |Vds| <= 1.32 V.
 Vce of the HBTs (on side: base high at vcc, collector at vcc - 0.25 V; off side: collector vcc):
 vcc 2.625 V cold (Vbe 0.87): on 0.62 V, off 0.87 V; vcc 2.375 V hot (Vbe 0.82, swing 0.275): on 0.55 V, off 0.82 V.
 The deselected pair has no tail current; its emitter floats.
-ib: 100 uA into the diode MD (W 10u L 1u), pin at about 0.45 V. Supply: 0.9 mA from vcc.
+ib: 100 uA into the diode MD (W 10u L 1u), pin at 0.45 - 0.55 V. Supply: 0.85 - 0.92 mA from vcc (tapsel_delay).
 Wire load: Cw1/Cw2 5 fF each stand for 50 um of Metal2/3 to the next stage (summer tap bases
 or the demux input), 0.1 fF/um.} -700 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -900 -100 0 0 {name=p1 lab=a_p}

@@ -99,5 +99,14 @@ let trb = (tb80-tb20)*1e12
 echo "cka_rise_20_80_ps = $&tra"
 echo "cka_fall_80_20_ps = $&tfa"
 echo "ckb_rise_20_80_ps = $&trb"
+* Vce extremes (model card range 0.4 to 1.6 V) and the tail NMOS drain
+let vce_i = v(x1.o_n)-v(x1.ei)
+let vce_f = v(vcc)-v(cka_p)
+meas tran vimin min vce_i from=3n to=5n
+meas tran vimax max vce_i from=3n to=5n
+meas tran vfmin min vce_f from=3n to=5n
+meas tran vfmax max vce_f from=3n to=5n
+meas tran vtail max v(x1.ei) from=3n to=5n
+meas tran vsink max v(x1.sa_p) from=3n to=5n
 .endc
 .end

@@ -146,5 +146,19 @@ meas tran q20 when v1=$&l20 rise=1 from=6n
 meas tran q80 when v1=$&l80 rise=1 from=$&q20
 let tr1 = (q80-q20)*1e12
 echo "div1_q_rise_ps = $&tr1"
+* Vce extremes of div1's devices over the last 6 ns (model card range 0.4 to 1.6 V)
+let vce_d = v(x1.m_n)-v(x1.emd)
+let vce_l = v(x1.m_n)-v(x1.eml)
+let vce_c = v(x1.emd)-v(x1.tm)
+let vce_f = v(vcc1)-v(q1_p)
+meas tran vdmin min vce_d from=6n to=12n
+* the same while the master is transparent (ckb_p above ckb_n by 50 mV)
+let vce_don = vce_d + 10*(vck lt 0.05)
+meas tran vdonmin min vce_don from=6n to=12n
+meas tran vlmin min vce_l from=6n to=12n
+meas tran vcmin min vce_c from=6n to=12n
+meas tran vcmax max vce_c from=6n to=12n
+meas tran vfmax max vce_f from=6n to=12n
+meas tran tailv min v(x1.tm) from=6n to=12n
 .endc
 .end

@@ -1,8 +1,13 @@
 frontend_ac: CTLE boost at 5 GHz over DC for every code, DC gain, output pole, supply current
 * Front end as in the lane: source (50 ohm per side, AC-coupled) -> rx_pad x2 -> rx_term ->
 * ctle -> two dfe_sum main-pair equivalents. Boost and gain are the CTLE's own transfer,
-* (out_p - out_n) / (in_p - in_n) at the CTLE pins; "DC" is 100 kHz, below every corner of the
-* switched-capacitor array (pull-downs: about 6 MHz for the largest bit) and of the coupling.
+* (out_p - out_n) / (in_p - in_n) at the CTLE pins. The DC gain is a true DC transfer: a DC
+* sweep of a small differential current pushed into the CTLE pins (Gdp/Gdn, +-0.2 mA against
+* the 50 ohm halves, +-10 mV per pin; ideal current sources, off in the AC runs). It is not
+* read from the AC sweep: below the HBTs' thermal pole (about 30 MHz) ngspice's AC result
+* with the kit's self-heating (selft=1) disagrees with DC and transient by about 0.5 dB
+* (0.78 dB against 1.29 dB at tt); a 1 MHz transient agrees with the DC sweep. The AC gain
+* at 100 kHz is printed for reference only (ac_gain_100k_db).
 * vtt: the bias block's divider is modelled as 0.8 vcc behind 2 kohm (2.5 k / 10 k).
 * Load per output pair: two npn13G2 Nx=1 pairs, 75 ohm emitter resistor per side to the tail,
 * 1.5 mA tail, 110 ohm collector loads (the summer's main pair); the wire to them is the
@@ -57,13 +62,17 @@ Rlb2 vcc lb2 110
 * output-impedance probe (AC only, off in the gain runs)
 Iop 0 out_p dc 0 ac 0
 Ion 0 out_n dc 0 ac 0
+* DC-gain probe: differential DC current into the CTLE pins, set by vdc (1 mA/V)
+Vdc vdc 0 0
+Gdp 0 core_p vdc 0 1m
+Gdn core_n 0 vdc 0 1m
 
 * the largest switch alone, for its on-resistance: gate at vdd, 10 mV across
 Vron dr 0 0.01
-XMron dr vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=8
+XMron dr vdd 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=8
 * the largest bit's capacitor alone (one side), for its value at this corner
 Vcm8 cm8 0 0 ac 1
-XCm8 cm8 0 cap_cmim w=10e-6 l=10e-6 m=8
+XCm8 cm8 0 cap_cmim w=12e-6 l=12e-6 m=8
 
 .control
 set num_threads=1
@@ -112,10 +121,16 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb1 dc = $&vv1
   alter vb2 dc = $&vv2
   alter vb3 dc = $&vv3
+  dc vdc -0.2 0.2 0.4
+  let vin = v(core_p) - v(core_n)
+  let vo = v(out_p) - v(out_n)
+  let gdc = db((vo[1] - vo[0])/(vin[1] - vin[0]))
+  set gdcval = "$&gdc"
   ac dec 10 1e5 2e10
   let h = db((v(out_p) - v(out_n))/(v(core_p) - v(core_n)))
-  meas ac gl find h at=1e5
+  meas ac gac find h at=1e5
   meas ac gh find h at=5e9
+  let gl = $gdcval
   let bk = gh - gl
   echo "boost_c$code = $&bk"
   if bk <= $prev
@@ -130,23 +145,22 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
   if $code = 0
     let ftot = db((v(out_p) - v(out_n))/(v(sp) - v(sn)))
-    meas ac ftl find ftot at=1e5
     meas ac fth find ftot at=5e9
     echo "boost_low_db = $&bk"
     echo "dcgain_c0_db = $&gl"
-    echo "frontend_gain_dc_c0_db = $&ftl"
+    echo "ac_gain_100k_c0_db = $&gac"
     echo "frontend_gain_5g_c0_db = $&fth"
   end
   if $code = 15
     let ftot = db((v(out_p) - v(out_n))/(v(sp) - v(sn)))
-    meas ac ftl find ftot at=1e5
     meas ac fth find ftot at=5e9
-    meas ac gpk max h from=1e8 to=2e10
+    let hm = h
+    let fk = frequency
+    let gpk = vecmax(hm)
     let gpkr = gpk - gl
     echo "boost_high_db = $&bk"
     echo "dcgain_c15_db = $&gl"
     echo "peak_over_dc_c15_db = $&gpkr"
-    echo "frontend_gain_dc_c15_db = $&ftl"
     echo "frontend_gain_5g_c15_db = $&fth"
   end
 end

@@ -6,6 +6,8 @@ frontend_rl: differential input return loss of pads + ESD + termination + CTLE i
 * Worst value over the whole sweep, 10 MHz to 5 GHz (both ends included), at CTLE code 0 and code 15; the figure is the worse one.
 * vtt: the bias block's divider, 0.8 vcc behind 2 kohm. CTLE outputs carry the summer
 * main-pair equivalents as in frontend_ac.
+* Also printed: the capacitance of one rx_pad seen at its pad, biased at 0.8 vcc, core open
+* (bond pad + ESD + the 10 fF core wire through the 2.3 ohm rsil), at 1 GHz.
 
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
@@ -48,6 +50,10 @@ Itb tb 0 1.5m
 Rlb1 vcc lb1 110
 Rlb2 vcc lb2 110
 
+* one rx_pad alone, pad at 0.8 vcc, core open
+Vpm padm 0 dc {0.8*vcc} ac 0
+Xpadm padm corem vcc 0 rx_pad
+
 .control
 set num_threads=1
 op
@@ -83,5 +89,11 @@ foreach code 0 15
   end
 end
 echo "return_loss_db = $worst"
+alter vsp acmag = 0
+alter vsn acmag = 0
+alter vpm acmag = 1
+ac lin 1 1e9 1e9
+let cpad = -imag(i(vpm))/(2*pi*1e9)*1e15
+echo "rx_pad_c_ff = $&cpad"
 .endc
 .end

@@ -6,6 +6,10 @@ frontend_tran: CTLE output with a 10 Gb/s PRBS7 through a 50 ohm source, codes 0
 * coupling capacitors hold vtt and the line swings around vtt. No channel: this is the
 * CTLE's own large-signal check (linearity, common mode, swing, Vce); figures are taken over
 * the second period (127 bits, 12.9 ns to 25.6 ns).
+* Three cases: _c0 code 0 and _c15 code 15 with the pattern straight from the source (code 15
+* then over-boosts a lossless input: an overdrive check, not a use case); _c15lp code 15 with
+* the source's EMF first through a one-pole 1 GHz low-pass (ideal, in the bench; 14 dB at
+* 5 GHz, like the channel's loss at 5 GHz, though not its shape), still behind 50 ohm.
 * vtt: the bias block's divider, 0.8 vcc behind 2 kohm.
 
 Vcc vcc 0 {vcc}
@@ -50,8 +54,12 @@ Vdat dat 0 PWL(
 + 25125p -0.4 25200p -0.4 25225p 0.4 25300p 0.4 25325p -0.4 25400p -0.4 25425p 0.4 25500p 0.4
 + 25525p -0.4
 + )
-Vsp sp dat 0
-Esn sn 0 dat 0 -1
+* EMF: v(sp) = g1 v(dat) + g2 v(datf); g1 = 1, g2 = 0 unless the low-pass case
+Rf dat datf 1k
+Cf datf 0 159.155f
+Ed1 sp m1 dat 0 1
+Ed2 m1 0 datf 0 0
+Esn sn 0 sp 0 -1
 Rsp sp tp 50
 Rsn sn tn 50
 Cacp tp pad_p 1u
@@ -90,13 +98,30 @@ set num_threads=1
 op
 let vddv = v(vdd)
 set vddval = "$&vddv"
-foreach code 0 15
-  let vk = $vddval*$code/15
+foreach k 0 1 2
+  let vk = $vddval
+  if $k = 0
+    let vk = 0
+    set tag = c0
+  end
+  if $k = 1
+    set tag = c15
+  end
+  if $k = 2
+    set tag = c15lp
+    alter ed1 gain = 0
+    alter ed2 gain = 1
+  end
   alter vb0 dc = $&vk
   alter vb1 dc = $&vk
   alter vb2 dc = $&vk
   alter vb3 dc = $&vk
   tran 1p 25.6n 0 1p
+  * a transient that stopped early leaves every meas at 0: fail loudly instead
+  let tend = time[length(time)-1]
+  if tend < 25.5e-9
+    echo "ERROR: frontend_tran case $tag stopped at $&tend s, before 25.6 ns"
+  end
   let vd = v(out_p) - v(out_n)
   let vcm = (v(out_p) + v(out_n))/2
   let vin = v(core_p) - v(core_n)
@@ -132,18 +157,18 @@ foreach code 0 15
     let vcemax = ce2max
   end
   let iccma = iccavg*1000
-  echo "tran_out_cm_v_c$code = $&cmavg"
-  echo "tran_out_cm_drop_v_c$code = $&cmdrop"
-  echo "tran_out_cm_ripple_v_c$code = $&cmrip"
-  echo "tran_out_swing_vppd_c$code = $&swing"
-  echo "tran_out_p_max_v_c$code = $&opmax"
-  echo "tran_out_p_min_v_c$code = $&opmin"
-  echo "tran_in_swing_vppd_c$code = $&inswing"
-  echo "tran_vce_min_v_c$code = $&vcemin"
-  echo "tran_vce_max_v_c$code = $&vcemax"
-  echo "tran_tail_drain_max_v_c$code = $&tpmax"
-  echo "tran_tail_drain_min_v_c$code = $&tpmin"
-  echo "tran_icc_ma_c$code = $&iccma"
+  echo "tran_out_cm_v_$tag = $&cmavg"
+  echo "tran_out_cm_drop_v_$tag = $&cmdrop"
+  echo "tran_out_cm_ripple_v_$tag = $&cmrip"
+  echo "tran_out_swing_vppd_$tag = $&swing"
+  echo "tran_out_p_max_v_$tag = $&opmax"
+  echo "tran_out_p_min_v_$tag = $&opmin"
+  echo "tran_in_swing_vppd_$tag = $&inswing"
+  echo "tran_vce_min_v_$tag = $&vcemin"
+  echo "tran_vce_max_v_$tag = $&vcemax"
+  echo "tran_tail_drain_max_v_$tag = $&tpmax"
+  echo "tran_tail_drain_min_v_$tag = $&tpmin"
+  echo "tran_icc_ma_$tag = $&iccma"
 end
 .endc
 .end

@@ -119,6 +119,23 @@ let isum = -i_sum*1e3
 let isel = -i_sel*1e3
 echo "ivcc_sum_full_code_mA = $&isum"
 echo "ivcc_tapsel_mA = $&isel"
+* transient Vce extremes of the tap-1 pair A and of tap_sel's pair A over the run after start-up
+let vq1 = v(out_p) - v(it1p)
+let vq2 = v(out_n) - v(it1p)
+let vs1 = v(t1_n) - v(x2.eA)
+let vs2 = v(t1_p) - v(x2.eA)
+meas tran vq1min min vq1 from=0.3n to=1.4n
+meas tran vq2min min vq2 from=0.3n to=1.4n
+meas tran vq1max max vq1 from=0.3n to=1.4n
+meas tran vs1min min vs1 from=0.3n to=1.4n
+meas tran vs2min min vs2 from=0.3n to=1.4n
+meas tran vs1max max vs1 from=0.3n to=1.4n
+let vcetmin = min(vq1min, vq2min)
+let vcesmin = min(vs1min, vs2min)
+echo "vce_tap1A_min_tran = $&vcetmin"
+echo "vce_tap1A_max_tran = $&vq1max"
+echo "vce_tapsel_A_min_tran = $&vcesmin"
+echo "vce_tapsel_A_max_tran = $&vs1max"
 meas tran vit1p avg v(it1p) from=0.2n to=1.4n
 echo "v_it1p = $&vit1p"
 .endc

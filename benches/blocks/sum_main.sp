@@ -51,7 +51,7 @@ CSp out_p 0 30f
 CSn out_n 0 30f
 .control
 set num_threads=1
-* full-scale tap current of one tap DAC (31 x I_lsb)
+* full-scale tap current of one tap DAC: 0.96 mA (32 x 30 uA, code -32; the DAC gives 0.97 - 1.02 mA there)
 set itf = 0.96e-3
 * code 0: no tap current
 op
@@ -84,6 +84,11 @@ echo "main_gain = $&glin"
 echo "main_gain_db = $&gain_db"
 echo "main_bw_pins_GHz = $&bwp"
 echo "main_bw_from_source_GHz = $&bws"
+* input capacitance per side (differential drive) at 5 GHz, from the current through the 200 ohm source
+let iin = (v(inpx) - v(in_p))/200
+let cin = imag(iin/v(in_p))/(2*pi*frequency)*1e15
+meas ac cin_5g find cin at=5g
+echo "cin_per_side_fF_5GHz = $&cin_5g"
 * Linearity: DC transfer of the main path
 dc Vd -0.3 0.3 0.01
 let vo = v(out_p)-v(out_n)
@@ -98,7 +103,8 @@ let compr = (1 - glarge/gsmall)*100
 echo "gain_small_dc = $&gsmall"
 echo "gain_at_400mVppd = $&glarge"
 echo "compression_400mVppd_pct = $&compr"
-echo "main_out_at_200mV_in_mV = $&vo_p200"
+let vo200 = vo_p200*1e3
+echo "main_out_at_200mV_in_mV = $&vo200"
 * Tap gain: tap 1 current in it1p with t1 = +1 (t1_p high) pulls out_p down
 alter I1p dc = 100u
 op
@@ -109,7 +115,7 @@ alter I1p dc = $itf
 alter I2p dc = $itf
 op
 let vof = v(out_p)-v(out_n)
-let tgf = (vof - $vo0v)/2
+let tgf = (vof - $vo0v)/2*1e3
 let cmf = ((v(out_p)+v(out_n))/2 - v(vcc))*1e3
 let dcm = (cmf - $cm0v)/(2*$itf*1e3)
 let ifull = -i(Vvcc)*1e3
@@ -141,8 +147,8 @@ let vcem = v(out_n) - v(x1.em1)
 let vcet = v(out_n) - v(it1p)
 let vcemoff = v(out_p) - v(x1.em2)
 let vcetoff = v(out_p) - v(it1p)
-let omin = v(out_n) - v(vcc)
-echo "out_min_rel_vcc = $&omin"
+let omin = (v(out_n) - v(vcc))*1e3
+echo "out_min_rel_vcc_mV = $&omin"
 echo "vce_main_on_min = $&vcem"
 echo "vce_tap_on_min = $&vcet"
 echo "vce_main_off = $&vcemoff"

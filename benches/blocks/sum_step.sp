@@ -18,7 +18,7 @@ Vt2p t2px 0 {vcc}
 Vt2n t2nx 0 {vcc-0.25}
 Rt2p t2px t2_p 284
 Rt2n t2nx t2_n 284
-* Tap currents: tap 1 at full scale (31 x I_lsb) in it1p, tap 2 at full scale in it2p
+* Tap currents: ideal sinks at full scale, 0.96 mA (32 x 30 uA), tap 1 in it1p, tap 2 in it2p
 I1p it1p 0 0.96m
 I1n it1n 0 0
 I2p it2p 0 0.96m

@@ -94,5 +94,21 @@ meas tran outb_hi max v(out_p) from=0.9n to=1.0n
 meas tran outb_lo min v(out_p) from=1.2n to=1.3n
 let swingb = (outb_hi - outb_lo)*1e3
 echo "swing_b_se_mV = $&swingb"
+* isolation: b selected and held static (b_p high), a toggling; peak-to-peak output disturbance from a
+let vcv = v(vcc)[0]
+let vcl = v(vcc)[0] - 0.25
+alter @Vbp[pulse] = [ $&vcv $&vcv 0 25e-12 25e-12 275e-12 600e-12 ]
+alter @Vbn[pulse] = [ $&vcl $&vcl 0 25e-12 25e-12 275e-12 600e-12 ]
+tran 0.5p 1.6n
+let voi = v(out_p) - v(out_n)
+meas tran voi_max max voi from=0.4n to=1.6n
+meas tran voi_min min voi from=0.4n to=1.6n
+let feed = (voi_max - voi_min)*1e3
+echo "feedthrough_from_deselected_mVppd = $&feed"
+* settled part: output 150 ps after a's edges (a crosses at 0.5, 0.7, 0.9 ns ...)
+meas tran vs1 find voi at=0.65n
+meas tran vs2 find voi at=0.85n
+let feeds = abs(vs1 - vs2)*1e3
+echo "feedthrough_settled_mV = $&feeds"
 .endc
 .end

@@ -29,18 +29,25 @@ import measure  # noqa: E402
 import tx  # noqa: E402
 
 UI = 100e-12
-NBITS = 448            # 44.8 ns: about 12 words, of which the first ones are settling
-SETTLE_WORDS = 3       # words skipped before counting (start-up, pipeline fill)
+NBITS = 512            # 51.2 ns: 16 words; the first ones come during power-up and pipeline fill
+# A shorter run while designing only (never in CI): CRESTRX_LANE_BITS=96 signoff sim ...
+NBITS = int(os.environ.get("CRESTRX_LANE_BITS", NBITS))
+SETTLE_WORDS = 4       # words skipped before counting (power-up, pipeline fill)
 SEED = 0x7F            # PRBS7 start state
 BIT_RATE = 10e9
 
 # Codes chosen by hand from a first peak-distortion estimate (docs/codes.md), per corner, and
 # the bench clock's delay that puts the samplers' edge at the summer eye's centre.
 CODES = {
-    "tt":   dict(ctle=15, tap1=0, tap2=0, dlev=0, ck_delay=0.0e-12),
-    "slow": dict(ctle=15, tap1=0, tap2=0, dlev=0, ck_delay=0.0e-12),
-    "fast": dict(ctle=15, tap1=0, tap2=0, dlev=0, ck_delay=0.0e-12),
+    "tt":   dict(ctle=10, tap1=26, tap2=-5, dlev=0, ck_delay=34e-12),
+    "slow": dict(ctle=10, tap1=26, tap2=-5, dlev=0, ck_delay=34e-12),
+    "fast": dict(ctle=10, tap1=26, tap2=-5, dlev=0, ck_delay=34e-12),
 }
+
+
+# The samplers' clock is cka at clk_buf's output: the even summer is sampled on its rising
+# edge, the odd one on its falling edge.
+VECTORS = dict(measure.LANE_VECTORS, clock=("v(xlane.cka_p)", "v(xlane.cka_n)"))
 
 
 def bits_of(value, n):
@@ -57,7 +64,7 @@ def code_sources(name, value, n, vdd_node="vdd_b"):
     return lines
 
 
-def write_deck(run, header, netlist, corner, codes):
+def write_deck(run, header, netlist, corner, codes, vcc):
     bits = tx.prbs7(NBITS, SEED)
     (run / "tx_prbs7.sp").write_text("\n".join(tx.pwl_lines(bits, ui=UI, name="tx_prbs7")) + "\n")
     t_stop = NBITS * UI
@@ -66,24 +73,29 @@ def write_deck(run, header, netlist, corner, codes):
         f".include {header}",
         f".include {netlist}",
     ]
-    for f in ["slicers.sp", "spare_dec.sp", "demux8.sp", "deser4.sp", "wordclk.sp", "bias.sp",
-              "crestrx_lane.sp"]:
+    for f in ["slicers.sp", "spare_dec.sp", "demux8.sp", "bias.sp", "crestrx_lane.sp"]:
         lines.append(f".include {ROOT / 'spice' / f}")
     lines.append(f".include {ROOT / 'channel' / 'channel.sp'}")
     lines += [
-        "* supplies of the IP (their currents give the energy) and the bench's own supply",
+        "* supplies of the IP (their currents give the energy) and the bench's own supply. The",
+        "* lane powers up: the transient starts from zero (uic) under its supplies, since the",
+        "* TSPC deserialiser's dynamic nodes have no DC operating point. The bench's 100 nF",
+        "* AC-coupling capacitors (data and clock) start charged to the receiver's input common",
+        "* mode (0.8 vcc) with their source side below ground, so the receiver side starts at 0",
+        "* and both sides reach their DC levels within a few ns through the 50 ohm sources.",
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
         "vvdd_b vdd_b 0 {vdd}",
-        "* transmitter: Thevenin +-0.4 V per side behind 50 ohm, AC-coupled by board capacitors",
+        f".ic v(chp)={-0.8 * vcc:.4f} v(chn)={-0.8 * vcc:.4f} v(ckp_r)={-0.8 * vcc:.4f} v(ckn_r)={-0.8 * vcc:.4f}",
+        "* transmitter: Thevenin +-0.4 V per side behind 50 ohm; the channel; board AC-coupling capacitors",
         f".include {run / 'tx_prbs7.sp'}",
         "xtx txp txn tx_prbs7",
-        "ccp txp chp 100n",
-        "ccn txn chn 100n",
-        "xch chp chn rxp rxn channel",
-        "* 5 GHz clock, 50 ohm per side, 30 ps edges, AC-coupled into clk_buf's own termination",
-        f"vckp ckp_s 0 pulse(-0.3 0.3 {codes['ck_delay']:.4e} 30p 30p 70p 200p)",
-        f"vckn ckn_s 0 pulse(0.3 -0.3 {codes['ck_delay']:.4e} 30p 30p 70p 200p)",
+        "xch txp txn chp chn channel",
+        "ccp chp rxp 100n",
+        "ccn chn rxn 100n",
+        "* 5 GHz clock: +-0.25 V a side behind 50 ohm (500 mVppd into clk_buf's 100 ohm), 30 ps edges, AC-coupled",
+        f"vckp ckp_s 0 pulse(-0.25 0.25 {codes['ck_delay']:.4e} 30p 30p 70p 200p)",
+        f"vckn ckn_s 0 pulse(0.25 -0.25 {codes['ck_delay']:.4e} 30p 30p 70p 200p)",
         "rckp ckp_s ckp_r 50",
         "rckn ckn_s ckn_r 50",
         "cckp ckp_r ck_p 100n",
@@ -113,15 +125,18 @@ def write_deck(run, header, netlist, corner, codes):
     lines.append(f"xlane rxp rxn ck_p ck_n iref vcc vdd 0 {codes_ports} {outs} crestrx_lane")
     vecs = ([f"v(d{k})" for k in range(32)] + ["v(ck312)",
             "v(xlane.se_p)", "v(xlane.se_n)", "v(xlane.so_p)", "v(xlane.so_n)",
-            "v(ck_p)", "v(ck_n)", "i(vvcc)", "i(vvdd)"])
+            "v(xlane.cka_p)", "v(xlane.cka_n)", "i(vvcc)", "i(vvdd)"])
     lines += [
+        "* 1 Gohm from every node to ground (nA at these voltages) keeps no node floating, and KLU",
+        "* solves the large matrix faster (docs/notes/lane-simulation-cost.md)",
+        ".option rshunt=1e9 klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
         "save " + " ".join(vecs),
-        f"tran 1p {t_stop:.4e} 0 2p",
+        f"tran 1p {t_stop:.4e} 0 5p uic",
         f"wrdata {run / 'lane.dat'} " + " ".join(vecs),
         ".endc",
         ".end",
@@ -139,7 +154,7 @@ def main():
     vcc = float(os.environ["SIGNOFF_VCC"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     codes = CODES.get(corner, CODES["tt"])
-    sent = write_deck(run, header, netlist, corner, codes)
+    sent = write_deck(run, header, netlist, corner, codes, vcc)
     log = run / "lane.log"
     with open(log, "w") as fh:
         r = subprocess.run(["ngspice", "-b", str(run / "lane.sp")], cwd=run, stdout=fh,
@@ -149,7 +164,8 @@ def main():
         sys.stderr.write(text[-3000:])
         sys.exit("lane: ngspice failed, see lane.log")
     res = measure.lane_figures(run / "lane.dat", sent, vcc=vcc, vdd=vdd, ui=UI,
-                               settle_words=SETTLE_WORDS, bit_rate=BIT_RATE)
+                               settle_words=SETTLE_WORDS, bit_rate=BIT_RATE,
+                               vectors=VECTORS)
     for k in ["bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"]:
         print(f"{k} = {res[k]:.6g}")
     for k, v in res.items():

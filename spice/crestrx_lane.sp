@@ -1,0 +1,102 @@
+* crestrx_lane: one 10 Gb/s NRZ receiver lane, pads to the 32-bit CMOS word at 312.5 MHz.
+* Hand-written SPICE level above the xschem leaf cells and the levels in spice/ (slicers.sp,
+* spare_dec.sp, demux8.sp, bias.sp). Ports, levels and clocking:
+* docs/architecture.md. Codes are 1.2 V CMOS static levels, LSB first.
+*
+* Not yet in this level: mon (the monitors) and cm_replica (the replica common mode). Until
+* cm_replica lands, each lat_in's cm input is tied to vcc and cal[4:0] must stay low.
+.subckt crestrx_lane rxp rxn ck_p ck_n iref vcc vdd vss
++ ctle0 ctle1 ctle2 ctle3
++ tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5
++ tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5
++ dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
++ trim_de0 trim_de1 trim_de2 trim_de3 trim_de4 trim_de5
++ trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5
++ trim_ee0 trim_ee1 trim_ee2 trim_ee3 trim_ee4 trim_ee5
++ trim_eo0 trim_eo1 trim_eo2 trim_eo3 trim_eo4 trim_eo5
++ trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 trim_s5
++ spare_pos0 spare_pos1 spare_pos2 cal0 cal1 cal2 cal3 cal4 pd_tap2 pd_err
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 ck312
+
+* ---- bias: a 100 uA current into every ib pin, and the termination's vtt ----
+* ib0 ctle | ib1 ib2 summers e o | ib3..ib6 tap DACs t1e t1o t2e t2o | ib7 ib8 tap_sel e o
+* ib9 ib10 data_sel e o | ib11..ib18 latches D_e L2_e D_o L2_o E_e E_o S L2_S
+* ib19..ib23 trim DACs de do ee eo s | ib24 clk_buf | ib25..ib32 demux8 | ib33..ib47 spare
+xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15
++ ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23 ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31
++ ib32 ib33 ib34 ib35 ib36 ib37 ib38 ib39 ib40 ib41 ib42 ib43 ib44 ib45 ib46 ib47
++ vtt vcc vdd vss bias
+
+* ---- input: pads with ESD, 100 ohm termination, CTLE ----
+xpadp rxp in_p vcc vss rx_pad
+xpadn rxn in_n vcc vss rx_pad
+xterm in_p in_n vtt vss rx_term
+xctle in_p in_n ct_p ct_n ctle0 ctle1 ctle2 ctle3 ib0 vcc vdd vss ctle
+
+* ---- the two half-rate summers; tap 1 from the other half, tap 2 from this half's data_sel ----
+xsume ct_p ct_n t1e_p t1e_n de_p de_n se_p se_n it1pe it1ne it2pe it2ne ib1 vcc vss dfe_sum
+xsumo ct_p ct_n t1o_p t1o_n do_p do_n so_p so_n it1po it1no it2po it2no ib2 vcc vss dfe_sum
+xt1e tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 vss ib3 it1pe it1ne vdd vss tap_dac
+xt1o tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 vss ib4 it1po it1no vdd vss tap_dac
+xt2e tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2 ib5 it2pe it2ne vdd vss tap_dac
+xt2o tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2 ib6 it2po it2no vdd vss tap_dac
+* tap 1 of summer e is the odd decision (D_o, or the spare standing in for D_o), and vice versa
+xtse qdo_p qdo_n qs_p qs_n sel_do t1e_p t1e_n ib7 vcc vdd vss tap_sel
+xtso qde_p qde_n qs_p qs_n sel_de t1o_p t1o_n ib8 vcc vdd vss tap_sel
+* data_sel: each half's L2 decision, or the spare's; feeds the demultiplexer and tap 2
+xdse q2de_p q2de_n q2s_p q2s_n sel_de de_p de_n ib9 vcc vdd vss tap_sel
+xdso q2do_p q2do_n q2s_p q2s_n sel_do do_p do_n ib10 vcc vdd vss tap_sel
+
+* ---- slicers; clocks: cka for the first latches, ckb for the L2s ----
+* D_e and E_e sample on the rising edge of ck: transparent while ck is low, so their clock
+* pins take cka swapped. D_o and E_o take it straight. Each L2 takes the opposite of its latch.
+xde se_p se_n se_p se_n vcc vss cal0 cka_n cka_p ckb_p ckb_n qde_p qde_n q2de_p q2de_n
++ trim_de0 trim_de1 trim_de2 trim_de3 trim_de4 trim_de5 vss ib11 ib12 ib19 vcc vdd vss slicer_d
+xdo so_p so_n so_p so_n vcc vss cal1 cka_p cka_n ckb_n ckb_p qdo_p qdo_n q2do_p q2do_n
++ trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5 vss ib13 ib14 ib20 vcc vdd vss slicer_d
+xee se_p se_n se_p se_n vcc vss cal2 cka_n cka_p qee_p qee_n
++ trim_ee0 trim_ee1 trim_ee2 trim_ee3 trim_ee4 trim_ee5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
++ pd_err ib15 ib21 vcc vdd vss slicer_e
+xeo so_p so_n so_p so_n vcc vss cal3 cka_p cka_n qeo_p qeo_n
++ trim_eo0 trim_eo1 trim_eo2 trim_eo3 trim_eo4 trim_eo5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
++ pd_err ib16 ib22 vcc vdd vss slicer_e
+* spare: summer e (selb low) or o; edge1 high = transparent while ck low (an even position)
+xsp se_p se_n so_p so_n vcc s_odd cal4 cka_p cka_n s_even s_odd qs_p qs_n q2s_p q2s_n
++ trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 trim_s5 levs0 levs1 levs2 levs3 levs4 levs5
++ vss ib17 ib18 ib23 vcc vdd vss slicer_s
+xdec spare_pos0 spare_pos1 spare_pos2 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
++ sel_de sel_do s_odd s_even s_err levs0 levs1 levs2 levs3 levs4 levs5 vdd vss spare_dec
+
+* ---- clocks ----
+xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf
+
+* ---- demultiplexer to eight 1.25 Gb/s streams, CML to CMOS, 1:4 in CMOS ----
+* demux8 takes the 5 GHz clock ckb; its streams s0..s7 carry bits 8m+0 .. 8m+7
+xdmx de_p de_n do_p do_n ckb_p ckb_n s0_p s0_n s1_p s1_n s2_p s2_n s3_p s3_n
++ s4_p s4_n s5_p s5_n s6_p s6_n s7_p s7_n c125_p c125_n ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32
++ vcc vss demux8
+* CML to CMOS: the eight streams (CML-H) through cml2cmos, the 1.25 GHz clock (CML-L, from the
+* divider's followers) through cml2cmos_l, the same cell less its first follower, so they track.
+* The streams change just after the rising edge of c125; deser4 samples on the falling edge of
+* its ck (half a 1.25 GHz period later), wordclk counts on the rising edge.
+xc2c0 s0_p s0_n ds0 vcc vdd vss cml2cmos
+xc2c1 s1_p s1_n ds1 vcc vdd vss cml2cmos
+xc2c2 s2_p s2_n ds2 vcc vdd vss cml2cmos
+xc2c3 s3_p s3_n ds3 vcc vdd vss cml2cmos
+xc2c4 s4_p s4_n ds4 vcc vdd vss cml2cmos
+xc2c5 s5_p s5_n ds5 vcc vdd vss cml2cmos
+xc2c6 s6_p s6_n ds6 vcc vdd vss cml2cmos
+xc2c7 s7_p s7_n ds7 vcc vdd vss cml2cmos
+xc2ck c125_p c125_n ck125 vcc vdd vss cml2cmos_l
+xwck ck125 ckl ck312 vdd vss wordclk
+* deser4 i: q0..q3 = bits 8m+i of four successive m, so d[8k+i] = q_k of deser4 i
+xdes0 ds0 ck125 ckl d0 d8 d16 d24 vdd vss deser4
+xdes1 ds1 ck125 ckl d1 d9 d17 d25 vdd vss deser4
+xdes2 ds2 ck125 ckl d2 d10 d18 d26 vdd vss deser4
+xdes3 ds3 ck125 ckl d3 d11 d19 d27 vdd vss deser4
+xdes4 ds4 ck125 ckl d4 d12 d20 d28 vdd vss deser4
+xdes5 ds5 ck125 ckl d5 d13 d21 d29 vdd vss deser4
+xdes6 ds6 ck125 ckl d6 d14 d22 d30 vdd vss deser4
+xdes7 ds7 ck125 ckl d7 d15 d23 d31 vdd vss deser4
+.ends crestrx_lane

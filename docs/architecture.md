@@ -11,8 +11,8 @@ rxp/rxn ─ rx_pad ×2 ─ rx_term ─ ctle ─┬─ dfe_sum e ─ lat_in D_e �
                                       ├─ dfe_sum o  (mirror, other clock edge)
                                       └─ spare S: lat_in S (summer e or o, or cm) ─ latch S (edge select) ─ L2 S
 ck_p/ck_n 5 GHz ─ clk_buf ─ cka (samplers), ckb (L2s, divider) ─ cml_div2 5→2.5 ─ cml_div2 2.5→1.25
-data_sel e/o ─ cml_demux12 (2.5 GHz, I/Q) ─ cml_demux12 ×2 (1.25 GHz) ─ 8 × 1.25 Gb/s
-  ─ cml2cmos ×8 (+1 for the 1.25 GHz clock) ─ deser4 ×8 with one wordclk ─ d[31:0], ck312
+data_sel e/o ─ cml_demux12 (2.5 GHz, I for e, Q for o) ─ cml_demux12 ×4 (1.25 GHz) ─ 8 × 1.25 Gb/s
+  ─ cml2cmos ×8 (cml2cmos_l for the 1.25 GHz clock) ─ deser4 ×8 with one wordclk ─ d[31:0], ck312
 iref ─ bias ─ one 100 uA current into every ib / iref_in pin; vtt for the termination
 ```
 
@@ -55,8 +55,13 @@ complement (bit 5 the sign).
   D_e, which holds b(2k) through the whole next period.
 - The demux's first level of each half samples that half's L2 output in the middle of its
   200 ps eye, with the divider's I phase for e and Q phase for o (or as the demux documents).
-- All eight 1.25 Gb/s streams change on one 1.25 GHz edge; the CMOS side samples them half a
-  1.25 GHz period away from it.
+- All eight 1.25 Gb/s streams change just after the rising edge of ck1g25 (demux8 retimes its
+  last level on it); each deser4 samples on the falling edge of its CMOS clock, half a 1.25 GHz
+  period later. The clock reaches the CMOS side through cml2cmos_l (ck1g25 is at CML-L), the
+  streams through cml2cmos, so their delays track (159 to 282 ps over the corners).
+- wordclk counts on the rising edge of the CMOS clock; its ckl (312.5 MHz) rises about 300 ps
+  after that edge, between two shift-register updates, and loads every deser4's output register;
+  ck312 rises in the middle of the 3.2 ns during which d[31:0] is stable.
 
 ## Ports (subcircuit port order = pin order in the schematic)
 | block | ports | notes |
@@ -75,8 +80,10 @@ complement (bit 5 the sign).
 | `cml_div2` | `ck_p ck_n q_p q_n qb_p qb_n ib vcc vss` | ÷2; q (master) and qb (slave) in quadrature, CML-L |
 | `cml_demux12` | `d_p d_n ck_p ck_n a_p a_n b_p b_n ib vcc vss` | CML 1:2; both outputs change on the same clock edge |
 | `cml2cmos` | `in_p in_n out vcc vdd vss` | CML-H to 1.2 V CMOS, up to 1.25 Gb/s |
-| `deser4` (SPICE, kit standard cells) | `d ck ld q0 q1 q2 q3 vdd vss` | CMOS 1:4; q0 the oldest bit |
-| `wordclk` (SPICE, kit standard cells) | `ck ld ck312 vdd vss` | ÷4: load strobe for every deser4, and the 312.5 MHz word clock |
+| `cml2cmos_l` | `in_p in_n out vcc vdd vss` | the same for a CML-L input (one emitter follower fewer): the 1.25 GHz clock |
+| `demux8` (SPICE) | `de_p de_n do_p do_n ck_p ck_n s0_p s0_n … s7_p s7_n ck1g25_p ck1g25_n ib0 … ib7 vcc vss` | two cml_div2, six cml_demux12; ck is clk_buf's ckb |
+| `deser4` | `d ck ckl q0 q1 q2 q3 vdd vss` | CMOS 1:4 of TSPC flip-flops: shift on the falling edge of ck, output register on the rising edge of ckl; q0 the oldest bit |
+| `wordclk` | `ck ckl ck312 vdd vss` | ÷4 Johnson counter (no reset, no unused state): ckl for every deser4, and the 312.5 MHz word clock |
 | `bias` (SPICE of leaf cells) | `iref ib0 … ibN vtt vcc vdd vss` | 100 uA into each output pin; vtt from vcc |
 
 ## Bit order at the word
@@ -93,5 +100,14 @@ divider's start-up state moves the word boundary only (a lag), never the order.
   with the delay of a regular slicer.
 - `cml_latch` has a `pd` pin for the low-power mode, `lat_in` takes a second input `b` (the spare
   chooses summer e or o) and needs vdd for its switch drivers.
-- `deser4` takes a shared load strobe `ld` from one `wordclk`, so the eight streams can never
-  start in different word phases.
+- `deser4` takes a shared load clock `ckl` from one `wordclk`, so the eight streams can never
+  start in different word phases. Both are transistor-level xschem cells (TSPC flip-flops):
+  built of the kit's standard cells the deserialiser put about 2,600 PSP transistors into the
+  lane's transient, which made the lane bench several times slower
+  (docs/notes/deser4-lean-ckl-chain-late.md and lane-simulation-cost.md).
+- The second demultiplexer level has four cml_demux12 (two a half), not two.
+- Open: the error slicers' `lev` threshold comes from current sunk at the latch output and is
+  linear only to about code 24 (90 mV) at tt; its range and the place of the level are to be
+  settled with the error slicers' use (SS-LMS).
+- vtt is 0.8 vcc from a 1.6 kohm (Thevenin) divider in bias_core: the CTLE needs vtt within
+  vcc − 0.4 to vcc − 0.6 V with its base current (up to 24 uA at the slow corner).
