@@ -29,17 +29,20 @@ import measure  # noqa: E402
 import tx  # noqa: E402
 
 UI = 100e-12
-NBITS = 512            # 51.2 ns: 16 words; the first ones come during power-up and pipeline fill
+NBITS = 380            # 38 ns: 12 words at ck312; the first come before the pipeline is full
 # A shorter run while designing only (never in CI): CRESTRX_LANE_BITS=96 signoff sim ...
 NBITS = int(os.environ.get("CRESTRX_LANE_BITS", NBITS))
-SETTLE_WORDS = 4       # words skipped before counting (power-up, pipeline fill)
+SETTLE_WORDS = 3       # words skipped before counting (start-up, pipeline fill)
 SEED = 0x7F            # PRBS7 start state
 BIT_RATE = 10e9
 
 # Codes chosen by hand from a first peak-distortion estimate (docs/codes.md), per corner, and
-# the bench clock's delay that puts the samplers' edge at the summer eye's centre.
+# the bench clock's delay that puts the samplers' edge at the summer eye's centre (there is no
+# CDR yet). At tt the delay was moved from 34 ps (the pulse estimate) to 68 ps after a 200-bit
+# run found both summers' eye centres 34 ps after the clock edge; slow and fast keep the
+# estimate until they are tuned there (lane_codes in signoff/pending).
 CODES = {
-    "tt":   dict(ctle=10, tap1=26, tap2=-5, dlev=0, ck_delay=34e-12),
+    "tt":   dict(ctle=10, tap1=26, tap2=-5, dlev=0, ck_delay=68e-12),
     "slow": dict(ctle=10, tap1=26, tap2=-5, dlev=0, ck_delay=34e-12),
     "fast": dict(ctle=10, tap1=26, tap2=-5, dlev=0, ck_delay=34e-12),
 }
@@ -64,7 +67,82 @@ def code_sources(name, value, n, vdd_node="vdd_b"):
     return lines
 
 
-def write_deck(run, header, netlist, corner, codes, vcc):
+STARTUP = ("xdes", "xwck")     # instances of the CMOS deserialiser and its word counter
+
+
+def preop_ic(run, deck_text):
+    """Node voltages for the lane's start: an operating point of the same deck with the eight
+    deser4 and the wordclk stood in by 1 kohm loads on their outputs. The TSPC flip-flops'
+    dynamic nodes have no DC solution under a static clock (the full lane's own operating point
+    failed to converge), so the full run holds every other node at these values while its
+    operating point is solved (SPICE .ic without uic) and releases them at t = 0; only the
+    deserialiser's own nodes are solved then. The first words, which it fills, are skipped."""
+    lane_text = (ROOT / "spice" / "crestrx_lane.sp").read_text()
+    lines = []
+    for line in lane_text.splitlines():
+        tok = line.split()
+        if tok and tok[0].startswith("xdes"):
+            lines += [f"r_{tok[0]}_{q} {q} vss 1k" for q in tok[4:8]]
+        elif tok and tok[0].startswith("xwck"):
+            lines += ["r_xwck_ckl ckl vss 1k", "r_xwck_ck312 ck312 vss 1k"]
+        else:
+            lines.append(line)
+    (run / "lane_preop.sp").write_text("\n".join(lines) + "\n")
+    pre = deck_text.replace(f".include {ROOT / 'spice' / 'crestrx_lane.sp'}",
+                            f".include {run / 'lane_preop.sp'}")
+    a, b = pre.index(".control"), pre.index(".endc")
+    pre = pre[:a] + (".control\nset num_threads=1\nop\nset filetype=ascii\n"
+                     f"write {run / 'preop.raw'}\n") + pre[b:]
+    # The AC-coupling capacitors must hold the sources' mean (0 V), not their level at t = 0
+    # (the first bit, the clock's low level): here the transmitter and the clock are at 0 V.
+    keep = []
+    for line in pre.splitlines():
+        if line.startswith(".ic "):
+            continue
+        if line.startswith("xtx "):
+            keep += ["rtx0p txp 0 50", "rtx0n txn 0 50"]
+        elif line.startswith(("vckp ", "vckn ")):
+            keep.append(" ".join(line.split()[:3]) + " 0")
+        else:
+            keep.append(line)
+    pre = "\n".join(keep) + "\n"
+    (run / "preop.sp").write_text(pre)
+    with open(run / "preop.log", "w") as fh:
+        r = subprocess.run(["ngspice", "-b", str(run / "preop.sp")], cwd=run, stdout=fh,
+                           stderr=subprocess.STDOUT)
+    raw = run / "preop.raw"
+    if r.returncode != 0 or not raw.exists():
+        sys.exit("lane: the operating point without the deserialiser failed, see preop.log")
+    names, values, part = [], [], None
+    for line in raw.read_text().splitlines():
+        if line.startswith("Variables:"):
+            part = "vars"
+            continue
+        if line.startswith("Values:"):
+            part = "vals"
+            continue
+        tok = line.split()
+        if part == "vars" and len(tok) >= 3:
+            names.append((tok[1], tok[2]))
+        elif part == "vals" and tok:
+            values.append(float(tok[-1]))
+    if len(values) != len(names) or not names:
+        sys.exit("lane: preop.raw could not be read")
+    ics = []
+    skip_out = {f"d{k}" for k in range(32)} | {"ck312", "xlane.ckl"}
+    for (name, kind), v in zip(names, values):
+        node = name[2:-1] if name.startswith("v(") else name
+        if kind != "voltage" or "#" in node or node in skip_out:
+            continue
+        if any(node.startswith(f"xlane.{p}") for p in STARTUP):
+            continue
+        ics.append(f"v({node})={v:.6g}")
+    if len(ics) < 100:
+        sys.exit("lane: too few node voltages in preop.raw")
+    return [".ic " + " ".join(ics[k:k + 8]) for k in range(0, len(ics), 8)]
+
+
+def write_deck(run, header, netlist, corner, codes):
     bits = tx.prbs7(NBITS, SEED)
     (run / "tx_prbs7.sp").write_text("\n".join(tx.pwl_lines(bits, ui=UI, name="tx_prbs7")) + "\n")
     t_stop = NBITS * UI
@@ -77,16 +155,14 @@ def write_deck(run, header, netlist, corner, codes, vcc):
         lines.append(f".include {ROOT / 'spice' / f}")
     lines.append(f".include {ROOT / 'channel' / 'channel.sp'}")
     lines += [
-        "* supplies of the IP (their currents give the energy) and the bench's own supply. The",
-        "* lane powers up: the transient starts from zero (uic) under its supplies, since the",
-        "* TSPC deserialiser's dynamic nodes have no DC operating point. The bench's 100 nF",
-        "* AC-coupling capacitors (data and clock) start charged to the receiver's input common",
-        "* mode (0.8 vcc) with their source side below ground, so the receiver side starts at 0",
-        "* and both sides reach their DC levels within a few ns through the 50 ohm sources.",
+        "* supplies of the IP (their currents give the energy) and the bench's own supply",
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
         "vvdd_b vdd_b 0 {vdd}",
-        f".ic v(chp)={-0.8 * vcc:.4f} v(chn)={-0.8 * vcc:.4f} v(ckp_r)={-0.8 * vcc:.4f} v(ckn_r)={-0.8 * vcc:.4f}",
+        "* wordclk's Johnson counter is a loop of TSPC flip-flops with no DC operating point under",
+        "* a static clock: its two state nodes are held at state 00 while the operating point is",
+        "* solved, and released when the transient starts (SPICE .ic without uic)",
+        ".ic v(xlane.xwck.a)=0 v(xlane.xwck.b)=0",
         "* transmitter: Thevenin +-0.4 V per side behind 50 ohm; the channel; board AC-coupling capacitors",
         f".include {run / 'tx_prbs7.sp'}",
         "xtx txp txn tx_prbs7",
@@ -136,7 +212,7 @@ def write_deck(run, header, netlist, corner, codes, vcc):
         "set wr_vecnames",
         "option numdgt=12",
         "save " + " ".join(vecs),
-        f"tran 1p {t_stop:.4e} 0 5p uic",
+        f"tran 1p {t_stop:.4e} 0 5p",
         f"wrdata {run / 'lane.dat'} " + " ".join(vecs),
         ".endc",
         ".end",
@@ -154,7 +230,10 @@ def main():
     vcc = float(os.environ["SIGNOFF_VCC"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     codes = CODES.get(corner, CODES["tt"])
-    sent = write_deck(run, header, netlist, corner, codes, vcc)
+    sent = write_deck(run, header, netlist, corner, codes)
+    deck = (run / "lane.sp").read_text()
+    ics = preop_ic(run, deck)
+    (run / "lane.sp").write_text(deck.replace(".control", "\n".join(ics) + "\n.control", 1))
     log = run / "lane.log"
     with open(log, "w") as fh:
         r = subprocess.run(["ngspice", "-b", str(run / "lane.sp")], cwd=run, stdout=fh,

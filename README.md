@@ -25,7 +25,16 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff` runs on the schematic netlists (no block is drawn yet: nothing here is
+from an extracted layout). The lane run is one ngspice transient of the whole receiver:
+transmitter, channel, pads, every block of the data path and the CMOS deserialiser as
+transistors. A short run proves no low error rate: the bit counts are given.
+
+RESULTS_ROWS
+
+Not built yet, and so not judged: the offset calibration (monitors, replica common mode, spare
+rotation), the logic, the model, the low-power mode, the drawn block and the flow. Every such
+row and part is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 

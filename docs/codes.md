@@ -33,4 +33,6 @@ list until the logic finds them on the model.
 
 The bench clock's delay puts the samplers' edge at the pulse peak: the peak comes 2059.7 ps
 after the bit leaves the transmitter, the bench clock crosses 15 ps after its delay and clk_buf
-adds about 6 ps, so a delay of 34 ps puts the rising edge of cka near 2060 ps modulo 200 ps.
+adds about 6 ps, so a delay of 34 ps was to put the rising edge of cka near 2060 ps modulo 200
+ps. A 200-bit lane run then found both eye centres 34 ps after the clock edge at the samplers,
+so the typical corner uses 68 ps (docs/notes/lane-clock-phase.md).

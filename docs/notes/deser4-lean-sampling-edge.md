@@ -1,6 +1,6 @@
 # deser4 lean: the shift register samples on the falling edge of ck, not the rising edge
 
-What the brief asked: a shift register on the rising edge of ck, with the eight streams changing 20-60 ps
+What was first planned: a shift register on the rising edge of ck, with the eight streams changing 20-60 ps
 after the rising edge of ck (the converters' delay after the CML streams change on the same 1.25 GHz edge).
 
 Why not: sampling on the rising edge would leave 20 ps of hold (less the clock's own distribution and any
@@ -10,7 +10,7 @@ on the data edge. The contract (docs/architecture.md, Clocking) says "the CMOS s
 
 What was done: deser4 inverts ck locally (one inverter, ckn) and clocks its four positive-edge TSPC shift
 flops with ckn, so the stream is sampled on the falling edge of ck, about 400 ps after it changed and 400 ps
-before it changes again. The relation the brief wants between the two registers is kept: wordclk's ckl
+before it changes again. The planned relation between the two registers is kept: wordclk's ckl
 changes on the RISING edge of ck, so the output register loads half a ck period away from the shift
 register's update (figures in benches/blocks/deserlean_tb.sp: deser4_ckl_after_shift_clock_ps and
 deser4_shift_clock_after_ckl_ps).
