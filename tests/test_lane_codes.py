@@ -17,3 +17,15 @@ def test_sources_follow_the_code():
     assert lines[0] == "r_tap2_0 vdd_b tap2_0 1k"
     assert lines[2] == "r_tap2_2 0 tap2_2 1k"
     assert len(lines) == 6 and all(l.endswith(" 1k") for l in lines)
+
+
+def test_one_prbs_period_of_lags_finds_the_physical_alignment():
+    import measure
+    sent = lane.tx.prbs7(380, lane.SEED)
+    rx = [0] * 90 + sent[:326]                 # the lane's latency: 90 bits
+    rx[400] ^= 1                               # one late error, so a later period is not "better"
+    rx[401] ^= 1
+    a = measure.align(rx, sent, 128, skip_words=3, lags=lane.LAGS)
+    assert a.lag == -90 and a.errors == 2 and a.ties == 1
+    assert a.compared == 416 - 96              # every bit after the skipped words
+    assert len(lane.LAGS) == 127

@@ -35,6 +35,10 @@ NBITS = int(os.environ.get("CRESTRX_LANE_BITS", NBITS))
 SETTLE_WORDS = 3       # words skipped before counting (start-up, pipeline fill)
 SEED = 0x7F            # PRBS7 start state
 BIT_RATE = 10e9
+# PRBS7 repeats every 127 bits, so lags a period apart compare the same bits: the search covers
+# one period of latency (0 to 12.6 ns from the transmitter to the word), where the lane's own
+# latency lies (about 9 ns), and so finds the one alignment that compares the most bits.
+LAGS = range(-126, 1)
 
 # Codes chosen by hand from a first peak-distortion estimate (docs/codes.md), per corner, and
 # the bench clock's delay that puts the samplers' edge at the summer eye's centre (there is no
@@ -244,7 +248,7 @@ def main():
         sys.exit("lane: ngspice failed, see lane.log")
     res = measure.lane_figures(run / "lane.dat", sent, vcc=vcc, vdd=vdd, ui=UI,
                                settle_words=SETTLE_WORDS, bit_rate=BIT_RATE,
-                               vectors=VECTORS)
+                               vectors=VECTORS, lags=LAGS)
     for k in ["bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"]:
         print(f"{k} = {res[k]:.6g}")
     for k, v in res.items():

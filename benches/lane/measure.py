@@ -321,10 +321,11 @@ LANE_VECTORS = dict(ck312="v(ck312)", sum_e=("v(xlane.se_p)", "v(xlane.se_n)"),
                     supplies=("i(vvcc)", "i(vvdd)"))
 
 
-def lane_figures(path, sent, vcc, vdd, ui, settle_words, bit_rate, min_bits=128, vectors=LANE_VECTORS):
+def lane_figures(path, sent, vcc, vdd, ui, settle_words, bit_rate, min_bits=128, vectors=LANE_VECTORS,
+                 lags=None):
     """The lane bench's figures from its wrdata table, as a dict (see benches/lane/lane.py).
 
-    Words at ck312 (threshold vdd/2) are aligned with `sent` over every lag, skipping
+    Words at ck312 (threshold vdd/2) are aligned with `sent` over `lags` (every lag if None), skipping
     settle_words words; the eyes (rising clock edges for the even summer, falling for the
     odd) and the energy are taken from the edge of the last skipped word to the end. Keys:
     bit_errors, bits_checked, eye_height_mv, eye_width_ui (each the worse half on its own),
@@ -337,7 +338,7 @@ def lane_figures(path, sent, vcc, vdd, ui, settle_words, bit_rate, min_bits=128,
     t_words, words = recover_words(t, [w[n] for n in dn], w[vectors["ck312"]], vdd / 2)
     if len(words) <= settle_words:
         raise MeasureError(f"{len(words)} words at ck312, {settle_words} to skip")
-    a = align(serialize(words), sent, min_bits, skip_words=settle_words)
+    a = align(serialize(words), sent, min_bits, skip_words=settle_words, lags=lags)
     t_start = t_words[settle_words - 1] if settle_words > 0 else t[0]
     eyes, info = {}, {}
     for half, rising in (("e", True), ("o", False)):
