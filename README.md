@@ -30,7 +30,24 @@ from an extracted layout). The lane run is one ngspice transient of the whole re
 transmitter, channel, pads, every block of the data path and the CMOS deserialiser as
 transistors. A short run proves no low error rate: the bit counts are given.
 
-RESULTS_ROWS
+| row | limit | figure | corner | from |
+|---|---|---|---|---|
+| PRBS7 bit errors at 10 Gb/s through the channel (`prbs_tt`) | 0 | 0 errors in 320 bits compared | tt | schematic, lane run |
+| bits compared after settling (`bits_tt`) | ≥ 254 | 320 | tt | schematic, lane run |
+| eye at the summer output, worse half | ≥ 50 mVppd, ≥ 0.4 UI | 221 mVppd, 0.93 UI | tt | schematic, lane run |
+| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 10.54 pJ/bit (stretch 10: missed) | tt | schematic, lane run |
+| input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 12.09 dB worst (slow) | tt, slow, fast | schematic, block bench |
+| CTLE boost at 5 GHz, code 0 | ≤ 1 dB | 0.17 dB worst (slow) | tt, slow, fast | schematic, block bench |
+| CTLE boost at 5 GHz, code 15 | ≥ 6 dB | 8.37 dB worst (slow) | tt, slow, fast | schematic, block bench |
+| the lane at the slow corner | as above | 38 errors in 288 bits, eye 39 mVppd / 0.31 UI (codes and clock phase of tt) | slow | schematic, lane run: pending |
+| the lane at the fast corner | as above | no result: its operating point does not converge yet | fast | pending |
+
+The lane run is `signoff run` (CI) or `make lane`: 380 bits of PRBS7 (38 ns), of which the first
+three 32-bit words are start-up; the codes are a first peak-distortion estimate
+(docs/codes.md), not yet trained by the logic. The slow-corner figures come from an earlier
+full run of the same deck with the alignment then in use (`signoff sim`, 2026-12-19); CI's own
+run prints the current ones. Plots: [channel loss](docs/plots/channel_loss.png),
+[summer eyes at tt](docs/plots/eye_tt.png).
 
 Not built yet, and so not judged: the offset calibration (monitors, replica common mode, spare
 rotation), the logic, the model, the low-power mode, the drawn block and the flow. Every such

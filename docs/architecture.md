@@ -111,3 +111,14 @@ divider's start-up state moves the word boundary only (a lag), never the order.
   settled with the error slicers' use (SS-LMS).
 - vtt is 0.8 vcc from a 1.6 kohm (Thevenin) divider in bias_core: the CTLE needs vtt within
   vcc − 0.4 to vcc − 0.6 V with its base current (up to 24 uA at the slow corner).
+
+## Open points seen in the block benches (schematic)
+- lat_in's hv PMOS switches add 21 to 27 ps inside the 100 ps DFE loop (their R_on is 600 to
+  1000 ohm); an lv PMOS driven from a gate rail near vcc − 1.2 V would be several times faster.
+- cml_demux12 and cml_div2 HBTs dip to 0.31 to 0.37 V of Vce while switching at the slow
+  corner (the contract's floor is 0.4 V); tt and fast stay at 0.42 V or more.
+- At the fast corner only, cml_div2 (1.02 mA against 1.0) and cml_demux12 (0.83 mA against
+  0.8) are a few percent over their budgets.
+- bias_core's mirror gates take hundreds of ns to charge from zero (docs/notes/bias-power-up-slow.md).
+- The lane's operating point at the fast corner does not converge yet, even without the
+  deserialiser; the slow corner runs on the typical corner's codes and clock phase.
