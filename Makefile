@@ -1,15 +1,20 @@
 # crestrx: build and test everything from source.
+#   make setup     install the pinned Python packages (requirements.txt) into the python3 on PATH
 #   make cells     netlist every xschem leaf cell into build/cells/
-#   make test      the project's own tests
+#   make test      the project's own tests (runs make setup first)
 #   make lane      the lane at the typical corner, through signoff
+#   make lane-op   the lane's operating point alone: make lane-op CORNER=fast
 #   make codes     the pulse run behind the lane's first codes
 #   make eye       docs/plots/eye_tt.png from the last lane run
+#   make logic     the logic: yosys synthesis check of rtl/, then its bench (signoff sim)
+#   make model     the model's pipeline at tt (block benches, choice, training; signoff sim)
+#   make model-params  regenerate tests/cases/model_params_tt.json from the block benches
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 SCH := $(wildcard cells/*.sch)
 NETS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all cells test lane codes eye signoff clean
+.PHONY: all setup cells test lane lane-op codes eye signoff clean logic logic-synth model model-params
 all: cells
 
 cells: $(NETS)
@@ -17,11 +22,39 @@ cells: $(NETS)
 build/cells/%.spice: cells/%.sch tools/netlist.sh
 	tools/netlist.sh $<
 
-test:
+# pip's own output and exit status are kept: a failed install stops make here, loudly
+setup:
+	@command -v python3 >/dev/null || { echo "setup: no python3 on PATH" >&2; exit 1; }
+	@python3 -m pip --version >/dev/null 2>&1 || { echo "setup: $$(command -v python3) has no pip: use a venv (python3 -m venv DIR, DIR/bin first on PATH)" >&2; exit 1; }
+	PIP_ROOT_USER_ACTION=ignore python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	python3 -c 'import numpy, scipy, matplotlib, pytest, cocotb'
+
+test: setup
 	python3 -m pytest -q tests
 
+# signoff prints nothing until the bench ends (about 30 minutes); benches/lane/lane.py writes
+# its progress (the simulated time, the minutes to go) to progress.log in its run folder
+LANE_RUN := build/signoff/crestrx.sim.lane/spec/lane/tt
 lane: cells
-	signoff sim signoff/crestrx.toml lane --corner tt
+	@echo "lane: the lane bench at tt runs about 30 minutes; signoff prints nothing until it ends."
+	@echo "lane: its progress, from $(LANE_RUN)/progress.log:"
+	@rm -f $(LANE_RUN)/progress.log; \
+	  signoff sim signoff/crestrx.toml lane --corner tt & pid=$$!; \
+	  tail --pid=$$pid -n +1 -F $(LANE_RUN)/progress.log 2>/dev/null & \
+	  wait $$pid
+
+# the lane's DC operating point alone at one corner (the lane deck with op for tran, about 2
+# minutes): make lane-op CORNER=fast
+CORNER ?= tt
+lane-op: cells
+	python3 benches/lane/lane.py --op-check $(CORNER)
+
+# the model (docs/model.md): its bench at tt, and the committed typical-corner parameter set
+model: cells
+	signoff sim signoff/crestrx.toml model --corner tt
+
+model-params: cells
+	python3 -m model.blocks --corner tt --out tests/cases/model_params_tt.json
 
 # first peak-distortion estimate of the codes (docs/codes.md), typical corner
 codes: cells
@@ -29,11 +62,23 @@ codes: cells
 
 # the eye plot of the last `make lane` run
 eye:
-	python3 benches/lane/plot_eye.py build/signoff/crestrx.sim.lane/spec/lane/tt docs/plots/eye_tt.png \
+	python3 benches/lane/plot_eye.py $(LANE_RUN) docs/plots/eye_tt.png \
 	  "schematic, typical corner: make lane (signoff sim signoff/crestrx.toml lane --corner tt)"
 
 signoff: cells
+	@echo "signoff: every bench of signoff/crestrx.toml (the lane's about 30 minutes); signoff prints nothing until the end."
+	@echo "signoff: the lane bench's progress: find build/signoff -name progress.log"
 	signoff run signoff/crestrx.toml
 
 clean:
 	rm -rf build
+
+# the logic (rtl/): synthesis in yosys must pass its checks with no latch; then the bench
+# (rtl/bench/logic_bench.py: cocotb cases on the model's plant and the reset test)
+logic-synth:
+	@mkdir -p build/runs/logic
+	yosys -p 'read_slang rtl/*.sv; synth -top crestrx_ctrl; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR_*; stat' > build/runs/logic/yosys.log
+	@grep -E '^ +[0-9]+ +cells$$' build/runs/logic/yosys.log | tail -1
+
+logic: logic-synth
+	signoff sim signoff/crestrx.toml logic --corner tt

@@ -4,22 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {wordclk (lean): divide-by-4 of the 1.25 GHz CMOS clock ck, 1.2 V lv MOS, 28 MOS.
+T {wordclk: divide-by-4 of the 1.25 GHz CMOS clock ck, 1.2 V lv MOS, static flip-flops, 34 MOS.
 Ports: ck ckl ck312 vdd vss.
-Topology: a 2-bit Johnson counter of two 9-transistor TSPC flip-flops (positive edge, inverting: QB = not D) on the
-RISING edge of ck: flop A (D = b) gives a = not b, flop B (D = a) gives bb = not a, and an inverter gives b = a
-delayed, so a <= not b, b <= a: states (a b) 10 -> 11 -> 01 -> 00 -> 10, all four in the one cycle, so it counts
-from any start-up state without a reset. ckl = not b through a tapered chain b -> n1 -> n2 -> ckl (3 inverters,
-x3 per stage); ck312 = not n1 = b, so ck312 rises one inverter before ckl falls, 1.6 ns after ckl rises, in the
-middle of the 3.2 ns during which every deser4 holds q0..q3.
-Timing: the deser4 shift registers update on the FALLING edge of ck (their local ckn); ckl changes on the RISING
-edge of ck plus the flop and the chain (294 / 401 / 222 ps at tt / slow / fast), so ckl rises between two shift
-updates: 636 / 726 / 576 ps after the shift clock edge (deser4's ckn) and 163 / 73 / 224 ps before the next one,
-whose data change comes a TSPC clock-to-q later still (benches/blocks/deserlean_tb.sp).
-Sizes (L = 0.13 um): TSPC flops as in deser4 (first stage P 0.6 + 0.6 series, N 0.3; second P 0.5, N 0.6 + 0.6;
-third P 0.6, N 0.4 + 0.4). b inverter N 0.6 / P 1.2 (drives flop A and the chain); chain N 1 / P 2,
-N 3 / P 6 (ng 2), N 8 / P 16 (ng 4): ckl drives the 32 output flops of eight deser4 (4 clock gates, 2.1 um each,
-about 100 fF) plus 40 fF of wire. ck312 driver N 1.5 / P 3 (20 fF wire plus the logic's clock root).
+Topology: a 2-bit Johnson counter of two static master-slave flip-flops (the latch of deser4: transmission gate,
+forward inverter, weak feedback inverter) on the RISING edge of ck (master transparent while ck is low, local
+ckn = not ck, N 0.6 / P 1.2 um). Flop A takes n1 = not b and gives a; flop B takes a and gives b, so a <= not b,
+b <= a: states (a b) 00 -> 10 -> 11 -> 01 -> 00, all four in the one cycle, so it counts from any start-up state
+without a reset, and every node is driven at DC (the lane's operating point needs no start-up help).
+ckl = not b through a tapered chain b -> n1 -> n2 -> ckl (3 inverters, x3 per stage); ck312 = not ckl, so ck312
+rises one inverter after ckl falls, 1.61 ns after ckl rises, in the middle of the 3.2 ns during which every deser4
+holds q0..q3 (they settle 118 to 189 ps after ckl at tt).
+Timing: the deser4 shift registers update on the FALLING edge of ck; ckl changes on the RISING edge of ck plus the
+flop and the chain, so ckl rises between two shift updates: 308 / 419 / 231 ps after ck rises at tt / slow / fast,
+ck312 1610 / 1618 / 1611 ps after ckl, ckl 20-80 % rise 49 / 64 / 40 ps (benches/blocks/deserlean_tb.sp, schematic).
+Sizes (L = 0.13 um): flops as in deser4; flop B's slave inverter N 0.6 / P 1.2 um gives b (drives the chain);
+chain N 1 / P 2, N 3 / P 6 (ng 2), N 8 / P 16 (ng 4): ckl drives the eight deser4 (per deser4 four transmission-gate
+gates and the cklb inverter, about 4 um of gate) plus 40 fF of wire. ck312 driver N 1.5 / P 3 (20 fF wire plus
+the logic's clock root), fed from ckl.
 No HBT here. Wire loads: Cwckl 40 fF (ckl along the eight deser4, about 400 um), Cwck312 20 fF (about 200 um
 to the retiming logic).} -200 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=ck}
@@ -27,149 +28,179 @@ C {iopin.sym} -400 -80 0 0 {name=p2 lab=ckl}
 C {iopin.sym} -400 -60 0 0 {name=p3 lab=ck312}
 C {iopin.sym} -400 -40 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -20 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MFAP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=lFAP1s lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=lFAP1g lab=b}
-C {lab_pin.sym} 20 30 0 0 {name=lFAP1d lab=waa}
-C {lab_pin.sym} 20 0 0 0 {name=lFAP1b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 0 0 0 {name=MFAP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 140 -30 0 0 {name=lFAP2s lab=waa}
-C {lab_pin.sym} 100 0 0 0 {name=lFAP2g lab=ck}
-C {lab_pin.sym} 140 30 0 0 {name=lFAP2d lab=wax}
-C {lab_pin.sym} 140 0 0 0 {name=lFAP2b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MFAN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 0 {name=lFAN1d lab=wax}
-C {lab_pin.sym} 220 0 0 0 {name=lFAN1g lab=b}
-C {lab_pin.sym} 260 30 0 0 {name=lFAN1s lab=vss}
-C {lab_pin.sym} 260 0 0 0 {name=lFAN1b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=MFAP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 0 {name=lFAP3s lab=vdd}
-C {lab_pin.sym} 340 0 0 0 {name=lFAP3g lab=ck}
-C {lab_pin.sym} 380 30 0 0 {name=lFAP3d lab=way}
-C {lab_pin.sym} 380 0 0 0 {name=lFAP3b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MFAN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=lFAN2d lab=way}
-C {lab_pin.sym} 460 0 0 0 {name=lFAN2g lab=wax}
-C {lab_pin.sym} 500 30 0 0 {name=lFAN2s lab=wam}
-C {lab_pin.sym} 500 0 0 0 {name=lFAN2b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MFAN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=lFAN3d lab=wam}
-C {lab_pin.sym} 580 0 0 0 {name=lFAN3g lab=ck}
-C {lab_pin.sym} 620 30 0 0 {name=lFAN3s lab=vss}
-C {lab_pin.sym} 620 0 0 0 {name=lFAN3b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MFAP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 0 {name=lFAP4s lab=vdd}
-C {lab_pin.sym} 700 0 0 0 {name=lFAP4g lab=way}
-C {lab_pin.sym} 740 30 0 0 {name=lFAP4d lab=a}
-C {lab_pin.sym} 740 0 0 0 {name=lFAP4b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MFAN4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 0 {name=lFAN4d lab=a}
-C {lab_pin.sym} 820 0 0 0 {name=lFAN4g lab=ck}
-C {lab_pin.sym} 860 30 0 0 {name=lFAN4s lab=wan}
-C {lab_pin.sym} 860 0 0 0 {name=lFAN4b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MFAN5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 0 {name=lFAN5d lab=wan}
-C {lab_pin.sym} 940 0 0 0 {name=lFAN5g lab=way}
-C {lab_pin.sym} 980 30 0 0 {name=lFAN5s lab=vss}
-C {lab_pin.sym} 980 0 0 0 {name=lFAN5b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MFBP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=lFBP1s lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=lFBP1g lab=a}
-C {lab_pin.sym} 1220 30 0 0 {name=lFBP1d lab=wba}
-C {lab_pin.sym} 1220 0 0 0 {name=lFBP1b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=MFBP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 -30 0 0 {name=lFBP2s lab=wba}
-C {lab_pin.sym} 1300 0 0 0 {name=lFBP2g lab=ck}
-C {lab_pin.sym} 1340 30 0 0 {name=lFBP2d lab=wbx}
-C {lab_pin.sym} 1340 0 0 0 {name=lFBP2b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MFBN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 0 {name=lFBN1d lab=wbx}
-C {lab_pin.sym} 1420 0 0 0 {name=lFBN1g lab=a}
-C {lab_pin.sym} 1460 30 0 0 {name=lFBN1s lab=vss}
-C {lab_pin.sym} 1460 0 0 0 {name=lFBN1b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MFBP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=lFBP3s lab=vdd}
-C {lab_pin.sym} 1540 0 0 0 {name=lFBP3g lab=ck}
-C {lab_pin.sym} 1580 30 0 0 {name=lFBP3d lab=wby}
-C {lab_pin.sym} 1580 0 0 0 {name=lFBP3b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MFBN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 0 {name=lFBN2d lab=wby}
-C {lab_pin.sym} 1660 0 0 0 {name=lFBN2g lab=wbx}
-C {lab_pin.sym} 1700 30 0 0 {name=lFBN2s lab=wbm}
-C {lab_pin.sym} 1700 0 0 0 {name=lFBN2b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MFBN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=lFBN3d lab=wbm}
-C {lab_pin.sym} 1780 0 0 0 {name=lFBN3g lab=ck}
-C {lab_pin.sym} 1820 30 0 0 {name=lFBN3s lab=vss}
-C {lab_pin.sym} 1820 0 0 0 {name=lFBN3b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MFBP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 -30 0 0 {name=lFBP4s lab=vdd}
-C {lab_pin.sym} 1900 0 0 0 {name=lFBP4g lab=wby}
-C {lab_pin.sym} 1940 30 0 0 {name=lFBP4d lab=bb}
-C {lab_pin.sym} 1940 0 0 0 {name=lFBP4b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 0 0 0 {name=MFBN4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 -30 0 0 {name=lFBN4d lab=bb}
-C {lab_pin.sym} 2020 0 0 0 {name=lFBN4g lab=ck}
-C {lab_pin.sym} 2060 30 0 0 {name=lFBN4s lab=wbn}
-C {lab_pin.sym} 2060 0 0 0 {name=lFBN4b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=MFBN5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 -30 0 0 {name=lFBN5d lab=wbn}
-C {lab_pin.sym} 2140 0 0 0 {name=lFBN5g lab=wby}
-C {lab_pin.sym} 2180 30 0 0 {name=lFBN5s lab=vss}
-C {lab_pin.sym} 2180 0 0 0 {name=lFBN5b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MIBP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=lIBPs lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=lIBPg lab=bb}
-C {lab_pin.sym} 20 630 0 0 {name=lIBPd lab=b}
-C {lab_pin.sym} 20 600 0 0 {name=lIBPb lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 600 0 0 {name=MIBN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 140 570 0 0 {name=lIBNd lab=b}
-C {lab_pin.sym} 100 600 0 0 {name=lIBNg lab=bb}
-C {lab_pin.sym} 140 630 0 0 {name=lIBNs lab=vss}
-C {lab_pin.sym} 140 600 0 0 {name=lIBNb lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 600 0 0 {name=MI1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 570 0 0 {name=lI1Ps lab=vdd}
-C {lab_pin.sym} 220 600 0 0 {name=lI1Pg lab=b}
-C {lab_pin.sym} 260 630 0 0 {name=lI1Pd lab=n1}
-C {lab_pin.sym} 260 600 0 0 {name=lI1Pb lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 570 0 0 {name=lI1Nd lab=n1}
-C {lab_pin.sym} 340 600 0 0 {name=lI1Ng lab=b}
-C {lab_pin.sym} 380 630 0 0 {name=lI1Ns lab=vss}
-C {lab_pin.sym} 380 600 0 0 {name=lI1Nb lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 600 0 0 {name=MI2P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=lI2Ps lab=vdd}
-C {lab_pin.sym} 460 600 0 0 {name=lI2Pg lab=n1}
-C {lab_pin.sym} 500 630 0 0 {name=lI2Pd lab=n2}
-C {lab_pin.sym} 500 600 0 0 {name=lI2Pb lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MI2N l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=lI2Nd lab=n2}
-C {lab_pin.sym} 580 600 0 0 {name=lI2Ng lab=n1}
-C {lab_pin.sym} 620 630 0 0 {name=lI2Ns lab=vss}
-C {lab_pin.sym} 620 600 0 0 {name=lI2Nb lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 600 0 0 {name=MI3P l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 570 0 0 {name=lI3Ps lab=vdd}
-C {lab_pin.sym} 700 600 0 0 {name=lI3Pg lab=n2}
-C {lab_pin.sym} 740 630 0 0 {name=lI3Pd lab=ckl}
-C {lab_pin.sym} 740 600 0 0 {name=lI3Pb lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 600 0 0 {name=MI3N l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 570 0 0 {name=lI3Nd lab=ckl}
-C {lab_pin.sym} 820 600 0 0 {name=lI3Ng lab=n2}
-C {lab_pin.sym} 860 630 0 0 {name=lI3Ns lab=vss}
-C {lab_pin.sym} 860 600 0 0 {name=lI3Nb lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=MI4P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 570 0 0 {name=lI4Ps lab=vdd}
-C {lab_pin.sym} 940 600 0 0 {name=lI4Pg lab=n1}
-C {lab_pin.sym} 980 630 0 0 {name=lI4Pd lab=ck312}
-C {lab_pin.sym} 980 600 0 0 {name=lI4Pb lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 600 0 0 {name=MI4N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 570 0 0 {name=lI4Nd lab=ck312}
-C {lab_pin.sym} 1060 600 0 0 {name=lI4Ng lab=n1}
-C {lab_pin.sym} 1100 630 0 0 {name=lI4Ns lab=vss}
-C {lab_pin.sym} 1100 600 0 0 {name=lI4Nb lab=vss}
-C {capa.sym} 0 900 0 0 {name=Cwckl m=1 value=40f footprint=1206 device="wire estimate: about 400 um of ckl along the eight deser4"}
-C {lab_pin.sym} 0 870 0 0 {name=lCwlp lab=ckl}
-C {lab_pin.sym} 0 930 0 0 {name=lCwlm lab=vss}
-C {capa.sym} 120 900 0 0 {name=Cwck312 m=1 value=20f footprint=1206 device="wire estimate: about 200 um of ck312 to the retiming logic"}
-C {lab_pin.sym} 120 870 0 0 {name=lCw3p lab=ck312}
-C {lab_pin.sym} 120 930 0 0 {name=lCw3m lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MCKP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=lMCKPs lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=lMCKPg lab=ck}
+C {lab_pin.sym} 20 30 0 0 {name=lMCKPd lab=ckn}
+C {lab_pin.sym} 20 0 0 0 {name=lMCKPb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 0 {name=MCKN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 -30 0 0 {name=lMCKNd lab=ckn}
+C {lab_pin.sym} 100 0 0 0 {name=lMCKNg lab=ck}
+C {lab_pin.sym} 140 30 0 0 {name=lMCKNs lab=vss}
+C {lab_pin.sym} 140 0 0 0 {name=lMCKNb lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MFAMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 0 {name=lMFAMTNd lab=fam}
+C {lab_pin.sym} 220 0 0 0 {name=lMFAMTNg lab=ckn}
+C {lab_pin.sym} 260 30 0 0 {name=lMFAMTNs lab=n1}
+C {lab_pin.sym} 260 0 0 0 {name=lMFAMTNb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=MFAMTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 0 {name=lMFAMTPs lab=n1}
+C {lab_pin.sym} 340 0 0 0 {name=lMFAMTPg lab=ck}
+C {lab_pin.sym} 380 30 0 0 {name=lMFAMTPd lab=fam}
+C {lab_pin.sym} 380 0 0 0 {name=lMFAMTPb lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MFAMIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=lMFAMIPs lab=vdd}
+C {lab_pin.sym} 460 0 0 0 {name=lMFAMIPg lab=fam}
+C {lab_pin.sym} 500 30 0 0 {name=lMFAMIPd lab=famb}
+C {lab_pin.sym} 500 0 0 0 {name=lMFAMIPb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MFAMIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=lMFAMINd lab=famb}
+C {lab_pin.sym} 580 0 0 0 {name=lMFAMINg lab=fam}
+C {lab_pin.sym} 620 30 0 0 {name=lMFAMINs lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=lMFAMINb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MFAMKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=lMFAMKPs lab=vdd}
+C {lab_pin.sym} 700 0 0 0 {name=lMFAMKPg lab=famb}
+C {lab_pin.sym} 740 30 0 0 {name=lMFAMKPd lab=fam}
+C {lab_pin.sym} 740 0 0 0 {name=lMFAMKPb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MFAMKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -30 0 0 {name=lMFAMKNd lab=fam}
+C {lab_pin.sym} 820 0 0 0 {name=lMFAMKNg lab=famb}
+C {lab_pin.sym} 860 30 0 0 {name=lMFAMKNs lab=vss}
+C {lab_pin.sym} 860 0 0 0 {name=lMFAMKNb lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MFASTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 0 {name=lMFASTNd lab=fas}
+C {lab_pin.sym} 940 0 0 0 {name=lMFASTNg lab=ck}
+C {lab_pin.sym} 980 30 0 0 {name=lMFASTNs lab=famb}
+C {lab_pin.sym} 980 0 0 0 {name=lMFASTNb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MFASTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=lMFASTPs lab=famb}
+C {lab_pin.sym} 1060 0 0 0 {name=lMFASTPg lab=ckn}
+C {lab_pin.sym} 1100 30 0 0 {name=lMFASTPd lab=fas}
+C {lab_pin.sym} 1100 0 0 0 {name=lMFASTPb lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MFASIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=lMFASIPs lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=lMFASIPg lab=fas}
+C {lab_pin.sym} 1220 30 0 0 {name=lMFASIPd lab=a}
+C {lab_pin.sym} 1220 0 0 0 {name=lMFASIPb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=MFASIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 -30 0 0 {name=lMFASINd lab=a}
+C {lab_pin.sym} 1300 0 0 0 {name=lMFASINg lab=fas}
+C {lab_pin.sym} 1340 30 0 0 {name=lMFASINs lab=vss}
+C {lab_pin.sym} 1340 0 0 0 {name=lMFASINb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=MFASKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 0 {name=lMFASKPs lab=vdd}
+C {lab_pin.sym} 1420 0 0 0 {name=lMFASKPg lab=a}
+C {lab_pin.sym} 1460 30 0 0 {name=lMFASKPd lab=fas}
+C {lab_pin.sym} 1460 0 0 0 {name=lMFASKPb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MFASKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 0 {name=lMFASKNd lab=fas}
+C {lab_pin.sym} 1540 0 0 0 {name=lMFASKNg lab=a}
+C {lab_pin.sym} 1580 30 0 0 {name=lMFASKNs lab=vss}
+C {lab_pin.sym} 1580 0 0 0 {name=lMFASKNb lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MFBMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=lMFBMTNd lab=fbm}
+C {lab_pin.sym} 1660 0 0 0 {name=lMFBMTNg lab=ckn}
+C {lab_pin.sym} 1700 30 0 0 {name=lMFBMTNs lab=a}
+C {lab_pin.sym} 1700 0 0 0 {name=lMFBMTNb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MFBMTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=lMFBMTPs lab=a}
+C {lab_pin.sym} 1780 0 0 0 {name=lMFBMTPg lab=ck}
+C {lab_pin.sym} 1820 30 0 0 {name=lMFBMTPd lab=fbm}
+C {lab_pin.sym} 1820 0 0 0 {name=lMFBMTPb lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MFBMIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 -30 0 0 {name=lMFBMIPs lab=vdd}
+C {lab_pin.sym} 1900 0 0 0 {name=lMFBMIPg lab=fbm}
+C {lab_pin.sym} 1940 30 0 0 {name=lMFBMIPd lab=fbmb}
+C {lab_pin.sym} 1940 0 0 0 {name=lMFBMIPb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 0 0 0 {name=MFBMIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 -30 0 0 {name=lMFBMINd lab=fbmb}
+C {lab_pin.sym} 2020 0 0 0 {name=lMFBMINg lab=fbm}
+C {lab_pin.sym} 2060 30 0 0 {name=lMFBMINs lab=vss}
+C {lab_pin.sym} 2060 0 0 0 {name=lMFBMINb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MFBMKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -30 0 0 {name=lMFBMKPs lab=vdd}
+C {lab_pin.sym} 2140 0 0 0 {name=lMFBMKPg lab=fbmb}
+C {lab_pin.sym} 2180 30 0 0 {name=lMFBMKPd lab=fbm}
+C {lab_pin.sym} 2180 0 0 0 {name=lMFBMKPb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 0 0 0 {name=MFBMKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2300 -30 0 0 {name=lMFBMKNd lab=fbm}
+C {lab_pin.sym} 2260 0 0 0 {name=lMFBMKNg lab=fbmb}
+C {lab_pin.sym} 2300 30 0 0 {name=lMFBMKNs lab=vss}
+C {lab_pin.sym} 2300 0 0 0 {name=lMFBMKNb lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MFBSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=lMFBSTNd lab=fbs}
+C {lab_pin.sym} 2380 0 0 0 {name=lMFBSTNg lab=ck}
+C {lab_pin.sym} 2420 30 0 0 {name=lMFBSTNs lab=fbmb}
+C {lab_pin.sym} 2420 0 0 0 {name=lMFBSTNb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=MFBSTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 -30 0 0 {name=lMFBSTPs lab=fbmb}
+C {lab_pin.sym} 2500 0 0 0 {name=lMFBSTPg lab=ckn}
+C {lab_pin.sym} 2540 30 0 0 {name=lMFBSTPd lab=fbs}
+C {lab_pin.sym} 2540 0 0 0 {name=lMFBSTPb lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 0 0 {name=MFBSIP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -30 0 0 {name=lMFBSIPs lab=vdd}
+C {lab_pin.sym} 2620 0 0 0 {name=lMFBSIPg lab=fbs}
+C {lab_pin.sym} 2660 30 0 0 {name=lMFBSIPd lab=b}
+C {lab_pin.sym} 2660 0 0 0 {name=lMFBSIPb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 0 0 0 {name=MFBSIN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 -30 0 0 {name=lMFBSINd lab=b}
+C {lab_pin.sym} 2740 0 0 0 {name=lMFBSINg lab=fbs}
+C {lab_pin.sym} 2780 30 0 0 {name=lMFBSINs lab=vss}
+C {lab_pin.sym} 2780 0 0 0 {name=lMFBSINb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 0 {name=MFBSKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 -30 0 0 {name=lMFBSKPs lab=vdd}
+C {lab_pin.sym} 2860 0 0 0 {name=lMFBSKPg lab=b}
+C {lab_pin.sym} 2900 30 0 0 {name=lMFBSKPd lab=fbs}
+C {lab_pin.sym} 2900 0 0 0 {name=lMFBSKPb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MFBSKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 0 {name=lMFBSKNd lab=fbs}
+C {lab_pin.sym} 2980 0 0 0 {name=lMFBSKNg lab=b}
+C {lab_pin.sym} 3020 30 0 0 {name=lMFBSKNs lab=vss}
+C {lab_pin.sym} 3020 0 0 0 {name=lMFBSKNb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 0 0 0 {name=MI1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 -30 0 0 {name=lMI1Ps lab=vdd}
+C {lab_pin.sym} 3100 0 0 0 {name=lMI1Pg lab=b}
+C {lab_pin.sym} 3140 30 0 0 {name=lMI1Pd lab=n1}
+C {lab_pin.sym} 3140 0 0 0 {name=lMI1Pb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 0 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3260 -30 0 0 {name=lMI1Nd lab=n1}
+C {lab_pin.sym} 3220 0 0 0 {name=lMI1Ng lab=b}
+C {lab_pin.sym} 3260 30 0 0 {name=lMI1Ns lab=vss}
+C {lab_pin.sym} 3260 0 0 0 {name=lMI1Nb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=MI2P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 -30 0 0 {name=lMI2Ps lab=vdd}
+C {lab_pin.sym} 3340 0 0 0 {name=lMI2Pg lab=n1}
+C {lab_pin.sym} 3380 30 0 0 {name=lMI2Pd lab=n2}
+C {lab_pin.sym} 3380 0 0 0 {name=lMI2Pb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 0 0 0 {name=MI2N l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 -30 0 0 {name=lMI2Nd lab=n2}
+C {lab_pin.sym} 3460 0 0 0 {name=lMI2Ng lab=n1}
+C {lab_pin.sym} 3500 30 0 0 {name=lMI2Ns lab=vss}
+C {lab_pin.sym} 3500 0 0 0 {name=lMI2Nb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MI3P l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 0 {name=lMI3Ps lab=vdd}
+C {lab_pin.sym} 3580 0 0 0 {name=lMI3Pg lab=n2}
+C {lab_pin.sym} 3620 30 0 0 {name=lMI3Pd lab=ckl}
+C {lab_pin.sym} 3620 0 0 0 {name=lMI3Pb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3720 0 0 0 {name=MI3N l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3740 -30 0 0 {name=lMI3Nd lab=ckl}
+C {lab_pin.sym} 3700 0 0 0 {name=lMI3Ng lab=n2}
+C {lab_pin.sym} 3740 30 0 0 {name=lMI3Ns lab=vss}
+C {lab_pin.sym} 3740 0 0 0 {name=lMI3Nb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 0 0 0 {name=MI4P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3860 -30 0 0 {name=lMI4Ps lab=vdd}
+C {lab_pin.sym} 3820 0 0 0 {name=lMI4Pg lab=ckl}
+C {lab_pin.sym} 3860 30 0 0 {name=lMI4Pd lab=ck312}
+C {lab_pin.sym} 3860 0 0 0 {name=lMI4Pb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 0 0 0 {name=MI4N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 -30 0 0 {name=lMI4Nd lab=ck312}
+C {lab_pin.sym} 3940 0 0 0 {name=lMI4Ng lab=ckl}
+C {lab_pin.sym} 3980 30 0 0 {name=lMI4Ns lab=vss}
+C {lab_pin.sym} 3980 0 0 0 {name=lMI4Nb lab=vss}
+C {capa.sym} 4080 300 0 0 {name=Cwckl m=1 value=40f footprint=1206 device="wire estimate: ckl along the eight deser4, about 400 um"}
+C {lab_pin.sym} 4080 270 0 0 {name=lCwcklp lab=ckl}
+C {lab_pin.sym} 4080 330 0 0 {name=lCwcklm lab=vss}
+C {capa.sym} 4200 300 0 0 {name=Cwck312 m=1 value=20f footprint=1206 device="wire estimate: about 200 um to the retiming logic"}
+C {lab_pin.sym} 4200 270 0 0 {name=lCwck312p lab=ck312}
+C {lab_pin.sym} 4200 330 0 0 {name=lCwck312m lab=vss}

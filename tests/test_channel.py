@@ -203,3 +203,63 @@ def test_ladder_accurate_to_10ghz():
     b = F.s21_from_abcd(F.line_abcd(v, f))
     assert np.max(np.abs(20 * np.log10(np.abs(a / b)))) < 0.15
     assert np.max(np.abs(np.angle(a / b) / (2 * np.pi * f))) < 0.5e-12
+
+
+# ---- non-finite data and ngspice's failures must raise ----
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_non_finite_data_fails(tmp_path, value):
+    g = tmp_path / "nan.txt"
+    g.write_text(f"time vd\n1e-12 0.1\n2e-12 {value}\n3e-12 0.2\n")
+    with pytest.raises(P.MeasureError, match="bad data"):
+        P.read_wrdata(g, 2)
+    g.write_text("time vd\n1e-12 0.1\n2e-12 0.3\n3e-12 0.2\n")
+    assert P.read_wrdata(g, 2).shape == (3, 2)
+    f = P.DF * np.arange(0, 100)
+    h = np.exp(-2j * np.pi * f * 1e-9)
+    h[7] = complex(value)
+    with pytest.raises(P.MeasureError, match="not finite"):
+        P.ifft_pulse(f, h)
+
+
+def test_ngspice_error_line_with_exit_0_fails(tmp_path):
+    """ngspice 45 exits 0 after "Error: no such vector": the log's error line must fail the run."""
+    deck = "error line\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nwrdata x.txt v(zz)\n.endc\n.end\n"
+    with pytest.raises(P.MeasureError, match="no such vector"):
+        P.run_ngspice(deck, tmp_path, "bad")
+    assert (tmp_path / "bad.log").exists()
+    good = "no error\nR1 a 0 1k\nV1 a 0 1\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n"
+    assert "v(a)" in P.run_ngspice(good, tmp_path, "good")
+
+
+def test_ngspice_unknown_subcircuit_fails(tmp_path):
+    deck = "unknown subckt\nR1 a 0 1k\nV1 a 0 1\nX1 a b nosuch\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(P.MeasureError, match="unknown subckt"):
+        P.run_ngspice(deck, tmp_path, "bad")
+
+
+def fake_ngspice(tmp_path, monkeypatch, out, rc):
+    """An `ngspice` first on PATH that prints `out` and exits with rc."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    exe = bindir / "ngspice"
+    exe.write_text(f"#!/bin/sh\ncat <<'EOF'\n{out}\nEOF\nexit {rc}\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bindir}:{__import__('os').environ['PATH']}")
+
+
+@pytest.mark.parametrize("out, rc, fails", [
+    ("Circuit: x\nNo. of Data Rows : 1", 0, False),
+    ("Circuit: x\nNo. of Data Rows : 1", 1, True),            # a non-zero exit alone
+    ("Circuit: x\nerror: something", 0, True),                 # an error line alone
+    ("Circuit: x\nERROR: something else", 0, True),
+    ("doAnalyses: TRAN:  Timestep too small\nfatal: giving up", 0, True),
+    ("Warning: no such subcircuit nosuch", 0, True),
+])
+def test_run_ngspice_judges_exit_and_log(tmp_path, monkeypatch, out, rc, fails):
+    fake_ngspice(tmp_path, monkeypatch, out, rc)
+    if fails:
+        with pytest.raises(P.MeasureError):
+            P.run_ngspice("deck\n.end\n", tmp_path / "run")
+    else:
+        assert "Data Rows" in P.run_ngspice("deck\n.end\n", tmp_path / "run")

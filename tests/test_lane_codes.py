@@ -29,3 +29,10 @@ def test_one_prbs_period_of_lags_finds_the_physical_alignment():
     assert a.lag == -90 and a.errors == 2 and a.ties == 1
     assert a.compared == 416 - 96              # every bit after the skipped words
     assert len(lane.LAGS) == 127
+
+
+def test_ctle_code_unsigned_lsb_first():
+    lines = lane.code_sources("ctle", 10, 4)
+    assert [l.split()[1] for l in lines] == ["0", "vdd_b", "0", "vdd_b"]    # 10 = 0b1010
+    assert [l.split()[2] for l in lines] == ["ctle0", "ctle1", "ctle2", "ctle3"]
+    assert [l.split()[1] for l in lane.code_sources("ctle", 1, 4)] == ["vdd_b", "0", "0", "0"]

@@ -192,13 +192,16 @@ def test_align_reports_best_lag_when_nothing_fits():
 
 # ------------------------------------------------------------------- the eye
 
-def summer(sent, half, amp, jitter, seed, t_rise=30e-12, delay=0.0):
+def summer(sent, half, amp, jitter, seed, t_rise=30e-12, delay=0.0, other=None):
     """Differential summer output: the bits of its half (sent index parity 0 or 1; None: all)
-    at +-amp, random levels in the other half's UIs (wrong feedback there); each transition is a
-    linear ramp of t_rise centred on its bit boundary (+ delay) moved by +-jitter."""
+    at +-amp; in the other half's UIs random levels (wrong feedback there) or, with other = a
+    voltage, the other half's own bits at +-other (a short channel, where the summer shows the
+    next bit too); each transition is a linear ramp of t_rise centred on its bit boundary
+    (+ delay) moved by +-jitter."""
     rng = np.random.default_rng(seed)
     own = np.arange(len(sent)) % 2 == half if half is not None else np.full(len(sent), True)
-    levels = np.where(own, 2.0 * sent - 1, rng.choice([-1.0, 1.0], len(sent)))
+    foreign = rng.choice([-1.0, 1.0], len(sent)) if other is None else (2.0 * sent - 1) * other / amp
+    levels = np.where(own, 2.0 * sent - 1, foreign)
     shift = rng.choice([-jitter, jitter], len(sent)) + delay
     points = [(0.0, amp * levels[0])]
     for k in range(1, len(sent)):
@@ -303,31 +306,166 @@ def test_energy_sign_flip_and_bad_window_raise():
 
 
 # ---------------------------------------------------- the whole table, as lane.py uses it
+#
+# The synthetic lane: word m of d[31:0] appears at T_RISE[m] and holds received bits 32m..32m+31,
+# received[k] = sent[k + LAG]. Both summers carry the sent bits DELAY after sending them; the
+# clock's rising edges (the even half's) sit at 0.5 UI + 2k UI, its falling edges 1 UI later, so
+# an edge decides the bit sent 3.5 UI before it, and the eye centre is 20 ps after the edge.
+# Bit j of a word comes from the even half for even j: at LAG = -41 the even half decides the
+# odd sent bits. The compared bits are received 96..383 = sent 55..342, decided by the edges
+# from 5.85 ns (sent 55, even half) to 34.55 ns (sent 342, odd half).
 
-def test_lane_figures_end_to_end(tmp_path):
+LAG = -41
+DELAY = 3 * UI + 20e-12
+WINDOW = (5.85e-9, 34.55e-9)
+P_SUPPLY = 2.5 * 10e-3 + 1.2 * 2e-3     # W, both supplies: 2.74 pJ a bit at 10 Gb/s
+
+
+def lane_table(path, amp=(0.25, 0.20), jitter=(10e-12, 5e-12), lag=LAG, delay=DELAY, other=None,
+               transient=None, t_stop=44.8e-9, words_lag=None):
+    """Write the synthetic lane's wrdata table to path; returns (sent, time base).
+
+    amp, jitter: (even summer, odd summer); other: the other half's bits' amplitude in each
+    summer (None: random levels); transient = (t_end, gain, extra_vcc_a): until t_end the even
+    summer's output is scaled by gain and vcc delivers extra_vcc_a more (a start-up transient).
+    words_lag: the words' own lag, if not lag (the summers' bits then disagree with the words).
+    """
     sent = prbs7(448)
-    lag = -40                                  # the first 40 bits of word 0 precede sending
-    rx = np.concatenate([np.zeros(-lag, np.uint8), sent])[:32 * N_WORDS]
+    wl = lag if words_lag is None else words_lag
+    rx = np.concatenate([np.zeros(-wl, np.uint8), sent])[:32 * N_WORDS]
     ck312, d = word_points(rx.reshape(N_WORDS, 32))
-    delay = 3 * UI + 20e-12                    # summers decide odd sent bits on rising edges
-    pe = summer(sent, 1, 0.25, 10e-12, 11, delay=delay)
-    po = summer(sent, 0, 0.20, 5e-12, 12, delay=delay)
-    t = time_base([p[0] for p in ck312 + d[0] + pe + po], 44.8e-9, 7e-12)
+    par_e = lag % 2
+    pe = summer(sent, par_e, amp[0], jitter[0], 11, delay=delay, other=other)
+    po = summer(sent, 1 - par_e, amp[1], jitter[1], 12, delay=delay, other=other)
+    breaks = [p[0] for p in ck312 + d[0] + pe + po]
+    if transient:
+        breaks += [transient[0] - 1e-12, transient[0]]
+    t = time_base(breaks, t_stop, 7e-12)
     t = t[np.concatenate([[True], np.diff(t) > 1e-15])]   # stamps that print apart
     ck = 0.2 * np.sin(2 * np.pi * (t - UI / 2) / PERIOD)
     ve, vo = pwl(pe, t), pwl(po, t)
+    i_vcc = np.full(len(t), -10e-3)
+    if transient:
+        t_end, gain, extra = transient
+        env = np.interp(t, [0, t_end - 1e-12, t_end], [1.0, 1.0, 0.0])   # 1 until t_end, 0 after
+        ve = ve * (gain + (1 - gain) * (1 - env))
+        i_vcc = i_vcc - extra * env
     cols = ([pwl(p, t) for p in d] + [pwl(ck312, t), 2.3 + ve / 2, 2.3 - ve / 2, 2.3 + vo / 2,
-            2.3 - vo / 2, 1.5 + ck, 1.5 - ck, np.full(len(t), -10e-3), np.full(len(t), -2e-3)])
+            2.3 - vo / 2, 1.5 + ck, 1.5 - ck, i_vcc, np.full(len(t), -2e-3)])
     names = ["time"] + [f"v(d{j})" for j in range(32)] + [
         "v(ck312)", "v(xlane.se_p)", "v(xlane.se_n)", "v(xlane.so_p)", "v(xlane.so_n)",
         "v(ck_p)", "v(ck_n)", "i(vvcc)", "i(vvdd)"]
-    path = tmp_path / "lane.dat"
     np.savetxt(path, np.column_stack([t] + cols), fmt=" %.12e", header=" ".join(names), comments=" ")
-    r = measure.lane_figures(path, sent, vcc=2.5, vdd=1.2, ui=UI, settle_words=3, bit_rate=10e9)
+    return sent, t
+
+
+def figures(path, sent, **kw):
+    return measure.lane_figures(path, sent, vcc=2.5, vdd=1.2, ui=UI, settle_words=3, bit_rate=10e9, **kw)
+
+
+def test_lane_figures_end_to_end(tmp_path):
+    sent, t = lane_table(tmp_path / "lane.dat")
+    r = figures(tmp_path / "lane.dat", sent, t_stop=t[-1])
     assert (r["bit_errors"], r["bits_checked"]) == (0, 32 * (N_WORDS - 3))
-    assert r["info_lag"].startswith("-40 ")
+    assert r["info_lag"].startswith("-41 ")
     assert r["eye_height_mv"] == pytest.approx(400, abs=0.5)     # the odd half's
     assert r["eye_width_ui"] == pytest.approx(0.8, abs=0.005)    # the even half's
     assert r["info_worse"] == "height o, width e"
-    assert "+20.0 ps" in r["info_eye_e"] and "3 UI after" in r["info_eye_e"]
-    assert r["energy_pj_per_bit"] == pytest.approx(2.74, rel=1e-12)
+    assert r["eyes"]["e"].height_mv == pytest.approx(500, abs=0.5)
+    assert r["eyes"]["o"].width_ui == pytest.approx(0.9, abs=0.005)
+    assert "+20.0 ps" in r["info_eye_e"] and "parity 1 3.50 UI after" in r["info_eye_e"]
+    assert "parity 0 3.50 UI after" in r["info_eye_o"]
+    # over the compared bits only: 144 edges a half, the window their first and last
+    assert r["eyes"]["e"].n_edges == r["eyes"]["o"].n_edges == 144
+    assert r["window_s"] == pytest.approx(WINDOW, abs=1e-13)
+    assert r["energy_pj_per_bit"] == pytest.approx(P_SUPPLY / 10e9 * 1e12, rel=1e-12)
+
+
+def test_lane_figures_worse_half_other_order(tmp_path):
+    sent, _ = lane_table(tmp_path / "lane.dat", amp=(0.20, 0.25), jitter=(5e-12, 10e-12))
+    r = figures(tmp_path / "lane.dat", sent)
+    assert r["eye_height_mv"] == pytest.approx(400, abs=0.5)
+    assert r["eye_width_ui"] == pytest.approx(0.8, abs=0.005)
+    assert r["info_worse"] == "height e, width o"
+
+
+def test_eye_is_the_bit_each_half_decides(tmp_path):
+    """A short channel: each summer shows the other half's next bit too, larger (700 mV) and
+    centred 45 ps after the edge; its own bit (500 mV) is centred 55 ps before the edge. The
+    eye is the own bit's, never the larger one of the bit that the other half decides."""
+    sent, t = lane_table(tmp_path / "lane.dat", amp=(0.25, 0.25), jitter=(10e-12, 10e-12),
+                         delay=3 * UI - 55e-12, other=0.35)
+    r = figures(tmp_path / "lane.dat", sent)
+    for half in "eo":
+        e = r["eyes"][half]
+        assert e.height_mv == pytest.approx(500, abs=0.5), half
+        assert e.best_phase == pytest.approx(-55e-12, abs=1.5e-12), half
+    # the same edges without the alignment: the largest eye that fits the fold is the wrong bit's
+    w = measure.read_wrdata(tmp_path / "lane.dat")
+    edges = measure.clock_edges(t, w["v(ck_p)"], w["v(ck_n)"], True)
+    edges = edges[(edges > WINDOW[0] - 1e-12) & (edges < WINDOW[1])]
+    _, wrong = measure.best_eye(t, w["v(xlane.se_p)"], w["v(xlane.se_n)"], edges, PERIOD, sent, UI)
+    assert wrong.height_mv == pytest.approx(700, abs=0.5) and wrong.best_phase > 0
+
+
+def test_summers_on_the_wrong_half_close_the_eye(tmp_path):
+    """Words at lag -40 (the even half decides the even sent bits) with summers that show the
+    odd sent bits on the even half's edges (as for lag -41), random levels between: each half's
+    own bits see the random levels, so both eyes are closed, whatever delay is tried."""
+    sent, _ = lane_table(tmp_path / "lane.dat", lag=-41, words_lag=-40)
+    r = figures(tmp_path / "lane.dat", sent)
+    assert r["info_lag"].startswith("-40 ") and r["bit_errors"] == 0
+    assert r["eyes"]["e"].height_mv < 0 and r["eyes"]["o"].height_mv < 0
+    assert r["eye_width_ui"] == 0
+
+
+@pytest.mark.parametrize("t_end, inside", [(7.0e-9, True), (5.6e-9, False)])
+def test_startup_transient_in_the_window_is_measured(tmp_path, t_end, inside):
+    """Until t_end the even summer has half its swing and vcc delivers 40 mA more. Inside the
+    compared bits' window (from 5.85 ns) it lowers the eye and raises the energy; before the
+    window's first edge and its fold (5.75 ns) it changes neither."""
+    sent, _ = lane_table(tmp_path / "lane.dat", transient=(t_end, 0.5, 40e-3))
+    r = figures(tmp_path / "lane.dat", sent)
+    # the transient ends in a 1 ps ramp: on average at t_end - 0.5 ps
+    (t0, t1) = r["window_s"]
+    assert (t0, t1) == pytest.approx(WINDOW, abs=1e-13)
+    extra = 2.5 * 40e-3 * max(0.0, t_end - 0.5e-12 - t0) / (t1 - t0)
+    assert r["energy_pj_per_bit"] == pytest.approx((P_SUPPLY + extra) / 10e9 * 1e12, rel=1e-9)
+    assert r["eyes"]["e"].height_mv == pytest.approx(250 if inside else 500, abs=0.5)
+    assert r["eye_height_mv"] == pytest.approx(250 if inside else 400, abs=0.5)
+    assert r["info_worse"].startswith("height e" if inside else "height o")
+
+
+def test_cut_table_fails(tmp_path):
+    """A table cut at a row boundary at 60 % of the run raises, given the run's stop time."""
+    sent, t = lane_table(tmp_path / "lane.dat")
+    rows = (tmp_path / "lane.dat").read_text().splitlines(keepends=True)
+    keep = 1 + int(np.count_nonzero(t <= 0.6 * t[-1]))
+    cut = tmp_path / "cut.dat"
+    cut.write_text("".join(rows[:keep]))
+    with pytest.raises(MeasureError, match="short of the run's stop"):
+        figures(cut, sent, t_stop=t[-1])
+    assert figures(tmp_path / "lane.dat", sent, t_stop=t[-1])["bits_checked"] == 288
+
+
+def test_edge_grid_at_a_bit_boundary():
+    """Edges jittered by +-5 ps around whole UIs (the clock on the transmitter's bit
+    boundaries) still get one grid index each, 2 UI apart."""
+    jit = np.random.default_rng(7).choice([-5e-12, 5e-12], 50)
+    edges = 3 * UI + PERIOD * np.arange(50) + jit
+    m, phase = measure.edge_grid(edges, UI)
+    assert np.array_equal(m, 3 + 2 * np.arange(50)) and min(phase, 1 - phase) < 0.05
+
+
+def test_decided_eye_needs_an_edge_for_every_compared_bit(lane):
+    edges = measure.clock_edges(lane["t"], lane["ckp"], lane["ckn"], True)
+    d, e = measure.decided_eye(lane["t"], lane["ep"], lane["en"], edges, PERIOD, lane["sent"], UI,
+                               0, (100, 400))
+    assert d == pytest.approx(0.5) and e.height_mv == pytest.approx(500, abs=0.5) and e.n_edges == 150
+    with pytest.raises(MeasureError, match="no delay gives"):
+        measure.decided_eye(lane["t"], lane["ep"], lane["en"], edges[edges < 30e-9], PERIOD,
+                            lane["sent"], UI, 0, (100, 400))
+    # every compared bit decided after its word's deadline: no delay fits
+    with pytest.raises(MeasureError, match="no delay gives"):
+        measure.decided_eye(lane["t"], lane["ep"], lane["en"], edges, PERIOD, lane["sent"], UI,
+                            0, (100, 400), deadline=np.zeros(300))

@@ -1,14 +1,16 @@
-deserlean_hold: lean deser4 output register holding for 3.6 ns in each ckl phase (dynamic-node leakage check)
+deserlean_hold: deser4 output register (static flip-flops) holding for 3.6 ns in each ckl phase
 * One deser4; ck 1.25 GHz (100 ohm, 50 ps edges) as in the lane, the stream a PRBS-like pattern changing
 * 40 ps after ck rises (200 ohm, 30 ps edges). ckl here is a slow stand-in clock, 139 MHz (period 7.2 ns,
-* high and low 3.6 ns, 50 ps edges, rising 150 ps after ck rises, 100 ohm), so every dynamic node of the output register floats
-* for 3.6 ns, longer than the 1.6 ns per phase of the lane's 312.5 MHz ckl and beyond the 3.2 ns asked.
-* While ckl is high the shift register outputs keep changing under the output flops (worst case for the
-* floating intermediate node), while ckl is low the output node itself floats.
+* high and low 3.6 ns, 50 ps edges, rising 150 ps after ck rises, 100 ohm), so the output register holds each
+* word for 7.2 ns, longer than the 3.2 ns of the lane's 312.5 MHz ckl. While ckl is high the shift register
+* outputs keep changing under the output flops (their masters must stay shut); every storage node is static
+* (weak feedback inverters), so no node floats.
 * Check: for every ckl rising edge r (r = 2..10), each q read 0.4 ns after the edge must equal the same q
 * read 0.1 ns before the next rising edge (no flip in 6.8 ns), and q must equal the bits the shift register
 * held at the edge (q0 the oldest). Printed: windows, flips, capture errors, and the worst voltage drift
-* of the output flops' floating nodes o0..o3 over a low phase (mV).
+* of the output flops' slave storage nodes o0s..o3s over a low phase (mV). The nodes are static: this is the
+* feed-through of the switching transmission gates (a held 1 kicked to 1.25 V, a held 0 to 0.2 V),
+* restored by the feedback inverters; at tt 135 mV, slow 127 mV (schematic), with no q flip.
 * Next stages: each q into one sg13g2_inv_1.
 Vvdd vdd 0 {vdd}
 Vck sck 0 PULSE(0 {vdd} 1000p 50p 50p 350p 800p)
@@ -32,7 +34,7 @@ XL3 nl3 q3 vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 run
-linearize v(ck) v(ckl) v(d) v(vdd) v(q0) v(q1) v(q2) v(q3) v(xd.s0b) v(xd.s1) v(xd.s2b) v(xd.s3) v(xd.o0) v(xd.o1) v(xd.o2) v(xd.o3)
+linearize v(ck) v(ckl) v(d) v(vdd) v(q0) v(q1) v(q2) v(q3) v(xd.s0) v(xd.s1) v(xd.s2) v(xd.s3) v(xd.o0s) v(xd.o1s) v(xd.o2s) v(xd.o3s)
 let vhl = mean(v(vdd))/2
 let tstep = 5p
 let flips = 0
@@ -53,16 +55,16 @@ while r le 10
   let flips = flips + ((v(q2)[ia] gt vhl) ne (v(q2)[ib] gt vhl))
   let flips = flips + ((v(q3)[ia] gt vhl) ne (v(q3)[ib] gt vhl))
   let caperr = caperr + ((v(q0)[ia] gt vhl) ne (v(xd.s3)[i0] gt vhl))
-  let caperr = caperr + ((v(q1)[ia] gt vhl) ne (v(xd.s2b)[i0] lt vhl))
+  let caperr = caperr + ((v(q1)[ia] gt vhl) ne (v(xd.s2)[i0] gt vhl))
   let caperr = caperr + ((v(q2)[ia] gt vhl) ne (v(xd.s1)[i0] gt vhl))
-  let caperr = caperr + ((v(q3)[ia] gt vhl) ne (v(xd.s0b)[i0] lt vhl))
-  let dd = abs(v(xd.o0)[ib] - v(xd.o0)[ifl])
+  let caperr = caperr + ((v(q3)[ia] gt vhl) ne (v(xd.s0)[i0] gt vhl))
+  let dd = abs(v(xd.o0s)[ib] - v(xd.o0s)[ifl])
   let drift = (dd gt drift) ? dd : drift
-  let dd = abs(v(xd.o1)[ib] - v(xd.o1)[ifl])
+  let dd = abs(v(xd.o1s)[ib] - v(xd.o1s)[ifl])
   let drift = (dd gt drift) ? dd : drift
-  let dd = abs(v(xd.o2)[ib] - v(xd.o2)[ifl])
+  let dd = abs(v(xd.o2s)[ib] - v(xd.o2s)[ifl])
   let drift = (dd gt drift) ? dd : drift
-  let dd = abs(v(xd.o3)[ib] - v(xd.o3)[ifl])
+  let dd = abs(v(xd.o3s)[ib] - v(xd.o3s)[ifl])
   let drift = (dd gt drift) ? dd : drift
   let nwin = nwin + 1
   let r = r + 1

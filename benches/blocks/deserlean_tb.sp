@@ -1,4 +1,4 @@
-deserlean_tb: eight lean deser4 + one lean wordclk, 1.25 GHz CMOS clock, eight 1.25 Gb/s PRBS7 streams, 24+ word check
+deserlean_tb: eight deser4 + one wordclk (static flip-flops), 1.25 GHz CMOS clock, eight 1.25 Gb/s PRBS7 streams, 13-word check
 * Stand-ins for the nine cml2cmos outputs: 0/{vdd} sources through 100 ohm (clock, 50 ps edges) and
 * 200 ohm (data, 30 ps edges). ck rises (50 %) at t0 + n T, t0 = 1025 ps, T = 800 ps. The serial PRBS7
 * (x^7 + x^6 + 1, seed 1111111) is split so that stream i carries serial bit 8m + i as its bit m, which
@@ -7,7 +7,7 @@ deserlean_tb: eight lean deser4 + one lean wordclk, 1.25 GHz CMOS clock, eight 1
 * deser4 samples on the falling edge of ck (mid-eye), wordclk's ckl changes on the rising edge of ck.
 * Next stages: each q into one sg13g2_inv_1 (an input of the retiming logic), ck312 into one sg13g2_buf_4
 * (root of the logic's clock tree); the cells carry their own wire estimates (Cw...).
-* Check: at every ck312 rising edge tk with 8 ns < tk < tstop - 1.3 ns, the 32 bits d[8k+i] = q_k of
+* Check: at every ck312 rising edge tk with 8 ns < tk < tstop - 1.3 ns (13 edges in 51.5 ns), the 32 bits d[8k+i] = q_k of
 * deser4 i, read at tk and at tk -/+ 1.2 ns, must be 32 consecutive serial PRBS7 bits 8 m0 + 32 w + j
 * (j = 8k + i); m0 (the word lag, in stream bits) is found from the first word and then held: each later
 * word must be the next 32 bits. Printed: words and bits checked, errors, m0, the ckl and ck312 edges
@@ -182,11 +182,11 @@ XL71 nl71 q71 vdd 0 sg13g2_inv_1
 XL72 nl72 q72 vdd 0 sg13g2_inv_1
 XL73 nl73 q73 vdd 0 sg13g2_inv_1
 XLC nlc ck312 vdd 0 sg13g2_buf_4
-.tran 20p 91.5n
+.tran 20p 51.5n
 .control
 set num_threads=1
 run
-meas tran ivdd AVG i(Vvdd) FROM=8n TO=91n
+meas tran ivdd AVG i(Vvdd) FROM=8n TO=51n
 let deserlean_ivdd_ma = -ivdd*1e3
 echo "deserlean_ivdd_ma = $&deserlean_ivdd_ma"
 linearize v(ck) v(ckl) v(ck312) v(vdd) v(xd0.ckn) v(q00) v(q10) v(q20) v(q30) v(q40) v(q50) v(q60) v(q70) v(q01) v(q11) v(q21) v(q31) v(q41) v(q51) v(q61) v(q71) v(q02) v(q12) v(q22) v(q32) v(q42) v(q52) v(q62) v(q72) v(q03) v(q13) v(q23) v(q33) v(q43) v(q53) v(q63) v(q73)
@@ -229,10 +229,10 @@ let nw = 0
 let errs = 0
 let m0 = -1
 let k = 1
-while k <= 27
+while k <= 15
   set kk = "$&k"
   meas tran tk WHEN v(ck312)=vhl RISE=$kk
-  if (tk gt 8n) and (tk lt 90.2n)
+  if (tk gt 8n) and (tk lt 50.2n)
     if m0 lt 0
       let idx = floor(tk/tstep + 0.5)
       let mm = 0
@@ -372,8 +372,8 @@ echo "wordclk_ckl_rise_20_80_ps = $&wordclk_ckl_rise_20_80_ps"
 echo "deser4_ckl_after_shift_clock_ps = $&deser4_ckl_after_shift_clock_ps"
 echo "deser4_shift_clock_after_ckl_ps = $&deser4_shift_clock_after_ckl_ps"
 meas tran tla WHEN v(ckl)=vhl RISE=4
-meas tran tlb WHEN v(ckl)=vhl RISE=20
-let wordclk_ckl_period_ps = (tlb - tla)/16*1e12
+meas tran tlb WHEN v(ckl)=vhl RISE=14
+let wordclk_ckl_period_ps = (tlb - tla)/10*1e12
 echo "wordclk_ckl_period_ps = $&wordclk_ckl_period_ps"
 .endc
 .end

@@ -11,16 +11,38 @@ channel of channel/ and the bench's own sources:
   clock:       5 GHz differential, 50 ohm per side, 30 ps edges, into clk_buf
   iref:        100 uA into the pin, with 1 Mohm of source resistance
   codes:       static 0 / vdd levels through 1 kohm each
+  outputs:     d[31:0] and ck312 as the lane's cells load them; each mon output (once the lane
+               has them) into 2 fF, a CMOS input of the logic
   supplies:    vcc = {vcc}, vdd = {vdd}; their currents give the energy per bit
 
-It runs ngspice (one thread), recovers the bits from d[31:0] at ck312, aligns them with those
-sent and prints `name = number` figures: bit_errors, bits_checked, eye_height_mv, eye_width_ui
-(summer outputs, worse half) and energy_pj_per_bit. It exits non-zero when the simulation or a
-measurement fails.
+The codes and the bench clock's delay come from the model's pipeline (model/pipeline.py, `run`),
+which trains the logic on the model of this corner; `--hand-codes` runs the lane on the hand
+codes of HAND_CODES instead (a design run, never a figure of the trained lane). If the pipeline
+is asked for and missing or failing, the bench fails: it never falls back to the hand codes.
+
+The operating point is solved in two steps (preop_ic: the lane without the deserialiser, then
+the full lane's transient with those node voltages held by .ic) while the whole lane's own
+operating point does not converge (`--op-check`, docs/notes/lane-operating-point.md).
+
+It runs ngspice (one thread) and writes its progress to progress.log in the run folder (the
+path is printed first), recovers the bits from d[31:0] at ck312, aligns them with those sent
+and prints `name = number` figures: bit_errors, bits_checked, eye_height_mv, eye_width_ui
+(summer outputs, worse half), energy_pj_per_bit and, on the pipeline's codes,
+eye_height_error_pct (the model's eye against the transistor lane's). It exits non-zero when
+the simulation ends before its stop time, on an unknown corner, or when a measurement fails.
+
+`--op-check CORNER` (make lane-op CORNER=...) solves the lane's DC operating point alone, with
+the same deck and `op` in place of `tran`, through tools/rundeck.sh; it prints
+lane_op_converged = 1 and a few node voltages, or the node ngspice names as singular.
 """
+import argparse
+import datetime
+import numbers
 import os
+import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -39,22 +61,35 @@ BIT_RATE = 10e9
 # one period of latency (0 to 12.6 ns from the transmitter to the word), where the lane's own
 # latency lies (about 9 ns), and so finds the one alignment that compares the most bits.
 LAGS = range(-126, 1)
+CORNERS = ("tt", "slow", "fast")
+LANE_SP = ROOT / "spice" / "crestrx_lane.sp"
+MON_LOAD = "2f"        # a CMOS input of the logic on each mon output
 
-# Codes chosen by hand from a first peak-distortion estimate (docs/codes.md), per corner, and
-# the bench clock's delay that puts the samplers' edge at the summer eye's centre (there is no
-# CDR yet). At tt the delay was moved from 34 ps (the pulse estimate) to 68 ps after a 200-bit
-# run found both summers' eye centres 34 ps after the clock edge; slow and fast keep the
-# estimate until they are tuned there (lane_codes in signoff/pending).
-CODES = {
-    "tt":   dict(ctle=10, tap1=26, tap2=-5, dlev=0, ck_delay=68e-12),
-    "slow": dict(ctle=10, tap1=26, tap2=-5, dlev=0, ck_delay=34e-12),
-    "fast": dict(ctle=10, tap1=26, tap2=-5, dlev=0, ck_delay=34e-12),
+# Hand codes from a first peak-distortion estimate (docs/codes.md), per corner, and the bench
+# clock's delay that puts the samplers' edge at the summer eye's centre (there is no CDR). At
+# tt the delay was moved from 34 ps (the pulse estimate) to 68 ps after a 200-bit run found both
+# summers' eye centres 34 ps after the clock edge; slow and fast keep the estimate. These are
+# for design runs (`--hand-codes`); the lane's figures are taken on the pipeline's codes.
+_TRIMS = dict(trim_de=0, trim_do=0, trim_ee=0, trim_eo=0, trim_s=0)
+HAND_CODES = {
+    "tt":   dict(codes=dict(ctle=10, tap1=26, tap2=-5, dlev=0, **_TRIMS), ck_delay_s=68e-12),
+    "slow": dict(codes=dict(ctle=10, tap1=26, tap2=-5, dlev=0, **_TRIMS), ck_delay_s=34e-12),
+    "fast": dict(codes=dict(ctle=10, tap1=26, tap2=-5, dlev=0, **_TRIMS), ck_delay_s=34e-12),
 }
-
+CODE_KEYS = ("ctle", "tap1", "tap2", "dlev", "trim_de", "trim_do", "trim_ee", "trim_eo", "trim_s")
+# (code, bench net prefix, bits, signed)
+CODE_PINS = (("ctle", "ctle", 4, False), ("tap1", "tap1_", 6, True), ("tap2", "tap2_", 6, True),
+             ("dlev", "dlev", 6, False), ("trim_de", "trim_de", 6, True),
+             ("trim_do", "trim_do", 6, True), ("trim_ee", "trim_ee", 6, True),
+             ("trim_eo", "trim_eo", 6, True), ("trim_s", "trim_s", 6, True))
 
 # The samplers' clock is cka at clk_buf's output: the even summer is sampled on its rising
 # edge, the odd one on its falling edge.
 VECTORS = dict(measure.LANE_VECTORS, clock=("v(xlane.cka_p)", "v(xlane.cka_n)"))
+
+
+class LaneError(Exception):
+    """The lane bench cannot run or cannot judge its run."""
 
 
 def bits_of(value, n):
@@ -71,19 +106,238 @@ def code_sources(name, value, n, vdd_node="vdd_b"):
     return lines
 
 
+def check_codes(codes):
+    """The codes dict has every code, each an int inside its pins' range."""
+    missing = [k for k in CODE_KEYS if k not in codes]
+    if missing:
+        raise LaneError(f"codes without {missing}: {codes}")
+    for key, _, n, signed in CODE_PINS:
+        v = codes[key]
+        lo, hi = (-(1 << (n - 1)), (1 << (n - 1)) - 1) if signed else (0, (1 << n) - 1)
+        if not isinstance(v, int) or isinstance(v, bool) or not lo <= v <= hi:
+            raise LaneError(f"code {key} = {v!r} is not an int in {lo}..{hi}")
+
+
+def settings(environ):
+    """The run's corner, supplies, files and folder from signoff's environment."""
+    corner = environ.get("SIGNOFF_CORNER")
+    if corner not in CORNERS:
+        raise LaneError(f"unknown corner {corner!r} (SIGNOFF_CORNER): the lane knows {CORNERS}")
+    try:
+        vcc = float(environ["SIGNOFF_VCC"])
+        vdd = float(environ["SIGNOFF_VDD"])
+        header, netlist = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
+    except KeyError as e:
+        raise LaneError(f"{e.args[0]} is not set: run the lane through signoff") from None
+    run = Path(environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "lane" / corner))
+    return dict(corner=corner, vcc=vcc, vdd=vdd, header=header, netlist=netlist, run=run)
+
+
+def hand_codes(corner):
+    """The hand codes and clock delay of a corner (design runs only)."""
+    if corner not in HAND_CODES:
+        raise LaneError(f"unknown corner {corner!r}: hand codes exist for {sorted(HAND_CODES)}")
+    h = HAND_CODES[corner]
+    return dict(codes=dict(h["codes"]), ck_delay_s=h["ck_delay_s"], source="hand codes")
+
+
+def pipeline_codes(run_dir, importer=None):
+    """model.pipeline.run(run_dir): the trained codes, the clock delay and the model's eye.
+
+    Fails (LaneError) when model/pipeline.py is missing, when it raises, or when its answer
+    lacks a key: the bench never falls back to the hand codes.
+    """
+    if importer is None:
+        def importer():
+            sys.path.insert(0, str(ROOT))
+            import model.pipeline as p
+            return p
+    try:
+        pipeline = importer()
+    except ImportError as e:
+        raise LaneError(f"the model's pipeline (model/pipeline.py) is missing: {e}; "
+                        "run with --hand-codes for a design run on the hand codes") from None
+    Path(run_dir).mkdir(parents=True, exist_ok=True)
+    try:
+        res = pipeline.run(run_dir)
+    except Exception as e:
+        raise LaneError(f"model.pipeline.run failed: {type(e).__name__}: {e}") from e
+    for key in ("codes", "ck_delay_s", "model_eye_mv"):
+        if not isinstance(res, dict) or key not in res:
+            raise LaneError(f"model.pipeline.run returned no {key!r}")
+    codes = {k: res["codes"][k] for k in CODE_KEYS if k in res["codes"]}
+    codes = {k: int(v) if isinstance(v, numbers.Integral) and not isinstance(v, bool) else v
+             for k, v in codes.items()}
+    check_codes(codes)
+    ck_delay = float(res["ck_delay_s"])
+    if not 0 <= ck_delay < 200e-12:
+        raise LaneError(f"clock delay {ck_delay:g} s is outside one 5 GHz period")
+    return dict(codes=codes, ck_delay_s=ck_delay, model_eye_mv=float(res["model_eye_mv"]),
+                train_fail=res.get("train_fail"), source="model pipeline")
+
+
+def lane_ports(text):
+    """The port list of `.subckt crestrx_lane` in spice/crestrx_lane.sp (continuations joined)."""
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == "crestrx_lane":
+            ports = tok[2:]
+            for cont in lines[k + 1:]:
+                if cont.startswith("+"):
+                    ports += cont[1:].split()
+                elif cont.strip() and not cont.lstrip().startswith("*"):
+                    break
+            return ports
+    raise LaneError("no .subckt crestrx_lane line")
+
+
+def lane_instance(ports):
+    """The xlane line and the lines that load its monitor outputs, from the lane's port list.
+
+    Every port is connected to the bench net of its own name (vss to ground); an input the bench
+    does not drive, or an output it does not know, is an error.
+    """
+    driven = {"rxp", "rxn", "ck_p", "ck_n", "iref", "vcc", "vdd", "pd_tap2", "pd_err"}
+    for _, prefix, n, _ in CODE_PINS:
+        driven |= {f"{prefix}{k}" for k in range(n)}
+    driven |= {f"spare_pos{k}" for k in range(3)} | {f"cal{k}" for k in range(5)}
+    outputs = {f"d{k}" for k in range(32)} | {"ck312"}
+    mons = {f"mon{k}" for k in range(5)}
+    nets, loads = [], []
+    for p in ports:
+        if p == "vss":
+            nets.append("0")
+        elif p in driven or p in outputs:
+            nets.append(p)
+        elif p in mons:
+            nets.append(p)
+            loads.append(f"c_{p} {p} 0 {MON_LOAD}")
+        else:
+            raise LaneError(f"crestrx_lane port {p!r} is not known to the lane bench")
+    missing = (driven | outputs) - set(ports)
+    if missing:
+        raise LaneError(f"crestrx_lane has no port {sorted(missing)}")
+    return [f"xlane {' '.join(nets)} crestrx_lane"] + loads
+
+
+def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran", lane_text=None):
+    """The lane deck in run/lane.sp (or run/lane_op.sp); returns the bits sent.
+
+    analysis "tran": the transient that the figures come from; "op": the operating point alone
+    (header and netlist None: tools/rundeck.sh puts its own header after the title).
+    """
+    check_codes(codes)
+    if corner not in CORNERS:
+        raise LaneError(f"unknown corner {corner!r}")
+    bits = tx.prbs7(NBITS, SEED)
+    (run / "tx_prbs7.sp").write_text("\n".join(tx.pwl_lines(bits, ui=UI, name="tx_prbs7")) + "\n")
+    t_stop = NBITS * UI
+    lines = [f"crestrx lane ({corner}): PRBS7 through the channel, every block on transistors"]
+    lines += [f".include {f}" for f in (header, netlist) if f]
+    for f in ["slicers.sp", "spare_dec.sp", "demux8.sp", "bias.sp", "crestrx_lane.sp"]:
+        lines.append(f".include {ROOT / 'spice' / f}")
+    lines.append(f".include {ROOT / 'channel' / 'channel.sp'}")
+    d = ck_delay_s
+    lines += [
+        "* supplies of the IP (their currents give the energy) and the bench's own supply",
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "vvdd_b vdd_b 0 {vdd}",
+        "* transmitter: Thevenin +-0.4 V per side behind 50 ohm; the channel; board AC-coupling capacitors",
+        f".include {run / 'tx_prbs7.sp'}",
+        "xtx txp txn tx_prbs7",
+        "xch txp txn chp chn channel",
+        "ccp chp rxp 100n",
+        "ccn chn rxn 100n",
+        "* 5 GHz clock: +-0.25 V a side behind 50 ohm (500 mVppd into clk_buf's 100 ohm), 30 ps edges,",
+        "* AC-coupled; ck_p - ck_n rises (the even half's sampling edge) at the delay, then every 200 ps",
+        f"vckp ckp_s 0 pulse(-0.25 0.25 {d:.4e} 30p 30p 70p 200p)",
+        f"vckn ckn_s 0 pulse(0.25 -0.25 {d:.4e} 30p 30p 70p 200p)",
+        "rckp ckp_s ckp_r 50",
+        "rckn ckn_s ckn_r 50",
+        "cckp ckp_r ck_p 100n",
+        "cckn ckn_r ck_n 100n",
+        "* reference current into the pin",
+        "iiref vdd_b iref 100u",
+        "riref vdd_b iref 1meg",
+        "* codes: " + ", ".join(f"{k} {codes[k]}" for k in CODE_KEYS),
+    ]
+    for key, prefix, n, _ in CODE_PINS:
+        lines += code_sources(prefix, codes[key], n)
+    lines += code_sources("spare_pos", 0, 3)
+    lines += code_sources("cal", 0, 5)
+    lines += ["r_pd_tap2 0 pd_tap2 1k", "r_pd_err 0 pd_err 1k"]
+    lane_text = LANE_SP.read_text() if lane_text is None else lane_text
+    lines += lane_instance(lane_ports(lane_text))
+    vecs = ([f"v(d{k})" for k in range(32)] + ["v(ck312)",
+            "v(xlane.se_p)", "v(xlane.se_n)", "v(xlane.so_p)", "v(xlane.so_n)",
+            "v(xlane.cka_p)", "v(xlane.cka_n)", "i(vvcc)", "i(vvdd)"])
+    lines += [
+        "* 1 Gohm from every node to ground (nA at these voltages) keeps no node floating, and KLU",
+        "* solves the large matrix faster (docs/notes/lane-simulation-cost.md)",
+        ".option rshunt=1e9 klu",
+        ".control",
+        "set num_threads=1",
+    ]
+    if analysis == "tran":
+        lines += [
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            "save " + " ".join(vecs),
+            f"tran 1p {t_stop:.4e} 0 5p",
+            f"wrdata {run / 'lane.dat'} " + " ".join(vecs),
+        ]
+        name = "lane.sp"
+    elif analysis == "op":
+        lines += ["op", "set filetype=ascii", f"write {run / 'lane_op.raw'}"]
+        name = "lane_op.sp"
+    else:
+        raise LaneError(f"unknown analysis {analysis!r}")
+    lines += [".endc", ".end"]
+    (run / name).write_text("\n".join(lines) + "\n")
+    return bits
+
+
+# ---- the two-step start, kept while the lane's own operating point does not converge ----
+# (make lane-op CORNER=...; docs/notes/lane-operating-point.md). deser4 and wordclk are static
+# now and converge in the lane; what fails is in the data path's DFE halves and slicers.
 STARTUP = ("xdes", "xwck")     # instances of the CMOS deserialiser and its word counter
 
 
-def preop_ic(run, deck_text):
-    """Node voltages for the lane's start: an operating point of the same deck with the eight
-    deser4 and the wordclk stood in by 1 kohm loads on their outputs. The TSPC flip-flops'
-    dynamic nodes have no DC solution under a static clock (the full lane's own operating point
-    failed to converge), so the full run holds every other node at these values while its
-    operating point is solved (SPICE .ic without uic) and releases them at t = 0; only the
-    deserialiser's own nodes are solved then. The first words, which it fills, are skipped."""
-    lane_text = (ROOT / "spice" / "crestrx_lane.sp").read_text()
+def preop_ic(run, deck_text, lane_path=LANE_SP):
+    """`.ic` lines for the lane's start: an operating point of the same deck with the eight
+    deser4 and the wordclk stood in by 1 kohm loads on their outputs. The full run holds every
+    other node at these values while its own operating point is solved (SPICE .ic without uic)
+    and releases them at t = 0; only the deserialiser's nodes are solved then."""
+    (run / "preop.sp").write_text(preop_deck(run, deck_text, lane_path))
+    raw = run / "preop.raw"
+    if raw.exists():
+        raw.unlink()
+    with open(run / "preop.log", "w") as fh:
+        r = subprocess.run(["ngspice", "-b", str(run / "preop.sp")], cwd=run, stdout=fh,
+                           stderr=subprocess.STDOUT)
+    if r.returncode != 0 or not raw.exists():
+        raise LaneError(f"the operating point without the deserialiser failed, see {run / 'preop.log'}")
+    ics = []
+    skip_out = {f"d{k}" for k in range(32)} | {"ck312", "xlane.ckl"}
+    for name, v in read_raw_op(raw).items():
+        node = name[2:-1] if name.startswith("v(") else None
+        if node is None or "#" in node or node in skip_out:
+            continue
+        if any(node.startswith(f"xlane.{p}") for p in STARTUP):
+            continue
+        ics.append(f"v({node})={v:.6g}")
+    if len(ics) < 100:
+        raise LaneError("too few node voltages in preop.raw")
+    return [".ic " + " ".join(ics[k:k + 8]) for k in range(0, len(ics), 8)]
+
+
+def preop_deck(run, deck_text, lane_path=LANE_SP):
+    """The first step's deck (writes run/lane_preop.sp, the lane without its deserialiser)."""
     lines = []
-    for line in lane_text.splitlines():
+    for line in Path(lane_path).read_text().splitlines():
         tok = line.split()
         if tok and tok[0].startswith("xdes"):
             lines += [f"r_{tok[0]}_{q} {q} vss 1k" for q in tok[4:8]]
@@ -92,8 +346,9 @@ def preop_ic(run, deck_text):
         else:
             lines.append(line)
     (run / "lane_preop.sp").write_text("\n".join(lines) + "\n")
-    pre = deck_text.replace(f".include {ROOT / 'spice' / 'crestrx_lane.sp'}",
-                            f".include {run / 'lane_preop.sp'}")
+    pre = deck_text.replace(f".include {lane_path}", f".include {run / 'lane_preop.sp'}")
+    if pre == deck_text:
+        raise LaneError(f"the deck does not include {lane_path}")
     a, b = pre.index(".control"), pre.index(".endc")
     pre = pre[:a] + (".control\nset num_threads=1\nop\nset filetype=ascii\n"
                      f"write {run / 'preop.raw'}\n") + pre[b:]
@@ -109,16 +364,138 @@ def preop_ic(run, deck_text):
             keep.append(" ".join(line.split()[:3]) + " 0")
         else:
             keep.append(line)
-    pre = "\n".join(keep) + "\n"
-    (run / "preop.sp").write_text(pre)
-    with open(run / "preop.log", "w") as fh:
-        r = subprocess.run(["ngspice", "-b", str(run / "preop.sp")], cwd=run, stdout=fh,
-                           stderr=subprocess.STDOUT)
-    raw = run / "preop.raw"
-    if r.returncode != 0 or not raw.exists():
-        sys.exit("lane: the operating point without the deserialiser failed, see preop.log")
+    return "\n".join(keep) + "\n"
+
+
+_REF = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def last_reference_time(text):
+    """The last simulated time ngspice reported ("Reference value : t"), or None."""
+    found = _REF.findall(text)
+    return float(found[-1]) if found else None
+
+
+def run_ngspice(deck, log, progress, t_stop, poll_s=20.0):
+    """ngspice -b DECK into LOG; a line in PROGRESS every poll_s with the simulated time."""
+    t0 = time.time()
+    with open(log, "w") as fh, open(progress, "a") as pr:
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=fh,
+                                stderr=subprocess.STDOUT)
+        while True:
+            try:
+                rc = proc.wait(timeout=poll_s)
+                break
+            except subprocess.TimeoutExpired:
+                pass
+            with open(log, errors="replace") as lf:
+                lf.seek(max(0, os.path.getsize(log) - 4000))
+                ts = last_reference_time(lf.read())
+            el = time.time() - t0
+            if ts:
+                left = el * (t_stop - ts) / ts
+                pr.write(f"{_now()} tran at {ts * 1e9:.2f} of {t_stop * 1e9:.1f} ns "
+                         f"({100 * ts / t_stop:.0f} %), {el / 60:.1f} min, about {left / 60:.0f} min to go\n")
+            else:
+                pr.write(f"{_now()} {el / 60:.1f} min, operating point\n")
+            pr.flush()
+    return rc
+
+
+def _now():
+    return datetime.datetime.now(datetime.timezone.utc).strftime("%H:%M:%S")
+
+
+def check_complete(dat, t_stop, log_text=""):
+    """The waveform must reach the stop time: a transient that aborted is a failure."""
+    last = None
+    with open(dat, "rb") as f:
+        f.seek(0, os.SEEK_END)
+        size = f.tell()
+        f.seek(max(0, size - 20000))
+        rows = [r.split() for r in f.read().decode(errors="replace").splitlines() if r.strip()]
+    for r in reversed(rows):
+        try:
+            last = float(r[0])
+            break
+        except (ValueError, IndexError):
+            continue
+    if last is None:
+        raise LaneError(f"{dat}: no data rows")
+    if last < t_stop * (1 - 1e-6):
+        why = "timestep too small" if "timestep too small" in log_text.lower() else "see lane.log"
+        raise LaneError(f"the waveform ends at {last * 1e9:.3f} ns, before the stop time "
+                        f"{t_stop * 1e9:.3f} ns ({why})")
+    return last
+
+
+def lane_figures(dat, sent, vcc, vdd, t_stop):
+    """measure.lane_figures on this bench's settings; it too fails on a table short of t_stop."""
+    return measure.lane_figures(dat, sent, vcc=vcc, vdd=vdd, ui=UI, settle_words=SETTLE_WORDS,
+                                bit_rate=BIT_RATE, vectors=VECTORS, lags=LAGS, t_stop=t_stop)
+
+
+def run_lane(env, use_pipeline=True, importer=None):
+    s = settings(env)
+    run = s["run"]
+    run.mkdir(parents=True, exist_ok=True)
+    progress = run / "progress.log"
+    progress.write_text(f"{_now()} lane bench, corner {s['corner']}, {NBITS} bits\n")
+    print(f"# progress: {progress}", flush=True)
+    chosen = (pipeline_codes(run / "model", importer) if use_pipeline
+              else hand_codes(s["corner"]))
+    codes, ck_delay = chosen["codes"], chosen["ck_delay_s"]
+    with open(progress, "a") as pr:
+        pr.write(f"{_now()} codes ({chosen['source']}): {codes}, clock delay "
+                 f"{ck_delay * 1e12:.1f} ps\n")
+    sent = write_deck(run, s["header"], s["netlist"], s["corner"], codes, ck_delay)
+    deck = (run / "lane.sp").read_text()
+    with open(progress, "a") as pr:
+        pr.write(f"{_now()} operating point without the deserialiser (two-step start)\n")
+    ics = preop_ic(run, deck)
+    (run / "lane.sp").write_text(deck.replace(".control", "\n".join(ics) + "\n.control", 1))
+    t_stop = NBITS * UI
+    log = run / "lane.log"
+    rc = run_ngspice(run / "lane.sp", log, progress, t_stop)
+    text = log.read_text(errors="replace")
+    if rc != 0 or "\nError" in text or text.startswith("Error"):
+        sys.stderr.write(text[-3000:])
+        raise LaneError(f"ngspice failed (exit {rc}), see {log}")
+    if not (run / "lane.dat").exists():
+        raise LaneError(f"ngspice wrote no lane.dat, see {log}")
+    check_complete(run / "lane.dat", t_stop, text)
+    res = lane_figures(run / "lane.dat", sent, s["vcc"], s["vdd"], t_stop)
+    out = [f"{k} = {res[k]:.6g}" for k in
+           ["bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"]]
+    closed = False
+    if "model_eye_mv" in chosen:
+        out.append(f"# model_eye_mv: {chosen['model_eye_mv']:.6g}, train_fail: {chosen['train_fail']}")
+        if res["eye_height_mv"] > 0:
+            err = 100 * abs(chosen["model_eye_mv"] - res["eye_height_mv"]) / res["eye_height_mv"]
+            out.append(f"eye_height_error_pct = {err:.6g}")
+        else:
+            closed = True
+    out.append(f"# corner {s['corner']}, {NBITS} bits, codes ({chosen['source']}): "
+               + ", ".join(f"{k} {codes[k]}" for k in CODE_KEYS)
+               + f", clock delay {ck_delay * 1e12:.1f} ps")
+    out += [f"# {k}: {v}" for k, v in res.items() if k.startswith("info_")]
+    with open(progress, "a") as pr:
+        pr.write(f"{_now()} done\n" + "\n".join(out) + "\n")
+    print("\n".join(out), flush=True)
+    if closed:
+        raise LaneError("the transistor lane's eye is closed: its error against the model's "
+                        "eye is not defined")
+
+
+# ---- the operating-point check (make lane-op CORNER=...) ----
+OP_NODES = ("xlane.ck125", "xlane.ckl", "ck312", "xlane.ds0", "d0", "d31", "xlane.vtt",
+            "xlane.se_p", "xlane.se_n", "xlane.c125_p", "xlane.c125_n")
+
+
+def read_raw_op(path):
+    """Names and values of an ascii raw file of one operating point."""
     names, values, part = [], [], None
-    for line in raw.read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         if line.startswith("Variables:"):
             part = "vars"
             continue
@@ -127,134 +504,62 @@ def preop_ic(run, deck_text):
             continue
         tok = line.split()
         if part == "vars" and len(tok) >= 3:
-            names.append((tok[1], tok[2]))
+            names.append(tok[1])
         elif part == "vals" and tok:
             values.append(float(tok[-1]))
-    if len(values) != len(names) or not names:
-        sys.exit("lane: preop.raw could not be read")
-    ics = []
-    skip_out = {f"d{k}" for k in range(32)} | {"ck312", "xlane.ckl"}
-    for (name, kind), v in zip(names, values):
-        node = name[2:-1] if name.startswith("v(") else name
-        if kind != "voltage" or "#" in node or node in skip_out:
-            continue
-        if any(node.startswith(f"xlane.{p}") for p in STARTUP):
-            continue
-        ics.append(f"v({node})={v:.6g}")
-    if len(ics) < 100:
-        sys.exit("lane: too few node voltages in preop.raw")
-    return [".ic " + " ".join(ics[k:k + 8]) for k in range(0, len(ics), 8)]
+    if not names or len(names) != len(values):
+        raise LaneError(f"{path}: {len(names)} names and {len(values)} values")
+    return dict(zip(names, values))
 
 
-def write_deck(run, header, netlist, corner, codes):
-    bits = tx.prbs7(NBITS, SEED)
-    (run / "tx_prbs7.sp").write_text("\n".join(tx.pwl_lines(bits, ui=UI, name="tx_prbs7")) + "\n")
-    t_stop = NBITS * UI
-    lines = [
-        "crestrx lane: PRBS7 through the channel, every block on transistors",
-        f".include {header}",
-        f".include {netlist}",
-    ]
-    for f in ["slicers.sp", "spare_dec.sp", "demux8.sp", "bias.sp", "crestrx_lane.sp"]:
-        lines.append(f".include {ROOT / 'spice' / f}")
-    lines.append(f".include {ROOT / 'channel' / 'channel.sp'}")
-    lines += [
-        "* supplies of the IP (their currents give the energy) and the bench's own supply",
-        "vvcc vcc 0 {vcc}",
-        "vvdd vdd 0 {vdd}",
-        "vvdd_b vdd_b 0 {vdd}",
-        "* wordclk's Johnson counter is a loop of TSPC flip-flops with no DC operating point under",
-        "* a static clock: its two state nodes are held at state 00 while the operating point is",
-        "* solved, and released when the transient starts (SPICE .ic without uic)",
-        ".ic v(xlane.xwck.a)=0 v(xlane.xwck.b)=0",
-        "* transmitter: Thevenin +-0.4 V per side behind 50 ohm; the channel; board AC-coupling capacitors",
-        f".include {run / 'tx_prbs7.sp'}",
-        "xtx txp txn tx_prbs7",
-        "xch txp txn chp chn channel",
-        "ccp chp rxp 100n",
-        "ccn chn rxn 100n",
-        "* 5 GHz clock: +-0.25 V a side behind 50 ohm (500 mVppd into clk_buf's 100 ohm), 30 ps edges, AC-coupled",
-        f"vckp ckp_s 0 pulse(-0.25 0.25 {codes['ck_delay']:.4e} 30p 30p 70p 200p)",
-        f"vckn ckn_s 0 pulse(0.25 -0.25 {codes['ck_delay']:.4e} 30p 30p 70p 200p)",
-        "rckp ckp_s ckp_r 50",
-        "rckn ckn_s ckn_r 50",
-        "cckp ckp_r ck_p 100n",
-        "cckn ckn_r ck_n 100n",
-        "* reference current into the pin",
-        "iiref vdd_b iref 100u",
-        "riref vdd_b iref 1meg",
-    ]
-    lines += code_sources("ctle", codes["ctle"], 4)
-    lines += code_sources("tap1_", codes["tap1"], 6)
-    lines += code_sources("tap2_", codes["tap2"], 6)
-    lines += code_sources("dlev", codes["dlev"], 6)
-    for pos in ["de", "do", "ee", "eo", "s"]:
-        lines += code_sources(f"trim_{pos}", 0, 6)
-    lines += code_sources("spare_pos", 0, 3)
-    lines += code_sources("cal", 0, 5)
-    lines += code_sources("pd_tap2_", 0, 1)
-    lines += code_sources("pd_err_", 0, 1)
-    codes_ports = (" ".join(f"ctle{k}" for k in range(4)) + " "
-                   + " ".join(f"tap1_{k}" for k in range(6)) + " "
-                   + " ".join(f"tap2_{k}" for k in range(6)) + " "
-                   + " ".join(f"dlev{k}" for k in range(6)) + " "
-                   + " ".join(f"trim_{p}{k}" for p in ["de", "do", "ee", "eo", "s"] for k in range(6)) + " "
-                   + " ".join(f"spare_pos{k}" for k in range(3)) + " "
-                   + " ".join(f"cal{k}" for k in range(5)) + " pd_tap2_0 pd_err_0")
-    outs = " ".join(f"d{k}" for k in range(32)) + " ck312"
-    lines.append(f"xlane rxp rxn ck_p ck_n iref vcc vdd 0 {codes_ports} {outs} crestrx_lane")
-    vecs = ([f"v(d{k})" for k in range(32)] + ["v(ck312)",
-            "v(xlane.se_p)", "v(xlane.se_n)", "v(xlane.so_p)", "v(xlane.so_n)",
-            "v(xlane.cka_p)", "v(xlane.cka_n)", "i(vvcc)", "i(vvdd)"])
-    lines += [
-        "* 1 Gohm from every node to ground (nA at these voltages) keeps no node floating, and KLU",
-        "* solves the large matrix faster (docs/notes/lane-simulation-cost.md)",
-        ".option rshunt=1e9 klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "save " + " ".join(vecs),
-        f"tran 1p {t_stop:.4e} 0 5p",
-        f"wrdata {run / 'lane.dat'} " + " ".join(vecs),
-        ".endc",
-        ".end",
-    ]
-    (run / "lane.sp").write_text("\n".join(lines) + "\n")
-    return bits
-
-
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "lane"))
+def op_check(corner, run=None):
+    """The lane's DC operating point at a corner, alone: returns 0 if it converged."""
+    if corner not in CORNERS:
+        raise LaneError(f"unknown corner {corner!r}: the lane knows {CORNERS}")
+    run = Path(run or ROOT / "build" / "runs" / "lane" / f"op-{corner}")
     run.mkdir(parents=True, exist_ok=True)
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vcc = float(os.environ["SIGNOFF_VCC"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    codes = CODES.get(corner, CODES["tt"])
-    sent = write_deck(run, header, netlist, corner, codes)
-    deck = (run / "lane.sp").read_text()
-    ics = preop_ic(run, deck)
-    (run / "lane.sp").write_text(deck.replace(".control", "\n".join(ics) + "\n.control", 1))
-    log = run / "lane.log"
-    with open(log, "w") as fh:
-        r = subprocess.run(["ngspice", "-b", str(run / "lane.sp")], cwd=run, stdout=fh,
-                           stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if r.returncode != 0 or "\nError" in text or text.startswith("Error"):
-        sys.stderr.write(text[-3000:])
-        sys.exit("lane: ngspice failed, see lane.log")
-    res = measure.lane_figures(run / "lane.dat", sent, vcc=vcc, vdd=vdd, ui=UI,
-                               settle_words=SETTLE_WORDS, bit_rate=BIT_RATE,
-                               vectors=VECTORS, lags=LAGS)
-    for k in ["bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"]:
-        print(f"{k} = {res[k]:.6g}")
-    for k, v in res.items():
-        if k.startswith("info_"):
-            print(f"# {k}: {v}")
+    h = hand_codes(corner)
+    write_deck(run, None, None, corner, h["codes"], h["ck_delay_s"], analysis="op")
+    raw = run / "lane_op.raw"
+    if raw.exists():
+        raw.unlink()
+    t0 = time.time()
+    r = subprocess.run([str(ROOT / "tools" / "rundeck.sh"), str(run / "lane_op.sp"), corner,
+                        str(run / "rd")], capture_output=True, text=True)
+    log = run / "rd" / "run.log"
+    text = log.read_text(errors="replace") if log.exists() else r.stderr
+    print(f"# corner {corner}, {time.time() - t0:.0f} s, log {log}")
+    if r.returncode != 0 or not raw.exists():
+        sing = sorted(set(re.findall(r"singular matrix:\s*check node\s*(\S+)", text)))
+        print(f"lane_op_converged = 0")
+        for n in sing:
+            print(f"# singular at node {n}")
+        tail = [l for l in text.splitlines() if re.search(r"(?i)error|fail|singular|too small", l)]
+        print("\n".join(f"# {l}" for l in tail[-12:]))
+        return 1
+    v = read_raw_op(raw)
+    print("lane_op_converged = 1")
+    for n in OP_NODES:
+        key = f"v({n})"
+        if key in v:
+            print(f"# {n} = {v[key]:.4f} V")
+    return 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--hand-codes", action="store_true",
+                    help="run on the hand codes of HAND_CODES, not the model pipeline's")
+    ap.add_argument("--op-check", metavar="CORNER", help="solve the lane's operating point alone")
+    a = ap.parse_args(argv)
+    try:
+        if a.op_check:
+            return op_check(a.op_check)
+        run_lane(os.environ, use_pipeline=not a.hand_codes)
+    except (LaneError, measure.MeasureError) as e:
+        sys.exit(f"lane: {e}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

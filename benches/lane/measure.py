@@ -7,8 +7,15 @@ PRBS, folds the eyes of the two half-rate summers and computes the energy per bi
 
 Conventions (docs/architecture.md): d[j] is bit j of the word and d[0] the earliest bit, so a
 word's bits are already in time order; the even summer is sampled at the rising edge of
-ckp - ckn, the odd one at the falling edge; UI = period / 2 for a half-rate summer. ngspice
-gives a source's current into its + terminal, so a supply that delivers power shows i < 0.
+ckp - ckn, the odd one at the falling edge, and bit j of the word is the even half's decision
+for even j (demux8: streams s0, s2, s4, s6 come from the even half); UI = period / 2 for a
+half-rate summer. ngspice gives a source's current into its + terminal, so a supply that
+delivers power shows i < 0.
+
+The figures (lane_figures) are taken on the compared bits only: the eye of each summer is
+folded on the edges that decide its half's compared bits at the alignment found, and the
+energy is averaged from the first of those edges to the last, so a start-up transient among
+the compared bits shows in the eye and the energy as it does in the error count.
 """
 import warnings
 from typing import NamedTuple
@@ -303,6 +310,9 @@ def best_eye(t, vp, vn, t_edges, period, sent, ui, max_delay_bits=127):
     sent_bits_at(t_edges, sent, 0, ui, j * ui); among the eyes whose best phase lies within
     ui/2 of the edge (so the whole eye fits the fold), the highest is returned (if none
     does, the highest of all). The fractional delay shows as the best phase.
+    It knows neither the alignment nor which half decides which bit: where a summer shows the
+    other half's bit too (a short channel), the eye it returns can be that bit's. The lane's
+    figures come from decided_eye (lane_figures); this stays for a quick look at a run.
     """
     found = []
     for j in range(max_delay_bits):
@@ -316,43 +326,132 @@ def best_eye(t, vp, vn, t_edges, period, sent, ui, max_delay_bits=127):
     return min(found, key=lambda f: f[:3])[2:]
 
 
+def edge_grid(t_edges, ui):
+    """Index m of each edge on the transmitter's bit grid, and the edges' common phase in it.
+
+    The edges sit at t = (m + phase) ui with phase in [0, 1) the circular mean of t / ui mod 1,
+    and m = round(t / ui - phase): an edge's jitter cannot move it across a boundary of the
+    grid, however close to a bit boundary the clock sits. With delay j (whole UI) an edge
+    decides sent bit n = m - j, sent (j + phase) UI before the edge.
+    """
+    x = np.asarray(t_edges, float) / ui
+    if len(x) == 0:
+        raise MeasureError("no sampling edges")
+    phase = float(np.angle(np.mean(np.exp(2j * np.pi * x))) / (2 * np.pi)) % 1.0
+    return np.rint(x - phase).astype(int), phase
+
+
+def decided_eye(t, vp, vn, t_edges, period, sent, ui, parity, n_range, deadline=None,
+                max_delay_bits=127):
+    """Eye of one summer on the bits its half decides: (delay in UI, Eye).
+
+    The half decides the sent bits n of the given parity inside n_range = (n_lo, n_hi), the
+    compared bits at the alignment found (lane_figures). Each whole-UI delay j < max_delay_bits
+    that gives the edges bits of that parity is a candidate (edge_grid: n = m - j); it must give
+    every compared bit of the parity exactly one edge, each decided before deadline[n - n_lo]
+    (the ck312 edge of the word holding it; None: no bound), and only those edges are folded.
+    The best candidate has an open eye whose best phase lies within ui/2 of the edge (the
+    whole eye fits the fold), then an open eye, then the largest height. Returns the delay from
+    the start of sending a bit to the edge that decides it, (j + phase) UI, and the Eye.
+    Raises MeasureError if no delay gives every compared bit an edge.
+    """
+    t_edges = np.asarray(t_edges, float)
+    sent = np.asarray(sent)
+    n_lo, n_hi = n_range
+    if not 0 <= n_lo < n_hi <= len(sent):
+        raise MeasureError(f"compared bits {n_lo}..{n_hi} are not inside the {len(sent)} sent")
+    want = np.arange(n_lo, n_hi)
+    want = want[want % 2 == parity]
+    m, phase = edge_grid(t_edges, ui)
+    m_parity = int(np.round(np.mean(m % 2)))     # edges 2 UI apart share it (a stray one aside)
+    found = []
+    for j in range(max_delay_bits):
+        if (m_parity - j) % 2 != parity:
+            continue
+        n = m - j
+        keep = (n >= n_lo) & (n < n_hi)
+        if not np.array_equal(n[keep], want):
+            continue          # a compared bit without its edge, or a stray edge among them
+        if deadline is not None and np.any(t_edges[keep] >= np.asarray(deadline)[n[keep] - n_lo]):
+            continue          # decided after the word that holds it: not this delay
+        try:
+            e = eye(t, vp, vn, t_edges[keep], period, sent[n[keep]])
+        except MeasureError:
+            continue
+        if e.n_edges != len(want):
+            continue          # an edge whose fold leaves the table
+        fits = e.height_mv > 0 and abs(e.best_phase) <= ui / 2 + 1e-15
+        found.append((not fits, not e.height_mv > 0, -e.height_mv, j, e))
+    if not found:
+        dup = np.nonzero(np.diff(m) == 0)[0]
+        why = (f"; two edges on one bit at {t_edges[dup[0]] * 1e9:.3f} ns (a clock glitch)" if len(dup)
+               else "")
+        raise MeasureError(f"no delay gives each of the {len(want)} compared bits of parity "
+                           f"{parity} (sent {n_lo}..{n_hi - 1}) one edge inside the table "
+                           f"({len(t_edges)} edges, {t_edges[0] * 1e9:.3f} to {t_edges[-1] * 1e9:.3f} ns)"
+                           + why)
+    best = min(found, key=lambda f: f[:4])
+    return best[3] + phase, best[4]
+
+
 LANE_VECTORS = dict(ck312="v(ck312)", sum_e=("v(xlane.se_p)", "v(xlane.se_n)"),
                     sum_o=("v(xlane.so_p)", "v(xlane.so_n)"), clock=("v(ck_p)", "v(ck_n)"),
                     supplies=("i(vvcc)", "i(vvdd)"))
 
 
 def lane_figures(path, sent, vcc, vdd, ui, settle_words, bit_rate, min_bits=128, vectors=LANE_VECTORS,
-                 lags=None):
+                 lags=None, t_stop=None, word_bits=32):
     """The lane bench's figures from its wrdata table, as a dict (see benches/lane/lane.py).
 
-    Words at ck312 (threshold vdd/2) are aligned with `sent` over `lags` (every lag if None), skipping
-    settle_words words; the eyes (rising clock edges for the even summer, falling for the
-    odd) and the energy are taken from the edge of the last skipped word to the end. Keys:
-    bit_errors, bits_checked, eye_height_mv, eye_width_ui (each the worse half on its own),
-    energy_pj_per_bit, and info_* strings.
+    Words at ck312 (threshold vdd/2) are aligned with `sent` over `lags` (every lag if None),
+    skipping settle_words words. The compared bits are received[k0:k1] against sent[k0 + lag:
+    k1 + lag]. Bit j of a word is decided by the even half (rising clock edges, summer e) for
+    even j and by the odd half (falling edges, summer o) for odd j (demux8: s0, s2, s4, s6 come
+    from the even half), so at the alignment the even half decides the sent bits of the lag's
+    parity. Each summer's eye is folded on the edges that decide its compared bits, and on
+    those only (decided_eye); the energy is the supplies' power from the first of those edges
+    to the last, over bit_rate. If t_stop is given, a table whose last time is short of it (a
+    cut file) raises MeasureError. Keys: bit_errors, bits_checked, eye_height_mv,
+    eye_width_ui (each the worse half on its own), energy_pj_per_bit, eyes (the two Eye
+    tuples, by half), window_s (the window's ends), and info_* strings.
     """
-    dn = [f"v(d{j})" for j in range(32)]
+    dn = [f"v(d{j})" for j in range(word_bits)]
     names = dn + [vectors["ck312"], *vectors["sum_e"], *vectors["sum_o"], *vectors["clock"], *vectors["supplies"]]
     w = read_wrdata(path, names)
     t = w["time"]
+    if t_stop is not None and t[-1] < t_stop * (1 - 1e-9):
+        raise MeasureError(f"{path}: the table ends at {t[-1] * 1e9:.4f} ns, short of the run's stop "
+                           f"{t_stop * 1e9:.4f} ns (a cut or aborted file)")
     t_words, words = recover_words(t, [w[n] for n in dn], w[vectors["ck312"]], vdd / 2)
     if len(words) <= settle_words:
         raise MeasureError(f"{len(words)} words at ck312, {settle_words} to skip")
-    a = align(serialize(words), sent, min_bits, skip_words=settle_words, lags=lags)
-    t_start = t_words[settle_words - 1] if settle_words > 0 else t[0]
-    eyes, info = {}, {}
-    for half, rising in (("e", True), ("o", False)):
+    a = align(serialize(words), sent, min_bits, skip_words=settle_words, lags=lags, word_bits=word_bits)
+    k0 = max(settle_words * word_bits, -a.lag)
+    k1 = k0 + a.compared
+    n_range = (k0 + a.lag, k1 + a.lag)
+    deadline = t_words[np.arange(k0, k1) // word_bits]
+    eyes, info, decided = {}, {}, []
+    for half, rising, parity in (("e", True, a.lag % 2), ("o", False, (a.lag + 1) % 2)):
         edges = clock_edges(t, *(w[n] for n in vectors["clock"]), rising)
         p, n = vectors["sum_" + half]
-        delay, eyes[half] = best_eye(t, w[p], w[n], edges[edges >= t_start], 2 * ui, sent, ui)
+        delay, eyes[half] = decided_eye(t, w[p], w[n], edges, 2 * ui, sent, ui, parity, n_range,
+                                        deadline)
+        m, _ = edge_grid(edges, ui)
+        nb = m - int(np.floor(delay))
+        decided.append(edges[(nb >= n_range[0]) & (nb < n_range[1])])
         info[f"info_eye_{half}"] = (f"{eyes[half].height_mv:.1f} mV, {eyes[half].width_ui:.3f} UI at "
                                     f"{eyes[half].best_phase * 1e12:+.1f} ps from the clock edge, "
-                                    f"{delay} UI after sending, {eyes[half].n_edges} edges")
+                                    f"deciding the sent bits of parity {parity} {delay:.2f} UI after "
+                                    f"sending, {eyes[half].n_edges} edges")
+    t_start = min(d[0] for d in decided)
+    t_end = max(d[-1] for d in decided)
     worst = worse_half(eyes["e"], eyes["o"])
     i_vcc, i_vdd = (w[n] for n in vectors["supplies"])
-    energy = energy_pj_per_bit(t, i_vcc, i_vdd, vcc, vdd, t_start, t[-1], bit_rate)
+    energy = energy_pj_per_bit(t, i_vcc, i_vdd, vcc, vdd, t_start, t_end, bit_rate)
     info.update(info_lag=f"{a.lag} ({a.ties} lags alike)", info_words=len(words),
                 info_worse=f"height {worst.height_half}, width {worst.width_half}",
-                info_window=f"{t_start * 1e9:.3f} to {t[-1] * 1e9:.3f} ns")
+                info_window=(f"{t_start * 1e9:.3f} to {t_end * 1e9:.3f} ns (the edges deciding the "
+                             f"compared bits, sent bits {n_range[0]} to {n_range[1] - 1})"))
     return dict(bit_errors=a.errors, bits_checked=a.compared, eye_height_mv=worst.height_mv,
-                eye_width_ui=worst.width_ui, energy_pj_per_bit=energy, **info)
+                eye_width_ui=worst.width_ui, energy_pj_per_bit=energy, eyes=eyes,
+                window_s=(t_start, t_end), **info)

@@ -26,12 +26,41 @@ import tx  # noqa: E402
 
 UI = 100e-12
 PRE, POST = 30, 40          # zeros before and after the pulse
+# The tap LSB at the summer output: tap_dac's I_lsb times dfe_sum's tap gain at tt (docs/codes.md)
+TAP_I_LSB_UA = 30.0
+TAP_GAIN_MV_PER_UA = 0.108
+TAP_LSB_MV = TAP_I_LSB_UA * TAP_GAIN_MV_PER_UA      # 3.24 mV
+TAP_MIN, TAP_MAX = -32, 31                          # tap1[5:0], tap2[5:0], two's complement
+
+
+def ctle_code_lines(ctle_code):
+    """The CTLE code's static sources: ct0 (the LSB) .. ct3, each at vdd or 0 through 1 kohm."""
+    if not isinstance(ctle_code, int) or not 0 <= ctle_code <= 15:
+        raise ValueError(f"CTLE code must be 0..15, got {ctle_code!r}")
+    return [f"r_ct{k} {'vdd_b' if (ctle_code >> k) & 1 else '0'} ct{k} 1k" for k in range(4)]
+
+
+def tap_codes(h, lsb_mv=TAP_LSB_MV):
+    """Tap 1 and tap 2 codes that cancel h1 and h2: round(h_k / LSB), h = [h-1, h0, h1, ..., h5]
+    in mV (a positive code cancels a positive post-cursor). Raises ValueError for a code that
+    the 6-bit DAC cannot set."""
+    codes = round(h[2] / lsb_mv), round(h[3] / lsb_mv)
+    for name, c in zip(("tap1", "tap2"), codes):
+        if not TAP_MIN <= c <= TAP_MAX:
+            raise ValueError(f"{name} code {c} is outside {TAP_MIN}..{TAP_MAX}")
+    return codes
+
+
+def eye_pd_mv(h):
+    """Peak-distortion eye with two taps, differential peak to peak (mV):
+    2 * (h0 - |h-1| - |h3| - |h4| - |h5|), h = [h-1, h0, h1, ..., h5] in mV."""
+    return 2 * (h[1] - abs(h[0]) - sum(abs(x) for x in h[4:]))
 
 
 def deck(ctle_code, run):
     bits = [0] * PRE + [1] + [0] * POST
     (run / "tx_pulse.sp").write_text("\n".join(tx.pwl_lines(bits, ui=UI, name="tx_pulse")) + "\n")
-    codes = [f"r_ct{k} {'vdd_b' if (ctle_code >> k) & 1 else '0'} ct{k} 1k" for k in range(4)]
+    codes = ctle_code_lines(ctle_code)
     t_stop = len(bits) * UI
     return "\n".join([
         "pulse response: transmitter, channel, pads, CTLE, one DFE summer with its taps at 0",
@@ -94,21 +123,21 @@ def cursors(t, v, t_pulse):
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     codes = [int(c) for c in sys.argv[2:]] or [10, 15]
-    tap_lsb_mv = 3.24   # 30 uA x 0.108 mV/uA (tap_dac I_lsb, dfe_sum tap gain at tt)
-    for c in codes:
+    for n, c in enumerate(codes, start=1):
         run = ROOT / "build" / "runs" / f"pulse-{corner}-c{c}"
         run.mkdir(parents=True, exist_ok=True)
+        print(f"# ctle {c} ({n} of {len(codes)}): pulse run at {corner} in {run}", flush=True)
         d = run / "pulse_in.sp"
         d.write_text(deck(c, run))
         subprocess.run([str(ROOT / "tools" / "rundeck.sh"), str(d), corner, str(run)], check=True)
         w = measure.read_wrdata(run / "pulse.dat")
         t = w["time"]
         tp, h = cursors(t, (w["v(s_p)"] - w["v(s_n)"]) * 1e3, PRE * UI)
-        eye_pd = 2 * (h[1] - abs(h[0]) - sum(abs(x) for x in h[4:]))
+        tap1, tap2 = tap_codes(h)
         print(f"ctle {c}: peak at {tp * 1e12:.1f} ps; cursors h-1..h5 (mV) "
               + " ".join(f"{x:.2f}" for x in h)
-              + f"; tap1 code {round(h[2] / tap_lsb_mv)}, tap2 code {round(h[3] / tap_lsb_mv)}"
-              + f"; peak-distortion eye with two taps {eye_pd:.1f} mV (h-1 and h3..h5 only)")
+              + f"; tap1 code {tap1}, tap2 code {tap2}"
+              + f"; peak-distortion eye with two taps {eye_pd_mv(h):.1f} mV (h-1 and h3..h5 only)")
 
 
 if __name__ == "__main__":

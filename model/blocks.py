@@ -1,0 +1,1039 @@
+"""The model's block benches: they measure its parameters (model/params.py) at one corner.
+
+Each bench is a short ngspice deck on the project's leaf cells and SPICE levels (spice/), with
+the lane's wiring and loads: both dfe_half (summer, tap DACs, tap_sel, the D and E positions'
+lat_in1, data latch and L2), both data_sel, both error slicers and the spare on its two-input
+lat_in, as in the lane; the clock from the lane bench's source through clk_buf, with demux8's
+first divider on ckb. Before the first deck the ports of every cell wired here are read and
+compared (check_ports). Where a bench needs a controlled input it drives a summer's main input
+from a stand-in of the CTLE output (differential PWL around the CTLE's measured output common
+mode, through R_CTLE a side, 30 ps edges). One ngspice process at a time, one thread; every
+deck solves its operating point with `.option rshunt=1e9 klu`, as the lane does.
+
+  pulse   (.ac, one sweep per CTLE code of AC_CODES) transmitter 50 ohm a side, channel, board
+          capacitors, pads, termination, CTLE, both halves with the tap DACs at code 0 and every
+          first latch held transparent (static_clock). H(f) from the EMF difference to D_e's latch
+          input (and to the summer output); the pulse of one symbol is
+              h(t) = IFFT(H(f) P(f)),  P the spectrum of one symbol's EMF difference (0.8 V,
+              one UI, 30 ps edges), as channel/pulse.py computes the channel's pulse.
+  clock   the lane's clock source (+-0.25 V a side behind 50 ohm, 30 ps edges, AC-coupled, at 0
+          for the operating point); D_e's and D_o's summers are driven by stand-ins whose edges
+          drift by DRIFT a period against the clock: a latch decides the new bit while the edge
+          (its zero crossing at the latch input) comes before its sampling instant, the old bit
+          after it; the instant is the middle of the phases that fit every decision.
+              clk_delay_s = t_s(D_e) - ck_delay  (mod 200 ps)
+  latch   the same set-up; D_e's summer alternates a large +-A cycle with a small x cycle, x from
+          X_LIST_MV (the x used is the latch input read at the instant): the threshold after a 1
+          (th_hi) and after a 0 (th_lo) lie between the x deciding 0 and those deciding 1;
+              latch_hyst_mv = th_lo - th_hi  (> 0 favours the previous decision)
+          the sensitivity is the largest |x - threshold| whose output has not reached half its
+          full swing at the end of the hold (0 when every x resolved: below the list's step);
+          the latch's own offset is -(th_hi + th_lo) / 2, taken for every position.
+  taps    front end at rest into summer e, real tap DACs at +TAP_CODE, tap_sel, data_sel and
+          clocked slicers; D_o's summer is driven by a stand-in toggling with its zero crossing
+          UI/2 before D_o's sampling instant (the middle of a centred eye), so that D_o's output
+          steps as in the lane; data_sel e's input is a stand-in of L2 (CML-H through R_L2).
+              G = |v(q = +1) - v(q = -1)| / (2 TAP_CODE)   at D_e's latch input, settled
+              sign = +1 if a previous 1 pulls D_e's input down under a positive code
+              tap1_settled = (v(t_s(D_o) + T) - v_before) / (v_after - v_before)
+          and the steps' shapes at the summer output (tap_steps, for the model's summer eye).
+  trim    DC sweeps of E_e's latch alone (a stand-in of summer e's output at its measured
+          common mode, through R_SUM a side, into slicer_e; lat_in1, a switch without DC current,
+          is left out: its operating point failed in this small deck); the latch held
+          transparent; the threshold is the latch-input voltage where q_p = q_n, for trim
+          codes -8, +8, +16 and level codes 8..63:
+              trim_mv_per_lsb = |th(+8) - th(-8)| / 16, sign +1 if th(+8) > th(-8)
+              dlev_mv_per_lsb = (th(lev 16) - th(lev 8)) / 8, dlev_lin_max = the highest level
+              code measured whose threshold is within 10 % of code x step from the level-0
+              threshold extrapolated (no case has every code bit 0: see TRIM_CASES)
+
+usage: python3 -m model.blocks --corner tt --out tests/cases/model_params_tt.json
+  (by hand: tools/rundeck.sh's header and every netlist in build/cells; `make cells` first).
+Under signoff (a command bench) the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+"""
+import argparse
+import datetime
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import params as P
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lane"))
+import measure  # noqa: E402
+
+UI = 100e-12
+TCK = 200e-12
+AMP = 0.4                     # transmitter EMF a side (800 mVppd into a matched load)
+TR = 30e-12                   # transmitter and clock edges, 0-100 %
+R_SUM = 110.0                 # stand-in for a summer output: dfe_sum's load (2 rppd in parallel)
+R_CTLE = 200.0                # stand-in for the CTLE's output (its load resistors, about)
+R_L2 = 250.0                  # stand-in for a latch output (cml_latch's load)
+PULSE_CODES = [0, 3, 6, 9, 12, 15]
+STEP_W = 5.0e-9               # each step's window (the next step is sent STEP_W later)
+WIN0 = 1.4e-9                 # a step's window starts WIN0 after it is sent (before it arrives)
+DRIFT = 5e-12                 # clock bench: edge drift per clock period
+N_DRIFT = 24                  # 120 ps of drift from the clock source's edge on
+# at the summer's main input (the latch sees them through the summer's gain, about 0.4 at
+# tt, and the latch input is read back): large enough that the latch's own thermal memory
+# (docs/notes/cml_latch-self-heating-memory.md) does not hold it one way
+X_LIST_MV = [0.0, 2.0, -2.0, 5.0, -5.0, 10.0, -10.0, 20.0, -20.0]
+A_BIG_MV = 100.0
+TAPS_DRIVE_MV = 200.0
+TAP_CODE = 16
+
+
+class BenchError(RuntimeError):
+    """A block bench that did not run, or whose waveform gives no figure."""
+
+
+# ---------------------------------------------------------------- running decks
+class Runner:
+    """Runs decks one at a time: under signoff with its header and netlist, else with
+    tools/rundeck.sh at a named corner."""
+
+    def __init__(self, run_dir, corner=None):
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.header = os.environ.get("SIGNOFF_HEADER")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST")
+        self.signoff = bool(self.header and self.netlist) and corner is None
+        self.corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+        if self.signoff:
+            for f in (self.header, self.netlist):
+                if not Path(f).is_file():
+                    raise BenchError(f"missing {f}")
+        self.vdd = float(os.environ["SIGNOFF_VDD"]) if self.signoff else VDD[self.corner]
+        self.cpu_s = {}
+        self.last_log = ""
+        self.retries = []
+        self.reusing = False
+
+    def netlists(self):
+        if self.signoff:
+            return [self.netlist]
+        return sorted(str(f) for f in (ROOT / "build" / "cells").glob("*.spice"))
+
+    def reuse(self, name):
+        """The folder of an earlier run of deck `name` under run_dir (tools/rundeck.sh's
+        layout), for re-extracting its figures without simulating again (--reuse)."""
+        cwd = self.run_dir / name / name
+        if not (cwd / "run.log").is_file():
+            raise BenchError(f"no earlier run of {name} in {cwd}")
+        self.last_log = (cwd / "run.log").read_text(errors="replace")
+        self.cpu_s[name] = 0.0
+        return cwd
+
+    def run(self, name, title, body, preop_drop=None, hold="ic"):
+        if self.reusing:
+            return self.reuse(name)
+        """Runs a deck (its wrdata files land in the returned folder). With preop_drop, the
+        operating point is solved in two steps, as the lane bench does: first the deck without
+        the instances named there, whose node voltages then hold the full deck's operating
+        point (hold="ic": SPICE .ic, released at t = 0, for a transient) or start it
+        (hold="nodeset", for .dc)."""
+        d = self.run_dir / name
+        d.mkdir(parents=True, exist_ok=True)
+        t0 = time.time()
+        if preop_drop is None:
+            try:
+                cwd = self._exec(d, name, title, body)
+                self.cpu_s[name] = time.time() - t0
+                return cwd
+            except BenchError as e:
+                # an operating point that did not converge: once more in two steps, the spare
+                # (whose two latches are the last bistable part) left out of the first
+                if "operating point" not in str(e):
+                    raise
+                self.retries.append(name)
+                preop_drop = ("xsp ",)
+                # .ic holds nodes only for a transient's operating point; .ac and .dc get .nodeset
+                if any(ln.startswith(("ac ", "dc ")) for ln in body):
+                    hold = "nodeset"
+        if preop_drop:
+            i = next(k for k, ln in enumerate(body) if ln.startswith(".option"))
+            pre = [ln for ln in body[:i] if not ln.startswith(tuple(preop_drop))]
+            if "xsp " in preop_drop:
+                # the spare's outputs (tap_sel's and data_sel's b inputs) would float
+                pre += ["rqsp vcc qs_p 1k", "rqsn vcc qs_n 1k", "rq2sp vcc q2s_p 1k",
+                        "rq2sn vcc q2s_n 1k"]
+            pre += [".option rshunt=1e9 klu", ".control", "set num_threads=1", "op",
+                    "set filetype=ascii", f"write {d / 'preop.raw'}", ".endc", ".end"]
+            self._exec(d, "preop", title + " (operating point without the spare)", pre)
+            body = body[:i] + self._hold(d / "preop.raw", preop_drop, hold) + body[i:]
+        cwd = self._exec(d, name, title, body)
+        self.cpu_s[name] = time.time() - t0
+        return cwd
+
+    @staticmethod
+    def _hold(raw, drop, kind):
+        if not raw.is_file():
+            raise BenchError(f"missing {raw}")
+        names, values, part = [], [], None
+        for line in raw.read_text().splitlines():
+            if line.startswith("Variables:"):
+                part = "vars"
+                continue
+            if line.startswith("Values:"):
+                part = "vals"
+                continue
+            tok = line.split()
+            if part == "vars" and len(tok) >= 3:
+                names.append((tok[1], tok[2]))
+            elif part == "vals" and tok:
+                values.append(float(tok[-1]))
+        if len(values) != len(names) or len(names) < 20:
+            raise BenchError(f"{raw}: no operating point")
+        prefixes = tuple(p.strip() + "." for p in drop)
+        ics = []
+        for (nm, kd), v in zip(names, values):
+            node = nm[2:-1] if nm.startswith("v(") else nm
+            if kd != "voltage" or "#" in node or node.startswith(prefixes):
+                continue
+            ics.append(f"v({node})={v:.6g}")
+        head = ".ic " if kind == "ic" else ".nodeset "
+        return [head + " ".join(ics[k:k + 8]) for k in range(0, len(ics), 8)]
+
+    def _exec(self, d, name, title, body):
+        if self.signoff:
+            deck = d / f"{name}.sp"
+            deck.write_text("\n".join([title, f".include {self.header}", f".include {self.netlist}",
+                                       *body]) + "\n")
+            with open(d / f"{name}.log", "w") as fh:
+                r = subprocess.run(["ngspice", "-b", str(deck)], cwd=d, stdout=fh,
+                                   stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+            log = (d / f"{name}.log").read_text(errors="replace")
+            bad = [ln for ln in log.splitlines() if ln.lower().startswith("error")
+                   or "fatal" in ln.lower() or "timestep too small" in ln.lower()]
+            if r.returncode != 0 or bad:
+                why = "timestep too small (operating point)" if "timestep too small" in log.lower() else ""
+                raise BenchError(f"{name}: ngspice failed in {d}: {why} " + " | ".join(bad[:4]))
+            self.last_log = log
+            return d
+        else:
+            src = d / f"{name}.sp"
+            src.write_text("\n".join([title, *body]) + "\n")
+            sub = d / name
+            r = subprocess.run([str(ROOT / "tools" / "rundeck.sh"), str(src), self.corner, str(sub)],
+                               capture_output=True, text=True)
+            log = (sub / "run.log").read_text(errors="replace") if (sub / "run.log").exists() else ""
+            if r.returncode != 0 or "timestep too small" in log.lower():
+                why = "timestep too small (operating point)" if "timestep too small" in log.lower() else ""
+                raise BenchError(f"{name}: rundeck failed in {d}: {why} {r.stderr[-800:]}")
+            self.last_log = log
+            return sub
+
+
+def _includes():
+    return [f".include {ROOT / 'spice' / f}" for f in ("bias.sp", "slicers.sp")]
+
+
+def _supplies():
+    return ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vvdd_b vdd_b 0 {vdd}",
+            "iiref vdd_b iref 100u", "riref vdd_b iref 1meg",
+            "xbias iref " + " ".join(f"ib{k}" for k in range(48)) + " vtt vcc vdd 0 bias",
+            "* a CMOS high for static selects, through 1 kohm as the lane's codes",
+            "rhi vdd_b hi 1k"]
+
+
+def _codes(name, value, n):
+    return [f"r_{name}{k} {'vdd_b' if (value >> k) & 1 else '0'} {name}{k} 1k" for k in range(n)]
+
+
+def _pwl(points):
+    items = [f"{t:.6g} {v:.6g}" for t, v in points]
+    rows = ["  ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    return "pwl(" + rows[0] + "".join("\n+ " + r for r in rows[1:]) + ")"
+
+
+def _levels_pwl(times, levels, v0, tr=TR):
+    """PWL of a level that starts at v0 and moves to levels[i] at times[i] with linear edges."""
+    pts, cur = [(0.0, v0)], v0
+    for t, v in zip(times, levels):
+        if v != cur:
+            pts += [(t, cur), (t + tr, v)]
+            cur = v
+    return pts
+
+
+def _frontend(ct="ct"):
+    return ["xpadp rxp in_p vcc 0 rx_pad", "xpadn rxn in_n vcc 0 rx_pad",
+            "xterm in_p in_n vtt 0 rx_term",
+            f"xctle in_p in_n ct_p ct_n {ct}0 {ct}1 {ct}2 {ct}3 ib0 vcc vdd 0 ctle"]
+
+
+# the ports this module wires, as the cells and levels declare them (checked before each run)
+PORTS = {
+    "dfe_half": "in_p in_n t2_p t2_n s_p s_n fb_p fb_n fbs_p fbs_n sel ckl_p ckl_n ck2_p ck2_n "
+                "q_p q_n q2_p q2_n cm cal_d cal_e le_p le_n tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 "
+                "tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2 trim0 trim1 trim2 trim3 "
+                "trim4 trim5 pd ib_sum ib_t1 ib_t2 ib_ts ib_l1 ib_l2 ib_tr vcc vdd vss",
+    "slicer_e": "li_p li_n ckl_p ckl_n q_p q_n t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5 pd ibl ibt "
+                "vcc vdd vss",
+    "slicer_s": "a_p a_n b_p b_n cm selb cal ck_p ck_n edge1 edge2 q_p q_n q2_p q2_n t0 t1 t2 t3 "
+                "t4 t5 l0 l1 l2 l3 l4 l5 pd ibl ib2 ibt vcc vdd vss",
+    "tap_sel": "a_p a_n b_p b_n sel out_p out_n ib vcc vdd vss",
+    "ctle": "in_p in_n out_p out_n ctle0 ctle1 ctle2 ctle3 ib vcc vdd vss",
+    "rx_pad": "pad core vcc vss",
+    "rx_term": "in_p in_n vtt vss",
+    "clk_buf": "ck_p ck_n cka_p cka_n ckb_p ckb_n ib vcc vss",
+    "cml_div2": "ck_p ck_n q_p q_n qb_p qb_n ib vcc vss",
+    "lat_in1": "a_p a_n cm cal out_p out_n vcc vdd vss",
+}
+
+
+def subckt_ports(files):
+    """{name: port list} of every .subckt in the files (continuation lines joined)."""
+    out = {}
+    for f in files:
+        lines = Path(f).read_text(errors="replace").splitlines()
+        for i, ln in enumerate(lines):
+            tok = ln.split()
+            if len(tok) >= 2 and tok[0].lower() == ".subckt":
+                ports = tok[2:]
+                j = i + 1
+                while j < len(lines) and lines[j].startswith("+"):
+                    ports += lines[j][1:].split()
+                    j += 1
+                out[tok[1]] = [p for p in ports if "=" not in p]
+    return out
+
+
+def check_ports(netlist_files):
+    """Raises BenchError unless every cell this module wires has the ports it expects."""
+    files = [ROOT / "spice" / f for f in ("slicers.sp", "dfe_half.sp", "bias.sp")]
+    files += [Path(f) for f in netlist_files]
+    found = subckt_ports([f for f in files if Path(f).is_file()])
+    bad = []
+    for name, want in PORTS.items():
+        got = found.get(name)
+        if got != want.split():
+            bad.append(f"{name}: expected ({want}), found ({' '.join(got) if got else 'none'})")
+    if bad:
+        raise BenchError("the cells' ports changed; the model's benches must follow: " + "; ".join(bad))
+
+
+def static_clock():
+    """A static CML-L clock that holds the first latches transparent and the L2s holding. It
+    starts balanced (both pins at vcc - 1.0 V, as the lane's AC-coupled clock is at its
+    operating point) and opens by +-0.1 V a pin from 50 to 150 ps: with the latches held in
+    their bistable state from the start, the operating point did not converge
+    (docs/notes/model-bench-operating-point.md)."""
+    return ["* static CML-L clock: first latches transparent, L2s holding (balanced at t = 0)",
+            "vckh ckhx 0 pwl(0 {vcc-1.0} 50p {vcc-1.0} 150p {vcc-0.9})",
+            "vckl cklx 0 pwl(0 {vcc-1.0} 50p {vcc-1.0} 150p {vcc-1.1})",
+            "rckh ckhx ckh 50", "rckl cklx ckl 50"]
+
+
+def _dfe(ine="ct", ino="ct", static=False, de_t2="q2de", spare=True):
+    """Both halves as in the lane: dfe_half e and o (summer, tap DACs, tap_sel, the D and E
+    positions' lat_in1, the data slicer and its L2), data_sel e and o, the error slicers and the
+    spare S (on summer e, even edge: spare_pos 0). ine / ino: the net stem of each half's main
+    input (the CTLE output ct in the lane). Tap codes on nets tap1_k / tap2_k, pd_tap2 on pdt2,
+    trims 0, every cal low, cm at vcc. static: first latches held transparent by a static CML-L
+    clock (their load while sampling), else cka/ckb of clk_buf. de_t2: the net stem that
+    data_sel e takes (q2de in the lane, or a stand-in)."""
+    z6 = " ".join(["0"] * 6)
+    t1 = " ".join(f"tap1_{k}" for k in range(6))
+    t2 = " ".join(f"tap2_{k}" for k in range(6))
+    if static:
+        ce, co, sp = "ckh ckl ckl ckh", "ckh ckl ckl ckh", "ckl ckh"
+        lines = static_clock()
+    else:
+        # even positions sample on the rising edge of ck: transparent while it is low
+        ce, co, sp = "cka_n cka_p ckb_p ckb_n", "cka_p cka_n ckb_n ckb_p", "cka_p cka_n"
+        lines = []
+    cle, clo = ce.split()[:2], co.split()[:2]
+    lines += [
+        f"xhe {ine}_p {ine}_n de_p de_n se_p se_n qdo_p qdo_n qs_p qs_n 0 {ce} qde_p qde_n"
+        f" q2de_p q2de_n vcc 0 0 lee_p lee_n {t1} {t2} pdt2 {z6} 0"
+        " ib1 ib3 ib5 ib7 ib11 ib12 ib19 vcc vdd 0 dfe_half",
+        f"xho {ino}_p {ino}_n do_p do_n so_p so_n qde_p qde_n qs_p qs_n 0 {co} qdo_p qdo_n"
+        f" q2do_p q2do_n vcc 0 0 leo_p leo_n {t1} {t2} pdt2 {z6} 0"
+        " ib2 ib4 ib6 ib8 ib13 ib14 ib20 vcc vdd 0 dfe_half",
+        f"xdse {de_t2}_p {de_t2}_n q2s_p q2s_n 0 de_p de_n ib9 vcc vdd 0 tap_sel",
+        "xdso q2do_p q2do_n q2s_p q2s_n 0 do_p do_n ib10 vcc vdd 0 tap_sel",
+        f"xee lee_p lee_n {' '.join(cle)} qee_p qee_n {z6} {z6} 0 ib15 ib21 vcc vdd 0 slicer_e",
+        f"xeo leo_p leo_n {' '.join(clo)} qeo_p qeo_n {z6} {z6} 0 ib16 ib22 vcc vdd 0 slicer_e",
+        f"xsp se_p se_n so_p so_n vcc 0 0 {sp} hi 0 qs_p qs_n q2s_p q2s_n {z6} {z6}"
+        " 0 ib17 ib18 ib23 vcc vdd 0 slicer_s",
+    ]
+    if not spare:
+        # without the spare: its outputs (tap_sel's and data_sel's b inputs) held at a CML-H
+        # level; its loads on the summers and on cka are left out
+        lines = [ln for ln in lines if not ln.startswith("xsp ")]
+        lines += ["* the spare S left out of this bench (its operating point failed here);",
+                  "* its outputs, tap_sel's and data_sel's b inputs, held at CML-H levels",
+                  "rqsp vcc qs_p 1k", "rqsn vcc qs_n 1k", "rq2sp vcc q2s_p 1k", "rq2sn vcc q2s_n 1k"]
+    return lines
+
+
+# D_e's latch input inside dfe_half e, and D_o's
+LI_E = ("v(xhe.ld_p)", "v(xhe.ld_n)")
+LI_O = ("v(xho.ld_p)", "v(xho.ld_n)")
+
+
+def _clock(t_end, ck_delay=0.0):
+    """The lane bench's clock source (benches/lane/lane.py): +-0.25 V a side behind 50 ohm,
+    30 ps edges, rising edges starting at ck_delay + k 200 ps, AC-coupled; here at 0 V until
+    t = 5 ps so that the operating point holds the coupling capacitors at the clock's mean."""
+    pts = [(0.0, 0.0), (5e-12, -0.25)]
+    k = 0
+    while ck_delay + k * TCK < t_end:
+        t = ck_delay + k * TCK
+        if t > 5e-12:
+            pts += [(t, -0.25), (t + TR, 0.25), (t + TR + 70e-12, 0.25), (t + 2 * TR + 70e-12, -0.25)]
+        k += 1
+    neg = [(t, -v) for t, v in pts]
+    return [f"vckp ckp_s 0 {_pwl(pts)}", f"vckn ckn_s 0 {_pwl(neg)}",
+            "rckp ckp_s ckp_r 50", "rckn ckn_s ckn_r 50",
+            "cckp ckp_r ck_p 100n", "cckn ckn_r ck_n 100n",
+            "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc 0 clk_buf",
+            "* ckb's first load in the lane: demux8's first divider (its ck pins swapped)",
+            "xdiv1 ckb_n ckb_p ci_p ci_n cq_p cq_n ib25 vcc 0 cml_div2"]
+
+
+def _standin(stem, cm, pts_mv, r):
+    """A differential stand-in source around cm (V): PWL of the differential voltage (mV) split
+    +-1/2 a side, through r a side."""
+    pp = [(t, cm + 0.5e-3 * v) for t, v in pts_mv]
+    pn = [(t, cm - 0.5e-3 * v) for t, v in pts_mv]
+    return [f"v{stem}p {stem}s_p 0 {_pwl(pp)}", f"v{stem}n {stem}s_n 0 {_pwl(pn)}",
+            f"r{stem}p {stem}s_p {stem}_p {r:g}", f"r{stem}n {stem}s_n {stem}_n {r:g}"]
+
+
+def _control(vecs, t_stop, out, tmax="5p"):
+    return [".option rshunt=1e9 klu", ".control", "set num_threads=1", "set wr_singlescale",
+            "set wr_vecnames", "option numdgt=12", "save " + " ".join(vecs),
+            f"tran 1p {t_stop:.5e} 0 {tmax}", f"wrdata {out} " + " ".join(vecs), ".endc", ".end"]
+
+
+def _read(d, name, vecs):
+    f = d / name
+    if not f.is_file():
+        raise BenchError(f"missing waveform {f}")
+    try:
+        return measure.read_wrdata(f, vecs)
+    except (measure.MeasureError, ValueError) as e:
+        raise BenchError(str(e)) from None
+
+
+# ---------------------------------------------------------------- pulse
+def pulse_schedule(codes=PULSE_CODES):
+    """Times (s) of the transmitter's EMF and of the CTLE code changes: a settling run of
+    zeros, then per code an up step and a down step STEP_W apart."""
+    t_first = 3e-9
+    steps, code_at = [], []
+    for i, c in enumerate(codes):
+        s = t_first + i * 2 * STEP_W
+        steps += [(s, +1, c), (s + STEP_W, -1, c)]
+        code_at.append((s + WIN0 - 1.0e-9 if i else 0.0, c))
+    t_stop = t_first + len(codes) * 2 * STEP_W + WIN0 + 0.1e-9
+    return steps, code_at, t_stop
+
+
+def pulse_deck(codes=PULSE_CODES):
+    steps, code_at, t_stop = pulse_schedule(codes)
+    # EMF: 0 for the operating point, -AMP from 0.1 ns, then the steps
+    pts = [(0.0, 0.0), (0.1e-9, 0.0), (0.1e-9 + TR, -AMP)]
+    for t, sgn, _ in steps:
+        pts += [(t, -sgn * AMP), (t + TR, sgn * AMP)]
+    neg = [(t, -v) for t, v in pts]
+    lines = [f".include {ROOT / 'channel' / 'channel.sp'}", *_includes(), *_supplies(),
+             "* bench transmitter: EMF +-0.4 V a side behind 50 ohm, 30 ps edges",
+             f"vtxp ep 0 {_pwl(pts)}", f"vtxn en 0 {_pwl(neg)}",
+             "rtxp ep txp 50", "rtxn en txn 50",
+             "xch txp txn chp chn channel", "ccp chp rxp 100n", "ccn chn rxn 100n",
+             *_frontend()]
+    # CTLE code bits: PWL levels 0 / vdd through 1 kohm, 50 ps edges
+    for k in range(4):
+        lv = [(t, 1.0 if (c >> k) & 1 else 0.0) for t, c in code_at]
+        p = _levels_pwl([t for t, _ in lv[1:]], [v for _, v in lv[1:]], lv[0][1], tr=50e-12)
+        lines += [f"bct{k} ctv{k} 0 V = {{vdd}} * v(ctu{k})", f"vctu{k} ctu{k} 0 {_pwl(p)}",
+                  f"rct{k} ctv{k} ct{k} 1k"]
+    lines += ["* tap DACs at code 0 (their outputs off); tap inputs as in the lane",
+              *_codes("tap1_", 0, 6), *_codes("tap2_", 0, 6), "rpdt2 0 pdt2 1k",
+              *_dfe(static=True)]
+    vecs = [*LI_E, "v(se_p)", "v(se_n)", "v(ct_p)", "v(ct_n)"]
+    return lines + _control(vecs, t_stop, "pulse.dat", "5p"), vecs
+
+
+def pulse_extract(w, codes=PULSE_CODES, dt=2e-12):
+    """Pulse responses per code from the pulse bench's waveform (see the module docstring).
+    Returns dict(codes, t0_s, dt_s, h_mv, hs_mv, lin) with lin the largest up/down
+    difference relative to the peak (the even-order part that the average removes)."""
+    t = w["time"]
+    v_li = 1e3 * (w[LI_E[0]] - w[LI_E[1]])
+    v_s = 1e3 * (w["v(se_p)"] - w["v(se_n)"])
+    steps, _, _ = pulse_schedule(codes)
+    tau = WIN0 + dt * np.arange(int(round((STEP_W - UI) / dt)))   # sigma(tau) and sigma(tau - T)
+    out = {"h_mv": [], "hs_mv": []}
+    lin = 0.0
+    for key, v in (("h_mv", v_li), ("hs_mv", v_s)):
+        for c in codes:
+            sig = []
+            for ts, sgn, cc in steps:
+                if cc != c:
+                    continue
+                if ts + WIN0 + STEP_W > t[-1] + 1e-15:
+                    raise BenchError("pulse waveform ends before the last step's window")
+                base = float(np.mean(np.interp(ts + WIN0 + np.linspace(0, 0.3e-9, 31), t, v)))
+                sig.append(sgn * (np.interp(ts + tau, t, v) - base) / 2)
+            if len(sig) != 2:
+                raise BenchError(f"pulse: code {c} has {len(sig)} steps")
+            hh = [s - np.concatenate([np.zeros(int(round(UI / dt))), s[:-int(round(UI / dt))]])
+                  for s in sig]
+            pk = max(np.max(hh[0]), 1e-9)
+            if key == "h_mv":
+                lin = max(lin, float(np.max(np.abs(hh[0] - hh[1])) / pk))
+            h = 0.5 * (hh[0] + hh[1])
+            if np.max(h) < 5.0:
+                raise BenchError(f"pulse: code {c} peak {np.max(h):.2f} mV, no response")
+            out[key].append([round(float(x), 4) for x in h])
+    # drop the first UI (sigma(tau - T) is not inside the window there)
+    n1 = int(round(UI / dt))
+    for key in ("h_mv", "hs_mv"):
+        out[key] = [r[n1:] for r in out[key]]
+    return dict(codes=list(codes), t0_s=float(WIN0 + UI), dt_s=dt, h_mv=out["h_mv"],
+                hs_mv=out["hs_mv"], lin=lin)
+
+
+# ---------------------------------------------------------------- pulse, small-signal
+AC_DF = 100e6         # the IFFT's period is 1 / AC_DF = 10 ns (the pulse's tail has decayed)
+AC_FMAX = 40e9        # above it the 30 ps edges' spectrum and the channel leave nothing
+AC_CODES = [0, 3, 6, 9, 12, 15]   # the others interpolated (model/pulse.py)
+
+
+def pulse_ac_deck(codes=AC_CODES):
+    """The pulse bench's circuit in .ac, one sweep per CTLE code (see pulse_ac_extract)."""
+    n = int(round(AC_FMAX / AC_DF))
+    lines = [f".include {ROOT / 'channel' / 'channel.sp'}", *_includes(), *_supplies(),
+             "* bench transmitter: 50 ohm a side; ac: EMF difference 1 V",
+             "vtxp ep 0 dc 0 ac 0.5", "vtxn en 0 dc 0 ac 0.5 180",
+             "rtxp ep txp 50", "rtxn en txn 50",
+             "xch txp txn chp chn channel", "ccp chp rxp 100n", "ccn chn rxn 100n",
+             *_frontend(),
+             "* CTLE code bits: 1 kohm to vdd (a 1) or to 0 (a 0); the other resistor 1 Gohm",
+             *[f"rcth{k} vdd_b ct{k} {'1k' if (codes[0] >> k) & 1 else '1e9'}" for k in range(4)],
+             *[f"rctl{k} ct{k} 0 {'1e9' if (codes[0] >> k) & 1 else '1k'}" for k in range(4)],
+             "* tap DACs at code 0 (their outputs off); tap inputs as in the lane",
+             *_codes("tap1_", 0, 6), *_codes("tap2_", 0, 6), "rpdt2 0 pdt2 1k",
+             *_dfe(static=True),
+             ".option rshunt=1e9 klu", ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames", "option numdgt=12",
+             "op", "let ctcm = (v(ct_p) + v(ct_n)) / 2", 'echo "ctle_out_cm_v = $&ctcm"',
+             "let secm = (v(se_p) + v(se_n)) / 2", 'echo "sum_out_cm_v = $&secm"']
+    for c in codes:
+        # alter, not alterparam and reset: each sweep's operating point starts from the last
+        for k in range(4):
+            b = (c >> k) & 1
+            lines += [f"alter rcth{k} = {'1k' if b else '1e9'}", f"alter rctl{k} = {'1e9' if b else '1k'}"]
+        lines += [f"ac lin {n} {AC_DF:g} {n * AC_DF:g}",
+                  "let hli = v(xhe.ld_p) - v(xhe.ld_n)", "let hs = v(se_p) - v(se_n)",
+                  f"wrdata ac_c{c}.dat hli hs"]
+    return lines + [".endc", ".end"]
+
+
+def pulse_ac_extract(d, codes=AC_CODES, dt=2e-12, t_lo=1.4e-9, span=4.0e-9):
+    """h(t) = IFFT(H(f) P(f)): H the transfer from the transmitter's EMF difference to the
+    latch input (and the summer output), P the spectrum of one symbol's EMF difference, a
+    trapezoid of 2 AMP (0 -> 2 AMP in 30 ps, falling 30 ps from one UI on), as channel/pulse.py
+    computes the channel's pulse. The DC bin is |H| at the first frequency (AC_DF) with the
+    sign of its real part: far above the board capacitors' corner (about 30 kHz), the response
+    is flat there. Kept: t_lo .. t_lo + span after sending."""
+    sys.path.insert(0, str(ROOT / "channel"))
+    import pulse as CP
+    out = {"h_mv": [], "hs_mv": []}
+    for c in codes:
+        f1 = d / f"ac_c{c}.dat"
+        if not f1.is_file():
+            raise BenchError(f"missing {f1}")
+        try:
+            a = np.loadtxt(f1, skiprows=1, ndmin=2)
+        except ValueError as e:
+            raise BenchError(f"garbled ac data for code {c}: {e}") from None
+        if a.shape[1] != 5 or a.shape[0] < 16 or not np.all(np.isfinite(a)):
+            raise BenchError(f"ac data of code {c}: shape {a.shape}")
+        if not np.allclose(a[:, 0], a[0, 0] * np.arange(1, len(a) + 1), rtol=1e-6):
+            raise BenchError(f"ac data of code {c}: the grid is not k * df")
+        f = np.concatenate([[0.0], a[:, 0]])
+        for key, col in (("h_mv", 1), ("hs_mv", 3)):
+            h1 = a[0, col] + 1j * a[0, col + 1]
+            H = np.concatenate([[np.sign(h1.real) * abs(h1)], a[:, col] + 1j * a[:, col + 1]])
+            t, y = CP.ifft_pulse(f, H, dt=dt, amp=2 * AMP, t0=0.0, tr=TR, width=UI)
+            k = (t >= t_lo - 1e-15) & (t < t_lo + span)
+            row = 1e3 * y[k]
+            if np.max(row) < 5.0:
+                raise BenchError(f"pulse: code {c} peak {np.max(row):.2f} mV, no response")
+            out[key].append([round(float(x), 4) for x in row])
+    return dict(codes=list(codes), t0_s=float(t_lo), dt_s=dt, h_mv=out["h_mv"], hs_mv=out["hs_mv"])
+
+
+# ---------------------------------------------------------------- clock and latch
+def _cm_line(cm):
+    return f"* stand-in common mode {cm:.4f} V: the CTLE output's at rest, from the pulse bench"
+
+
+def clock_deck(cm):
+    """D_e and D_o inputs with drifting edges (see the module docstring)."""
+    t_a = 1.0e-9 - 40e-12          # the first edge 40 ps before a rising edge starts
+    n = N_DRIFT
+    tog = [t_a + k * (TCK + DRIFT) for k in range(n)]
+    lv = [A_BIG_MV * (1 if k % 2 == 0 else -1) for k in range(n)]
+    pe = _levels_pwl(tog, lv, -A_BIG_MV)
+    po = _levels_pwl([t + UI for t in tog], lv, -A_BIG_MV)
+    t_stop = tog[-1] + 2 * TCK
+    lines = [*_includes(), *_supplies(), *_clock(t_stop), _cm_line(cm),
+             "* each summer's main input from a stand-in of the CTLE output; taps at code 0",
+             *_standin("xe", cm, pe, R_CTLE), *_standin("xo", cm, po, R_CTLE),
+             *_codes("tap1_", 0, 6), *_codes("tap2_", 0, 6), "rpdt2 0 pdt2 1k",
+             *_dfe(ine="xe", ino="xo", spare=False)]
+    vecs = [*LI_E, *LI_O, "v(qde_p)", "v(qde_n)", "v(qdo_p)", "v(qdo_n)", "v(cka_p)", "v(cka_n)"]
+    return lines + _control(vecs, t_stop, "clock.dat"), vecs, tog
+
+
+def hold_phases(t, ck_p, ck_n, rising):
+    """Start times of the holding phases of a latch whose clock pins get (ck_p, ck_n) = cka
+    (rising=True: D_e, which holds while cka_p > cka_n) or cka swapped (rising=False: D_o):
+    the crossings of cka_p - cka_n, upward or downward."""
+    c = np.asarray(ck_p) - np.asarray(ck_n)
+    if not rising:
+        c = -c
+    i = np.nonzero((c[:-1] <= 0) & (c[1:] > 0))[0]
+    if len(i) < 4:
+        raise BenchError("clock: fewer than four clock edges at the latches")
+    return t[i] - c[i] * (t[i + 1] - t[i]) / (c[i + 1] - c[i])
+
+
+def cycle_decisions(t, q, starts):
+    """Each cycle's decision: the sign of q just before the hold phase ends (95 ps after it
+    starts, while the latch still holds), and its magnitude."""
+    x = np.interp(np.asarray(starts) + 0.095e-9, t, q)
+    return x > 0, np.abs(x)
+
+
+def clock_extract(w, tog, ck_delay=0.0):
+    """Sampling instants of D_e (rising clock edge) and D_o. Each clock cycle k of a latch
+    holds from the edge e_k at its pins on; it decides the level its input had at
+    e_k + delta. The input's levels change at the crossings c_m, so a delta predicts every
+    cycle's decision; the delta that fits them all (the middle of the fitting range, one
+    DRIFT wide) gives the instant t_s = e_k + delta, and t_s - ck_delay mod 200 ps."""
+    t = w["time"]
+    res = {}
+    lv = np.array([A_BIG_MV * (1 if k % 2 == 0 else -1) for k in range(len(tog))])
+    for half, li, q, shift, rising in (("e", LI_E, "qde", 0.0, True), ("o", LI_O, "qdo", UI, False)):
+        v = w[li[0]] - w[li[1]]
+        qq = w[f"v({q}_p)"] - w[f"v({q}_n)"]
+        cr = []
+        for tk in tog:
+            tk = tk + shift
+            m = (t > tk - 20e-12) & (t < tk + 120e-12)
+            tt, vv = t[m], v[m]
+            s = np.nonzero(np.diff(np.sign(vv)) != 0)[0]
+            if len(s) == 0:
+                raise BenchError(f"clock: no crossing at the {half} latch input near {tk:.4g}")
+            i = s[0]
+            cr.append(tt[i] - vv[i] * (tt[i + 1] - tt[i]) / (vv[i + 1] - vv[i]))
+        cr = np.array(cr)
+        starts = hold_phases(t, w["v(cka_p)"], w["v(cka_n)"], rising)
+        starts = starts[(starts > cr[0] - TCK) & (starts < cr[-1] + TCK) & (starts + 0.1e-9 < t[-1])]
+        got, _ = cycle_decisions(t, qq, starts)
+        scan = []
+        for delta in np.arange(-100e-12, 100e-12, 1e-12):
+            ts = starts + delta
+            m = np.searchsorted(cr, ts) - 1          # the last change before the instant
+            want = np.where(m >= 0, lv[np.clip(m, 0, None)] > 0, False)
+            ok = m >= 0
+            scan.append((int(np.sum(want[ok] != got[ok])), delta))
+        err = min(e for e, _ in scan)
+        best = [d for e, d in scan if e == err]
+        if len(best) * 1e-12 > 3 * DRIFT or max(best) - min(best) > 3 * DRIFT:
+            raise BenchError(f"clock: the {half} latch's sampling instant is outside the edges' "
+                             f"drift span ({len(best)} ps of instants fit its decisions)")
+        if err > 2:
+            raise BenchError(f"clock: the {half} latch's decisions fit no sampling instant "
+                             f"({err} of {len(starts)} wrong at the best)")
+        delta = float(np.mean(best))
+        phase = float(np.median((starts + delta - ck_delay) % TCK))
+        res[half] = (phase, err, delta)
+    return res
+
+
+def latch_schedule(t_s_e):
+    """Cycles of D_e's input: (+A, x), (-A, x) for x in X_LIST_MV; levels change half a
+    period before each sampling instant."""
+    k0 = int(np.ceil((1.0e-9 - t_s_e) / TCK)) + 1
+    seq = []
+    for x in X_LIST_MV:
+        seq += [A_BIG_MV, x, -A_BIG_MV, x]
+    times = [t_s_e + (k0 + i) * TCK - UI for i in range(len(seq))]
+    return times, seq
+
+
+def latch_deck(cm, t_s_e):
+    times, seq = latch_schedule(t_s_e)
+    pe = _levels_pwl(times, seq, -A_BIG_MV)
+    t_stop = times[-1] + 2 * TCK
+    lines = [*_includes(), *_supplies(), *_clock(t_stop), _cm_line(cm),
+             "* each summer's main input from a stand-in of the CTLE output; taps at code 0",
+             *_standin("xe", cm, pe, R_CTLE), *_standin("xo", cm, [(0.0, 2.0)], R_CTLE),
+             *_codes("tap1_", 0, 6), *_codes("tap2_", 0, 6), "rpdt2 0 pdt2 1k",
+             *_dfe(ine="xe", ino="xo", spare=False)]
+    vecs = [*LI_E, "v(qde_p)", "v(qde_n)", "v(cka_p)", "v(cka_n)"]
+    return lines + _control(vecs, t_stop, "latch.dat"), vecs
+
+
+def latch_extract(w, t_s_e):
+    times, seq = latch_schedule(t_s_e)
+    t = w["time"]
+    v = 1e3 * (w[LI_E[0]] - w[LI_E[1]])
+    q = 1e3 * (w["v(qde_p)"] - w["v(qde_n)"])
+    ts = np.array(times) + UI                          # each cycle's sampling instant
+    x_in = np.interp(ts, t, v)                         # the input the latch really saw
+    # the hold phase that starts nearest each instant; its end shows the decision
+    starts = hold_phases(t, w["v(cka_p)"], w["v(cka_n)"], True)
+    k = np.abs(starts[None, :] - ts[:, None]).argmin(axis=1)
+    dec, _ = cycle_decisions(t, q, starts[k])
+    q_end = np.interp(starts[k] + 0.095e-9, t, q)
+    full = float(np.median(np.abs(q_end[0::2])))       # after the large cycles
+    if full < 50.0:
+        raise BenchError(f"latch: full swing only {full:.1f} mV")
+    res = {}
+    for prev, off in (("hi", 1), ("lo", 3)):
+        xi, qi = x_in[off::4], q_end[off::4]
+        o = np.argsort(xi)
+        xi, qi = xi[o], qi[o]
+        dec = qi > 0
+        if dec[0] or not dec[-1]:
+            raise BenchError(f"latch: decisions after a {prev} do not change over the x list")
+        # threshold: between the highest x deciding 0 and the lowest deciding 1
+        th = 0.5 * (xi[~dec].max() + xi[dec].min())
+        res[prev] = (th, xi, qi)
+    hyst = res["lo"][0] - res["hi"][0]
+    sens = 0.0
+    for prev in ("hi", "lo"):
+        th, xi, qi = res[prev]
+        weak = np.abs(qi) < 0.5 * full
+        if np.any(weak):
+            sens = max(sens, float(np.max(np.abs(xi[weak] - th))))
+    return dict(hyst_mv=float(hyst), sens_mv=sens, th_hi=float(res["hi"][0]),
+                th_lo=float(res["lo"][0]), offset_mv=float(-(res["hi"][0] + res["lo"][0]) / 2),
+                full_mv=full)
+
+
+# ---------------------------------------------------------------- taps
+def taps_schedule(t_s_o):
+    """D_o's input toggles with its zero crossing UI/2 before D_o's sampling instant, every
+    800 ps (3 steps); then the L2 stand-in of data_sel e toggles every 800 ps (2 steps)."""
+    k0 = int(np.ceil((1.2e-9 - t_s_o) / TCK))
+    t1 = [t_s_o + (k0 + 4 * i) * TCK - UI / 2 for i in range(3)]
+    t2 = [t1[-1] + 0.8e-9 * (i + 1) for i in range(2)]
+    return t1, t2
+
+
+def taps_deck(cm, t_s_o):
+    t1, t2 = taps_schedule(t_s_o)
+    # the crossing lands UI/2 before the instant: the ramp's middle is at t - TR/2
+    p1 = _levels_pwl([t - TR / 2 for t in t1], [TAPS_DRIVE_MV, -TAPS_DRIVE_MV, TAPS_DRIVE_MV],
+                     -TAPS_DRIVE_MV)
+    p2 = [(0.0, -250.0)]
+    cur = -250.0
+    for t in t2:
+        p2 += [(t, cur), (t + 25e-12, -cur)]
+        cur = -cur
+    t_stop = t2[-1] + 0.6e-9
+    lines = [*_includes(), *_supplies(), *_clock(t_stop),
+             "* front end at rest: the pads from 50 ohm a side through the board capacitors",
+             "rsp rxs_p 0 50", "rsn rxs_n 0 50", "ccp rxs_p rxp 100n", "ccn rxs_n rxn 100n",
+             *_frontend(), *_codes("ct", 8, 4),
+             f"* tap codes +{TAP_CODE}", *_codes("tap1_", TAP_CODE, 6), *_codes("tap2_", TAP_CODE, 6),
+             "rpdt2 0 pdt2 1k", _cm_line(cm),
+             "* D_o's input: a stand-in of summer o's output; data_sel e's a input: an L2 stand-in",
+             *_standin("xo", cm, p1, R_CTLE),
+             *_l2_standin(p2),
+             *_dfe(ine="ct", ino="xo", de_t2="l2", spare=False)]
+    vecs = [*LI_E, "v(qdo_p)", "v(qdo_n)", *LI_O, "v(se_p)", "v(se_n)"]
+    return lines + _control(vecs, t_stop, "taps.dat"), vecs
+
+
+def _l2_standin(p2_mv):
+    """A stand-in of an L2 output: CML-H at vcc / vcc - 0.25 V through R_L2 a side; p2_mv is
+    the differential level (+-250 mV)."""
+    pp = [(t, f"{{vcc - 0.125 + {0.5e-3 * v:.6g}}}") for t, v in p2_mv]
+    pn = [(t, f"{{vcc - 0.125 - {0.5e-3 * v:.6g}}}") for t, v in p2_mv]
+
+    def pw(pts):
+        return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in pts) + ")"
+    return [f"vl2p l2s_p 0 {pw(pp)}", f"vl2n l2s_n 0 {pw(pn)}",
+            f"rl2p l2s_p l2_p {R_L2:g}", f"rl2n l2s_n l2_n {R_L2:g}"]
+
+
+def taps_extract(w, t_s_o):
+    t1, t2 = taps_schedule(t_s_o)
+    t = w["time"]
+    v = 1e3 * (w[LI_E[0]] - w[LI_E[1]])
+
+    def at(x):
+        return float(np.interp(x, t, v))
+    # tap 1: D_o's sampling instant t_o = t_k + UI/2; D_e samples at t_o - UI, t_o + UI, ...
+    fr, lv = [], []
+    sgn_in = [+1, -1, +1]
+    for tk, si in zip(t1, sgn_in):
+        t_o = tk + UI / 2
+        before, read, after = at(t_o - UI), at(t_o + UI), at(t_o + 5 * UI)
+        if abs(after - before) < 1.0:
+            raise BenchError(f"taps: tap-1 step of {after - before:.2f} mV only")
+        fr.append((read - before) / (after - before))
+        lv.append((si, after - before))
+    step1 = np.mean([abs(d) for _, d in lv])
+    g1 = step1 / (2 * TAP_CODE)
+    # a previous 1 (D_o's input going up) with a positive code must pull D_e's input down
+    sign1 = +1 if np.mean([si * d for si, d in lv]) < 0 else -1
+    lv2 = []
+    sgn2 = [+1, -1]                    # the L2 stand-in goes to +1 first
+    for tk, si in zip(t2, sgn2):
+        # read at the D_e sampling instants just before and 700 ps after the toggle
+        ts_e = t_s_o - UI
+        kb = np.floor((tk - ts_e) / TCK)
+        before = at(ts_e + kb * TCK)
+        after = at(ts_e + (kb + 3) * TCK)
+        lv2.append((si, after - before))
+    step2 = np.mean([abs(d) for _, d in lv2])
+    if step2 < 1.0:
+        raise BenchError(f"taps: tap-2 step of {step2:.2f} mV only")
+    g2 = step2 / (2 * TAP_CODE)
+    sign2 = +1 if np.mean([si * d for si, d in lv2]) < 0 else -1
+    f1 = float(np.clip(np.mean(fr), 0.0, 1.0))
+    # the steps' shapes at the summer output, 0 -> 1 (for the model's summer eye)
+    vs = 1e3 * (w["v(se_p)"] - w["v(se_n)"])
+    dt = 2e-12
+
+    def shape(t_ref, lo, hi, t_b, t_a):
+        tau = lo + dt * np.arange(int(round((hi - lo) / dt)) + 1)
+        b, a = np.interp(t_ref + t_b, t, vs), np.interp(t_ref + t_a, t, vs)
+        if abs(a - b) < 1.0:
+            raise BenchError("taps: no step at the summer output")
+        return (np.interp(t_ref + tau, t, vs) - b) / (a - b)
+    u1 = np.mean([shape(tk + UI / 2, -UI, 5 * UI, -UI, 5 * UI) for tk in t1], axis=0)
+    u2 = np.mean([shape(tk, -UI / 2, 6 * UI, -UI / 2, 7 * UI) for tk in t2], axis=0)
+    steps = dict(dt_s=dt, t0_s=-UI, t0_2_s=-UI / 2,
+                 u1=[round(float(x), 5) for x in u1], u2=[round(float(x), 5) for x in u2])
+    return dict(tap1_mv_per_lsb=float(g1), tap1_sign=sign1, tap1_settled=f1,
+                tap2_mv_per_lsb=float(g2), tap2_sign=sign2, f1_each=[float(x) for x in fr],
+                tap_steps=steps)
+
+
+# ---------------------------------------------------------------- trim and level
+# no case with a trim code of 0: the trim DAC's outputs then float (its cascodes off) and the
+# operating point failed (singular matrix in the latch); the level cases run at trim code 1
+TRIM_CASES = [("trim", -8), ("trim", 8), ("trim", 16), ("lev", 8), ("lev", 16),
+              ("lev", 24), ("lev", 32), ("lev", 48), ("lev", 63)]
+
+
+VDD = {"tt": 1.2, "slow": 1.14, "fast": 1.26}      # tools/rundeck.sh's corners
+
+
+def trim_deck(cm_sum, vdd, case):
+    """E_e's latch alone: a stand-in of summer e's output (R_SUM a side at the summer's
+    measured output common mode) -> slicer_e (cml_latch and trim_dac), the latch held
+    transparent by static CML-L levels (a DC analysis: no L2, no bistable latch here); one
+    deck a case (kind, code) of TRIM_CASES, its codes as static levels."""
+    kind, code = case
+    trim = code & 63 if kind == "trim" else 1       # level cases at trim code 1 (see TRIM_CASES)
+    lev = code & 63 if kind == "lev" else 0
+    lines = [*_includes(), *_supplies(),
+             f"* stand-in of summer e's output: common mode {cm_sum:.4f} V (pulse bench)",
+             "vd vdx 0 0",
+             f"bdp dps 0 V = {cm_sum:.6g} + 0.5*v(vdx)", f"bdn dns 0 V = {cm_sum:.6g} - 0.5*v(vdx)",
+             f"rdp dps lee_p {R_SUM:g}", f"rdn dns lee_n {R_SUM:g}",
+             "* static CML-L clock through 50 ohm a pin (clk_buf's followers), as benches/blocks/trim_lsb.sp",
+             "vckh ckhx 0 {vcc-0.9}", "vckl cklx 0 {vcc-1.1}", "rckh ckhx ckh 50", "rckl cklx ckl 50",
+             f"* {kind} code {code}: trim {trim}, level {lev}",
+             *_codes("tc", trim, 6), *_codes("tl", lev, 6)]
+    tc = " ".join(f"tc{k}" for k in range(6))
+    tl = " ".join(f"tl{k}" for k in range(6))
+    lines += ["* lat_in1 (a switch, no DC current) left out: its operating point did not converge",
+              "* here (singular gate node in its level shifter); the threshold is read at the latch",
+              f"xee lee_p lee_n ckh ckl qee_p qee_n {tc} {tl} 0 ib15 ib21 vcc vdd 0 slicer_e",
+              ".option rshunt=1e9 klu", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=12",
+              "* from the balanced input outwards: the first point is the hardest operating point",
+              "dc vd 0 0.45 1m", "wrdata trim_up.dat v(lee_p) v(lee_n) v(qee_p) v(qee_n)",
+              "dc vd 0 -0.45 -1m", "wrdata trim_dn.dat v(lee_p) v(lee_n) v(qee_p) v(qee_n)",
+              ".endc", ".end"]
+    return lines
+
+
+def _read_sweep(f):
+    if not Path(f).is_file():
+        raise BenchError(f"missing {f}")
+    try:
+        rows = np.loadtxt(f, skiprows=1, ndmin=2)
+    except ValueError as e:
+        raise BenchError(f"garbled {f}: {e}") from None
+    if rows.shape[0] < 100 or rows.shape[1] != 5 or not np.all(np.isfinite(rows)):
+        raise BenchError(f"garbled {f}: shape {rows.shape}")
+    return rows
+
+
+def _trim_threshold(d):
+    """The latch-input voltage (mV) where q_p = q_n in one case's sweeps (trim_dn.dat from 0
+    down, trim_up.dat from 0 up, in folder d), None if they have no single crossing;
+    BenchError if a file is missing or garbled."""
+    dn, up = _read_sweep(Path(d) / "trim_dn.dat"), _read_sweep(Path(d) / "trim_up.dat")
+    rows = np.concatenate([dn[::-1], up[1:]])
+    li = rows[:, 1] - rows[:, 2]
+    qd = rows[:, 3] - rows[:, 4]
+    s = np.nonzero(np.diff(np.sign(qd)) != 0)[0]
+    if len(s) != 1:
+        return None
+    k = s[0]
+    return 1e3 * float(li[k] - qd[k] * (li[k + 1] - li[k]) / (qd[k + 1] - qd[k]))
+
+
+def trim_extract(files):
+    """files: {case: the case's run folder, or None for a case whose run failed}."""
+    th = {c: (None if f is None else _trim_threshold(f)) for c, f in files.items()}
+    need = [("trim", -8), ("trim", 8), ("lev", 8), ("lev", 16)]
+    if any(th[c] is None for c in need):
+        raise BenchError(f"trim: no threshold for {[c for c in need if th[c] is None]}")
+    step = abs(th[("trim", 8)] - th[("trim", -8)]) / 16
+    sign = 1 if th[("trim", 8)] > th[("trim", -8)] else -1
+    lstep = (th[("lev", 16)] - th[("lev", 8)]) / 8
+    if lstep <= 0:
+        raise BenchError(f"trim: the level code lowers the threshold ({lstep:.3f} mV/LSB)")
+    lev0 = th[("lev", 8)] - 8 * lstep            # the threshold at level 0, extrapolated
+    lin_max = 16
+    for kind, code in TRIM_CASES:
+        if kind != "lev" or code <= 16:
+            continue
+        x = th[(kind, code)]
+        if x is None or abs((x - lev0) - code * lstep) > 0.1 * code * lstep:
+            break
+        lin_max = code
+    return dict(trim_mv_per_lsb=step, trim_sign=sign, dlev_mv_per_lsb=lstep, dlev_lin_max=lin_max,
+                thresholds_mv={f"{k}{c}": v for (k, c), v in th.items()})
+
+
+def log_figure(log, name):
+    """The value of an `echo "name = value"` line of a run's log (BenchError if absent)."""
+    for ln in log.splitlines():
+        tok = ln.split("=")
+        if len(tok) == 2 and tok[0].strip() == name:
+            try:
+                return float(tok[1])
+            except ValueError:
+                break
+    raise BenchError(f"no figure {name} in the run's log")
+
+
+# ---------------------------------------------------------------- all of them
+def measure_all(run_dir, corner=None, log=print, reuse=False):
+    """Runs every block bench at this corner and returns (params, report). reuse: take the
+    waveforms of an earlier run in run_dir instead of simulating (never under signoff)."""
+    R = Runner(run_dir, corner)
+    R.reusing = bool(reuse)
+    if not reuse:
+        check_ports(R.netlists())
+    rep = {}
+    d = R.run("pulse", "model block bench: pulse responses per CTLE code (small-signal)",
+              pulse_ac_deck())
+    pu = pulse_ac_extract(d)
+    cm = log_figure(R.last_log, "ctle_out_cm_v")
+    cm_sum = log_figure(R.last_log, "sum_out_cm_v")
+    rep["ctle_out_cm_v"], rep["sum_out_cm_v"] = cm, cm_sum
+    log(f"# pulse: codes {pu['codes']}, peaks " +
+        ", ".join(f"{max(r):.1f}" for r in pu["h_mv"]) + f" mV; CTLE output cm {cm:.3f} V")
+
+    body, vecs, tog = clock_deck(cm)
+    d = R.run("clock", "model block bench: clock source to the latches' sampling instants", body)
+    ck = clock_extract(_read(d, "clock.dat", vecs), tog)
+    t_s_e, t_s_o = ck["e"][0], ck["o"][0]
+    rep["t_s_e_ps"], rep["t_s_o_ps"] = t_s_e * 1e12, t_s_o * 1e12
+    log(f"# clock: sampling instants {t_s_e * 1e12:.1f} ps (D_e), {t_s_o * 1e12:.1f} ps (D_o)")
+
+    body, vecs = latch_deck(cm, t_s_e)
+    d = R.run("latch", "model block bench: latch sensitivity and hysteresis", body)
+    la = latch_extract(_read(d, "latch.dat", vecs), t_s_e)
+    rep["latch"] = la
+    log(f"# latch: hysteresis {la['hyst_mv']:.3f} mV, sensitivity {la['sens_mv']:.3f} mV")
+
+    body, vecs = taps_deck(cm, t_s_o)
+    d = R.run("taps", "model block bench: tap gains and tap-1 settling at the decision", body)
+    ta = taps_extract(_read(d, "taps.dat", vecs), t_s_o)
+    rep["taps"] = ta
+    log("# taps: " + ", ".join(f"{k} {v}" for k, v in ta.items() if k != "tap_steps"))
+
+    files = {}
+    for i, case in enumerate(TRIM_CASES):
+        try:
+            d = R.run(f"trim{i}", f"model block bench: trim and level DAC, {case[0]} {case[1]}",
+                      trim_deck(cm_sum, R.vdd, case), preop_drop=())
+            files[case] = d
+        except BenchError as e:
+            log(f"# trim: case {case} did not run: {str(e)[:160]}")
+            files[case] = None
+    tr = trim_extract(files)
+    rep["trim"] = tr
+    log(f"# trim: {tr}")
+
+    p = dict(
+        schema=P.SCHEMA, corner=R.corner,
+        source=("measured by model.blocks (pulse, clock, latch, taps, trim benches; schematic "
+                f"netlists; {'signoff header' if R.signoff else 'tools/rundeck.sh header'}) on "
+                + datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")),
+        ui_s=UI, pulse=pu,
+        tap1_mv_per_lsb=ta["tap1_mv_per_lsb"], tap1_sign=ta["tap1_sign"],
+        tap1_settled=ta["tap1_settled"], tap2_mv_per_lsb=ta["tap2_mv_per_lsb"],
+        tap2_sign=ta["tap2_sign"], tap_steps=ta["tap_steps"],
+        trim_mv_per_lsb=tr["trim_mv_per_lsb"], trim_sign=tr["trim_sign"],
+        dlev_mv_per_lsb=tr["dlev_mv_per_lsb"], dlev_lin_max=tr["dlev_lin_max"],
+        latch_sens_mv=max(la["sens_mv"], 0.0), latch_hyst_mv=la["hyst_mv"],
+        clk_delay_s=t_s_e % TCK,
+        # the data latch's own offset at this corner (no mismatch: a systematic one), measured
+        # on D_e and taken for every position (the same cells); the logic trims it
+        offsets_mv=[la["offset_mv"]] * 5,
+    )
+    rep["cpu_s"] = R.cpu_s
+    rep["two_step_operating_point"] = R.retries
+    return P.validate(p), rep
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="measure the model's parameters on the block benches")
+    ap.add_argument("--corner", default="tt", choices=["tt", "slow", "fast"])
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--run-dir", default=None)
+    ap.add_argument("--reuse", action="store_true",
+                    help="re-extract the figures from the waveforms of an earlier run in --run-dir "
+                         "(no simulation; the file's source says so)")
+    a = ap.parse_args(argv)
+    run = Path(a.run_dir or ROOT / "build" / "runs" / "model" / f"blocks-{a.corner}")
+    p, rep = measure_all(run, corner=a.corner, reuse=a.reuse)
+    p["source"] += "; written by python3 -m model.blocks --corner " + a.corner
+    if a.reuse:
+        stamps = sorted(f.stat().st_mtime for f in run.glob("*/*/run.log"))
+        fmt = "%Y-%m-%d %H:%M UTC"
+        when = [datetime.datetime.fromtimestamp(x, datetime.timezone.utc).strftime(fmt)
+                for x in (stamps[0], stamps[-1])]
+        p["source"] += (f" --reuse: figures re-extracted from the block benches' runs of {when[0]}"
+                        f" to {when[1]} in {run.relative_to(ROOT) if run.is_relative_to(ROOT) else run}"
+                        " (the cells as they were then), not simulated again")
+    from . import pda
+    pk = pda.pick(p)
+    p["t_sample_s"] = pk["t_c"]            # the sampling instant the model's pipeline picks
+    rep["pick"] = {k: v for k, v in pk.items() if k not in ("ts", "a", "ber")}
+    p["report"] = rep
+    P.dump(p, a.out)
+    print(f"wrote {a.out}; bench seconds {json.dumps(rep['cpu_s'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,140 @@
+// crestrx_regs: the register port of crestrx_ctrl, on the word clock. A write takes effect
+// at the rising edge of clk156 with reg_we high; reg_rdata follows reg_addr combinationally.
+// Address map (docs/logic.md):
+//   0x00 CTRL      rw  [0] mode: 1 low power  [1] PRBS31 (0 PRBS7)  [2] PRBS loopback
+//                      [3] inject one error (write 1, self-clearing)
+//                      [4] clear prbs_errors (write 1, self-clearing)
+//                      [8] restart training (write 1, self-clearing)
+//   0x01 STATUS    ro  [0] train_done [1] train_fail [2] prbs_lock [3] PRBS inverted
+//                      [7:4] phase [11:8] phase that failed
+//                      [14:12] SS-LMS ended pinned at a rail: {dlev, tap2, tap1}
+//   0x02 CTLE      rw  [3:0] CTLE code; a write marks it valid ([15] reads the valid flag)
+//   0x03 OVR_EN    rw  overrides held: [0] tap1 [1] tap2 [2] dlev [3] trim_de [4] trim_do
+//                      [5] trim_ee [6] trim_eo [7] trim_s
+//   0x04..0x0B     rw  override values: tap1, tap2, dlev, trim_de, trim_do, trim_ee, trim_eo,
+//                      trim_s; a write to one also sets its OVR_EN bit (the code is then held
+//                      against its loop until that bit is cleared)
+//   0x10..0x18     ro  codes in use: ctle, tap1, tap2, dlev, trim_de, trim_do, trim_ee,
+//                      trim_eo, trim_s (signed codes sign-extended)
+//   0x19           ro  [2:0] spare_pos [7:3] cal [8] pd_tap2 [9] pd_err
+//   0x20           ro  prbs_errors
+// Any other address reads 0.
+module crestrx_regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [7:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+    // control
+    output logic        mode_lp,
+    output logic        prbs31,
+    output logic        prbs_loop,
+    output logic        prbs_inject,
+    output logic        prbs_clear,
+    output logic        restart,
+    output logic [3:0]  ctle,
+    output logic        ctle_valid,
+    output logic [7:0]  ovr_en,
+    output logic [5:0]  ovr_tap1, ovr_tap2, ovr_dlev,
+    output logic [5:0]  ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_s,
+    // status
+    input  logic        train_done,
+    input  logic        train_fail,
+    input  logic        prbs_lock,
+    input  logic        prbs_inv,
+    input  logic [3:0]  phase,
+    input  logic [3:0]  fail_phase,
+    input  logic [2:0]  lms_pinned,
+    input  logic [15:0] prbs_errors,
+    input  logic [5:0]  tap1, tap2, dlev, trim_de, trim_do, trim_ee, trim_eo, trim_s,
+    input  logic [2:0]  spare_pos,
+    input  logic [4:0]  cal,
+    input  logic        pd_tap2,
+    input  logic        pd_err
+);
+    // sign extension of the 6-bit signed codes for reading
+    logic [15:0] x_tap1, x_tap2, x_de, x_do, x_ee, x_eo, x_s;
+    logic [15:0] x_otap1, x_otap2, x_ode, x_odo, x_oee, x_oeo, x_os;
+    assign x_tap1  = {{10{tap1[5]}}, tap1};
+    assign x_tap2  = {{10{tap2[5]}}, tap2};
+    assign x_de    = {{10{trim_de[5]}}, trim_de};
+    assign x_do    = {{10{trim_do[5]}}, trim_do};
+    assign x_ee    = {{10{trim_ee[5]}}, trim_ee};
+    assign x_eo    = {{10{trim_eo[5]}}, trim_eo};
+    assign x_s     = {{10{trim_s[5]}}, trim_s};
+    assign x_otap1 = {{10{ovr_tap1[5]}}, ovr_tap1};
+    assign x_otap2 = {{10{ovr_tap2[5]}}, ovr_tap2};
+    assign x_ode   = {{10{ovr_de[5]}}, ovr_de};
+    assign x_odo   = {{10{ovr_do[5]}}, ovr_do};
+    assign x_oee   = {{10{ovr_ee[5]}}, ovr_ee};
+    assign x_oeo   = {{10{ovr_eo[5]}}, ovr_eo};
+    assign x_os    = {{10{ovr_s[5]}}, ovr_s};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode_lp <= 1'b0; prbs31 <= 1'b0; prbs_loop <= 1'b0;
+            prbs_inject <= 1'b0; prbs_clear <= 1'b0; restart <= 1'b0;
+            ctle <= '0; ctle_valid <= 1'b0; ovr_en <= '0;
+            ovr_tap1 <= '0; ovr_tap2 <= '0; ovr_dlev <= '0;
+            ovr_de <= '0; ovr_do <= '0; ovr_ee <= '0; ovr_eo <= '0; ovr_s <= '0;
+        end else begin
+            prbs_inject <= 1'b0;
+            prbs_clear  <= 1'b0;
+            restart     <= 1'b0;
+            if (reg_we) begin
+                case (reg_addr)
+                    8'h00: begin
+                        mode_lp     <= reg_wdata[0];
+                        prbs31      <= reg_wdata[1];
+                        prbs_loop   <= reg_wdata[2];
+                        prbs_inject <= reg_wdata[3];
+                        prbs_clear  <= reg_wdata[4];
+                        restart     <= reg_wdata[8];
+                    end
+                    8'h02: begin ctle <= reg_wdata[3:0]; ctle_valid <= 1'b1; end
+                    8'h03: ovr_en <= reg_wdata[7:0];
+                    8'h04: begin ovr_tap1 <= reg_wdata[5:0]; ovr_en[0] <= 1'b1; end
+                    8'h05: begin ovr_tap2 <= reg_wdata[5:0]; ovr_en[1] <= 1'b1; end
+                    8'h06: begin ovr_dlev <= reg_wdata[5:0]; ovr_en[2] <= 1'b1; end
+                    8'h07: begin ovr_de   <= reg_wdata[5:0]; ovr_en[3] <= 1'b1; end
+                    8'h08: begin ovr_do   <= reg_wdata[5:0]; ovr_en[4] <= 1'b1; end
+                    8'h09: begin ovr_ee   <= reg_wdata[5:0]; ovr_en[5] <= 1'b1; end
+                    8'h0A: begin ovr_eo   <= reg_wdata[5:0]; ovr_en[6] <= 1'b1; end
+                    8'h0B: begin ovr_s    <= reg_wdata[5:0]; ovr_en[7] <= 1'b1; end
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    always_comb begin
+        case (reg_addr)
+            8'h00: reg_rdata = {7'd0, 1'b0, 3'd0, 1'b0, 1'b0, prbs_loop, prbs31, mode_lp};
+            8'h01: reg_rdata = {1'b0, lms_pinned, fail_phase, phase, prbs_inv, prbs_lock,
+                                train_fail, train_done};
+            8'h02: reg_rdata = {ctle_valid, 11'd0, ctle};
+            8'h03: reg_rdata = {8'd0, ovr_en};
+            8'h04: reg_rdata = x_otap1;
+            8'h05: reg_rdata = x_otap2;
+            8'h06: reg_rdata = {10'd0, ovr_dlev};
+            8'h07: reg_rdata = x_ode;
+            8'h08: reg_rdata = x_odo;
+            8'h09: reg_rdata = x_oee;
+            8'h0A: reg_rdata = x_oeo;
+            8'h0B: reg_rdata = x_os;
+            8'h10: reg_rdata = {12'd0, ctle};
+            8'h11: reg_rdata = x_tap1;
+            8'h12: reg_rdata = x_tap2;
+            8'h13: reg_rdata = {10'd0, dlev};
+            8'h14: reg_rdata = x_de;
+            8'h15: reg_rdata = x_do;
+            8'h16: reg_rdata = x_ee;
+            8'h17: reg_rdata = x_eo;
+            8'h18: reg_rdata = x_s;
+            8'h19: reg_rdata = {6'd0, pd_err, pd_tap2, cal, spare_pos};
+            8'h20: reg_rdata = prbs_errors;
+            default: reg_rdata = '0;
+        endcase
+    end
+endmodule

@@ -1,0 +1,90 @@
+// crestrx_retime: the 312.5 MHz side of crestrx_ctrl.
+// - makes the word clock clk156 = clk312 / 2 (one toggle flip-flop);
+// - captures d[31:0] and mon[4:0] on the rising edge of clk312 (the lane changes both just
+//   after the rising edge of ck312 and holds them for the next one);
+// - delays mon by MON_LAG cycles of clk312 (or d by -MON_LAG when it is negative), so that
+//   each mon bit lines up with the word of d that carries the same bit (mon runs MON_LAG
+//   words ahead of d);
+// - pairs two successive 32-bit words into word[63:0] (word[31:0] the earlier, word[0] the
+//   earliest bit) and their two mon samples into mon2[9:0] (mon2[4:0] with word[31:0]).
+// word and mon2 are loaded on the clk312 edge on which clk156 falls, so they are stable for a
+// whole clk312 period on each side of the rising edge of clk156 that samples them: the
+// crossing holds with any skew between the two clocks below 3.2 ns.
+module crestrx_retime #(
+    parameter int MON_LAG = 0   // clk312 cycles (words) by which mon runs ahead of d
+) (
+    input  logic        clk312,
+    input  logic        rst_n,     // asynchronous assert, deasserted on clk312
+    input  logic [31:0] d,
+    input  logic [4:0]  mon,
+    output logic        clk156,
+    output logic [63:0] word,
+    output logic [9:0]  mon2
+);
+    logic [31:0] d_q, d_first;
+    logic [4:0]  mon_q, mon_al, mon_first;
+    logic        div;
+
+    // Lining up: mon is delayed by MON_LAG stages behind its capture flip-flop; a negative
+    // MON_LAG (d ahead of mon) delays d by -MON_LAG stages instead.
+    localparam int LM = (MON_LAG > 0) ? MON_LAG : 0;
+    localparam int LD = (MON_LAG < 0) ? -MON_LAG : 0;
+    logic [31:0] d_al;
+    generate
+        if (LM == 0) begin : g_mon_nolag
+            assign mon_al = mon_q;
+        end else begin : g_mon_lag
+            logic [4:0] dl [LM];
+            always_ff @(posedge clk312 or negedge rst_n) begin
+                if (!rst_n) begin
+                    for (int k = 0; k < LM; k++) dl[k] <= '0;
+                end else begin
+                    dl[0] <= mon_q;
+                    for (int k = 1; k < LM; k++) dl[k] <= dl[k-1];
+                end
+            end
+            assign mon_al = dl[LM-1];
+        end
+        if (LD == 0) begin : g_d_nolag
+            assign d_al = d_q;
+        end else begin : g_d_lag
+            logic [31:0] dd [LD];
+            always_ff @(posedge clk312 or negedge rst_n) begin
+                if (!rst_n) begin
+                    for (int k = 0; k < LD; k++) dd[k] <= '0;
+                end else begin
+                    dd[0] <= d_q;
+                    for (int k = 1; k < LD; k++) dd[k] <= dd[k-1];
+                end
+            end
+            assign d_al = dd[LD-1];
+        end
+    endgenerate
+
+    always_ff @(posedge clk312 or negedge rst_n) begin
+        if (!rst_n) begin
+            d_q       <= '0;
+            mon_q     <= '0;
+            div       <= 1'b0;
+            d_first   <= '0;
+            mon_first <= '0;
+            word      <= '0;
+            mon2      <= '0;
+        end else begin
+            d_q   <= d;
+            mon_q <= mon;
+            div   <= ~div;
+            if (!div) begin
+                // clk156 rises at this edge: keep the earlier word of the pair
+                d_first   <= d_al;
+                mon_first <= mon_al;
+            end else begin
+                // clk156 falls at this edge: load the pair, stable around the next rise
+                word <= {d_al, d_first};
+                mon2 <= {mon_al, mon_first};
+            end
+        end
+    end
+
+    assign clk156 = div;
+endmodule

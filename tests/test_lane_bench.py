@@ -1,0 +1,381 @@
+"""Tests of the lane bench benches/lane/lane.py without ngspice: the settings it takes from
+signoff's environment, the deck's text (clock polarity, input polarity, code sources, the lane
+instance built from spice/crestrx_lane.sp), the codes' source (hand codes or the model's
+pipeline, never a silent fallback), the stop-time check and the progress parser."""
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lane"))
+import lane  # noqa: E402
+import measure  # noqa: E402
+
+ENV = dict(SIGNOFF_CORNER="tt", SIGNOFF_VCC="2.5", SIGNOFF_VDD="1.2",
+           SIGNOFF_HEADER="/h/header.spice", SIGNOFF_NETLIST="/h/netlist.spice")
+
+
+def deck_of(tmp_path, codes=None, ck_delay=68e-12, corner="tt"):
+    h = lane.hand_codes(corner)
+    c = dict(h["codes"], **(codes or {}))
+    lane.write_deck(tmp_path, "/h/header.spice", "/h/netlist.spice", corner, c, ck_delay)
+    return (tmp_path / "lane.sp").read_text()
+
+
+def elements(text):
+    """name -> list of nodes (an x line: its nodes, then ('subckt', name))."""
+    out = {}
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith(("*", ".", "+")):
+            continue
+        name = tok[0].lower()
+        if name.startswith("x"):
+            out[name] = tok[1:-1] + [("subckt", tok[-1])]
+        elif name[0] in "rcl":
+            out[name] = tok[1:3]
+        elif name[0] in "vi":
+            out[name] = tok[1:3] + [" ".join(tok[3:])]
+    return out
+
+
+def subckt_ports(text, name):
+    for line in text.splitlines():
+        tok = line.split()
+        if len(tok) > 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+            return tok[2:]
+    raise AssertionError(f"no .subckt {name}")
+
+
+def lane_net(els, port):
+    ports = lane.lane_ports(lane.LANE_SP.read_text())
+    return els["xlane"][ports.index(port)]
+
+
+def through(els, net, kinds="rc"):
+    """Nets one two-terminal element (of the kinds given) away from net."""
+    found = set()
+    for name, nodes in els.items():
+        if name[0] in kinds and len(nodes) == 2 and net in nodes:
+            found.add(nodes[1] if nodes[0] == net else nodes[0])
+    return found
+
+
+# ---- settings from the environment ----
+def test_vcc_and_vdd_come_from_their_own_variables():
+    s = lane.settings(ENV)
+    assert s["vcc"] == 2.5 and s["vdd"] == 1.2
+    s = lane.settings(dict(ENV, SIGNOFF_VCC="2.625", SIGNOFF_VDD="1.26"))
+    assert s["vcc"] == 2.625 and s["vdd"] == 1.26
+
+
+@pytest.mark.parametrize("corner", ["ss", "typ", "", None])
+def test_an_unknown_corner_fails(corner):
+    env = dict(ENV)
+    if corner is None:
+        del env["SIGNOFF_CORNER"]
+    else:
+        env["SIGNOFF_CORNER"] = corner
+    with pytest.raises(lane.LaneError):
+        lane.settings(env)
+    with pytest.raises(lane.LaneError):
+        lane.hand_codes(corner)
+
+
+def test_an_unknown_corner_writes_no_deck(tmp_path):
+    with pytest.raises(lane.LaneError):
+        lane.write_deck(tmp_path, None, None, "ss", lane.hand_codes("tt")["codes"], 68e-12)
+
+
+def test_every_corner_has_its_hand_codes():
+    for c in lane.CORNERS:
+        h = lane.hand_codes(c)
+        lane.check_codes(h["codes"])
+        assert 0 <= h["ck_delay_s"] < 200e-12
+
+
+def test_a_missing_supply_fails():
+    env = dict(ENV)
+    del env["SIGNOFF_VCC"]
+    with pytest.raises(lane.LaneError):
+        lane.settings(env)
+
+
+# ---- the deck's text ----
+def test_clock_polarity(tmp_path):
+    els = elements(deck_of(tmp_path, ck_delay=57e-12))
+    # the source whose EMF rises at the delay reaches port ck_p through 50 ohm and a capacitor
+    for src, port, sign in (("vckp", "ck_p", 1), ("vckn", "ck_n", -1)):
+        node, gnd, wave = els[src]
+        assert gnd == "0"
+        v1, v2, td = [float(x.rstrip("p")) * (1e-12 if x.endswith("p") else 1)
+                      for x in wave[wave.index("(") + 1:].split()[:3]]
+        assert sign * v1 < 0 < sign * v2
+        assert td == pytest.approx(57e-12)
+        (r_end,) = through(els, node, "r")
+        assert lane_net(els, port) in through(els, r_end, "c")
+    # the samplers' clock that the eyes are folded on: cka, p then n
+    assert lane.VECTORS["clock"] == ("v(xlane.cka_p)", "v(xlane.cka_n)")
+
+
+def test_the_clock_vectors_are_saved(tmp_path):
+    text = deck_of(tmp_path)
+    save = next(l for l in text.splitlines() if l.startswith("save "))
+    assert "v(xlane.cka_p) v(xlane.cka_n)" in save
+
+
+def test_input_polarity(tmp_path):
+    """The transmitter's out_p (a 1 is out_p high) reaches rxp through the channel's p side."""
+    els = elements(deck_of(tmp_path))
+    tx_ports = subckt_ports((tmp_path / "tx_prbs7.sp").read_text(), "tx_prbs7")
+    ch_ports = subckt_ports((ROOT / "channel" / "channel.sp").read_text(), "channel")
+    for side in ("p", "n"):
+        tx_out = els["xtx"][tx_ports.index(f"out_{side}")]
+        assert els["xch"][ch_ports.index(f"in_{side}")] == tx_out
+        ch_out = els["xch"][ch_ports.index(f"out_{side}")]
+        assert lane_net(els, f"rx{side}") in through(els, ch_out, "c")
+
+
+def decoded(els, prefix, n, signed):
+    v = 0
+    for k in range(n):
+        net = lane_net(els, f"{prefix}{k}")
+        (src,) = through(els, net, "r")
+        assert src in ("vdd_b", "0")
+        v |= (src == "vdd_b") << k
+    return v - (1 << n) if signed and v >> (n - 1) else v
+
+
+@pytest.mark.parametrize("tap1, tap2", [(26, -5), (-7, 9), (0, -32)])
+def test_tap_codes_and_signs_reach_the_lane(tmp_path, tap1, tap2):
+    els = elements(deck_of(tmp_path, dict(tap1=tap1, tap2=tap2, ctle=12, dlev=40, trim_s=-3)))
+    assert decoded(els, "tap1_", 6, True) == tap1
+    assert decoded(els, "tap2_", 6, True) == tap2
+    assert decoded(els, "ctle", 4, False) == 12
+    assert decoded(els, "dlev", 6, False) == 40
+    assert decoded(els, "trim_s", 6, True) == -3
+    assert decoded(els, "trim_de", 6, True) == 0
+    assert decoded(els, "cal", 5, False) == 0
+    assert decoded(els, "spare_pos", 3, False) == 0
+
+
+def test_codes_out_of_range_fail(tmp_path):
+    for bad in (dict(tap2=32), dict(ctle=16), dict(dlev=-1), dict(tap1=1.0)):
+        with pytest.raises(lane.LaneError):
+            deck_of(tmp_path, bad)
+
+
+def test_the_lane_instance_follows_the_subckt_line():
+    text = (".subckt crestrx_lane rxp rxn ck_p ck_n iref vcc vdd vss\n"
+            "+ " + " ".join(f"ctle{k}" for k in range(4)) + "\n"
+            "* a comment between continuation lines\n"
+            "+ " + " ".join(f"tap1_{k} tap2_{k} dlev{k}" for k in range(6)) + "\n"
+            "+ " + " ".join(f"trim_{p}{k}" for p in ("de", "do", "ee", "eo", "s") for k in range(6)) + "\n"
+            "+ spare_pos0 spare_pos1 spare_pos2 cal0 cal1 cal2 cal3 cal4 pd_tap2 pd_err\n"
+            "+ " + " ".join(f"d{k}" for k in range(32)) + " ck312 mon0 mon1 mon2 mon3 mon4\n"
+            "xbias iref ib0 bias\n.ends crestrx_lane\n")
+    ports = lane.lane_ports(text)
+    assert ports[:8] == ["rxp", "rxn", "ck_p", "ck_n", "iref", "vcc", "vdd", "vss"]
+    assert ports[-6:] == ["ck312", "mon0", "mon1", "mon2", "mon3", "mon4"]
+    lines = lane.lane_instance(ports)
+    nets = lines[0].split()[1:-1]
+    assert len(nets) == len(ports) and nets[7] == "0"
+    assert nets[ports.index("tap2_3")] == "tap2_3"
+    assert sorted(lines[1:]) == sorted(f"c_mon{k} mon{k} 0 2f" for k in range(5))
+
+
+def test_the_real_lane_instance(tmp_path):
+    els = elements(deck_of(tmp_path))
+    ports = lane.lane_ports(lane.LANE_SP.read_text())
+    assert len(els["xlane"]) == len(ports) + 1
+    assert els["xlane"][-1] == ("subckt", "crestrx_lane")
+
+
+def test_an_unknown_lane_port_fails():
+    with pytest.raises(lane.LaneError):
+        lane.lane_instance(["rxp", "rxn", "ck_p", "ck_n", "iref", "vcc", "vdd", "vss", "foo"])
+    with pytest.raises(lane.LaneError):
+        lane.lane_instance(["rxp", "rxn"])          # the codes and outputs are missing
+    with pytest.raises(lane.LaneError):
+        lane.lane_ports("* no subckt here\n")
+
+
+def test_the_written_deck_has_no_start_up_help(tmp_path):
+    text = deck_of(tmp_path)
+    assert not any(l.startswith(".ic") for l in text.splitlines())
+    assert "uic" not in text.lower()
+
+
+def test_the_first_step_of_the_start(tmp_path):
+    """The lane without its deserialiser, the sources at 0 V, an op written to preop.raw."""
+    text = lane.preop_deck(tmp_path, deck_of(tmp_path))
+    lane_pre = (tmp_path / "lane_preop.sp").read_text()
+    assert not any(l.split()[0].startswith(("xdes", "xwck")) for l in lane_pre.splitlines() if l.split())
+    assert "r_xdes0_d0 d0 vss 1k" in lane_pre and "r_xwck_ckl ckl vss 1k" in lane_pre
+    assert f".include {tmp_path / 'lane_preop.sp'}" in text and str(lane.LANE_SP) not in text
+    els = elements(text)
+    assert els["vckp"][2] == "0" and els["vckn"][2] == "0"
+    assert "xtx" not in els and els["rtx0p"] == ["txp", "0"] and els["rtx0n"] == ["txn", "0"]
+    ctl = text[text.index(".control"):]
+    assert "\nop\n" in ctl and f"write {tmp_path / 'preop.raw'}" in ctl and "tran" not in ctl
+
+
+def test_the_op_deck(tmp_path):
+    h = lane.hand_codes("fast")
+    lane.write_deck(tmp_path, None, None, "fast", h["codes"], h["ck_delay_s"], analysis="op")
+    text = (tmp_path / "lane_op.sp").read_text()
+    ctl = text[text.index(".control"):]
+    assert "\nop\n" in ctl and "tran" not in ctl
+    assert ".include /h" not in text and "crestrx_lane.sp" in text
+
+
+# ---- the codes' source ----
+def test_a_missing_pipeline_fails_and_does_not_fall_back(tmp_path):
+    def missing():
+        raise ModuleNotFoundError("No module named 'model.pipeline'")
+    with pytest.raises(lane.LaneError, match="missing"):
+        lane.pipeline_codes(tmp_path, importer=missing)
+
+
+def fake_pipeline(result):
+    m = types.ModuleType("pipeline")
+    m.calls = []
+
+    def run(run_dir, mode="full"):
+        m.calls.append(Path(run_dir))
+        if isinstance(result, Exception):
+            raise result
+        return result
+    m.run = run
+    return m
+
+
+GOOD = dict(codes=dict(ctle=9, tap1=20, tap2=-3, dlev=12, trim_de=1, trim_do=-2, trim_ee=0,
+                       trim_eo=3, trim_s=-1), ck_delay_s=51e-12, train_time_us=40.0,
+            train_fail=0, model_eye_mv=150.0, model_eye_ui=0.8, h_margin_ui=0.3, params={})
+
+
+def test_the_pipeline_codes_are_used(tmp_path):
+    m = fake_pipeline(GOOD)
+    c = lane.pipeline_codes(tmp_path / "model", importer=lambda: m)
+    assert c["codes"] == GOOD["codes"] and c["ck_delay_s"] == 51e-12
+    assert c["model_eye_mv"] == 150.0 and m.calls == [tmp_path / "model"]
+
+
+def test_the_pipeline_codes_may_be_numpy_ints(tmp_path):
+    np = pytest.importorskip("numpy")
+    good = dict(GOOD, codes={k: np.int64(v) for k, v in GOOD["codes"].items()})
+    c = lane.pipeline_codes(tmp_path, importer=lambda: fake_pipeline(good))
+    assert c["codes"] == GOOD["codes"] and all(type(v) is int for v in c["codes"].values())
+
+
+@pytest.mark.parametrize("bad", [RuntimeError("training failed"), dict(GOOD, codes={"ctle": 3}),
+                                 {k: v for k, v in GOOD.items() if k != "ck_delay_s"},
+                                 dict(GOOD, ck_delay_s=300e-12)])
+def test_a_failing_pipeline_fails(tmp_path, bad):
+    with pytest.raises(lane.LaneError):
+        lane.pipeline_codes(tmp_path, importer=lambda: fake_pipeline(bad))
+
+
+# ---- the run itself, ngspice stood in ----
+def full_dat(path, t_stop, n=50):
+    lines = ["time v(ck312)"] + [f"{t_stop * k / (n - 1):.12e} 0.0" for k in range(n)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def stand_in(monkeypatch, tmp_path, t_end_fraction=1.0, eye=100.0):
+    seen = {}
+
+    def fake_ngspice(deck, log, progress, t_stop, poll_s=20.0):
+        Path(log).write_text(" Reference value :  1.0e-09\n")
+        full_dat(deck.parent / "lane.dat", t_stop * t_end_fraction)
+        return 0
+
+    def fake_figures(path, sent, **kw):
+        seen.update(kw, sent=sent)
+        return dict(bit_errors=0, bits_checked=256, eye_height_mv=eye, eye_width_ui=0.8,
+                    energy_pj_per_bit=10.0, info_lag="-90")
+    monkeypatch.setattr(lane, "run_ngspice", fake_ngspice)
+    monkeypatch.setattr(measure, "lane_figures", fake_figures)
+    monkeypatch.setattr(lane, "preop_ic", lambda run, deck: [".ic v(xlane.vtt)=2"])
+    return dict(ENV, SIGNOFF_DIR=str(tmp_path)), seen
+
+
+def test_the_run_passes_vcc_vdd_and_the_stop_time(monkeypatch, tmp_path, capsys):
+    env, seen = stand_in(monkeypatch, tmp_path)
+    env.update(SIGNOFF_VCC="2.375", SIGNOFF_VDD="1.14", SIGNOFF_CORNER="slow")
+    lane.run_lane(env, use_pipeline=False)
+    assert seen["vcc"] == 2.375 and seen["vdd"] == 1.14
+    assert seen["t_stop"] == pytest.approx(lane.NBITS * lane.UI)
+    assert seen["vectors"]["clock"] == ("v(xlane.cka_p)", "v(xlane.cka_n)")
+    out = capsys.readouterr().out
+    assert out.splitlines()[0] == f"# progress: {tmp_path / 'progress.log'}"
+    assert "bit_errors = 0" in out and "eye_height_error_pct" not in out
+    assert "hand codes" in out and "slow" in out
+
+
+def test_the_two_step_start_goes_before_the_control_block(monkeypatch, tmp_path):
+    env, _ = stand_in(monkeypatch, tmp_path)
+    lane.run_lane(env, use_pipeline=False)
+    text = (tmp_path / "lane.sp").read_text()
+    assert text.index(".ic v(xlane.vtt)=2") < text.index(".control")
+
+
+def test_a_short_waveform_fails(monkeypatch, tmp_path):
+    env, _ = stand_in(monkeypatch, tmp_path, t_end_fraction=0.6)
+    with pytest.raises(lane.LaneError, match="before the stop time"):
+        lane.run_lane(env, use_pipeline=False)
+
+
+def test_check_complete(tmp_path):
+    full_dat(tmp_path / "a.dat", 38e-9)
+    assert lane.check_complete(tmp_path / "a.dat", 38e-9) == pytest.approx(38e-9)
+    full_dat(tmp_path / "b.dat", 20e-9)
+    with pytest.raises(lane.LaneError, match="timestep too small"):
+        lane.check_complete(tmp_path / "b.dat", 38e-9, "doAnalyses: TRAN:  Timestep too small")
+    (tmp_path / "c.dat").write_text("time v(ck312)\n")
+    with pytest.raises(lane.LaneError):
+        lane.check_complete(tmp_path / "c.dat", 38e-9)
+
+
+def test_the_run_on_the_pipeline_prints_the_eye_error(monkeypatch, tmp_path, capsys):
+    env, _ = stand_in(monkeypatch, tmp_path, eye=120.0)
+    lane.run_lane(env, use_pipeline=True, importer=lambda: fake_pipeline(GOOD))
+    out = capsys.readouterr().out
+    # |150 - 120| / 120
+    assert "eye_height_error_pct = 25\n" in out
+    assert "model pipeline" in out
+    deck = (tmp_path / "lane.sp").read_text()
+    assert "pulse(-0.25 0.25 5.1000e-11" in deck
+
+
+def test_a_closed_eye_prints_the_figures_and_fails(monkeypatch, tmp_path, capsys):
+    env, _ = stand_in(monkeypatch, tmp_path, eye=-20.0)
+    with pytest.raises(lane.LaneError, match="closed"):
+        lane.run_lane(env, use_pipeline=True, importer=lambda: fake_pipeline(GOOD))
+    out = capsys.readouterr().out
+    assert "eye_height_mv = -20" in out and "eye_height_error_pct" not in out
+
+
+def test_the_run_without_a_pipeline_fails(monkeypatch, tmp_path):
+    env, _ = stand_in(monkeypatch, tmp_path)
+
+    def missing():
+        raise ImportError("no model.pipeline")
+    with pytest.raises(lane.LaneError, match="missing"):
+        lane.run_lane(env, use_pipeline=True, importer=missing)
+    assert not (tmp_path / "lane.sp").exists()
+
+
+def test_the_command_line_refuses_an_unknown_corner(monkeypatch):
+    with pytest.raises(SystemExit) as e:
+        lane.main(["--op-check", "ss"])
+    assert "unknown corner" in str(e.value)
+
+
+def test_progress_parser():
+    text = " Reference value :  3.42713e-08\r Reference value :  7.02213e-08\rNo. of Data Rows"
+    assert lane.last_reference_time(text) == pytest.approx(7.02213e-08)
+    assert lane.last_reference_time("Circuit: lane\n") is None

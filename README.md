@@ -55,19 +55,31 @@ row and part is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
-On a fresh machine of this kind (Debian, with the kit under `$PDK_ROOT`, ngspice, xschem and
-`signoff` installed), from the project's root:
+On a fresh machine of this kind (Debian 13, with the kit under `$PDK_ROOT`, and ngspice 45,
+xschem, Icarus Verilog, `signoff` and a python3 with pip on PATH), from the project's root,
+two commands do all the set-up, with any HOME, even an empty one:
 
-    bash .ci/run                                  # everything CI does: install, build, test, sign off
-    make cells && make lane                       # the lane at the typical corner (signoff sim)
-    make test                                     # the project's own tests (pytest)
+    make setup                 # the pinned Python packages of requirements.txt, by pip, into the python3 on PATH
+    make cells                 # netlist every xschem leaf cell into build/cells/
 
-`make test` is the project's test command. `signoff` (the project's sign-off tool, installed on
-the machine; read `signoff help`) judges the specification's rows: only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list, `signoff/pending`, which CI prints.
+Then:
 
-Python packages: numpy, scipy, matplotlib, pytest (installed by `.ci/run` from PyPI).
+    make test                  # the project's own tests (pytest; runs make setup first)
+    make lane                  # the lane at the typical corner (signoff sim, about 30 minutes;
+                               #   it prints where its progress log is, as signoff shows nothing until the end)
+    bash .ci/run               # everything CI does: set-up, build, test, sign off, the pending list
+
+`make test` is the project's test command. `make setup` stops with pip's own error when an
+install fails. A python3 that pip may not install into (Debian's own `/usr/bin/python3` is
+"externally managed") takes a venv: `python3 -m venv DIR`, put `DIR/bin` first on PATH, then
+`make setup`. `signoff` (the project's sign-off tool, installed on the machine; read
+`signoff help`) judges the specification's rows: only a last line of `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
+`signoff/pending`, which CI prints.
+
+Python packages (requirements.txt, from PyPI): numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2,
+pytest 9.2.0, cocotb 2.1.0. Debian packages: none beyond the machine's own tools above (the
+project installs nothing with apt).
 
 ## Layout of the project
 | folder | what |

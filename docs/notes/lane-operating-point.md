@@ -6,16 +6,32 @@ operating point all failed ("timestep too small"), with KLU and with Sparse alik
 without the eight deser4 and the wordclk (their outputs on 1 kohm) converged at once, and so
 did the lane with the wordclk alone; with the eight deser4 it did not.
 
-Cause: under a static clock a TSPC flip-flop leaves nodes floating or ratioed, and the CMOS
-clock itself sits near mid-rail at DC, because the ÷2 dividers' only DC solution is their
-balanced point. 64 such flip-flops gave Newton no usable start. (Holding nodes by `.ic` and
-then running `op` proved nothing: `.ic` applies only to a transient's own operating point.)
-A power-up from zero (`uic`) was tried and dropped: see bias-power-up-slow.md.
+Cause (deserialiser): under a static clock a TSPC flip-flop leaves nodes floating or ratioed,
+and the CMOS clock itself sits near mid-rail at DC, because the ÷2 dividers' only DC solution is
+their balanced point. 64 such flip-flops gave Newton no usable start.
 
-Fix: the lane bench solves the operating point in two steps (`preop_ic` in
-benches/lane/lane.py). First the same deck with deser4 and wordclk stood in by 1 kohm loads;
-then the full lane's transient, with every node voltage of that first solution held by `.ic`
-while its own operating point is solved (SPICE holds .ic nodes then and releases them at
-t = 0), so that only the deserialiser's nodes are solved there; wordclk's two state nodes are
-held at state 00. The words that the deserialiser fills in its first cycles are skipped
-(SETTLE_WORDS). The first step adds about two minutes to a lane run.
+Fix (deserialiser): deser4 and wordclk are now static master-slave flip-flops (a transmission
+gate and a weak feedback inverter a latch): every node is driven at DC in either clock phase.
+Checked with `make lane-op` (benches/lane/lane.py --op-check: the lane deck with `op` for
+`tran`), schematic, 2026-12-19:
+- the lane with the DFE halves, data_sel, the error slicers, the spare and spare_dec stood in
+  by static CML levels (input, CTLE, clk_buf, demux8, the nine cml2cmos, eight deser4, wordclk,
+  bias): converges at tt (42 s), with ck125 at 0 V (the divider's balanced point resolves low),
+  wordclk in state a = 0, b = 1.
+- the whole lane: fails at tt, slow and fast, singular first at tap_sel's tail resistor
+  (xhe.xts.xrta, a node inside the DFE half); without the deserialiser it fails too at tt.
+  With the DFE halves and data_sel but no error slicers, spare or spare_dec it still fails
+  (singular at the summer's tail node xhe.xsum.dt). So what stops the lane's operating point
+  now is in the data path's DFE halves (dfe_sum, tap_sel, lat_in1, the data latches), not in
+  the deserialiser.
+- on the first cut's committed data-path cells with the static deserialiser: the lane without
+  the deserialiser converges at tt (34 s), the whole lane does not (singular at tap_sel xtse).
+
+So the lane bench keeps its two-step start (`preop_ic` in benches/lane/lane.py) until
+`make lane-op` converges at tt, slow and fast: first the same deck with deser4 and wordclk stood
+in by 1 kohm loads, then the full lane's transient with every other node held by `.ic` while
+its own operating point is solved (SPICE holds .ic nodes then and releases them at t = 0).
+wordclk's state nodes are no longer held: the static counter has a DC solution of its own.
+(Holding nodes by `.ic` and then running `op` proves nothing: `.ic` applies only to a
+transient's own operating point.) A power-up from zero (`uic`) was tried and dropped: see
+bias-power-up-slow.md. No solver option was loosened.

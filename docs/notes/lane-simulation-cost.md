@@ -14,3 +14,9 @@ wordclk 28 MOS; 716 MOS for the eight and the counter against 2,616), the lane d
 (`.option klu`, 1.4 times faster on a 0.6 ns test) and a 5 ps step cap (the kit's 5 GHz clock
 edges still set the step where they move). `.option rshunt=1e9` (1 Gohm from each node to
 ground) stays: without it the whole lane's operating point had failed.
+
+Later (2026-12-19): with deser4 and wordclk as static flip-flops (100 and 34 MOS; 834 MOS for the
+eight and the counter), a 380-bit lane run at tt (schematic, the committed data-path cells, hand
+codes, two-step start) took 35 s for the first operating point and 26.3 minutes for the
+transient, 4.2 s a bit in all under a load of about 7 on 8 cores: 0 errors in 288 bits compared,
+eye 221 mVppd / 0.93 UI, 10.58 pJ/bit.

@@ -1,0 +1,149 @@
+# The model: parameters from block benches, a bit-by-bit plant, peak distortion
+
+`model/` is the lane as the logic sees it (numpy and scipy only). Its parameters are measured
+at each corner on short transistor benches of the project's own cells (`model/blocks.py`); it
+runs bit by bit for the logic's training bench (`model/plant.py`), does peak-distortion
+analysis (`model/pda.py`), builds its eye at the summer output (`model/eye.py`) and chains it
+all with the logic's training in `model/pipeline.py`. The signoff command bench `model`
+(`benches/model/model_bench.py`) runs the pipeline at each corner.
+
+| file | what |
+|---|---|
+| `model/params.py` | every parameter: key, unit, bench; `validate`, `load`, `dump` (a missing or garbled key fails) |
+| `model/blocks.py` | the block benches and `python3 -m model.blocks --corner tt --out FILE` |
+| `model/pulse.py` | the pulse per CTLE code (interpolated between measured codes) and its cursors |
+| `model/plant.py` | `Lane(params, pattern, seed, **overrides).cycle(ctl) -> (d, mon)` |
+| `model/pda.py` | peak distortion, voltage and timing budget, bathtub, the choice of CTLE code and phase |
+| `model/eye.py` | the model's summer eye, folded as `benches/lane/measure.py` folds the lane's |
+| `model/pipeline.py` | `run(run_dir, mode)`: blocks, choice, training, figures |
+| `model/provisional.py` | a provisional set (curves through docs/codes.md's cursors), before any bench ran |
+| `tests/cases/model_params_tt.json` | the committed typical-corner set for the logic's bench (written by `model.blocks`) |
+
+## Equations
+
+Symbols s(n) = 2 b(n) − 1; the pulse h(t) is the response at the data latch's input (behind
+lat_in1) to one symbol s = +1 leaving the bench transmitter at t = 0. By superposition the latch
+deciding bit n at t = n T + t_s sees the cursors h_k = h(t_s + k T):
+
+    v(n) = Σ_k h_k s(n−k) + δt(n) Σ_k h'_k s(n−k) + w(n)
+           − sg1 G1 c1 (f1 q(n−1) + (1 − f1) q(n−3)) − sg2 G2 c2 q(n−2)
+
+q is the data stream that really feeds back (a wrong decision feeds back wrongly); tap 1 of a
+half comes from the other half's latch, which held q(n−3) before it took q(n−1), and f1 is the
+part of that step settled at the decision; tap 2 comes from this half's L2 and is settled.
+δt and w are the jitter and the noise (Gaussian, seeded). Slicer i (0 D_e, 1 D_o, 2 E_e, 3 E_o,
+4 S) decides 1 when
+
+    u_i = v_i + off_i − sgt T_i trim_i − L(lev_i) + (H_i/2) q_i(prev) > 0,
+
+a random bit when |u_i| < the sensitivity; v_i = 0 while cal[i] is high (lat_in shorts it at
+the replica common mode; the offset is then off_i + cal_offset_i); L(c) = dlev step × min(c,
+dlev_lin_max). Routing (spare_pos, sel_de, sel_do, mon[i], MON_LAG) is the contract's;
+`model/plant.py`'s docstring has the whole set. The DFE recursion is solved per 32-bit word by
+a fixed-point iteration from the sent bits (each pass fixes at least one more bit; at most 33).
+
+Peak distortion (`model/pda.py`): with the taps set at the centre t_c,
+c1 = round(h_1 / (sg1 G1 f1)), c2 = round(h_2 / (sg2 G2)), the residual cursors are
+r_1 = h_1 − sg1 G1 c1 f1, r_3 = h_3 − sg1 G1 c1 (1 − f1), r_2 = h_2 − sg2 G2 c2, and the
+worst-case half opening a(t) = r_0 − Σ_{k≠0} |r_k| (eye height 2a). The voltage budget is
+b = sensitivity + hysteresis/2 + trim LSB/2. The bathtub is an estimate:
+BER(t) = E_δ[Q((a(t+δ) − b)/σ_v)], δ ~ N(0, σ_t²), with σ_v = 1 mV rms and σ_t = 1 ps rms
+assumed (not measured), from the worst-case pattern (so pessimistic); h_margin_ui is the span
+around t_c where BER ≤ 1e−12. The pick takes, over CTLE codes 0..15 and centres within UI/2 of
+the pulse's peak, the widest bathtub (then the larger a), and sets the bench clock's delay
+ck_delay_s = (t_c − clk_delay_s) mod T.
+
+The model's summer eye (`model/eye.py`): the summer output for the lane bench's 380 bits of
+PRBS7 (seed 0x7F), Σ s(m) hs(t − mT) minus the two taps' contributions shaped as the measured
+tap steps, folded on the sampling instants over a 200 ps window, after the lane's three skipped
+words, with `benches/lane/measure.py`'s own `eye()`; the worse half.
+
+## Parameters and their benches (`model/blocks.py`)
+
+Every bench is a short ngspice deck on the leaf cells and the levels of spice/ (dfe_half,
+slicers, bias) with the lane's wiring and loads: both dfe_half (summer, tap DACs, tap_sel, the
+D and E positions' lat_in1, data latch, L2), both data_sel, both error slicers and the spare on
+its two-input lat_in, the clock from the lane bench's source through clk_buf (with demux8's first
+divider on ckb). Before wiring, the benches read the ports of every cell they use and stop if
+one changed.
+
+| parameter | bench | how |
+|---|---|---|
+| pulse h (latch input), hs (summer output), CTLE codes 0, 3, 6, 9, 12, 15 (others interpolated linearly) | pulse | `.ac` of transmitter (50 ohm a side), channel, board capacitors, pads, termination, CTLE, both halves (first latches held transparent), per code; h = IFFT(H · P), P one symbol's EMF (a 0.8 V trapezoid of one UI with 30 ps edges), as `channel/pulse.py` does |
+| tap1_mv_per_lsb, tap1_sign, tap1_settled, tap2_mv_per_lsb, tap2_sign, tap_steps | taps | front end at rest, real tap DACs at +16, tap_sel, data_sel, clocked slicers; D_o's input toggles with its zero crossing UI/2 before its sampling instant; read at D_e's latch input at D_e's next sampling instant |
+| trim_mv_per_lsb, trim_sign, dlev_mv_per_lsb, dlev_lin_max | trim | DC sweeps, one deck a case, of E_e's latch (held transparent) fed by a stand-in of the summer output, for trim −8, +8, +16 and level 8..63 (at trim 1: with a trim code of 0 the DAC's outputs float and the operating point failed) |
+| latch_sens_mv, latch_hyst_mv, offsets_mv | latch | clocked; D_e's summer alternates ±A with small x; thresholds after a 1 and after a 0; the mean threshold is the latch's own offset, taken for all five positions |
+| clk_delay_s | clock | clocked; D_e's and D_o's summers driven with edges drifting 5 ps a period: the sampling instant is where the decisions slip, against the hold phases seen at the latches' clock |
+
+The stand-ins where a bench needs a controlled input: the CTLE's output (200 ohm a side at the
+CTLE's measured common mode) into a summer's main input, and an L2 output (250 ohm a side,
+CML-H) into data_sel; the trim bench feeds E_e's lat_in1 from a stand-in of the summer output
+(110 ohm a side at the summer's measured common mode). The clock, latch and taps benches leave
+the spare out (its latches' operating point failed there, docs/notes/model-bench-operating-point.md):
+its lat_in on each summer and its clock load on cka are missing from those three, not from the
+pulse bench. The noise (1 mV rms) and the jitter (1 ps rms) are assumptions.
+
+The latch bench found the data latch favouring the opposite of its previous decision (a
+negative latch_hyst_mv): after a large 1 its threshold sat some mV above its threshold after a
+large 0. The plant models it as a signed hysteresis, the PDA budget takes its magnitude; it may
+be the latch's thermal memory (docs/notes/cml_latch-self-heating-memory.md), which a two-cycle
+pattern does not separate from a charge memory.
+
+Interpolation between CTLE codes, shown on the typical corner's pulse bench (schematic,
+2026-12-19, model/blocks.py's stage runs): leaving a measured code out and interpolating it
+from its neighbours six codes apart, the largest difference over the whole pulse was 0.96 mV
+(code 3, peak 44.2 mV), 0.51 mV (code 9, peak 55.9 mV) and 0.36 mV (code 12, peak 61.1 mV);
+h0 and h1 moved by at most 0.5 mV. The pulse bench measures every third code, so the
+interpolation spans three codes, not six.
+
+## What it assumes, and what was not run
+
+- The pulse is small-signal (`.ac`): the CTLE is kept linear to ±0.25 V and the summer within
+  6 % (the gain plan's contract); the even-order part is left out. The `.ac` is solved at an
+  operating point with the latch clocks balanced (docs/notes/model-bench-operating-point.md),
+  where the latches' input pairs carry half their tail current.
+- Cursors past h_POST (model/pulse.py) and the channel's tail past the pulse window are left
+  out; the PDA is worst-case over every pattern, the plant's PRBS7 is one pattern.
+- The tap steps at the summer output are those at the latch input (lat_in1 carries no DC
+  current); the tap-2 step starts UI/2 after its decision (L2 opens on it), not measured.
+- Offsets are 0 at the schematic corners (no mismatch); a test or the offset bench sets them.
+
+## Results at the typical corner (schematic, 2026-12-19)
+
+Parameters (`tests/cases/model_params_tt.json`, `python3 -m model.blocks --corner tt --reuse`
+on the block benches' runs of 07:04 to 07:38 UTC with tools/rundeck.sh's header; the cells as
+they were then):
+
+| parameter | value | bench |
+|---|---|---|
+| pulse peak at the latch input, CTLE 0 / 3 / 6 / 9 / 12 / 15 | 39.0 / 44.1 / 50.2 / 55.9 / 61.1 / 65.7 mV | pulse (.ac) |
+| cursors h−1, h0, h1, h2, h3 at CTLE 15 (at its peak) | 4.5, 65.7, 9.2, −2.7, 0.2 mV | pulse |
+| tap 1, tap 2 step at the latch input | 1.41, 1.40 mV per LSB, sign +1 both | taps |
+| tap-1 part settled at the next decision | 1.00 (three steps: 0.998, 1.006, 0.999) | taps |
+| trim step, level step | 0.93 mV per LSB (sign +1), 4.56 mV per LSB, linear to code 63 | trim |
+| data latch: hysteresis, sensitivity, own offset | −5.0 mV (favours the opposite decision), below 1 mV (every x resolved), −2.9 mV | latch |
+| D_e's / D_o's sampling instant after the clock source's edge | 11.4 ps / 115.4 ps | clock |
+
+The pipeline on that set (`model.pipeline.run` with the set in place of the benches, by hand;
+the logic's rtl/bench/train.py on the plant): CTLE code 14, sampling instant 2084.8 ps after
+sending, ck_delay_s 73.4 ps; trained codes tap1 7, tap2 −3, dlev 14, every trim 0; training
+8.08 us (train_fail 0); h_margin_ui 0.66 (estimate: 1 ps rms, 1 mV rms assumed); PDA eye at the
+latch input 97.7 mV, 0.855 UI; the model's summer eye 112.8 mVppd, 0.916 UI (worse half). The
+PDA alone picked taps 8 and −1 (eye 103.6 mV, h_margin 0.70 UI).
+
+The trims stay at 0 against the latch's −2.9 mV offset: with the input shorted, the latch's
+−5 mV memory makes it alternate its decisions, and mon carries one decision a word, always of
+the same phase of that alternation, so the foreground trim sees a constant sign near the
+offset. Whether the real latch alternates so (a one-cycle memory) or averages it (a thermal
+one) is not settled by the latch bench's two-cycle pattern.
+
+Block-bench cost at tt on this machine (8 workers sharing 8 cores): pulse 171 s, clock about
+130 s, latch 116 s, taps 203 s, trim 86 s: about 12 CPU minutes, over the 5 minutes aimed at.
+Fresh runs failed as the cells kept changing: at 07:45 (tools/rundeck.sh) the clock bench's
+operating point, in two steps too (the spare's latches, then dfe_half's tap_sel); at 07:58 (the
+`model` bench under `signoff sim ... model --corner tt`) the pulse bench's `.ac` operating point
+("trouble with xctle.xq1"), after the clock, latch and taps benches had been made to leave the
+spare out; a third try at 08:04, whose pulse bench fell back to two steps (the spare left out of
+the first, the rest held by .nodeset), was still solving that operating point at 08:14 and was
+stopped. So the `model` bench has not printed its figures through signoff yet; the figures
+above are the pipeline's by hand on the committed set. Not run at slow or fast.
