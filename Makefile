@@ -7,7 +7,7 @@
 #   make codes     the pulse run behind the lane's first codes
 #   make eye       docs/plots/eye_tt.png from the last lane run
 #   make logic     the logic: yosys synthesis check of rtl/, then its bench (signoff sim)
-#   make model     the model's pipeline at tt (block benches, choice, training; signoff sim)
+#   make model     the model's pipeline at tt (needs the second-cut cells: see the target)
 #   make model-params  regenerate tests/cases/model_params_tt.json from the block benches
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
@@ -49,7 +49,9 @@ CORNER ?= tt
 lane-op: cells
 	python3 benches/lane/lane.py --op-check $(CORNER)
 
-# the model (docs/model.md): its bench at tt, and the committed typical-corner parameter set
+# the model (docs/model.md): its bench at tt, and the committed typical-corner parameter set.
+# Both need the model's block benches (model/blocks.py), which are written for the second-cut
+# data path (commit 0f28584) and fail on this tree's first-cut cells (signoff/pending: model).
 model: cells
 	signoff sim signoff/crestrx.toml model --corner tt
 

@@ -66,16 +66,16 @@ complement (bit 5 the sign).
 ## Ports (subcircuit port order = pin order in the schematic)
 | block | ports | notes |
 |---|---|---|
-| `rx_pad` | `pad core vcc vss` | pad capacitance (cap_cmim, value stated) + the kit's ESD diodes, 200 fF of ESD per side, + 50 fF estimated wire to them (Cw2); input return loss ≥ 11.0 dB at every corner (frontend_rl.sp) |
+| `rx_pad` | `pad core vcc vss` | pad capacitance (cap_cmim, value stated) + the kit's ESD diodes, 200 fF of ESD per side |
 | `rx_term` | `in_p in_n vtt vss` | 2 × 50 ohm rppd to the centre tap vtt, decoupled by cap_cmim |
-| `ctle` | `in_p in_n out_p out_n ctle0 ctle1 ctle2 ctle3 ib vcc vdd vss` | degenerated HBT pair, switched emitter capacitance; linear, DC gain −4.8 dB tt (−5.4 slow, −4.4 fast), output common mode vcc − 0.29 V; largest output ±0.231 V at worst (fast, 800 mVppd at DC; gain_ctle_dc.sp, gain_ctle.sp): the gain plan's ±0.25 V |
+| `ctle` | `in_p in_n out_p out_n ctle0 ctle1 ctle2 ctle3 ib vcc vdd vss` | degenerated HBT pair, switched emitter capacitance |
 | `dfe_sum` | `in_p in_n t1_p t1_n t2_p t2_n out_p out_n it1p it1n it2p it2n ib vcc vss` | main pair + tap pairs on one load. Current in `it1p` with t1_p > t1_n pulls out_p down (a positive code cancels positive post-cursor ISI); `it1n` is the opposite pair |
 | `tap_dac` | `code0..code5 pd iref_in it_p it_n vdd vss` | signed 6-bit: code ≥ 0 sinks code × I_lsb at it_p, code < 0 sinks |code| × I_lsb at it_n; `pd` high parks it (both off) |
 | `tap_sel` | `a_p a_n b_p b_n sel out_p out_n ib vcc vdd vss` | static CML 2:1 (sel low: a), also used as data_sel |
 | `lat_in` | `a_p a_n b_p b_n cm selb cal out_p out_n vcc vdd vss` | MOS switches: out follows a (selb low) or b (selb high); cal high opens both and shorts both outputs to cm, so the same latch devices are auto-zeroed |
-| `cml_latch` | `d_p d_n ck_p ck_n q_p q_n io_p io_n pd ib vcc vdd vss` | HBT CML latch; io_p/io_n take the trim DAC's sink currents and steer them, while the latch tracks, into the tracking pair's emitters (threshold = I x RE, RE 150 ohm); io pins sit near vcc - 1.75 V and need no connection (an L2 may tie them to its q); tail 0.94 / 0.88 / 1.00 mA tt/slow/fast against a 1.0 mA budget (latch_tail); hysteresis -0.81 / +0.19 / -0.81 mV with L2 and tap_sel as its load (latch_hyst); schematic; pd high parks it |
-| `cml_latch_sel` | `d_p d_n ck_p ck_n edge q_p q_n io_p io_n pd ib vcc vdd vss` | the spare's latch: cml_latch with two clock pairs (and two trim steering pairs); `edge` high swaps which clock phase is transparent, with the same delay; reselection 0.26 / 0.36 / 0.26 ns tt/slow/fast (latch_sel_resel, schematic) |
-| `trim_dac` | `code0..code5 lev0..lev5 iref_in io_p io_n vdd vss` | signed trim: a positive code raises the slicer's threshold (sinks at io_p); lev (unsigned, 5 trim units a step) adds a positive threshold for the error slicers, linear past 200 mV at every corner; steps and linearity printed by trim_lsb (`trim_lsb_mv`, `lev_lsb_mv`, input-referred = I x RE): tt trim 0.886 mV, lev 4.47 mV, 0.14 % nonlinear to 214 mV, 281 mV at code 63 (slow, fast: docs/notes/trim_dac-lev-range.md) |
+| `cml_latch` | `d_p d_n ck_p ck_n q_p q_n io_p io_n pd ib vcc vdd vss` | HBT CML latch; io_p/io_n take the trim DAC's sink currents at q_p/q_n; pd high parks it |
+| `cml_latch_sel` | `d_p d_n ck_p ck_n edge q_p q_n io_p io_n pd ib vcc vdd vss` | the spare's latch: two clock pairs, `edge` high swaps which clock phase is transparent, with the same delay |
+| `trim_dac` | `code0..code5 lev0..lev5 iref_in io_p io_n vdd vss` | signed trim: a positive code raises the slicer's threshold (sinks at io_p); lev (unsigned) adds a positive threshold for the error slicers |
 | `clk_buf` | `ck_p ck_n cka_p cka_n ckb_p ckb_n ib vcc vss` | input from the bench; two CML-L outputs |
 | `cml_div2` | `ck_p ck_n q_p q_n qb_p qb_n ib vcc vss` | ÷2; q (master) and qb (slave) in quadrature, CML-L |
 | `cml_demux12` | `d_p d_n ck_p ck_n a_p a_n b_p b_n ib vcc vss` | CML 1:2; both outputs change on the same clock edge |
@@ -102,15 +102,15 @@ divider's start-up state moves the word boundary only (a lag), never the order.
   chooses summer e or o) and needs vdd for its switch drivers.
 - `deser4` takes a shared load clock `ckl` from one `wordclk`, so the eight streams can never
   start in different word phases. Both are transistor-level xschem cells of static flip-flops
-  (a transmission gate and a weak feedback inverter a latch, so the lane has a DC operating point;
+  (a transmission gate and a weak feedback inverter a latch, so that every deserialiser node has a DC solution;
   the first cut's TSPC flip-flops had none, docs/notes/lane-operating-point.md):
   built of the kit's standard cells the deserialiser put about 2,600 PSP transistors into the
   lane's transient, which made the lane bench several times slower
   (docs/notes/deser4-lean-ckl-chain-late.md and lane-simulation-cost.md).
 - The second demultiplexer level has four cml_demux12 (two a half), not two.
-- The error slicers' `lev` threshold is the trim DAC's current steered into the latch's tracking
-  pair's emitters while it tracks (not sunk at its outputs, which bounded it by the tail and bent
-  it: 106 mV at slow). See docs/notes/trim_dac-lev-range.md.
+- Open: the error slicers' `lev` threshold comes from current sunk at the latch output and is
+  linear only to about code 24 (90 mV) at tt; its range and the place of the level are to be
+  settled with the error slicers' use (SS-LMS).
 - vtt is 0.8 vcc from a 1.6 kohm (Thevenin) divider in bias_core: the CTLE needs vtt within
   vcc − 0.4 to vcc − 0.6 V with its base current (up to 24 uA at the slow corner).
 
@@ -124,8 +124,12 @@ divider's start-up state moves the word boundary only (a lag), never the order.
 - bias_core's mirror gates take hundreds of ns to charge from zero (docs/notes/bias-power-up-slow.md).
 - The lane's operating point at the fast corner does not converge yet, even without the
   deserialiser; the slow corner runs on the typical corner's codes and clock phase.
-- The CTLE's boost steps shrink with the code (0.90 dB from code 0 to 1, 0.19 dB from 14 to
-  15 at tt, frontend_ac.sp): the binary array is linear in capacitance, not in dB
-  (docs/notes/ctle-boost-steps-uneven.md). Its gain was halved for the gain plan, so the
-  lane's tap codes of docs/codes.md (estimated on the first cut's CTLE) are about twice the
-  cursors they cancel until they are estimated again.
+
+## The logic and the model
+- `crestrx_ctrl` (rtl/, SystemVerilog, one module a file): the 2:1 retime, the sequencer with
+  its time-outs, SS-LMS, the spare's rotation, PRBS7/PRBS31, registers and the low-power mode;
+  docs/logic.md has the register map and the sequence. Its bench closes every loop around the
+  model's plant (model/plant.py).
+- The model (model/, numpy and scipy): docs/model.md. Its block benches (model/blocks.py) are
+  written for the second-cut data path (commit 0f28584), which is not in this tree.
+- mon and cm_replica are not in this tree's lane (signoff/pending).

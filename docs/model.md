@@ -147,3 +147,12 @@ spare out; a third try at 08:04, whose pulse bench fell back to two steps (the s
 the first, the rest held by .nodeset), was still solving that operating point at 08:14 and was
 stopped. So the `model` bench has not printed its figures through signoff yet; the figures
 above are the pipeline's by hand on the committed set. Not run at slow or fast.
+
+## State of this tree
+The block benches of model/blocks.py are written for the second-cut data path (dfe_half,
+lat_in1 and its latches; commit 0f28584), which is not in this tree: this tree's lane runs the
+first cut, and the `model` bench is not in signoff/crestrx.toml (signoff/pending: model,
+training_time, model_eye_error, lane_codes). The committed typical-corner parameter set
+tests/cases/model_params_tt.json, which the logic's bench runs on, was measured on those
+second-cut cells (its `source` field gives the runs); it stands as a parameter set for the
+logic's bench, not as a figure of this tree's lane.

@@ -18,14 +18,11 @@ Checked with `make lane-op` (benches/lane/lane.py --op-check: the lane deck with
   by static CML levels (input, CTLE, clk_buf, demux8, the nine cml2cmos, eight deser4, wordclk,
   bias): converges at tt (42 s), with ck125 at 0 V (the divider's balanced point resolves low),
   wordclk in state a = 0, b = 1.
-- the whole lane: fails at tt, slow and fast, singular first at tap_sel's tail resistor
-  (xhe.xts.xrta, a node inside the DFE half); without the deserialiser it fails too at tt.
-  With the DFE halves and data_sel but no error slicers, spare or spare_dec it still fails
-  (singular at the summer's tail node xhe.xsum.dt). So what stops the lane's operating point
-  now is in the data path's DFE halves (dfe_sum, tap_sel, lat_in1, the data latches), not in
-  the deserialiser.
-- on the first cut's committed data-path cells with the static deserialiser: the lane without
-  the deserialiser converges at tt (34 s), the whole lane does not (singular at tap_sel xtse).
+- the whole lane on the first cut's data-path cells with the static deserialiser: the lane
+  without the deserialiser converges at tt (34 s), the whole lane does not (singular at
+  tap_sel's tail node in xtse: its off pair's tail has no DC path).
+- the whole lane on the second cut (commit 0f28584): fails at tt, slow and fast, even without
+  the deserialiser (docs/attempts/prbs-1.md).
 
 So the lane bench keeps its two-step start (`preop_ic` in benches/lane/lane.py) until
 `make lane-op` converges at tt, slow and fast: first the same deck with deser4 and wordclk stood
