@@ -36,3 +36,24 @@ halves form a loop with no defined DC state at a DC-balanced (AC-coupled) clock.
 back to the first cut so that the lane keeps running at tt; the next attempt adds one
 second-cut block at a time to the first-cut lane, each checked with `make lane-op` and the
 two-step start, starting with the static deserialiser (already in) and the bleeds.
+
+**Bisect after the attempt** (2026-12-19, tt, the lane's first start step: the operating point
+without the deserialiser, `preop_ic` of benches/lane/lane.py, hand codes; the first-cut tree with
+one group of second-cut cells put back at a time):
+
+| second-cut cells put back | first step |
+|---|---|
+| ctle | converges (29 s) |
+| rx_pad | converges (34 s) |
+| ctle and rx_pad | converges (27 s) |
+| dfe_sum | converges (27 s) |
+| tap_dac | fails (singular at data_sel o's tail resistor, xdso.xrta) |
+| tap_sel, with or without bleeds on its tail switches | fails (the same node) |
+| tap_dac, tap_sel, dfe_sum, ctle, rx_pad | fails (the same node) |
+| cml_latch | fails (D_e's trim DAC, D_o's L2) |
+| trim_dac | fails (xdso.xrta) |
+| cml_latch, cml_latch_sel, trim_dac | fails (D_e's latches, the summer's tail) |
+
+So the CTLE's gain plan, the pad's wire estimate and the summer's degeneration and bleeds can
+go into the lane first; the tap DAC, the selector and the latch and trim cells each break the
+first step on their own and are the next attempt's subject.
