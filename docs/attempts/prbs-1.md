@@ -57,3 +57,11 @@ one group of second-cut cells put back at a time):
 So the CTLE's gain plan, the pad's wire estimate and the summer's degeneration and bleeds can
 go into the lane first; the tap DAC, the selector and the latch and trim cells each break the
 first step on their own and are the next attempt's subject.
+
+**The first cut at slow, after the attempt.** In the clean-clone CI run of 2026-12-19 the first
+cut at slow (tt codes, clock delay 34 ps) made 36 errors in 256 bits with an open eye (74.9
+mVppd, 0.573 UI) whose centre lay 84 ps before the even half's sampling edge. A design run
+outside CI (200 bits of PRBS7, schematic, slow, the same codes, clock delay 164 ps; measured by
+measure.lane_figures with 64 bits as its least count) gave 0 errors in 96 compared bits and an
+eye of 207 mVppd, 0.936 UI at the summer outputs: at slow the first cut's misses come from the
+untrained clock phase. 96 bits prove no error rate.
