@@ -20,6 +20,13 @@ Ports (contract order): pad core vcc vss.
   pad) and core (termination, CTLE input) are separate nodes of one short wide wire.
 - Cw1: wire load on core, 10 fF for about 100 um of Metal3 (0.1 fF/um) from the pad cell to
   the termination and the CTLE input.
+- Cw2: wire load on pad, 50 fF for the metal from the bond pad to the nine ESD cells: a 10 um
+  wide Metal3 strap (wide for the ESD current) of about 250 um in all (along the row of four
+  diodevdd_2kv and the row of five diodevss_2kv cells, each cell about 10 x 37 um, 2 x 110 um,
+  plus 30 um to the pad edge). From the kit's Magic extraction rules for metal3 to substrate
+  (12.0 aF/um2 area, 31.4 aF/um perimeter): 2500 um2 x 12.0 aF + 520 um x 31.4 aF = 30 + 16 fF,
+  plus the via stacks to the diodes and the pad, about 50 fF. An estimate until the pad cell
+  is drawn. Return loss with it (frontend_rl.sp): see docs/notes/rx_pad-esd-wire.md.
 No HBT or MOS here; the diodes see at most vcc across them.} -200 200 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=pad}
 C {iopin.sym} -200 -80 0 0 {name=p2 lab=core}
@@ -42,3 +49,6 @@ C {lab_pin.sym} 600 30 0 0 {name=l10 lab=core}
 C {capa.sym} 800 0 0 0 {name=Cw1 m=1 value=10f}
 C {lab_pin.sym} 800 -30 0 0 {name=l11 lab=core}
 C {lab_pin.sym} 800 30 0 0 {name=l12 lab=vss}
+C {capa.sym} 1000 0 0 0 {name=Cw2 m=1 value=50f}
+C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=pad}
+C {lab_pin.sym} 1000 30 0 0 {name=l14 lab=vss}

@@ -15,7 +15,9 @@ RtA/RtB 600 ohm (w=2u l=4.35u) drop 0.54 V so the lv tail drains sit at or below
 pair emitters are at vcc - Vbe (1.76 V at vcc 2.625 V cold); the lv devices keep |Vds| <= 1.32 V.
 Vce of the HBTs (on side: base high at vcc, collector at vcc - 0.25 V; off side: collector vcc):
 vcc 2.625 V cold (Vbe 0.87): on 0.62 V, off 0.87 V; vcc 2.375 V hot (Vbe 0.82, swing 0.275): on 0.55 V, off 0.82 V.
-The deselected pair has no tail current; its emitter floats.
+The deselected pair has no tail current: the bleeds RB1/RB2 (rhigh w=0.5u l=40u, about 110 kohm: 14 - 16 uA
+at 1.6 - 1.8 V) keep a DC path on each pair's emitter, so the off pair's emitter does not float; an
+off pair's bleed is steered by its inputs, about 15 uA x 284 ohm = 4 mV at the output (1.7 % of the swing).
 ib: 100 uA into the diode MD (W 10u L 1u), pin at 0.45 - 0.55 V. Supply: 0.85 - 0.92 mA from vcc (tapsel_delay).
 Wire load: Cw1/Cw2 5 fF each stand for 50 um of Metal2/3 to the next stage (summer tap bases
 or the demux input), 0.1 fF/um.} -700 -900 0 0 0.3 0.3 {}
@@ -108,3 +110,9 @@ C {lab_pin.sym} 800 -370 0 0 {name=l58 lab=vss}
 C {capa.sym} 900 -400 0 0 {name=Cw2 m=1 value=5f}
 C {lab_pin.sym} 900 -430 0 0 {name=l59 lab=out_n}
 C {lab_pin.sym} 900 -370 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1200 -400 0 0 {name=RB1 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -430 0 0 {name=lb1 lab=eA}
+C {lab_pin.sym} 1200 -370 0 0 {name=lb2 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1400 -400 0 0 {name=RB2 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -430 0 0 {name=lb3 lab=eB}
+C {lab_pin.sym} 1400 -370 0 0 {name=lb4 lab=vss}

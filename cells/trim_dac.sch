@@ -5,24 +5,24 @@ V {}
 S {}
 E {}
 T {trim_dac: signed 6-bit slicer trim plus unsigned 6-bit error-slicer level, current sinks into
-the latch outputs io_p/io_n.
-Unit: lv NMOS 2u/2u at 5.88 uA (iref_in 100 uA into MREF, 17 units). Trim LSB 1 unit = 5.88 uA,
-about 1 mV at the cml_latch input (its gain is about 5.4 uA/mV at tt, latch_cm bench).
+the latch's io_p/io_n, which the latch steers into its tracking pair's emitters while it tracks
+(cml_latch): the input-referred threshold is I x RE (RE = 150 ohm, +-10 % over corners).
+Unit: lv NMOS 2u/2u at 5.88 uA (iref_in 100 uA into MREF, 17 units): trim LSB 1 unit, about
+0.9 mV at tt (trim_lsb prints it at every corner).
 Trim (two's complement, code5 the sign): bit k (k=0..4, 2^k units MSk) goes through MAk to node x
 when code_k = 1 and through MBk to node y when code_k = 0; the extra unit MSX goes to y when
-code5 = 1. x reaches io_p through the hv cascode MCP (gate = NOT code5), y reaches io_n through
-MCN (gate = code5). code >= 0: io_p sinks code x LSB; code < 0: io_n sinks (NOT code + 1) = |code|
-LSB. The node whose cascode is off floats to vss and its units carry no current.
-Lev (unsigned): bit k = 4 x 2^k units (MLk) through MLSk to node z, hv cascode MCL (gate vdd) to
-io_p: lev LSB = 4 trim LSB = 23.5 uA. Full scale 252 units = 1.48 mA: beyond about 0.4 mA the latch
-(1 mA tail) cannot follow (see the report: the lev range the latch can use is limited).
-hv NMOS cascodes: io_p/io_n sit at vcc - 0.1..0.4 V (up to 2.6 V), above the lv limit; the lv
-units see at most vdd. Cascode width is a trade between headroom at x/y/z and the drain
-capacitance they add on the latch outputs. MDN (off, gate vss) is a dummy of MCL on io_n: it
-makes the drain capacitance on io_p and io_n equal (MCP+MCL against MCN+MDN); without it the
-unequal load gave the latch a dynamic offset (latch_ff at slow failed at 5 mV).
+code5 = 1. x reaches io_p through MCP (gate = NOT code5), y reaches io_n through MCN (gate =
+code5), lv NMOS 10u/0.13u switches. code >= 0: io_p sinks code x LSB (threshold up); code < 0:
+io_n sinks (NOT code + 1) = |code| LSB. The node whose switch is off falls to vss and its units
+carry no current.
+Lev (unsigned): bit k = 5 x 2^k units (MLk) through MLSk straight onto io_p: lev LSB = 5 trim
+LSB = 29.4 uA, about 4.4 mV at tt; code 63 = 1.85 mA, about 280 mV at tt. The latch's threshold
+is linear in this current (no tail limit), so lev is linear past the 200 mV data level at every
+corner (trim_lsb); switch widths scale with their bit's current (drop under 0.15 V).
+The io nodes sit at a clock level minus one Vbe (0.5..0.95 V over corners): every device here is
+lv (|Vds| <= vdd), no hv cascode. The DAC's drain capacitance no longer loads the latch outputs.
 Wire loads: Cwp/Cwn 3 fF on io_p/io_n (30 um to the latch next to it).
-Supply: 100 uA in iref_in plus the sink currents (from vcc through the latch loads).} -600 -1500 0 0 0.25 0.25 {}
+Supply: 100 uA in iref_in plus the sink currents (from vcc through the latch's steering pairs).} -600 -1500 0 0 0.25 0.25 {}
 C {iopin.sym} -800 -300 0 0 {name=p1 lab=code0}
 C {iopin.sym} -800 -280 0 0 {name=p2 lab=code1}
 C {iopin.sym} -800 -260 0 0 {name=p3 lab=code2}
@@ -190,89 +190,80 @@ C {lab_pin.sym} 1520 -630 0 0 {name=ln5d lab=sb}
 C {lab_pin.sym} 1480 -600 0 0 {name=ln5g lab=code5}
 C {lab_pin.sym} 1520 -570 0 0 {name=ln5s lab=vss}
 C {lab_pin.sym} 1520 -600 0 0 {name=ln5b lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -200 0 0 {name=MCP l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -230 0 0 {name=lcpd lab=io_p}
-C {lab_pin.sym} 1780 -200 0 0 {name=lcpg lab=sb}
-C {lab_pin.sym} 1820 -170 0 0 {name=lcps lab=x}
-C {lab_pin.sym} 1820 -200 0 0 {name=lcpb lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -200 0 0 {name=MCN l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -230 0 0 {name=lcnd lab=io_n}
-C {lab_pin.sym} 2080 -200 0 0 {name=lcng lab=code5}
-C {lab_pin.sym} 2120 -170 0 0 {name=lcns lab=y}
-C {lab_pin.sym} 2120 -200 0 0 {name=lcnb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=ML0 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=ML0 l=2u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=lm0d lab=l0}
 C {lab_pin.sym} -20 700 0 0 {name=lm0g lab=iref_in}
 C {lab_pin.sym} 20 730 0 0 {name=lm0s lab=vss}
 C {lab_pin.sym} 20 700 0 0 {name=lm0b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MLS0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 0 {name=lk0d lab=z}
+C {lab_pin.sym} 20 470 0 0 {name=lk0d lab=io_p}
 C {lab_pin.sym} -20 500 0 0 {name=lk0g lab=lev0}
 C {lab_pin.sym} 20 530 0 0 {name=lk0s lab=l0}
 C {lab_pin.sym} 20 500 0 0 {name=lk0b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=ML1 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=ML1 l=2u w=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 670 0 0 {name=lm1d lab=l1}
 C {lab_pin.sym} 280 700 0 0 {name=lm1g lab=iref_in}
 C {lab_pin.sym} 320 730 0 0 {name=lm1s lab=vss}
 C {lab_pin.sym} 320 700 0 0 {name=lm1b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MLS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 470 0 0 {name=lk1d lab=z}
+C {lab_pin.sym} 320 470 0 0 {name=lk1d lab=io_p}
 C {lab_pin.sym} 280 500 0 0 {name=lk1g lab=lev1}
 C {lab_pin.sym} 320 530 0 0 {name=lk1s lab=l1}
 C {lab_pin.sym} 320 500 0 0 {name=lk1b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=ML2 l=2u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=ML2 l=2u w=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=lm2d lab=l2}
 C {lab_pin.sym} 580 700 0 0 {name=lm2g lab=iref_in}
 C {lab_pin.sym} 620 730 0 0 {name=lm2s lab=vss}
 C {lab_pin.sym} 620 700 0 0 {name=lm2b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MLS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 470 0 0 {name=lk2d lab=z}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MLS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=lk2d lab=io_p}
 C {lab_pin.sym} 580 500 0 0 {name=lk2g lab=lev2}
 C {lab_pin.sym} 620 530 0 0 {name=lk2s lab=l2}
 C {lab_pin.sym} 620 500 0 0 {name=lk2b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=ML3 l=2u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=ML3 l=2u w=2u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 670 0 0 {name=lm3d lab=l3}
 C {lab_pin.sym} 880 700 0 0 {name=lm3g lab=iref_in}
 C {lab_pin.sym} 920 730 0 0 {name=lm3s lab=vss}
 C {lab_pin.sym} 920 700 0 0 {name=lm3b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MLS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 470 0 0 {name=lk3d lab=z}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MLS3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 470 0 0 {name=lk3d lab=io_p}
 C {lab_pin.sym} 880 500 0 0 {name=lk3g lab=lev3}
 C {lab_pin.sym} 920 530 0 0 {name=lk3s lab=l3}
 C {lab_pin.sym} 920 500 0 0 {name=lk3b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=ML4 l=2u w=2u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=ML4 l=2u w=2u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 0 {name=lm4d lab=l4}
 C {lab_pin.sym} 1180 700 0 0 {name=lm4g lab=iref_in}
 C {lab_pin.sym} 1220 730 0 0 {name=lm4s lab=vss}
 C {lab_pin.sym} 1220 700 0 0 {name=lm4b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MLS4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 0 {name=lk4d lab=z}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MLS4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 0 {name=lk4d lab=io_p}
 C {lab_pin.sym} 1180 500 0 0 {name=lk4g lab=lev4}
 C {lab_pin.sym} 1220 530 0 0 {name=lk4s lab=l4}
 C {lab_pin.sym} 1220 500 0 0 {name=lk4b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=ML5 l=2u w=2u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=ML5 l=2u w=2u ng=1 m=160 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 670 0 0 {name=lm5d lab=l5}
 C {lab_pin.sym} 1480 700 0 0 {name=lm5g lab=iref_in}
 C {lab_pin.sym} 1520 730 0 0 {name=lm5s lab=vss}
 C {lab_pin.sym} 1520 700 0 0 {name=lm5b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=MLS5 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 470 0 0 {name=lk5d lab=z}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=MLS5 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 0 {name=lk5d lab=io_p}
 C {lab_pin.sym} 1480 500 0 0 {name=lk5g lab=lev5}
 C {lab_pin.sym} 1520 530 0 0 {name=lk5s lab=l5}
 C {lab_pin.sym} 1520 500 0 0 {name=lk5b lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 500 0 0 {name=MCL l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 470 0 0 {name=lcld lab=io_p}
-C {lab_pin.sym} 1780 500 0 0 {name=lclg lab=vdd}
-C {lab_pin.sym} 1820 530 0 0 {name=lcls lab=z}
-C {lab_pin.sym} 1820 500 0 0 {name=lclb lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MDN l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 170 0 0 {name=ldnd lab=io_n}
-C {lab_pin.sym} 2080 200 0 0 {name=ldng lab=vss}
-C {lab_pin.sym} 2120 230 0 0 {name=ldns lab=vss}
-C {lab_pin.sym} 2120 200 0 0 {name=ldnb lab=vss}
 C {capa.sym} 2100 500 0 0 {name=Cwp value=3f m=1}
 C {lab_pin.sym} 2100 470 0 0 {name=lwp1 lab=io_p}
 C {lab_pin.sym} 2100 530 0 0 {name=lwp2 lab=vss}
 C {capa.sym} 2300 500 0 0 {name=Cwn value=3f m=1}
 C {lab_pin.sym} 2300 470 0 0 {name=lwn1 lab=io_n}
 C {lab_pin.sym} 2300 530 0 0 {name=lwn2 lab=vss}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MCP l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 0 {name=lg1 lab=io_p}
+C {lab_pin.sym} 1780 -200 0 0 {name=lg2 lab=sb}
+C {lab_pin.sym} 1820 -170 0 0 {name=lg3 lab=x}
+C {lab_pin.sym} 1820 -200 0 0 {name=lg4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -200 0 0 {name=MCN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -230 0 0 {name=lg5 lab=io_n}
+C {lab_pin.sym} 2080 -200 0 0 {name=lg6 lab=code5}
+C {lab_pin.sym} 2120 -170 0 0 {name=lg7 lab=y}
+C {lab_pin.sym} 2120 -200 0 0 {name=lg8 lab=vss}

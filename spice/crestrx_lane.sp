@@ -3,8 +3,9 @@
 * spare_dec.sp, demux8.sp, bias.sp). Ports, levels and clocking:
 * docs/architecture.md. Codes are 1.2 V CMOS static levels, LSB first.
 *
-* Not yet in this level: mon (the monitors) and cm_replica (the replica common mode). Until
-* cm_replica lands, each lat_in's cm input is tied to vcc and cal[4:0] must stay low.
+* Calibration (docs/calibration.md): one cm_replica a summer gives the common mode at which that
+* half's positions are shorted while cal is high; mon0..mon4 bring each position's first-latch
+* decision to the logic at ck312 (appended to the port list after ck312).
 .subckt crestrx_lane rxp rxn ck_p ck_n iref vcc vdd vss
 + ctle0 ctle1 ctle2 ctle3
 + tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5
@@ -18,6 +19,7 @@
 + spare_pos0 spare_pos1 spare_pos2 cal0 cal1 cal2 cal3 cal4 pd_tap2 pd_err
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 ck312
++ mon0 mon1 mon2 mon3 mon4
 
 * ---- bias: a 100 uA current into every ib pin, and the termination's vtt ----
 * ib0 ctle | ib1 ib2 summers e o | ib3..ib6 tap DACs t1e t1o t2e t2o | ib7 ib8 tap_sel e o
@@ -34,39 +36,56 @@ xpadn rxn in_n vcc vss rx_pad
 xterm in_p in_n vtt vss rx_term
 xctle in_p in_n ct_p ct_n ctle0 ctle1 ctle2 ctle3 ib0 vcc vdd vss ctle
 
-* ---- the two half-rate summers; tap 1 from the other half, tap 2 from this half's data_sel ----
-xsume ct_p ct_n t1e_p t1e_n de_p de_n se_p se_n it1pe it1ne it2pe it2ne ib1 vcc vss dfe_sum
-xsumo ct_p ct_n t1o_p t1o_n do_p do_n so_p so_n it1po it1no it2po it2no ib2 vcc vss dfe_sum
-xt1e tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 vss ib3 it1pe it1ne vdd vss tap_dac
-xt1o tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 vss ib4 it1po it1no vdd vss tap_dac
-xt2e tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2 ib5 it2pe it2ne vdd vss tap_dac
-xt2o tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2 ib6 it2po it2no vdd vss tap_dac
-* tap 1 of summer e is the odd decision (D_o, or the spare standing in for D_o), and vice versa
-xtse qdo_p qdo_n qs_p qs_n sel_do t1e_p t1e_n ib7 vcc vdd vss tap_sel
-xtso qde_p qde_n qs_p qs_n sel_de t1o_p t1o_n ib8 vcc vdd vss tap_sel
+* ---- the two DFE halves (spice/dfe_half.sp): summer, tap DACs, tap_sel, the lat_in1 of D and E,
+* data latch with its trim DAC and L2. Tap 1 of half e is the odd decision (D_o, or the spare
+* standing in for D_o), and vice versa; tap 2 is this half's data_sel output. D_e samples on the
+* rising edge of ck (transparent while ck is low: cka swapped), D_o takes it straight; each L2
+* takes the opposite of its latch. cm is the lat_in1 common mode of both positions of the half.
+xhe ct_p ct_n de_p de_n se_p se_n qdo_p qdo_n qs_p qs_n sel_do
++ cka_n cka_p ckb_p ckb_n qde_p qde_n q2de_p q2de_n cme cal0 cal2 lee_p lee_n
++ tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2
++ trim_de0 trim_de1 trim_de2 trim_de3 trim_de4 trim_de5 vss
++ ib1 ib3 ib5 ib7 ib11 ib12 ib19 vcc vdd vss dfe_half
+xho ct_p ct_n do_p do_n so_p so_n qde_p qde_n qs_p qs_n sel_de
++ cka_p cka_n ckb_n ckb_p qdo_p qdo_n q2do_p q2do_n cmo cal1 cal3 leo_p leo_n
++ tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2
++ trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5 vss
++ ib2 ib4 ib6 ib8 ib13 ib14 ib20 vcc vdd vss dfe_half
 * data_sel: each half's L2 decision, or the spare's; feeds the demultiplexer and tap 2
 xdse q2de_p q2de_n q2s_p q2s_n sel_de de_p de_n ib9 vcc vdd vss tap_sel
 xdso q2do_p q2do_n q2s_p q2s_n sel_do do_p do_n ib10 vcc vdd vss tap_sel
 
-* ---- slicers; clocks: cka for the first latches, ckb for the L2s ----
-* D_e and E_e sample on the rising edge of ck: transparent while ck is low, so their clock
-* pins take cka swapped. D_o and E_o take it straight. Each L2 takes the opposite of its latch.
-xde se_p se_n se_p se_n vcc vss cal0 cka_n cka_p ckb_p ckb_n qde_p qde_n q2de_p q2de_n
-+ trim_de0 trim_de1 trim_de2 trim_de3 trim_de4 trim_de5 vss ib11 ib12 ib19 vcc vdd vss slicer_d
-xdo so_p so_n so_p so_n vcc vss cal1 cka_p cka_n ckb_n ckb_p qdo_p qdo_n q2do_p q2do_n
-+ trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5 vss ib13 ib14 ib20 vcc vdd vss slicer_d
-xee se_p se_n se_p se_n vcc vss cal2 cka_n cka_p qee_p qee_n
+* ---- the error slicers (their lat_in1 is in the half: lee/leo is the latch input) and the spare;
+* clocks: cka for the first latches, ckb for the L2s. E_e samples on the rising edge of ck (cka
+* swapped), E_o takes it straight ----
+xee lee_p lee_n cka_n cka_p qee_p qee_n
 + trim_ee0 trim_ee1 trim_ee2 trim_ee3 trim_ee4 trim_ee5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + pd_err ib15 ib21 vcc vdd vss slicer_e
-xeo so_p so_n so_p so_n vcc vss cal3 cka_p cka_n qeo_p qeo_n
+xeo leo_p leo_n cka_p cka_n qeo_p qeo_n
 + trim_eo0 trim_eo1 trim_eo2 trim_eo3 trim_eo4 trim_eo5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + pd_err ib16 ib22 vcc vdd vss slicer_e
 * spare: summer e (selb low) or o; edge1 high = transparent while ck low (an even position)
-xsp se_p se_n so_p so_n vcc s_odd cal4 cka_p cka_n s_even s_odd qs_p qs_n q2s_p q2s_n
+xsp se_p se_n so_p so_n cme s_odd cal4 cka_p cka_n s_even s_odd qs_p qs_n q2s_p q2s_n
 + trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 trim_s5 levs0 levs1 levs2 levs3 levs4 levs5
 + vss ib17 ib18 ib23 vcc vdd vss slicer_s
-xdec spare_pos0 spare_pos1 spare_pos2 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
+xdec spare_pos0 spare_pos1 spare_pos2 cal0 cal1 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + sel_de sel_do s_odd s_even s_err levs0 levs1 levs2 levs3 levs4 levs5 vdd vss spare_dec
+
+* ---- calibration: the replica common mode of each summer (cm_replica, fed the summers' tap
+* codes; bias ib33/ib34 e, ib35/ib36 o) on that half's lat_in1 cm pins; the spare's lat_in takes
+* summer e's replica whichever summer it listens to (both replicas carry the same codes: their cm
+* differ by the mismatch only, 2-4 mV, docs/calibration.md) ----
+xcre tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2
++ cme ib33 ib34 vcc vdd vss cm_replica
+xcro tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2
++ cmo ib35 ib36 vcc vdd vss cm_replica
+* ---- monitors: mon[i] = position i's first-latch decision at the rising edge of ck312
+* (0 D_e, 1 D_o, 2 E_e, 3 E_o, 4 S) ----
+xmon0 qde_p qde_n ck312 mon0 vcc vdd vss mon
+xmon1 qdo_p qdo_n ck312 mon1 vcc vdd vss mon
+xmon2 qee_p qee_n ck312 mon2 vcc vdd vss mon
+xmon3 qeo_p qeo_n ck312 mon3 vcc vdd vss mon
+xmon4 qs_p qs_n ck312 mon4 vcc vdd vss mon
 
 * ---- clocks ----
 xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf

@@ -1,25 +1,27 @@
 * Slicer positions of the half-rate DFE (hand-written SPICE level above the xschem leaf cells).
-* Each position is lat_in (the switches that let the latch see its summer or, with cal high,
-* both inputs shorted at cm) -> cml_latch (the decision) with its trim_dac on io_p/io_n.
+* A regular position (D_e, D_o, E_e, E_o) is lat_in1 (the one-input switch network that lets the
+* latch see its summer or, with cal high, both inputs shorted at cm) -> cml_latch (the decision)
+* with its trim_dac on io_p/io_n. The regular positions' lat_in1 sit in dfe_half (spice/dfe_half.sp,
+* included at the end of this file), next to their summer; the subcircuits here start at the
+* latch input li_p/li_n. Only the spare S keeps the two-input lat_in (summer e on a, o on b).
 * A data position adds L2, a second latch on the opposite phase, whose output holds the
 * decision for a whole 5 GHz period (tap 2 and the demultiplexer read it).
 * Clock pins: ckl is the clock as the first latch must see it (transparent while ckl_p > ckl_n),
 * ck2 the clock for L2 (the opposite phase). The lane wires the phases; see docs/architecture.md.
 
-* Data slicer D_e / D_o.
-.subckt slicer_d a_p a_n b_p b_n cm selb cal ckl_p ckl_n ck2_p ck2_n q_p q_n q2_p q2_n
+* Data slicer D_e / D_o from its latch input (behind lat_in1): latch, trim DAC, L2.
+.subckt slicer_d li_p li_n ckl_p ckl_n ck2_p ck2_n q_p q_n q2_p q2_n
 + t0 t1 t2 t3 t4 t5 pd ibl ib2 ibt vcc vdd vss
-xsw a_p a_n b_p b_n cm selb cal li_p li_n vcc vdd vss lat_in
 xl1 li_p li_n ckl_p ckl_n q_p q_n io_p io_n pd ibl vcc vdd vss cml_latch
 xtrim t0 t1 t2 t3 t4 t5 vss vss vss vss vss vss ibt io_p io_n vdd vss trim_dac
 * L2 carries no trim: its input is the first latch's full-swing decision.
 xl2 q_p q_n ck2_p ck2_n q2_p q2_n q2_p q2_n pd ib2 vcc vdd vss cml_latch
 .ends slicer_d
 
-* Error slicer E_e / E_o: threshold +dlev through the trim DAC's lev input.
-.subckt slicer_e a_p a_n b_p b_n cm selb cal ckl_p ckl_n q_p q_n
+* Error slicer E_e / E_o from its latch input (behind lat_in1): threshold +dlev through the trim
+* DAC's lev input.
+.subckt slicer_e li_p li_n ckl_p ckl_n q_p q_n
 + t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5 pd ibl ibt vcc vdd vss
-xsw a_p a_n b_p b_n cm selb cal li_p li_n vcc vdd vss lat_in
 xl1 li_p li_n ckl_p ckl_n q_p q_n io_p io_n pd ibl vcc vdd vss cml_latch
 xtrim t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5 ibt io_p io_n vdd vss trim_dac
 .ends slicer_e
@@ -33,3 +35,7 @@ xl1 li_p li_n ck_p ck_n edge1 q_p q_n io_p io_n pd ibl vcc vdd vss cml_latch_sel
 xtrim t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5 ibt io_p io_n vdd vss trim_dac
 xl2 q_p q_n ck_p ck_n edge2 q2_p q2_n q2_p q2_n pd ib2 vcc vdd vss cml_latch_sel
 .ends slicer_s
+
+* dfe_half (one summer with its tap DACs, tap_sel, its positions' lat_in1 and its data slicer):
+* resolved beside this file, so every deck that includes the slicers has it.
+.include dfe_half.sp

@@ -1,21 +1,30 @@
-* spare_dec: decodes spare_pos[2:0] into the static selects of the spare slicer S and of the
-* selectors it can stand in through. Kit standard cells at vdd (1.2 V CMOS), no clock.
-*   spare_pos: 0 idle, 1 D_e, 2 D_o, 3 E_e, 4 E_o (5..7 decode as idle)
-*   sel_de   high at 1: data_sel e takes S's L2, tap_sel o takes S (tap 1 of summer o)
-*   sel_do   high at 2: data_sel o takes S's L2, tap_sel e takes S (tap 1 of summer e)
-*   s_odd    high at 2 and 4: S listens to summer o on the falling edge (lat_in selb, latch edge)
+* spare_dec: decodes spare_pos[2:0] and cal0/cal1 into the static selects of the spare slicer S
+* and of the selectors it can stand in through. Kit standard cells at vdd (1.2 V CMOS), no clock.
+* Rotation is make-before-break (the logic sequences, this block only decodes):
+*   spare_pos = p (1 D_e, 2 D_o, 3 E_e, 4 E_o; 0 and 5..7 idle) at once puts S on position p's
+*   summer, clock edge and threshold, while data_sel/tap_sel still take the regular latch; then
+*   cal[p-1] high (spare_pos still p) hands the data path to S for p = 1, 2 and shorts position
+*   p-1's own lat_in at cm (that is wired in the lane, not here); cal[p-1] low hands it back
+*   before spare_pos moves on.
+*   sel_de   = (spare_pos == 1) AND cal0: data_sel e takes S's L2, tap_sel o takes S (tap 1 of summer o)
+*   sel_do   = (spare_pos == 2) AND cal1: data_sel o takes S's L2, tap_sel e takes S (tap 1 of summer e)
+*   s_odd    = spare_pos is 2 or 4: S listens to summer o on the falling edge (lat_in selb, latch edge)
 *   s_even   its complement (the edge select of S's first latch)
-*   s_err    high at 3 and 4: S's trim DAC gets dlev as its threshold (lev_s = dlev AND s_err)
-.subckt spare_dec p0 p1 p2 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
+*   s_err    = spare_pos is 3 or 4: S's trim DAC gets dlev as its threshold (lev_s = dlev AND s_err)
+* With spare_pos = 0 both sel_de and sel_do stay low whatever cal is (foreground trim: every cal
+* bit only shorts its own position).
+.subckt spare_dec p0 p1 p2 cal0 cal1 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + sel_de sel_do s_odd s_even s_err lev0 lev1 lev2 lev3 lev4 lev5 vdd vss
 xi0 np0 p0 vdd vss sg13g2_inv_1
 xi1 np1 p1 vdd vss sg13g2_inv_1
 xi2 np2 p2 vdd vss sg13g2_inv_1
-xa1 sel_de np2 np1 p0 vdd vss sg13g2_and3_1
-xa2 sel_do np2 p1 np0 vdd vss sg13g2_and3_1
+xa1 pos1 np2 np1 p0 vdd vss sg13g2_and3_1
+xa2 pos2 np2 p1 np0 vdd vss sg13g2_and3_1
 xa3 pos3 np2 p1 p0 vdd vss sg13g2_and3_1
 xa4 pos4 p2 np1 np0 vdd vss sg13g2_and3_1
-xo1 s_odd sel_do pos4 vdd vss sg13g2_or2_1
+xc0 sel_de pos1 cal0 vdd vss sg13g2_and2_1
+xc1 sel_do pos2 cal1 vdd vss sg13g2_and2_1
+xo1 s_odd pos2 pos4 vdd vss sg13g2_or2_1
 xo2 s_err pos3 pos4 vdd vss sg13g2_or2_1
 xi3 s_even s_odd vdd vss sg13g2_inv_1
 xl0 lev0 dlev0 s_err vdd vss sg13g2_and2_1

@@ -69,10 +69,10 @@ Gdn core_n 0 vdc 0 1m
 
 * the largest switch alone, for its on-resistance: gate at vdd, 10 mV across
 Vron dr 0 0.01
-XMron dr vdd 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=8
+XMron dr vdd 0 0 sg13_lv_nmos w=2.8u l=0.13u ng=1 m=8
 * the largest bit's capacitor alone (one side), for its value at this corner
 Vcm8 cm8 0 0 ac 1
-XCm8 cm8 0 cap_cmim w=12e-6 l=12e-6 m=8
+XCm8 cm8 0 cap_cmim w=9e-6 l=9e-6 m=8
 
 .control
 set num_threads=1

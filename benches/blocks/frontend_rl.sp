@@ -7,7 +7,8 @@ frontend_rl: differential input return loss of pads + ESD + termination + CTLE i
 * vtt: the bias block's divider, 0.8 vcc behind 2 kohm. CTLE outputs carry the summer
 * main-pair equivalents as in frontend_ac.
 * Also printed: the capacitance of one rx_pad seen at its pad, biased at 0.8 vcc, core open
-* (bond pad + ESD + the 10 fF core wire through the 2.3 ohm rsil), at 1 GHz.
+* (bond pad + ESD + its 50 fF estimated ESD-strap wire + the 10 fF core wire through the
+* 2.3 ohm rsil), at 1 GHz.
 
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}

@@ -1,10 +1,11 @@
-latin_sw: lat_in on-resistance, added capacitance, added delay and residual input during cal
-* Sources: the summer output modelled as an ideal step behind 250 ohm per side (CM vcc-0.2),
-* 25 ps edges; lat_in's outputs drive a cml_latch (held transparent: the input pair on, its
-* largest input capacitance). A second latch driven by an identical source without lat_in is
-* the reference for the added delay. cm comes from an ideal source behind 100 ohm.
+latin_sw: lat_in1 / lat_in on-resistance, added capacitance, added delay and residual input during cal
+* Sources: the summer output modelled as an ideal step behind 90 ohm per side (dfe_sum's load,
+* 88 ohm; CM vcc-0.2), 25 ps edges; lat_in1's (XS1) and lat_in's (XS) outputs each drive a
+* cml_latch (held transparent: the input pair on, its largest input capacitance). A third latch
+* driven by an identical source without a switch is the reference for the added delay. cm comes
+* from an ideal source behind 100 ohm.
 * Controls from 0 or vdd through 1 kohm.
-.param selbv=0 calv=0 vstep=0.1 tst=100p rsum=250 itest=0 dcm=0.2 iac=1 se=0
+.param selbv=0 calv=0 vstep=0.1 tst=100p rsum=90 itest=0 dcm=0.2 iac=1 se=0
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Vsel selb0 0 {selbv*vdd}
@@ -28,6 +29,18 @@ Rbn bn0 bn {rsum}
 XS ap an bp bn cm selb cal op on vcc vdd 0 lat_in
 Itest op 0 DC {itest} AC {iac}
 Iacs ap 0 AC {1-iac}
+* lat_in1 on its own identical source
+Bcp cp0 0 V = {vcc-dcm} + 0.5*{vstep}*v(sq)
+Bcn cn0 0 V = {vcc-dcm} - 0.5*{vstep}*v(sq)*(1-{se})
+Rcp cp0 cp {rsum}
+Rcn cn0 cn {rsum}
+XS1 cp cn cm cal o1p o1n vcc vdd 0 lat_in1
+Itest1 o1p 0 DC 0 AC {iac}
+Iacs1 cp 0 AC {1-iac}
+Iib3 vdd ib3 100u
+X3 o1p o1n ckp ckn q3p q3n io3p io3n pd ib3 vcc vdd 0 cml_latch
+Iio3p io3p 0 0
+Iio3n io3n 0 0
 Iacr rp 0 AC {1-iac}
 * reference path: identical source straight into a latch
 Brp rp0 0 V = {vcc-dcm} + 0.5*{vstep}*v(sq)
@@ -52,8 +65,8 @@ Iio2n io2n 0 0
 set num_threads=1
 option method=gear
 * 1) R_on of the selected series switch: 1 A of ac current (1 MHz) into out_p; the impedance
-*    there is R_on in series with the summer's 250 ohm (the latch input is open at 1 MHz):
-*    R_on = |Z| - 250 ohm; at input CM vcc-0.05, vcc-0.2, vcc-0.3.
+*    there is R_on in series with the summer's 90 ohm (the latch input is open at 1 MHz):
+*    R_on = |Z| - 90 ohm; at input CM vcc-0.05, vcc-0.2, vcc-0.3 (lat_in a and b; lat_in1).
 alterparam calv=0
 alterparam itest=0
 foreach sb 0 1
@@ -63,12 +76,17 @@ foreach sb 0 1
     alterparam selbv=$sb
     reset
     ac lin 1 1e6 1e6
-    let ron = abs(v(op)) - 250
+    let ron = abs(v(op)) - 90
     echo "latin_ron_ohm_sel{$sb}_cm$c = $&ron"
+    let ron1 = abs(v(o1p)) - 90
+    echo "latin1_ron_ohm_cm$c = $&ron1"
   end
 end
+op
+let vgr = v(vcc) - v(xs1.vg)
+echo "latin1_gate_rail_below_vcc_v = $&vgr" 
 * 2) capacitance added at the summer node: C = Im(1/Z)/w at 1 GHz with the summer's 250 ohm,
-*    lat_in + latch (ap) against the latch alone (rp)
+*    lat_in + latch (ap) and lat_in1 + latch (cp) against the latch alone (rp)
 alterparam dcm=0.2
 alterparam iac=0
 alterparam selbv=0
@@ -79,12 +97,15 @@ let car = abs(imag(1/v(rp)))/(2*pi*1e9)
 let cadd = 1e15*(cap-car)
 let clat = 1e15*car
 echo "latin_added_cap_ff = $&cadd"
+let cap1 = abs(imag(1/v(cp)))/(2*pi*1e9)
+let cadd1 = 1e15*(cap1-car)
+echo "latin1_added_cap_ff = $&cadd1"
 echo "latin_latch_input_cap_ff = $&clat"
 * 3) added delay and selection
 alterparam selbv=0
 alterparam calv=0
 alterparam vstep=0.1
-alterparam rsum=250
+alterparam rsum=90
 reset
 tran 0.5p 1n
 let dout = v(op)-v(on)
@@ -93,6 +114,15 @@ meas tran t_out trig at=0 targ dout val=0 rise=1
 meas tran t_ref trig at=0 targ dref val=0 rise=1
 let dly_ps = 1e12*(t_out - t_ref)
 echo "latin_added_delay_ps = $&dly_ps"
+let dout1 = v(o1p)-v(o1n)
+meas tran t_out1 trig at=0 targ dout1 val=0 rise=1
+let dly1_ps = 1e12*(t_out1 - t_ref)
+echo "latin1_added_delay_ps = $&dly1_ps"
+* the 90 % point of the +-50 mV step (settling, not only the crossing)
+meas tran t_o90 trig at=0 targ dout1 val=0.08 rise=1
+meas tran t_r90 trig at=0 targ dref val=0.08 rise=1
+let d90 = 1e12*(t_o90 - t_r90)
+echo "latin1_added_delay_90pct_ps = $&d90"
 meas tran dfin find dout at=0.45n
 let dfin_mv = 1e3*dfin
 echo "latin_out_diff_sel_a_mv = $&dfin_mv"
@@ -122,6 +152,11 @@ let cme = 1e3*cm_err
 echo "latin_cal_residual_peak_mv = $&rmax"
 echo "latin_cal_residual_settled_mv = $&rdc"
 echo "latin_cal_cm_error_mv = $&cme"
+let dout1 = v(o1p)-v(o1n)
+meas tran r1_max max dout1 from=0.2n to=1n
+meas tran r1_min min dout1 from=0.2n to=1n
+let r1 = 1e3*max(abs(r1_max), abs(r1_min))
+echo "latin1_cal_residual_peak_mv = $&r1"
 * cal with a_p alone swinging +-200 mV (a_n, b still): the unbalanced feedthrough of the open
 * switches is what the short has to hold off
 alterparam se=1

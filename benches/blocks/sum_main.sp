@@ -51,8 +51,8 @@ CSp out_p 0 30f
 CSn out_n 0 30f
 .control
 set num_threads=1
-* full-scale tap current of one tap DAC: 0.96 mA (32 x 30 uA, code -32; the DAC gives 0.97 - 1.02 mA there)
-set itf = 0.96e-3
+* full-scale tap current of one tap DAC: 0.48 mA (32 x 15 uA, code -32)
+set itf = 0.48e-3
 * code 0: no tap current
 op
 let vcc0 = v(vcc)
@@ -93,18 +93,18 @@ echo "cin_per_side_fF_5GHz = $&cin_5g"
 dc Vd -0.3 0.3 0.01
 let vo = v(out_p)-v(out_n)
 let vi = v(in_p)-v(in_n)
-meas dc vo_p200 find vo when vi=0.2
-meas dc vo_m200 find vo when vi=-0.2
+meas dc vo_p200 find vo when vi=0.25
+meas dc vo_m200 find vo when vi=-0.25
 meas dc vo_p50 find vo when vi=0.05
 meas dc vo_m50 find vo when vi=-0.05
 let gsmall = (vo_p50 - vo_m50)/0.1
-let glarge = (vo_p200 - vo_m200)/0.4
+let glarge = (vo_p200 - vo_m200)/0.5
 let compr = (1 - glarge/gsmall)*100
 echo "gain_small_dc = $&gsmall"
-echo "gain_at_400mVppd = $&glarge"
-echo "compression_400mVppd_pct = $&compr"
+echo "gain_at_500mVppd = $&glarge"
+echo "compression_500mVppd_pct = $&compr"
 let vo200 = vo_p200*1e3
-echo "main_out_at_200mV_in_mV = $&vo200"
+echo "main_out_at_250mV_in_mV = $&vo200"
 * Tap gain: tap 1 current in it1p with t1 = +1 (t1_p high) pulls out_p down
 alter I1p dc = 100u
 op
@@ -131,7 +131,7 @@ op
 let vo2 = v(out_p)-v(out_n)
 let tgn = (vo2 - $vo0v)/100*1e3
 echo "tap1n_gain_mV_per_uA = $&tgn"
-* Worst Vce: full taps via pair A with t1 = t2 = -1 (t1_n, t2_n high) and +200 mV in
+* Worst Vce: full taps via pair A with t1 = t2 = -1 (t1_n, t2_n high) and +250 mV in
 alter I1n dc = 0
 alter I1p dc = $itf
 alter I2p dc = $itf
@@ -141,7 +141,7 @@ alter Vt1p dc = $&vlo
 alter Vt1n dc = $&vhi
 alter Vt2p dc = $&vlo
 alter Vt2n dc = $&vhi
-alter Vd dc = 0.2
+alter Vd dc = 0.25
 op
 let vcem = v(out_n) - v(x1.em1)
 let vcet = v(out_n) - v(it1p)
@@ -154,10 +154,10 @@ echo "vce_tap_on_min = $&vcet"
 echo "vce_main_off = $&vcemoff"
 echo "vce_tap_off = $&vcetoff"
 echo "v_it1p = $&v(it1p)"
-* off-side maximum: code 0, input -200 mV (main QM1 base low, its collector high)
+* off-side maximum: code 0, input -250 mV (main QM1 base low, its collector high)
 alter I1p dc = 0
 alter I2p dc = 0
-alter Vd dc = -0.2
+alter Vd dc = -0.25
 op
 let vcemx = v(out_n) - v(x1.em1)
 echo "vce_main_max = $&vcemx"

@@ -22,17 +22,18 @@ Rbn bnx b_n 270
 X1 a_p a_n b_p b_n sel out_p out_n ib vcc vdd vss tap_sel
 Vss vss 0 0
 * Load: the summer's tap-1 pairs. Pair A (bases t1_p=out_p -> cp, t1_n=out_n -> cn) carrying the
-* full tap current 0.8 mA, pair B (crossed) nearly off, summer loads 100 ohm + 100 fF per side.
+* largest tap current, 0.47 mA (tap_dac code +31 at 15 uA a step), pair B (crossed) on its
+* bleed (15 uA), summer loads 88 ohm + 60 fF per side (dfe_sum's load and its node in dfe_half).
 XQA1 cp out_p eA 0 npn13G2 Nx=1
 XQA2 cn out_n eA 0 npn13G2 Nx=1
-IA eA 0 0.8m
+IA eA 0 0.47m
 XQB1 cn out_p eB 0 npn13G2 Nx=1
 XQB2 cp out_n eB 0 npn13G2 Nx=1
-IB eB 0 2u
-RLp vccl cp 100
-RLn vccl cn 100
-CLp cp 0 100f
-CLn cn 0 100f
+IB eB 0 15u
+RLp vccl cp 88
+RLn vccl cn 88
+CLp cp 0 60f
+CLn cn 0 60f
 .control
 set num_threads=1
 tran 0.5p 1.6n

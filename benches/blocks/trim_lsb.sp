@@ -1,9 +1,18 @@
-trim_lsb: trim_dac into a cml_latch, input-referred trim LSB, range and error-slicer level
-* The latch is held transparent (ck_p = vcc-0.9, ck_n = vcc-1.1); its inputs come from 250 ohm
-* sources at CM vcc-0.13 and are swept differentially; the threshold is vd where q_p = q_n.
-* Codes from 0 or vdd through 1 kohm; 100 uA into iref_in. Zero-volt sources measure the DAC
-* currents into io_p/io_n. A threshold printed as 999 means q_p never rises above q_n in the
-* +-0.3 V sweep (the sink current exceeds what the latch's tail can balance).
+trim_lsb: trim_dac into a cml_latch: input-referred trim and lev steps, their linearity and range
+* The latch X1 is held transparent (ck_p = vcc-0.9, ck_n = vcc-1.1, 50 ohm): its steering pair
+* sends the DAC's currents into the tracking pair's emitters (see cml_latch). Inputs from 250 ohm
+* sources at CM vcc-0.2 (the summer's load and output CM), swept differentially; the threshold is
+* vd where q_p = q_n. q loaded as in the lane: L2 (cml_latch, opposite phase: holding) and
+* tap_sel (input a) plus 10 fF of route per side. Codes from 0 or vdd through 1 kohm; 100 uA
+* into iref_in; zero-volt sources measure the DAC currents into io_p/io_n.
+* Referral: the DAC's current I sunk from one emitter of the degenerated tracking pair moves the
+* input at which both collector currents are equal by I x RE (RE = 150 ohm at tt), which this
+* bench measures directly as the input threshold (no output-side gain enters).
+* Figures: trim_lsb_mv = least-squares slope of vth(code) - vth(0) through 0 over the trim codes
+* below; lev_lsb_mv the same over the lev codes whose threshold is at most 230 mV (trim 0);
+* *_nonlin_pct = the largest |vth - lsb x code| over those codes, in % of lsb x (largest code);
+* lev_code_at_200mv = the first listed code at or above 200 mV; trim_sign_ok = 1 when code +8
+* raises the threshold. A threshold printed as 999 means q_p never crosses q_n in the sweep.
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 l0=0 l1=0 l2=0 l3=0 l4=0 l5=0
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
@@ -12,11 +21,12 @@ Vckn ckn0 0 {vcc-1.1}
 Rckp ckp0 ckp 50
 Rckn ckn0 ckn 50
 Vd vd 0 0
-Bdp dp0 0 V = {vcc-0.13} + 0.5*v(vd)
-Bdn dn0 0 V = {vcc-0.13} - 0.5*v(vd)
+Bdp dp0 0 V = {vcc-0.2} + 0.5*v(vd)
+Bdn dn0 0 V = {vcc-0.2} - 0.5*v(vd)
 Rdp dp0 dp 250
 Rdn dn0 dn 250
 Iib vdd ib 100u
+Iib2 vdd ib2 100u
 Rpd pd 0 1k
 X1 dp dn ckp ckn qp qn iop ion pd ib vcc vdd 0 cml_latch
 Vmp iop iopd 0
@@ -47,25 +57,52 @@ Rl3 l3 ll3 1k
 Rl4 l4 ll4 1k
 Rl5 l5 ll5 1k
 XT cc0 cc1 cc2 cc3 cc4 cc5 ll0 ll1 ll2 ll3 ll4 ll5 iref iopd iond vdd 0 trim_dac
-XQA1 ca1 qp ea 0 npn13G2 Nx=1
-XQA2 ca2 qn ea 0 npn13G2 Nx=1
-RA1 vcc ca1 250
-RA2 vcc ca2 250
-IA ea 0 1m
-XQB1 cb1 qp eb 0 npn13G2 Nx=1
-XQB2 cb2 qn eb 0 npn13G2 Nx=1
-RB1 vcc cb1 250
-RB2 vcc cb2 250
-IB eb 0 0.5m
+* next stages: L2 (holding: clock pins swapped) and tap_sel, 10 fF of route per side
+X2 qp qn ckn ckp q2p q2n q2p q2n pd ib2 vcc vdd 0 cml_latch
+Iib3 vdd ib3 100u
+Vbp bp0 0 {vcc}
+Vbn bn0 0 {vcc-0.25}
+Rbp bp0 bp 250
+Rbn bn0 bn 250
+Rsel sel 0 1k
+XTS qp qn bp bn sel tsp tsn ib3 vcc vdd 0 tap_sel
+RTL1 vcc tsp 100
+RTL2 vcc tsn 100
+CLP qp 0 10f
+CLN qn 0 10f
 .control
 set num_threads=1
-* trim codes (signed), then lev codes (unsigned, trim 0)
-foreach kind 0 1
-  if $kind = 0
-    set clist = ( -32 -31 -16 -8 -1 0 1 8 16 31 )
-  else
-    set clist = ( 1 2 4 8 16 24 32 48 63 )
+* kind 0: trim codes (signed, lev 0); kind 1: lev codes (unsigned, trim 0)
+let s_cv = 0
+let s_cc = 0
+let t_res = 0
+let l_res = 0
+let l_cv = 0
+let l_cc = 0
+let l_cmax = 0
+let t_cmax = 0
+let code200 = 999
+let vth0 = 0
+let vtrim8 = 0
+let vlev63 = 0
+let nbad = 0
+* (compose would read '-32 -24' as one expression: the codes are listed offset by 32)
+compose tcu values 0 8 16 24 28 31 33 36 40 48 56 63
+let tcodes = tcu - 32
+compose lcodes values 1 2 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 63
+compose tv values 0 0 0 0 0 0 0 0 0 0 0 0
+compose lv values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+foreach kind 2 0 1
+  if $kind = 2
+    set clist = ( 0 )
   end
+  if $kind = 0
+    set clist = ( -32 -24 -16 -8 -4 -1 1 4 8 16 24 31 )
+  end
+  if $kind = 1
+    set clist = ( 1 2 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 63 )
+  end
+  let idx = 0
   foreach c $clist
     let u = $c
     if u < 0
@@ -76,17 +113,17 @@ foreach kind 0 1
       let hh = floor(u/2)
       let bit = u - 2*hh
       let u = hh
-      if $kind = 0
-        alterparam c{$&kb}=$&bit
-        alterparam l{$&kb}=0
-      else
+      if $kind = 1
         alterparam c{$&kb}=0
         alterparam l{$&kb}=$&bit
+      else
+        alterparam c{$&kb}=$&bit
+        alterparam l{$&kb}=0
       end
       let kb = kb + 1
     end
     reset
-    dc Vd -0.3 0.3 0.5e-3
+    dc Vd -0.35 0.35 0.5e-3
     let vq = v(qp)-v(qn)
     let vth_mv = 999
     if vecmax(vq) > 0
@@ -95,27 +132,108 @@ foreach kind 0 1
         let vth_mv = 1e3*vth
       end
     end
+    if vth_mv > 998
+* the operating point of the first sweep point can fail (seen at fast): sweep once more downwards
+      dc Vd 0.35 -0.35 -0.5e-3
+      let vq = v(qp)-v(qn)
+      if vecmax(vq) > 0
+        if vecmin(vq) < 0
+          meas dc vth when vq=0
+          let vth_mv = 1e3*vth
+        end
+      end
+    end
+    if vth_mv > 998
+      let nbad = nbad + 1
+    end
     meas dc ip find i(Vmp) at=0
     meas dc in find i(Vmn) at=0
     let ip_ua = 1e6*ip
     let in_ua = 1e6*in
-    meas dc vx find v(xt.x) at=0
-    meas dc vy find v(xt.y) at=0
-    meas dc vz find v(xt.z) at=0
     set cn = $c
     if $c < 0
       let cabs = -$c
       set cn = m$&cabs
     end
+    if $kind = 2
+      let vth0 = vth_mv
+      echo "trim_vth_mv_code0 = $&vth_mv"
+      let g = deriv(vq)
+      meas dc gain0 find g when vq=0
+      echo "latch_track_gain_dc = $&gain0"
+    end
     if $kind = 0
+      let tv[idx] = vth_mv - vth0
       echo "trim_vth_mv_code$cn = $&vth_mv"
       echo "trim_iop_ua_code$cn = $&ip_ua"
       echo "trim_ion_ua_code$cn = $&in_ua"
-    else
+    end
+    if $kind = 1
+      let lv[idx] = vth_mv - vth0
       echo "lev_vth_mv_code$c = $&vth_mv"
       echo "lev_iop_ua_code$c = $&ip_ua"
     end
+    let idx = idx + 1
   end
 end
+* least-squares steps through the origin
+let k = 0
+while k < 12
+  let s_cv = s_cv + tcodes[k]*tv[k]
+  let s_cc = s_cc + tcodes[k]*tcodes[k]
+  let k = k + 1
+end
+let trim_lsb = s_cv/s_cc
+let k = 0
+while k < 18
+  if lv[k] <= 230
+    let l_cv = l_cv + lcodes[k]*lv[k]
+    let l_cc = l_cc + lcodes[k]*lcodes[k]
+    let l_cmax = lcodes[k]
+  end
+  if lv[k] >= 200
+    if code200 > 998
+      let code200 = lcodes[k]
+    end
+  end
+  let k = k + 1
+end
+let lev_lsb = l_cv/l_cc
+let k = 0
+while k < 12
+  let r = abs(tv[k] - trim_lsb*tcodes[k])/(trim_lsb*32)
+  if r > t_res
+    let t_res = r
+  end
+  let k = k + 1
+end
+let k = 0
+while k < 18
+  if lcodes[k] <= l_cmax
+    let r = abs(lv[k] - lev_lsb*lcodes[k])/(lev_lsb*l_cmax)
+    if r > l_res
+      let l_res = r
+    end
+  end
+  let k = k + 1
+end
+let t_pct = 100*t_res
+let l_pct = 100*l_res
+let lev_fs = lv[17]
+let sign_ok = 0
+if tv[8] > 0
+  let sign_ok = 1
+end
+if nbad > 0
+  echo "trim_lsb_error: $&nbad codes without a threshold"
+end
+echo "trim_lsb_mv = $&trim_lsb"
+echo "trim_nonlin_pct = $&t_pct"
+echo "trim_sign_ok = $&sign_ok"
+echo "lev_lsb_mv = $&lev_lsb"
+echo "lev_nonlin_pct = $&l_pct"
+echo "lev_fit_max_code = $&l_cmax"
+echo "lev_code_at_200mv = $&code200"
+echo "lev_vth_code63_mv = $&lev_fs"
 .endc
 .end

@@ -40,6 +40,7 @@ import datetime
 import numbers
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -48,6 +49,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import measure  # noqa: E402
+import start  # noqa: E402
 import tx  # noqa: E402
 
 UI = 100e-12
@@ -65,16 +67,17 @@ CORNERS = ("tt", "slow", "fast")
 LANE_SP = ROOT / "spice" / "crestrx_lane.sp"
 MON_LOAD = "2f"        # a CMOS input of the logic on each mon output
 
-# Hand codes from a first peak-distortion estimate (docs/codes.md), per corner, and the bench
-# clock's delay that puts the samplers' edge at the summer eye's centre (there is no CDR). At
-# tt the delay was moved from 34 ps (the pulse estimate) to 68 ps after a 200-bit run found both
-# summers' eye centres 34 ps after the clock edge; slow and fast keep the estimate. These are
-# for design runs (`--hand-codes`); the lane's figures are taken on the pipeline's codes.
+# Hand codes for design runs (`--hand-codes`): the codes and the bench clock's delay that the
+# model's pipeline found at the typical corner on the committed typical-corner parameter set
+# (tests/cases/model_params_tt.json, docs/model.md: CTLE 14, taps 7 / -3, dlev 14, trims 0,
+# 73.4 ps), for every corner until the model bench runs at each corner. There is no CDR: the
+# delay puts the samplers' edge where the model puts the eye's centre. These are never the
+# figures of the trained lane, which runs on the pipeline's codes of its own corner.
 _TRIMS = dict(trim_de=0, trim_do=0, trim_ee=0, trim_eo=0, trim_s=0)
 HAND_CODES = {
-    "tt":   dict(codes=dict(ctle=10, tap1=26, tap2=-5, dlev=0, **_TRIMS), ck_delay_s=68e-12),
-    "slow": dict(codes=dict(ctle=10, tap1=26, tap2=-5, dlev=0, **_TRIMS), ck_delay_s=34e-12),
-    "fast": dict(codes=dict(ctle=10, tap1=26, tap2=-5, dlev=0, **_TRIMS), ck_delay_s=34e-12),
+    "tt":   dict(codes=dict(ctle=14, tap1=7, tap2=-3, dlev=14, **_TRIMS), ck_delay_s=73.4e-12),
+    "slow": dict(codes=dict(ctle=14, tap1=7, tap2=-3, dlev=14, **_TRIMS), ck_delay_s=73.4e-12),
+    "fast": dict(codes=dict(ctle=14, tap1=7, tap2=-3, dlev=14, **_TRIMS), ck_delay_s=73.4e-12),
 }
 CODE_KEYS = ("ctle", "tap1", "tap2", "dlev", "trim_de", "trim_do", "trim_ee", "trim_eo", "trim_s")
 # (code, bench net prefix, bits, signed)
@@ -300,38 +303,36 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
     return bits
 
 
-# ---- the two-step start, kept while the lane's own operating point does not converge ----
-# (make lane-op CORNER=...; docs/notes/lane-operating-point.md). deser4 and wordclk are static
-# now and converge in the lane; what fails is in the data path's DFE halves and slicers.
-STARTUP = ("xdes", "xwck")     # instances of the CMOS deserialiser and its word counter
+# ---- the start: the lane's operating point solved in partitions (benches/lane/start.py) ----
+# (docs/notes/lane-partitioned-start.md). The whole lane's own operating point does not
+# converge at any corner; each partition of start.PARTITIONS does, with self-heating off, and
+# the lane's transient holds the joined solution by .ic while it solves its own operating point.
+STARTUP = ("xdes", "xwck")     # instances of the CMOS deserialiser and its word counter: free
+START_SKIP = ({f"d{k}" for k in range(32)} | {"ck312", "xlane.ckl"}
+              | {f"mon{k}" for k in range(5)})   # their nets, and the monitors' outputs
 
 
-def preop_ic(run, deck_text, lane_path=LANE_SP):
-    """`.ic` lines for the lane's start: an operating point of the same deck with the eight
-    deser4 and the wordclk stood in by 1 kohm loads on their outputs. The full run holds every
-    other node at these values while its own operating point is solved (SPICE .ic without uic)
-    and releases them at t = 0; only the deserialiser's nodes are solved then."""
-    (run / "preop.sp").write_text(preop_deck(run, deck_text, lane_path))
-    raw = run / "preop.raw"
-    if raw.exists():
-        raw.unlink()
-    with open(run / "preop.log", "w") as fh:
-        r = subprocess.run(["ngspice", "-b", str(run / "preop.sp")], cwd=run, stdout=fh,
-                           stderr=subprocess.STDOUT)
-    if r.returncode != 0 or not raw.exists():
-        raise LaneError(f"the operating point without the deserialiser failed, see {run / 'preop.log'}")
-    ics = []
-    skip_out = {f"d{k}" for k in range(32)} | {"ck312", "xlane.ckl"}
-    for name, v in read_raw_op(raw).items():
-        node = name[2:-1] if name.startswith("v(") else None
-        if node is None or "#" in node or node in skip_out:
-            continue
-        if any(node.startswith(f"xlane.{p}") for p in STARTUP):
-            continue
-        ics.append(f"v({node})={v:.6g}")
+def start_ic(run, deck_text, header, lane_path=LANE_SP):
+    """`.ic` lines for the lane's start: start.solve on the preop deck (the lane with the
+    deserialiser and its word counter stood in by 1 kohm loads), the thermal nodes at each
+    HBT's rise. The full run holds every node so found while it solves its own operating
+    point, and releases them at t = 0; only the deserialiser's nodes are solved then."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise LaneError("PDK_ROOT is not set: the start needs the kit's HBT library")
+    pre = preop_deck(run, deck_text, lane_path)
+    (run / "preop.sp").write_text(pre)
+    try:
+        joined = start.solve(run, pre, (run / "lane_preop.sp").read_text(), header, read_raw_op,
+                             pdk)
+    except start.StartError as e:
+        raise LaneError(f"the start: {e}") from e
+    joined = {k: v for k, v in joined.items()
+              if not any(k.startswith(f"xlane.{p}") for p in STARTUP)}
+    ics = start.ic_lines(joined, START_SKIP)
     if len(ics) < 100:
-        raise LaneError("too few node voltages in preop.raw")
-    return [".ic " + " ".join(ics[k:k + 8]) for k in range(0, len(ics), 8)]
+        raise LaneError("too few node voltages from the start's partitions")
+    return ics
 
 
 def preop_deck(run, deck_text, lane_path=LANE_SP):
@@ -451,8 +452,8 @@ def run_lane(env, use_pipeline=True, importer=None):
     sent = write_deck(run, s["header"], s["netlist"], s["corner"], codes, ck_delay)
     deck = (run / "lane.sp").read_text()
     with open(progress, "a") as pr:
-        pr.write(f"{_now()} operating point without the deserialiser (two-step start)\n")
-    ics = preop_ic(run, deck)
+        pr.write(f"{_now()} the start: operating point in partitions (start.log)\n")
+    ics = start_ic(run, deck, s["header"])
     (run / "lane.sp").write_text(deck.replace(".control", "\n".join(ics) + "\n.control", 1))
     t_stop = NBITS * UI
     log = run / "lane.log"
@@ -513,36 +514,33 @@ def read_raw_op(path):
 
 
 def op_check(corner, run=None):
-    """The lane's DC operating point at a corner, alone: returns 0 if it converged."""
+    """The lane's start at a corner, alone (make lane-op CORNER=...): the partitions of
+    start.PARTITIONS on the hand codes, with tools/rundeck.sh's header. Returns 0 if every
+    partition converged."""
     if corner not in CORNERS:
         raise LaneError(f"unknown corner {corner!r}: the lane knows {CORNERS}")
     run = Path(run or ROOT / "build" / "runs" / "lane" / f"op-{corner}")
     run.mkdir(parents=True, exist_ok=True)
+    r = subprocess.run([str(ROOT / "tools" / "rundeck.sh"), "/dev/null", corner, str(run / "rd")],
+                       capture_output=True, text=True)
+    header = run / "rd" / "header.spice"
+    if not header.exists():
+        raise LaneError(f"tools/rundeck.sh wrote no header: {r.stderr[-500:]}")
+    shutil.copy(run / "rd" / ".spiceinit", run / ".spiceinit")
     h = hand_codes(corner)
-    write_deck(run, None, None, corner, h["codes"], h["ck_delay_s"], analysis="op")
-    raw = run / "lane_op.raw"
-    if raw.exists():
-        raw.unlink()
+    write_deck(run, str(header), None, corner, h["codes"], h["ck_delay_s"])
     t0 = time.time()
-    r = subprocess.run([str(ROOT / "tools" / "rundeck.sh"), str(run / "lane_op.sp"), corner,
-                        str(run / "rd")], capture_output=True, text=True)
-    log = run / "rd" / "run.log"
-    text = log.read_text(errors="replace") if log.exists() else r.stderr
-    print(f"# corner {corner}, {time.time() - t0:.0f} s, log {log}")
-    if r.returncode != 0 or not raw.exists():
-        sing = sorted(set(re.findall(r"singular matrix:\s*check node\s*(\S+)", text)))
-        print(f"lane_op_converged = 0")
-        for n in sing:
-            print(f"# singular at node {n}")
-        tail = [l for l in text.splitlines() if re.search(r"(?i)error|fail|singular|too small", l)]
-        print("\n".join(f"# {l}" for l in tail[-12:]))
+    try:
+        ics = start_ic(run, (run / "lane.sp").read_text(), str(header))
+    except LaneError as e:
+        print(f"# corner {corner}, {time.time() - t0:.0f} s")
+        print("lane_start_converged = 0")
+        print(f"# {e}")
         return 1
-    v = read_raw_op(raw)
-    print("lane_op_converged = 1")
-    for n in OP_NODES:
-        key = f"v({n})"
-        if key in v:
-            print(f"# {n} = {v[key]:.4f} V")
+    print(f"# corner {corner}, {time.time() - t0:.0f} s, {run / 'start.log'}")
+    print("lane_start_converged = 1")
+    print(f"# {sum(len(l.split()) - 1 for l in ics)} nodes held")
+    print("\n".join(f"# {l}" for l in (run / "start.log").read_text().splitlines()))
     return 0
 
 

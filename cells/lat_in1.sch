@@ -1,0 +1,116 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lat_in1: one-input switch network in front of a regular slicer latch (D_e, D_o, E_e, E_o).
+Series switches: lv PMOS MSP/MSN (W 6u L 0.13u ng=2, body vcc) a_p/a_n -> out_p/out_n, gate sa.
+On: sa = vg (about vcc - 1.2 V), so Vgs = -0.8 .. -1.1 V over the 2.1 - 2.45 V signal range; off: sa = vcc.
+sa is driven by two hv PMOS: MPU (vcc -> sa, gate gc) and MPD (sa -> vg, gate gcb), both with 0 / vcc
+gates from the hv level shifter of cal (MLC1..MLC4, hv NMOS pull-downs w=2u, hv PMOS loads 0.5u),
+so the switch has no static current and the rail only supplies gate charge.
+Gate rail vg: divider R1/R2 (rhigh w=1u l=35u / l=38u, about 25 uA) from vcc, vg = 0.52 vcc, so
+vcc - vg = 1.14 V slow (2.375) .. 1.20 V tt .. 1.26 V fast (2.625) (latin_sw); CG (cap_cmim 6 x 6 um,
+about 55 fF) holds vg to vcc. rhigh because only the ratio matters (both resistors move together over corners) and rppd would
+need about 400 squares for the same current. Every lv PMOS voltage stays within 1.32 V: gate to body
+(vcc) at most vcc - vg = 1.26 V, source and drain within 0.1 - 0.4 V of vcc.
+Cal high: the series switches open (sa = vcc), MCP/MCN (hv PMOS 1u/0.4u) connect out_p/out_n to cm
+and MCS shorts out_p to out_n (gate gc = 0): the latch is auto-zeroed at cm. The cal switches only
+settle the outputs in the (microsecond) cal slot: 1 um keeps their load on the latch input small.
+Switch size (latin_sw, 90 ohm source as dfe_sum, a transparent cml_latch as load): R_on 380 - 680 ohm tt over
+vcc - 0.05 .. vcc - 0.3 V of signal (520 - 1060 slow, 280 - 450 fast); 11.8 fF added at the summer node
+(the hv 10 um switch pair of the earlier lat_in added 35 fF); added delay 7.8 ps tt, 10.3 slow, 5.9 fast at
+the 50 % point, 11.7 / 18.8 / 7.6 ps at the 90 % point. 6 um: R_on x (latch input 5.2 - 6.7 fF, the cal
+switches and the wire) stays a few ps while the summer node, 88 ohm, sees a third of the old switch load.
+Wire loads: Cwp/Cwn 2 fF on out_p/out_n (20 um to the latch input next to it, 0.1 fF/um).
+Supply: the divider (about 25 uA from vcc), no other static current.} -800 -1600 0 0 0.25 0.25 {}
+C {iopin.sym} -1000 -300 0 0 {name=p1 lab=a_p}
+C {iopin.sym} -1000 -280 0 0 {name=p2 lab=a_n}
+C {iopin.sym} -1000 -260 0 0 {name=p3 lab=cm}
+C {iopin.sym} -1000 -240 0 0 {name=p4 lab=cal}
+C {iopin.sym} -1000 -220 0 0 {name=p5 lab=out_p}
+C {iopin.sym} -1000 -200 0 0 {name=p6 lab=out_n}
+C {iopin.sym} -1000 -180 0 0 {name=p7 lab=vcc}
+C {iopin.sym} -1000 -160 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -1000 -140 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MSP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=a_p}
+C {lab_pin.sym} 220 30 0 0 {name=l2 lab=out_p}
+C {lab_pin.sym} 180 0 0 0 {name=l3 lab=sa}
+C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MSN l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=a_n}
+C {lab_pin.sym} 420 30 0 0 {name=l6 lab=out_n}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=sa}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPU l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vcc}
+C {lab_pin.sym} 620 30 0 0 {name=l10 lab=sa}
+C {lab_pin.sym} 580 0 0 0 {name=l11 lab=gc}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPD l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l13 lab=sa}
+C {lab_pin.sym} 820 30 0 0 {name=l14 lab=vg}
+C {lab_pin.sym} 780 0 0 0 {name=l15 lab=gcb}
+C {lab_pin.sym} 820 0 0 0 {name=l16 lab=vcc}
+C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R1 w=1e-6 l=35e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=l17 lab=vcc}
+C {lab_pin.sym} 1000 30 0 0 {name=l18 lab=vg}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=R2 w=1e-6 l=38e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l19 lab=vg}
+C {lab_pin.sym} 1200 30 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CG model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=l21 lab=vg}
+C {lab_pin.sym} 1400 30 0 0 {name=l22 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MCP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l23 lab=cm}
+C {lab_pin.sym} 1620 30 0 0 {name=l24 lab=out_p}
+C {lab_pin.sym} 1580 0 0 0 {name=l25 lab=gc}
+C {lab_pin.sym} 1620 0 0 0 {name=l26 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MCN l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=cm}
+C {lab_pin.sym} 1820 30 0 0 {name=l28 lab=out_n}
+C {lab_pin.sym} 1780 0 0 0 {name=l29 lab=gc}
+C {lab_pin.sym} 1820 0 0 0 {name=l30 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MCS l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l31 lab=out_p}
+C {lab_pin.sym} 20 230 0 0 {name=l32 lab=out_n}
+C {lab_pin.sym} -20 200 0 0 {name=l33 lab=gc}
+C {lab_pin.sym} 20 200 0 0 {name=l34 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 220 230 0 0 {name=l36 lab=calb}
+C {lab_pin.sym} 180 200 0 0 {name=l37 lab=cal}
+C {lab_pin.sym} 220 200 0 0 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l39 lab=calb}
+C {lab_pin.sym} 420 230 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 380 200 0 0 {name=l41 lab=cal}
+C {lab_pin.sym} 420 200 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MLC1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 0 {name=l43 lab=gc}
+C {lab_pin.sym} 620 230 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 580 200 0 0 {name=l45 lab=cal}
+C {lab_pin.sym} 620 200 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MLC2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l47 lab=gcb}
+C {lab_pin.sym} 820 230 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 780 200 0 0 {name=l49 lab=calb}
+C {lab_pin.sym} 820 200 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MLC3 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 0 {name=l51 lab=vcc}
+C {lab_pin.sym} 1020 230 0 0 {name=l52 lab=gc}
+C {lab_pin.sym} 980 200 0 0 {name=l53 lab=gcb}
+C {lab_pin.sym} 1020 200 0 0 {name=l54 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MLC4 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l55 lab=vcc}
+C {lab_pin.sym} 1220 230 0 0 {name=l56 lab=gcb}
+C {lab_pin.sym} 1180 200 0 0 {name=l57 lab=gc}
+C {lab_pin.sym} 1220 200 0 0 {name=l58 lab=vcc}
+C {capa.sym} 1400 200 0 0 {name=Cwp m=1 value=2f}
+C {lab_pin.sym} 1400 170 0 0 {name=l59 lab=out_p}
+C {lab_pin.sym} 1400 230 0 0 {name=l60 lab=vss}
+C {capa.sym} 1600 200 0 0 {name=Cwn m=1 value=2f}
+C {lab_pin.sym} 1600 170 0 0 {name=l61 lab=out_n}
+C {lab_pin.sym} 1600 230 0 0 {name=l62 lab=vss}

@@ -21,3 +21,7 @@ decisions (comparable to 5 ns) the latch is biased towards the held state by a f
 5 Gb/s per half has runs of at most a few bits, and latch_ff passes at 5 mV (without its trim
 DAC) at every corner, but a long-run pattern would show it. Larger Nx in the hold pair lowers
 rth (about Nx^-0.9) at the cost of capacitance; not tried.
+
+Later: the memory was measured as hysteresis with the latch's real load (latch_hyst), split into
+an L2 kick-back part and a hold-pair self-heating part, and cured in the cell:
+cml_latch-hysteresis-kickback-and-heating.md.

@@ -17,3 +17,6 @@ not built (it needs a vcc - 1.2 V gate rail).
 
 Bench note: with the latch's pd pin tied straight to ground the operating points after
 `reset` did not converge in this deck; pd through 1 kohm (as in the other benches) converged.
+
+Superseded: the lane now uses lat_in1 (one input) for the four regular positions, with lv PMOS
+switches gated from a divider rail at about vcc - 1.2 V (latin_sw: 11.8 fF added, 7.8 ps at tt).

@@ -1,0 +1,165 @@
+# Slicer offset calibration: the scheme, the replica, the monitors, the figures
+
+Residual slicer offset limits this receiver (the specification; comparator offset-correction
+resolution is also the parameter that most limits an ADC-based receiver in "Design Considerations
+for ADC-Based Backplane Receivers", section III, Figure 7). The offset that counts is the one at
+the common mode the slicer really sees, and in a DFE summer that common mode moves with the tap
+codes. crestrx therefore calibrates every slicer in the background at its summer's common mode
+for the present codes, after a foreground trim.
+
+## The scheme
+The idea is the one of "High-Speed ADC Design and Optimization for Wireline Links" (A. Akkaya,
+EPFL thesis, 2021), section 5.2.1 (Timing and the Calibration Scheme): comparators are calibrated
+in rotation, each auto-zeroed with its inputs shorted and at the same input common mode at which it
+makes its decisions; section 5.2.2 (Comparator, Figures 5.5 and 5.6) shows why: a comparator
+trimmed at one common mode drifts by more than 10 mV over +-100 mV of common mode. There the common
+mode is set by resetting the right part of the capacitive DAC; here it is a replica of the DFE
+summer's load carrying the summer's present tap currents.
+
+- Rotation (make-before-break; spare_dec decodes, the logic sequences): the
+  spare S takes over position p (spare_pos = p: p's summer, clock edge and threshold), then
+  cal[p-1] switches data_sel/tap_sel to S (data positions) and shorts position p-1's lat_in1 at
+  its summer's replica cm; mon[p-1] is then the sign of (offset - trim) and the logic's sign-sign
+  search moves trim[p-1] (mon = 1 raises it). cal[4] shorts S itself at the replica cm of the
+  summer it listens to. With spare_pos = 0 every cal bit shorts only its own position (the
+  foreground trim: all five at once).
+- The search in the logic (rtl/crestrx_search.sv): majority of the monitor samples of a window,
+  one LSB a step, done after three reversals (the code then dithers between the flip code and the
+  one before it).
+
+## The replica (cells/cm_replica.sch, one a summer)
+The summer's output common mode is vcc - R_L (I_main + |I_t1| + |I_t2| + I_bleed)/2: each tap
+DAC's current reaches the loads whatever the tap data. cm_replica carries one third of each of
+these currents through one load of 1.5 R_L: the main tail copy (7 of dfe_sum's 21 tail units, on
+its own diode), one-third copies of both tap_dac (the same reference, one unit an LSB where tap_dac
+has three, the same signed switching; tap 2's copy parks with pd_tap2) fed the same codes, and a
+copy of the tap-emitter bleeds. Copies, not mirrors: a tap DAC's output is a current sunk from the
+summer's emitters, which offers no node to mirror without a device in the 100 ps DFE loop; copies
+follow the codes at once and add nothing to the data path. Bias ib33/ib34 (summer e), ib35/ib36
+(summer o). Supply 0.8 to 1.12 mA from vcc and 0.2 mA from vdd a replica. Sizes and reasons: the
+cell's comment.
+
+Replica against the real summer (benches/blocks/replica_cm.sp, schematic, no mismatch: the summer
+with both tap_dac, loaded by three lat_in and latches, tap 1 and tap 2 each over -32..31 in steps
+of 8 with the other at 0, both at +-31/-32 in every sign combination, -16/-16 and 15/15; one
+transient with codes changed by `alter`):
+
+| corner | worst replica - summer cm | at codes | summer cm drop (codes 0 .. largest) |
+|---|---|---|---|
+| tt | 1.80 mV | 31 / -32 | 105 .. 154 mV |
+| slow | 2.40 mV | 31 / -32 | 109 .. 165 mV |
+| fast | 1.36 mV | 31 / -32 | 102 .. 148 mV |
+
+With mismatch the offset bench reads 2.2 to 5.7 mV (its `replica_cm_err_mv`, the same difference
+at the codes of its four pairs, read during the searches; two samples at 0 and 100 °C).
+
+## The monitors (cells/mon.sch, five in the lane)
+mon: the CML-to-CMOS stage of cml2cmos, device for device (its delay 116 / 158 / 210 ps fast / tt
+/ slow in mon_tb), then a static master-slave flip-flop of transmission gates and inverters on the
+rising edge of ck312, so mon changes just after that edge (clock to mon 180 / 246 / 350 ps fast /
+tt / slow) and holds for the word. It has a DC
+operating point (no dynamic node). Block bench benches/blocks/mon_tb.sp (input a CML-H source
+behind 250 ohm, ck312 through a kit inverter, a kit inverter input as the logic's load): 0 capture
+errors at tt, slow and fast; supply 244 uA vcc + 138 uA vdd (0.78 mW) tt, 0.57 mW slow, 1.05 mW
+fast. Load on the latch output: two follower bases and 5 fF of wire a side; on mon: one standard
+cell input and 20 fF of wire.
+
+Bit index and latency (the contract's MON_BIT_E = 0, MON_BIT_O = 1, MON_LAG):
+- While a position is shorted its decision is the auto-zero sign, steady or toggling at the flip,
+  and mon brings it at the first ck312 edge at least the CML-to-CMOS delay (at most 0.21 ns slow)
+  after it. For the auto-zero, which is what mon is built for here, the bit index does not matter.
+- A data-mode decision (5 Gb/s) is faster than the CML-to-CMOS stage (1.25 Gb/s): mon does NOT
+  give the decision of one fixed bit of d[31:0] in data mode, so MON_BIT_E/MON_BIT_O are not met
+  for the error slicers' signs (SS-LMS). That needs a CML sampling stage ahead of the CML-to-CMOS
+  (a cml_demux12 path like demux8's s0/s1 for D and E positions): not built.
+- MON_LAG was not measured on transistors: that takes a lane run (about 30 minutes of transient).
+  Estimate from the block delays: bit 0 of a word reaches the logic's ck312 edge on d[31:0] about
+  two words (6 ns: demux, deserialiser, output register) after its decision; mon samples the same
+  decision at the next ck312 edge and the logic reads it one edge later: mon runs ahead of d by
+  about one ck312 cycle, MON_LAG = 1 (not measured). In cal the decision is steady, so an error of
+  a cycle only lengthens the search's blanking (the logic takes MON_LAG as a parameter).
+
+## The offset bench (benches/offset/offset.py, rows offset_trimmed, offset_untrimmed, offset_fixed_cm)
+One ngspice session a mismatch sample and temperature (the kit's `_mismatch` sections at the
+typical corner, signoff's seed; 10 samples at 0 and 100 °C in CI): half e of the lane's slicer
+section (dfe_half: summer e, both tap_dac, tap_sel, the lat_in1 and data latch of D_e, its trim_dac
+and L2; slicer_e E_e; the spare S with its two-input lat_in listening to summer e; cm_replica e on
+their cm pins). One operating point, then one transient in which codes, cal and the summer input
+are changed by `alter` at pauses, so the sample keeps its mismatch.
+
+For each tap-code pair (0/0, -32/-32, 31/31, -16/15: common modes of 0, 64, 62 and 31 LSB of tap
+current):
+1. cal high on all three (each shorted at the replica cm) and the logic's sign-sign search in the
+   control loop: decision 1 raises the code, a position stops at the first code whose decision
+   differs from its first (from the previous pair's codes; from 0 at 0/0). The codes found at 0/0
+   are the fixed-common-mode trim, kept at every other pair.
+2. cal low, the summer's input centred for zero output; each position's track-mode output at the
+   found code, at the code one up, with the input 6 mV higher, and with the fixed-cm code: the
+   residual (offset - trim, at the slicer input), the trim step and the untrimmed offset follow by
+   interpolation (benches/offset/offset_measure.py, tests/test_offset_measure.py).
+
+What this bench is and is not: the latches are held transparent by a static clock (DC, track mode),
+so a "decision" is the sign of the latch output. It sees the input pair's mismatch, the loads', the
+lat_in path's and the trim current, at the real common mode; it does not see the hold pair's own
+mismatch (common to cal and operation, so the same code trims it out) nor the latch's memory of a
+clocked decision (hysteresis, self-heating). A clocked search was tried first and costs about
+40 CPU s per simulated ns (docs/notes/offset-bench-cost.md). D_o, E_o (half o) are left out for the
+run's budget (CRESTRX_OFFSET_ALL=1 adds them while designing).
+
+Figures (`signoff sim signoff/crestrx.toml offset --samples 2`, schematic, typical corner with
+mismatch):
+
+| figure (mV, at the slicer input) | 0 °C, sample 1 / 2 | 100 °C, sample 1 / 2 | row |
+|---|---|---|---|
+| untrimmed_mv (worst offset, trims 0) | 6.37 / 11.40 | 7.45 / 14.55 | offset_untrimmed (reported) |
+| residual_mv (after the trim at the replica cm) | 1.33 / 0.90 | 1.12 / 1.29 | offset_trimmed, at most 6: met |
+| residual_dither_mv (the code before the flip too) | 1.46 / 0.90 | 1.41 / 1.29 | |
+| fixed_cm_residual_mv (trim at the 0/0 cm kept) | 1.00 / 1.07 | 1.61 / 2.48 | offset_fixed_cm (reported) |
+| summer_offset_mv (dfe_sum's own, at codes 0/0) | 2.48 / 1.27 | 2.78 / 1.27 | |
+| replica_cm_err_mv (with mismatch) | 2.21 / 5.69 | 2.38 / 4.93 | |
+| trim_lsb_mv (mean of the three positions) | 1.00 / 0.91 | 1.03 / 0.90 | |
+| search_steps_max | 9 / 14 | 10 / 17 | |
+
+(signoff sim of 07:48 UTC, build/signoff/crestrx.sim.offset/spec/offset/tt_temp_*_sample_*; the
+100 °C sample 2 run needed the third shunt value for its operating point.) Worst trim code found:
+16 (E_e, 100 °C, sample 2) of +-32. What the figures say: after the trim at the replica cm the
+residual is about one LSB, set by the trim step and the search's stopping code, at every pair;
+trimmed once at the 0/0 common mode, the offset at -32/-32 (the largest tap current, 50 to 55 mV
+lower common mode) moves by 1 to 2.5 mV (D_e at 100 °C sample 2: -2.48 mV against +0.53 with the
+replica), at the other pairs by under 1 mV. Over the common-mode swing that the taps give at this
+cut, this HBT slicer's offset depends only weakly on its common mode (about 2 mV per 50 mV, less
+than the dynamic comparators of the thesis's Figure 5.6), and the replica's own error (2 to 6 mV
+of cm with mismatch) is a tenth of the swing it follows. The replica's benefit is small at this
+cut (worst 1.33 against 2.48 mV) and within the trim step; it grows with a slicer's common-mode
+sensitivity or with the tap range. The bench prints both so that this stays visible.
+
+- residual_dither_mv: the residual at the code before the flip too, where the logic's search
+  dithers (three reversals): the worse of the two codes.
+- The summer's own offset (summer_offset_mv: summer e's output differential at zero input and
+  codes 0/0, the dfe_sum pair's mismatch) is invisible to an auto-zero at lat_in: it adds to every
+  position of that summer in operation. It is of the order of the trimmed residual.
+- The latch's hysteresis is not in these figures. The latches block measures it clocked
+  (benches/blocks/latch_hyst.sp): at most 1 mV with L2 and tap_sel as the load after the cell's
+  neutralisation (cml_latch's comment; 16 mV before it, docs/notes/cml_latch-hysteresis-kickback-
+  and-heating.md). A clocked auto-zero sees the threshold of the held side, so in the worst case
+  half the hysteresis adds to the residual: at most 0.5 mV on the figures above.
+- Run time: 84 to 96 s a run (runtime_s, wall time, four runs side by side under a load of about
+  8, so close to the CPU time); a run whose operating point needs a second or third shunt value
+  takes about two minutes more a failed attempt (214 s for 100 °C sample 2). The budget of 90 CPU
+  seconds a run is met only by runs that converge at once.
+
+## In the lane (spice/crestrx_lane.sp)
+xcre/xcro (cm_replica, ib33/ib34 and ib35/ib36, fed tap1/tap2 and pd_tap2) drive the cm pins of
+half e's and half o's lat_in1 (in dfe_half); the spare's lat_in takes summer e's replica (cme)
+whichever summer it listens to: both replicas carry the same codes, so their outputs differ by the
+mismatch only (2 to 4 mV above), which moves a slicer's offset by much less than that (the offset
+bench's fixed-cm figures). xmon0..xmon4 (mon) read the first-latch outputs of D_e, D_o, E_e, E_o
+and S; mon0..mon4 follow ck312 in the port list. The lane parses with them (ngspice, every
+subcircuit expanded); no lane transient with cal high has been run.
+
+## Not done
+- The monitors' bit-accurate sampling for data-mode error signs (above), and MON_LAG measured on
+  transistors (the estimate above is 1).
+- A clocked check of the trim search (hysteresis, self-heating during a long run of equal
+  auto-zero decisions) on one sample.
+- D_o and E_o in the CI run (budget); a cm selector for the spare when it listens to summer o.
