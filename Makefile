@@ -3,7 +3,7 @@
 #   make cells     netlist every xschem leaf cell into build/cells/
 #   make test      the project's own tests (runs make setup first)
 #   make lane      the lane at the typical corner, through signoff
-#   make lane-op   the lane's operating point alone: make lane-op CORNER=fast
+#   make lane-op   the lane's start (its operating point in partitions) alone: make lane-op CORNER=fast
 #   make codes     the pulse run behind the lane's first codes
 #   make eye       docs/plots/eye_tt.png from the last lane run
 #   make logic     the logic: yosys synthesis check of rtl/, then its bench (signoff sim)
@@ -43,8 +43,8 @@ lane: cells
 	  tail --pid=$$pid -n +1 -F $(LANE_RUN)/progress.log 2>/dev/null & \
 	  wait $$pid
 
-# the lane's DC operating point alone at one corner (the lane deck with op for tran, about 2
-# minutes): make lane-op CORNER=fast
+# the lane's start alone at one corner: its operating point in partitions (benches/lane/start.py,
+# about half a minute): make lane-op CORNER=fast
 CORNER ?= tt
 lane-op: cells
 	python3 benches/lane/lane.py --op-check $(CORNER)

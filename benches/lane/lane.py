@@ -20,9 +20,10 @@ which trains the logic on the model of this corner; `--hand-codes` runs the lane
 codes of HAND_CODES instead (a design run, never a figure of the trained lane). If the pipeline
 is asked for and missing or failing, the bench fails: it never falls back to the hand codes.
 
-The operating point is solved in two steps (preop_ic: the lane without the deserialiser, then
-the full lane's transient with those node voltages held by .ic) while the whole lane's own
-operating point does not converge (`--op-check`, docs/notes/lane-operating-point.md).
+The operating point is found by the start of benches/lane/start.py: the lane in ten
+partitions, each solved with self-heating off, joined and held by .ic while the lane's own run
+(self-heating on) solves its operating point; the whole lane's own operating point does not
+converge (docs/notes/lane-partitioned-start.md).
 
 It runs ngspice (one thread) and writes its progress to progress.log in the run folder (the
 path is printed first), recovers the bits from d[31:0] at ck312, aligns them with those sent
@@ -31,9 +32,8 @@ and prints `name = number` figures: bit_errors, bits_checked, eye_height_mv, eye
 eye_height_error_pct (the model's eye against the transistor lane's). It exits non-zero when
 the simulation ends before its stop time, on an unknown corner, or when a measurement fails.
 
-`--op-check CORNER` (make lane-op CORNER=...) solves the lane's DC operating point alone, with
-the same deck and `op` in place of `tran`, through tools/rundeck.sh; it prints
-lane_op_converged = 1 and a few node voltages, or the node ngspice names as singular.
+`--op-check CORNER` (make lane-op CORNER=...) runs the start's partitions alone at a corner on
+the hand codes, with tools/rundeck.sh's header; it prints lane_start_converged = 1 or 0.
 """
 import argparse
 import datetime
@@ -380,9 +380,14 @@ def last_reference_time(text):
 def run_ngspice(deck, log, progress, t_stop, poll_s=20.0):
     """ngspice -b DECK into LOG; a line in PROGRESS every poll_s with the simulated time."""
     t0 = time.time()
+    # ngspice writes its "Reference value : t" lines to a block-buffered stdout when that is a
+    # file: on the lane the first block filled after the whole run, so the progress log never
+    # showed the simulated time. stdbuf (coreutils) runs it unbuffered.
+    if shutil.which("stdbuf") is None:
+        raise LaneError("stdbuf (coreutils) is not on PATH: the lane's progress needs it")
     with open(log, "w") as fh, open(progress, "a") as pr:
-        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=fh,
-                                stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["stdbuf", "-o0", "-e0", "ngspice", "-b", str(deck)],
+                                cwd=deck.parent, stdout=fh, stderr=subprocess.STDOUT)
         while True:
             try:
                 rc = proc.wait(timeout=poll_s)

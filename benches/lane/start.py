@@ -64,6 +64,21 @@ FREE = ("xdes", "xwck")             # solved by the lane's own start (CMOS, a DC
 SUPPLIES = {"vcc", "vdd", "vss"}
 
 
+# The linear solvers a partition tries, in order: at slow, half_e's operating point failed under
+# KLU (singular at its tap selector's tail resistor) and converged under Sparse; the lane's own
+# run keeps KLU (faster on the whole lane).
+SOLVERS = ("sparse", "klu")
+
+
+def _with_solver(deck, solver):
+    """The deck with its `.option rshunt=1e9 klu` line set for the solver."""
+    m = re.search(r"^\.option rshunt=1e9 klu\s*$", deck, re.M)
+    if not m:
+        raise StartError("the preop deck has no '.option rshunt=1e9 klu' line")
+    opt = ".option rshunt=1e9 klu" if solver == "klu" else ".option rshunt=1e9"
+    return deck[:m.start()] + opt + deck[m.end():]
+
+
 class StartError(Exception):
     """A partition of the lane's start found no operating point."""
 
@@ -285,6 +300,8 @@ def solve(run, preop_text, lane_text, header, read_raw_op, pdk_root, ngspice=("n
                 drive[n] = solved[n]
             elif n in GUESS_BELOW_VCC:
                 drive[n] = vcc - GUESS_BELOW_VCC[n]
+        always = [i for i in insts if _member(i, ALWAYS)]
+        paths = hbt_paths(mine + (always if name == "front" else []), cells, found)
         lane_p = run / f"start_{name}.lane"
         lane_p.write_text(partition_lane(lane_text, prefixes + ALWAYS, drive))
         raw = run / f"start_{name}.raw"
@@ -292,17 +309,22 @@ def solve(run, preop_text, lane_text, header, read_raw_op, pdk_root, ngspice=("n
             raw.unlink()
         deck = preop_text.replace(f".include {header}", f".include {noheat}")
         deck = deck.replace(lane_inc.group(0), f".include {lane_p}")
-        always = [i for i in insts if _member(i, ALWAYS)]
-        paths = hbt_paths(mine + (always if name == "front" else []), cells, found)
         deck = re.sub(r"^write \S+", lambda _m: f"write {raw}\n" + thermal_prints(paths), deck,
                       flags=re.M)
-        (run / f"start_{name}.sp").write_text(deck)
-        with open(run / f"start_{name}.log", "w") as fh:
-            r = subprocess.run(list(ngspice) + [str(run / f"start_{name}.sp")], cwd=run,
-                               stdout=fh, stderr=subprocess.STDOUT)
-        if r.returncode != 0 or not raw.exists():
-            raise StartError(f"partition {name} of the start found no operating point, "
-                             f"see {run / f'start_{name}.log'}")
+        used = None
+        for solver in SOLVERS:
+            text = _with_solver(deck, solver)
+            (run / f"start_{name}.sp").write_text(text)
+            with open(run / f"start_{name}.log", "w") as fh:
+                r = subprocess.run(list(ngspice) + [str(run / f"start_{name}.sp")], cwd=run,
+                                   stdout=fh, stderr=subprocess.STDOUT)
+            if r.returncode == 0 and raw.exists():
+                used = solver
+                break
+            (run / f"start_{name}.log").rename(run / f"start_{name}.{solver}.failed.log")
+        if used is None:
+            raise StartError(f"partition {name} of the start found no operating point with "
+                             f"{' or '.join(SOLVERS)}, see {run}/start_{name}.*.failed.log")
         vals = {}
         for k, v in read_raw_op(raw).items():
             if k.startswith("v(") and "#" not in k and not hbt_internal(k[2:-1]):
@@ -313,7 +335,7 @@ def solve(run, preop_text, lane_text, header, read_raw_op, pdk_root, ngspice=("n
             vcc = vals["vcc"]
         rise = thermal_rise((run / f"start_{name}.log").read_text(errors="replace"), paths)
         joined.update(rise)
-        log.append(f"{name}: {len(mine)} instances, {len(drive)} inputs driven, "
+        log.append(f"{name}: {len(mine)} instances, {len(drive)} inputs driven, {used}, "
                    f"hottest HBT {max(rise.values(), default=0):.1f} K")
         # this partition's own nodes: its instances' internals and the nets it drives
         for node, v in vals.items():

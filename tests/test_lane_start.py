@@ -1,0 +1,150 @@
+"""Tests of the lane's partitioned start (benches/lane/start.py) without ngspice: the lane's
+instances and cells, the partition decks, the self-heating-off copy of the HBT library, the HBT
+paths, the thermal rise read from ngspice's prints, and that every lane instance is in exactly
+one partition."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lane"))
+import start  # noqa: E402
+
+LANE = """* a toy lane
+.subckt crestrx_lane a b
++ c vcc vdd vss
+xbias a ib0 vcc vss bias
+xctle a b
++ ct_p ct_n ib0 vcc vss ctle
+xhe ct_p ct_n q_p q_n vcc vss half
+rload q_p vss 1k
+.ends crestrx_lane
+"""
+
+
+def test_lane_instances_cells_from_the_last_continuation_line():
+    insts, ports, cells = start.lane_instances(LANE)
+    assert ports == ["a", "b", "c", "vcc", "vdd", "vss"]
+    assert cells == {"xbias": "bias", "xctle": "ctle", "xhe": "half"}
+    assert insts["xctle"] == ["a", "b", "ct_p", "ct_n", "ib0", "vcc", "vss"]
+
+
+def test_lane_instances_garbled_fails():
+    with pytest.raises(start.StartError):
+        start.lane_instances("* nothing here\n")
+
+
+def test_partition_lane_keeps_its_instances_and_drives_inputs_behind_100_ohm():
+    text = start.partition_lane(LANE, ("xhe", "xbias"), {"ct_p": 2.2, "ct_n": 2.1})
+    assert "xctle" not in text and "xhe ct_p" in text and "xbias" in text
+    assert "rload q_p vss 1k" in text            # elements that are not instances stay
+    assert "vstart_ct_p ct_p_start vss 2.2" in text
+    assert "rstart_ct_p ct_p_start ct_p 100" in text
+    assert text.index("vstart_ct_n") < text.index(".ends crestrx_lane")
+    # a continuation line of a dropped instance goes with it
+    assert "+ ct_p ct_n ib0" not in text
+
+
+def test_partition_lane_without_ends_fails():
+    with pytest.raises(start.StartError):
+        start.partition_lane("xhe a b half\n", ("xhe",), {})
+
+
+def test_every_real_lane_instance_is_in_one_partition():
+    text = (ROOT / "spice" / "crestrx_lane.sp").read_text()
+    insts, _, _ = start.lane_instances(text)
+    start.check_partitions(insts)
+    with pytest.raises(start.StartError):
+        start.check_partitions(dict(insts, xnew=["a"]))
+
+
+def test_partition_outputs_are_driven_by_one_partition_only():
+    seen = set()
+    for _, _, outputs in start.PARTITIONS:
+        assert not (seen & set(outputs))
+        seen |= set(outputs)
+
+
+def test_no_selfheat_header_adds_the_vbic_flag_with_absolute_includes(tmp_path):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    card = "* x\n.model q npn\n+ level = 9\n+ rth = '1*selft*3.26E+03'\n"
+    (kit / "sg13g2_hbt_mod.lib").write_text(card)
+    (kit / "sg13g2_hbt_mod_mismatch.lib").write_text(card)
+    (kit / "cornerHBT.lib").write_text(".lib hbt_typ\n.include sg13g2_hbt_mod.lib\n.endl\n"
+                                       ".lib hbt_typ_mismatch\n.include sg13g2_hbt_mod_mismatch.lib\n.endl\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.lib {kit}/cornerMOSlv.lib mos_tt\n.lib {kit}/cornerHBT.lib hbt_typ\n.temp 27\n")
+    out = start.no_selfheat_header(header, tmp_path / "run")
+    text = out.read_text()
+    assert f"{kit}/cornerMOSlv.lib mos_tt" in text and ".temp 27" in text
+    assert f".lib {tmp_path / 'run' / 'hbt_noheat' / 'cornerHBT.lib'} hbt_typ" in text
+    corner = (tmp_path / "run" / "hbt_noheat" / "cornerHBT.lib").read_text()
+    assert f".include {tmp_path / 'run' / 'hbt_noheat' / 'sg13g2_hbt_mod.lib'}" in corner
+    mod = (tmp_path / "run" / "hbt_noheat" / "sg13g2_hbt_mod.lib").read_text()
+    assert "+ level = 9\n+ selft = 0\n" in mod and "3.26E+03" in mod   # rth keeps its value
+
+
+def test_no_selfheat_header_fails_without_hbt_library_or_vbic_card(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /x/cornerMOSlv.lib mos_tt\n")
+    with pytest.raises(start.StartError):
+        start.no_selfheat_header(header, tmp_path / "run")
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "sg13g2_hbt_mod.lib").write_text("* no card\n")
+    (kit / "cornerHBT.lib").write_text(".include sg13g2_hbt_mod.lib\n")
+    header.write_text(f".lib {kit}/cornerHBT.lib hbt_typ\n")
+    with pytest.raises(start.StartError):
+        start.no_selfheat_header(header, tmp_path / "run")
+
+
+def test_subckts_and_hbt_paths(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        ".subckt pair a b\nXQ1 a b e vss npn13G2 Nx=2\nXQ2 b a e vss npn13G2 Nx=2\nXR1 a b vss rppd w=1u l=1u\n.ends\n"
+        ".subckt half a b\nxp1 a b pair\nxp2 a\n+ b pair\n.ends\n")
+    (tmp_path / "lane.sp").write_text(".include cells.spice\n" + LANE)
+    deck = f"title\n.include {tmp_path / 'lane.sp'}\n.include /kit/models.lib\n"
+    found = start.subckts(deck, "/kit")
+    assert found["half"] == [("xp1", "pair"), ("xp2", "pair")]
+    _, _, cells = start.lane_instances(LANE)
+    paths = start.hbt_paths(["xhe"], cells, found)
+    assert paths == ["xlane.xhe.xp1.xq1", "xlane.xhe.xp1.xq2", "xlane.xhe.xp2.xq1",
+                     "xlane.xhe.xp2.xq2"]
+    found["pair"].append(("xq3", "npn13g2l"))
+    with pytest.raises(start.StartError):
+        start.hbt_paths(["xhe"], cells, found)
+
+
+def test_thermal_rise_is_power_times_rth():
+    paths = ["xlane.xa.xq1", "xlane.xb.xq2"]
+    log = ("@q.xlane.xa.xq1.qnpn13g2[p] = 1.000000e-03\n"
+           "@xlane.xa.xq1:npn13g2_nx_vbic[rth] = 1.135198e+04\n"
+           "@q.xlane.xb.xq2.qnpn13g2[p] = 2.000000e-03\n"
+           "@xlane.xb.xq2:npn13g2_nx_vbic[rth] = 3.260000e+03\n")
+    rise = start.thermal_rise(log, paths)
+    assert rise["xlane.xa.xq1.t"] == pytest.approx(11.35198)
+    assert rise["xlane.xb.xq2.t"] == pytest.approx(6.52)      # not swapped with the other's rth
+
+
+def test_thermal_rise_missing_print_fails():
+    with pytest.raises(start.StartError):
+        start.thermal_rise("@q.xlane.xa.xq1.qnpn13g2[p] = 1e-3\n", ["xlane.xa.xq1"])
+    with pytest.raises(start.StartError):
+        start.thermal_rise("garbled\n", ["xlane.xa.xq1"])
+
+
+def test_hbt_internal_nodes_and_not_a_latch_tail():
+    assert start.hbt_internal("xlane.xhe.xsum.xq1.t")
+    assert start.hbt_internal("xlane.xhe.xsum.xq1.s1")
+    assert not start.hbt_internal("xlane.xhe.xd.xl1.t")       # the latch's tail node t
+    assert not start.hbt_internal("xlane.xhe.xsum.out_p")
+
+
+def test_ic_lines_eight_a_line_and_skip():
+    joined = {f"n{k}": k / 10 for k in range(10)}
+    lines = start.ic_lines(joined, skip={"n3"})
+    assert len(lines) == 2 and lines[0].startswith(".ic v(n0)=0 v(n1)=0.1")
+    assert "v(n3)" not in " ".join(lines)
+    assert sum(len(l.split()) - 1 for l in lines) == 9
