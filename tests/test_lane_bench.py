@@ -299,7 +299,8 @@ def stand_in(monkeypatch, tmp_path, t_end_fraction=1.0, eye=100.0):
                     energy_pj_per_bit=10.0, info_lag="-90")
     monkeypatch.setattr(lane, "run_ngspice", fake_ngspice)
     monkeypatch.setattr(measure, "lane_figures", fake_figures)
-    monkeypatch.setattr(lane, "preop_ic", lambda run, deck: [".ic v(xlane.vtt)=2"])
+    monkeypatch.setattr(lane, "start_ic", lambda run, deck, header: [".ic v(xlane.vtt)=2"])
+    monkeypatch.setattr(lane, "mon_figures", lambda dat, vdd: ["mon_even_mismatches = 0"])
     return dict(ENV, SIGNOFF_DIR=str(tmp_path)), seen
 
 
@@ -316,7 +317,7 @@ def test_the_run_passes_vcc_vdd_and_the_stop_time(monkeypatch, tmp_path, capsys)
     assert "hand codes" in out and "slow" in out
 
 
-def test_the_two_step_start_goes_before_the_control_block(monkeypatch, tmp_path):
+def test_the_start_goes_before_the_control_block(monkeypatch, tmp_path):
     env, _ = stand_in(monkeypatch, tmp_path)
     lane.run_lane(env, use_pipeline=False)
     text = (tmp_path / "lane.sp").read_text()

@@ -469,3 +469,40 @@ def test_decided_eye_needs_an_edge_for_every_compared_bit(lane):
     with pytest.raises(MeasureError, match="no delay gives"):
         measure.decided_eye(lane["t"], lane["ep"], lane["en"], edges, PERIOD, lane["sent"], UI,
                             0, (100, 400), deadline=np.zeros(300))
+
+
+def test_mon_alignment_finds_the_lag_and_bit():
+    rng = np.random.default_rng(7)
+    words = rng.integers(0, 2, size=(40, 32))
+    mon = np.zeros(40, int)
+    mon[:38] = words[2:, 6]                  # mon leads d by 2 words, bit 6
+    a = measure.mon_alignment(words, [mon], skip_words=3, parity=0)
+    assert (a["lag"], a["bit"], a["mismatches"]) == (2, 6, 0)
+    assert a["compared"] == 40 - 3 - 2
+    assert a["next_mismatches"] >= 8          # no other (lag, bit) fits
+    # two monitors of the same bit are searched together: twice the bits compared
+    b = measure.mon_alignment(words, [mon, mon], skip_words=3, parity=0)
+    assert (b["lag"], b["bit"], b["compared"]) == (2, 6, 2 * 35)
+
+
+def test_mon_alignment_sign_of_lag_odd_bits_and_a_flipped_monitor():
+    rng = np.random.default_rng(8)
+    words = rng.integers(0, 2, size=(40, 32))
+    mon = np.zeros(40, int)
+    mon[1:] = words[:-1, 13]                 # mon lags d by one word
+    a = measure.mon_alignment(words, [mon], skip_words=3, parity=1)
+    assert (a["lag"], a["bit"], a["mismatches"]) == (-1, 13, 0)
+    even = measure.mon_alignment(words, [mon], skip_words=3, parity=0)
+    assert even["mismatches"] > 0             # an odd bit is not found among the even ones
+    b = measure.mon_alignment(words, [1 - mon], skip_words=3, parity=1)
+    assert b["mismatches"] > 0                # an inverted monitor does not pass as aligned
+
+
+def test_mon_alignment_garbled_input_fails():
+    words = np.zeros((10, 32), int)
+    with pytest.raises(measure.MeasureError):
+        measure.mon_alignment(words, [np.zeros(9, int)], skip_words=3, parity=0)
+    with pytest.raises(measure.MeasureError):
+        measure.mon_alignment(words, [np.full(10, 2)], skip_words=3, parity=0)
+    with pytest.raises(measure.MeasureError):
+        measure.mon_alignment(words, [np.zeros(10, int)], skip_words=3, parity=2)

@@ -46,6 +46,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import measure  # noqa: E402
@@ -53,7 +55,10 @@ import start  # noqa: E402
 import tx  # noqa: E402
 
 UI = 100e-12
-NBITS = 380            # 38 ns: 12 words at ck312; the first come before the pipeline is full
+# 41.2 ns: 13 words at ck312; the first come before the pipeline is full. At 380 bits the
+# second cut compared 256 bits at tt and slow (11 words after the lane's latency of about 21 UI
+# and the three settling words), two above bits' least count of 254: one more word keeps 288.
+NBITS = 412
 # A shorter run while designing only (never in CI): CRESTRX_LANE_BITS=96 signoff sim ...
 NBITS = int(os.environ.get("CRESTRX_LANE_BITS", NBITS))
 SETTLE_WORDS = 3       # words skipped before counting (start-up, pipeline fill)
@@ -275,7 +280,8 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
     lines += lane_instance(lane_ports(lane_text))
     vecs = ([f"v(d{k})" for k in range(32)] + ["v(ck312)",
             "v(xlane.se_p)", "v(xlane.se_n)", "v(xlane.so_p)", "v(xlane.so_n)",
-            "v(xlane.cka_p)", "v(xlane.cka_n)", "i(vvcc)", "i(vvdd)"])
+            "v(xlane.cka_p)", "v(xlane.cka_n)", "i(vvcc)", "i(vvdd)"]
+            + [f"v(mon{k})" for k in range(5)])
     lines += [
         "* 1 Gohm from every node to ground (nA at these voltages) keeps no node floating, and KLU",
         "* solves the large matrix faster (docs/notes/lane-simulation-cost.md)",
@@ -435,6 +441,36 @@ def check_complete(dat, t_stop, log_text=""):
     return last
 
 
+# The monitors on transistors: which bit of d each carries, and how many words disagree. mon0
+# (D_e) and mon4 (the spare, at spare_pos 0 a data slicer on summer e, on the same clock edge)
+# decide the even half's data and are searched together among the even bits; mon1 (D_o) among
+# the odd bits. mon2 and mon3 (E_e, E_o at +dlev) decide sign(v - dlev) and are not judged here.
+MON_GROUPS = (("even", (0, 4), 0), ("odd", (1,), 1))
+
+
+def mon_figures(dat, vdd):
+    """Lines for the lane's output: the data monitors' best (lag, bit) against d, sampled at the
+    falling edge of ck312 after each rising one (mid-word: mon is captured on ck312)."""
+    names = [f"v(d{j})" for j in range(32)] + ["v(ck312)"] + [f"v(mon{k})" for k in range(5)]
+    w = measure.read_wrdata(dat, names)
+    t = w["time"]
+    t_words, words = measure.recover_words(t, [w[f"v(d{j})"] for j in range(32)], w["v(ck312)"],
+                                           vdd / 2)
+    falls = measure.crossings(t, w["v(ck312)"], vdd / 2, rising=False)
+    idx = np.searchsorted(falls, t_words)
+    ok = idx < len(falls)
+    t_words, words, t_mon = t_words[ok], words[ok], falls[idx[ok]]
+    out = []
+    for name, ks, parity in MON_GROUPS:
+        mons = [(np.interp(t_mon, t, w[f"v(mon{k})"]) > vdd / 2).astype(int) for k in ks]
+        a = measure.mon_alignment(words, mons, SETTLE_WORDS, parity)
+        out.append(f"mon_{name}_mismatches = {a['mismatches']}")
+        out.append(f"# mon_{name} (mon{', mon'.join(map(str, ks))}): bit {a['bit']} of d, "
+                   f"leading d by {a['lag']} words; {a['mismatches']} of {a['compared']} bits "
+                   f"disagree, next best (lag, bit) {a['next_mismatches']} of {a['next_compared']}")
+    return out
+
+
 def lane_figures(dat, sent, vcc, vdd, t_stop):
     """measure.lane_figures on this bench's settings; it too fails on a table short of t_stop."""
     return measure.lane_figures(dat, sent, vcc=vcc, vdd=vdd, ui=UI, settle_words=SETTLE_WORDS,
@@ -473,6 +509,7 @@ def run_lane(env, use_pipeline=True, importer=None):
     res = lane_figures(run / "lane.dat", sent, s["vcc"], s["vdd"], t_stop)
     out = [f"{k} = {res[k]:.6g}" for k in
            ["bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"]]
+    out += mon_figures(run / "lane.dat", s["vdd"])
     closed = False
     if "model_eye_mv" in chosen:
         out.append(f"# model_eye_mv: {chosen['model_eye_mv']:.6g}, train_fail: {chosen['train_fail']}")

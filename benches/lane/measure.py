@@ -455,3 +455,39 @@ def lane_figures(path, sent, vcc, vdd, ui, settle_words, bit_rate, min_bits=128,
     return dict(bit_errors=a.errors, bits_checked=a.compared, eye_height_mv=worst.height_mv,
                 eye_width_ui=worst.width_ui, energy_pj_per_bit=energy, eyes=eyes,
                 window_s=(t_start, t_end), **info)
+
+
+def mon_alignment(words, mons, skip_words, parity, lags=range(-4, 5)):
+    """Which bit of which word of d the monitors `mons` carry (a list of arrays, each a monitor's
+    output sampled once a word, 0/1, m as in words; monitors that decide the same bit, such as
+    D_e's and the spare's at spare_pos 0, are searched together). Every lag in lags and every
+    bit j of the given parity (0: even bits, the even half; 1: odd) is tried, over the words
+    from skip_words on where both exist. Returns a dict: lag, bit, mismatches and compared (bits,
+    all monitors together) at the best (lag, bit); next_mismatches / next_compared, the best of
+    any other (lag, bit), which shows whether the best is unique (about half disagree for a
+    random pattern). lag is mon_lag_words: the bit that the monitors carry at word m comes out
+    in d at word m + lag."""
+    words = np.asarray(words)
+    mons = [np.asarray(m).astype(int) for m in mons]
+    if words.ndim != 2 or not mons or any(len(m) != len(words) for m in mons):
+        raise MeasureError(f"monitor samples {[len(m) for m in mons]} for {len(words)} words")
+    if any(set(np.unique(m)) - {0, 1} for m in mons):
+        raise MeasureError("monitor samples must be 0 or 1")
+    if parity not in (0, 1):
+        raise MeasureError(f"parity {parity!r}: 0 or 1")
+    rows = []
+    for lag in lags:
+        m0 = max(skip_words, skip_words - lag)
+        m1 = min(len(words), len(words) - lag)
+        if m1 - m0 < 4:
+            continue
+        for j in range(parity, words.shape[1], 2):
+            mis = sum(int(np.sum(m[m0:m1] != words[m0 + lag:m1 + lag, j])) for m in mons)
+            n = len(mons) * (m1 - m0)
+            rows.append((mis / n, mis, n, lag, j))
+    if len(rows) < 2:
+        raise MeasureError("too few words to align the monitors")
+    rows.sort()
+    best, nxt = rows[0], rows[1]
+    return dict(lag=best[3], bit=best[4], mismatches=best[1], compared=best[2],
+                next_mismatches=nxt[1], next_compared=nxt[2])
