@@ -386,14 +386,9 @@ def last_reference_time(text):
 def run_ngspice(deck, log, progress, t_stop, poll_s=20.0):
     """ngspice -b DECK into LOG; a line in PROGRESS every poll_s with the simulated time."""
     t0 = time.time()
-    # ngspice writes its "Reference value : t" lines to a block-buffered stdout when that is a
-    # file: on the lane the first block filled after the whole run, so the progress log never
-    # showed the simulated time. stdbuf (coreutils) runs it unbuffered.
-    if shutil.which("stdbuf") is None:
-        raise LaneError("stdbuf (coreutils) is not on PATH: the lane's progress needs it")
     with open(log, "w") as fh, open(progress, "a") as pr:
-        proc = subprocess.Popen(["stdbuf", "-o0", "-e0", "ngspice", "-b", str(deck)],
-                                cwd=deck.parent, stdout=fh, stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=fh,
+                                stderr=subprocess.STDOUT)
         while True:
             try:
                 rc = proc.wait(timeout=poll_s)
