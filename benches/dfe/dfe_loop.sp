@@ -11,14 +11,18 @@ dfe_loop: the direct-feedback tap-1 loop of dfe_half, D_o -> tap_sel e -> dfe_su
 * CTLE's load); summer o's input toggles every 200 ps so that D_o decides +20 / -20 mV alternately,
 * its transitions reaching D_o's latch input half a UI (50 ps) before each D_o decision, as a bit
 * boundary does when the clock samples the eye's centre. Its
-* amplitude is set from summer o's DC gain to D_o's latch input (first op) and printed as measured
-* at D_o's sampling instant (do_input_mv).
-* The measurement (benches/dfe/loop_measure.py, run as post) reads loop.txt: from each falling 50 %
+* amplitude is set from summer o's DC gain to D_o's latch input (the start's, self-heating off)
+* and printed as measured at D_o's sampling instant (do_input_mv).
+* Run by benches/dfe/dfe_loop.py (a command bench: this deck has no operating point of its own
+* with the second-cut latches; the script solves it in partitions and holds it by .ic, see
+* docs/notes/dfe_loop-partitioned-start.md). It adds the corner's header and the cells.
+* The measurement (benches/dfe/loop_measure.py, called by dfe_loop.py) reads loop.txt: from each falling 50 %
 * crossing of D_o's clock at its pins to the last instant, before D_e samples 100 ps later, at which
 * D_e's latch input (behind lat_in1) is outside 5 % of its tap-1 step around the value a held
 * decision of that sign settles to (from the two clock stops).
-* Schematic, signoff sim signoff/crestrx_dfe.toml dfe_loop: tap1_loop_ps 45.7 tt, 48.8 slow, 37.5 fast;
-* about 8 minutes of one core a corner.
+* Schematic, signoff sim signoff/crestrx_dfe.toml dfe_loop (0f28584, older latch cells, deck bench):
+* tap1_loop_ps 45.7 tt, 48.8 slow, 37.5 fast. On c63699c's cells (command bench, 2026-12-19):
+* FIGURES_HERE; about 10 minutes of one core a corner.
 .include $ROOT/spice/slicers.sp
 .param tdel=100p
 Vvcc vcc 0 {vcc}
@@ -80,7 +84,7 @@ Rinep cme ine_p 200
 Rinen cme ine_n 200
 Vsq sq 0 pulse(-1 1 {tdel+40p} 30p 30p 170p 400p)
 Rsq sq 0 1k
-* the amplitude is the voltage of Vamp (set by the control section with alter)
+* the amplitude is the voltage of Vamp (dfe_loop.py writes it from summer o's DC gain at the start)
 Vamp ampx 0 0.04
 Bop inos_p 0 V = {vcc-0.2} + 0.5*v(ampx)*v(sq)
 Bon inos_n 0 V = {vcc-0.2} - 0.5*v(ampx)*v(sq)
@@ -115,12 +119,8 @@ Cdon do_n 0 20f
 set num_threads=1
 * gear: the trapezoidal rule crawled at the fast corner (docs/notes/dfe_loop-fast-trapezoidal-stall.md)
 option reltol=1e-4 method=gear
-* summer o's DC gain to D_o's latch input sets the input amplitude (sq = -1 at the operating point)
-op
-let g_o = -(v(xho.ld_p) - v(xho.ld_n))/0.04
-let amp_new = 0.0222/g_o
-echo "gain_o_dc = $&g_o"
-alter Vamp dc = $&amp_new
+* no op here: benches/dfe/dfe_loop.py solves the start, sets Vamp from summer o's DC gain and
+* holds the start's nodes by .ic for this transient's operating point
 tran 0.25p 2.5n
 let vck = v(cka_p) - v(cka_n)
 let vde = v(xhe.ld_p) - v(xhe.ld_n)

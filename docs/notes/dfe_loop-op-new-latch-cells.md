@@ -14,3 +14,7 @@ spare on cml_latch_sel, clk_buf at a balanced clock).
 
 **Fix.** Open: for the latch cells' owner, with this bench as the check
 (`tools/rundeck.sh benches/dfe/dfe_loop.sp tt DIR`, about a minute to the operating point).
+
+**Update (2026-12-19, c63699c).** The deck still has no operating point with the current cells,
+with self-heating on or off; the bench is now a command bench with a partitioned start
+(docs/notes/dfe_loop-partitioned-start.md), which runs at tt, slow and fast.
