@@ -22,7 +22,8 @@ dfe_loop: the direct-feedback tap-1 loop of dfe_half, D_o -> tap_sel e -> dfe_su
 * decision of that sign settles to (from the two clock stops).
 * Schematic, signoff sim signoff/crestrx_dfe.toml dfe_loop (0f28584, older latch cells, deck bench):
 * tap1_loop_ps 45.7 tt, 48.8 slow, 37.5 fast. On c63699c's cells (command bench, 2026-12-19):
-* FIGURES_HERE; about 10 minutes of one core a corner.
+* tap1_loop_ps 68.4 tt, 85.3 slow (over the 80 ps limit), 53.5 fast; about 8 minutes of one core
+* a corner (docs/notes/dfe_loop-slow-over-limit.md).
 .include $ROOT/spice/slicers.sp
 .param tdel=100p
 Vvcc vcc 0 {vcc}

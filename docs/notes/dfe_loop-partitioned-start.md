@@ -32,3 +32,11 @@ self-heating on, ideal bias sources, no rshunt) with all 818 nodes held by `.ic`
 at p x rth) for its transient operating point, released at t = 0. The input amplitude comes from
 summer o's DC gain in a first pass over the clock and half o (self-heating off; printed as
 start_gain_o_dc); do_input_mv is what D_o resolved in the run. The figures come from the run.
+
+**Runs (2026-12-19, schematic, commit with this note).** `signoff sim signoff/crestrx_dfe.toml
+dfe_loop --corner C --out build/signoff/dfe1_C`: every partition converged in seconds at tt,
+slow and fast; the held transient operating point converged at once (dynamic gmin stepping)
+with self-heating on and no NaN message; the whole run took 385 to 432 s a corner. tap1_loop_ps
+68.4 tt, 85.3 slow (over the limit: docs/notes/dfe_loop-slow-over-limit.md), 53.5 fast. The
+start's own choices barely move the figure: a tt run whose start had the Norton resistors but
+no rshunt gave 68.60 ps against 68.44.
