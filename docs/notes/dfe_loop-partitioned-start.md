@@ -40,3 +40,5 @@ with self-heating on and no NaN message; the whole run took 385 to 432 s a corne
 68.4 tt, 85.3 slow (over the limit: docs/notes/dfe_loop-slow-over-limit.md), 53.5 fast. The
 start's own choices barely move the figure: a tt run whose start had the Norton resistors but
 no rshunt gave 68.60 ps against 68.44.
+`signoff run signoff/crestrx_dfe.toml -j 2` (13:04 to 13:19 UTC) gave the same three values to
+the last printed digit (68.4406 / 85.2839 / 53.4503 ps).
