@@ -455,14 +455,18 @@ def mon_figures(dat, vdd):
     idx = np.searchsorted(falls, t_words)
     ok = idx < len(falls)
     t_words, words, t_mon = t_words[ok], words[ok], falls[idx[ok]]
-    out = []
+    out, lags = [], range(-4, 5)
     for name, ks, parity in MON_GROUPS:
         mons = [(np.interp(t_mon, t, w[f"v(mon{k})"]) > vdd / 2).astype(int) for k in ks]
-        a = measure.mon_alignment(words, mons, SETTLE_WORDS, parity)
+        a = measure.mon_alignment(words, mons, SETTLE_WORDS, parity, lags=lags)
+        unique = a["next_mismatches"] > a["mismatches"]
         out.append(f"mon_{name}_mismatches = {a['mismatches']}")
         out.append(f"# mon_{name} (mon{', mon'.join(map(str, ks))}): bit {a['bit']} of d, "
                    f"leading d by {a['lag']} words; {a['mismatches']} of {a['compared']} bits "
-                   f"disagree, next best (lag, bit) {a['next_mismatches']} of {a['next_compared']}")
+                   f"disagree, next best (lag, bit) {a['next_mismatches']} of {a['next_compared']}"
+                   + ("" if unique else " (not unique: too few words)"))
+        if name == "even" and unique:
+            lags = [a["lag"]]      # the odd monitor is captured on the same ck312 edge
     return out
 
 

@@ -28,6 +28,8 @@ import re
 import subprocess
 from pathlib import Path
 
+ALWAYS_BIAS = ("xbias",)
+
 # Partitions in signal order: (name, instance-name prefixes, lane nets the partition drives).
 # A net shared with an earlier partition and not driven by this one is an input: it is driven
 # by a voltage source at the earlier solution. Feedback from a later partition (the spare's
@@ -48,6 +50,11 @@ PARTITIONS = (
     ("spare", ("xsp",), ("qs_p", "qs_n", "q2s_p", "q2s_n")),
     ("monitor", ("xmon",), ()),
     ("demux", ("xdmx", "xc2c"), ()),
+    # last, the bias block alone with every output at its load's solved voltage: the inner
+    # (cascode) nodes of its output mirrors, which the other partitions leave unloaded but for
+    # their own outputs; held, they leave the lane's own operating point only the devices'
+    # internal nodes and the deserialiser to solve
+    ("bias", ALWAYS_BIAS, ()),
 )
 # Inputs that come from a later partition: the odd half's decision into the even half's tap 1,
 # data_sel's outputs into both halves' tap 2, the spare's outputs into the tap and data
@@ -55,7 +62,7 @@ PARTITIONS = (
 # vcc, equal on both pins; the lane's transient resolves the loop from there.
 GUESS_BELOW_VCC = {n: 0.12 for n in ("qdo_p", "qdo_n", "de_p", "de_n", "do_p", "do_n",
                                       "qs_p", "qs_n", "q2s_p", "q2s_n")}
-ALWAYS = ("xbias",)                 # in every partition: the current references
+ALWAYS = ALWAYS_BIAS                # in every partition: the current references
 # The bias block's output mirrors (bias_out8 in spice/bias.sp): in each partition only the
 # outputs into its own blocks are loaded, so their inner (cascode) nodes are left to the lane's
 # own start; their outputs, the blocks' ib pins, are held at the partition that loads them.
@@ -127,7 +134,7 @@ def _member(inst, prefixes):
 def check_partitions(insts):
     """Every lane instance is in exactly one partition, in ALWAYS or in FREE."""
     for inst in insts:
-        owners = [n for n, pre, _ in PARTITIONS if _member(inst, pre)]
+        owners = [n for n, pre, _ in PARTITIONS if _member(inst, pre) and n != "bias"]
         owners += ["always"] if _member(inst, ALWAYS) else []
         owners += ["free"] if _member(inst, FREE) else []
         if len(owners) != 1:
