@@ -109,7 +109,7 @@ def _log(npairs=1, pos=("de", "ee", "s")):
     for j in range(npairs):
         lines.append(f"TRIM {j} 0 0 3 {len(pos)} " + " ".join("1" for _ in pos))
         lines.append(f"LSBC {j} " + " ".join("2" for _ in pos))
-        for tag in ("CAL", "OPR", "OPD", "OPL") + (("OPF",) if j else ()):
+        for tag in ("CAL", "OPR", "OPD", "OPL") + (("OPF",) if j else ("ST0", "ST1")):
             lines.append(f"{tag} {j} " + " ".join("0.001" for _ in range(4 + len(pos))))
     return "\n".join(lines) + "\nEND\n"
 
@@ -140,3 +140,167 @@ def test_search_log_keeps_the_first_decision_at_a_code():
     assert seen == {0: 1, 1: 0}
     code, _ = measure.sign_sign_search(lambda c: seen[c], start=0)
     assert code == 1
+
+
+# ---- the start (offset.py: an operating point with self-heating off, in partitions, held by
+# .ic in the bench's own run) ----
+
+def test_start_drift_known_answer_and_missing_record():
+    import offset
+    n = len(offset.POS)
+    log = _log()
+    # the settle's two readings: d_ee moves by -0.3 mV, the summer by 0.1 mV: 0.3 is the worst
+    vals0 = ["0.001"] * (4 + n)
+    vals1 = list(vals0)
+    vals1[0] = "0.0011"                                   # dse
+    vals1[2 + offset.POS.index("ee")] = "0.0007"          # d_ee
+    log = log.replace("ST0 0 " + " ".join(vals0), "ST0 0 " + " ".join(vals0))
+    log = log.replace("ST1 0 " + " ".join(vals0), "ST1 0 " + " ".join(vals1))
+    rec = offset.parse_log(log, 1)
+    assert abs(offset.start_drift(rec) - 0.3e-3) < 1e-12
+    # both orders: the same magnitude when the two readings are swapped
+    rec[("ST0", 0)], rec[("ST1", 0)] = rec[("ST1", 0)], rec[("ST0", 0)]
+    assert abs(offset.start_drift(rec) - 0.3e-3) < 1e-12
+    with pytest.raises(measure.MeasureError):
+        offset.parse_log("\n".join(l for l in _log().splitlines() if not l.startswith("ST1")), 1)
+
+
+def test_bench_deck_holds_the_start_and_settles_before_pair_0(tmp_path):
+    import offset
+    offset.write_deck(tmp_path, "/h/real.spice", "/n/cells.spice", [".ic v(a)=1"])
+    deck = (tmp_path / "offset.sp").read_text()
+    assert ".include /h/real.spice" in deck and "noheat" not in deck and "\nop\n" not in deck
+    assert deck.index(".ic v(a)=1") < deck.index(".control") < deck.index("\ntran ")
+    first_stop = float(deck.split("\nlet tnow = ")[2].split()[0])       # the first after "= 0"
+    assert abs(first_stop - (offset.SETTLE_START - offset.SETTLE_CHECK)) < 1e-15
+    assert offset.SETTLE_START >= 5 * 12e-9                 # five of the ~12 ns thermal settling
+    assert deck.index('echo "ST0 0') < deck.index('echo "ST1 0') < deck.index("pair 0: tap1")
+
+
+def test_start_deck_no_self_heating_op_and_prints(tmp_path):
+    import offset
+    offset.start_deck(tmp_path / "s.sp", tmp_path / "header_noheat.spice", "/n/cells.spice",
+                      ["v1 a 0 1"], ["xa.xq1"], tmp_path / "s.raw")
+    st = (tmp_path / "s.sp").read_text()
+    assert f".include {tmp_path / 'header_noheat.spice'}" in st
+    assert "\nop\n" in st and "tran" not in st and f"write {tmp_path / 's.raw'}" in st
+    assert "print @q.xa.xq1.qnpn13g2[p]" in st and "print @xa.xq1:npn13g2_nx_vbic[rth]" in st
+    assert "\nv1 a 0 1\n" in st
+
+
+def test_instances_sources_and_bench_nets_of_the_bench():
+    import offset
+    part = offset.netlist_part()
+    inst = offset.top_instances(part)
+    assert inst["xhe"] == "dfe_half" and inst["xee"] == "slicer_e"
+    assert inst["xsp"] == "slicer_s" and inst["xre"] == "cm_replica"
+    src = offset.source_nodes(part)
+    assert {"vcc", "vdd", "vss", "ckh0", "b_cal", "x_cal", "dse"} <= src
+    assert not {"ckh", "cal0", "cme", "se_p", "qee_p"} & src
+    bench = offset.bench_nets(part)
+    assert {"ckh", "cal0", "ine_p", "t1_0", "ib11", "fe_p"} <= bench
+    # the circuit's own nets are not the bench's (the probes that read them are left out)
+    assert not {"cme", "se_p", "se_n", "qee_p", "lee_p", "qs_p"} & bench
+
+
+def test_flatten_known_answer_and_bad_input():
+    import offset
+    text = """* a level
+.subckt pair a b c
+xu a m
++ b cell_u k=2
+xv m c cell_v
+.ends pair
+"""
+    ports, body = offset.subckt_body(text, "pair")
+    assert ports == ["a", "b", "c"] and len(body) == 2
+    out = offset.flatten(["v1 n1 0 1", "xp n1 n2 n3 pair", "xq n3 0 other"], "xp", ports, body)
+    # ports to the instance's nets, internal nets and instance names under xp., params kept
+    assert out == ["v1 n1 0 1", "xp.xu n1 xp.m n2 cell_u k=2", "xp.xv xp.m n3 cell_v", "xq n3 0 other"]
+    with pytest.raises(offset.lane_start.StartError):
+        offset.flatten(["xp n1 n2 pair"], "xp", ports, body)          # a port missing
+    with pytest.raises(offset.lane_start.StartError):
+        offset.flatten(["xq n1 n2 n3 pair"], "xp", ports, body)       # no such instance
+    with pytest.raises(offset.lane_start.StartError):
+        offset.subckt_body(".subckt s a\nr1 a 0 1k\n.ends\n", "s")  # not an instance
+    with pytest.raises(offset.lane_start.StartError):
+        offset.subckt_body(text, "nope")
+
+
+def test_flat_bench_keeps_the_hierarchical_names():
+    import offset
+    flat = offset.flat_part()
+    lines = {l.split()[0]: l for l in flat if l.split()}
+    assert "xhe" not in lines and "xsp" not in lines and "xhe.xd" not in lines
+    assert lines["xhe.xd.xl1"].split()[1:3] == ["xhe.ld_p", "xhe.ld_n"]
+    assert lines["xhe.xswe"].split()[5:7] == ["lee_p", "lee_n"]       # the port net, not xhe.le_p
+    assert lines["xsp.xl1"].split()[-1] == "cml_latch_sel"
+    assert set(offset.top_instances(flat)) == set(i for _, pre in offset.PARTS for i in pre
+                                                 if i.split(".")[0] in offset.top_instances(offset.netlist_part()))
+
+
+def test_partition_plan_inputs_in_signal_order():
+    import offset
+    plan = {name: (mine, inputs) for name, mine, inputs in offset.partition_plan(offset.flat_part())}
+    assert list(plan) == ["replica", "summer", "lat_in", "data", "l2", "error", "spare_in", "spare",
+                          "spare_l2"]
+    assert plan["replica"][1] == {}
+    assert plan["summer"][1] == {"qs_p": "guess", "qs_n": "guess"}           # feedback: a guess
+    assert plan["lat_in"][1] == {"cme": "replica", "se_p": "summer", "se_n": "summer"}
+    assert plan["data"][1] == {"xhe.ld_p": "lat_in", "xhe.ld_n": "lat_in"}
+    assert plan["error"][1] == {"lee_p": "lat_in", "lee_n": "lat_in"}
+    assert plan["spare_l2"][1] == {"qs_p": "spare", "qs_n": "spare"}         # solved there, not guessed
+    with pytest.raises(offset.lane_start.StartError):                         # an instance left out
+        offset.partition_plan(offset.flat_part(), parts=offset.PARTS[:-1])
+
+
+def test_partition_lines_and_take_nodes():
+    import offset
+    flat = offset.flat_part()
+    body = offset.partition_lines(flat, {"xhe.xswe"}, {"se_p": 2.39, "cme": 2.4})
+    names = [l.split()[0] for l in body if l.split()]
+    assert "xhe.xswe" in names and "xhe.xswd" not in names and "xee" not in names
+    assert not any(n.lower().startswith(("bd", "bcm")) for n in names)      # no probes
+    assert "vstart_se_p se_p_start 0 2.39" in body and "rstart_se_p se_p_start se_p 100" in body
+    assert "Vvcc vcc 0 {vcc}" in body and "Iib11 vdd ib11 100u" in body        # the bench's own
+    vals = {"se_p": 2.39, "lee_p": 2.3, "ib13": 0.5, "xhe.xswe.a": 1.0, "xhe.xswe.xq1.t": 0.0,
+            "xhe.xswd.b": 1.0, "cal2": 0.1}
+    got = offset.take_nodes(vals, {"xhe.xswe"}, {"se_p", "lee_p", "cal2", "cme"}, {"se_p": "x"},
+                            {"cal2": 0.2})
+    # its output and internal node; not its driven input, a net taken before, an HBT's thermal
+    # node, another instance's node or a net it does not touch
+    assert got == {"lee_p": 2.3, "xhe.xswe.a": 1.0}
+
+
+def _raw(values):
+    names = "\n".join(f"\t{k}\t{n}\tvoltage" for k, n in enumerate(values))
+    vals = "\n".join(f" {k}\t{v}" if k else f"0\t{v}" for k, v in enumerate(values.values()))
+    return f"Title: x\nNo. Variables: {len(values)}\nNo. Points: 1\nVariables:\n{names}\nValues:\n{vals}\n"
+
+
+def test_raw_nodes_thermal_rise_and_ic_lines(tmp_path):
+    import offset
+    nodes = {f"v(n{k})": 0.01 * k for k in range(60)}
+    nodes.update({"v(XA.T)": 1.7, "vcc#branch": -0.01, "v(vcc)": 2.5})
+    p = tmp_path / "start.raw"
+    p.write_text(_raw(nodes))
+    vals = offset.node_values(offset.read_raw_op(p))
+    assert vals["n7"] == pytest.approx(0.07) and vals["xa.t"] == pytest.approx(1.7)
+    assert not any("branch" in k for k in vals)
+    with pytest.raises(offset.lane_start.StartError):
+        offset.node_values({"v(n1)": float("nan")})
+    log = "@q.xa.xq1.qnpn13g2[p] = 5.0e-04\n@xa.xq1:npn13g2_nx_vbic[rth] = 1.2e+04\n"
+    rise = offset.lane_start.thermal_rise(log, ["xa.xq1"])
+    assert rise == {"xa.xq1.t": pytest.approx(6.0)}                  # p x rth, not 0 or 12
+    with pytest.raises(offset.lane_start.StartError):
+        offset.lane_start.thermal_rise("", ["xa.xq1"])               # no power printed
+    ics = offset.start_ics(dict(vals, **rise), skip={"vcc"})
+    text = " ".join(ics) + " "
+    assert all(l.startswith(".ic ") and len(l.split()) <= 9 for l in ics)
+    assert "v(n7)=0.07 " in text and "v(xa.xq1.t)=6 " in text and "v(xa.t)=1.7 " in text
+    assert "v(vcc)" not in text
+    with pytest.raises(offset.lane_start.StartError):
+        offset.start_ics({"n1": 1.0}, skip=set())                    # too few nodes
+    p.write_text(_raw(nodes).rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(offset.lane_start.StartError):
+        offset.read_raw_op(p)                                        # a value missing

@@ -10,6 +10,13 @@ spice/dfe_half.sp). One operating point, then ONE transient in which the codes, 
 input are changed by `alter` at pauses (`stop when time > t` / `resume`), so the sample keeps its
 mismatch through the run, and the trim search runs in the session's control loop.
 
+The start (solve_start; docs/notes/offset-bench-operating-point.md): with the kit's self-heating
+on the deck has no reliable operating point. A DC session with self-heating off (the header's
+HBT library with `selft = 0`, the sample's own mismatch) finds only the starting point, in
+partitions (PARTS); the bench's run with the real header (self-heating on) holds every node there
+by .ic, solves its own operating point, releases them at t = 0 and settles for SETTLE_START before
+pair 0. Every figure comes from that run.
+
 Circuit: half e of the lane's slicer section, wired as in spice/crestrx_lane.sp: dfe_half (dfe_sum,
 its two tap_dac, tap_sel, the lat_in1 of D_e and E_e, the data latch with its trim_dac and L2),
 slicer_e (E_e), the spare S (slicer_s, its two-input lat_in listening to summer e) and cm_replica
@@ -41,8 +48,9 @@ Figures (mV, at the slicer input): untrimmed_mv (worst |offset| without trim), r
 fixed_cm_residual_mv (after the trim at the (0, 0) common mode), residual_dither_mv (also at the
 code before the flip, where the logic's search dithers), summer_offset_mv (summer e's output
 differential at zero input and codes 0/0: the dfe_sum pair's own offset, invisible to an auto-zero
-at lat_in), replica_cm_err_mv (worst |replica cm - summer cm| during the searches), trim_lsb_mv,
-search_steps_max, runtime_s (wall). Exits non-zero when ngspice or a measurement fails.
+at lat_in), replica_cm_err_mv (worst |replica cm - summer cm| during the searches), start_drift_mv
+(the largest change of a latch output or the summer's output over the last SETTLE_CHECK of the
+settle after the start, output-referred), trim_lsb_mv, search_steps_max, runtime_s (wall). Exits non-zero when ngspice or a measurement fails.
 """
 import os
 import re
@@ -55,7 +63,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "offset"))
+sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import offset_measure as measure  # noqa: E402
+import start as lane_start  # noqa: E402  (the lane's start: the HBT library without self-heating)
 
 # Positions simulated: the data and the error position of half e and the spare S (listening to
 # summer e). All five (both halves) cost about twice the CPU time, over the run's budget;
@@ -71,6 +81,11 @@ if os.environ.get("CRESTRX_OFFSET_PAIRS"):
     PAIRS = [tuple(int(x) for x in p.split(":")) for p in os.environ["CRESTRX_OFFSET_PAIRS"].split(",")]
 DELTA = 0.006          # summer input step for each position's gain (V)
 G_NOM = 0.42           # the summers' gain (tt), only to centre their outputs at zero
+SETTLE_START = 60e-9   # after the release of the start's .ic at t = 0, before pair 0: the HBTs'
+#                        thermal nodes settle with about 12 ns (the kit's rth x cth and the
+#                        electrothermal loop; hand run of 0 C sample 2: 1.2 mV at a latch output
+#                        at 0.5 ns, 0.04 mV at 40 ns, 0.003 mV from 70 to 99 ns)
+SETTLE_CHECK = 10e-9   # the drift over the last part of SETTLE_START is printed (start_drift_mv)
 SETTLE_PAIR = 1.0e-9   # after a tap-code change and cal high (tap DACs, replica, lat_in)
 SETTLE_STEP = 0.5e-9   # after a trim step (the trim DAC's cascode nodes: 0.8 mV off after 0.3 ns,
 #                        0.06 mV after 0.6 ns, hand run of 100 C sample 1)
@@ -176,7 +191,11 @@ def control_part():
         vecs += [f"c{p}", f"s0{p}", f"dn{p}", f"k{p}", f"f{p}", f"z{p}", f"w{p}"]
     C += [f"let {v} = 0" for v in vecs]
     C.append("save v(dse) v(dso) " + " ".join(f"v(d{p})" for p in POS) + " v(dcme) v(dcmo)")
-    C += ["let tnow = 0.5e-9", "stop when time > $&tnow", "tran 5p 10u 0 20p", "let nl = length(time) - 1"]
+    # the start's .ic are released at t = 0: the state of pair 0 (codes 0, cal low) settles,
+    # thermal nodes too, and is read twice at its end (the drift that is left)
+    C += [f"let tnow = {SETTLE_START - SETTLE_CHECK:g}", "stop when time > $&tnow",
+          "tran 5p 10u 0 20p", "let nl = length(time) - 1"]
+    C += read("ST0", 0) + pause(SETTLE_CHECK) + read("ST1", 0)
     for j, (a, b) in enumerate(PAIRS):
         C.append(f"* ---- pair {j}: tap1 {a}, tap2 {b} ----")
         C += [f"let t1 = {a}", f"let t2 = {b}"]
@@ -245,18 +264,352 @@ def control_part():
     return C
 
 
-def write_deck(run, header, netlist, rshunt=1e9):
-    lines = ["offset bench: slicer offsets before and after the trim at the replica common mode",
-             f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'slicers.sp'}",
-             "* rshunt: a shunt from every node to ground (the operating point with the latches' tail",
-             "* switches and the lat_in level shifters does not converge without it)",
-             f".option rshunt={rshunt:g}"]
+RSHUNT = 1e9   # a 1 Gohm shunt from every node to ground (as the lane's deck has): 2.5 nA at most
+if os.environ.get("CRESTRX_OFFSET_RSHUNT"):      # while designing only
+    RSHUNT = float(os.environ["CRESTRX_OFFSET_RSHUNT"])
+
+
+def deck_head(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}",
+            f".include {ROOT / 'spice' / 'slicers.sp'}",
+            "* rshunt: a shunt from every node to ground (as in the lane's deck)",
+            f".option rshunt={RSHUNT:g}"]
+
+
+def write_deck(run, header, netlist, ics=()):
+    """The bench's deck: the corner's real header (self-heating on), every node held at the
+    start's solution by `ics` (.ic lines) while the transient solves its operating point."""
+    lines = deck_head("offset bench: slicer offsets before and after the trim at the replica common mode",
+                      header, netlist)
     lines += netlist_part()
+    lines += ["* the start's solution (self-heating off, start_deck), held for the operating point only"]
+    lines += list(ics)
     lines += [x.replace("{RUN}", str(run)) for x in control_part()]
     (run / "offset.sp").write_text("\n".join(lines) + "\n")
 
 
-TAGS = ("CAL", "OPR", "OPD", "OPL", "OPF")
+# ---- the start (docs/notes/offset-bench-operating-point.md, benches/lane/start.py) ----
+# With the kit's self-heating on the deck has no reliable operating point (a second NaN in an off
+# HBT's temperature passes ngspice's thermal limiting); with self-heating off the whole deck has
+# one in some samples only, each part of it in all. The start solves the bench's circuit in its
+# t = 0 state (pair 0's codes, cal low, trims 0, input 0) with the header's HBT library at
+# `selft = 0`, in partitions in signal order, each partition's inputs from earlier ones driven by
+# sources behind 100 ohm at their solved values (the spare's outputs into tap_sel, a feedback, at
+# a CML guess). The bench's own run (the real header, self-heating on) holds every node so found
+# by .ic, the thermal nodes at each HBT's rise p x rth, while it solves its own operating point;
+# all are released at t = 0, and every figure comes from that run.
+# The partitions, in signal order, of the bench's circuit with dfe_half and its slicer_d
+# flattened (FLATTEN: the instances keep their hierarchical names, xhe.xsum, xhe.xd.xl1, ...,
+# so that the nodes are those of the bench's own run): the whole dfe_half as one partition had
+# no operating point at 100 C (typical, and 0 C sample 5), the whole slicer_s none at 100 C in
+# three samples of ten; their pieces have.
+FLATTEN = (("xhe", "dfe_half"), ("xho", "dfe_half"), ("xhe.xd", "slicer_d"), ("xho.xd", "slicer_d"),
+           ("xsp", "slicer_s"))
+PARTS = (("replica", ("xre", "xro")),
+         ("summer", ("xhe.xsum", "xhe.xt1", "xhe.xt2", "xhe.xts",
+                     "xho.xsum", "xho.xt1", "xho.xt2", "xho.xts")),
+         ("lat_in", ("xhe.xswd", "xhe.xswe", "xho.xswd", "xho.xswe")),
+         ("data", ("xhe.xd.xl1", "xhe.xd.xtrim", "xho.xd.xl1", "xho.xd.xtrim")),
+         ("l2", ("xhe.xd.xl2", "xho.xd.xl2")),
+         ("error", ("xee", "xeo")),
+         ("spare_in", ("xsp.xsw",)),
+         ("spare", ("xsp.xl1", "xsp.xtrim")),
+         ("spare_l2", ("xsp.xl2",)))
+# feedback from a later partition: net -> (the partition that drives it, guess below vcc): the
+# spare's outputs into tap_sel's fbs input (the off input: sel is low)
+GUESS_BELOW_VCC = {"qs_p": ("spare", 0.12), "qs_n": ("spare", 0.12)}
+PROBES_B = ("bd", "bcm")                            # the control loop's probes: not in the start
+
+
+def joined_lines(lines):
+    """Netlist lines with their `+` continuations joined."""
+    out = []
+    for line in lines:
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def top_instances(lines):
+    """{instance: subckt} of the deck's own X lines (netlist_part)."""
+    out = {}
+    for line in joined_lines(lines):
+        tok = line.split()
+        if tok and tok[0][0] in "xX":
+            out[tok[0].lower()] = [t for t in tok[1:] if "=" not in t][-1].lower()
+    return out
+
+
+def instance_nets(lines):
+    """{instance: set of its nets} of the deck's own X lines."""
+    out = {}
+    for line in joined_lines(lines):
+        tok = line.split()
+        if tok and tok[0][0] in "xX":
+            out[tok[0].lower()] = set(t.lower() for t in [t for t in tok[1:] if "=" not in t][:-1])
+    return out
+
+
+def source_nodes(lines):
+    """Nodes that a bench source (V, E or B) drives directly, the supplies among them."""
+    out = set()
+    for line in joined_lines(lines):
+        tok = line.split()
+        if tok and tok[0][0] in "vVeEbB":
+            out.add(tok[1].lower())
+    return out
+
+
+def bench_nets(lines):
+    """Nets of the bench's own elements (sources, resistors, current sources), its probes left
+    out: the start drives none of them from a partition; each partition has them all."""
+    out = set()
+    for line in joined_lines(lines):
+        tok = line.split()
+        if not tok or tok[0][0] in "xX*." or tok[0].lower().startswith(PROBES_B):
+            continue
+        out |= set(t.lower() for t in tok[1:3])
+        if tok[0][0] in "eE":
+            out |= set(t.lower() for t in tok[3:5])
+    return out
+
+
+def partition_plan(lines, parts=PARTS):
+    """[(name, instances, {input net: source of its value})]: an input is a net of the
+    partition's instances that an earlier partition's instances own (its value from there) or a
+    feedback in GUESS_BELOW_VCC (its value a guess); the bench's own nets are never inputs.
+    Every instance must be in exactly one partition."""
+    nets = instance_nets(lines)
+    bench = bench_nets(lines)
+    placed = [i for _, pre in parts for i in pre if i in nets]
+    if sorted(placed) != sorted(nets) or len(set(placed)) != len(placed):
+        raise lane_start.StartError(f"start: instances {sorted(nets)} not each in one partition")
+    owned, plan = {}, []
+    for name, pre in parts:
+        mine = [i for i in pre if i in nets]
+        if not mine:
+            continue
+        my = set().union(*(nets[i] for i in mine)) - bench
+        inputs = {n: owned[n] for n in sorted(my) if n in owned}
+        inputs.update({n: "guess" for n in sorted(my)
+                       if n not in owned and n in GUESS_BELOW_VCC and GUESS_BELOW_VCC[n][0] != name})
+        for n in my - set(inputs):
+            owned.setdefault(n, name)
+        plan.append((name, mine, inputs))
+    return plan
+
+
+def subckt_body(text, name):
+    """(ports, X lines) of subckt `name` in a SPICE text; only subcircuit instances are
+    expected in it (a hand-written level)."""
+    ports, body, cur = None, [], False
+    for line in joined_lines(text.splitlines()):
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt" and tok[1].lower() == name:
+            ports, cur = [t.lower() for t in tok[2:]], True
+        elif cur and tok[0].lower().startswith(".ends"):
+            break
+        elif cur:
+            if tok[0][0] not in "xX":
+                raise lane_start.StartError(f"subckt {name}: {tok[0]} is not a subcircuit instance")
+            body.append(line)
+    if ports is None or not body:
+        raise lane_start.StartError(f"subckt {name} not found")
+    return ports, body
+
+
+def flatten(lines, inst, ports, body):
+    """The X line of `inst` replaced by its subckt's body: each instance named inst.NAME, each
+    port by the net connected to it, each internal net inst.NET (ngspice's own names)."""
+    out, done = [], False
+    for line in joined_lines(lines):
+        tok = line.split()
+        if not (tok and tok[0].lower() == inst):
+            out.append(line)
+            continue
+        conn = [t.lower() for t in tok[1:] if "=" not in t][:-1]
+        if len(conn) != len(ports):
+            raise lane_start.StartError(f"{inst}: {len(conn)} nets for {len(ports)} ports")
+        net = dict(zip(ports, conn))
+        for b in body:
+            bt = b.split()
+            names = [t for t in bt[1:] if "=" not in t]
+            params = [t for t in bt[1:] if "=" in t]
+            mapped = [net.get(n.lower(), f"{inst}.{n.lower()}") for n in names[:-1]]
+            out.append(" ".join([f"{inst}.{bt[0].lower()}"] + mapped + [names[-1]] + params))
+        done = True
+    if not done:
+        raise lane_start.StartError(f"no instance {inst} to flatten")
+    return out
+
+
+def flat_part(lines=None):
+    """The bench's circuit with the FLATTEN instances flattened (the start's partitions)."""
+    lines = netlist_part() if lines is None else lines
+    texts = (ROOT / "spice" / "dfe_half.sp").read_text() + "\n" + (ROOT / "spice" / "slicers.sp").read_text()
+    present = top_instances(lines)
+    for inst, cell in FLATTEN:
+        if inst.split(".")[0] not in present:
+            continue
+        ports, body = subckt_body(texts, cell)
+        lines = flatten(lines, inst, ports, body)
+    return lines
+
+
+def partition_lines(lines, keep, drive):
+    """The bench's circuit with only the instances in keep, without the probes, and a source
+    behind 100 ohm at the given value on each driven net."""
+    out = []
+    for line in joined_lines(lines):
+        tok = line.split()
+        if tok and tok[0][0] in "xX" and tok[0].lower() not in keep:
+            continue
+        if tok and tok[0].lower().startswith(PROBES_B):
+            continue
+        out.append(line)
+    for n, v in sorted(drive.items()):
+        out += [f"vstart_{n} {n}_start 0 {v:.9g}", f"rstart_{n} {n}_start {n} 100"]
+    return out
+
+
+def hbt_paths(instances, found):
+    """Hierarchical paths (xhe.xsum.xq1, ...) of every npn13G2 under the top instances;
+    found: {subckt: [(instance, subckt or model)]} (lane_start.subckts)."""
+    out = []
+
+    def walk(path, cell):
+        for inst, name in found.get(cell, ()):
+            if name == "npn13g2":
+                out.append(f"{path}.{inst}")
+            elif name.startswith("npn13g2") or name.startswith("pnp"):
+                raise lane_start.StartError(f"{path}.{inst}: HBT {name} is not handled by the start")
+            elif name in found:
+                walk(f"{path}.{inst}", name)
+
+    for inst, cell in instances.items():
+        if cell not in found:
+            raise lane_start.StartError(f"instance {inst}: subckt {cell} not found")
+        walk(inst, cell)
+    return out
+
+
+def start_deck(path, header_noheat, netlist, body, paths, raw):
+    """A start partition's deck: body (partition_lines) with an `op` at self-heating off,
+    written to raw, and each HBT's power and rth printed."""
+    lines = deck_head("offset bench start: operating point with self-heating off", header_noheat,
+                      netlist)
+    lines += list(body)
+    lines += [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {raw}"]
+    lines += lane_start.thermal_prints(paths).splitlines()
+    lines += [".endc", ".end"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_raw_op(path):
+    """Names and values of an ascii raw file of one operating point."""
+    names, values, part = [], [], None
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("Variables:"):
+            part = "vars"
+            continue
+        if line.startswith("Values:"):
+            part = "vals"
+            continue
+        tok = line.split()
+        if part == "vars" and len(tok) >= 3:
+            names.append(tok[1])
+        elif part == "vals" and tok:
+            values.append(float(tok[-1]))
+    if not names or len(names) != len(values):
+        raise lane_start.StartError(f"{path}: {len(names)} names and {len(values)} values")
+    return dict(zip(names, values))
+
+
+def node_values(raw_values):
+    """{node: volts} of a raw operating point: node voltages only, lower case; a non-finite
+    value raises."""
+    out = {}
+    for k, v in raw_values.items():
+        if not (k.startswith("v(") and k.endswith(")")) or "#" in k:
+            continue
+        if not np.isfinite(v):
+            raise lane_start.StartError(f"start: node {k} is {v}")
+        out[k[2:-1].lower()] = v
+    return out
+
+
+def take_nodes(vals, mine, nets_of_mine, inputs, taken):
+    """The nodes a partition contributes to the joined solution: the nets of its instances not
+    driven here and not taken before (the bench's nets from the first partition that loads
+    them), and its instances' internal nodes but the HBTs' own t and s1."""
+    out = {}
+    for node, v in vals.items():
+        if node in nets_of_mine:
+            if node not in inputs and node not in taken:
+                out[node] = v
+        elif any(node.startswith(i + ".") for i in mine) and not lane_start.hbt_internal(node):
+            out[node] = v
+    return out
+
+
+def start_ics(joined, skip):
+    """.ic lines of the joined solution, the nodes in skip (set by their own sources) left out."""
+    held = {k: v for k, v in joined.items() if k not in skip}
+    if len(held) < 50:
+        raise lane_start.StartError(f"start: only {len(held)} nodes in the solution")
+    return lane_start.ic_lines(held)
+
+
+def solve_start(run, header, netlist, env):
+    """Solve the start's partitions in order; returns the .ic lines and the number of HBTs
+    (raises StartError when a partition finds no operating point: the bench's failure). The
+    start has the sample's own mismatch (the header's sections and seed) at self-heating off."""
+    noheat = lane_start.no_selfheat_header(header, run)
+    part = flat_part()
+    found = lane_start.subckts("\n".join(deck_head("", header, netlist)),
+                               os.environ.get("PDK_ROOT", "/nonexistent"))
+    insts, nets = top_instances(part), instance_nets(part)
+    joined, solved, report, nhbt = {}, {}, [], 0
+    vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
+    for name, mine, inputs in partition_plan(part):
+        drive = {n: (solved[n] if src != "guess" else vcc - GUESS_BELOW_VCC[n][1]) for n, src in inputs.items()}
+        paths = hbt_paths({i: insts[i] for i in mine}, found)
+        nhbt += len(paths)
+        raw = run / f"start_{name}.raw"
+        if raw.exists():
+            raw.unlink()
+        deck = run / f"start_{name}.sp"
+        start_deck(deck, noheat, netlist, partition_lines(part, set(mine), drive), paths, raw)
+        with open(run / f"start_{name}.log", "w") as fh:
+            r = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=fh,
+                               stderr=subprocess.STDOUT, env=env)
+        text = (run / f"start_{name}.log").read_text(errors="replace")
+        if (r.returncode != 0 or not raw.exists() or "singular matrix" in text
+                or re.search(r"^\s*Error", text, re.M)):
+            raise lane_start.StartError(f"start: partition {name} found no operating point with "
+                                        f"self-heating off, see {run / f'start_{name}.log'}")
+        vals = node_values(read_raw_op(raw))
+        mynets = set().union(*(nets[i] for i in mine))
+        got = take_nodes(vals, set(mine), mynets, inputs, joined)
+        rise = lane_start.thermal_rise(text, paths)
+        joined.update(got)
+        joined.update(rise)
+        solved.update({n: v for n, v in got.items() if n in mynets})
+        report.append(f"{name}: {len(mine)} instances, {len(drive)} inputs driven "
+                      f"({', '.join(f'{n} {v:.4f}' for n, v in drive.items()) or 'none'}), "
+                      f"{len(got)} nodes, hottest HBT {max(rise.values(), default=0):.1f} K")
+    missing = sorted(n for n in set().union(*nets.values()) - set(joined) - source_nodes(part))
+    if missing:
+        raise lane_start.StartError(f"start: no value for nets {missing[:5]}")
+    (run / "start.txt").write_text("\n".join(report) + "\n")
+    return start_ics(joined, source_nodes(part)), nhbt
+
+
+TAGS = ("CAL", "OPR", "OPD", "OPL", "OPF", "ST0", "ST1")
 
 
 def parse_log(text, npairs):
@@ -294,7 +647,7 @@ def parse_log(text, npairs):
             rec[("LSBC", int(f[1]))] = {p: int(round(float(x))) for p, x in zip(POS, f[2:])}
     for j in range(npairs):
         for t in ("TRIM", "LSBC") + TAGS:
-            if t == "OPF" and j == 0:
+            if (t == "OPF" and j == 0) or (t in ("ST0", "ST1") and j > 0):
                 continue
             if (t, j) not in rec:
                 raise measure.MeasureError(f"offset.log: no {t} record for pair {j}")
@@ -333,24 +686,30 @@ def figures(rec, npairs):
     return out
 
 
+def start_drift(rec):
+    """Largest change of a latch output or the summer's output (V, output-referred) over the
+    last SETTLE_CHECK of the settle after the start's release: what is left of its transient."""
+    a, b = rec[("ST0", 0)], rec[("ST1", 0)]
+    keys = ["dse"] + [f"d{p}" for p in POS]
+    return measure.worst_abs([b[k] - a[k] for k in keys])
+
+
 def main():
     t0 = time.time()
     run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "offset"))
     run.mkdir(parents=True, exist_ok=True)
     log, err = run / "offset.log", run / "offset.err"
-    # The operating point is fragile (docs/notes/offset-bench-operating-point.md): a 10 Mohm shunt
-    # on every node (at most 0.25 uA a node: under 0.1 mV on the slicers' 250 ohm outputs) and,
-    # when that does not converge, 100 Mohm and then 1 Gohm.
-    for rshunt in (1e7, 1e8, 1e9):
-        write_deck(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], rshunt)
-        # ngspice's own notes ("condition met" at every pause) go to stderr, apart from the echoes
-        with open(log, "w") as fo, open(err, "w") as fe:
-            # the kit's .spiceinit builds its OSDI paths from $PDK (this machine exports sky130A)
-            env = dict(os.environ, PDK="ihp-sg13g2")
-            r = subprocess.run(["ngspice", "-b", str(run / "offset.sp")], cwd=run, stdout=fo, stderr=fe, env=env)
-        if "operating point could not be simulated" not in log.read_text(errors="replace") + err.read_text(errors="replace"):
-            break
-        print(f"# no operating point with rshunt = {rshunt:g} ohm: run again with a smaller shunt")
+    # the kit's .spiceinit builds its OSDI paths from $PDK (this machine exports sky130A)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        ics, nhbt = solve_start(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], env)
+    except lane_start.StartError as e:
+        sys.exit(f"offset: {e}")
+    print(f"# start: {len(ics)} .ic lines, {nhbt} HBTs, {time.time() - t0:.1f} s (start.txt, start_*.log)")
+    write_deck(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ics)
+    # ngspice's own notes ("condition met" at every pause) go to stderr, apart from the echoes
+    with open(log, "w") as fo, open(err, "w") as fe:
+        r = subprocess.run(["ngspice", "-b", str(run / "offset.sp")], cwd=run, stdout=fo, stderr=fe, env=env)
     text = log.read_text(errors="replace")
     etext = err.read_text(errors="replace")
     errs = [l for l in (text + "\n" + etext).splitlines() if re.match(r"^\s*Error", l) or "fatal" in l.lower()]
@@ -386,6 +745,7 @@ def main():
     print(f"summer_offset_mv = {mv * measure.worst_abs([rec[('CAL', 0)][k] for k in halves]):.4g}")
     cms = ["dcme", "dcmo"] if "do" in POS else ["dcme"]
     print(f"replica_cm_err_mv = {mv * measure.worst_abs([rec[('CAL', j)][k] for j in range(n) for k in cms]):.4g}")
+    print(f"start_drift_mv = {mv * start_drift(rec):.4g}")
     print(f"trim_lsb_mv = {mv * float(np.mean([fig['lsb'][(0, p)] for p in POS])):.4g}")
     print(f"search_steps_max = {max(rec[('TRIM', j)]['steps'] for j in range(n))}")
     print(f"runtime_s = {time.time() - t0:.4g}")

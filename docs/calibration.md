@@ -87,6 +87,23 @@ and L2; slicer_e E_e; the spare S with its two-input lat_in listening to summer 
 their cm pins). One operating point, then one transient in which codes, cal and the summer input
 are changed by `alter` at pauses, so the sample keeps its mismatch.
 
+The operating point (docs/notes/offset-bench-operating-point.md): with the kit's self-heating on
+the deck has no reliable operating point of its own, so the bench starts as the lane does
+(benches/lane/start.py). **A DC session with self-heating off is used only to find the starting
+point**: the header's HBT library with `selft = 0` in copies of the kit's VBIC cards, with the
+sample's own mismatch sections and seed, solves the circuit in its t = 0 state (pair 0's codes, cal
+low, trims 0) in nine partitions in signal order (replica; summer with its tap DACs and tap_sel;
+the two lat_in1; D_e's latch with its trim DAC; its L2; E_e; S's lat_in; S's latch with its trim
+DAC; its L2), each partition's inputs from earlier ones driven behind 100 ohm at their solved
+values, the spare's outputs into tap_sel (its off input) at a CML guess. **The measurement itself
+is done with the kit's real models, self-heating on, at the sample's mismatch**: the bench's own
+run (signoff's header as it is) holds every node at the start's solution by `.ic`, each HBT's
+thermal node at its rise p x rth, solves its own operating point, releases them all at t = 0 and
+lets the circuit settle for 60 ns in that state before pair 0 (the thermal nodes settle with
+about 12 ns: the electrothermal loop moves a latch's input pair by about 1 K from the start's
+state). The drift left over the last 10 ns of that settle is printed as start_drift_mv (the
+largest change of a latch output or the summer's output differential, output-referred).
+
 For each tap-code pair (0/0, -32/-32, 31/31, -16/15: common modes of 0, 64, 62 and 31 LSB of tap
 current):
 1. cal high on all three (each shorted at the replica cm) and the logic's sign-sign search in the

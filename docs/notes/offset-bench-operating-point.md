@@ -26,3 +26,29 @@ Fix (bench): offset.py starts with 10 Mohm on every node (at most 0.25 uA a node
 the slicers' 250 ohm outputs) and repeats the run with 100 Mohm and then 1 Gohm when the operating
 point fails, and says so in its output; a failed attempt costs about two minutes. Open: the cause
 (which node starts the divergence) is not found.
+
+Met again (2026-12-19, second-cut latch cells of c63699c): with the bench's one operating point
+(self-heating on) the runs printed "The temperature limiting function received NaN", went
+through gmin stepping to "Too many iterations without convergence" and the transient operating
+point; 0 C sample 1 needed the second shunt value, and every attempt costs about two minutes.
+Cause (today's finding for the whole tree, docs/notes/lane-partitioned-start.md): the kit's
+HBTs self-heat, and ngspice repairs a NaN in a device's temperature only once a run; the off
+HBTs of the latches, tail switches and trim DACs make more than one.
+Fix (bench, benches/offset/offset.py): the start of benches/lane/start.py. A DC session with the
+HBT library's self-heating off (`selft = 0` in copies of the kit's VBIC cards, the header's own
+mismatch sections and seed) solves the bench's circuit in its t = 0 state, in nine partitions in
+signal order (dfe_half and the two slicers flattened, with their hierarchical node names); the
+bench's own run, with the real header (self-heating on), holds every node there by `.ic`
+(thermal nodes at p x rth), solves its own operating point and releases them at t = 0; a 60 ns
+settle at that state comes before pair 0. Every figure comes from that run. Seen while fixing:
+- the whole deck with self-heating off converged in 9 of 10 samples at 0 C (sample 5 not) and
+  not at all with a 100 Mohm shunt for sample 1; as one partition, dfe_half had no operating
+  point at 0 C sample 5 nor at 100 C typical, and slicer_s none at 100 C in samples 1, 5 and 10.
+  With the nine partitions all 20 starts (samples 1 to 10 at 0 and 100 C) converged, 4 to 6 s
+  each (build/runs/starts, hand runs of the start alone on signoff's headers).
+- the thermal nodes held at p x rth of the solution without self-heating are not the
+  self-heated state: the electrothermal loop moves a latch's input pair by about 1 K (0 C sample
+  2: E_e's output 1.2 mV off at 0.5 ns, settling with about 12 ns, 0.04 mV at 40 ns, 0.003 mV
+  from 70 to 99 ns; a 100 ns hand run of the held deck). Hence the 60 ns settle, and the bench
+  prints what is left of it over its last 10 ns (start_drift_mv, output-referred).
+- the 1 Gohm shunt of the lane's deck is enough now: no retries with other shunt values.
