@@ -50,8 +50,9 @@ transient with codes changed by `alter`):
 | slow | 2.40 mV | 31 / -32 | 109 .. 165 mV |
 | fast | 1.36 mV | 31 / -32 | 102 .. 148 mV |
 
-With mismatch the offset bench reads 2.2 to 5.7 mV (its `replica_cm_err_mv`, the same difference
-at the codes of its four pairs, read during the searches; two samples at 0 and 100 °C).
+With mismatch the offset bench reads 1.4 to 4.7 mV (its `replica_cm_err_mv`, the same difference
+at the codes of its four pairs, read during the searches; ten samples at 0 and 100 °C, the table
+below).
 
 ## The monitors (cells/mon.sch, five in the lane)
 mon: the CML-to-CMOS stage of cml2cmos, device for device (its delay 116 / 158 / 210 ps fast / tt
@@ -123,47 +124,78 @@ clocked decision (hysteresis, self-heating). A clocked search was tried first an
 40 CPU s per simulated ns (docs/notes/offset-bench-cost.md). D_o, E_o (half o) are left out for the
 run's budget (CRESTRX_OFFSET_ALL=1 adds them while designing).
 
-Figures (`signoff sim signoff/crestrx.toml offset --samples 2`, schematic, typical corner with
-mismatch):
+Figures (`signoff sim signoff/crestrx.toml offset -j 2 --out build/signoff/offh_off`, 2026-12-19
+12:39 to 13:01 UTC, commit 1407dd5 of branch offh on c63699c, schematic, typical corner with the
+kit's mismatch sections, samples 1 to 10 at 0 and 100 °C as the locked rows ask; figures in mV at
+the slicer input but start_drift_mv, output-referred; runtime_s in s, wall, two runs side by side
+under a load of about 7 on 8 cores):
 
-| figure (mV, at the slicer input) | 0 °C, sample 1 / 2 | 100 °C, sample 1 / 2 | row |
-|---|---|---|---|
-| untrimmed_mv (worst offset, trims 0) | 6.37 / 11.40 | 7.45 / 14.55 | offset_untrimmed (reported) |
-| residual_mv (after the trim at the replica cm) | 1.33 / 0.90 | 1.12 / 1.29 | offset_trimmed, at most 6: met |
-| residual_dither_mv (the code before the flip too) | 1.46 / 0.90 | 1.41 / 1.29 | |
-| fixed_cm_residual_mv (trim at the 0/0 cm kept) | 1.00 / 1.07 | 1.61 / 2.48 | offset_fixed_cm (reported) |
-| summer_offset_mv (dfe_sum's own, at codes 0/0) | 2.48 / 1.27 | 2.78 / 1.27 | |
-| replica_cm_err_mv (with mismatch) | 2.21 / 5.69 | 2.38 / 4.93 | |
-| trim_lsb_mv (mean of the three positions) | 1.00 / 0.91 | 1.03 / 0.90 | |
-| search_steps_max | 9 / 14 | 10 / 17 | |
+| temp C | sample | untrimmed_mv | residual_mv | fixed_cm_residual_mv | residual_dither_mv | summer_offset_mv | replica_cm_err_mv | start_drift_mv | trim_lsb_mv | search_steps_max | runtime_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1 | 6.365 | 1.341 | 1.007 | 1.477 | 2.481 | 4.233 | 0.00854 | 0.9953 | 9 | 114.3 |
+| 0 | 2 | 11.37 | 0.8373 | 1.214 | 0.8735 | 1.27 | 4.069 | 0.008 | 0.9166 | 14 | 117.3 |
+| 0 | 3 | 7.489 | 0.9778 | 1.252 | 0.9778 | 8.345 | 4.024 | 0.0197 | 0.9627 | 9 | 119.5 |
+| 0 | 4 | 14.86 | 0.8456 | 1.248 | 0.9266 | 4.334 | 4.727 | 0.0159 | 0.9237 | 20 | 126 |
+| 0 | 5 | 5.74 | 0.8035 | 0.8548 | 0.8044 | 3.253 | 3.737 | 0.00973 | 0.8775 | 8 | 120.9 |
+| 0 | 6 | 5.986 | 1.057 | 0.9327 | 1.057 | 6.475 | 3.025 | 0.0113 | 0.9011 | 8 | 118.6 |
+| 0 | 7 | 5.715 | 1.046 | 1.176 | 1.046 | 3.858 | 1.776 | 0.01351 | 0.9153 | 8 | 113.2 |
+| 0 | 8 | 5.822 | 0.9997 | 1.151 | 0.9997 | 4.964 | 3.241 | 0.0132 | 0.9047 | 8 | 119.3 |
+| 0 | 9 | 5.174 | 0.765 | 1.079 | 0.7775 | 0.0321 | 2.217 | 0.00534 | 0.8787 | 8 | 118.8 |
+| 0 | 10 | 7.046 | 0.832 | 0.959 | 0.8415 | 0.2559 | 2.906 | 0.00426 | 0.9104 | 9 | 122.4 |
+| 100 | 1 | 7.684 | 1.102 | 1.72 | 1.579 | 2.779 | 3.145 | 0.00699 | 1.088 | 10 | 151.5 |
+| 100 | 2 | 14.55 | 0.962 | 2.476 | 0.962 | 1.273 | 2.688 | 0.0066 | 0.9067 | 17 | 160.5 |
+| 100 | 3 | 10.24 | 1.273 | 1.932 | 1.303 | 9.037 | 4.005 | 0.016 | 0.9449 | 11 | 149.9 |
+| 100 | 4 | 17.59 | 1.298 | 1.412 | 1.612 | 4.737 | 3.508 | 0.0131 | 1.007 | 24 | 161.4 |
+| 100 | 5 | 9.424 | 1.5 | 2.038 | 1.5 | 3.587 | 2.851 | 0.00805 | 0.8832 | 10 | 140.3 |
+| 100 | 6 | 6.866 | 1.024 | 1.845 | 1.165 | 6.958 | 4.007 | 0.0094 | 0.9223 | 9 | 130.9 |
+| 100 | 7 | 6.447 | 0.9949 | 1.119 | 0.9949 | 4.395 | 1.412 | 0.0112 | 0.8729 | 9 | 147 |
+| 100 | 8 | 7.982 | 1.226 | 2.73 | 1.602 | 5.466 | 2.327 | 0.0109 | 0.8705 | 10 | 144.9 |
+| 100 | 9 | 7.06 | 1.307 | 1.736 | 1.325 | 0.05557 | 3.532 | 0.00437 | 0.9052 | 9 | 133.7 |
+| 100 | 10 | 10.15 | 0.9823 | 2.166 | 1.54 | 0.3008 | 2.501 | 0.0035 | 0.8705 | 11 | 129.7 |
 
-(signoff sim of 07:48 UTC, build/signoff/crestrx.sim.offset/spec/offset/tt_temp_*_sample_*; the
-100 °C sample 2 run needed the third shunt value for its operating point.) Worst trim code found:
-16 (E_e, 100 °C, sample 2) of +-32. What the figures say: after the trim at the replica cm the
+Rows: offset_trimmed (residual_mv, at most 6): met in all 20 runs, worst 1.50 mV (100 °C, sample
+5); offset_untrimmed (untrimmed_mv, reported): 5.17 to 17.59 mV; offset_fixed_cm
+(fixed_cm_residual_mv, reported): 0.85 to 2.73 mV. Worst trim code found: 23 (D_e, 100 °C, sample
+4) of +-32. Every start converged at once (4.5 to 6.6 s), every run's own operating point with
+the 1 Gohm shunt, no retry.
+
+Against the run on 0f28584's bench (signoff sim of 07:48 UTC, its own operating point with
+self-heating on, samples 1 and 2, residual 1.33 / 0.90 at 0 °C and 1.12 / 1.29 at 100 °C): 1.34 /
+0.84 and 1.10 / 0.96 here; untrimmed 6.37 / 11.40 and 7.45 / 14.55 there, 6.37 / 11.37 and 7.68 /
+14.55 here. The figures of one sample move by up to 0.3 mV between the two (E_e at 0 °C sample 2:
+11.06 here, 10.79 there, where that run needed a 10 Mohm shunt and repaired a NaN temperature);
+the 60 ns settle brings each run to the self-heated state of its own models (start_drift_mv at
+most 0.02 mV over its last 10 ns).
+
+What the figures say: after the trim at the replica cm the
 residual is about one LSB, set by the trim step and the search's stopping code, at every pair;
 trimmed once at the 0/0 common mode, the offset at -32/-32 (the largest tap current, 50 to 55 mV
-lower common mode) moves by 1 to 2.5 mV (D_e at 100 °C sample 2: -2.48 mV against +0.53 with the
-replica), at the other pairs by under 1 mV. Over the common-mode swing that the taps give at this
-cut, this HBT slicer's offset depends only weakly on its common mode (about 2 mV per 50 mV, less
-than the dynamic comparators of the thesis's Figure 5.6), and the replica's own error (2 to 6 mV
-of cm with mismatch) is a tenth of the swing it follows. The replica's benefit is small at this
-cut (worst 1.33 against 2.48 mV) and within the trim step; it grows with a slicer's common-mode
-sensitivity or with the tap range. The bench prints both so that this stays visible.
+lower common mode) moves by up to about 2.5 mV (S at 100 °C sample 8: 2.73 mV with the fixed-cm
+code against 0.89 with the replica), at the other pairs by about 1 mV or less. Over the
+common-mode swing that the taps give at this cut, this HBT slicer's offset depends only weakly on
+its common mode (about 2 mV per 50 mV, less than the dynamic comparators of the thesis's Figure
+5.6), and the replica's own error (1.4 to 4.7 mV of cm with mismatch) is a tenth of the swing it
+follows. The replica's benefit is small at this cut (worst 1.50 against 2.73 mV over the 20 runs)
+and within about two trim steps; it grows with a slicer's common-mode sensitivity or with the tap
+range. The bench prints both so that this stays visible.
 
 - residual_dither_mv: the residual at the code before the flip too, where the logic's search
   dithers (three reversals): the worse of the two codes.
 - The summer's own offset (summer_offset_mv: summer e's output differential at zero input and
   codes 0/0, the dfe_sum pair's mismatch) is invisible to an auto-zero at lat_in: it adds to every
-  position of that summer in operation. It is of the order of the trimmed residual.
+  position of that summer in operation. In the 20 runs above it reads 0.03 to 9.0 mV (samples
+  3 and 6 above 6 mV at both temperatures): larger than the trimmed residual, and not covered by
+  any row (offset_trimmed is the slicer's residual at its own input). Open: what cancels it.
 - The latch's hysteresis is not in these figures. The latches block measures it clocked
   (benches/blocks/latch_hyst.sp): at most 1 mV with L2 and tap_sel as the load after the cell's
   neutralisation (cml_latch's comment; 16 mV before it, docs/notes/cml_latch-hysteresis-kickback-
   and-heating.md). A clocked auto-zero sees the threshold of the held side, so in the worst case
   half the hysteresis adds to the residual: at most 0.5 mV on the figures above.
-- Run time: 84 to 96 s a run (runtime_s, wall time, four runs side by side under a load of about
-  8, so close to the CPU time); a run whose operating point needs a second or third shunt value
-  takes about two minutes more a failed attempt (214 s for 100 °C sample 2). The budget of 90 CPU
-  seconds a run is met only by runs that converge at once.
+- Run time (the table's runs): 113 to 126 s a run at 0 °C, 130 to 161 s at 100 °C (runtime_s,
+  wall, close to CPU time under that load), 44 CPU minutes for the 20 runs of the locked rows:
+  about 5 s of that is the start and, from a hand run of 0 °C sample 2 (61 s without the settle,
+  104 s with it, unloaded), about 40 s the 60 ns settle. A shorter settle (40 ns: 0.04 mV left at
+  a latch output in that hand run) would save about a sixth; not tried under signoff.
 
 ## In the lane (spice/crestrx_lane.sp)
 xcre/xcro (cm_replica, ib33/ib34 and ib35/ib36, fed tap1/tap2 and pd_tap2) drive the cm pins of
