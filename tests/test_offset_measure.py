@@ -175,6 +175,12 @@ def test_bench_deck_holds_the_start_and_settles_before_pair_0(tmp_path):
     assert abs(first_stop - (offset.SETTLE_START - offset.SETTLE_CHECK)) < 1e-15
     assert offset.SETTLE_START >= 5 * 12e-9                 # five of the ~12 ns thermal settling
     assert deck.index('echo "ST0 0') < deck.index('echo "ST1 0') < deck.index("pair 0: tap1")
+    # every pair after a tap-code step waits SETTLE_CODES (thermal), pair 0 only SETTLE_PAIR
+    for j in range(len(offset.PAIRS)):
+        seg = deck.split(f"pair {j}: tap1")[1].split("while step")[0]
+        dt = float(seg.split("let tnow = tnow + ")[1].split()[0])
+        assert abs(dt - (offset.SETTLE_PAIR if j == 0 else offset.SETTLE_CODES)) < 1e-15
+    assert offset.SETTLE_CODES >= 40e-9 and "tran 5p 10u 0 50p" in deck
 
 
 def test_start_deck_no_self_heating_op_and_prints(tmp_path):

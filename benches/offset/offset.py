@@ -86,7 +86,13 @@ SETTLE_START = 60e-9   # after the release of the start's .ic at t = 0, before p
 #                        electrothermal loop; hand run of 0 C sample 2: 1.2 mV at a latch output
 #                        at 0.5 ns, 0.04 mV at 40 ns, 0.003 mV from 70 to 99 ns)
 SETTLE_CHECK = 10e-9   # the drift over the last part of SETTLE_START is printed (start_drift_mv)
-SETTLE_PAIR = 1.0e-9   # after a tap-code change and cal high (tap DACs, replica, lat_in)
+SETTLE_CODES = 60e-9   # after a tap-code step (pairs 1 to 3): the summer's HBTs take a new current
+#                        and settle thermally like the latches (hand runs of 0 C sample 2: with
+#                        1 ns the fixed-cm residuals at -32/-32 read 0.4 to 0.6 mV off and the
+#                        replica cm error 4.07 mV against 2.64 mV settled)
+TMAX = 50e-12          # the transient's largest step: 50 ps gave the figures of 20 ps within
+#                        0.02 mV with these settles (0 C sample 2, half the CPU time); 100 ps did not
+SETTLE_PAIR = 1.0e-9   # after cal high at pair 0 (tap DACs, replica, lat_in) and cal high (tap DACs, replica, lat_in)
 SETTLE_STEP = 0.5e-9   # after a trim step (the trim DAC's cascode nodes: 0.8 mV off after 0.3 ns,
 #                        0.06 mV after 0.6 ns, hand run of 100 C sample 1)
 SETTLE_OP = 1.2e-9     # after cal low (lat_in back on the summer) and the input centred
@@ -194,14 +200,16 @@ def control_part():
     # the start's .ic are released at t = 0: the state of pair 0 (codes 0, cal low) settles,
     # thermal nodes too, and is read twice at its end (the drift that is left)
     C += [f"let tnow = {SETTLE_START - SETTLE_CHECK:g}", "stop when time > $&tnow",
-          "tran 5p 10u 0 20p", "let nl = length(time) - 1"]
+          f"tran 5p 10u 0 {TMAX * 1e12:g}p", "let nl = length(time) - 1"]
     C += read("ST0", 0) + pause(SETTLE_CHECK) + read("ST1", 0)
     for j, (a, b) in enumerate(PAIRS):
         C.append(f"* ---- pair {j}: tap1 {a}, tap2 {b} ----")
         C += [f"let t1 = {a}", f"let t2 = {b}"]
         C += set_code_lines("t1_", "t1") + set_code_lines("t2_", "t2")
         C += ["alter vb_cal dc = 1", "alter vine dc = 0", "alter vino dc = 0"]
-        C += pause(SETTLE_PAIR)
+        # pair 0 follows the start's settle; every other pair follows a tap-code step, whose
+        # thermal transient in the summer must settle too (SETTLE_CODES)
+        C += pause(SETTLE_PAIR if j == 0 else SETTLE_CODES)
         # ---- the logic's trim search on all five at once, at the replica cm ----
         C += [f"let dn{p} = 0" for p in POS]
         C += ["let step = 0", f"while step < {SEARCH_STEPS}"]

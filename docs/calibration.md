@@ -125,7 +125,9 @@ clocked decision (hysteresis, self-heating). A clocked search was tried first an
 run's budget (CRESTRX_OFFSET_ALL=1 adds them while designing).
 
 Figures (`signoff sim signoff/crestrx.toml offset -j 2 --out build/signoff/offh_off`, 2026-12-19
-12:39 to 13:01 UTC, commit 1407dd5 of branch offh on c63699c, schematic, typical corner with the
+12:39 to 13:01 UTC, the bench of commit 1407dd5 of branch offh on c63699c (the first two runs,
+0 °C samples 1 and 2, started before its last edits, to a printed comment and the docstring),
+schematic, typical corner with the
 kit's mismatch sections, samples 1 to 10 at 0 and 100 °C as the locked rows ask; figures in mV at
 the slicer input but start_drift_mv, output-referred; runtime_s in s, wall, two runs side by side
 under a load of about 7 on 8 cores):
