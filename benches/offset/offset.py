@@ -15,7 +15,8 @@ on the deck has no reliable operating point. A DC session with self-heating off 
 HBT library with `selft = 0`, the sample's own mismatch) finds only the starting point, in
 partitions (PARTS); the bench's run with the real header (self-heating on) holds every node there
 by .ic, solves its own operating point, releases them at t = 0 and settles for SETTLE_START before
-pair 0. Every figure comes from that run.
+pair 0. Every figure comes from that run. After each tap-code step the run waits SETTLE_CODES for
+the summer's thermal transient.
 
 Circuit: half e of the lane's slicer section, wired as in spice/crestrx_lane.sp: dfe_half (dfe_sum,
 its two tap_dac, tap_sel, the lat_in1 of D_e and E_e, the data latch with its trim_dac and L2),

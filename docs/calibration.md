@@ -50,9 +50,9 @@ transient with codes changed by `alter`):
 | slow | 2.40 mV | 31 / -32 | 109 .. 165 mV |
 | fast | 1.36 mV | 31 / -32 | 102 .. 148 mV |
 
-With mismatch the offset bench reads 1.4 to 4.7 mV (its `replica_cm_err_mv`, the same difference
-at the codes of its four pairs, read during the searches; ten samples at 0 and 100 °C, the table
-below).
+With mismatch the offset bench reads 0.7 to 3.1 mV (its `replica_cm_err_mv`, the same difference
+at the codes of its four pairs, read at the end of the settles; ten samples at 0 and 100 °C, the
+table below).
 
 ## The monitors (cells/mon.sch, five in the lane)
 mon: the CML-to-CMOS stage of cml2cmos, device for device (its delay 116 / 158 / 210 ps fast / tt
@@ -103,7 +103,12 @@ thermal node at its rise p x rth, solves its own operating point, releases them 
 lets the circuit settle for 60 ns in that state before pair 0 (the thermal nodes settle with
 about 12 ns: the electrothermal loop moves a latch's input pair by about 1 K from the start's
 state). The drift left over the last 10 ns of that settle is printed as start_drift_mv (the
-largest change of a latch output or the summer's output differential, output-referred).
+largest change of a latch output or the summer's output differential, output-referred). The same
+thermal settling follows every tap-code step (the summer's HBTs take a new current): the run
+waits 60 ns after each (with 1 ns, as restored from 0f28584, the fixed-cm residuals at -32/-32 of
+0 °C sample 2 read 0.4 to 0.6 mV off and replica_cm_err_mv 4.07 against 2.64 mV); in the lane the
+codes move slowly against it. The transient's largest step is 50 ps (with these settles within
+0.02 mV of 20 ps, in half the CPU time).
 
 For each tap-code pair (0/0, -32/-32, 31/31, -16/15: common modes of 0, 64, 62 and 31 LSB of tap
 current):
@@ -124,62 +129,59 @@ clocked decision (hysteresis, self-heating). A clocked search was tried first an
 40 CPU s per simulated ns (docs/notes/offset-bench-cost.md). D_o, E_o (half o) are left out for the
 run's budget (CRESTRX_OFFSET_ALL=1 adds them while designing).
 
-Figures (`signoff sim signoff/crestrx.toml offset -j 2 --out build/signoff/offh_off`, 2026-12-19
-12:39 to 13:01 UTC, the bench of commit 1407dd5 of branch offh on c63699c (the first two runs,
-0 °C samples 1 and 2, started before its last edits, to a printed comment and the docstring),
-schematic, typical corner with the
-kit's mismatch sections, samples 1 to 10 at 0 and 100 °C as the locked rows ask; figures in mV at
-the slicer input but start_drift_mv, output-referred; runtime_s in s, wall, two runs side by side
-under a load of about 7 on 8 cores):
+Figures (`signoff sim signoff/crestrx.toml offset -j 2 --out build/signoff/offh_off2`, 2026-12-19
+13:12 to 13:35 UTC, the bench of commit 3c456b7 of branch offh on c63699c, schematic, typical
+corner with the kit's mismatch sections, samples 1 to 10 at 0 and 100 °C as the locked rows ask;
+figures in mV at the slicer input but start_drift_mv, output-referred; runtime_s in s, wall, two
+runs side by side under a load of about 7 on 8 cores):
 
 | temp C | sample | untrimmed_mv | residual_mv | fixed_cm_residual_mv | residual_dither_mv | summer_offset_mv | replica_cm_err_mv | start_drift_mv | trim_lsb_mv | search_steps_max | runtime_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1 | 6.365 | 1.341 | 1.007 | 1.477 | 2.481 | 4.233 | 0.00854 | 0.9953 | 9 | 114.3 |
-| 0 | 2 | 11.37 | 0.8373 | 1.214 | 0.8735 | 1.27 | 4.069 | 0.008 | 0.9166 | 14 | 117.3 |
-| 0 | 3 | 7.489 | 0.9778 | 1.252 | 0.9778 | 8.345 | 4.024 | 0.0197 | 0.9627 | 9 | 119.5 |
-| 0 | 4 | 14.86 | 0.8456 | 1.248 | 0.9266 | 4.334 | 4.727 | 0.0159 | 0.9237 | 20 | 126 |
-| 0 | 5 | 5.74 | 0.8035 | 0.8548 | 0.8044 | 3.253 | 3.737 | 0.00973 | 0.8775 | 8 | 120.9 |
-| 0 | 6 | 5.986 | 1.057 | 0.9327 | 1.057 | 6.475 | 3.025 | 0.0113 | 0.9011 | 8 | 118.6 |
-| 0 | 7 | 5.715 | 1.046 | 1.176 | 1.046 | 3.858 | 1.776 | 0.01351 | 0.9153 | 8 | 113.2 |
-| 0 | 8 | 5.822 | 0.9997 | 1.151 | 0.9997 | 4.964 | 3.241 | 0.0132 | 0.9047 | 8 | 119.3 |
-| 0 | 9 | 5.174 | 0.765 | 1.079 | 0.7775 | 0.0321 | 2.217 | 0.00534 | 0.8787 | 8 | 118.8 |
-| 0 | 10 | 7.046 | 0.832 | 0.959 | 0.8415 | 0.2559 | 2.906 | 0.00426 | 0.9104 | 9 | 122.4 |
-| 100 | 1 | 7.684 | 1.102 | 1.72 | 1.579 | 2.779 | 3.145 | 0.00699 | 1.088 | 10 | 151.5 |
-| 100 | 2 | 14.55 | 0.962 | 2.476 | 0.962 | 1.273 | 2.688 | 0.0066 | 0.9067 | 17 | 160.5 |
-| 100 | 3 | 10.24 | 1.273 | 1.932 | 1.303 | 9.037 | 4.005 | 0.016 | 0.9449 | 11 | 149.9 |
-| 100 | 4 | 17.59 | 1.298 | 1.412 | 1.612 | 4.737 | 3.508 | 0.0131 | 1.007 | 24 | 161.4 |
-| 100 | 5 | 9.424 | 1.5 | 2.038 | 1.5 | 3.587 | 2.851 | 0.00805 | 0.8832 | 10 | 140.3 |
-| 100 | 6 | 6.866 | 1.024 | 1.845 | 1.165 | 6.958 | 4.007 | 0.0094 | 0.9223 | 9 | 130.9 |
-| 100 | 7 | 6.447 | 0.9949 | 1.119 | 0.9949 | 4.395 | 1.412 | 0.0112 | 0.8729 | 9 | 147 |
-| 100 | 8 | 7.982 | 1.226 | 2.73 | 1.602 | 5.466 | 2.327 | 0.0109 | 0.8705 | 10 | 144.9 |
-| 100 | 9 | 7.06 | 1.307 | 1.736 | 1.325 | 0.05557 | 3.532 | 0.00437 | 0.9052 | 9 | 133.7 |
-| 100 | 10 | 10.15 | 0.9823 | 2.166 | 1.54 | 0.3008 | 2.501 | 0.0035 | 0.8705 | 11 | 129.7 |
+| 0 | 1 | 6.365 | 1.257 | 0.9412 | 1.469 | 2.481 | 3.081 | 0.00854 | 0.9881 | 9 | 130.9 |
+| 0 | 2 | 11.39 | 0.8534 | 0.8719 | 0.8747 | 1.27 | 2.637 | 0.008 | 0.9184 | 14 | 134 |
+| 0 | 3 | 7.474 | 0.9559 | 0.7376 | 1.001 | 8.345 | 2.967 | 0.0196 | 0.9612 | 9 | 126.7 |
+| 0 | 4 | 14.87 | 0.9019 | 1.166 | 0.9179 | 4.334 | 2.929 | 0.0159 | 0.9201 | 20 | 131.3 |
+| 0 | 5 | 5.743 | 0.9148 | 0.9142 | 0.9148 | 3.253 | 2.351 | 0.00973 | 0.8791 | 8 | 121.1 |
+| 0 | 6 | 5.948 | 0.9192 | 0.5472 | 0.9192 | 6.475 | 2.182 | 0.0114 | 0.9022 | 8 | 130.6 |
+| 0 | 7 | 5.716 | 1.049 | 1.236 | 1.049 | 3.858 | 1.299 | 0.01351 | 0.9161 | 8 | 125 |
+| 0 | 8 | 5.868 | 1 | 1.163 | 1 | 4.964 | 1.591 | 0.0132 | 0.9109 | 8 | 130.9 |
+| 0 | 9 | 5.07 | 0.7875 | 0.8213 | 0.7875 | 0.03209 | 1.214 | 0.00534 | 0.8792 | 8 | 131.8 |
+| 0 | 10 | 7.011 | 0.9196 | 0.9028 | 0.9196 | 0.2559 | 1.848 | 0.00425 | 0.9101 | 9 | 137.6 |
+| 100 | 1 | 7.503 | 1.101 | 0.8754 | 1.571 | 2.779 | 3.074 | 0.007 | 1.089 | 10 | 158 |
+| 100 | 2 | 14.63 | 0.9638 | 1.068 | 0.9638 | 1.273 | 1.633 | 0.0065 | 0.9171 | 17 | 159.9 |
+| 100 | 3 | 9.643 | 0.8829 | 1.009 | 0.9565 | 9.037 | 1.932 | 0.0161 | 0.9443 | 11 | 128.5 |
+| 100 | 4 | 17.56 | 1.21 | 0.986 | 1.625 | 4.737 | 1.763 | 0.0131 | 1 | 24 | 129 |
+| 100 | 5 | 8.852 | 0.8056 | 0.7403 | 0.9056 | 3.587 | 2.529 | 0.00805 | 0.8915 | 10 | 118.2 |
+| 100 | 6 | 6.864 | 0.6592 | 0.6559 | 0.7189 | 6.958 | 1.52 | 0.0094 | 0.9212 | 9 | 112.8 |
+| 100 | 7 | 6.262 | 0.9967 | 1.172 | 0.9967 | 4.395 | 1.408 | 0.0112 | 0.8726 | 9 | 133.2 |
+| 100 | 8 | 7.491 | 0.7632 | 0.9061 | 0.7632 | 5.466 | 0.7333 | 0.0108 | 0.8778 | 10 | 133.4 |
+| 100 | 9 | 7.04 | 0.8337 | 0.8573 | 0.9014 | 0.05557 | 1.107 | 0.00436 | 0.901 | 9 | 144.6 |
+| 100 | 10 | 9.502 | 0.8148 | 0.8535 | 0.9293 | 0.3008 | 2.26 | 0.0035 | 0.8735 | 11 | 145.2 |
 
-Rows: offset_trimmed (residual_mv, at most 6): met in all 20 runs, worst 1.50 mV (100 °C, sample
-5); offset_untrimmed (untrimmed_mv, reported): 5.17 to 17.59 mV; offset_fixed_cm
-(fixed_cm_residual_mv, reported): 0.85 to 2.73 mV. Worst trim code found: 23 (D_e, 100 °C, sample
-4) of +-32. Every start converged at once (4.5 to 6.6 s), every run's own operating point with
-the 1 Gohm shunt, no retry.
+Rows: offset_trimmed (residual_mv, at most 6): met in all 20 runs, worst 1.26 mV (0 °C, sample
+1); offset_untrimmed (untrimmed_mv, reported): 5.07 to 17.56 mV; offset_fixed_cm
+(fixed_cm_residual_mv, reported): 0.55 to 1.24 mV. Worst trim code found: 23 (D_e, 100 °C, sample
+4) of +-32. Every start converged at once (5.0 to 6.1 s), every run's own operating point with
+the 1 Gohm shunt (no NaN temperature printed in any run), no retry.
 
-Against the run on 0f28584's bench (signoff sim of 07:48 UTC, its own operating point with
-self-heating on, samples 1 and 2, residual 1.33 / 0.90 at 0 °C and 1.12 / 1.29 at 100 °C): 1.34 /
-0.84 and 1.10 / 0.96 here; untrimmed 6.37 / 11.40 and 7.45 / 14.55 there, 6.37 / 11.37 and 7.68 /
-14.55 here. The figures of one sample move by up to 0.3 mV between the two (E_e at 0 °C sample 2:
-11.06 here, 10.79 there, where that run needed a 10 Mohm shunt and repaired a NaN temperature);
-the 60 ns settle brings each run to the self-heated state of its own models (start_drift_mv at
-most 0.02 mV over its last 10 ns).
+An earlier full run of the same 20 (build/signoff/offh_off, 12:39 to 13:01 UTC, commit 1407dd5:
+1 ns after each tap-code step, 20 ps largest step) gave residual_mv 0.77 to 1.50 mV and
+fixed_cm_residual_mv 0.85 to 2.73 mV: its readings at -32/-32 were taken in the summer's thermal
+transient. Against the run on 0f28584's bench (signoff sim of 07:48 UTC, its own operating point
+with self-heating on, samples 1 and 2: residual 1.33 / 0.90 at 0 °C and 1.12 / 1.29 at 100 °C,
+untrimmed 6.37 / 11.40 and 7.45 / 14.55) the untrimmed offsets agree within 0.25 mV (6.37 / 11.39
+and 7.68 / 14.63 here).
 
 What the figures say: after the trim at the replica cm the
-residual is about one LSB, set by the trim step and the search's stopping code, at every pair;
-trimmed once at the 0/0 common mode, the offset at -32/-32 (the largest tap current, 50 to 55 mV
-lower common mode) moves by up to about 2.5 mV (S at 100 °C sample 8: 2.73 mV with the fixed-cm
-code against 0.89 with the replica), at the other pairs by about 1 mV or less. Over the
-common-mode swing that the taps give at this cut, this HBT slicer's offset depends only weakly on
-its common mode (about 2 mV per 50 mV, less than the dynamic comparators of the thesis's Figure
-5.6), and the replica's own error (1.4 to 4.7 mV of cm with mismatch) is a tenth of the swing it
-follows. The replica's benefit is small at this cut (worst 1.50 against 2.73 mV over the 20 runs)
-and within about two trim steps; it grows with a slicer's common-mode sensitivity or with the tap
-range. The bench prints both so that this stays visible.
+residual is about one LSB, set by the trim step and the search's stopping code, at every pair.
+Trimmed once at the 0/0 common mode and settled at each pair, the offset moves by about 1 mV or
+less over the tap codes (worst fixed-cm residual 1.24 mV against 1.26 mV with the replica over the
+20 runs): over the common-mode swing that the taps give at this cut (50 to 55 mV at -32/-32),
+this HBT slicer's offset depends only weakly on its common mode, much less than the dynamic
+comparators of the thesis's Figure 5.6, and the replica's own error (0.7 to 3.1 mV of cm with
+mismatch) is a small part of the swing it follows. At this cut the replica brings no measurable
+benefit (both within about one trim step); it would with a slicer's larger common-mode
+sensitivity or a larger tap range. The bench prints both so that this stays visible.
 
 - residual_dither_mv: the residual at the code before the flip too, where the logic's search
   dithers (three reversals): the worse of the two codes.
@@ -193,11 +195,12 @@ range. The bench prints both so that this stays visible.
   neutralisation (cml_latch's comment; 16 mV before it, docs/notes/cml_latch-hysteresis-kickback-
   and-heating.md). A clocked auto-zero sees the threshold of the held side, so in the worst case
   half the hysteresis adds to the residual: at most 0.5 mV on the figures above.
-- Run time (the table's runs): 113 to 126 s a run at 0 °C, 130 to 161 s at 100 °C (runtime_s,
-  wall, close to CPU time under that load), 44 CPU minutes for the 20 runs of the locked rows:
-  about 5 s of that is the start and, from a hand run of 0 °C sample 2 (61 s without the settle,
-  104 s with it, unloaded), about 40 s the 60 ns settle. A shorter settle (40 ns: 0.04 mV left at
-  a latch output in that hand run) would save about a sixth; not tried under signoff.
+- Run time (the table's runs): 121 to 138 s a run at 0 °C, 113 to 160 s at 100 °C (runtime_s,
+  wall, close to CPU time under that load), 44 CPU minutes for the 20 runs of the locked rows
+  (22.5 minutes of wall time at two runs side by side): about 5 s of each is the start, and the
+  four settles of 60 ns (start and three tap-code steps) most of the rest. A shorter start settle
+  (40 ns: figures within 0.03 mV of 60 ns in a hand run of 0 °C sample 2) would save about 10 %;
+  not tried under signoff.
 
 ## In the lane (spice/crestrx_lane.sp)
 xcre/xcro (cm_replica, ib33/ib34 and ib35/ib36, fed tap1/tap2 and pd_tap2) drive the cm pins of

@@ -52,3 +52,10 @@ settle at that state comes before pair 0. Every figure comes from that run. Seen
   from 70 to 99 ns; a 100 ns hand run of the held deck). Hence the 60 ns settle, and the bench
   prints what is left of it over its last 10 ns (start_drift_mv, output-referred).
 - the 1 Gohm shunt of the lane's deck is enough now: no retries with other shunt values.
+- the same thermal settling follows every tap-code step: the summer's HBTs take a new current.
+  With 1 ns after the step to -32/-32 (the bench as restored) the fixed-cm residuals of 0 C
+  sample 2 read 0.4 to 0.6 mV off and replica_cm_err_mv 4.07 mV against 2.64 mV with 60 ns (hand
+  runs on signoff's header). The bench now waits SETTLE_CODES = 60 ns after each tap-code step;
+  in the lane the codes move slowly against this settling. With these settles a largest step of
+  50 ps gave the figures of 20 ps within 0.02 mV in half the CPU time (100 ps did not: 3 mV off
+  at -32/-32), so the transient runs at 50 ps.
