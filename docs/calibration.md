@@ -50,8 +50,9 @@ transient with codes changed by `alter`):
 | slow | 2.40 mV | 31 / -32 | 109 .. 165 mV |
 | fast | 1.36 mV | 31 / -32 | 102 .. 148 mV |
 
-With mismatch the offset bench reads 2.2 to 5.7 mV (its `replica_cm_err_mv`, the same difference
-at the codes of its four pairs, read during the searches; two samples at 0 and 100 °C).
+With mismatch the offset bench reads 0.7 to 3.1 mV (its `replica_cm_err_mv`, the same difference
+at the codes of its four pairs, read at the end of the settles; ten samples at 0 and 100 °C, the
+table below).
 
 ## The monitors (cells/mon.sch, five in the lane)
 mon: the CML-to-CMOS stage of cml2cmos, device for device (its delay 116 / 158 / 210 ps fast / tt
@@ -87,6 +88,28 @@ and L2; slicer_e E_e; the spare S with its two-input lat_in listening to summer 
 their cm pins). One operating point, then one transient in which codes, cal and the summer input
 are changed by `alter` at pauses, so the sample keeps its mismatch.
 
+The operating point (docs/notes/offset-bench-operating-point.md): with the kit's self-heating on
+the deck has no reliable operating point of its own, so the bench starts as the lane does
+(benches/lane/start.py). **A DC session with self-heating off is used only to find the starting
+point**: the header's HBT library with `selft = 0` in copies of the kit's VBIC cards, with the
+sample's own mismatch sections and seed, solves the circuit in its t = 0 state (pair 0's codes, cal
+low, trims 0) in nine partitions in signal order (replica; summer with its tap DACs and tap_sel;
+the two lat_in1; D_e's latch with its trim DAC; its L2; E_e; S's lat_in; S's latch with its trim
+DAC; its L2), each partition's inputs from earlier ones driven behind 100 ohm at their solved
+values, the spare's outputs into tap_sel (its off input) at a CML guess. **The measurement itself
+is done with the kit's real models, self-heating on, at the sample's mismatch**: the bench's own
+run (signoff's header as it is) holds every node at the start's solution by `.ic`, each HBT's
+thermal node at its rise p x rth, solves its own operating point, releases them all at t = 0 and
+lets the circuit settle for 60 ns in that state before pair 0 (the thermal nodes settle with
+about 12 ns: the electrothermal loop moves a latch's input pair by about 1 K from the start's
+state). The drift left over the last 10 ns of that settle is printed as start_drift_mv (the
+largest change of a latch output or the summer's output differential, output-referred). The same
+thermal settling follows every tap-code step (the summer's HBTs take a new current): the run
+waits 60 ns after each (with 1 ns, as restored from 0f28584, the fixed-cm residuals at -32/-32 of
+0 °C sample 2 read 0.4 to 0.6 mV off and replica_cm_err_mv 4.07 against 2.64 mV); in the lane the
+codes move slowly against it. The transient's largest step is 50 ps (with these settles within
+0.02 mV of 20 ps, in half the CPU time).
+
 For each tap-code pair (0/0, -32/-32, 31/31, -16/15: common modes of 0, 64, 62 and 31 LSB of tap
 current):
 1. cal high on all three (each shorted at the replica cm) and the logic's sign-sign search in the
@@ -106,47 +129,78 @@ clocked decision (hysteresis, self-heating). A clocked search was tried first an
 40 CPU s per simulated ns (docs/notes/offset-bench-cost.md). D_o, E_o (half o) are left out for the
 run's budget (CRESTRX_OFFSET_ALL=1 adds them while designing).
 
-Figures (`signoff sim signoff/crestrx.toml offset --samples 2`, schematic, typical corner with
-mismatch):
+Figures (`signoff sim signoff/crestrx.toml offset -j 2 --out build/signoff/offh_off2`, 2026-12-19
+13:12 to 13:35 UTC, the bench of commit 3c456b7 of branch offh on c63699c, schematic, typical
+corner with the kit's mismatch sections, samples 1 to 10 at 0 and 100 °C as the locked rows ask;
+figures in mV at the slicer input but start_drift_mv, output-referred; runtime_s in s, wall, two
+runs side by side under a load of about 7 on 8 cores):
 
-| figure (mV, at the slicer input) | 0 °C, sample 1 / 2 | 100 °C, sample 1 / 2 | row |
-|---|---|---|---|
-| untrimmed_mv (worst offset, trims 0) | 6.37 / 11.40 | 7.45 / 14.55 | offset_untrimmed (reported) |
-| residual_mv (after the trim at the replica cm) | 1.33 / 0.90 | 1.12 / 1.29 | offset_trimmed, at most 6: met |
-| residual_dither_mv (the code before the flip too) | 1.46 / 0.90 | 1.41 / 1.29 | |
-| fixed_cm_residual_mv (trim at the 0/0 cm kept) | 1.00 / 1.07 | 1.61 / 2.48 | offset_fixed_cm (reported) |
-| summer_offset_mv (dfe_sum's own, at codes 0/0) | 2.48 / 1.27 | 2.78 / 1.27 | |
-| replica_cm_err_mv (with mismatch) | 2.21 / 5.69 | 2.38 / 4.93 | |
-| trim_lsb_mv (mean of the three positions) | 1.00 / 0.91 | 1.03 / 0.90 | |
-| search_steps_max | 9 / 14 | 10 / 17 | |
+| temp C | sample | untrimmed_mv | residual_mv | fixed_cm_residual_mv | residual_dither_mv | summer_offset_mv | replica_cm_err_mv | start_drift_mv | trim_lsb_mv | search_steps_max | runtime_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1 | 6.365 | 1.257 | 0.9412 | 1.469 | 2.481 | 3.081 | 0.00854 | 0.9881 | 9 | 130.9 |
+| 0 | 2 | 11.39 | 0.8534 | 0.8719 | 0.8747 | 1.27 | 2.637 | 0.008 | 0.9184 | 14 | 134 |
+| 0 | 3 | 7.474 | 0.9559 | 0.7376 | 1.001 | 8.345 | 2.967 | 0.0196 | 0.9612 | 9 | 126.7 |
+| 0 | 4 | 14.87 | 0.9019 | 1.166 | 0.9179 | 4.334 | 2.929 | 0.0159 | 0.9201 | 20 | 131.3 |
+| 0 | 5 | 5.743 | 0.9148 | 0.9142 | 0.9148 | 3.253 | 2.351 | 0.00973 | 0.8791 | 8 | 121.1 |
+| 0 | 6 | 5.948 | 0.9192 | 0.5472 | 0.9192 | 6.475 | 2.182 | 0.0114 | 0.9022 | 8 | 130.6 |
+| 0 | 7 | 5.716 | 1.049 | 1.236 | 1.049 | 3.858 | 1.299 | 0.01351 | 0.9161 | 8 | 125 |
+| 0 | 8 | 5.868 | 1 | 1.163 | 1 | 4.964 | 1.591 | 0.0132 | 0.9109 | 8 | 130.9 |
+| 0 | 9 | 5.07 | 0.7875 | 0.8213 | 0.7875 | 0.03209 | 1.214 | 0.00534 | 0.8792 | 8 | 131.8 |
+| 0 | 10 | 7.011 | 0.9196 | 0.9028 | 0.9196 | 0.2559 | 1.848 | 0.00425 | 0.9101 | 9 | 137.6 |
+| 100 | 1 | 7.503 | 1.101 | 0.8754 | 1.571 | 2.779 | 3.074 | 0.007 | 1.089 | 10 | 158 |
+| 100 | 2 | 14.63 | 0.9638 | 1.068 | 0.9638 | 1.273 | 1.633 | 0.0065 | 0.9171 | 17 | 159.9 |
+| 100 | 3 | 9.643 | 0.8829 | 1.009 | 0.9565 | 9.037 | 1.932 | 0.0161 | 0.9443 | 11 | 128.5 |
+| 100 | 4 | 17.56 | 1.21 | 0.986 | 1.625 | 4.737 | 1.763 | 0.0131 | 1 | 24 | 129 |
+| 100 | 5 | 8.852 | 0.8056 | 0.7403 | 0.9056 | 3.587 | 2.529 | 0.00805 | 0.8915 | 10 | 118.2 |
+| 100 | 6 | 6.864 | 0.6592 | 0.6559 | 0.7189 | 6.958 | 1.52 | 0.0094 | 0.9212 | 9 | 112.8 |
+| 100 | 7 | 6.262 | 0.9967 | 1.172 | 0.9967 | 4.395 | 1.408 | 0.0112 | 0.8726 | 9 | 133.2 |
+| 100 | 8 | 7.491 | 0.7632 | 0.9061 | 0.7632 | 5.466 | 0.7333 | 0.0108 | 0.8778 | 10 | 133.4 |
+| 100 | 9 | 7.04 | 0.8337 | 0.8573 | 0.9014 | 0.05557 | 1.107 | 0.00436 | 0.901 | 9 | 144.6 |
+| 100 | 10 | 9.502 | 0.8148 | 0.8535 | 0.9293 | 0.3008 | 2.26 | 0.0035 | 0.8735 | 11 | 145.2 |
 
-(signoff sim of 07:48 UTC, build/signoff/crestrx.sim.offset/spec/offset/tt_temp_*_sample_*; the
-100 °C sample 2 run needed the third shunt value for its operating point.) Worst trim code found:
-16 (E_e, 100 °C, sample 2) of +-32. What the figures say: after the trim at the replica cm the
-residual is about one LSB, set by the trim step and the search's stopping code, at every pair;
-trimmed once at the 0/0 common mode, the offset at -32/-32 (the largest tap current, 50 to 55 mV
-lower common mode) moves by 1 to 2.5 mV (D_e at 100 °C sample 2: -2.48 mV against +0.53 with the
-replica), at the other pairs by under 1 mV. Over the common-mode swing that the taps give at this
-cut, this HBT slicer's offset depends only weakly on its common mode (about 2 mV per 50 mV, less
-than the dynamic comparators of the thesis's Figure 5.6), and the replica's own error (2 to 6 mV
-of cm with mismatch) is a tenth of the swing it follows. The replica's benefit is small at this
-cut (worst 1.33 against 2.48 mV) and within the trim step; it grows with a slicer's common-mode
-sensitivity or with the tap range. The bench prints both so that this stays visible.
+Rows: offset_trimmed (residual_mv, at most 6): met in all 20 runs, worst 1.26 mV (0 °C, sample
+1); offset_untrimmed (untrimmed_mv, reported): 5.07 to 17.56 mV; offset_fixed_cm
+(fixed_cm_residual_mv, reported): 0.55 to 1.24 mV. Worst trim code found: 23 (D_e, 100 °C, sample
+4) of +-32. Every start converged at once (5.0 to 6.1 s), every run's own operating point with
+the 1 Gohm shunt (no NaN temperature printed in any run), no retry.
+
+An earlier full run of the same 20 (build/signoff/offh_off, 12:39 to 13:01 UTC, commit 1407dd5:
+1 ns after each tap-code step, 20 ps largest step) gave residual_mv 0.77 to 1.50 mV and
+fixed_cm_residual_mv 0.85 to 2.73 mV: its readings at -32/-32 were taken in the summer's thermal
+transient. Against the run on 0f28584's bench (signoff sim of 07:48 UTC, its own operating point
+with self-heating on, samples 1 and 2: residual 1.33 / 0.90 at 0 °C and 1.12 / 1.29 at 100 °C,
+untrimmed 6.37 / 11.40 and 7.45 / 14.55) the untrimmed offsets agree within 0.25 mV (6.37 / 11.39
+and 7.68 / 14.63 here).
+
+What the figures say: after the trim at the replica cm the
+residual is about one LSB, set by the trim step and the search's stopping code, at every pair.
+Trimmed once at the 0/0 common mode and settled at each pair, the offset moves by about 1 mV or
+less over the tap codes (worst fixed-cm residual 1.24 mV against 1.26 mV with the replica over the
+20 runs): over the common-mode swing that the taps give at this cut (50 to 55 mV at -32/-32),
+this HBT slicer's offset depends only weakly on its common mode, much less than the dynamic
+comparators of the thesis's Figure 5.6, and the replica's own error (0.7 to 3.1 mV of cm with
+mismatch) is a small part of the swing it follows. At this cut the replica brings no measurable
+benefit (both within about one trim step); it would with a slicer's larger common-mode
+sensitivity or a larger tap range. The bench prints both so that this stays visible.
 
 - residual_dither_mv: the residual at the code before the flip too, where the logic's search
   dithers (three reversals): the worse of the two codes.
 - The summer's own offset (summer_offset_mv: summer e's output differential at zero input and
   codes 0/0, the dfe_sum pair's mismatch) is invisible to an auto-zero at lat_in: it adds to every
-  position of that summer in operation. It is of the order of the trimmed residual.
+  position of that summer in operation. In the 20 runs above it reads 0.03 to 9.0 mV (samples
+  3 and 6 above 6 mV at both temperatures): larger than the trimmed residual, and not covered by
+  any row (offset_trimmed is the slicer's residual at its own input). Open: what cancels it.
 - The latch's hysteresis is not in these figures. The latches block measures it clocked
   (benches/blocks/latch_hyst.sp): at most 1 mV with L2 and tap_sel as the load after the cell's
   neutralisation (cml_latch's comment; 16 mV before it, docs/notes/cml_latch-hysteresis-kickback-
   and-heating.md). A clocked auto-zero sees the threshold of the held side, so in the worst case
   half the hysteresis adds to the residual: at most 0.5 mV on the figures above.
-- Run time: 84 to 96 s a run (runtime_s, wall time, four runs side by side under a load of about
-  8, so close to the CPU time); a run whose operating point needs a second or third shunt value
-  takes about two minutes more a failed attempt (214 s for 100 °C sample 2). The budget of 90 CPU
-  seconds a run is met only by runs that converge at once.
+- Run time (the table's runs): 121 to 138 s a run at 0 °C, 113 to 160 s at 100 °C (runtime_s,
+  wall, close to CPU time under that load), 44 CPU minutes for the 20 runs of the locked rows
+  (22.5 minutes of wall time at two runs side by side): about 5 s of each is the start, and the
+  four settles of 60 ns (start and three tap-code steps) most of the rest. A shorter start settle
+  (40 ns: figures within 0.03 mV of 60 ns in a hand run of 0 °C sample 2) would save about 10 %;
+  not tried under signoff.
 
 ## In the lane (spice/crestrx_lane.sp)
 xcre/xcro (cm_replica, ib33/ib34 and ib35/ib36, fed tap1/tap2 and pd_tap2) drive the cm pins of
