@@ -313,9 +313,9 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
 # (docs/notes/lane-partitioned-start.md). The whole lane's own operating point does not
 # converge at any corner; each partition of start.PARTITIONS does, with self-heating off, and
 # the lane's transient holds the joined solution by .ic while it solves its own operating point.
-STARTUP = ("xdes", "xwck")     # instances of the CMOS deserialiser and its word counter: free
-START_SKIP = ({f"d{k}" for k in range(32)} | {"ck312", "xlane.ckl"}
-              | {f"mon{k}" for k in range(5)})   # their nets, and the monitors' outputs
+# The lane's outputs (d[31:0], ck312, the monitors) are bench nodes that only the front
+# partition sees, unloaded there: they are left to the lane's own operating point.
+START_SKIP = {f"d{k}" for k in range(32)} | {"ck312"} | {f"mon{k}" for k in range(5)}
 
 
 def start_ic(run, deck_text, header, lane_path=LANE_SP):
@@ -329,12 +329,9 @@ def start_ic(run, deck_text, header, lane_path=LANE_SP):
     pre = preop_deck(run, deck_text, lane_path)
     (run / "preop.sp").write_text(pre)
     try:
-        joined = start.solve(run, pre, (run / "lane_preop.sp").read_text(), header, read_raw_op,
-                             pdk)
+        joined = start.solve(run, pre, Path(lane_path).read_text(), header, read_raw_op, pdk)
     except start.StartError as e:
         raise LaneError(f"the start: {e}") from e
-    joined = {k: v for k, v in joined.items()
-              if not any(k.startswith(f"xlane.{p}") for p in STARTUP)}
     ics = start.ic_lines(joined, START_SKIP)
     if len(ics) < 100:
         raise LaneError("too few node voltages from the start's partitions")

@@ -50,6 +50,9 @@ PARTITIONS = (
     ("spare", ("xsp",), ("qs_p", "qs_n", "q2s_p", "q2s_n")),
     ("monitor", ("xmon",), ()),
     ("demux", ("xdmx", "xc2c"), ()),
+    # the CMOS deserialiser and its word counter (static flip-flops): held too, the lane's own
+    # operating point then has only device-internal nodes to solve
+    ("deser", ("xdes", "xwck"), ("ckl",)),
     # last, the bias block alone with every output at its load's solved voltage: the inner
     # (cascode) nodes of its output mirrors, which the other partitions leave unloaded but for
     # their own outputs; held, they leave the lane's own operating point only the devices'
@@ -67,7 +70,7 @@ ALWAYS = ALWAYS_BIAS                # in every partition: the current references
 # outputs into its own blocks are loaded, so their inner (cascode) nodes are left to the lane's
 # own start; their outputs, the blocks' ib pins, are held at the partition that loads them.
 BIAS_OUTPUTS = ("xbias.xo",)
-FREE = ("xdes", "xwck")             # solved by the lane's own start (CMOS, a DC solution of its own)
+FREE = ()                           # instances left to the lane's own operating point: none
 SUPPLIES = {"vcc", "vdd", "vss"}
 
 
