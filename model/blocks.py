@@ -55,6 +55,8 @@ import argparse
 import datetime
 import json
 import os
+import re
+import shutil
 import subprocess
 import sys
 import time
@@ -67,6 +69,7 @@ from . import params as P
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import measure  # noqa: E402
+import start as START  # noqa: E402
 
 UI = 100e-12
 TCK = 200e-12
@@ -95,139 +98,337 @@ class BenchError(RuntimeError):
 
 # ---------------------------------------------------------------- running decks
 class Runner:
-    """Runs decks one at a time: under signoff with its header and netlist, else with
-    tools/rundeck.sh at a named corner."""
+    """Runs decks one at a time, each in two steps (start_lines): under signoff with its header
+    and netlist, else at a named corner with a header written as tools/rundeck.sh writes it and
+    every netlist of build/cells."""
 
     def __init__(self, run_dir, corner=None):
-        self.run_dir = Path(run_dir)
+        self.run_dir = Path(run_dir).resolve()
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.header = os.environ.get("SIGNOFF_HEADER")
         self.netlist = os.environ.get("SIGNOFF_NETLIST")
         self.signoff = bool(self.header and self.netlist) and corner is None
         self.corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+        self.pdk_root = os.environ.get("PDK_ROOT", "")
+        if not self.pdk_root or not Path(self.pdk_root, "ihp-sg13g2").is_dir():
+            raise BenchError("PDK_ROOT is not set to a folder holding ihp-sg13g2")
         if self.signoff:
             for f in (self.header, self.netlist):
                 if not Path(f).is_file():
                     raise BenchError(f"missing {f}")
-        self.vdd = float(os.environ["SIGNOFF_VDD"]) if self.signoff else VDD[self.corner]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.includes = [self.header, self.netlist]
+        else:
+            if self.corner not in VDD:
+                raise BenchError(f"unknown corner {self.corner}")
+            self.vdd = VDD[self.corner]
+            self.header = str(hand_header(self.run_dir, self.corner, self.pdk_root))
+            self.includes = [self.header] + self.netlists()
         self.cpu_s = {}
         self.last_log = ""
-        self.retries = []
         self.reusing = False
 
     def netlists(self):
         if self.signoff:
             return [self.netlist]
-        return sorted(str(f) for f in (ROOT / "build" / "cells").glob("*.spice"))
+        found = sorted(str(f) for f in (ROOT / "build" / "cells").glob("*.spice"))
+        if not found:
+            raise BenchError("no netlists in build/cells: run `make cells` first")
+        return found
 
     def reuse(self, name):
-        """The folder of an earlier run of deck `name` under run_dir (tools/rundeck.sh's
-        layout), for re-extracting its figures without simulating again (--reuse)."""
-        cwd = self.run_dir / name / name
-        if not (cwd / "run.log").is_file():
-            raise BenchError(f"no earlier run of {name} in {cwd}")
-        self.last_log = (cwd / "run.log").read_text(errors="replace")
+        """The folder of an earlier run of deck `name` under run_dir, for re-extracting its
+        figures without simulating again (--reuse, never under signoff)."""
+        if self.signoff:
+            raise BenchError("--reuse is not for a signoff run")
+        d = self.run_dir / name
+        if not (d / f"{name}.log").is_file():
+            raise BenchError(f"no earlier run of {name} in {d}")
+        self.last_log = (d / f"{name}.log").read_text(errors="replace")
         self.cpu_s[name] = 0.0
-        return cwd
+        return d
 
-    def run(self, name, title, body, preop_drop=None, hold="ic"):
+    def run(self, name, title, body):
+        """Runs a deck in two steps (docs/notes/model-bench-operating-point.md), the recipe of
+        the lane's start (benches/lane/start.py): (1) its operating point with the HBTs'
+        self-heating off (start.no_selfheat_header: the kit's VBIC cards with selft = 0, rth
+        kept), each HBT's rise p x rth printed; (2) the deck itself on the corner's real header
+        (self-heating on) with every node of (1), thermal nodes at their rise, held by .ic (a
+        transient: released at t = 0) or started by .nodeset (.ac, .dc). Its wrdata files land
+        in the returned folder. Either step failing is the bench's failure: no retry."""
         if self.reusing:
             return self.reuse(name)
-        """Runs a deck (its wrdata files land in the returned folder). With preop_drop, the
-        operating point is solved in two steps, as the lane bench does: first the deck without
-        the instances named there, whose node voltages then hold the full deck's operating
-        point (hold="ic": SPICE .ic, released at t = 0, for a transient) or start it
-        (hold="nodeset", for .dc)."""
         d = self.run_dir / name
         d.mkdir(parents=True, exist_ok=True)
         t0 = time.time()
-        if preop_drop is None:
-            try:
-                cwd = self._exec(d, name, title, body)
-                self.cpu_s[name] = time.time() - t0
-                return cwd
-            except BenchError as e:
-                # an operating point that did not converge: once more in two steps, the spare
-                # (whose two latches are the last bistable part) left out of the first
-                if "operating point" not in str(e):
-                    raise
-                self.retries.append(name)
-                preop_drop = ("xsp ",)
-                # .ic holds nodes only for a transient's operating point; .ac and .dc get .nodeset
-                if any(ln.startswith(("ac ", "dc ")) for ln in body):
-                    hold = "nodeset"
-        if preop_drop:
-            i = next(k for k, ln in enumerate(body) if ln.startswith(".option"))
-            pre = [ln for ln in body[:i] if not ln.startswith(tuple(preop_drop))]
-            if "xsp " in preop_drop:
-                # the spare's outputs (tap_sel's and data_sel's b inputs) would float
-                pre += ["rqsp vcc qs_p 1k", "rqsn vcc qs_n 1k", "rq2sp vcc q2s_p 1k",
-                        "rq2sn vcc q2s_n 1k"]
-            pre += [".option rshunt=1e9 klu", ".control", "set num_threads=1", "op",
-                    "set filetype=ascii", f"write {d / 'preop.raw'}", ".endc", ".end"]
-            self._exec(d, "preop", title + " (operating point without the spare)", pre)
-            body = body[:i] + self._hold(d / "preop.raw", preop_drop, hold) + body[i:]
-        cwd = self._exec(d, name, title, body)
+        i = next((k for k, ln in enumerate(body) if ln.startswith(".option")), None)
+        if i is None or ".control" not in body[i:]:
+            raise BenchError(f"{name}: the deck has no .option line before its .control block")
+        circuit, control = body[:i], body[i:]
+        circuit = circuit + ["* the bias block's outputs that no block here takes: a load each",
+                             *[f"rbias_unused_{n} {n} 0 {BIAS_DUMMY_OHM:g}"
+                               for n in unused_bias_outputs(circuit)]]
+        tran = any(ln.startswith("tran ") for ln in control)
+        held = self.start_lines(d, name, title, circuit, ".ic" if tran else ".nodeset")
+        cwd = self._exec(d, name, title, [*circuit, *held, *control])
         self.cpu_s[name] = time.time() - t0
         return cwd
 
-    @staticmethod
-    def _hold(raw, drop, kind):
-        if not raw.is_file():
-            raise BenchError(f"missing {raw}")
-        names, values, part = [], [], None
-        for line in raw.read_text().splitlines():
-            if line.startswith("Variables:"):
-                part = "vars"
-                continue
-            if line.startswith("Values:"):
-                part = "vals"
-                continue
-            tok = line.split()
-            if part == "vars" and len(tok) >= 3:
-                names.append((tok[1], tok[2]))
-            elif part == "vals" and tok:
-                values.append(float(tok[-1]))
-        if len(values) != len(names) or len(names) < 20:
-            raise BenchError(f"{raw}: no operating point")
-        prefixes = tuple(p.strip() + "." for p in drop)
-        ics = []
-        for (nm, kd), v in zip(names, values):
-            node = nm[2:-1] if nm.startswith("v(") else nm
-            if kd != "voltage" or "#" in node or node.startswith(prefixes):
-                continue
-            ics.append(f"v({node})={v:.6g}")
-        head = ".ic " if kind == "ic" else ".nodeset "
-        return [head + " ".join(ics[k:k + 8]) for k in range(0, len(ics), 8)]
+    def start_lines(self, d, name, title, circuit, kind):
+        """Step (1) of run(): `kind` lines (.ic or .nodeset) for every node of the deck's
+        operating point with self-heating off, solved in partitions (START_PARTITIONS, in
+        signal order, as benches/lane/start.py solves the lane): each partition is the deck's
+        own sources and loads, the bias block and the partition's instances; its inputs from
+        earlier partitions are driven at their solved values behind 100 ohm, feedback inputs
+        from later ones at vcc - 0.12 V. The HBTs' thermal nodes are held at p x rth. The deck
+        as a whole has no operating point even with self-heating off (the clock bench: singular
+        matrix in clk_buf); every partition must converge."""
+        noheat = START.no_selfheat_header(self.header, d)
+        inc = [f".include {noheat}", *[f".include {f}" for f in self.includes[1:]]]
+        found = START.subckts("\n".join([title, *inc, *circuit]), self.pdk_root)
+        insts, bench = deck_instances(circuit)
+        parts = assign_partitions(insts)
+        unused = set(unused_bias_outputs(circuit))
+        solved, joined, notes, vcc = {}, {}, [], None
+        first = True
+        for pname, mine, outputs in parts:
+            nets = set(n for i in mine for n in insts[i][0]) - DECK_SUPPLIES
+            drive = {}
+            for n in sorted(nets - set(outputs)):
+                if n in solved:
+                    drive[n] = solved[n]
+                elif n in START_GUESS_BELOW_VCC and vcc is not None:
+                    drive[n] = vcc - START_GUESS_BELOW_VCC[n]
+            lines = [*bench, *[insts[i][1] for i in insts if i in mine or i in START_ALWAYS]]
+            # the bias outputs into the other partitions' blocks: a temporary load each (an
+            # unloaded output made the half_e partition singular at ib8 at slow)
+            mine_nets = set(n for i in mine for n in insts[i][0])
+            lines += [f"rstartld_{n} {n} 0 {BIAS_DUMMY_OHM:g}" for n in bias_outputs(insts)
+                      if n not in mine_nets and n not in unused]
+            for n, v in sorted(drive.items()):
+                lines += [f"vstart_{n} {n}_start 0 {v:.9g}", f"rstart_{n} {n}_start {n} 100"]
+            paths = hbt_paths_top([insts[i][1] for i in insts
+                                   if i in mine or (first and i in START_ALWAYS)], found)
+            raw = d / f"{name}_start_{pname}.raw"
+            if raw.exists():
+                raw.unlink()
+            # no KLU here, as in the lane's start: with KLU the half_e partition of the pulse
+            # deck found no operating point at slow; without it, 7 s
+            pre = [*lines, ".option rshunt=1e9", ".control", "set num_threads=1", "op",
+                   "set filetype=ascii", f"write {raw}", START.thermal_prints(paths), ".endc", ".end"]
+            self._exec(d, f"{name}_start_{pname}",
+                       f"{title} (start, partition {pname}: operating point, self-heating off)",
+                       pre, includes=inc)
+            if not raw.is_file():
+                raise BenchError(f"{name}: partition {pname} of the start wrote no {raw.name}")
+            vals = {k[2:-1]: v for k, v in read_raw_op(raw).items()
+                    if k.startswith("v(") and "#" not in k and not START.hbt_internal(k[2:-1])}
+            if vcc is None:
+                if "vcc" not in vals:
+                    raise BenchError(f"{name}: partition {pname} has no vcc in its solution")
+                vcc = vals["vcc"]
+            rise = START.thermal_rise(self.last_log, paths)
+            joined.update(rise)
+            for node, v in vals.items():
+                top = node.split(".")[0]
+                if "." in node:
+                    if top in mine or (first and top in START_ALWAYS
+                                       and not node.startswith(START_BIAS_OUTPUTS)):
+                        joined[node] = v
+                elif node in outputs or (node in nets and node not in solved
+                                         and node not in drive):
+                    joined[node] = v           # its outputs, and the nets it touches first
+                    solved[node] = v
+                elif first and node not in joined and not any(node in insts[i][0] for i in insts):
+                    joined[node] = v           # the bench's own nodes (sources, stand-ins)
+            if first:
+                for i in START_ALWAYS:          # the bias block's own nets (its ib pins, vtt)
+                    for n in insts.get(i, ((), ""))[0]:
+                        if n in vals and n not in DECK_SUPPLIES and not any(
+                                n in insts[j][0] for j in insts if j not in START_ALWAYS):
+                            joined[n] = vals[n]
+            notes.append(f"{pname}: {len(mine)} instances, {len(drive)} inputs driven, "
+                         f"{len(paths)} HBTs, hottest {max(rise.values(), default=0.0):.2f} K")
+            first = False
+        (d / f"{name}_start.txt").write_text("\n".join(notes) + "\n")
+        items = [f"v({k})={v:.6g}" for k, v in joined.items()]
+        return [f"{kind} " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
 
-    def _exec(self, d, name, title, body):
-        if self.signoff:
-            deck = d / f"{name}.sp"
-            deck.write_text("\n".join([title, f".include {self.header}", f".include {self.netlist}",
-                                       *body]) + "\n")
-            with open(d / f"{name}.log", "w") as fh:
-                r = subprocess.run(["ngspice", "-b", str(deck)], cwd=d, stdout=fh,
-                                   stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-            log = (d / f"{name}.log").read_text(errors="replace")
-            bad = [ln for ln in log.splitlines() if ln.lower().startswith("error")
-                   or "fatal" in ln.lower() or "timestep too small" in ln.lower()]
-            if r.returncode != 0 or bad:
-                why = "timestep too small (operating point)" if "timestep too small" in log.lower() else ""
-                raise BenchError(f"{name}: ngspice failed in {d}: {why} " + " | ".join(bad[:4]))
-            self.last_log = log
-            return d
+    def _exec(self, d, name, title, body, includes=None):
+        includes = self.includes if includes is None else includes
+        deck = d / f"{name}.sp"
+        deck.write_text("\n".join([title, *[ln if ln.startswith(".include") else f".include {ln}"
+                                             for ln in includes], *body]) + "\n")
+        if not self.signoff:
+            shutil.copy(Path(self.pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit",
+                        d / ".spiceinit")
+        with open(d / f"{name}.log", "w") as fh:
+            r = subprocess.run(["ngspice", "-b", str(deck)], cwd=d, stdout=fh, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2"))
+        log = (d / f"{name}.log").read_text(errors="replace")
+        self.last_log = log
+        bad = log_failures(log)
+        if r.returncode != 0 or bad:
+            raise BenchError(f"{name}: ngspice failed (exit {r.returncode}) in {d}: "
+                             + " | ".join(bad[:4]))
+        return d
+
+
+def log_failures(log):
+    """The lines of an ngspice log that mean a failed run: errors, fatal lines, a transient
+    that stopped, an operating point that was not found, a singular matrix."""
+    keys = ("timestep too small", "singular matrix", "no convergence", "doanalyses:",
+            "simulation(s) aborted", "op failed", "gmin stepping failed", "source stepping failed")
+    out = []
+    for ln in log.splitlines():
+        low = ln.strip().lower()
+        if low.startswith("error") or "fatal" in low or any(k in low for k in keys):
+            if "step" in low and "succeeded" in low:
+                continue
+            out.append(ln.strip())
+    return out
+
+
+def read_raw_op(path):
+    """{name: value} of an ascii raw file of one operating point (BenchError if garbled)."""
+    names, values, part = [], [], None
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.startswith("Variables:"):
+            part = "vars"
+            continue
+        if line.startswith("Values:"):
+            part = "vals"
+            continue
+        tok = line.split()
+        if part == "vars" and len(tok) >= 3:
+            names.append(tok[1])
+        elif part == "vals" and tok:
+            try:
+                values.append(float(tok[-1]))
+            except ValueError:
+                raise BenchError(f"{path}: garbled value {tok[-1]!r}") from None
+    if len(names) < 20 or len(values) != len(names) or not all(np.isfinite(values)):
+        raise BenchError(f"{path}: no operating point ({len(names)} names, {len(values)} values)")
+    return dict(zip(names, values))
+
+
+# The start's partitions (Runner.start_lines), in signal order: (name, instances, the nets the
+# partition drives). A partition with none of its instances in a deck is skipped.
+START_PARTITIONS = (
+    ("front", ("xch", "xpadp", "xpadn", "xterm", "xctle", "xckb", "xdiv1"),
+     ("in_p", "in_n", "ct_p", "ct_n", "cka_p", "cka_n", "ckb_p", "ckb_n")),
+    ("half_e", ("xhe",), ("se_p", "se_n", "qde_p", "qde_n", "q2de_p", "q2de_n", "lee_p", "lee_n")),
+    ("half_o", ("xho",), ("so_p", "so_n", "qdo_p", "qdo_n", "q2do_p", "q2do_n", "leo_p", "leo_n")),
+    ("data_sel", ("xdse", "xdso"), ("de_p", "de_n", "do_p", "do_n")),
+    ("error", ("xee", "xeo"), ("qee_p", "qee_n", "qeo_p", "qeo_n")),
+    ("spare", ("xsp",), ("qs_p", "qs_n", "q2s_p", "q2s_n")),
+)
+START_ALWAYS = ("xbias",)          # the current references: in every partition
+START_BIAS_OUTPUTS = ("xbias.xo",)  # bias_out8's inner nodes: left to the real run's own start
+# feedback from a later partition, driven at vcc minus this (a CML level) in an earlier one
+START_GUESS_BELOW_VCC = {n: 0.12 for n in ("qdo_p", "qdo_n", "de_p", "de_n", "do_p", "do_n",
+                                            "qs_p", "qs_n", "q2s_p", "q2s_n")}
+DECK_SUPPLIES = {"0", "vcc", "vdd", "vdd_b", "gnd"}
+
+
+BIAS_DUMMY_OHM = 6.2e3     # about a block's diode-connected NMOS at 100 uA (spice/bias.sp)
+
+
+def bias_outputs(insts):
+    """The bias block's output pins (ib0 ...) in the deck."""
+    return [n for i in START_ALWAYS if i in insts for n in insts[i][0] if re.fullmatch(r"ib\d+", n)]
+
+
+def unused_bias_outputs(circuit):
+    """The bias block's outputs that no other instance of the deck takes: the bench loads each
+    with BIAS_DUMMY_OHM to ground (Runner.run), as an unloaded current output has no DC path."""
+    insts, _ = deck_instances(circuit)
+    used = set(n for i in insts if i not in START_ALWAYS for n in insts[i][0])
+    return [n for n in bias_outputs(insts) if n not in used]
+
+
+def deck_instances(circuit):
+    """({instance: (nets, line)} of the deck's subcircuit instances, [its other lines])."""
+    insts, bench = {}, []
+    for ln in circuit:
+        tok = ln.split()
+        if tok and tok[0][0] in "xX":
+            words = [t for t in tok[1:] if "=" not in t and t != "+"]
+            insts[tok[0].lower()] = ([w.lower() for w in words[:-1]], ln)
         else:
-            src = d / f"{name}.sp"
-            src.write_text("\n".join([title, *body]) + "\n")
-            sub = d / name
-            r = subprocess.run([str(ROOT / "tools" / "rundeck.sh"), str(src), self.corner, str(sub)],
-                               capture_output=True, text=True)
-            log = (sub / "run.log").read_text(errors="replace") if (sub / "run.log").exists() else ""
-            if r.returncode != 0 or "timestep too small" in log.lower():
-                why = "timestep too small (operating point)" if "timestep too small" in log.lower() else ""
-                raise BenchError(f"{name}: rundeck failed in {d}: {why} {r.stderr[-800:]}")
-            self.last_log = log
-            return sub
+            bench.append(ln)
+    return insts, bench
+
+
+def assign_partitions(insts):
+    """[(name, instances, outputs)] of START_PARTITIONS present in the deck; every instance is
+    in exactly one partition or in START_ALWAYS (BenchError otherwise)."""
+    for i in insts:
+        owners = [n for n, members, _ in START_PARTITIONS if i in members]
+        owners += ["always"] if i in START_ALWAYS else []
+        if len(owners) != 1:
+            raise BenchError(f"instance {i} is in {owners or 'no partition'} of the start")
+    out = [(n, [i for i in members if i in insts], outs) for n, members, outs in START_PARTITIONS]
+    out = [p for p in out if p[1]]
+    if not out:
+        raise BenchError("the deck has no instance of the start's partitions")
+    return out
+
+
+def hbt_paths_top(circuit, found):
+    """Hierarchical paths (xhe.xsum.xq1, ...) of every npn13G2 under the deck's own instances
+    (circuit lines starting with x), found = start.subckts() of the files the deck includes."""
+    out = []
+
+    def walk(path, cell, depth=0):
+        if depth > 20:
+            raise BenchError(f"{path}: subcircuits nested deeper than 20")
+        for inst, sub in found.get(cell, ()):
+            if sub == "npn13g2":
+                out.append(f"{path}.{inst}")
+            elif sub.startswith(("npn13g2", "pnp")):
+                raise BenchError(f"{path}.{inst}: HBT {sub} is not handled by the start")
+            elif sub in found:
+                walk(f"{path}.{inst}", sub, depth + 1)
+
+    for ln in circuit:
+        tok = ln.split("\n")[0].split()
+        if tok and tok[0][0] in "xX":
+            cell = [t for t in tok[1:] if "=" not in t][-1].lower()
+            if cell == "npn13g2":
+                out.append(tok[0].lower())
+            elif cell.startswith(("npn13g2", "pnp")):
+                raise BenchError(f"{tok[0]}: HBT {cell} is not handled by the start")
+            elif cell in found:
+                walk(tok[0].lower(), cell)
+    return out
+
+
+def hand_header(run_dir, corner, pdk_root):
+    """The corner's header by hand, as tools/rundeck.sh writes it (the kit's corner libraries,
+    .temp and {vdd}/{vcc}) with the kit's standard cells; the cells come from build/cells."""
+    m = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    c = HAND_CORNERS[corner]
+    lines = [f"* header for corner {corner} (by hand)",
+             *[f".lib {m / f} {c[k]}" for f, k in (("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos"),
+                                                   ("cornerRES.lib", "res"), ("cornerCAP.lib", "cap"),
+                                                   ("cornerHBT.lib", "hbt"), ("cornerDIO.lib", "dio"))],
+             f".temp {c['temp']}", f".param vdd={c['vdd']}", f".param vcc={c['vcc']}",
+             f".include {Path(pdk_root) / 'ihp-sg13g2' / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}"]
+    p = Path(run_dir) / "header.spice"
+    p.write_text("\n".join(lines) + "\n")
+    return p
+
+
+# tools/rundeck.sh's corners
+HAND_CORNERS = {
+    "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", vdd=1.2,
+               vcc=2.5, temp=27),
+    "slow": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", vdd=1.14,
+                 vcc=2.375, temp=100),
+    "fast": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", vdd=1.26,
+                 vcc=2.625, temp=0),
+}
 
 
 def _includes():
@@ -319,19 +520,22 @@ def check_ports(netlist_files):
         raise BenchError("the cells' ports changed; the model's benches must follow: " + "; ".join(bad))
 
 
-def static_clock():
+def static_clock(open_at_dc=False):
     """A static CML-L clock that holds the first latches transparent and the L2s holding. It
     starts balanced (both pins at vcc - 1.0 V, as the lane's AC-coupled clock is at its
     operating point) and opens by +-0.1 V a pin from 50 to 150 ps: with the latches held in
     their bistable state from the start, the operating point did not converge
     (docs/notes/model-bench-operating-point.md)."""
+    if open_at_dc:
+        return ["* static CML-L clock: first latches transparent, L2s holding",
+                "vckh ckhx 0 {vcc-0.9}", "vckl cklx 0 {vcc-1.1}", "rckh ckhx ckh 50", "rckl cklx ckl 50"]
     return ["* static CML-L clock: first latches transparent, L2s holding (balanced at t = 0)",
             "vckh ckhx 0 pwl(0 {vcc-1.0} 50p {vcc-1.0} 150p {vcc-0.9})",
             "vckl cklx 0 pwl(0 {vcc-1.0} 50p {vcc-1.0} 150p {vcc-1.1})",
             "rckh ckhx ckh 50", "rckl cklx ckl 50"]
 
 
-def _dfe(ine="ct", ino="ct", static=False, de_t2="q2de", spare=True):
+def _dfe(ine="ct", ino="ct", static=False, de_t2="q2de", spare=True, open_at_dc=False):
     """Both halves as in the lane: dfe_half e and o (summer, tap DACs, tap_sel, the D and E
     positions' lat_in1, the data slicer and its L2), data_sel e and o, the error slicers and the
     spare S (on summer e, even edge: spare_pos 0). ine / ino: the net stem of each half's main
@@ -344,7 +548,7 @@ def _dfe(ine="ct", ino="ct", static=False, de_t2="q2de", spare=True):
     t2 = " ".join(f"tap2_{k}" for k in range(6))
     if static:
         ce, co, sp = "ckh ckl ckl ckh", "ckh ckl ckl ckh", "ckl ckh"
-        lines = static_clock()
+        lines = static_clock(open_at_dc)
     else:
         # even positions sample on the rising edge of ck: transparent while it is low
         ce, co, sp = "cka_n cka_p ckb_p ckb_n", "cka_p cka_n ckb_n ckb_p", "cka_p cka_n"
@@ -593,7 +797,7 @@ def clock_deck(cm):
              "* each summer's main input from a stand-in of the CTLE output; taps at code 0",
              *_standin("xe", cm, pe, R_CTLE), *_standin("xo", cm, po, R_CTLE),
              *_codes("tap1_", 0, 6), *_codes("tap2_", 0, 6), "rpdt2 0 pdt2 1k",
-             *_dfe(ine="xe", ino="xo", spare=False)]
+             *_dfe(ine="xe", ino="xo")]
     vecs = [*LI_E, *LI_O, "v(qde_p)", "v(qde_n)", "v(qdo_p)", "v(qdo_n)", "v(cka_p)", "v(cka_n)"]
     return lines + _control(vecs, t_stop, "clock.dat"), vecs, tog
 
@@ -684,7 +888,7 @@ def latch_deck(cm, t_s_e):
              "* each summer's main input from a stand-in of the CTLE output; taps at code 0",
              *_standin("xe", cm, pe, R_CTLE), *_standin("xo", cm, [(0.0, 2.0)], R_CTLE),
              *_codes("tap1_", 0, 6), *_codes("tap2_", 0, 6), "rpdt2 0 pdt2 1k",
-             *_dfe(ine="xe", ino="xo", spare=False)]
+             *_dfe(ine="xe", ino="xo")]
     vecs = [*LI_E, "v(qde_p)", "v(qde_n)", "v(cka_p)", "v(cka_n)"]
     return lines + _control(vecs, t_stop, "latch.dat"), vecs
 
@@ -757,7 +961,7 @@ def taps_deck(cm, t_s_o):
              "* D_o's input: a stand-in of summer o's output; data_sel e's a input: an L2 stand-in",
              *_standin("xo", cm, p1, R_CTLE),
              *_l2_standin(p2),
-             *_dfe(ine="ct", ino="xo", de_t2="l2", spare=False)]
+             *_dfe(ine="ct", ino="xo", de_t2="l2")]
     vecs = [*LI_E, "v(qdo_p)", "v(qdo_n)", *LI_O, "v(se_p)", "v(se_n)"]
     return lines + _control(vecs, t_stop, "taps.dat"), vecs
 
@@ -898,11 +1102,14 @@ def _trim_threshold(d):
 
 
 def trim_extract(files):
-    """files: {case: the case's run folder, or None for a case whose run failed}."""
-    th = {c: (None if f is None else _trim_threshold(f)) for c, f in files.items()}
-    need = [("trim", -8), ("trim", 8), ("lev", 8), ("lev", 16)]
-    if any(th[c] is None for c in need):
-        raise BenchError(f"trim: no threshold for {[c for c in need if th[c] is None]}")
+    """files: {case: the case's run folder} for every case of TRIM_CASES. A case that is
+    missing, or whose sweeps have no single crossing, fails the bench."""
+    missing = [c for c in TRIM_CASES if files.get(c) is None]
+    if missing:
+        raise BenchError(f"trim: no run for {missing}")
+    th = {c: _trim_threshold(files[c]) for c in TRIM_CASES}
+    if any(v is None for v in th.values()):
+        raise BenchError(f"trim: no single threshold crossing for {[c for c, v in th.items() if v is None]}")
     step = abs(th[("trim", 8)] - th[("trim", -8)]) / 16
     sign = 1 if th[("trim", 8)] > th[("trim", -8)] else -1
     lstep = (th[("lev", 16)] - th[("lev", 8)]) / 8
@@ -914,7 +1121,7 @@ def trim_extract(files):
         if kind != "lev" or code <= 16:
             continue
         x = th[(kind, code)]
-        if x is None or abs((x - lev0) - code * lstep) > 0.1 * code * lstep:
+        if abs((x - lev0) - code * lstep) > 0.1 * code * lstep:
             break
         lin_max = code
     return dict(trim_mv_per_lsb=step, trim_sign=sign, dlev_mv_per_lsb=lstep, dlev_lin_max=lin_max,
@@ -972,13 +1179,8 @@ def measure_all(run_dir, corner=None, log=print, reuse=False):
 
     files = {}
     for i, case in enumerate(TRIM_CASES):
-        try:
-            d = R.run(f"trim{i}", f"model block bench: trim and level DAC, {case[0]} {case[1]}",
-                      trim_deck(cm_sum, R.vdd, case), preop_drop=())
-            files[case] = d
-        except BenchError as e:
-            log(f"# trim: case {case} did not run: {str(e)[:160]}")
-            files[case] = None
+        files[case] = R.run(f"trim{i}", f"model block bench: trim and level DAC, {case[0]} {case[1]}",
+                            trim_deck(cm_sum, R.vdd, case))
     tr = trim_extract(files)
     rep["trim"] = tr
     log(f"# trim: {tr}")
@@ -1001,7 +1203,6 @@ def measure_all(run_dir, corner=None, log=print, reuse=False):
         offsets_mv=[la["offset_mv"]] * 5,
     )
     rep["cpu_s"] = R.cpu_s
-    rep["two_step_operating_point"] = R.retries
     return P.validate(p), rep
 
 

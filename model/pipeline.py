@@ -39,7 +39,10 @@ def run(run_dir, mode: str = "full", train=None, measure=None, log=None) -> dict
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    params, report = (measure or blocks.measure_all)(run_dir / "blocks")
+    if measure:
+        params, report = measure(run_dir / "blocks")
+    else:
+        params, report = blocks.measure_all(run_dir / "blocks", log=log)
     t_blocks = time.time() - t0
     pk = pda.pick(params)
     q = dict(params, t_sample_s=pk["t_c"])

@@ -1,5 +1,7 @@
 """Tests of the model's block-bench measurements (model/blocks.py) on synthetic waveforms with
 known answers: no ngspice."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -241,8 +243,16 @@ def test_trim_missing_or_garbled(tmp_path):
     with pytest.raises(B.BenchError):
         B.trim_extract(files)
     files = _write_trim(tmp_path)
-    files[("lev", 48)] = None                      # a high case missing: the range stops below
-    assert B.trim_extract(files)["dlev_lin_max"] == 24
+    files[("lev", 48)] = None                      # a high case missing fails too: no guess
+    with pytest.raises(B.BenchError):
+        B.trim_extract(files)
+    files = _write_trim(tmp_path)
+    for f in ("trim_up.dat", "trim_dn.dat"):       # a high case that never crosses fails
+        rows = np.loadtxt(tmp_path / "trim8" / f, skiprows=1, ndmin=2)
+        rows[:, 3], rows[:, 4] = -1.0, 1.0
+        np.savetxt(tmp_path / "trim8" / f, rows, header="v-sweep a b c d", comments="")
+    with pytest.raises(B.BenchError):
+        B.trim_extract(files)
 
 
 def test_ports_check_catches_a_change(tmp_path):
@@ -250,3 +260,146 @@ def test_ports_check_catches_a_change(tmp_path):
     f.write_text(".subckt tap_sel a_p a_n b_p b_n sel out_p out_n ib vcc vss\n.ends\n")
     with pytest.raises(B.BenchError):
         B.check_ports([f])
+
+
+# ---------------------------------------------------------------- the start (two-step runs)
+def test_start_partitions_cover_every_instance():
+    circuit = ["vvcc vcc 0 {vcc}", "xbias iref ib0 ib1 vtt vcc vdd 0 bias",
+               "xhe a_p a_n q_p q_n ib0 vcc 0 dfe_half", "xho q_p q_n b_p b_n ib1 vcc 0 dfe_half",
+               "xee lee_p lee_n ckh ckl qee_p qee_n ib1 vcc 0 slicer_e", "rl q_p 0 1k"]
+    insts, bench = B.deck_instances(circuit)
+    assert set(insts) == {"xbias", "xhe", "xho", "xee"}
+    assert insts["xhe"][0] == ["a_p", "a_n", "q_p", "q_n", "ib0", "vcc", "0"]
+    assert bench == ["vvcc vcc 0 {vcc}", "rl q_p 0 1k"]
+    parts = B.assign_partitions(insts)
+    # signal order, empty partitions skipped, the bias block in none
+    assert [p[0] for p in parts] == ["half_e", "half_o", "error"]
+    assert all("xbias" not in p[1] for p in parts)
+    # an instance the start does not know fails; so does a deck with no partition at all
+    insts2, _ = B.deck_instances(circuit + ["xnew a b c cell"])
+    with pytest.raises(B.BenchError):
+        B.assign_partitions(insts2)
+    insts3, _ = B.deck_instances(["xbias iref ib0 vtt vcc vdd 0 bias"])
+    with pytest.raises(B.BenchError):
+        B.assign_partitions(insts3)
+
+
+def test_hbt_paths_through_the_hierarchy():
+    found = {"dfe_half": [("xsum", "dfe_sum"), ("xr1", "rppd")],
+             "dfe_sum": [("xq1", "npn13g2"), ("xq2", "npn13g2"), ("xm1", "sg13_lv_nmos")],
+             "bias": [("xq9", "npn13g2")]}
+    circuit = ["xhe a b dfe_half", "xbias i o bias", "xq5 c b e 0 npn13G2 Nx=2", "rx a 0 1k"]
+    assert B.hbt_paths_top(circuit, found) == ["xhe.xsum.xq1", "xhe.xsum.xq2", "xbias.xq9", "xq5"]
+    with pytest.raises(B.BenchError):               # an HBT kind the start does not handle
+        B.hbt_paths_top(["xp a b c 0 pnpMPA"], {})
+
+
+def test_read_raw_op_known_and_garbled(tmp_path):
+    names = [f"v(n{k})" for k in range(25)]
+    body = ("Title: t\nNo. Variables: 25\nNo. Points: 1\nVariables:\n"
+            + "".join(f"\t{k}\t{n}\tvoltage\n" for k, n in enumerate(names))
+            + "Values:\n 0\t" + "\n\t".join(f"{0.1 * k:g}" for k in range(25)) + "\n")
+    f = tmp_path / "op.raw"
+    f.write_text(body)
+    v = B.read_raw_op(f)
+    assert v["v(n3)"] == pytest.approx(0.3) and len(v) == 25
+    f.write_text(body.replace("\t2.4\n", "\n"))     # a value missing
+    with pytest.raises(B.BenchError):
+        B.read_raw_op(f)
+    f.write_text(body.replace("\t2.4\n", "\tnan\n"))  # a NaN in the solution
+    with pytest.raises(B.BenchError):
+        B.read_raw_op(f)
+    f.write_text(body.replace("\t2.4\n", "\tx\n"))
+    with pytest.raises(B.BenchError):
+        B.read_raw_op(f)
+
+
+def test_log_failures():
+    ok = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nDone\n"
+    assert B.log_failures(ok) == []
+    for bad in ("Error: no such vector v(x)", "Warning: singular matrix:  check node xq1",
+                "doAnalyses: TRAN:  Timestep too small; time = 1e-10", "Warning: source stepping failed",
+                "simulation(s) aborted"):
+        assert B.log_failures(ok + bad + "\n"), bad
+
+
+def test_unused_bias_outputs_get_a_load():
+    circuit = ["xbias iref ib0 ib1 ib2 vtt vcc vdd 0 bias", "xhe a b ib0 vcc 0 dfe_half",
+               "xee c d ib2 vcc 0 slicer_e", "rx ib1 0 1k"]
+    assert B.unused_bias_outputs(circuit) == ["ib1"]      # a bench resistor is no block
+
+
+class _FakeRun:
+    """Runner._exec stood in for: writes each partition's raw file and thermal prints; fails
+    on the partition or deck named in fail."""
+
+    def __init__(self, R, fail=None):
+        self.R, self.fail, self.decks = R, fail, []
+
+    def __call__(self, d, name, title, body, includes=None):
+        self.decks.append((name, body))
+        if self.fail == name:
+            raise B.BenchError(f"{name}: ngspice failed")
+        raw = [ln.split()[1] for ln in body if ln.startswith("write ")]
+        if raw:
+            nodes = ["vcc", "a", "b", "q_p", "xhe.n1", "xhe.xq1.t", "xbias.xo0.x0", "xbias.vb", "ib0"]
+            B_txt = ("Variables:\n" + "".join(f"\t{k}\tv({n})\tvoltage\n" for k, n in enumerate(nodes))
+                     + "".join(f"\t{k}\tv(dummy{k})\tvoltage\n" for k in range(len(nodes), 25))
+                     + "Values:\n 0\t2.5\n" + "".join(f"\t{1.0 + 0.01 * k}\n" for k in range(1, 25)))
+            Path(raw[0]).write_text(B_txt)
+        self.R.last_log = "\n".join(f"@q.{p}.qnpn13g2[p] = 1e-3\n@{p}:npn13g2_nx_vbic[rth] = 1e4"
+                                    for p in ("xhe.xq1", "xho.xq1"))
+        return d
+
+
+def _runner(tmp_path, monkeypatch):
+    hdr, net = tmp_path / "header.spice", tmp_path / "cells.spice"
+    hdr.write_text("* header\n")
+    (tmp_path / "noheat.spice").write_text("* header, self-heating off\n")
+    net.write_text(".subckt dfe_half a b q_p q_n ib vcc vss\nXQ1 q_p a e vss npn13G2 Nx=1\n.ends\n")
+    (tmp_path / "pdk" / "ihp-sg13g2").mkdir(parents=True)
+    for k, v in (("SIGNOFF_HEADER", hdr), ("SIGNOFF_NETLIST", net), ("SIGNOFF_VDD", "1.2"),
+                 ("PDK_ROOT", tmp_path / "pdk")):
+        monkeypatch.setenv(k, str(v))
+    monkeypatch.setattr(B.START, "no_selfheat_header", lambda h, d: tmp_path / "noheat.spice")
+    return B.Runner(tmp_path / "run")
+
+
+CIRCUIT = ["vvcc vcc 0 {vcc}", "xbias iref ib0 ib1 vtt vcc vdd 0 bias",
+           "xhe a b q_p q_n ib0 vcc 0 dfe_half", "xho q_p q_n c d ib1 vcc 0 dfe_half"]
+
+
+@pytest.mark.parametrize("analysis,kind", [("tran 1p 1n", ".ic "), ("ac lin 10 1e8 1e9", ".nodeset "),
+                                           ("dc vd 0 1 1m", ".nodeset ")])
+def test_run_holds_the_start_in_the_real_deck(tmp_path, monkeypatch, analysis, kind):
+    R = _runner(tmp_path, monkeypatch)
+    fake = _FakeRun(R)
+    monkeypatch.setattr(R, "_exec", fake)
+    R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", analysis, ".endc", ".end"])
+    names = [n for n, _ in fake.decks]
+    assert names == ["x_start_half_e", "x_start_half_o", "x"]       # partitions, then the deck
+    # half_o takes q_p, q_n (half_e's) from a source behind 100 ohm; half_e loads ib1
+    ho = fake.decks[1][1]
+    assert any(ln.startswith("vstart_q_p q_p_start 0 ") for ln in ho)
+    assert "rstart_q_p q_p_start q_p 100" in ho
+    assert any(ln.startswith("rstartld_ib1 ib1 0") for ln in fake.decks[0][1])
+    assert all("klu" not in ln for ln in fake.decks[0][1] if ln.startswith(".option"))
+    held = " ".join(ln for ln in fake.decks[2][1] if ln.startswith(kind))
+    assert "v(xhe.xq1.t)=10" in held                 # thermal node at p x rth = 10 K
+    assert "v(xho.xq1.t)=10" in held
+    assert "v(q_p)=" in held and "v(xhe.n1)=" in held
+    assert "xbias.xo0" not in held                   # the bias mirrors' inner nodes stay free
+    assert not any(ln.startswith(".ic" if kind == ".nodeset " else ".nodeset")
+                   for ln in fake.decks[2][1])
+
+
+@pytest.mark.parametrize("where", ["x_start_half_o", "x"])
+def test_run_fails_without_a_retry(tmp_path, monkeypatch, where):
+    R = _runner(tmp_path, monkeypatch)
+    fake = _FakeRun(R, fail=where)
+    monkeypatch.setattr(R, "_exec", fake)
+    with pytest.raises(B.BenchError):
+        R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", "tran 1p 1n", ".endc", ".end"])
+    names = [n for n, _ in fake.decks]
+    assert names.count(where) == 1                   # tried once
+    assert names[-1] == where                        # nothing after the failure

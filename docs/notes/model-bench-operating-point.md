@@ -41,3 +41,46 @@ operating point failed whenever the trim code was 0 (the trim DAC's outputs floa
 cascodes off: singular matrix in the latch), so the level cases run at trim code 1; and E_e's
 lat_in1 in front of the latch gave a singular gate node in its level shifter in that DC deck,
 so the trim bench reads the threshold at the latch input without the switch (no DC current).
+
+## 2026-12-19, afternoon: the block benches on the c63699c cells (the lane's start recipe)
+
+What failed: with the second-cut latch cells of c63699c none of the multi-latch benches of
+model/blocks.py had an operating point with the kit's models as given; the old remedy, a
+retry in two steps after a failure (Runner.run), hid which bench needed what, and the trim
+bench went on with cases whose run had failed (`files[case] = None`), the level range then
+stopping short without an error. Run by hand at tt (model/blocks.py, tools/rundeck.sh's
+corner): the clock bench's operating point with self-heating off, the whole deck at once,
+still failed (dynamic gmin, true gmin and source stepping: "singular matrix: check node
+n.xckb.xmsb2.nsg13_lv_nmos#NOI", 136 HBT powers printed as NaN).
+
+Cause: the self-heating NaN of docs/notes/cml_latch-operating-point.md and the lane's start
+(benches/lane/start.py): the off HBTs (the latches' neutralising dummies xqn1/xqn2 and the L2
+trim steering pairs at trim code 0: 28 HBTs under 1e-13 W in the pulse deck) give the
+thermal limiting a NaN; and a deck of both halves, both error slicers, the spare and the clock
+path is too large for one Newton solve even with self-heating off.
+
+Fix (model/blocks.py, Runner.run and Runner.start_lines): every deck runs in two steps, as the
+lane starts. (1) Its operating point with self-heating off (start.no_selfheat_header: the
+kit's VBIC cards with selft = 0, rth kept), solved in partitions in signal order (front end
+and clock path, half e, half o, data selectors, error slicers, spare; the bias block in each),
+each partition's inputs from earlier ones driven at their solved values behind 100 ohm and
+feedback inputs from later ones (qdo, de, do, the spare's outputs) at vcc - 0.12 V; each
+HBT's p x rth printed. (2) The deck itself on the corner's real header (self-heating on), with
+every node of (1) and the thermal nodes at p x rth held by `.ic` (the clocked transients:
+clock, latch, taps; released at t = 0) or given as `.nodeset` (the pulse bench's `.ac` and the
+trim bench's `.dc`). Every partition and the real run must converge: any ngspice error,
+singular matrix, failed stepping or "timestep too small" is the bench's failure. The retry is
+gone, and every trim case must run and cross (trim_extract). With this start the spare is
+back in the clock, latch and taps benches (its lat_in on both summers, its latches on cka:
+the lane's loads).
+
+Seen while making it (by hand at tt, tools/rundeck.sh's corner, 12:20 to 12:37 UTC): the
+clock bench converged in 114 s (start 10 s) with 0 wrong decisions; the trim bench 7 s a case.
+The pulse bench's `.ac` operating point, started by `.nodeset` from (1), converges only
+through gmin stepping (dynamic stepping fails, true gmin stepping completes) and takes 3 to 4.5
+minutes per CTLE code at tt (one per `ac`: ngspice solves the operating point again for each);
+without KLU 5.3 minutes; `gminsteps = 10` (spice3 stepping first) failed and fell back to the
+dynamic stepping; a `.nodeset` from the self-heated state of a held transient (step 2 as a
+0.4 ns transient) gave no direct convergence either (ngspice ignores a nodeset on the devices'
+internal nodes). The held transient's operating point (`.ic`) converges in about 2.5 minutes on
+the same deck. The pulse bench is therefore the bench's largest cost.
