@@ -7,8 +7,13 @@ lat_in, as in the lane; the clock from the lane bench's source through clk_buf, 
 first divider on ckb. Before the first deck the ports of every cell wired here are read and
 compared (check_ports). Where a bench needs a controlled input it drives a summer's main input
 from a stand-in of the CTLE output (differential PWL around the CTLE's measured output common
-mode, through R_CTLE a side, 30 ps edges). One ngspice process at a time, one thread; every
-deck solves its operating point with `.option rshunt=1e9 klu`, as the lane does.
+mode, through R_CTLE a side, 30 ps edges). One ngspice process at a time, one thread. Every
+deck runs in two steps, as the lane starts (Runner.run; docs/notes/model-bench-operating-point.md):
+its operating point with the HBTs' self-heating off, solved in partitions (START_PARTITIONS),
+then the deck itself on the corner's real models (self-heating on, `.option rshunt=1e9 klu`)
+with every node so found held by `.ic` (a transient) or given as `.nodeset` (`.ac`, `.dc`).
+A step that fails is the bench's failure; there is no retry. The bias block's outputs that no
+block of a deck takes are loaded with BIAS_DUMMY_OHM (a bench load).
 
   pulse   (.ac, one sweep per CTLE code of AC_CODES) transmitter 50 ohm a side, channel, board
           capacitors, pads, termination, CTLE, both halves with the tap DACs at code 0 and every
@@ -205,6 +210,13 @@ class Runner:
             mine_nets = set(n for i in mine for n in insts[i][0])
             lines += [f"rstartld_{n} {n} 0 {BIAS_DUMMY_OHM:g}" for n in bias_outputs(insts)
                       if n not in mine_nets and n not in unused]
+            # the other partitions' pins that only the bench's own elements reach here: a DC
+            # path each (the clock bench's ck_p, behind its coupling capacitor, made the half_e
+            # partition singular at slow)
+            others = set(n for i in insts if i not in mine and i not in START_ALWAYS
+                         for n in insts[i][0])
+            lines += [f"rstartfl_{n} {n} 0 {START_FLOAT_OHM:g}" for n in sorted(
+                others - mine_nets - DECK_SUPPLIES - set(bias_outputs(insts)) - set(drive))]
             for n, v in sorted(drive.items()):
                 lines += [f"vstart_{n} {n}_start 0 {v:.9g}", f"rstart_{n} {n}_start {n} 100"]
             paths = hbt_paths_top([insts[i][1] for i in insts
@@ -276,17 +288,22 @@ class Runner:
 
 def log_failures(log):
     """The lines of an ngspice log that mean a failed run: errors, fatal lines, a transient
-    that stopped, an operating point that was not found, a singular matrix."""
-    keys = ("timestep too small", "singular matrix", "no convergence", "doanalyses:",
-            "simulation(s) aborted", "op failed", "gmin stepping failed", "source stepping failed")
-    out = []
+    that stopped or an operating point not found. A singular matrix or a failed stepping is a
+    failure unless a later stepping of the same solve completed (ngspice goes on to the next
+    method: dynamic gmin, true gmin, source stepping)."""
+    hard = ("timestep too small", "no convergence", "doanalyses:", "simulation(s) aborted",
+            "op failed")
+    soft = ("singular matrix", "stepping failed")
+    out, pending = [], []
     for ln in log.splitlines():
         low = ln.strip().lower()
-        if low.startswith("error") or "fatal" in low or any(k in low for k in keys):
-            if "step" in low and "succeeded" in low:
-                continue
+        if low.startswith("error") or "fatal" in low or any(k in low for k in hard):
             out.append(ln.strip())
-    return out
+        elif any(k in low for k in soft):
+            pending.append(ln.strip())
+        elif "stepping completed" in low:
+            pending = []
+    return out + pending
 
 
 def read_raw_op(path):
@@ -329,6 +346,7 @@ START_BIAS_OUTPUTS = ("xbias.xo",)  # bias_out8's inner nodes: left to the real 
 START_GUESS_BELOW_VCC = {n: 0.12 for n in ("qdo_p", "qdo_n", "de_p", "de_n", "do_p", "do_n",
                                             "qs_p", "qs_n", "q2s_p", "q2s_n")}
 DECK_SUPPLIES = {"0", "vcc", "vdd", "vdd_b", "gnd"}
+START_FLOAT_OHM = 1e6              # a DC path for another partition's pin, in the start only
 
 
 BIAS_DUMMY_OHM = 6.2e3     # about a block's diode-connected NMOS at 100 uA (spice/bias.sp)

@@ -321,6 +321,15 @@ def test_log_failures():
                 "doAnalyses: TRAN:  Timestep too small; time = 1e-10", "Warning: source stepping failed",
                 "simulation(s) aborted"):
         assert B.log_failures(ok + bad + "\n"), bad
+    # recovered: a singular matrix, a failed dynamic stepping, then a stepping that completed
+    rec = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x\n"
+           "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+           "Note: True gmin stepping completed\n")
+    assert B.log_failures(rec) == []
+    # not recovered: every stepping failed
+    assert B.log_failures("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                          "Warning: source stepping failed\n")
+    assert B.log_failures(rec + "Warning: singular matrix:  check node y\n")
 
 
 def test_unused_bias_outputs_get_a_load():
@@ -384,6 +393,10 @@ def test_run_holds_the_start_in_the_real_deck(tmp_path, monkeypatch, analysis, k
     assert "rstart_q_p q_p_start q_p 100" in ho
     assert any(ln.startswith("rstartld_ib1 ib1 0") for ln in fake.decks[0][1])
     assert all("klu" not in ln for ln in fake.decks[0][1] if ln.startswith(".option"))
+    # half_o's own pins c, d (absent from half_e) get a DC path there; q_p is half_e's own
+    assert any(ln.startswith("rstartfl_c c 0") for ln in fake.decks[0][1])
+    assert not any(ln.startswith("rstartfl_q_p ") for ln in fake.decks[0][1])
+    assert not any(ln.startswith("rstartfl_") for ln in fake.decks[2][1])   # start only
     held = " ".join(ln for ln in fake.decks[2][1] if ln.startswith(kind))
     assert "v(xhe.xq1.t)=10" in held                 # thermal node at p x rth = 10 K
     assert "v(xho.xq1.t)=10" in held
