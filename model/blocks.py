@@ -621,9 +621,25 @@ def _clock(t_end, ck_delay=0.0):
             "xdiv1 ckb_n ckb_p ci_p ci_n cq_p cq_n ib25 vcc 0 cml_div2"]
 
 
+BAL_T0, BAL_T1 = 20e-12, 50e-12
+
+
+def balanced_start(pts_mv):
+    """A stand-in's differential PWL (mV) that starts balanced: 0 at the operating point (as
+    the lane's transmitter, at 0 there), moving to its first level from BAL_T0 to BAL_T1. With
+    the stand-ins at +-100 mV at t = 0 the clock bench's start found no operating point at slow
+    (its half_e partition); balanced, it converged in 3 s."""
+    if not pts_mv or pts_mv[0][0] != 0.0:
+        raise BenchError("a stand-in's PWL must start at t = 0")
+    if len(pts_mv) > 1 and pts_mv[1][0] <= BAL_T1:
+        raise BenchError("a stand-in's first change must come after the balanced start")
+    return [(0.0, 0.0), (BAL_T0, 0.0), (BAL_T1, pts_mv[0][1]), *pts_mv[1:]]
+
+
 def _standin(stem, cm, pts_mv, r):
     """A differential stand-in source around cm (V): PWL of the differential voltage (mV) split
     +-1/2 a side, through r a side."""
+    pts_mv = balanced_start(pts_mv)
     pp = [(t, cm + 0.5e-3 * v) for t, v in pts_mv]
     pn = [(t, cm - 0.5e-3 * v) for t, v in pts_mv]
     return [f"v{stem}p {stem}s_p 0 {_pwl(pp)}", f"v{stem}n {stem}s_n 0 {_pwl(pn)}",
@@ -987,6 +1003,7 @@ def taps_deck(cm, t_s_o):
 def _l2_standin(p2_mv):
     """A stand-in of an L2 output: CML-H at vcc / vcc - 0.25 V through R_L2 a side; p2_mv is
     the differential level (+-250 mV)."""
+    p2_mv = balanced_start(p2_mv)
     pp = [(t, f"{{vcc - 0.125 + {0.5e-3 * v:.6g}}}") for t, v in p2_mv]
     pn = [(t, f"{{vcc - 0.125 - {0.5e-3 * v:.6g}}}") for t, v in p2_mv]
 

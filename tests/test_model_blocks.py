@@ -416,3 +416,13 @@ def test_run_fails_without_a_retry(tmp_path, monkeypatch, where):
     names = [n for n, _ in fake.decks]
     assert names.count(where) == 1                   # tried once
     assert names[-1] == where                        # nothing after the failure
+
+
+def test_standins_start_balanced():
+    pts = B.balanced_start([(0.0, -100.0), (1e-9, -100.0), (1.03e-9, 100.0)])
+    assert pts[:3] == [(0.0, 0.0), (B.BAL_T0, 0.0), (B.BAL_T1, -100.0)]
+    assert pts[3:] == [(1e-9, -100.0), (1.03e-9, 100.0)]
+    with pytest.raises(B.BenchError):                # a change inside the balanced start
+        B.balanced_start([(0.0, 5.0), (30e-12, 10.0)])
+    lines = B._standin("xe", 2.0, [(0.0, -100.0), (1e-9, 100.0)], 200.0)
+    assert lines[0].startswith("vxep xes_p 0 pwl(0 2  2e-11 2  5e-11 1.95")
