@@ -78,10 +78,21 @@ one changed.
 The stand-ins where a bench needs a controlled input: the CTLE's output (200 ohm a side at the
 CTLE's measured common mode) into a summer's main input, and an L2 output (250 ohm a side,
 CML-H) into data_sel; the trim bench feeds E_e's lat_in1 from a stand-in of the summer output
-(110 ohm a side at the summer's measured common mode). The clock, latch and taps benches leave
-the spare out (its latches' operating point failed there, docs/notes/model-bench-operating-point.md):
-its lat_in on each summer and its clock load on cka are missing from those three, not from the
-pulse bench. The noise (1 mV rms) and the jitter (1 ps rms) are assumptions.
+(110 ohm a side at the summer's measured common mode). Every bench has the spare on summer e
+(its lat_in on both summers, its latches on cka), as the lane. The bias block's outputs that no
+block of a bench takes are loaded with 6.2 kohm (a bench load, about a block's diode-connected
+input at 100 uA).
+
+Every deck runs in two steps (`Runner.run`, the lane's start recipe of benches/lane/start.py;
+docs/notes/model-bench-operating-point.md): (1) its operating point with the HBTs'
+self-heating off (the kit's VBIC cards with `selft = 0`, rth kept), solved in partitions in
+signal order (front end and clock path, half e, half o, data selectors, error slicers, spare;
+the bias block in each), each partition's inputs from earlier ones driven at their solved
+values behind 100 ohm, feedback inputs at vcc - 0.12 V, each HBT's rise p x rth printed;
+(2) the deck itself on the corner's real header (self-heating on), every node of (1) and every
+thermal node at its rise held by `.ic` (clock, latch, taps: released at t = 0) or given as
+`.nodeset` (pulse `.ac`, trim `.dc`). A failure of either step fails the bench; nothing is
+retried and no trim case may be missing. The noise (1 mV rms) and the jitter (1 ps rms) are assumptions.
 
 The latch bench found the data latch favouring the opposite of its previous decision (a
 negative latch_hyst_mv): after a large 1 its threshold sat some mV above its threshold after a
@@ -137,22 +148,32 @@ the same phase of that alternation, so the foreground trim sees a constant sign 
 offset. Whether the real latch alternates so (a one-cycle memory) or averages it (a thermal
 one) is not settled by the latch bench's two-cycle pattern.
 
-Block-bench cost at tt on this machine (8 workers sharing 8 cores): pulse 171 s, clock about
-130 s, latch 116 s, taps 203 s, trim 86 s: about 12 CPU minutes, over the 5 minutes aimed at.
-Fresh runs failed as the cells kept changing: at 07:45 (tools/rundeck.sh) the clock bench's
-operating point, in two steps too (the spare's latches, then dfe_half's tap_sel); at 07:58 (the
-`model` bench under `signoff sim ... model --corner tt`) the pulse bench's `.ac` operating point
-("trouble with xctle.xq1"), after the clock, latch and taps benches had been made to leave the
-spare out; a third try at 08:04, whose pulse bench fell back to two steps (the spare left out of
-the first, the rest held by .nodeset), was still solving that operating point at 08:14 and was
-stopped. So the `model` bench has not printed its figures through signoff yet; the figures
-above are the pipeline's by hand on the committed set. Not run at slow or fast.
+Block-bench cost at tt, under signoff (`signoff sim signoff/crestrx.toml model --corner tt`,
+2026-12-19 13:10 to 13:34 UTC, commit 82d41b9, 8 cores shared with three lane runs): pulse
+1051 s (seven `.ac` operating points through gmin stepping, about 2.5 minutes each), clock
+102 s, latch 106 s, taps 91 s, trim 9 x 8 s; the training 5 s; 23 min 54 s in all. The earlier
+failures of these benches on the c63699c cells and their fixes are in
+docs/notes/model-bench-operating-point.md.
+
+## The `model` bench under signoff (schematic, 2026-12-19)
+
+`signoff sim signoff/crestrx.toml model --corner C --out build/signoff/model_C`, every figure
+from the block benches on the kit's models with self-heating on:
+
+| corner | run | train_time_us | h_margin_ui | model_eye_mv / _ui | ctle | ck_delay_ps | tap1, tap2, dlev | trims |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13:10 to 13:34 UTC, commit 82d41b9 | 7.675 | 0.665 | 112.58 / 0.911 | 14 | 69.50 | 7, −3, 14 | 0 |
+
+Measured parameters at tt: pulse peaks at the latch input 39.2 / 44.3 / 50.4 / 56.2 / 61.4 /
+66.0 mV (CTLE 0 / 3 / 6 / 9 / 12 / 15), CTLE output common mode 2.203 V; tap steps 1.408 and
+1.398 mV per LSB (sign +1), tap-1 settled 1.00; trim 0.926 mV per LSB, level 4.562 mV per LSB,
+linear to 63; latch hysteresis −4.89 mV, sensitivity below the x list's step, own offset
+−2.88 mV; D_e's and D_o's sampling instants 17.0 and 115.5 ps after the clock source's edge.
+The pick: CTLE 14, t_c 2086.5 ps, PDA taps 8 / −1, PDA eye 104.6 mV, 0.89 UI.
 
 ## State of this tree
-The block benches of model/blocks.py are written for the second-cut data path (dfe_half,
-lat_in1 and its latches; commit 0f28584), which is not in this tree: this tree's lane runs the
-first cut, and the `model` bench is not in signoff/crestrx.toml (signoff/pending: model,
-training_time, model_eye_error, lane_codes). The committed typical-corner parameter set
-tests/cases/model_params_tt.json, which the logic's bench runs on, was measured on those
-second-cut cells (its `source` field gives the runs); it stands as a parameter set for the
-logic's bench, not as a figure of this tree's lane.
+The block benches of model/blocks.py are written for the second-cut data path of c63699c and
+run under signoff as the `model` bench (signoff/crestrx.toml). The committed typical-corner
+parameter set tests/cases/model_params_tt.json, which the logic's bench runs on, was measured
+on an earlier state of the second-cut cells (its `source` field gives the runs); the bench's
+own figures above are this tree's.

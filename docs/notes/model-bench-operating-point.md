@@ -84,3 +84,24 @@ dynamic stepping; a `.nodeset` from the self-heated state of a held transient (s
 0.4 ns transient) gave no direct convergence either (ngspice ignores a nodeset on the devices'
 internal nodes). The held transient's operating point (`.ic`) converges in about 2.5 minutes on
 the same deck. The pulse bench is therefore the bench's largest cost.
+
+Then, under signoff (12:37 to 13:33 UTC), three more failures of the start, each fixed:
+- slow, pulse deck, partition half_e: "singular matrix: check node ib8" with KLU, then
+  "n.xhe.xd.xl2.xre2.nr1#i1": the partitions ran with `klu`, which the lane's start does not
+  use. Without KLU the partition converged in 7 s. The partitions now run without KLU; the
+  real runs keep `rshunt=1e9 klu`.
+- the bias block's outputs that no block of a deck takes (ib24 to ib47 in most decks, and in a
+  partition the outputs into the other partitions' blocks) had no DC load: they are loaded with
+  6.2 kohm (about a block's diode-connected input at 100 uA), in the real deck for the unused
+  ones (a bench load), in the partitions for the others (start only). With them, the pulse
+  bench's `.ac` operating points went through dynamic gmin stepping alone (about 2.5 minutes
+  each instead of 3 to 4.5).
+- tt, trim case lev 63: a "singular matrix" warning inside a dynamic gmin stepping that then
+  completed, and whose sweeps were whole, was counted as a failure: a singular matrix or a
+  failed stepping now fails a run only when no later stepping of that solve completed
+  (log_failures).
+- slow, clock deck, partition half_e: no operating point with the stand-ins at +-100 mV at
+  t = 0 (the summer driven hard one way; the partition's pins of other blocks behind the
+  bench's capacitors also had no DC path, now 1 Mohm each in the start). With the stand-ins
+  balanced at t = 0 and moving to their first level from 20 to 50 ps (balanced_start; every
+  bench's first event is after 0.9 ns), it converged in 3 s.
