@@ -163,6 +163,7 @@ from the block benches on the kit's models with self-heating on:
 | corner | run | train_time_us | h_margin_ui | model_eye_mv / _ui | ctle | ck_delay_ps | tap1, tap2, dlev | trims |
 |---|---|---|---|---|---|---|---|---|
 | tt | 13:10 to 13:34 UTC, commit 82d41b9 | 7.675 | 0.665 | 112.58 / 0.911 | 14 | 69.50 | 7, −3, 14 | 0 |
+| fast | 13:34 to 13:42 UTC, commit cfdfcd0 (code) | 7.266 | 0.670 | 116.11 / 0.911 | 15 | 60.63 | 7, −2, 15 | 1 (all five) |
 
 Measured parameters at tt: pulse peaks at the latch input 39.2 / 44.3 / 50.4 / 56.2 / 61.4 /
 66.0 mV (CTLE 0 / 3 / 6 / 9 / 12 / 15), CTLE output common mode 2.203 V; tap steps 1.408 and
@@ -170,6 +171,16 @@ Measured parameters at tt: pulse peaks at the latch input 39.2 / 44.3 / 50.4 / 5
 linear to 63; latch hysteresis −4.89 mV, sensitivity below the x list's step, own offset
 −2.88 mV; D_e's and D_o's sampling instants 17.0 and 115.5 ps after the clock source's edge.
 The pick: CTLE 14, t_c 2086.5 ps, PDA taps 8 / −1, PDA eye 104.6 mV, 0.89 UI.
+
+At fast: pulse peaks 41.4 / 45.7 / 51.3 / 56.9 / 62.2 / 67.0 mV, CTLE output cm 2.333 V; tap
+steps 1.390 / 1.388 mV per LSB; trim 0.912, level 4.500 mV per LSB (linear to 63); latch
+hysteresis −4.91 mV, own offset −0.77 mV; sampling instants 19.6 / 118.1 ps; pick CTLE 15,
+t_c 2080.2 ps. Its `.ac` operating points converged without gmin stepping: pulse 101 s, clock
+91 s, latch 115 s, taps 76 s, trim 9 x 6 s; 7 min 27 s in all.
+
+The tt row ran on commit 82d41b9, before the stand-ins started balanced (commit cfdfcd0
+changed only the stand-ins' first 50 ps, before any bench's first event at 0.9 ns);
+the tt bench was not run again on the final commit.
 
 ## State of this tree
 The block benches of model/blocks.py are written for the second-cut data path of c63699c and
