@@ -163,6 +163,7 @@ from the block benches on the kit's models with self-heating on:
 | corner | run | train_time_us | h_margin_ui | model_eye_mv / _ui | ctle | ck_delay_ps | tap1, tap2, dlev | trims |
 |---|---|---|---|---|---|---|---|---|
 | tt | 13:10 to 13:34 UTC, commit 82d41b9 | 7.675 | 0.665 | 112.58 / 0.911 | 14 | 69.50 | 7, −3, 14 | 0 |
+| slow | 13:32 to 13:54 UTC, commit cfdfcd0 | fails: trim case level 48 has no operating point (`.dc`, self-heating on) | | | | | | |
 | fast | 13:34 to 13:42 UTC, commit cfdfcd0 (code) | 7.266 | 0.670 | 116.11 / 0.911 | 15 | 60.63 | 7, −2, 15 | 1 (all five) |
 
 Measured parameters at tt: pulse peaks at the latch input 39.2 / 44.3 / 50.4 / 56.2 / 61.4 /

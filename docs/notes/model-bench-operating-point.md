@@ -105,3 +105,11 @@ Then, under signoff (12:37 to 13:33 UTC), three more failures of the start, each
   bench's capacitors also had no DC path, now 1 Mohm each in the start). With the stand-ins
   balanced at t = 0 and moving to their first level from 20 to 50 ps (balanced_start; every
   bench's first event is after 0.9 ns), it converged in 3 s.
+
+Open (13:32 to 13:54 UTC, `signoff sim signoff/crestrx.toml model --corner slow`, commit
+cfdfcd0): at slow the pulse, clock, latch and taps benches and trim cases 0 to 6 ran, then trim
+case 7 (level 48, E_e's latch alone, `.dc`) failed in its real run: the `.nodeset` operating
+point at vd = 0 with self-heating on found no solution ("Transient op failed, timestep too
+small"), while its start (self-heating off) had converged. Not investigated yet; the bench
+fails there, as it should. A `.dc` cannot hold its start by `.ic`; a held transient ramp in
+place of the `.dc` sweep is one way.
