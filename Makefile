@@ -7,7 +7,7 @@
 #   make codes     the pulse run behind the lane's first codes
 #   make eye       docs/plots/eye_tt.png from the last lane run
 #   make logic     the logic: yosys synthesis check of rtl/, then its bench (signoff sim)
-#   make model     the model's pipeline at tt (needs the second-cut cells: see the target)
+#   make model     the model's bench at one corner, outside CI: make model CORNER=slow
 #   make model-params  regenerate tests/cases/model_params_tt.json from the block benches
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
@@ -49,11 +49,10 @@ CORNER ?= tt
 lane-op: cells
 	python3 benches/lane/lane.py --op-check $(CORNER)
 
-# the model (docs/model.md): its bench at tt, and the committed typical-corner parameter set.
-# Both need the model's block benches (model/blocks.py), which are written for the second-cut
-# data path (commit 0f28584) and fail on this tree's first-cut cells (signoff/pending: model).
+# the model (docs/model.md): its bench at one corner, outside CI (benches/model/model.toml: its
+# three corners cost about 53 CPU minutes): make model CORNER=fast
 model: cells
-	signoff sim signoff/crestrx.toml model --corner tt
+	signoff sim benches/model/model.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
 
 model-params: cells
 	python3 -m model.blocks --corner tt --out tests/cases/model_params_tt.json
