@@ -24,3 +24,12 @@ docs/notes/dfe_sum-floating-tap-emitters.md) excited by a faster or larger step 
 
 **Fix.** Open, for the latch cells' owner (the cells and the bench's loads were not changed
 here). The check is this bench at slow (about 8 minutes).
+
+**Update (2026-12-19, branch dfe2).** Cause found: the latches' Nx=2 neutralising dummies feed
+D_e's (and E_e's, the spare's) own output swing back in phase onto its input, and tap_dac's
+output capacitance on the tap pair's emitter is recharged through the pair while tap_sel's
+output completes its slow swing (docs/notes/dfe_loop-slow-tail-cause.md). Three changes tried,
+none kept (docs/attempts/tap1_loop-1.md .. -3.md): Nx=1 dummies 72.5 ps at slow but latch_hyst
+4.4 / 6.4 mV tt / slow; Nx=1 in the first latches only 71.2 ps but 2.2 mV at slow; tap_dac's
+cascodes halved 57.4 ps tt (sign-off run) and 71.6 ps slow (scratch), but the bench's start has no
+operating point at slow with it.
