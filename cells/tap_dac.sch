@@ -6,9 +6,8 @@ S {}
 E {}
 T {tap_dac: 6-bit signed (two's complement, code5 = sign s) tap current DAC, 1.2 V CMOS with hv NMOS output cascodes.
 I_lsb = 15 uA (100 uA x 3 / 20: M0 has 20 fingers of W 2u L 1u at 5 uA, each weight-k cell 3k of them): code >= 0
-sinks code x I_lsb at it_p, code < 0 sinks |code| x I_lsb at it_n (tapdac_codes: code +1 15.5 / 15.5 / 16.3 uA
-slow / tt / fast, +31 482 / 481 / 506 uA, -32 497 / 496 / 523 uA; with the earlier W 3u cascodes 15.3 / 15.7 / 16.6,
-475 / 486 / 514, 490 / 502 / 531). In dfe_sum (tap gain 0.079 -
+sinks code x I_lsb at it_p, code < 0 sinks |code| x I_lsb at it_n (tapdac_codes: code +1 15.3 / 15.7 / 16.6 uA
+slow / tt / fast, +31 475 / 486 / 514 uA, -32 490 / 502 / 531 uA). In dfe_sum (tap gain 0.079 -
 0.092 mV/uA) the tap LSB at the data latch's input is 1.32 mV fast, 1.36 mV tt, 1.42 mV slow (dfe_loop's tap-1
 step over 62 codes), a range of +-41 .. 44 mV. Why this LSB: the channel's linear h1 at the summer output was
 18.5 / 23.6 / 34.6 mV (fast / tt / slow) with the earlier summer's gain of about 0.78; the summer's gain is now
@@ -19,17 +18,12 @@ Topology: lv NMOS mirror from the iref_in diode M0 (20 fingers of W 2u L 1u, 5 u
 steering switches: gp_k = code_k AND NOT s, gn_k = NOT code_k AND s (kit standard-cell inverters and NOR2s on
 vdd). One more unit cell MSX with its cascode HNX is on when s = 1. For s = 1 the inverted bits give
 |code| - 1 and MSX adds the 1, so |code| comes out without an adder.
-Cascode gates are at vdd (1.14 V slow): hv devices W 1.5u L 0.45u ng=2 (two 0.75 um fingers on one shared
-drain), 1 per 15 uA (10 uA/um). Why W 1.5u (was 3u, before that 6u): the tap pair's emitter (this DAC's
-output) rises about 95 mV while tap_sel's output completes its swing, and its capacitance is recharged
-through the pair's on device, an overshoot of the summer's tap step (dfe_loop at slow: vse 54 mV
-against 47 held, docs/notes/dfe_loop-slow-over-limit.md); halving the drains cuts it (dfe_loop prints
-tap1_loop). Cost: the cell drains x_k sit lower, 0.18 / 0.30 / 0.41 V slow / tt / fast at code +31 (were
-0.26 / 0.36 / 0.48), still above the lv cells' Vdsat, and the output resistance halves: +31 changes by
-1.07 / 0.63 / 0.59 % from 1.4 to 1.9 V (were 0.54 / 0.53 / 0.50) (tapdac_codes prints both).
+Cascode gates are at vdd (1.14 V slow): hv devices W 3u L 0.45u ng=2 (two 1.5 um fingers on one shared drain,
+half the drain junction on the outputs), 1 per 15 uA (5 uA/um: half the output capacitance of the
+30 uA DAC), so the cell drains (x_k) sit well above the lv cells' Vdsat (tapdac_codes prints them).
 The outputs sit on the summer's tap emitters (1.5 - 1.75 V); only the hv cascodes see them; every lv MOS
 stays below 1.32 V.
-The reference is a low-voltage cascode diode: hv HC (gate pdb = vdd, W 2.5u x 4, 10 uA/um as the output cascodes, so that xr follows x_k; tapdac_codes) over M0, whose gate is tied to
+The reference is a low-voltage cascode diode: hv HC (gate pdb = vdd, 5 uA/um) over M0, whose gate is tied to
 iref_in through Mpass, so M0's drain xr sits at the cells' drain level and the mirror ratio holds at every corner.
 pd high: HC and the pass switch Mpass open the diode and Mpd grounds the mirror gate line g: no cell current, and
 iref_in floats up so the bias block's 100 uA stops. pd low: iref_in sits at about 0.45 V.
@@ -49,7 +43,7 @@ C {iopin.sym} -1200 0 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -1200 20 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 400 0 0 {name=M0 l=1u w=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 370 0 0 {name=l1 lab=xr}
-C {sg13g2_pr/sg13_hv_nmos.sym} -800 200 0 0 {name=HC l=0.45u w=2.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 200 0 0 {name=HC l=0.45u w=5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 170 0 0 {name=l131 lab=iref_in}
 C {lab_pin.sym} -820 200 0 0 {name=l132 lab=pdb}
 C {lab_pin.sym} -780 230 0 0 {name=l133 lab=xr}
@@ -131,12 +125,12 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1600 -300 0 0 {name=xn4 VDD=vdd VSS=vss pr
 C {lab_pin.sym} 1540 -320 0 0 {name=l56 lab=code4}
 C {lab_pin.sym} 1540 -280 0 0 {name=l57 lab=sb}
 C {lab_pin.sym} 1660 -300 0 0 {name=l58 lab=gn4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=HP0 l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=HP0 l=0.45u w=3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l59 lab=it_p}
 C {lab_pin.sym} -20 0 0 0 {name=l60 lab=gp0}
 C {lab_pin.sym} 20 30 0 0 {name=l61 lab=x0}
 C {lab_pin.sym} 20 0 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=HN0 l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=HN0 l=0.45u w=3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l63 lab=it_n}
 C {lab_pin.sym} 180 0 0 0 {name=l64 lab=gn0}
 C {lab_pin.sym} 220 30 0 0 {name=l65 lab=x0}
@@ -146,12 +140,12 @@ C {lab_pin.sym} 120 170 0 0 {name=l67 lab=x0}
 C {lab_pin.sym} 80 200 0 0 {name=l68 lab=g}
 C {lab_pin.sym} 120 230 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 120 200 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=HP1 l=0.45u w=1.5u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=HP1 l=0.45u w=3u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l71 lab=it_p}
 C {lab_pin.sym} 380 0 0 0 {name=l72 lab=gp1}
 C {lab_pin.sym} 420 30 0 0 {name=l73 lab=x1}
 C {lab_pin.sym} 420 0 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=HN1 l=0.45u w=1.5u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=HN1 l=0.45u w=3u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l75 lab=it_n}
 C {lab_pin.sym} 580 0 0 0 {name=l76 lab=gn1}
 C {lab_pin.sym} 620 30 0 0 {name=l77 lab=x1}
@@ -161,12 +155,12 @@ C {lab_pin.sym} 520 170 0 0 {name=l79 lab=x1}
 C {lab_pin.sym} 480 200 0 0 {name=l80 lab=g}
 C {lab_pin.sym} 520 230 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 520 200 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=HP2 l=0.45u w=1.5u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=HP2 l=0.45u w=3u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l83 lab=it_p}
 C {lab_pin.sym} 780 0 0 0 {name=l84 lab=gp2}
 C {lab_pin.sym} 820 30 0 0 {name=l85 lab=x2}
 C {lab_pin.sym} 820 0 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=HN2 l=0.45u w=1.5u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=HN2 l=0.45u w=3u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l87 lab=it_n}
 C {lab_pin.sym} 980 0 0 0 {name=l88 lab=gn2}
 C {lab_pin.sym} 1020 30 0 0 {name=l89 lab=x2}
@@ -176,12 +170,12 @@ C {lab_pin.sym} 920 170 0 0 {name=l91 lab=x2}
 C {lab_pin.sym} 880 200 0 0 {name=l92 lab=g}
 C {lab_pin.sym} 920 230 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 920 200 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=HP3 l=0.45u w=1.5u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=HP3 l=0.45u w=3u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l95 lab=it_p}
 C {lab_pin.sym} 1180 0 0 0 {name=l96 lab=gp3}
 C {lab_pin.sym} 1220 30 0 0 {name=l97 lab=x3}
 C {lab_pin.sym} 1220 0 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=HN3 l=0.45u w=1.5u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=HN3 l=0.45u w=3u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l99 lab=it_n}
 C {lab_pin.sym} 1380 0 0 0 {name=l100 lab=gn3}
 C {lab_pin.sym} 1420 30 0 0 {name=l101 lab=x3}
@@ -191,12 +185,12 @@ C {lab_pin.sym} 1320 170 0 0 {name=l103 lab=x3}
 C {lab_pin.sym} 1280 200 0 0 {name=l104 lab=g}
 C {lab_pin.sym} 1320 230 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 1320 200 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=HP4 l=0.45u w=1.5u ng=2 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=HP4 l=0.45u w=3u ng=2 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l107 lab=it_p}
 C {lab_pin.sym} 1580 0 0 0 {name=l108 lab=gp4}
 C {lab_pin.sym} 1620 30 0 0 {name=l109 lab=x4}
 C {lab_pin.sym} 1620 0 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=HN4 l=0.45u w=1.5u ng=2 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=HN4 l=0.45u w=3u ng=2 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l111 lab=it_n}
 C {lab_pin.sym} 1780 0 0 0 {name=l112 lab=gn4}
 C {lab_pin.sym} 1820 30 0 0 {name=l113 lab=x4}
@@ -206,7 +200,7 @@ C {lab_pin.sym} 1720 170 0 0 {name=l115 lab=x4}
 C {lab_pin.sym} 1680 200 0 0 {name=l116 lab=g}
 C {lab_pin.sym} 1720 230 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 1720 200 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=HNX l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=HNX l=0.45u w=3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l119 lab=it_n}
 C {lab_pin.sym} 1980 0 0 0 {name=l120 lab=sgn}
 C {lab_pin.sym} 2020 30 0 0 {name=l121 lab=xx}

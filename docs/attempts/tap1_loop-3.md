@@ -49,5 +49,5 @@ DAC's output resistance halves (1.07 % over 0.5 V at slow) and its current shift
 +1.5 % over corners (the corners' spread narrows: 481 - 506 uA against 475 - 514 at +31), so the
 tap LSB moves by about as much. Why the half-o partition fails with smaller cascodes was not
 found (half o's DACs are at code 0 there: all cascodes off, their drains on the cells' mirrors).
-The change is kept in its own commit on branch dfe2 and taken out again in the next, so the
+The change is kept in its own commit on branch dfe2 (3d90a2f) and taken out again in the next, so the
 branch tip has the cells of 87b654b.
