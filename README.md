@@ -8,21 +8,31 @@ really sees: a spare slicer takes over one position in rotation, and the freed o
 a replica of its summer's common mode and auto-zeroed there.
 
 What this tree holds:
-- the lane's first cut, every block of the data path as transistors, carrying PRBS7 through
-  the project's channel at the typical corner, on hand codes; the CMOS deserialiser is now of
-  static flip-flops;
+- the lane's second cut, every block as transistors: the CTLE's gain plan, the pads' wire
+  estimate, the half-rate DFE halves (dfe_half: summer, tap DACs, tap-1 selector, lat_in1, data
+  latch and L2), the latches with their trim steering and neutralisation, the spare with its
+  make-before-break decoder, both summer replicas (cm_replica) and the five monitors (mon), the
+  CMOS deserialiser of static flip-flops. It carries PRBS7 through the project's channel at tt,
+  slow and fast, on the model's typical-corner codes ([docs/attempts/prbs-2.md](docs/attempts/prbs-2.md));
+- the lane bench's start: the whole lane has no DC operating point in ngspice, so the bench
+  solves it in partitions with the HBTs' self-heating off and holds the joined solution while
+  the lane's own run, on the kit's real models, starts
+  ([docs/notes/lane-partitioned-start.md](docs/notes/lane-partitioned-start.md));
+- the slicers' offset bench: each position's offset before and after the logic's trim, at the
+  common mode its replica gives, 10 mismatch samples at 0 and 100 °C
+  ([docs/calibration.md](docs/calibration.md));
+- the DFE half's tap-1 loop bench (signoff/crestrx_dfe.toml), on the schematic;
 - the logic `crestrx_ctrl` (rtl/, SystemVerilog): retime, sequencer with time-outs, SS-LMS,
   the spare's rotation, PRBS7/PRBS31, registers, low-power mode; its cocotb bench closes every
   loop around the model ([docs/logic.md](docs/logic.md));
-- the model (model/, numpy and scipy): bit by bit, peak distortion, bathtub, the CTLE code and
-  clock phase it picks, the pipeline that trains the logic on it ([docs/model.md](docs/model.md)).
+- the model (model/, numpy and scipy): its block benches on this tree's cells, bit by bit, peak
+  distortion, bathtub, the CTLE code and clock phase it picks, the pipeline that trains the
+  logic on it ([docs/model.md](docs/model.md)); its bench runs outside CI (`make model`).
 
-Not in this tree's lane: the second cut of the data path (CTLE gain plan, DFE half, latches,
-replicas and monitors, the offset bench), which is block-benched in commit 0f28584 but with
-which the whole lane has no operating point yet ([docs/attempts/prbs-1.md](docs/attempts/prbs-1.md)).
-So the lane still runs on hand codes, not on the codes the logic finds on the model. The
-layout, the flow, the low-power lane, the circuit faults and the datasheet are not built.
-`signoff/pending` lists every open row and part.
+Not done: the lane does not yet run on the codes the model finds at its own corner (it runs
+on the typical corner's at every corner); the model's bench fails at slow; the tap-1 loop
+misses its 80 ps at slow; the layout, the flow, the low-power lane, the circuit faults and the
+datasheet are not built. `signoff/pending` lists every open row and part.
 
 ```
  rxp ─┤pad+ESD├─┐                   ┌─ dfe_sum e ─┬─ lat_in ─ D_e ─ L2 ─┬─ tap 2 (e) ─┐
@@ -37,38 +47,34 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of 2026-12-19 (its `signoff run signoff/crestrx.toml`,
-on commit b2dc687, whose circuits and benches this tree keeps), on the schematic netlists: no
-block is drawn yet, so nothing here is from an extracted layout. The lane run is one ngspice
-transient of the whole receiver: transmitter, channel, pads, every block of the data path and
-the CMOS deserialiser as transistors, 380 bits of PRBS7 (38 ns) of which the first three 32-bit
-words are start-up, on hand codes (docs/codes.md: ctle 10, tap1 26, tap2 -5; clock delay 68 ps
-at tt). A short run proves no low error rate: the bit counts are given.
+Design runs of 2026-12-19 on the schematic netlists (no block is drawn, so nothing here is from
+an extracted layout), each `signoff sim signoff/crestrx.toml BENCH --corner C` (or
+`signoff/crestrx_dfe.toml`, or `benches/model/model.toml` for the model) in the work tree of the
+commits named; the clean-clone CI run's figures follow below the table. The lane run is one
+ngspice transient of the whole receiver: transmitter, channel, pads, every block of the data
+path and the CMOS deserialiser as transistors, 380 bits of PRBS7 (412 since commit 3f0673b), of
+which the first three 32-bit words are start-up, on the model's typical-corner codes (CTLE 14,
+tap 1 = 7, tap 2 = -3, dlev 14, trims 0, clock delay 73.4 ps) at every corner. A short run
+proves no low error rate: the bit counts are given.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
-| PRBS7 bit errors at 10 Gb/s through the channel (`prbs_tt`) | 0 | 0 errors in 288 bits compared | tt | schematic, lane run |
-| bits compared after settling (`bits_tt`) | ≥ 254 | 288 | tt | schematic, lane run |
-| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 221.4 mVppd, 0.931 UI | tt | schematic, lane run |
-| energy, full mode, pads to the 32-bit word, clock buffers included, over the compared bits | ≤ 15 pJ/bit | 10.58 pJ/bit (stretch 10: missed) | tt | schematic, lane run |
-| the lane at the slow corner | as above | 36 errors in 256 bits; eye 74.9 mVppd, 0.573 UI; 9.34 pJ/bit (the tt codes, clock delay 34 ps: the even eye's centre lies 84 ps before its sampling edge) | slow | schematic, lane run: pending |
-| the lane at the fast corner | as above | no result: the first step of its start (the operating point without the deserialiser) does not converge | fast | pending |
-| input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 12.09 dB worst (slow); 13.12 tt, 13.80 fast | tt, slow, fast | schematic, block bench |
-| CTLE boost at 5 GHz, code 0 | ≤ 1 dB | 0.17 dB worst (slow); 0.06 tt, -0.03 fast | tt, slow, fast | schematic, block bench |
-| CTLE boost at 5 GHz, code 15 | ≥ 6 dB | 8.37 dB worst (slow); 8.89 tt, 9.08 fast | tt, slow, fast | schematic, block bench |
-| logic bench around the model (`logic_bench`, `logic_cases`) | 0 failures, ≥ 5 cases | 0 failures in 8 cases | tt | logic on the model |
-| output bits unknown after reset in Icarus (`reset_unknowns`) | 0 | 0 (162 output bits) | tt | logic |
+| PRBS7 bit errors through the channel (`prbs`, `prbs_tt`) | 0 | 0 in 288 bits (tt, 412-bit run, commit 3f0673b); 0 in 256 (slow), 0 in 288 (fast) (380-bit runs, commit 0c88ca9) | tt, slow, fast | schematic, lane runs |
+| bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 288 / 256 / 288 | tt, slow, fast | as above |
+| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 109.5 mVppd, 0.981 UI / 103.3, 1.001 / 104.7, 0.945 | tt, slow, fast | as above |
+| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 11.63 pJ/bit (stretch 10: missed); 10.22 slow, 13.32 fast | tt | as above |
+| monitors against d (not a row) | | mon0 and mon4 (D_e, S) carry bit 24 of the word one later: 0 of 16 bits disagree; mon1 bit 31: 0 of 8 (too few words to be sure) | tt | schematic, lane run of commit 3f0673b |
+| residual slicer offset after trim, at the replica common mode (`offset_trimmed`) | ≤ 6 mV | 1.26 mV worst; before trim 17.6 mV worst; at a fixed common mode 1.24 mV | tt, 10 samples at 0 and 100 °C | schematic with mismatch, offset bench (docs/calibration.md) |
+| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 68.4 / **85.3** / 53.5 ps: missed at slow (three attempts recorded) | tt, slow, fast | schematic, dfe_loop |
+| reset to trained on the model (`training_time`) | ≤ 100 us | 7.68 us (tt), 7.27 us (fast); slow: the model's trim bench fails | tt, fast | model bench, outside CI |
+| input return loss, 10 MHz to 5 GHz | ≥ 10 dB | see the CI run below | tt, slow, fast | schematic, block bench |
+| CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | see the CI run below | tt, slow, fast | schematic, block bench |
+| logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | see the CI run below | tt | logic on the model |
 
-By hand, not in CI (model, on the committed typical-corner parameter set, which was measured on
-the second-cut cells: docs/model.md): the model picks CTLE 14 and a clock delay of 73.4 ps; the
-logic trains in 8.08 us (training_time's limit is 100 us); the model's summer eye is
-112.8 mVppd, 0.916 UI; h_margin 0.66 UI at an estimated 1e-12 assuming 1 ps rms jitter and 1 mV
-rms noise. These are not figures of this tree's lane.
+The clean-clone CI run of this tree: not run yet at this commit.
 
 Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
 (the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
-
-CI's wall time on this 8-core machine: about 45 minutes (the clean-clone `.ci/run` of 2026-12-19, 08:50 to 09:34 UTC), of which 2,435 s are the spec check, nearly all of it the lane at three corners side by side (the slow corner the longest, about 40 minutes); the fault check took 141 s. CI aims at 30 minutes.
 
 ## Set-up and use
 
@@ -83,6 +89,7 @@ Then:
 
     make test                  # the project's own tests (pytest; runs make setup first)
     make logic                 # the logic: yosys synthesis check, then its bench (signoff sim)
+    make model CORNER=tt       # the model's bench at one corner, outside CI (5 to 25 minutes)
     make lane                  # the lane at the typical corner (signoff sim, about 30 minutes;
                                #   it prints where its progress log is, as signoff shows nothing until the end)
     bash .ci/run               # everything CI does: set-up, build, test, sign off, the pending list
@@ -106,7 +113,10 @@ project installs nothing with apt).
 | `spice/` | hand-written SPICE levels above the leaf cells, up to the lane `crestrx_lane` |
 | `channel/` | the project's own backplane channel model |
 | `benches/blocks/` | block benches (plain ngspice decks; `tools/rundeck.sh DECK CORNER` runs one by hand) |
-| `benches/lane/` | the lane bench, its transmitter and its measurements |
+| `benches/lane/` | the lane bench, its start (start.py), its transmitter and its measurements |
+| `benches/dfe/` | the DFE half's tap-1 loop bench (signoff/crestrx_dfe.toml) |
+| `benches/offset/` | the slicers' offset bench |
+| `benches/model/` | the model's bench and its configuration outside CI (model.toml) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `rtl/` | the logic `crestrx_ctrl` (SystemVerilog, one module a file) and its cocotb benches (`rtl/bench/`) |
 | `model/` | the Python model: plant, peak distortion, bathtub, pipeline |
