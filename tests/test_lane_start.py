@@ -148,3 +148,61 @@ def test_ic_lines_eight_a_line_and_skip():
     assert len(lines) == 2 and lines[0].startswith(".ic v(n0)=0 v(n1)=0.1")
     assert "v(n3)" not in " ".join(lines)
     assert sum(len(l.split()) - 1 for l in lines) == 9
+
+
+FAKE_NGSPICE = r'''
+import re, sys
+deck = open(sys.argv[1]).read()
+lane = open(re.search(r"^\.include (\S+\.lane)$", deck, re.M).group(1)).read()
+# converge only under Sparse and, where qdo_p is guessed, at the 0.20 V guess (vcc - 0.2 = 2.3 V)
+if ".option rshunt=1e9 klu" in deck or ("vstart_qdo_p" in lane and "vstart_qdo_p qdo_p_start vss 2.3\n" not in lane):
+    print("singular matrix"); sys.exit(1)
+raw = re.search(r"^write (\S+)$", deck, re.M).group(1)
+names = ["v(vcc)", "v(xlane.q_p)", "v(xlane.ct_p)"]
+with open(raw, "w") as f:
+    f.write("Variables:\n" + "".join(f"\t{k}\t{n}\tvoltage\n" for k, n in enumerate(names)))
+    f.write("Values:\n 0\t2.5\n\t2.38\n\t2.2\n")
+for m in re.finditer(r"^print @(\S+)$", deck, re.M):
+    print(f"@{m.group(1)} = 1.0e-03")
+'''
+
+
+def test_solve_tries_its_attempts_until_one_converges(tmp_path):
+    fake = tmp_path / "fake_ngspice.py"
+    fake.write_text(FAKE_NGSPICE)
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    card = ".model q npn\n+ level = 9\n"
+    (kit / "sg13g2_hbt_mod.lib").write_text(card)
+    (kit / "cornerHBT.lib").write_text(".include sg13g2_hbt_mod.lib\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {kit}/cornerHBT.lib hbt_typ\n")
+    lane_text = (".subckt crestrx_lane a vcc vdd vss\nxbias a vcc vss bias\n"
+                 "xctle a ct_p vcc vss ctle\nxpadp a vcc vss pad\nxhe ct_p q_p qdo_p vcc vss half\n"
+                 ".ends crestrx_lane\n")
+    lane_p = tmp_path / "lane_preop.sp"
+    lane_p.write_text(lane_text)
+    preop = (f"title\n.include {header}\n.include {lane_p}\n.option rshunt=1e9 klu\n.control\n"
+             f"op\nwrite {tmp_path / 'x.raw'}\n.endc\n.end\n")
+    saved = start.PARTITIONS, start.GUESSED
+    try:
+        start.PARTITIONS = (("front", ("xpadp", "xctle"), ("ct_p",)),
+                            ("half_e", ("xhe",), ("q_p",)))
+        start.GUESSED = ("qdo_p",)
+        import sys as _sys
+        joined = start.solve(tmp_path / "run", preop, lane_text, str(header),
+                             _read_raw, str(kit), ngspice=(_sys.executable, str(fake)))
+    finally:
+        start.PARTITIONS, start.GUESSED = saved
+    log = (tmp_path / "run" / "start.log").read_text()
+    assert "half_e: 1 instances" in log and "sparse, guess vcc - 0.2 V" in log
+    failed = sorted(p.name for p in (tmp_path / "run").glob("start_half_e.*.failed.log"))
+    assert failed == ["start_half_e.klu.0.12.failed.log", "start_half_e.sparse.0.1.failed.log",
+                      "start_half_e.sparse.0.12.failed.log"]
+    assert joined["xlane.q_p"] == pytest.approx(2.38)
+
+
+def _read_raw(path):
+    sys.path.insert(0, str(ROOT / "benches" / "lane"))
+    import lane
+    return lane.read_raw_op(path)

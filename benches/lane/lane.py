@@ -319,10 +319,10 @@ START_SKIP = {f"d{k}" for k in range(32)} | {"ck312"} | {f"mon{k}" for k in rang
 
 
 def start_ic(run, deck_text, header, lane_path=LANE_SP):
-    """`.ic` lines for the lane's start: start.solve on the preop deck (the lane with the
-    deserialiser and its word counter stood in by 1 kohm loads), the thermal nodes at each
-    HBT's rise. The full run holds every node so found while it solves its own operating
-    point, and releases them at t = 0; only the deserialiser's nodes are solved then."""
+    """`.ic` lines for the lane's start: start.solve's partitions of the whole lane (each
+    partition deck made from the preop deck), the thermal nodes at each HBT's rise. The full
+    run holds every node so found while it solves its own operating point (the devices'
+    internal nodes and the lane's outputs of START_SKIP), and releases them at t = 0."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise LaneError("PDK_ROOT is not set: the start needs the kit's HBT library")

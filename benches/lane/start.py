@@ -14,14 +14,13 @@ So the start solves the partitions in signal order with self-heating off, each p
 inputs from earlier ones driven by voltage sources at their solved values, and joins the
 solutions. The lane's own transient (self-heating on, the kit's models as given) then holds
 every node so found by `.ic` while it solves its operating point (only the devices' internal and
-thermal nodes, and the free nodes, are solved then), and releases them all at t = 0. Only the
-CMOS deserialiser and its word counter stay free in that step: they have a DC solution of their
-own. The electrical nodes then move by what self-heating changes (a few mV of VBE), within the
-settling words the bench skips.
+thermal nodes, and the nodes the lane bench leaves out, are solved then), and releases them all
+at t = 0. The electrical nodes then move by what self-heating changes (a few mV of VBE), within
+the settling words the bench skips.
 
-A partition deck is the preop deck (the lane's deck with `op`, the deserialiser stood in by
-1 kohm loads) with the lane's other instances dropped; the bias block stays in every partition
-(its outputs are the blocks' current references). Every partition must converge: a failure is
+A partition deck is the preop deck (the lane's deck with `op`) with its lane subcircuit replaced
+by the lane's own with every instance but the partition's dropped; the bias block stays in every
+partition (its outputs are the blocks' current references). Every partition must converge: a failure is
 the bench's failure, never a fallback.
 """
 import re
@@ -32,8 +31,9 @@ ALWAYS_BIAS = ("xbias",)
 
 # Partitions in signal order: (name, instance-name prefixes, lane nets the partition drives).
 # A net shared with an earlier partition and not driven by this one is an input: it is driven
-# by a voltage source at the earlier solution. Feedback from a later partition (the spare's
-# outputs and the decoder's selects into the tap selectors) is left open in the earlier one.
+# by a voltage source at the earlier solution (behind 100 ohm); one that comes from a later
+# partition is driven at a guess (GUESSED, at a depth below vcc that ATTEMPTS sets) or, if it
+# has none, left open.
 PARTITIONS = (
     ("front", ("xpadp", "xpadn", "xterm", "xctle", "xckb"),
      ("in_p", "in_n", "ct_p", "ct_n", "cka_p", "cka_n", "ckb_p", "ckb_n")),
@@ -55,29 +55,33 @@ PARTITIONS = (
     ("deser", ("xdes", "xwck"), ("ckl",)),
     # last, the bias block alone with every output at its load's solved voltage: the inner
     # (cascode) nodes of its output mirrors, which the other partitions leave unloaded but for
-    # their own outputs; held, they leave the lane's own operating point only the devices'
-    # internal nodes and the deserialiser to solve
+    # their own outputs
     ("bias", ALWAYS_BIAS, ()),
 )
 # Inputs that come from a later partition: the odd half's decision into the even half's tap 1,
 # data_sel's outputs into both halves' tap 2, the spare's outputs into the tap and data
-# selectors. In the earlier partition they are driven at a guess, a CML level this far below
-# vcc, equal on both pins; the lane's transient resolves the loop from there.
-GUESS_BELOW_VCC = {n: 0.12 for n in ("qdo_p", "qdo_n", "de_p", "de_n", "do_p", "do_n",
-                                      "qs_p", "qs_n", "q2s_p", "q2s_n")}
+# selectors. In the earlier partition they are driven at a guess, a CML level below vcc (by the
+# attempt's depth), equal on both pins; the lane's transient resolves the loop from there.
+GUESSED = ("qdo_p", "qdo_n", "de_p", "de_n", "do_p", "do_n", "qs_p", "qs_n", "q2s_p", "q2s_n")
 ALWAYS = ALWAYS_BIAS                # in every partition: the current references
 # The bias block's output mirrors (bias_out8 in spice/bias.sp): in each partition only the
-# outputs into its own blocks are loaded, so their inner (cascode) nodes are left to the lane's
-# own start; their outputs, the blocks' ib pins, are held at the partition that loads them.
+# outputs into its own blocks are loaded, so the front partition's values of their inner
+# (cascode) nodes are not taken: the last partition, "bias", solves them at every output's load;
+# the outputs, the blocks' ib pins, are held at the partition that loads them.
 BIAS_OUTPUTS = ("xbias.xo",)
 FREE = ()                           # instances left to the lane's own operating point: none
 SUPPLIES = {"vcc", "vdd", "vss"}
 
 
-# The linear solvers a partition tries, in order: at slow, half_e's operating point failed under
-# KLU (singular at its tap selector's tail resistor) and converged under Sparse; the lane's own
-# run keeps KLU (faster on the whole lane).
-SOLVERS = ("sparse", "klu")
+# The attempts a partition makes, in order, until one converges: (the guess's depth below vcc in
+# V, the linear solver). At slow, half_e's operating point failed under KLU and converged under
+# Sparse (the lane's own run keeps KLU, faster on the whole lane); in the clean-clone CI run of
+# 2026-12-19 half_o at slow failed under both at the 0.12 V guess and converged, in scratch
+# reruns of its deck under Sparse, at 0.10 and 0.20 V, and with the guess unbalanced by
+# +-0.1 V. The guess only sets the held state that the lane's run releases at t = 0.
+ATTEMPTS = ((0.12, "sparse"), (0.12, "klu"), (0.10, "sparse"), (0.20, "sparse"),
+            (0.10, "klu"), (0.20, "klu"))
+SOLVERS = tuple(dict.fromkeys(s for _, s in ATTEMPTS))
 
 
 def _with_solver(deck, solver):
@@ -304,37 +308,37 @@ def solve(run, preop_text, lane_text, header, read_raw_op, pdk_root, ngspice=("n
     for name, prefixes, outputs in PARTITIONS:
         mine = [i for i in insts if _member(i, prefixes)]
         nets = set(n for i in mine for n in insts[i]) - SUPPLIES - set(ports)
-        drive = {}
-        for n in sorted(nets - set(outputs)):
-            if n in solved:
-                drive[n] = solved[n]
-            elif n in GUESS_BELOW_VCC:
-                drive[n] = vcc - GUESS_BELOW_VCC[n]
         always = [i for i in insts if _member(i, ALWAYS)]
         paths = hbt_paths(mine + (always if name == "front" else []), cells, found)
         lane_p = run / f"start_{name}.lane"
-        lane_p.write_text(partition_lane(lane_text, prefixes + ALWAYS, drive))
         raw = run / f"start_{name}.raw"
-        if raw.exists():
-            raw.unlink()
-        deck = preop_text.replace(f".include {header}", f".include {noheat}")
-        deck = deck.replace(lane_inc.group(0), f".include {lane_p}")
-        deck = re.sub(r"^write \S+", lambda _m: f"write {raw}\n" + thermal_prints(paths), deck,
-                      flags=re.M)
         used = None
-        for solver in SOLVERS:
-            text = _with_solver(deck, solver)
-            (run / f"start_{name}.sp").write_text(text)
+        for guess, solver in ATTEMPTS:
+            drive = {}
+            for n in sorted(nets - set(outputs)):
+                if n in solved:
+                    drive[n] = solved[n]
+                elif n in GUESSED:
+                    drive[n] = vcc - guess
+            lane_p.write_text(partition_lane(lane_text, prefixes + ALWAYS, drive))
+            if raw.exists():
+                raw.unlink()
+            deck = preop_text.replace(f".include {header}", f".include {noheat}")
+            deck = deck.replace(lane_inc.group(0), f".include {lane_p}")
+            deck = re.sub(r"^write \S+", lambda _m: f"write {raw}\n" + thermal_prints(paths),
+                          deck, flags=re.M)
+            (run / f"start_{name}.sp").write_text(_with_solver(deck, solver))
             with open(run / f"start_{name}.log", "w") as fh:
                 r = subprocess.run(list(ngspice) + [str(run / f"start_{name}.sp")], cwd=run,
                                    stdout=fh, stderr=subprocess.STDOUT)
             if r.returncode == 0 and raw.exists():
-                used = solver
+                used = f"{solver}, guess vcc - {guess:g} V"
                 break
-            (run / f"start_{name}.log").rename(run / f"start_{name}.{solver}.failed.log")
+            (run / f"start_{name}.log").rename(
+                run / f"start_{name}.{solver}.{guess:g}.failed.log")
         if used is None:
-            raise StartError(f"partition {name} of the start found no operating point with "
-                             f"{' or '.join(SOLVERS)}, see {run}/start_{name}.*.failed.log")
+            raise StartError(f"partition {name} of the start found no operating point in "
+                             f"{len(ATTEMPTS)} attempts, see {run}/start_{name}.*.failed.log")
         vals = {}
         for k, v in read_raw_op(raw).items():
             if k.startswith("v(") and "#" not in k and not hbt_internal(k[2:-1]):

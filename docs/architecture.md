@@ -122,14 +122,17 @@ divider's start-up state moves the word boundary only (a lag), never the order.
 - At the fast corner only, cml_div2 (1.02 mA against 1.0) and cml_demux12 (0.83 mA against
   0.8) are a few percent over their budgets.
 - bias_core's mirror gates take hundreds of ns to charge from zero (docs/notes/bias-power-up-slow.md).
-- The lane's operating point at the fast corner does not converge yet, even without the
-  deserialiser; the slow corner runs on the typical corner's codes and clock phase.
+- The whole lane has no DC operating point in ngspice at any corner; the lane bench starts it
+  from partitions solved with self-heating off (docs/notes/lane-partitioned-start.md). The lane
+  runs at every corner on the typical corner's codes and clock phase.
 
 ## The logic and the model
 - `crestrx_ctrl` (rtl/, SystemVerilog, one module a file): the 2:1 retime, the sequencer with
   its time-outs, SS-LMS, the spare's rotation, PRBS7/PRBS31, registers and the low-power mode;
   docs/logic.md has the register map and the sequence. Its bench closes every loop around the
   model's plant (model/plant.py).
-- The model (model/, numpy and scipy): docs/model.md. Its block benches (model/blocks.py) are
-  written for the second-cut data path (commit 0f28584), which is not in this tree.
-- mon and cm_replica are not in this tree's lane (signoff/pending).
+- The model (model/, numpy and scipy): docs/model.md. Its block benches (model/blocks.py) run
+  on this tree's cells; its bench runs outside CI (benches/model/model.toml, `make model`).
+- mon x5 and cm_replica x2 are in the lane on transistors. In the lane run at tt the data
+  monitors carried bit 24 (even) and, less certainly, bit 31 (odd) of the word of d one word
+  later; the logic and the model still assume bits 0 and 1 (signoff/pending: mon).

@@ -25,7 +25,10 @@ calibrated in the background, checks PRBS7 and PRBS31, and has a register port.
   `mon_lag_words`; docs/architecture.md states the lane's figure). `mon` is delayed by
   `MON_LAG` cycles (or `d` by `-MON_LAG` for a negative one) so that each monitor bit sits
   beside the word of `d` that carries its bit: bit 0 for the even positions, bit 1 for the
-  odd ones (`MON_BIT_E`, `MON_BIT_O`).
+  odd ones (fixed in rtl/crestrx_sslms.sv; the model's `mon_bit_e`, `mon_bit_o`). The transistor lane's monitors (lane run at tt,
+  2026-12-19, 412 bits, schematic: the lane bench's `mon_*` lines) carry bit 24 (D_e and the
+  spare) and probably bit 31 (D_o) of the word that comes out one word later: the logic's bit
+  places and MON_LAG are not yet the lane's (signoff/pending: mon).
 - `rst_n` is asynchronous. Two flip-flops on clk312 synchronise its release, and every
   flip-flop of the logic is cleared by the synchronised reset: no output is x or z after reset
   (the reset test below), and there are no initial blocks.

@@ -32,3 +32,9 @@ wordclk's state nodes are no longer held: the static counter has a DC solution o
 (Holding nodes by `.ic` and then running `op` proves nothing: `.ic` applies only to a
 transient's own operating point.) A power-up from zero (`uic`) was tried and dropped: see
 bias-power-up-slow.md. No solver option was loosened.
+
+Later (2026-12-19, afternoon): the two-step start is replaced by the start in partitions of
+benches/lane/start.py, which holds every node of the lane, the deserialiser's too; the causes
+(self-heating NaNs of off HBTs, and the whole lane's size) and the runs are in
+docs/notes/lane-partitioned-start.md. The whole lane's own operating point still does not
+converge.

@@ -26,24 +26,38 @@ the same sources behind 100 ohm converged. At slow, the even half alone failed u
 converged under Sparse.
 
 **Fix (benches/lane/start.py, tests/test_lane_start.py).** The lane bench solves its operating
-point in ten partitions in signal order (front end with the clock buffer, the spare's decoder,
-the replicas, each DFE half, data_sel, the error slicers, the spare, the monitors, the
-demultiplexer), each an `op` with self-heating off (a copy of the corner's HBT library with
+point in twelve partitions in signal order (front end with the clock buffer, the spare's
+decoder, the replicas, each DFE half, data_sel, the error slicers, the spare, the monitors, the
+demultiplexer, the deserialiser, and last the bias block alone at its loads), each an `op` with self-heating off (a copy of the corner's HBT library with
 `selft = 0` on every VBIC card), Sparse first and KLU second. Each partition's inputs from
 earlier ones are driven behind 100 ohm at their solved values; the few that come from later ones
 (the odd half's decision into the even half's tap 1, data_sel's outputs, the spare's outputs)
 at a CML level, vcc - 0.12 V. The joined solution, with every HBT's thermal node at its rise
 p x rth (printed by each partition), is held by `.ic` in the lane's own run, on the corner's real
-header (self-heating on), which solves only the device-internal nodes, the deserialiser and the
-bias block's output mirrors and releases everything at t = 0. The bias block's output mirrors
-are not held because each partition loads only its own outputs. Checked with `make lane-op`
+header (self-heating on), which solves only the device-internal nodes and the lane's outputs
+and releases everything at t = 0. The bias block's output mirrors are solved last, alone,
+because each other partition loads only its own outputs. Checked with `make lane-op`
 (benches/lane/lane.py --op-check, the partitions alone), schematic, 2026-12-19: every partition
 converged at tt and slow. The lane's transient then ran at tt, slow and fast (the runs are named
 in README.md).
 
-**What it costs.** The partitions take 20 to 35 s. The lane's held operating point went through
+**Seen again in the first clean-clone CI run of 2026-12-19 (14:00 UTC):** at slow the odd half's
+partition had no operating point, under Sparse or KLU, at the 0.12 V guess, once the partitions
+were cut from the whole lane's subcircuit instead of the preop deck's (the deserialiser's 1 kohm
+stand-ins gone, nothing else of that partition changed); reruns of its deck converged at a
+0.10 or 0.20 V guess, or with the guess unbalanced. So a partition now makes up to six attempts
+(start.ATTEMPTS: the guess at 0.12, 0.10 and 0.20 V, each under Sparse and KLU) and fails only
+when all fail; start.log names the attempt that converged. Checked with `make lane-op` at tt,
+slow and fast (14:14 UTC): every partition converged at its first attempt but slow's half_o,
+at its third (Sparse, 0.10 V).
+
+**What it costs.** The partitions take 20 to 35 s. The lane's held operating point goes through
 dynamic gmin stepping and took about 8 minutes at tt (about 1.6 s an iteration on the whole
-lane); the transient then ran at about 30 s a nanosecond.
+lane, nearly all of it matrix load: ngspice enforces each of the ~4,700 `.ic` nodes in every
+iteration); holding the deserialiser and the bias mirrors too did not make its first Newton
+iteration converge, and a `uic` start from the held nodes failed at its first time point
+(trouble with a summer HBT, whose internal nodes start at 0). The transient then runs at about
+30 s a nanosecond.
 
 **What is still open.** The whole lane's own operating point (without partitions) does not
 converge; the DFE's loop states at t = 0 are the guess, and the lane settles them in its first
