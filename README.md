@@ -63,15 +63,25 @@ proves no low error rate: the bit counts are given.
 | bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 288 / 256 / 288 | tt, slow, fast | as above |
 | eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 109.5 mVppd, 0.981 UI / 103.3, 1.001 / 104.7, 0.945 | tt, slow, fast | as above |
 | energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 11.63 pJ/bit (stretch 10: missed); 10.22 slow, 13.32 fast | tt | as above |
-| monitors against d (not a row) | | mon0 and mon4 (D_e, S) carry bit 24 of the word one later: 0 of 16 bits disagree; mon1 bit 31: 0 of 8 (too few words to be sure) | tt | schematic, lane run of commit 3f0673b |
+| monitors against d (not a row) | | mon0 and mon4 (D_e, S) carry bit 24 of the word one later at tt (0 of 16 bits disagree), but bit 30 at fast and bit 26 three words earlier at slow: the bit moves with the corner (signoff/pending: mon) | tt, slow, fast | schematic, lane runs of the CI run |
 | residual slicer offset after trim, at the replica common mode (`offset_trimmed`) | ≤ 6 mV | 1.26 mV worst; before trim 17.6 mV worst; at a fixed common mode 1.24 mV | tt, 10 samples at 0 and 100 °C | schematic with mismatch, offset bench (docs/calibration.md) |
 | tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 68.4 / **85.3** / 53.5 ps: missed at slow (three attempts recorded) | tt, slow, fast | schematic, dfe_loop |
 | reset to trained on the model (`training_time`) | ≤ 100 us | 7.68 us (tt), 7.27 us (fast); slow: the model's trim bench fails | tt, fast | model bench, outside CI |
-| input return loss, 10 MHz to 5 GHz | ≥ 10 dB | see the CI run below | tt, slow, fast | schematic, block bench |
-| CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | see the CI run below | tt, slow, fast | schematic, block bench |
-| logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | see the CI run below | tt | logic on the model |
+| input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow; 3 corners 11.04 to 12.62) | tt, slow, fast | schematic, block bench, CI run |
+| CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench, CI run |
+| logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | 0 failures in 8 cases; 0 | tt | logic on the model, CI run |
 
-The clean-clone CI run of this tree: not run yet at this commit.
+**The clean-clone CI run** (`.ci/run` on a fresh clone of commit 7c71c10, empty HOME, a fresh
+venv, 8 cores, 2026-12-19 14:16 to 14:54 UTC): exit 0; `make test` 252 passed;
+`signoff run signoff/crestrx.toml`: SIGNOFF OPEN, spec 14 of 25 items passed (1,742 s), faults
+PASS (the logic fault caught, 72 s), lock PASS; `signoff run signoff/crestrx_dfe.toml`: SIGNOFF
+OPEN (tap1_loop 68.4 / 85.3 / 53.5 ps, missed at slow; not drawn). Its lane runs (412 bits,
+schematic, the typical corner's model codes): 0 errors in 288 / 288 / 320 bits at tt / slow /
+fast; eye 109.5 mVppd, 0.981 UI / 103.3, 1.001 / 104.7, 0.945; 11.63 / 10.23 / 13.32 pJ/bit.
+The offset bench's 20 runs: residual 0.66 to 1.26 mV, before trim 5.07 to 17.56 mV, at a fixed
+common mode 0.55 to 1.24 mV. Wall time 37.9 minutes, 146 CPU minutes (user and system time of
+the whole run); CI aims at 30 minutes: the lanes, about 30 minutes each side by side (9 of them
+the held operating point), set it.
 
 Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
 (the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
