@@ -185,7 +185,7 @@ the tt bench was not run again on the final commit.
 
 ## State of this tree
 The block benches of model/blocks.py are written for the second-cut data path of c63699c and
-run under signoff as the `model` bench (signoff/crestrx.toml). The committed typical-corner
+run under signoff as the `model` bench of benches/model/model.toml (`make model CORNER=...`), outside CI: its three corners cost about 53 CPU minutes. The runs above used the same bench when it stood in signoff/crestrx.toml. The committed typical-corner
 parameter set tests/cases/model_params_tt.json, which the logic's bench runs on, was measured
 on an earlier state of the second-cut cells (its `source` field gives the runs); the bench's
 own figures above are this tree's.
