@@ -20,7 +20,7 @@ which trains the logic on the model of this corner; `--hand-codes` runs the lane
 codes of HAND_CODES instead (a design run, never a figure of the trained lane). If the pipeline
 is asked for and missing or failing, the bench fails: it never falls back to the hand codes.
 
-The operating point is found by the start of benches/lane/start.py: the lane in ten
+The operating point is found by the start of benches/lane/start.py: the lane in twelve
 partitions, each solved with self-heating off, joined and held by .ic while the lane's own run
 (self-heating on) solves its operating point; the whole lane's own operating point does not
 converge (docs/notes/lane-partitioned-start.md).
@@ -526,9 +526,7 @@ def run_lane(env, use_pipeline=True, importer=None):
                         "eye is not defined")
 
 
-# ---- the operating-point check (make lane-op CORNER=...) ----
-OP_NODES = ("xlane.ck125", "xlane.ckl", "ck312", "xlane.ds0", "d0", "d31", "xlane.vtt",
-            "xlane.se_p", "xlane.se_n", "xlane.c125_p", "xlane.c125_n")
+# ---- the start's check (make lane-op CORNER=...) ----
 
 
 def read_raw_op(path):
