@@ -280,6 +280,7 @@ def test_a_failing_pipeline_fails(tmp_path, bad):
 
 
 # ---- the run itself, ngspice stood in ----
+HOLD = "bstart_hold0 xlane.vtt 0 i = 10000*(v(xlane.vtt)-(2))*(1-u(time))"
 def full_dat(path, t_stop, n=50):
     lines = ["time v(ck312)"] + [f"{t_stop * k / (n - 1):.12e} 0.0" for k in range(n)]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -299,7 +300,7 @@ def stand_in(monkeypatch, tmp_path, t_end_fraction=1.0, eye=100.0):
                     energy_pj_per_bit=10.0, info_lag="-90")
     monkeypatch.setattr(lane, "run_ngspice", fake_ngspice)
     monkeypatch.setattr(measure, "lane_figures", fake_figures)
-    monkeypatch.setattr(lane, "start_ic", lambda run, deck, header: [".ic v(xlane.vtt)=2"])
+    monkeypatch.setattr(lane, "start_hold", lambda run, deck, header: [HOLD])
     monkeypatch.setattr(lane, "mon_figures", lambda dat, vdd: ["mon_even_mismatches = 0"])
     return dict(ENV, SIGNOFF_DIR=str(tmp_path)), seen
 
@@ -321,7 +322,7 @@ def test_the_start_goes_before_the_control_block(monkeypatch, tmp_path):
     env, _ = stand_in(monkeypatch, tmp_path)
     lane.run_lane(env, use_pipeline=False)
     text = (tmp_path / "lane.sp").read_text()
-    assert text.index(".ic v(xlane.vtt)=2") < text.index(".control")
+    assert text.index(HOLD) < text.index(".control")
 
 
 def test_a_short_waveform_fails(monkeypatch, tmp_path):
@@ -380,3 +381,31 @@ def test_progress_parser():
     text = " Reference value :  3.42713e-08\r Reference value :  7.02213e-08\rNo. of Data Rows"
     assert lane.last_reference_time(text) == pytest.approx(7.02213e-08)
     assert lane.last_reference_time("Circuit: lane\n") is None
+
+
+RUSAGE = """Total elapsed time (seconds) = 26.538
+Total iterations = 283
+Transient iterations = 36
+Circuit Equations = 18632
+Total analysis time (seconds) = 12.7028
+Transient iterations for the last time point = 0
+"""
+
+
+def test_held_op_cost_is_total_less_transient_iterations():
+    assert lane.held_op_cost(RUSAGE) == (247, pytest.approx(12.7028))
+    with pytest.raises(lane.LaneError, match="Transient iterations"):
+        lane.held_op_cost(RUSAGE.replace("Transient iterations = 36\n", ""))
+    with pytest.raises(lane.LaneError):
+        lane.held_op_cost(RUSAGE.replace("= 36", "= 300"))
+    with pytest.raises(lane.LaneError):
+        lane.held_op_cost("garbled")
+
+
+def test_the_start_check_deck_runs_half_a_nanosecond(tmp_path):
+    lane.write_deck(tmp_path, "h.spice", "n.spice", "tt", lane.HAND_CODES["tt"]["codes"],
+                    73.4e-12, analysis="start")
+    text = (tmp_path / "lane_start.sp").read_text()
+    assert "tran 1p 5.0000e-10 0 5p" in text and "rusage everything" in text
+    assert f"wrdata {tmp_path / 'lane_start.dat'} " in text
+    assert not (tmp_path / "lane.sp").exists()

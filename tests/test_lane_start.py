@@ -206,3 +206,20 @@ def _read_raw(path):
     sys.path.insert(0, str(ROOT / "benches" / "lane"))
     import lane
     return lane.read_raw_op(path)
+
+
+def test_hold_lines_hold_each_node_at_its_value_while_time_is_0():
+    joined = {"xlane.vtt": 1.98612, "xlane.xhe.xq1.t": 14.5, "xch.xp.d0": 1e-9, "d0": 1.2}
+    lines = start.hold_lines(joined, skip={"d0"})
+    assert lines == [
+        "bstart_hold0 xlane.vtt 0 i = 10000*(v(xlane.vtt)-(1.98612))*(1-u(time))",
+        "bstart_hold1 xlane.xhe.xq1.t 0 i = 10000*(v(xlane.xhe.xq1.t)-(14.5))*(1-u(time))"]
+    # the channel's inner nodes are not held; a negative value keeps its sign
+    assert start.hold_lines({"xlane.x": -0.25})[0].endswith("(v(xlane.x)-(-0.25))*(1-u(time))")
+    assert "1e+06*(v(n)" in start.hold_lines({"n": 1.0}, g=1e6)[0]
+
+
+def test_hold_lines_garbled_node_or_value_fails():
+    for bad in ({"a b": 1.0}, {"v(x)": 1.0}, {"0": 0.0}, {"x": float("nan")}, {"x": "1.2"}):
+        with pytest.raises(start.StartError):
+            start.hold_lines(bad)

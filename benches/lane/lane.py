@@ -233,7 +233,8 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
     """The lane deck in run/lane.sp (or run/lane_op.sp); returns the bits sent.
 
     analysis "tran": the transient that the figures come from; "op": the operating point alone
-    (header and netlist None: tools/rundeck.sh puts its own header after the title).
+    (header and netlist None: tools/rundeck.sh puts its own header after the title); "start"
+    (run/lane_start.sp): the first START_CHECK_S of the transient, for the start's check.
     """
     check_codes(codes)
     if corner not in CORNERS:
@@ -289,16 +290,19 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
         ".control",
         "set num_threads=1",
     ]
-    if analysis == "tran":
+    if analysis in ("tran", "start"):
+        stop, name = (t_stop, "lane") if analysis == "tran" else (START_CHECK_S, "lane_start")
         lines += [
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=12",
             "save " + " ".join(vecs),
-            f"tran 1p {t_stop:.4e} 0 5p",
-            f"wrdata {run / 'lane.dat'} " + " ".join(vecs),
+            f"tran 1p {stop:.4e} 0 5p",
+            f"wrdata {run / (name + '.dat')} " + " ".join(vecs),
         ]
-        name = "lane.sp"
+        if analysis == "start":
+            lines.append("rusage everything")
+        name += ".sp"
     elif analysis == "op":
         lines += ["op", "set filetype=ascii", f"write {run / 'lane_op.raw'}"]
         name = "lane_op.sp"
@@ -316,13 +320,17 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
 # The lane's outputs (d[31:0], ck312, the monitors) are bench nodes that only the front
 # partition sees, unloaded there: they are left to the lane's own operating point.
 START_SKIP = {f"d{k}" for k in range(32)} | {"ck312"} | {f"mon{k}" for k in range(5)}
+# The start's check (op_check) runs the whole lane held by the start and the first 0.5 ns of its
+# transient: the held operating point converges and the lane runs on from its release.
+START_CHECK_S = 0.5e-9
 
 
-def start_ic(run, deck_text, header, lane_path=LANE_SP):
-    """`.ic` lines for the lane's start: start.solve's partitions of the whole lane (each
-    partition deck made from the preop deck), the thermal nodes at each HBT's rise. The full
-    run holds every node so found while it solves its own operating point (the devices'
-    internal nodes and the lane's outputs of START_SKIP), and releases them at t = 0."""
+def start_hold(run, deck_text, header, lane_path=LANE_SP):
+    """The lines of the lane's start: start.solve's partitions of the whole lane (each
+    partition deck made from the preop deck), the thermal nodes at each HBT's rise, held by
+    start.hold_lines. The full run holds every node so found (but the channel's inner nodes)
+    while it solves its own operating point (the devices' internal nodes and the lane's outputs
+    of START_SKIP), and releases them at t = 0."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise LaneError("PDK_ROOT is not set: the start needs the kit's HBT library")
@@ -332,10 +340,13 @@ def start_ic(run, deck_text, header, lane_path=LANE_SP):
         joined = start.solve(run, pre, Path(lane_path).read_text(), header, read_raw_op, pdk)
     except start.StartError as e:
         raise LaneError(f"the start: {e}") from e
-    ics = start.ic_lines(joined, START_SKIP)
-    if len(ics) < 100:
-        raise LaneError("too few node voltages from the start's partitions")
-    return ics
+    try:
+        holds = start.hold_lines(joined, START_SKIP)
+    except start.StartError as e:
+        raise LaneError(f"the start: {e}") from e
+    if len(holds) < 800:
+        raise LaneError(f"{len(holds)} node voltages from the start's partitions: too few")
+    return holds
 
 
 def preop_deck(run, deck_text, lane_path=LANE_SP):
@@ -490,8 +501,8 @@ def run_lane(env, use_pipeline=True, importer=None):
     deck = (run / "lane.sp").read_text()
     with open(progress, "a") as pr:
         pr.write(f"{_now()} the start: operating point in partitions (start.log)\n")
-    ics = start_ic(run, deck, s["header"])
-    (run / "lane.sp").write_text(deck.replace(".control", "\n".join(ics) + "\n.control", 1))
+    holds = start_hold(run, deck, s["header"])
+    (run / "lane.sp").write_text(deck.replace(".control", "\n".join(holds) + "\n.control", 1))
     t_stop = NBITS * UI
     log = run / "lane.log"
     rc = run_ngspice(run / "lane.sp", log, progress, t_stop)
@@ -549,10 +560,30 @@ def read_raw_op(path):
     return dict(zip(names, values))
 
 
+_RUSAGE = {key: re.compile(rf"^{re.escape(key)}\s*=\s*([0-9.eE+-]+)\s*$", re.M)
+           for key in ("Total iterations", "Transient iterations", "Total analysis time (seconds)")}
+
+
+def held_op_cost(log_text):
+    """(operating-point iterations, analysis s) from ngspice's `rusage everything`: the total
+    iterations less the transient's, and the total analysis time. A log without them fails."""
+    found = {}
+    for key, rx in _RUSAGE.items():
+        m = rx.search(log_text)
+        if not m:
+            raise LaneError(f"ngspice's log has no rusage figure {key!r}")
+        found[key] = float(m.group(1))
+    total, tran = found["Total iterations"], found["Transient iterations"]
+    if tran > total:
+        raise LaneError(f"rusage: {tran:g} transient iterations of {total:g} in all")
+    return int(total - tran), found["Total analysis time (seconds)"]
+
+
 def op_check(corner, run=None):
     """The lane's start at a corner, alone (make lane-op CORNER=...): the partitions of
-    start.PARTITIONS on the hand codes, with tools/rundeck.sh's header. Returns 0 if every
-    partition converged."""
+    start.PARTITIONS on the hand codes, with tools/rundeck.sh's header, then the whole lane held
+    by them through its operating point and the first START_CHECK_S of its transient. Returns 0
+    if every partition converged and the held lane ran to START_CHECK_S."""
     if corner not in CORNERS:
         raise LaneError(f"unknown corner {corner!r}: the lane knows {CORNERS}")
     run = Path(run or ROOT / "build" / "runs" / "lane" / f"op-{corner}")
@@ -567,7 +598,7 @@ def op_check(corner, run=None):
     write_deck(run, str(header), None, corner, h["codes"], h["ck_delay_s"])
     t0 = time.time()
     try:
-        ics = start_ic(run, (run / "lane.sp").read_text(), str(header))
+        holds = start_hold(run, (run / "lane.sp").read_text(), str(header))
     except LaneError as e:
         print(f"# corner {corner}, {time.time() - t0:.0f} s")
         print("lane_start_converged = 0")
@@ -575,8 +606,31 @@ def op_check(corner, run=None):
         return 1
     print(f"# corner {corner}, {time.time() - t0:.0f} s, {run / 'start.log'}")
     print("lane_start_converged = 1")
-    print(f"# {sum(len(l.split()) - 1 for l in ics)} nodes held")
+    print(f"# {len(holds)} nodes held")
     print("\n".join(f"# {l}" for l in (run / "start.log").read_text().splitlines()))
+    # the whole lane from the start: its held operating point, then its release at t = 0
+    write_deck(run, str(header), None, corner, h["codes"], h["ck_delay_s"], analysis="start")
+    deck = (run / "lane_start.sp").read_text()
+    (run / "lane_start.sp").write_text(deck.replace(".control", "\n".join(holds) + "\n.control", 1))
+    t1 = time.time()
+    rc = run_ngspice(run / "lane_start.sp", run / "lane_start.log", run / "progress.log",
+                     START_CHECK_S)
+    text = (run / "lane_start.log").read_text(errors="replace")
+    try:
+        if rc != 0 or "\nError" in text or not (run / "lane_start.dat").exists():
+            raise LaneError(f"ngspice failed (exit {rc}), see {run / 'lane_start.log'}")
+        check_complete(run / "lane_start.dat", START_CHECK_S, text)
+        iters, analysis_s = held_op_cost(text)
+        w = measure.read_wrdata(run / "lane_start.dat", ["i(vvcc)"])
+    except (LaneError, measure.MeasureError) as e:
+        print("lane_held_start = 0")
+        print(f"# {e}")
+        return 1
+    print("lane_held_start = 1")
+    print(f"# the whole lane held by the start: {iters} operating-point iterations, "
+          f"{analysis_s:.0f} s of analysis, {time.time() - t1:.0f} s in all to "
+          f"{START_CHECK_S * 1e9:g} ns; vcc current {-w['i(vvcc)'][0] * 1e3:.2f} mA at t = 0, "
+          f"{-w['i(vvcc)'][-1] * 1e3:.2f} mA at {START_CHECK_S * 1e9:g} ns ({run / 'lane_start.log'})")
     return 0
 
 

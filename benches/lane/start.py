@@ -376,6 +376,39 @@ def solve(run, preop_text, lane_text, header, read_raw_op, pdk_root, ngspice=("n
     return joined
 
 
+# The lane's run holds the joined solution while it solves its own operating point, and releases
+# it at t = 0. `.ic` did that at a cost of O(N x K) a Newton iteration: ngspice's CKTload
+# enforces each of the K held nodes by ZeroNoncurRow, a search of the node's matrix row over all
+# N nodes of the circuit (K ~ 4,700, N ~ 18,600 equations: 4.6 s an iteration and 247
+# iterations, 19 min at tt on a loaded machine, docs/notes/lane-partitioned-start.md). The hold
+# is instead a behavioural current source from each held node to ground, HOLD_G x (v - value)
+# while time = 0 (the transient's operating point) and zero after (u(time) = 1 for time > 0):
+# O(K) a Newton iteration. HOLD_G (S) keeps a node within a few uA / HOLD_G of its value: within
+# 12 uV of the `.ic` hold at tt (vtt); larger than every conductance of the lane (kohm loads,
+# a 50 ohm termination), small enough for the matrix's pivots.
+HOLD_G = 1e4
+# Nodes not held: the channel's inner nodes (the bench's instance xch). The channel is linear;
+# with its ends (txp, txn, chp, chn) held its inner nodes take the values that the front
+# partition solved.
+HOLD_FREE = ("xch.",)
+_NODE = re.compile(r"^[A-Za-z0-9_.\[\]<>:-]+$")
+
+
+def hold_lines(joined, skip=(), g=HOLD_G):
+    """The start's hold: one line a node of the joined solution (but skip and HOLD_FREE),
+    `bstart_hold<k> NODE 0 i = G*(v(NODE)-(V))*(1-u(time))`."""
+    out = []
+    for node, v in joined.items():
+        if node in skip or node.startswith(HOLD_FREE):
+            continue
+        if not _NODE.match(node) or node.lower() in ("0", "gnd"):
+            raise StartError(f"the start cannot hold node {node!r}")
+        if not isinstance(v, float) or v != v or abs(v) > 1e3:
+            raise StartError(f"the start's value of {node} is {v!r}")
+        out.append(f"bstart_hold{len(out)} {node} 0 i = {g:g}*(v({node})-({v:.9g}))*(1-u(time))")
+    return out
+
+
 def ic_lines(joined, skip=()):
     """`.ic` lines (eight nodes a line) for the joined solution."""
     items = [f"v({k})={v:.6g}" for k, v in joined.items() if k not in skip]
