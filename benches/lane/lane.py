@@ -320,6 +320,10 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
 # The lane's outputs (d[31:0], ck312, the monitors) are bench nodes that only the front
 # partition sees, unloaded there: they are left to the lane's own operating point.
 START_SKIP = {f"d{k}" for k in range(32)} | {"ck312"} | {f"mon{k}" for k in range(5)}
+# Nor are the nodes that the bench's ideal sources set (its supplies, the clock sources' own
+# nodes, which the preop deck has at 0 V and the run at its first level): a hold there only
+# fights the source (1,250 A through vckp at tt) and moves no node.
+START_SKIP |= {"vcc", "vdd", "vdd_b", "ckp_s", "ckn_s"}
 # The start's check (op_check) runs the whole lane held by the start and the first 0.5 ns of its
 # transient: the held operating point converges and the lane runs on from its release.
 START_CHECK_S = 0.5e-9

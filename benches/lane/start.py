@@ -382,10 +382,11 @@ def solve(run, preop_text, lane_text, header, read_raw_op, pdk_root, ngspice=("n
 # N nodes of the circuit (K ~ 4,700, N ~ 18,600 equations: 4.6 s an iteration and 247
 # iterations, 19 min at tt on a loaded machine, docs/notes/lane-partitioned-start.md). The hold
 # is instead a behavioural current source from each held node to ground, HOLD_G x (v - value)
-# while time = 0 (the transient's operating point) and zero after (u(time) = 1 for time > 0):
-# O(K) a Newton iteration. HOLD_G (S) keeps a node within a few uA / HOLD_G of its value: within
-# 12 uV of the `.ic` hold at tt (vtt); larger than every conductance of the lane (kohm loads,
-# a 50 ohm termination), small enough for the matrix's pivots.
+# x (1 - u(time)): ngspice's u(0) is 0.5, so HOLD_G / 2 while time = 0 (the transient's
+# operating point), and zero for time > 0 (u = 1), where the `.ic` hold was released too: O(K) a
+# Newton iteration. A node then sits within its current / (HOLD_G / 2) of its value: 11 uV from
+# the `.ic` hold at tt, at vtt, the worst; HOLD_G is far above every conductance of the lane
+# (its smallest resistors are the 50 ohm terminations) and leaves KLU's pivots alone.
 HOLD_G = 1e4
 # Nodes not held: the channel's inner nodes (the bench's instance xch). The channel is linear;
 # with its ends (txp, txn, chp, chn) held its inner nodes take the values that the front
