@@ -3,7 +3,8 @@
 #   make cells     netlist every xschem leaf cell into build/cells/
 #   make test      the project's own tests (runs make setup first)
 #   make lane      the lane at the typical corner, through signoff
-#   make lane-op   the lane's start (its operating point in partitions) alone: make lane-op CORNER=fast
+#   make lane-op   the lane's start (its operating point in partitions, then the whole lane held by
+#                  it through 0.5 ns of transient): make lane-op CORNER=fast
 #   make codes     the pulse run behind the lane's first codes
 #   make eye       docs/plots/eye_tt.png from the last lane run
 #   make logic     the logic: yosys synthesis check of rtl/, then its bench (signoff sim)
@@ -44,7 +45,8 @@ lane: cells
 	  wait $$pid
 
 # the lane's start alone at one corner: its operating point in partitions (benches/lane/start.py,
-# about half a minute): make lane-op CORNER=fast
+# half a minute to two), then the whole lane held by it through its operating point and 0.5 ns of
+# transient (about a minute): make lane-op CORNER=fast
 CORNER ?= tt
 lane-op: cells
 	python3 benches/lane/lane.py --op-check $(CORNER)

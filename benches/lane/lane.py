@@ -21,9 +21,10 @@ codes of HAND_CODES instead (a design run, never a figure of the trained lane). 
 is asked for and missing or failing, the bench fails: it never falls back to the hand codes.
 
 The operating point is found by the start of benches/lane/start.py: the lane in twelve
-partitions, each solved with self-heating off, joined and held by .ic while the lane's own run
-(self-heating on) solves its operating point; the whole lane's own operating point does not
-converge (docs/notes/lane-partitioned-start.md).
+partitions, each solved with self-heating off, joined and held (start.hold_lines: a current
+source a node, on only at t = 0) while the lane's own run (self-heating on) solves its operating
+point; the whole lane's own operating point does not converge
+(docs/notes/lane-partitioned-start.md).
 
 It runs ngspice (one thread) and writes its progress to progress.log in the run folder (the
 path is printed first), recovers the bits from d[31:0] at ck312, aligns them with those sent
@@ -32,8 +33,10 @@ and prints `name = number` figures: bit_errors, bits_checked, eye_height_mv, eye
 eye_height_error_pct (the model's eye against the transistor lane's). It exits non-zero when
 the simulation ends before its stop time, on an unknown corner, or when a measurement fails.
 
-`--op-check CORNER` (make lane-op CORNER=...) runs the start's partitions alone at a corner on
-the hand codes, with tools/rundeck.sh's header; it prints lane_start_converged = 1 or 0.
+`--op-check CORNER` (make lane-op CORNER=...) runs the start's partitions at a corner on the
+hand codes, with tools/rundeck.sh's header, and prints lane_start_converged = 1 or 0; then the
+whole lane held by them through its operating point and the first START_CHECK_S of its
+transient: lane_held_start = 1 or 0, with the operating point's iterations and time.
 """
 import argparse
 import datetime
@@ -316,7 +319,8 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
 # ---- the start: the lane's operating point solved in partitions (benches/lane/start.py) ----
 # (docs/notes/lane-partitioned-start.md). The whole lane's own operating point does not
 # converge at any corner; each partition of start.PARTITIONS does, with self-heating off, and
-# the lane's transient holds the joined solution by .ic while it solves its own operating point.
+# the lane's transient holds the joined solution (start.hold_lines) while it solves its own
+# operating point.
 # The lane's outputs (d[31:0], ck312, the monitors) are bench nodes that only the front
 # partition sees, unloaded there: they are left to the lane's own operating point.
 START_SKIP = {f"d{k}" for k in range(32)} | {"ck312"} | {f"mon{k}" for k in range(5)}

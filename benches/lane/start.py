@@ -13,9 +13,9 @@ at any corner, while each part of it has one. Two causes were found:
 So the start solves the partitions in signal order with self-heating off, each partition's
 inputs from earlier ones driven by voltage sources at their solved values, and joins the
 solutions. The lane's own transient (self-heating on, the kit's models as given) then holds
-every node so found by `.ic` while it solves its operating point (only the devices' internal and
-thermal nodes, and the nodes the lane bench leaves out, are solved then), and releases them all
-at t = 0. The electrical nodes then move by what self-heating changes (a few mV of VBE), within
+every node so found (hold_lines, once `.ic`) while it solves its operating point (only the
+devices' internal nodes, and the nodes the lane bench leaves out, are solved then), and releases
+them all at t = 0. The electrical nodes then move by what self-heating changes (a few mV of VBE), within
 the settling words the bench skips.
 
 A partition deck is the preop deck (the lane's deck with `op`) with its lane subcircuit replaced
@@ -411,6 +411,7 @@ def hold_lines(joined, skip=(), g=HOLD_G):
 
 
 def ic_lines(joined, skip=()):
-    """`.ic` lines (eight nodes a line) for the joined solution."""
+    """`.ic` lines (eight nodes a line) for the joined solution (the dfe_loop and offset benches'
+    starts; the lane's run uses hold_lines)."""
     items = [f"v({k})={v:.6g}" for k, v in joined.items() if k not in skip]
     return [".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
