@@ -64,3 +64,91 @@ converge; the DFE's loop states at t = 0 are the guess, and the lane settles the
 words, which the bench skips. A transient of the start's first 0.2 ns showed the largest moves in
 the CMOS monitors and the bias block's output mirrors; vcc's current rose from 35 to 51 mA in that
 time (the run that held the mirrors' inner nodes, before they were released).
+
+## 2026-12-19 (evening): the held operating point's cost, and a hold without `.ic`
+
+**What cost.** The lane's run held the joined solution by `.ic` (4,714 nodes) in a circuit of
+18,632 equations. ngspice's CKTload enforces each `.ic` node in every operating-point iteration
+through ZeroNoncurRow, a search of that node's matrix row over every node of the circuit: 88
+million element searches an iteration, nearly all of the op's time ("Matrix load time" in
+`rusage`). On this machine, shared with other ngspice runs (load 6 to 10 on 8 cores), that was
+4.3 to 4.6 s an iteration where the earlier runs saw 1.6 s.
+
+**Fix (benches/lane/start.py hold_lines, lane.py start_hold).** The run now holds each node by a
+behavioural current source to ground, `bstart_holdK NODE 0 i = 1e4*(v(NODE)-(V))*(1-u(time))`:
+ngspice's u(0) is 0.5, so it is a 5 kS conductance to the node's value while time = 0 (the
+transient's operating point) and nothing for time > 0, where `.ic` was released too. Its cost is
+one expression a node and iteration, not a search over all nodes. Also left unheld: the
+channel's inner nodes (linear; with their ends txp, txn, chp, chn held they take the front
+partition's values: within 16 uV in the runs below) and the nodes that the bench's ideal
+sources set (vcc, vdd, vdd_b, ckp_s, ckn_s: a hold there only fights the source, 1,250 A
+through vckp at tt, and moves no node). 2,299 nodes are held in place of 4,714 (2,304 in the tt
+and fast scratch runs below, made before the five source nodes were dropped).
+
+**Runs** (scratch decks build/laneop/CORNER/{base,e6}: lane.sp of `make lane-op`'s hand-codes deck,
+tools/rundeck.sh header, `tran 1p 1p`, `save all`, `rusage everything`; schematic; branch
+lane-op-cost from 0f530ca with the change; base = the `.ic` hold of 4,714 nodes, new = the
+current-source hold; CPU time of one ngspice thread on the loaded machine):
+
+| corner | op iterations, `.ic` / new | op analysis s, `.ic` / new | ngspice user s, `.ic` / new |
+|---|---|---|---|
+| tt   | 247 / 247 | 1,136 / 12.2 | 1,146 / 23.8 |
+| slow | 246 / 246 | 1,068 / 12.8 | 1,058 / 28.1 |
+| fast | 10 / 10   | 39.5 / 3.6   | 54.2 / 17.4 |
+
+Both holds take the same Newton path (the same iteration counts: dynamic gmin stepping at tt
+and slow, the direct iteration at fast). The rest of the new run's time is the netlist's
+parsing and subcircuit expansion (about 20 s, the same with `.ic`). The partitions before it
+took 40 s at tt, 36 s at fast and 130 s at slow (half_o at its third attempt).
+
+**The operating point.** Compared at t = 0 over all 15,276 node voltages of the two runs (every
+lane node, the devices' internal nodes, the channel's nodes), the largest difference is 16 uV at
+tt (in the channel), 30 uV at slow and 5 uV at fast; in the lane it is at vtt and the inner node
+of its capacitor, xbias.xcore.xcvtt.1 (11, 30 and 5 uV): the joined solution has that inner
+node 2.1 mV (slow) from vtt (the bias partition solved it with vtt driven behind 100 ohm), and
+the two holds share the current through the capacitor model's series resistance. The summer
+outputs (se, so), the latch outputs (qde, qdo), the clock (cka), the CTLE's outputs (ct), the
+thermal nodes and the bias block's output mirrors (xbias.xo*) agree within 0.1 uV. The supply
+currents at t = 0 differ (tt: vcc 34.60 mA with `.ic`, 43.66 mA new; vdd 0.55 and 5.94 mA;
+slow: vcc 32.05 and 40.23 mA): with vcc and vdd held by `.ic` ngspice rewrites their rows, so
+the `.ic` run's figure there is not the devices' current. From the first time point after the
+release the two runs agree to 0.01 mA (tt: vcc 44.22 mA, vdd 6.57 mA; slow 40.66 and 5.70 mA;
+fast 48.43 and 6.99 mA) and at 1 ps (43.86, 40.49, 47.73 mA).
+
+**The transient.** The 2,304 sources stay in the deck, at zero current, for the transient. Over
+the 36 iterations of the first picosecond their load time was within the spread of the runs
+(1.23 s new against 1.28 s with `.ic` at tt; 1.34 s with all 4,714 held).
+
+**The lane starts** (`make lane-op`, which now runs, after the partitions, the whole lane held by
+them through its operating point and 0.5 ns of transient, lane_held_start = 1):
+
+| corner | partitions | held op and 0.5 ns of transient (ngspice wall) | op iterations | vcc at t = 0, at 0.5 ns |
+|---|---|---|---|---|
+| tt   | 38 s  | 47 s | 247 | 43.66 mA, 42.71 mA |
+| slow | 124 s | 49 s | 246 | 40.23 mA, 39.76 mA |
+| fast | 34 s  | 41 s | 10  | 47.69 mA, 46.15 mA |
+
+(`make lane-op CORNER=...`, 2026-12-19 20:37 to 20:44 UTC, commit 3f3f6a8, schematic, hand
+codes.) So the start now costs under a minute beyond the partitions at each corner, where the
+`.ic` hold cost 19 minutes at tt and 18 at slow on this machine (8 to 9 minutes on an idle one).
+A 0.5 ns transient of the tt scratch deck with every node held showed the latches toggling and
+the clock running from t = 0, as before.
+
+**Tried.**
+- `.ic` on 640 nodes (the HBTs' thermal nodes, the lane's top-level nets, the bench's nets) and
+  `.nodeset` on the other 1,664 lane nodes (tt, scratch run build/laneop/tt/e2): stopped after
+  9.5 CPU minutes, still in dynamic gmin stepping. A `perf` profile showed the same hottest
+  address as the `.ic` run's (69 % of samples against 78 %; the binary is stripped, so the
+  function is not named). The cause is in ngspice's NIiter: a nodeset is enforced in every
+  iteration in MODEINITFIX, which ends only when the devices converge, and dynamic gmin
+  stepping starts again from MODEINITJCT, so in a held start that does not converge at once a
+  `.nodeset` costs what an `.ic` costs. Dropped for the current-source hold, which keeps every
+  node of today's start.
+- Not tried: gminsteps, srcsteps, itl1, Sparse for the held op. With the hold's cost gone the
+  op's 247 iterations take about 11 s; the parsing and subcircuit expansion (about 20 s) are
+  the rest.
+
+**Still open.** The lane's own operating point is still not solved without the hold (as above).
+In the full tt run below, progress.log still read "operating point" 19 minutes into
+the transient: lane.log had had nothing from ngspice since its initial transient solution (its
+"Reference value" lines reach the file in blocks).
