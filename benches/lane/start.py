@@ -15,8 +15,8 @@ inputs from earlier ones driven by voltage sources at their solved values, and j
 solutions. The lane's own transient (self-heating on, the kit's models as given) then holds
 every node so found (hold_lines, once `.ic`) while it solves its operating point (only the
 devices' internal nodes, and the nodes the lane bench leaves out, are solved then), and releases
-them all at t = 0. The electrical nodes then move by what self-heating changes (a few mV of VBE), within
-the settling words the bench skips.
+them all at t = 0. The electrical nodes then move by what self-heating changes (a few mV of
+VBE), within the settling words the bench skips.
 
 A partition deck is the preop deck (the lane's deck with `op`) with its lane subcircuit replaced
 by the lane's own with every instance but the partition's dropped; the bias block stays in every
@@ -384,9 +384,9 @@ def solve(run, preop_text, lane_text, header, read_raw_op, pdk_root, ngspice=("n
 # is instead a behavioural current source from each held node to ground, HOLD_G x (v - value)
 # x (1 - u(time)): ngspice's u(0) is 0.5, so HOLD_G / 2 while time = 0 (the transient's
 # operating point), and zero for time > 0 (u = 1), where the `.ic` hold was released too: O(K) a
-# Newton iteration. A node then sits within its current / (HOLD_G / 2) of its value: 11 uV from
-# the `.ic` hold at tt, at vtt, the worst; HOLD_G is far above every conductance of the lane
-# (its smallest resistors are the 50 ohm terminations) and leaves KLU's pivots alone.
+# Newton iteration. A node then sits within its current / (HOLD_G / 2) of its value: at most
+# 30 uV from the `.ic` hold (vtt, at slow), with the same Newton path (the same iterations at
+# tt, slow and fast): HOLD_G leaves KLU's pivots alone.
 HOLD_G = 1e4
 # Nodes not held: the channel's inner nodes (the bench's instance xch). The channel is linear;
 # with its ends (txp, txn, chp, chn) held its inner nodes take the values that the front
