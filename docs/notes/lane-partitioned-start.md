@@ -134,6 +134,15 @@ codes.) So the start now costs under a minute beyond the partitions at each corn
 A 0.5 ns transient of the tt scratch deck with every node held showed the latches toggling and
 the clock running from t = 0, as before.
 
+**A full lane run with the new start** (`signoff sim signoff/crestrx.toml lane --corner tt --out
+build/signoff/lane_tt`, 2026-12-19 20:24 to 20:59 UTC, commit 627b9d1, schematic, hand codes,
+412 bits): bit_errors = 0 of 288 bits checked, eye 109.459 mVppd, 0.980557 UI, 11.633 pJ/bit,
+mon_even and mon_odd 0 mismatches: the figures of the `.ic` start's tt run in the clean-clone CI
+run of 7c71c10 (0 errors in 288 bits, 109.5 mVppd, 0.981 UI, 11.63 pJ/bit). 35.5 minutes in
+all on the loaded machine: the partitions took 1 minute, the held operating point was done
+within the next minute (lane.log's initial transient solution at 20:25), and the transient the
+rest.
+
 **Tried.**
 - `.ic` on 640 nodes (the HBTs' thermal nodes, the lane's top-level nets, the bench's nets) and
   `.nodeset` on the other 1,664 lane nodes (tt, scratch run build/laneop/tt/e2): stopped after
