@@ -141,7 +141,12 @@ mon_even and mon_odd 0 mismatches: the figures of the `.ic` start's tt run in th
 run of 7c71c10 (0 errors in 288 bits, 109.5 mVppd, 0.981 UI, 11.63 pJ/bit). 35.5 minutes in
 all on the loaded machine: the partitions took 1 minute, the held operating point was done
 within the next minute (lane.log's initial transient solution at 20:25), and the transient the
-rest.
+rest. At slow (`... lane --corner slow --out build/signoff/lane_slow`, 20:44 to 21:21 UTC, commit
+3f3f6a8): bit_errors = 0 of 288, eye 103.288 mVppd, 1.00064 UI, 10.225 pJ/bit (the CI run of
+7c71c10: 0 in 288, 103.3 mVppd, 1.001 UI, 10.23 pJ/bit); mon_even 0 mismatches, mon_odd 1 of 6
+bits, its alignment not unique (too few words); no earlier slow figure of the monitors was
+found in docs/ to compare it with. 36.7 minutes in all. Not run in full at fast (its start
+converged as above).
 
 **Tried.**
 - `.ic` on 640 nodes (the HBTs' thermal nodes, the lane's top-level nets, the bench's nets) and
