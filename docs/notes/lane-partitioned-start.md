@@ -72,7 +72,7 @@ time (the run that held the mirrors' inner nodes, before they were released).
 through ZeroNoncurRow, a search of that node's matrix row over every node of the circuit: 88
 million element searches an iteration, nearly all of the op's time ("Matrix load time" in
 `rusage`). On this machine, shared with other ngspice runs (load 6 to 10 on 8 cores), that was
-4.3 to 4.6 s an iteration where the earlier runs saw 1.6 s.
+3.9 to 4.6 s an iteration where the earlier runs saw 1.6 s.
 
 **Fix (benches/lane/start.py hold_lines, lane.py start_hold).** The run now holds each node by a
 behavioural current source to ground, `bstart_holdK NODE 0 i = 1e4*(v(NODE)-(V))*(1-u(time))`:
@@ -86,7 +86,8 @@ through vckp at tt, and moves no node). 2,299 nodes are held in place of 4,714 (
 and fast scratch runs below, made before the five source nodes were dropped).
 
 **Runs** (scratch decks build/laneop/CORNER/{base,e6}: lane.sp of `make lane-op`'s hand-codes deck,
-tools/rundeck.sh header, `tran 1p 1p`, `save all`, `rusage everything`; schematic; branch
+tools/rundeck.sh header, `tran 1p 1p`, `save all`, `rusage everything`; 2026-12-19 19:54 to 20:38
+UTC; schematic; branch
 lane-op-cost from 0f530ca with the change; base = the `.ic` hold of 4,714 nodes, new = the
 current-source hold; CPU time of one ngspice thread on the loaded machine):
 
