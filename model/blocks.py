@@ -159,8 +159,10 @@ class Runner:
         self-heating off (start.no_selfheat_header: the kit's VBIC cards with selft = 0, rth
         kept), each HBT's rise p x rth printed; (2) the deck itself on the corner's real header
         (self-heating on) with every node of (1), thermal nodes at their rise, held by .ic (a
-        transient: released at t = 0) or started by .nodeset (.ac, .dc). Its wrdata files land
-        in the returned folder. Either step failing is the bench's failure: no retry."""
+        transient: released at t = 0) or started by .nodeset (.ac, .dc), and every HBT that
+        (1) found off (below OFF_W) flagged `off` for the operating point's first iterations
+        (off_hints). Its wrdata files land in the returned folder. Either step failing is the
+        bench's failure: no retry."""
         if self.reusing:
             return self.reuse(name)
         d = self.run_dir / name
@@ -174,8 +176,8 @@ class Runner:
                              *[f"rbias_unused_{n} {n} 0 {BIAS_DUMMY_OHM:g}"
                                for n in unused_bias_outputs(circuit)]]
         tran = any(ln.startswith("tran ") for ln in control)
-        held = self.start_lines(d, name, title, circuit, ".ic" if tran else ".nodeset")
-        cwd = self._exec(d, name, title, [*circuit, *held, *control])
+        held, off = self.start_lines(d, name, title, circuit, ".ic" if tran else ".nodeset")
+        cwd = self._exec(d, name, title, [*circuit, *held, *off_hints(control, off)])
         self.cpu_s[name] = time.time() - t0
         return cwd
 
@@ -187,14 +189,15 @@ class Runner:
         earlier partitions are driven at their solved values behind 100 ohm, feedback inputs
         from later ones at vcc - 0.12 V. The HBTs' thermal nodes are held at p x rth. The deck
         as a whole has no operating point even with self-heating off (the clock bench: singular
-        matrix in clk_buf); every partition must converge."""
+        matrix in clk_buf); every partition must converge. Returns (those lines, the HBTs
+        found off: off_hbts)."""
         noheat = START.no_selfheat_header(self.header, d)
         inc = [f".include {noheat}", *[f".include {f}" for f in self.includes[1:]]]
         found = START.subckts("\n".join([title, *inc, *circuit]), self.pdk_root)
         insts, bench = deck_instances(circuit)
         parts = assign_partitions(insts)
         unused = set(unused_bias_outputs(circuit))
-        solved, joined, notes, vcc = {}, {}, [], None
+        solved, joined, notes, vcc, off = {}, {}, [], None, []
         first = True
         for pname, mine, outputs in parts:
             nets = set(n for i in mine for n in insts[i][0]) - DECK_SUPPLIES
@@ -241,6 +244,8 @@ class Runner:
                 vcc = vals["vcc"]
             rise = START.thermal_rise(self.last_log, paths)
             joined.update(rise)
+            mine_off = off_hbts(self.last_log, paths)
+            off += [q for q in mine_off if q not in off]
             for node, v in vals.items():
                 top = node.split(".")[0]
                 if "." in node:
@@ -260,11 +265,12 @@ class Runner:
                                 n in insts[j][0] for j in insts if j not in START_ALWAYS):
                             joined[n] = vals[n]
             notes.append(f"{pname}: {len(mine)} instances, {len(drive)} inputs driven, "
-                         f"{len(paths)} HBTs, hottest {max(rise.values(), default=0.0):.2f} K")
+                         f"{len(paths)} HBTs, hottest {max(rise.values(), default=0.0):.2f} K, "
+                         f"{len(mine_off)} off")
             first = False
         (d / f"{name}_start.txt").write_text("\n".join(notes) + "\n")
         items = [f"v({k})={v:.6g}" for k, v in joined.items()]
-        return [f"{kind} " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+        return [f"{kind} " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)], off
 
     def _exec(self, d, name, title, body, includes=None):
         includes = self.includes if includes is None else includes
@@ -284,6 +290,44 @@ class Runner:
             raise BenchError(f"{name}: ngspice failed (exit {r.returncode}) in {d}: "
                              + " | ".join(bad[:4]))
         return d
+
+
+# An HBT whose power at the start's operating point is below this is off (the gap at tt: the
+# off ones, the latches' neutralising dummies with base and emitter on one net and the L2s'
+# idle trim steering, 5e-15 to 1.2e-14 W; the least of the others 1.1e-6 W)
+OFF_W = 1e-9
+_POWER = re.compile(r"^@q\.(\S+)\.qnpn13g2\[p\]\s*=\s*(\S+)\s*$", re.M)
+
+
+def off_hbts(log_text, paths, below=OFF_W):
+    """The HBT paths whose power printed in a start partition's log (start.thermal_prints) is
+    below `below` W. BenchError if a path has no power printed or it is not a number."""
+    power = {}
+    for m in _POWER.finditer(log_text):
+        try:
+            power[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise BenchError(f"garbled power {m.group(2)!r} of HBT {m.group(1)}") from None
+    missing = [q for q in paths if q not in power]
+    if missing:
+        raise BenchError(f"no power printed for {len(missing)} HBTs, first {missing[0]}")
+    return [q for q in paths if abs(power[q]) < below]
+
+
+def off_hints(control, off):
+    """The deck's .control block with an `alter @q.PATH.qnpn13g2[off] = 1` for every HBT of
+    `off` first, before any analysis. VBIC's `off` flag is an initial guess only: the device
+    starts its operating point's first (INITJCT and INITFIX) iterations with every junction
+    at 0 V, and is free from then on; it changes no element of the circuit. Without it, no
+    operating point of these decks converged by Newton, even from the exact solution given as
+    .nodeset: the latches' neutralising dummies (base and emitter on one net) start their
+    internal nodes far off and never settle, and every solve went through gmin stepping
+    (docs/notes/model-bench-cost.md: the pulse bench's operating point in 26 iterations and
+    24 s with the hint, 227 s without at tt)."""
+    if ".control" not in control:
+        raise BenchError("the deck has no .control block for the off hints")
+    i = control.index(".control") + 1
+    return [*control[:i], *[f"alter @q.{q}.qnpn13g2[off] = 1" for q in off], *control[i:]]
 
 
 def log_failures(log):
