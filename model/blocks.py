@@ -153,16 +153,16 @@ class Runner:
         self.cpu_s[name] = 0.0
         return d
 
-    def run(self, name, title, body):
+    def run(self, name, title, body, nodeset=True):
         """Runs a deck in two steps (docs/notes/model-bench-operating-point.md), the recipe of
         the lane's start (benches/lane/start.py): (1) its operating point with the HBTs'
         self-heating off (start.no_selfheat_header: the kit's VBIC cards with selft = 0, rth
         kept), each HBT's rise p x rth printed; (2) the deck itself on the corner's real header
         (self-heating on) with every node of (1), thermal nodes at their rise, held by .ic (a
-        transient: released at t = 0) or started by .nodeset (.ac, .dc), and every HBT that
-        (1) found off (below OFF_W) flagged `off` for the operating point's first iterations
-        (off_hints). Its wrdata files land in the returned folder. Either step failing is the
-        bench's failure: no retry."""
+        transient: released at t = 0) or started by .nodeset (.ac, .dc; none with
+        nodeset=False), and every HBT that (1) found off (below OFF_W) flagged `off` for the
+        operating point's first iterations (off_hints). Its wrdata files land in the returned
+        folder. Either step failing is the bench's failure: no retry."""
         if self.reusing:
             return self.reuse(name)
         d = self.run_dir / name
@@ -177,6 +177,11 @@ class Runner:
                                for n in unused_bias_outputs(circuit)]]
         tran = any(ln.startswith("tran ") for ln in control)
         held, off = self.start_lines(d, name, title, circuit, ".ic" if tran else ".nodeset")
+        if not tran and not nodeset:
+            # the operating point from the off hints alone: a .nodeset of K nodes costs
+            # O(N x K) in every INITJCT and INITFIX iteration of every stepping (the pulse
+            # deck: 3,100 nodes; docs/notes/model-bench-cost.md)
+            held = []
         cwd = self._exec(d, name, title, [*circuit, *held, *off_hints(control, off)])
         self.cpu_s[name] = time.time() - t0
         return cwd
@@ -307,7 +312,9 @@ def off_hbts(log_text, paths, below=OFF_W):
         try:
             power[m.group(1)] = float(m.group(2))
         except ValueError:
-            raise BenchError(f"garbled power {m.group(2)!r} of HBT {m.group(1)}") from None
+            power[m.group(1)] = float("nan")
+        if not np.isfinite(power[m.group(1)]):
+            raise BenchError(f"power {m.group(2)!r} of HBT {m.group(1)} is not a number")
     missing = [q for q in paths if q not in power]
     if missing:
         raise BenchError(f"no power printed for {len(missing)} HBTs, first {missing[0]}")
@@ -690,7 +697,13 @@ def _standin(stem, cm, pts_mv, r):
             f"r{stem}p {stem}s_p {stem}_p {r:g}", f"r{stem}n {stem}s_n {stem}_n {r:g}"]
 
 
-def _control(vecs, t_stop, out, tmax="5p"):
+# the held transients' largest step: 10 ps against 5 ps moved the typical corner's sampling
+# instants by 0.2 ps, the latch's hysteresis by 0.02 mV and the tap steps by 0.03 %, for 30 %
+# less time (docs/notes/model-bench-cost.md)
+TMAX = "10p"
+
+
+def _control(vecs, t_stop, out, tmax=TMAX):
     return [".option rshunt=1e9 klu", ".control", "set num_threads=1", "set wr_singlescale",
             "set wr_vecnames", "option numdgt=12", "save " + " ".join(vecs),
             f"tran 1p {t_stop:.5e} 0 {tmax}", f"wrdata {out} " + " ".join(vecs), ".endc", ".end"]
@@ -788,7 +801,10 @@ def pulse_extract(w, codes=PULSE_CODES, dt=2e-12):
 
 # ---------------------------------------------------------------- pulse, small-signal
 AC_DF = 100e6         # the IFFT's period is 1 / AC_DF = 10 ns (the pulse's tail has decayed)
-AC_FMAX = 40e9        # above it the 30 ps edges' spectrum and the channel leave nothing
+# above it the 30 ps edges' spectrum and the channel leave nothing: the typical corner's
+# pulses from the bench's 40 GHz sweeps cut at 20 GHz moved by 0.005 mV at most
+# (docs/notes/model-bench-cost.md)
+AC_FMAX = 20e9
 AC_CODES = [0, 3, 6, 9, 12, 15]   # the others interpolated (model/pulse.py)
 
 
@@ -807,11 +823,11 @@ def pulse_ac_deck(codes=AC_CODES):
              "* tap DACs at code 0 (their outputs off); tap inputs as in the lane",
              *_codes("tap1_", 0, 6), *_codes("tap2_", 0, 6), "rpdt2 0 pdt2 1k",
              *_dfe(static=True),
-             ".option rshunt=1e9 klu", ".control", "set num_threads=1", "set wr_singlescale",
-             "set wr_vecnames", "option numdgt=12",
-             "op", "let ctcm = (v(ct_p) + v(ct_n)) / 2", 'echo "ctle_out_cm_v = $&ctcm"',
-             "let secm = (v(se_p) + v(se_n)) / 2", 'echo "sum_out_cm_v = $&secm"']
-    for c in codes:
+             "* keepopinfo: each ac's operating point kept as a plot (op1 ...): the common modes",
+             "* come from the first code's, with no operating point solved for them alone",
+             ".option rshunt=1e9 klu keepopinfo", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    for i, c in enumerate(codes):
         # alter, not alterparam and reset: each sweep's operating point starts from the last
         for k in range(4):
             b = (c >> k) & 1
@@ -819,6 +835,10 @@ def pulse_ac_deck(codes=AC_CODES):
         lines += [f"ac lin {n} {AC_DF:g} {n * AC_DF:g}",
                   "let hli = v(xhe.ld_p) - v(xhe.ld_n)", "let hs = v(se_p) - v(se_n)",
                   f"wrdata ac_c{c}.dat hli hs"]
+        if i == 0:
+            lines += ["setplot op1", "let ctcm = (v(ct_p) + v(ct_n)) / 2",
+                      'echo "ctle_out_cm_v = $&ctcm"', "let secm = (v(se_p) + v(se_n)) / 2",
+                      'echo "sum_out_cm_v = $&secm"']
     return lines + [".endc", ".end"]
 
 
@@ -1120,6 +1140,11 @@ TRIM_CASES = [("trim", -8), ("trim", 8), ("trim", 16), ("lev", 8), ("lev", 16),
 
 
 VDD = {"tt": 1.2, "slow": 1.14, "fast": 1.26}      # tools/rundeck.sh's corners
+# the trim sweep: from TRIM_V0 (its operating point, the start's point) to -TRIM_V0 in steps of
+# TRIM_DV; the level cases' thresholds reach 290 mV (level 63). The latch output is linear
+# across a step around its crossing: the typical corner's 1 mV sweeps, taken every 5th point,
+# gave every threshold to 0.1 uV (docs/notes/model-bench-cost.md)
+TRIM_V0, TRIM_DV = -0.45, 5e-3
 
 
 def trim_deck(cm_sum, vdd, case):
@@ -1132,7 +1157,7 @@ def trim_deck(cm_sum, vdd, case):
     lev = code & 63 if kind == "lev" else 0
     lines = [*_includes(), *_supplies(),
              f"* stand-in of summer e's output: common mode {cm_sum:.4f} V (pulse bench)",
-             "vd vdx 0 0",
+             f"vd vdx 0 {TRIM_V0:g}",
              f"bdp dps 0 V = {cm_sum:.6g} + 0.5*v(vdx)", f"bdn dns 0 V = {cm_sum:.6g} - 0.5*v(vdx)",
              f"rdp dps lee_p {R_SUM:g}", f"rdn dns lee_n {R_SUM:g}",
              "* static CML-L clock through 50 ohm a pin (clk_buf's followers), as benches/blocks/trim_lsb.sp",
@@ -1146,10 +1171,10 @@ def trim_deck(cm_sum, vdd, case):
               f"xee lee_p lee_n ckh ckl qee_p qee_n {tc} {tl} 0 ib15 ib21 vcc vdd 0 slicer_e",
               ".option rshunt=1e9 klu", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=12",
-              "* from the balanced input outwards: the first point is the hardest operating point",
-              "dc vd 0 0.45 1m", "wrdata trim_up.dat v(lee_p) v(lee_n) v(qee_p) v(qee_n)",
-              "dc vd 0 -0.45 -1m", "wrdata trim_dn.dat v(lee_p) v(lee_n) v(qee_p) v(qee_n)",
-              ".endc", ".end"]
+              "* one sweep from one end (the start's point) to the other: each point from its",
+              "* neighbour's solution (docs/notes/model-bench-cost.md: vd = 0 had none at slow)",
+              f"dc vd {TRIM_V0:g} {-TRIM_V0:g} {TRIM_DV:g}",
+              "wrdata trim.dat v(lee_p) v(lee_n) v(qee_p) v(qee_n)", ".endc", ".end"]
     return lines
 
 
@@ -1162,15 +1187,18 @@ def _read_sweep(f):
         raise BenchError(f"garbled {f}: {e}") from None
     if rows.shape[0] < 100 or rows.shape[1] != 5 or not np.all(np.isfinite(rows)):
         raise BenchError(f"garbled {f}: shape {rows.shape}")
+    n = int(round(2 * abs(TRIM_V0) / TRIM_DV)) + 1
+    if rows.shape[0] != n or not np.allclose(rows[[0, -1], 0], [TRIM_V0, -TRIM_V0], atol=1e-6):
+        raise BenchError(f"{f}: the sweep is not {TRIM_V0:g} to {-TRIM_V0:g} V in {n} points "
+                         f"({rows.shape[0]} rows)")
     return rows
 
 
 def _trim_threshold(d):
-    """The latch-input voltage (mV) where q_p = q_n in one case's sweeps (trim_dn.dat from 0
-    down, trim_up.dat from 0 up, in folder d), None if they have no single crossing;
-    BenchError if a file is missing or garbled."""
-    dn, up = _read_sweep(Path(d) / "trim_dn.dat"), _read_sweep(Path(d) / "trim_up.dat")
-    rows = np.concatenate([dn[::-1], up[1:]])
+    """The latch-input voltage (mV) where q_p = q_n in one case's sweep (trim.dat, vd from
+    TRIM_V0 to -TRIM_V0, in folder d), None if it has no single crossing; BenchError if the
+    file is missing, garbled or not the whole sweep."""
+    rows = _read_sweep(Path(d) / "trim.dat")
     li = rows[:, 1] - rows[:, 2]
     qd = rows[:, 3] - rows[:, 4]
     s = np.nonzero(np.diff(np.sign(qd)) != 0)[0]
@@ -1229,7 +1257,7 @@ def measure_all(run_dir, corner=None, log=print, reuse=False):
         check_ports(R.netlists())
     rep = {}
     d = R.run("pulse", "model block bench: pulse responses per CTLE code (small-signal)",
-              pulse_ac_deck())
+              pulse_ac_deck(), nodeset=False)
     pu = pulse_ac_extract(d)
     cm = log_figure(R.last_log, "ctle_out_cm_v")
     cm_sum = log_figure(R.last_log, "sum_out_cm_v")

@@ -26,7 +26,9 @@ def _write_ac(d, code, H0, f, H):
 def test_pulse_of_a_pure_delay(tmp_path, g):
     # H = g exp(-j 2 pi f tau): h(t) = g * 0.8 V * trapezoid(t - tau): peak 800 g mV
     tau = 2.0e-9
-    n = int(round(B.AC_FMAX / B.AC_DF))
+    # a flat response needs the whole edges' spectrum: 40 GHz (the bench sweeps to AC_FMAX,
+    # where the channel has left nothing)
+    n = int(round(40e9 / B.AC_DF))
     f = B.AC_DF * np.arange(1, n + 1)
     _write_ac(tmp_path, 8, g + 0j, f, g * np.exp(-2j * np.pi * f * tau))
     pu = B.pulse_ac_extract(tmp_path, codes=[8])
@@ -201,7 +203,7 @@ def test_taps_no_step_fails():
 
 # ---------------------------------------------------------------- trim
 def _write_trim(d, step=1.1, sign=1, lstep=4.4, lin=24):
-    vd = np.arange(-0.45, 0.45, 0.001)
+    vd = np.linspace(B.TRIM_V0, -B.TRIM_V0, int(round(2 * abs(B.TRIM_V0) / B.TRIM_DV)) + 1)
     for i, (kind, c) in enumerate(B.TRIM_CASES):
         if kind == "trim":
             th = sign * step * c
@@ -211,9 +213,7 @@ def _write_trim(d, step=1.1, sign=1, lstep=4.4, lin=24):
         rows = np.column_stack([vd, vd / 2, -vd / 2, qd / 2, -qd / 2])
         sub = d / f"trim{i}"
         sub.mkdir(exist_ok=True)
-        up, dn = rows[vd >= 0], rows[vd <= 0][::-1]
-        np.savetxt(sub / "trim_up.dat", up, header="v-sweep a b c d", comments="")
-        np.savetxt(sub / "trim_dn.dat", dn, header="v-sweep a b c d", comments="")
+        np.savetxt(sub / "trim.dat", rows, header="v-sweep a b c d", comments="")
     return {c: d / f"trim{i}" for i, c in enumerate(B.TRIM_CASES)}
 
 
@@ -231,7 +231,7 @@ def test_trim_steps_sign_and_range(tmp_path):
 
 def test_trim_missing_or_garbled(tmp_path):
     files = _write_trim(tmp_path)
-    (tmp_path / "trim3" / "trim_up.dat").write_text("v a b c d\n0.1 0.2 nope 0 0\n")
+    (tmp_path / "trim3" / "trim.dat").write_text("v a b c d\n0.1 0.2 nope 0 0\n")
     with pytest.raises(B.BenchError):
         B.trim_extract(files)
     files = _write_trim(tmp_path)
@@ -247,10 +247,16 @@ def test_trim_missing_or_garbled(tmp_path):
     with pytest.raises(B.BenchError):
         B.trim_extract(files)
     files = _write_trim(tmp_path)
-    for f in ("trim_up.dat", "trim_dn.dat"):       # a high case that never crosses fails
-        rows = np.loadtxt(tmp_path / "trim8" / f, skiprows=1, ndmin=2)
-        rows[:, 3], rows[:, 4] = -1.0, 1.0
-        np.savetxt(tmp_path / "trim8" / f, rows, header="v-sweep a b c d", comments="")
+    f = tmp_path / "trim8" / "trim.dat"             # a high case that never crosses fails
+    rows = np.loadtxt(f, skiprows=1, ndmin=2)
+    rows[:, 3], rows[:, 4] = -1.0, 1.0
+    np.savetxt(f, rows, header="v-sweep a b c d", comments="")
+    with pytest.raises(B.BenchError):
+        B.trim_extract(files)
+    files = _write_trim(tmp_path)
+    f = tmp_path / "trim2" / "trim.dat"             # a sweep that stopped short fails
+    rows = np.loadtxt(f, skiprows=1, ndmin=2)
+    np.savetxt(f, rows[:150], header="v-sweep a b c d", comments="")
     with pytest.raises(B.BenchError):
         B.trim_extract(files)
 
@@ -356,8 +362,9 @@ class _FakeRun:
                      + "".join(f"\t{k}\tv(dummy{k})\tvoltage\n" for k in range(len(nodes), 25))
                      + "Values:\n 0\t2.5\n" + "".join(f"\t{1.0 + 0.01 * k}\n" for k in range(1, 25)))
             Path(raw[0]).write_text(B_txt)
-        self.R.last_log = "\n".join(f"@q.{p}.qnpn13g2[p] = 1e-3\n@{p}:npn13g2_nx_vbic[rth] = 1e4"
-                                    for p in ("xhe.xq1", "xho.xq1"))
+        # xho.xq1 off (1e-14 W): it gets the off hint in the real deck
+        self.R.last_log = "\n".join(f"@q.{p}.qnpn13g2[p] = {w}\n@{p}:npn13g2_nx_vbic[rth] = 1e4"
+                                    for p, w in (("xhe.xq1", "1e-3"), ("xho.xq1", "1e-14")))
         return d
 
 
@@ -378,13 +385,15 @@ CIRCUIT = ["vvcc vcc 0 {vcc}", "xbias iref ib0 ib1 vtt vcc vdd 0 bias",
            "xhe a b q_p q_n ib0 vcc 0 dfe_half", "xho q_p q_n c d ib1 vcc 0 dfe_half"]
 
 
-@pytest.mark.parametrize("analysis,kind", [("tran 1p 1n", ".ic "), ("ac lin 10 1e8 1e9", ".nodeset "),
-                                           ("dc vd 0 1 1m", ".nodeset ")])
-def test_run_holds_the_start_in_the_real_deck(tmp_path, monkeypatch, analysis, kind):
+@pytest.mark.parametrize("analysis,kind,nodeset", [
+    ("tran 1p 1n", ".ic ", True), ("tran 1p 1n", ".ic ", False), ("ac lin 10 1e8 1e9", None, False),
+    ("ac lin 10 1e8 1e9", ".nodeset ", True), ("dc vd 0 1 1m", ".nodeset ", True)])
+def test_run_holds_the_start_in_the_real_deck(tmp_path, monkeypatch, analysis, kind, nodeset):
     R = _runner(tmp_path, monkeypatch)
     fake = _FakeRun(R)
     monkeypatch.setattr(R, "_exec", fake)
-    R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", analysis, ".endc", ".end"])
+    R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", analysis, ".endc", ".end"],
+          nodeset=nodeset)
     names = [n for n, _ in fake.decks]
     assert names == ["x_start_half_e", "x_start_half_o", "x"]       # partitions, then the deck
     # half_o takes q_p, q_n (half_e's) from a source behind 100 ohm; half_e loads ib1
@@ -397,13 +406,21 @@ def test_run_holds_the_start_in_the_real_deck(tmp_path, monkeypatch, analysis, k
     assert any(ln.startswith("rstartfl_c c 0") for ln in fake.decks[0][1])
     assert not any(ln.startswith("rstartfl_q_p ") for ln in fake.decks[0][1])
     assert not any(ln.startswith("rstartfl_") for ln in fake.decks[2][1])   # start only
-    held = " ".join(ln for ln in fake.decks[2][1] if ln.startswith(kind))
+    deck = fake.decks[2][1]
+    # the off HBT's hint comes first in the control block, before the analysis
+    k = deck.index(".control")
+    assert deck[k + 1] == "alter @q.xho.xq1.qnpn13g2[off] = 1"
+    assert deck.index(analysis) > k + 1
+    assert not any("xhe.xq1.qnpn13g2[off]" in ln for ln in deck)
+    assert not any(ln.startswith(".ic" if kind == ".nodeset " else ".nodeset") for ln in deck)
+    if kind is None:                                 # .ac without a nodeset: no .ic either
+        assert not any(ln.startswith(".ic") for ln in deck)
+        return
+    held = " ".join(ln for ln in deck if ln.startswith(kind))
     assert "v(xhe.xq1.t)=10" in held                 # thermal node at p x rth = 10 K
-    assert "v(xho.xq1.t)=10" in held
+    assert "v(xho.xq1.t)=1e-10" in held
     assert "v(q_p)=" in held and "v(xhe.n1)=" in held
     assert "xbias.xo0" not in held                   # the bias mirrors' inner nodes stay free
-    assert not any(ln.startswith(".ic" if kind == ".nodeset " else ".nodeset")
-                   for ln in fake.decks[2][1])
 
 
 @pytest.mark.parametrize("where", ["x_start_half_o", "x"])
@@ -426,3 +443,36 @@ def test_standins_start_balanced():
         B.balanced_start([(0.0, 5.0), (30e-12, 10.0)])
     lines = B._standin("xe", 2.0, [(0.0, -100.0), (1e-9, 100.0)], 200.0)
     assert lines[0].startswith("vxep xes_p 0 pwl(0 2  2e-11 2  5e-11 1.95")
+
+
+# ---------------------------------------------------------------- the start's off hints
+def test_off_hbts_by_power():
+    log = ("@q.xa.xq1.qnpn13g2[p] = 3.0e-03\n@xa.xq1:npn13g2_nx_vbic[rth] = 6.0e+03\n"
+           "@q.xa.xqn1.qnpn13g2[p] = 1.1e-14\n@q.xa.xq9.qnpn13g2[p] = -5.0e-15\n"
+           "@q.xa.xq5.qnpn13g2[p] = 1.1e-06\n")
+    assert B.off_hbts(log, ["xa.xq1", "xa.xqn1", "xa.xq9", "xa.xq5"]) == ["xa.xqn1", "xa.xq9"]
+    # a 1 nW HBT is not off; the threshold is a parameter
+    assert B.off_hbts(log, ["xa.xq5"]) == []
+    assert B.off_hbts(log, ["xa.xq5"], below=1e-5) == ["xa.xq5"]
+
+
+def test_off_hbts_missing_or_garbled_power_fails():
+    with pytest.raises(B.BenchError):
+        B.off_hbts("@q.xa.xq1.qnpn13g2[p] = 1e-3\n", ["xa.xq1", "xa.xq2"])
+    with pytest.raises(B.BenchError):
+        B.off_hbts("@q.xa.xq1.qnpn13g2[p] = nan-ish\n", ["xa.xq1"])
+    with pytest.raises(B.BenchError):
+        B.off_hbts("@q.xa.xq1.qnpn13g2[p] = nan\n", ["xa.xq1"])
+    with pytest.raises(B.BenchError):
+        B.off_hbts("", ["xa.xq1"])
+
+
+def test_off_hints_come_before_every_analysis():
+    ctl = [".option rshunt=1e9 klu", ".control", "set num_threads=1", "op", "ac lin 4 1 4", ".endc"]
+    out = B.off_hints(ctl, ["xa.xqn1", "xb.xq9"])
+    assert out[:2] == ctl[:2]
+    assert out[2:4] == ["alter @q.xa.xqn1.qnpn13g2[off] = 1", "alter @q.xb.xq9.qnpn13g2[off] = 1"]
+    assert out[4:] == ctl[2:]
+    assert B.off_hints(ctl, []) == ctl
+    with pytest.raises(B.BenchError):
+        B.off_hints([".option klu", "op"], ["xa.xq1"])
