@@ -11,9 +11,11 @@ mode, through R_CTLE a side, 30 ps edges). One ngspice process at a time, one th
 deck runs in two steps, as the lane starts (Runner.run; docs/notes/model-bench-operating-point.md):
 its operating point with the HBTs' self-heating off, solved in partitions (START_PARTITIONS),
 then the deck itself on the corner's real models (self-heating on, `.option rshunt=1e9 klu`)
-with every node so found held by `.ic` (a transient) or given as `.nodeset` (`.ac`, `.dc`).
-A step that fails is the bench's failure; there is no retry. The bias block's outputs that no
-block of a deck takes are loaded with BIAS_DUMMY_OHM (a bench load).
+with every node so found held by `.ic` (a transient) or given as `.nodeset` (`.ac`, `.dc`),
+and every HBT found off there flagged `off` for the operating point's first iterations
+(off_hints; docs/notes/model-bench-cost.md). A step that fails is
+the bench's failure; there is no retry. The bias block's outputs that no block of a deck takes
+are loaded with BIAS_DUMMY_OHM (a bench load).
 
   pulse   (.ac, one sweep per CTLE code of AC_CODES) transmitter 50 ohm a side, channel, board
           capacitors, pads, termination, CTLE, both halves with the tap DACs at code 0 and every
@@ -42,11 +44,12 @@ block of a deck takes are loaded with BIAS_DUMMY_OHM (a bench load).
               sign = +1 if a previous 1 pulls D_e's input down under a positive code
               tap1_settled = (v(t_s(D_o) + T) - v_before) / (v_after - v_before)
           and the steps' shapes at the summer output (tap_steps, for the model's summer eye).
-  trim    DC sweeps of E_e's latch alone (a stand-in of summer e's output at its measured
+  trim    a DC sweep of E_e's latch alone (a stand-in of summer e's output at its measured
           common mode, through R_SUM a side, into slicer_e; lat_in1, a switch without DC current,
-          is left out: its operating point failed in this small deck); the latch held
-          transparent; the threshold is the latch-input voltage where q_p = q_n, for trim
-          codes -8, +8, +16 and level codes 8..63:
+          is left out: its operating point failed in this small deck), from TRIM_V0 = -0.45 V
+          to +0.45 V in TRIM_DV steps (vd = 0 had no operating point at slow, level 48); the
+          latch held transparent; the threshold is the latch-input voltage where q_p = q_n, for
+          trim codes -8, +8, +16 and level codes 8..63:
               trim_mv_per_lsb = |th(+8) - th(-8)| / 16, sign +1 if th(+8) > th(-8)
               dlev_mv_per_lsb = (th(lev 16) - th(lev 8)) / 8, dlev_lin_max = the highest level
               code measured whose threshold is within 10 % of code x step from the level-0
@@ -178,9 +181,8 @@ class Runner:
         tran = any(ln.startswith("tran ") for ln in control)
         held, off = self.start_lines(d, name, title, circuit, ".ic" if tran else ".nodeset")
         if not tran and not nodeset:
-            # the operating point from the off hints alone: a .nodeset of K nodes costs
-            # O(N x K) in every INITJCT and INITFIX iteration of every stepping (the pulse
-            # deck: 3,100 nodes; docs/notes/model-bench-cost.md)
+            # the operating point from the off hints alone (a test of the start; no bench
+            # deck: the pulse deck's failed so at fast, docs/notes/model-bench-cost.md)
             held = []
         cwd = self._exec(d, name, title, [*circuit, *held, *off_hints(control, off)])
         self.cpu_s[name] = time.time() - t0
@@ -1257,7 +1259,7 @@ def measure_all(run_dir, corner=None, log=print, reuse=False):
         check_ports(R.netlists())
     rep = {}
     d = R.run("pulse", "model block bench: pulse responses per CTLE code (small-signal)",
-              pulse_ac_deck(), nodeset=False)
+              pulse_ac_deck())
     pu = pulse_ac_extract(d)
     cm = log_figure(R.last_log, "ctle_out_cm_v")
     cm_sum = log_figure(R.last_log, "sum_out_cm_v")
