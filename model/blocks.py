@@ -699,10 +699,10 @@ def _standin(stem, cm, pts_mv, r):
             f"r{stem}p {stem}s_p {stem}_p {r:g}", f"r{stem}n {stem}s_n {stem}_n {r:g}"]
 
 
-# the held transients' largest step: 10 ps against 5 ps moved the typical corner's sampling
-# instants by 0.2 ps, the latch's hysteresis by 0.02 mV and the tap steps by 0.03 %, for 30 %
-# less time (docs/notes/model-bench-cost.md)
-TMAX = "10p"
+# the held transients' largest step. 10 ps (30 % less time at tt, the figures within 0.2 ps and
+# 0.02 mV) stopped the fast corner's clock bench at 5.2 ns ("timestep too small", clk_buf):
+# docs/notes/model-bench-cost.md
+TMAX = "5p"
 
 
 def _control(vecs, t_stop, out, tmax=TMAX):
