@@ -301,7 +301,8 @@ class Runner:
 
 # An HBT whose power at the start's operating point is below this is off (the gap at tt: the
 # off ones, the latches' neutralising dummies with base and emitter on one net and the L2s'
-# idle trim steering, 5e-15 to 1.2e-14 W; the least of the others 1.1e-6 W)
+# idle trim steering, 5e-15 to 1.2e-14 W; the least of the others 1.1e-6 W; at slow the
+# dummies reach 6e-10 W)
 OFF_W = 1e-9
 _POWER = re.compile(r"^@q\.(\S+)\.qnpn13g2\[p\]\s*=\s*(\S+)\s*$", re.M)
 
@@ -329,8 +330,9 @@ def off_hints(control, off):
     starts its operating point's first (INITJCT and INITFIX) iterations with every junction
     at 0 V, and is free from then on; it changes no element of the circuit. Without it, no
     operating point of these decks converged by Newton, even from the exact solution given as
-    .nodeset: the latches' neutralising dummies (base and emitter on one net) start their
-    internal nodes far off and never settle, and every solve went through gmin stepping
+    .nodeset (the latches' neutralising dummies, base and emitter on one net, were found to
+    stop it; our reading: their internal nodes start far off), and every solve went through
+    gmin stepping
     (docs/notes/model-bench-cost.md: the pulse bench's operating point in 26 iterations and
     24 s with the hint, 227 s without at tt)."""
     if ".control" not in control:

@@ -69,9 +69,9 @@ one changed.
 
 | parameter | bench | how |
 |---|---|---|
-| pulse h (latch input), hs (summer output), CTLE codes 0, 3, 6, 9, 12, 15 (others interpolated linearly) | pulse | `.ac` of transmitter (50 ohm a side), channel, board capacitors, pads, termination, CTLE, both halves (first latches held transparent), per code; h = IFFT(H · P), P one symbol's EMF (a 0.8 V trapezoid of one UI with 30 ps edges), as `channel/pulse.py` does |
+| pulse h (latch input), hs (summer output), CTLE codes 0, 3, 6, 9, 12, 15 (others interpolated linearly) | pulse | `.ac` of transmitter (50 ohm a side), channel, board capacitors, pads, termination, CTLE, both halves (first latches held transparent), per code, 100 MHz to 20 GHz in 100 MHz steps; h = IFFT(H · P), P one symbol's EMF (a 0.8 V trapezoid of one UI with 30 ps edges), as `channel/pulse.py` does |
 | tap1_mv_per_lsb, tap1_sign, tap1_settled, tap2_mv_per_lsb, tap2_sign, tap_steps | taps | front end at rest, real tap DACs at +16, tap_sel, data_sel, clocked slicers; D_o's input toggles with its zero crossing UI/2 before its sampling instant; read at D_e's latch input at D_e's next sampling instant |
-| trim_mv_per_lsb, trim_sign, dlev_mv_per_lsb, dlev_lin_max | trim | DC sweeps, one deck a case, of E_e's latch (held transparent) fed by a stand-in of the summer output, for trim −8, +8, +16 and level 8..63 (at trim 1: with a trim code of 0 the DAC's outputs float and the operating point failed) |
+| trim_mv_per_lsb, trim_sign, dlev_mv_per_lsb, dlev_lin_max | trim | a DC sweep, one deck a case, of E_e's latch (held transparent) fed by a stand-in of the summer output, from −0.45 V to +0.45 V in 5 mV steps (its operating point at −0.45 V: at vd = 0 level 48 had none at slow), for trim −8, +8, +16 and level 8..63 (at trim 1: with a trim code of 0 the DAC's outputs float and the operating point failed) |
 | latch_sens_mv, latch_hyst_mv, offsets_mv | latch | clocked; D_e's summer alternates ±A with small x; thresholds after a 1 and after a 0; the mean threshold is the latch's own offset, taken for all five positions |
 | clk_delay_s | clock | clocked; D_e's and D_o's summers driven with edges drifting 5 ps a period: the sampling instant is where the decisions slip, against the hold phases seen at the latches' clock |
 
@@ -91,7 +91,10 @@ the bias block in each), each partition's inputs from earlier ones driven at the
 values behind 100 ohm, feedback inputs at vcc - 0.12 V, each HBT's rise p x rth printed;
 (2) the deck itself on the corner's real header (self-heating on), every node of (1) and every
 thermal node at its rise held by `.ic` (clock, latch, taps: released at t = 0) or given as
-`.nodeset` (pulse `.ac`, trim `.dc`). A failure of either step fails the bench; nothing is
+`.nodeset` (pulse `.ac`, trim `.dc`), and every HBT that (1) found off (below 1 nW: the
+latches' neutralising dummies, the L2s' idle trim steering) flagged `off` before the first
+analysis, an initial guess only (docs/notes/model-bench-cost.md: without it no operating point
+of these decks converged by Newton). A failure of either step fails the bench; nothing is
 retried and no trim case may be missing. The noise (1 mV rms) and the jitter (1 ps rms) are assumptions.
 
 The latch bench found the data latch favouring the opposite of its previous decision (a
@@ -148,44 +151,73 @@ the same phase of that alternation, so the foreground trim sees a constant sign 
 offset. Whether the real latch alternates so (a one-cycle memory) or averages it (a thermal
 one) is not settled by the latch bench's two-cycle pattern.
 
-Block-bench cost at tt, under signoff (`signoff sim signoff/crestrx.toml model --corner tt`,
-2026-12-19 13:10 to 13:34 UTC, commit 82d41b9, 8 cores shared with three lane runs): pulse
-1051 s (seven `.ac` operating points through gmin stepping, about 2.5 minutes each), clock
-102 s, latch 106 s, taps 91 s, trim 9 x 8 s; the training 5 s; 23 min 54 s in all. The earlier
-failures of these benches on the c63699c cells and their fixes are in
-docs/notes/model-bench-operating-point.md.
+Block-bench cost. Before (tt, `signoff sim signoff/crestrx.toml model --corner tt`, 2026-12-19
+13:10 to 13:34 UTC, commit 82d41b9, 8 cores shared with three lane runs): pulse 1051 s (seven
+`.ac` operating points through gmin stepping, about 2.5 minutes each), clock 102 s, latch
+106 s, taps 91 s, trim 9 x 8 s; the training 5 s; 23 min 54 s in all. The earlier failures of
+these benches on the c63699c cells and their fixes are in
+docs/notes/model-bench-operating-point.md. Now (commit d0ab3ba: the start's off HBTs flagged
+`off`, the pulse sweep to 20 GHz, the common modes from the first `ac`'s operating point, the
+one-pass 5 mV trim sweep; docs/notes/model-bench-cost.md), the runs of the table below: each
+bench's seconds from the bench's report (wall time per bench, its start included), the run's
+wall and CPU time (user + system) from /usr/bin/time; two corners ran at a time, each one
+ngspice thread, on 8 cores shared with other runs:
+
+| corner | pulse s | clock s | latch s | taps s | trim s (9 cases) | training s | wall | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 168 | 112 | 149 | 98 | 38 | 5 | 9:36.48 | 9.6 |
+| slow | not finished | | | | | | | |
+| fast | 194 | 141 | 156 | 102 | 48 | 5 | 10:54.18 | 10.1 |
+
+The target of about 6 CPU minutes a corner is not met. At tt and fast each pulse operating
+point converged by Newton (26 iterations, about 24 s, against 2.5 minutes at tt before); at
+slow each went through gmin stepping (about 4.5 minutes: 1,000 iterations at about 0.27 s, the
+cost of its 3,100 nodesets). Without the nodeset the slow corner's took 17 s and the typical
+corner's 12 s, but the fast corner's then had none; every other start tried failed at one
+corner or more (docs/notes/model-bench-cost.md). The held transients (clock, latch, taps) are
+now the larger part at tt: their cost is the transient itself (85 % of it the device load);
+a 10 ps largest step saved 30 % at tt but stopped the fast clock bench.
 
 ## The `model` bench under signoff (schematic, 2026-12-19)
 
-`signoff sim signoff/crestrx.toml model --corner C --out build/signoff/model_C`, every figure
-from the block benches on the kit's models with self-heating on:
+`signoff sim benches/model/model.toml model --corner C --out build/signoff/model_C`, every
+figure from the block benches on the kit's models with self-heating on:
 
 | corner | run | train_time_us | h_margin_ui | model_eye_mv / _ui | ctle | ck_delay_ps | tap1, tap2, dlev | trims |
 |---|---|---|---|---|---|---|---|---|
-| tt | 13:10 to 13:34 UTC, commit 82d41b9 | 7.675 | 0.665 | 112.58 / 0.911 | 14 | 69.50 | 7, −3, 14 | 0 |
-| slow | 13:32 to 13:54 UTC, commit cfdfcd0 | fails: trim case level 48 has no operating point (`.dc`, self-heating on) | | | | | | |
-| fast | 13:34 to 13:42 UTC, commit cfdfcd0 (code) | 7.266 | 0.670 | 116.11 / 0.911 | 15 | 60.63 | 7, −2, 15 | 1 (all five) |
+| tt | 21:39 to 21:51 UTC, commit d0ab3ba | 6.664 | 0.685 | 115.66 / 0.928 | 14 | 67.49 | 8, -2, 14 | 1 (all five) |
+| slow | 21:39 UTC on: not finished when this was written | | | | | | | |
+| fast | 21:51 to 22:02 UTC, commit d0ab3ba | 7.266 | 0.67 | 116.11 / 0.911 | 15 | 60.61 | 7, -2, 15 | 1 (all five) |
 
-Measured parameters at tt: pulse peaks at the latch input 39.2 / 44.3 / 50.4 / 56.2 / 61.4 /
-66.0 mV (CTLE 0 / 3 / 6 / 9 / 12 / 15), CTLE output common mode 2.203 V; tap steps 1.408 and
-1.398 mV per LSB (sign +1), tap-1 settled 1.00; trim 0.926 mV per LSB, level 4.562 mV per LSB,
-linear to 63; latch hysteresis −4.89 mV, sensitivity below the x list's step, own offset
-−2.88 mV; D_e's and D_o's sampling instants 17.0 and 115.5 ps after the clock source's edge.
-The pick: CTLE 14, t_c 2086.5 ps, PDA taps 8 / −1, PDA eye 104.6 mV, 0.89 UI.
+Measured parameters:
 
-At fast: pulse peaks 41.4 / 45.7 / 51.3 / 56.9 / 62.2 / 67.0 mV, CTLE output cm 2.333 V; tap
-steps 1.390 / 1.388 mV per LSB; trim 0.912, level 4.500 mV per LSB (linear to 63); latch
-hysteresis −4.91 mV, own offset −0.77 mV; sampling instants 19.6 / 118.1 ps; pick CTLE 15,
-t_c 2080.2 ps. Its `.ac` operating points converged without gmin stepping: pulse 101 s, clock
-91 s, latch 115 s, taps 76 s, trim 9 x 6 s; 7 min 27 s in all.
+- tt: pulse peaks at the latch input 39.2 / 44.3 / 50.4 / 56.2 / 61.4 / 66.0 mV (CTLE 0 / 3 / 6 / 9 / 12 / 15), CTLE output cm 2.203 V, summer cm 2.394 V; tap steps 1.404 / 1.396 mV per LSB (sign +1, tap-1 settled 1.00); trim 0.926, level 4.562 mV per LSB (linear to 63); latch hysteresis -4.39 mV, own offset -0.76 mV, sensitivity below the x list's step; D_e's and D_o's sampling instants 17.0 / 121.0 ps; pick CTLE 14, t_c 2084.5 ps, PDA taps 9 / -1, PDA eye 104.1 mV, 0.89 UI.
+- fast: pulse peaks at the latch input 41.4 / 45.7 / 51.3 / 56.9 / 62.2 / 67.0 mV (CTLE 0 / 3 / 6 / 9 / 12 / 15), CTLE output cm 2.333 V, summer cm 2.520 V; tap steps 1.390 / 1.388 mV per LSB (sign +1, tap-1 settled 1.00); trim 0.912, level 4.500 mV per LSB (linear to 63); latch hysteresis -4.91 mV, own offset -0.77 mV, sensitivity below the x list's step; D_e's and D_o's sampling instants 19.6 / 118.1 ps; pick CTLE 15, t_c 2080.2 ps, PDA taps 7 / -1, PDA eye 107.1 mV, 0.87 UI.
 
-The tt row ran on commit 82d41b9, before the stand-ins started balanced (commit cfdfcd0
-changed only the stand-ins' first 50 ps, before any bench's first event at 0.9 ns);
-the tt bench was not run again on the final commit.
+The pulse peaks at tt are those of the run before (39.2 / 44.3 / 50.4 / 56.2 / 61.4 / 66.0 mV,
+CTLE output cm 2.203 V, commit 82d41b9); its real-model `.ac` is unchanged (no isothermal
+small-signal was taken: with self-heating off and each HBT's dtemp at its rise the slow
+corner's operating point failed). The other figures differ from that run's (sampling
+instant of D_o 115.5 ps, latch hysteresis −4.89 mV, own offset −2.88 mV, training 7.675 us,
+taps 7 / −3, trims 0): main's own block benches (commit 0f530ca, by hand under this run's
+tt header) gave this table's sampling instants (16.96 / 120.97 ps) and latch figures (−4.392
+mV, offset −0.758 mV), so those moved between 82d41b9 and 0f530ca (the balanced stand-ins
+of cfdfcd0 and later cells), not with this change. The training at tt sits on a tie of the
+pick: the same set with the latch figures of a 10 ps run (−4.372 / −0.762 mV) moved t_c by
+2 ps and gave taps 7 / −3, ck_delay 69.3 ps, training 8.08 us (docs/notes/model-bench-cost.md).
+
+The fast row and its parameters are those of the fast run before this change (commit cfdfcd0,
+below) to the digits given, but ck_delay 60.61 against 60.63 ps.
+
+Earlier runs, before this change: tt 13:10 to 13:34 UTC, commit 82d41b9: 7.675 us, 0.665 UI,
+112.58 mV / 0.911 UI, CTLE 14, ck_delay 69.50 ps, taps 7, −3, dlev 14, trims 0; slow 13:32 to
+13:54 UTC, commit cfdfcd0: failed (trim case level 48 had no operating point); fast 13:34 to
+13:42 UTC, commit cfdfcd0: 7.266 us, 0.670 UI, 116.11 mV / 0.911 UI, CTLE 15, ck_delay
+60.63 ps, taps 7, −2, dlev 15, trims 1.
 
 ## State of this tree
 The block benches of model/blocks.py are written for the second-cut data path of c63699c and
-run under signoff as the `model` bench of benches/model/model.toml (`make model CORNER=...`), outside CI: its three corners cost about 53 CPU minutes. The runs above used the same bench when it stood in signoff/crestrx.toml. The committed typical-corner
+run under signoff as the `model` bench of benches/model/model.toml (`make model CORNER=...`), outside CI: its three corners cost more than 20 (one corner unfinished) CPU minutes (the table above). The earlier runs (82d41b9, cfdfcd0) used the same bench when it stood in signoff/crestrx.toml. The committed typical-corner
 parameter set tests/cases/model_params_tt.json, which the logic's bench runs on, was measured
 on an earlier state of the second-cut cells (its `source` field gives the runs); the bench's
 own figures above are this tree's.

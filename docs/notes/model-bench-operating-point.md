@@ -113,3 +113,9 @@ point at vd = 0 with self-heating on found no solution ("Transient op failed, ti
 small"), while its start (self-heating off) had converged. Not investigated yet; the bench
 fails there, as it should. A `.dc` cannot hold its start by `.ic`; a held transient ramp in
 place of the `.dc` sweep is one way.
+
+Fixed (commits 0eb4579 to d0ab3ba, docs/notes/model-bench-cost.md): the trim sweep runs once from
+vd = -0.45 V (its start and nodeset there) to +0.45 V, every point from its neighbour's
+solution; at slow the operating point at vd = 0 of level 48 had no solution by any method,
+with or without the nodeset, while both ends of the sweep had one. Every HBT that the start
+finds off is flagged `off` before the first analysis (an initial guess).
