@@ -50,7 +50,7 @@ lane-op: cells
 	python3 benches/lane/lane.py --op-check $(CORNER)
 
 # the model (docs/model.md): its bench at one corner, outside CI (benches/model/model.toml: its
-# three corners cost about 53 CPU minutes): make model CORNER=fast
+# three corners cost 9.6, 36.9 and 10.1 CPU minutes, tt, slow, fast): make model CORNER=fast
 model: cells
 	signoff sim benches/model/model.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
 

@@ -166,7 +166,7 @@ ngspice thread, on 8 cores shared with other runs:
 | corner | pulse s | clock s | latch s | taps s | trim s (9 cases) | training s | wall | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
 | tt | 168 | 112 | 149 | 98 | 38 | 5 | 9:36.48 | 9.6 |
-| slow | not finished | | | | | | | |
+| slow | 1733 | 145 | 191 | 147 | 56 | 5 | 38:01.25 | 36.9 |
 | fast | 194 | 141 | 156 | 102 | 48 | 5 | 10:54.18 | 10.1 |
 
 The target of about 6 CPU minutes a corner is not met. At tt and fast each pulse operating
@@ -186,12 +186,13 @@ figure from the block benches on the kit's models with self-heating on:
 | corner | run | train_time_us | h_margin_ui | model_eye_mv / _ui | ctle | ck_delay_ps | tap1, tap2, dlev | trims |
 |---|---|---|---|---|---|---|---|---|
 | tt | 21:39 to 21:51 UTC, commit d0ab3ba | 6.664 | 0.685 | 115.66 / 0.928 | 14 | 67.49 | 8, -2, 14 | 1 (all five) |
-| slow | 21:39 UTC on: not finished when this was written | | | | | | | |
+| slow | 21:39 to 22:19 UTC, commit d0ab3ba | 8.853 | 0.72 | 110.15 / 0.945 | 15 | 75.00 | 9, -2, 14 | 0 (all five) |
 | fast | 21:51 to 22:02 UTC, commit d0ab3ba | 7.266 | 0.67 | 116.11 / 0.911 | 15 | 60.61 | 7, -2, 15 | 1 (all five) |
 
 Measured parameters:
 
 - tt: pulse peaks at the latch input 39.2 / 44.3 / 50.4 / 56.2 / 61.4 / 66.0 mV (CTLE 0 / 3 / 6 / 9 / 12 / 15), CTLE output cm 2.203 V, summer cm 2.394 V; tap steps 1.404 / 1.396 mV per LSB (sign +1, tap-1 settled 1.00); trim 0.926, level 4.562 mV per LSB (linear to 63); latch hysteresis -4.39 mV, own offset -0.76 mV, sensitivity below the x list's step; D_e's and D_o's sampling instants 17.0 / 121.0 ps; pick CTLE 14, t_c 2084.5 ps, PDA taps 9 / -1, PDA eye 104.1 mV, 0.89 UI.
+- slow: pulse peaks at the latch input 35.7 / 41.3 / 47.2 / 52.4 / 57.0 / 60.9 mV (CTLE 0 / 3 / 6 / 9 / 12 / 15), CTLE output cm 2.074 V, summer cm 2.267 V; tap steps 1.467 / 1.437 mV per LSB (sign +1, tap-1 settled 1.00); trim 0.939, level 4.615 mV per LSB (linear to 63); latch hysteresis -1.64 mV, own offset 0.08 mV, sensitivity below the x list's step; D_e's and D_o's sampling instants 20.1 / 124.1 ps; pick CTLE 15, t_c 2095.1 ps, PDA taps 9 / -2, PDA eye 100.2 mV, 0.89 UI.
 - fast: pulse peaks at the latch input 41.4 / 45.7 / 51.3 / 56.9 / 62.2 / 67.0 mV (CTLE 0 / 3 / 6 / 9 / 12 / 15), CTLE output cm 2.333 V, summer cm 2.520 V; tap steps 1.390 / 1.388 mV per LSB (sign +1, tap-1 settled 1.00); trim 0.912, level 4.500 mV per LSB (linear to 63); latch hysteresis -4.91 mV, own offset -0.77 mV, sensitivity below the x list's step; D_e's and D_o's sampling instants 19.6 / 118.1 ps; pick CTLE 15, t_c 2080.2 ps, PDA taps 7 / -1, PDA eye 107.1 mV, 0.87 UI.
 
 The pulse peaks at tt are those of the run before (39.2 / 44.3 / 50.4 / 56.2 / 61.4 / 66.0 mV,
@@ -217,7 +218,7 @@ Earlier runs, before this change: tt 13:10 to 13:34 UTC, commit 82d41b9: 7.675 u
 
 ## State of this tree
 The block benches of model/blocks.py are written for the second-cut data path of c63699c and
-run under signoff as the `model` bench of benches/model/model.toml (`make model CORNER=...`), outside CI: its three corners cost more than 20 (one corner unfinished) CPU minutes (the table above). The earlier runs (82d41b9, cfdfcd0) used the same bench when it stood in signoff/crestrx.toml. The committed typical-corner
+run under signoff as the `model` bench of benches/model/model.toml (`make model CORNER=...`), outside CI: its three corners cost about 57 CPU minutes (the table above). The earlier runs (82d41b9, cfdfcd0) used the same bench when it stood in signoff/crestrx.toml. The committed typical-corner
 parameter set tests/cases/model_params_tt.json, which the logic's bench runs on, was measured
 on an earlier state of the second-cut cells (its `source` field gives the runs); the bench's
 own figures above are this tree's.

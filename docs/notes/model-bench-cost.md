@@ -68,7 +68,7 @@ docs/model.md.
   off (selft = 0) with each HBT's dtemp at its start rise, no nodeset, at slow (it converged
   at tt in 15 s and at fast in 29 s). With the whole nodeset and the hints an operating point
   converged by Newton at tt and fast (26 iterations, 24 s) and by gmin stepping at slow (1,000
-  iterations, 267 s).
+  iterations, 267 s; with the whole nodeset and no hint 1,000 iterations, 223 s, 22:05 UTC).
 - the trim bench sweeps once from -0.45 V to +0.45 V (TRIM_V0) with its start (and the
   nodeset) at -0.45 V; every case at slow converged (by hand, summer cm 2.2674 V, the slow
   signoff header). Its step is 5 mV: the tt run's 1 mV sweeps taken every 5th point gave
