@@ -11,9 +11,11 @@ mode, through R_CTLE a side, 30 ps edges). One ngspice process at a time, one th
 deck runs in two steps, as the lane starts (Runner.run; docs/notes/model-bench-operating-point.md):
 its operating point with the HBTs' self-heating off, solved in partitions (START_PARTITIONS),
 then the deck itself on the corner's real models (self-heating on, `.option rshunt=1e9 klu`)
-with every node so found held by `.ic` (a transient) or given as `.nodeset` (`.ac`, `.dc`).
-A step that fails is the bench's failure; there is no retry. The bias block's outputs that no
-block of a deck takes are loaded with BIAS_DUMMY_OHM (a bench load).
+with every node so found held by `.ic` (a transient) or given as `.nodeset` (`.ac`, `.dc`),
+and every HBT found off there flagged `off` for the operating point's first iterations
+(off_hints; docs/notes/model-bench-cost.md). A step that fails is
+the bench's failure; there is no retry. The bias block's outputs that no block of a deck takes
+are loaded with BIAS_DUMMY_OHM (a bench load).
 
   pulse   (.ac, one sweep per CTLE code of AC_CODES) transmitter 50 ohm a side, channel, board
           capacitors, pads, termination, CTLE, both halves with the tap DACs at code 0 and every
@@ -42,11 +44,12 @@ block of a deck takes are loaded with BIAS_DUMMY_OHM (a bench load).
               sign = +1 if a previous 1 pulls D_e's input down under a positive code
               tap1_settled = (v(t_s(D_o) + T) - v_before) / (v_after - v_before)
           and the steps' shapes at the summer output (tap_steps, for the model's summer eye).
-  trim    DC sweeps of E_e's latch alone (a stand-in of summer e's output at its measured
+  trim    a DC sweep of E_e's latch alone (a stand-in of summer e's output at its measured
           common mode, through R_SUM a side, into slicer_e; lat_in1, a switch without DC current,
-          is left out: its operating point failed in this small deck); the latch held
-          transparent; the threshold is the latch-input voltage where q_p = q_n, for trim
-          codes -8, +8, +16 and level codes 8..63:
+          is left out: its operating point failed in this small deck), from TRIM_V0 = -0.45 V
+          to +0.45 V in TRIM_DV steps (vd = 0 had no operating point at slow, level 48); the
+          latch held transparent; the threshold is the latch-input voltage where q_p = q_n, for
+          trim codes -8, +8, +16 and level codes 8..63:
               trim_mv_per_lsb = |th(+8) - th(-8)| / 16, sign +1 if th(+8) > th(-8)
               dlev_mv_per_lsb = (th(lev 16) - th(lev 8)) / 8, dlev_lin_max = the highest level
               code measured whose threshold is within 10 % of code x step from the level-0
@@ -153,14 +156,16 @@ class Runner:
         self.cpu_s[name] = 0.0
         return d
 
-    def run(self, name, title, body):
+    def run(self, name, title, body, nodeset=True):
         """Runs a deck in two steps (docs/notes/model-bench-operating-point.md), the recipe of
         the lane's start (benches/lane/start.py): (1) its operating point with the HBTs'
         self-heating off (start.no_selfheat_header: the kit's VBIC cards with selft = 0, rth
         kept), each HBT's rise p x rth printed; (2) the deck itself on the corner's real header
         (self-heating on) with every node of (1), thermal nodes at their rise, held by .ic (a
-        transient: released at t = 0) or started by .nodeset (.ac, .dc). Its wrdata files land
-        in the returned folder. Either step failing is the bench's failure: no retry."""
+        transient: released at t = 0) or started by .nodeset (.ac, .dc; none with
+        nodeset=False), and every HBT that (1) found off (below OFF_W) flagged `off` for the
+        operating point's first iterations (off_hints). Its wrdata files land in the returned
+        folder. Either step failing is the bench's failure: no retry."""
         if self.reusing:
             return self.reuse(name)
         d = self.run_dir / name
@@ -174,8 +179,12 @@ class Runner:
                              *[f"rbias_unused_{n} {n} 0 {BIAS_DUMMY_OHM:g}"
                                for n in unused_bias_outputs(circuit)]]
         tran = any(ln.startswith("tran ") for ln in control)
-        held = self.start_lines(d, name, title, circuit, ".ic" if tran else ".nodeset")
-        cwd = self._exec(d, name, title, [*circuit, *held, *control])
+        held, off = self.start_lines(d, name, title, circuit, ".ic" if tran else ".nodeset")
+        if not tran and not nodeset:
+            # the operating point from the off hints alone (a test of the start; no bench
+            # deck: the pulse deck's failed so at fast, docs/notes/model-bench-cost.md)
+            held = []
+        cwd = self._exec(d, name, title, [*circuit, *held, *off_hints(control, off)])
         self.cpu_s[name] = time.time() - t0
         return cwd
 
@@ -187,14 +196,15 @@ class Runner:
         earlier partitions are driven at their solved values behind 100 ohm, feedback inputs
         from later ones at vcc - 0.12 V. The HBTs' thermal nodes are held at p x rth. The deck
         as a whole has no operating point even with self-heating off (the clock bench: singular
-        matrix in clk_buf); every partition must converge."""
+        matrix in clk_buf); every partition must converge. Returns (those lines, the HBTs
+        found off: off_hbts)."""
         noheat = START.no_selfheat_header(self.header, d)
         inc = [f".include {noheat}", *[f".include {f}" for f in self.includes[1:]]]
         found = START.subckts("\n".join([title, *inc, *circuit]), self.pdk_root)
         insts, bench = deck_instances(circuit)
         parts = assign_partitions(insts)
         unused = set(unused_bias_outputs(circuit))
-        solved, joined, notes, vcc = {}, {}, [], None
+        solved, joined, notes, vcc, off = {}, {}, [], None, []
         first = True
         for pname, mine, outputs in parts:
             nets = set(n for i in mine for n in insts[i][0]) - DECK_SUPPLIES
@@ -241,6 +251,8 @@ class Runner:
                 vcc = vals["vcc"]
             rise = START.thermal_rise(self.last_log, paths)
             joined.update(rise)
+            mine_off = off_hbts(self.last_log, paths)
+            off += [q for q in mine_off if q not in off]
             for node, v in vals.items():
                 top = node.split(".")[0]
                 if "." in node:
@@ -260,11 +272,12 @@ class Runner:
                                 n in insts[j][0] for j in insts if j not in START_ALWAYS):
                             joined[n] = vals[n]
             notes.append(f"{pname}: {len(mine)} instances, {len(drive)} inputs driven, "
-                         f"{len(paths)} HBTs, hottest {max(rise.values(), default=0.0):.2f} K")
+                         f"{len(paths)} HBTs, hottest {max(rise.values(), default=0.0):.2f} K, "
+                         f"{len(mine_off)} off")
             first = False
         (d / f"{name}_start.txt").write_text("\n".join(notes) + "\n")
         items = [f"v({k})={v:.6g}" for k, v in joined.items()]
-        return [f"{kind} " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+        return [f"{kind} " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)], off
 
     def _exec(self, d, name, title, body, includes=None):
         includes = self.includes if includes is None else includes
@@ -284,6 +297,48 @@ class Runner:
             raise BenchError(f"{name}: ngspice failed (exit {r.returncode}) in {d}: "
                              + " | ".join(bad[:4]))
         return d
+
+
+# An HBT whose power at the start's operating point is below this is off (the gap at tt: the
+# off ones, the latches' neutralising dummies with base and emitter on one net and the L2s'
+# idle trim steering, 5e-15 to 1.2e-14 W; the least of the others 1.1e-6 W; at slow the
+# dummies reach 6e-10 W)
+OFF_W = 1e-9
+_POWER = re.compile(r"^@q\.(\S+)\.qnpn13g2\[p\]\s*=\s*(\S+)\s*$", re.M)
+
+
+def off_hbts(log_text, paths, below=OFF_W):
+    """The HBT paths whose power printed in a start partition's log (start.thermal_prints) is
+    below `below` W. BenchError if a path has no power printed or it is not a number."""
+    power = {}
+    for m in _POWER.finditer(log_text):
+        try:
+            power[m.group(1)] = float(m.group(2))
+        except ValueError:
+            power[m.group(1)] = float("nan")
+        if not np.isfinite(power[m.group(1)]):
+            raise BenchError(f"power {m.group(2)!r} of HBT {m.group(1)} is not a number")
+    missing = [q for q in paths if q not in power]
+    if missing:
+        raise BenchError(f"no power printed for {len(missing)} HBTs, first {missing[0]}")
+    return [q for q in paths if abs(power[q]) < below]
+
+
+def off_hints(control, off):
+    """The deck's .control block with an `alter @q.PATH.qnpn13g2[off] = 1` for every HBT of
+    `off` first, before any analysis. VBIC's `off` flag is an initial guess only: the device
+    starts its operating point's first (INITJCT and INITFIX) iterations with every junction
+    at 0 V, and is free from then on; it changes no element of the circuit. Without it, no
+    operating point of these decks converged by Newton, even from the exact solution given as
+    .nodeset (the latches' neutralising dummies, base and emitter on one net, were found to
+    stop it; our reading: their internal nodes start far off), and every solve went through
+    gmin stepping
+    (docs/notes/model-bench-cost.md: the pulse bench's operating point in 26 iterations and
+    24 s with the hint, 227 s without at tt)."""
+    if ".control" not in control:
+        raise BenchError("the deck has no .control block for the off hints")
+    i = control.index(".control") + 1
+    return [*control[:i], *[f"alter @q.{q}.qnpn13g2[off] = 1" for q in off], *control[i:]]
 
 
 def log_failures(log):
@@ -646,7 +701,13 @@ def _standin(stem, cm, pts_mv, r):
             f"r{stem}p {stem}s_p {stem}_p {r:g}", f"r{stem}n {stem}s_n {stem}_n {r:g}"]
 
 
-def _control(vecs, t_stop, out, tmax="5p"):
+# the held transients' largest step. 10 ps (30 % less time at tt, the figures within 0.2 ps and
+# 0.02 mV) stopped the fast corner's clock bench at 5.2 ns ("timestep too small", clk_buf):
+# docs/notes/model-bench-cost.md
+TMAX = "5p"
+
+
+def _control(vecs, t_stop, out, tmax=TMAX):
     return [".option rshunt=1e9 klu", ".control", "set num_threads=1", "set wr_singlescale",
             "set wr_vecnames", "option numdgt=12", "save " + " ".join(vecs),
             f"tran 1p {t_stop:.5e} 0 {tmax}", f"wrdata {out} " + " ".join(vecs), ".endc", ".end"]
@@ -744,7 +805,10 @@ def pulse_extract(w, codes=PULSE_CODES, dt=2e-12):
 
 # ---------------------------------------------------------------- pulse, small-signal
 AC_DF = 100e6         # the IFFT's period is 1 / AC_DF = 10 ns (the pulse's tail has decayed)
-AC_FMAX = 40e9        # above it the 30 ps edges' spectrum and the channel leave nothing
+# above it the 30 ps edges' spectrum and the channel leave nothing: the typical corner's
+# pulses from the bench's 40 GHz sweeps cut at 20 GHz moved by 0.005 mV at most
+# (docs/notes/model-bench-cost.md)
+AC_FMAX = 20e9
 AC_CODES = [0, 3, 6, 9, 12, 15]   # the others interpolated (model/pulse.py)
 
 
@@ -763,11 +827,11 @@ def pulse_ac_deck(codes=AC_CODES):
              "* tap DACs at code 0 (their outputs off); tap inputs as in the lane",
              *_codes("tap1_", 0, 6), *_codes("tap2_", 0, 6), "rpdt2 0 pdt2 1k",
              *_dfe(static=True),
-             ".option rshunt=1e9 klu", ".control", "set num_threads=1", "set wr_singlescale",
-             "set wr_vecnames", "option numdgt=12",
-             "op", "let ctcm = (v(ct_p) + v(ct_n)) / 2", 'echo "ctle_out_cm_v = $&ctcm"',
-             "let secm = (v(se_p) + v(se_n)) / 2", 'echo "sum_out_cm_v = $&secm"']
-    for c in codes:
+             "* keepopinfo: each ac's operating point kept as a plot (op1 ...): the common modes",
+             "* come from the first code's, with no operating point solved for them alone",
+             ".option rshunt=1e9 klu keepopinfo", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    for i, c in enumerate(codes):
         # alter, not alterparam and reset: each sweep's operating point starts from the last
         for k in range(4):
             b = (c >> k) & 1
@@ -775,6 +839,10 @@ def pulse_ac_deck(codes=AC_CODES):
         lines += [f"ac lin {n} {AC_DF:g} {n * AC_DF:g}",
                   "let hli = v(xhe.ld_p) - v(xhe.ld_n)", "let hs = v(se_p) - v(se_n)",
                   f"wrdata ac_c{c}.dat hli hs"]
+        if i == 0:
+            lines += ["setplot op1", "let ctcm = (v(ct_p) + v(ct_n)) / 2",
+                      'echo "ctle_out_cm_v = $&ctcm"', "let secm = (v(se_p) + v(se_n)) / 2",
+                      'echo "sum_out_cm_v = $&secm"']
     return lines + [".endc", ".end"]
 
 
@@ -1076,6 +1144,11 @@ TRIM_CASES = [("trim", -8), ("trim", 8), ("trim", 16), ("lev", 8), ("lev", 16),
 
 
 VDD = {"tt": 1.2, "slow": 1.14, "fast": 1.26}      # tools/rundeck.sh's corners
+# the trim sweep: from TRIM_V0 (its operating point, the start's point) to -TRIM_V0 in steps of
+# TRIM_DV; the level cases' thresholds reach 290 mV (level 63). The latch output is linear
+# across a step around its crossing: the typical corner's 1 mV sweeps, taken every 5th point,
+# gave every threshold to 0.1 uV (docs/notes/model-bench-cost.md)
+TRIM_V0, TRIM_DV = -0.45, 5e-3
 
 
 def trim_deck(cm_sum, vdd, case):
@@ -1088,7 +1161,7 @@ def trim_deck(cm_sum, vdd, case):
     lev = code & 63 if kind == "lev" else 0
     lines = [*_includes(), *_supplies(),
              f"* stand-in of summer e's output: common mode {cm_sum:.4f} V (pulse bench)",
-             "vd vdx 0 0",
+             f"vd vdx 0 {TRIM_V0:g}",
              f"bdp dps 0 V = {cm_sum:.6g} + 0.5*v(vdx)", f"bdn dns 0 V = {cm_sum:.6g} - 0.5*v(vdx)",
              f"rdp dps lee_p {R_SUM:g}", f"rdn dns lee_n {R_SUM:g}",
              "* static CML-L clock through 50 ohm a pin (clk_buf's followers), as benches/blocks/trim_lsb.sp",
@@ -1102,10 +1175,10 @@ def trim_deck(cm_sum, vdd, case):
               f"xee lee_p lee_n ckh ckl qee_p qee_n {tc} {tl} 0 ib15 ib21 vcc vdd 0 slicer_e",
               ".option rshunt=1e9 klu", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=12",
-              "* from the balanced input outwards: the first point is the hardest operating point",
-              "dc vd 0 0.45 1m", "wrdata trim_up.dat v(lee_p) v(lee_n) v(qee_p) v(qee_n)",
-              "dc vd 0 -0.45 -1m", "wrdata trim_dn.dat v(lee_p) v(lee_n) v(qee_p) v(qee_n)",
-              ".endc", ".end"]
+              "* one sweep from one end (the start's point) to the other: each point from its",
+              "* neighbour's solution (docs/notes/model-bench-cost.md: vd = 0 had none at slow)",
+              f"dc vd {TRIM_V0:g} {-TRIM_V0:g} {TRIM_DV:g}",
+              "wrdata trim.dat v(lee_p) v(lee_n) v(qee_p) v(qee_n)", ".endc", ".end"]
     return lines
 
 
@@ -1118,15 +1191,18 @@ def _read_sweep(f):
         raise BenchError(f"garbled {f}: {e}") from None
     if rows.shape[0] < 100 or rows.shape[1] != 5 or not np.all(np.isfinite(rows)):
         raise BenchError(f"garbled {f}: shape {rows.shape}")
+    n = int(round(2 * abs(TRIM_V0) / TRIM_DV)) + 1
+    if rows.shape[0] != n or not np.allclose(rows[[0, -1], 0], [TRIM_V0, -TRIM_V0], atol=1e-6):
+        raise BenchError(f"{f}: the sweep is not {TRIM_V0:g} to {-TRIM_V0:g} V in {n} points "
+                         f"({rows.shape[0]} rows)")
     return rows
 
 
 def _trim_threshold(d):
-    """The latch-input voltage (mV) where q_p = q_n in one case's sweeps (trim_dn.dat from 0
-    down, trim_up.dat from 0 up, in folder d), None if they have no single crossing;
-    BenchError if a file is missing or garbled."""
-    dn, up = _read_sweep(Path(d) / "trim_dn.dat"), _read_sweep(Path(d) / "trim_up.dat")
-    rows = np.concatenate([dn[::-1], up[1:]])
+    """The latch-input voltage (mV) where q_p = q_n in one case's sweep (trim.dat, vd from
+    TRIM_V0 to -TRIM_V0, in folder d), None if it has no single crossing; BenchError if the
+    file is missing, garbled or not the whole sweep."""
+    rows = _read_sweep(Path(d) / "trim.dat")
     li = rows[:, 1] - rows[:, 2]
     qd = rows[:, 3] - rows[:, 4]
     s = np.nonzero(np.diff(np.sign(qd)) != 0)[0]
