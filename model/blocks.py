@@ -133,6 +133,7 @@ class Runner:
             self.header = str(hand_header(self.run_dir, self.corner, self.pdk_root))
             self.includes = [self.header] + self.netlists()
         self.cpu_s = {}
+        self.attempts = {}
         self.last_log = ""
         self.reusing = False
 
@@ -156,7 +157,7 @@ class Runner:
         self.cpu_s[name] = 0.0
         return d
 
-    def run(self, name, title, body, nodeset=True):
+    def run(self, name, title, body, nodeset=True, first_without_nodeset=False):
         """Runs a deck in two steps (docs/notes/model-bench-operating-point.md), the recipe of
         the lane's start (benches/lane/start.py): (1) its operating point with the HBTs'
         self-heating off (start.no_selfheat_header: the kit's VBIC cards with selft = 0, rth
@@ -165,7 +166,13 @@ class Runner:
         transient: released at t = 0) or started by .nodeset (.ac, .dc; none with
         nodeset=False), and every HBT that (1) found off (below OFF_W) flagged `off` for the
         operating point's first iterations (off_hints). Its wrdata files land in the returned
-        folder. Either step failing is the bench's failure: no retry."""
+        folder. Either step failing is the bench's failure: no retry, but for
+        first_without_nodeset (the pulse bench, docs/notes/model-bench-cost.md): step (2) first
+        runs from the off hints alone (its operating points converge by gmin stepping at a few
+        ms an iteration at tt and slow, where the nodeset makes each iteration cost about
+        0.27 s), and only if that run fails, again with the nodeset (fast, where the hints
+        alone find no operating point); self.attempts[name] says which run gave the figures,
+        and the failed run's log is kept as NAME_hints_only.log."""
         if self.reusing:
             return self.reuse(name)
         d = self.run_dir / name
@@ -184,7 +191,19 @@ class Runner:
             # the operating point from the off hints alone (a test of the start; no bench
             # deck: the pulse deck's failed so at fast, docs/notes/model-bench-cost.md)
             held = []
-        cwd = self._exec(d, name, title, [*circuit, *held, *off_hints(control, off)])
+        hinted = off_hints(control, off)
+        if first_without_nodeset and not tran and held:
+            try:
+                cwd = self._exec(d, name, title, [*circuit, *hinted])
+                self.attempts[name] = "off hints alone"
+                self.cpu_s[name] = time.time() - t0
+                return cwd
+            except BenchError as e:
+                if (d / f"{name}.log").is_file():
+                    shutil.copy(d / f"{name}.log", d / f"{name}_hints_only.log")
+                self.attempts[name] = f"with the nodeset (the off hints alone failed: {e})"
+        cwd = self._exec(d, name, title, [*circuit, *held, *hinted])
+        self.attempts.setdefault(name, "as started")
         self.cpu_s[name] = time.time() - t0
         return cwd
 
@@ -1261,7 +1280,8 @@ def measure_all(run_dir, corner=None, log=print, reuse=False):
         check_ports(R.netlists())
     rep = {}
     d = R.run("pulse", "model block bench: pulse responses per CTLE code (small-signal)",
-              pulse_ac_deck())
+              pulse_ac_deck(), first_without_nodeset=True)
+    log(f"# pulse: operating points {R.attempts['pulse']}")
     pu = pulse_ac_extract(d)
     cm = log_figure(R.last_log, "ctle_out_cm_v")
     cm_sum = log_figure(R.last_log, "sum_out_cm_v")
@@ -1314,6 +1334,7 @@ def measure_all(run_dir, corner=None, log=print, reuse=False):
         offsets_mv=[la["offset_mv"]] * 5,
     )
     rep["cpu_s"] = R.cpu_s
+    rep["attempts"] = R.attempts
     return P.validate(p), rep
 
 

@@ -476,3 +476,38 @@ def test_off_hints_come_before_every_analysis():
     assert B.off_hints(ctl, []) == ctl
     with pytest.raises(B.BenchError):
         B.off_hints([".option klu", "op"], ["xa.xq1"])
+
+
+@pytest.mark.parametrize("first_fails", [False, True])
+def test_the_pulse_deck_tries_the_hints_alone_first(tmp_path, monkeypatch, first_fails):
+    R = _runner(tmp_path, monkeypatch)
+    fake = _FakeRun(R)
+    calls = []
+
+    def exec_(d, name, title, body, includes=None):
+        if name == "x":
+            calls.append(body)
+            if first_fails and len(calls) == 1:
+                raise B.BenchError("x: ngspice failed")
+        return fake(d, name, title, body, includes)
+    monkeypatch.setattr(R, "_exec", exec_)
+    R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", "ac lin 10 1e8 1e9",
+                                   ".endc", ".end"], first_without_nodeset=True)
+    with_ns = [any(ln.startswith(".nodeset") for ln in b) for b in calls]
+    hints = [any("[off] = 1" in ln for ln in b) for b in calls]
+    if first_fails:
+        assert with_ns == [False, True] and hints == [True, True]
+        assert R.attempts["x"].startswith("with the nodeset (the off hints alone failed")
+    else:
+        assert with_ns == [False] and hints == [True]
+        assert R.attempts["x"] == "off hints alone"
+
+
+def test_a_transient_never_drops_its_hold(tmp_path, monkeypatch):
+    R = _runner(tmp_path, monkeypatch)
+    fake = _FakeRun(R)
+    monkeypatch.setattr(R, "_exec", fake)
+    R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", "tran 1p 1n", ".endc",
+                                   ".end"], first_without_nodeset=True)
+    deck = [b for n, b in fake.decks if n == "x"]
+    assert len(deck) == 1 and any(ln.startswith(".ic ") for ln in deck[0])
