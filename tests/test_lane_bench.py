@@ -243,7 +243,7 @@ def fake_pipeline(result):
     m = types.ModuleType("pipeline")
     m.calls = []
 
-    def run(run_dir, mode="full"):
+    def run(run_dir, mode="full", log=None):
         m.calls.append(Path(run_dir))
         if isinstance(result, Exception):
             raise result

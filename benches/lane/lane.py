@@ -152,7 +152,7 @@ def hand_codes(corner):
     return dict(codes=dict(h["codes"]), ck_delay_s=h["ck_delay_s"], source="hand codes")
 
 
-def pipeline_codes(run_dir, importer=None):
+def pipeline_codes(run_dir, importer=None, log=None):
     """model.pipeline.run(run_dir): the trained codes, the clock delay and the model's eye.
 
     Fails (LaneError) when model/pipeline.py is missing, when it raises, or when its answer
@@ -170,7 +170,7 @@ def pipeline_codes(run_dir, importer=None):
                         "run with --hand-codes for a design run on the hand codes") from None
     Path(run_dir).mkdir(parents=True, exist_ok=True)
     try:
-        res = pipeline.run(run_dir)
+        res = pipeline.run(run_dir, log=log) if log else pipeline.run(run_dir)
     except Exception as e:
         raise LaneError(f"model.pipeline.run failed: {type(e).__name__}: {e}") from e
     for key in ("codes", "ck_delay_s", "model_eye_mv"):
@@ -499,8 +499,17 @@ def run_lane(env, use_pipeline=True, importer=None):
     progress = run / "progress.log"
     progress.write_text(f"{_now()} lane bench, corner {s['corner']}, {NBITS} bits\n")
     print(f"# progress: {progress}", flush=True)
-    chosen = (pipeline_codes(run / "model", importer) if use_pipeline
-              else hand_codes(s["corner"]))
+    if use_pipeline:
+        with open(progress, "a") as pr:
+            pr.write(f"{_now()} the model's pipeline: block benches, pick, training (model/model.log)\n")
+        (run / "model").mkdir(parents=True, exist_ok=True)
+        with open(run / "model" / "model.log", "w") as ml:
+            def mlog(line):
+                ml.write(line + "\n")
+                ml.flush()
+            chosen = pipeline_codes(run / "model", importer, log=mlog)
+    else:
+        chosen = hand_codes(s["corner"])
     codes, ck_delay = chosen["codes"], chosen["ck_delay_s"]
     with open(progress, "a") as pr:
         pr.write(f"{_now()} codes ({chosen['source']}): {codes}, clock delay "
