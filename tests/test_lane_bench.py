@@ -409,3 +409,20 @@ def test_the_start_check_deck_runs_half_a_nanosecond(tmp_path):
     assert "tran 1p 5.0000e-10 0 5p" in text and "rusage everything" in text
     assert f"wrdata {tmp_path / 'lane_start.dat'} " in text
     assert not (tmp_path / "lane.sp").exists()
+
+
+def test_progress_tells_the_operating_point_from_the_transient(tmp_path, monkeypatch):
+    # a stand-in ngspice: solves its "operating point" for 0.5 s, then says so and runs on
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nsleep 0.5\necho 'Initial Transient Solution'\nsleep 0.6\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:" + __import__("os").environ["PATH"])
+    deck, log, progress = tmp_path / "lane.sp", tmp_path / "lane.log", tmp_path / "progress.log"
+    deck.write_text("* deck\n")
+    progress.write_text("")
+    assert lane.run_ngspice(deck, log, progress, 41.2e-9, poll_s=0.2) == 0
+    lines = progress.read_text().splitlines()
+    kinds = ["transient" in ln for ln in lines]
+    assert kinds[0] is False and kinds[-1] is True          # first the op, then the transient
+    assert kinds == sorted(kinds)                            # never back to the op

@@ -399,9 +399,12 @@ def last_reference_time(text):
     return float(found[-1]) if found else None
 
 
+OP_DONE = "Initial Transient Solution"   # ngspice prints it once the operating point is solved
+
+
 def run_ngspice(deck, log, progress, t_stop, poll_s=20.0):
     """ngspice -b DECK into LOG; a line in PROGRESS every poll_s with the simulated time."""
-    t0 = time.time()
+    t0, t_op = time.time(), None
     with open(log, "w") as fh, open(progress, "a") as pr:
         proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=fh,
                                 stderr=subprocess.STDOUT)
@@ -412,13 +415,17 @@ def run_ngspice(deck, log, progress, t_stop, poll_s=20.0):
             except subprocess.TimeoutExpired:
                 pass
             with open(log, errors="replace") as lf:
-                lf.seek(max(0, os.path.getsize(log) - 4000))
-                ts = last_reference_time(lf.read())
+                text = lf.read()
+            ts = last_reference_time(text[-4000:])
             el = time.time() - t0
             if ts:
                 left = el * (t_stop - ts) / ts
                 pr.write(f"{_now()} tran at {ts * 1e9:.2f} of {t_stop * 1e9:.1f} ns "
                          f"({100 * ts / t_stop:.0f} %), {el / 60:.1f} min, about {left / 60:.0f} min to go\n")
+            elif t_op is not None or OP_DONE in text:
+                t_op = t_op if t_op is not None else el
+                pr.write(f"{_now()} {el / 60:.1f} min, transient since {t_op / 60:.1f} min (its "
+                         "simulated time is not printed by ngspice -b)\n")
             else:
                 pr.write(f"{_now()} {el / 60:.1f} min, operating point\n")
             pr.flush()
