@@ -506,3 +506,23 @@ def test_mon_alignment_garbled_input_fails():
         measure.mon_alignment(words, [np.full(10, 2)], skip_words=3, parity=0)
     with pytest.raises(measure.MeasureError):
         measure.mon_alignment(words, [np.zeros(10, int)], skip_words=3, parity=2)
+
+
+def test_mon_alignment_prefers_the_longer_window_at_an_equal_rate():
+    """12 words as in the lane: a far lag compares fewer words and can fit by chance; the
+    (lag, bit) that fits over the most words wins, and its uniqueness is judged among those
+    that compare as many."""
+    rng = np.random.default_rng(3)
+    words = rng.integers(0, 2, size=(12, 32))
+    mon = words[:, 30].copy()                   # bit 30 of the same word
+    # a chance fit: bit 22 four words later equals mon wherever both exist (5 words)
+    words[4:, 22] = mon[:-4]
+    a = measure.mon_alignment(words, [mon, mon], skip_words=3, parity=0)
+    assert (a["lag"], a["bit"], a["mismatches"], a["compared"]) == (0, 30, 0, 18)
+    assert a["next_compared"] >= 18 and a["next_mismatches"] > 0     # unique among equals
+    only = measure.mon_alignment(words, [mon, mon], skip_words=3, parity=0, lags=[4])
+    assert (only["mismatches"], only["compared"]) == (0, 10)           # short windows fit by chance
+    # with the true bit inverted no (lag, bit) fits the whole window
+    words[:, 30] = 1 - mon
+    b = measure.mon_alignment(words, [mon], skip_words=3, parity=0)
+    assert (b["lag"], b["bit"]) != (0, 30) and b["compared"] < 9

@@ -466,7 +466,12 @@ def mon_alignment(words, mons, skip_words, parity, lags=range(-4, 5)):
     all monitors together) at the best (lag, bit); next_mismatches / next_compared, the best of
     any other (lag, bit), which shows whether the best is unique (about half disagree for a
     random pattern). lag is mon_lag_words: the bit that the monitors carry at word m comes out
-    in d at word m + lag."""
+    in d at word m + lag.
+    Ranking: the lowest mismatch rate, then the most bits compared (a lag far from 0 compares
+    fewer words, and a short window fits by chance more often), then the lag and the bit. The
+    next best is the best other (lag, bit) among those that compare at least as many bits as
+    the best (all others if none does): the best is unique when the next best's rate is
+    higher."""
     words = np.asarray(words)
     mons = [np.asarray(m).astype(int) for m in mons]
     if words.ndim != 2 or not mons or any(len(m) != len(words) for m in mons):
@@ -484,10 +489,12 @@ def mon_alignment(words, mons, skip_words, parity, lags=range(-4, 5)):
         for j in range(parity, words.shape[1], 2):
             mis = sum(int(np.sum(m[m0:m1] != words[m0 + lag:m1 + lag, j])) for m in mons)
             n = len(mons) * (m1 - m0)
-            rows.append((mis / n, mis, n, lag, j))
+            rows.append((mis / n, -n, mis, lag, j))
     if len(rows) < 2:
         raise MeasureError("too few words to align the monitors")
     rows.sort()
-    best, nxt = rows[0], rows[1]
-    return dict(lag=best[3], bit=best[4], mismatches=best[1], compared=best[2],
-                next_mismatches=nxt[1], next_compared=nxt[2])
+    best = rows[0]
+    others = [r for r in rows[1:] if -r[1] >= -best[1]] or rows[1:]
+    nxt = others[0]
+    return dict(lag=best[3], bit=best[4], mismatches=best[2], compared=-best[1],
+                next_mismatches=nxt[2], next_compared=-nxt[1])
