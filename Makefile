@@ -8,7 +8,7 @@
 #   make codes     the pulse run behind the lane's first codes
 #   make eye       docs/plots/eye_tt.png from the last lane run
 #   make logic     the logic: yosys synthesis check of rtl/, then its bench (signoff sim)
-#   make model     the model's bench at one corner, outside CI: make model CORNER=slow
+#   make model     the model's bench at one corner: make model CORNER=slow
 #   make model-params  regenerate tests/cases/model_params_tt.json from the block benches
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
@@ -51,10 +51,10 @@ CORNER ?= tt
 lane-op: cells
 	python3 benches/lane/lane.py --op-check $(CORNER)
 
-# the model (docs/model.md): its bench at one corner, outside CI (benches/model/model.toml: its
-# three corners cost 9.6, 36.9 and 10.1 CPU minutes, tt, slow, fast): make model CORNER=fast
+# the model (docs/model.md): its bench at one corner, as CI's signoff run runs it at each
+# (signoff/crestrx.toml, bench model): make model CORNER=fast
 model: cells
-	signoff sim benches/model/model.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+	signoff sim signoff/crestrx.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
 
 model-params: cells
 	python3 -m model.blocks --corner tt --out tests/cases/model_params_tt.json

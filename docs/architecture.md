@@ -132,7 +132,8 @@ divider's start-up state moves the word boundary only (a lag), never the order.
   docs/logic.md has the register map and the sequence. Its bench closes every loop around the
   model's plant (model/plant.py).
 - The model (model/, numpy and scipy): docs/model.md. Its block benches (model/blocks.py) run
-  on this tree's cells; its bench runs outside CI (benches/model/model.toml, `make model`).
+  on this tree's cells; its bench (`model`) and the lane bench, which runs the same pipeline
+  first and then the lane on its codes, are in CI's signoff run (signoff/crestrx.toml).
 - mon x5 and cm_replica x2 are in the lane on transistors. In the lane run at tt the data
   monitors carried bit 24 (even) and, less certainly, bit 31 (odd) of the word of d one word
   later; the logic and the model still assume bits 0 and 1 (signoff/pending: mon).

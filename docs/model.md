@@ -218,7 +218,26 @@ Earlier runs, before this change: tt 13:10 to 13:34 UTC, commit 82d41b9: 7.675 u
 
 ## State of this tree
 The block benches of model/blocks.py are written for the second-cut data path of c63699c and
-run under signoff as the `model` bench of benches/model/model.toml (`make model CORNER=...`), outside CI: its three corners cost about 57 CPU minutes (the table above). The earlier runs (82d41b9, cfdfcd0) used the same bench when it stood in signoff/crestrx.toml. The committed typical-corner
+run under signoff as the `model` bench of signoff/crestrx.toml (`make model CORNER=...`), in
+CI's signoff run, and again inside the lane bench, which trains the logic on the model of its
+own corner before it runs the transistor lane on those codes (benches/lane/lane.py). The runs
+above named benches/model/model.toml: the same bench in a configuration of its own, outside
+CI, while its three corners cost about 57 CPU minutes, 29 of them slow's pulse bench.
+
+## The pulse bench's operating points: the off hints alone first
+Since commit 7b8f2b2 the pulse bench (`.ac`, Runner.run with first_without_nodeset) runs its
+deck first from the off hints alone, without the start's nodeset, and only if that run fails
+again with the nodeset; the report's `attempts` and the model log say which run gave the
+figures, and the failed run's log stays as pulse_hints_only.log. Run by hand on this tree's
+cells (model.blocks.Runner with tools/rundeck.sh's corner header, schematic, 2026-12-19
+22:20 to 22:27 UTC, one thread each, two at a time):
+- slow: the hints alone converged; 88 s for the deck (about 29 minutes with the nodeset);
+  pulse peaks at the latch input 35.68 / 41.29 / 47.18 / 52.45 / 57.02 / 60.93 mV, CTLE
+  output cm 2.074 V, the same to 0.01 mV as the nodeset run of d0ab3ba in the table above;
+- fast: the hints alone failed ("Transient op failed, timestep too small", trouble with
+  xctle.xq1), then the nodeset run converged; 408 s in all; peaks 41.39 / 45.69 / 51.28 /
+  56.90 / 62.23 / 67.03 mV, CTLE output cm 2.333 V, as before.
+At tt the hints alone converged in 12 s an operating point (docs/notes/model-bench-cost.md). The committed typical-corner
 parameter set tests/cases/model_params_tt.json, which the logic's bench runs on, was measured
 on an earlier state of the second-cut cells (its `source` field gives the runs); the bench's
 own figures above are this tree's.
