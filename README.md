@@ -12,11 +12,14 @@ What this tree holds:
   estimate, the half-rate DFE halves (dfe_half: summer, tap DACs, tap-1 selector, lat_in1, data
   latch and L2), the latches with their trim steering and neutralisation, the spare with its
   make-before-break decoder, both summer replicas (cm_replica) and the five monitors (mon), the
-  CMOS deserialiser of static flip-flops. It carries PRBS7 through the project's channel at tt,
-  slow and fast, on the model's typical-corner codes ([docs/attempts/prbs-2.md](docs/attempts/prbs-2.md));
+  CMOS deserialiser of static flip-flops. Its bench first trains the logic on the model of its
+  own corner (the model's block benches at that corner, the CTLE code and clock phase it picks,
+  SS-LMS in the RTL), then carries PRBS7 through the project's channel on those codes, at tt,
+  slow and fast, and compares the model's eye with the transistors';
 - the lane bench's start: the whole lane has no DC operating point in ngspice, so the bench
-  solves it in partitions with the HBTs' self-heating off and holds the joined solution while
-  the lane's own run, on the kit's real models, starts
+  solves it in partitions with the HBTs' self-heating off and holds the joined solution at
+  t = 0 only (a time-0 current source a node) while the lane's own run, on the kit's real
+  models, solves its operating point
   ([docs/notes/lane-partitioned-start.md](docs/notes/lane-partitioned-start.md));
 - the slicers' offset bench: each position's offset before and after the logic's trim, at the
   common mode its replica gives, 10 mismatch samples at 0 and 100 °C
@@ -27,12 +30,14 @@ What this tree holds:
   loop around the model ([docs/logic.md](docs/logic.md));
 - the model (model/, numpy and scipy): its block benches on this tree's cells, bit by bit, peak
   distortion, bathtub, the CTLE code and clock phase it picks, the pipeline that trains the
-  logic on it ([docs/model.md](docs/model.md)); its bench runs outside CI (`make model`).
+  logic on it ([docs/model.md](docs/model.md)); its bench runs in CI at every corner.
 
-Not done: the lane does not yet run on the codes the model finds at its own corner (it runs
-on the typical corner's at every corner); the model's bench fails at slow; the tap-1 loop
-misses its 80 ps at slow; the layout, the flow, the low-power lane, the circuit faults and the
-datasheet are not built. `signoff/pending` lists every open row and part.
+Not done: the tap-1 loop misses its 80 ps at slow; the monitors' bit moves with the corner
+([docs/notes/mon-capture-corner.md](docs/notes/mon-capture-corner.md)); the lane bench runs no
+rotation of the spare (a rotation step lost a bit at the hand-over:
+[docs/notes/rotation-hand-over.md](docs/notes/rotation-hand-over.md)); one of two slow offset
+samples fails in its measurement; the layout, the flow, the low-power lane, the circuit faults
+and the datasheet are not built. `signoff/pending` lists every open row and part.
 
 ```
  rxp ─┤pad+ESD├─┐                   ┌─ dfe_sum e ─┬─ lat_in ─ D_e ─ L2 ─┬─ tap 2 (e) ─┐
@@ -47,41 +52,42 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Design runs of 2026-12-19 on the schematic netlists (no block is drawn, so nothing here is from
-an extracted layout), each `signoff sim signoff/crestrx.toml BENCH --corner C` (or
-`signoff/crestrx_dfe.toml`, or `benches/model/model.toml` for the model) in the work tree of the
-commits named; the clean-clone CI run's figures follow below the table. The lane run is one
-ngspice transient of the whole receiver: transmitter, channel, pads, every block of the data
-path and the CMOS deserialiser as transistors, 380 bits of PRBS7 (412 since commit 3f0673b), of
-which the first three 32-bit words are start-up, on the model's typical-corner codes (CTLE 14,
-tap 1 = 7, tap 2 = -3, dlev 14, trims 0, clock delay 73.4 ps) at every corner. A short run
-proves no low error rate: the bit counts are given.
+Every figure below is from the clean-clone CI run of commit 3d21d07 (`.ci/run` on a fresh clone,
+empty HOME, a fresh venv, 8 cores, 2026-12-19 22:50 to 23:55 UTC), on the schematic netlists:
+no block is drawn, so nothing here is from an extracted layout. The lane run is one ngspice
+transient of the whole receiver (transmitter, channel, pads, every block of the data path and the
+CMOS deserialiser as transistors), 412 bits of PRBS7, of which the first three 32-bit words are
+start-up, on the codes that the logic found on the model of the same corner in the same bench
+(the model pipeline: its block benches at that corner, then the CTLE code and clock phase, then
+SS-LMS in the RTL). A short run proves no low error rate: the bit counts are given.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
-| PRBS7 bit errors through the channel (`prbs`, `prbs_tt`) | 0 | 0 in 288 bits (tt, 412-bit run, commit 3f0673b); 0 in 256 (slow), 0 in 288 (fast) (380-bit runs, commit 0c88ca9) | tt, slow, fast | schematic, lane runs |
-| bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 288 / 256 / 288 | tt, slow, fast | as above |
-| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 109.5 mVppd, 0.981 UI / 103.3, 1.001 / 104.7, 0.945 | tt, slow, fast | as above |
-| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 11.63 pJ/bit (stretch 10: missed); 10.22 slow, 13.32 fast | tt | as above |
-| monitors against d (not a row) | | mon0 and mon4 (D_e, S) carry bit 24 of the word one later at tt (0 of 16 bits disagree), but bit 30 at fast and bit 26 three words earlier at slow: the bit moves with the corner (signoff/pending: mon) | tt, slow, fast | schematic, lane runs of the CI run |
-| residual slicer offset after trim, at the replica common mode (`offset_trimmed`) | ≤ 6 mV | 1.26 mV worst; before trim 17.6 mV worst; at a fixed common mode 1.24 mV | tt, 10 samples at 0 and 100 °C | schematic with mismatch, offset bench (docs/calibration.md) |
-| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 68.4 / **85.3** / 53.5 ps: missed at slow (three attempts recorded) | tt, slow, fast | schematic, dfe_loop |
-| reset to trained on the model (`training_time`) | ≤ 100 us | 7.68 us (tt), 7.27 us (fast); slow: the model's trim bench fails | tt, fast | model bench, outside CI |
-| input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow; 3 corners 11.04 to 12.62) | tt, slow, fast | schematic, block bench, CI run |
-| CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench, CI run |
-| logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | 0 failures in 8 cases; 0 | tt | logic on the model, CI run |
+| PRBS7 bit errors through the channel (`prbs`, `prbs_tt`) | 0 | 0 in 288 / 288 / 320 bits | tt / slow / fast | schematic, lane bench |
+| bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 288 / 288 / 320 | tt / slow / fast | as above |
+| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 112.3 mVppd, 0.990 UI / 105.6, 0.991 / 112.5, 0.972 | tt / slow / fast | as above |
+| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 3.0 / 4.4 / 3.2 % (model 115.6 / 110.1 / 116.1 mVppd) | tt / slow / fast | model and schematic, lane bench |
+| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 11.65 pJ/bit (stretch 10: missed); 10.24 slow, 13.34 fast | tt | schematic, lane bench |
+| codes the logic trained on the model (lane and model bench) | | CTLE 14, taps 8 / −2, dlev 14, trims −3 (D, S) and 1 (E), clock delay 67.5 ps / CTLE 15, taps 9 / −2, dlev 14, trims 0, 75.0 ps / CTLE 15, taps 7 / −2, dlev 15, trims 1, 60.6 ps | tt / slow / fast | model |
+| reset to trained on the model (`training_time`) | ≤ 100 us | 7.23 / 8.85 / 7.27 us | tt / slow / fast | logic on the model, model bench |
+| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.685 / 0.72 / 0.67 UI | tt / slow / fast | model |
+| monitors against d (not a row) | | mon0 and mon4 carry bit 24 of d one word later at tt (0 of 16 disagree), bit 26 three words earlier at slow, bit 30 one word later at fast: the bit moves with the corner (signoff/pending: mon) | tt / slow / fast | schematic, lane bench |
+| residual slicer offset after trim, at the replica common mode (`offset_trimmed`) | ≤ 6 mV | 1.257 mV worst (20 runs: 10 samples at 0 and 100 °C); before trim 17.6 mV worst; at a fixed common mode 1.24 mV | tt | schematic with mismatch, offset bench |
+| the same at the slow corner (`offset_trimmed_slow`, a new locked row) | ≤ 6 mV | 0.69 to 1.17 mV in 6 of 10 samples; samples 1, 6, 7 and 10 fail in the bench's measurement (signoff/pending) | slow | as above |
+| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | **85.3** ps at slow, 53.5 ps least: missed at slow (three attempts recorded) | tt, slow, fast | schematic, dfe_loop |
+| input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow; 11.04 to 12.62) | tt, slow, fast | schematic, block bench |
+| CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench |
+| logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | 0 failures in 8 cases; 0 | tt | logic on the model |
 
-**The clean-clone CI run** (`.ci/run` on a fresh clone of commit 7c71c10, empty HOME, a fresh
-venv, 8 cores, 2026-12-19 14:16 to 14:54 UTC): exit 0; `make test` 252 passed;
-`signoff run signoff/crestrx.toml`: SIGNOFF OPEN, spec 14 of 25 items passed (1,742 s), faults
-PASS (the logic fault caught, 72 s), lock PASS; `signoff run signoff/crestrx_dfe.toml`: SIGNOFF
-OPEN (tap1_loop 68.4 / 85.3 / 53.5 ps, missed at slow; not drawn). Its lane runs (412 bits,
-schematic, the typical corner's model codes): 0 errors in 288 / 288 / 320 bits at tt / slow /
-fast; eye 109.5 mVppd, 0.981 UI / 103.3, 1.001 / 104.7, 0.945; 11.63 / 10.23 / 13.32 pJ/bit.
-The offset bench's 20 runs: residual 0.66 to 1.26 mV, before trim 5.07 to 17.56 mV, at a fixed
-common mode 0.55 to 1.24 mV. Wall time 37.9 minutes, 146 CPU minutes (user and system time of
-the whole run); CI aims at 30 minutes: the lanes, about 30 minutes each side by side (9 of them
-the held operating point), set it.
+**That CI run**: exit 0; `make test` 266 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
+OPEN, spec 16 of 26 items passed (3,121 s), faults PASS (the logic fault caught), lock PASS;
+`signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN (tap1_loop missed at slow; not drawn).
+Wall time 64.4 minutes on 8 cores, 295 CPU minutes (user and system time of the whole run, by
+/usr/bin/time): over the 200 CPU minutes that a 2-core machine allows, and over the 30 minutes
+CI aims at (signoff/pending: ci_budget). The three lane runs took 44 to 52 minutes each (the
+model pipeline 8 to 14, the rest the transient under a load of 8 to 10), the offset bench's 30
+runs about 100 CPU minutes (its 10 slow samples about 3.7 minutes each), the model bench 8 to
+14 minutes a corner.
 
 Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
 (the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
@@ -99,7 +105,7 @@ Then:
 
     make test                  # the project's own tests (pytest; runs make setup first)
     make logic                 # the logic: yosys synthesis check, then its bench (signoff sim)
-    make model CORNER=tt       # the model's bench at one corner, outside CI (5 to 25 minutes)
+    make model CORNER=tt       # the model's bench at one corner (about 10 minutes)
     make lane                  # the lane at the typical corner (signoff sim, about 30 minutes;
                                #   it prints where its progress log is, as signoff shows nothing until the end)
     bash .ci/run               # everything CI does: set-up, build, test, sign off, the pending list
@@ -126,7 +132,7 @@ project installs nothing with apt).
 | `benches/lane/` | the lane bench, its start (start.py), its transmitter and its measurements |
 | `benches/dfe/` | the DFE half's tap-1 loop bench (signoff/crestrx_dfe.toml) |
 | `benches/offset/` | the slicers' offset bench |
-| `benches/model/` | the model's bench and its configuration outside CI (model.toml) |
+| `benches/model/` | the model's bench (model_bench.py) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `rtl/` | the logic `crestrx_ctrl` (SystemVerilog, one module a file) and its cocotb benches (`rtl/bench/`) |
 | `model/` | the Python model: plant, peak distortion, bathtub, pipeline |
