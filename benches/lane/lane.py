@@ -170,7 +170,7 @@ def pipeline_codes(run_dir, importer=None, log=None):
                         "run with --hand-codes for a design run on the hand codes") from None
     Path(run_dir).mkdir(parents=True, exist_ok=True)
     try:
-        res = pipeline.run(run_dir, log=log) if log else pipeline.run(run_dir)
+        res = pipeline.run(run_dir, log=log)
     except Exception as e:
         raise LaneError(f"model.pipeline.run failed: {type(e).__name__}: {e}") from e
     for key in ("codes", "ck_delay_s", "model_eye_mv"):
