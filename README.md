@@ -59,7 +59,13 @@ transient of the whole receiver (transmitter, channel, pads, every block of the 
 CMOS deserialiser as transistors), 412 bits of PRBS7, of which the first three 32-bit words are
 start-up, on the codes that the logic found on the model of the same corner in the same bench
 (the model pipeline: its block benches at that corner, then the CTLE code and clock phase, then
-SS-LMS in the RTL). A short run proves no low error rate: the bit counts are given.
+SS-LMS in the RTL). The transmitter is 800 mVppd behind 50 ohm a side, AC-coupled into the
+channel by 100 nF a side; the 5 GHz clock is 500 mVppd behind 50 ohm a side into clk_buf;
+transmitter and clock edges 30 ps, 0-100 %. The clock delay in the codes row is counted from the
+start of a transmitter bit (the 0-100 % ramp of the transmitter's source, before the channel) to
+the start of the bench clock's rising edge (ck_p − ck_n, the even half's sampling edge, at the
+source before clk_buf), modulo the 200 ps clock period. A short run proves no low error rate:
+the bit counts are given.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
@@ -117,6 +123,11 @@ install fails. A python3 that pip may not install into (Debian's own `/usr/bin/p
 `signoff help`) judges the specification's rows: only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
 `signoff/pending`, which CI prints.
+
+Connecting the lane: AC-couple the transmitter to `rxp`/`rxn` (the lane runs use 100 nF a side).
+rx_term's centre tap `vtt` is 0.8 vcc from a 1.6 kohm divider in bias_core, which the CTLE needs
+within vcc − 0.4 to vcc − 0.6 V; it is not to be driven, so no input common mode is set from
+outside.
 
 Python packages (requirements.txt, from PyPI): numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2,
 pytest 9.2.0, cocotb 2.1.0. Debian packages: none beyond the machine's own tools above (the

@@ -22,7 +22,9 @@ iref ─ bias ─ one 100 uA current into every ib / iref_in pin; vtt for the te
   C and HBT, vdd 1.14, vcc 2.375, 100 °C; fast = ff, bcs, vdd 1.26, vcc 2.625, 0 °C.
 - HBTs: `npn13G2` (Nx 1 to 10). Measured here (tt, Vce 1.2 V, Nx=1): fT 260 GHz at 0.6 mA,
   320 GHz at 1.3 mA, peak 340 GHz near 2.3 to 2.9 mA. Every HBT keeps 0.4 V < Vce < 1.6 V
-  at every corner (vcc up to 2.625 V, Vbe 0.75 V hot to 0.95 V cold); each cell says how.
+  at every corner (vcc up to 2.625 V, Vbe 0.75 V hot to 0.95 V cold), except the latch data and
+  cross pairs of cml_demux12 and cml_div2 listed under open points; each cell says how. The
+  0.4 V is the lower end of the model card's fitted Vce range, not a rating of the device.
 - MOS: lv devices keep |Vds|, |Vgs| ≤ 1.32 V (the kit allows 1.5 V); any MOS whose drain or gate
   sits on a vcc-domain node above that uses `sg13_hv_nmos`/`sg13_hv_pmos` (L ≥ 0.45/0.40 um)
   or an hv cascode.
@@ -67,7 +69,7 @@ complement (bit 5 the sign).
 | block | ports | notes |
 |---|---|---|
 | `rx_pad` | `pad core vcc vss` | pad capacitance (cap_cmim, value stated) + the kit's ESD diodes, 200 fF of ESD per side |
-| `rx_term` | `in_p in_n vtt vss` | 2 × 50 ohm rppd to the centre tap vtt, decoupled by cap_cmim |
+| `rx_term` | `in_p in_n vtt vss` | 2 × 50 ohm rppd to the centre tap vtt, decoupled by cap_cmim. AC-couple the transmitter (the lane runs use 100 nF a side); vtt (0.8 vcc from bias_core's 1.6 kohm divider) is not to be driven |
 | `ctle` | `in_p in_n out_p out_n ctle0 ctle1 ctle2 ctle3 ib vcc vdd vss` | degenerated HBT pair, switched emitter capacitance |
 | `dfe_sum` | `in_p in_n t1_p t1_n t2_p t2_n out_p out_n it1p it1n it2p it2n ib vcc vss` | main pair + tap pairs on one load. Current in `it1p` with t1_p > t1_n pulls out_p down (a positive code cancels positive post-cursor ISI); `it1n` is the opposite pair |
 | `tap_dac` | `code0..code5 pd iref_in it_p it_n vdd vss` | signed 6-bit: code ≥ 0 sinks code × I_lsb at it_p, code < 0 sinks |code| × I_lsb at it_n; `pd` high parks it (both off) |
@@ -118,7 +120,9 @@ divider's start-up state moves the word boundary only (a lag), never the order.
 - lat_in's hv PMOS switches add 21 to 27 ps inside the 100 ps DFE loop (their R_on is 600 to
   1000 ohm); an lv PMOS driven from a gate rail near vcc − 1.2 V would be several times faster.
 - cml_demux12 and cml_div2 HBTs dip to 0.31 to 0.37 V of Vce while switching at the slow
-  corner (the contract's floor is 0.4 V); tt and fast stay at 0.42 V or more.
+  corner, below the 0.4 V where the model card's fitted range starts; their Vce at tt and at
+  fast has not been measured in this tree (the demultiplexer carries the lane's bits at every
+  corner all the same).
 - At the fast corner only, cml_div2 (1.02 mA against 1.0) and cml_demux12 (0.83 mA against
   0.8) are a few percent over their budgets.
 - bias_core's mirror gates take hundreds of ns to charge from zero (docs/notes/bias-power-up-slow.md).
