@@ -12,16 +12,20 @@ MPDA (sa -> vg, gate ga); likewise MPUB/MPDB from gb/gbb. No static current in t
 Gate rail vg: divider R1/R2 (rhigh w=1u l=35u / l=38u, about 25 uA) from vcc, vg = 0.52 vcc, so
 vcc - vg = 1.14 V slow (2.375) .. 1.20 V tt .. 1.26 V fast (2.625) (latin_sw); CG (cap_cmim 6 x 6 um,
 about 55 fF) holds vg to vcc. rhigh because only the ratio matters (both resistors move together over corners) and rppd would
-need about 400 squares for the same current. Every lv PMOS voltage stays within 1.32 V: gate to body
-(vcc) at most vcc - vg = 1.26 V, source and drain within 0.1 - 0.4 V of vcc.
+need about 400 squares for the same current. Every lv PMOS voltage (series and cal switches) stays within
+1.32 V: gate to body (vcc) at most vcc - vg = 1.26 V, source and drain within 0.1 - 0.4 V of vcc.
 Control logic (lv, vdd): ena = NOR(selb, cal), enb = NOR(NOT selb, cal), and cal; each with its
 complement drives a cross-coupled hv level shifter (hv NMOS pull-downs w=2u with vdd gates, hv PMOS
 0.5u loads to vcc): ga = 0 when a is on, gb = 0 when b is on, gc = 0 when cal is high.
-Cal high: both inputs open, MCP/MCN (hv PMOS 1u/0.4u) connect out_p/out_n to cm and MCS shorts out_p
-to out_n: the latch is auto-zeroed at cm.
-Switch size: the same as lat_in1 (latin_sw: 15.2 fF added at the summer node with the other input's off
-switch, added delay 9.2 ps tt, 12.0 slow, 7.1 fast); only the spare's network has two inputs, so each
-summer carries one switch of it (on for the summer the spare listens to, off for the other).
+Cal high: both inputs open, MCP/MCN (hv PMOS 1u/0.4u, gate gc = 0) connect out_p/out_n to cm and the
+short MCS1/MCS2 (lv PMOS W 2u L 0.13u each, one each way round) closes across them, gate sc at vg in cal
+and vcc otherwise (MPUC vcc -> sc, gate gcb; MPDC sc -> vg, gate gc; hv PMOS 1u/0.4u; RSC rhigh about
+1 Mohm vcc -> sc): the latch is auto-zeroed at cm with its clock running. The same short as lat_in1's,
+for the same reason (lat_in1's comment: az_sweep (benches/offset/az_sweep.py) measured it on D_e's
+lat_in1); on the spare S the offset bench (benches/offset/offset.py) prints its clocked residual.
+Switch size: the same as lat_in1 (latin_sw: 17.8 fF added at the summer node with the other input's off
+switch and the cal switches, added delay 10.2 ps tt, 13.3 slow, 8.0 fast); only the spare's network has two
+inputs, so each summer carries one switch of it (on for the summer the spare listens to, off for the other).
 Wire loads: Cwp/Cwn 2 fF on out_p/out_n (20 um to the latch input next to it, 0.1 fF/um).
 Supply: the divider (about 25 uA from vcc), no other static current.} -800 -1600 0 0 0.25 0.25 {}
 C {iopin.sym} -1000 -300 0 0 {name=p1 lab=a_p}
@@ -95,10 +99,10 @@ C {lab_pin.sym} 620 170 0 0 {name=l43 lab=cm}
 C {lab_pin.sym} 620 230 0 0 {name=l44 lab=out_n}
 C {lab_pin.sym} 580 200 0 0 {name=l45 lab=gc}
 C {lab_pin.sym} 620 200 0 0 {name=l46 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MCS l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MCS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l47 lab=out_p}
 C {lab_pin.sym} 820 230 0 0 {name=l48 lab=out_n}
-C {lab_pin.sym} 780 200 0 0 {name=l49 lab=gc}
+C {lab_pin.sym} 780 200 0 0 {name=l49 lab=sc}
 C {lab_pin.sym} 820 200 0 0 {name=l50 lab=vcc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l51 lab=vdd}
@@ -246,3 +250,21 @@ C {lab_pin.sym} 600 830 0 0 {name=l164 lab=vss}
 C {capa.sym} 800 800 0 0 {name=Cwn m=1 value=2f}
 C {lab_pin.sym} 800 770 0 0 {name=l165 lab=out_n}
 C {lab_pin.sym} 800 830 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPUC l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=lc1 lab=vcc}
+C {lab_pin.sym} 20 1030 0 0 {name=lc2 lab=sc}
+C {lab_pin.sym} -20 1000 0 0 {name=lc3 lab=gcb}
+C {lab_pin.sym} 20 1000 0 0 {name=lc4 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1000 0 0 {name=MPDC l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 970 0 0 {name=lc5 lab=sc}
+C {lab_pin.sym} 220 1030 0 0 {name=lc6 lab=vg}
+C {lab_pin.sym} 180 1000 0 0 {name=lc7 lab=gc}
+C {lab_pin.sym} 220 1000 0 0 {name=lc8 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MCS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=lc9 lab=out_n}
+C {lab_pin.sym} 420 1030 0 0 {name=lc10 lab=out_p}
+C {lab_pin.sym} 380 1000 0 0 {name=lc11 lab=sc}
+C {lab_pin.sym} 420 1000 0 0 {name=lc12 lab=vcc}
+C {sg13g2_pr/rhigh.sym} 600 1000 0 0 {name=RSC w=0.5e-6 l=385e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 970 0 0 {name=lc13 lab=vcc}
+C {lab_pin.sym} 600 1030 0 0 {name=lc14 lab=sc}

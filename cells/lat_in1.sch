@@ -13,16 +13,30 @@ so the switch has no static current and the rail only supplies gate charge.
 Gate rail vg: divider R1/R2 (rhigh w=1u l=35u / l=38u, about 25 uA) from vcc, vg = 0.52 vcc, so
 vcc - vg = 1.14 V slow (2.375) .. 1.20 V tt .. 1.26 V fast (2.625) (latin_sw); CG (cap_cmim 6 x 6 um,
 about 55 fF) holds vg to vcc. rhigh because only the ratio matters (both resistors move together over corners) and rppd would
-need about 400 squares for the same current. Every lv PMOS voltage stays within 1.32 V: gate to body
-(vcc) at most vcc - vg = 1.26 V, source and drain within 0.1 - 0.4 V of vcc.
-Cal high: the series switches open (sa = vcc), MCP/MCN (hv PMOS 1u/0.4u) connect out_p/out_n to cm
-and MCS shorts out_p to out_n (gate gc = 0): the latch is auto-zeroed at cm. The cal switches only
-settle the outputs in the (microsecond) cal slot: 1 um keeps their load on the latch input small.
+need about 400 squares for the same current. Every lv PMOS voltage (series and cal switches) stays within
+1.32 V: gate to body (vcc) at most vcc - vg = 1.26 V, source and drain within 0.1 - 0.4 V of vcc.
+Cal high: the series switches open (sa = vcc), MCP/MCN (hv PMOS 1u/0.4u, gate gc = 0) connect
+out_p/out_n to cm, and the short MCS1/MCS2 (lv PMOS W 2u L 0.13u each, one each way round so that
+out_p and out_n carry the same junctions) closes across them: the latch is auto-zeroed at cm with
+its 5 GHz clock running. The short's gate sc is vg in cal and vcc otherwise, driven like sa by two
+hv PMOS 1u/0.4u, MPUC (vcc -> sc, gate gcb) and MPDC (sc -> vg, gate gc); RSC (rhigh 0.5u x 385u,
+about 1 Mohm, vcc -> sc) gives sc a DC path to vcc for the benches' partitioned starts (dfe_loop's
+at tt found no operating point without it) and carries about 1 uA into vg in cal.
+Short size: each decision kicks charge back into the latch input (the input pair's and the
+neutralising dummies' Cbc), and with cal high only the short clears it before the next sampling
+instant. az_sweep (benches/offset/az_sweep.py): cal_short_rdiff_ohm 698 tt, 729 tt at 100 C, 1030
+slow, 486 fast (the hv PMOS 1u/0.4u short alone gave 3960 tt, 5760 slow, and with it the shorted
+latch's decision alternated 0101... over about 19 trim codes at slow); with this short the kick left
+at the next sampling instant is 0.2 mV slow, 0.1 tt at 100 C, 0.04 fast, and the decision alternates
+only over 3 / 5 / 5 codes (cal_band_codes) around the clocked operating zero (band centre 1.4 / 1.6 /
+2.3 codes above op_zero_code): the latch's own memory, which toggles its operating decisions at the
+threshold as well (ramp_transitions_max 5 / 3 / 3).
 Switch size (latin_sw, 90 ohm source as dfe_sum, a transparent cml_latch as load): R_on 380 - 680 ohm tt over
-vcc - 0.05 .. vcc - 0.3 V of signal (520 - 1060 slow, 280 - 450 fast); 11.8 fF added at the summer node
-(the hv 10 um switch pair of the earlier lat_in added 35 fF); added delay 7.8 ps tt, 10.3 slow, 5.9 fast at
-the 50 % point, 11.7 / 18.8 / 7.6 ps at the 90 % point. 6 um: R_on x (latch input 5.2 - 6.7 fF, the cal
-switches and the wire) stays a few ps while the summer node, 88 ohm, sees a third of the old switch load.
+vcc - 0.05 .. vcc - 0.3 V of signal (520 - 1060 slow, 280 - 450 fast); 14.4 fF added at the summer node
+with the cal switches (14.3 slow, 14.7 fast; the hv 10 um switch pair of the earlier lat_in added 35 fF);
+added delay 8.9 ps tt, 11.6 slow, 6.8 fast at the 50 % point, 14.5 / 23.0 / 9.6 ps at the 90 % point. 6 um: R_on x (latch input
+5.2 - 6.7 fF, the cal switches and the wire) stays a few ps while the summer node, 88 ohm, sees a third
+of the old switch load.
 Wire loads: Cwp/Cwn 2 fF on out_p/out_n (20 um to the latch input next to it, 0.1 fF/um).
 Supply: the divider (about 25 uA from vcc), no other static current.} -800 -1600 0 0 0.25 0.25 {}
 C {iopin.sym} -1000 -300 0 0 {name=p1 lab=a_p}
@@ -73,10 +87,10 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=cm}
 C {lab_pin.sym} 1820 30 0 0 {name=l28 lab=out_n}
 C {lab_pin.sym} 1780 0 0 0 {name=l29 lab=gc}
 C {lab_pin.sym} 1820 0 0 0 {name=l30 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MCS l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MCS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l31 lab=out_p}
 C {lab_pin.sym} 20 230 0 0 {name=l32 lab=out_n}
-C {lab_pin.sym} -20 200 0 0 {name=l33 lab=gc}
+C {lab_pin.sym} -20 200 0 0 {name=l33 lab=sc}
 C {lab_pin.sym} 20 200 0 0 {name=l34 lab=vcc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l35 lab=vdd}
@@ -114,3 +128,21 @@ C {lab_pin.sym} 1400 230 0 0 {name=l60 lab=vss}
 C {capa.sym} 1600 200 0 0 {name=Cwn m=1 value=2f}
 C {lab_pin.sym} 1600 170 0 0 {name=l61 lab=out_n}
 C {lab_pin.sym} 1600 230 0 0 {name=l62 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPUC l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=lc1 lab=vcc}
+C {lab_pin.sym} 20 1030 0 0 {name=lc2 lab=sc}
+C {lab_pin.sym} -20 1000 0 0 {name=lc3 lab=gcb}
+C {lab_pin.sym} 20 1000 0 0 {name=lc4 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1000 0 0 {name=MPDC l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 970 0 0 {name=lc5 lab=sc}
+C {lab_pin.sym} 220 1030 0 0 {name=lc6 lab=vg}
+C {lab_pin.sym} 180 1000 0 0 {name=lc7 lab=gc}
+C {lab_pin.sym} 220 1000 0 0 {name=lc8 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MCS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=lc9 lab=out_n}
+C {lab_pin.sym} 420 1030 0 0 {name=lc10 lab=out_p}
+C {lab_pin.sym} 380 1000 0 0 {name=lc11 lab=sc}
+C {lab_pin.sym} 420 1000 0 0 {name=lc12 lab=vcc}
+C {sg13g2_pr/rhigh.sym} 600 1000 0 0 {name=RSC w=0.5e-6 l=385e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 970 0 0 {name=lc13 lab=vcc}
+C {lab_pin.sym} 600 1030 0 0 {name=lc14 lab=sc}
