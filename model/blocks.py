@@ -381,26 +381,12 @@ def log_failures(log):
 
 
 def read_raw_op(path):
-    """{name: value} of an ascii raw file of one operating point (BenchError if garbled)."""
-    names, values, part = [], [], None
-    for line in Path(path).read_text(errors="replace").splitlines():
-        if line.startswith("Variables:"):
-            part = "vars"
-            continue
-        if line.startswith("Values:"):
-            part = "vals"
-            continue
-        tok = line.split()
-        if part == "vars" and len(tok) >= 3:
-            names.append(tok[1])
-        elif part == "vals" and tok:
-            try:
-                values.append(float(tok[-1]))
-            except ValueError:
-                raise BenchError(f"{path}: garbled value {tok[-1]!r}") from None
-    if len(names) < 20 or len(values) != len(names) or not all(np.isfinite(values)):
-        raise BenchError(f"{path}: no operating point ({len(names)} names, {len(values)} values)")
-    return dict(zip(names, values))
+    """{name: value} of an ascii raw file of one operating point (START.read_raw_op; BenchError
+    if garbled, or with fewer than 20 names or a non-finite value: no operating point)."""
+    vals = START.read_raw_op(path, BenchError)
+    if len(vals) < 20 or not all(np.isfinite(list(vals.values()))):
+        raise BenchError(f"{path}: no operating point ({len(vals)} values)")
+    return vals
 
 
 # The start's partitions (Runner.start_lines), in signal order: (name, instances, the nets the

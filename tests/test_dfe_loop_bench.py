@@ -78,7 +78,7 @@ def test_every_instance_of_the_bench_is_in_one_partition():
     for name, keep, outputs in B.PARTITIONS:
         mine = set(n for i in keep for n in nets[i])
         assert set(outputs) <= mine, name
-    for n in B.GUESS_BELOW_VCC:
+    for n in B.GUESSED:
         assert any(n in nets[i] for i in nets)
 
 
@@ -126,3 +126,106 @@ def test_read_raw_op(tmp_path):
     p.write_text("Title: x\nVariables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\nValues:\n 0\t1.5\n")
     with pytest.raises(B.BenchError):
         B.read_raw_op(p)
+
+
+# The start's attempts (start.run_attempts over start.ATTEMPTS), with a stand-in for ngspice:
+# a toy deck of three partitions, the middle one with an input guessed from the last.
+TOY_LOOP = """toy loop
+Vvcc vcc 0 2.5
+xa in q_p q_n vcc 0 cella
+xb q_p q_n fb z_p vcc 0 cellb
+xc z_p fb vcc 0 cellc
+.control
+tran 1p 1n
+.endc
+.end
+"""
+TOY_CELLS = """.subckt cella in q_p q_n vcc vss
+R1 q_p vcc 1k
+.ends
+.subckt cellb a b fb z vcc vss
+xsw a b z vcc vss lat_in1
+.ends
+.subckt cellc z fb vcc vss
+R1 z fb 1k
+.ends
+.subckt lat_in1 a b out vcc vss
+XRSC vcc sc vss rhigh w=0.5e-6 l=385e-6 m=1 b=0
+.ends
+"""
+# converge but under KLU, and where fb is guessed only at the 0.20 V guess (vcc - 0.2 = 2.3 V);
+# MODE=error: exit 0 with a raw but an 'Error' line; MODE=noraw: exit 0 and no raw
+FAKE_NGSPICE = r'''
+import os, re, sys
+deck = open(sys.argv[1]).read()
+mode = os.environ.get("FAKE_MODE", "")
+raw = re.search(r"^write (\S+)$", deck, re.M).group(1)
+if mode == "noraw":
+    sys.exit(0)
+if mode != "error" and (re.search(r"^\.option rshunt=1e9 klu$", deck, re.M) or (
+        "vstart_fb" in deck and "vstart_fb fb_start 0 2.3\n" not in deck)):
+    print("Error: singular matrix"); sys.exit(1)
+names = ["v(vcc)", "v(q_p)", "v(q_n)", "v(z_p)", "v(fb)"]
+with open(raw, "w") as f:
+    f.write("Variables:\n" + "".join(f"\t{k}\t{n}\tvoltage\n" for k, n in enumerate(names)))
+    f.write("Values:\n 0\t2.5\n\t2.4\n\t2.3\n\t2.35\n\t2.25\n")
+if mode == "error":
+    print("Error: The operating point could not be simulated successfully.")
+'''
+
+
+def _toy_start(tmp_path, monkeypatch, mode=""):
+    fake = tmp_path / "fake_ngspice.py"
+    fake.write_text(FAKE_NGSPICE)
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    header = kit / "header.spice"
+    header.write_text("* corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(TOY_CELLS)
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.setattr(B, "GUESSED", ("fb",))
+    monkeypatch.setenv("FAKE_MODE", mode)
+    parts = (("pa", ("xa",), ("q_p", "q_n")), ("pb", ("xb",), ("z_p",)), ("pc", ("xc",), ("fb",)))
+    monkeypatch.setattr(B, "PARTITIONS", parts)
+    msgs = []
+    call = lambda: B.solve(run, TOY_LOOP, header, netlist, str(kit), parts,
+                           (sys.executable, str(fake)), msgs.append)
+    return run, call, msgs
+
+
+def test_start_tries_the_lane_attempts_in_order_until_one_converges(tmp_path, monkeypatch):
+    run, call, msgs = _toy_start(tmp_path, monkeypatch)
+    joined, raws, used = call()
+    assert B.ATTEMPTS == B.start.ATTEMPTS
+    assert B.ATTEMPTS[:4] == ((0.12, "sparse"), (0.12, "klu"), (0.10, "sparse"), (0.20, "sparse"))
+    assert used == {"pa": (1, 0.12, "sparse"), "pb": (4, 0.2, "sparse"), "pc": (1, 0.12, "sparse")}
+    failed = sorted(p.name for p in run.glob("start_*.failed.log"))
+    assert failed == ["start_pb.klu.0.12.failed.log", "start_pb.sparse.0.1.failed.log",
+                      "start_pb.sparse.0.12.failed.log"]
+    assert sum("found no operating point" in m for m in msgs) == 3     # every failure logged
+    assert "attempt 4 (sparse, guess vcc - 0.2 V)" in msgs[-2]
+    deck = (run / "start_pb.sp").read_text()
+    assert ".nodeset v(xb.xsw.sc)=2.5\n" in deck                   # the cal short's gate at vcc
+    assert ".nodeset" not in (run / "start_pa.sp").read_text()
+    assert joined["z_p"] == pytest.approx(2.35) and raws["pc"]["fb"] == pytest.approx(2.25)
+    assert B.attempts_text(used).startswith("pa 1 (sparse 0.12), pb 4 (sparse 0.2)")
+
+
+def test_start_fails_when_every_attempt_fails(tmp_path, monkeypatch):
+    run, call, msgs = _toy_start(tmp_path, monkeypatch)
+    monkeypatch.setattr(B, "ATTEMPTS", ((0.12, "sparse"), (0.12, "klu")))   # fb never at 2.3 V
+    with pytest.raises(B.BenchError, match="partition pb .* 2 attempts"):
+        call()
+    assert len(list(run.glob("start_pb.*.failed.log"))) == 2
+    assert sum("found no operating point" in m for m in msgs) == 2
+
+
+@pytest.mark.parametrize("mode", ["error", "noraw"])
+def test_start_exit_0_with_an_error_line_or_no_raw_is_a_failure(tmp_path, monkeypatch, mode):
+    run, call, msgs = _toy_start(tmp_path, monkeypatch, mode)
+    with pytest.raises(B.BenchError, match="partition pa"):
+        call()
+    assert len(list(run.glob("start_pa.*.failed.log"))) == len(B.ATTEMPTS)
+    assert not (run / "start_pa.raw").exists() or mode == "error"

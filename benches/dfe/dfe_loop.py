@@ -12,10 +12,13 @@ it converges with self-heating off. So, the way the lane's bench starts
      `op` with the kit's HBT cards switched to no self-heating (start.no_selfheat_header),
      each partition's inputs from earlier partitions driven by voltage sources behind 100 ohm
      at their solved values, inputs fed back from later partitions at a CML guess
-     (vcc - 0.12 V on both pins). Every partition must converge: a failure is the bench's
-     failure. A first pass over the clock and half o gives summer o's DC gain to D_o's latch
-     input, which sets the input amplitude (as the deck's own `op` did); the second pass solves
-     every partition at that amplitude.
+     below vcc (equal on both pins), every lat_in1 / lat_in's cal-short gate sc nodeset at vcc
+     (NODESET_AT_VCC). Each partition tries the lane start's attempts (start.ATTEMPTS through
+     start.run_attempts: guess depth x solver) in order until one converges; each failed
+     attempt is logged and its log kept. When all fail the bench fails. A first pass over
+     the clock and half o gives summer o's DC gain to D_o's latch input, which sets the input
+     amplitude (as the deck's own `op` did); the second pass solves every partition at that
+     amplitude.
   2. the run: the deck's transient with the corner's real header ($SIGNOFF_HEADER: the kit's
      models, self-heating on), every node of the joined solution held by `.ic` (each HBT's
      thermal node at its power x rth) while its transient operating point solves the devices'
@@ -53,9 +56,20 @@ PARTITIONS = (
 )
 GAIN_PASS = 2            # partitions of the first pass: clock and half o
 # Inputs from a later partition (D_e's decision into half o's tap 1, the spare's outputs into
-# the tap and data selectors, data_sel's outputs into tap 2): a CML level this far below vcc.
-GUESS_BELOW_VCC = {n: 0.12 for n in ("qde_p", "qde_n", "qs_p", "qs_n", "q2s_p", "q2s_n",
-                                      "de_p", "de_n", "do_p", "do_n")}
+# the tap and data selectors, data_sel's outputs into tap 2): a CML level below vcc, equal on
+# both pins, by the attempt's depth (start.ATTEMPTS).
+GUESSED = ("qde_p", "qde_n", "qs_p", "qs_n", "q2s_p", "q2s_n", "de_p", "de_n", "do_p", "do_n")
+# The attempts each partition makes, in order, until one converges: the lane's start's
+# (start.ATTEMPTS: the guess's depth below vcc x the solver). With the repaired cal short in
+# lat_in1/lat_in half o's gain-pass partition at slow found no operating point with the one
+# attempt the start made before (docs/notes/dfe_loop-start-cal-short.md).
+ATTEMPTS = start.ATTEMPTS
+# A nodeset in every partition deck: each lat_in1 / lat_in cell's node sc (the cal short's gate)
+# at vcc, its DC value with cal low (RSC ties it to vcc and MPUC is on). It only starts the
+# Newton iteration there: ngspice releases it before the operating point converges. Without it
+# half o's gain-pass partition at slow found no operating point (Sparse, 0.12 V guess); with it
+# that partition converged (docs/notes/dfe_loop-start-cal-short.md).
+NODESET_AT_VCC = {"lat_in1": ("sc",), "lat_in": ("sc",)}
 SUPPLIES = {"0", "vcc", "vdd", "vdb"}
 # The start's partitions only: 1 Mohm across each of the bench's bias current sources (the
 # 100 uA into every ib pin), a Norton resistance like the lane's iref source has. With ideal
@@ -161,86 +175,101 @@ def partition_body(body, insts, keep, drive):
 
 
 def read_raw_op(path):
-    """{name: value} of an ascii raw file of one operating point."""
-    names, values, part = [], [], None
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("Variables:"):
-            part = "vars"
-            continue
-        if line.startswith("Values:"):
-            part = "vals"
-            continue
-        tok = line.split()
-        if part == "vars" and len(tok) >= 3:
-            names.append(tok[1])
-        elif part == "vals" and tok:
-            values.append(float(tok[-1]))
-    if not names or len(names) != len(values):
-        raise BenchError(f"{path}: {len(names)} names and {len(values)} values")
-    return dict(zip(names, values))
+    """{name: value} of an ascii raw file of one operating point (start.read_raw_op)."""
+    return start.read_raw_op(path, BenchError)
 
 
 def hbt_paths(keep, cells, found):
     """Paths (xhe.xsum.xqm1, ...) of every npn13G2 under the kept instances."""
-    out = []
-
-    def walk(path, cell):
-        for inst, name in found.get(cell, ()):
-            if name == "npn13g2":
-                out.append(f"{path}.{inst}")
-            elif name.startswith("npn13g2") or name.startswith("pnp"):
-                raise BenchError(f"{path}.{inst}: HBT {name} is not handled by the start")
-            elif name in found:
-                walk(f"{path}.{inst}", name)
-
-    for inst in keep:
-        walk(inst, cells[inst])
-    return out
+    return start.hbt_paths_under({i: cells[i] for i in keep}, found, BenchError)
 
 
 def includes(title, header, netlist, body_lines):
     return [title, f".include {header}", f".include {netlist}"] + body_lines
 
 
-def solve(run, deck_text, header_noheat, netlist, pdk_root, partitions, ngspice, log):
-    """Solves the partitions in order: {node: volts} of the joined solution (the thermal
-    nodes at p x rth) and the raw solutions {partition: {node: volts}}."""
+def cell_paths(keep, cells, found, wanted):
+    """{path: cell} of every instance of a cell in wanted under the kept instances (xho.xswd,
+    ...), the kept instances included."""
+    out = {}
+
+    def walk(path, cell):
+        if cell in wanted:
+            out[path] = cell
+            return
+        for inst, name in found.get(cell, ()):
+            walk(f"{path}.{inst}", name)
+
+    for inst in keep:
+        walk(inst, cells[inst])
+    return out
+
+
+def nodeset_lines(paths, vcc):
+    """The `.nodeset` line (eight nodes a line) of NODESET_AT_VCC's nodes at vcc, or []."""
+    items = [f"v({p}.{n})={vcc:.9g}" for p, cell in paths.items() for n in NODESET_AT_VCC[cell]]
+    return [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+
+
+def drive_of(nets, outputs, solved, vcc, guess):
+    """The partition's driven inputs: earlier partitions' solved values, GUESSED nets at vcc
+    minus the guess's depth."""
+    drive = {}
+    for n in sorted(nets - set(outputs)):
+        if n in solved:
+            drive[n] = solved[n]
+        elif n in GUESSED:
+            if vcc is None:
+                raise BenchError(f"net {n} is guessed below vcc before vcc is solved")
+            drive[n] = vcc - guess
+    return drive
+
+
+def solve(run, deck_text, header_noheat, netlist, pdk_root, partitions, ngspice, log,
+          attempts=None):
+    """Solves the partitions in order, each by start.run_attempts over attempts (ATTEMPTS by
+    default): {node: volts} of the joined solution (the thermal nodes at p x rth), the raw
+    solutions {partition: {node: volts}} and {partition: the attempt that converged}."""
+    attempts = ATTEMPTS if attempts is None else attempts
     title, body, _ = split_deck(deck_text)
     insts, cells = instances(body)
     check_partitions(insts)
-    solved, joined, raws, vcc = {}, {}, {}, None
+    found = start.subckts("\n".join(includes(title, header_noheat, netlist, body)), pdk_root)
+    solved, joined, raws, used, vcc = {}, {}, {}, {}, None
     bench_done = set()
     for name, keep, outputs in partitions:
         nets = set(n for i in keep for n in insts[i]) - SUPPLIES
-        drive = {}
-        for n in sorted(nets - set(outputs)):
-            if n in solved:
-                drive[n] = solved[n]
-            elif n in GUESS_BELOW_VCC:
-                drive[n] = vcc - GUESS_BELOW_VCC[n]
-        lines = includes(title, header_noheat, netlist, partition_body(body, insts, keep, drive))
-        found = start.subckts("\n".join(lines), pdk_root)
         paths = hbt_paths(keep, cells, found)
+        ns_paths = cell_paths(keep, cells, found, NODESET_AT_VCC)
+        if ns_paths and vcc is None:
+            raise BenchError(f"partition {name}: a nodeset at vcc before vcc is solved")
+        ns = nodeset_lines(ns_paths, vcc) if ns_paths else []
         raw = run / f"start_{name}.raw"
-        if raw.exists():
-            raw.unlink()
-        lines += [START_OPTIONS, ".control", "set num_threads=1", "option reltol=1e-4", "op",
-                  "set filetype=ascii", f"write {raw}", start.thermal_prints(paths), ".endc", ".end"]
-        deck = run / f"start_{name}.sp"
-        deck.write_text("\n".join(lines) + "\n")
+
+        def deck_for(guess, solver):
+            drive = drive_of(nets, outputs, solved, vcc, guess)
+            lines = includes(title, header_noheat, netlist,
+                             partition_body(body, insts, keep, drive))
+            opt = START_OPTIONS + (" klu" if solver == "klu" else "")
+            lines += ns + [opt, ".control", "set num_threads=1", "option reltol=1e-4", "op",
+                           "set filetype=ascii", f"write {raw}", start.thermal_prints(paths),
+                           ".endc", ".end"]
+            return "\n".join(lines) + "\n"
+
         t0 = time.time()
-        with open(run / f"start_{name}.log", "w") as fh:
-            r = subprocess.run(list(ngspice) + [str(deck)], cwd=run, stdout=fh,
-                               stderr=subprocess.STDOUT)
-        text = (run / f"start_{name}.log").read_text(errors="replace")
-        if r.returncode != 0 or not raw.exists() or "\nError" in text:
-            raise BenchError(f"partition {name} of the start found no operating point, "
-                             f"see {run / f'start_{name}.log'}")
+        try:
+            k, guess, solver, text = start.run_attempts(run, name, deck_for, ngspice,
+                                                        attempts, log)
+        except start.StartError as e:
+            log(f"start {name}: every attempt failed")
+            raise BenchError(str(e)) from e
+        drive = drive_of(nets, outputs, solved, vcc, guess)
+        used[name] = (k, guess, solver)
         vals = {}
-        for k, v in read_raw_op(raw).items():
-            if k.startswith("v(") and "#" not in k and not start.hbt_internal(k[2:-1]) \
-                    and not k[2:-1].endswith("_start"):
-                vals[k[2:-1]] = v
+        for key, v in read_raw_op(raw).items():
+            if key.startswith("v(") and "#" not in key and not start.hbt_internal(key[2:-1]) \
+                    and not key[2:-1].endswith("_start"):
+                vals[key[2:-1]] = v
         raws[name] = vals
         if vcc is None:
             vcc = vals.get("vcc")
@@ -263,8 +292,14 @@ def solve(run, deck_text, header_noheat, netlist, pdk_root, partitions, ngspice,
                 joined[node] = v          # the bench's own nodes, from their first partition
                 bench_done.add(node)
         log(f"start {name}: {len(keep)} instances, {len(drive)} inputs driven, {len(paths)} HBTs, "
+            f"{len(ns_paths)} sc nodesets, attempt {k} ({solver}, guess vcc - {guess:g} V), "
             f"hottest {max(rise.values(), default=0):.1f} K, {time.time() - t0:.0f} s")
-    return joined, raws
+    return joined, raws, used
+
+
+def attempts_text(used):
+    """'clock 1, half_o 1 (sparse 0.12), ...': the attempt each partition converged at."""
+    return ", ".join(f"{n} {k} ({s} {g:g})" for n, (k, g, s) in used.items())
 
 
 def gain_o(vals, amp):
@@ -326,13 +361,13 @@ def main():
         noheat = start.no_selfheat_header(header, run)
         amp0 = float(AMP_LINE.search(deck_text).group(0).split()[3])
         (run / "gain").mkdir(exist_ok=True)
-        _, raws = solve(run / "gain", deck_text, noheat, netlist, pdk_root,
-                        PARTITIONS[:GAIN_PASS], ngspice, log)
+        _, raws, used_gain = solve(run / "gain", deck_text, noheat, netlist, pdk_root,
+                                   PARTITIONS[:GAIN_PASS], ngspice, log)
         g = gain_o(raws["half_o"], amp0)
         amp = AMP_TARGET / g
         log(f"start: summer o's DC gain {g:.4g} (self-heating off), input amplitude {amp * 1e3:.3f} mV")
         deck_text = set_amp(deck_text, amp)
-        joined, _ = solve(run, deck_text, noheat, netlist, pdk_root, PARTITIONS, ngspice, log)
+        joined, _, used = solve(run, deck_text, noheat, netlist, pdk_root, PARTITIONS, ngspice, log)
         ics = start.ic_lines(joined)
         title, body, ctrl = split_deck(deck_text)
         (run / "loop.sp").write_text(run_deck(title, body, ctrl, header, netlist, ics))
@@ -360,6 +395,8 @@ def main():
     out.append(f"start_gain_o_dc = {g:.6g}")
     out.append(f"# corner {corner}: schematic, the start's {len(joined)} nodes held by .ic "
                f"(self-heating off in the start only), input amplitude {amp * 1e3:.3f} mV")
+    out.append(f"# start attempts (number, solver, guess below vcc): gain pass "
+               f"{attempts_text(used_gain)}; {attempts_text(used)}")
     log("done\n" + "\n".join(out))
     print("\n".join(out), flush=True)
     return 0

@@ -565,23 +565,8 @@ def run_lane(env, use_pipeline=True, importer=None):
 
 
 def read_raw_op(path):
-    """Names and values of an ascii raw file of one operating point."""
-    names, values, part = [], [], None
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("Variables:"):
-            part = "vars"
-            continue
-        if line.startswith("Values:"):
-            part = "vals"
-            continue
-        tok = line.split()
-        if part == "vars" and len(tok) >= 3:
-            names.append(tok[1])
-        elif part == "vals" and tok:
-            values.append(float(tok[-1]))
-    if not names or len(names) != len(values):
-        raise LaneError(f"{path}: {len(names)} names and {len(values)} values")
-    return dict(zip(names, values))
+    """Names and values of an ascii raw file of one operating point (start.read_raw_op)."""
+    return start.read_raw_op(path, LaneError)
 
 
 _RUSAGE = {key: re.compile(rf"^{re.escape(key)}\s*=\s*([0-9.eE+-]+)\s*$", re.M)

@@ -97,6 +97,31 @@ class StartError(Exception):
     """A partition of the lane's start found no operating point."""
 
 
+def read_raw_op(path, error=StartError):
+    """{name: value} of an ascii raw file of one operating point (the starts' and the block
+    benches' `write`); a file without names, with names and values unequal in number, or with a
+    value that is no number raises `error`."""
+    names, values, part = [], [], None
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.startswith("Variables:"):
+            part = "vars"
+            continue
+        if line.startswith("Values:"):
+            part = "vals"
+            continue
+        tok = line.split()
+        if part == "vars" and len(tok) >= 3:
+            names.append(tok[1])
+        elif part == "vals" and tok:
+            try:
+                values.append(float(tok[-1]))
+            except ValueError:
+                raise error(f"{path}: garbled value {tok[-1]!r}") from None
+    if not names or len(names) != len(values):
+        raise error(f"{path}: {len(names)} names and {len(values)} values")
+    return dict(zip(names, values))
+
+
 def hbt_internal(node):
     """A node inside the kit's npn13G2 subcircuit: its thermal node t (0 K of rise with
     self-heating off: it is held at thermal_rise instead) and its substrate node s1 (left to
@@ -239,9 +264,10 @@ def subckts(deck_text, pdk_root):
     return found
 
 
-def hbt_paths(lane_instances_kept, lane_cells, found):
-    """Hierarchical paths (xlane.xhe.xsum.xq1, ...) of every npn13G2 under the kept lane
-    instances; lane_cells maps each kept instance to its subckt name."""
+def hbt_paths_under(instances, found, error=StartError, strict=False):
+    """Hierarchical paths (PATH.xq1, ...) of every npn13G2 under {instance path: subckt};
+    found: {subckt: [(instance, subckt or model)]} (subckts). Another HBT raises `error`, and so
+    does, when strict, an instance whose subckt is not in found (else it has no HBT)."""
     out = []
 
     def walk(path, cell):
@@ -249,13 +275,22 @@ def hbt_paths(lane_instances_kept, lane_cells, found):
             if name == "npn13g2":
                 out.append(f"{path}.{inst}")
             elif name.startswith("npn13g2") or name.startswith("pnp"):
-                raise StartError(f"{path}.{inst}: HBT {name} is not handled by the start")
+                raise error(f"{path}.{inst}: HBT {name} is not handled by the start")
             elif name in found:
                 walk(f"{path}.{inst}", name)
 
-    for inst in lane_instances_kept:
-        walk(f"xlane.{inst.lower()}", lane_cells[inst].lower())
+    for path, cell in instances.items():
+        if strict and cell not in found:
+            raise error(f"instance {path}: subckt {cell} not found")
+        walk(path, cell)
     return out
+
+
+def hbt_paths(lane_instances_kept, lane_cells, found):
+    """Hierarchical paths (xlane.xhe.xsum.xq1, ...) of every npn13G2 under the kept lane
+    instances; lane_cells maps each kept instance to its subckt name."""
+    return hbt_paths_under({f"xlane.{i.lower()}": lane_cells[i].lower() for i in lane_instances_kept},
+                           found)
 
 
 def thermal_prints(paths):
@@ -415,3 +450,36 @@ def ic_lines(joined, skip=()):
     starts; the lane's run uses hold_lines)."""
     items = [f"v({k})={v:.6g}" for k, v in joined.items() if k not in skip]
     return [".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+
+
+def run_attempts(run, name, deck_for, ngspice=("ngspice", "-b"), attempts=ATTEMPTS, log=None):
+    """One partition's `op`, tried with each of attempts ((guess depth below vcc in V, solver),
+    ATTEMPTS by default) in order until one converges, the way solve tries them (the dfe_loop
+    bench's start; solve keeps its own loop). deck_for(guess, solver) returns the deck's text,
+    which must write run/start_NAME.raw. An attempt converges when ngspice exits 0, the raw
+    exists and no log line starts with 'Error'. A failed attempt's log is kept as
+    start_NAME.SOLVER.GUESS.failed.log and reported to log(msg) if given. Returns
+    (attempt number from 1, guess, solver, the log's text); raises StartError when all fail."""
+    run = Path(run)
+    deck, raw, out = (run / f"start_{name}.sp", run / f"start_{name}.raw",
+                      run / f"start_{name}.log")
+    for k, (guess, solver) in enumerate(attempts, 1):
+        if solver not in ("sparse", "klu"):
+            raise StartError(f"partition {name}: attempt {k} names no known solver ({solver!r})")
+        if raw.exists():
+            raw.unlink()
+        deck.write_text(deck_for(guess, solver))
+        with open(out, "w") as fh:
+            r = subprocess.run(list(ngspice) + [str(deck)], cwd=run, stdout=fh,
+                               stderr=subprocess.STDOUT)
+        text = out.read_text(errors="replace")
+        if r.returncode == 0 and raw.exists() and not re.search(r"^Error", text, re.M):
+            return k, guess, solver, text
+        failed = run / f"start_{name}.{solver}.{guess:g}.failed.log"
+        out.rename(failed)
+        if log:
+            log(f"start {name}: attempt {k} of {len(attempts)} ({solver}, guess vcc - {guess:g} V) "
+                f"found no operating point (ngspice exit {r.returncode}, raw "
+                f"{'written' if raw.exists() else 'missing'}), log kept as {failed.name}")
+    raise StartError(f"partition {name} of the start found no operating point in "
+                     f"{len(attempts)} attempts, see {run}/start_{name}.*.failed.log")
