@@ -22,166 +22,231 @@ def test_worst_abs_both_orders_and_empty():
         measure.worst_abs([1.0, float("nan")])
 
 
-def test_sign_sign_search_known_answer():
-    lsb = 1.0e-3
-    # a slicer whose offset is 7.4 LSB: decision 1 while offset > trim (contract), so the search
-    # climbs from 0 and stops at the first code past the flip, 8
-    code, steps = measure.sign_sign_search(lambda c: int(7.4e-3 - c * lsb > 0))
-    assert code == 8 and steps == 9
-    # a negative offset: the search goes down (a swapped sign would climb to +31)
-    code, _ = measure.sign_sign_search(lambda c: int(-5.6e-3 - c * lsb > 0))
-    assert code == -6
-    # an offset beyond the range stops at the end of the range
-    code, _ = measure.sign_sign_search(lambda c: int(80e-3 - c * lsb > 0))
-    assert code == 31
-    code, _ = measure.sign_sign_search(lambda c: int(-80e-3 - c * lsb > 0))
-    assert code == -32
-
-
-def test_sign_sign_search_from_a_previous_code():
-    code, steps = measure.sign_sign_search(lambda c: int(3.2e-3 - c * 1e-3 > 0), start=10)
-    assert code == 3 and steps == 8
-
-
-def test_crossing_known_answer_and_gain():
-    vin = np.linspace(-0.02, 0.02, 41)
-    q = 4.0 * (vin - 0.0037)                      # a track-mode latch of gain 4, threshold 3.7 mV
-    assert abs(measure.crossing(vin, q) - 0.0037) < 1e-9
-    assert abs(measure.crossing(vin, 2 * q) - 0.0037) < 1e-9     # the gain does not matter
-    assert abs(measure.crossing(vin, 4.0 * (vin + 0.0037)) + 0.0037) < 1e-9   # sign kept
-
-
-def test_crossing_fails_on_bad_records():
-    vin = np.linspace(-0.02, 0.02, 41)
+def test_rising_crossings_known_answer_and_bad_input():
+    t = np.arange(0, 1e-9, 1e-12)
+    x = np.sin(2 * np.pi * 5e9 * (t - 37e-12))                # rises through 0 at 37 ps + k 200 ps
+    tc = measure.rising_crossings(t, x)
+    assert len(tc) == 5 and np.allclose(tc, 37e-12 + 200e-12 * np.arange(5), atol=1e-14)
+    # falling crossings are not decisions: the inverted clock gives the half-period later ones
+    assert np.allclose(measure.rising_crossings(t, -x)[:2], [137e-12, 337e-12], atol=1e-14)
+    assert np.allclose(measure.rising_crossings(t, x, 0.3e-9, 0.7e-9), [437e-12, 637e-12], atol=1e-14)
     with pytest.raises(measure.MeasureError):
-        measure.crossing(vin, -(vin - 0.001))     # falling output: a swapped latch
+        measure.rising_crossings(t[::-1], x)                  # time not rising
     with pytest.raises(measure.MeasureError):
-        measure.crossing(vin, vin - 0.05)         # no crossing in range
+        measure.rising_crossings(t, x[:-1])                   # unequal series
+    bad = x.copy()
+    bad[10] = np.nan
     with pytest.raises(measure.MeasureError):
-        measure.crossing(vin[::-1], vin - 0.001)  # input not rising
-    q = vin - 0.001
-    q[30] = -1.0
-    with pytest.raises(measure.MeasureError):
-        measure.crossing(vin, q)                  # two crossings
-    q = vin - 0.001
-    q[3] = np.nan
-    with pytest.raises(measure.MeasureError):
-        measure.crossing(vin, q)
-    with pytest.raises(measure.MeasureError):
-        measure.crossing(vin[:-1], q)
+        measure.rising_crossings(t, bad)
 
 
-def latch(vo, vos, code, lsb=0.9e-3, gain=3.5):
-    """A track-mode latch output: q = gain * (vo + vos - code * lsb)."""
-    return gain * (vo + vos - code * lsb)
+def _ramp(thr, band, step=0.7e-3, start=-6e-3, over=3):
+    """A clocked latch: 1 above thr + band/2 on the way up, 0 below thr - band/2 on the way down
+    (its memory in between); the bench's phases."""
+    u, d, ph = [], [], []
+    v, state = start, 0
+    while True:                                   # phase 1: up
+        state = 1 if v >= thr + band / 2 else (0 if v < thr - band / 2 else state)
+        u.append(v), d.append(state), ph.append(1)
+        if state == 1:
+            over -= 1
+            if over < 0:
+                break
+        v += step
+    while True:                                   # phase 2: down
+        v -= step
+        state = 0 if v < thr - band / 2 else state
+        u.append(v), d.append(state), ph.append(2)
+        if state == 0:
+            break
+    return np.array(u), np.array(d), np.array(ph)
 
 
-def test_track_residual_and_step_known_answer():
-    vos, code, lsb = 7.3e-3, 8, 0.9e-3
-    q0, q1 = latch(0.0004, vos, code), latch(0.0027, vos, code)
-    g = measure.track_gain(q0, 0.0004, q1, 0.0027)
-    assert abs(g - 3.5) < 1e-9
-    r = measure.track_residual(q0, 0.0004, g)
-    assert abs(r - (vos - code * lsb)) < 1e-12          # 0.1 mV, not 0.2 (x2) nor -0.1 (sign)
-    # the summer's output drifts between the two readings (0.4 -> 0.9 mV): read as residuals
-    r_up = measure.track_residual(latch(0.0009, vos, code + 1), 0.0009, g)
-    step = measure.trim_step(r, r_up, 1)
-    assert abs(step - lsb) < 1e-12
-    r_dn = measure.track_residual(latch(0.0009, vos, code - 1), 0.0009, g)
-    assert abs(measure.trim_step(r, r_dn, -1) - lsb) < 1e-12
-    # untrimmed offset = residual + code x step
-    assert abs(r + code * step - vos) < 1e-12
+def test_ramp_threshold_known_answer_with_memory():
+    u, d, ph = _ramp(2.3e-3, 3.0e-3)
+    thr, up, down = measure.ramp_threshold(u, d, ph)
+    # the first 1 at or above 3.8 mV, the first 0 below 0.8 mV: their mean is within a step of 2.3
+    assert up >= 3.8e-3 - 1e-12 and up < 3.8e-3 + 0.7e-3
+    assert down < 0.8e-3 and down >= 0.8e-3 - 0.7e-3 - 1e-12
+    assert abs(thr - 2.3e-3) < 0.36e-3 and abs(up - down - 3.0e-3) < 0.71e-3
+    # a negative threshold keeps its sign (a swapped edge or sign would not)
+    thr_n, _, _ = measure.ramp_threshold(*_ramp(-2.3e-3, 0.0, start=-9e-3))
+    assert abs(thr_n + 2.3e-3) < 0.36e-3
+    # a walk down first (phase 0, decisions 1) does not count as the way up
+    u2 = np.concatenate([[5e-3, 4.3e-3], u])
+    d2 = np.concatenate([[1, 1], d])
+    ph2 = np.concatenate([[0, 0], ph])
+    assert measure.ramp_threshold(u2, d2, ph2)[0] == thr
 
 
-def test_track_gain_fails_on_swapped_or_garbled():
+def test_ramp_threshold_fails_without_a_flip_or_on_garbled_records():
+    u, d, ph = _ramp(2.3e-3, 1e-3)
     with pytest.raises(measure.MeasureError):
-        measure.track_gain(latch(0.0, 0.0, 0), 0.0, latch(0.003, 0.0, 0) * -1, 0.003)   # falls
+        measure.ramp_threshold(u[ph == 1], np.zeros((ph == 1).sum(), int), ph[ph == 1])   # no flip up
     with pytest.raises(measure.MeasureError):
-        measure.track_gain(0.1, 0.001, 0.2, 0.001)                        # same input twice
+        keep = ph == 1
+        measure.ramp_threshold(u[keep], d[keep], ph[keep])                  # no way down
     with pytest.raises(measure.MeasureError):
-        measure.track_gain(float("nan"), 0.0, 0.1, 0.003)
+        measure.ramp_threshold(u, d, ph[::-1])                               # phases out of order
     with pytest.raises(measure.MeasureError):
-        measure.trim_step(0.1, 0.05, 0)
+        measure.ramp_threshold(u, np.where(d == 1, 2, 0), ph)                # a decision of 2
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_threshold(u[:-1], d, ph)                                # unequal series
 
 
-def _log(npairs=1, pos=("de", "ee", "s")):
+def test_sar_search_known_answer_rails_and_bad_decision():
+    lsb = 0.63e-3
+    # a slicer with offset 7.4 LSB: mon = 1 while the code is below 7.4: the largest such is 7
+    code, trials = measure.sar_search(lambda c: int(7.4 * lsb - c * lsb > 0))
+    assert code == 7 and [c for c, _ in trials] == [0, 16, 8, 4, 6, 7]
+    code, _ = measure.sar_search(lambda c: int(-5.6 * lsb - c * lsb > 0))
+    assert code == -6                                          # a swapped sign would give +5
+    assert measure.sar_search(lambda c: 1)[0] == 31            # rails
+    assert measure.sar_search(lambda c: 0)[0] == -32
+    with pytest.raises(measure.MeasureError):
+        measure.sar_search(lambda c: 0.5)
+
+
+def test_thermal_to_offset():
+    assert measure.thermal_to_offset(-0.01) == pytest.approx(18e-6)      # 10 mK: 18 uV
+    assert measure.thermal_to_offset(0.01, tc=2e-3) == pytest.approx(20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.thermal_to_offset(float("nan"))
+
+
+def test_sign_sign_known_answers_rails_and_open_walks():
+    dec = lambda off: (lambda c: int(off - c > 0))              # 1 while the code is below off
+    code, trials, closed = measure.sign_sign(dec(7.4), 5)        # up: 5, 6, 7 read 1, 8 reads 0
+    assert (code, closed) == (7, True) and trials == [(5, 1), (6, 1), (7, 1), (8, 0)]
+    code, trials, closed = measure.sign_sign(dec(7.4), 9)        # down: 9, 8 read 0, 7 reads 1
+    assert (code, closed) == (7, True) and [c for c, _ in trials] == [9, 8, 7]
+    assert measure.sign_sign(dec(-5.6), -6)[0] == -6             # a swapped sign would give +5
+    assert measure.sign_sign(dec(3.5), 3)[:1] + measure.sign_sign(dec(3.5), 3)[2:] == (3, True)
+    assert measure.sign_sign(lambda c: 1, 31)[::2] == (31, True)     # rails stop the walk
+    assert measure.sign_sign(lambda c: 0, -32)[::2] == (-32, True)
+    code, trials, closed = measure.sign_sign(dec(20.0), 3, max_trials=4)
+    assert (code, closed, len(trials)) == (6, False, 4)          # not reversed: the last tried
+    with pytest.raises(measure.MeasureError):
+        measure.sign_sign(lambda c: 2, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.sign_sign(lambda c: 1, 32)
+
+
+def test_mon_check_steady_alternating_and_garbled():
+    assert measure.mon_check([1, 1, 1], 1) == (0, 0)
+    assert measure.mon_check([0, 0, 0], 1) == (1, 0)             # steady and mon differs
+    assert measure.mon_check([1, 1, 1], 0) == (1, 0)
+    assert measure.mon_check([1, 0, 1], 0) == (0, 1)             # in the memory band: not checked
+    assert measure.mon_check([0, 1, 0], 0) == (0, 1)
+    for bad in (([], 1), ([1, 2], 1), ([1, 1], 0.5), ([1, 1], None)):
+        with pytest.raises(measure.MeasureError):
+            measure.mon_check(*bad)
+
+
+def test_extrapolate_untrimmed_known_answer_both_orders():
+    lsb, thr0 = measure.extrapolate_untrimmed(1.0e-3, 1.0e-3 + 12 * 0.6e-3, 5, 17)
+    assert lsb == pytest.approx(0.6e-3) and thr0 == pytest.approx(-2.0e-3)
+    # the shift down (codes above 31 - SHIFT) gives the same answer
+    lsb2, thr02 = measure.extrapolate_untrimmed(1.0e-3, 1.0e-3 - 12 * 0.6e-3, 25, 13)
+    assert lsb2 == pytest.approx(0.6e-3) and thr02 == pytest.approx(1.0e-3 - 15e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.extrapolate_untrimmed(1e-3, 2e-3, 5, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.extrapolate_untrimmed(float("nan"), 2e-3, 5, 17)
+
+
+# ---- the bench's log and waveform (offset.py) ----
+
+def _bench_log(changed=False):
+    import offset
+    pos = offset.POS
     lines = []
-    for j in range(npairs):
-        lines.append(f"TRIM {j} 0 0 3 {len(pos)} " + " ".join("1" for _ in pos))
-        lines.append(f"LSBC {j} " + " ".join("2" for _ in pos))
-        for tag in ("CAL", "OPR", "OPD", "OPL") + (("OPF",) if j else ("ST0", "ST1")):
-            lines.append(f"{tag} {j} " + " ".join("0.001" for _ in range(4 + len(pos))))
+    for k in range(offset.SAR_BITS):
+        lines.append(f"TRL 0 {k} {1e-9 * (k + 1)} " + " ".join("0 1 1" for _ in pos))
+    lines.append("CNF 0 7e-9 " + " ".join("31 1 1 1" for _ in pos))
+    lines.append("MON 0 8e-9 " + " ".join("1" for _ in pos))
+    lines.append("CAL 0 8e-9 0.001 0.002")
+    for j in range(1, len(offset.PAIRS)):
+        lines.append(f"SSG {j} 0 2e-8 " + " ".join("31 1 1" for _ in pos))
+        lines.append(f"SSE {j} 2e-8 " + " ".join("31 1" for _ in pos))
+        lines.append(f"CAL {j} 2e-8 -0.09 0.003")
+    tags = [(0, "found"), (0, "shift")] + [(j, t) for j in range(1, len(offset.PAIRS))
+                                           for t in (("fixed", "found") if changed else ("fixed",))]
+    for j, tag in tags:
+        lines.append(f"RMP {j} {tag} 0 0 3e-8 0.01 " + " ".join("0" for _ in pos))
+        lines.append(f"RME {j} {tag} 3.1e-8 1 1")
     return "\n".join(lines) + "\nEND\n"
 
 
-def test_offset_log_parsing_and_garbled_lines():
+def test_bench_log_parsing_and_garbled_lines():
     import offset
-    rec = offset.parse_log(_log(), 1)
-    assert rec[("TRIM", 0)]["codes"] == {p: 1 for p in offset.POS}
+    rec = offset.parse_log(_bench_log())
+    assert rec[("CAL", 0)] == (8e-9, 0.001, 0.002)
+    assert rec[("TRL", 0)][0][2][offset.POS[0]] == (0, 1, 1)
+    assert rec[("CNF", 0)] == (7e-9, {p: (31, 1, 1, 1) for p in offset.POS})
+    assert rec[("MON", 0)] == (8e-9, {p: 1 for p in offset.POS})
+    assert rec[("SSE", 1)][1][offset.POS[-1]] == (31, 1)
+    assert rec[("RMP", 0, "shift")][0][4] == {p: 0 for p in offset.POS}
+    assert rec[("RMP", 0, "found")][0][:4] == (0, 0, 3e-8, 0.01)
+    assert ("RME", 1, "found") in offset.parse_log(_bench_log(changed=True))
     with pytest.raises(measure.MeasureError):
-        offset.parse_log(_log().replace("OPL 0 0.001", "OPL 0 43: condition met"), 1)   # garbled
+        offset.parse_log(_bench_log().replace("CAL 0 8e-9", "CAL 0 condition"))     # garbled
     with pytest.raises(measure.MeasureError):
-        offset.parse_log("\n".join(l for l in _log().splitlines() if not l.startswith("OPD")), 1)
+        offset.parse_log(_bench_log().replace("MON 0 8e-9 1", "MON 0 8e-9"))        # a value short
     with pytest.raises(measure.MeasureError):
-        offset.parse_log(_log(), 2)                     # a pair with no records at all
+        offset.parse_log("\n".join(l for l in _bench_log().splitlines() if not l.startswith("RME 1")))
+    with pytest.raises(measure.MeasureError):
+        offset.parse_log("\n".join(l for l in _bench_log().splitlines() if not l.startswith("TRL 0 5")))
 
 
-def test_search_log_keeps_the_first_decision_at_a_code():
+def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path):
     import offset
-    n = len(offset.POS)
-    log = _log()
-    # step 0 at code 0 (decision 1), step 1 at code 1 (decision 0: the flip), then the stopped
-    # position is read again at code 1 with the other sign (settling): the first one counts
-    srch = [f"SRCH 0 0 " + " ".join("0 0.002" for _ in range(n)),
-            f"SRCH 0 1 " + " ".join("1 -0.001" for _ in range(n)),
-            f"SRCH 0 2 " + " ".join("1 0.001" for _ in range(n))]
-    rec = offset.parse_log("\n".join(srch) + "\n" + log, 1)
-    seen = rec[("SRCH", 0, offset.POS[0])]
-    assert seen == {0: 1, 1: 0}
-    code, _ = measure.sign_sign_search(lambda c: seen[c], start=0)
-    assert code == 1
+    offset.write_deck(tmp_path, "/h/real.spice", "/n/cells.spice", [".ic v(a)=1"])
+    deck = (tmp_path / "offset.sp").read_text()
+    assert ".include /h/real.spice" in deck and "noheat" not in deck
+    assert deck.index(".ic v(a)=1") < deck.index(".control") < deck.index("\ntran ")
+    assert f"tran {offset.TMAX:g} 10u 0 {offset.TMAX:g}" in deck and offset.TMAX <= 2e-12
+    assert "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf" in deck
+    assert "xmon0 qde_p qde_n ck312 mon0 vcc vdd vss mon" in deck
+    assert "xlts qde_p qde_n" in deck                                    # half o's tap_sel load
+    # the clock starts with cal high before the first trial; the confirming period, mon's read
+    # and the ramps come after the search; pair 1's sign-sign before its ramps
+    assert deck.index("alter vcken dc = 1") < deck.index('echo "TRL 0 0') < deck.index('echo "CNF 0')
+    assert deck.index('echo "CNF 0') < deck.index('echo "MON 0') < deck.index('echo "RMP 0 found')
+    assert deck.index('echo "RMP 0 found') < deck.index('echo "RMP 0 shift') < deck.index('echo "SSG 1')
+    assert deck.index('echo "SSG 1') < deck.index('echo "RMP 1 fixed') < deck.index('echo "RMP 1 found')
+    assert deck.index('echo "RMP 1 found') < deck.index("wrdata")
+    # the confirming period's last read falls on ck312's source edge (the schedule by count)
+    last = offset.TRD0 + (offset.SAR_BITS * offset.TRIAL_N + offset.CONF_N) * offset.T_CK
+    assert abs((last - offset.T3_0) / offset.T_312 - round((last - offset.T3_0) / offset.T_312)) < 1e-6
+
+
+def test_mon_timing_and_read_checks():
+    import offset
+    t = np.arange(0, 10e-9, 1e-12)
+    t0 = 61e-12
+    dck = np.sin(2 * np.pi * 5e9 * (t - t0))                      # decision instants t0 + k 200 ps
+    vdd = 1.2
+    edge = 6.405e-9                                                # mon's ck312 edge
+    ck = np.where((t > edge) & (t < edge + 1.6e-9), vdd, 0.0)
+    ck = np.interp(t, t, ck)
+    dde = np.where(t > 5e-9, 0.2, -0.2)
+    wave = {"time": t, "dck": dck, "ck312": ck, "dde": dde}
+    t_last = 6.35e-9                                               # the confirming period's last read
+    rec = {("CNF", 0): (t_last, {}), ("MON", 0): (7.55e-9, {})}
+    got, lag = offset.mon_timing(rec, wave, vdd)
+    assert abs(got - edge) < 2e-12 and abs(lag - (edge - 6.261e-9)) < 2e-12
+    with pytest.raises(measure.MeasureError):                      # mon read too soon after the edge
+        offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (6.6e-9, {})}, wave, vdd)
+    with pytest.raises(measure.MeasureError):                      # the edge a period late
+        offset.mon_timing({("CNF", 0): (t_last - 0.4e-9, {}), ("MON", 0): (7.55e-9, {})}, wave, vdd)
+    # the loop's reads against the waveform: one wrong, none unresolved
+    assert offset.read_checks([4.8e-9, 5.2e-9], {"de": [0, 1]}, wave) == (0, 0)
+    assert offset.read_checks([4.8e-9, 5.2e-9], {"de": [1, 1]}, wave) == (1, 0)
 
 
 # ---- the start (offset.py: an operating point with self-heating off, in partitions, held by
 # .ic in the bench's own run) ----
-
-def test_start_drift_known_answer_and_missing_record():
-    import offset
-    n = len(offset.POS)
-    log = _log()
-    # the settle's two readings: d_ee moves by -0.3 mV, the summer by 0.1 mV: 0.3 is the worst
-    vals0 = ["0.001"] * (4 + n)
-    vals1 = list(vals0)
-    vals1[0] = "0.0011"                                   # dse
-    vals1[2 + offset.POS.index("ee")] = "0.0007"          # d_ee
-    log = log.replace("ST0 0 " + " ".join(vals0), "ST0 0 " + " ".join(vals0))
-    log = log.replace("ST1 0 " + " ".join(vals0), "ST1 0 " + " ".join(vals1))
-    rec = offset.parse_log(log, 1)
-    assert abs(offset.start_drift(rec) - 0.3e-3) < 1e-12
-    # both orders: the same magnitude when the two readings are swapped
-    rec[("ST0", 0)], rec[("ST1", 0)] = rec[("ST1", 0)], rec[("ST0", 0)]
-    assert abs(offset.start_drift(rec) - 0.3e-3) < 1e-12
-    with pytest.raises(measure.MeasureError):
-        offset.parse_log("\n".join(l for l in _log().splitlines() if not l.startswith("ST1")), 1)
-
-
-def test_bench_deck_holds_the_start_and_settles_before_pair_0(tmp_path):
-    import offset
-    offset.write_deck(tmp_path, "/h/real.spice", "/n/cells.spice", [".ic v(a)=1"])
-    deck = (tmp_path / "offset.sp").read_text()
-    assert ".include /h/real.spice" in deck and "noheat" not in deck and "\nop\n" not in deck
-    assert deck.index(".ic v(a)=1") < deck.index(".control") < deck.index("\ntran ")
-    first_stop = float(deck.split("\nlet tnow = ")[2].split()[0])       # the first after "= 0"
-    assert abs(first_stop - (offset.SETTLE_START - offset.SETTLE_CHECK)) < 1e-15
-    assert offset.SETTLE_START >= 5 * 12e-9                 # five of the ~12 ns thermal settling
-    assert deck.index('echo "ST0 0') < deck.index('echo "ST1 0') < deck.index("pair 0: tap1")
-    # every pair after a tap-code step waits SETTLE_CODES (thermal), pair 0 only SETTLE_PAIR
-    for j in range(len(offset.PAIRS)):
-        seg = deck.split(f"pair {j}: tap1")[1].split("while step")[0]
-        dt = float(seg.split("let tnow = tnow + ")[1].split()[0])
-        assert abs(dt - (offset.SETTLE_PAIR if j == 0 else offset.SETTLE_CODES)) < 1e-15
-    assert offset.SETTLE_CODES >= 40e-9 and "tran 5p 10u 0 50p" in deck
-
 
 def test_start_deck_no_self_heating_op_and_prints(tmp_path):
     import offset
@@ -201,10 +266,11 @@ def test_instances_sources_and_bench_nets_of_the_bench():
     assert inst["xhe"] == "dfe_half" and inst["xee"] == "slicer_e"
     assert inst["xsp"] == "slicer_s" and inst["xre"] == "cm_replica"
     src = offset.source_nodes(part)
-    assert {"vcc", "vdd", "vss", "ckh0", "b_cal", "x_cal", "dse"} <= src
-    assert not {"ckh", "cal0", "cme", "se_p", "qee_p"} & src
+    assert {"vcc", "vdd", "vss", "ckp_s", "ck3s", "b_cal", "x_cal", "dse"} <= src
+    assert not {"ck_p", "cka_p", "cal0", "cme", "se_p", "qee_p"} & src
     bench = offset.bench_nets(part)
-    assert {"ckh", "cal0", "ine_p", "t1_0", "ib11", "fe_p"} <= bench
+    assert {"ck_p", "ck_n", "cal0", "ine_p", "t1_0", "ib11", "fe_p"} <= bench
+    assert not {"cka_p", "ck312", "mon0"} & bench
     # the circuit's own nets are not the bench's (the probes that read them are left out)
     assert not {"cme", "se_p", "se_n", "qee_p", "lee_p", "qs_p"} & bench
 
@@ -248,14 +314,18 @@ def test_flat_bench_keeps_the_hierarchical_names():
 def test_partition_plan_inputs_in_signal_order():
     import offset
     plan = {name: (mine, inputs) for name, mine, inputs in offset.partition_plan(offset.flat_part())}
-    assert list(plan) == ["replica", "summer", "lat_in", "data", "l2", "error", "spare_in", "spare",
-                          "spare_l2"]
+    assert list(plan) == ["clock", "replica", "summer", "lat_in", "data", "l2", "error", "spare_in",
+                          "spare", "spare_l2", "load", "ck312", "mon"]
+    assert plan["clock"][1] == {} and plan["ck312"][1] == {}
+    assert plan["data"][1]["cka_p"] == "clock" and plan["l2"][1]["ckb_p"] == "clock"
+    assert plan["mon"][1]["ck312"] == "ck312" and plan["mon"][1]["qde_p"] == "data"
     assert plan["replica"][1] == {}
     assert plan["summer"][1] == {"qs_p": "guess", "qs_n": "guess"}           # feedback: a guess
     assert plan["lat_in"][1] == {"cme": "replica", "se_p": "summer", "se_n": "summer"}
-    assert plan["data"][1] == {"xhe.ld_p": "lat_in", "xhe.ld_n": "lat_in"}
-    assert plan["error"][1] == {"lee_p": "lat_in", "lee_n": "lat_in"}
-    assert plan["spare_l2"][1] == {"qs_p": "spare", "qs_n": "spare"}         # solved there, not guessed
+    assert plan["data"][1] == {"xhe.ld_p": "lat_in", "xhe.ld_n": "lat_in", "cka_p": "clock", "cka_n": "clock"}
+    assert plan["error"][1] == {"lee_p": "lat_in", "lee_n": "lat_in", "cka_p": "clock", "cka_n": "clock"}
+    assert plan["spare_l2"][1] == {"qs_p": "spare", "qs_n": "spare", "cka_p": "clock",
+                                   "cka_n": "clock"}                        # solved there, not guessed
     with pytest.raises(offset.lane_start.StartError):                         # an instance left out
         offset.partition_plan(offset.flat_part(), parts=offset.PARTS[:-1])
 
@@ -310,3 +380,40 @@ def test_raw_nodes_thermal_rise_and_ic_lines(tmp_path):
     p.write_text(_raw(nodes).rsplit("\n", 2)[0] + "\n")
     with pytest.raises(offset.lane_start.StartError):
         offset.read_raw_op(p)                                        # a value missing
+
+
+def test_ramp_figures_take_the_input_at_the_rising_clock_crossing():
+    import offset
+    t = np.arange(0, 8e-9, 1e-12)
+    t0 = 80e-12                                         # the latches' clock crosses upwards at t0 + k 200 ps
+    dck = np.sin(2 * np.pi * 5e9 * (t - t0))
+    k_of_t = np.floor((t - t0 - 130e-12) / 200e-12) + 1  # the next input, 130 ps after an instant
+    thr, step = 1.3e-3, 0.9e-3
+    # up 20 steps from -6 mV, then down: the input at decision k
+    def u_of(k):
+        k = np.asarray(k)
+        return np.where(k < 20, -6e-3 + step * k, -6e-3 + step * (40 - k))
+    dse = u_of(np.clip(k_of_t, 0, None))
+    ks = np.arange(0, 39)
+    inst = t0 + 200e-12 * ks
+    dec = (u_of(ks) > thr).astype(int)
+    # the latch output: the decision at each instant, held to the next one
+    kd = np.clip(np.floor((t - t0) / 200e-12), 0, 38).astype(int)
+    dde = np.where(dec[kd] == 1, 0.2, -0.2)
+    wave = {"time": t, "dck": dck, "dse": dse, "dde": dde}
+    rows = [(int(k), 1 if k < 20 else 2, inst[k] + 50e-12, 0.0, {p: int(dec[k]) for p in offset.POS})
+            for k in ks]
+    out, bad, weak = offset.ramp_figures(rows, wave, ["de"])
+    assert bad == 0 and weak == 0
+    th, up, down = out["de"]
+    assert abs(up - u_of(np.argmax(u_of(ks) > thr))) < 1e-9        # the first 1 on the way up
+    assert abs(th - thr) < step / 2                                  # an off-by-one step would miss
+    # a loop read that the waveform does not show is counted
+    rows[5][4]["de"] = 1 - rows[5][4]["de"]
+    assert offset.ramp_figures(rows, wave, ["de"])[1] == 1
+    # an output still small at the read is counted as unresolved
+    wave["dde"] = np.where(kd == 7, 0.004, dde)
+    assert offset.ramp_figures(rows, wave, ["de"])[2] == 1
+    # reads that do not follow one a decision raise
+    with pytest.raises(measure.MeasureError):
+        offset.ramp_figures(rows[:5] + rows[6:], wave, ["de"])

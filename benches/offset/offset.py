@@ -1,60 +1,124 @@
 #!/usr/bin/env python3
-"""The offset bench: the slicers' offset before and after the logic's trim, at the summer common
-mode that each tap code gives (transistors, schematic, fixed-seed mismatch, latches in track mode).
+"""The offset bench: the slicers' offset before and after the trim, CLOCKED: the 5 GHz clock runs
+through clk_buf during the auto-zero and during the operating measurement, and the figure is the
+clocked decision threshold at the code the search found (transistors, schematic, fixed-seed
+mismatch, at the summer common mode of each tap code).
 
 Run by signoff as a command bench (`signoff sim signoff/crestrx.toml offset --samples N`): one run
-is one mismatch sample at one temperature. It writes one ngspice deck around $SIGNOFF_HEADER (the
+is one mismatch sample at one corner and temperature. One ngspice deck around $SIGNOFF_HEADER (the
 kit's models with their mismatch sections, .temp, vdd and vcc, the sample's seed) and
 $SIGNOFF_NETLIST (the leaf cells), with the lane's own levels (spice/slicers.sp, which includes
-spice/dfe_half.sp). One operating point, then ONE transient in which the codes, cal and the summer
-input are changed by `alter` at pauses (`stop when time > t` / `resume`), so the sample keeps its
-mismatch through the run, and the trim search runs in the session's control loop.
+spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX = 2 ps, KLU) in
+which codes, cal and the summer input are changed by `alter` at pauses (`stop when time > t` /
+`resume`), so the sample keeps its mismatch; the searches and the ramps run in the control loop.
+A run that fails at 2 ps or under KLU (a "timestep too small", an operating point) is run again,
+whole, at 1 ps under Sparse (printed; cpu_s counts both).
 
-The start (solve_start; docs/notes/offset-bench-operating-point.md): with the kit's self-heating
-on the deck has no reliable operating point. A DC session with self-heating off (the header's
-HBT library with `selft = 0`, the sample's own mismatch) finds only the starting point, in
-partitions (PARTS); the bench's run with the real header (self-heating on) holds every node there
-by .ic, solves its own operating point, releases them at t = 0 and settles for SETTLE_START before
-pair 0. Every figure comes from that run. After each tap-code step the run waits SETTLE_CODES for
-the summer's thermal transient.
+Circuit, wired as in spice/crestrx_lane.sp: dfe_half e (dfe_sum, its two tap_dac, tap_sel, the
+lat_in1 of D_e and E_e, D_e's latch with its trim_dac and L2), slicer_e E_e, the spare S (slicer_s,
+its two-input lat_in listening to summer e, edge1 = s_even high, edge2 = s_odd low), cm_replica e on
+the cm pins; clk_buf (ib 100 uA) from a 5 GHz clock of +-0.25 V a side behind 50 ohm and 100 nF
+(500 mVppd at its pins, clk_buf's 100 ohm), 40 ps edges (0 to 100 %), its cka into the three first
+latches (D_e and E_e with cka swapped, as the lane), ckb into D_e's L2; D_e's output loads: half o's
+tap_sel a input (sel low, as at spare_pos 0) and mon0; mon (cells/mon.sch) on each simulated
+position's first-latch output (mon0 D_e, mon2 E_e, mon4 S), each mon into one sg13g2_inv_1 (the
+logic's input); ck312 a 312.5 MHz CMOS pulse (vdd, 50 ps edges, behind 100 ohm) through two
+sg13g2_inv_1, its rising edges 100 ps after a rising edge of the 5 GHz clock at the source, placed
+(T3_0) so that one falls at the end of the confirming period below. Tap inputs: static decisions
+(CML-H levels behind 250 ohm) into tap_sel a and tap 2. Summer input: the CTLE's common mode
+vcc - 0.2 V behind 200 ohm a side. Codes and controls: a 0/1 source times {vdd} through 1 kohm.
+Bias: 100 uA each. Half o is not simulated (S's b input and cmo at fixed levels). Positions
+simulated: POS (D_e, E_e and S; all three are searched and ramped at once).
 
-Circuit: half e of the lane's slicer section, wired as in spice/crestrx_lane.sp: dfe_half (dfe_sum,
-its two tap_dac, tap_sel, the lat_in1 of D_e and E_e, the data latch with its trim_dac and L2),
-slicer_e (E_e), the spare S (slicer_s, its two-input lat_in listening to summer e) and cm_replica
-(ib33/ib34), whose cm feeds the lat_in1 and S's lat_in. CRESTRX_OFFSET_ALL=1 adds half o (D_o,
-E_o, replica o) while designing: twice the CPU time. Tap inputs: static decisions (CML-H levels
-behind 250 ohm) into tap_sel a and tap 2. Summer input: the CTLE's common mode vcc - 0.2 V behind
-200 ohm a side. Codes and controls: a 0/1 source times {vdd} through 1 kohm. Bias: 100 uA each.
+The start (solve_start, docs/notes/offset-bench-operating-point.md): a DC session with the kit's
+HBT self-heating off finds the starting point in partitions (PARTS), with the clock source at its
+mid level (clk_buf's inputs balanced; the source is AC-coupled, so its static level is the mid
+level in any case); the bench's run (self-heating on) holds every node there by .ic, solves its own
+operating point and releases them at t = 0. The clock starts at T_EN (a zero crossing of the
+source waveform), cal goes high with it. The thermal nodes settle with about 12 ns after the
+release, so the search (1.35 to 6.15 ns) and pair 0's ramps (to about 13 ns) fall in that time.
+What is left is printed: start_drift_mk, the largest change of a simulated first latch's input-pair
+temperature difference from the search's fourth trial to the end of pair 0's ramps, and
+start_drift_mv = that times 1.8 mV/K (VBE at a fixed current): how far the drift can move an
+input-referred figure between the search and the ramps.
 
-Track mode, not clocked: every latch (L2 too) is held transparent by a static CML-L clock (vcc -
-0.85 / vcc - 1.15 V behind 50 ohm), so a position's decision is the sign of its latch output
-q_p - q_n, and near balance q = gain x (v_in + v_offset - v_trim). This is the offset of the input
-pair, its loads, the lat_in path and the trim current at the real common mode; the hold pair's own
-mismatch (common to cal and operation, trimmed out by the same code) and the latch's memory of a
-clocked decision (hysteresis, self-heating) are not seen here (docs/calibration.md). A clocked run
-of this circuit costs about 40 CPU s a simulated ns (docs/notes/offset-bench-cost.md).
+Decisions: the loop reads a decision as the sign of the latch output DREAD after the source's
+rising crossing (at slow 89 ps after the latch's instant, near the end of its hold); every
+decision it reads is checked against the waveform at that time (decision_mismatch must be 0: the
+run exits non-zero otherwise), and those whose output is still under Q_RESOLVED there are counted
+(unresolved_decisions). A trial (search or sign-sign) is TRIAL_N = 4 clock periods: the code is set
+at a read, the decisions of the instants 0.51 and 0.71 ns later are read (the trim DAC is within
+0.8 mV after 0.3 ns and 0.06 mV after 0.6 ns) and the LAST one counts; a trial whose two
+decisions differ is counted (search_alternating: the code is in the latch's memory band, where
+the decision alternates and the phase of the last one decides the trial, as a single mon sample's
+would).
 
-For each tap-code pair (tap1, tap2), first (0, 0):
-1. cal high on every position (shorted at the replica cm); the logic's sign-sign search on all at
-   once: decision 1 (mon[i] = 1: offset above trim) raises the code by one, 0 lowers it; a position
-   stops at the first code whose decision differs from its first (the flip); from the previous
-   pair's codes (0 at the first pair). The loop's codes are checked against a replay of its own
-   decisions through offset_measure.sign_sign_search. The codes at (0, 0) are the fixed-cm trim.
-2. cal low, each summer's input centred for zero output; readings at the found code, with the
-   input 6 mV higher (the gain), at the code one up (the trim step) and at the fixed-cm code: the
-   residual offset, the trim step and the untrimmed offset follow (benches/offset/offset_measure.py).
+Pair 0 (taps 0/0):
+1. Search (cal high: each position shorted at the replica cm; the clock running): a 6-bit
+   successive approximation on the decisions read in the loop, all positions at once, one trial a
+   bit (offset_measure.sar_search, replayed on the loop's own reads): 1 keeps the bit. The code
+   found is the largest code whose decision was 1 (-32 when none: the rail). CI's search reads the
+   decisions directly for its cost (0.8 ns a trial); it checks mon at the code found (2). The
+   search on mon's samples (one ck312 cycle, 3.2 ns, a trial: CRESTRX_OFFSET_MON_SEARCH=1) is kept
+   as a design option for a longer recorded run. Neither is the logic's search
+   (rtl/crestrx_search.sv: a majority of 2 mon samples a word, 8 words a step, one LSB a step),
+   which is far too long to simulate; both find the same flip when the decision is the sign of
+   (offset - trim).
+2. Confirming period at the code found: CONF_N = 5 periods, the decisions 0.51, 0.71 and 0.91 ns
+   after the code read, the last at ck312's source edge, so that mon captures this code's
+   decision; mon is read MON_READ after that edge (the wave checks that mon's ck312 edge follows
+   the last decision instant within a period and that the read is at least MON_LATE after it and
+   before the next edge, or the run fails). mon_disagree counts the positions whose three
+   decisions agree and whose mon reads otherwise: mon then does not carry the latch's decision to
+   the logic, whose search would not stop at the code this bench trims to, so the trimmed rows
+   would not be what the chip gets. Where the three decisions alternate (the latch's memory
+   band) mon is not checked (mon_in_band counts them).
+3. Operation (cal low, the clock running, the codes found; the summer input centred for zero
+   output from the cal-high reading): the summer input is ramped in steps of RAMP_STEP (about 0.7
+   mV of latch input) a decision (200 ps), first down until every position decides 0, then up
+   until each has decided 1 and then RAMP_OVER more steps, then down until each has decided 0 (the
+   walks make the range as wide as the thresholds need: a ramp starts RAMP_PRE below its expected
+   threshold and has RAMP_MAX steps, by count). Threshold = the mean of the latch input at the
+   first flip on the way up and at the first on the way down, the latch input being the summer's
+   output differential (dse) at the decision instant (the rising zero crossing of cka_p - cka_n
+   at clk_buf's output, from the run's waveform), so the summer's own offset and drift do not
+   enter; residual = -threshold (a decision is 1 when v_in + v_offset - v_trim > 0).
+4. One ramp at the codes found + SHIFT (12 codes; - 12 for all when a code is above 19), all
+   positions at once:
+   the clocked trim step of each position, (thr(s) - thr(c)) / (s - c); the untrimmed offset is
+   thr(c) EXTRAPOLATED to code 0 with that step (offset_measure.extrapolate_untrimmed), not a
+   ramp at code 0. A threshold moved by the latch's memory (band_mv) or by the ramp's step
+   enters the step divided by SHIFT, and the untrimmed figure times c / SHIFT (up to 2.6).
+Each other pair (+31/+31): the taps step with cal high and the codes of pair 0; after TAP_SETTLE
+the logic's own sign-sign step from pair 0's codes on the decisions (offset_measure.sign_sign:
+up on 1, down on 0, until the decision reverses or a rail; SS_MAX trials, by count; a walk not
+reversed is counted, signsign_open, and keeps its last code). Then cal low at pair 0's codes,
+centred twice (the taps move the summer output by about 90 mV and it drifts for several ns
+after the step: its thermal tail; the ramp reads the latch input at each instant, so the drift
+enters only as an uneven step): the fixed-cm ramp; then, only if the sign-sign changed a code, a
+ramp at its codes. The residual at this pair is that ramp's, else the fixed-cm ramp's.
 
-Figures (mV, at the slicer input): untrimmed_mv (worst |offset| without trim), residual_mv (worst
-|offset - trim| after the trim at the replica cm, over positions and pairs: row offset_trimmed),
-fixed_cm_residual_mv (after the trim at the (0, 0) common mode), residual_dither_mv (also at the
-code before the flip, where the logic's search dithers), summer_offset_mv (summer e's output
-differential at zero input and codes 0/0: the dfe_sum pair's own offset, invisible to an auto-zero
-at lat_in), replica_cm_err_mv (worst |replica cm - summer cm| during the searches), start_drift_mv
-(the largest change of a latch output or the summer's output over the last SETTLE_CHECK of the
-settle after the start, output-referred), trim_lsb_mv, search_steps_max, runtime_s (wall). Exits non-zero when ngspice or a measurement fails.
+Figures (mV at the latch input but start_drift_mk and the counts): residual_mv (worst |residual|
+at the found codes over positions and pairs: rows offset_trimmed, offset_trimmed_slow),
+untrimmed_mv (worst |clocked threshold at trim 0| at pair 0, extrapolated from the found codes
+with the measured trim step), fixed_cm_residual_mv (worst |residual| at the other pairs with pair
+0's codes), residual_dither_mv (also at the code above, residual - trim step), summer_offset_mv
+(summer e's output differential at zero input, codes 0/0, mean over the last ns of pair 0's
+search, cal high), replica_cm_err_mv (worst |replica cm - summer cm| at the end of each pair's
+cal-high phase: at pair 1 about 3 ns after the taps' step, its tail included), trim_lsb_mv (the
+clocked trim step, mean over positions), search_at_rail (positions and pairs whose code is -32 or
+31), mon_disagree, mon_in_band, search_alternating, signsign_open, signsign_moved (the largest
+code change of the sign-sign), band_mv (widest |up - down| flip difference of a ramp: the
+latch's memory; up below down where the decisions alternate on the way up), unresolved_decisions, decision_mismatch, start_drift_mk/_mv, cpu_s (ngspice CPU
+seconds, the start's included), runtime_s (wall), sim_ns (the transient's length). A search at a
+rail is a figure (the residual there); a ramp without a flip, a search or sign-sign the replay
+does not reproduce, a mon read out of its window, a mismatch between the loop's and the
+waveform's decisions, or an ngspice error (after the retry) exits non-zero.
 """
+import hashlib
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -67,39 +131,70 @@ sys.path.insert(0, str(ROOT / "benches" / "offset"))
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import offset_measure as measure  # noqa: E402
 import start as lane_start  # noqa: E402  (the lane's start: the HBT library without self-heating)
+import partstart  # noqa: E402  (the partitioned start of the half-e decks)
+from partstart import (flatten, hbt_paths, instance_nets, joined_lines, node_values,  # noqa: E402,F401
+                       read_raw_op, source_nodes, start_ics, subckt_body, take_nodes, top_instances)
 
-# Positions simulated: the data and the error position of half e and the spare S (listening to
-# summer e). All five (both halves) cost about twice the CPU time, over the run's budget;
-# CRESTRX_OFFSET_ALL=1 adds D_o and E_o while designing.
 ALL = ["de", "do", "ee", "eo", "s"]           # position index i = 0..4 (the logic's order)
 HALF = {"de": "e", "do": "o", "ee": "e", "eo": "o", "s": "e"}
-POS = ALL if os.environ.get("CRESTRX_OFFSET_ALL") else ["de", "ee", "s"]
-# Tap-code pairs, (0, 0) first (the fixed-cm trim is taken there): the summer's common mode
-# depends on |tap1| + |tap2| (0, 64, 62 and 31 LSB of tap current here), the differential on
-# their signs. CRESTRX_OFFSET_PAIRS ("t1:t2,...") overrides while designing only.
-PAIRS = [(0, 0), (-32, -32), (31, 31), (-16, 15)]
-if os.environ.get("CRESTRX_OFFSET_PAIRS"):
+POS = ["de", "ee", "s"]                       # simulated: D_e, E_e, the spare S on summer e
+if os.environ.get("CRESTRX_OFFSET_POS"):      # while designing only ("de,ee")
+    POS = [p for p in ALL if p in os.environ["CRESTRX_OFFSET_POS"].split(",")]
+MON = {p: ALL.index(p) for p in ALL}          # mon index = position index
+PAIRS = [(0, 0), (31, 31)]    # pair 0 is searched; every other pair starts from pair 0's codes
+if os.environ.get("CRESTRX_OFFSET_PAIRS"):    # while designing only ("t1:t2,...")
     PAIRS = [tuple(int(x) for x in p.split(":")) for p in os.environ["CRESTRX_OFFSET_PAIRS"].split(",")]
-DELTA = 0.006          # summer input step for each position's gain (V)
-G_NOM = 0.42           # the summers' gain (tt), only to centre their outputs at zero
-SETTLE_START = 60e-9   # after the release of the start's .ic at t = 0, before pair 0: the HBTs'
-#                        thermal nodes settle with about 12 ns (the kit's rth x cth and the
-#                        electrothermal loop; hand run of 0 C sample 2: 1.2 mV at a latch output
-#                        at 0.5 ns, 0.04 mV at 40 ns, 0.003 mV from 70 to 99 ns)
-SETTLE_CHECK = 10e-9   # the drift over the last part of SETTLE_START is printed (start_drift_mv)
-SETTLE_CODES = 60e-9   # after a tap-code step (pairs 1 to 3): the summer's HBTs take a new current
-#                        and settle thermally like the latches (hand runs of 0 C sample 2: with
-#                        1 ns the fixed-cm residuals at -32/-32 read 0.4 to 0.6 mV off and the
-#                        replica cm error 4.07 mV against 2.64 mV settled)
-TMAX = 50e-12          # the transient's largest step: 50 ps gave the figures of 20 ps within
-#                        0.02 mV with these settles (0 C sample 2, half the CPU time); 100 ps did not
-SETTLE_PAIR = 1.0e-9   # after cal high at pair 0 (tap DACs, replica, lat_in) and cal high (tap DACs, replica, lat_in)
-SETTLE_STEP = 0.5e-9   # after a trim step (the trim DAC's cascode nodes: 0.8 mV off after 0.3 ns,
-#                        0.06 mV after 0.6 ns, hand run of 100 C sample 1)
-SETTLE_OP = 1.2e-9     # after cal low (lat_in back on the summer) and the input centred
-SETTLE_FINE = 0.5e-9   # after a small input or trim change in operation
-SEARCH_STEPS = 40
-
+MON_SEARCH = bool(os.environ.get("CRESTRX_OFFSET_MON_SEARCH"))   # the search on mon's samples
+#                        (one ck312 cycle a trial): a design option for a longer recorded run
+G_NOM = 0.42           # the summer's gain (tt), only to centre its output and size the ramp step
+# the transient's largest step and solver: 2 ps and KLU, 17.5 CPU s a simulated ns at slow
+# against 41 at 1 ps under Sparse (a 3 ns cost run, 2026-12-20); a run that fails so is run again,
+# whole, at TMAX_RETRY under Sparse. The two variables are for design runs only.
+TMAX = float(os.environ.get("CRESTRX_OFFSET_TMAX", "2e-12"))
+TMAX_RETRY = 1e-12
+KLU = not os.environ.get("CRESTRX_OFFSET_SPARSE")    # `.option klu` in the run (not in the start)
+T_CK = 200e-12         # the 5 GHz period; the source's rising zero crossings at T_R0 + k T_CK
+T_R0 = 50e-12
+T_EN = 0.25e-9         # the clock starts (a rising zero crossing of the source: no step) with cal
+CAL_SETTLE = 1.0e-9    # from the clock's start and cal high to trial 0's code (trial 0 at the
+#                        start's code 0: at 0.9 ns after the start a decision was still wrong, slow)
+T_312 = 3.2e-9         # ck312's period; its source's rising edges at T3_0 + k T_312
+MON_READ = 1.2e-9      # mon read this long after a ck312 source edge: ck312 through two
+#                        inverters, clock to mon 350 ps slow (docs/calibration.md)
+MON_LATE = 0.6e-9      # a mon read at least this long after mon's ck312 edge (checked in the wave)
+SAR_BITS = 6
+TRIAL_N = 4            # clock periods a search or sign-sign trial: the code set at a read, its
+#                        decisions read 3 and 4 periods later (instants 0.51 / 0.71 ns after the
+#                        code: the trim DAC within 0.8 mV after 0.3 ns, 0.06 mV after 0.6 ns,
+#                        docs/notes/offset-bench-cost.md); the LAST decides
+CONF_N = 5             # the confirming period at the code found: decisions read 3, 4 and 5
+#                        periods after the code, the last at mon's ck312 source edge
+SS_MAX = 4             # sign-sign trials at most (by count); a walk not reversed is counted
+TAP_SETTLE = 0.6e-9    # after the taps' step (cal high), before the sign-sign's first trial
+SHIFT = 12             # the clocked trim step: a ramp at the codes found + SHIFT (- SHIFT above
+#                        31 - SHIFT); 12 codes keep the ramps' 0.7 mV steps to about 0.06 mV a code
+SETTLE_OP = 1.2e-9     # after cal low (lat_in back on the summer), before a second centring
+SETTLE_FINE = 0.5e-9   # after the second centring, and after a trim step before a ramp
+#                        (both measured in track mode: docs/notes/offset-bench-cost.md)
+RAMP_STEP = 0.7e-3     # latch input a decision (V), through G_NOM
+RAMP_PRE = 2.0e-3      # a ramp starts this far below its estimated threshold (V, latch input)
+RAMP_OVER = 1          # steps up after the last position's first 1
+RAMP_MAX = 60          # steps a ramp at most (by count): a ramp without both flips fails
+LSB_EST = 0.63e-3      # the clocked trim step (V a code), only to start the later ramps near
+#                        their thresholds
+DREAD = 100e-12        # the loop reads a decision this long after the source's rising crossing
+Q_RESOLVED = 10e-3     # a decision whose latch output is below this at the read has not resolved
+#                        by the end of its hold (counted: unresolved; at slow the read falls
+#                        89 ps after the instant, 11 ps before the end of the hold)
+VBE_TC = 1.8e-3        # V/K, for start_drift_mv
+COST_NS = float(os.environ.get("CRESTRX_OFFSET_COST_NS", "0"))   # while designing only: a cost run
+# the schedule (by count): the first read after the clock starts, where trial 0's code is set
+TRD0 = T_R0 + DREAD + T_CK * (int((T_EN + CAL_SETTLE - T_R0 - DREAD) / T_CK - 1e-6) + 1)
+if MON_SEARCH:
+    T3_0 = 0.15e-9
+else:
+    # ck312's source edge at the confirming period's last read
+    T3_0 = (TRD0 + (SAR_BITS * TRIAL_N + CONF_N) * T_CK) % T_312
 
 def bits(v, n=6):
     u = v & ((1 << n) - 1)
@@ -115,56 +210,61 @@ def code_src(name, value):
     return out
 
 
+LATCH = {"de": "xhe.xd.xl1", "ee": "xee.xl1", "s": "xsp.xl1"}    # each first latch (input pair xq1/xq2)
+
+
 def netlist_part():
     L = ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
-    # static clock: every latch transparent (ck_p above ck_n at its pins), CML-L, 50 ohm
-    L += ["Vckh ckh0 0 {vcc-0.85}", "Vckl ckl0 0 {vcc-1.15}", "Rckh ckh0 ckh 50", "Rckl ckl0 ckl 50"]
+    # 5 GHz clock: a trapezoid of 40 ps edges from the time (no breakpoints), +-0.25 V a side,
+    # times v(cken) (0: the mid level, 1: running), behind 50 ohm and 100 nF into clk_buf
+    ph = f"(time/{T_CK:g} - floor(time/{T_CK:g}))"
+    trap = f"min(1, max(-1, 2.5*(1 - 4*abs({ph} - 0.5))))"
+    L += ["Vcken cken 0 0",
+          f"Bckp ckp_s 0 V = 0.25*v(cken)*{trap}", f"Bckn ckn_s 0 V = -0.25*v(cken)*{trap}",
+          "Rckp ckp_s ckp_r 50", "Rckn ckn_s ckn_r 50", "Cckp ckp_r ck_p 100n", "Cckn ckn_r ck_n 100n"]
+    # ck312: a CMOS pulse behind 100 ohm through two kit inverters
+    L += [f"Vck3 ck3s 0 pulse(0 {{vdd}} {T3_0 - 25e-12:g} 50p 50p {T_312 / 2 - 50e-12:g} {T_312:g})",
+          "Rck3 ck3s ck3a 100", "xi1 ck3b ck3a vdd vss sg13g2_inv_1", "xi2 ck312 ck3b vdd vss sg13g2_inv_1"]
     L += code_src("t1_", PAIRS[0][0]) + code_src("t2_", PAIRS[0][1])
     for p in ALL:
         L += code_src(f"tr{p}", 0) if p in POS else []
-    L += ["Vb_cal b_cal 0 0", "Eb_cal x_cal 0 b_cal 0 {vdd}"] + [f"Rcal{i} x_cal cal{i} 1k" for i in range(5)]
-    for h in ("e", "o"):
-        L += [f"Vin{h} vin{h} 0 0",
-              f"Bi{h}p i{h}p0 0 V = {{vcc-0.2}} + 0.5*v(vin{h})",
-              f"Bi{h}n i{h}n0 0 V = {{vcc-0.2}} - 0.5*v(vin{h})",
-              f"Ri{h}p i{h}p0 in{h}_p 200", f"Ri{h}n i{h}n0 in{h}_n 200"]
-        for t in ("f", "t2"):
-            L += [f"R{t}{h}p vcc {t}{h}_p 250", f"V{t}{h}n {t}{h}nx 0 {{vcc-0.25}}",
-                  f"R{t}{h}n {t}{h}nx {t}{h}_n 250"]
+    L += ["Vb_cal b_cal 0 0", "Eb_cal x_cal 0 b_cal 0 {vdd}"] + [f"Rcal{i} x_cal cal{i} 1k" for i in (0, 2, 4)]
+    L += ["Vine vine 0 0",
+          "Biep iep0 0 V = {vcc-0.2} + 0.5*v(vine)", "Bien ien0 0 V = {vcc-0.2} - 0.5*v(vine)",
+          "Riep iep0 ine_p 200", "Rien ien0 ine_n 200"]
+    for t in ("f", "t2"):
+        L += [f"R{t}ep vcc {t}e_p 250", f"V{t}en {t}enx 0 {{vcc-0.25}}", f"R{t}en {t}enx {t}e_n 250"]
     L += ["Rsodd 0 sodd 1k", "Rseven vdd seven 1k", "Rselx 0 selx 1k", "Rpdt2 0 pdt2 1k", "Rpd 0 pdl 1k"]
-    for k in [1, 2, 3, 4, 5, 6, 7, 8, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 33, 34, 35, 36]:
+    for k in [1, 3, 5, 7, 8, 11, 12, 15, 17, 18, 19, 21, 23, 24, 33, 34]:
         L.append(f"Iib{k} vdd ib{k} 100u")
     t1 = " ".join(f"t1_{k}" for k in range(6))
     t2 = " ".join(f"t2_{k}" for k in range(6))
-    tr = {p: " ".join(f"tr{p}{k}" for k in range(6)) for p in POS}
     z6 = " ".join(["vss"] * 6)
-    odd = "do" in POS
+    tr = {p: (" ".join(f"tr{p}{k}" for k in range(6)) if p in POS else z6) for p in ALL}
     L += [
-        # the two halves as in spice/crestrx_lane.sp; tap inputs static; every clock transparent
-        f"xhe ine_p ine_n t2e_p t2e_n se_p se_n fe_p fe_n qs_p qs_n selx",
-        f"+ ckh ckl ckh ckl qde_p qde_n q2de_p q2de_n cme cal0 cal2 lee_p lee_n",
+        "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf",
+        # half e as in spice/crestrx_lane.sp: D_e samples on the rising edge (cka swapped)
+        "xhe ine_p ine_n t2e_p t2e_n se_p se_n fe_p fe_n qs_p qs_n selx",
+        f"+ cka_n cka_p ckb_p ckb_n qde_p qde_n q2de_p q2de_n cme cal0 cal2 lee_p lee_n",
         f"+ {t1} {t2} pdt2 {tr['de']} pdl ib1 ib3 ib5 ib7 ib11 ib12 ib19 vcc vdd vss dfe_half",
-        f"xee lee_p lee_n ckh ckl qee_p qee_n {tr['ee']} {z6} pdl ib15 ib21 vcc vdd vss slicer_e",
-        # S: edge high (an even position) = transparent while ck_p < ck_n at its pins; its L2's
-        # edge is high too, so that it is transparent as well (held, it would be bistable)
-        f"xsp se_p se_n so_p so_n cme sodd cal4 ckl ckh seven seven qs_p qs_n q2s_p q2s_n",
+        f"xee lee_p lee_n cka_n cka_p qee_p qee_n {tr['ee']} {z6} pdl ib15 ib21 vcc vdd vss slicer_e",
+        "xsp se_p se_n so_p so_n cme sodd cal4 cka_p cka_n seven sodd qs_p qs_n q2s_p q2s_n",
         f"+ {tr['s']} {z6} pdl ib17 ib18 ib23 vcc vdd vss slicer_s",
-        f"xre {t1} {t2} pdt2 cme ib33 ib34 vcc vdd vss cm_replica"]
-    if odd:
-        L += [f"xho ino_p ino_n t2o_p t2o_n so_p so_n fo_p fo_n qs_p qs_n selx",
-              f"+ ckh ckl ckh ckl qdo_p qdo_n q2do_p q2do_n cmo cal1 cal3 leo_p leo_n",
-              f"+ {t1} {t2} pdt2 {tr['do']} pdl ib2 ib4 ib6 ib8 ib13 ib14 ib20 vcc vdd vss dfe_half",
-              f"xeo leo_p leo_n ckh ckl qeo_p qeo_n {tr['eo']} {z6} pdl ib16 ib22 vcc vdd vss slicer_e",
-              f"xro {t1} {t2} pdt2 cmo ib35 ib36 vcc vdd vss cm_replica"]
-    else:
-        # S's lat_in b input (summer o) and the o half's cm: the o summer's output level, fixed
-        L += ["Rsop vcc so_p 1k", "Rson vcc so_n 1k", "Rcmo vcc cmo 1k"]
+        f"xre {t1} {t2} pdt2 cme ib33 ib34 vcc vdd vss cm_replica",
+        # D_e's next stages in the lane: half o's tap_sel a input (sel low) and mon0
+        "xlts qde_p qde_n qs_p qs_n selx t1o_p t1o_n ib8 vcc vdd vss tap_sel"]
+    qn = {"de": "qde", "ee": "qee", "s": "qs"}
+    for p in POS:
+        i = MON[p]
+        L += [f"xmon{i} {qn[p]}_p {qn[p]}_n ck312 mon{i} vcc vdd vss mon",
+              f"xml{i} ml{i} mon{i} vdd vss sg13g2_inv_1"]
+    # S's lat_in b input (summer o) and the o half's cm: the o summer's output level, fixed
+    L += ["Rsop vcc so_p 1k", "Rson vcc so_n 1k", "Rcmo vcc cmo 1k"]
     # the differences the control loop reads (bench-side probes, no load on the circuit)
-    L += ["Bdse dse 0 V = v(se_p)-v(se_n)", "Bdso dso 0 V = v(so_p)-v(so_n)"]
-    L += [f"Bd{p} d{p} 0 V = v(q{p}_p)-v(q{p}_n)" for p in POS]
-    if not odd:
-        L += ["Rinop ino_p 0 1meg", "Rinon ino_n 0 1meg"]
-    L += ["Bcme dcme 0 V = v(cme)-0.5*(v(se_p)+v(se_n))", "Bcmo dcmo 0 V = v(cmo)-0.5*(v(so_p)+v(so_n))"]
+    L += ["Bdse dse 0 V = v(se_p)-v(se_n)", "Bdck dck 0 V = v(cka_p)-v(cka_n)"]
+    L += [f"Bd{p} d{p} 0 V = v({qn[p]}_p)-v({qn[p]}_n)" for p in POS]
+    L += [f"Bdt{p} dt{p} 0 V = v({LATCH[p]}.xq1.t)-v({LATCH[p]}.xq2.t)" for p in POS]
+    L += ["Bcme dcme 0 V = v(cme)-0.5*(v(se_p)+v(se_n))"]
     return L
 
 
@@ -176,100 +276,231 @@ def set_code_lines(src, vec):
     return out
 
 
-def pause(dt):
-    return [f"let tnow = tnow + {dt:g}", "delete all", "stop when time > $&tnow", "resume",
+def until(expr):
+    """Pause the transient at the first point after the time `expr` (a control expression)."""
+    return [f"let tnow = {expr}", "delete all", "stop when time > $&tnow", "resume",
             "let nl = length(time) - 1"]
 
 
-PROBES = ["dse", "dso"] + [f"d{p}" for p in POS] + ["dcme", "dcmo"]
-NREC = 2 + len(PROBES)
+def next_312():
+    """The next mon read time (MON_READ after a ck312 source edge) after tnow."""
+    off = T3_0 + MON_READ
+    return [f"let kk = floor((tnow - {off:g})/{T_312:g}) + 1", f"let tsar = {off:g} + kk*{T_312:g}"]
 
 
-def read(tag, j):
-    """Echo the probes at the last point: TAG j dse dso d_de d_do d_ee d_eo d_s dcme dcmo."""
-    return [f"let r{x} = v({x})[nl]" for x in PROBES] + [
-        f'echo "{tag} {j} ' + " ".join(f"$&r{x}" for x in PROBES) + '"']
+def next_rise():
+    """The next decision read (DREAD after a source rising crossing) after tnow."""
+    off = T_R0 + DREAD
+    return [f"let kk = floor((tnow - {off:g})/{T_CK:g}) + 1", f"let trd = {off:g} + kk*{T_CK:g}"]
 
 
-def control_part():
-    C = [".control", "set num_threads=1", "option numdgt=8"]
-    vecs = ["uu", "bb", "tnow", "nl", "step", "ndone", "nxt", "t1", "t2", "vx", "vxe", "vxo"] + [f"r{x}" for x in PROBES]
+def decisions_lines(n, names):
+    """Wait n clock periods from the read time trd, reading each position's decision into
+    NAME{p} at the last len(names) reads (the last name at the n-th)."""
+    C = []
+    first = n - len(names) + 1
+    C += [f"let trd = trd + {first * T_CK:g}"] + until("trd")
+    for k, nm in enumerate(names):
+        if k:
+            C += [f"let trd = trd + {T_CK:g}"] + until("trd")
+        C += [f"let {nm}{p} = v(d{p})[nl] gt 0" for p in POS]
+    return C
+
+
+def search_lines(j, vdd):
+    """The 6-bit successive approximation of pair j for every position at once, on the
+    decisions read in the loop (TRIAL_N periods a trial, the last decision counts) or, with
+    MON_SEARCH, on mon's samples (one ck312 cycle a trial); then the confirming period at the
+    code found, whose last read is at mon's ck312 source edge."""
+    C = [f"let u{p} = 0" for p in POS]
+    if MON_SEARCH:
+        C += [f"let tnow = {T_EN:g}"] + next_312()
+    else:
+        C += [f"let trd = {TRD0:g}"]
+    for k, b in enumerate(range(SAR_BITS - 1, -1, -1)):
+        for p in POS:
+            C += [f"let x{p} = u{p} + {1 << b} - 32"] + set_code_lines(f"tr{p}", f"x{p}")
+        if MON_SEARCH:
+            C += [f"let tsar = tsar + {T_312:g}"] + until("tsar")
+            C += [f"let m{p} = v(mon{MON[p]})[nl] gt {vdd / 2:g}" for p in POS]
+            C += [f"let a{p} = m{p}" for p in POS]
+        else:
+            C += decisions_lines(TRIAL_N, ["a", "m"])
+        C += [x for p in POS for x in (f"if m{p} gt 0", f"  let u{p} = u{p} + {1 << b}", "end")]
+        C.append(f'echo "TRL {j} {k} $&tnow ' + " ".join(f"$&x{p} $&a{p} $&m{p}" for p in POS) + '"')
+    C += [f"let c{p} = u{p} - 32" for p in POS]
+    if MON_SEARCH:
+        # the confirming period ends at the next ck312 source edge
+        C += [f"let trd = tsar + {T_312 - MON_READ - CONF_N * T_CK:g}"] + until("trd")
+    C += [x for p in POS for x in set_code_lines(f"tr{p}", f"c{p}")]
+    C += decisions_lines(CONF_N, ["a", "b", "m"])
+    C.append(f'echo "CNF {j} $&tnow ' + " ".join(f"$&c{p} $&a{p} $&b{p} $&m{p}" for p in POS) + '"')
+    return C
+
+
+def signsign_lines(j):
+    """The logic's sign-sign step of pair j from pair 0's codes c{p}, on the decisions read in
+    the loop (TRIAL_N periods a trial, the last counts; up on 1, down on 0, until the decision
+    reverses or a rail stops it; SS_MAX trials at most): the final code g{p} (the largest that
+    read 1 on the boundary; the last tried when not reversed)."""
+    C = [f"let x{p} = c{p}" for p in POS] + [f"let dr{p} = 0" for p in POS]
+    C += [f"let ok{p} = 0" for p in POS] + [f"let g{p} = c{p}" for p in POS]
+    C += until(f"tnow + {TAP_SETTLE:g}") + next_rise() + ["let n = 0", f"while n < {SS_MAX}"]
+    body = [x for p in POS for x in set_code_lines(f"tr{p}", f"x{p}")]
+    body += decisions_lines(TRIAL_N, ["a", "m"])
+    body.append(f'echo "SSG {j} $&n $&tnow ' + " ".join(f"$&x{p} $&a{p} $&m{p}" for p in POS) + '"')
     for p in POS:
-        vecs += [f"c{p}", f"s0{p}", f"dn{p}", f"k{p}", f"f{p}", f"z{p}", f"w{p}"]
-    C += [f"let {v} = 0" for v in vecs]
-    C.append("save v(dse) v(dso) " + " ".join(f"v(d{p})" for p in POS) + " v(dcme) v(dcmo)")
-    # the start's .ic are released at t = 0: the state of pair 0 (codes 0, cal low) settles,
-    # thermal nodes too, and is read twice at its end (the drift that is left)
-    C += [f"let tnow = {SETTLE_START - SETTLE_CHECK:g}", "stop when time > $&tnow",
-          f"tran 5p 10u 0 {TMAX * 1e12:g}p", "let nl = length(time) - 1"]
-    C += read("ST0", 0) + pause(SETTLE_CHECK) + read("ST1", 0)
-    for j, (a, b) in enumerate(PAIRS):
+        body += [f"if ok{p} eq 0",
+                 f"  let st = 2*m{p} - 1",
+                 f"  let rv = 0",
+                 f"  if dr{p} ne 0", f"    if st ne dr{p}", "      let rv = 1", "    end", "  end",
+                 "  if rv gt 0",
+                 f"    let ok{p} = 1",
+                 f"    if dr{p} gt 0", f"      let x{p} = x{p} - 1", "    end",
+                 f"    let g{p} = x{p}",
+                 "  else",
+                 f"    let dr{p} = st",
+                 f"    let nx = x{p} + st",
+                 "    let rl = 0",
+                 "    if nx gt 31", "      let rl = 1", "    end",
+                 "    if nx lt -32", "      let rl = 1", "    end",
+                 "    if rl gt 0",
+                 f"      let ok{p} = 1", f"      let g{p} = x{p}",
+                 "    else",
+                 f"      let x{p} = nx", f"      let g{p} = nx - st",
+                 "    end",
+                 "  end",
+                 "end"]
+    alldone = " + ".join(f"ok{p}" for p in POS)
+    body += ["let n = n + 1", f"if ({alldone}) eq {len(POS)}", "  break", "end"]
+    C += ["  " + x for x in body] + ["end"]
+    C.append(f'echo "SSE {j} $&tnow ' + " ".join(f"$&g{p} $&ok{p}" for p in POS) + '"')
+    return C
+
+
+def ramp_lines(j, tag, start, pos=None):
+    """One ramp of the summer input (see the docstring) from the latch input `start` (control
+    expression, V) relative to the centred input vxe, for the positions `pos` (all by default);
+    each step echoes 'RMP j tag n phase time vin decisions' (every position's); the loop's flips
+    (in vin) are kept in vu{p} / vd{p}."""
+    step = RAMP_STEP / G_NOM
+    pos = POS if pos is None else pos
+    C = [f"let vr = vxe + ({start})/{G_NOM:g}", "alter vine dc = $&vr"] + next_rise()
+    C += ["let ph = 0", "let n = 0", "let over = 0", "let done = 0"]
+    C += [f"let up{p} = 0" for p in pos] + [f"let dn{p} = 0" for p in pos]
+    C += [f"while n < {RAMP_MAX}"] + ["  " + x for x in until("trd")]
+    C += [f"  let k{p} = v(d{p})[nl] gt 0" for p in POS]
+    C.append(f'  echo "RMP {j} {tag} $&n $&ph $&tnow $&vr ' + " ".join(f"$&k{p}" for p in POS) + '"')
+    anyone = " + ".join(f"k{p}" for p in pos)
+    allup = " + ".join(f"up{p}" for p in pos)
+    alldn = " + ".join(f"dn{p}" for p in pos)
+    body = ["if ph eq 1"]
+    for p in pos:
+        body += [f"  if up{p} eq 0", f"    if k{p} gt 0", f"      let up{p} = 1", f"      let vu{p} = vr",
+                 "    end", "  end"]
+    body += [f"  if ({allup}) eq {len(pos)}", "    let over = over + 1", "  end", "end",
+             "if ph eq 2"]
+    for p in pos:
+        body += [f"  if dn{p} eq 0", f"    if k{p} eq 0", f"      let dn{p} = 1", f"      let vd{p} = vr",
+                 "    end", "  end"]
+    body += [f"  if ({alldn}) eq {len(pos)}", "    let done = 1", "  end", "end",
+             "if done gt 0", "  break", "end",
+             # the phase of the next step: 0 -> 1 once every position decides 0; 1 -> 2 RAMP_OVER
+             # steps after every position has decided 1
+             "let nph = ph",
+             "if ph eq 0",
+             f"  if ({anyone}) eq 0",
+             "    let nph = 1",
+             "  end",
+             "end",
+             "if ph eq 1",
+             f"  if over gt {RAMP_OVER}",
+             "    let nph = 2",
+             "  end",
+             "end",
+             "let ph = nph",
+             "if ph eq 1", f"  let vr = vr + {step:g}", "else", f"  let vr = vr - {step:g}", "end",
+             "alter vine dc = $&vr", f"let trd = trd + {T_CK:g}", "let n = n + 1"]
+    C += ["  " + x for x in body] + ["end"]
+    C.append(f'echo "RME {j} {tag} $&tnow $&done $&n"')
+    C += [f"let th{p} = 0.5*(vu{p} + vd{p}) - vxe" for p in pos]      # vin units, for the next start
+    return C
+
+
+def min_start(expr_of):
+    """Control lines: let st = min over POS of expr_of(p) (a control expression, V)."""
+    C = [f"let st = {expr_of(POS[0])}"]
+    for p in POS[1:]:
+        C += [f"let sx = {expr_of(p)}", "if sx lt st", "  let st = sx", "end"]
+    return C
+
+
+def control_part(vdd):
+    C = [".control", "set num_threads=1", "option numdgt=8"]
+    vecs = ["uu", "bb", "tnow", "nl", "kk", "tsar", "trd", "vr", "ph", "n", "over", "done", "st", "sx",
+            "vxe", "vx0", "rcs", "rcm", "t1", "t2", "nph", "nx", "rl", "rv", "chg", "sh"]
+    for p in POS:
+        vecs += [f"{x}{p}" for x in ("u", "x", "m", "a", "b", "c", "s", "g", "h", "dr", "ok", "k", "up",
+                                     "dn", "vu", "vd", "th")]
+    C += [f"let {v} = 0" for v in dict.fromkeys(vecs)]
+    C.append("save v(dse) v(dck) v(dcme) v(ck312) "
+             + " ".join(f"v(d{p}) v(dt{p}) v(mon{MON[p]})" for p in POS))
+    C += [f"let tnow = {T_EN:g}", "stop when time > $&tnow", f"tran {TMAX:g} 10u 0 {TMAX:g}",
+          "let nl = length(time) - 1", "alter vcken dc = 1", "alter vb_cal dc = 1"]
+    if COST_NS:
+        C += ['echo "COST start"', "rusage cputime"]
+        for k in range(1, int(COST_NS) + 1):
+            C += until(f"{T_EN + k * 1e-9:g}") + ['echo "COST $&tnow"', "rusage cputime"]
+        C += ['echo "END"', ".endc", ".end"]
+        return C
+    # ---- pair 0: the search (cal high), mon's check, then the ramps (cal low) ----
+    C.append(f"* ---- pair 0: tap1 {PAIRS[0][0]}, tap2 {PAIRS[0][1]}: the search ----")
+    C += search_lines(0, vdd)
+    C += ["let rcs = v(dse)[nl]", "let rcm = v(dcme)[nl]", 'echo "CAL 0 $&tnow $&rcs $&rcm"']
+    C += [f"let vxe = -rcs/{G_NOM:g}", "let vx0 = vxe", "alter vine dc = $&vxe", "alter vb_cal dc = 0"]
+    C += until(f"tnow + {SETTLE_OP:g}")
+    C += [f"let m{p} = v(mon{MON[p]})[nl] gt {vdd / 2:g}" for p in POS]
+    C.append('echo "MON 0 $&tnow ' + " ".join(f"$&m{p}" for p in POS) + '"')
+    C += ramp_lines(0, "found", f"-{RAMP_PRE:g}")
+    C += [f"let h{p} = th{p}" for p in POS]
+    # the ramp at the codes found + SHIFT, one direction for all (one narrow ramp): - SHIFT when
+    # a code is above 31 - SHIFT; a code the common shift would take past a rail shifts the other way
+    C += ["let sh = " + str(SHIFT)] + [x for p in POS for x in (f"if c{p} gt {31 - SHIFT}", f"  let sh = -{SHIFT}", "end")]
+    for p in POS:
+        C += [f"let s{p} = c{p} + sh", f"if s{p} gt 31", f"  let s{p} = c{p} - {SHIFT}", "end",
+              f"if s{p} lt -32", f"  let s{p} = c{p} + {SHIFT}", "end"]
+        C += set_code_lines(f"tr{p}", f"s{p}")
+    C += until(f"tnow + {SETTLE_FINE:g}")
+    C += min_start(lambda p: f"h{p}*{G_NOM:g} + (s{p} - c{p})*{LSB_EST:g} - {RAMP_PRE:g}")
+    C += ramp_lines(0, "shift", "st")
+    # ---- the other pairs: the taps' step, the sign-sign (cal high), the ramps (cal low) ----
+    for j, (a, b) in enumerate(PAIRS[1:], start=1):
         C.append(f"* ---- pair {j}: tap1 {a}, tap2 {b} ----")
-        C += [f"let t1 = {a}", f"let t2 = {b}"]
-        C += set_code_lines("t1_", "t1") + set_code_lines("t2_", "t2")
-        C += ["alter vb_cal dc = 1", "alter vine dc = 0", "alter vino dc = 0"]
-        # pair 0 follows the start's settle; every other pair follows a tap-code step, whose
-        # thermal transient in the summer must settle too (SETTLE_CODES)
-        C += pause(SETTLE_PAIR if j == 0 else SETTLE_CODES)
-        # ---- the logic's trim search on all five at once, at the replica cm ----
-        C += [f"let dn{p} = 0" for p in POS]
-        C += ["let step = 0", f"while step < {SEARCH_STEPS}"]
-        for p in POS:
-            C += ["  " + x for x in set_code_lines(f"tr{p}", f"c{p}")]
-        C += ["  " + x for x in pause(SETTLE_STEP)]
-        C += [f"  let z{p} = v(d{p})[nl]" for p in POS]
-        C.append(f'  echo "SRCH {j} $&step ' + " ".join(f"$&c{p} $&z{p}" for p in POS) + '"')
-        for p in POS:
-            C += [f"  if dn{p} eq 0",
-                  f"    let k{p} = z{p} gt 0",
-                  "    if step eq 0",
-                  f"      let s0{p} = k{p}",
-                  "    else",
-                  f"      if k{p} ne s0{p}",
-                  f"        let dn{p} = 1",
-                  "      end",
-                  "    end",
-                  f"    if dn{p} eq 0",
-                  f"      let nxt = c{p} + 2*s0{p} - 1",
-                  "      if nxt lt -32",
-                  f"        let dn{p} = 1",
-                  "      else",
-                  "        if nxt gt 31",
-                  f"          let dn{p} = 1",
-                  "        else",
-                  f"          let c{p} = nxt",
-                  "        end",
-                  "      end",
-                  "    end",
-                  "  end"]
-        C += ["  let ndone = " + " + ".join(f"dn{p}" for p in POS),
-              "  let step = step + 1",
-              "  if ndone eq %d" % len(POS), "    break", "  end", "end"]
-        C += read("CAL", j)
-        C.append(f'echo "TRIM {j} {a} {b} $&step $&ndone ' + " ".join(f"$&c{p}" for p in POS) + '"')
-        if j == 0:
-            C += [f"let f{p} = c{p}" for p in POS]
-        # ---- operation (cal low): the slicers on their summer, the trims just found; each
-        # summer's input centred so that its output is near zero (twice: gain not known) ----
-        C += ["let vxe = -rdse/%g" % G_NOM, "let vxo = -rdso/%g" % G_NOM,
-              "alter vine dc = $&vxe", "alter vino dc = $&vxo", "alter vb_cal dc = 0"]
-        C += pause(SETTLE_OP) + [f"let r{x} = v({x})[nl]" for x in ("dse", "dso")]
-        C += ["let vxe = vxe - rdse/%g" % G_NOM, "let vxo = vxo - rdso/%g" % G_NOM,
-              "alter vine dc = $&vxe", "alter vino dc = $&vxo"]
-        C += pause(SETTLE_FINE) + read("OPR", j)
-        C += [f"let vx = vxe + {DELTA}", "alter vine dc = $&vx", f"let vx = vxo + {DELTA}", "alter vino dc = $&vx"]
-        C += pause(SETTLE_FINE) + read("OPD", j)
-        C += ["alter vine dc = $&vxe", "alter vino dc = $&vxo"]
-        for p in POS:
-            C += [f"let w{p} = c{p} + 1", f"if w{p} gt 31", f"  let w{p} = c{p} - 1", "end"]
-            C += set_code_lines(f"tr{p}", f"w{p}")
-        C += pause(SETTLE_FINE) + read("OPL", j)
-        C.append('echo "LSBC ' + f"{j} " + " ".join(f"$&w{p}" for p in POS) + '"')
-        if j > 0:
-            for p in POS:
-                C += set_code_lines(f"tr{p}", f"f{p}")
-            C += pause(SETTLE_FINE) + read("OPF", j)
-    C += ['echo "END"', ".endc", ".end"]
+        C += [f"let t1 = {a}", f"let t2 = {b}"] + set_code_lines("t1_", "t1") + set_code_lines("t2_", "t2")
+        C += [x for p in POS for x in set_code_lines(f"tr{p}", f"c{p}")]
+        C += ["alter vine dc = $&vx0", "alter vb_cal dc = 1"]
+        C += signsign_lines(j)
+        C += ["let rcs = v(dse)[nl]", "let rcm = v(dcme)[nl]", f'echo "CAL {j} $&tnow $&rcs $&rcm"']
+        # the fixed-cm ramp at pair 0's codes (centred twice: the gain is not known)
+        C += [x for p in POS for x in set_code_lines(f"tr{p}", f"c{p}")]
+        C += [f"let vxe = vx0 - rcs/{G_NOM:g}", "alter vine dc = $&vxe", "alter vb_cal dc = 0"]
+        C += until(f"tnow + {SETTLE_OP:g}")
+        C += [f"let vxe = vxe - v(dse)[nl]/{G_NOM:g}", "alter vine dc = $&vxe"]
+        C += until(f"tnow + {SETTLE_FINE:g}")
+        C += min_start(lambda p: f"h{p}*{G_NOM:g} - {RAMP_PRE:g}")
+        C += ramp_lines(j, "fixed", "st")
+        # the ramp at the sign-sign's codes, where any changed
+        C += ["let chg = 0"] + [x for p in POS for x in (f"if g{p} ne c{p}", "  let chg = chg + 1", "end")]
+        C += ["if chg gt 0"]
+        C += ["  " + x for p in POS for x in set_code_lines(f"tr{p}", f"g{p}")]
+        C += ["  " + x for x in until(f"tnow + {SETTLE_FINE:g}")]
+        C += ["  " + x for x in min_start(lambda p: f"th{p}*{G_NOM:g} + (g{p} - c{p})*{LSB_EST:g} - {RAMP_PRE:g}")]
+        C += ["  " + x for x in ramp_lines(j, "found", "st")]
+        C += ["end"]
+    C += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+          "wrdata {RUN}/wave.txt v(dck) v(dse) v(dcme) v(ck312) "
+          + " ".join(f"v(d{p}) v(dt{p}) v(mon{MON[p]})" for p in POS),
+          'echo "END"', ".endc", ".end"]
     return C
 
 
@@ -288,12 +519,14 @@ def deck_head(title, header, netlist):
 def write_deck(run, header, netlist, ics=()):
     """The bench's deck: the corner's real header (self-heating on), every node held at the
     start's solution by `ics` (.ic lines) while the transient solves its operating point."""
-    lines = deck_head("offset bench: slicer offsets before and after the trim at the replica common mode",
-                      header, netlist)
+    lines = deck_head("offset bench: clocked slicer offsets before and after the trim at the replica "
+                      "common mode", header, netlist)
+    lines += [".option klu"] if KLU else []
     lines += netlist_part()
     lines += ["* the start's solution (self-heating off, start_deck), held for the operating point only"]
     lines += list(ics)
-    lines += [x.replace("{RUN}", str(run)) for x in control_part()]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    lines += [x.replace("{RUN}", str(run)) for x in control_part(vdd)]
     (run / "offset.sp").write_text("\n".join(lines) + "\n")
 
 
@@ -314,7 +547,8 @@ def write_deck(run, header, netlist, ics=()):
 # three samples of ten; their pieces have.
 FLATTEN = (("xhe", "dfe_half"), ("xho", "dfe_half"), ("xhe.xd", "slicer_d"), ("xho.xd", "slicer_d"),
            ("xsp", "slicer_s"))
-PARTS = (("replica", ("xre", "xro")),
+PARTS = (("clock", ("xckb",)),
+         ("replica", ("xre", "xro")),
          ("summer", ("xhe.xsum", "xhe.xt1", "xhe.xt2", "xhe.xts",
                      "xho.xsum", "xho.xt1", "xho.xt2", "xho.xts")),
          ("lat_in", ("xhe.xswd", "xhe.xswe", "xho.xswd", "xho.xswe")),
@@ -323,446 +557,415 @@ PARTS = (("replica", ("xre", "xro")),
          ("error", ("xee", "xeo")),
          ("spare_in", ("xsp.xsw",)),
          ("spare", ("xsp.xl1", "xsp.xtrim")),
-         ("spare_l2", ("xsp.xl2",)))
+         ("spare_l2", ("xsp.xl2",)),
+         ("load", ("xlts",)),
+         ("ck312", ("xi1", "xi2")),
+         ("mon", tuple(f"{x}{i}" for i in range(5) for x in ("xmon", "xml"))))
 # feedback from a later partition: net -> (the partition that drives it, guess below vcc): the
 # spare's outputs into tap_sel's fbs input (the off input: sel is low)
 GUESS_BELOW_VCC = {"qs_p": ("spare", 0.12), "qs_n": ("spare", 0.12)}
 PROBES_B = ("bd", "bcm")                            # the control loop's probes: not in the start
 
 
-def joined_lines(lines):
-    """Netlist lines with their `+` continuations joined."""
-    out = []
-    for line in lines:
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
+# The start's machinery is benches/offset/partstart.py (shared with benches/offset/az_sweep.py);
+# here only this bench's plan, and the names its tests use.
+START_TITLE = "offset bench start: operating point with self-heating off"
+SUBCKT_TEXTS = ("dfe_half.sp", "slicers.sp")
 
 
-def top_instances(lines):
-    """{instance: subckt} of the deck's own X lines (netlist_part)."""
-    out = {}
-    for line in joined_lines(lines):
-        tok = line.split()
-        if tok and tok[0][0] in "xX":
-            out[tok[0].lower()] = [t for t in tok[1:] if "=" not in t][-1].lower()
-    return out
-
-
-def instance_nets(lines):
-    """{instance: set of its nets} of the deck's own X lines."""
-    out = {}
-    for line in joined_lines(lines):
-        tok = line.split()
-        if tok and tok[0][0] in "xX":
-            out[tok[0].lower()] = set(t.lower() for t in [t for t in tok[1:] if "=" not in t][:-1])
-    return out
-
-
-def source_nodes(lines):
-    """Nodes that a bench source (V, E or B) drives directly, the supplies among them."""
-    out = set()
-    for line in joined_lines(lines):
-        tok = line.split()
-        if tok and tok[0][0] in "vVeEbB":
-            out.add(tok[1].lower())
-    return out
+def start_plan():
+    texts = "\n".join((ROOT / "spice" / f).read_text() for f in SUBCKT_TEXTS)
+    return partstart.Plan(netlist_part(), FLATTEN, texts, PARTS, GUESS_BELOW_VCC, PROBES_B,
+                          deck_head, START_TITLE)
 
 
 def bench_nets(lines):
-    """Nets of the bench's own elements (sources, resistors, current sources), its probes left
-    out: the start drives none of them from a partition; each partition has them all."""
-    out = set()
-    for line in joined_lines(lines):
-        tok = line.split()
-        if not tok or tok[0][0] in "xX*." or tok[0].lower().startswith(PROBES_B):
-            continue
-        out |= set(t.lower() for t in tok[1:3])
-        if tok[0][0] in "eE":
-            out |= set(t.lower() for t in tok[3:5])
-    return out
+    return partstart.bench_nets(lines, PROBES_B)
 
 
 def partition_plan(lines, parts=PARTS):
-    """[(name, instances, {input net: source of its value})]: an input is a net of the
-    partition's instances that an earlier partition's instances own (its value from there) or a
-    feedback in GUESS_BELOW_VCC (its value a guess); the bench's own nets are never inputs.
-    Every instance must be in exactly one partition."""
-    nets = instance_nets(lines)
-    bench = bench_nets(lines)
-    placed = [i for _, pre in parts for i in pre if i in nets]
-    if sorted(placed) != sorted(nets) or len(set(placed)) != len(placed):
-        raise lane_start.StartError(f"start: instances {sorted(nets)} not each in one partition")
-    owned, plan = {}, []
-    for name, pre in parts:
-        mine = [i for i in pre if i in nets]
-        if not mine:
-            continue
-        my = set().union(*(nets[i] for i in mine)) - bench
-        inputs = {n: owned[n] for n in sorted(my) if n in owned}
-        inputs.update({n: "guess" for n in sorted(my)
-                       if n not in owned and n in GUESS_BELOW_VCC and GUESS_BELOW_VCC[n][0] != name})
-        for n in my - set(inputs):
-            owned.setdefault(n, name)
-        plan.append((name, mine, inputs))
-    return plan
-
-
-def subckt_body(text, name):
-    """(ports, X lines) of subckt `name` in a SPICE text; only subcircuit instances are
-    expected in it (a hand-written level)."""
-    ports, body, cur = None, [], False
-    for line in joined_lines(text.splitlines()):
-        tok = line.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        if tok[0].lower() == ".subckt" and tok[1].lower() == name:
-            ports, cur = [t.lower() for t in tok[2:]], True
-        elif cur and tok[0].lower().startswith(".ends"):
-            break
-        elif cur:
-            if tok[0][0] not in "xX":
-                raise lane_start.StartError(f"subckt {name}: {tok[0]} is not a subcircuit instance")
-            body.append(line)
-    if ports is None or not body:
-        raise lane_start.StartError(f"subckt {name} not found")
-    return ports, body
-
-
-def flatten(lines, inst, ports, body):
-    """The X line of `inst` replaced by its subckt's body: each instance named inst.NAME, each
-    port by the net connected to it, each internal net inst.NET (ngspice's own names)."""
-    out, done = [], False
-    for line in joined_lines(lines):
-        tok = line.split()
-        if not (tok and tok[0].lower() == inst):
-            out.append(line)
-            continue
-        conn = [t.lower() for t in tok[1:] if "=" not in t][:-1]
-        if len(conn) != len(ports):
-            raise lane_start.StartError(f"{inst}: {len(conn)} nets for {len(ports)} ports")
-        net = dict(zip(ports, conn))
-        for b in body:
-            bt = b.split()
-            names = [t for t in bt[1:] if "=" not in t]
-            params = [t for t in bt[1:] if "=" in t]
-            mapped = [net.get(n.lower(), f"{inst}.{n.lower()}") for n in names[:-1]]
-            out.append(" ".join([f"{inst}.{bt[0].lower()}"] + mapped + [names[-1]] + params))
-        done = True
-    if not done:
-        raise lane_start.StartError(f"no instance {inst} to flatten")
-    return out
+    return partstart.partition_plan(lines, parts, GUESS_BELOW_VCC, PROBES_B)
 
 
 def flat_part(lines=None):
-    """The bench's circuit with the FLATTEN instances flattened (the start's partitions)."""
-    lines = netlist_part() if lines is None else lines
-    texts = (ROOT / "spice" / "dfe_half.sp").read_text() + "\n" + (ROOT / "spice" / "slicers.sp").read_text()
-    present = top_instances(lines)
-    for inst, cell in FLATTEN:
-        if inst.split(".")[0] not in present:
-            continue
-        ports, body = subckt_body(texts, cell)
-        lines = flatten(lines, inst, ports, body)
-    return lines
+    plan = start_plan()
+    return partstart.flat_part(plan.lines if lines is None else lines, FLATTEN, plan.texts)
 
 
 def partition_lines(lines, keep, drive):
-    """The bench's circuit with only the instances in keep, without the probes, and a source
-    behind 100 ohm at the given value on each driven net."""
-    out = []
-    for line in joined_lines(lines):
-        tok = line.split()
-        if tok and tok[0][0] in "xX" and tok[0].lower() not in keep:
-            continue
-        if tok and tok[0].lower().startswith(PROBES_B):
-            continue
-        out.append(line)
-    for n, v in sorted(drive.items()):
-        out += [f"vstart_{n} {n}_start 0 {v:.9g}", f"rstart_{n} {n}_start {n} 100"]
-    return out
-
-
-def hbt_paths(instances, found):
-    """Hierarchical paths (xhe.xsum.xq1, ...) of every npn13G2 under the top instances;
-    found: {subckt: [(instance, subckt or model)]} (lane_start.subckts)."""
-    out = []
-
-    def walk(path, cell):
-        for inst, name in found.get(cell, ()):
-            if name == "npn13g2":
-                out.append(f"{path}.{inst}")
-            elif name.startswith("npn13g2") or name.startswith("pnp"):
-                raise lane_start.StartError(f"{path}.{inst}: HBT {name} is not handled by the start")
-            elif name in found:
-                walk(f"{path}.{inst}", name)
-
-    for inst, cell in instances.items():
-        if cell not in found:
-            raise lane_start.StartError(f"instance {inst}: subckt {cell} not found")
-        walk(inst, cell)
-    return out
+    return partstart.partition_lines(lines, keep, drive, PROBES_B)
 
 
 def start_deck(path, header_noheat, netlist, body, paths, raw):
-    """A start partition's deck: body (partition_lines) with an `op` at self-heating off,
-    written to raw, and each HBT's power and rth printed."""
-    lines = deck_head("offset bench start: operating point with self-heating off", header_noheat,
-                      netlist)
-    lines += list(body)
-    lines += [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {raw}"]
-    lines += lane_start.thermal_prints(paths).splitlines()
-    lines += [".endc", ".end"]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def read_raw_op(path):
-    """Names and values of an ascii raw file of one operating point."""
-    names, values, part = [], [], None
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("Variables:"):
-            part = "vars"
-            continue
-        if line.startswith("Values:"):
-            part = "vals"
-            continue
-        tok = line.split()
-        if part == "vars" and len(tok) >= 3:
-            names.append(tok[1])
-        elif part == "vals" and tok:
-            values.append(float(tok[-1]))
-    if not names or len(names) != len(values):
-        raise lane_start.StartError(f"{path}: {len(names)} names and {len(values)} values")
-    return dict(zip(names, values))
-
-
-def node_values(raw_values):
-    """{node: volts} of a raw operating point: node voltages only, lower case; a non-finite
-    value raises."""
-    out = {}
-    for k, v in raw_values.items():
-        if not (k.startswith("v(") and k.endswith(")")) or "#" in k:
-            continue
-        if not np.isfinite(v):
-            raise lane_start.StartError(f"start: node {k} is {v}")
-        out[k[2:-1].lower()] = v
-    return out
-
-
-def take_nodes(vals, mine, nets_of_mine, inputs, taken):
-    """The nodes a partition contributes to the joined solution: the nets of its instances not
-    driven here and not taken before (the bench's nets from the first partition that loads
-    them), and its instances' internal nodes but the HBTs' own t and s1."""
-    out = {}
-    for node, v in vals.items():
-        if node in nets_of_mine:
-            if node not in inputs and node not in taken:
-                out[node] = v
-        elif any(node.startswith(i + ".") for i in mine) and not lane_start.hbt_internal(node):
-            out[node] = v
-    return out
-
-
-def start_ics(joined, skip):
-    """.ic lines of the joined solution, the nodes in skip (set by their own sources) left out."""
-    held = {k: v for k, v in joined.items() if k not in skip}
-    if len(held) < 50:
-        raise lane_start.StartError(f"start: only {len(held)} nodes in the solution")
-    return lane_start.ic_lines(held)
+    partstart.start_deck(path, deck_head(START_TITLE, header_noheat, netlist), body, paths, raw)
 
 
 def solve_start(run, header, netlist, env):
-    """Solve the start's partitions in order; returns the .ic lines and the number of HBTs
-    (raises StartError when a partition finds no operating point: the bench's failure). The
-    start has the sample's own mismatch (the header's sections and seed) at self-heating off."""
-    noheat = lane_start.no_selfheat_header(header, run)
-    part = flat_part()
-    found = lane_start.subckts("\n".join(deck_head("", header, netlist)),
-                               os.environ.get("PDK_ROOT", "/nonexistent"))
-    insts, nets = top_instances(part), instance_nets(part)
-    joined, solved, report, nhbt = {}, {}, [], 0
-    vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
-    for name, mine, inputs in partition_plan(part):
-        drive = {n: (solved[n] if src != "guess" else vcc - GUESS_BELOW_VCC[n][1]) for n, src in inputs.items()}
-        paths = hbt_paths({i: insts[i] for i in mine}, found)
-        nhbt += len(paths)
-        raw = run / f"start_{name}.raw"
-        if raw.exists():
-            raw.unlink()
-        deck = run / f"start_{name}.sp"
-        start_deck(deck, noheat, netlist, partition_lines(part, set(mine), drive), paths, raw)
-        with open(run / f"start_{name}.log", "w") as fh:
-            r = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=fh,
-                               stderr=subprocess.STDOUT, env=env)
-        text = (run / f"start_{name}.log").read_text(errors="replace")
-        if (r.returncode != 0 or not raw.exists() or "singular matrix" in text
-                or re.search(r"^\s*Error", text, re.M)):
-            raise lane_start.StartError(f"start: partition {name} found no operating point with "
-                                        f"self-heating off, see {run / f'start_{name}.log'}")
-        vals = node_values(read_raw_op(raw))
-        mynets = set().union(*(nets[i] for i in mine))
-        got = take_nodes(vals, set(mine), mynets, inputs, joined)
-        rise = lane_start.thermal_rise(text, paths)
-        joined.update(got)
-        joined.update(rise)
-        solved.update({n: v for n, v in got.items() if n in mynets})
-        report.append(f"{name}: {len(mine)} instances, {len(drive)} inputs driven "
-                      f"({', '.join(f'{n} {v:.4f}' for n, v in drive.items()) or 'none'}), "
-                      f"{len(got)} nodes, hottest HBT {max(rise.values(), default=0):.1f} K")
-    missing = sorted(n for n in set().union(*nets.values()) - set(joined) - source_nodes(part))
-    if missing:
-        raise lane_start.StartError(f"start: no value for nets {missing[:5]}")
-    (run / "start.txt").write_text("\n".join(report) + "\n")
-    return start_ics(joined, source_nodes(part)), nhbt
+    return partstart.solve_start(run, header, netlist, env, start_plan())
 
 
-TAGS = ("CAL", "OPR", "OPD", "OPL", "OPF", "ST0", "ST1")
+TAGS = ("TRL", "CNF", "MON", "SSG", "SSE", "CAL", "RMP", "RME")
+WIDTH = {"TRL": 3, "CNF": 4, "MON": 1, "SSG": 3, "SSE": 2}    # numbers a position in each record
 
 
-def parse_log(text, npairs):
-    """The control loop's echoes: per pair the trims found and the probe readings."""
+def parse_log(text):
+    """The control loop's echoes: {('TRL'|'SSG', j): [(k, t, {p: (code, first, last)})],
+    ('CNF', j): (t, {p: (code, d1, d2, d3)}), ('MON', j): (t, {p: mon}), ('SSE', j): (t, {p: (code,
+    reversed)}), ('CAL', j): (t, summer diff, replica cm error), ('RMP', j, tag): [(n, phase, t,
+    vin, {p: decision})], ('RME', j, tag): (t, done, n)}. A garbled or missing record raises."""
     rec = {}
+    npos = len(POS)
     for line in text.splitlines():
         f = line.split()
-        if not f or f[0] not in TAGS + ("TRIM", "LSBC", "SRCH"):
+        if not f or f[0] not in TAGS:
             continue
+        head = f[:3] if f[0] in ("RMP", "RME") else f[:2]
         try:
-            [float(x) for x in f[1:]]
+            vals = [float(x) for x in f[len(head):]]
+            j = int(f[1])
         except ValueError:
             raise measure.MeasureError(f"garbled line in offset.log: {line!r}") from None
-        if f[0] in TAGS:
-            if len(f) != NREC:
+        tag = f[0]
+        if tag in ("TRL", "SSG", "CNF", "MON", "SSE"):
+            lead = 2 if tag in ("TRL", "SSG") else 1
+            w = WIDTH[tag]
+            if len(vals) != lead + w * npos:
                 raise measure.MeasureError(f"garbled line in offset.log: {line!r}")
-            rec[(f[0], int(f[1]))] = dict(zip(PROBES, (float(x) for x in f[2:])))
-        elif f[0] == "TRIM":
-            if len(f) != 6 + len(POS):
+            per = {p: tuple(int(round(v)) for v in vals[lead + w * i: lead + w * (i + 1)])
+                   for i, p in enumerate(POS)}
+            if tag in ("TRL", "SSG"):
+                rec.setdefault((tag, j), []).append((int(vals[0]), vals[1], per))
+            elif tag == "MON":
+                rec[(tag, j)] = (vals[0], {p: v[0] for p, v in per.items()})
+            else:
+                rec[(tag, j)] = (vals[0], per)
+        elif tag == "CAL":
+            if len(vals) != 3:
                 raise measure.MeasureError(f"garbled line in offset.log: {line!r}")
-            rec[("TRIM", int(f[1]))] = dict(t1=int(f[2]), t2=int(f[3]), steps=int(float(f[4])),
-                                            ndone=int(float(f[5])),
-                                            codes={p: int(round(float(x))) for p, x in zip(POS, f[6:])})
-        elif f[0] == "SRCH":
-            if len(f) != 3 + 2 * len(POS):
+            rec[("CAL", j)] = tuple(vals)
+        elif tag == "RMP":
+            if len(vals) != 4 + npos:
                 raise measure.MeasureError(f"garbled line in offset.log: {line!r}")
-            # the decision at a code is the one of the step that first set it (a stopped
-            # position keeps its code and goes on being read)
-            for i, p in enumerate(POS):
-                rec.setdefault(("SRCH", int(f[1]), p), {}).setdefault(
-                    int(round(float(f[3 + 2 * i]))), int(float(f[4 + 2 * i]) > 0))
-        elif f[0] == "LSBC":
-            if len(f) != 2 + len(POS):
+            rec.setdefault(("RMP", j, f[2]), []).append(
+                (int(vals[0]), int(vals[1]), vals[2], vals[3],
+                 {p: int(vals[4 + i] > 0.5) for i, p in enumerate(POS)}))
+        else:
+            if len(vals) != 3:
                 raise measure.MeasureError(f"garbled line in offset.log: {line!r}")
-            rec[("LSBC", int(f[1]))] = {p: int(round(float(x))) for p, x in zip(POS, f[2:])}
-    for j in range(npairs):
-        for t in ("TRIM", "LSBC") + TAGS:
-            if (t == "OPF" and j == 0) or (t in ("ST0", "ST1") and j > 0):
-                continue
-            if (t, j) not in rec:
-                raise measure.MeasureError(f"offset.log: no {t} record for pair {j}")
+            rec[("RME", j, f[2])] = (vals[0], int(vals[1]), int(vals[2]))
+    need = [("TRL", 0), ("CNF", 0), ("MON", 0), ("CAL", 0)]
+    need += [(x, 0, tag) for tag in ("found", "shift") for x in ("RMP", "RME")]
+    for j in range(1, len(PAIRS)):
+        need += [("SSG", j), ("SSE", j), ("CAL", j), ("RMP", j, "fixed"), ("RME", j, "fixed")]
+    for key in need:
+        if key not in rec:
+            raise measure.MeasureError(f"offset.log: no {key} record")
+    if len(rec[("TRL", 0)]) != SAR_BITS:
+        raise measure.MeasureError(f"offset.log: {len(rec[('TRL', 0)])} search trials")
     return rec
 
 
-def figures(rec, npairs):
-    """Per pair and position: untrimmed offset, residual after the replica-cm trim and after
-    the fixed-cm trim, trim LSB (all V, at the slicer input), from the track-mode readings."""
-    out = {k: {} for k in ("untrimmed", "residual", "fixed", "lsb", "dither")}
-    for j in range(npairs):
-        codes = rec[("TRIM", j)]["codes"]
-        start = rec[("TRIM", j - 1)]["codes"] if j > 0 else {p: 0 for p in POS}
-        fixed = rec[("TRIM", 0)]["codes"]
+def read_wave(path):
+    """The run's saved waveform (wrdata, one time column): {name: array}."""
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise measure.MeasureError(f"{path}: empty")
+    names = [n.lower() for n in lines[0].split()]
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names):
+        raise measure.MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+    w = {n.replace("v(", "").replace(")", ""): data[:, k] for k, n in enumerate(names)}
+    need = ["time", "dck", "dse", "dcme", "ck312"] + [x for p in POS for x in (f"d{p}", f"dt{p}")]
+    missing = [n for n in need if n not in w]
+    if missing:
+        raise measure.MeasureError(f"{path}: no {missing}")
+    # ngspice's wrdata keeps repeated time points at breakpoints: keep the last of each
+    keep = np.append(np.diff(w["time"]) > 0, True)
+    return {k: v[keep] for k, v in w.items()}
+
+
+def ramp_figures(rows, wave, pos=None):
+    """Per position of `pos` (all by default): (threshold, up, down) of one ramp (V, latch
+    input), the number of decisions where the waveform at the loop's read disagrees with it (the
+    loop's bookkeeping), and the number not resolved at the read (|q| < Q_RESOLVED)."""
+    pos = POS if pos is None else pos
+    rows = sorted(rows)
+    t_read = np.array([r[2] for r in rows])
+    inst = measure.rising_crossings(wave["time"], wave["dck"], t_read[0] - T_CK, t_read[-1])
+    k = np.searchsorted(inst, t_read) - 1
+    if np.any(k < 0) or np.any(np.diff(k) != 1):
+        raise measure.MeasureError("ramp: the decision instants do not follow the loop's reads")
+    ti = inst[k]
+    if np.any(t_read - ti > 0.75 * T_CK):
+        raise measure.MeasureError("ramp: a read more than 150 ps after its decision instant")
+    u = np.interp(ti, wave["time"], wave["dse"])
+    ph = np.array([r[1] for r in rows])
+    out, bad, weak = {}, 0, 0
+    for p in pos:
+        dl = np.array([r[4][p] for r in rows])
+        q = np.interp(t_read, wave["time"], wave[f"d{p}"])
+        bad += int(np.sum(dl != (q > 0).astype(int)))
+        weak += int(np.sum(np.abs(q) < Q_RESOLVED))
+        out[p] = measure.ramp_threshold(u, dl, ph)
+    return out, bad, weak
+
+
+def read_checks(t_reads, dec, wave):
+    """Decisions the loop read at t_reads ({p: [0/1]}) against the waveform there: (mismatches,
+    unresolved)."""
+    bad = weak = 0
+    for p, ds in dec.items():
+        q = np.interp(np.asarray(t_reads), wave["time"], wave[f"d{p}"])
+        bad += int(np.sum(np.asarray(ds) != (q > 0).astype(int)))
+        weak += int(np.sum(np.abs(q) < Q_RESOLVED))
+    return bad, weak
+
+
+def mon_timing(rec, wave, vdd):
+    """mon's ck312 edge (the rising crossing of ck312 at mon's input through vdd/2) must fall
+    after the confirming period's last decision instant and within a period of it, and the mon
+    read MON_LATE or more after that edge and before the next: else the check is void (raises).
+    Returns (the edge's time, its delay after the last decision instant)."""
+    t_last = rec[("CNF", 0)][0]
+    inst = measure.rising_crossings(wave["time"], wave["dck"], t_last - T_CK, t_last)
+    if len(inst) != 1:
+        raise measure.MeasureError("confirm: no single decision instant before its last read")
+    edges = measure.rising_crossings(wave["time"], wave["ck312"] - vdd / 2, inst[0] - T_312, np.inf)
+    after = edges[edges > inst[0]]
+    if not len(after) or after[0] > inst[0] + T_CK:
+        raise measure.MeasureError("confirm: mon's ck312 edge does not follow its last decision")
+    t_mon = rec[("MON", 0)][0]
+    if not (after[0] + MON_LATE <= t_mon and (len(after) < 2 or t_mon < after[1])):
+        raise measure.MeasureError(f"confirm: mon read at {t_mon:.4g} s, its edge at {after[0]:.4g} s")
+    return float(after[0]), float(after[0] - inst[0])
+
+
+def trial_reads(t_last, n):
+    """The loop's read times of a trial whose last read is t_last: the last n reads."""
+    return [t_last - k * T_CK for k in range(n - 1, -1, -1)]
+
+
+def replay(rows, p, what):
+    """decide(code) for a replay of the loop's trials of position p (rows of TRL or SSG): the
+    next trial's last decision, after checking that the loop tried that code."""
+    trials = iter([r[2][p] for r in rows])
+
+    def decide(c):
+        try:
+            code, _, last = next(trials)
+        except StopIteration:
+            raise measure.MeasureError(f"{what} {p}: the loop has no trial at {c}") from None
+        if code != c:
+            raise measure.MeasureError(f"{what} {p}: the loop tried {code}, the replay {c}")
+        return last
+    return decide
+
+
+def figures(rec, wave, vdd):
+    """The bench's figures (V, see the docstring) from the log and the waveform."""
+    fig = {"residual": {}, "fixed": {}, "untrimmed": {}, "lsb": {}, "band": [], "codes": {},
+           "mismatch": 0, "unresolved": 0, "rail": 0, "mon_disagree": 0, "mon_band": 0,
+           "alternating": 0, "ss_open": 0, "ss_moved": 0, "changed": {}}
+    trl = sorted(rec[("TRL", 0)])
+    for p in POS:
+        code, _ = measure.sar_search(replay(trl, p, "pair 0 search"), bits=SAR_BITS)
+        t_conf, conf = rec[("CNF", 0)]
+        if conf[p][0] != code:
+            raise measure.MeasureError(f"pair 0 {p}: the loop found {conf[p][0]}, the search {code}")
+        dis, band = measure.mon_check(conf[p][1:], rec[("MON", 0)][1][p])
+        fig["mon_disagree"] += dis
+        fig["mon_band"] += band
+        fig["alternating"] += sum(int(r[2][p][1] != r[2][p][2]) for r in trl)
+        fig["codes"][(0, p)] = code
+        fig["rail"] += int(code in (-32, 31))
+    # the loop's decisions against the waveform: the search's (not mon's samples) and the
+    # confirming period's
+    for t_last, dec in ([] if MON_SEARCH else [(r[1], {p: r[2][p][1:] for p in POS}) for r in trl]) + \
+                       [(t_conf, {p: conf[p][1:] for p in POS})]:
+            bad, weak = read_checks(trial_reads(t_last, len(next(iter(dec.values())))), dec, wave)
+            fig["mismatch"] += bad
+            fig["unresolved"] += weak
+    fig["mon_edge"] = mon_timing(rec, wave, vdd)
+    for j in range(1, len(PAIRS)):
+        ssg = sorted(rec[("SSG", j)])
         for p in POS:
-            vo = "dse" if HALF[p] == "e" else "dso"
-            r0, rd, rl = rec[("OPR", j)], rec[("OPD", j)], rec[("OPL", j)]
-            rf = rec[("OPF", j)] if j > 0 else r0
-            gain = measure.track_gain(r0[f"d{p}"], r0[vo], rd[f"d{p}"], rd[vo])
-            res = measure.track_residual(r0[f"d{p}"], r0[vo], gain)
-            fix = measure.track_residual(rf[f"d{p}"], rf[vo], gain)
-            rl_ = measure.track_residual(rl[f"d{p}"], rl[vo], gain)
-            lsb = measure.trim_step(res, rl_, rec[("LSBC", j)][p] - codes[p])
-            out["residual"][(j, p)] = res
-            out["fixed"][(j, p)] = fix
-            out["lsb"][(j, p)] = lsb
-            # the trim DAC's step does not depend on the tap codes: the one read at (0, 0), the
-            # pair that follows the operating point (every other pair follows a tap-code step,
-            # whose self-heating transient in the summer is still settling)
-            l0 = out["lsb"][(0, p)]
-            out["untrimmed"][(j, p)] = res + codes[p] * l0
-            # the logic's search goes on dithering between the flip code and the one before it
-            # (crestrx_search: done after three reversals): the residual at the code before
-            d = 1 if codes[p] > start[p] else -1
-            out["dither"][(j, p)] = res + d * l0
-    return out
+            code, _, closed = measure.sign_sign(replay(ssg, p, f"pair {j} sign-sign"),
+                                                fig["codes"][(0, p)], max_trials=SS_MAX)
+            if rec[("SSE", j)][1][p] != (code, int(closed)):
+                raise measure.MeasureError(f"pair {j} {p}: the loop ended at {rec[('SSE', j)][1][p]}, "
+                                           f"the step at {(code, int(closed))}")
+            fig["codes"][(j, p)] = code
+            fig["rail"] += int(code in (-32, 31))
+            fig["ss_open"] += int(not closed)
+            fig["ss_moved"] = max(fig["ss_moved"], abs(code - fig["codes"][(0, p)]))
+            fig["alternating"] += sum(int(r[2][p][1] != r[2][p][2]) for r in ssg)
+        for r in ssg:
+            bad, weak = read_checks(trial_reads(r[1], 2), {p: r[2][p][1:] for p in POS}, wave)
+            fig["mismatch"] += bad
+            fig["unresolved"] += weak
+        fig["changed"][j] = any(fig["codes"][(j, p)] != fig["codes"][(0, p)] for p in POS)
+        if fig["changed"][j] != (("RME", j, "found") in rec):
+            raise measure.MeasureError(f"pair {j}: a ramp at the step's codes "
+                                       + ("missing" if fig["changed"][j] else "where no code changed"))
+    ramps = [(0, "found"), (0, "shift")] + [(j, t) for j in range(1, len(PAIRS))
+                                            for t in (("fixed", "found") if fig["changed"][j] else ("fixed",))]
+    thr = {}
+    for j, tag in ramps:
+        if not rec[("RME", j, tag)][1]:
+            raise measure.MeasureError(f"pair {j} ramp {tag}: no flip within {RAMP_MAX} steps")
+        out, bad, weak = ramp_figures(rec[("RMP", j, tag)], wave)
+        fig["mismatch"] += bad
+        fig["unresolved"] += weak
+        for p in POS:
+            fig["band"].append(abs(out[p][1] - out[p][2]))
+            thr[(j, tag, p)] = out[p][0]
+    sh = -SHIFT if any(fig["codes"][(0, p)] > 31 - SHIFT for p in POS) else SHIFT
+    for p in POS:
+        c = fig["codes"][(0, p)]
+        s = c + sh if -32 <= c + sh <= 31 else c - sh
+        fig["residual"][(0, p)] = -thr[(0, "found", p)]
+        fig["lsb"][p], fig["untrimmed"][p] = measure.extrapolate_untrimmed(
+            thr[(0, "found", p)], thr[(0, "shift", p)], c, s)
+        for j in range(1, len(PAIRS)):
+            fig["fixed"][(j, p)] = -thr[(j, "fixed", p)]
+            fig["residual"][(j, p)] = -thr[(j, "found" if fig["changed"][j] else "fixed", p)]
+    return fig
 
 
-def start_drift(rec):
-    """Largest change of a latch output or the summer's output (V, output-referred) over the
-    last SETTLE_CHECK of the settle after the start's release: what is left of its transient."""
-    a, b = rec[("ST0", 0)], rec[("ST1", 0)]
-    keys = ["dse"] + [f"d{p}" for p in POS]
-    return measure.worst_abs([b[k] - a[k] for k in keys])
+def start_drift(rec, wave):
+    """Largest change (K) of a first latch's input-pair temperature difference from the search's
+    fourth trial to the end of pair 0's ramps."""
+    t0 = sorted(rec[("TRL", 0)])[min(3, SAR_BITS - 1)][1]
+    t1 = rec[("RME", 0, "shift")][0]
+    return max(abs(float(np.interp(t1, wave["time"], wave[f"dt{p}"]) - np.interp(t0, wave["time"], wave[f"dt{p}"])))
+               for p in POS)
+
+
+def cells_state(netlist):
+    """The cells' state for the record: `git diff --stat cells/` (empty: as committed) and a
+    short md5 of the subckts lat_in1, lat_in and cml_latch in the netlist the run uses."""
+    r = subprocess.run(["git", "diff", "--stat", "cells/"], cwd=ROOT, capture_output=True, text=True)
+    text = Path(netlist).read_text(errors="replace")
+    sums = []
+    for c in ("lat_in1", "lat_in", "cml_latch"):
+        m = re.search(rf"^\.subckt {c} .*?^\.ends", text, re.M | re.S)
+        sums.append(f"{c} {hashlib.md5(m.group(0).encode()).hexdigest()[:8] if m else 'missing'}")
+    return (" ".join(r.stdout.split()) or "cells as committed") + "; the run's subckts " + ", ".join(sums)
+
+
+def run_deck(run, env):
+    """Run the bench's deck; returns (ngspice's return code, log text, err text, error lines)."""
+    log, err = run / "offset.log", run / "offset.err"
+    with open(log, "w") as fo, open(err, "w") as fe:
+        r = subprocess.run(["ngspice", "-b", str(run / "offset.sp")], cwd=run, stdout=fo, stderr=fe, env=env)
+    text = log.read_text(errors="replace")
+    etext = err.read_text(errors="replace")
+    errs = [l for l in (text + "\n" + etext).splitlines() if re.match(r"^\s*Error", l) or "fatal" in l.lower()
+            or "timestep too small" in l.lower()]
+    return r.returncode, text, etext, errs
 
 
 def main():
+    global TMAX, KLU
     t0 = time.time()
     run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "offset"))
     run.mkdir(parents=True, exist_ok=True)
-    log, err = run / "offset.log", run / "offset.err"
     # the kit's .spiceinit builds its OSDI paths from $PDK (this machine exports sky130A)
     env = dict(os.environ, PDK="ihp-sg13g2")
+    print(f"# cells: {cells_state(os.environ['SIGNOFF_NETLIST'])}")
     try:
         ics, nhbt = solve_start(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], env)
     except lane_start.StartError as e:
         sys.exit(f"offset: {e}")
     print(f"# start: {len(ics)} .ic lines, {nhbt} HBTs, {time.time() - t0:.1f} s (start.txt, start_*.log)")
-    write_deck(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ics)
-    # ngspice's own notes ("condition met" at every pause) go to stderr, apart from the echoes
-    with open(log, "w") as fo, open(err, "w") as fe:
-        r = subprocess.run(["ngspice", "-b", str(run / "offset.sp")], cwd=run, stdout=fo, stderr=fe, env=env)
-    text = log.read_text(errors="replace")
-    etext = err.read_text(errors="replace")
-    errs = [l for l in (text + "\n" + etext).splitlines() if re.match(r"^\s*Error", l) or "fatal" in l.lower()]
-    if r.returncode != 0 or errs or "\nEND" not in text:
+    while True:
+        write_deck(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ics)
+        rc, text, etext, errs = run_deck(run, env)
+        ok = rc == 0 and not errs and "\nEND" in text
+        if not ok and (TMAX > TMAX_RETRY or KLU):
+            # a run that failed at the larger step or under KLU (its operating point or a
+            # "timestep too small") is run again, whole, at TMAX_RETRY under Sparse
+            print(f"# tmax {TMAX * 1e12:g} ps {'KLU' if KLU else 'Sparse'} failed "
+                  f"({'; '.join(errs[:2]) or 'no END'}): run again at {TMAX_RETRY * 1e12:g} ps, Sparse")
+            (run / "offset.log").rename(run / "offset_first.log")
+            TMAX, KLU = TMAX_RETRY, False
+            continue
+        break
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = ru.ru_utime + ru.ru_stime
+    if not ok:
         sys.stderr.write("\n".join(errs[:20]) + "\n" + text[-2000:] + etext[-1000:])
         sys.exit("offset: ngspice failed, see offset.log and offset.err")
-    n = len(PAIRS)
-    rec = parse_log(text, n)
-    for j in range(n):
-        if rec[("TRIM", j)]["ndone"] != len(POS):
-            sys.exit(f"offset: the trim search of pair {j} did not stop for every position")
-        # the control loop's search replayed on its own decisions by the reference model of the
-        # logic's algorithm: the codes must agree (a broken loop would not)
-        for p in POS:
-            seen = rec.get(("SRCH", j, p), {})
-            start = rec[("TRIM", j - 1)]["codes"][p] if j > 0 else 0
+    print(f"# tmax {TMAX * 1e12:g} ps, {'KLU' if KLU else 'Sparse'}, "
+          + ("search on mon's samples" if MON_SEARCH else "search on the loop's decisions"))
+    if COST_NS:
+        print(f"cpu_s = {cpu:.4g}")
+        return
+    report(run, text, cpu, t0)
 
-            def decide(c, seen=seen):
-                if c not in seen:
-                    raise measure.MeasureError(f"pair {j} {p}: the search skipped code {c}")
-                return seen[c]
-            code, _ = measure.sign_sign_search(decide, start=start)
-            if code != rec[("TRIM", j)]["codes"][p]:
-                sys.exit(f"offset: pair {j} {p}: the loop found {rec[('TRIM', j)]['codes'][p]}, the algorithm {code}")
-    fig = figures(rec, n)
+
+def report(run, text, cpu, t0):
+    """Print the figures of a finished run (its log text and wave.txt); exits non-zero where a
+    measurement fails."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    try:
+        rec = parse_log(text)
+        wave = read_wave(run / "wave.txt")
+        fig = figures(rec, wave, vdd)
+        drift = start_drift(rec, wave)
+    except measure.MeasureError as e:
+        sys.exit(f"offset: {e}")
     mv = 1e3
-    print(f"untrimmed_mv = {mv * measure.worst_abs(fig['untrimmed'].values()):.4g}")
     print(f"residual_mv = {mv * measure.worst_abs(fig['residual'].values()):.4g}")
+    print(f"untrimmed_mv = {mv * measure.worst_abs(fig['untrimmed'].values()):.4g}")
     print(f"fixed_cm_residual_mv = {mv * measure.worst_abs(fig['fixed'].values()):.4g}")
-    print(f"residual_dither_mv = {mv * measure.worst_abs(list(fig['residual'].values()) + list(fig['dither'].values())):.4g}")
-    # the summers' output differential at zero input, codes 0/0 (read during the cal at pair 0)
-    halves = ["dse", "dso"] if "do" in POS else ["dse"]
-    print(f"summer_offset_mv = {mv * measure.worst_abs([rec[('CAL', 0)][k] for k in halves]):.4g}")
-    cms = ["dcme", "dcmo"] if "do" in POS else ["dcme"]
-    print(f"replica_cm_err_mv = {mv * measure.worst_abs([rec[('CAL', j)][k] for j in range(n) for k in cms]):.4g}")
-    print(f"start_drift_mv = {mv * start_drift(rec):.4g}")
-    print(f"trim_lsb_mv = {mv * float(np.mean([fig['lsb'][(0, p)] for p in POS])):.4g}")
-    print(f"search_steps_max = {max(rec[('TRIM', j)]['steps'] for j in range(n))}")
+    lsb = float(np.mean(list(fig["lsb"].values())))
+    dith = list(fig["residual"].values()) + [r - lsb for r in fig["residual"].values()]
+    print(f"residual_dither_mv = {mv * measure.worst_abs(dith):.4g}")
+    print(f"trim_lsb_mv = {mv * lsb:.4g}")
+    # summer e's output differential at zero input, codes 0/0: the last ns of pair 0's search
+    tc = rec[("CAL", 0)][0]
+    sel = (wave["time"] > tc - 1e-9) & (wave["time"] <= tc)
+    tt, yy = wave["time"][sel], wave["dse"][sel]
+    mean = float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
+    print(f"summer_offset_mv = {mv * abs(mean):.4g}")
+    print(f"replica_cm_err_mv = {mv * measure.worst_abs([rec[('CAL', j)][2] for j in range(len(PAIRS))]):.4g}")
+    print(f"search_at_rail = {fig['rail']}")
+    print(f"mon_disagree = {fig['mon_disagree']}")
+    print(f"mon_in_band = {fig['mon_band']}")
+    print(f"search_alternating = {fig['alternating']}")
+    print(f"signsign_open = {fig['ss_open']}")
+    print(f"signsign_moved = {fig['ss_moved']}")
+    print(f"band_mv = {mv * max(fig['band']):.4g}")
+    print(f"start_drift_mk = {1e3 * drift:.4g}")
+    print(f"start_drift_mv = {mv * measure.thermal_to_offset(drift, VBE_TC):.4g}")
+    print(f"decision_mismatch = {fig['mismatch']}")
+    print(f"unresolved_decisions = {fig['unresolved']}")
+    print(f"cpu_s = {cpu:.4g}")
     print(f"runtime_s = {time.time() - t0:.4g}")
+    print(f"sim_ns = {1e9 * float(wave['time'][-1]):.4g}")
+    edge, lag = fig["mon_edge"]
+    print(f"# mon's ck312 edge {edge * 1e9:.4f} ns, {lag * 1e12:.0f} ps after the confirming period's "
+          f"last decision instant; mon read at {rec[('MON', 0)][0] * 1e9:.4f} ns")
     for j, (a, b) in enumerate(PAIRS):
-        c = rec[("TRIM", j)]["codes"]
-        print(f"# pair {j} tap1 {a} tap2 {b}: trim/untrimmed/residual/fixed-cm (mV) " + " ".join(
-            f"{p}:{c[p]}/{mv * fig['untrimmed'][(j, p)]:.2f}/{mv * fig['residual'][(j, p)]:.2f}/"
-            f"{mv * fig['fixed'][(j, p)]:.2f}" for p in POS))
+        if j == 0:
+            print(f"# pair 0 tap1 {a} tap2 {b}: code/residual/untrimmed (extrapolated)/trim step (mV) " + " ".join(
+                f"{p}:{fig['codes'][(0, p)]}/{mv * fig['residual'][(0, p)]:.2f}/{mv * fig['untrimmed'][p]:.2f}"
+                f"/{mv * fig['lsb'][p]:.3f}" for p in POS))
+        else:
+            print(f"# pair {j} tap1 {a} tap2 {b}: code/residual/fixed-cm (mV) " + " ".join(
+                f"{p}:{fig['codes'][(j, p)]}/{mv * fig['residual'][(j, p)]:.2f}/{mv * fig['fixed'][(j, p)]:.2f}"
+                for p in POS))
+    print("# pair 0 search trials (code:first:last decision): " + " | ".join(
+        p + " " + " ".join(f"{r[2][p][0]}:{r[2][p][1]}:{r[2][p][2]}" for r in sorted(rec[("TRL", 0)]))
+        + " confirm " + ":".join(str(x) for x in rec[("CNF", 0)][1][p]) + f" mon {rec[('MON', 0)][1][p]}"
+        for p in POS))
+    for j in range(1, len(PAIRS)):
+        print(f"# pair {j} sign-sign trials (code:first:last): " + " | ".join(
+            p + " " + " ".join(f"{r[2][p][0]}:{r[2][p][1]}:{r[2][p][2]}" for r in sorted(rec[("SSG", j)]))
+            for p in POS))
+    if fig["mismatch"]:
+        sys.exit(f"offset: {fig['mismatch']} decisions differ between the loop's read and the waveform")
 
 
 if __name__ == "__main__":
