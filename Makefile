@@ -10,12 +10,16 @@
 #   make logic     the logic: yosys synthesis check of rtl/, then its bench (signoff sim)
 #   make model     the model's bench at one corner: make model CORNER=slow
 #   make model-params  regenerate tests/cases/model_params_tt.json from the block benches
+#   make offset    the clocked offset bench, two mismatch samples at one corner: make offset CORNER=slow
+#   make az-sweep  the clocked auto-zero of D_e over its trim range at one corner, no mismatch:
+#                  make az-sweep CORNER=slow (tt, slow, fast or tt100)
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 SCH := $(wildcard cells/*.sch)
 NETS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all setup cells test lane lane-op codes eye signoff clean logic logic-synth model model-params
+.PHONY: all setup cells test lane lane-op codes eye signoff clean logic logic-synth model model-params \
+        offset az-sweep
 all: cells
 
 cells: $(NETS)
@@ -55,6 +59,16 @@ lane-op: cells
 # (signoff/crestrx.toml, bench model): make model CORNER=fast
 model: cells
 	signoff sim signoff/crestrx.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+# the slicers' clocked offset bench (docs/calibration.md) at one corner, samples 1 and 2 side by
+# side (signoff refuses one sample alone); about 7 CPU minutes a run
+offset: cells
+	signoff sim signoff/crestrx.toml offset --corner $(CORNER) --samples 2 -j 2 --out build/signoff/offset_$(CORNER)
+
+# the clocked auto-zero of D_e over its trim range (docs/notes/calibration-clocked-kick.md): one
+# ngspice run, about 24 CPU minutes; CORNER tt, slow, fast or tt100 (typical at 100 C)
+az-sweep: cells
+	python3 benches/offset/az_sweep.py --corner $(CORNER) --out build/runs/az_sweep-$(CORNER)
 
 model-params: cells
 	python3 -m model.blocks --corner tt --out tests/cases/model_params_tt.json
