@@ -45,7 +45,7 @@ C {lab_pin.sym} -380 170 0 0 {name=lr1 lab=iref_in}
 C {lab_pin.sym} -420 200 0 0 {name=lr2 lab=iref_in}
 C {lab_pin.sym} -380 230 0 0 {name=lr3 lab=vss}
 C {lab_pin.sym} -380 200 0 0 {name=lr4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS0 l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=ls0d lab=s0}
 C {lab_pin.sym} -20 200 0 0 {name=ls0g lab=iref_in}
 C {lab_pin.sym} 20 230 0 0 {name=ls0s lab=vss}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 20 -630 0 0 {name=ln0d lab=cb0}
 C {lab_pin.sym} -20 -600 0 0 {name=ln0g lab=code0}
 C {lab_pin.sym} 20 -570 0 0 {name=ln0s lab=vss}
 C {lab_pin.sym} 20 -600 0 0 {name=ln0b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS1 l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS1 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=ls1d lab=s1}
 C {lab_pin.sym} 280 200 0 0 {name=ls1g lab=iref_in}
 C {lab_pin.sym} 320 230 0 0 {name=ls1s lab=vss}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 320 -630 0 0 {name=ln1d lab=cb1}
 C {lab_pin.sym} 280 -600 0 0 {name=ln1g lab=code1}
 C {lab_pin.sym} 320 -570 0 0 {name=ln1s lab=vss}
 C {lab_pin.sym} 320 -600 0 0 {name=ln1b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MS2 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MS2 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=ls2d lab=s2}
 C {lab_pin.sym} 580 200 0 0 {name=ls2g lab=iref_in}
 C {lab_pin.sym} 620 230 0 0 {name=ls2s lab=vss}
@@ -120,17 +120,17 @@ C {lab_pin.sym} 620 -630 0 0 {name=ln2d lab=cb2}
 C {lab_pin.sym} 580 -600 0 0 {name=ln2g lab=code2}
 C {lab_pin.sym} 620 -570 0 0 {name=ln2s lab=vss}
 C {lab_pin.sym} 620 -600 0 0 {name=ln2b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MS3 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MS3 l=2u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=ls3d lab=s3}
 C {lab_pin.sym} 880 200 0 0 {name=ls3g lab=iref_in}
 C {lab_pin.sym} 920 230 0 0 {name=ls3s lab=vss}
 C {lab_pin.sym} 920 200 0 0 {name=ls3b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MA3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MA3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=la3d lab=x}
 C {lab_pin.sym} 880 0 0 0 {name=la3g lab=code3}
 C {lab_pin.sym} 920 30 0 0 {name=la3s lab=s3}
 C {lab_pin.sym} 920 0 0 0 {name=la3b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MB3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 0 {name=lb3d lab=y}
 C {lab_pin.sym} 880 -200 0 0 {name=lb3g lab=cb3}
 C {lab_pin.sym} 920 -170 0 0 {name=lb3s lab=s3}
@@ -145,17 +145,17 @@ C {lab_pin.sym} 920 -630 0 0 {name=ln3d lab=cb3}
 C {lab_pin.sym} 880 -600 0 0 {name=ln3g lab=code3}
 C {lab_pin.sym} 920 -570 0 0 {name=ln3s lab=vss}
 C {lab_pin.sym} 920 -600 0 0 {name=ln3b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MS4 l=2u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MS4 l=2u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=ls4d lab=s4}
 C {lab_pin.sym} 1180 200 0 0 {name=ls4g lab=iref_in}
 C {lab_pin.sym} 1220 230 0 0 {name=ls4s lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=ls4b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MA4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MA4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=la4d lab=x}
 C {lab_pin.sym} 1180 0 0 0 {name=la4g lab=code4}
 C {lab_pin.sym} 1220 30 0 0 {name=la4s lab=s4}
 C {lab_pin.sym} 1220 0 0 0 {name=la4b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MB4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MB4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=lb4d lab=y}
 C {lab_pin.sym} 1180 -200 0 0 {name=lb4g lab=cb4}
 C {lab_pin.sym} 1220 -170 0 0 {name=lb4s lab=s4}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 1220 -630 0 0 {name=ln4d lab=cb4}
 C {lab_pin.sym} 1180 -600 0 0 {name=ln4g lab=code4}
 C {lab_pin.sym} 1220 -570 0 0 {name=ln4s lab=vss}
 C {lab_pin.sym} 1220 -600 0 0 {name=ln4b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MSX l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MSX l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=lsxd lab=sx}
 C {lab_pin.sym} 1480 200 0 0 {name=lsxg lab=iref_in}
 C {lab_pin.sym} 1520 230 0 0 {name=lsxs lab=vss}
