@@ -7,16 +7,19 @@ E {}
 T {trim_dac: signed 6-bit slicer trim plus unsigned 6-bit error-slicer level, current sinks into
 the latch's io_p/io_n, which the latch steers into its tracking pair's emitters while it tracks
 (cml_latch): the input-referred threshold is I x RE (RE = 150 ohm, +-10 % over corners).
-Unit: lv NMOS 2u/2u at 5.88 uA (iref_in 100 uA into MREF, 17 units): trim LSB 1 unit, about
-0.9 mV at tt (trim_lsb prints it at every corner).
-Trim (two's complement, code5 the sign): bit k (k=0..4, 2^k units MSk) goes through MAk to node x
-when code_k = 1 and through MBk to node y when code_k = 0; the extra unit MSX goes to y when
+Unit: lv NMOS 2u/2u at 5.88 uA (iref_in 100 uA into MREF, 17 units): trim LSB 2 units, 11.8 uA,
+1.77 mV at tt and 1.71 mV at fast with the latch held transparent (trim_lsb), 0.97 to 1.15 mV a code
+with the 5 GHz clock running (the offset bench's trim_lsb_mv, tt 0 C and slow): the trim current enters
+only while the latch tracks. Two units a code (one before) so that +-32 codes cover the clocked offsets
+of the kit's mismatch, up to 22.5 mV in the offset bench (docs/notes/trim-dac-clocked-range.md).
+Trim (two's complement, code5 the sign): bit k (k=0..4, 2^(k+1) units MSk) goes through MAk to node x
+when code_k = 1 and through MBk to node y when code_k = 0; the extra LSB MSX (2 units) goes to y when
 code5 = 1. x reaches io_p through MCP (gate = NOT code5), y reaches io_n through MCN (gate =
 code5), lv NMOS 10u/0.13u switches. code >= 0: io_p sinks code x LSB (threshold up); code < 0:
 io_n sinks (NOT code + 1) = |code| LSB. The node whose switch is off falls to vss and its units
 carry no current.
-Lev (unsigned): bit k = 5 x 2^k units (MLk) through MLSk straight onto io_p: lev LSB = 5 trim
-LSB = 29.4 uA, about 4.4 mV at tt; code 63 = 1.85 mA, about 280 mV at tt. The latch's threshold
+Lev (unsigned): bit k = 5 x 2^k units (MLk) through MLSk straight onto io_p: lev LSB = 5 units
+= 29.4 uA, about 4.4 mV at tt (trim_lsb: 4.47 tt, 4.32 fast); code 63 = 1.85 mA, about 280 mV at tt. The latch's threshold
 is linear in this current (no tail limit), so lev is linear past the 200 mV data level at every
 corner (trim_lsb); switch widths scale with their bit's current (drop under 0.15 V).
 The io nodes sit at a clock level minus one Vbe (0.5..0.95 V over corners): every device here is
