@@ -28,9 +28,10 @@ instant. az_sweep (benches/offset/az_sweep.py): cal_short_rdiff_ohm 698 tt, 729 
 slow, 486 fast (the hv PMOS 1u/0.4u short alone gave 3960 tt, 5760 slow, and with it the shorted
 latch's decision alternated 0101... over about 19 trim codes at slow); with this short the kick left
 at the next sampling instant is 0.2 mV slow, 0.1 tt at 100 C, 0.04 fast, and the decision alternates
-only over 3 / 5 / 5 codes (cal_band_codes) around the clocked operating zero (band centre 1.4 / 1.6 /
-2.3 codes above op_zero_code): the latch's own memory, which toggles its operating decisions at the
-threshold as well (ramp_transitions_max 5 / 3 / 3).
+only over 3 / 5 / 5 codes (cal_band_codes, slow / tt at 100 C / fast) around the clocked operating zero
+(band centre 1.4 / 1.6 / 2.3 codes, 0.8 to 1.0 mV, above op_zero_code): the latch's own memory, which
+toggles its operating decisions at the threshold as well (ramp_transitions_max 5 / 3 / 3). These codes
+are of trim_dac at one unit a code, as az_sweep ran on 2026-12-20 (two units since: about half as many).
 Switch size (latin_sw, 90 ohm source as dfe_sum, a transparent cml_latch as load): R_on 380 - 680 ohm tt over
 vcc - 0.05 .. vcc - 0.3 V of signal (520 - 1060 slow, 280 - 450 fast); 14.4 fF added at the summer node
 with the cal switches (14.3 slow, 14.7 fast; the hv 10 um switch pair of the earlier lat_in added 35 fF);

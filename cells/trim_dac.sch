@@ -9,7 +9,7 @@ the latch's io_p/io_n, which the latch steers into its tracking pair's emitters 
 (cml_latch): the input-referred threshold is I x RE (RE = 150 ohm, +-10 % over corners).
 Unit: lv NMOS 2u/2u at 5.88 uA (iref_in 100 uA into MREF, 17 units): trim LSB 2 units, 11.8 uA,
 1.77 mV at tt and 1.71 mV at fast with the latch held transparent (trim_lsb), 0.97 to 1.15 mV a code
-with the 5 GHz clock running (the offset bench's trim_lsb_mv, tt 0 C and slow): the trim current enters
+with the 5 GHz clock running (the offset bench's trim_lsb_mv, tt and slow at 0 C): the trim current enters
 only while the latch tracks. Two units a code (one before) so that +-32 codes cover the clocked offsets
 of the kit's mismatch, up to 22.5 mV in the offset bench (docs/notes/trim-dac-clocked-range.md).
 Trim (two's complement, code5 the sign): bit k (k=0..4, 2^(k+1) units MSk) goes through MAk to node x

@@ -21,9 +21,14 @@ What this tree holds:
   t = 0 only (a time-0 current source a node) while the lane's own run, on the kit's real
   models, solves its operating point
   ([docs/notes/lane-partitioned-start.md](docs/notes/lane-partitioned-start.md));
-- the slicers' offset bench: each position's offset before and after the logic's trim, at the
-  common mode its replica gives, 10 mismatch samples at 0 and 100 °C
-  ([docs/calibration.md](docs/calibration.md));
+- the slicers' offset bench, clocked: with the 5 GHz clock running through clk_buf, D_e, E_e
+  and the spare S are auto-zeroed at the common mode summer e's replica gives (a search on the
+  decisions, mon checked at the code found), and each one's clocked decision threshold is then
+  measured in operation at that code, at tap codes 0/0 and +31/+31; 10 mismatch samples at 0 and
+  100 °C at tt and 10 at slow ([docs/calibration.md](docs/calibration.md)). The positions of
+  half o (D_o, E_o) are not simulated. The slicers' cal short (lat_in1, lat_in) makes the
+  shorted latch's decision the sign of (offset − trim) outside a band of about 1.7 to 2.4 mV set
+  by the latch's own memory ([docs/notes/calibration-clocked-kick.md](docs/notes/calibration-clocked-kick.md));
 - the DFE half's tap-1 loop bench (signoff/crestrx_dfe.toml), on the schematic;
 - the logic `crestrx_ctrl` (rtl/, SystemVerilog): retime, sequencer with time-outs, SS-LMS,
   the spare's rotation, PRBS7/PRBS31, registers, low-power mode; its cocotb bench closes every
@@ -35,9 +40,9 @@ What this tree holds:
 Not done: the tap-1 loop misses its 80 ps at slow; the monitors' bit moves with the corner
 ([docs/notes/mon-capture-corner.md](docs/notes/mon-capture-corner.md)); the lane bench runs no
 rotation of the spare (a rotation step lost a bit at the hand-over:
-[docs/notes/rotation-hand-over.md](docs/notes/rotation-hand-over.md)); one of two slow offset
-samples fails in its measurement; the layout, the flow, the low-power lane, the circuit faults
-and the datasheet are not built. `signoff/pending` lists every open row and part.
+[docs/notes/rotation-hand-over.md](docs/notes/rotation-hand-over.md)); the summer's own offset
+escapes the auto-zero and no row covers it; the layout, the flow, the low-power lane, the
+circuit faults and the datasheet are not built. `signoff/pending` lists every open row and part.
 
 ```
  rxp ─┤pad+ESD├─┐                   ┌─ dfe_sum e ─┬─ lat_in ─ D_e ─ L2 ─┬─ tap 2 (e) ─┐
@@ -52,11 +57,12 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 3d21d07 (`.ci/run` on a fresh clone,
-empty HOME, a fresh venv, 8 cores, 2026-12-19 22:50 to 23:55 UTC), on the schematic netlists:
-no block is drawn, so nothing here is from an extracted layout. The lane run is one ngspice
-transient of the whole receiver (transmitter, channel, pads, every block of the data path and the
-CMOS deserialiser as transistors), 412 bits of PRBS7, of which the first three 32-bit words are
+Every figure below is from the clean-clone CI rehearsal of commit a0ab753 (`.ci/run` on a fresh
+clone with ../shared beside it, an empty HOME, 8 cores, 2026-12-20 05:52 to 07:02 UTC), on the
+schematic netlists: no block is drawn, so nothing here is from an extracted layout. The commits
+after a0ab753 change documents and comments only. The lane run is one ngspice transient of the
+whole receiver (transmitter, channel, pads, every block of the data path and the CMOS
+deserialiser as transistors), 412 bits of PRBS7, of which the first three 32-bit words are
 start-up, on the codes that the logic found on the model of the same corner in the same bench
 (the model pipeline: its block benches at that corner, then the CTLE code and clock phase, then
 SS-LMS in the RTL). The transmitter is 800 mVppd behind 50 ohm a side, AC-coupled into the
@@ -71,29 +77,36 @@ the bit counts are given.
 |---|---|---|---|---|
 | PRBS7 bit errors through the channel (`prbs`, `prbs_tt`) | 0 | 0 in 288 / 288 / 320 bits | tt / slow / fast | schematic, lane bench |
 | bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 288 / 288 / 320 | tt / slow / fast | as above |
-| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 112.3 mVppd, 0.990 UI / 105.6, 0.991 / 112.5, 0.972 | tt / slow / fast | as above |
-| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 3.0 / 4.4 / 3.2 % (model 115.6 / 110.1 / 116.1 mVppd) | tt / slow / fast | model and schematic, lane bench |
-| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 11.65 pJ/bit (stretch 10: missed); 10.24 slow, 13.34 fast | tt | schematic, lane bench |
-| codes the logic trained on the model (lane and model bench) | | CTLE 14, taps 8 / −2, dlev 14, trims −3 (D, S) and 1 (E), clock delay 67.5 ps / CTLE 15, taps 9 / −2, dlev 14, trims 0, 75.0 ps / CTLE 15, taps 7 / −2, dlev 15, trims 1, 60.6 ps | tt / slow / fast | model |
-| reset to trained on the model (`training_time`) | ≤ 100 us | 7.23 / 8.85 / 7.27 us | tt / slow / fast | logic on the model, model bench |
-| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.685 / 0.72 / 0.67 UI | tt / slow / fast | model |
-| monitors against d (not a row) | | mon0 and mon4 carry bit 24 of d one word later at tt (0 of 16 disagree), bit 26 three words earlier at slow, bit 30 one word later at fast: the bit moves with the corner (signoff/pending: mon) | tt / slow / fast | schematic, lane bench |
-| residual slicer offset after trim, at the replica common mode (`offset_trimmed`) | ≤ 6 mV | 1.257 mV worst (20 runs: 10 samples at 0 and 100 °C); before trim 17.6 mV worst; at a fixed common mode 1.24 mV | tt | schematic with mismatch, offset bench |
-| the same at the slow corner (`offset_trimmed_slow`, a new locked row) | ≤ 6 mV | 0.69 to 1.17 mV in 6 of 10 samples; samples 1, 6, 7 and 10 fail in the bench's measurement (signoff/pending) | slow | as above |
-| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | **85.3** ps at slow, 53.5 ps least: missed at slow (three attempts recorded) | tt, slow, fast | schematic, dfe_loop |
+| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 111.3 mVppd, 0.987 UI / 104.9, 0.995 / 109.3, 0.972 | tt / slow / fast | as above |
+| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 2.5 / 4.1 / 3.1 % (model 114.0 / 109.3 / 112.7 mVppd) | tt / slow / fast | model and schematic, lane bench |
+| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 11.63 pJ/bit (stretch 10: missed); 10.24 slow, 13.35 fast | tt | schematic, lane bench |
+| codes the logic trained on the model (lane and model bench) | | CTLE 14, taps 7 / −2, dlev 14, trims −1 (D_e, D_o) and 0, clock delay 71.0 ps / CTLE 15, taps 10 / −3, dlev 13, trims 0, 73.3 ps / CTLE 15, taps 7 / −3, dlev 15, trims −1 (D_e, S) and 0, 63.8 ps | tt / slow / fast | model |
+| reset to trained on the model (`training_time`) | ≤ 100 us | 6.58 / 11.51 / 6.59 us | tt / slow / fast | logic on the model, model bench |
+| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.675 / 0.69 / 0.645 UI | tt / slow / fast | model |
+| monitors against d (not a row) | | mon0 and mon4 carry bit 24 of d one word ahead of it at tt (0 of 16 disagree), bit 26 three words behind at slow, bit 30 one word ahead at fast: the bit moves with the corner (signoff/pending: mon) | tt / slow / fast | schematic, lane bench |
+| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.21 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 36.6 mV (extrapolated); trimmed at the 0/0 common mode and measured at +31/+31, up to 2.32 mV | tt | schematic with mismatch, offset bench |
+| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 4.21 mV worst (10 samples) | slow | as above |
+| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 70.7 / **86.9** / 55.7 ps: missed at slow (three attempts recorded) | tt / slow / fast | schematic, dfe_loop |
 | input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow; 11.04 to 12.62) | tt, slow, fast | schematic, block bench |
 | CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench |
 | logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | 0 failures in 8 cases; 0 | tt | logic on the model |
 
-**That CI run**: exit 0; `make test` 266 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
-OPEN, spec 16 of 26 items passed (3,121 s), faults PASS (the logic fault caught), lock PASS;
-`signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN (tap1_loop missed at slow; not drawn).
-Wall time 64.4 minutes on 8 cores, 295 CPU minutes (user and system time of the whole run, by
-/usr/bin/time): over the 200 CPU minutes that a 2-core machine allows, and over the 30 minutes
-CI aims at (signoff/pending: ci_budget). The three lane runs took 44 to 52 minutes each (the
-model pipeline 8 to 14, the rest the transient under a load of 8 to 10), the offset bench's 30
-runs about 100 CPU minutes (its 10 slow samples about 3.7 minutes each), the model bench 8 to
-14 minutes a corner.
+The offset bench is clocked (docs/calibration.md): the spare S, D_e and E_e of half e are
+auto-zeroed with the 5 GHz clock running, and the residual is each one's clocked decision
+threshold in operation at the code found. The positions of half o are not simulated. In sample 3
+E_e's search ends at the trim rail, +31, at tt 100 °C and at slow, and still trims to 1.6 and
+0.4 mV there: for that slicer the trim range has no margin left. The summer's own offset (up to
+5.6 mV in these runs) escapes the auto-zero at lat_in and no row covers it.
+
+**That CI run**: exit 0; `make test` 272 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
+OPEN, spec 17 of 26 items passed (4,022 s), faults PASS (the logic fault caught), lock PASS;
+`signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN (tap1_loop missed at slow; not drawn). The
+two configurations ran side by side. Wall time 70.2 minutes on 8 cores, 427 CPU minutes (user
+and system time of the whole run, by /usr/bin/time): over the 240 CPU minutes that a 2-core
+machine has in CI's 120 minutes, and over the 30 minutes CI aims at (signoff/pending:
+ci_budget). The offset bench's 30 runs took 242 CPU minutes (421 to 580 CPU s a run, ngspice's
+count); the three lane runs took 47 to 56 minutes each (the model pipeline 15 to 23, the
+transient 29 to 33, under a load of 8 to 11).
 
 Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
 (the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
@@ -112,6 +125,8 @@ Then:
     make test                  # the project's own tests (pytest; runs make setup first)
     make logic                 # the logic: yosys synthesis check, then its bench (signoff sim)
     make model CORNER=tt       # the model's bench at one corner (about 10 minutes)
+    make offset CORNER=slow    # the clocked offset bench, mismatch samples 1 and 2 side by side (about 7 minutes)
+    make az-sweep CORNER=slow  # D_e's clocked auto-zero over its trim range, no mismatch (about 25 minutes)
     make lane                  # the lane at the typical corner (signoff sim, about 30 minutes;
                                #   it prints where its progress log is, as signoff shows nothing until the end)
     bash .ci/run               # everything CI does: set-up, build, test, sign off, the pending list

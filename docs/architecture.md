@@ -74,7 +74,7 @@ complement (bit 5 the sign).
 | `dfe_sum` | `in_p in_n t1_p t1_n t2_p t2_n out_p out_n it1p it1n it2p it2n ib vcc vss` | main pair + tap pairs on one load. Current in `it1p` with t1_p > t1_n pulls out_p down (a positive code cancels positive post-cursor ISI); `it1n` is the opposite pair |
 | `tap_dac` | `code0..code5 pd iref_in it_p it_n vdd vss` | signed 6-bit: code ≥ 0 sinks code × I_lsb at it_p, code < 0 sinks |code| × I_lsb at it_n; `pd` high parks it (both off) |
 | `tap_sel` | `a_p a_n b_p b_n sel out_p out_n ib vcc vdd vss` | static CML 2:1 (sel low: a), also used as data_sel |
-| `lat_in` | `a_p a_n b_p b_n cm selb cal out_p out_n vcc vdd vss` | MOS switches: out follows a (selb low) or b (selb high); cal high opens both and shorts both outputs to cm, so the same latch devices are auto-zeroed |
+| `lat_in` | `a_p a_n b_p b_n cm selb cal out_p out_n vcc vdd vss` | MOS switches: out follows a (selb low) or b (selb high); cal high opens both, ties both outputs to cm and shorts them to each other through lv PMOS of about 0.5 to 1 kohm, so the same latch devices are auto-zeroed with their clock running (lat_in1: the same with one input, for D and E positions) |
 | `cml_latch` | `d_p d_n ck_p ck_n q_p q_n io_p io_n pd ib vcc vdd vss` | HBT CML latch; io_p/io_n take the trim DAC's sink currents at q_p/q_n; pd high parks it |
 | `cml_latch_sel` | `d_p d_n ck_p ck_n edge q_p q_n io_p io_n pd ib vcc vdd vss` | the spare's latch: two clock pairs, `edge` high swaps which clock phase is transparent, with the same delay |
 | `trim_dac` | `code0..code5 lev0..lev5 iref_in io_p io_n vdd vss` | signed trim: a positive code raises the slicer's threshold (sinks at io_p); lev (unsigned) adds a positive threshold for the error slicers |

@@ -19,8 +19,11 @@ summer's load carrying the summer's present tap currents.
 - Rotation (make-before-break; spare_dec decodes, the logic sequences): the
   spare S takes over position p (spare_pos = p: p's summer, clock edge and threshold), then
   cal[p-1] switches data_sel/tap_sel to S (data positions) and shorts position p-1's lat_in1 at
-  its summer's replica cm; mon[p-1] is then the sign of (offset - trim) and the logic's sign-sign
-  search moves trim[p-1] (mon = 1 raises it). cal[4] shorts S itself at the replica cm of the
+  its summer's replica cm, its clock running; mon[p-1] is then the sign of (offset - trim) at
+  every trim code but a band of about 1.7 to 2.4 mV around the clocked operating zero (3 to 5 codes
+  of the one-unit trim DAC that az_sweep ran on, about 2 of today's), where the latch's
+  own memory makes the decision alternate and mon carries one phase of it (az_sweep and the
+  offset bench below), and the logic's sign-sign search moves trim[p-1] (mon = 1 raises it). cal[4] shorts S itself at the replica cm of the
   summer it listens to. With spare_pos = 0 every cal bit shorts only its own position (the
   foreground trim: all five at once).
 - The search in the logic (rtl/crestrx_search.sv): majority of the monitor samples of a window,
@@ -80,127 +83,102 @@ Bit index and latency (the contract's MON_BIT_E = 0, MON_BIT_O = 1, MON_LAG):
   about one ck312 cycle, MON_LAG = 1 (not measured). In cal the decision is steady, so an error of
   a cycle only lengthens the search's blanking (the logic takes MON_LAG as a parameter).
 
-## The offset bench (benches/offset/offset.py, rows offset_trimmed, offset_untrimmed, offset_fixed_cm)
-One ngspice session a mismatch sample and temperature (the kit's `_mismatch` sections at the
-typical corner, signoff's seed; 10 samples at 0 and 100 °C in CI): half e of the lane's slicer
-section (dfe_half: summer e, both tap_dac, tap_sel, the lat_in1 and data latch of D_e, its trim_dac
-and L2; slicer_e E_e; the spare S with its two-input lat_in listening to summer e; cm_replica e on
-their cm pins). One operating point, then one transient in which codes, cal and the summer input
-are changed by `alter` at pauses, so the sample keeps its mismatch.
+## The offset bench (benches/offset/offset.py, rows offset_trimmed, offset_trimmed_slow, offset_untrimmed, offset_fixed_cm)
+The bench is clocked: the 5 GHz clock runs through clk_buf during the auto-zero and during the
+operating measurement, as in the chip, and the figure is the clocked decision threshold at the
+code that the search found. One ngspice session a mismatch sample and corner (the kit's
+`_mismatch` sections and signoff's seed; 10 samples at 0 and 100 °C at tt, and 10 at slow, as
+the locked rows ask). Circuit: half e of the lane's slicer section as spice/crestrx_lane.sp wires
+it (dfe_half e: summer, both tap_dac, tap_sel, the lat_in1 of D_e and E_e, D_e's latch with its
+trim_dac and L2; slicer_e E_e; the spare S with its two-input lat_in on summer e; cm_replica e on
+the cm pins); clk_buf from a 5 GHz clock of 500 mVppd at its pins (50 ohm a side, 40 ps edges,
+AC-coupled); mon on each simulated position (mon0, mon2, mon4), each into a kit inverter, ck312 a
+312.5 MHz CMOS clock through two kit inverters; D_e's output loaded by half o's tap_sel and mon0
+as in the lane. D_o and E_o (half o) are not simulated. Method, in full in the bench's docstring:
+- Start: the circuit solved in partitions with the HBTs' self-heating off (benches/offset/partstart.py,
+  docs/notes/offset-bench-operating-point.md), held by `.ic` while the run, on the kit's real
+  models, solves its own operating point; every figure comes from that run. Its largest step is
+  2 ps under KLU; a run that fails so is run again whole at 1 ps under Sparse (the same sample at
+  1 ps gave the same codes, decisions and figures within 0.004 mV).
+- Pair 0/0, cal high (each position shorted at the replica cm): a 6-bit successive approximation
+  on the latches' decisions, read in the control loop and checked against the waveform, 0.8 ns a
+  trial; then one confirming period at the code found, timed so that mon's ck312 edge captures it:
+  `mon_disagree` counts the positions whose decisions were steady there and whose mon read
+  otherwise. The logic's own search (rtl/crestrx_search.sv: 2 mon samples a word, 8 words a step,
+  one LSB a step) is far too long to simulate; both stop at the same flip where the decision is
+  the sign of (offset − trim). A search on mon's own samples (`CRESTRX_OFFSET_MON_SEARCH=1`, one
+  3.2 ns ck312 cycle a trial) is kept as a design option; it has not been run on transistors.
+- Operation, cal low, at the codes found: the summer input ramped in steps of about 0.7 mV of
+  latch input a decision, down, up and down through every position's threshold; the threshold is
+  the mean of the latch input (the summer's output differential at the decision instant, so the
+  summer's own offset does not enter) at the first flip up and the first flip down; residual =
+  −threshold. A second ramp 12 codes away gives each position's clocked trim step; the untrimmed
+  offset is the threshold extrapolated to code 0 with it (not a ramp at code 0).
+- Pair +31/+31: the taps step with cal high, then the logic's sign-sign step from pair 0's codes
+  (up on 1, down on 0, until the decision reverses); a ramp at pair 0's codes gives the fixed-cm
+  residual, and a ramp at the new codes (only if a code moved) the residual at this pair.
 
-The operating point (docs/notes/offset-bench-operating-point.md): with the kit's self-heating on
-the deck has no reliable operating point of its own, so the bench starts as the lane does
-(benches/lane/start.py). **A DC session with self-heating off is used only to find the starting
-point**: the header's HBT library with `selft = 0` in copies of the kit's VBIC cards, with the
-sample's own mismatch sections and seed, solves the circuit in its t = 0 state (pair 0's codes, cal
-low, trims 0) in nine partitions in signal order (replica; summer with its tap DACs and tap_sel;
-the two lat_in1; D_e's latch with its trim DAC; its L2; E_e; S's lat_in; S's latch with its trim
-DAC; its L2), each partition's inputs from earlier ones driven behind 100 ohm at their solved
-values, the spare's outputs into tap_sel (its off input) at a CML guess. **The measurement itself
-is done with the kit's real models, self-heating on, at the sample's mismatch**: the bench's own
-run (signoff's header as it is) holds every node at the start's solution by `.ic`, each HBT's
-thermal node at its rise p x rth, solves its own operating point, releases them all at t = 0 and
-lets the circuit settle for 60 ns in that state before pair 0 (the thermal nodes settle with
-about 12 ns: the electrothermal loop moves a latch's input pair by about 1 K from the start's
-state). The drift left over the last 10 ns of that settle is printed as start_drift_mv (the
-largest change of a latch output or the summer's output differential, output-referred). The same
-thermal settling follows every tap-code step (the summer's HBTs take a new current): the run
-waits 60 ns after each (with 1 ns, as restored from 0f28584, the fixed-cm residuals at -32/-32 of
-0 °C sample 2 read 0.4 to 0.6 mV off and replica_cm_err_mv 4.07 against 2.64 mV); in the lane the
-codes move slowly against it. The transient's largest step is 50 ps (with these settles within
-0.02 mV of 20 ps, in half the CPU time).
+Figures (mV at the latch input): `residual_mv` (worst |residual| over positions and both pairs:
+rows offset_trimmed, offset_trimmed_slow), `untrimmed_mv` (extrapolated, pair 0),
+`fixed_cm_residual_mv`, `summer_offset_mv` (the summer's own offset, invisible to an auto-zero at
+lat_in), `band_mv` (the widest up-minus-down difference of a ramp: the latch's memory),
+`trim_lsb_mv`, `mon_disagree`, `start_drift_mv` and more (the docstring lists them).
 
-For each tap-code pair (0/0, -32/-32, 31/31, -16/15: common modes of 0, 64, 62 and 31 LSB of tap
-current):
-1. cal high on all three (each shorted at the replica cm) and the logic's sign-sign search in the
-   control loop: decision 1 raises the code, a position stops at the first code whose decision
-   differs from its first (from the previous pair's codes; from 0 at 0/0). The codes found at 0/0
-   are the fixed-common-mode trim, kept at every other pair.
-2. cal low, the summer's input centred for zero output; each position's track-mode output at the
-   found code, at the code one up, with the input 6 mV higher, and with the fixed-cm code: the
-   residual (offset - trim, at the slicer input), the trim step and the untrimmed offset follow by
-   interpolation (benches/offset/offset_measure.py, tests/test_offset_measure.py).
+Runs of the bench of commit 2adfdf5 on the cells of commit a0ab753 (trim_dac at two units a
+code), schematic, 2026-12-20, run in the work tree with those files:
+`signoff sim signoff/crestrx.toml offset --corner tt --samples 3 -j 3 --at temp=0` and
+`signoff sim signoff/crestrx.toml offset --corner slow --samples 3 -j 3` (samples 1 to 3; the slow
+corner's rows run at 100 °C, and this command ran 0 °C as well):
 
-What this bench is and is not: the latches are held transparent by a static clock (DC, track mode),
-so a "decision" is the sign of the latch output. It sees the input pair's mismatch, the loads', the
-lat_in path's and the trim current, at the real common mode; it does not see the hold pair's own
-mismatch (common to cal and operation, so the same code trims it out) nor the latch's memory of a
-clocked decision (hysteresis, self-heating). A clocked search was tried first and costs about
-40 CPU s per simulated ns (docs/notes/offset-bench-cost.md). D_o, E_o (half o) are left out for the
-run's budget (CRESTRX_OFFSET_ALL=1 adds them while designing).
+| run | residual_mv | untrimmed_mv (extrapolated) | fixed_cm_residual_mv | summer_offset_mv | band_mv | trim_lsb_mv | mon_disagree | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt 0 °C, samples 1 / 2 / 3 | 1.474 / 2.111 / 3.211 | 8.007 / 14.76 / 22.45 | 0.987 / 0.930 / 1.889 | 0.826 / 3.841 / 4.812 | 3.79 / 1.51 / 3.57 | 0.975 / 0.982 / 1.077 | 0 / 0 / 0 | 527 / 535 / 534 |
+| slow 0 °C, samples 1 / 2 / 3 | 2.257 / 2.012 / 3.162 | 9.337 / 16.19 / 21.41 | 2.916 / 1.674 / 1.296 | 0.888 / 4.163 / 5.254 | 3.85 / 3.03 / 4.11 | 1.144 / 1.154 / 1.111 | 0 / 0 / 0 | 561 / 541 / 567 |
 
-Figures (`signoff sim signoff/crestrx.toml offset -j 2 --out build/signoff/offh_off2`, 2026-12-19
-13:12 to 13:35 UTC, the bench of commit 3c456b7 of branch offh on c63699c, schematic, typical
-corner with the kit's mismatch sections, samples 1 to 10 at 0 and 100 °C as the locked rows ask;
-figures in mV at the slicer input but start_drift_mv, output-referred; runtime_s in s, wall, two
-runs side by side under a load of about 7 on 8 cores):
+The same bench on the cells with one unit a trim code (cells of commit ecf419d): slow 100 °C
+samples 1 / 2 0.742 / 2.35 mV, tt 100 °C samples 1 / 2 2.235 / 0.955 mV, slow 0 °C samples 1 / 2
+2.414 / 2.012 mV, trim_lsb_mv 0.37 to 0.60; in the CI rehearsal of commit d6961ca tt 0 °C sample
+3's E_e ended at the rail with 9.94 mV (docs/notes/trim-dac-clocked-range.md).
 
-| temp C | sample | untrimmed_mv | residual_mv | fixed_cm_residual_mv | residual_dither_mv | summer_offset_mv | replica_cm_err_mv | start_drift_mv | trim_lsb_mv | search_steps_max | runtime_s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1 | 6.365 | 1.257 | 0.9412 | 1.469 | 2.481 | 3.081 | 0.00854 | 0.9881 | 9 | 130.9 |
-| 0 | 2 | 11.39 | 0.8534 | 0.8719 | 0.8747 | 1.27 | 2.637 | 0.008 | 0.9184 | 14 | 134 |
-| 0 | 3 | 7.474 | 0.9559 | 0.7376 | 1.001 | 8.345 | 2.967 | 0.0196 | 0.9612 | 9 | 126.7 |
-| 0 | 4 | 14.87 | 0.9019 | 1.166 | 0.9179 | 4.334 | 2.929 | 0.0159 | 0.9201 | 20 | 131.3 |
-| 0 | 5 | 5.743 | 0.9148 | 0.9142 | 0.9148 | 3.253 | 2.351 | 0.00973 | 0.8791 | 8 | 121.1 |
-| 0 | 6 | 5.948 | 0.9192 | 0.5472 | 0.9192 | 6.475 | 2.182 | 0.0114 | 0.9022 | 8 | 130.6 |
-| 0 | 7 | 5.716 | 1.049 | 1.236 | 1.049 | 3.858 | 1.299 | 0.01351 | 0.9161 | 8 | 125 |
-| 0 | 8 | 5.868 | 1 | 1.163 | 1 | 4.964 | 1.591 | 0.0132 | 0.9109 | 8 | 130.9 |
-| 0 | 9 | 5.07 | 0.7875 | 0.8213 | 0.7875 | 0.03209 | 1.214 | 0.00534 | 0.8792 | 8 | 131.8 |
-| 0 | 10 | 7.011 | 0.9196 | 0.9028 | 0.9196 | 0.2559 | 1.848 | 0.00425 | 0.9101 | 9 | 137.6 |
-| 100 | 1 | 7.503 | 1.101 | 0.8754 | 1.571 | 2.779 | 3.074 | 0.007 | 1.089 | 10 | 158 |
-| 100 | 2 | 14.63 | 0.9638 | 1.068 | 0.9638 | 1.273 | 1.633 | 0.0065 | 0.9171 | 17 | 159.9 |
-| 100 | 3 | 9.643 | 0.8829 | 1.009 | 0.9565 | 9.037 | 1.932 | 0.0161 | 0.9443 | 11 | 128.5 |
-| 100 | 4 | 17.56 | 1.21 | 0.986 | 1.625 | 4.737 | 1.763 | 0.0131 | 1 | 24 | 129 |
-| 100 | 5 | 8.852 | 0.8056 | 0.7403 | 0.9056 | 3.587 | 2.529 | 0.00805 | 0.8915 | 10 | 118.2 |
-| 100 | 6 | 6.864 | 0.6592 | 0.6559 | 0.7189 | 6.958 | 1.52 | 0.0094 | 0.9212 | 9 | 112.8 |
-| 100 | 7 | 6.262 | 0.9967 | 1.172 | 0.9967 | 4.395 | 1.408 | 0.0112 | 0.8726 | 9 | 133.2 |
-| 100 | 8 | 7.491 | 0.7632 | 0.9061 | 0.7632 | 5.466 | 0.7333 | 0.0108 | 0.8778 | 10 | 133.4 |
-| 100 | 9 | 7.04 | 0.8337 | 0.8573 | 0.9014 | 0.05557 | 1.107 | 0.00436 | 0.901 | 9 | 144.6 |
-| 100 | 10 | 9.502 | 0.8148 | 0.8535 | 0.9293 | 0.3008 | 2.26 | 0.0035 | 0.8735 | 11 | 145.2 |
+The whole set of the rows, 30 runs, in the clean-clone CI rehearsal of commit a0ab753
+(`.ci/run`, 2026-12-20 05:52 to 07:02 UTC, schematic): `residual_mv` 0.90 to 3.21 mV at tt (20
+runs, 0 and 100 °C) and 1.20 to 4.21 mV at slow (10 runs); `untrimmed_mv` (extrapolated) 2.65 to
+36.6 mV; `fixed_cm_residual_mv` 0.12 to 2.32 mV; `summer_offset_mv` 0.02 to 5.63 mV; `band_mv`
+1.38 to 5.81 mV; `trim_lsb_mv` 0.89 to 1.23; `mon_disagree` and `decision_mismatch` 0 in every
+run; `search_at_rail` 2 in sample 3 at tt 100 °C and at slow (E_e at +31, trimmed to 1.6 and
+0.4 mV there: that slicer's offset uses the whole trim range); 421 to 580 CPU s a run, 242 CPU
+minutes in all.
 
-Rows: offset_trimmed (residual_mv, at most 6): met in all 20 runs, worst 1.26 mV (0 °C, sample
-1); offset_untrimmed (untrimmed_mv, reported): 5.07 to 17.56 mV; offset_fixed_cm
-(fixed_cm_residual_mv, reported): 0.55 to 1.24 mV. Worst trim code found: 23 (D_e, 100 °C, sample
-4) of +-32. Every start converged at once (5.0 to 6.1 s), every run's own operating point with
-the 1 Gohm shunt (no NaN temperature printed in any run), no retry.
+What the figures say:
+- With the cal short of lat_in1 and lat_in (docs/notes/calibration-clocked-kick.md) and two
+  units a trim code the trimmed residual is 1.5 to 3.2 mV in the runs above, and at most 4.21 mV
+  in the 30 runs of the CI rehearsal. A first version of this bench (its search on mon's
+  samples), on the earlier cells with the hv cal switches, gave 6.03 mV at slow, 100 °C, sample 1
+  (a hand run of 2026-12-20 with signoff's header and seed); there the shorted decision
+  alternated over about 19 codes (az_sweep, no mismatch).
+- What is left is the latch's own memory: a clocked decision slightly favours the opposite of the
+  last one, so near its threshold the decision alternates over a band (`band_mv` 1.4 to 5.8 mV in
+  the ramps; 3 to 5 trim codes with cal high in az_sweep). Where the search ends inside that band
+  is set by the phase of the last decision (as a single mon sample's would be); the residual is
+  bounded by about half the band and a step.
+- mon read what the latch decided at every steady confirming period; inside the band mon is not
+  checked (`mon_in_band`).
+- The clocked trim step is about 1.0 to 1.15 mV a code (mean over positions), against 1.77 mV in
+  track mode (trim_lsb): the trim current enters only while the latch tracks, and the decision
+  is taken as it stops. The range of ±32 codes covers about ±28 to ±39 mV of clocked offset; the
+  clocked offsets reach 36.6 mV (extrapolated, E_e of sample 3 at tt 100 °C, trimmed at +31): a
+  wider range (three units a code) is the next step for margin.
+- The summer's own offset (`summer_offset_mv`, 0.8 to 5.3 mV here) adds to every position of
+  that summer in operation and escapes the auto-zero at lat_in; no row covers it (signoff/pending:
+  summer_offset).
+- The replica against a fixed common mode: `fixed_cm_residual_mv` (trimmed at 0/0, measured at
+  +31/+31) is 0.9 to 2.9 mV against `residual_mv` 1.5 to 3.2 mV: at this cut the replica shows no
+  measurable benefit over a trim at one common mode; the slicer's offset moves little with its
+  common mode over the 50 to 55 mV that the taps give.
 
-An earlier full run of the same 20 (build/signoff/offh_off, 12:39 to 13:01 UTC, commit 1407dd5:
-1 ns after each tap-code step, 20 ps largest step) gave residual_mv 0.77 to 1.50 mV and
-fixed_cm_residual_mv 0.85 to 2.73 mV: its readings at -32/-32 were taken in the summer's thermal
-transient. Against the run on 0f28584's bench (signoff sim of 07:48 UTC, its own operating point
-with self-heating on, samples 1 and 2: residual 1.33 / 0.90 at 0 °C and 1.12 / 1.29 at 100 °C,
-untrimmed 6.37 / 11.40 and 7.45 / 14.55) the untrimmed offsets agree within 0.25 mV (6.37 / 11.39
-and 7.68 / 14.63 here).
-
-What the figures say: after the trim at the replica cm the
-residual is about one LSB, set by the trim step and the search's stopping code, at every pair.
-Trimmed once at the 0/0 common mode and settled at each pair, the offset moves by about 1 mV or
-less over the tap codes (worst fixed-cm residual 1.24 mV against 1.26 mV with the replica over the
-20 runs): over the common-mode swing that the taps give at this cut (50 to 55 mV at -32/-32),
-this HBT slicer's offset depends only weakly on its common mode, much less than the dynamic
-comparators of the thesis's Figure 5.6, and the replica's own error (0.7 to 3.1 mV of cm with
-mismatch) is a small part of the swing it follows. At this cut the replica brings no measurable
-benefit (both within about one trim step); it would with a slicer's larger common-mode
-sensitivity or a larger tap range. The bench prints both so that this stays visible.
-
-- residual_dither_mv: the residual at the code before the flip too, where the logic's search
-  dithers (three reversals): the worse of the two codes.
-- The summer's own offset (summer_offset_mv: summer e's output differential at zero input and
-  codes 0/0, the dfe_sum pair's mismatch) is invisible to an auto-zero at lat_in: it adds to every
-  position of that summer in operation. In the 20 runs above it reads 0.03 to 9.0 mV (samples
-  3 and 6 above 6 mV at both temperatures): larger than the trimmed residual, and not covered by
-  any row (offset_trimmed is the slicer's residual at its own input). Open: what cancels it.
-- The latch's hysteresis is not in these figures. The latches block measures it clocked
-  (benches/blocks/latch_hyst.sp): at most 1 mV with L2 and tap_sel as the load after the cell's
-  neutralisation (cml_latch's comment; 16 mV before it, docs/notes/cml_latch-hysteresis-kickback-
-  and-heating.md). A clocked auto-zero sees the threshold of the held side, so in the worst case
-  half the hysteresis adds to the residual: at most 0.5 mV on the figures above.
-- Run time (the table's runs): 121 to 138 s a run at 0 °C, 113 to 160 s at 100 °C (runtime_s,
-  wall, close to CPU time under that load), 44 CPU minutes for the 20 runs of the locked rows
-  (22.5 minutes of wall time at two runs side by side): about 5 s of each is the start, and the
-  four settles of 60 ns (start and three tap-code steps) most of the rest. A shorter start settle
-  (40 ns: figures within 0.03 mV of 60 ns in a hand run of 0 °C sample 2) would save about 10 %;
-  not tried under signoff.
+Cost: 527 to 567 CPU s a run in the runs above (ngspice's own count, the start included; three
+runs side by side beside other work), 24 to 25 ns of transient; about 250 to 280 CPU minutes for
+the 30 runs of the rows.
 
 ## In the lane (spice/crestrx_lane.sp)
 xcre/xcro (cm_replica, ib33/ib34 and ib35/ib36, fed tap1/tap2 and pd_tap2) drive the cm pins of
@@ -214,6 +192,11 @@ subcircuit expanded); no lane transient with cal high has been run.
 ## Not done
 - The monitors' bit-accurate sampling for data-mode error signs (above), and MON_LAG measured on
   transistors (the estimate above is 1).
-- A clocked check of the trim search (hysteresis, self-heating during a long run of equal
-  auto-zero decisions) on one sample.
+- The logic's own search on mon's samples on transistors (too long to simulate: the bench's
+  search reads the decisions and checks mon at the code found), and the bench's mon-fed design
+  option run on transistors.
+- The latch's memory band (1.4 to 5.8 mV in the CI runs) itself: exact neutralisation (QN1/QN2 at Nx = 1) removes
+  it but gives 6.3 mV of hysteresis in operation (docs/notes/calibration-clocked-kick.md).
+- The model's trim step is the track-mode one of its trim bench (docs/model.md), not the clocked
+  1.0 to 1.15 mV a code measured here.
 - D_o and E_o in the CI run (budget); a cm selector for the spare when it listens to summer o.

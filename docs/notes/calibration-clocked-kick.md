@@ -64,7 +64,8 @@ mismatch; codes -32, -26 ... -8, -5 ... +5, +8 ... +31, 7 decisions a code):
   -10, +2.71 at +6 (0.43 mV a code, zero -0.3); band centre +2, 2.3 codes (1.0 mV) above the zero.
 What is left is the latch's own memory (a decision slightly favours the opposite of the last
 one: the kick at the input is 0.03 to 0.2 mV, and the operating ramps toggle at the threshold
-too), not the short: a band of 3 to 5 codes, 1.7 to 2.4 mV, against about 19 codes before. Not
+too), not the short: a band of 3 to 5 codes, 1.7 to 2.4 mV, against about 19 codes before (codes of
+the trim DAC at one unit a code, as these runs had it; it has two since, docs/notes/trim-dac-clocked-range.md). Not
 done: the latch's memory itself (QN at Nx = 1 trades it for 6.3 mV of hysteresis, above), a
 mismatch sample, the lane's search through mon (mon_disagree, mon0 against D_e's last decision before its
 ck312 edge: 1 / 1 / 3 of 9 reads at slow / tt 100 C / fast, not examined).

@@ -16,3 +16,13 @@ with 0.5 ns after each trim step: after 0.3 ns the trim DAC's cascode nodes were
 (input-referred) off, which moved a search's flip by a code. What this leaves
 out (the hold pair's own mismatch, common to cal and operation; the latch's memory) is stated in
 docs/calibration.md.
+
+**Later (2026-12-20): that fix did not hold.** The track-mode bench could not see what a clocked
+decision does: with the clock running the shorted latch's decision alternated over many trim
+codes and its threshold and trim step were not the track-mode ones
+(docs/notes/calibration-clocked-kick.md). The bench is clocked again (benches/offset/offset.py);
+it fits its budget by a successive approximation on the decisions (0.8 ns a trial) instead of a
+walk, one ramp for all positions at once, no second search at the second tap pair (the logic's
+sign-sign step from the first pair's codes), and a 2 ps largest step under KLU (17.5 CPU s a
+simulated ns at slow, against 41 at 1 ps under Sparse; the same sample at 1 ps gave the same
+figures). A run costs 363 to 440 CPU s.

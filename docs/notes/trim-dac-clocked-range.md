@@ -18,7 +18,8 @@ extrapolated in these runs).
 switches of bits 3 and 4 widened to 4 and 6 um for their current); the level path is unchanged
 (5 units a lev code). Track mode (`tools/rundeck.sh benches/blocks/trim_lsb.sp C`, 2026-12-20):
 trim_lsb_mv 1.77 at tt, 1.71 at fast (0.9 before). Clocked, the offset bench
-(`signoff sim signoff/crestrx.toml offset --corner tt --samples 3 -j 3 --at temp=0` and the same
-at slow without --at, 2026-12-20, schematic): trim_lsb_mv 0.97 to 1.15 mV; residual_mv 2.26 /
-2.01 / 3.16 mV at tt 0 °C samples 1 to 3 (sample 3: 9.94 mV before) and 1.47 / 2.11 / 3.21 mV at
-slow; no search at a rail; untrimmed 8.0 to 22.5 mV (extrapolated).
+(`signoff sim signoff/crestrx.toml offset --corner tt --samples 3 -j 3 --at temp=0`, and
+`--corner slow --samples 3 -j 3`, whose runs at 0 °C are these, 2026-12-20, schematic):
+trim_lsb_mv 0.97 to 1.15 mV; residual_mv 1.47 / 2.11 / 3.21 mV at tt 0 °C samples 1 to 3
+(sample 3: 9.94 mV before) and 2.26 / 2.01 / 3.16 mV at slow 0 °C; no search at a rail;
+untrimmed 8.0 to 22.5 mV (extrapolated).
