@@ -9,6 +9,8 @@
 // cleared by the synchronised reset, so every output is defined during and after reset.
 module crestrx_ctrl #(
     parameter int MON_LAG  = 0,      // clk312 cycles by which mon runs ahead of d
+    parameter int MON_BIT_E = 0,     // bit of d[31:0] an even position's mon carries
+    parameter int MON_BIT_O = 1,     // ... an odd position's (the model's mon_bit_e, mon_bit_o)
     parameter int SETTLE   = 8,      // word cycles after every change of spare_pos or cal
     parameter int TMO_TRIM = 1024,   // time-outs, word cycles of 6.4 ns
     parameter int TMO_CTLE = 1024,
@@ -111,7 +113,8 @@ module crestrx_ctrl #(
     // ---- SS-LMS ----
     logic [5:0] dlev_q;
     logic [2:0] lms_pinned;
-    crestrx_sslms #(.K_TAP(K_TAP), .K_LEV(K_LEV), .REV(LMS_REV), .QUIET(LMS_QUIET)) u_lms (
+    crestrx_sslms #(.K_TAP(K_TAP), .K_LEV(K_LEV), .REV(LMS_REV), .QUIET(LMS_QUIET),
+                    .MON_BIT_E(MON_BIT_E), .MON_BIT_O(MON_BIT_O)) u_lms (
         .clk(clk156), .rst_n(rst_s), .init(init), .run(lms_run), .word(word), .mon2(mon2),
         .hold(ovr_en[2:0]), .hold_tap1(ovr_tap1), .hold_tap2(ovr_tap2), .hold_dlev(ovr_dlev),
         .tap1(tap1), .tap2(tap2), .dlev(dlev_q), .done(lms_done), .pinned(lms_pinned));

@@ -1,6 +1,7 @@
 // crestrx_sslms: sign-sign LMS of tap 1, tap 2 and dlev on the error slicers' signs.
 // Each word pair gives four error samples: E_e and E_o of the earlier and of the later 32-bit
-// word (mon2 bits 2, 3 and 7, 8, lined up with word by crestrx_retime). A sample counts only
+// word (mon2 bits 2, 3 and 7, 8, lined up with word by crestrx_retime), each on the bit of the
+// word its monitor carries (MON_BIT_E, MON_BIT_O). A sample counts only
 // when the data bit it belongs to is 1 (the error slicers' threshold is +dlev). For that bit
 // b(k) with the data decisions b(k-1), b(k-2) before it and the error sign e (1: the sample is
 // above dlev):
@@ -14,13 +15,18 @@
 // large eye), or has not stepped for QUIET word cycles (its votes cancel: with dlev pinned
 // below the bit's level the error sign is nearly always 1 and the tap votes follow the data,
 // which balance). A held code (override) follows its value.
-// Bit places: the even positions decide bit 0 of each 32-bit word, the odd ones bit 1; the
-// earlier word's bits 0 and 1 see the previous pair's bits 63 and 62 as b(k-1), b(k-2).
+// Bit places: the monitors of the even positions carry bit MON_BIT_E of each 32-bit word of d,
+// those of the odd positions bit MON_BIT_O (the lane's capture fixes them: the model's
+// mon_bit_e and mon_bit_o, which the logic bench and the model's pipeline pass in). b(k-1) and
+// b(k-2) are the bits before it in time: for bit 0 or 1 of the earlier word they are the
+// previous pair's bits 63 and 62.
 module crestrx_sslms #(
     parameter int K_TAP = 16,
     parameter int K_LEV = 16,
     parameter int REV   = 3,
-    parameter int QUIET = 1024
+    parameter int QUIET = 1024,
+    parameter int MON_BIT_E = 0,   // even bit of d[31:0] that mon of an even position carries
+    parameter int MON_BIT_O = 1    // odd bit ... of an odd position
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -41,17 +47,29 @@ module crestrx_sslms #(
     localparam logic [5:0] DLEV_START = 6'd32;
     localparam int AW = $clog2((K_TAP > K_LEV ? K_TAP : K_LEV) + 8) + 1;
 
-    logic [1:0] prev;          // bits 63:62 of the previous word pair
-    logic [3:0] bk, b1, b2, e;  // the four samples of this pair
+    // an even MON_BIT_E and an odd MON_BIT_O in 0..31, or elaboration stops here
+    if (MON_BIT_E < 0 || MON_BIT_E > 30 || MON_BIT_E % 2 != 0
+        || MON_BIT_O < 1 || MON_BIT_O > 31 || MON_BIT_O % 2 != 1) begin : g_bad_mon_bit
+        crestrx_sslms_mon_bit_out_of_range bad ();
+    end
 
-    // earlier word, even position (bit 0)
-    assign bk[0] = word[0];  assign b1[0] = prev[1];  assign b2[0] = prev[0];  assign e[0] = mon2[2];
-    // earlier word, odd position (bit 1)
-    assign bk[1] = word[1];  assign b1[1] = word[0];  assign b2[1] = prev[1];  assign e[1] = mon2[3];
-    // later word, even position (bit 32)
-    assign bk[2] = word[32]; assign b1[2] = word[31]; assign b2[2] = word[30]; assign e[2] = mon2[7];
-    // later word, odd position (bit 33)
-    assign bk[3] = word[33]; assign b1[3] = word[32]; assign b2[3] = word[31]; assign e[3] = mon2[8];
+    logic [1:0]  prev;         // bits 63:62 of the previous word pair
+    logic [65:0] ext;          // {word, prev}: ext[k + 2] = word[k], ext[1:0] = prev
+    logic [3:0]  bk, b1, b2, e;  // the four samples of this pair
+    assign ext = {word, prev};
+
+    // earlier word, even position (bit MON_BIT_E)
+    assign bk[0] = ext[MON_BIT_E + 2];  assign b1[0] = ext[MON_BIT_E + 1];
+    assign b2[0] = ext[MON_BIT_E];      assign e[0]  = mon2[2];
+    // earlier word, odd position (bit MON_BIT_O)
+    assign bk[1] = ext[MON_BIT_O + 2];  assign b1[1] = ext[MON_BIT_O + 1];
+    assign b2[1] = ext[MON_BIT_O];      assign e[1]  = mon2[3];
+    // later word, even position (bit 32 + MON_BIT_E)
+    assign bk[2] = ext[MON_BIT_E + 34]; assign b1[2] = ext[MON_BIT_E + 33];
+    assign b2[2] = ext[MON_BIT_E + 32]; assign e[2]  = mon2[7];
+    // later word, odd position (bit 32 + MON_BIT_O)
+    assign bk[3] = ext[MON_BIT_O + 34]; assign b1[3] = ext[MON_BIT_O + 33];
+    assign b2[3] = ext[MON_BIT_O + 32]; assign e[3]  = mon2[8];
 
     // votes of this pair, each in -4..4
     logic signed [3:0] v_lev, v_t1, v_t2;

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "rtl" / "bench"))
 sys.path.insert(0, str(ROOT))
 
 import logic_bench as LB  # noqa: E402
+from model import params as MP  # noqa: E402
 from model import pulse as PU  # noqa: E402
 
 
@@ -105,11 +106,36 @@ def test_train_provisional_converges(tmp_path):
     assert r["trace"] and all(len(t) == 4 for t in r["trace"])
 
 
+@pytest.mark.parametrize("bits", [(30, 31, 0), (6, 17, -1)])
+def test_train_follows_monitor_bit_places(tmp_path, bits):
+    """The logic pairs each error sign with the bit its monitor carries: on a plant whose
+    monitors carry other bits at another lag (the logic built with the same places), training
+    still ends on the codes the plant's cursors ask for."""
+    import train as T
+    from model import provisional
+    from model.plant import Lane
+    p = dict(provisional.params(), mon_bit_e=bits[0], mon_bit_o=bits[1], mon_lag_words=bits[2])
+    r = T.train(p, 8, tmp_path, max_us=150.0)
+    assert r["train_done"] and not r["train_fail"]
+    e = LB.expected_codes(Lane(p), 8)
+    for k in ("tap1", "tap2", "dlev"):
+        v, tol = e[k]
+        assert abs(r["codes"][k] - v) <= tol, (bits, k, r["codes"][k], v)
+
+
+def test_hdl_params_follow_the_parameter_set():
+    import sim
+    from model import provisional
+    q = MP.validate(dict(provisional.params(), mon_bit_e=30, mon_bit_o=31, mon_lag_words=-1))
+    assert sim.hdl_params(q) == {"MON_LAG": -1, "MON_BIT_E": 30, "MON_BIT_O": 31}
+
+
 def test_reset_test_sees_unknowns(tmp_path):
     """The reset test finds no unknown output after reset, and finds them when the logic is
     never reset (its flip-flops stay x in Icarus)."""
     import sim
-    runner = sim.build(tmp_path, 2)
+    from model import provisional
+    runner = sim.build(tmp_path, MP.validate(provisional.params()))
     good = sim.run(runner, tmp_path, "reset_tb", dict(out=str(tmp_path / "r0.jsonl")))
     bad = sim.run(runner, tmp_path, "reset_tb",
                   dict(out=str(tmp_path / "r1.jsonl"), no_reset=True))

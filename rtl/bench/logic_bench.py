@@ -99,7 +99,7 @@ def main(argv=None):
                                "offset_mv": {"2": 8.0}},
                overrides={"tap1": 12, "trim_do": -5}, prbs_words=3000, lp_run_us=20.0,
                max_us=150.0)
-    runner = sim.build(run_dir, params["mon_lag_words"])
+    runner = sim.build(run_dir, MP.validate(params))
     rows = []
     try:
         rows = sim.run(runner, run_dir, "crestrx_bench", cfg, testcase=names)

@@ -16,7 +16,16 @@ def _paths():
             sys.path.insert(0, p)
 
 
-def build(build_dir, mon_lag, **params):
+def hdl_params(q):
+    """crestrx_ctrl's parameters that follow the lane: the monitors' lag and bit places, from a
+    model parameter set q (model.params.validate's output)."""
+    return {"MON_LAG": int(q["mon_lag_words"]), "MON_BIT_E": int(q["mon_bit_e"]),
+            "MON_BIT_O": int(q["mon_bit_o"])}
+
+
+def build(build_dir, q, **params):
+    """Build crestrx_ctrl for the model parameter set q (its monitor lag and bit places) with
+    any further HDL parameters."""
     from cocotb_tools.runner import get_runner
     _paths()
     if not RTL:
@@ -24,7 +33,7 @@ def build(build_dir, mon_lag, **params):
     runner = get_runner("icarus")
     build_dir = Path(build_dir).resolve()
     runner.build(sources=RTL, hdl_toplevel="crestrx_ctrl", build_args=["-g2012"],
-                 parameters={"MON_LAG": int(mon_lag), **params}, build_dir=str(build_dir),
+                 parameters={**hdl_params(q), **params}, build_dir=str(build_dir),
                  timescale=("1ns", "1ps"), always=True,
                  log_file=str(Path(build_dir) / "build.log"))
     return runner

@@ -54,7 +54,7 @@ def train(params: dict, ctle: int, run_dir, mode: str = "full", pattern: str = "
         out.unlink()
     cfg = dict(params=json.loads(json.dumps(params, default=_jsonable)), ctle=ctle, mode=mode,
                pattern=pattern, max_us=float(max_us), seed=1, out=str(out))
-    runner = sim.build(d, q["mon_lag_words"])
+    runner = sim.build(d, q)
     sim.run(runner, d, "train_tb", cfg)
     if not out.exists():
         raise RuntimeError(f"training simulation failed: no result (see {d}/train_tb.log)")
