@@ -1,11 +1,13 @@
-"""Tests of the lane bench benches/lane/lane.py without ngspice: the settings it takes from
-signoff's environment, the deck's text (clock polarity, input polarity, code sources, the lane
+"""Tests of the lane bench benches/lane/lane.py (ngspice only on a small RC deck): the settings it
+takes from signoff's environment, the deck's text (clock polarity, input polarity, code sources, the lane
 instance built from spice/crestrx_lane.sp), the codes' source (hand codes or the model's
-pipeline, never a silent fallback), the stop-time check and the progress parser."""
+pipeline, never a silent fallback), the stop-time check, the progress marks and their parser."""
+import subprocess
 import sys
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -378,9 +380,53 @@ def test_the_command_line_refuses_an_unknown_corner(monkeypatch):
 
 
 def test_progress_parser():
-    text = " Reference value :  3.42713e-08\r Reference value :  7.02213e-08\rNo. of Data Rows"
-    assert lane.last_reference_time(text) == pytest.approx(7.02213e-08)
-    assert lane.last_reference_time("Circuit: lane\n") is None
+    assert lane.last_sim_time("4.12E-09\n8.24001E-09\n") == pytest.approx(8.24001e-09)
+    assert lane.last_sim_time("") is None
+    with pytest.raises(lane.LaneError, match="unparsed"):
+        lane.last_sim_time("4.12E-09\nError: no such vector\n")
+
+
+RC_DECK = """rc
+v1 a 0 pulse(0 1 0 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 1p
+.control
+set num_threads=1
+set wr_singlescale
+{body}
+.endc
+.end
+"""
+
+
+def _rc(tmp_path, name, body):
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(RC_DECK.format(body=body))
+    r = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=120)
+    assert r.returncode == 0, r.stdout[-2000:]
+    return np.loadtxt(tmp_path / f"{name}.dat"), r.stdout
+
+
+def test_progress_marks_leave_the_transient_unchanged(tmp_path):
+    # ngspice itself: the marked run writes one mark a tenth and the same waveform as one
+    # uninterrupted run; a mark not reached writes the waveform so far and quits (no rerun)
+    t_stop = 20e-9
+    plain, _ = _rc(tmp_path, "plain", f"tran 1p {t_stop:.4e} 0 5p\nwrdata {tmp_path / 'plain.dat'} v(b)")
+    wr = f"wrdata {tmp_path / 'marked.dat'} v(b)"
+    marked, _ = _rc(tmp_path, "marked", "\n".join(
+        lane.progress_tran_lines(t_stop, tmp_path / "st.log", wr) + [wr]))
+    assert marked.shape == plain.shape and np.array_equal(marked, plain)
+    marks = [float(x) for x in (tmp_path / "st.log").read_text().split()]
+    assert len(marks) == lane.PROGRESS_MARKS - 1
+    assert marks == sorted(marks) and marks[0] == pytest.approx(t_stop / 10, rel=1e-3)
+    # a transient stopped short (here by a breakpoint of its own before the first mark)
+    wr = f"wrdata {tmp_path / 'short.dat'} v(b)"
+    short, out = _rc(tmp_path, "short", "\n".join(
+        ["stop when time > 1e-9"] + lane.progress_tran_lines(t_stop, tmp_path / "st2.log", wr)
+        + [wr]))
+    assert "ended before its progress mark" in out
+    assert short[-1, 0] < 2.1e-9 and len((tmp_path / "st2.log").read_text().split()) == 1
 
 
 RUSAGE = """Total elapsed time (seconds) = 26.538

@@ -295,14 +295,16 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
     ]
     if analysis in ("tran", "start"):
         stop, name = (t_stop, "lane") if analysis == "tran" else (START_CHECK_S, "lane_start")
+        wr = f"wrdata {run / (name + '.dat')} " + " ".join(vecs)
         lines += [
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=12",
             "save " + " ".join(vecs),
-            f"tran 1p {stop:.4e} 0 5p",
-            f"wrdata {run / (name + '.dat')} " + " ".join(vecs),
         ]
+        # the start's check runs the run's own control lines, progress marks and all
+        lines += progress_tran_lines(stop, run / SIM_TIME, wr)
+        lines.append(wr)
         if analysis == "start":
             lines.append("rusage everything")
         name += ".sp"
@@ -390,13 +392,47 @@ def preop_deck(run, deck_text, lane_path=LANE_SP):
     return "\n".join(keep) + "\n"
 
 
-_REF = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+# The simulated time while the transient runs: ngspice -b prints none (no "Reference value"
+# lines for this deck), so the deck stops the transient at PROGRESS_MARKS evenly spaced times
+# (`stop when time > t`, then `resume`: the time points are those of one uninterrupted run),
+# and at each writes the last time point it reached to SIM_TIME in the run folder. A transient
+# that ended short of its mark (it aborted) writes its waveform and quits, and check_complete
+# then fails on it; without that check a `resume` would start the whole transient again.
+PROGRESS_MARKS = 10
+SIM_TIME = "sim_time.log"
 
 
-def last_reference_time(text):
-    """The last simulated time ngspice reported ("Reference value : t"), or None."""
-    found = _REF.findall(text)
-    return float(found[-1]) if found else None
+def progress_tran_lines(t_stop, sim_time, wrdata):
+    """The .control lines of the lane's transient with its progress marks."""
+    marks = [t_stop * k / PROGRESS_MARKS for k in range(1, PROGRESS_MARKS)]
+    out = []
+    for k, tk in enumerate(marks):
+        out.append(f"stop when time > {tk:.4e}")
+        out.append(f"tran 1p {t_stop:.4e} 0 5p" if k == 0 else "resume")
+        out += ["let tnow = time[length(time)-1]",
+                f"echo $&tnow >> {sim_time}",
+                f"if tnow < {tk:.4e}",
+                "  echo the transient ended before its progress mark",
+                f"  {wrdata}",
+                "  quit",
+                "end",
+                "delete all"]
+    out.append("resume")
+    return out
+
+
+def last_sim_time(text):
+    """The last simulated time in SIM_TIME's text (one number a line), or None when there is
+    none yet; a line that is not a number is an error."""
+    last = None
+    for ln in text.splitlines():
+        if not ln.strip():
+            continue
+        try:
+            last = float(ln.strip())
+        except ValueError:
+            raise LaneError(f"{SIM_TIME}: unparsed line {ln!r}") from None
+    return last
 
 
 OP_DONE = "Initial Transient Solution"   # ngspice prints it once the operating point is solved
@@ -405,6 +441,7 @@ OP_DONE = "Initial Transient Solution"   # ngspice prints it once the operating 
 def run_ngspice(deck, log, progress, t_stop, poll_s=20.0):
     """ngspice -b DECK into LOG; a line in PROGRESS every poll_s with the simulated time."""
     t0, t_op = time.time(), None
+    (deck.parent / SIM_TIME).unlink(missing_ok=True)      # a past run's marks
     with open(log, "w") as fh, open(progress, "a") as pr:
         proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=fh,
                                 stderr=subprocess.STDOUT)
@@ -416,7 +453,8 @@ def run_ngspice(deck, log, progress, t_stop, poll_s=20.0):
                 pass
             with open(log, errors="replace") as lf:
                 text = lf.read()
-            ts = last_reference_time(text[-4000:])
+            st = deck.parent / SIM_TIME
+            ts = last_sim_time(st.read_text()) if st.exists() else None
             el = time.time() - t0
             if ts:
                 left = el * (t_stop - ts) / ts
@@ -425,7 +463,7 @@ def run_ngspice(deck, log, progress, t_stop, poll_s=20.0):
             elif t_op is not None or OP_DONE in text:
                 t_op = t_op if t_op is not None else el
                 pr.write(f"{_now()} {el / 60:.1f} min, transient since {t_op / 60:.1f} min (its "
-                         "simulated time is not printed by ngspice -b)\n")
+                         f"first progress mark at {t_stop / PROGRESS_MARKS * 1e9:.1f} ns)\n")
             else:
                 pr.write(f"{_now()} {el / 60:.1f} min, operating point\n")
             pr.flush()

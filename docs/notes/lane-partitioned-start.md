@@ -167,3 +167,14 @@ converged as above).
 In the full tt run below, progress.log still read "operating point" 19 minutes into
 the transient: lane.log had had nothing from ngspice since its initial transient solution (its
 "Reference value" lines reach the file in blocks).
+
+**Progress since (the simulated time).** ngspice -b writes no "Reference value" lines for this
+deck (none in a whole tt run on 2026-12-19, stdbuf or not), so the lane's transient now stops at
+ten evenly spaced marks (`stop when time > t`, then `resume`) and writes the last time point it
+reached to `sim_time.log` in its run folder, which the bench turns into progress.log's lines (the
+simulated time, per cent, minutes to go). On a small RC deck the marked run's waveform equals an
+uninterrupted run's, point for point, and a transient that ends short of a mark writes its
+waveform and quits instead of a `resume` that would start it again (tests/test_lane_bench.py).
+`make lane-op CORNER=tt` (2026-12-20, schematic, the lane's start check, which runs the same
+control lines over 0.5 ns) wrote nine marks 50 ps apart and held its start as before (247
+operating-point iterations).
