@@ -27,6 +27,9 @@ Switch size: the same as lat_in1 (latin_sw: 17.8 fF added at the summer node wit
 switch and the cal switches, added delay 10.2 ps tt, 13.3 slow, 8.0 fast); only the spare's network has two
 inputs, so each summer carries one switch of it (on for the summer the spare listens to, off for the other).
 Wire loads: Cwp/Cwn 2 fF on out_p/out_n (20 um to the latch input next to it, 0.1 fF/um).
+Cal timing: this short comes at once with cal (cal4), unlike lat_in1's late short: S carries no
+position while cal4 is high (spare_dec's selects need cal0 / cal1, and the rotation raises cal4 only in
+R_SAZ, before R_TAKE, rtl/crestrx_seq.sv), so no hand-over runs through it.
 Supply: the divider (about 25 uA from vcc), no other static current.} -800 -1600 0 0 0.25 0.25 {}
 C {iopin.sym} -1000 -300 0 0 {name=p1 lab=a_p}
 C {iopin.sym} -1000 -280 0 0 {name=p2 lab=a_n}

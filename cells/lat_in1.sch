@@ -8,8 +8,20 @@ T {lat_in1: one-input switch network in front of a regular slicer latch (D_e, D_
 Series switches: lv PMOS MSP/MSN (W 6u L 0.13u ng=2, body vcc) a_p/a_n -> out_p/out_n, gate sa.
 On: sa = vg (about vcc - 1.2 V), so Vgs = -0.8 .. -1.1 V over the 2.1 - 2.45 V signal range; off: sa = vcc.
 sa is driven by two hv PMOS: MPU (vcc -> sa, gate gc) and MPD (sa -> vg, gate gcb), both with 0 / vcc
-gates from the hv level shifter of cal (MLC1..MLC4, hv NMOS pull-downs w=2u, hv PMOS loads 0.5u),
+gates from the hv level shifter of cal (MLC1..MLC5, hv PMOS loads MLC3/MLC4 0.5u/0.4u),
 so the switch has no static current and the rail only supplies gate charge.
+Cal timing: the short comes late and goes at once (the spare's hand-over, make-before-break:
+docs/notes/rotation-hand-over.md). gc's pull-down is a series pair of hv NMOS 6u/0.45u, MLC1 (gate cal)
+over MLC5 (gate cald); cald is cal through two lv inverters MDP1/MDN1 and MDP2/MDN2 (1u / 0.5u, L 0.13u),
+each output on a cap_cmim (CD1, CD2, 6.3 x 6.3 um, about 60 fF). gcb's pull-down MLC2 (hv NMOS 6u/0.45u)
+takes calb straight, so on cal falling MLC1 opens and MLC2 flips the shifter back without the delay.
+latin1_cal (benches/blocks/latin1_cal.sp, cal from 1 kohm, after cal rising / falling, tt / slow / fast):
+series switches off (sa through 0.76 vcc) 1284 / 2128 / 831 ps and short on (sc) 1563 / 2541 / 1048 ps after
+cal rises; short off 318 / 450 / 239 ps and series on 648 / 945 / 491 ps after it falls. The pull-downs
+are 6u: at 2u the series pair with 1.2 V gates did not flip gc against MLC3 within 4 ns at tt, and a 6u
+MLC2 brings series_on from 799 to 648 ps tt (1342 to 945 slow). Hand-over (benches/blocks/handover.py,
+D_e = this cell + slicer_d, the selectors' real loads): at tt the first decision of the shorted D_e 1453 ps after
+cal rises, the last one ending 851 ps after it falls; margins against the selectors 936 / 837 ps, 0 wrong samples.
 Gate rail vg: divider R1/R2 (rhigh w=1u l=35u / l=38u, about 25 uA) from vcc, vg = 0.52 vcc, so
 vcc - vg = 1.14 V slow (2.375) .. 1.20 V tt .. 1.26 V fast (2.625) (latin_sw); CG (cap_cmim 6 x 6 um,
 about 55 fF) holds vg to vcc. rhigh because only the ratio matters (both resistors move together over corners) and rppd would
@@ -39,7 +51,7 @@ added delay 8.9 ps tt, 11.6 slow, 6.8 fast at the 50 % point, 14.5 / 23.0 / 9.6 
 5.2 - 6.7 fF, the cal switches and the wire) stays a few ps while the summer node, 88 ohm, sees a third
 of the old switch load.
 Wire loads: Cwp/Cwn 2 fF on out_p/out_n (20 um to the latch input next to it, 0.1 fF/um).
-Supply: the divider (about 25 uA from vcc), no other static current.} -800 -1600 0 0 0.25 0.25 {}
+Supply: the divider (about 25 uA from vcc), no other static current (the delay inverters are static CMOS).} -800 -1600 0 0 0.25 0.25 {}
 C {iopin.sym} -1000 -300 0 0 {name=p1 lab=a_p}
 C {iopin.sym} -1000 -280 0 0 {name=p2 lab=a_n}
 C {iopin.sym} -1000 -260 0 0 {name=p3 lab=cm}
@@ -103,12 +115,12 @@ C {lab_pin.sym} 420 170 0 0 {name=l39 lab=calb}
 C {lab_pin.sym} 420 230 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 380 200 0 0 {name=l41 lab=cal}
 C {lab_pin.sym} 420 200 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MLC1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MLC1 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l43 lab=gc}
-C {lab_pin.sym} 620 230 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 620 230 0 0 {name=l44 lab=gcs}
 C {lab_pin.sym} 580 200 0 0 {name=l45 lab=cal}
 C {lab_pin.sym} 620 200 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MLC2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MLC2 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l47 lab=gcb}
 C {lab_pin.sym} 820 230 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 780 200 0 0 {name=l49 lab=calb}
@@ -147,3 +159,34 @@ C {lab_pin.sym} 420 1000 0 0 {name=lc12 lab=vcc}
 C {sg13g2_pr/rhigh.sym} 600 1000 0 0 {name=RSC w=0.5e-6 l=385e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=lc13 lab=vcc}
 C {lab_pin.sym} 600 1030 0 0 {name=lc14 lab=sc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=MLC5 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 0 {name=ld1 lab=gcs}
+C {lab_pin.sym} 2020 230 0 0 {name=ld2 lab=vss}
+C {lab_pin.sym} 1980 200 0 0 {name=ld3 lab=cald}
+C {lab_pin.sym} 2020 200 0 0 {name=ld4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MDP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=ld5 lab=vdd}
+C {lab_pin.sym} 20 630 0 0 {name=ld6 lab=cd1}
+C {lab_pin.sym} -20 600 0 0 {name=ld7 lab=cal}
+C {lab_pin.sym} 20 600 0 0 {name=ld8 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MDN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 0 {name=ld9 lab=cd1}
+C {lab_pin.sym} 220 630 0 0 {name=ld10 lab=vss}
+C {lab_pin.sym} 180 600 0 0 {name=ld11 lab=cal}
+C {lab_pin.sym} 220 600 0 0 {name=ld12 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CD1 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 570 0 0 {name=ld13 lab=cd1}
+C {lab_pin.sym} 400 630 0 0 {name=ld14 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MDP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=ld15 lab=vdd}
+C {lab_pin.sym} 620 630 0 0 {name=ld16 lab=cald}
+C {lab_pin.sym} 580 600 0 0 {name=ld17 lab=cd1}
+C {lab_pin.sym} 620 600 0 0 {name=ld18 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MDN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=ld19 lab=cald}
+C {lab_pin.sym} 820 630 0 0 {name=ld20 lab=vss}
+C {lab_pin.sym} 780 600 0 0 {name=ld21 lab=cd1}
+C {lab_pin.sym} 820 600 0 0 {name=ld22 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=CD2 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 570 0 0 {name=ld23 lab=cald}
+C {lab_pin.sym} 1000 630 0 0 {name=ld24 lab=vss}

@@ -20,7 +20,11 @@ at 1.6 - 1.8 V) keep a DC path on each pair's emitter, so the off pair's emitter
 off pair's bleed is steered by its inputs, about 15 uA x 284 ohm = 4 mV at the output (1.7 % of the swing).
 ib: 100 uA into the diode MD (W 10u L 1u), pin at 0.45 - 0.55 V. Supply: 0.85 - 0.92 mA from vcc (tapsel_delay).
 Wire load: Cw1/Cw2 5 fF each stand for 50 um of Metal2/3 to the next stage (summer tap bases
-or the demux input), 0.1 fF/um.} -700 -900 0 0 0.3 0.3 {}
+or the demux input), 0.1 fF/um.
+Select inverter MPI/MNI (lv PMOS 8u / NMOS 4u, L 0.13u): selb drives SWA's 32 um of gate, and in a hand-over
+the selector must take S before the shorted slicer's first decision arrives: at 2u / 1u data_sel's selb came
+777 / 620 ps after cal0 (docs/notes/rotation-hand-over.md). Hand-over (benches/blocks/handover.py, tt / slow /
+fast, selb after sel through vdd/2, falling / rising): 155 / 104 ps at tt.} -700 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -900 -100 0 0 {name=p1 lab=a_p}
 C {iopin.sym} -900 -80 0 0 {name=p2 lab=a_n}
 C {iopin.sym} -900 -60 0 0 {name=p3 lab=b_p}
@@ -94,12 +98,12 @@ C {lab_pin.sym} -180 370 0 0 {name=l45 lab=sD}
 C {lab_pin.sym} -220 400 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} -180 430 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} -180 400 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 200 0 0 {name=MPI l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 200 0 0 {name=MPI l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 230 0 0 {name=l49 lab=selb}
 C {lab_pin.sym} -520 200 0 0 {name=l50 lab=sel}
 C {lab_pin.sym} -480 170 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} -480 200 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 400 0 0 {name=MNI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 400 0 0 {name=MNI l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 370 0 0 {name=l53 lab=selb}
 C {lab_pin.sym} -520 400 0 0 {name=l54 lab=sel}
 C {lab_pin.sym} -480 430 0 0 {name=l55 lab=vss}

@@ -157,8 +157,27 @@ def test_tap_codes_and_signs_reach_the_lane(tmp_path, tap1, tap2):
     assert decoded(els, "dlev", 6, False) == 40
     assert decoded(els, "trim_s", 6, True) == -3
     assert decoded(els, "trim_de", 6, True) == 0
-    assert decoded(els, "cal", 5, False) == 0
-    assert decoded(els, "spare_pos", 3, False) == 0
+    for name in ["cal1", "cal2", "cal3", "cal4", "spare_pos1", "spare_pos2"]:
+        assert through(els, lane_net(els, name), "r") == {"0"}
+    for name in ["cal0", "spare_pos0"]:
+        assert through(els, lane_net(els, name), "r") == {f"{name}_s"}
+
+
+def test_the_rotation_step_is_make_before_break(tmp_path):
+    """spare_pos = 1, then cal0 high, cal0 low, spare_pos back (rtl/crestrx_seq.sv's order),
+    each from a pwl source at 0 at t = 0 with ROT_RAMP ramps, inside the run."""
+    steps = [(n, t, v) for n, t, v in lane.ROTATION]
+    assert steps[0][0] == "spare_pos0" and steps[0][2] == 1
+    assert [(n, v) for n, _, v in steps[1:3]] == [("cal0", 1), ("cal0", 0)]
+    assert steps[3][0] == "spare_pos0" and steps[3][2] == 0
+    times = [t for _, t, _ in steps]
+    assert times == sorted(times) and times[-1] < lane.NBITS * lane.UI
+    text = deck_of(tmp_path)
+    for name in ("cal0", "spare_pos0"):
+        line = next(l for l in text.splitlines() if l.startswith(f"v_{name} "))
+        assert line.split(None, 3)[3].lower().startswith("pwl(0 0 ")
+    assert lane.shorted_windows() == {0: (steps[1][1], steps[2][1] + lane.ROT_RAMP
+                                          + lane.MON_OFF_AFTER)}
 
 
 def test_codes_out_of_range_fail(tmp_path):
@@ -301,7 +320,7 @@ def stand_in(monkeypatch, tmp_path, t_end_fraction=1.0, eye=100.0):
     monkeypatch.setattr(lane, "run_ngspice", fake_ngspice)
     monkeypatch.setattr(measure, "lane_figures", fake_figures)
     monkeypatch.setattr(lane, "start_hold", lambda run, deck, header: [HOLD])
-    monkeypatch.setattr(lane, "mon_figures", lambda dat, vdd: ["mon_even_mismatches = 0"])
+    monkeypatch.setattr(lane, "mon_figures", lambda dat, vdd, shorted=None: ["mon_even_mismatches = 0"])
     return dict(ENV, SIGNOFF_DIR=str(tmp_path)), seen
 
 

@@ -11,6 +11,10 @@ channel of channel/ and the bench's own sources:
   clock:       5 GHz differential, 50 ohm per side, 30 ps edges, into clk_buf
   iref:        100 uA into the pin, with 1 Mohm of source resistance
   codes:       static 0 / vdd levels through 1 kohm each
+  rotation:    one step of the spare's background rotation into D_e (ROTATION): spare_pos = 1,
+               then cal0 high, cal0 low, spare_pos = 0 (make-before-break, the order of
+               rtl/crestrx_seq.sv's R_POS, R_TAKE, R_BACK), CMOS steps 0 / vdd through 1 kohm
+               with 50 ps ramps, inside the compared bits
   outputs:     d[31:0] and ck312 as the lane's cells load them; each mon output (once the lane
                has them) into 2 fF, a CMOS input of the logic
   supplies:    vcc = {vcc}, vdd = {vdd}; their currents give the energy per bit
@@ -32,6 +36,14 @@ and prints `name = number` figures: bit_errors, bits_checked, eye_height_mv, eye
 (summer outputs, worse half), energy_pj_per_bit and, on the pipeline's codes,
 eye_height_error_pct (the model's eye against the transistor lane's). It exits non-zero when
 the simulation ends before its stop time, on an unknown corner, or when a measurement fails.
+
+The rotation step is time-compressed against the logic's own schedule: the logic holds each
+phase for SETTLE = 8 word cycles (25.6 ns) at least and auto-zeroes the spare (R_SAZ, cal4) and
+then the freed slicer (R_TAKE) for up to TMO_AZ = 512 word cycles each; here R_POS and the gap
+after R_BACK last one word (3.2 ns), R_SAZ / R_SREL are left out (cal4 stays low, the spare
+keeps its trim code) and cal0 is high for four words (12.8 ns). While cal0 is high D_e is
+shorted at cme and its monitor mon0 reads its auto-zero decisions, not data: mon_figures leaves
+mon0 out over that window and prints what it read there as an info line.
 
 `--op-check CORNER` (make lane-op CORNER=...) runs the start's partitions at a corner on the
 hand codes, with tools/rundeck.sh's header, and prints lane_start_converged = 1 or 0; then the
@@ -74,6 +86,17 @@ LAGS = range(-126, 1)
 CORNERS = ("tt", "slow", "fast")
 LANE_SP = ROOT / "spice" / "crestrx_lane.sp"
 MON_LOAD = "2f"        # a CMOS input of the logic on each mon output
+# One rotation step into D_e (p = 1), time-compressed (module docstring): (control, time s,
+# level) in order. The edges sit on word boundaries (3.2 ns) well inside the compared bits'
+# edges (about 3 to 31 ns at the lane's latency of about 9 ns); run_lane prints where they fall
+# against the compared window (info_rotation).
+ROTATION = (("spare_pos0", 9.6e-9, 1), ("cal0", 12.8e-9, 1), ("cal0", 25.6e-9, 0),
+            ("spare_pos0", 28.8e-9, 0))
+ROT_RAMP = 50e-12      # the controls' 0-100 % ramps
+# mon0 is left out of the monitors' figures while D_e is shorted or coming off the short: its
+# captures (ck312 rising edges) from cal0's rise to MON_OFF_AFTER after its fall (the short
+# releases within about 0.3 ns of cal falling, benches/blocks/handover.py)
+MON_OFF_AFTER = 1.0e-9
 
 # Hand codes for design runs (`--hand-codes`): the codes and the bench clock's delay that the
 # model's pipeline found at the typical corner on the committed typical-corner parameter set
@@ -115,6 +138,39 @@ def code_sources(name, value, n, vdd_node="vdd_b"):
         src = vdd_node if b else "0"
         lines.append(f"r_{name}{k} {src} {name}{k} 1k")
     return lines
+
+
+def rotation_sources(steps=ROTATION, vdd_node="vdd_b"):
+    """spare_pos[2:0] and cal[4:0], each 1 kohm-fed: the bits that the rotation step moves from a
+    PWL source of 0 / {vdd} with ROT_RAMP ramps (node NAME_s), the others static at 0."""
+    lines, moved = [], {}
+    for name, t, lev in steps:
+        moved.setdefault(name, []).append((t, lev))
+    for name in [f"spare_pos{k}" for k in range(3)] + [f"cal{k}" for k in range(5)]:
+        if name not in moved:
+            lines.append(f"r_{name} 0 {name} 1k")
+            continue
+        pts, lev = ["0 0"], 0
+        for t, new in moved[name]:
+            pts += [f"{t:.4e} {{vdd}}" if lev else f"{t:.4e} 0",
+                    f"{t + ROT_RAMP:.4e} {{vdd}}" if new else f"{t + ROT_RAMP:.4e} 0"]
+            lev = new
+        lines += [f"v_{name} {name}_s 0 pwl({' '.join(pts)})", f"r_{name} {name}_s {name} 1k"]
+    return lines
+
+
+def shorted_windows(steps=ROTATION):
+    """{monitor index: (t_from, t_to)} the freed slicer's short in the rotation step (cal[i]
+    high, and MON_OFF_AFTER after), mon i of the position cal[i] shorts."""
+    out, t_on = {}, {}
+    for name, t, lev in steps:
+        if name.startswith("cal"):
+            i = int(name[3:])
+            if lev:
+                t_on[i] = t
+            elif i in t_on:
+                out[i] = (t_on.pop(i), t + ROT_RAMP + MON_OFF_AFTER)
+    return out
 
 
 def check_codes(codes):
@@ -277,8 +333,7 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
     ]
     for key, prefix, n, _ in CODE_PINS:
         lines += code_sources(prefix, codes[key], n)
-    lines += code_sources("spare_pos", 0, 3)
-    lines += code_sources("cal", 0, 5)
+    lines += rotation_sources()
     lines += ["r_pd_tap2 0 pd_tap2 1k", "r_pd_err 0 pd_err 1k"]
     lane_text = LANE_SP.read_text() if lane_text is None else lane_text
     lines += lane_instance(lane_ports(lane_text))
@@ -328,6 +383,7 @@ START_SKIP = {f"d{k}" for k in range(32)} | {"ck312"} | {f"mon{k}" for k in rang
 # nodes, which the preop deck has at 0 V and the run at its first level): a hold there only
 # fights the source (1,250 A through vckp at tt) and moves no node.
 START_SKIP |= {"vcc", "vdd", "vdd_b", "ckp_s", "ckn_s"}
+START_SKIP |= {f"{name}_s" for name, _, _ in ROTATION}
 # The start's check (op_check) runs the whole lane held by the start and the first 0.5 ns of its
 # transient: the held operating point converges and the lane runs on from its release.
 START_CHECK_S = 0.5e-9
@@ -466,27 +522,55 @@ def check_complete(dat, t_stop, log_text=""):
 MON_GROUPS = (("even", (0, 4), 0), ("odd", (1,), 1))
 
 
-def mon_figures(dat, vdd):
+def mon_figures(dat, vdd, shorted=None):
     """Lines for the lane's output: the data monitors' best (lag, bit) against d, sampled at the
-    falling edge of ck312 after each rising one (mid-word: mon is captured on ck312)."""
+    falling edge of ck312 after each rising one (mid-word: mon is captured on ck312).
+    shorted: {monitor: (t_from, t_to)} (shorted_windows): a monitor's words captured (the ck312
+    rising edge before the sample) in its window are left out of its group's figures: the
+    group's (lag, bit) is searched on its other monitors, and the shorted one is compared at
+    that (lag, bit) over its other words; what it read in the window is an info line."""
+    shorted = {} if shorted is None else shorted
     names = [f"v(d{j})" for j in range(32)] + ["v(ck312)"] + [f"v(mon{k})" for k in range(5)]
     w = measure.read_wrdata(dat, names)
     t = w["time"]
     t_words, words = measure.recover_words(t, [w[f"v(d{j})"] for j in range(32)], w["v(ck312)"],
                                            vdd / 2)
     falls = measure.crossings(t, w["v(ck312)"], vdd / 2, rising=False)
+    rises = measure.crossings(t, w["v(ck312)"], vdd / 2, rising=True)
     idx = np.searchsorted(falls, t_words)
     ok = idx < len(falls)
     t_words, words, t_mon = t_words[ok], words[ok], falls[idx[ok]]
+    # each sample's capture: the ck312 rising edge before it
+    ic = np.searchsorted(rises, t_mon) - 1
+    t_cap = np.where(ic >= 0, rises[np.clip(ic, 0, None)], -1.0)
     out, lags = [], range(-4, 5)
     for name, ks, parity in MON_GROUPS:
-        mons = [(np.interp(t_mon, t, w[f"v(mon{k})"]) > vdd / 2).astype(int) for k in ks]
-        a = measure.mon_alignment(words, mons, SETTLE_WORDS, parity, lags=lags)
+        mons = {k: (np.interp(t_mon, t, w[f"v(mon{k})"]) > vdd / 2).astype(int) for k in ks}
+        off = {k: (t_cap >= shorted[k][0]) & (t_cap <= shorted[k][1]) for k in ks if k in shorted}
+        off = {k: m for k, m in off.items() if m.any()}
+        free = [k for k in ks if k not in off]
+        if not free:
+            raise LaneError(f"mon_{name}: every monitor of the group is shorted in the run")
+        a = measure.mon_alignment(words, [mons[k] for k in free], SETTLE_WORDS, parity, lags=lags)
         unique = a["next_mismatches"] > a["mismatches"]
-        out.append(f"mon_{name}_mismatches = {a['mismatches']}")
+        mis, comp = a["mismatches"], a["compared"]
+        for k, m in off.items():
+            lag = a["lag"]
+            m0 = max(SETTLE_WORDS, SETTLE_WORDS - lag)
+            m1 = min(len(words), len(words) - lag)
+            use = np.arange(m0, m1)
+            use = use[~m[use]]
+            mis += int(np.sum(mons[k][use] != words[use + lag, a["bit"]]))
+            comp += len(use)
+            out.append(f"# info_mon{k}_shorted: captured {shorted[k][0] * 1e9:.2f} to "
+                       f"{shorted[k][1] * 1e9:.2f} ns (D_e's auto-zero decisions, left out): "
+                       + " ".join(str(v) for v in mons[k][m]) + f" ({int(m.sum())} words, "
+                       f"{int(mons[k][m].sum())} ones); compared over its {len(use)} other words")
+        out.append(f"mon_{name}_mismatches = {mis}")
         out.append(f"# mon_{name} (mon{', mon'.join(map(str, ks))}): bit {a['bit']} of d, "
-                   f"leading d by {a['lag']} words; {a['mismatches']} of {a['compared']} bits "
-                   f"disagree, next best (lag, bit) {a['next_mismatches']} of {a['next_compared']}"
+                   f"leading d by {a['lag']} words; {mis} of {comp} bits disagree"
+                   + (f" (the alignment searched on mon{', mon'.join(map(str, free))})" if off else "")
+                   + f", next best (lag, bit) {a['next_mismatches']} of {a['next_compared']}"
                    + ("" if unique else " (not unique: too few words)"))
         if name == "even" and unique:
             lags = [a["lag"]]      # the odd monitor is captured on the same ck312 edge
@@ -540,7 +624,12 @@ def run_lane(env, use_pipeline=True, importer=None):
     res = lane_figures(run / "lane.dat", sent, s["vcc"], s["vdd"], t_stop)
     out = [f"{k} = {res[k]:.6g}" for k in
            ["bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"]]
-    out += mon_figures(run / "lane.dat", s["vdd"])
+    out += mon_figures(run / "lane.dat", s["vdd"], shorted_windows())
+    t0, t1 = res.get("window_s", (float("nan"), float("nan")))
+    inside = all(t0 < t < t1 for _, t, _ in ROTATION)
+    out.append("# info_rotation: " + ", ".join(f"{n} = {v} at {t * 1e9:.1f} ns" for n, t, v in ROTATION)
+               + f"; compared edges {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns: "
+               + ("every step inside" if inside else "NOT every step inside"))
     closed = False
     if "model_eye_mv" in chosen:
         out.append(f"# model_eye_mv: {chosen['model_eye_mv']:.6g}, train_fail: {chosen['train_fail']}")

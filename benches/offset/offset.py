@@ -36,7 +36,7 @@ mid level (clk_buf's inputs balanced; the source is AC-coupled, so its static le
 level in any case); the bench's run (self-heating on) holds every node there by .ic, solves its own
 operating point and releases them at t = 0. The clock starts at T_EN (a zero crossing of the
 source waveform), cal goes high with it. The thermal nodes settle with about 12 ns after the
-release, so the search (1.35 to 6.15 ns) and pair 0's ramps (to about 13 ns) fall in that time.
+release, so the search (4.35 to 9.15 ns) and pair 0's ramps (to about 16 ns) fall in that time.
 What is left is printed: start_drift_mk, the largest change of a simulated first latch's input-pair
 temperature difference from the search's fourth trial to the end of pair 0's ramps, and
 start_drift_mv = that times 1.8 mV/K (VBE at a fixed current): how far the drift can move an
@@ -90,6 +90,7 @@ Pair 0 (taps 0/0):
    ramp at code 0. A threshold moved by the latch's memory (band_mv) or by the ramp's step
    enters the step divided by SHIFT, and the untrimmed figure times c / SHIFT (up to 2.6).
 Each other pair (+31/+31): the taps step with cal high and the codes of pair 0; after TAP_SETTLE
+(lat_in1's late short, CAL_LATE, then 0.6 ns)
 the logic's own sign-sign step from pair 0's codes on the decisions (offset_measure.sign_sign:
 up on 1, down on 0, until the decision reverses or a rail; SS_MAX trials, by count; a walk not
 reversed is counted, signsign_open, and keeps its last code). Then cal low at pair 0's codes,
@@ -156,7 +157,13 @@ KLU = not os.environ.get("CRESTRX_OFFSET_SPARSE")    # `.option klu` in the run 
 T_CK = 200e-12         # the 5 GHz period; the source's rising zero crossings at T_R0 + k T_CK
 T_R0 = 50e-12
 T_EN = 0.25e-9         # the clock starts (a rising zero crossing of the source: no step) with cal
-CAL_SETTLE = 1.0e-9    # from the clock's start and cal high to trial 0's code (trial 0 at the
+CAL_LATE = 3.0e-9      # lat_in1 shorts late after cal rises (cells/lat_in1.sch: its cal through
+#                        two inverters on cap_cmim before the level shifter flips): short_on_ps
+#                        1563 tt, 2541 slow 100 C, 1048 fast (benches/blocks/latin1_cal.sp, cal
+#                        from 1 kohm); every wait from cal high starts with it. lat_in (S) shorts
+#                        at once and waits as well.
+CAL_SETTLE = CAL_LATE + 1.0e-9   # from the clock's start and cal high to trial 0's code: the
+#                        short, then 1.0 ns as with a short at once (trial 0 at the
 #                        start's code 0: at 0.9 ns after the start a decision was still wrong, slow)
 T_312 = 3.2e-9         # ck312's period; its source's rising edges at T3_0 + k T_312
 MON_READ = 1.2e-9      # mon read this long after a ck312 source edge: ck312 through two
@@ -170,7 +177,8 @@ TRIAL_N = 4            # clock periods a search or sign-sign trial: the code set
 CONF_N = 5             # the confirming period at the code found: decisions read 3, 4 and 5
 #                        periods after the code, the last at mon's ck312 source edge
 SS_MAX = 4             # sign-sign trials at most (by count); a walk not reversed is counted
-TAP_SETTLE = 0.6e-9    # after the taps' step (cal high), before the sign-sign's first trial
+TAP_SETTLE = CAL_LATE + 0.6e-9   # after the taps' step (cal high with it), before the
+#                        sign-sign's first trial: the short, then 0.6 ns
 SHIFT = 12             # the clocked trim step: a ramp at the codes found + SHIFT (- SHIFT above
 #                        31 - SHIFT); 12 codes keep the ramps' 0.7 mV steps to about 0.06 mV a code
 SETTLE_OP = 1.2e-9     # after cal low (lat_in back on the summer), before a second centring
