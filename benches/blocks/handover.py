@@ -65,8 +65,10 @@ DATA_T0 = 5e-12         # bit k of the stand-ins starts at DATA_T0 + k UI (the s
 #                         cka fall about 70 ps into a bit, the middle of its settled part)
 AMP = 0.04              # stand-in swing a side (V)
 CM_DROP = 0.105         # stand-in common mode below vcc (V)
-T_POS, T_ON, T_OFF, T_END = 3.0e-9, 5.0e-9, 11.0e-9, 13.0e-9
-T_STOP = 14.0e-9
+# the step starts at 6 ns: from the supplies' ramp the latches' outputs grow to full swing within
+# about 4 ns at tt but about 6 ns at slow (100 C; 14 mV at 2.7 ns, 100 mV at 5 ns, a first run)
+T_POS, T_ON, T_OFF, T_END = 6.0e-9, 8.0e-9, 14.0e-9, 16.0e-9
+T_STOP = 17.0e-9
 RAMP = 50e-12
 DLEV = 14
 NBITS = int(T_STOP / UI) + 2
@@ -191,8 +193,8 @@ def analyse(dat, bits, pos, vdd):
     shorted = np.abs(lat - src) > SHORT_ERR
     out = []
     i0, i1 = first_last(shorted)
-    # D_e's first latch decision at the edge + 100 ps (its hold), and the outputs
-    qde = (np.interp(rise + 100e-12, t, g("qde_p") - g("qde_n")) > 0).astype(int)
+    # D_e's first latch decision 60 ps into its hold, and the outputs
+    qde = (np.interp(rise + 60e-12, t, g("qde_p") - g("qde_n")) > 0).astype(int)
     de = (np.interp(rise + 140e-12, t, g("de_p") - g("de_n")) > 0).astype(int)
     nxt = np.array([fall[fall > r][0] if np.any(fall > r) else r + T_CK / 2 for r in rise])
     t1o = (np.interp(nxt, t, g("t1o_p") - g("t1o_n")) > 0).astype(int)
