@@ -20,8 +20,9 @@ series switches off (sa through 0.76 vcc) 1284 / 2128 / 831 ps and short on (sc)
 cal rises; short off 318 / 450 / 239 ps and series on 648 / 945 / 491 ps after it falls. The pull-downs
 are 6u: at 2u the series pair with 1.2 V gates did not flip gc against MLC3 within 4 ns at tt, and a 6u
 MLC2 brings series_on from 799 to 648 ps tt (1342 to 945 slow). Hand-over (benches/blocks/handover.py,
-D_e = this cell + slicer_d, the selectors' real loads): at tt the first decision of the shorted D_e 1453 ps after
-cal rises, the last one ending 851 ps after it falls; margins against the selectors 936 / 837 ps, 0 wrong samples.
+D_e = this cell + slicer_d, the selectors' real loads): tt / slow / fast, the first decision of the shorted D_e 1452 / 2256 /
+1049 ps after cal rises, the last one ending 851 / 1055 / 649 ps after it falls; margins against the selectors
+933 / 1550 / 660 ps taking S, 837 / 1419 / 480 ps giving it back; 0 wrong samples of 55 at data_sel e and tap_sel o.
 Gate rail vg: divider R1/R2 (rhigh w=1u l=35u / l=38u, about 25 uA) from vcc, vg = 0.52 vcc, so
 vcc - vg = 1.14 V slow (2.375) .. 1.20 V tt .. 1.26 V fast (2.625) (latin_sw); CG (cap_cmim 6 x 6 um,
 about 55 fF) holds vg to vcc. rhigh because only the ratio matters (both resistors move together over corners) and rppd would

@@ -23,7 +23,9 @@
 * Each select drives two tap_sel (data_sel and the other half's tap_sel: two select inverters and
 * 32 um of tail-switch gate each), so two and2_1 in parallel drive it.
 * Figures: benches/blocks/handover.py (the real data_sel e and tap_sel o as loads),
-* tt: sel_de 362 ps after cal0 rises, 1688 ps after it falls; the selectors' own selb 517 / 1792 ps.
+* sel_de 364 / 483 / 284 ps after cal0 rises and 1688 / 2474 / 1129 ps after it falls (tt / slow / fast);
+* the selectors' own selb 519 / 705 / 389 and 1792 / 2627 / 1203 ps; lat_in1's short and release and the
+* margins: lat_in1's comment.
 .subckt spare_dec p0 p1 p2 cal0 cal1 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + sel_de sel_do s_odd s_even s_err lev0 lev1 lev2 lev3 lev4 lev5 vdd vss
 xi0 np0 p0 vdd vss sg13g2_inv_1
