@@ -41,7 +41,7 @@ T_POS, cal[p-1] high at T_ON, low at T_OFF, spare_pos = 0 at T_END.
     even half's data while E_e's lat_in1 shorts on summer e) and E_e's short window.
 Also printed: the short's delays after the cal edges (on: first latch input error over 40 mV;
 off: last), sel_de's and the selectors' selb edges after the cal edges, and D_e's own wrong
-decisions outside its short (the sampling's sanity).
+decisions outside its short (the sampling's sanity; with --pos 3 over every sample, d_e_wrong).
 
 usage: python3 benches/blocks/handover.py [--corner tt|slow|fast] [--pos 1|3] [--out DIR]
 It writes DIR/handover.sp and runs it through tools/rundeck.sh (one ngspice thread).
@@ -210,12 +210,15 @@ def analyse(dat, bits, pos, vdd):
     wrong_de = int(np.sum(de[lag_de:] != (exp[:len(exp) - lag_de] if lag_de else exp)))
     wrong_t1 = int(np.sum(t1o != exp))
     own = qde != exp
+    if pos != 1:
+        i0 = None      # E_e is shorted, D_e must decide right throughout
     if i0 is not None:
         own_out = int(np.sum(own[:i0]) + np.sum(own[i1 + 1:]))
     else:
         own_out = int(np.sum(own))
     out += [f"samples = {len(rise)}", f"wrong_data_sel = {wrong_de}", f"wrong_tap_sel = {wrong_t1}",
-            f"own_wrong_outside_short = {own_out}"]
+            f"own_wrong_outside_short = {own_out}" if pos == 1 else f"d_e_wrong = {own_out}"]
+    i0, i1 = first_last(shorted)
     out.append(f"# data_sel e sampled {lag_de} edge(s) after the deciding edge + 140 ps; "
                f"tap_sel o at the next falling edge")
     half = vdd / 2
