@@ -19,7 +19,7 @@ latin1_cal (benches/blocks/latin1_cal.sp, cal from 1 kohm, after cal rising / fa
 series switches off (sa through 0.76 vcc) 1284 / 2128 / 831 ps and short on (sc) 1563 / 2541 / 1048 ps after
 cal rises; short off 318 / 450 / 239 ps and series on 648 / 945 / 491 ps after it falls. The pull-downs
 are 6u: at 2u the series pair with 1.2 V gates did not flip gc against MLC3 within 4 ns at tt, and a 6u
-MLC2 brings series_on from 799 to 648 ps tt (1342 to 945 slow). Hand-over (benches/blocks/handover.py,
+MLC2 brings sa through 1.9 V after cal falls from 799 to 648 ps tt (1342 to 821 slow; scratch runs of latin1_cal). Hand-over (benches/blocks/handover.py,
 D_e = this cell + slicer_d, the selectors' real loads): tt / slow / fast, the first decision of the shorted D_e 1452 / 2256 /
 1049 ps after cal rises, the last one ending 851 / 1055 / 649 ps after it falls; margins against the selectors
 933 / 1550 / 660 ps taking S, 837 / 1419 / 480 ps giving it back; 0 wrong samples of 55 at data_sel e and tap_sel o.
