@@ -37,12 +37,13 @@ What this tree holds:
   distortion, bathtub, the CTLE code and clock phase it picks, the pipeline that trains the
   logic on it ([docs/model.md](docs/model.md)); its bench runs in CI at every corner.
 
-Not done: the tap-1 loop misses its 80 ps at slow; the monitors' bit moves with the corner
-([docs/notes/mon-capture-corner.md](docs/notes/mon-capture-corner.md)); the lane bench runs no
-rotation of the spare (a rotation step lost a bit at the hand-over:
-[docs/notes/rotation-hand-over.md](docs/notes/rotation-hand-over.md)); the summer's own offset
-escapes the auto-zero and no row covers it; the layout, the flow, the low-power lane, the
-circuit faults and the datasheet are not built. `signoff/pending` lists every open row and part.
+Not done: the tap-1 loop misses its 80 ps at slow; the monitors' bit moves with the corner, and
+a capture on demux8's stream edges that fixes it cost the slow lane bits
+([docs/notes/mon-capture-corner.md](docs/notes/mon-capture-corner.md)); the lane bench runs one
+rotation step of the spare, into D_e and back (the steps into D_o, E_e and E_o and the spare's own
+auto-zero are not in it: [docs/notes/rotation-hand-over.md](docs/notes/rotation-hand-over.md));
+the summer's own offset escapes the auto-zero and no row covers it; the layout, the flow, the
+low-power lane, the circuit faults and the datasheet are not built. `signoff/pending` lists every open row and part.
 
 ```
  rxp ─┤pad+ESD├─┐                   ┌─ dfe_sum e ─┬─ lat_in ─ D_e ─ L2 ─┬─ tap 2 (e) ─┐

@@ -19,7 +19,15 @@ summer's load carrying the summer's present tap currents.
 - Rotation (make-before-break; spare_dec decodes, the logic sequences): the
   spare S takes over position p (spare_pos = p: p's summer, clock edge and threshold), then
   cal[p-1] switches data_sel/tap_sel to S (data positions) and shorts position p-1's lat_in1 at
-  its summer's replica cm, its clock running; mon[p-1] is then the sign of (offset - trim) at
+  its summer's replica cm, its clock running. Within cal[p-1] the order is make before break
+  both ways: the selectors take S at once (sel 0.3 to 0.5 ns after cal rises) and lat_in1 shorts
+  1.0 to 2.5 ns later (cal delayed through two inverters on cap_cmim); on cal low the short
+  releases at once (0.24 to 0.45 ns) and the selectors hand back 1.1 to 2.5 ns later (spare_dec's
+  delayed cal): benches/blocks/latin1_cal.sp and benches/blocks/handover.py, tt / slow / fast,
+  docs/notes/rotation-hand-over.md. The lane bench runs one such step into D_e and back, time-
+  compressed (0 errors at every corner); the hand-over bench runs the steps into D_e and E_e;
+  the steps into D_o and E_o (their mirror images on summer o) and the spare's own auto-zero in
+  the lane are not simulated; mon[p-1] is then the sign of (offset - trim) at
   every trim code but a band of about 1.7 to 2.4 mV around the clocked operating zero (3 to 5 codes
   of the one-unit trim DAC that az_sweep ran on, about 2 of today's), where the latch's
   own memory makes the decision alternate and mon carries one phase of it (az_sweep and the
