@@ -91,6 +91,19 @@ Cost: each monitor takes 1.02 mA from vcc, 0.18 mA from vdd and 0.1 mA of bias (
 0.14 mA), each buffer 0.65 mA from vcc and 0.1 mA of bias: 1.59 pJ/bit more at tt in the lane
 (13.22 against 11.63; the row energy_lane allows 15), 1.79 at fast.
 
+The offset bench on that cell (in the same record): each simulated position's mon wired as the
+lane's even monitors on clk_buf's ckb, a 100 uA bias each, c2 / c4 as CML-L PULSEs behind 100 ohm
+and ck125 / ckl as CMOS PULSEs behind 100 ohm into a kit inverter, timed from the bench's 5 GHz
+source so that mon's word carries the middle of the confirming period's three decisions; the
+wave check follows the capture back edge by edge to that decision. `make offset CORNER=tt`
+(samples 1 and 2, 0 and 100 C) and `signoff sim signoff/crestrx.toml offset --corner slow
+--samples 2 -j 2 --at temp=100` (2026-12-20, schematic): residual 1.632 / 2.523 mV (tt 0 C),
+1.544 / 2.625 (tt 100 C), 1.812 / 3.416 (slow 100 C), mon_disagree 0 in all six; 853 to 1219 CPU s
+a run (421 to 580 before, and about 500 CPU minutes for the rows' 30 runs). The tt 27 C runs
+found no operating point in the monitors' start partition (latch A's clock and input balanced
+at t = 0); a .nodeset retry was added and solved that partition alone, not run through a whole
+run; slow 0 C not run; az_sweep still on the first mon.
+
 ## What this leaves open (for that design)
 - The slow corner: the monitors' ckl / ck125 load against deser4's 39 ps output-register margin
   (docs/notes/mon-ckl-load.md), without delaying the monitors' own output register past their
