@@ -58,15 +58,19 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Every figure below is from the clean-clone CI rehearsal of commit a0ab753 (`.ci/run` on a fresh
-clone with ../shared beside it, an empty HOME, 8 cores, 2026-12-20 05:52 to 07:02 UTC), on the
+Every figure below is from the clean-clone CI rehearsal of commit 50eb828 (`.ci/run` on a fresh
+clone with ../shared beside it, an empty HOME, 8 cores, 2026-12-20 11:17 to 12:25 UTC), on the
 schematic netlists: no block is drawn, so nothing here is from an extracted layout. The commits
-after a0ab753 change documents and comments only. The lane run is one ngspice transient of the
+after 50eb828 change documents only. The lane run is one ngspice transient of the
 whole receiver (transmitter, channel, pads, every block of the data path and the CMOS
 deserialiser as transistors), 412 bits of PRBS7, of which the first three 32-bit words are
 start-up, on the codes that the logic found on the model of the same corner in the same bench
 (the model pipeline: its block benches at that corner, then the CTLE code and clock phase, then
-SS-LMS in the RTL). The transmitter is 800 mVppd behind 50 ohm a side, AC-coupled into the
+SS-LMS in the RTL), with one step of the spare's rotation in it: spare_pos = 1 (S takes D_e's
+place) at 9.6 ns, cal0 high (data_sel and tap_sel hand D_e's place to S, then D_e is shorted at
+summer e's replica common mode) from 12.8 to 25.6 ns, spare_pos back to 0 at 28.8 ns, every
+edge inside the compared bits' window (about 6.7 to 35.4 ns), time-compressed against the
+logic's own schedule. The transmitter is 800 mVppd behind 50 ohm a side, AC-coupled into the
 channel by 100 nF a side; the 5 GHz clock is 500 mVppd behind 50 ohm a side into clk_buf;
 transmitter and clock edges 30 ps, 0-100 %. The clock delay in the codes row is counted from the
 start of a transmitter bit (the 0-100 % ramp of the transmitter's source, before the channel) to
@@ -76,38 +80,39 @@ the bit counts are given.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
-| PRBS7 bit errors through the channel (`prbs`, `prbs_tt`) | 0 | 0 in 288 / 288 / 320 bits | tt / slow / fast | schematic, lane bench |
+| PRBS7 bit errors through the channel, the rotation step included (`prbs`, `prbs_tt`) | 0 | 0 in 288 / 288 / 320 bits | tt / slow / fast | schematic, lane bench |
 | bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 288 / 288 / 320 | tt / slow / fast | as above |
-| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 111.3 mVppd, 0.987 UI / 104.9, 0.995 / 109.3, 0.972 | tt / slow / fast | as above |
-| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 2.5 / 4.1 / 3.1 % (model 114.0 / 109.3 / 112.7 mVppd) | tt / slow / fast | model and schematic, lane bench |
-| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 11.63 pJ/bit (stretch 10: missed); 10.24 slow, 13.35 fast | tt | schematic, lane bench |
-| codes the logic trained on the model (lane and model bench) | | CTLE 14, taps 7 / −2, dlev 14, trims −1 (D_e, D_o) and 0, clock delay 71.0 ps / CTLE 15, taps 10 / −3, dlev 13, trims 0, 73.3 ps / CTLE 15, taps 7 / −3, dlev 15, trims −1 (D_e, S) and 0, 63.8 ps | tt / slow / fast | model |
-| reset to trained on the model (`training_time`) | ≤ 100 us | 6.58 / 11.51 / 6.59 us | tt / slow / fast | logic on the model, model bench |
+| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 111.4 mVppd, 0.966 UI / 105.3, 0.979 / 108.8, 0.953 | tt / slow / fast | as above |
+| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 2.4 / 3.7 / 3.6 % (model 114.0 / 109.3 / 112.7 mVppd) | tt / slow / fast | model and schematic, lane bench |
+| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 11.63 pJ/bit (stretch 10: missed); 10.24 slow, 13.36 fast | tt | schematic, lane bench |
+| codes the logic trained on the model (lane bench) | | CTLE 14, taps 7 / −2, dlev 14, trims −1 (D_e) and 0, clock delay 70.9 ps / CTLE 15, taps 10 / −3, dlev 13, trims 0, 73.3 ps / CTLE 15, taps 7 / −3, dlev 15, trims −1 (D_e, S) and 0, 63.8 ps | tt / slow / fast | model |
+| reset to trained on the model (`training_time`) | ≤ 100 us | 6.54 / 11.51 / 6.59 us | tt / slow / fast | logic on the model, model bench |
 | horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.675 / 0.69 / 0.645 UI | tt / slow / fast | model |
-| monitors against d (not a row) | | mon0 and mon4 carry bit 24 of d one word ahead of it at tt (0 of 16 disagree), bit 26 three words behind at slow, bit 30 one word ahead at fast: the bit moves with the corner (signoff/pending: mon) | tt / slow / fast | schematic, lane bench |
-| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.21 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 36.6 mV (extrapolated); trimmed at the 0/0 common mode and measured at +31/+31, up to 2.32 mV | tt | schematic with mismatch, offset bench |
-| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 4.21 mV worst (10 samples) | slow | as above |
-| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 70.7 / **86.9** / 55.7 ps: missed at slow (three attempts recorded) | tt / slow / fast | schematic, dfe_loop |
+| monitors against d (not a row) | | mon0 and mon4 carry bit 24 of d one word ahead of it at tt (0 of 11 disagree), bit 26 three words behind at slow, bit 30 one word ahead at fast: the bit moves with the corner (signoff/pending: mon); while D_e was shorted, mon0 read 1 0 0 1 1 / 0 0 0 0 0 / 1 1 1 1 (the lane simulates no mismatch: its decisions are inside the latch's memory band) | tt / slow / fast | schematic, lane bench |
+| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.00 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 24.7 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.65 mV | tt | schematic with mismatch, offset bench |
+| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 3.43 mV worst (10 samples; before trim up to 25.6 mV) | slow | as above |
+| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 70.5 / **87.0** / 55.7 ps: missed at slow (three attempts recorded) | tt / slow / fast | schematic, dfe_loop |
 | input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow; 11.04 to 12.62) | tt, slow, fast | schematic, block bench |
 | CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench |
 | logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | 0 failures in 8 cases; 0 | tt | logic on the model |
 
 The offset bench is clocked (docs/calibration.md): the spare S, D_e and E_e of half e are
 auto-zeroed with the 5 GHz clock running, and the residual is each one's clocked decision
-threshold in operation at the code found. The positions of half o are not simulated. In sample 3
-E_e's search ends at the trim rail, +31, at tt 100 °C and at slow, and still trims to 1.6 and
-0.4 mV there: for that slicer the trim range has no margin left. The summer's own offset (up to
-5.6 mV in these runs) escapes the auto-zero at lat_in and no row covers it.
+threshold in operation at the code found. The positions of half o are not simulated. Its cal
+steps wait for lat_in1's late short (CAL_LATE, 3 ns). No search ended at a trim rail in these 30
+runs (search_at_rail 0; the run before this change, at commit a0ab753, had sample 3's E_e at +31
+at tt 100 °C and at slow); mon agreed with the shorted latch at the code found in all 30
+(mon_disagree 0). The summer's own offset (up to 5.5 mV in these runs) escapes the auto-zero at
+lat_in and no row covers it.
 
-**That CI run**: exit 0; `make test` 272 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
-OPEN, spec 17 of 26 items passed (4,022 s), faults PASS (the logic fault caught), lock PASS;
+**That CI run**: exit 0; `make test` 277 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
+OPEN, spec 17 of 26 items passed (3,861 s), faults PASS (the logic fault caught), lock PASS;
 `signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN (tap1_loop missed at slow; not drawn). The
-two configurations ran side by side. Wall time 70.2 minutes on 8 cores, 427 CPU minutes (user
-and system time of the whole run, by /usr/bin/time): over the 240 CPU minutes that a 2-core
+two configurations ran side by side. Wall time 67.3 minutes on 8 cores, 492 CPU minutes (user
+and system time of the whole run, by the shell's `time`): over the 240 CPU minutes that a 2-core
 machine has in CI's 120 minutes, and over the 30 minutes CI aims at (signoff/pending:
-ci_budget). The offset bench's 30 runs took 242 CPU minutes (421 to 580 CPU s a run, ngspice's
-count); the three lane runs took 47 to 56 minutes each (the model pipeline 15 to 23, the
-transient 29 to 33, under a load of 8 to 11).
+ci_budget). The offset bench's 30 runs took 306 CPU minutes (487 to 706 CPU s a run, ngspice's
+count); the three lane runs took 47 to 50 minutes each, under a load of 8 to 11.
 
 Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
 (the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
