@@ -157,6 +157,17 @@ run; `search_at_rail` 2 in sample 3 at tt 100 °C and at slow (E_e at +31, trimm
 0.4 mV there: that slicer's offset uses the whole trim range); 421 to 580 CPU s a run, 242 CPU
 minutes in all.
 
+The whole set again in the clean-clone CI rehearsal of commit 50eb828 (`.ci/run`, 2026-12-20
+11:17 to 12:25 UTC, schematic), on lat_in1 with the rotation's late short (the cal steps wait
+CAL_LATE = 3 ns more): `residual_mv` 1.16 to 3.00 mV at tt (20 runs) and 1.15 to 3.43 mV at slow
+(10 runs); `untrimmed_mv` (extrapolated) 6.9 to 24.7 mV at tt, 10.2 to 25.6 at slow;
+`fixed_cm_residual_mv` 0.42 to 3.65 mV; `summer_offset_mv` 0.01 to 5.53 mV; `band_mv` 1.79 to
+4.81 mV; `trim_lsb_mv` 0.86 to 1.19; `mon_disagree`, `decision_mismatch` and `search_at_rail` 0
+in every run; `unresolved_decisions` up to 2; 487 to 706 CPU s a run, 306 CPU minutes in all.
+lat_in1's new devices (the cal delay's inverters and capacitors, the series pull-down) change the
+netlist's mismatch draws: sample k of this run is not sample k of the run above, so these
+figures are another 30 chips, not the same ones after a change.
+
 What the figures say:
 - With the cal short of lat_in1 and lat_in (docs/notes/calibration-clocked-kick.md) and two
   units a trim code the trimmed residual is 1.5 to 3.2 mV in the runs above, and at most 4.21 mV
@@ -174,8 +185,9 @@ What the figures say:
 - The clocked trim step is about 1.0 to 1.15 mV a code (mean over positions), against 1.77 mV in
   track mode (trim_lsb): the trim current enters only while the latch tracks, and the decision
   is taken as it stops. The range of ±32 codes covers about ±28 to ±39 mV of clocked offset; the
-  clocked offsets reach 36.6 mV (extrapolated, E_e of sample 3 at tt 100 °C, trimmed at +31): a
-  wider range (three units a code) is the next step for margin.
+  clocked offsets reached 36.6 mV in the run of a0ab753 (extrapolated, E_e of sample 3 at tt
+  100 °C, trimmed at +31) and 25.6 mV in that of 50eb828: a wider range (three units a code) is
+  the next step for margin.
 - The summer's own offset (`summer_offset_mv`, 0.8 to 5.3 mV here) adds to every position of
   that summer in operation and escapes the auto-zero at lat_in; no row covers it (signoff/pending:
   summer_offset).
