@@ -101,9 +101,10 @@ auto-zeroed with the 5 GHz clock running, and the residual is each one's clocked
 threshold in operation at the code found. The positions of half o are not simulated. Its cal
 steps wait for lat_in1's late short (CAL_LATE, 3 ns). No search ended at a trim rail in these 30
 runs (search_at_rail 0). In the run at commit a0ab753 sample 3's E_e ended at +31 at tt 100 °C
-and at slow (36.6 mV of clocked offset, extrapolated); the rotation's new devices in lat_in1
-change the netlist's mismatch draws, so a sample number is not the same chip as then, and the
-trim range's margin is not shown to be larger. mon agreed with the shorted latch at the code found in all 30
+and at slow (36.6 mV of clocked offset, extrapolated); here it trims at −10 (8.1 mV untrimmed).
+A circuit change to the cal path does not move a latch's offset by 28 mV: the sample numbers most
+likely name other chips now (lat_in1's new devices shift the mismatch draws, which follow the
+netlist; not checked), so the trim range's margin is not shown to be larger. mon agreed with the shorted latch at the code found in all 30
 (mon_disagree 0). The summer's own offset (up to 5.5 mV in these runs) escapes the auto-zero at
 lat_in and no row covers it.
 

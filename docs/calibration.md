@@ -164,9 +164,11 @@ CAL_LATE = 3 ns more): `residual_mv` 1.16 to 3.00 mV at tt (20 runs) and 1.15 to
 `fixed_cm_residual_mv` 0.42 to 3.65 mV; `summer_offset_mv` 0.01 to 5.53 mV; `band_mv` 1.79 to
 4.81 mV; `trim_lsb_mv` 0.86 to 1.19; `mon_disagree`, `decision_mismatch` and `search_at_rail` 0
 in every run; `unresolved_decisions` up to 2; 487 to 706 CPU s a run, 306 CPU minutes in all.
-lat_in1's new devices (the cal delay's inverters and capacitors, the series pull-down) change the
-netlist's mismatch draws: sample k of this run is not sample k of the run above, so these
-figures are another 30 chips, not the same ones after a change.
+Sample 3's E_e trims at −10 here (8.1 mV untrimmed at tt 100 °C) against +31 (36.6 mV) above: no
+change to the cal path moves a latch's offset that far, so the sample numbers most likely name
+other chips (lat_in1's new devices, the cal delay's inverters and capacitors and the series
+pull-down, shift the mismatch draws, which follow the netlist; not checked), and these figures
+are best read as another 30 chips.
 
 What the figures say:
 - With the cal short of lat_in1 and lat_in (docs/notes/calibration-clocked-kick.md) and two
