@@ -16,7 +16,7 @@
 * With spare_pos = 0 both sel_de and sel_do stay low whatever cal is (foreground trim: every cal
 * bit only shorts its own position).
 * Hand-over timing (make-before-break inside one cal edge as well): cal0d / cal1d is cal0 / cal1
-* through two inv_1, each on a cap_cmim of CDLY (about 150 fF), so a select rises with cal at once
+* through two inv_1, each on a cap_cmim of 10 x 10 um (about 150 fF), so a select rises with cal at once
 * and falls only when the delayed copy has fallen too: the position's lat_in1 shorts late and
 * releases at once (cells/lat_in1.sch), so the selectors take S before the first decision of the
 * shorted slicer reaches them and give the position back after its first decision off the short.
