@@ -61,7 +61,7 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 Every figure below is from the clean-clone CI rehearsal of commit 50eb828 (`.ci/run` on a fresh
 clone with ../shared beside it, an empty HOME, 8 cores, 2026-12-20 11:17 to 12:25 UTC), on the
 schematic netlists: no block is drawn, so nothing here is from an extracted layout. The commits
-after 50eb828 change documents and one comment only. The lane run is one ngspice transient of the
+after 50eb828 change documents and comments only. The lane run is one ngspice transient of the
 whole receiver (transmitter, channel, pads, every block of the data path and the CMOS
 deserialiser as transistors), 412 bits of PRBS7, of which the first three 32-bit words are
 start-up, on the codes that the logic found on the model of the same corner in the same bench
