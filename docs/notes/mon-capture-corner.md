@@ -83,8 +83,8 @@ Figures (schematic, 2026-12-20, work tree on top of commit b3f28cc; tools/rundec
   ckl through two local inverters, commit 525dcbc) was run on mon_tb (0 capture errors at tt,
   slow and fast) and on mon_chain at slow: d clean after its first word (12 errors, then 0 in the
   seven later words), but the monitors now differ from d in 5 of 8 words (even) and 2 of 8 (odd):
-  their own output register, clocked about 180 ps later through the local inverters, loses the
-  race with their shift register. Its lane runs (build/signoff/lane_mon2_C) were stopped at
+  the local inverters move the monitors' shift register's sampling instant on the CML-to-CMOS
+  output by about 200 ps, to near its next change (races measured in docs/notes/mon-ckl-load.md). Its lane runs (build/signoff/lane_mon2_C) were stopped at
   11:15 UTC before they ended: no figures.
 
 Cost: each monitor takes 1.02 mA from vcc, 0.18 mA from vdd and 0.1 mA of bias (against 0.24 and
@@ -105,10 +105,10 @@ at t = 0); a .nodeset retry was added and solved that partition alone, not run t
 run; slow 0 C not run; az_sweep still on the first mon.
 
 ## What this leaves open (for that design)
-- The slow corner: the monitors' ckl / ck125 load against deser4's 39 ps output-register margin
-  (docs/notes/mon-ckl-load.md), without delaying the monitors' own output register past their
-  shift register: for example ckl buffered for the monitors with their ck125 delayed alike, or
-  more margin in deser4's output register.
+- The slow corner: deser4's output register has only 4 to 20 ps of setup at slow against the
+  shift that ends just before ckl, and the monitors' load on ckl takes it; the monitors need their
+  shift register on ck125's own timing. Candidate (docs/notes/mon-ckl-load.md, not run): the
+  monitors on ck125 and ckl directly and ckl delayed by some 50 to 100 ps in wordclk.
 - The energy: 1.59 pJ/bit at tt for five monitors and three buffers (about 2.9 mW a monitor);
   the later stages run at 2.5 and 1.25 GHz and could take less tail current.
 - benches/offset/offset.py and benches/offset/az_sweep.py still instantiate mon with the first
