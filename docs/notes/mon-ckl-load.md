@@ -1,4 +1,4 @@
-# The monitors' clock load on ckl made the slow lane lose bits in deser4's output register
+# With the monitors' capture on the streams' edges, the slow lane lost bits in deser4's output register
 
 What failed: the lane bench at slow (`signoff sim signoff/crestrx.toml lane --corner slow --out
 build/signoff/lane_mon_slow`, schematic, 412 bits, trained codes, 2026-12-20, work tree on top of
@@ -12,8 +12,10 @@ update at slow (benches/blocks/deserlean_tb.sp, docs/notes/deser4-lean-ckl-chain
 monitor put deser4's own clock load on ckl and ck125 (a local inverter N 0.3 / P 0.6 um and two
 transmission gates, about 2.2 um of gate on each), five monitors about 11 um on ckl against the
 eight deser4's 56 um: ckl rose later and its race with the shift register was lost now and then.
-Not measured on its own (the lane bench does not save ckl or ck125); inferred from where the
-errors fall. benches/blocks/mon_chain.sp at slow (clk_buf to d with the five monitors, the same
+That first reading was inferred from where the errors fall (the lane bench does not save ckl or
+ck125); the races measured later on mon_chain (below) put it otherwise: deser4's output register
+loses a setup race against the shift that ends just before ckl (4 to 20 ps of setup at slow even
+without the monitors' load on ckl), and a stronger ckl driver makes it no better. benches/blocks/mon_chain.sp at slow (clk_buf to d with the five monitors, the same
 monitors) lost bits in d too: 23 of 256, by word 12, 0, 0, 0, 1, 2, 4, 4 (the first word read
 9.2 ns after its start from zero); 0 of 192 at tt and fast.
 
