@@ -14,9 +14,10 @@ transmission gates, about 2.2 um of gate on each), five monitors about 11 um on 
 eight deser4's 56 um: ckl rose later and its race with the shift register was lost now and then.
 That first reading was inferred from where the errors fall (the lane bench does not save ckl or
 ck125); the races measured later on mon_chain (below) put it otherwise: deser4's output register
-loses a setup race against the shift that ends just before ckl (4 to 20 ps of setup at slow even
-without the monitors' load on ckl), and a stronger ckl driver makes it no better. benches/blocks/mon_chain.sp at slow (clk_buf to d with the five monitors, the same
-monitors) lost bits in d too: 23 of 256, by word 12, 0, 0, 0, 1, 2, 4, 4 (the first word read
+loses a setup race against the shift that ends just before ckl (only 4 to 20 ps of setup at slow
+even where, with the monitors behind local inverters, d passes after its first word), and a
+stronger ckl driver makes it no better. benches/blocks/mon_chain.sp at slow (clk_buf to d with
+the five monitors, the same monitors) lost bits in d too: 23 of 256, by word 12, 0, 0, 0, 1, 2, 4, 4 (the first word read
 9.2 ns after its start from zero); 0 of 192 at tt and fast.
 
 A fix tried (not in this tree; docs/notes/mon-capture-corner.patch): each monitor takes ck125 and ckl through two local inverters, the first at the
