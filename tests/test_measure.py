@@ -498,6 +498,25 @@ def test_mon_alignment_sign_of_lag_odd_bits_and_a_flipped_monitor():
     assert b["mismatches"] > 0                # an inverted monitor does not pass as aligned
 
 
+def test_mon_mismatches_at_a_lag_with_words_left_out():
+    # d's bit 2 at word m + 1 is the monitor's sample at word m; two wrong samples, one of them
+    # in the words left out
+    rng = np.random.default_rng(5)
+    words = rng.integers(0, 2, size=(12, 32))
+    mon = np.r_[words[1:, 2], 0]
+    mon[5] ^= 1
+    mon[8] ^= 1
+    assert measure.mon_mismatches(words, mon, 3, 1, 2) == (2, 8)     # words 3 .. 10
+    keep = np.ones(12, bool)
+    keep[8] = keep[9] = False
+    assert measure.mon_mismatches(words, mon, 3, 1, 2, keep=keep) == (1, 6)
+    # lag -2: words from max(3, 5) on
+    assert measure.mon_mismatches(words, mon, 3, -2, 2)[1] == 7
+    # the bit and the lag matter: the wrong bit or the sign of the lag swapped disagree often
+    assert measure.mon_mismatches(words, mon, 3, -1, 2)[0] > 2
+    assert measure.mon_mismatches(words, mon, 3, 1, 3)[0] > 2
+
+
 def test_mon_alignment_garbled_input_fails():
     words = np.zeros((10, 32), int)
     with pytest.raises(measure.MeasureError):

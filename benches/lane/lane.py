@@ -593,17 +593,14 @@ def mon_figures(dat, vdd, shorted=None):
         unique = a["next_mismatches"] > a["mismatches"]
         mis, comp = a["mismatches"], a["compared"]
         for k, m in off.items():
-            lag = a["lag"]
-            m0 = max(SETTLE_WORDS, SETTLE_WORDS - lag)
-            m1 = min(len(words), len(words) - lag)
-            use = np.arange(m0, m1)
-            use = use[~m[use]]
-            mis += int(np.sum(mons[k][use] != words[use + lag, a["bit"]]))
-            comp += len(use)
+            mk, nk = measure.mon_mismatches(words, mons[k], SETTLE_WORDS, a["lag"], a["bit"],
+                                            keep=~m)
+            mis += mk
+            comp += nk
             out.append(f"# info_mon{k}_shorted: captured {shorted[k][0] * 1e9:.2f} to "
                        f"{shorted[k][1] * 1e9:.2f} ns (D_e's auto-zero decisions, left out): "
                        + " ".join(str(v) for v in mons[k][m]) + f" ({int(m.sum())} words, "
-                       f"{int(mons[k][m].sum())} ones); compared over its {len(use)} other words")
+                       f"{int(mons[k][m].sum())} ones); compared over its {nk} other words")
         out.append(f"mon_{name}_mismatches = {mis}")
         out.append(f"# mon_{name} (mon{', mon'.join(map(str, ks))}): bit {a['bit']} of d, "
                    f"leading d by {a['lag']} words; {mis} of {comp} bits disagree"

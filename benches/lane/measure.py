@@ -457,6 +457,18 @@ def lane_figures(path, sent, vcc, vdd, ui, settle_words, bit_rate, min_bits=128,
                 window_s=(t_start, t_end), **info)
 
 
+def mon_mismatches(words, mon, skip_words, lag, bit, keep=None):
+    """(mismatches, compared) of one monitor's samples `mon` (0/1, one a word) against bit `bit`
+    of d at `lag` words later (as mon_alignment), over the words from skip_words on where both
+    exist; keep (bools, one a word) leaves out the words where it is False."""
+    m0 = max(skip_words, skip_words - lag)
+    m1 = min(len(words), len(words) - lag)
+    use = np.arange(m0, max(m0, m1))
+    if keep is not None:
+        use = use[np.asarray(keep, dtype=bool)[use]]
+    return int(np.sum(np.asarray(mon)[use] != np.asarray(words)[use + lag, bit])), len(use)
+
+
 def mon_alignment(words, mons, skip_words, parity, lags=range(-4, 5)):
     """Which bit of which word of d the monitors `mons` carry (a list of arrays, each a monitor's
     output sampled once a word, 0/1, m as in words; monitors that decide the same bit, such as
@@ -487,8 +499,8 @@ def mon_alignment(words, mons, skip_words, parity, lags=range(-4, 5)):
         if m1 - m0 < 4:
             continue
         for j in range(parity, words.shape[1], 2):
-            mis = sum(int(np.sum(m[m0:m1] != words[m0 + lag:m1 + lag, j])) for m in mons)
-            n = len(mons) * (m1 - m0)
+            counts = [mon_mismatches(words, m, skip_words, lag, j) for m in mons]
+            mis, n = sum(c[0] for c in counts), sum(c[1] for c in counts)
             rows.append((mis / n, -n, mis, lag, j))
     if len(rows) < 2:
         raise MeasureError("too few words to align the monitors")
