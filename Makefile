@@ -61,7 +61,9 @@ model: cells
 	signoff sim signoff/crestrx.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
 
 # the slicers' clocked offset bench (docs/calibration.md) at one corner, samples 1 and 2 side by
-# side (signoff refuses one sample alone); about 7 CPU minutes a run
+# side (signoff refuses one sample alone), at 0 and 100 C and at the corner's own temperature
+# (the offset_trimmed_slow row's runs); 14 to 17 CPU minutes a run at tt, 18 to 20 at slow
+# 100 C (2026-12-20)
 offset: cells
 	signoff sim signoff/crestrx.toml offset --corner $(CORNER) --samples 2 -j 2 --out build/signoff/offset_$(CORNER)
 

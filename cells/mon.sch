@@ -4,241 +4,543 @@ K {}
 V {}
 S {}
 E {}
-T {mon: one position's decision brought to the logic as 1.2 V CMOS, once per 312.5 MHz word clock.
-Input: the position's first-latch output (CML-H, q_p/q_n). Output mon: high when in_p > in_n at the last
-rising edge of ck312 (the word clock); it changes just after that edge and holds for the whole word.
-Topology: the CML-to-CMOS stage of cml2cmos, device for device (RB 60 um rppd into MB sets about 40 uA;
-two stacked npn13G2 emitter followers a side, R1 and RC as in cml2cmos; a 5-transistor NMOS-input stage
-M1-M4 and two inverters MI1/MI2), so its levels, Vce and delay are cml2cmos's (c2c_tb): Vce 0.54-1.42 V,
-159-282 ps over the corners; then a static master-slave flip-flop of transmission gates (lv NMOS 0.5u,
-PMOS 1u) and inverters (1u/0.5u; keepers 0.5u/0.3u behind clocked gates, so no gate fights a keeper),
-master transparent while ck312 is low, slave while it is high, clock inverted twice locally (MC1, MC2).
-Every node has a DC path and one defined state for a static clock: the cell has a DC operating point.
-What it brings: while a position is shorted (cal high), its decision is the auto-zero sign, steady or
-toggling at the flip, which the stage follows; the flip-flop takes one sample a word. A data-mode
-decision (5 Gb/s) is faster than the CML-to-CMOS stage (up to 1.25 Gb/s): mon then does not give the
-decision of one fixed bit (see docs/calibration.md, the monitor's bit index).
-Load: the logic's input (one standard-cell input) and Cwmon 20 fF (200 um of Metal2/3) at mon; at the
-input, two follower bases and Cwin1/Cwin2 5 fF (50 um) on the latch output. Supply: vcc about 0.24 mA
-(the followers), vdd about 0.2 mA static (stage and bias) plus the flip-flop's switching (mon_tb).} -800 -1600 0 0 0.25 0.25 {}
+T {mon: one position's decision of one fixed bit of d, brought to the logic as 1.2 V CMOS that changes with d.
+Input: the position's first-latch output (CML-H, q_p/q_n). The decision is taken on the edges on which demux8
+takes the bit of one stream, so that mon carries a fixed bit place of d at every corner, whatever state the
+dividers start in (docs/notes/mon-capture-corner.md):
+ A (transparent while ck_p > ck_n: the L2's phase of ckb, so A holds the decision for a 200 ps period as the L2 does),
+ B/C a master-slave flip-flop on the rising edge of c2 (demux8's mci for an even position, mcq for an odd one:
+ demux8's first divider phase through a cml_cbuf; demux8's first level, branch a),
+ D/E a master-slave flip-flop on the rising edge of c4 (demux8's mck, ck1g25 through a cml_cbuf: the second
+ level, branch a),
+ then cml2cmos's CML-to-CMOS stage, deser4's first shift flip-flop (falling edge of ck125) and deser4's output
+ flip-flop (rising edge of ckl). An even monitor's path is stream s6's and an odd one's s7's, loaded on the ckl
+ edge that loads d: bit 30 (even) / 31 (odd) of the same word of d.
+Latches A..E: cml_demux12's latch, device for device (data pair QxD1/QxD2, hold pair QxL1/QxL2, clock pair
+QxC1/QxC2, npn13G2 Nx=1; tail MTx 6 units w=2u l=1u of 25 uA from the ib diode MD, 4 units: 0.15 mA; loads Rx1/Rx2
+1.56 k, rppd 1 x 5.73 um: 240 mV single-ended, CML-H), so its swing, speed and Vce are cml_demux12's. mon_tb
+(tt / slow / fast, clocks at ckb's and cml_cbuf's levels): data and hold pair Vce minimum 0.38 / 0.28 / 0.42 V
+(0.51 / 0.38 / 0.54 V while the latch conducts), under the contract's 0.4 V at slow as in cml_demux12 (0.31 V
+slow there, OPEN, see its notes); clock pairs 0.75 V or more, tail NMOS drains 0.55 V or more.
+CML-to-CMOS stage: cml2cmos's (RB 60 um rppd into MB sets about 40 uA; two stacked npn13G2 followers a side, R1
+and RC as in cml2cmos; a 5-transistor NMOS-input stage M1-M4; inverters MI1 P 3u / N 1u and MI2 P 2u / N 1u,
+which drive one flip-flop input): E's output to cmo 168 / 223 / 123 ps (mon_tb).
+Flip-flops: deser4's latch (transmission gates N 0.5 / P 0.8 um, forward inverters N 0.4 / P 0.8 um, weak feedback
+N 0.15/2 um, P 0.15/1 um; the output flip-flop's slave inverter N 0.8 / P 1.6 um drives mon). Local clocks: two
+inverters each from ck125 (ckn, ckd) and from ckl (cklb, ckld), the first N 0.15 / P 0.3 um, the second N 0.3 /
+P 0.6 um, so that ck125 and ckl, which time deser4's output register 39 ps before its next shift at slow
+(deserlean_tb), carry only a minimum inverter's gate a monitor: with a local inverter N 0.3 / P 0.6 um and two
+transmission gates on each of them (about 2.2 um of gate a monitor), the slow lane lost 9 of 288 bits in deser4's
+output register (docs/notes/mon-ckl-load.md). Both clocks go through the same two stages, so the
+monitor's own output register keeps deser4's order against its shift register. ckl to mon 284 / 407 / 207 ps
+(mon_tb, tt / slow / fast, mon into a kit inverter).
+Every node has a DC path and one defined state for static clocks: the cell has a DC operating point.
+While a position is shorted (cal high), its decision is the auto-zero sign, steady or toggling at the flip:
+mon gives the decision on one ckb edge a word.
+Load: one standard-cell input and Cwmon 20 fF (200 um of Metal2/3) at mon; at the input, one data pair's bases
+and Cwin1/Cwin2 5 fF (50 um) on the latch output; on each clock pin one clock pair's base a side per latch
+(ck: A; c2: B, C; c4: D, E), on ck125 and on ckl one minimum inverter; Cwck/Cwcl/Cwckd/Cwcld 3 fF (30 um) on
+the local clock nets. Supply (mon_tb, tt / slow / fast): vcc 1.02 / 0.94 / 1.12 mA (five tails and
+the followers), vdd 0.18 / 0.14 / 0.23 mA, ib 0.1 mA; 2.89 / 2.52 / 3.36 mW.
+Port order: in_p in_n ck_p ck_n c2_p c2_n c4_p c4_n ck125 ckl mon ib vcc vdd vss.} -800 -1600 0 0 0.25 0.25 {}
 C {iopin.sym} -1200 -400 0 0 {name=p1 lab=in_p}
 C {iopin.sym} -1200 -380 0 0 {name=p2 lab=in_n}
-C {iopin.sym} -1200 -360 0 0 {name=p3 lab=ck312}
-C {iopin.sym} -1200 -340 0 0 {name=p4 lab=mon}
-C {iopin.sym} -1200 -320 0 0 {name=p5 lab=vcc}
-C {iopin.sym} -1200 -300 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -1200 -280 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RB w=1e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=nb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -430 0 0 {name=l3 lab=nb}
-C {lab_pin.sym} 180 -400 0 0 {name=l4 lab=nb}
-C {lab_pin.sym} 220 -370 0 0 {name=l5 lab=vss}
-C {lab_pin.sym} 220 -400 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 -400 0 0 {name=Q1P model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 -430 0 0 {name=l7 lab=vcc}
-C {lab_pin.sym} 380 -400 0 0 {name=l8 lab=in_p}
-C {lab_pin.sym} 420 -370 0 0 {name=l9 lab=e1p}
-C {lab_pin.sym} 420 -400 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R1P w=1e-6 l=64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -430 0 0 {name=l11 lab=e1p}
-C {lab_pin.sym} 600 -370 0 0 {name=l12 lab=e2p}
-C {sg13g2_pr/npn13G2.sym} 800 -400 0 0 {name=Q2P model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 820 -430 0 0 {name=l13 lab=c2p}
-C {lab_pin.sym} 780 -400 0 0 {name=l14 lab=e1p}
-C {lab_pin.sym} 820 -370 0 0 {name=l15 lab=e2p}
-C {lab_pin.sym} 820 -400 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 -400 0 0 {name=RCP w=1e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -430 0 0 {name=l17 lab=vcc}
-C {lab_pin.sym} 1000 -370 0 0 {name=l18 lab=c2p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MSP l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -430 0 0 {name=l19 lab=e2p}
-C {lab_pin.sym} 1180 -400 0 0 {name=l20 lab=nb}
-C {lab_pin.sym} 1220 -370 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} 1220 -400 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1400 -400 0 0 {name=Q1N model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 -430 0 0 {name=l23 lab=vcc}
-C {lab_pin.sym} 1380 -400 0 0 {name=l24 lab=in_n}
-C {lab_pin.sym} 1420 -370 0 0 {name=l25 lab=e1n}
-C {lab_pin.sym} 1420 -400 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/rppd.sym} 1600 -400 0 0 {name=R1N w=1e-6 l=64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -430 0 0 {name=l27 lab=e1n}
-C {lab_pin.sym} 1600 -370 0 0 {name=l28 lab=e2n}
-C {sg13g2_pr/npn13G2.sym} 1800 -400 0 0 {name=Q2N model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 -430 0 0 {name=l29 lab=c2n}
-C {lab_pin.sym} 1780 -400 0 0 {name=l30 lab=e1n}
-C {lab_pin.sym} 1820 -370 0 0 {name=l31 lab=e2n}
-C {lab_pin.sym} 1820 -400 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/rppd.sym} 2000 -400 0 0 {name=RCN w=1e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 -430 0 0 {name=l33 lab=vcc}
-C {lab_pin.sym} 2000 -370 0 0 {name=l34 lab=c2n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -400 0 0 {name=MSN l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -430 0 0 {name=l35 lab=e2n}
-C {lab_pin.sym} 2180 -400 0 0 {name=l36 lab=nb}
-C {lab_pin.sym} 2220 -370 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 2220 -400 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l39 lab=d1}
-C {lab_pin.sym} -20 -200 0 0 {name=l40 lab=e2p}
-C {lab_pin.sym} 20 -170 0 0 {name=l41 lab=tail}
-C {lab_pin.sym} 20 -200 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -230 0 0 {name=l43 lab=x}
-C {lab_pin.sym} 180 -200 0 0 {name=l44 lab=e2n}
-C {lab_pin.sym} 220 -170 0 0 {name=l45 lab=tail}
-C {lab_pin.sym} 220 -200 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MT l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 0 {name=l47 lab=tail}
-C {lab_pin.sym} 380 -200 0 0 {name=l48 lab=nb}
-C {lab_pin.sym} 420 -170 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 420 -200 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -170 0 0 {name=l51 lab=d1}
-C {lab_pin.sym} 580 -200 0 0 {name=l52 lab=d1}
-C {lab_pin.sym} 620 -230 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 620 -200 0 0 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -170 0 0 {name=l55 lab=x}
-C {lab_pin.sym} 780 -200 0 0 {name=l56 lab=d1}
-C {lab_pin.sym} 820 -230 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 820 -200 0 0 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MI1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -170 0 0 {name=l59 lab=y}
-C {lab_pin.sym} 980 -200 0 0 {name=l60 lab=x}
-C {lab_pin.sym} 1020 -230 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 1020 -200 0 0 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 0 {name=l63 lab=y}
-C {lab_pin.sym} 1180 -200 0 0 {name=l64 lab=x}
-C {lab_pin.sym} 1220 -170 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 1220 -200 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MI2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -170 0 0 {name=l67 lab=dd}
-C {lab_pin.sym} 1380 -200 0 0 {name=l68 lab=y}
-C {lab_pin.sym} 1420 -230 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 1420 -200 0 0 {name=l70 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -230 0 0 {name=l71 lab=dd}
-C {lab_pin.sym} 1580 -200 0 0 {name=l72 lab=y}
-C {lab_pin.sym} 1620 -170 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 1620 -200 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MC1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -170 0 0 {name=l75 lab=ckb}
-C {lab_pin.sym} 1780 -200 0 0 {name=l76 lab=ck312}
-C {lab_pin.sym} 1820 -230 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1820 -200 0 0 {name=l78 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MC1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -230 0 0 {name=l79 lab=ckb}
-C {lab_pin.sym} 1980 -200 0 0 {name=l80 lab=ck312}
-C {lab_pin.sym} 2020 -170 0 0 {name=l81 lab=vss}
-C {lab_pin.sym} 2020 -200 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MC2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -170 0 0 {name=l83 lab=ckd}
-C {lab_pin.sym} 2180 -200 0 0 {name=l84 lab=ckb}
-C {lab_pin.sym} 2220 -230 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 2220 -200 0 0 {name=l86 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MC2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l87 lab=ckd}
-C {lab_pin.sym} -20 0 0 0 {name=l88 lab=ckb}
-C {lab_pin.sym} 20 30 0 0 {name=l89 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MG1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l91 lab=dd}
-C {lab_pin.sym} 180 0 0 0 {name=l92 lab=ckb}
-C {lab_pin.sym} 220 30 0 0 {name=l93 lab=m1}
-C {lab_pin.sym} 220 0 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MG1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l95 lab=dd}
-C {lab_pin.sym} 380 0 0 0 {name=l96 lab=ckd}
-C {lab_pin.sym} 420 -30 0 0 {name=l97 lab=m1}
-C {lab_pin.sym} 420 0 0 0 {name=l98 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MM1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l99 lab=m2}
-C {lab_pin.sym} 580 0 0 0 {name=l100 lab=m1}
-C {lab_pin.sym} 620 -30 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l102 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MM1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l103 lab=m2}
-C {lab_pin.sym} 780 0 0 0 {name=l104 lab=m1}
-C {lab_pin.sym} 820 30 0 0 {name=l105 lab=vss}
-C {lab_pin.sym} 820 0 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MM2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 30 0 0 {name=l107 lab=m3}
-C {lab_pin.sym} 980 0 0 0 {name=l108 lab=m2}
-C {lab_pin.sym} 1020 -30 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 1020 0 0 0 {name=l110 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MM2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l111 lab=m3}
-C {lab_pin.sym} 1180 0 0 0 {name=l112 lab=m2}
-C {lab_pin.sym} 1220 30 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MG2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=l115 lab=m3}
-C {lab_pin.sym} 1380 0 0 0 {name=l116 lab=ckd}
-C {lab_pin.sym} 1420 30 0 0 {name=l117 lab=m1}
-C {lab_pin.sym} 1420 0 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MG2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=l119 lab=m3}
-C {lab_pin.sym} 1580 0 0 0 {name=l120 lab=ckb}
-C {lab_pin.sym} 1620 -30 0 0 {name=l121 lab=m1}
-C {lab_pin.sym} 1620 0 0 0 {name=l122 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MG3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l123 lab=m2}
-C {lab_pin.sym} 1780 0 0 0 {name=l124 lab=ckd}
-C {lab_pin.sym} 1820 30 0 0 {name=l125 lab=s1}
-C {lab_pin.sym} 1820 0 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MG3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 0 {name=l127 lab=m2}
-C {lab_pin.sym} 1980 0 0 0 {name=l128 lab=ckb}
-C {lab_pin.sym} 2020 -30 0 0 {name=l129 lab=s1}
-C {lab_pin.sym} 2020 0 0 0 {name=l130 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MS1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 30 0 0 {name=l131 lab=s2}
-C {lab_pin.sym} 2180 0 0 0 {name=l132 lab=s1}
-C {lab_pin.sym} 2220 -30 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 2220 0 0 0 {name=l134 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l135 lab=s2}
-C {lab_pin.sym} -20 200 0 0 {name=l136 lab=s1}
-C {lab_pin.sym} 20 230 0 0 {name=l137 lab=vss}
-C {lab_pin.sym} 20 200 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MS2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 230 0 0 {name=l139 lab=s3}
-C {lab_pin.sym} 180 200 0 0 {name=l140 lab=s2}
-C {lab_pin.sym} 220 170 0 0 {name=l141 lab=vdd}
-C {lab_pin.sym} 220 200 0 0 {name=l142 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MS2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l143 lab=s3}
-C {lab_pin.sym} 380 200 0 0 {name=l144 lab=s2}
-C {lab_pin.sym} 420 230 0 0 {name=l145 lab=vss}
-C {lab_pin.sym} 420 200 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MG4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l147 lab=s3}
-C {lab_pin.sym} 580 200 0 0 {name=l148 lab=ckb}
-C {lab_pin.sym} 620 230 0 0 {name=l149 lab=s1}
-C {lab_pin.sym} 620 200 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MG4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 230 0 0 {name=l151 lab=s3}
-C {lab_pin.sym} 780 200 0 0 {name=l152 lab=ckd}
-C {lab_pin.sym} 820 170 0 0 {name=l153 lab=s1}
-C {lab_pin.sym} 820 200 0 0 {name=l154 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MO1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 230 0 0 {name=l155 lab=mon}
-C {lab_pin.sym} 980 200 0 0 {name=l156 lab=s1}
-C {lab_pin.sym} 1020 170 0 0 {name=l157 lab=vdd}
-C {lab_pin.sym} 1020 200 0 0 {name=l158 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MO1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l159 lab=mon}
-C {lab_pin.sym} 1180 200 0 0 {name=l160 lab=s1}
-C {lab_pin.sym} 1220 230 0 0 {name=l161 lab=vss}
-C {lab_pin.sym} 1220 200 0 0 {name=l162 lab=vss}
-C {capa.sym} 1400 200 0 0 {name=Cwmon m=1 value=20f}
-C {lab_pin.sym} 1400 170 0 0 {name=l163 lab=mon}
-C {lab_pin.sym} 1400 230 0 0 {name=l164 lab=vss}
-C {capa.sym} 1600 200 0 0 {name=Cwin1 m=1 value=5f}
-C {lab_pin.sym} 1600 170 0 0 {name=l165 lab=in_p}
-C {lab_pin.sym} 1600 230 0 0 {name=l166 lab=vss}
-C {capa.sym} 1800 200 0 0 {name=Cwin2 m=1 value=5f}
-C {lab_pin.sym} 1800 170 0 0 {name=l167 lab=in_n}
-C {lab_pin.sym} 1800 230 0 0 {name=l168 lab=vss}
+C {iopin.sym} -1200 -360 0 0 {name=p3 lab=ck_p}
+C {iopin.sym} -1200 -340 0 0 {name=p4 lab=ck_n}
+C {iopin.sym} -1200 -320 0 0 {name=p5 lab=c2_p}
+C {iopin.sym} -1200 -300 0 0 {name=p6 lab=c2_n}
+C {iopin.sym} -1200 -280 0 0 {name=p7 lab=c4_p}
+C {iopin.sym} -1200 -260 0 0 {name=p8 lab=c4_n}
+C {iopin.sym} -1200 -240 0 0 {name=p9 lab=ck125}
+C {iopin.sym} -1200 -220 0 0 {name=p10 lab=ckl}
+C {iopin.sym} -1200 -200 0 0 {name=p11 lab=mon}
+C {iopin.sym} -1200 -180 0 0 {name=p12 lab=ib}
+C {iopin.sym} -1200 -160 0 0 {name=p13 lab=vcc}
+C {iopin.sym} -1200 -140 0 0 {name=p14 lab=vdd}
+C {iopin.sym} -1200 -120 0 0 {name=p15 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MD l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RA1 w=1e-6 l=5.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=vcc}
+C {lab_pin.sym} 200 30 0 0 {name=l6 lab=n1_p}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RA2 w=1e-6 l=5.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=vcc}
+C {lab_pin.sym} 400 30 0 0 {name=l8 lab=n1_n}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QAD1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=n1_n}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=in_p}
+C {lab_pin.sym} 620 30 0 0 {name=l11 lab=ae}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=QAD2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 -30 0 0 {name=l13 lab=n1_p}
+C {lab_pin.sym} 780 0 0 0 {name=l14 lab=in_n}
+C {lab_pin.sym} 820 30 0 0 {name=l15 lab=ae}
+C {lab_pin.sym} 820 0 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=QAL1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 -30 0 0 {name=l17 lab=n1_n}
+C {lab_pin.sym} 980 0 0 0 {name=l18 lab=n1_p}
+C {lab_pin.sym} 1020 30 0 0 {name=l19 lab=ah}
+C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QAL2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 -30 0 0 {name=l21 lab=n1_p}
+C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=n1_n}
+C {lab_pin.sym} 1220 30 0 0 {name=l23 lab=ah}
+C {lab_pin.sym} 1220 0 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=QAC1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 -30 0 0 {name=l25 lab=ae}
+C {lab_pin.sym} 1380 0 0 0 {name=l26 lab=ck_p}
+C {lab_pin.sym} 1420 30 0 0 {name=l27 lab=at}
+C {lab_pin.sym} 1420 0 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=QAC2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 -30 0 0 {name=l29 lab=ah}
+C {lab_pin.sym} 1580 0 0 0 {name=l30 lab=ck_n}
+C {lab_pin.sym} 1620 30 0 0 {name=l31 lab=at}
+C {lab_pin.sym} 1620 0 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MTA l=1u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l33 lab=at}
+C {lab_pin.sym} 1780 0 0 0 {name=l34 lab=ib}
+C {lab_pin.sym} 1820 30 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 1820 0 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=RB1 w=1e-6 l=5.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -30 0 0 {name=l37 lab=vcc}
+C {lab_pin.sym} 2000 30 0 0 {name=l38 lab=n2_p}
+C {sg13g2_pr/rppd.sym} 2200 0 0 0 {name=RB2 w=1e-6 l=5.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -30 0 0 {name=l39 lab=vcc}
+C {lab_pin.sym} 2200 30 0 0 {name=l40 lab=n2_n}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QBD1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 170 0 0 {name=l41 lab=n2_n}
+C {lab_pin.sym} -20 200 0 0 {name=l42 lab=n1_p}
+C {lab_pin.sym} 20 230 0 0 {name=l43 lab=be}
+C {lab_pin.sym} 20 200 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=QBD2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 170 0 0 {name=l45 lab=n2_p}
+C {lab_pin.sym} 180 200 0 0 {name=l46 lab=n1_n}
+C {lab_pin.sym} 220 230 0 0 {name=l47 lab=be}
+C {lab_pin.sym} 220 200 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 200 0 0 {name=QBL1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 170 0 0 {name=l49 lab=n2_n}
+C {lab_pin.sym} 380 200 0 0 {name=l50 lab=n2_p}
+C {lab_pin.sym} 420 230 0 0 {name=l51 lab=bh}
+C {lab_pin.sym} 420 200 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 200 0 0 {name=QBL2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 170 0 0 {name=l53 lab=n2_p}
+C {lab_pin.sym} 580 200 0 0 {name=l54 lab=n2_n}
+C {lab_pin.sym} 620 230 0 0 {name=l55 lab=bh}
+C {lab_pin.sym} 620 200 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 800 200 0 0 {name=QBC1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 170 0 0 {name=l57 lab=be}
+C {lab_pin.sym} 780 200 0 0 {name=l58 lab=c2_n}
+C {lab_pin.sym} 820 230 0 0 {name=l59 lab=bt}
+C {lab_pin.sym} 820 200 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1000 200 0 0 {name=QBC2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 170 0 0 {name=l61 lab=bh}
+C {lab_pin.sym} 980 200 0 0 {name=l62 lab=c2_p}
+C {lab_pin.sym} 1020 230 0 0 {name=l63 lab=bt}
+C {lab_pin.sym} 1020 200 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MTB l=1u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l65 lab=bt}
+C {lab_pin.sym} 1180 200 0 0 {name=l66 lab=ib}
+C {lab_pin.sym} 1220 230 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1220 200 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RC1 w=1e-6 l=5.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 170 0 0 {name=l69 lab=vcc}
+C {lab_pin.sym} 1400 230 0 0 {name=l70 lab=n3_p}
+C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RC2 w=1e-6 l=5.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 170 0 0 {name=l71 lab=vcc}
+C {lab_pin.sym} 1600 230 0 0 {name=l72 lab=n3_n}
+C {sg13g2_pr/npn13G2.sym} 1800 200 0 0 {name=QCD1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 170 0 0 {name=l73 lab=n3_n}
+C {lab_pin.sym} 1780 200 0 0 {name=l74 lab=n2_p}
+C {lab_pin.sym} 1820 230 0 0 {name=l75 lab=ce}
+C {lab_pin.sym} 1820 200 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 200 0 0 {name=QCD2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 170 0 0 {name=l77 lab=n3_p}
+C {lab_pin.sym} 1980 200 0 0 {name=l78 lab=n2_n}
+C {lab_pin.sym} 2020 230 0 0 {name=l79 lab=ce}
+C {lab_pin.sym} 2020 200 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2200 200 0 0 {name=QCL1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2220 170 0 0 {name=l81 lab=n3_n}
+C {lab_pin.sym} 2180 200 0 0 {name=l82 lab=n3_p}
+C {lab_pin.sym} 2220 230 0 0 {name=l83 lab=ch}
+C {lab_pin.sym} 2220 200 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QCL2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 370 0 0 {name=l85 lab=n3_p}
+C {lab_pin.sym} -20 400 0 0 {name=l86 lab=n3_n}
+C {lab_pin.sym} 20 430 0 0 {name=l87 lab=ch}
+C {lab_pin.sym} 20 400 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=QCC1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 370 0 0 {name=l89 lab=ce}
+C {lab_pin.sym} 180 400 0 0 {name=l90 lab=c2_p}
+C {lab_pin.sym} 220 430 0 0 {name=l91 lab=ct}
+C {lab_pin.sym} 220 400 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 400 0 0 {name=QCC2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 370 0 0 {name=l93 lab=ch}
+C {lab_pin.sym} 380 400 0 0 {name=l94 lab=c2_n}
+C {lab_pin.sym} 420 430 0 0 {name=l95 lab=ct}
+C {lab_pin.sym} 420 400 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MTC l=1u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 0 {name=l97 lab=ct}
+C {lab_pin.sym} 580 400 0 0 {name=l98 lab=ib}
+C {lab_pin.sym} 620 430 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 620 400 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RD1 w=1e-6 l=5.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 370 0 0 {name=l101 lab=vcc}
+C {lab_pin.sym} 800 430 0 0 {name=l102 lab=n4_p}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RD2 w=1e-6 l=5.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 370 0 0 {name=l103 lab=vcc}
+C {lab_pin.sym} 1000 430 0 0 {name=l104 lab=n4_n}
+C {sg13g2_pr/npn13G2.sym} 1200 400 0 0 {name=QDD1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 370 0 0 {name=l105 lab=n4_n}
+C {lab_pin.sym} 1180 400 0 0 {name=l106 lab=n3_p}
+C {lab_pin.sym} 1220 430 0 0 {name=l107 lab=de}
+C {lab_pin.sym} 1220 400 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1400 400 0 0 {name=QDD2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 370 0 0 {name=l109 lab=n4_p}
+C {lab_pin.sym} 1380 400 0 0 {name=l110 lab=n3_n}
+C {lab_pin.sym} 1420 430 0 0 {name=l111 lab=de}
+C {lab_pin.sym} 1420 400 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 400 0 0 {name=QDL1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 370 0 0 {name=l113 lab=n4_n}
+C {lab_pin.sym} 1580 400 0 0 {name=l114 lab=n4_p}
+C {lab_pin.sym} 1620 430 0 0 {name=l115 lab=dh}
+C {lab_pin.sym} 1620 400 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1800 400 0 0 {name=QDL2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 370 0 0 {name=l117 lab=n4_p}
+C {lab_pin.sym} 1780 400 0 0 {name=l118 lab=n4_n}
+C {lab_pin.sym} 1820 430 0 0 {name=l119 lab=dh}
+C {lab_pin.sym} 1820 400 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 400 0 0 {name=QDC1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 370 0 0 {name=l121 lab=de}
+C {lab_pin.sym} 1980 400 0 0 {name=l122 lab=c4_n}
+C {lab_pin.sym} 2020 430 0 0 {name=l123 lab=dt}
+C {lab_pin.sym} 2020 400 0 0 {name=l124 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2200 400 0 0 {name=QDC2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2220 370 0 0 {name=l125 lab=dh}
+C {lab_pin.sym} 2180 400 0 0 {name=l126 lab=c4_p}
+C {lab_pin.sym} 2220 430 0 0 {name=l127 lab=dt}
+C {lab_pin.sym} 2220 400 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTD l=1u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l129 lab=dt}
+C {lab_pin.sym} -20 600 0 0 {name=l130 lab=ib}
+C {lab_pin.sym} 20 630 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 20 600 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=RE1 w=1e-6 l=5.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 570 0 0 {name=l133 lab=vcc}
+C {lab_pin.sym} 200 630 0 0 {name=l134 lab=n5_p}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RE2 w=1e-6 l=5.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 570 0 0 {name=l135 lab=vcc}
+C {lab_pin.sym} 400 630 0 0 {name=l136 lab=n5_n}
+C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=QED1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 570 0 0 {name=l137 lab=n5_n}
+C {lab_pin.sym} 580 600 0 0 {name=l138 lab=n4_p}
+C {lab_pin.sym} 620 630 0 0 {name=l139 lab=ee}
+C {lab_pin.sym} 620 600 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 800 600 0 0 {name=QED2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 570 0 0 {name=l141 lab=n5_p}
+C {lab_pin.sym} 780 600 0 0 {name=l142 lab=n4_n}
+C {lab_pin.sym} 820 630 0 0 {name=l143 lab=ee}
+C {lab_pin.sym} 820 600 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1000 600 0 0 {name=QEL1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 570 0 0 {name=l145 lab=n5_n}
+C {lab_pin.sym} 980 600 0 0 {name=l146 lab=n5_p}
+C {lab_pin.sym} 1020 630 0 0 {name=l147 lab=eh}
+C {lab_pin.sym} 1020 600 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 600 0 0 {name=QEL2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 570 0 0 {name=l149 lab=n5_p}
+C {lab_pin.sym} 1180 600 0 0 {name=l150 lab=n5_n}
+C {lab_pin.sym} 1220 630 0 0 {name=l151 lab=eh}
+C {lab_pin.sym} 1220 600 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1400 600 0 0 {name=QEC1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 570 0 0 {name=l153 lab=ee}
+C {lab_pin.sym} 1380 600 0 0 {name=l154 lab=c4_p}
+C {lab_pin.sym} 1420 630 0 0 {name=l155 lab=et}
+C {lab_pin.sym} 1420 600 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 600 0 0 {name=QEC2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 570 0 0 {name=l157 lab=eh}
+C {lab_pin.sym} 1580 600 0 0 {name=l158 lab=c4_n}
+C {lab_pin.sym} 1620 630 0 0 {name=l159 lab=et}
+C {lab_pin.sym} 1620 600 0 0 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MTE l=1u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 0 {name=l161 lab=et}
+C {lab_pin.sym} 1780 600 0 0 {name=l162 lab=ib}
+C {lab_pin.sym} 1820 630 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 1820 600 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=RB w=1e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 570 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 2000 630 0 0 {name=l166 lab=nb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 600 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 570 0 0 {name=l167 lab=nb}
+C {lab_pin.sym} 2180 600 0 0 {name=l168 lab=nb}
+C {lab_pin.sym} 2220 630 0 0 {name=l169 lab=vss}
+C {lab_pin.sym} 2220 600 0 0 {name=l170 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=Q1P model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 770 0 0 {name=l171 lab=vcc}
+C {lab_pin.sym} -20 800 0 0 {name=l172 lab=n5_p}
+C {lab_pin.sym} 20 830 0 0 {name=l173 lab=e1p}
+C {lab_pin.sym} 20 800 0 0 {name=l174 lab=vss}
+C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=R1P w=1e-6 l=64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 770 0 0 {name=l175 lab=e1p}
+C {lab_pin.sym} 200 830 0 0 {name=l176 lab=e2p}
+C {sg13g2_pr/npn13G2.sym} 400 800 0 0 {name=Q2P model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 770 0 0 {name=l177 lab=c2p}
+C {lab_pin.sym} 380 800 0 0 {name=l178 lab=e1p}
+C {lab_pin.sym} 420 830 0 0 {name=l179 lab=e2p}
+C {lab_pin.sym} 420 800 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=RCP w=1e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 770 0 0 {name=l181 lab=vcc}
+C {lab_pin.sym} 600 830 0 0 {name=l182 lab=c2p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MSP l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 0 {name=l183 lab=e2p}
+C {lab_pin.sym} 780 800 0 0 {name=l184 lab=nb}
+C {lab_pin.sym} 820 830 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 820 800 0 0 {name=l186 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1000 800 0 0 {name=Q1N model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 770 0 0 {name=l187 lab=vcc}
+C {lab_pin.sym} 980 800 0 0 {name=l188 lab=n5_n}
+C {lab_pin.sym} 1020 830 0 0 {name=l189 lab=e1n}
+C {lab_pin.sym} 1020 800 0 0 {name=l190 lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R1N w=1e-6 l=64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 770 0 0 {name=l191 lab=e1n}
+C {lab_pin.sym} 1200 830 0 0 {name=l192 lab=e2n}
+C {sg13g2_pr/npn13G2.sym} 1400 800 0 0 {name=Q2N model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 770 0 0 {name=l193 lab=c2n}
+C {lab_pin.sym} 1380 800 0 0 {name=l194 lab=e1n}
+C {lab_pin.sym} 1420 830 0 0 {name=l195 lab=e2n}
+C {lab_pin.sym} 1420 800 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RCN w=1e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 770 0 0 {name=l197 lab=vcc}
+C {lab_pin.sym} 1600 830 0 0 {name=l198 lab=c2n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MSN l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l199 lab=e2n}
+C {lab_pin.sym} 1780 800 0 0 {name=l200 lab=nb}
+C {lab_pin.sym} 1820 830 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 1820 800 0 0 {name=l202 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 770 0 0 {name=l203 lab=d1}
+C {lab_pin.sym} 1980 800 0 0 {name=l204 lab=e2p}
+C {lab_pin.sym} 2020 830 0 0 {name=l205 lab=tail}
+C {lab_pin.sym} 2020 800 0 0 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=M2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 770 0 0 {name=l207 lab=x}
+C {lab_pin.sym} 2180 800 0 0 {name=l208 lab=e2n}
+C {lab_pin.sym} 2220 830 0 0 {name=l209 lab=tail}
+C {lab_pin.sym} 2220 800 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MT l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l211 lab=tail}
+C {lab_pin.sym} -20 1000 0 0 {name=l212 lab=nb}
+C {lab_pin.sym} 20 1030 0 0 {name=l213 lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=M3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1030 0 0 {name=l215 lab=d1}
+C {lab_pin.sym} 180 1000 0 0 {name=l216 lab=d1}
+C {lab_pin.sym} 220 970 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 220 1000 0 0 {name=l218 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=M4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 0 {name=l219 lab=x}
+C {lab_pin.sym} 380 1000 0 0 {name=l220 lab=d1}
+C {lab_pin.sym} 420 970 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} 420 1000 0 0 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MI1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1030 0 0 {name=l223 lab=y}
+C {lab_pin.sym} 580 1000 0 0 {name=l224 lab=x}
+C {lab_pin.sym} 620 970 0 0 {name=l225 lab=vdd}
+C {lab_pin.sym} 620 1000 0 0 {name=l226 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l227 lab=y}
+C {lab_pin.sym} 780 1000 0 0 {name=l228 lab=x}
+C {lab_pin.sym} 820 1030 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 820 1000 0 0 {name=l230 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=MI2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1030 0 0 {name=l231 lab=cmo}
+C {lab_pin.sym} 980 1000 0 0 {name=l232 lab=y}
+C {lab_pin.sym} 1020 970 0 0 {name=l233 lab=vdd}
+C {lab_pin.sym} 1020 1000 0 0 {name=l234 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l235 lab=cmo}
+C {lab_pin.sym} 1180 1000 0 0 {name=l236 lab=y}
+C {lab_pin.sym} 1220 1030 0 0 {name=l237 lab=vss}
+C {lab_pin.sym} 1220 1000 0 0 {name=l238 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MCK1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1030 0 0 {name=l239 lab=ckn}
+C {lab_pin.sym} 1380 1000 0 0 {name=l240 lab=ck125}
+C {lab_pin.sym} 1420 970 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 1420 1000 0 0 {name=l242 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MCK1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=l243 lab=ckn}
+C {lab_pin.sym} 1580 1000 0 0 {name=l244 lab=ck125}
+C {lab_pin.sym} 1620 1030 0 0 {name=l245 lab=vss}
+C {lab_pin.sym} 1620 1000 0 0 {name=l246 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MCK2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1030 0 0 {name=l247 lab=ckd}
+C {lab_pin.sym} 1780 1000 0 0 {name=l248 lab=ckn}
+C {lab_pin.sym} 1820 970 0 0 {name=l249 lab=vdd}
+C {lab_pin.sym} 1820 1000 0 0 {name=l250 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MCK2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 0 {name=l251 lab=ckd}
+C {lab_pin.sym} 1980 1000 0 0 {name=l252 lab=ckn}
+C {lab_pin.sym} 2020 1030 0 0 {name=l253 lab=vss}
+C {lab_pin.sym} 2020 1000 0 0 {name=l254 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1000 0 0 {name=MCL1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1030 0 0 {name=l255 lab=cklb}
+C {lab_pin.sym} 2180 1000 0 0 {name=l256 lab=ckl}
+C {lab_pin.sym} 2220 970 0 0 {name=l257 lab=vdd}
+C {lab_pin.sym} 2220 1000 0 0 {name=l258 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MCL1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l259 lab=cklb}
+C {lab_pin.sym} -20 1200 0 0 {name=l260 lab=ckl}
+C {lab_pin.sym} 20 1230 0 0 {name=l261 lab=vss}
+C {lab_pin.sym} 20 1200 0 0 {name=l262 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MCL2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1230 0 0 {name=l263 lab=ckld}
+C {lab_pin.sym} 180 1200 0 0 {name=l264 lab=cklb}
+C {lab_pin.sym} 220 1170 0 0 {name=l265 lab=vdd}
+C {lab_pin.sym} 220 1200 0 0 {name=l266 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MCL2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l267 lab=ckld}
+C {lab_pin.sym} 380 1200 0 0 {name=l268 lab=cklb}
+C {lab_pin.sym} 420 1230 0 0 {name=l269 lab=vss}
+C {lab_pin.sym} 420 1200 0 0 {name=l270 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MFMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l271 lab=fm}
+C {lab_pin.sym} 580 1200 0 0 {name=l272 lab=ckd}
+C {lab_pin.sym} 620 1230 0 0 {name=l273 lab=cmo}
+C {lab_pin.sym} 620 1200 0 0 {name=l274 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MFMTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1230 0 0 {name=l275 lab=fm}
+C {lab_pin.sym} 780 1200 0 0 {name=l276 lab=ckn}
+C {lab_pin.sym} 820 1170 0 0 {name=l277 lab=cmo}
+C {lab_pin.sym} 820 1200 0 0 {name=l278 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MFMIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1230 0 0 {name=l279 lab=fmb}
+C {lab_pin.sym} 980 1200 0 0 {name=l280 lab=fm}
+C {lab_pin.sym} 1020 1170 0 0 {name=l281 lab=vdd}
+C {lab_pin.sym} 1020 1200 0 0 {name=l282 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MFMIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l283 lab=fmb}
+C {lab_pin.sym} 1180 1200 0 0 {name=l284 lab=fm}
+C {lab_pin.sym} 1220 1230 0 0 {name=l285 lab=vss}
+C {lab_pin.sym} 1220 1200 0 0 {name=l286 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MFMKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1230 0 0 {name=l287 lab=fm}
+C {lab_pin.sym} 1380 1200 0 0 {name=l288 lab=fmb}
+C {lab_pin.sym} 1420 1170 0 0 {name=l289 lab=vdd}
+C {lab_pin.sym} 1420 1200 0 0 {name=l290 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MFMKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l291 lab=fm}
+C {lab_pin.sym} 1580 1200 0 0 {name=l292 lab=fmb}
+C {lab_pin.sym} 1620 1230 0 0 {name=l293 lab=vss}
+C {lab_pin.sym} 1620 1200 0 0 {name=l294 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MFSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l295 lab=fs}
+C {lab_pin.sym} 1780 1200 0 0 {name=l296 lab=ckn}
+C {lab_pin.sym} 1820 1230 0 0 {name=l297 lab=fmb}
+C {lab_pin.sym} 1820 1200 0 0 {name=l298 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MFSTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1230 0 0 {name=l299 lab=fs}
+C {lab_pin.sym} 1980 1200 0 0 {name=l300 lab=ckd}
+C {lab_pin.sym} 2020 1170 0 0 {name=l301 lab=fmb}
+C {lab_pin.sym} 2020 1200 0 0 {name=l302 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=MFSIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1230 0 0 {name=l303 lab=s0}
+C {lab_pin.sym} 2180 1200 0 0 {name=l304 lab=fs}
+C {lab_pin.sym} 2220 1170 0 0 {name=l305 lab=vdd}
+C {lab_pin.sym} 2220 1200 0 0 {name=l306 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MFSIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l307 lab=s0}
+C {lab_pin.sym} -20 1400 0 0 {name=l308 lab=fs}
+C {lab_pin.sym} 20 1430 0 0 {name=l309 lab=vss}
+C {lab_pin.sym} 20 1400 0 0 {name=l310 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MFSKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1430 0 0 {name=l311 lab=fs}
+C {lab_pin.sym} 180 1400 0 0 {name=l312 lab=s0}
+C {lab_pin.sym} 220 1370 0 0 {name=l313 lab=vdd}
+C {lab_pin.sym} 220 1400 0 0 {name=l314 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MFSKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 0 {name=l315 lab=fs}
+C {lab_pin.sym} 380 1400 0 0 {name=l316 lab=s0}
+C {lab_pin.sym} 420 1430 0 0 {name=l317 lab=vss}
+C {lab_pin.sym} 420 1400 0 0 {name=l318 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MOMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 0 {name=l319 lab=om}
+C {lab_pin.sym} 580 1400 0 0 {name=l320 lab=cklb}
+C {lab_pin.sym} 620 1430 0 0 {name=l321 lab=s0}
+C {lab_pin.sym} 620 1400 0 0 {name=l322 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=MOMTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1430 0 0 {name=l323 lab=om}
+C {lab_pin.sym} 780 1400 0 0 {name=l324 lab=ckld}
+C {lab_pin.sym} 820 1370 0 0 {name=l325 lab=s0}
+C {lab_pin.sym} 820 1400 0 0 {name=l326 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1400 0 0 {name=MOMIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1430 0 0 {name=l327 lab=omb}
+C {lab_pin.sym} 980 1400 0 0 {name=l328 lab=om}
+C {lab_pin.sym} 1020 1370 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 1020 1400 0 0 {name=l330 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MOMIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l331 lab=omb}
+C {lab_pin.sym} 1180 1400 0 0 {name=l332 lab=om}
+C {lab_pin.sym} 1220 1430 0 0 {name=l333 lab=vss}
+C {lab_pin.sym} 1220 1400 0 0 {name=l334 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1400 0 0 {name=MOMKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1430 0 0 {name=l335 lab=om}
+C {lab_pin.sym} 1380 1400 0 0 {name=l336 lab=omb}
+C {lab_pin.sym} 1420 1370 0 0 {name=l337 lab=vdd}
+C {lab_pin.sym} 1420 1400 0 0 {name=l338 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=MOMKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 0 {name=l339 lab=om}
+C {lab_pin.sym} 1580 1400 0 0 {name=l340 lab=omb}
+C {lab_pin.sym} 1620 1430 0 0 {name=l341 lab=vss}
+C {lab_pin.sym} 1620 1400 0 0 {name=l342 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MOSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 0 {name=l343 lab=os}
+C {lab_pin.sym} 1780 1400 0 0 {name=l344 lab=ckld}
+C {lab_pin.sym} 1820 1430 0 0 {name=l345 lab=omb}
+C {lab_pin.sym} 1820 1400 0 0 {name=l346 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=MOSTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1430 0 0 {name=l347 lab=os}
+C {lab_pin.sym} 1980 1400 0 0 {name=l348 lab=cklb}
+C {lab_pin.sym} 2020 1370 0 0 {name=l349 lab=omb}
+C {lab_pin.sym} 2020 1400 0 0 {name=l350 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1400 0 0 {name=MOSIP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1430 0 0 {name=l351 lab=mon}
+C {lab_pin.sym} 2180 1400 0 0 {name=l352 lab=os}
+C {lab_pin.sym} 2220 1370 0 0 {name=l353 lab=vdd}
+C {lab_pin.sym} 2220 1400 0 0 {name=l354 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MOSIN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l355 lab=mon}
+C {lab_pin.sym} -20 1600 0 0 {name=l356 lab=os}
+C {lab_pin.sym} 20 1630 0 0 {name=l357 lab=vss}
+C {lab_pin.sym} 20 1600 0 0 {name=l358 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=MOSKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1630 0 0 {name=l359 lab=os}
+C {lab_pin.sym} 180 1600 0 0 {name=l360 lab=mon}
+C {lab_pin.sym} 220 1570 0 0 {name=l361 lab=vdd}
+C {lab_pin.sym} 220 1600 0 0 {name=l362 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MOSKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l363 lab=os}
+C {lab_pin.sym} 380 1600 0 0 {name=l364 lab=mon}
+C {lab_pin.sym} 420 1630 0 0 {name=l365 lab=vss}
+C {lab_pin.sym} 420 1600 0 0 {name=l366 lab=vss}
+C {capa.sym} 600 1600 0 0 {name=Cwmon m=1 value=20f}
+C {lab_pin.sym} 600 1570 0 0 {name=l367 lab=mon}
+C {lab_pin.sym} 600 1630 0 0 {name=l368 lab=vss}
+C {capa.sym} 800 1600 0 0 {name=Cwin1 m=1 value=5f}
+C {lab_pin.sym} 800 1570 0 0 {name=l369 lab=in_p}
+C {lab_pin.sym} 800 1630 0 0 {name=l370 lab=vss}
+C {capa.sym} 1000 1600 0 0 {name=Cwin2 m=1 value=5f}
+C {lab_pin.sym} 1000 1570 0 0 {name=l371 lab=in_n}
+C {lab_pin.sym} 1000 1630 0 0 {name=l372 lab=vss}
+C {capa.sym} 1200 1600 0 0 {name=Cwck m=1 value=3f}
+C {lab_pin.sym} 1200 1570 0 0 {name=l373 lab=ckn}
+C {lab_pin.sym} 1200 1630 0 0 {name=l374 lab=vss}
+C {capa.sym} 1400 1600 0 0 {name=Cwcl m=1 value=3f}
+C {lab_pin.sym} 1400 1570 0 0 {name=l375 lab=cklb}
+C {lab_pin.sym} 1400 1630 0 0 {name=l376 lab=vss}
+C {capa.sym} 1600 1600 0 0 {name=Cwckd m=1 value=3f}
+C {lab_pin.sym} 1600 1570 0 0 {name=l377 lab=ckd}
+C {lab_pin.sym} 1600 1630 0 0 {name=l378 lab=vss}
+C {capa.sym} 1800 1600 0 0 {name=Cwcld m=1 value=3f}
+C {lab_pin.sym} 1800 1570 0 0 {name=l379 lab=ckld}
+C {lab_pin.sym} 1800 1630 0 0 {name=l380 lab=vss}

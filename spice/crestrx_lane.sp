@@ -4,8 +4,8 @@
 * docs/architecture.md. Codes are 1.2 V CMOS static levels, LSB first.
 *
 * Calibration (docs/calibration.md): one cm_replica a summer gives the common mode at which that
-* half's positions are shorted while cal is high; mon0..mon4 bring each position's first-latch
-* decision to the logic at ck312 (appended to the port list after ck312).
+* half's positions are shorted while cal is high; mon0..mon4 bring each position's decision of
+* one fixed bit of d to the logic, changing with d (appended to the port list after ck312).
 .subckt crestrx_lane rxp rxn ck_p ck_n iref vcc vdd vss
 + ctle0 ctle1 ctle2 ctle3
 + tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5
@@ -24,7 +24,8 @@
 * ---- bias: a 100 uA current into every ib pin, and the termination's vtt ----
 * ib0 ctle | ib1 ib2 summers e o | ib3..ib6 tap DACs t1e t1o t2e t2o | ib7 ib8 tap_sel e o
 * ib9 ib10 data_sel e o | ib11..ib18 latches D_e L2_e D_o L2_o E_e E_o S L2_S
-* ib19..ib23 trim DACs de do ee eo s | ib24 clk_buf | ib25..ib32 demux8 | ib33..ib47 spare
+* ib19..ib23 trim DACs de do ee eo s | ib24 clk_buf | ib25..ib32 demux8 | ib33..ib36 cm_replica
+* ib37..ib39 demux8's monitor clock buffers | ib40..ib44 mon0..mon4 | ib45..ib47 unused
 xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15
 + ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23 ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31
 + ib32 ib33 ib34 ib35 ib36 ib37 ib38 ib39 ib40 ib41 ib42 ib43 ib44 ib45 ib46 ib47
@@ -79,22 +80,27 @@ xcre tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_
 + cme ib33 ib34 vcc vdd vss cm_replica
 xcro tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2
 + cmo ib35 ib36 vcc vdd vss cm_replica
-* ---- monitors: mon[i] = position i's first-latch decision at the rising edge of ck312
-* (0 D_e, 1 D_o, 2 E_e, 3 E_o, 4 S) ----
-xmon0 qde_p qde_n ck312 mon0 vcc vdd vss mon
-xmon1 qdo_p qdo_n ck312 mon1 vcc vdd vss mon
-xmon2 qee_p qee_n ck312 mon2 vcc vdd vss mon
-xmon3 qeo_p qeo_n ck312 mon3 vcc vdd vss mon
-xmon4 qs_p qs_n ck312 mon4 vcc vdd vss mon
+* ---- monitors (cells/mon.sch): mon[i] = position i's decision (0 D_e, 1 D_o, 2 E_e, 3 E_o, 4 S)
+* taken on the edges on which the demultiplexer takes a bit of one stream: a latch on the L2's
+* phase of ckb, a flip-flop on demux8's buffered first-divider phase (mci even, mcq odd), one on
+* its buffered ck1g25 (mck), then deser4's first shift flip-flop (ck125) and output flip-flop (ckl):
+* an even monitor follows stream s6 (bit 30 of d, the same word), an odd one s7 (bit 31). The
+* spare's monitor is clocked as an even position (S at spare_pos 0, on summer e). ----
+xmon0 qde_p qde_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125 ckl mon0 ib40 vcc vdd vss mon
+xmon1 qdo_p qdo_n ckb_n ckb_p mcq_p mcq_n mck_p mck_n ck125 ckl mon1 ib41 vcc vdd vss mon
+xmon2 qee_p qee_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125 ckl mon2 ib42 vcc vdd vss mon
+xmon3 qeo_p qeo_n ckb_n ckb_p mcq_p mcq_n mck_p mck_n ck125 ckl mon3 ib43 vcc vdd vss mon
+xmon4 qs_p qs_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125 ckl mon4 ib44 vcc vdd vss mon
 
 * ---- clocks ----
 xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf
 
 * ---- demultiplexer to eight 1.25 Gb/s streams, CML to CMOS, 1:4 in CMOS ----
-* demux8 takes the 5 GHz clock ckb; its streams s0..s7 carry bits 8m+0 .. 8m+7
+* demux8 takes the 5 GHz clock ckb; its streams s0..s7 carry bits 8m+0 .. 8m+7; mci, mcq, mck
+* are the monitors' clocks (buffered in demux8)
 xdmx de_p de_n do_p do_n ckb_p ckb_n s0_p s0_n s1_p s1_n s2_p s2_n s3_p s3_n
-+ s4_p s4_n s5_p s5_n s6_p s6_n s7_p s7_n c125_p c125_n ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32
-+ vcc vss demux8
++ s4_p s4_n s5_p s5_n s6_p s6_n s7_p s7_n c125_p c125_n mci_p mci_n mcq_p mcq_n mck_p mck_n
++ ib25 ib26 ib27 ib28 ib29 ib30 ib31 ib32 ib37 ib38 ib39 vcc vss demux8
 * CML to CMOS: the eight streams (CML-H) through cml2cmos, the 1.25 GHz clock (CML-L, from the
 * divider's followers) through cml2cmos_l, the same cell less its first follower, so they track.
 * The streams change just after the rising edge of c125; deser4 samples on the falling edge of

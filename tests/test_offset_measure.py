@@ -4,6 +4,8 @@ garbled records that must fail."""
 import sys
 from pathlib import Path
 
+import re
+
 import numpy as np
 import pytest
 
@@ -207,7 +209,10 @@ def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path):
     assert deck.index(".ic v(a)=1") < deck.index(".control") < deck.index("\ntran ")
     assert f"tran {offset.TMAX:g} 10u 0 {offset.TMAX:g}" in deck and offset.TMAX <= 2e-12
     assert "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf" in deck
-    assert "xmon0 qde_p qde_n ck312 mon0 vcc vdd vss mon" in deck
+    # mon as in the lane (an even position: latch A on ckb), its bias a current source
+    assert "xmon0 qde_p qde_n ckb_p ckb_n c2_p c2_n c4_p c4_n ck125 ckl mon0 ib40 vcc vdd vss mon" in deck
+    assert "Iib40 vdd ib40 100u" in deck and "Iib44 vdd ib44 100u" in deck
+    assert "xdrl ckl ckla vdd vss sg13g2_inv_1" in deck and "Rc2p c2p0 c2_p 100" in deck
     assert "xlts qde_p qde_n" in deck                                    # half o's tap_sel load
     # the clock starts with cal high before the first trial; the confirming period, mon's read
     # and the ramps come after the search; pair 1's sign-sign before its ramps
@@ -216,33 +221,92 @@ def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path):
     assert deck.index('echo "RMP 0 found') < deck.index('echo "RMP 0 shift') < deck.index('echo "SSG 1')
     assert deck.index('echo "SSG 1') < deck.index('echo "RMP 1 fixed') < deck.index('echo "RMP 1 found')
     assert deck.index('echo "RMP 1 found') < deck.index("wrdata")
-    # the confirming period's last read falls on ck312's source edge (the schedule by count)
+    # mon's word carries the confirming period's middle read (the schedule by count): its clocks'
+    # reference (mon_tb's t = 0) is ckb's rising edge 4 periods after that read's decision, and
+    # mon is read MON_READ after the ckl edge that loads that word, before the ramps
+    cap = offset.TRD0 + (offset.SAR_BITS * offset.TRIAL_N + offset.CONF_CAP) * offset.T_CK
+    assert offset.CONF_N - 2 <= offset.CONF_CAP <= offset.CONF_N and abs(offset.T_CAP - cap) < 1e-15
+    assert abs(offset.MON_REF - (cap - offset.DREAD + offset.D_BUF + 800e-12)) < 1e-15
     last = offset.TRD0 + (offset.SAR_BITS * offset.TRIAL_N + offset.CONF_N) * offset.T_CK
-    assert abs((last - offset.T3_0) / offset.T_312 - round((last - offset.T3_0) / offset.T_312)) < 1e-6
+    assert abs(last + offset.MON_WAIT - (cap + offset.MON_LAT + offset.MON_READ)) < 1e-15
+    assert f"let tnow = tnow + {offset.MON_WAIT:g}" in deck
+    # c2's source rises 170 ps after ckb's edge at MON_REF (mon_tb), modulo its period
+    td = float(re.search(r"^Vc2p c2p0 0 pulse\(\S+ \S+ (\S+) ", deck, re.M).group(1))
+    assert abs((td + 20e-12 - offset.MON_REF - 170e-12) / 400e-12 % 1) < 1e-6
 
 
-def test_mon_timing_and_read_checks():
+def _mon_wave(d_cap, c2_late=0.0, drop=None):
+    """A waveform with the 5 GHz decision instants at 60 + 200k ps and mon's clocks timed as
+    mon_tb times them (t = 0 at ckb's edge d_cap + 800 ps): the word that starts at ckl's edge
+    carries the decision at d_cap. c2_late delays c2 alone; drop leaves a column out."""
+    t = np.arange(0, 20e-9, 1e-12)
+    t0, vdd = 60e-12, 1.2
+    ref = d_cap + 800e-12
+
+    def square(rise, per, width):                  # CMOS: high for width after each rise
+        return np.where(((t - rise) / per) % 1.0 < width / per, vdd, 0.0)
+    w = {"time": t, "dck": np.sin(2 * np.pi * 5e9 * (t - t0)), "dckb": np.sin(2 * np.pi * 5e9 * (t - t0)),
+         "dc2": np.sin(2 * np.pi * 2.5e9 * (t - ref - 170e-12 - c2_late)),
+         "dc4": np.sin(2 * np.pi * 1.25e9 * (t - ref - 420e-12)),
+         "ck125": square(ref + 620e-12, 800e-12, 400e-12), "ckl": square(ref + 930e-12, 3200e-12, 1600e-12),
+         "dde": np.where(t > 5e-9, 0.2, -0.2)}
+    if drop:
+        del w[drop]
+    return w, ref + 930e-12
+
+
+def test_mon_timing_known_answers_and_read_checks():
     import offset
-    t = np.arange(0, 10e-9, 1e-12)
-    t0 = 61e-12
-    dck = np.sin(2 * np.pi * 5e9 * (t - t0))                      # decision instants t0 + k 200 ps
     vdd = 1.2
-    edge = 6.405e-9                                                # mon's ck312 edge
-    ck = np.where((t > edge) & (t < edge + 1.6e-9), vdd, 0.0)
-    ck = np.interp(t, t, ck)
-    dde = np.where(t > 5e-9, 0.2, -0.2)
-    wave = {"time": t, "dck": dck, "ck312": ck, "dde": dde}
-    t_last = 6.35e-9                                               # the confirming period's last read
-    rec = {("CNF", 0): (t_last, {}), ("MON", 0): (7.55e-9, {})}
-    got, lag = offset.mon_timing(rec, wave, vdd)
-    assert abs(got - edge) < 2e-12 and abs(lag - (edge - 6.261e-9)) < 2e-12
-    with pytest.raises(measure.MeasureError):                      # mon read too soon after the edge
-        offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (6.6e-9, {})}, wave, vdd)
-    with pytest.raises(measure.MeasureError):                      # the edge a period late
-        offset.mon_timing({("CNF", 0): (t_last - 0.4e-9, {}), ("MON", 0): (7.55e-9, {})}, wave, vdd)
+    t_last = 10.15e-9                                       # the confirming period's reads 9.75 / 9.95 / 10.15 ns
+    inst = [9.66e-9, 9.86e-9, 10.06e-9]                     # their decision instants
+    # a word on each of the period's decisions passes, and names the read
+    for k, d in enumerate(inst):
+        wave, e_l = _mon_wave(d)
+        chain, hit = offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 0.5e-9, {})}, wave, vdd)
+        assert hit == k and abs(chain[0] - d) < 2e-12 and abs(chain[5] - e_l) < 2e-12
+        assert abs(chain[2] - (d + 170e-12)) < 2e-12 and abs(chain[4] - (d + 1020e-12)) < 2e-12
+    # a word on the decision before the period or after it fails
+    for d in (inst[0] - 200e-12, inst[-1] + 200e-12):
+        wave, e_l = _mon_wave(d)
+        with pytest.raises(measure.MeasureError):
+            offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 0.5e-9, {})}, wave, vdd)
+    wave, e_l = _mon_wave(inst[1])
+    with pytest.raises(measure.MeasureError):               # mon read too soon after ckl's edge
+        offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 0.2e-9, {})}, wave, vdd)
+    # a read in the next word follows that word's chain: on a decision after the period
+    with pytest.raises(measure.MeasureError):
+        offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 3.7e-9, {})}, wave, vdd)
+    # c2's edge after ckb rose again (latch A transparent): the capture is not one decision's
+    wave, e_l = _mon_wave(inst[1], c2_late=50e-12)
+    with pytest.raises(measure.MeasureError):
+        offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 0.5e-9, {})}, wave, vdd)
+    # a wave column missing fails
+    for col in ("dckb", "dc2", "dc4", "ck125", "ckl", "dck"):
+        wave, e_l = _mon_wave(inst[1], drop=col)
+        with pytest.raises(measure.MeasureError):
+            offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 0.5e-9, {})}, wave, vdd)
     # the loop's reads against the waveform: one wrong, none unresolved
+    wave, _ = _mon_wave(inst[1])
     assert offset.read_checks([4.8e-9, 5.2e-9], {"de": [0, 1]}, wave) == (0, 0)
     assert offset.read_checks([4.8e-9, 5.2e-9], {"de": [1, 1]}, wave) == (1, 0)
+
+
+def test_read_wave_needs_mon_and_its_clocks(tmp_path):
+    import offset
+    cols = ["time", "v(dck)", "v(dse)", "v(dcme)"] + [f"v({c})" for c in offset.MON_COLS] + \
+        [f"v({x}{p})" for p in offset.POS for x in ("d", "dt")] + [f"v(mon{offset.MON[p]})" for p in offset.POS]
+    rows = [" ".join(f"{k * 1e-12 + 0.1 * j:g}" if j == 0 else "0.5" for j in range(len(cols))) for k in range(3)]
+    (tmp_path / "w.txt").write_text(" ".join(cols) + "\n" + "\n".join(rows) + "\n")
+    w = offset.read_wave(tmp_path / "w.txt")
+    assert set(offset.MON_COLS) <= set(w) and len(w["time"]) == 3
+    for gone in ("v(ckl)", "v(mon0)"):
+        keep = [k for k, c in enumerate(cols) if c != gone]
+        text = " ".join(cols[k] for k in keep) + "\n" + "\n".join(
+            " ".join(r.split()[k] for k in keep) for r in rows) + "\n"
+        (tmp_path / "w.txt").write_text(text)
+        with pytest.raises(measure.MeasureError):
+            offset.read_wave(tmp_path / "w.txt")
 
 
 # ---- the start (offset.py: an operating point with self-heating off, in partitions, held by
@@ -266,11 +330,11 @@ def test_instances_sources_and_bench_nets_of_the_bench():
     assert inst["xhe"] == "dfe_half" and inst["xee"] == "slicer_e"
     assert inst["xsp"] == "slicer_s" and inst["xre"] == "cm_replica"
     src = offset.source_nodes(part)
-    assert {"vcc", "vdd", "vss", "ckp_s", "ck3s", "b_cal", "x_cal", "dse"} <= src
+    assert {"vcc", "vdd", "vss", "ckp_s", "c2p0", "c4n0", "ck125s", "ckls", "b_cal", "x_cal", "dse"} <= src
     assert not {"ck_p", "cka_p", "cal0", "cme", "se_p", "qee_p"} & src
     bench = offset.bench_nets(part)
-    assert {"ck_p", "ck_n", "cal0", "ine_p", "t1_0", "ib11", "fe_p"} <= bench
-    assert not {"cka_p", "ck312", "mon0"} & bench
+    assert {"ck_p", "ck_n", "cal0", "ine_p", "t1_0", "ib11", "fe_p", "ib40", "c2_p", "c4_n"} <= bench
+    assert not {"cka_p", "ckb_p", "ck125", "ckl", "mon0"} & bench
     # the circuit's own nets are not the bench's (the probes that read them are left out)
     assert not {"cme", "se_p", "se_n", "qee_p", "lee_p", "qs_p"} & bench
 
@@ -315,10 +379,12 @@ def test_partition_plan_inputs_in_signal_order():
     import offset
     plan = {name: (mine, inputs) for name, mine, inputs in offset.partition_plan(offset.flat_part())}
     assert list(plan) == ["clock", "replica", "summer", "lat_in", "data", "l2", "error", "spare_in",
-                          "spare", "spare_l2", "load", "ck312", "mon"]
-    assert plan["clock"][1] == {} and plan["ck312"][1] == {}
+                          "spare", "spare_l2", "load", "monclk", "mon"]
+    assert plan["clock"][1] == {} and plan["monclk"][1] == {}
     assert plan["data"][1]["cka_p"] == "clock" and plan["l2"][1]["ckb_p"] == "clock"
-    assert plan["mon"][1]["ck312"] == "ck312" and plan["mon"][1]["qde_p"] == "data"
+    assert plan["mon"][1]["ck125"] == "monclk" and plan["mon"][1]["ckl"] == "monclk"
+    assert plan["mon"][1]["ckb_p"] == "clock" and plan["mon"][1]["qde_p"] == "data"
+    assert plan["mon"][1]["qs_p"] == "spare" and "c2_p" not in plan["mon"][1]      # a bench net
     assert plan["replica"][1] == {}
     assert plan["summer"][1] == {"qs_p": "guess", "qs_n": "guess"}           # feedback: a guess
     assert plan["lat_in"][1] == {"cme": "replica", "se_p": "summer", "se_n": "summer"}
@@ -417,3 +483,18 @@ def test_ramp_figures_take_the_input_at_the_rising_clock_crossing():
     # reads that do not follow one a decision raise
     with pytest.raises(measure.MeasureError):
         offset.ramp_figures(rows[:5] + rows[6:], wave, ["de"])
+
+
+def test_start_nodeset_lines_and_the_mon_partition_plan():
+    import offset
+    import partstart
+    assert partstart.nodeset_lines([("xa.n1_p", 0.0), ("xa.n1_n", 0.24)], 2.5) == [
+        ".nodeset v(xa.n1_p)=2.5 v(xa.n1_n)=2.26"]
+    assert len(partstart.nodeset_lines([(f"n{k}", 0.1) for k in range(9)], 2.0)) == 3   # four a line
+    plan = offset.start_plan()
+    assert set(plan.nodeset) == {"mon"}                         # only mon's latches, one state each
+    nodes = dict(plan.nodeset["mon"])
+    assert len(nodes) == 2 * 5 * len(offset.POS)
+    assert nodes["xmon0.n3_p"] == 0.0 and nodes["xmon0.n3_n"] == 0.24
+    # a plan without nodesets (az_sweep's) keeps the field's default
+    assert partstart.Plan(*plan[:8]).nodeset is None

@@ -10,6 +10,9 @@ demux8 bench: PRBS7 through the 1:8 tree from clk_buf's 5 GHz clock
 * Check: the eight streams are read at 14 falling edges of ck1g25 after 10 ns (the CMOS side's
 * sampling edge); the bench searches the start bit K of the first word and prints the fewest errors
 * over the 112 bits read, the K found and K mod 8 (the lag).
+* demux8's monitor clock outputs (mci, mcq, mck: its three cml_cbuf) carry only the buffers' own
+* wire estimate here; demux8_icc_ma includes the buffers' 1.8 mA (benches/blocks/mon_chain.sp
+* runs them with the monitors).
 Vcc vcc 0 dc {vcc}
 Vdd vdd 0 dc {vdd}
 Vss vss 0 dc 0
@@ -22,6 +25,9 @@ Iibd4 vdd ibd4 dc 100u
 Iibd5 vdd ibd5 dc 100u
 Iibd6 vdd ibd6 dc 100u
 Iibd7 vdd ibd7 dc 100u
+Iibd8 vdd ibd8 dc 100u
+Iibd9 vdd ibd9 dc 100u
+Iibd10 vdd ibd10 dc 100u
 Vsp sp 0 PULSE(-0.25 0.25 50p 30p 30p 70p 200p)
 Vsn sn 0 PULSE(0.25 -0.25 50p 30p 30p 70p 200p)
 Rsp sp spp 50
@@ -124,7 +130,8 @@ Rdop do_sp do_p 200
 Rdon do_sn do_n 200
 Vmd vcc vccd dc 0
 Xdm de_p de_n do_p do_n ckb_p ckb_n s0_p s0_n s1_p s1_n s2_p s2_n s3_p s3_n
-+ s4_p s4_n s5_p s5_n s6_p s6_n s7_p s7_n k_p k_n ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibd6 ibd7 vccd vss demux8
++ s4_p s4_n s5_p s5_n s6_p s6_n s7_p s7_n k_p k_n mci_p mci_n mcq_p mcq_n mck_p mck_n
++ ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibd6 ibd7 ibd8 ibd9 ibd10 vccd vss demux8
 XC0 s0_p s0_n vcc vss ldcmos
 XC1 s1_p s1_n vcc vss ldcmos
 XC2 s2_p s2_n vcc vss ldcmos

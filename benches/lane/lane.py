@@ -95,8 +95,10 @@ ROTATION = (("spare_pos0", 9.6e-9, 1), ("cal0", 12.8e-9, 1), ("cal0", 25.6e-9, 0
 ROT_RAMP = 50e-12      # the controls' 0-100 % ramps
 # mon0 is left out of the monitors' figures while D_e is shorted or coming off the short: its
 # captures (ck312 rising edges) from cal0's rise to MON_OFF_AFTER after its fall (the short
-# releases within about 0.3 ns of cal falling, benches/blocks/handover.py)
-MON_OFF_AFTER = 1.0e-9
+# releases within about 0.3 ns of cal falling, benches/blocks/handover.py, and mon's word
+# carries a decision taken about 1.6 ns before the ckl edge that loads it, benches/blocks/mon_tb.sp:
+# 1.0 ns and 2.0 ns)
+MON_OFF_AFTER = 3.0e-9
 
 # Hand codes for design runs (`--hand-codes`): the codes and the bench clock's delay that the
 # model's pipeline found at the typical corner on the committed typical-corner parameter set
@@ -553,16 +555,23 @@ def check_complete(dat, t_stop, log_text=""):
     return last
 
 
-# The monitors on transistors: which bit of d each carries, and how many words disagree. mon0
-# (D_e) and mon4 (the spare, at spare_pos 0 a data slicer on summer e, on the same clock edge)
-# decide the even half's data and are searched together among the even bits; mon1 (D_o) among
-# the odd bits. mon2 and mon3 (E_e, E_o at +dlev) decide sign(v - dlev) and are not judged here.
+# The monitors on transistors: which bit of d each carries, and how many words disagree. Each
+# monitor (cells/mon.sch) takes its position's decision on the edges on which the demultiplexer
+# takes the bit of one stream (a latch on the L2's phase of ckb, flip-flops on demux8's buffered
+# first-divider phase and ck1g25, deser4's shift and output flip-flops): an even monitor follows
+# stream s6's path, an odd one s7's, so mon changes with d and carries bit 30 (even) / 31 (odd)
+# of the same word (lag 0) at every corner, whatever state the dividers start in
+# (docs/notes/mon-capture-corner.md). mon0 (D_e) and mon4 (the spare, at spare_pos 0 a data
+# slicer on summer e, clocked as an even position) decide the even half's data and are searched
+# together among the even bits; mon1 (D_o) among the odd bits. mon2 and mon3 (E_e, E_o at +dlev)
+# take the same capture, so they carry sign(v - dlev) of bit 30 / 31; they are not judged here.
 MON_GROUPS = (("even", (0, 4), 0), ("odd", (1,), 1))
 
 
 def mon_figures(dat, vdd, shorted=None):
     """Lines for the lane's output: the data monitors' best (lag, bit) against d, sampled at the
-    falling edge of ck312 after each rising one (mid-word: mon is captured on ck312).
+    falling edge of ck312 after each rising one (mid-word: mon changes with d, on deser4's output
+    register edge).
     shorted: {monitor: (t_from, t_to)} (shorted_windows): a monitor's words captured (the ck312
     rising edge before the sample) in its window are left out of its group's figures: the
     group's (lag, bit) is searched on its other monitors, and the shorted one is compared at
@@ -608,7 +617,7 @@ def mon_figures(dat, vdd, shorted=None):
                    + f", next best (lag, bit) {a['next_mismatches']} of {a['next_compared']}"
                    + ("" if unique else " (not unique: too few words)"))
         if name == "even" and unique:
-            lags = [a["lag"]]      # the odd monitor is captured on the same ck312 edge
+            lags = [a["lag"]]      # the odd monitor is loaded on the same ckl edge as the even
     return out
 
 

@@ -48,11 +48,12 @@ PARTITIONS = (
     ("data_sel", ("xdse", "xdso"), ("de_p", "de_n", "do_p", "do_n")),
     ("error", ("xee", "xeo"), ("qee_p", "qee_n", "qeo_p", "qeo_n")),
     ("spare", ("xsp",), ("qs_p", "qs_n", "q2s_p", "q2s_n")),
-    ("monitor", ("xmon",), ()),
     ("demux", ("xdmx", "xc2c"), ()),
     # the CMOS deserialiser and its word counter (static flip-flops): held too, the lane's own
     # operating point then has only device-internal nodes to solve
     ("deser", ("xdes", "xwck"), ("ckl",)),
+    # the monitors after the clocks they take (ckb, demux8's mci/mcq/mck, ck125, ckl)
+    ("monitor", ("xmon",), ()),
     # last, the bias block alone with every output at its load's solved voltage: the inner
     # (cascode) nodes of its output mirrors, which the other partitions leave unloaded but for
     # their own outputs

@@ -22,13 +22,19 @@ the cm pins; clk_buf (ib 100 uA) from a 5 GHz clock of +-0.25 V a side behind 50
 latches (D_e and E_e with cka swapped, as the lane), ckb into D_e's L2; D_e's output loads: half o's
 tap_sel a input (sel low, as at spare_pos 0) and mon0; mon (cells/mon.sch) on each simulated
 position's first-latch output (mon0 D_e, mon2 E_e, mon4 S), each mon into one sg13g2_inv_1 (the
-logic's input); ck312 a 312.5 MHz CMOS pulse (vdd, 50 ps edges, behind 100 ohm) through two
-sg13g2_inv_1, its rising edges 100 ps after a rising edge of the 5 GHz clock at the source, placed
-(T3_0) so that one falls at the end of the confirming period below. Tap inputs: static decisions
-(CML-H levels behind 250 ohm) into tap_sel a and tap 2. Summer input: the CTLE's common mode
-vcc - 0.2 V behind 200 ohm a side. Codes and controls: a 0/1 source times {vdd} through 1 kohm.
-Bias: 100 uA each. Half o is not simulated (S's b input and cmo at fixed levels). Positions
-simulated: POS (D_e, E_e and S; all three are searched and ramped at once).
+logic's input), wired as the lane's even monitors: its latch A on clk_buf's ckb (the L2's phase),
+its flip-flops on c2 (demux8's buffered first-divider phase mci, 2.5 GHz), c4 (buffered ck1g25,
+1.25 GHz), ck125 (falling edge) and ckl (312.5 MHz, rising edge). demux8, cml2cmos_l and wordclk
+are not simulated: c2 and c4 are CML-L pulses at cml_cbuf's level (vcc - 1.12 V +- 0.12 V a side,
+40 ps edges) behind 100 ohm, ck125 and ckl CMOS pulses (40 ps edges) behind 100 ohm through one
+sg13g2_inv_1 each, with benches/blocks/mon_tb.sp's delays after MON_REF (mon_clock_lines), the
+ckb rising edge 800 ps after the decision instant of the confirming period's middle read (the
+bench's 5 GHz source's rising crossing plus D_BUF for clk_buf), so that the word ckl loads
+carries that decision (2. below). Tap inputs: static decisions (CML-H levels behind 250 ohm)
+into tap_sel a and tap 2. Summer input: the CTLE's common mode vcc - 0.2 V behind 200 ohm a side.
+Codes and controls: a 0/1 source times {vdd} through 1 kohm. Bias: 100 uA each (every ib, mon's
+included: a current source from vdd). Half o is not simulated (S's b input and cmo at fixed
+levels). Positions simulated: POS (D_e, E_e and S; all three are searched and ramped at once).
 
 The start (solve_start, docs/notes/offset-bench-operating-point.md): a DC session with the kit's
 HBT self-heating off finds the starting point in partitions (PARTS), with the clock source at its
@@ -59,17 +65,23 @@ Pair 0 (taps 0/0):
    bit (offset_measure.sar_search, replayed on the loop's own reads): 1 keeps the bit. The code
    found is the largest code whose decision was 1 (-32 when none: the rail). CI's search reads the
    decisions directly for its cost (0.8 ns a trial); it checks mon at the code found (2). The
-   search on mon's samples (one ck312 cycle, 3.2 ns, a trial: CRESTRX_OFFSET_MON_SEARCH=1) is kept
-   as a design option for a longer recorded run. Neither is the logic's search
-   (rtl/crestrx_search.sv: a majority of 2 mon samples a word, 8 words a step, one LSB a step),
-   which is far too long to simulate; both find the same flip when the decision is the sign of
-   (offset - trim).
+   search on mon's samples (one word of ckl, 3.2 ns, a trial: CRESTRX_OFFSET_MON_SEARCH=1; not
+   run on transistors) is kept as a design option for a longer recorded run. Neither is the
+   logic's search (rtl/crestrx_search.sv: a majority of 2 mon samples a word, 8 words a step,
+   one LSB a step), which is far too long to simulate; both find the same flip when the decision
+   is the sign of (offset - trim).
 2. Confirming period at the code found: CONF_N = 5 periods, the decisions 0.51, 0.71 and 0.91 ns
-   after the code read, the last at ck312's source edge, so that mon captures this code's
-   decision; mon is read MON_READ after that edge (the wave checks that mon's ck312 edge follows
-   the last decision instant within a period and that the read is at least MON_LATE after it and
-   before the next edge, or the run fails). mon_disagree counts the positions whose three
-   decisions agree and whose mon reads otherwise: mon then does not carry the latch's decision to
+   after the code read; mon's clocks are placed so that the word ckl loads next carries the
+   middle one (CONF_CAP: a capture one decision early or late still falls in the period), and mon
+   is read MON_READ after that ckl edge's source edge (cal already low: the word holds it; the
+   ramps start MON_WAIT, 1.94 ns, after the period's last read, against SETTLE_OP 1.2 ns before).
+   The wave check (mon_timing, mon_capture) follows mon's capture back from the read: ckl's rising
+   edge before it (the read at least MON_LATE after it), ck125's falling edge before that, c4's and
+   c2's rising crossings before that, ckb's falling crossing before that (latch A closes, and c2's
+   edge must come before ckb rises again) and dck's rising crossing before that: the decision the
+   word carries, which must be one of the period's three read decisions, or the run fails (which
+   read it is is printed). mon_disagree counts the positions whose three decisions agree and
+   whose mon reads otherwise: mon then does not carry the latch's decision to
    the logic, whose search would not stop at the code this bench trims to, so the trimmed rows
    would not be what the chip gets. Where the three decisions alternate (the latch's memory
    band) mon is not checked (mon_in_band counts them).
@@ -113,8 +125,8 @@ code change of the sign-sign), band_mv (widest |up - down| flip difference of a 
 latch's memory; up below down where the decisions alternate on the way up), unresolved_decisions, decision_mismatch, start_drift_mk/_mv, cpu_s (ngspice CPU
 seconds, the start's included), runtime_s (wall), sim_ns (the transient's length). A search at a
 rail is a figure (the residual there); a ramp without a flip, a search or sign-sign the replay
-does not reproduce, a mon read out of its window, a mismatch between the loop's and the
-waveform's decisions, or an ngspice error (after the retry) exits non-zero.
+does not reproduce, a mon word that does not carry one of the confirming period's decisions (or
+its read too soon after ckl's edge), a mismatch between the loop's and the waveform's decisions, or an ngspice error (after the retry) exits non-zero.
 """
 import hashlib
 import os
@@ -146,7 +158,7 @@ PAIRS = [(0, 0), (31, 31)]    # pair 0 is searched; every other pair starts from
 if os.environ.get("CRESTRX_OFFSET_PAIRS"):    # while designing only ("t1:t2,...")
     PAIRS = [tuple(int(x) for x in p.split(":")) for p in os.environ["CRESTRX_OFFSET_PAIRS"].split(",")]
 MON_SEARCH = bool(os.environ.get("CRESTRX_OFFSET_MON_SEARCH"))   # the search on mon's samples
-#                        (one ck312 cycle a trial): a design option for a longer recorded run
+#                        (one word of ckl a trial): a design option for a longer recorded run
 G_NOM = 0.42           # the summer's gain (tt), only to centre its output and size the ramp step
 # the transient's largest step and solver: 2 ps and KLU, 17.5 CPU s a simulated ns at slow
 # against 41 at 1 ps under Sparse (a 3 ns cost run, 2026-12-20); a run that fails so is run again,
@@ -165,17 +177,34 @@ CAL_LATE = 3.0e-9      # lat_in1 shorts late after cal rises (cells/lat_in1.sch:
 CAL_SETTLE = CAL_LATE + 1.0e-9   # from the clock's start and cal high to trial 0's code: the
 #                        short, then 1.0 ns as with a short at once (trial 0 at the
 #                        start's code 0: at 0.9 ns after the start a decision was still wrong, slow)
-T_312 = 3.2e-9         # ck312's period; its source's rising edges at T3_0 + k T_312
-MON_READ = 1.2e-9      # mon read this long after a ck312 source edge: ck312 through two
-#                        inverters, clock to mon 350 ps slow (docs/calibration.md)
-MON_LATE = 0.6e-9      # a mon read at least this long after mon's ck312 edge (checked in the wave)
+T_CKL = 3.2e-9         # ckl's period (312.5 MHz, one word of d): one mon sample a word
+# mon's clocks (cells/mon.sch), timed as benches/blocks/mon_tb.sp times them in the lane: mon_tb's
+# t = 0 is a rising edge of ckb, and the word that starts at ckl's rising edge 930 + 3200k ps
+# carries the decision held from ckb's rising edge at -800 + 3200k ps (its latch A closes at
+# -700, c2's flip-flop takes it at -630, c4's at -380, ck125's shift flip-flop on its falling edge
+# at 220, ckl's output flip-flop at 930). Here ck is clk_buf's ckb (as in the lane) and the other
+# four are the bench's sources with mon_tb's delays after MON_REF, the ckb rising edge 800 ps after
+# the decision instant that a word is to carry.
+D_BUF = 10e-12         # the 5 GHz source's rising crossing to clk_buf's outputs' (the decision
+#                        instant; at slow 11 ps: DREAD below); only to place mon's sources, the
+#                        capture itself is checked in the wave (mon_timing)
+MON_CLOCKS = (         # (name, mon_tb's PULSE delay after its t = 0, period): mon_tb's sources
+    ("c2", 150e-12, 400e-12), ("c4", 400e-12, 800e-12),
+    ("ck125", 600e-12, 800e-12), ("ckl", 910e-12, 3200e-12))
+MON_READ = 0.5e-9      # mon read this long after ckl's source edge: ckl to mon 229 ps slow
+#                        (cells/mon.sch, mon_tb)
+MON_LATE = 0.4e-9      # a mon read at least this long after ckl's edge at mon's pin (checked in
+#                        the wave)
 SAR_BITS = 6
 TRIAL_N = 4            # clock periods a search or sign-sign trial: the code set at a read, its
 #                        decisions read 3 and 4 periods later (instants 0.51 / 0.71 ns after the
 #                        code: the trim DAC within 0.8 mV after 0.3 ns, 0.06 mV after 0.6 ns,
 #                        docs/notes/offset-bench-cost.md); the LAST decides
 CONF_N = 5             # the confirming period at the code found: decisions read 3, 4 and 5
-#                        periods after the code, the last at mon's ck312 source edge
+#                        periods after the code
+CONF_CAP = 4           # mon's word carries the decision of the confirming period's middle read (4
+#                        periods after the code, 0.71 ns), so that a capture one decision early or
+#                        late still falls on the period's decisions
 SS_MAX = 4             # sign-sign trials at most (by count); a walk not reversed is counted
 TAP_SETTLE = CAL_LATE + 0.6e-9   # after the taps' step (cal high with it), before the
 #                        sign-sign's first trial: the short, then 0.6 ns
@@ -198,11 +227,16 @@ VBE_TC = 1.8e-3        # V/K, for start_drift_mv
 COST_NS = float(os.environ.get("CRESTRX_OFFSET_COST_NS", "0"))   # while designing only: a cost run
 # the schedule (by count): the first read after the clock starts, where trial 0's code is set
 TRD0 = T_R0 + DREAD + T_CK * (int((T_EN + CAL_SETTLE - T_R0 - DREAD) / T_CK - 1e-6) + 1)
-if MON_SEARCH:
-    T3_0 = 0.15e-9
-else:
-    # ck312's source edge at the confirming period's last read
-    T3_0 = (TRD0 + (SAR_BITS * TRIAL_N + CONF_N) * T_CK) % T_312
+# the read whose decision a word of mon carries (one each T_CKL): the confirming period's middle
+# read; with MON_SEARCH only the phase matters (the trials follow mon's words)
+T_CAP = TRD0 + ((0 if MON_SEARCH else SAR_BITS * TRIAL_N) + CONF_CAP) * T_CK
+MON_REF = T_CAP - DREAD + D_BUF + 800e-12    # mon_tb's t = 0: a rising edge of ckb
+MON_LAT = MON_REF + 930e-12 - T_CAP   # from the read of the decision a word carries to ckl's
+#                        rising edge at its source (1.64 ns)
+MON_COLS = ["dckb", "dc2", "dc4", "ck125", "ckl"]    # mon's clocks at its pins, in the wave
+MON_WAVE = " ".join(f"v({c})" for c in MON_COLS)
+# from the confirming period's last read to mon's read (after cal falls), SETTLE_OP at least
+MON_WAIT = max(SETTLE_OP, MON_LAT + MON_READ - (CONF_N - CONF_CAP) * T_CK)
 
 def bits(v, n=6):
     u = v & ((1 << n) - 1)
@@ -221,6 +255,27 @@ def code_src(name, value):
 LATCH = {"de": "xhe.xd.xl1", "ee": "xee.xl1", "s": "xsp.xl1"}    # each first latch (input pair xq1/xq2)
 
 
+def mon_clock_lines(ref):
+    """mon's clocks but ck (clk_buf's ckb) as benches/blocks/mon_tb.sp drives them, its t = 0 at
+    `ref` (s): c2 (2.5 GHz, demux8's buffered first-divider phase) and c4 (1.25 GHz, buffered
+    ck1g25) CML-L pulses at cml_cbuf's level (vcc - 1.12 V +- 0.12 V a side, 40 ps edges) behind
+    100 ohm (a follower's output); ck125 (1.25 GHz) and ckl (312.5 MHz) CMOS pulses (40 ps edges)
+    behind 100 ohm into a kit inverter each (mon_tb's 10 fF on the inverter's output left out:
+    a bench capacitor would make the net the bench's, which the start then solves in every
+    partition instead of taking it from the inverter's)."""
+    td = {name: (ref + d) % per for name, d, per in MON_CLOCKS}
+    L = []
+    for name, width in (("c2", 160e-12), ("c4", 360e-12)):
+        per = dict((n, pp) for n, _, pp in MON_CLOCKS)[name]
+        L += [f"V{name}p {name}p0 0 pulse({{vcc-1.24}} {{vcc-1.00}} {td[name]:.6g} 40p 40p {width:g} {per:g})",
+              f"V{name}n {name}n0 0 pulse({{vcc-1.00}} {{vcc-1.24}} {td[name]:.6g} 40p 40p {width:g} {per:g})",
+              f"R{name}p {name}p0 {name}_p 100", f"R{name}n {name}n0 {name}_n 100"]
+    for name, inst, width, per in (("ck125", "xdrk", 360e-12, 800e-12), ("ckl", "xdrl", 1560e-12, 3200e-12)):
+        L += [f"V{name} {name}s 0 pulse({{vdd}} 0 {td[name]:.6g} 40p 40p {width:g} {per:g})",
+              f"R{name} {name}s {name}a 100", f"{inst} {name} {name}a vdd vss sg13g2_inv_1"]
+    return L
+
+
 def netlist_part():
     L = ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
     # 5 GHz clock: a trapezoid of 40 ps edges from the time (no breakpoints), +-0.25 V a side,
@@ -230,9 +285,7 @@ def netlist_part():
     L += ["Vcken cken 0 0",
           f"Bckp ckp_s 0 V = 0.25*v(cken)*{trap}", f"Bckn ckn_s 0 V = -0.25*v(cken)*{trap}",
           "Rckp ckp_s ckp_r 50", "Rckn ckn_s ckn_r 50", "Cckp ckp_r ck_p 100n", "Cckn ckn_r ck_n 100n"]
-    # ck312: a CMOS pulse behind 100 ohm through two kit inverters
-    L += [f"Vck3 ck3s 0 pulse(0 {{vdd}} {T3_0 - 25e-12:g} 50p 50p {T_312 / 2 - 50e-12:g} {T_312:g})",
-          "Rck3 ck3s ck3a 100", "xi1 ck3b ck3a vdd vss sg13g2_inv_1", "xi2 ck312 ck3b vdd vss sg13g2_inv_1"]
+    L += mon_clock_lines(MON_REF)
     L += code_src("t1_", PAIRS[0][0]) + code_src("t2_", PAIRS[0][1])
     for p in ALL:
         L += code_src(f"tr{p}", 0) if p in POS else []
@@ -243,7 +296,7 @@ def netlist_part():
     for t in ("f", "t2"):
         L += [f"R{t}ep vcc {t}e_p 250", f"V{t}en {t}enx 0 {{vcc-0.25}}", f"R{t}en {t}enx {t}e_n 250"]
     L += ["Rsodd 0 sodd 1k", "Rseven vdd seven 1k", "Rselx 0 selx 1k", "Rpdt2 0 pdt2 1k", "Rpd 0 pdl 1k"]
-    for k in [1, 3, 5, 7, 8, 11, 12, 15, 17, 18, 19, 21, 23, 24, 33, 34]:
+    for k in [1, 3, 5, 7, 8, 11, 12, 15, 17, 18, 19, 21, 23, 24, 33, 34] + [40 + MON[p] for p in POS]:
         L.append(f"Iib{k} vdd ib{k} 100u")
     t1 = " ".join(f"t1_{k}" for k in range(6))
     t2 = " ".join(f"t2_{k}" for k in range(6))
@@ -262,14 +315,19 @@ def netlist_part():
         # D_e's next stages in the lane: half o's tap_sel a input (sel low) and mon0
         "xlts qde_p qde_n qs_p qs_n selx t1o_p t1o_n ib8 vcc vdd vss tap_sel"]
     qn = {"de": "qde", "ee": "qee", "s": "qs"}
+    # each simulated position's mon as in the lane (all three even: latch A on ckb_p/ckb_n, c2 =
+    # demux8's mci), bias ib40 + i, into a kit inverter (the logic's input)
     for p in POS:
         i = MON[p]
-        L += [f"xmon{i} {qn[p]}_p {qn[p]}_n ck312 mon{i} vcc vdd vss mon",
+        L += [f"xmon{i} {qn[p]}_p {qn[p]}_n ckb_p ckb_n c2_p c2_n c4_p c4_n ck125 ckl mon{i} ib{40 + i} "
+              "vcc vdd vss mon",
               f"xml{i} ml{i} mon{i} vdd vss sg13g2_inv_1"]
     # S's lat_in b input (summer o) and the o half's cm: the o summer's output level, fixed
     L += ["Rsop vcc so_p 1k", "Rson vcc so_n 1k", "Rcmo vcc cmo 1k"]
     # the differences the control loop reads (bench-side probes, no load on the circuit)
-    L += ["Bdse dse 0 V = v(se_p)-v(se_n)", "Bdck dck 0 V = v(cka_p)-v(cka_n)"]
+    L += ["Bdse dse 0 V = v(se_p)-v(se_n)", "Bdck dck 0 V = v(cka_p)-v(cka_n)",
+          "Bdckb dckb 0 V = v(ckb_p)-v(ckb_n)", "Bdc2 dc2 0 V = v(c2_p)-v(c2_n)",
+          "Bdc4 dc4 0 V = v(c4_p)-v(c4_n)"]
     L += [f"Bd{p} d{p} 0 V = v({qn[p]}_p)-v({qn[p]}_n)" for p in POS]
     L += [f"Bdt{p} dt{p} 0 V = v({LATCH[p]}.xq1.t)-v({LATCH[p]}.xq2.t)" for p in POS]
     L += ["Bcme dcme 0 V = v(cme)-0.5*(v(se_p)+v(se_n))"]
@@ -290,10 +348,10 @@ def until(expr):
             "let nl = length(time) - 1"]
 
 
-def next_312():
-    """The next mon read time (MON_READ after a ck312 source edge) after tnow."""
-    off = T3_0 + MON_READ
-    return [f"let kk = floor((tnow - {off:g})/{T_312:g}) + 1", f"let tsar = {off:g} + kk*{T_312:g}"]
+def next_mon():
+    """The next mon read time (MON_READ after a rising edge of ckl's source) after tnow."""
+    off = (T_CAP + MON_LAT + MON_READ) % T_CKL
+    return [f"let kk = floor((tnow - {off:g})/{T_CKL:g}) + 1", f"let tsar = {off:g} + kk*{T_CKL:g}"]
 
 
 def next_rise():
@@ -318,18 +376,20 @@ def decisions_lines(n, names):
 def search_lines(j, vdd):
     """The 6-bit successive approximation of pair j for every position at once, on the
     decisions read in the loop (TRIAL_N periods a trial, the last decision counts) or, with
-    MON_SEARCH, on mon's samples (one ck312 cycle a trial); then the confirming period at the
-    code found, whose last read is at mon's ck312 source edge."""
+    MON_SEARCH, on mon's samples (one word, T_CKL, a trial: the word read carries the decision
+    T_CKL - MON_READ - MON_LAT = 1.06 ns after the trial's code); then the confirming period at
+    the code found, whose middle read (CONF_CAP) is the decision that a word of mon carries."""
     C = [f"let u{p} = 0" for p in POS]
     if MON_SEARCH:
-        C += [f"let tnow = {T_EN:g}"] + next_312()
+        # the first trial's code at the first mon read after the short and its settle
+        C += [f"let tnow = {T_EN + CAL_SETTLE:g}"] + next_mon() + until("tsar")
     else:
         C += [f"let trd = {TRD0:g}"]
     for k, b in enumerate(range(SAR_BITS - 1, -1, -1)):
         for p in POS:
             C += [f"let x{p} = u{p} + {1 << b} - 32"] + set_code_lines(f"tr{p}", f"x{p}")
         if MON_SEARCH:
-            C += [f"let tsar = tsar + {T_312:g}"] + until("tsar")
+            C += [f"let tsar = tsar + {T_CKL:g}"] + until("tsar")
             C += [f"let m{p} = v(mon{MON[p]})[nl] gt {vdd / 2:g}" for p in POS]
             C += [f"let a{p} = m{p}" for p in POS]
         else:
@@ -338,8 +398,11 @@ def search_lines(j, vdd):
         C.append(f'echo "TRL {j} {k} $&tnow ' + " ".join(f"$&x{p} $&a{p} $&m{p}" for p in POS) + '"')
     C += [f"let c{p} = u{p} - 32" for p in POS]
     if MON_SEARCH:
-        # the confirming period ends at the next ck312 source edge
-        C += [f"let trd = tsar + {T_312 - MON_READ - CONF_N * T_CK:g}"] + until("trd")
+        # the confirming period starts CONF_CAP periods before the next read whose decision a
+        # word carries
+        off = T_CKL - MON_READ - MON_LAT - CONF_CAP * T_CK
+        off += T_CKL if off < 0 else 0
+        C += [f"let trd = tsar + {off:g}"] + until("trd")
     C += [x for p in POS for x in set_code_lines(f"tr{p}", f"c{p}")]
     C += decisions_lines(CONF_N, ["a", "b", "m"])
     C.append(f'echo "CNF {j} $&tnow ' + " ".join(f"$&c{p} $&a{p} $&b{p} $&m{p}" for p in POS) + '"')
@@ -451,7 +514,7 @@ def control_part(vdd):
         vecs += [f"{x}{p}" for x in ("u", "x", "m", "a", "b", "c", "s", "g", "h", "dr", "ok", "k", "up",
                                      "dn", "vu", "vd", "th")]
     C += [f"let {v} = 0" for v in dict.fromkeys(vecs)]
-    C.append("save v(dse) v(dck) v(dcme) v(ck312) "
+    C.append(f"save v(dse) v(dck) v(dcme) {MON_WAVE} "
              + " ".join(f"v(d{p}) v(dt{p}) v(mon{MON[p]})" for p in POS))
     C += [f"let tnow = {T_EN:g}", "stop when time > $&tnow", f"tran {TMAX:g} 10u 0 {TMAX:g}",
           "let nl = length(time) - 1", "alter vcken dc = 1", "alter vb_cal dc = 1"]
@@ -466,7 +529,9 @@ def control_part(vdd):
     C += search_lines(0, vdd)
     C += ["let rcs = v(dse)[nl]", "let rcm = v(dcme)[nl]", 'echo "CAL 0 $&tnow $&rcs $&rcm"']
     C += [f"let vxe = -rcs/{G_NOM:g}", "let vx0 = vxe", "alter vine dc = $&vxe", "alter vb_cal dc = 0"]
-    C += until(f"tnow + {SETTLE_OP:g}")
+    # mon read MON_READ after the ckl edge whose word carries the confirming period's middle
+    # decision (MON_WAIT after its last read; the ramps start after it)
+    C += until(f"tnow + {MON_WAIT:g}")
     C += [f"let m{p} = v(mon{MON[p]})[nl] gt {vdd / 2:g}" for p in POS]
     C.append('echo "MON 0 $&tnow ' + " ".join(f"$&m{p}" for p in POS) + '"')
     C += ramp_lines(0, "found", f"-{RAMP_PRE:g}")
@@ -506,7 +571,7 @@ def control_part(vdd):
         C += ["  " + x for x in ramp_lines(j, "found", "st")]
         C += ["end"]
     C += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-          "wrdata {RUN}/wave.txt v(dck) v(dse) v(dcme) v(ck312) "
+          "wrdata {RUN}/wave.txt v(dck) v(dse) v(dcme) " + MON_WAVE + " "
           + " ".join(f"v(d{p}) v(dt{p}) v(mon{MON[p]})" for p in POS),
           'echo "END"', ".endc", ".end"]
     return C
@@ -567,12 +632,19 @@ PARTS = (("clock", ("xckb",)),
          ("spare", ("xsp.xl1", "xsp.xtrim")),
          ("spare_l2", ("xsp.xl2",)),
          ("load", ("xlts",)),
-         ("ck312", ("xi1", "xi2")),
+         ("monclk", ("xdrk", "xdrl")),
          ("mon", tuple(f"{x}{i}" for i in range(5) for x in ("xmon", "xml"))))
 # feedback from a later partition: net -> (the partition that drives it, guess below vcc): the
 # spare's outputs into tap_sel's fbs input (the off input: sel is low)
 GUESS_BELOW_VCC = {"qs_p": ("spare", 0.12), "qs_n": ("spare", 0.12)}
 PROBES_B = ("bd", "bcm")                            # the control loop's probes: not in the start
+# mon's five CML latches (A..E: outputs n1..n5) at t = 0: A's clock (ckb, the 5 GHz clock at its
+# mid level) and input (the first latch's output) are balanced, C and E hold; at tt 27 C the mon
+# partition found no operating point from there (samples 1 and 2, `make offset CORNER=tt` of
+# 2026-12-20, commit 7b9cbb6), with every latch output .nodeset one way (p at vcc, n 0.24 V below:
+# CML-H) it did (docs/notes/offset-bench-operating-point.md). Only where the partition fails at once.
+NODESET_BELOW_VCC = {"mon": [(f"xmon{MON[p]}.n{k}_{s}", d) for p in POS for k in range(1, 6)
+                             for s, d in (("p", 0.0), ("n", 0.24))]}
 
 
 # The start's machinery is benches/offset/partstart.py (shared with benches/offset/az_sweep.py);
@@ -584,7 +656,7 @@ SUBCKT_TEXTS = ("dfe_half.sp", "slicers.sp")
 def start_plan():
     texts = "\n".join((ROOT / "spice" / f).read_text() for f in SUBCKT_TEXTS)
     return partstart.Plan(netlist_part(), FLATTEN, texts, PARTS, GUESS_BELOW_VCC, PROBES_B,
-                          deck_head, START_TITLE)
+                          deck_head, START_TITLE, NODESET_BELOW_VCC)
 
 
 def bench_nets(lines):
@@ -683,7 +755,7 @@ def read_wave(path):
     if data.shape[1] != len(names):
         raise measure.MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} names")
     w = {n.replace("v(", "").replace(")", ""): data[:, k] for k, n in enumerate(names)}
-    need = ["time", "dck", "dse", "dcme", "ck312"] + [x for p in POS for x in (f"d{p}", f"dt{p}")]
+    need = ["time", "dck", "dse", "dcme"] + MON_COLS + [x for p in POS for x in (f"d{p}", f"dt{p}", f"mon{MON[p]}")]
     missing = [n for n in need if n not in w]
     if missing:
         raise measure.MeasureError(f"{path}: no {missing}")
@@ -729,23 +801,52 @@ def read_checks(t_reads, dec, wave):
     return bad, weak
 
 
+def mon_capture(wave, t_read, vdd):
+    """mon's capture chain, followed back in the waveform from a mon read at t_read: ckl's rising
+    edge before the read (at mon's pin, through vdd/2; the read MON_LATE or more after it), the
+    falling edge of ck125 before that (the shift flip-flop), the rising zero crossing of c4 before
+    that, of c2 before that, the falling crossing of ckb before that (latch A closes; c2's edge
+    must come before ckb rises again, while A holds) and the decision instant (dck's rising
+    crossing) before that: the decision the word carries. Returns those six times, the decision
+    instant first; a missing wave column or edge raises."""
+    missing = [c for c in ["time", "dck"] + MON_COLS if c not in wave]
+    if missing:
+        raise measure.MeasureError(f"mon capture: the wave has no {missing}")
+    t = wave["time"]
+
+    def last(x, before, what):
+        c = measure.rising_crossings(t, x, -np.inf, before)
+        c = c[c < before]
+        if not len(c):
+            raise measure.MeasureError(f"mon capture: no {what} before {before:.5g} s")
+        return float(c[-1])
+    e_l = last(wave["ckl"] - vdd / 2, t_read, "rising edge of ckl")
+    if t_read < e_l + MON_LATE:
+        raise measure.MeasureError(f"mon capture: mon read at {t_read:.5g} s, ckl's edge at {e_l:.5g} s")
+    e_k = last(vdd / 2 - wave["ck125"], e_l, "falling edge of ck125")
+    e_4 = last(wave["dc4"], e_k, "rising crossing of c4")
+    e_2 = last(wave["dc2"], e_4, "rising crossing of c2")
+    e_a = last(-wave["dckb"], e_2, "falling crossing of ckb")
+    if len(measure.rising_crossings(t, wave["dckb"], e_a, e_2)):
+        raise measure.MeasureError(f"mon capture: c2's edge at {e_2:.5g} s after ckb rose again (latch A open)")
+    return [last(wave["dck"], e_a, "decision instant"), e_a, e_2, e_4, e_k, e_l]
+
+
 def mon_timing(rec, wave, vdd):
-    """mon's ck312 edge (the rising crossing of ck312 at mon's input through vdd/2) must fall
-    after the confirming period's last decision instant and within a period of it, and the mon
-    read MON_LATE or more after that edge and before the next: else the check is void (raises).
-    Returns (the edge's time, its delay after the last decision instant)."""
+    """The decision that mon's word carries at the confirming period (mon_capture from the loop's
+    mon read) must be one of the period's read decisions (the last dck rising crossing before each
+    of its three reads), else the check is void (raises). Returns (mon_capture's times, the index
+    of the read whose decision the word carries, 0..2)."""
     t_last = rec[("CNF", 0)][0]
-    inst = measure.rising_crossings(wave["time"], wave["dck"], t_last - T_CK, t_last)
-    if len(inst) != 1:
-        raise measure.MeasureError("confirm: no single decision instant before its last read")
-    edges = measure.rising_crossings(wave["time"], wave["ck312"] - vdd / 2, inst[0] - T_312, np.inf)
-    after = edges[edges > inst[0]]
-    if not len(after) or after[0] > inst[0] + T_CK:
-        raise measure.MeasureError("confirm: mon's ck312 edge does not follow its last decision")
-    t_mon = rec[("MON", 0)][0]
-    if not (after[0] + MON_LATE <= t_mon and (len(after) < 2 or t_mon < after[1])):
-        raise measure.MeasureError(f"confirm: mon read at {t_mon:.4g} s, its edge at {after[0]:.4g} s")
-    return float(after[0]), float(after[0] - inst[0])
+    chain = mon_capture(wave, rec[("MON", 0)][0], vdd)
+    reads = trial_reads(t_last, 3)
+    inst = measure.rising_crossings(wave["time"], wave["dck"], reads[0] - T_CK, t_last)
+    ours = [inst[inst < r][-1] if np.any(inst < r) else np.nan for r in reads]
+    hit = [k for k, x in enumerate(ours) if abs(x - chain[0]) < 1e-12]
+    if len(hit) != 1:
+        raise measure.MeasureError(f"confirm: mon's word carries the decision at {chain[0]:.5g} s, not one "
+                                   f"of the confirming period's (" + ", ".join(f"{x:.5g}" for x in ours) + " s)")
+    return chain, hit[0]
 
 
 def trial_reads(t_last, n):
@@ -952,9 +1053,12 @@ def report(run, text, cpu, t0):
     print(f"cpu_s = {cpu:.4g}")
     print(f"runtime_s = {time.time() - t0:.4g}")
     print(f"sim_ns = {1e9 * float(wave['time'][-1]):.4g}")
-    edge, lag = fig["mon_edge"]
-    print(f"# mon's ck312 edge {edge * 1e9:.4f} ns, {lag * 1e12:.0f} ps after the confirming period's "
-          f"last decision instant; mon read at {rec[('MON', 0)][0] * 1e9:.4f} ns")
+    chain, hit = fig["mon_edge"]
+    print(f"# mon's word carries the confirming period's read {hit + 1} of 3 (decision instant "
+          f"{chain[0] * 1e9:.4f} ns); its capture: ckb falls +{(chain[1] - chain[0]) * 1e12:.0f} ps, c2 "
+          f"+{(chain[2] - chain[1]) * 1e12:.0f}, c4 +{(chain[3] - chain[2]) * 1e12:.0f}, ck125 falls "
+          f"+{(chain[4] - chain[3]) * 1e12:.0f}, ckl rises +{(chain[5] - chain[4]) * 1e12:.0f} ps; mon read "
+          f"{(rec[('MON', 0)][0] - chain[5]) * 1e12:.0f} ps after ckl's edge, at {rec[('MON', 0)][0] * 1e9:.4f} ns")
     for j, (a, b) in enumerate(PAIRS):
         if j == 0:
             print(f"# pair 0 tap1 {a} tap2 {b}: code/residual/untrimmed (extrapolated)/trim step (mV) " + " ".join(

@@ -123,10 +123,10 @@ def sign_sign(decide, start, max_trials=4, lo=-32, hi=31):
 
 
 def mon_check(decisions, mon):
-    """mon at the confirming period against the loop's decisions of that period (the ones mon's
-    ck312 edge can capture): (disagree, band). With the decisions steady a different mon is a
-    disagreement (1, 0); with them alternating (the latch's memory band) mon is not checked
-    (0, 1). Garbled input raises."""
+    """mon at the confirming period against the loop's decisions of that period (the word mon
+    was read from carries one of them: offset.mon_timing): (disagree, band). With the decisions
+    steady a different mon is a disagreement (1, 0); with them alternating (the latch's memory
+    band) mon is not checked (0, 1). Garbled input raises."""
     d = list(decisions)
     if not d or any(x not in (0, 1) for x in d) or mon not in (0, 1):
         raise MeasureError(f"mon check: decisions {d!r}, mon {mon!r}")

@@ -16,7 +16,11 @@ A Plan names: lines (the bench's circuit in its t = 0 state), flatten ((instance
 first), texts (the SPICE text the subckts are read from), parts ((name, instances), in signal
 order), guess ({net: (the partition that drives it, depth below vcc)}), probes (the prefixes of
 the bench's control-loop probes, left out of the start), head (title, header, netlist -> the
-deck's first lines) and title (the start decks' title).
+deck's first lines), title (the start decks' title) and, optionally, nodeset ({partition: [(node,
+depth below vcc)]}): a partition that finds no operating point is solved once more with those
+nodes .nodeset there (an initial guess only: the solution is the partition's own operating
+point), so that bistable latches whose inputs and clocks are balanced at t = 0 start from one
+state; a partition that solves at once is solved exactly as without it.
 """
 import os
 import re
@@ -30,7 +34,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lane"))
 import start as lane_start  # noqa: E402  (the HBT library without self-heating, thermal prints)
 
-Plan = namedtuple("Plan", "lines flatten texts parts guess probes head title")
+Plan = namedtuple("Plan", "lines flatten texts parts guess probes head title nodeset", defaults=(None,))
+
+
+def nodeset_lines(nodes, vcc):
+    """.nodeset lines for [(node, depth below vcc)], four nodes a line."""
+    items = [f"v({n})={vcc - d:.6g}" for n, d in nodes]
+    return [".nodeset " + " ".join(items[k:k + 4]) for k in range(0, len(items), 4)]
 
 
 def joined_lines(lines):
@@ -243,6 +253,19 @@ def start_ics(joined, skip):
     return lane_start.ic_lines(held)
 
 
+def _solve_part(run, name, deck, raw, head, body, paths, env):
+    """One start partition's op (start_deck) into raw; True when it found an operating point."""
+    if raw.exists():
+        raw.unlink()
+    start_deck(deck, head, body, paths, raw)
+    with open(run / f"start_{name}.log", "w") as fh:
+        r = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=fh,
+                           stderr=subprocess.STDOUT, env=env)
+    text = (run / f"start_{name}.log").read_text(errors="replace")
+    return not (r.returncode != 0 or not raw.exists() or "singular matrix" in text
+                or re.search(r"^\s*Error", text, re.M))
+
+
 def solve_start(run, header, netlist, env, plan):
     """Solve the start's partitions of plan in order; returns the .ic lines and the number of
     HBTs (raises StartError when a partition finds no operating point: the bench's failure). The
@@ -259,19 +282,22 @@ def solve_start(run, header, netlist, env, plan):
         paths = hbt_paths({i: insts[i] for i in mine}, found)
         nhbt += len(paths)
         raw = run / f"start_{name}.raw"
-        if raw.exists():
-            raw.unlink()
         deck = run / f"start_{name}.sp"
-        start_deck(deck, plan.head(plan.title, noheat, netlist),
-                   partition_lines(part, set(mine), drive, plan.probes), paths, raw)
-        with open(run / f"start_{name}.log", "w") as fh:
-            r = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=fh,
-                               stderr=subprocess.STDOUT, env=env)
+        body = partition_lines(part, set(mine), drive, plan.probes)
+        again = ""
+        if not _solve_part(run, name, deck, raw, plan.head(plan.title, noheat, netlist), body, paths, env):
+            sets = (plan.nodeset or {}).get(name)
+            if not sets:
+                raise lane_start.StartError(f"start: partition {name} found no operating point with "
+                                            f"self-heating off, see {run / f'start_{name}.log'}")
+            (run / f"start_{name}.log").rename(run / f"start_{name}_first.log")
+            if not _solve_part(run, name, deck, raw, plan.head(plan.title, noheat, netlist),
+                               body + nodeset_lines(sets, vcc), paths, env):
+                raise lane_start.StartError(f"start: partition {name} found no operating point with "
+                                            f"self-heating off, nor with its .nodeset, see "
+                                            f"{run / f'start_{name}.log'}")
+            again = f", solved again with {len(sets)} nodes .nodeset (start_{name}_first.log)"
         text = (run / f"start_{name}.log").read_text(errors="replace")
-        if (r.returncode != 0 or not raw.exists() or "singular matrix" in text
-                or re.search(r"^\s*Error", text, re.M)):
-            raise lane_start.StartError(f"start: partition {name} found no operating point with "
-                                        f"self-heating off, see {run / f'start_{name}.log'}")
         vals = node_values(read_raw_op(raw))
         mynets = set().union(*(nets[i] for i in mine))
         got = take_nodes(vals, set(mine), mynets, inputs, joined)
@@ -281,7 +307,7 @@ def solve_start(run, header, netlist, env, plan):
         solved.update({n: v for n, v in got.items() if n in mynets})
         report.append(f"{name}: {len(mine)} instances, {len(drive)} inputs driven "
                       f"({', '.join(f'{n} {v:.4f}' for n, v in drive.items()) or 'none'}), "
-                      f"{len(got)} nodes, hottest HBT {max(rise.values(), default=0):.1f} K")
+                      f"{len(got)} nodes, hottest HBT {max(rise.values(), default=0):.1f} K{again}")
     missing = sorted(n for n in set().union(*nets.values()) - set(joined) - source_nodes(part))
     if missing:
         raise lane_start.StartError(f"start: no value for nets {missing[:5]}")
