@@ -46,8 +46,10 @@ Keys (unit; the bench of model/blocks.py that measures it):
                       position is auto-zeroed and the common mode it sees in use (default 0)
   noise_mv_rms        input-referred noise per decision (mV rms, an assumption: 1 mV)
   jitter_s_rms        sampling jitter (s rms, an assumption: 1 ps)
-  mon_lag_words       words by which mon leads d (docs/architecture.md; default 2)
-  mon_bit_e, mon_bit_o  bit of d[31:0] that an even / odd position's mon carries (0, 1)
+  mon_lag_words       words by which mon leads d (default 0: the lane's monitors change with d)
+  mon_bit_e, mon_bit_o  bit of d[31:0] that an even / odd position's mon carries (30, 31: mon
+                      takes its decision on the edges of demux8's streams s6 and s7, cells/mon.sch;
+                      the lane bench prints the bit and lag it finds, benches/lane/lane.py)
   t_sample_s          optional: the sampling instant after the symbol leaves the transmitter
                       (s, h0 of symbol n at n ui + t_sample_s); model.pda picks it, and the plant
                       samples at the pulse's peak of each code when it is absent
@@ -80,9 +82,9 @@ DEFAULTS = {
     "cal_offset_mv": [0.0] * 5,
     "noise_mv_rms": 1.0,
     "jitter_s_rms": 1e-12,
-    "mon_lag_words": 2,
-    "mon_bit_e": 0,
-    "mon_bit_o": 1,
+    "mon_lag_words": 0,
+    "mon_bit_e": 30,
+    "mon_bit_o": 31,
     "dlev_lin_max": 63,
 }
 

@@ -154,7 +154,7 @@ def test_plant_dfe_cancels_isi_and_sign_matters():
 
 
 def test_plant_prbs_patterns_and_lag():
-    p = synthetic()
+    p = dict(synthetic(), mon_lag_words=2, mon_bit_e=0, mon_bit_o=1)
     lane = plant.Lane(p, pattern="prbs7")
     seen = [lane.cycle(dict(CTL, tap1=20, tap2=6)) for _ in range(10)]
     assert seen[0][0] == 0 and seen[1][0] == 0                 # d lags by mon_lag_words = 2
@@ -163,6 +163,14 @@ def test_plant_prbs_patterns_and_lag():
     for w in range(2, 8):
         assert (seen[w][1] & 1) == (seen[w + 2][0] & 1)
         assert ((seen[w][1] >> 1) & 1) == ((seen[w + 2][0] >> 1) & 1)
+    # the lane's own places (the defaults): mon carries bits 30 / 31 of the word d shows at the
+    # same call
+    lane = plant.Lane(synthetic(), pattern="prbs7")
+    seen = [lane.cycle(dict(CTL, tap1=20, tap2=6)) for _ in range(10)]
+    assert seen[0][0] == lane.sent_word(0)
+    for w in range(1, 8):
+        assert (seen[w][1] & 1) == ((seen[w][0] >> 30) & 1)
+        assert ((seen[w][1] >> 1) & 1) == ((seen[w][0] >> 31) & 1)
     b7 = plant.prbs_bits("prbs7", 254)
     assert list(b7[:127]) == list(b7[127:])
     import sys
