@@ -24,10 +24,10 @@ P 0.8 um drive the next flop and an output flop; the output flops' slave inverte
 N 0.8 / P 1.6 um (10 fF of wire plus the next stage): at N 0.5 / P 1.0 um q settled 280 ps after ckl at tt,
 inside the window the bench reads (one-deser4 timing run), now 118 to 189 ps.
 Timing and figures: benches/blocks/deserlean_tb.sp (eight deser4 and one wordclk, each q into one sg13g2_inv_1,
-ck312 into one sg13g2_buf_4; schematic): 0 errors in 1248 bits at tt, slow and fast; ckl rises 663 / 759 / 595 ps
-after the shift clock edge (local ckn) and 136 / 39 / 204 ps before the next (tt / slow / fast), and the shift
+ck312 into one sg13g2_buf_4; schematic): 0 errors in 1248 bits at tt, slow and fast; ckl rises 432 / 605 / 326 ps
+after the shift clock edge (local ckn) and 370 / 196 / 475 ps before the next (tt / slow / fast), and the shift
 register's data change a further clock-to-q later (125 to 145 ps at tt); vdd current of the nine cells
-0.85 / 0.76 / 0.94 mA. deserlean_hold.sp: a slow ckl, the output register holds for 7.2 ns.
+0.85 / 0.78 / 0.93 mA. deserlean_hold.sp: a slow ckl, the output register holds for 7.2 ns.
 No HBT here. Wire loads: Cwq0..Cwq3 10 fF each (about 100 um from the output to the retiming logic, 0.1 fF/um);
 Cwck 3 fF (30 um of local ckn net), Cwcl 3 fF (30 um of local cklb net).} -200 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=d}

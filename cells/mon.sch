@@ -21,27 +21,31 @@ QxC1/QxC2, npn13G2 Nx=1; tail MTx 6 units w=2u l=1u of 25 uA from the ib diode M
 1.56 k, rppd 1 x 5.73 um: 240 mV single-ended, CML-H), so its swing, speed and Vce are cml_demux12's. mon_tb
 (tt / slow / fast, clocks at ckb's and cml_cbuf's levels): data and hold pair Vce minimum 0.38 / 0.28 / 0.42 V
 (0.51 / 0.38 / 0.54 V while the latch conducts), under the contract's 0.4 V at slow as in cml_demux12 (0.31 V
-slow there, OPEN, see its notes); clock pairs 0.75 V or more, tail NMOS drains 0.55 V or more.
+slow there, OPEN, see its notes); clock pairs 0.75 V or more, tail NMOS drains 0.54 V or more.
 CML-to-CMOS stage: cml2cmos's (RB 60 um rppd into MB sets about 40 uA; two stacked npn13G2 followers a side, R1
 and RC as in cml2cmos; a 5-transistor NMOS-input stage M1-M4; inverters MI1 P 3u / N 1u and MI2 P 2u / N 1u,
-which drive one flip-flop input): E's output to cmo 168 / 223 / 123 ps (mon_tb).
+which drive one flip-flop input): E's output to cmo 166 / 220 / 123 ps (mon_tb).
 Flip-flops: deser4's latch (transmission gates N 0.5 / P 0.8 um, forward inverters N 0.4 / P 0.8 um, weak feedback
-N 0.15/2 um, P 0.15/1 um; the output flip-flop's slave inverter N 0.8 / P 1.6 um drives mon). Local clocks: two
-inverters each from ck125 (ckn, ckd) and from ckl (cklb, ckld), the first N 0.15 / P 0.3 um, the second N 0.3 /
-P 0.6 um, so that ck125 and ckl, which time deser4's output register 39 ps before its next shift at slow
-(deserlean_tb), carry only a minimum inverter's gate a monitor: with a local inverter N 0.3 / P 0.6 um and two
-transmission gates on each of them (about 2.2 um of gate a monitor), the slow lane lost 9 of 288 bits in deser4's
-output register (docs/notes/mon-ckl-load.md). Both clocks go through the same two stages, so the
-monitor's own output register keeps deser4's order against its shift register. ckl to mon 284 / 407 / 207 ps
-(mon_tb, tt / slow / fast, mon into a kit inverter).
+N 0.15/2 um, P 0.15/1 um; the output flip-flop's slave inverter N 0.8 / P 1.6 um drives mon), on the 1.25 GHz
+clock and ckl directly as deser4 is, so that the shift flip-flop samples cmo on that clock's own edge and the output
+flip-flop loads on the ckl edge that loads d. In the lane the ck125 pin takes ck125m, the 1.25 GHz clock through a
+cml2cmos_l of the five monitors' own: on deser4's ck125 their load (about 3.5 um of gate a monitor) slowed its
+edges at slow until deser4's shift registers raced through (mon_chain: 40 of 256 bits of d wrong, 0 with ck125m;
+docs/notes/wordclk-ckl-shift-race.md). Local clock inverters ckn = not ck125, cklb = not ckl at N 0.3 / P 0.6 um (each drives
+two transmission-gate gates, against deser4's four: half deser4's N 0.6 / P 1.2 um). With the two clocks through two
+local inverters each (a first version), the shift flip-flop sampled cmo some 200 ps late at slow, near its next
+change (docs/notes/mon-ckl-load.md). ckl to mon 163 / 274 / 121 ps (mon_tb, mon into a kit inverter; ckl about
+400 ps after ck125's fall, as wordclk gives it at tt: at slow that leaves the output flip-flop about 200 ps of
+setup after the shift flip-flop's change, and its clock-to-output grows; on the lane's clocks at slow ckl comes
+about 500 ps after the shift clock, mon_chain).
 Every node has a DC path and one defined state for static clocks: the cell has a DC operating point.
 While a position is shorted (cal high), its decision is the auto-zero sign, steady or toggling at the flip:
 mon gives the decision on one ckb edge a word.
 Load: one standard-cell input and Cwmon 20 fF (200 um of Metal2/3) at mon; at the input, one data pair's bases
 and Cwin1/Cwin2 5 fF (50 um) on the latch output; on each clock pin one clock pair's base a side per latch
-(ck: A; c2: B, C; c4: D, E), on ck125 and on ckl one minimum inverter; Cwck/Cwcl/Cwckd/Cwcld 3 fF (30 um) on
-the local clock nets. Supply (mon_tb, tt / slow / fast): vcc 1.02 / 0.94 / 1.12 mA (five tails and
-the followers), vdd 0.18 / 0.14 / 0.23 mA, ib 0.1 mA; 2.89 / 2.52 / 3.36 mW.
+(ck: A; c2: B, C; c4: D, E), on ck125 and ckl one local inverter and two transmission gates; Cwck/Cwcl 3 fF
+(30 um) on the local clock nets. Supply (mon_tb, tt / slow / fast): vcc 1.02 / 0.94 / 1.12 mA (five tails and
+the followers), vdd 0.16 / 0.13 / 0.22 mA, ib 0.1 mA; 2.87 / 2.50 / 3.34 mW.
 Port order: in_p in_n ck_p ck_n c2_p c2_n c4_p c4_n ck125 ckl mon ib vcc vdd vss.} -800 -1600 0 0 0.25 0.25 {}
 C {iopin.sym} -1200 -400 0 0 {name=p1 lab=in_p}
 C {iopin.sym} -1200 -380 0 0 {name=p2 lab=in_n}
@@ -363,184 +367,158 @@ C {lab_pin.sym} 1220 970 0 0 {name=l235 lab=cmo}
 C {lab_pin.sym} 1180 1000 0 0 {name=l236 lab=y}
 C {lab_pin.sym} 1220 1030 0 0 {name=l237 lab=vss}
 C {lab_pin.sym} 1220 1000 0 0 {name=l238 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MCK1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MCKP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1030 0 0 {name=l239 lab=ckn}
 C {lab_pin.sym} 1380 1000 0 0 {name=l240 lab=ck125}
 C {lab_pin.sym} 1420 970 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 1420 1000 0 0 {name=l242 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MCK1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MCKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 970 0 0 {name=l243 lab=ckn}
 C {lab_pin.sym} 1580 1000 0 0 {name=l244 lab=ck125}
 C {lab_pin.sym} 1620 1030 0 0 {name=l245 lab=vss}
 C {lab_pin.sym} 1620 1000 0 0 {name=l246 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MCK2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1030 0 0 {name=l247 lab=ckd}
-C {lab_pin.sym} 1780 1000 0 0 {name=l248 lab=ckn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MCLP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1030 0 0 {name=l247 lab=cklb}
+C {lab_pin.sym} 1780 1000 0 0 {name=l248 lab=ckl}
 C {lab_pin.sym} 1820 970 0 0 {name=l249 lab=vdd}
 C {lab_pin.sym} 1820 1000 0 0 {name=l250 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MCK2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 0 {name=l251 lab=ckd}
-C {lab_pin.sym} 1980 1000 0 0 {name=l252 lab=ckn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MCLN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 0 {name=l251 lab=cklb}
+C {lab_pin.sym} 1980 1000 0 0 {name=l252 lab=ckl}
 C {lab_pin.sym} 2020 1030 0 0 {name=l253 lab=vss}
 C {lab_pin.sym} 2020 1000 0 0 {name=l254 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1000 0 0 {name=MCL1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1030 0 0 {name=l255 lab=cklb}
-C {lab_pin.sym} 2180 1000 0 0 {name=l256 lab=ckl}
-C {lab_pin.sym} 2220 970 0 0 {name=l257 lab=vdd}
-C {lab_pin.sym} 2220 1000 0 0 {name=l258 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MCL1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l259 lab=cklb}
-C {lab_pin.sym} -20 1200 0 0 {name=l260 lab=ckl}
-C {lab_pin.sym} 20 1230 0 0 {name=l261 lab=vss}
-C {lab_pin.sym} 20 1200 0 0 {name=l262 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MCL2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1230 0 0 {name=l263 lab=ckld}
-C {lab_pin.sym} 180 1200 0 0 {name=l264 lab=cklb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1000 0 0 {name=MFMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 970 0 0 {name=l255 lab=fm}
+C {lab_pin.sym} 2180 1000 0 0 {name=l256 lab=ck125}
+C {lab_pin.sym} 2220 1030 0 0 {name=l257 lab=cmo}
+C {lab_pin.sym} 2220 1000 0 0 {name=l258 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MFMTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=l259 lab=fm}
+C {lab_pin.sym} -20 1200 0 0 {name=l260 lab=ckn}
+C {lab_pin.sym} 20 1170 0 0 {name=l261 lab=cmo}
+C {lab_pin.sym} 20 1200 0 0 {name=l262 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MFMIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1230 0 0 {name=l263 lab=fmb}
+C {lab_pin.sym} 180 1200 0 0 {name=l264 lab=fm}
 C {lab_pin.sym} 220 1170 0 0 {name=l265 lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=l266 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MCL2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l267 lab=ckld}
-C {lab_pin.sym} 380 1200 0 0 {name=l268 lab=cklb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MFMIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l267 lab=fmb}
+C {lab_pin.sym} 380 1200 0 0 {name=l268 lab=fm}
 C {lab_pin.sym} 420 1230 0 0 {name=l269 lab=vss}
 C {lab_pin.sym} 420 1200 0 0 {name=l270 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MFMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 0 {name=l271 lab=fm}
-C {lab_pin.sym} 580 1200 0 0 {name=l272 lab=ckd}
-C {lab_pin.sym} 620 1230 0 0 {name=l273 lab=cmo}
-C {lab_pin.sym} 620 1200 0 0 {name=l274 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MFMTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1230 0 0 {name=l275 lab=fm}
-C {lab_pin.sym} 780 1200 0 0 {name=l276 lab=ckn}
-C {lab_pin.sym} 820 1170 0 0 {name=l277 lab=cmo}
-C {lab_pin.sym} 820 1200 0 0 {name=l278 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MFMIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1230 0 0 {name=l279 lab=fmb}
-C {lab_pin.sym} 980 1200 0 0 {name=l280 lab=fm}
-C {lab_pin.sym} 1020 1170 0 0 {name=l281 lab=vdd}
-C {lab_pin.sym} 1020 1200 0 0 {name=l282 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MFMIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l283 lab=fmb}
-C {lab_pin.sym} 1180 1200 0 0 {name=l284 lab=fm}
-C {lab_pin.sym} 1220 1230 0 0 {name=l285 lab=vss}
-C {lab_pin.sym} 1220 1200 0 0 {name=l286 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MFMKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1230 0 0 {name=l287 lab=fm}
-C {lab_pin.sym} 1380 1200 0 0 {name=l288 lab=fmb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MFMKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1230 0 0 {name=l271 lab=fm}
+C {lab_pin.sym} 580 1200 0 0 {name=l272 lab=fmb}
+C {lab_pin.sym} 620 1170 0 0 {name=l273 lab=vdd}
+C {lab_pin.sym} 620 1200 0 0 {name=l274 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MFMKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 0 {name=l275 lab=fm}
+C {lab_pin.sym} 780 1200 0 0 {name=l276 lab=fmb}
+C {lab_pin.sym} 820 1230 0 0 {name=l277 lab=vss}
+C {lab_pin.sym} 820 1200 0 0 {name=l278 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MFSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 0 {name=l279 lab=fs}
+C {lab_pin.sym} 980 1200 0 0 {name=l280 lab=ckn}
+C {lab_pin.sym} 1020 1230 0 0 {name=l281 lab=fmb}
+C {lab_pin.sym} 1020 1200 0 0 {name=l282 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MFSTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 0 {name=l283 lab=fs}
+C {lab_pin.sym} 1180 1200 0 0 {name=l284 lab=ck125}
+C {lab_pin.sym} 1220 1170 0 0 {name=l285 lab=fmb}
+C {lab_pin.sym} 1220 1200 0 0 {name=l286 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MFSIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1230 0 0 {name=l287 lab=s0}
+C {lab_pin.sym} 1380 1200 0 0 {name=l288 lab=fs}
 C {lab_pin.sym} 1420 1170 0 0 {name=l289 lab=vdd}
 C {lab_pin.sym} 1420 1200 0 0 {name=l290 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MFMKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 0 {name=l291 lab=fm}
-C {lab_pin.sym} 1580 1200 0 0 {name=l292 lab=fmb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MFSIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l291 lab=s0}
+C {lab_pin.sym} 1580 1200 0 0 {name=l292 lab=fs}
 C {lab_pin.sym} 1620 1230 0 0 {name=l293 lab=vss}
 C {lab_pin.sym} 1620 1200 0 0 {name=l294 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MFSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 0 {name=l295 lab=fs}
-C {lab_pin.sym} 1780 1200 0 0 {name=l296 lab=ckn}
-C {lab_pin.sym} 1820 1230 0 0 {name=l297 lab=fmb}
-C {lab_pin.sym} 1820 1200 0 0 {name=l298 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MFSTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1230 0 0 {name=l299 lab=fs}
-C {lab_pin.sym} 1980 1200 0 0 {name=l300 lab=ckd}
-C {lab_pin.sym} 2020 1170 0 0 {name=l301 lab=fmb}
-C {lab_pin.sym} 2020 1200 0 0 {name=l302 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=MFSIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1230 0 0 {name=l303 lab=s0}
-C {lab_pin.sym} 2180 1200 0 0 {name=l304 lab=fs}
-C {lab_pin.sym} 2220 1170 0 0 {name=l305 lab=vdd}
-C {lab_pin.sym} 2220 1200 0 0 {name=l306 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MFSIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 0 {name=l307 lab=s0}
-C {lab_pin.sym} -20 1400 0 0 {name=l308 lab=fs}
-C {lab_pin.sym} 20 1430 0 0 {name=l309 lab=vss}
-C {lab_pin.sym} 20 1400 0 0 {name=l310 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MFSKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1430 0 0 {name=l311 lab=fs}
-C {lab_pin.sym} 180 1400 0 0 {name=l312 lab=s0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MFSKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1230 0 0 {name=l295 lab=fs}
+C {lab_pin.sym} 1780 1200 0 0 {name=l296 lab=s0}
+C {lab_pin.sym} 1820 1170 0 0 {name=l297 lab=vdd}
+C {lab_pin.sym} 1820 1200 0 0 {name=l298 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MFSKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 0 {name=l299 lab=fs}
+C {lab_pin.sym} 1980 1200 0 0 {name=l300 lab=s0}
+C {lab_pin.sym} 2020 1230 0 0 {name=l301 lab=vss}
+C {lab_pin.sym} 2020 1200 0 0 {name=l302 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1200 0 0 {name=MOMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1170 0 0 {name=l303 lab=om}
+C {lab_pin.sym} 2180 1200 0 0 {name=l304 lab=cklb}
+C {lab_pin.sym} 2220 1230 0 0 {name=l305 lab=s0}
+C {lab_pin.sym} 2220 1200 0 0 {name=l306 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MOMTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 0 {name=l307 lab=om}
+C {lab_pin.sym} -20 1400 0 0 {name=l308 lab=ckl}
+C {lab_pin.sym} 20 1370 0 0 {name=l309 lab=s0}
+C {lab_pin.sym} 20 1400 0 0 {name=l310 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MOMIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1430 0 0 {name=l311 lab=omb}
+C {lab_pin.sym} 180 1400 0 0 {name=l312 lab=om}
 C {lab_pin.sym} 220 1370 0 0 {name=l313 lab=vdd}
 C {lab_pin.sym} 220 1400 0 0 {name=l314 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MFSKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1370 0 0 {name=l315 lab=fs}
-C {lab_pin.sym} 380 1400 0 0 {name=l316 lab=s0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MOMIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 0 {name=l315 lab=omb}
+C {lab_pin.sym} 380 1400 0 0 {name=l316 lab=om}
 C {lab_pin.sym} 420 1430 0 0 {name=l317 lab=vss}
 C {lab_pin.sym} 420 1400 0 0 {name=l318 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MOMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 0 {name=l319 lab=om}
-C {lab_pin.sym} 580 1400 0 0 {name=l320 lab=cklb}
-C {lab_pin.sym} 620 1430 0 0 {name=l321 lab=s0}
-C {lab_pin.sym} 620 1400 0 0 {name=l322 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=MOMTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1430 0 0 {name=l323 lab=om}
-C {lab_pin.sym} 780 1400 0 0 {name=l324 lab=ckld}
-C {lab_pin.sym} 820 1370 0 0 {name=l325 lab=s0}
-C {lab_pin.sym} 820 1400 0 0 {name=l326 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1400 0 0 {name=MOMIP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1430 0 0 {name=l327 lab=omb}
-C {lab_pin.sym} 980 1400 0 0 {name=l328 lab=om}
-C {lab_pin.sym} 1020 1370 0 0 {name=l329 lab=vdd}
-C {lab_pin.sym} 1020 1400 0 0 {name=l330 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MOMIN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 0 {name=l331 lab=omb}
-C {lab_pin.sym} 1180 1400 0 0 {name=l332 lab=om}
-C {lab_pin.sym} 1220 1430 0 0 {name=l333 lab=vss}
-C {lab_pin.sym} 1220 1400 0 0 {name=l334 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1400 0 0 {name=MOMKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1430 0 0 {name=l335 lab=om}
-C {lab_pin.sym} 1380 1400 0 0 {name=l336 lab=omb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=MOMKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1430 0 0 {name=l319 lab=om}
+C {lab_pin.sym} 580 1400 0 0 {name=l320 lab=omb}
+C {lab_pin.sym} 620 1370 0 0 {name=l321 lab=vdd}
+C {lab_pin.sym} 620 1400 0 0 {name=l322 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MOMKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 0 {name=l323 lab=om}
+C {lab_pin.sym} 780 1400 0 0 {name=l324 lab=omb}
+C {lab_pin.sym} 820 1430 0 0 {name=l325 lab=vss}
+C {lab_pin.sym} 820 1400 0 0 {name=l326 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=MOSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 0 {name=l327 lab=os}
+C {lab_pin.sym} 980 1400 0 0 {name=l328 lab=ckl}
+C {lab_pin.sym} 1020 1430 0 0 {name=l329 lab=omb}
+C {lab_pin.sym} 1020 1400 0 0 {name=l330 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=MOSTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1430 0 0 {name=l331 lab=os}
+C {lab_pin.sym} 1180 1400 0 0 {name=l332 lab=cklb}
+C {lab_pin.sym} 1220 1370 0 0 {name=l333 lab=omb}
+C {lab_pin.sym} 1220 1400 0 0 {name=l334 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1400 0 0 {name=MOSIP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1430 0 0 {name=l335 lab=mon}
+C {lab_pin.sym} 1380 1400 0 0 {name=l336 lab=os}
 C {lab_pin.sym} 1420 1370 0 0 {name=l337 lab=vdd}
 C {lab_pin.sym} 1420 1400 0 0 {name=l338 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=MOMKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1370 0 0 {name=l339 lab=om}
-C {lab_pin.sym} 1580 1400 0 0 {name=l340 lab=omb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=MOSIN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 0 {name=l339 lab=mon}
+C {lab_pin.sym} 1580 1400 0 0 {name=l340 lab=os}
 C {lab_pin.sym} 1620 1430 0 0 {name=l341 lab=vss}
 C {lab_pin.sym} 1620 1400 0 0 {name=l342 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MOSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1370 0 0 {name=l343 lab=os}
-C {lab_pin.sym} 1780 1400 0 0 {name=l344 lab=ckld}
-C {lab_pin.sym} 1820 1430 0 0 {name=l345 lab=omb}
-C {lab_pin.sym} 1820 1400 0 0 {name=l346 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=MOSTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1430 0 0 {name=l347 lab=os}
-C {lab_pin.sym} 1980 1400 0 0 {name=l348 lab=cklb}
-C {lab_pin.sym} 2020 1370 0 0 {name=l349 lab=omb}
-C {lab_pin.sym} 2020 1400 0 0 {name=l350 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1400 0 0 {name=MOSIP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1430 0 0 {name=l351 lab=mon}
-C {lab_pin.sym} 2180 1400 0 0 {name=l352 lab=os}
-C {lab_pin.sym} 2220 1370 0 0 {name=l353 lab=vdd}
-C {lab_pin.sym} 2220 1400 0 0 {name=l354 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MOSIN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l355 lab=mon}
-C {lab_pin.sym} -20 1600 0 0 {name=l356 lab=os}
-C {lab_pin.sym} 20 1630 0 0 {name=l357 lab=vss}
-C {lab_pin.sym} 20 1600 0 0 {name=l358 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=MOSKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1630 0 0 {name=l359 lab=os}
-C {lab_pin.sym} 180 1600 0 0 {name=l360 lab=mon}
-C {lab_pin.sym} 220 1570 0 0 {name=l361 lab=vdd}
-C {lab_pin.sym} 220 1600 0 0 {name=l362 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MOSKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1570 0 0 {name=l363 lab=os}
-C {lab_pin.sym} 380 1600 0 0 {name=l364 lab=mon}
-C {lab_pin.sym} 420 1630 0 0 {name=l365 lab=vss}
-C {lab_pin.sym} 420 1600 0 0 {name=l366 lab=vss}
-C {capa.sym} 600 1600 0 0 {name=Cwmon m=1 value=20f}
-C {lab_pin.sym} 600 1570 0 0 {name=l367 lab=mon}
-C {lab_pin.sym} 600 1630 0 0 {name=l368 lab=vss}
-C {capa.sym} 800 1600 0 0 {name=Cwin1 m=1 value=5f}
-C {lab_pin.sym} 800 1570 0 0 {name=l369 lab=in_p}
-C {lab_pin.sym} 800 1630 0 0 {name=l370 lab=vss}
-C {capa.sym} 1000 1600 0 0 {name=Cwin2 m=1 value=5f}
-C {lab_pin.sym} 1000 1570 0 0 {name=l371 lab=in_n}
-C {lab_pin.sym} 1000 1630 0 0 {name=l372 lab=vss}
-C {capa.sym} 1200 1600 0 0 {name=Cwck m=1 value=3f}
-C {lab_pin.sym} 1200 1570 0 0 {name=l373 lab=ckn}
-C {lab_pin.sym} 1200 1630 0 0 {name=l374 lab=vss}
-C {capa.sym} 1400 1600 0 0 {name=Cwcl m=1 value=3f}
-C {lab_pin.sym} 1400 1570 0 0 {name=l375 lab=cklb}
-C {lab_pin.sym} 1400 1630 0 0 {name=l376 lab=vss}
-C {capa.sym} 1600 1600 0 0 {name=Cwckd m=1 value=3f}
-C {lab_pin.sym} 1600 1570 0 0 {name=l377 lab=ckd}
-C {lab_pin.sym} 1600 1630 0 0 {name=l378 lab=vss}
-C {capa.sym} 1800 1600 0 0 {name=Cwcld m=1 value=3f}
-C {lab_pin.sym} 1800 1570 0 0 {name=l379 lab=ckld}
-C {lab_pin.sym} 1800 1630 0 0 {name=l380 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MOSKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1430 0 0 {name=l343 lab=os}
+C {lab_pin.sym} 1780 1400 0 0 {name=l344 lab=mon}
+C {lab_pin.sym} 1820 1370 0 0 {name=l345 lab=vdd}
+C {lab_pin.sym} 1820 1400 0 0 {name=l346 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=MOSKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 0 {name=l347 lab=os}
+C {lab_pin.sym} 1980 1400 0 0 {name=l348 lab=mon}
+C {lab_pin.sym} 2020 1430 0 0 {name=l349 lab=vss}
+C {lab_pin.sym} 2020 1400 0 0 {name=l350 lab=vss}
+C {capa.sym} 2200 1400 0 0 {name=Cwmon m=1 value=20f}
+C {lab_pin.sym} 2200 1370 0 0 {name=l351 lab=mon}
+C {lab_pin.sym} 2200 1430 0 0 {name=l352 lab=vss}
+C {capa.sym} 0 1600 0 0 {name=Cwin1 m=1 value=5f}
+C {lab_pin.sym} 0 1570 0 0 {name=l353 lab=in_p}
+C {lab_pin.sym} 0 1630 0 0 {name=l354 lab=vss}
+C {capa.sym} 200 1600 0 0 {name=Cwin2 m=1 value=5f}
+C {lab_pin.sym} 200 1570 0 0 {name=l355 lab=in_n}
+C {lab_pin.sym} 200 1630 0 0 {name=l356 lab=vss}
+C {capa.sym} 400 1600 0 0 {name=Cwck m=1 value=3f}
+C {lab_pin.sym} 400 1570 0 0 {name=l357 lab=ckn}
+C {lab_pin.sym} 400 1630 0 0 {name=l358 lab=vss}
+C {capa.sym} 600 1600 0 0 {name=Cwcl m=1 value=3f}
+C {lab_pin.sym} 600 1570 0 0 {name=l359 lab=cklb}
+C {lab_pin.sym} 600 1630 0 0 {name=l360 lab=vss}

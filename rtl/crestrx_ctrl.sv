@@ -9,8 +9,8 @@
 // cleared by the synchronised reset, so every output is defined during and after reset.
 module crestrx_ctrl #(
     parameter int MON_LAG  = 0,      // clk312 cycles by which mon runs ahead of d
-    parameter int MON_BIT_E = 0,     // bit of d[31:0] an even position's mon carries
-    parameter int MON_BIT_O = 1,     // ... an odd position's (the model's mon_bit_e, mon_bit_o)
+    parameter int MON_BIT_E = 30,    // bit of d[31:0] an even position's mon carries (the lane's: 30)
+    parameter int MON_BIT_O = 31,    // ... an odd position's (31; the model's mon_bit_e, mon_bit_o)
     parameter int SETTLE   = 8,      // word cycles after every change of spare_pos or cal
     parameter int TMO_TRIM = 1024,   // time-outs, word cycles of 6.4 ns
     parameter int TMO_CTLE = 1024,

@@ -25,8 +25,8 @@ module crestrx_sslms #(
     parameter int K_LEV = 16,
     parameter int REV   = 3,
     parameter int QUIET = 1024,
-    parameter int MON_BIT_E = 0,   // even bit of d[31:0] that mon of an even position carries
-    parameter int MON_BIT_O = 1    // odd bit ... of an odd position
+    parameter int MON_BIT_E = 30,  // even bit of d[31:0] that mon of an even position carries
+    parameter int MON_BIT_O = 31   // odd bit ... of an odd position
 ) (
     input  logic              clk,
     input  logic              rst_n,

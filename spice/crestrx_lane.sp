@@ -83,14 +83,16 @@ xcro tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_
 * ---- monitors (cells/mon.sch): mon[i] = position i's decision (0 D_e, 1 D_o, 2 E_e, 3 E_o, 4 S)
 * taken on the edges on which the demultiplexer takes a bit of one stream: a latch on the L2's
 * phase of ckb, a flip-flop on demux8's buffered first-divider phase (mci even, mcq odd), one on
-* its buffered ck1g25 (mck), then deser4's first shift flip-flop (ck125) and output flip-flop (ckl):
-* an even monitor follows stream s6 (bit 30 of d, the same word), an odd one s7 (bit 31). The
-* spare's monitor is clocked as an even position (S at spare_pos 0, on summer e). ----
-xmon0 qde_p qde_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125 ckl mon0 ib40 vcc vdd vss mon
-xmon1 qdo_p qdo_n ckb_n ckb_p mcq_p mcq_n mck_p mck_n ck125 ckl mon1 ib41 vcc vdd vss mon
-xmon2 qee_p qee_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125 ckl mon2 ib42 vcc vdd vss mon
-xmon3 qeo_p qeo_n ckb_n ckb_p mcq_p mcq_n mck_p mck_n ck125 ckl mon3 ib43 vcc vdd vss mon
-xmon4 qs_p qs_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125 ckl mon4 ib44 vcc vdd vss mon
+* its buffered ck1g25 (mck), then deser4's first shift flip-flop (on ck125m, the 1.25 GHz clock
+* through a cml2cmos_l of the monitors' own, so that their load stays off deser4's ck125) and
+* output flip-flop (ckl): an even monitor follows stream s6 (bit 30 of d, the same word), an odd
+* one s7 (bit 31). The spare's monitor is clocked as an even position (S at spare_pos 0, on
+* summer e). ----
+xmon0 qde_p qde_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125m ckl mon0 ib40 vcc vdd vss mon
+xmon1 qdo_p qdo_n ckb_n ckb_p mcq_p mcq_n mck_p mck_n ck125m ckl mon1 ib41 vcc vdd vss mon
+xmon2 qee_p qee_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125m ckl mon2 ib42 vcc vdd vss mon
+xmon3 qeo_p qeo_n ckb_n ckb_p mcq_p mcq_n mck_p mck_n ck125m ckl mon3 ib43 vcc vdd vss mon
+xmon4 qs_p qs_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125m ckl mon4 ib44 vcc vdd vss mon
 
 * ---- clocks ----
 xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf
@@ -104,7 +106,8 @@ xdmx de_p de_n do_p do_n ckb_p ckb_n s0_p s0_n s1_p s1_n s2_p s2_n s3_p s3_n
 * CML to CMOS: the eight streams (CML-H) through cml2cmos, the 1.25 GHz clock (CML-L, from the
 * divider's followers) through cml2cmos_l, the same cell less its first follower, so they track.
 * The streams change just after the rising edge of c125; deser4 samples on the falling edge of
-* its ck (half a 1.25 GHz period later), wordclk counts on the rising edge.
+* its ck (half a 1.25 GHz period later), and wordclk counts on that falling edge too (ckl rises
+* between two shift updates). A second cml2cmos_l gives the monitors' ck125m.
 xc2c0 s0_p s0_n ds0 vcc vdd vss cml2cmos
 xc2c1 s1_p s1_n ds1 vcc vdd vss cml2cmos
 xc2c2 s2_p s2_n ds2 vcc vdd vss cml2cmos
@@ -114,6 +117,7 @@ xc2c5 s5_p s5_n ds5 vcc vdd vss cml2cmos
 xc2c6 s6_p s6_n ds6 vcc vdd vss cml2cmos
 xc2c7 s7_p s7_n ds7 vcc vdd vss cml2cmos
 xc2ck c125_p c125_n ck125 vcc vdd vss cml2cmos_l
+xc2cm c125_p c125_n ck125m vcc vdd vss cml2cmos_l
 xwck ck125 ckl ck312 vdd vss wordclk
 * deser4 i: q0..q3 = bits 8m+i of four successive m, so d[8k+i] = q_k of deser4 i
 xdes0 ds0 ck125 ckl d0 d8 d16 d24 vdd vss deser4

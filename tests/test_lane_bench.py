@@ -491,3 +491,65 @@ def test_progress_tells_the_operating_point_from_the_transient(tmp_path, monkeyp
     kinds = ["transient" in ln for ln in lines]
     assert kinds[0] is False and kinds[-1] is True          # first the op, then the transient
     assert kinds == sorted(kinds)                            # never back to the op
+
+
+def _mon_table(path, lag, bits, n_words=14, garble=None, drop=None):
+    """A wrdata table (time, d0..d31, ck312, mon0..mon4) in which d changes 0.1 ns after each
+    word start (3.2 ns words) and ck312 rises 1.6 ns into the word; mon0 / mon4 carry bit bits[0]
+    and mon1 bit bits[1] of the word lag words later in d (they change with d); mon2 / mon3 are
+    0. garble = (t0, t1): mon0 reads the inverse of its bit in words starting in that window.
+    drop: a column left out."""
+    rng = np.random.default_rng(7)
+    words = rng.integers(0, 2, size=(n_words + 8, 32))
+    tw = 3.2e-9
+    t = np.arange(0.0, n_words * tw, 20e-12)
+    k = np.clip(((t - 0.1e-9) // tw).astype(int), 0, None)
+    cols = {f"v(d{j})": 1.2 * words[k, j] for j in range(32)}
+    ph = (t % tw) / tw
+    cols["v(ck312)"] = np.where((ph > 0.5) & (ph < 0.999), 1.2, 0.0)
+    m0 = words[k + lag, bits[0]].astype(float)
+    if garble:
+        m0 = np.where((k * tw >= garble[0]) & (k * tw < garble[1]), 1 - m0, m0)
+    cols["v(mon0)"] = 1.2 * m0
+    cols["v(mon4)"] = 1.2 * words[k + lag, bits[0]]
+    cols["v(mon1)"] = 1.2 * words[k + lag, bits[1]]
+    cols["v(mon2)"] = cols["v(mon3)"] = 0.0 * t
+    if drop:
+        del cols[drop]
+    names = ["time"] + list(cols)
+    rows = np.column_stack([t] + [cols[n] for n in cols])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6g}" for x in r) for r in rows) + "\n")
+    return path
+
+
+def _line(out, key):
+    return [ln for ln in out if ln.startswith(key)][0]
+
+
+def test_mon_figures_known_answers(tmp_path):
+    # bit 30 / 31 of the same word: 0 mismatches, found at lag 0
+    out = lane.mon_figures(_mon_table(tmp_path / "a.dat", 0, (30, 31)), 1.2)
+    assert _line(out, "mon_even_mismatches") == "mon_even_mismatches = 0"
+    assert _line(out, "mon_odd_mismatches") == "mon_odd_mismatches = 0"
+    assert "bit 30 of d, leading d by 0 words" in _line(out, "# mon_even")
+    assert "bit 31 of d, leading d by 0 words" in _line(out, "# mon_odd")
+    # another place and a lead of one word are found as such (not read as the same word)
+    out = lane.mon_figures(_mon_table(tmp_path / "b.dat", 1, (24, 7)), 1.2)
+    assert "bit 24 of d, leading d by 1 words" in _line(out, "# mon_even")
+    assert "bit 7 of d, leading d by 1 words" in _line(out, "# mon_odd")
+
+
+def test_mon_figures_shorted_window(tmp_path):
+    # mon0 wrong in the words read inside its shorted window: left out there, 0 mismatches; the
+    # same garble without the window counts
+    dat = _mon_table(tmp_path / "g.dat", 0, (30, 31), garble=(12.8e-9, 25.6e-9))
+    out = lane.mon_figures(dat, 1.2, {0: (12.8e-9, 27.0e-9)})
+    assert _line(out, "mon_even_mismatches") == "mon_even_mismatches = 0"
+    assert any(ln.startswith("# info_mon0_shorted") for ln in out)
+    out = lane.mon_figures(dat, 1.2)
+    assert int(_line(out, "mon_even_mismatches").split("=")[1]) == 4
+
+
+def test_mon_figures_missing_column_fails(tmp_path):
+    with pytest.raises(Exception):
+        lane.mon_figures(_mon_table(tmp_path / "m.dat", 0, (30, 31), drop="v(mon4)"), 1.2)

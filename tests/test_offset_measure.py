@@ -207,7 +207,9 @@ def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path):
     deck = (tmp_path / "offset.sp").read_text()
     assert ".include /h/real.spice" in deck and "noheat" not in deck
     assert deck.index(".ic v(a)=1") < deck.index(".control") < deck.index("\ntran ")
-    assert f"tran {offset.TMAX:g} 10u 0 {offset.TMAX:g}" in deck and offset.TMAX <= 2e-12
+    # the largest step and its retry as measured against 2 ps (docs/notes/offset-bench-cost.md)
+    assert f"tran {offset.TMAX:g} 10u 0 {offset.TMAX:g}" in deck
+    assert offset.TMAX == 4e-12 and offset.TMAX_RETRY == 2e-12
     assert "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf" in deck
     # mon as in the lane (an even position: latch A on ckb), its bias a current source
     assert "xmon0 qde_p qde_n ckb_p ckb_n c2_p c2_n c4_p c4_n ck125 ckl mon0 ib40 vcc vdd vss mon" in deck
@@ -222,11 +224,11 @@ def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path):
     assert deck.index('echo "SSG 1') < deck.index('echo "RMP 1 fixed') < deck.index('echo "RMP 1 found')
     assert deck.index('echo "RMP 1 found') < deck.index("wrdata")
     # mon's word carries the confirming period's middle read (the schedule by count): its clocks'
-    # reference (mon_tb's t = 0) is ckb's rising edge 4 periods after that read's decision, and
+    # reference (mon_tb's t = 0) is ckb's rising edge at that read's decision, and
     # mon is read MON_READ after the ckl edge that loads that word, before the ramps
     cap = offset.TRD0 + (offset.SAR_BITS * offset.TRIAL_N + offset.CONF_CAP) * offset.T_CK
     assert offset.CONF_N - 2 <= offset.CONF_CAP <= offset.CONF_N and abs(offset.T_CAP - cap) < 1e-15
-    assert abs(offset.MON_REF - (cap - offset.DREAD + offset.D_BUF + 800e-12)) < 1e-15
+    assert abs(offset.MON_REF - (cap - offset.DREAD + offset.D_BUF)) < 1e-15
     last = offset.TRD0 + (offset.SAR_BITS * offset.TRIAL_N + offset.CONF_N) * offset.T_CK
     assert abs(last + offset.MON_WAIT - (cap + offset.MON_LAT + offset.MON_READ)) < 1e-15
     assert f"let tnow = tnow + {offset.MON_WAIT:g}" in deck
@@ -237,22 +239,23 @@ def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path):
 
 def _mon_wave(d_cap, c2_late=0.0, drop=None):
     """A waveform with the 5 GHz decision instants at 60 + 200k ps and mon's clocks timed as
-    mon_tb times them (t = 0 at ckb's edge d_cap + 800 ps): the word that starts at ckl's edge
+    mon_tb times them (t = 0 at ckb's edge d_cap): the word that starts at ckl's edge
     carries the decision at d_cap. c2_late delays c2 alone; drop leaves a column out."""
+    import offset
     t = np.arange(0, 20e-9, 1e-12)
     t0, vdd = 60e-12, 1.2
-    ref = d_cap + 800e-12
+    ref = d_cap
 
     def square(rise, per, width):                  # CMOS: high for width after each rise
         return np.where(((t - rise) / per) % 1.0 < width / per, vdd, 0.0)
     w = {"time": t, "dck": np.sin(2 * np.pi * 5e9 * (t - t0)), "dckb": np.sin(2 * np.pi * 5e9 * (t - t0)),
          "dc2": np.sin(2 * np.pi * 2.5e9 * (t - ref - 170e-12 - c2_late)),
          "dc4": np.sin(2 * np.pi * 1.25e9 * (t - ref - 420e-12)),
-         "ck125": square(ref + 620e-12, 800e-12, 400e-12), "ckl": square(ref + 930e-12, 3200e-12, 1600e-12),
+         "ck125": square(ref + 620e-12, 800e-12, 400e-12), "ckl": square(ref + offset.MON_CKL, 3200e-12, 1600e-12),
          "dde": np.where(t > 5e-9, 0.2, -0.2)}
     if drop:
         del w[drop]
-    return w, ref + 930e-12
+    return w, ref + offset.MON_CKL
 
 
 def test_mon_timing_known_answers_and_read_checks():
@@ -496,5 +499,5 @@ def test_start_nodeset_lines_and_the_mon_partition_plan():
     nodes = dict(plan.nodeset["mon"])
     assert len(nodes) == 2 * 5 * len(offset.POS)
     assert nodes["xmon0.n3_p"] == 0.0 and nodes["xmon0.n3_n"] == 0.24
-    # a plan without nodesets (az_sweep's) keeps the field's default
+    # a plan without nodesets keeps the field's default
     assert partstart.Plan(*plan[:8]).nodeset is None

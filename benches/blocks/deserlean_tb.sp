@@ -4,7 +4,8 @@ deserlean_tb: eight deser4 + one wordclk (static flip-flops), 1.25 GHz CMOS cloc
 * (x^7 + x^6 + 1, seed 1111111) is split so that stream i carries serial bit 8m + i as its bit m, which
 * changes (middle of its edge) at t0 + m T + 20, 26, 31, 37, 43, 49, 54, 60 ps for i = 0..7: the converter's delay after
 * the CML streams change on the same 1.25 GHz edge, so every stream changes 20-60 ps after ck rises.
-* deser4 samples on the falling edge of ck (mid-eye), wordclk's ckl changes on the rising edge of ck.
+* deser4 samples on the falling edge of ck (mid-eye); wordclk counts on the same falling edge, so ckl rises a
+* flop and its chain after a shift update, between two of them.
 * Next stages: each q into one sg13g2_inv_1 (an input of the retiming logic), ck312 into one sg13g2_buf_4
 * (root of the logic's clock tree); the cells carry their own wire estimates (Cw...).
 * Check: at every ck312 rising edge tk with 8 ns < tk < tstop - 1.3 ns (13 edges in 51.5 ns), the 32 bits d[8k+i] = q_k of
@@ -342,19 +343,24 @@ let v20 = 0.4*vhl
 let v80 = 1.6*vhl
 meas tran tl20 WHEN v(ckl)=v20 RISE=8
 meas tran tl80 WHEN v(ckl)=v80 RISE=8
-let nlr = floor((tlr - t0)/tp + 0.3)
-set nn = "$&nlr"
+* wordclk counts on the falling edge of ck (50 % at t0 + 400 ps + n T, FALL = n + 1), as the
+* shift registers sample: each ckl and ck312 edge is measured from the falling ck edge before it,
+* the shift clock (deser4's local ckn rising) before and after ckl's rise.
+let tf0 = t0 + 400p
+let nlr = floor((tlr - tf0)/tp)
 let nn1 = nlr + 1
 set nn1s = "$&nn1"
-meas tran tckr WHEN v(ck)=vhl RISE=$nn1s
-let nlf = floor((tlf - t0)/tp + 0.3) + 1
+let nn2 = nlr + 2
+set nn2s = "$&nn2"
+meas tran tckr WHEN v(ck)=vhl FALL=$nn1s
+let nlf = floor((tlf - tf0)/tp) + 1
 set nfs = "$&nlf"
-meas tran tckf WHEN v(ck)=vhl RISE=$nfs
-let n3 = floor((t3r - t0)/tp + 0.3) + 1
+meas tran tckf WHEN v(ck)=vhl FALL=$nfs
+let n3 = floor((t3r - tf0)/tp) + 1
 set n3s = "$&n3"
-meas tran tck3 WHEN v(ck)=vhl RISE=$n3s
-meas tran tcknb WHEN v(xd0.ckn)=vhl RISE=$nn TD=0
-meas tran tckna WHEN v(xd0.ckn)=vhl RISE=$nn1s
+meas tran tck3 WHEN v(ck)=vhl FALL=$n3s
+meas tran tcknb WHEN v(xd0.ckn)=vhl RISE=$nn1s
+meas tran tckna WHEN v(xd0.ckn)=vhl RISE=$nn2s
 let wordclk_ckl_rise_after_ck_ps = (tlr - tckr)*1e12
 let wordclk_ckl_fall_after_ck_ps = (tlf - tckf)*1e12
 let wordclk_ck312_rise_after_ck_ps = (t3r - tck3)*1e12

@@ -3,7 +3,7 @@ mon_chain: the monitors on the clocks of the demultiplexer's streams, from clk_b
 * demux8 with its monitor clock buffers, the eight cml2cmos, cml2cmos_l, wordclk and the eight
 * deser4, as in spice/crestrx_lane.sp, and the five monitors (cells/mon.sch) on the clocks the lane
 * gives them: mon0, mon2, mon4 as even positions (L2 phase ckb_p/ckb_n, mci), mon1, mon3 odd
-* (ckb_n/ckb_p, mcq), all on mck, ck125 and ckl. ckb also carries the clock pairs of the lane's
+* (ckb_n/ckb_p, mcq), all on mck, ck125m (a second cml2cmos_l, the monitors' own) and ckl. ckb also carries the clock pairs of the lane's
 * L2 latches (two L2 and the spare's L2, npn13G2 pairs at 1 mA), cka the six first-latch pairs.
 * Data: PRBS7 (all-ones seed), even bits b(2k) on de, odd b(2k+1) on do 100 ps later, each a
 * latch-like CML output (vcc for a one, vcc - 0.25 V for a zero, per side, 20 ps edges, through
@@ -241,6 +241,7 @@ xc2c5 s5_p s5_n ds5 vcc vdd vss cml2cmos
 xc2c6 s6_p s6_n ds6 vcc vdd vss cml2cmos
 xc2c7 s7_p s7_n ds7 vcc vdd vss cml2cmos
 xc2ck c125_p c125_n ck125 vcc vdd vss cml2cmos_l
+xc2ckm c125_p c125_n ck125m vcc vdd vss cml2cmos_l
 xwck ck125 ckl ck312 vdd vss wordclk
 xdes0 ds0 ck125 ckl d0 d8 d16 d24 vdd vss deser4
 xdes1 ds1 ck125 ckl d1 d9 d17 d25 vdd vss deser4
@@ -257,23 +258,23 @@ Vmm0c vcc vccm0 dc 0
 Vmm0d vdd vddm0 dc 0
 Rm0p me_sp im0_p 250
 Rm0n me_sn im0_n 250
-xmon0 im0_p im0_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125 ckl mon0 ibm0 vccm0 vddm0 vss mon
+xmon0 im0_p im0_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125m ckl mon0 ibm0 vccm0 vddm0 vss mon
 xlm0 lm0 mon0 vdd vss sg13g2_inv_1
 Rm1p mo_sp im1_p 250
 Rm1n mo_sn im1_n 250
-xmon1 im1_p im1_n ckb_n ckb_p mcq_p mcq_n mck_p mck_n ck125 ckl mon1 ibm1 vcc vdd vss mon
+xmon1 im1_p im1_n ckb_n ckb_p mcq_p mcq_n mck_p mck_n ck125m ckl mon1 ibm1 vcc vdd vss mon
 xlm1 lm1 mon1 vdd vss sg13g2_inv_1
 Rm2p me_sp im2_p 250
 Rm2n me_sn im2_n 250
-xmon2 im2_p im2_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125 ckl mon2 ibm2 vcc vdd vss mon
+xmon2 im2_p im2_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125m ckl mon2 ibm2 vcc vdd vss mon
 xlm2 lm2 mon2 vdd vss sg13g2_inv_1
 Rm3p mo_sp im3_p 250
 Rm3n mo_sn im3_n 250
-xmon3 im3_p im3_n ckb_n ckb_p mcq_p mcq_n mck_p mck_n ck125 ckl mon3 ibm3 vcc vdd vss mon
+xmon3 im3_p im3_n ckb_n ckb_p mcq_p mcq_n mck_p mck_n ck125m ckl mon3 ibm3 vcc vdd vss mon
 xlm3 lm3 mon3 vdd vss sg13g2_inv_1
 Rm4p me_sp im4_p 250
 Rm4n me_sn im4_n 250
-xmon4 im4_p im4_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125 ckl mon4 ibm4 vcc vdd vss mon
+xmon4 im4_p im4_n ckb_p ckb_n mci_p mci_n mck_p mck_n ck125m ckl mon4 ibm4 vcc vdd vss mon
 xlm4 lm4 mon4 vdd vss sg13g2_inv_1
 .include $ROOT/spice/demux8.sp
 * The transient starts from zero (uic: the deck as a whole finds no operating point, as the lane's

@@ -6,17 +6,17 @@ mon_tb: the monitor cell (mon) on clocks timed as in the lane: capture, clock to
 * 200k ps); c2 (demux8's mci: 2.5 GHz, CML-L at cml_cbuf's level, vcc - 1.12 V +- 0.12 V, 40 ps edges, rising at 170 + 400k ps: ci's rising
 * edge about 140 ps after ckb's, and the buffer's delay); c4 (mck: 1.25 GHz, rising at 420 + 800k
 * ps); ck125 (CMOS, through a kit inverter, rising about 620 + 800k ps, as cml2cmos_l delays c125);
-* ckl (CMOS, through a kit inverter, 312.5 MHz, rising about 930 + 3200k ps: wordclk's 308 ps after
-* ck125). mon_chain.sp runs the cell on the lane's own clocks; this bench gives the cell's own
+* ckl (CMOS, through a kit inverter, 312.5 MHz, rising about 1430 + 3200k ps: wordclk counts on
+* ck125's falling edge, ckl rising about 400 ps after it at tt, deserlean_tb). mon_chain.sp runs the cell on the lane's own clocks; this bench gives the cell's own
 * figures.
 * The chain: ck's latch closes at 100 + 200k, c2's flip-flop takes it at 170 + 400k, c4's at
 * 420 + 800k, ck125's shift flip-flop on its falling edge, ckl's output flip-flop on its rising
-* edge: the word that starts at ckl's rising edge 930 + 3200k carries the input at
-* -700 + 3200k ps, bit 16k - 4. The pattern puts each word's bit opposite to its 15 neighbours, so
+* edge: the word that starts at ckl's rising edge 1430 + 3200k carries the input at
+* 100 + 3200k ps, bit 16k. The pattern puts each word's bit opposite to its 15 neighbours, so
 * a slip of any stage by one edge is an error.
 * Load on mon: a kit inverter input (the logic's flip-flop) + the cell's own 20 fF wire estimate.
 * Prints: mon_capture_errors (words whose mon, read 1.6 ns after ckl's rising edge, is not bit
-* 16k - 4; mon_words_checked), mon_c2c_ps (xdut.n5 crossing zero to xdut.cmo at vdd/2, rising),
+* 16k; mon_words_checked), mon_c2c_ps (xdut.n5 crossing zero to xdut.cmo at vdd/2, rising),
 * mon_clk_q_ps (ckl rising at vdd/2 to mon rising at vdd/2), Vce minima of the five latches'
 * data pairs (mon_vce_data_min, while the latch conducts mon_vce_data_on_min) and clock pairs
 * (mon_vce_clk_min), the tail NMOS drain minimum (mon_tail_v_min), supply currents averaged over
@@ -24,12 +24,12 @@ mon_tb: the monitor cell (mon) on clocks timed as in the lane: capture, clock to
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Vsq sq 0 PWL(
-+ 0p -1 785p -1 805p 1 2385p 1 2405p -1 2585p -1 2605p 1 3985p 1 4005p -1 5585p -1 5605p 1
-+ 5785p 1 5805p -1 8785p -1 8805p 1 8985p 1 9005p -1 10385p -1 10405p 1 11985p 1 12005p -1
-+ 12185p -1 12205p 1 15185p 1 15205p -1 15385p -1 15405p 1 16785p 1 16805p -1 18385p -1 18405p 1
-+ 18585p 1 18605p -1 19985p -1 20005p 1 21585p 1 21605p -1 21785p -1 21805p 1 23185p 1 23205p -1
-+ 24785p -1 24805p 1 24985p 1 25005p -1 27985p -1 28005p 1 28185p 1 28205p -1 31185p -1 31205p 1
-+ 31385p 1 31405p -1 32785p -1 32805p 1)
++ 0p -1 1585p -1 1605p 1 3185p 1 3205p -1 3385p -1 3405p 1 4785p 1 4805p -1 6385p -1 6405p 1
++ 6585p 1 6605p -1 9585p -1 9605p 1 9785p 1 9805p -1 11185p -1 11205p 1 12785p 1 12805p -1
++ 12985p -1 13005p 1 15985p 1 16005p -1 16185p -1 16205p 1 17585p 1 17605p -1 19185p -1
++ 19205p 1 19385p 1 19405p -1 20785p -1 20805p 1 22385p 1 22405p -1 22585p -1 22605p 1
++ 23985p 1 24005p -1 25585p -1 25605p 1 25785p 1 25805p -1 28785p -1 28805p 1 28985p 1
++ 29005p -1 31985p -1 32005p 1 32185p 1 32205p -1 33585p -1 33605p 1)
 Bp ip0 0 V = {vcc-0.13} + 0.125*v(sq)
 Bn in0 0 V = {vcc-0.13} - 0.125*v(sq)
 Rp ip0 in_p 250
@@ -50,7 +50,7 @@ Vk125 k0 0 PULSE({vdd} 0 600p 40p 40p 360p 800p)
 Vkd kd 0 {vdd}
 xdrk ck125 k0 kd 0 sg13g2_inv_1
 Cwk ck125 0 10f
-Vkl l0 0 PULSE({vdd} 0 910p 40p 40p 1560p 3200p)
+Vkl l0 0 PULSE({vdd} 0 1410p 40p 40p 1560p 3200p)
 xdrl ckl l0 kd 0 sg13g2_inv_1
 Cwl ckl 0 10f
 Iib vdd ibm dc 100u
@@ -68,9 +68,9 @@ let errs = 0
 let nw = 0
 let k = 1
 while k lt 9
-  let tl = 0.93e-9 + 3.2e-9*k
+  let tl = 1.43e-9 + 3.2e-9*k
   let tmid = tl + 1.6e-9
-  let tin = -0.7e-9 + 3.2e-9*k
+  let tin = 0.1e-9 + 3.2e-9*k
   meas tran vin find v(sq) at=$&tin
   meas tran vmo find v(mon) at=$&tmid
   let want = vin gt 0

@@ -94,11 +94,12 @@ ROTATION = (("spare_pos0", 9.6e-9, 1), ("cal0", 12.8e-9, 1), ("cal0", 25.6e-9, 0
             ("spare_pos0", 28.8e-9, 0))
 ROT_RAMP = 50e-12      # the controls' 0-100 % ramps
 # mon0 is left out of the monitors' figures while D_e is shorted or coming off the short: its
-# captures (ck312 rising edges) from cal0's rise to MON_OFF_AFTER after its fall (the short
-# releases within about 0.3 ns of cal falling, benches/blocks/handover.py, and mon's word
-# carries a decision taken about 1.6 ns before the ckl edge that loads it, benches/blocks/mon_tb.sp:
-# 1.0 ns and 2.0 ns)
-MON_OFF_AFTER = 3.0e-9
+# words read (ck312 rising edges) from cal0's rise to MON_OFF_AFTER after its fall (the short
+# releases within about 0.3 ns of cal falling, benches/blocks/handover.py, and a word read at
+# ck312's rising edge carries a decision taken about 3 ns before it: 1.5 ns from the decision to
+# the ckl edge that loads mon, benches/blocks/mon_tb.sp, and 1.5 to 1.6 ns from ckl to ck312's
+# rise, benches/blocks/deserlean_tb.sp)
+MON_OFF_AFTER = 3.5e-9
 
 # Hand codes for design runs (`--hand-codes`): the codes and the bench clock's delay that the
 # model's pipeline found at the typical corner on the committed typical-corner parameter set
@@ -569,27 +570,20 @@ MON_GROUPS = (("even", (0, 4), 0), ("odd", (1,), 1))
 
 
 def mon_figures(dat, vdd, shorted=None):
-    """Lines for the lane's output: the data monitors' best (lag, bit) against d, sampled at the
-    falling edge of ck312 after each rising one (mid-word: mon changes with d, on deser4's output
-    register edge).
-    shorted: {monitor: (t_from, t_to)} (shorted_windows): a monitor's words captured (the ck312
-    rising edge before the sample) in its window are left out of its group's figures: the
-    group's (lag, bit) is searched on its other monitors, and the shorted one is compared at
-    that (lag, bit) over its other words; what it read in the window is an info line."""
+    """Lines for the lane's output: the data monitors' best (lag, bit) against d, each mon read
+    with d at each rising edge of ck312 (mid-word: mon changes with d, on the ckl edge that loads
+    deser4's output register, and ck312 rises about 1.5 ns after it).
+    shorted: {monitor: (t_from, t_to)} (shorted_windows): a monitor's words read (the ck312
+    rising edge) in its window are left out of its group's figures: the group's (lag, bit) is
+    searched on its other monitors, and the shorted one is compared at that (lag, bit) over its
+    other words; what it read in the window is an info line."""
     shorted = {} if shorted is None else shorted
     names = [f"v(d{j})" for j in range(32)] + ["v(ck312)"] + [f"v(mon{k})" for k in range(5)]
     w = measure.read_wrdata(dat, names)
     t = w["time"]
     t_words, words = measure.recover_words(t, [w[f"v(d{j})"] for j in range(32)], w["v(ck312)"],
                                            vdd / 2)
-    falls = measure.crossings(t, w["v(ck312)"], vdd / 2, rising=False)
-    rises = measure.crossings(t, w["v(ck312)"], vdd / 2, rising=True)
-    idx = np.searchsorted(falls, t_words)
-    ok = idx < len(falls)
-    t_words, words, t_mon = t_words[ok], words[ok], falls[idx[ok]]
-    # each sample's capture: the ck312 rising edge before it
-    ic = np.searchsorted(rises, t_mon) - 1
-    t_cap = np.where(ic >= 0, rises[np.clip(ic, 0, None)], -1.0)
+    t_mon = t_cap = t_words
     out, lags = [], range(-4, 5)
     for name, ks, parity in MON_GROUPS:
         mons = {k: (np.interp(t_mon, t, w[f"v(mon{k})"]) > vdd / 2).astype(int) for k in ks}
@@ -606,7 +600,7 @@ def mon_figures(dat, vdd, shorted=None):
                                             keep=~m)
             mis += mk
             comp += nk
-            out.append(f"# info_mon{k}_shorted: captured {shorted[k][0] * 1e9:.2f} to "
+            out.append(f"# info_mon{k}_shorted: read {shorted[k][0] * 1e9:.2f} to "
                        f"{shorted[k][1] * 1e9:.2f} ns (D_e's auto-zero decisions, left out): "
                        + " ".join(str(v) for v in mons[k][m]) + f" ({int(m.sum())} words, "
                        f"{int(mons[k][m].sum())} ones); compared over its {nk} other words")

@@ -9,8 +9,9 @@ usage: python3 benches/offset/az_sweep.py --corner tt|tt100|slow|fast [--out DIR
 
 Circuit, as the lane wires half e (spice/crestrx_lane.sp): dfe_half e (dfe_sum, both tap_dac,
 tap_sel, the lat_in1 of D_e and E_e, D_e's cml_latch with its trim_dac and L2), cm_replica e on
-the cm pins, mon on D_e's first-latch output with ck312 a 312.5 MHz CMOS clock through two kit
-inverters (sg13g2_inv_1), half o's tap_sel (a input) as D_e's load, 20 fF a side on L2's output;
+the cm pins, mon on D_e's first-latch output (wired as the lane's mon0: latch A on clk_buf's ckb,
+its other clocks the offset bench's sources, offset.mon_clock_lines) into a kit inverter, half o's
+tap_sel (a input) as D_e's load, 20 fF a side on L2's output;
 clk_buf from a 5 GHz clock of 500 mVppd at its pins (50 ohm a side, 40 ps edges, AC-coupled).
 Tap 1 = tap 2 = +31, their data static and balanced (both pins at vcc - 0.125 V behind 250 ohm);
 codes and cal from 0 / vdd through 1 kohm; the summer input from vcc - 0.2 V behind 200 ohm a
@@ -23,7 +24,8 @@ decisions (the first two not counted); then cal low and the summer input ramped 
 operating threshold there is the mean of the first flip up and the first flip down, as the
 summer output differential (the latch input at DC: lat_in1 carries no DC current). The
 decision is the sign of D_e's latch output 90 ps after each sampling instant (cka's rising zero
-crossing), the latch input is read at that instant; mon0 is read 1 ns after each ck312 edge.
+crossing), the latch input is read at that instant; mon0 is read MON_READ (offset.py) after each
+rising edge of ckl at mon's pin, and carries the decision of the ckb edge MON_AT before that edge.
 
 Start: as the offset bench's (benches/offset/offset.py, docs/notes/offset-bench-operating-point.md):
 the circuit in its t = 0 state solved in partitions with self-heating off (benches/lane/start.py),
@@ -36,7 +38,7 @@ steady code whose decision differs from the lowest code's), op_slope_mv_per_code
 op_zero_code (the clocked operating threshold's line through the RAMP codes and its zero),
 az_error_codes (cal_flip_code - op_zero_code), az_residual_mv (the clocked operating threshold at
 the flip code, from that line), ramp_transitions_max (decision changes in one ramp: 1 is clean),
-mon_disagree of mon_reads (mon0 against D_e's last decision before its ck312 edge, cal windows), runtime_s; then '#'
+mon_disagree of mon_reads (mon0 against D_e's decision that its word carries, cal windows), runtime_s; then '#'
 lines: per code the decisions and mon, per ramp the decisions and thresholds.
 """
 import argparse
@@ -55,6 +57,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import start as lane_start  # noqa: E402  (the HBT library without self-heating, thermal prints)
 import partstart  # noqa: E402  (the partitioned start of the half-e decks)
+import offset  # noqa: E402  (mon's clock sources and their timing, shared with the offset bench)
 
 CORNERS = {   # as tools/rundeck.sh, and typical process at 100 C
     "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", 1.2, 2.5, 27),
@@ -73,19 +76,17 @@ RAMP_STEP = 1.25e-3    # a decision, at the latch input
 G_SUM = 0.42           # the summer's gain (only to scale the ramp at its input)
 TMAX = 1e-12           # largest step (clocked latch decks: 2 ps stopped in tap_sel)
 FLATTEN = (("xhe", "dfe_half"), ("xhe.xd", "slicer_d"))
-PARTS = (("replica", ("xre",)), ("clock", ("xckb", "xck312")),
+PARTS = (("replica", ("xre",)), ("clock", ("xckb",)), ("monclk", ("xdrk", "xdrl")),
          ("summer", ("xhe.xsum", "xhe.xt1", "xhe.xt2", "xhe.xts")),
          ("lat_in", ("xhe.xswd", "xhe.xswe")),
          ("data", ("xhe.xd.xl1", "xhe.xd.xtrim")),
-         ("l2", ("xhe.xd.xl2",)), ("load", ("xtso", "xmon0")))
+         ("l2", ("xhe.xd.xl2",)), ("load", ("xtso",)), ("mon", ("xmon0", "xml0")))
 GUESS_BELOW_VCC = {}
+# mon's clocks: mon_tb's t = 0 on a rising edge of ckb (the source's rising crossing, 20 ps into its
+# edge, and clk_buf's delay); the word that ckl loads at MON_AT after such an edge carries its decision
+MON_REF = TDEL + 20e-12 + offset.D_BUF
+MON_AT = offset.MON_CKL     # ckb's edge to the ckl edge whose word carries its decision
 PROBES_B = ("bd", "bcm")
-CK312DRV = """* ck312 through two kit inverters
-.subckt az_ck312drv a y vdd vss
-xi1 m a vdd vss sg13g2_inv_1
-xi2 y m vdd vss sg13g2_inv_1
-.ends
-"""
 
 
 def header(run, corner):
@@ -102,11 +103,9 @@ def header(run, corner):
 
 
 def cells(run):
-    (run / "az_ck312drv.spice").write_text(CK312DRV)
     inc = [f".include {f}" for f in sorted((ROOT / "build" / "cells").glob("*.spice"))]
     if not inc:
         sys.exit("az_sweep: no netlists in build/cells (make cells)")
-    inc.append(f".include {run / 'az_ck312drv.spice'}")
     (run / "cells.spice").write_text("\n".join(inc) + "\n")
     return run / "cells.spice"
 
@@ -169,7 +168,7 @@ def netlist_part(ev=None):
     for n in ("fe_p", "fe_n", "t2e_p", "t2e_n", "fs_p", "fs_n", "qs_p", "qs_n"):
         L += [f"V{n} {n}x 0 {{vcc-0.125}}", f"R{n} {n}x {n} 250"]
     L += ["Rselx 0 selx 1k", "Rpdt2 0 pdt2 1k", "Rpd 0 pdl 1k"]
-    L += [f"Iib{k} vdb ib{k} 100u" for k in (1, 3, 5, 7, 8, 11, 12, 19, 24, 33, 34)]
+    L += [f"Iib{k} vdb ib{k} 100u" for k in (1, 3, 5, 7, 8, 11, 12, 19, 24, 33, 34, 40)]
     L += [f"vsqc sqc 0 pulse(-1 1 {TDEL:g} 40p 40p 60p 200p)", "rsqc sqc 0 1k",
           f"Bckp ckp_s 0 V = 0.25*v(sqc)*min(1, max(0, (time - {TDEL:g} + 80e-12)/40e-12))",
           f"Bckn ckn_s 0 V = -0.25*v(sqc)*min(1, max(0, (time - {TDEL:g} + 80e-12)/40e-12))",
@@ -184,9 +183,9 @@ def netlist_part(ev=None):
           f"xre {t1} {t2} pdt2 cme ib33 ib34 vcc vdd vss cm_replica",
           "xtso qde_p qde_n fs_p fs_n selx tso_p tso_n ib8 vcc vdd vss tap_sel",
           "Ctsop tso_p 0 10f", "Ctson tso_n 0 10f", "Cq2p q2de_p 0 20f", "Cq2n q2de_n 0 20f",
-          "vck312 ck312s 0 pulse(0 {vdd} 1.7n 50p 50p 1.55n 3.2n)",
-          "xck312 ck312s ck312 vdd vss az_ck312drv",
-          "xmon0 qde_p qde_n ck312 mon0 vcc vdd vss mon", "Cmon mon0 0 5f"]
+          *offset.mon_clock_lines(MON_REF),
+          "xmon0 qde_p qde_n ckb_p ckb_n c2_p c2_n c4_p c4_n ck125 ckl mon0 ib40 vcc vdd vss mon",
+          "xml0 ml0 mon0 vdd vss sg13g2_inv_1"]
     return L
 
 
@@ -201,8 +200,10 @@ def deck_head(title, header, netlist):
 # ---- the start: benches/offset/partstart.py, the offset bench's, on this deck's plan ----
 def solve_start(run, header, netlist, env):
     texts = "\n".join((ROOT / "spice" / f).read_text() for f in ("dfe_half.sp", "slicers.sp"))
+    # mon's latch outputs set one way where its partition fails at once, as the offset bench does
+    nodeset = {"mon": [(f"xmon0.n{k}_{s}", d) for k in range(1, 6) for s, d in (("p", 0.0), ("n", 0.24))]}
     plan = partstart.Plan(netlist_part(), FLATTEN, texts, PARTS, GUESS_BELOW_VCC, PROBES_B,
-                          deck_head, "az_sweep start: operating point with self-heating off")
+                          deck_head, "az_sweep start: operating point with self-heating off", nodeset)
     return partstart.solve_start(run, header, netlist, env, plan)
 
 
@@ -229,7 +230,7 @@ def short_impedance(run, hdr, net, env):
     return float(got["rd"]), float(got["rc"])
 
 
-VECS = "cka_p cka_n qde_p qde_n xhe.ld_p xhe.ld_n se_p se_n cme mon0 ck312 vin"
+VECS = "cka_p cka_n qde_p qde_n xhe.ld_p xhe.ld_n se_p se_n cme mon0 ckl vin"
 
 
 def analyse(run, ev):
@@ -247,13 +248,13 @@ def analyse(run, ev):
     dec = ((at("qde_p", ts + 90e-12) - at("qde_n", ts + 90e-12)) > 0).astype(int)
     lin = 1e3 * (at("xhe.ld_p", ts) - at("xhe.ld_n", ts))
     sei = 1e3 * (at("se_p", ts) - at("se_n", ts))
-    vdd = float(np.max(v["ck312"]))
-    c3 = v["ck312"] - vdd / 2
+    vdd = float(np.max(v["ckl"]))
+    c3 = v["ckl"] - vdd / 2
     i3 = np.where((c3[:-1] < 0) & (c3[1:] >= 0))[0]
-    t3 = t[i3]
-    mon = (at("mon0", t3 + 1e-9) > vdd / 2).astype(int)
-    # D_e's decision latest before each ck312 edge
-    dprev = np.array([dec[ts < x][-1] if np.any(ts < x) else -1 for x in t3])
+    t3 = t[i3] - MON_AT            # the ckb edge whose decision each ckl edge's word carries
+    mon = (at("mon0", t[i3] + offset.MON_READ) > vdd / 2).astype(int)
+    # D_e's decision at that edge: the sampling instant nearest to it
+    dprev = np.array([dec[np.argmin(np.abs(ts - x))] if len(ts) else -1 for x in t3])
     lines, cal, ramps, agree = [], {}, {}, []
     for (t0, t1, c_, code, a, b, tag) in ev:
         s = (ts > t0) & (ts < t1)

@@ -8,11 +8,11 @@ Run by signoff as a command bench (`signoff sim signoff/crestrx.toml offset --sa
 is one mismatch sample at one corner and temperature. One ngspice deck around $SIGNOFF_HEADER (the
 kit's models with their mismatch sections, .temp, vdd and vcc, the sample's seed) and
 $SIGNOFF_NETLIST (the leaf cells), with the lane's own levels (spice/slicers.sp, which includes
-spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX = 2 ps, KLU) in
+spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX = 4 ps, KLU) in
 which codes, cal and the summer input are changed by `alter` at pauses (`stop when time > t` /
 `resume`), so the sample keeps its mismatch; the searches and the ramps run in the control loop.
-A run that fails at 2 ps or under KLU (a "timestep too small", an operating point) is run again,
-whole, at 1 ps under Sparse (printed; cpu_s counts both).
+A run that fails at 4 ps or under KLU (a "timestep too small", an operating point) is run again,
+whole, at 2 ps under Sparse (printed; cpu_s counts both).
 
 Circuit, wired as in spice/crestrx_lane.sp: dfe_half e (dfe_sum, its two tap_dac, tap_sel, the
 lat_in1 of D_e and E_e, D_e's latch with its trim_dac and L2), slicer_e E_e, the spare S (slicer_s,
@@ -160,11 +160,14 @@ if os.environ.get("CRESTRX_OFFSET_PAIRS"):    # while designing only ("t1:t2,...
 MON_SEARCH = bool(os.environ.get("CRESTRX_OFFSET_MON_SEARCH"))   # the search on mon's samples
 #                        (one word of ckl a trial): a design option for a longer recorded run
 G_NOM = 0.42           # the summer's gain (tt), only to centre its output and size the ramp step
-# the transient's largest step and solver: 2 ps and KLU, 17.5 CPU s a simulated ns at slow
-# against 41 at 1 ps under Sparse (a 3 ns cost run, 2026-12-20); a run that fails so is run again,
-# whole, at TMAX_RETRY under Sparse. The two variables are for design runs only.
-TMAX = float(os.environ.get("CRESTRX_OFFSET_TMAX", "2e-12"))
-TMAX_RETRY = 1e-12
+# the transient's largest step and solver: 4 ps and KLU. At 2 ps (17.5 CPU s a simulated ns at
+# slow against 41 at 1 ps under Sparse, a 3 ns cost run; 1 ps gave the same figures) the monitors'
+# capture made a run 1.4 times as long; at 4 ps two tt 0 C samples (2026-12-20) found the same
+# codes and decisions as at 2 ps, their residuals within 0.37 mV (half a ramp step), in 0.70 to
+# 0.72 of the CPU time (docs/notes/offset-bench-cost.md). A run that fails so is run again, whole,
+# at TMAX_RETRY under Sparse. The two variables are for design runs only.
+TMAX = float(os.environ.get("CRESTRX_OFFSET_TMAX", "4e-12"))
+TMAX_RETRY = 2e-12
 KLU = not os.environ.get("CRESTRX_OFFSET_SPARSE")    # `.option klu` in the run (not in the start)
 T_CK = 200e-12         # the 5 GHz period; the source's rising zero crossings at T_R0 + k T_CK
 T_R0 = 50e-12
@@ -179,18 +182,21 @@ CAL_SETTLE = CAL_LATE + 1.0e-9   # from the clock's start and cal high to trial 
 #                        start's code 0: at 0.9 ns after the start a decision was still wrong, slow)
 T_CKL = 3.2e-9         # ckl's period (312.5 MHz, one word of d): one mon sample a word
 # mon's clocks (cells/mon.sch), timed as benches/blocks/mon_tb.sp times them in the lane: mon_tb's
-# t = 0 is a rising edge of ckb, and the word that starts at ckl's rising edge 930 + 3200k ps
-# carries the decision held from ckb's rising edge at -800 + 3200k ps (its latch A closes at
-# -700, c2's flip-flop takes it at -630, c4's at -380, ck125's shift flip-flop on its falling edge
-# at 220, ckl's output flip-flop at 930). Here ck is clk_buf's ckb (as in the lane) and the other
-# four are the bench's sources with mon_tb's delays after MON_REF, the ckb rising edge 800 ps after
-# the decision instant that a word is to carry.
+# t = 0 is a rising edge of ckb, and the word that starts at ckl's rising edge 1430 + 3200k ps
+# carries the decision held from ckb's rising edge at 0 + 3200k ps (its latch A closes at 100,
+# c2's flip-flop takes it at 170, c4's at 420, ck125's shift flip-flop on its falling edge at
+# 1020, ckl's output flip-flop at 1430). Here ck is clk_buf's ckb (as in the lane) and the other
+# four are the bench's sources with mon_tb's delays after MON_REF, the ckb rising edge at the
+# decision instant that a word is to carry.
 D_BUF = 10e-12         # the 5 GHz source's rising crossing to clk_buf's outputs' (the decision
 #                        instant; at slow 11 ps: DREAD below); only to place mon's sources, the
 #                        capture itself is checked in the wave (mon_timing)
+MON_CKL = 1430e-12     # ckl's rising edge at mon's pin after mon_tb's t = 0 (its source's 50 %
+#                        crossing 20 ps into a 40 ps edge; the word it loads carries the decision
+#                        at t = 0)
 MON_CLOCKS = (         # (name, mon_tb's PULSE delay after its t = 0, period): mon_tb's sources
     ("c2", 150e-12, 400e-12), ("c4", 400e-12, 800e-12),
-    ("ck125", 600e-12, 800e-12), ("ckl", 910e-12, 3200e-12))
+    ("ck125", 600e-12, 800e-12), ("ckl", MON_CKL - 20e-12, 3200e-12))
 MON_READ = 0.5e-9      # mon read this long after ckl's source edge: ckl to mon 229 ps slow
 #                        (cells/mon.sch, mon_tb)
 MON_LATE = 0.4e-9      # a mon read at least this long after ckl's edge at mon's pin (checked in
@@ -230,9 +236,9 @@ TRD0 = T_R0 + DREAD + T_CK * (int((T_EN + CAL_SETTLE - T_R0 - DREAD) / T_CK - 1e
 # the read whose decision a word of mon carries (one each T_CKL): the confirming period's middle
 # read; with MON_SEARCH only the phase matters (the trials follow mon's words)
 T_CAP = TRD0 + ((0 if MON_SEARCH else SAR_BITS * TRIAL_N) + CONF_CAP) * T_CK
-MON_REF = T_CAP - DREAD + D_BUF + 800e-12    # mon_tb's t = 0: a rising edge of ckb
-MON_LAT = MON_REF + 930e-12 - T_CAP   # from the read of the decision a word carries to ckl's
-#                        rising edge at its source (1.64 ns)
+MON_REF = T_CAP - DREAD + D_BUF    # mon_tb's t = 0: a rising edge of ckb
+MON_LAT = MON_REF + MON_CKL - T_CAP   # from the read of the decision a word carries to ckl's
+#                        rising edge at its source
 MON_COLS = ["dckb", "dc2", "dc4", "ck125", "ckl"]    # mon's clocks at its pins, in the wave
 MON_WAVE = " ".join(f"v({c})" for c in MON_COLS)
 # from the confirming period's last read to mon's read (after cal falls), SETTLE_OP at least

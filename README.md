@@ -37,9 +37,9 @@ What this tree holds:
   distortion, bathtub, the CTLE code and clock phase it picks, the pipeline that trains the
   logic on it ([docs/model.md](docs/model.md)); its bench runs in CI at every corner.
 
-Not done: the tap-1 loop misses its 80 ps at slow; the monitors' bit moves with the corner, and
-a capture on demux8's stream edges that fixes it cost the slow lane bits
-([docs/notes/mon-capture-corner.md](docs/notes/mon-capture-corner.md)); the lane bench runs one
+Not done: the tap-1 loop misses its 80 ps at slow; at slow the deserialiser's 1.25 GHz CMOS
+clock has slow edges and does not reach vdd, and no margin against its shift registers' race-
+through is measured ([docs/notes/mon-ckl-load.md](docs/notes/mon-ckl-load.md)); the lane bench runs one
 rotation step of the spare, into D_e and back (the steps into D_o, E_e and E_o and the spare's own
 auto-zero are not in it: [docs/notes/rotation-hand-over.md](docs/notes/rotation-hand-over.md));
 the summer's own offset escapes the auto-zero and no row covers it; the layout, the flow, the
@@ -52,7 +52,7 @@ low-power lane, the circuit faults and the datasheet are not built. `signoff/pen
                                     ├─ dfe_sum o ── (mirror, on the other clock edge)          │
                                     └─ spare S: lat_in (summer e or o, or cm) ─ latch ─ L2     │
    ck 5 GHz ─ clk_buf ─ samplers, L2s, cml_div2 ÷2 ÷2      1:4 CML per half → 8 × 1.25 Gb/s ◄─┘
-   iref ─ bias ─ every tail current, vtt               cml2cmos ×9 → deser4 ×8 → d[31:0], ck312
+   iref ─ bias ─ every tail current, vtt               cml2cmos ×10 → deser4 ×8 → d[31:0], ck312
 ```
 Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md).
 

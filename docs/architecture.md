@@ -12,7 +12,7 @@ rxp/rxn ─ rx_pad ×2 ─ rx_term ─ ctle ─┬─ dfe_sum e ─ lat_in D_e �
                                       └─ spare S: lat_in S (summer e or o, or cm) ─ latch S (edge select) ─ L2 S
 ck_p/ck_n 5 GHz ─ clk_buf ─ cka (samplers), ckb (L2s, divider) ─ cml_div2 5→2.5 ─ cml_div2 2.5→1.25
 data_sel e/o ─ cml_demux12 (2.5 GHz, I for e, Q for o) ─ cml_demux12 ×4 (1.25 GHz) ─ 8 × 1.25 Gb/s
-  ─ cml2cmos ×8 (cml2cmos_l for the 1.25 GHz clock) ─ deser4 ×8 with one wordclk ─ d[31:0], ck312
+  ─ cml2cmos ×8 (a cml2cmos_l for the 1.25 GHz clock, and a second for the monitors') ─ deser4 ×8 with one wordclk ─ d[31:0], ck312
 iref ─ bias ─ one 100 uA current into every ib / iref_in pin; vtt for the termination
 ```
 
@@ -61,9 +61,11 @@ complement (bit 5 the sign).
   last level on it); each deser4 samples on the falling edge of its CMOS clock, half a 1.25 GHz
   period later. The clock reaches the CMOS side through cml2cmos_l (ck1g25 is at CML-L), the
   streams through cml2cmos, so their delays track (159 to 282 ps over the corners).
-- wordclk counts on the rising edge of the CMOS clock; its ckl (312.5 MHz) rises about 300 ps
-  after that edge, between two shift-register updates, and loads every deser4's output register;
-  ck312 rises in the middle of the 3.2 ns during which d[31:0] is stable.
+- wordclk counts on the falling edge of the CMOS clock, the shift registers' edge; its ckl
+  (312.5 MHz) rises 395 / 548 / 299 ps after that edge (tt / slow / fast, deserlean_tb; a
+  delay pair and a chain), between two shift-register updates, and loads every deser4's and every monitor's output
+  register; ck312 rises in the middle of the 3.2 ns during which d[31:0] is stable
+  (docs/notes/wordclk-ckl-shift-race.md).
 
 ## Ports (subcircuit port order = pin order in the schematic)
 | block | ports | notes |
@@ -138,6 +140,7 @@ divider's start-up state moves the word boundary only (a lag), never the order.
 - The model (model/, numpy and scipy): docs/model.md. Its block benches (model/blocks.py) run
   on this tree's cells; its bench (`model`) and the lane bench, which runs the same pipeline
   first and then the lane on its codes, are in CI's signoff run (signoff/crestrx.toml).
-- mon x5 and cm_replica x2 are in the lane on transistors. In the lane run at tt the data
-  monitors carried bit 24 (even) and, less certainly, bit 31 (odd) of the word of d one word
-  later; the logic and the model still assume bits 0 and 1 (signoff/pending: mon).
+- mon x5 and cm_replica x2 are in the lane on transistors. Each monitor takes its position's
+  decision on the edges on which demux8 takes the bit of one stream, so an even monitor carries
+  bit 30 and an odd one bit 31 of the same word of d at every corner (MON_BIT_E, MON_BIT_O,
+  MON_LAG = 0 in the logic and the model; docs/calibration.md, The monitors).

@@ -66,30 +66,39 @@ at the codes of its four pairs, read at the end of the settles; ten samples at 0
 table below).
 
 ## The monitors (cells/mon.sch, five in the lane)
-mon: the CML-to-CMOS stage of cml2cmos, device for device (its delay 116 / 158 / 210 ps fast / tt
-/ slow in mon_tb), then a static master-slave flip-flop of transmission gates and inverters on the
-rising edge of ck312, so mon changes just after that edge (clock to mon 180 / 246 / 350 ps fast /
-tt / slow) and holds for the word. It has a DC
-operating point (no dynamic node). Block bench benches/blocks/mon_tb.sp (input a CML-H source
-behind 250 ohm, ck312 through a kit inverter, a kit inverter input as the logic's load): 0 capture
-errors at tt, slow and fast; supply 244 uA vcc + 138 uA vdd (0.78 mW) tt, 0.57 mW slow, 1.05 mW
-fast. Load on the latch output: two follower bases and 5 fF of wire a side; on mon: one standard
-cell input and 20 fF of wire.
+mon brings one position's decision of one fixed bit of d to the logic, as 1.2 V CMOS that changes
+with d. It takes the decision on the clock edges on which demux8 takes the bit of one stream: a
+CML latch on the L2's phase of ckb, a CML flip-flop on demux8's first-divider phase (I for an
+even position, Q for an odd one, through a cml_cbuf in demux8), a CML flip-flop on ck1g25
+(through a cml_cbuf), cml2cmos's CML-to-CMOS stage, then deser4's shift flip-flop (falling edge of
+ck125) and output flip-flop (rising edge of ckl, the edge that loads d). An even monitor follows
+stream s6's path and an odd one s7's: mon carries bit 30 (D_e, E_e, and S at spare_pos 0) or 31
+(D_o, E_o) of the same word of d (MON_BIT_E = 30, MON_BIT_O = 31, MON_LAG = 0 in the logic and the
+model), whatever state the dividers start in. The error monitors (mon2, mon3) carry sign(v − dlev)
+of those bits. While a position is shorted its decision is the auto-zero sign, steady or toggling
+at the flip; mon gives the decision of one ckb edge a word, about 1.5 ns before the ckl edge that
+loads it. History and the versions tried: docs/notes/mon-capture-corner.md, mon-ckl-load.md,
+wordclk-ckl-shift-race.md.
 
-Bit index and latency (the contract's MON_BIT_E = 0, MON_BIT_O = 1, MON_LAG):
-- While a position is shorted its decision is the auto-zero sign, steady or toggling at the flip,
-  and mon brings it at the first ck312 edge at least the CML-to-CMOS delay (at most 0.21 ns slow)
-  after it. For the auto-zero, which is what mon is built for here, the bit index does not matter.
-- A data-mode decision (5 Gb/s) is faster than the CML-to-CMOS stage (1.25 Gb/s): mon does NOT
-  give the decision of one fixed bit of d[31:0] in data mode, so MON_BIT_E/MON_BIT_O are not met
-  for the error slicers' signs (SS-LMS). That needs a CML sampling stage ahead of the CML-to-CMOS
-  (a cml_demux12 path like demux8's s0/s1 for D and E positions): not built.
-- MON_LAG was not measured on transistors: that takes a lane run (about 30 minutes of transient).
-  Estimate from the block delays: bit 0 of a word reaches the logic's ck312 edge on d[31:0] about
-  two words (6 ns: demux, deserialiser, output register) after its decision; mon samples the same
-  decision at the next ck312 edge and the logic reads it one edge later: mon runs ahead of d by
-  about one ck312 cycle, MON_LAG = 1 (not measured). In cal the decision is steady, so an error of
-  a cycle only lengthens the search's blanking (the logic takes MON_LAG as a parameter).
+Figures (schematic, 2026-12-20):
+- benches/blocks/mon_tb.sp (the cell on PULSE clocks placed as in the lane at tt, ckl 400 ps
+  after ck125's fall; a kit inverter as its load; `tools/rundeck.sh $PWD/benches/blocks/mon_tb.sp
+  C`): 0 capture errors in 8 words at tt, slow and fast (each word's bit opposite to its 15
+  neighbours); CML-to-CMOS 166 / 220 / 123 ps, ckl to mon 163 / 274 / 121 ps (tt / slow / fast);
+  latch data-pair Vce at least 0.38 / 0.28 / 0.42 V (under 0.4 V at slow, as cml_demux12's);
+  2.87 / 2.50 / 3.34 mW a monitor.
+- benches/blocks/mon_chain.sp (clk_buf, demux8 with its three cml_cbuf, the converters, wordclk,
+  the eight deser4 and the five monitors, PRBS7, 32 ns from zero): every monitor equal to bit 30
+  / 31 of the same word of d in every word read (7 / 7 / 8 words at tt / slow / fast), and 0
+  errors in 224 / 224 / 256 bits of d; deser4's and the monitors' output registers have at least
+  226 ps of setup and 259 ps of hold (docs/notes/wordclk-ckl-shift-race.md).
+- The lane bench (412 bits, the rotation step included; `signoff sim signoff/crestrx.toml lane
+  --corner C`, 2026-12-20, on this design before its commit; CI's figures are in the README): at
+  tt, slow and fast mon0 and mon4 carry bit 30 and mon1 bit 31 of the same word of d, 0 of 15 and
+  0 of 10 bits disagreeing (the next best place 5 of 10 and 3 of 10), mon0 left out while D_e is
+  shorted; 0 errors in 320 bits at each corner; 13.31 / 11.74 / 15.23 pJ/bit (11.63 / 10.24 /
+  13.36 with the first monitors: five monitors, three cml_cbuf and the second cml2cmos_l cost
+  about 1.7 pJ/bit at tt).
 
 ## The offset bench (benches/offset/offset.py, rows offset_trimmed, offset_trimmed_slow, offset_untrimmed, offset_fixed_cm)
 The bench is clocked: the 5 GHz clock runs through clk_buf during the auto-zero and during the
@@ -100,17 +109,22 @@ the locked rows ask). Circuit: half e of the lane's slicer section as spice/cres
 it (dfe_half e: summer, both tap_dac, tap_sel, the lat_in1 of D_e and E_e, D_e's latch with its
 trim_dac and L2; slicer_e E_e; the spare S with its two-input lat_in on summer e; cm_replica e on
 the cm pins); clk_buf from a 5 GHz clock of 500 mVppd at its pins (50 ohm a side, 40 ps edges,
-AC-coupled); mon on each simulated position (mon0, mon2, mon4), each into a kit inverter, ck312 a
-312.5 MHz CMOS clock through two kit inverters; D_e's output loaded by half o's tap_sel and mon0
-as in the lane. D_o and E_o (half o) are not simulated. Method, in full in the bench's docstring:
+AC-coupled); mon on each simulated position (mon0, mon2, mon4), wired as the lane's even
+monitors (latch A on clk_buf's ckb; c2 and c4 CML-L pulses at cml_cbuf's level behind 100 ohm;
+ck125 and ckl CMOS pulses behind 100 ohm into a kit inverter each, placed after the bench's 5 GHz
+source as benches/blocks/mon_tb.sp places them), each mon into a kit inverter; D_e's output
+loaded by half o's tap_sel and mon0 as in the lane. D_o and E_o (half o) are not simulated. Method, in full in the bench's docstring:
 - Start: the circuit solved in partitions with the HBTs' self-heating off (benches/offset/partstart.py,
   docs/notes/offset-bench-operating-point.md), held by `.ic` while the run, on the kit's real
   models, solves its own operating point; every figure comes from that run. Its largest step is
-  2 ps under KLU; a run that fails so is run again whole at 1 ps under Sparse (the same sample at
-  1 ps gave the same codes, decisions and figures within 0.004 mV).
+  4 ps under KLU; a run that fails so is run again whole at 2 ps under Sparse (before the
+  monitors' capture the same sample at 1 ps and at 2 ps gave the same codes, decisions and figures
+  within 0.004 mV; at 4 ps against 2 ps two tt samples kept their codes and decisions and moved by
+  at most 0.37 mV, half a ramp step: docs/notes/offset-bench-cost.md).
 - Pair 0/0, cal high (each position shorted at the replica cm): a 6-bit successive approximation
   on the latches' decisions, read in the control loop and checked against the waveform, 0.8 ns a
-  trial; then one confirming period at the code found, timed so that mon's ck312 edge captures it:
+  trial; then one confirming period at the code found, timed so that a word of mon carries its
+  middle decision (checked in the waveform, edge by edge back from mon's read):
   `mon_disagree` counts the positions whose decisions were steady there and whose mon read
   otherwise. The logic's own search (rtl/crestrx_search.sv: 2 mon samples a word, 8 words a step,
   one LSB a step) is far too long to simulate; both stop at the same flip where the decision is
@@ -208,12 +222,11 @@ half e's and half o's lat_in1 (in dfe_half); the spare's lat_in takes summer e's
 whichever summer it listens to: both replicas carry the same codes, so their outputs differ by the
 mismatch only (2 to 4 mV above), which moves a slicer's offset by much less than that (the offset
 bench's fixed-cm figures). xmon0..xmon4 (mon) read the first-latch outputs of D_e, D_o, E_e, E_o
-and S; mon0..mon4 follow ck312 in the port list. The lane parses with them (ngspice, every
+and S; mon0..mon4 follow ck312 in the port list; the monitors take ckb, demux8's buffered mci /
+mcq / mck, ck125m (their own cml2cmos_l) and ckl. The lane parses with them (ngspice, every
 subcircuit expanded); no lane transient with cal high has been run.
 
 ## Not done
-- The monitors' bit-accurate sampling for data-mode error signs (above), and MON_LAG measured on
-  transistors (the estimate above is 1).
 - The logic's own search on mon's samples on transistors (too long to simulate: the bench's
   search reads the decisions and checks mon at the code found), and the bench's mon-fed design
   option run on transistors.

@@ -26,14 +26,13 @@ calibrated in the background, checks PRBS7 and PRBS31, and has a register port.
   one) so that each monitor bit sits beside the word of `d` that carries its bit: bit
   `MON_BIT_E` for the even positions, bit `MON_BIT_O` for the odd ones (parameters of
   crestrx_ctrl and crestrx_sslms, which pairs each error sign with that bit and the two before
-  it; the model's `mon_bit_e`, `mon_bit_o`, defaults 0, 1 and lag 2; rtl/bench/sim.py builds the
-  logic with the parameter set's values). tests/test_logic.py trains on plants whose monitors
-  carry bits 30 / 31 at lag 0 and 6 / 17 at lag −1, the logic built with the same places; built
-  with bits 0 / 1 at lag 2 instead, the same trainings end with tap codes 21 and 23 LSB off
-  (tried once, 2026-12-20). The transistor lane's monitors carry bit 24 (D_e and the spare) of
-  the word that comes out one word later at tt, bit 26 three words earlier at slow and bit 30
-  one word later at fast (lane bench, 2026-12-20): no one place serves every corner yet, so the
-  logic's places are not the lane's (signoff/pending: mon).
+  it; the model's `mon_bit_e`, `mon_bit_o`, defaults 30, 31 and lag 0, the lane's, and the
+  logic's defaults too; rtl/bench/sim.py builds the logic with the parameter set's values).
+  tests/test_logic.py trains on plants whose monitors carry bits 30 / 31 at lag 0 and 6 / 17 at
+  lag −1, the logic built with the same places; built with bits 0 / 1 at lag 2 instead, the same
+  trainings end with tap codes 21 and 23 LSB off (tried once, 2026-12-20). The transistor lane's
+  monitors carry bit 30 (D_e and the spare) and 31 (D_o) of the same word at tt, slow and fast
+  (docs/calibration.md, The monitors).
 - `rst_n` is asynchronous. Two flip-flops on clk312 synchronise its release, and every
   flip-flop of the logic is cleared by the synchronised reset: no output is x or z after reset
   (the reset test below), and there are no initial blocks.

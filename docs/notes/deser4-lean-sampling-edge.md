@@ -17,3 +17,5 @@ deser4_shift_clock_after_ckl_ps).
 
 If the converters' data and clock delays change so that the streams change near the falling edge of ck,
 swap the roles: drop deser4's ckn inverter (shift on ck rising) and clock wordclk from an inverted ck.
+
+Later (2026-12-20): the half period was spent in wordclk's own delay and ckl rose 39 ps before the next shift update at slow; wordclk now counts on the falling edge of ck with a delay pair before its chain (docs/notes/wordclk-ckl-shift-race.md).

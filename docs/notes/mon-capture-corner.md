@@ -15,13 +15,36 @@ cml2cmos_l and wordclk to ck312, which moves by several 100 ps over the corners;
 cannot follow 5 Gb/s, so it mostly delivered whichever long run of equal decisions was there.
 Nothing tied the capture edge to a phase of the 5 GHz clock.
 
-## A fix tried, not in this tree (it fails the slow lane)
+## The fix (in this tree)
 
-This tree keeps the first monitors (a CMOS flip-flop on ck312): signoff/pending: mon. The design
-below was built in a work tree on top of commit b3f28cc (schematic, 2026-12-20); its change to
-cells/, spice/, benches/ and signoff/ is recorded in docs/notes/mon-capture-corner.patch (a
-`git diff` of that work tree, which applies to commit b3f28cc). What "this tree" names in the
-rest of this section is that work tree.
+mon (cells/mon.sch) takes the position's decision on the clock edges on which the demultiplexer
+takes the bit of one stream:
+- a CML latch on the L2's phase of ckb (it holds the decision for a 200 ps period, as the L2 does),
+- a CML flip-flop on the rising edge of demux8's first-divider phase, I for an even position and
+  Q for an odd one (demux8's first level, branch a),
+- a CML flip-flop on the rising edge of ck1g25 (the second level, branch a),
+- cml2cmos's CML-to-CMOS stage, deser4's first shift flip-flop (falling edge of ck125) and
+  deser4's output flip-flop (rising edge of ckl), on ck125 and ckl directly as deser4 is.
+An even monitor's path is stream s6's and an odd one's s7's, loaded on the ckl edge that loads d:
+bit 30 (even) / 31 (odd) of the same word of d (lag 0), whatever state the dividers start in.
+The five latches are cml_demux12's latch (0.15 mA tails). mon4 (the spare) is clocked as an even
+position (S at spare_pos 0, on summer e); mon2 and mon3 (E_e, E_o) take the same capture, so they
+carry sign(v - dlev) of bit 30 / 31. demux8 drives the monitors' clocks through three cml_cbuf
+(ports mci, mcq, mck): hung on demux8's I and Q directly (a first version), the six more HBT bases
+and the wire stopped demux8's first divider at slow.
+
+Two more changes were needed before every corner carried d and the monitors right
+(docs/notes/mon-ckl-load.md, docs/notes/wordclk-ckl-shift-race.md): wordclk counts on ck's falling
+edge with a delay pair before its chain, so deser4's and the monitors' output registers load
+between two shift updates (at slow they had loaded just as the shift register moved); and the
+monitors take ck125 and ckl directly (through two local inverters each, a version tried, the
+shift flip-flop sampled cmo some 200 ps late at slow).
+
+## The first version of the capture, as recorded (it failed the slow lane)
+
+The rest of this section records the first version of the capture (a work tree on top of commit
+b3f28cc, schematic, 2026-12-20: the first wordclk, on ck's rising edge, and in its last step the
+monitors' clocks through two local inverters). What "this tree" names below is that work tree.
 
 mon (cells/mon.sch) takes the position's decision on the clock edges on which the demultiplexer
 takes the bit of one stream:

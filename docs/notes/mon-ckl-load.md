@@ -20,7 +20,7 @@ stronger ckl driver makes it no better. benches/blocks/mon_chain.sp at slow (clk
 the five monitors, the same monitors) lost bits in d too: 23 of 256, by word 12, 0, 0, 0, 1, 2, 4, 4 (the first word read
 9.2 ns after its start from zero); 0 of 192 at tt and fast.
 
-A fix tried (not in this tree; docs/notes/mon-capture-corner.patch): each monitor takes ck125 and ckl through two local inverters, the first at the
+A fix tried (not kept; it was recorded as a patch, since removed: the capture is now in the tree): each monitor takes ck125 and ckl through two local inverters, the first at the
 kit's minimum (N 0.15 / P 0.3 um), so each carries 0.45 um of gate a monitor (2.25 um for five).
 mon_tb: 0 capture errors at tt, slow and fast, ckl to mon 284 / 407 / 207 ps. But mon_chain at
 slow on it: d clean after its first word, the monitors wrong in 5 of 8 words (even) and 2 of 8
@@ -31,7 +31,7 @@ runs were stopped before they ended. Open: see docs/notes/mon-capture-corner.md.
 
 ## The races measured on mon_chain at slow, and four changes tried (none makes d and the monitors right)
 
-Runs: 2026-12-20, schematic, work tree on top of commit 002e32f with docs/notes/mon-capture-corner.patch
+Runs: 2026-12-20, schematic, work tree on top of commit 002e32f with the recorded capture
 applied (commit a0b7fbb on this branch, cells/mon.sch with two local inverters on ck125 and on ckl);
 `tools/rundeck.sh $PWD/build/runs/decks/VARIANT.sp slow $PWD/build/runs/VARIANT-slow`, where each
 VARIANT.sp is benches/blocks/mon_chain.sp with a `write` of ckl, ck125, deser4 6 / 7's cklb, s0, s3 and
@@ -80,3 +80,29 @@ monitors' cmo hold and deser4's and the monitors' output registers against the n
 margins at tt and fast. Not run here: that change, tt and fast on v0, v2, v3, the lane bench, mon_tb,
 the offset bench, CI. v4 (case 1 with its races saved) and v5 (v1 with v2) were started and stopped
 before they ended: no figures.
+
+## The fix: the monitors on their own 1.25 GHz converter, wordclk counting on the shift edge
+
+Runs: 2026-12-20, schematic, this tree's cells; `tools/rundeck.sh DECK slow RUNDIR` on
+benches/blocks/mon_chain.sp with a `write` of d, the streams and deser4's and the monitors' clock
+and register nodes added (variants generated in build/runs/decks, not committed).
+- With wordclk counting on ck's falling edge (docs/notes/wordclk-ckl-shift-race.md) and the
+  monitors on ck125 and ckl directly (one local inverter each, as in v3), the output registers
+  kept their margins at slow (setup at least 167 ps, hold at least 140 ps over the eight deser4;
+  the monitors' 406 and 296 ps) and every monitor equalled bit 30 / 31 of d, but d lost 40 of 256
+  bits (35 with a longer delay pair in wordclk): in q0, q1 and q2 of deser4 0 to 6 (bits 0 to 23
+  of d), not in q3 (the first shift stage: the streams' setup and hold at it at least 517 and 251
+  ps). The shift register's later stages moved two places in one clock now and then.
+- Cause: ck125 at slow. cml2cmos_l's output inverter (P 4 / N 2 um) drives the eight deser4,
+  wordclk and, here, the five monitors' local inverters and transmission gates (about 3.5 um of
+  gate a monitor): ck125's 20-80 % edges were 160 to 190 ps and it reached only 0.90 V of 1.14 V,
+  so in deser4's transmission-gate flip-flops (ck and the local ckn) master and slave were both
+  partly on around the edge and a bit raced through.
+- Fix (spice/crestrx_lane.sp, mon_chain.sp): the monitors' 1.25 GHz clock (their ck125 pin) from a
+  second cml2cmos_l on c125, ck125m. mon_chain at slow: 0 errors in 224 bits of d, every monitor
+  equal to bit 30 / 31 of the same word in 7 of 7 words; ck125's edges 159 to 180 ps and it reaches
+  0.94 V. tt and fast: 0 errors in 224 / 256 bits of d, every monitor equal to bit 30 / 31 of the
+  same word in 7 of 7 / 8 of 8 words.
+- Still weak (signoff/pending: ck125_edges): at slow deser4's ck125 keeps edges of about 160 to 180
+  ps and does not reach vdd; no margin against that race-through is measured. cml2cmos_l's output
+  stage, sized as cml2cmos's for one flip-flop input, drives the whole deserialiser.

@@ -26,3 +26,15 @@ walk, one ramp for all positions at once, no second search at the second tap pai
 sign-sign step from the first pair's codes), and a 2 ps largest step under KLU (17.5 CPU s a
 simulated ns at slow, against 41 at 1 ps under Sparse; the same sample at 1 ps gave the same
 figures). A run costs 363 to 440 CPU s.
+
+**Later (2026-12-20): the monitors' capture.** With mon's stream-edge capture on each simulated
+position (five CML latches and two CMOS flip-flops a monitor, with their clocks), a run at 2 ps
+took 754 and 933 CPU s at tt 0 C (samples 1 and 2, under a load of about 10), and the two slow
+100 C runs did not end within the bench's 25-minute time-out. At 4 ps the same tt samples took
+546 and 652 CPU s and found the same codes, search and sign-sign decisions at every position;
+their figures moved by at most 0.37 mV (sample 2: residual 1.87 against 2.12 mV, E_e's and S's
+thresholds by about half a ramp step, 0.7 mV); sample 1's by at most 0.06 mV. Slow 100 C at 4 ps:
+739 and 855 CPU s, 18 and 20 minutes of wall time under that load (`signoff sim
+signoff/crestrx.toml offset --corner C --samples 2 -j 2`, CRESTRX_OFFSET_TMAX=4e-12 against the
+default of then, 2 ps). The bench's largest step is now 4 ps (its retry 2 ps under Sparse) and its
+time-out 45 minutes. Not compared at slow: 2 ps did not end there.
