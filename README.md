@@ -58,10 +58,10 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Every figure below is from the clean-clone CI rehearsal of commit 50eb828 (`.ci/run` on a fresh
-clone with ../shared beside it, an empty HOME, 8 cores, 2026-12-20 11:17 to 12:25 UTC), on the
+Every figure below is from the clean-clone CI rehearsal of commit 823df1a (`.ci/run` on a fresh
+clone with ../shared beside it, an empty HOME, 8 cores, 2026-12-20 16:35 to 17:58 UTC), on the
 schematic netlists: no block is drawn, so nothing here is from an extracted layout. The commits
-after 50eb828 change documents and comments only. The lane run is one ngspice transient of the
+after 823df1a change documents and comments only. The lane run is one ngspice transient of the
 whole receiver (transmitter, channel, pads, every block of the data path and the CMOS
 deserialiser as transistors), 412 bits of PRBS7, of which the first three 32-bit words are
 start-up, on the codes that the logic found on the model of the same corner in the same bench
@@ -69,7 +69,7 @@ start-up, on the codes that the logic found on the model of the same corner in t
 SS-LMS in the RTL), with one step of the spare's rotation in it: spare_pos = 1 (S takes D_e's
 place) at 9.6 ns, cal0 high (data_sel and tap_sel hand D_e's place to S, then D_e is shorted at
 summer e's replica common mode) from 12.8 to 25.6 ns, spare_pos back to 0 at 28.8 ns, every
-edge inside the compared bits' window (about 6.7 to 35.4 ns), time-compressed against the
+edge inside the compared bits' window (about 5.9 to 37.8 ns), time-compressed against the
 logic's own schedule. The transmitter is 800 mVppd behind 50 ohm a side, AC-coupled into the
 channel by 100 nF a side; the 5 GHz clock is 500 mVppd behind 50 ohm a side into clk_buf;
 transmitter and clock edges 30 ps, 0-100 %. The clock delay in the codes row is counted from the
@@ -80,17 +80,17 @@ the bit counts are given.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
-| PRBS7 bit errors through the channel, the rotation step included (`prbs`, `prbs_tt`) | 0 | 0 in 288 / 288 / 320 bits | tt / slow / fast | schematic, lane bench |
-| bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 288 / 288 / 320 | tt / slow / fast | as above |
-| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 111.4 mVppd, 0.966 UI / 105.3, 0.979 / 108.8, 0.953 | tt / slow / fast | as above |
-| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 2.4 / 3.7 / 3.6 % (model 114.0 / 109.3 / 112.7 mVppd) | tt / slow / fast | model and schematic, lane bench |
-| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 11.63 pJ/bit (stretch 10: missed); 10.24 slow, 13.36 fast | tt | schematic, lane bench |
-| codes the logic trained on the model (lane bench) | | CTLE 14, taps 7 / −2, dlev 14, trims −1 (D_e) and 0, clock delay 70.9 ps / CTLE 15, taps 10 / −3, dlev 13, trims 0, 73.3 ps / CTLE 15, taps 7 / −3, dlev 15, trims −1 (D_e, S) and 0, 63.8 ps | tt / slow / fast | model |
-| reset to trained on the model (`training_time`) | ≤ 100 us | 6.54 / 11.51 / 6.59 us | tt / slow / fast | logic on the model, model bench |
-| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.675 / 0.69 / 0.645 UI | tt / slow / fast | model |
-| monitors against d (not a row) | | mon0 and mon4 carry bit 24 of d one word ahead of it at tt (0 of 11 disagree), bit 26 three words behind at slow, bit 30 one word ahead at fast: the bit moves with the corner (signoff/pending: mon); while D_e was shorted, mon0 read 1 0 0 1 1 / 0 0 0 0 0 / 1 1 1 1 (the lane simulates no mismatch: its decisions are inside the latch's memory band) | tt / slow / fast | schematic, lane bench |
-| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.00 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 24.7 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.65 mV | tt | schematic with mismatch, offset bench |
-| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 3.43 mV worst (10 samples; before trim up to 25.6 mV) | slow | as above |
+| PRBS7 bit errors through the channel, the rotation step included (`prbs`, `prbs_tt`) | 0 | 0 in 320 / 320 / 320 bits | tt / slow / fast | schematic, lane bench |
+| bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 320 / 320 / 320 | tt / slow / fast | as above |
+| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 111.5 mVppd, 0.965 UI / 104.0, 0.978 / 113.3, 0.951 | tt / slow / fast | as above |
+| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 2.3 / 5.1 / 3.7 % (model 114.0 / 109.2 / 117.4 mVppd) | tt / slow / fast | model and schematic, lane bench |
+| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 13.31 pJ/bit (stretch 10: missed); 11.74 slow, 15.23 fast (the row is at tt) | tt | schematic, lane bench |
+| codes the logic trained on the model (lane bench) | | CTLE 14, taps 7 / −2, dlev 14, trims −1 (D_e) and 0, clock delay 70.9 ps / CTLE 15, taps 10 / −2, dlev 12, trims 0, 73.3 ps / CTLE 15, taps 8 / −1, dlev 15, trims −1 (D_e, D_o, E_e, E_o) and 0 (S), 63.8 ps | tt / slow / fast | model |
+| reset to trained on the model (`training_time`) | ≤ 100 us | 10.64 / 8.04 / 9.04 us | tt / slow / fast | logic on the model, model bench |
+| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.675 / 0.71 / 0.68 UI | tt / slow / fast | model |
+| monitors against d (not a row) | | mon0 and mon4 carry bit 30 and mon1 bit 31 of the same word of d at tt, slow and fast (0 of 15 and 0 of 10 bits disagree; the next best place 5 of 10 and 3 of 10): the logic's and the model's places; while D_e was shorted, mon0 read 0 1 1 0 1 / 0 1 0 0 0 / 0 1 0 0 1 (the lane simulates no mismatch: its decisions are inside the latch's memory band) | tt / slow / fast | schematic, lane bench |
+| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.42 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 25.8 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.38 mV | tt | schematic with mismatch, offset bench |
+| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 4.02 mV worst (10 samples; before trim up to 24.3 mV) | slow | as above |
 | tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 70.5 / **87.0** / 55.7 ps: missed at slow (three attempts recorded) | tt / slow / fast | schematic, dfe_loop |
 | input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow; 11.04 to 12.62) | tt, slow, fast | schematic, block bench |
 | CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench |
@@ -99,8 +99,10 @@ the bit counts are given.
 The offset bench is clocked (docs/calibration.md): the spare S, D_e and E_e of half e are
 auto-zeroed with the 5 GHz clock running, and the residual is each one's clocked decision
 threshold in operation at the code found. The positions of half o are not simulated. Its cal
-steps wait for lat_in1's late short (CAL_LATE, 3 ns). No search ended at a trim rail in these 30
-runs (search_at_rail 0). In the run at commit a0ab753 sample 3's E_e ended at +31 at tt 100 °C
+steps wait for lat_in1's late short (CAL_LATE, 3 ns); its largest time step is 4 ps (at 2 ps,
+with the monitors' capture in it, the slow runs did not end in 25 minutes; at 4 ps two tt samples
+kept their codes and decisions and moved by at most 0.37 mV: docs/notes/offset-bench-cost.md).
+No search ended at a trim rail in these 30 runs (search_at_rail 0). In the run at commit a0ab753 sample 3's E_e ended at +31 at tt 100 °C
 and at slow (36.6 mV of clocked offset, extrapolated); here it trims at −10 (8.1 mV untrimmed).
 A circuit change to the cal path does not move a latch's offset by 28 mV: the sample numbers most
 likely name other chips now (lat_in1's new devices shift the mismatch draws, which follow the
@@ -108,14 +110,14 @@ netlist; not checked), so the trim range's margin is not shown to be larger. mon
 (mon_disagree 0). The summer's own offset (up to 5.5 mV in these runs) escapes the auto-zero at
 lat_in and no row covers it.
 
-**That CI run**: exit 0; `make test` 277 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
-OPEN, spec 17 of 26 items passed (3,861 s), faults PASS (the logic fault caught), lock PASS;
+**That CI run**: exit 0; `make test` 283 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
+OPEN, spec 17 of 26 items passed (4,730 s), faults PASS (the logic fault caught), lock PASS;
 `signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN (tap1_loop missed at slow; not drawn). The
-two configurations ran side by side. Wall time 67.3 minutes on 8 cores, 492 CPU minutes (user
+two configurations ran side by side. Wall time 83.4 minutes on 8 cores, 600 CPU minutes (user
 and system time of the whole run, by the shell's `time`): over the 240 CPU minutes that a 2-core
 machine has in CI's 120 minutes, and over the 30 minutes CI aims at (signoff/pending:
-ci_budget). The offset bench's 30 runs took 306 CPU minutes (487 to 706 CPU s a run, ngspice's
-count); the three lane runs took 47 to 50 minutes each, under a load of 8 to 11.
+ci_budget). The offset bench's 30 runs took 388 CPU minutes (643 to 910 CPU s a run, ngspice's
+count); the three lane runs took 53 to 58 minutes each; the model bench's three ran last.
 
 Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
 (the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).

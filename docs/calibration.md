@@ -184,10 +184,21 @@ other chips (lat_in1's new devices, the cal delay's inverters and capacitors and
 pull-down, shift the mismatch draws, which follow the netlist; not checked), and these figures
 are best read as another 30 chips.
 
+The whole set again in the clean-clone CI rehearsal of commit 823df1a (`.ci/run`, 2026-12-20
+16:35 to 17:58 UTC, schematic), with the monitors' stream-edge capture on each simulated position
+and a largest time step of 4 ps: `residual_mv` 1.54 to 3.42 mV at tt (20 runs) and 1.80 to 4.01 mV
+at slow (10 runs); `untrimmed_mv` (extrapolated) 6.3 to 25.8 mV at tt, 8.2 to 24.3 at slow;
+`fixed_cm_residual_mv` 0.89 to 4.01 mV; `summer_offset_mv` 0.01 to 5.53 mV; `band_mv` 5.05 to
+7.96 mV (1.79 to 4.81 in the run of 50eb828, with the first monitors; 5.05 to 5.26 in the 2 ps
+and 4 ps runs of docs/notes/offset-bench-cost.md, so the time step is not its cause: the new
+monitor's first latch on each first-latch output is the likely one, not isolated); `trim_lsb_mv`
+0.98 to 1.16; `mon_disagree`, `decision_mismatch` and `search_at_rail` 0 in every run;
+`unresolved_decisions` up to 3; 643 to 910 CPU s a run, 388 CPU minutes in all.
+
 What the figures say:
 - With the cal short of lat_in1 and lat_in (docs/notes/calibration-clocked-kick.md) and two
   units a trim code the trimmed residual is 1.5 to 3.2 mV in the runs above, and at most 4.21 mV
-  in the 30 runs of the CI rehearsal. A first version of this bench (its search on mon's
+  in the 30 runs of a CI rehearsal (4.01 mV in that of 823df1a). A first version of this bench (its search on mon's
   samples), on the earlier cells with the hv cal switches, gave 6.03 mV at slow, 100 °C, sample 1
   (a hand run of 2026-12-20 with signoff's header and seed); there the shorted decision
   alternated over about 19 codes (az_sweep, no mismatch).
