@@ -127,7 +127,12 @@ found no operating point in the monitors' start partition (latch A's clock and i
 at t = 0); a .nodeset retry was added and solved that partition alone, not run through a whole
 run; slow 0 C not run; az_sweep still on the first mon.
 
-## What this leaves open (for that design)
+## What this left open (for that design), and where it stands in this tree
+In this tree: the slow corner is mended (wordclk counting on the shift edge, the monitors on
+ck125 and ckl directly and on a cml2cmos_l of their own: docs/notes/wordclk-ckl-shift-race.md,
+mon-ckl-load.md); the offset bench and az_sweep take the new mon, its clocks as the offset bench's
+sources placed as mon_tb places them (az_sweep not run since). Still open: the energy, the
+model's clock bench, and mon4 for an odd spare position (the last three items below).
 - The slow corner: deser4's output register has only 4 to 20 ps of setup at slow against the
   shift that ends just before ckl, and the monitors' load on ckl takes it; the monitors need their
   shift register on ck125's own timing. Candidate (docs/notes/mon-ckl-load.md, not run): the
