@@ -97,7 +97,7 @@ def header(run, corner):
            f".lib {m}/cornerMOShv.lib {mos}", f".lib {m}/cornerRES.lib {res}",
            f".lib {m}/cornerCAP.lib {cap}", f".lib {m}/cornerHBT.lib {hbt}",
            f".lib {m}/cornerDIO.lib {dio}", f".temp {temp}", f".param vdd={vdd}", f".param vcc={vcc}",
-           f".include {pdk}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+           ]
     (run / "header.spice").write_text("\n".join(txt) + "\n")
     return run / "header.spice", vcc
 
@@ -106,6 +106,22 @@ def cells(run):
     inc = [f".include {f}" for f in sorted((ROOT / "build" / "cells").glob("*.spice"))]
     if not inc:
         sys.exit("az_sweep: no netlists in build/cells (make cells)")
+    # the kit's standard cells that the leaf cells and this deck use (cm_replica's gates, mon's
+    # load and its clock drivers) copied beside the leaf cells, as signoff's netlists carry the
+    # kit cells they use: the start's partitions take every instance's subcircuit from the
+    # netlist, not from the kit's files
+    lib = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
+    used = set(re.findall(r"\bsg13g2_[a-z0-9]+_\d+\b", "\n".join(
+        [f.read_text() for f in sorted((ROOT / "build" / "cells").glob("*.spice"))] + netlist_part())))
+    subs = []
+    for name in sorted(used):
+        m = re.search(rf"^\.subckt {name}\b.*?^\.ends\b[^\n]*", lib, re.S | re.M | re.I)
+        if not m:
+            sys.exit(f"az_sweep: no {name} in the kit's standard cells")
+        subs.append(m.group(0))
+    (run / "stdcells.spice").write_text("* the kit's standard cells that az_sweep's deck uses, copied by it\n"
+                                        + "\n".join(subs) + "\n")
+    inc.append(f".include {run / 'stdcells.spice'}")
     (run / "cells.spice").write_text("\n".join(inc) + "\n")
     return run / "cells.spice"
 

@@ -92,6 +92,10 @@ Figures (schematic, 2026-12-20):
   / 31 of the same word of d in every word read (7 / 7 / 8 words at tt / slow / fast), and 0
   errors in 224 / 224 / 256 bits of d; deser4's and the monitors' output registers have at least
   226 ps of setup and 259 ps of hold (docs/notes/wordclk-ckl-shift-race.md).
+- benches/offset/az_sweep.py at tt on the new mon (`make az-sweep CORNER=tt`, 2026-12-20, no
+  mismatch, commit 823df1a with the standard-cell copy of the next commit): mon0 equal to D_e's
+  shorted decision that its word carries in 9 of 9 reads (mon_disagree 0); cal_flip_code 1 against
+  op_zero_code 0.03 (az_residual_mv 0.96), no alternating code, the ramps' up-minus-down 4.1 mV.
 - The lane bench (412 bits, the rotation step included; `signoff sim signoff/crestrx.toml lane
   --corner C`, 2026-12-20, on this design before its commit; CI's figures are in the README): at
   tt, slow and fast mon0 and mon4 carry bit 30 and mon1 bit 31 of the same word of d, 0 of 15 and

@@ -131,7 +131,8 @@ run; slow 0 C not run; az_sweep still on the first mon.
 In this tree: the slow corner is mended (wordclk counting on the shift edge, the monitors on
 ck125 and ckl directly and on a cml2cmos_l of their own: docs/notes/wordclk-ckl-shift-race.md,
 mon-ckl-load.md); the offset bench and az_sweep take the new mon, its clocks as the offset bench's
-sources placed as mon_tb places them (az_sweep not run since). Still open: the energy, the
+sources placed as mon_tb places them (az_sweep at tt since: mon equal to D_e's shorted decision in
+9 of 9 reads). Still open: the energy, the
 model's clock bench, and mon4 for an odd spare position (the last three items below).
 - The slow corner: deser4's output register has only 4 to 20 ps of setup at slow against the
   shift that ends just before ckl, and the monitors' load on ckl takes it; the monitors need their
