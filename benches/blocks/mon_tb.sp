@@ -7,8 +7,8 @@ mon_tb: the monitor cell (mon) on clocks timed as in the lane: capture, clock to
 * edge about 140 ps after ckb's, and the buffer's delay); c4 (mck: 1.25 GHz, rising at 420 + 800k
 * ps); ck125 (CMOS, through a kit inverter, rising about 620 + 800k ps, as cml2cmos_l delays c125);
 * ckl (CMOS, through a kit inverter, 312.5 MHz, rising about 1430 + 3200k ps: wordclk counts on
-* ck125's falling edge, ckl rising about 400 ps after it at tt, deserlean_tb). mon_chain.sp runs the cell on the lane's own clocks; this bench gives the cell's own
-* figures.
+* ck125's falling edge, ckl rising about 400 ps after it at tt, deserlean_tb). mon_chain.sp runs
+* the cell on the lane's own clocks; this bench gives the cell's own figures.
 * The chain: ck's latch closes at 100 + 200k, c2's flip-flop takes it at 170 + 400k, c4's at
 * 420 + 800k, ck125's shift flip-flop on its falling edge, ckl's output flip-flop on its rising
 * edge: the word that starts at ckl's rising edge 1430 + 3200k carries the input at

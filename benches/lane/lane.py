@@ -583,11 +583,10 @@ def mon_figures(dat, vdd, shorted=None):
     t = w["time"]
     t_words, words = measure.recover_words(t, [w[f"v(d{j})"] for j in range(32)], w["v(ck312)"],
                                            vdd / 2)
-    t_mon = t_cap = t_words
     out, lags = [], range(-4, 5)
     for name, ks, parity in MON_GROUPS:
-        mons = {k: (np.interp(t_mon, t, w[f"v(mon{k})"]) > vdd / 2).astype(int) for k in ks}
-        off = {k: (t_cap >= shorted[k][0]) & (t_cap <= shorted[k][1]) for k in ks if k in shorted}
+        mons = {k: (np.interp(t_words, t, w[f"v(mon{k})"]) > vdd / 2).astype(int) for k in ks}
+        off = {k: (t_words >= shorted[k][0]) & (t_words <= shorted[k][1]) for k in ks if k in shorted}
         off = {k: m for k, m in off.items() if m.any()}
         free = [k for k in ks if k not in off]
         if not free:

@@ -103,7 +103,8 @@ def header(run, corner):
 
 
 def cells(run):
-    inc = [f".include {f}" for f in sorted((ROOT / "build" / "cells").glob("*.spice"))]
+    leaf = sorted((ROOT / "build" / "cells").glob("*.spice"))
+    inc = [f".include {f}" for f in leaf]
     if not inc:
         sys.exit("az_sweep: no netlists in build/cells (make cells)")
     # the kit's standard cells that the leaf cells and this deck use (cm_replica's gates, mon's
@@ -112,7 +113,7 @@ def cells(run):
     # netlist, not from the kit's files
     lib = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
     used = set(re.findall(r"\bsg13g2_[a-z0-9]+_\d+\b", "\n".join(
-        [f.read_text() for f in sorted((ROOT / "build" / "cells").glob("*.spice"))] + netlist_part())))
+        [f.read_text() for f in leaf] + netlist_part())))
     subs = []
     for name in sorted(used):
         m = re.search(rf"^\.subckt {name}\b.*?^\.ends\b[^\n]*", lib, re.S | re.M | re.I)
@@ -217,7 +218,7 @@ def deck_head(title, header, netlist):
 def solve_start(run, header, netlist, env):
     texts = "\n".join((ROOT / "spice" / f).read_text() for f in ("dfe_half.sp", "slicers.sp"))
     # mon's latch outputs set one way where its partition fails at once, as the offset bench does
-    nodeset = {"mon": [(f"xmon0.n{k}_{s}", d) for k in range(1, 6) for s, d in (("p", 0.0), ("n", 0.24))]}
+    nodeset = {"mon": offset.mon_latch_nodeset(["xmon0"])}
     plan = partstart.Plan(netlist_part(), FLATTEN, texts, PARTS, GUESS_BELOW_VCC, PROBES_B,
                           deck_head, "az_sweep start: operating point with self-heating off", nodeset)
     return partstart.solve_start(run, header, netlist, env, plan)

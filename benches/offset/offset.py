@@ -197,7 +197,7 @@ MON_CKL = 1430e-12     # ckl's rising edge at mon's pin after mon_tb's t = 0 (it
 MON_CLOCKS = (         # (name, mon_tb's PULSE delay after its t = 0, period): mon_tb's sources
     ("c2", 150e-12, 400e-12), ("c4", 400e-12, 800e-12),
     ("ck125", 600e-12, 800e-12), ("ckl", MON_CKL - 20e-12, 3200e-12))
-MON_READ = 0.5e-9      # mon read this long after ckl's source edge: ckl to mon 229 ps slow
+MON_READ = 0.5e-9      # mon read this long after ckl's source edge: ckl to mon 274 ps slow
 #                        (cells/mon.sch, mon_tb)
 MON_LATE = 0.4e-9      # a mon read at least this long after ckl's edge at mon's pin (checked in
 #                        the wave)
@@ -649,8 +649,12 @@ PROBES_B = ("bd", "bcm")                            # the control loop's probes:
 # partition found no operating point from there (samples 1 and 2, `make offset CORNER=tt` of
 # 2026-12-20, commit 7b9cbb6), with every latch output .nodeset one way (p at vcc, n 0.24 V below:
 # CML-H) it did (docs/notes/offset-bench-operating-point.md). Only where the partition fails at once.
-NODESET_BELOW_VCC = {"mon": [(f"xmon{MON[p]}.n{k}_{s}", d) for p in POS for k in range(1, 6)
-                             for s, d in (("p", 0.0), ("n", 0.24))]}
+def mon_latch_nodeset(monitors):
+    """(node, depth below vcc) for the five CML latch outputs of each mon instance named."""
+    return [(f"{x}.n{k}_{s}", d) for x in monitors for k in range(1, 6) for s, d in (("p", 0.0), ("n", 0.24))]
+
+
+NODESET_BELOW_VCC = {"mon": mon_latch_nodeset([f"xmon{MON[p]}" for p in POS])}
 
 
 # The start's machinery is benches/offset/partstart.py (shared with benches/offset/az_sweep.py);
