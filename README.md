@@ -61,8 +61,9 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 Every figure below is from the clean-clone CI rehearsal of commit 823df1a (`.ci/run` on a fresh
 clone with ../shared beside it, an empty HOME, 8 cores, 2026-12-20 16:35 to 17:58 UTC), on the
 schematic netlists: no block is drawn, so nothing here is from an extracted layout. The commits
-after 823df1a change documents and comments, and benches/offset/az_sweep.py (a make target that
-CI does not run) only. The lane run is one ngspice transient of the
+after 823df1a change documents and comments, benches/offset/az_sweep.py (a make target that CI
+does not run), and, without changing what they do, two helpers of the lane and offset benches
+(`make test` passed on them; a CI run on them had not ended when this was written). The lane run is one ngspice transient of the
 whole receiver (transmitter, channel, pads, every block of the data path and the CMOS
 deserialiser as transistors), 412 bits of PRBS7, of which the first three 32-bit words are
 start-up, on the codes that the logic found on the model of the same corner in the same bench
