@@ -7,7 +7,92 @@ Its slicers' offsets are to be calibrated in the background at the common mode e
 really sees: a spare slicer takes over one position in rotation, and the freed one is shorted at
 a replica of its summer's common mode and auto-zeroed there.
 
-What this tree holds:
+```
+ rxp ─┤pad+ESD├─┐                   ┌─ dfe_sum e ─┬─ lat_in ─ D_e ─ L2 ─┬─ tap 2 (e) ─┐
+               ├─ rx_term ─ ctle ───┤             ├─ lat_in ─ E_e (±dlev)│             │
+ rxn ─┤pad+ESD├─┘                   │   tap 1 ◄── tap_sel ◄─ D_o | S     └─ data_sel ─ demux e ─┐
+                                    ├─ dfe_sum o ── (mirror, on the other clock edge)          │
+                                    └─ spare S: lat_in (summer e or o, or cm) ─ latch ─ L2     │
+   ck 5 GHz ─ clk_buf ─ samplers, L2s, cml_div2 ÷2 ÷2      1:4 CML per half → 8 × 1.25 Gb/s ◄─┘
+   iref ─ bias ─ every tail current, vtt               cml2cmos ×10 → deser4 ×8 → d[31:0], ck312
+```
+Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md).
+
+
+## Results
+
+Figures from the clean-clone CI rehearsal of commit 823df1a (2026-12-20), schematic netlists (no block is drawn yet, so none is from an extracted layout); how they were made follows the table.
+
+| row | limit | figure | corner | from |
+|---|---|---|---|---|
+| PRBS7 bit errors through the channel, the rotation step included (`prbs`, `prbs_tt`) | 0 | 0 in 320 / 320 / 320 bits | tt / slow / fast | schematic, lane bench |
+| bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 320 / 320 / 320 | tt / slow / fast | as above |
+| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 111.5 mVppd, 0.965 UI / 104.0, 0.978 / 113.3, 0.951 | tt / slow / fast | as above |
+| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 2.3 / 5.1 / 3.7 % (model 114.0 / 109.2 / 117.4 mVppd) | tt / slow / fast | model and schematic, lane bench |
+| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 13.31 pJ/bit (stretch 10: missed); 11.74 slow, 15.23 fast (the row is at tt) | tt | schematic, lane bench |
+| codes the logic trained on the model (lane bench) | | CTLE 14, taps 7 / −2, dlev 14, trims −1 (D_e) and 0, clock delay 70.9 ps / CTLE 15, taps 10 / −2, dlev 12, trims 0, 73.3 ps / CTLE 15, taps 8 / −1, dlev 15, trims −1 (D_e, D_o, E_e, E_o) and 0 (S), 63.8 ps | tt / slow / fast | model |
+| reset to trained on the model (`training_time`) | ≤ 100 us | 10.64 / 8.04 / 9.04 us | tt / slow / fast | logic on the model, model bench |
+| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.675 / 0.71 / 0.68 UI | tt / slow / fast | model |
+| monitors against d (not a row) | | mon0 and mon4 carry bit 30 and mon1 bit 31 of the same word of d at tt, slow and fast (0 of 15 and 0 of 10 bits disagree; the next best place 5 of 10 and 3 of 10): the logic's and the model's places; while D_e was shorted, mon0 read 0 1 1 0 1 / 0 1 0 0 0 / 0 1 0 0 1 (the lane simulates no mismatch: its decisions are inside the latch's memory band) | tt / slow / fast | schematic, lane bench |
+| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.42 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 25.8 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.38 mV | tt | schematic with mismatch, offset bench |
+| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 4.02 mV worst (10 samples; before trim up to 24.3 mV) | slow | as above |
+| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 70.5 / **87.0** / 55.7 ps: missed at slow (three attempts recorded) | tt / slow / fast | schematic, dfe_loop |
+| input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow; 11.04 to 12.62) | tt, slow, fast | schematic, block bench |
+| CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench |
+| logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | 0 failures in 8 cases; 0 | tt | logic on the model |
+
+### How these figures were made
+
+Every figure below is from the clean-clone CI rehearsal of commit 823df1a (`.ci/run` on a fresh
+clone with ../shared beside it, an empty HOME, 8 cores, 2026-12-20 16:35 to 17:58 UTC), on the
+schematic netlists: no block is drawn, so nothing here is from an extracted layout. The commits
+after 823df1a change documents and comments, benches/offset/az_sweep.py (a make target that CI
+does not run), and, without changing what they do, two helpers of the lane and offset benches
+(`make test` passed on them; a CI run on them had not ended when this was written). The lane run is one ngspice transient of the
+whole receiver (transmitter, channel, pads, every block of the data path and the CMOS
+deserialiser as transistors), 412 bits of PRBS7, of which the first three 32-bit words are
+start-up, on the codes that the logic found on the model of the same corner in the same bench
+(the model pipeline: its block benches at that corner, then the CTLE code and clock phase, then
+SS-LMS in the RTL), with one step of the spare's rotation in it: spare_pos = 1 (S takes D_e's
+place) at 9.6 ns, cal0 high (data_sel and tap_sel hand D_e's place to S, then D_e is shorted at
+summer e's replica common mode) from 12.8 to 25.6 ns, spare_pos back to 0 at 28.8 ns, every
+edge inside the compared bits' window (about 5.9 to 37.8 ns), time-compressed against the
+logic's own schedule. The transmitter is 800 mVppd behind 50 ohm a side, AC-coupled into the
+channel by 100 nF a side; the 5 GHz clock is 500 mVppd behind 50 ohm a side into clk_buf;
+transmitter and clock edges 30 ps, 0-100 %. The clock delay in the codes row is counted from the
+start of a transmitter bit (the 0-100 % ramp of the transmitter's source, before the channel) to
+the start of the bench clock's rising edge (ck_p − ck_n, the even half's sampling edge, at the
+source before clk_buf), modulo the 200 ps clock period. A short run proves no low error rate:
+the bit counts are given.
+
+The offset bench is clocked (docs/calibration.md): the spare S, D_e and E_e of half e are
+auto-zeroed with the 5 GHz clock running, and the residual is each one's clocked decision
+threshold in operation at the code found. The positions of half o are not simulated. Its cal
+steps wait for lat_in1's late short (CAL_LATE, 3 ns); its largest time step is 4 ps (at 2 ps,
+with the monitors' capture in it, the slow runs did not end in 25 minutes; at 4 ps two tt samples
+kept their codes and decisions and moved by at most 0.37 mV: docs/notes/offset-bench-cost.md).
+No search ended at a trim rail in these 30 runs (search_at_rail 0). In the run at commit a0ab753 sample 3's E_e ended at +31 at tt 100 °C
+and at slow (36.6 mV of clocked offset, extrapolated); here it trims at −10 (8.1 mV untrimmed).
+A circuit change to the cal path does not move a latch's offset by 28 mV: the sample numbers most
+likely name other chips now (lat_in1's new devices shift the mismatch draws, which follow the
+netlist; not checked), so the trim range's margin is not shown to be larger. mon agreed with the shorted latch at the code found in all 30
+(mon_disagree 0). The summer's own offset (up to 5.5 mV in these runs) escapes the auto-zero at
+lat_in and no row covers it.
+
+**That CI run**: exit 0; `make test` 283 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
+OPEN, spec 17 of 26 items passed (4,730 s), faults PASS (the logic fault caught), lock PASS;
+`signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN (tap1_loop missed at slow; not drawn). The
+two configurations ran side by side. Wall time 83.4 minutes on 8 cores, 600 CPU minutes (user
+and system time of the whole run, by the shell's `time`): over the 240 CPU minutes that a 2-core
+machine has in CI's 120 minutes, and over the 30 minutes CI aims at (signoff/pending:
+ci_budget). The offset bench's 30 runs took 388 CPU minutes (643 to 910 CPU s a run, ngspice's
+count); the three lane runs took 53 to 58 minutes each; the model bench's three ran last.
+
+Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
+(the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
+
+## What this tree holds
+
 - the lane's second cut, every block as transistors: the CTLE's gain plan, the pads' wire
   estimate, the half-rate DFE halves (dfe_half: summer, tap DACs, tap-1 selector, lat_in1, data
   latch and L2), the latches with their trim steering and neutralisation, the spare with its
@@ -44,85 +129,6 @@ rotation step of the spare, into D_e and back (the steps into D_o, E_e and E_o a
 auto-zero are not in it: [docs/notes/rotation-hand-over.md](docs/notes/rotation-hand-over.md));
 the summer's own offset escapes the auto-zero and no row covers it; the layout, the flow, the
 low-power lane, the circuit faults and the datasheet are not built. `signoff/pending` lists every open row and part.
-
-```
- rxp ─┤pad+ESD├─┐                   ┌─ dfe_sum e ─┬─ lat_in ─ D_e ─ L2 ─┬─ tap 2 (e) ─┐
-               ├─ rx_term ─ ctle ───┤             ├─ lat_in ─ E_e (±dlev)│             │
- rxn ─┤pad+ESD├─┘                   │   tap 1 ◄── tap_sel ◄─ D_o | S     └─ data_sel ─ demux e ─┐
-                                    ├─ dfe_sum o ── (mirror, on the other clock edge)          │
-                                    └─ spare S: lat_in (summer e or o, or cm) ─ latch ─ L2     │
-   ck 5 GHz ─ clk_buf ─ samplers, L2s, cml_div2 ÷2 ÷2      1:4 CML per half → 8 × 1.25 Gb/s ◄─┘
-   iref ─ bias ─ every tail current, vtt               cml2cmos ×10 → deser4 ×8 → d[31:0], ck312
-```
-Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md).
-
-## Results
-
-Every figure below is from the clean-clone CI rehearsal of commit 823df1a (`.ci/run` on a fresh
-clone with ../shared beside it, an empty HOME, 8 cores, 2026-12-20 16:35 to 17:58 UTC), on the
-schematic netlists: no block is drawn, so nothing here is from an extracted layout. The commits
-after 823df1a change documents and comments, benches/offset/az_sweep.py (a make target that CI
-does not run), and, without changing what they do, two helpers of the lane and offset benches
-(`make test` passed on them; a CI run on them had not ended when this was written). The lane run is one ngspice transient of the
-whole receiver (transmitter, channel, pads, every block of the data path and the CMOS
-deserialiser as transistors), 412 bits of PRBS7, of which the first three 32-bit words are
-start-up, on the codes that the logic found on the model of the same corner in the same bench
-(the model pipeline: its block benches at that corner, then the CTLE code and clock phase, then
-SS-LMS in the RTL), with one step of the spare's rotation in it: spare_pos = 1 (S takes D_e's
-place) at 9.6 ns, cal0 high (data_sel and tap_sel hand D_e's place to S, then D_e is shorted at
-summer e's replica common mode) from 12.8 to 25.6 ns, spare_pos back to 0 at 28.8 ns, every
-edge inside the compared bits' window (about 5.9 to 37.8 ns), time-compressed against the
-logic's own schedule. The transmitter is 800 mVppd behind 50 ohm a side, AC-coupled into the
-channel by 100 nF a side; the 5 GHz clock is 500 mVppd behind 50 ohm a side into clk_buf;
-transmitter and clock edges 30 ps, 0-100 %. The clock delay in the codes row is counted from the
-start of a transmitter bit (the 0-100 % ramp of the transmitter's source, before the channel) to
-the start of the bench clock's rising edge (ck_p − ck_n, the even half's sampling edge, at the
-source before clk_buf), modulo the 200 ps clock period. A short run proves no low error rate:
-the bit counts are given.
-
-| row | limit | figure | corner | from |
-|---|---|---|---|---|
-| PRBS7 bit errors through the channel, the rotation step included (`prbs`, `prbs_tt`) | 0 | 0 in 320 / 320 / 320 bits | tt / slow / fast | schematic, lane bench |
-| bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 320 / 320 / 320 | tt / slow / fast | as above |
-| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 111.5 mVppd, 0.965 UI / 104.0, 0.978 / 113.3, 0.951 | tt / slow / fast | as above |
-| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 2.3 / 5.1 / 3.7 % (model 114.0 / 109.2 / 117.4 mVppd) | tt / slow / fast | model and schematic, lane bench |
-| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 13.31 pJ/bit (stretch 10: missed); 11.74 slow, 15.23 fast (the row is at tt) | tt | schematic, lane bench |
-| codes the logic trained on the model (lane bench) | | CTLE 14, taps 7 / −2, dlev 14, trims −1 (D_e) and 0, clock delay 70.9 ps / CTLE 15, taps 10 / −2, dlev 12, trims 0, 73.3 ps / CTLE 15, taps 8 / −1, dlev 15, trims −1 (D_e, D_o, E_e, E_o) and 0 (S), 63.8 ps | tt / slow / fast | model |
-| reset to trained on the model (`training_time`) | ≤ 100 us | 10.64 / 8.04 / 9.04 us | tt / slow / fast | logic on the model, model bench |
-| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.675 / 0.71 / 0.68 UI | tt / slow / fast | model |
-| monitors against d (not a row) | | mon0 and mon4 carry bit 30 and mon1 bit 31 of the same word of d at tt, slow and fast (0 of 15 and 0 of 10 bits disagree; the next best place 5 of 10 and 3 of 10): the logic's and the model's places; while D_e was shorted, mon0 read 0 1 1 0 1 / 0 1 0 0 0 / 0 1 0 0 1 (the lane simulates no mismatch: its decisions are inside the latch's memory band) | tt / slow / fast | schematic, lane bench |
-| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.42 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 25.8 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.38 mV | tt | schematic with mismatch, offset bench |
-| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 4.02 mV worst (10 samples; before trim up to 24.3 mV) | slow | as above |
-| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 70.5 / **87.0** / 55.7 ps: missed at slow (three attempts recorded) | tt / slow / fast | schematic, dfe_loop |
-| input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow; 11.04 to 12.62) | tt, slow, fast | schematic, block bench |
-| CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench |
-| logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | 0 failures in 8 cases; 0 | tt | logic on the model |
-
-The offset bench is clocked (docs/calibration.md): the spare S, D_e and E_e of half e are
-auto-zeroed with the 5 GHz clock running, and the residual is each one's clocked decision
-threshold in operation at the code found. The positions of half o are not simulated. Its cal
-steps wait for lat_in1's late short (CAL_LATE, 3 ns); its largest time step is 4 ps (at 2 ps,
-with the monitors' capture in it, the slow runs did not end in 25 minutes; at 4 ps two tt samples
-kept their codes and decisions and moved by at most 0.37 mV: docs/notes/offset-bench-cost.md).
-No search ended at a trim rail in these 30 runs (search_at_rail 0). In the run at commit a0ab753 sample 3's E_e ended at +31 at tt 100 °C
-and at slow (36.6 mV of clocked offset, extrapolated); here it trims at −10 (8.1 mV untrimmed).
-A circuit change to the cal path does not move a latch's offset by 28 mV: the sample numbers most
-likely name other chips now (lat_in1's new devices shift the mismatch draws, which follow the
-netlist; not checked), so the trim range's margin is not shown to be larger. mon agreed with the shorted latch at the code found in all 30
-(mon_disagree 0). The summer's own offset (up to 5.5 mV in these runs) escapes the auto-zero at
-lat_in and no row covers it.
-
-**That CI run**: exit 0; `make test` 283 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
-OPEN, spec 17 of 26 items passed (4,730 s), faults PASS (the logic fault caught), lock PASS;
-`signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN (tap1_loop missed at slow; not drawn). The
-two configurations ran side by side. Wall time 83.4 minutes on 8 cores, 600 CPU minutes (user
-and system time of the whole run, by the shell's `time`): over the 240 CPU minutes that a 2-core
-machine has in CI's 120 minutes, and over the 30 minutes CI aims at (signoff/pending:
-ci_budget). The offset bench's 30 runs took 388 CPU minutes (643 to 910 CPU s a run, ngspice's
-count); the three lane runs took 53 to 58 minutes each; the model bench's three ran last.
-
-Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
-(the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
 
 ## Set-up and use
 
