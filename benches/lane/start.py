@@ -322,6 +322,19 @@ def thermal_rise(log_text, paths):
     return {f"{p}.t": power[p] * rth[p] for p in paths}
 
 
+def partition_deck(run, name, preop_text, lane_text, header, noheat, lane_inc, prefixes, drive, paths):
+    """Partition NAME's deck, before its solver's option (solve): the preop deck on the header
+    without self-heating (noheat), its lane (the include that lane_inc matched) replaced by the
+    lane of the partition's instances and ALWAYS, with sources on the driven nets (written to
+    run/start_NAME.lane), its op written to run/start_NAME.raw and each HBT's power and rth
+    printed (paths)."""
+    lane_p, raw = Path(run) / f"start_{name}.lane", Path(run) / f"start_{name}.raw"
+    lane_p.write_text(partition_lane(lane_text, prefixes + ALWAYS, drive))
+    deck = preop_text.replace(f".include {header}", f".include {noheat}")
+    deck = deck.replace(lane_inc.group(0), f".include {lane_p}")
+    return re.sub(r"^write \S+", lambda _m: f"write {raw}\n" + thermal_prints(paths), deck, flags=re.M)
+
+
 def solve(run, preop_text, lane_text, header, read_raw_op, pdk_root, ngspice=("ngspice", "-b")):
     """Solve the partitions in order; returns {node: volts} of the joined solution (raw names
     without v(), lane nodes as xlane.*), with the nodes of FREE instances left out."""
@@ -346,7 +359,6 @@ def solve(run, preop_text, lane_text, header, read_raw_op, pdk_root, ngspice=("n
         nets = set(n for i in mine for n in insts[i]) - SUPPLIES - set(ports)
         always = [i for i in insts if _member(i, ALWAYS)]
         paths = hbt_paths(mine + (always if name == "front" else []), cells, found)
-        lane_p = run / f"start_{name}.lane"
         raw = run / f"start_{name}.raw"
         used = None
         for guess, solver in ATTEMPTS:
@@ -356,13 +368,10 @@ def solve(run, preop_text, lane_text, header, read_raw_op, pdk_root, ngspice=("n
                     drive[n] = solved[n]
                 elif n in GUESSED:
                     drive[n] = vcc - guess
-            lane_p.write_text(partition_lane(lane_text, prefixes + ALWAYS, drive))
+            deck = partition_deck(run, name, preop_text, lane_text, header, noheat, lane_inc,
+                                  prefixes, drive, paths)
             if raw.exists():
                 raw.unlink()
-            deck = preop_text.replace(f".include {header}", f".include {noheat}")
-            deck = deck.replace(lane_inc.group(0), f".include {lane_p}")
-            deck = re.sub(r"^write \S+", lambda _m: f"write {raw}\n" + thermal_prints(paths),
-                          deck, flags=re.M)
             (run / f"start_{name}.sp").write_text(_with_solver(deck, solver))
             with open(run / f"start_{name}.log", "w") as fh:
                 r = subprocess.run(list(ngspice) + [str(run / f"start_{name}.sp")], cwd=run,

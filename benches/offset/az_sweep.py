@@ -215,13 +215,16 @@ def deck_head(title, header, netlist):
 
 
 # ---- the start: benches/offset/partstart.py, the offset bench's, on this deck's plan ----
-def solve_start(run, header, netlist, env):
+def start_plan():
     texts = "\n".join((ROOT / "spice" / f).read_text() for f in ("dfe_half.sp", "slicers.sp"))
     # mon's latch outputs set one way where its partition fails at once, as the offset bench does
     nodeset = {"mon": offset.mon_latch_nodeset(["xmon0"])}
-    plan = partstart.Plan(netlist_part(), FLATTEN, texts, PARTS, GUESS_BELOW_VCC, PROBES_B,
+    return partstart.Plan(netlist_part(), FLATTEN, texts, PARTS, GUESS_BELOW_VCC, PROBES_B,
                           deck_head, "az_sweep start: operating point with self-heating off", nodeset)
-    return partstart.solve_start(run, header, netlist, env, plan)
+
+
+def solve_start(run, header, netlist, env):
+    return partstart.solve_start(run, header, netlist, env, start_plan())
 
 
 
@@ -230,7 +233,17 @@ def short_impedance(run, hdr, net, env):
     """lat_in1 alone with cal high, cm from vcc - 0.2 V behind 100 ohm (the replica's output), its
     a inputs at vcc - 0.2 V behind 90 ohm (the summer): the differential resistance at out_p/out_n
     (1 A differential of 1 MHz ac current) and the common-mode one to cm (1 A into each side)."""
-    deck = deck_head("az_sweep: lat_in1's cal short", str(hdr), str(net)) + [
+    (run / "short.sp").write_text("\n".join(short_deck(hdr, net)) + "\n")
+    r = subprocess.run(["ngspice", "-b", str(run / "short.sp")], cwd=run, capture_output=True, text=True, env=env)
+    got = dict(re.findall(r"^SHORT (rd|rc) (\S+)", r.stdout, re.M))
+    if r.returncode or len(got) != 2:
+        sys.exit(f"az_sweep: the cal-short deck failed:\n{r.stdout[-1500:]}{r.stderr[-500:]}")
+    return float(got["rd"]), float(got["rc"])
+
+
+def short_deck(hdr, net):
+    """short_impedance's deck (lines)."""
+    return deck_head("az_sweep: lat_in1's cal short", str(hdr), str(net)) + [
         "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vcal c0 0 {vdd}", "Rcal c0 cal 1k",
         "Vcm cm0 0 {vcc-0.2}", "Rcm cm0 cm 100", "Va a0 0 {vcc-0.2}", "Rap a0 ap 90", "Ran a0 an 90",
         "xs ap an cm cal op on vcc vdd 0 lat_in1",
@@ -239,12 +252,6 @@ def short_impedance(run, hdr, net, env):
         "let rd = abs(v(op)-v(on))", "echo \"SHORT rd $&rd\"",
         "alterparam kn=1", "reset", "ac lin 1 1e6 1e6", "let rc = abs(v(op)+v(on))/4 - 100",
         "echo \"SHORT rc $&rc\"", ".endc", ".end"]
-    (run / "short.sp").write_text("\n".join(deck) + "\n")
-    r = subprocess.run(["ngspice", "-b", str(run / "short.sp")], cwd=run, capture_output=True, text=True, env=env)
-    got = dict(re.findall(r"^SHORT (rd|rc) (\S+)", r.stdout, re.M))
-    if r.returncode or len(got) != 2:
-        sys.exit(f"az_sweep: the cal-short deck failed:\n{r.stdout[-1500:]}{r.stderr[-500:]}")
-    return float(got["rd"]), float(got["rc"])
 
 
 VECS = "cka_p cka_n qde_p qde_n xhe.ld_p xhe.ld_n se_p se_n cme mon0 ckl vin"
@@ -322,6 +329,16 @@ def analyse(run, ev):
     return out, lines
 
 
+def sweep_deck(run, hdr, net, ev, tend, ics):
+    """The sweep's deck (lines): the schedule ev to tend, held at the start's .ic lines ics."""
+    lines = deck_head("az_sweep: clocked auto-zero of D_e", str(hdr), str(net)) + netlist_part(ev)
+    lines += list(ics)
+    lines += [".control", "set num_threads=1", "option numdgt=8", f"save {VECS}",
+              f"tran 1p {tend:.6e} 0 {TMAX * 1e12:g}p", f"wrdata {run / 'wave.txt'} {VECS}",
+              'echo "END"', ".endc", ".end"]
+    return lines
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
@@ -350,12 +367,7 @@ def main():
         ics, nhbt = solve_start(run, str(hdr), str(net), env)
     except lane_start.StartError as e:
         sys.exit(f"az_sweep: {e}")
-    lines = deck_head("az_sweep: clocked auto-zero of D_e", str(hdr), str(net)) + netlist_part(ev)
-    lines += list(ics)
-    lines += [".control", "set num_threads=1", "option numdgt=8", f"save {VECS}",
-              f"tran 1p {tend:.6e} 0 {TMAX * 1e12:g}p", f"wrdata {run / 'wave.txt'} {VECS}",
-              'echo "END"', ".endc", ".end"]
-    (run / "az_sweep.sp").write_text("\n".join(lines) + "\n")
+    (run / "az_sweep.sp").write_text("\n".join(sweep_deck(run, hdr, net, ev, tend, ics)) + "\n")
     (run / "schedule.json").write_text(json.dumps(ev))
     with open(run / "az_sweep.log", "w") as fo:
         r = subprocess.run(["ngspice", "-b", str(run / "az_sweep.sp")], cwd=run, stdout=fo,
