@@ -56,8 +56,9 @@ run exits non-zero otherwise), and those whose output is still under Q_RESOLVED 
 at a read, the decisions of the instants 0.51 and 0.71 ns later are read (the trim DAC is within
 0.8 mV after 0.3 ns and 0.06 mV after 0.6 ns) and the LAST one counts; a trial whose two
 decisions differ is counted (search_alternating: the code is in the latch's memory band, where
-the decision alternates and the phase of the last one decides the trial, as a single mon sample's
-would).
+a latch that favours the opposite of its last decision alternates and the phase of the last one
+decides the trial, as a single mon sample's would; a sticky latch, E_e before slicer_e's dummy
+L2, holds its last decision there instead: docs/notes/error-slicer-memory.md).
 
 Pair 0 (taps 0/0):
 1. Search (cal high: each position shorted at the replica cm; the clock running): a 6-bit
@@ -122,7 +123,8 @@ cal-high phase: at pair 1 about 3 ns after the taps' step, its tail included), t
 clocked trim step, mean over positions), search_at_rail (positions and pairs whose code is -32 or
 31), mon_disagree, mon_in_band, search_alternating, signsign_open, signsign_moved (the largest
 code change of the sign-sign), band_mv (widest |up - down| flip difference of a ramp: the
-latch's memory; up below down where the decisions alternate on the way up), unresolved_decisions, decision_mismatch, start_drift_mk/_mv, cpu_s (ngspice CPU
+latch's memory; up above down for a sticky latch, up below down where the latch favours the
+opposite of its last decision and the decisions alternate on the way up), unresolved_decisions, decision_mismatch, start_drift_mk/_mv, cpu_s (ngspice CPU
 seconds, the start's included), runtime_s (wall), sim_ns (the transient's length). A search at a
 rail is a figure (the residual there); a ramp without a flip, a search or sign-sign the replay
 does not reproduce, a mon word that does not carry one of the confirming period's decisions (or

@@ -30,8 +30,11 @@ summer's load carrying the summer's present tap currents.
   the lane are not simulated; mon[p-1] is then the sign of (offset - trim) at
   every trim code but a band of about 1.7 to 2.4 mV around the clocked operating zero (3 to 5 codes
   of the one-unit trim DAC that az_sweep ran on, about 2 of today's), where the latch's
-  own memory makes the decision alternate and mon carries one phase of it (az_sweep and the
-  offset bench below), and the logic's sign-sign search moves trim[p-1] (mon = 1 raises it). cal[4] shorts S itself at the replica cm of the
+  own memory sets the decision and mon carries it (az_sweep and the offset bench below): a
+  latch that favours the opposite of its last decision alternates there, one that favours its
+  last decision (sticky) holds it; E_e's first latch, whose only load was the monitor, was sticky
+  by 2.75 mV until slicer_e's dummy L2 (docs/notes/error-slicer-memory.md). The logic's sign-sign
+  search moves trim[p-1] (mon = 1 raises it). cal[4] shorts S itself at the replica cm of the
   summer it listens to. With spare_pos = 0 every cal bit shorts only its own position (the
   foreground trim: all five at once).
 - The search in the logic (rtl/crestrx_search.sv): majority of the monitor samples of a window,
@@ -206,11 +209,20 @@ What the figures say:
   samples), on the earlier cells with the hv cal switches, gave 6.03 mV at slow, 100 °C, sample 1
   (a hand run of 2026-12-20 with signoff's header and seed); there the shorted decision
   alternated over about 19 codes (az_sweep, no mismatch).
-- What is left is the latch's own memory: a clocked decision slightly favours the opposite of the
-  last one, so near its threshold the decision alternates over a band (`band_mv` 1.4 to 5.8 mV in
-  the ramps; 3 to 5 trim codes with cal high in az_sweep). Where the search ends inside that band
-  is set by the phase of the last decision (as a single mon sample's would be); the residual is
-  bounded by about half the band and a step.
+- What is left is the latch's own memory, whose sign depends on the first latch's load
+  (benches/blocks/latch_memory.py, the previous decision forced, tt, no mismatch, 2026-12-20,
+  schematic; memory = threshold after a 1 minus after a 0, negative sticky): the latch alone
+  +0.25 mV; with the monitor alone (E_e before its dummy L2) −2.75 mV, sticky; D_e's load (L2,
+  tap_sel, mon) −1.00 mV; S's (L2, mon) +1.00 mV, favouring the opposite of the last decision.
+  The review of 2026-12-20 measured, on the offset bench's circuit with mismatch, E_e sticky by
+  3.4 mV (3.8 with 7-bit runs) and D_e and S 0.35 / 0.37 mV the other way. A sticky latch's ramps
+  put the first flip up above the first flip down; where the latch favours the opposite the
+  decisions alternate and up falls below down. `band_mv` (1.4 to 5.8 mV in the ramps before the
+  monitors' stream-edge capture, 5.05 to 7.96 mV with it: its latch A made E_e sticky) is the
+  widest of these; 3 to 5 trim codes with cal high in az_sweep. With slicer_e's dummy L2,
+  latch_memory gives E_e +0.25 / −0.75 / +0.75 mV at tt / slow / fast (the offset bench was not
+  rerun). Where the search ends inside the band is set by the last decision (as a single mon
+  sample's would be); the residual is bounded by about half the band and a step.
 - mon read what the latch decided at every steady confirming period; inside the band mon is not
   checked (`mon_in_band`).
 - The clocked trim step is about 1.0 to 1.15 mV a code (mean over positions), against 1.77 mV in
@@ -245,8 +257,11 @@ subcircuit expanded); no lane transient with cal high has been run.
 - The logic's own search on mon's samples on transistors (too long to simulate: the bench's
   search reads the decisions and checks mon at the code found), and the bench's mon-fed design
   option run on transistors.
-- The latch's memory band (1.4 to 5.8 mV in the CI runs) itself: exact neutralisation (QN1/QN2 at Nx = 1) removes
-  it but gives 6.3 mV of hysteresis in operation (docs/notes/calibration-clocked-kick.md).
+- The latch's memory band itself (1.4 to 5.8 mV in the CI runs before the monitors' stream-edge
+  capture, 5.05 to 7.96 with it): E_e's sticky part is met by slicer_e's dummy L2 in latch_memory
+  (docs/notes/error-slicer-memory.md), not yet in the offset bench; D_e and S stay within 1 mV
+  either way there. Exact neutralisation in cml_latch (QN1/QN2 at Nx = 1) gave 6.3 mV of
+  hysteresis in operation (docs/notes/calibration-clocked-kick.md).
 - The model's trim step is the track-mode one of its trim bench (docs/model.md), not the clocked
   1.0 to 1.15 mV a code measured here.
 - D_o and E_o in the CI run (budget); a cm selector for the spare when it listens to summer o.
