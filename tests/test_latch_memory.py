@@ -100,3 +100,14 @@ def test_slicer_e_carries_its_dummy_l2():
     assert d["xl2d"][1:5] == ["q_p", "q_n", "ckl_n", "ckl_p"] and d["xl2d"][-1] == "cml_latch"
     assert d["xl2d"][9] == "pd" and d["xl2d"][10] == "ibd"
     assert d["xrbd"][1:4] == ["vcc", "ibd", "vss"] and d["xrbd"][4] == "rppd"
+
+
+def test_forcing_bits_must_decide_as_forced():
+    dec, _ = fake_decisions(LEVELS, 0.5e-3, 0.5e-3, 15e-3)
+    scan = dec[lm.WARM:].reshape(-1, 4).copy()
+    scan[3, 2] = 1                                    # one -force period decided 1
+    bad = np.concatenate([dec[:lm.WARM], scan.ravel()])
+    with pytest.raises(lm.MemoryError_):
+        lm.split(bad, LEVELS.size)
+    a1, a0 = lm.split(bad, LEVELS.size, forced=False)  # the coarse pass reads it anyway
+    assert a1.size == a0.size == LEVELS.size

@@ -29,7 +29,9 @@ periods: +force, v, -force, v. The decision on v after +force is "after a 1", af
 "after a 0". A threshold is the level at which the decision turns from 0 to 1, counted
 (thresholds): lowest level - step/2 + step x (number of 0 decisions). `centre` is where the
 threshold is expected (0 with lev 0; the level's own threshold with lev > 0: a first pass at
-`--coarse` finds it).
+`--coarse` finds it: its forcing bits sit at +-15 mV about the middle of its own range, so it
+gives a centre only). The fine scan fails unless every +force period decided 1 and every -force
+period 0 (the forcing bits must straddle both thresholds: --force).
 The transient starts from zero (uic), as latch_hyst's does, but for the trim DAC's mirror gate
 (node iref), held at its operating point (iref_op) at t = 0: from zero, the 100 uA alone charges
 its unit gates for tens of ns, and with a lev or trim code the threshold drifted through the scan
@@ -123,12 +125,20 @@ def thresholds(levels, after1, after0):
     return tuple(out)
 
 
-def split(dec, nlev):
-    """(after-1 decisions, after-0 decisions) from every period's decision."""
+def split(dec, nlev, forced=True):
+    """(after-1 decisions, after-0 decisions) from every period's decision.
+
+    forced: every +force period must have decided 1 and every -force period 0 (else the previous
+    decision was not what the figure names, and the scan can't be read)."""
     dec = np.asarray(dec)
     if dec.size != WARM + 4 * nlev:
         raise MemoryError_(f"{dec.size} decisions for {nlev} levels")
     scan = dec[WARM:].reshape(nlev, 4)
+    if forced:
+        bad1, bad0 = int(np.sum(scan[:, 0] != 1)), int(np.sum(scan[:, 2] != 0))
+        if bad1 or bad0:
+            raise MemoryError_(f"forcing bits not decided as forced: {bad1} +force periods not 1, "
+                               f"{bad0} -force periods not 0 (force too small or centre off)")
     return scan[:, 1], scan[:, 3]
 
 
@@ -282,14 +292,14 @@ def iref_op(corner, rundir):
     raise MemoryError_(f"iref_op printed no iref_v in {rundir}")
 
 
-def run(loads, levels, force, corner, rundir, lev=0, tcode=0, first="cml_latch"):
-    """Runs one scan; returns (thr_after1, thr_after0) in V."""
+def run(loads, levels, force, corner, rundir, lev=0, tcode=0, first="cml_latch", forced=True):
+    """Runs one scan; returns (thr_after1, thr_after0) in V (forced: see split)."""
     rundir = Path(rundir)
     values = pattern(levels, force)
     vg = iref_op(corner, rundir / "iref")
     _rundeck(deck(loads, values, lev, tcode, first=first, iref_ic=vg), corner, rundir, "latch_memory.sp")
     t, vq = read_table(rundir / "vq.txt")
-    a1, a0 = split(decisions(t, vq, values.size), len(levels))
+    a1, a0 = split(decisions(t, vq, values.size), len(levels), forced)
     return thresholds(levels, a1, a0)
 
 
@@ -322,7 +332,7 @@ def main(argv=None):
     if a.coarse:
         lo, hi = (float(x) * 1e-3 for x in a.coarse.split(","))
         lv = np.arange(lo, hi + 1e-6, 4e-3)
-        u, d = run(loads, lv, 15e-3, a.corner, base / "coarse", a.lev, a.tcode, a.first)
+        u, d = run(loads, lv, 15e-3, a.corner, base / "coarse", a.lev, a.tcode, a.first, forced=False)
         centre = 0.5 * (u + d)
         print(f"coarse_centre_mv = {1e3 * centre:.3f}")
     n = int(round(a.span / a.step))

@@ -220,8 +220,9 @@ What the figures say:
   decisions alternate and up falls below down. `band_mv` (1.4 to 5.8 mV in the ramps before the
   monitors' stream-edge capture, 5.05 to 7.96 mV with it: its latch A made E_e sticky) is the
   widest of these; 3 to 5 trim codes with cal high in az_sweep. With slicer_e's dummy L2,
-  latch_memory gives E_e +0.25 / −0.75 / +0.75 mV at tt / slow / fast (the offset bench was not
-  rerun). Where the search ends inside the band is set by the last decision (as a single mon
+  latch_memory gives E_e +0.25 / −0.75 / +0.75 mV at tt / slow / fast and 0.0 mV at the trained
+  dlev 14 (tt, 1 mV steps); the offset bench with it gave band_mv 1.50 / 2.31 and residual_mv
+  0.88 / 1.71 at tt 0 °C, samples 1 / 2 (docs/notes/error-slicer-memory.md). Where the search ends inside the band is set by the last decision (as a single mon
   sample's would be); the residual is bounded by about half the band and a step.
 - mon read what the latch decided at every steady confirming period; inside the band mon is not
   checked (`mon_in_band`).
@@ -259,8 +260,9 @@ subcircuit expanded); no lane transient with cal high has been run.
   option run on transistors.
 - The latch's memory band itself (1.4 to 5.8 mV in the CI runs before the monitors' stream-edge
   capture, 5.05 to 7.96 with it): E_e's sticky part is met by slicer_e's dummy L2 in latch_memory
-  (docs/notes/error-slicer-memory.md), not yet in the offset bench; D_e and S stay within 1 mV
-  either way there. Exact neutralisation in cml_latch (QN1/QN2 at Nx = 1) gave 6.3 mV of
+  (docs/notes/error-slicer-memory.md; two offset-bench samples run with it, band_mv 1.50 and 2.31,
+  not the 30 runs of the rows); S stays within 1 mV either way there (+1.0 / +0.5 mV tt / slow), D_e at −1.0 / −5.0 / 0.0 mV
+  tt / slow / fast (sticky at slow in that bench, whose tap_sel load is a stand-in; not examined). Exact neutralisation in cml_latch (QN1/QN2 at Nx = 1) gave 6.3 mV of
   hysteresis in operation (docs/notes/calibration-clocked-kick.md).
 - The model's trim step is the track-mode one of its trim bench (docs/model.md), not the clocked
   1.0 to 1.15 mV a code measured here.

@@ -38,13 +38,17 @@ regenerate: −3.0 mV, sticky. L2 (cml_latch, its input over-neutralised: QN1/QN
 the Nx=1 pair) pushes the other way, +3.75 mV; tap_sel's input, not neutralised, −2.0 mV. D_e and
 S carry L2; E_e's first latch drove mon alone.
 
-lev and trim: not separated. With lev 14 (the trained dlev) or trim +10 the thresholds did not
-land where the track-mode DAC steps put them (about +37 and +10.5 mV clocked from trim_lsb's and
-the offset bench's steps): the scans found every decision 1 from +2.5 mV up at trim +10 and a
-coarse threshold near −2 mV at lev 14 (4 mV steps), and a first version of the bench, whose
-transient started the trim DAC's mirror gate (node iref, about 400 unit gates of 2u/2u) at zero,
-had its threshold drift through the scan as the 100 uA charged it (now held at its operating
-point at t = 0).
+lev: with the trained dlev, 14, on slicer_e after the fix below (`python3
+benches/blocks/latch_memory.py --first slicer_e --load mon --lev 14 --centre 10 --span 30 --step 1
+--force 45`, tt, 1 mV steps, ±45 mV forcing bits): threshold +27.5 mV after a 1 and after a 0,
+memory 0.0 mV: the level does not bring a memory of its own. (Its clocked step, 27.5 / 14 = 1.96 mV
+a code, is under half the track-mode 4.47 of trim_lsb, which the model's dlev_mv_per_lsb 4.4
+follows; not examined here.) The same on cml_latch + mon before the fix was not measured: its
+first two attempts had forcing bits on one side of the threshold. The trim code (trim +10,
+centre +10.5 ± 8 mV, 0.5 mV steps) found every decision 1 from +2.5 mV up, the threshold below
+the scan: not resolved. A first version of the bench, whose transient started the trim DAC's
+mirror gate (node iref, about 400 unit gates of 2u/2u) at zero, had its threshold drift through
+the scan as the 100 uA charged it; the gate is now held at its operating point at t = 0.
 
 ## Fix
 
@@ -73,6 +77,17 @@ other way at tt on the offset bench's circuit: the bench's tap_sel stand-in (one
 0.8 mA on 100 ohm, b static) is not the other half's summer, and the review ran with mismatch and
 the clock buffer. D_e at slow is open: not examined, and not changed here.
 
+The offset bench with the dummy (`signoff sim signoff/crestrx.toml offset --corner tt --samples 2
+-j 1 --at temp=0 --out build/signoff/h4_off_tt0`, 2026-12-20, schematic): its start solved (the
+error partition with xee.xl2d and xeo.xl2d inside; 19.2 and 17.5 s in samples 1 and 2); sample 2: band_mv 2.31 (5.05 to 7.96
+over the 30 runs of the CI rehearsal of 823df1a, no figure of this sample alone recorded there),
+residual_mv 1.71 (E_e 1.71, D_e 0.31, S 1.03 at pair 0), untrimmed_mv 9.61, trim_lsb_mv 1.10,
+mon_disagree 0, search_alternating 0, decision_mismatch 0, 654 CPU s; sample 1: band_mv 1.50,
+residual_mv 0.88 (E_e −0.23, D_e 0.51, S 0.84), untrimmed_mv 20.58, trim_lsb_mv 1.12,
+mon_disagree 0, mon_in_band 1, search_alternating 3, decision_mismatch 0, 606 CPU s. The
+netlist has new devices, so the sample numbers may name other chips than before
+(docs/calibration.md).
+
 Cost (an operating point of the dummy and xrbd alone, clock static, 2026-12-20): 0.70 / 0.86 /
 1.07 mA from vcc, 1.66 / 2.16 / 2.81 mW a slicer at slow / tt / fast; 4.3 mW for E_e and E_o at
 tt, 0.43 pJ/bit at 10 Gb/s (the lane's 13.31 pJ/bit at tt would be about 13.74 against 15; at fast
@@ -81,5 +96,7 @@ slicer). Loads added: one cml_latch input on E's outputs, one clock pair on cka 
 
 Not run: the lane (its start and its energy with the dummies), the model and dfe_loop benches and
 hand-over with the new slicer_e (xee / xeo are whole partitions in their starts, as in the offset
-bench's, which solved); S at fast and E_e before at slow and fast; E_o (the mirror image on
-summer o).
+bench's, which solved); the offset bench's rows in full (two samples at tt 0 °C above);
+E_e before at slow and fast; E_o (the mirror image on summer o); a mismatch sample in
+latch_memory. The model's latch_hyst_mv still comes from D_e's latch bench for all five
+positions (docs/model.md); with E's memory within 1 mV the model's cost run was not made.
