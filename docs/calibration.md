@@ -261,7 +261,7 @@ subcircuit expanded); no lane transient with cal high has been run.
 - The latch's memory band itself (1.4 to 5.8 mV in the CI runs before the monitors' stream-edge
   capture, 5.05 to 7.96 with it): E_e's sticky part is met by slicer_e's dummy L2 in latch_memory
   (docs/notes/error-slicer-memory.md; two offset-bench samples run with it, band_mv 1.50 and 2.31,
-  not the 30 runs of the rows); S stays within 1 mV either way there (+1.0 / +0.5 mV tt / slow), D_e at −1.0 / −5.0 / 0.0 mV
+  not the 30 runs of the rows); S stays within 1 mV either way there (+1.0 / +0.5 / +1.0 mV tt / slow / fast), D_e at −1.0 / −5.0 / 0.0 mV
   tt / slow / fast (sticky at slow in that bench, whose tap_sel load is a stand-in; not examined). Exact neutralisation in cml_latch (QN1/QN2 at Nx = 1) gave 6.3 mV of
   hysteresis in operation (docs/notes/calibration-clocked-kick.md).
 - The model's trim step is the track-mode one of its trim bench (docs/model.md), not the clocked

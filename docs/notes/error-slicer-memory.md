@@ -70,7 +70,7 @@ for E_e after, 2026-12-20, schematic, lev 0, trim 0, no mismatch; memory mV, aft
 | E_e before (cml_latch + mon) | −2.75 (−1.125 / +1.625) | not run | not run |
 | E_e after (slicer_e + mon) | +0.25 (+0.625 / +0.375) | −0.75 (−0.125 / +0.625) | +0.75 (+0.875 / +0.125) |
 | D_e (unchanged) | −1.00 (−0.125 / +0.875) | −5.00 (−2.375 / +2.625) | 0.00 (+0.625 / +0.625) |
-| S (unchanged) | +1.00 (+0.875 / −0.125) | +0.50 (+0.625 / +0.125) | not run |
+| S (unchanged) | +1.00 (+0.875 / −0.125) | +0.50 (+0.625 / +0.125) | +1.00 (+1.125 / +0.125) |
 
 D_e in this bench is sticky (−1.00 mV at tt, −5.00 at slow), against the review's +0.35 mV the
 other way at tt on the offset bench's circuit: the bench's tap_sel stand-in (one tap pair of
