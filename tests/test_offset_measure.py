@@ -96,6 +96,34 @@ def test_ramp_threshold_fails_without_a_flip_or_on_garbled_records():
         measure.ramp_threshold(u[:-1], d, ph)                                # unequal series
 
 
+def test_ramp_memory_known_answer_with_its_sign():
+    # a latch that flips to 1 at 3.8 mV after 0s and back to 0 at 0.8 mV after 1s (hysteresis:
+    # the last decision favoured): the threshold after 1s lies 3.0 mV BELOW the one after 0s
+    step = 0.7e-3
+    u, d, ph = _ramp(2.3e-3, 3.0e-3, step=step)
+    mem, after_1, after_0 = measure.ramp_memory(u, d, ph)
+    assert abs(after_0 - 3.8e-3) <= step / 2 + 1e-12 and abs(after_1 - 0.8e-3) <= step / 2 + 1e-12
+    assert abs(mem + 3.0e-3) <= step / 2 + 1e-12                 # a swap of up and down gives +3.0
+    # the reverse (the last decision's opposite favoured, as in the band where decisions
+    # alternate): 1 from 0.8 mV on the way up, 0 below 3.8 mV on the way down: +3.0 mV
+    u2 = np.array([-2e-3, -1.3e-3, -0.6e-3, 0.1e-3, 0.8e-3, 1.5e-3, 2.2e-3, 4.5e-3, 3.8e-3, 3.1e-3])
+    d2 = np.array([0, 0, 0, 0, 1, 1, 1, 1, 1, 0])
+    ph2 = np.array([1, 1, 1, 1, 1, 1, 1, 2, 2, 2])
+    mem2, a1, a0 = measure.ramp_memory(u2, d2, ph2)
+    assert a0 == pytest.approx(0.45e-3) and a1 == pytest.approx(3.45e-3) and mem2 == pytest.approx(3.0e-3)
+    # no memory: 0 within a step, and the threshold is ramp_threshold's
+    u3, d3, ph3 = _ramp(-1.1e-3, 0.0, step=step)
+    mem3, a1, a0 = measure.ramp_memory(u3, d3, ph3)
+    assert abs(mem3) <= step / 2 + 1e-12 and abs(0.5 * (a1 + a0) - measure.ramp_threshold(u3, d3, ph3)[0]) < 1e-12
+    # garbled records fail as in ramp_threshold
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_memory(u[ph == 1], d[ph == 1], ph[ph == 1])          # no way down
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_memory(u, np.where(d == 1, 2, 0), ph)                # a decision of 2
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_memory(u[:-1], d, ph)                                # unequal series
+
+
 def test_sar_search_known_answer_rails_and_bad_decision():
     lsb = 0.63e-3
     # a slicer with offset 7.4 LSB: mon = 1 while the code is below 7.4: the largest such is 7
@@ -209,7 +237,7 @@ def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path):
     assert deck.index(".ic v(a)=1") < deck.index(".control") < deck.index("\ntran ")
     # the largest step and its retry as measured against 2 ps (docs/notes/offset-bench-cost.md)
     assert f"tran {offset.TMAX:g} 10u 0 {offset.TMAX:g}" in deck
-    assert offset.TMAX == 4e-12 and offset.TMAX_RETRY == 2e-12
+    assert offset.TMAX == 6e-12 and offset.TMAX_RETRY == 2e-12
     assert "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf" in deck
     # mon as in the lane (an even position: latch A on ckb), its bias a current source
     assert "xmon0 qde_p qde_n ckb_p ckb_n c2_p c2_n c4_p c4_n ck125 ckl mon0 ib40 vcc vdd vss mon" in deck
@@ -232,9 +260,46 @@ def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path):
     last = offset.TRD0 + (offset.SAR_BITS * offset.TRIAL_N + offset.CONF_N) * offset.T_CK
     assert abs(last + offset.MON_WAIT - (cap + offset.MON_LAT + offset.MON_READ)) < 1e-15
     assert f"let tnow = tnow + {offset.MON_WAIT:g}" in deck
-    # c2's source rises 170 ps after ckb's edge at MON_REF (mon_tb), modulo its period
-    td = float(re.search(r"^Vc2p c2p0 0 pulse\(\S+ \S+ (\S+) ", deck, re.M).group(1))
-    assert abs((td + 20e-12 - offset.MON_REF - 170e-12) / 400e-12 % 1) < 1e-6
+    # c2's source rises 170 ps after ckb's edge at MON_REF (mon_tb), modulo its period: a smooth
+    # source whose rising crossing is the pulse's 50 % point, 20 ps into its edge
+    assert offset.SMOOTH and "pulse(" not in deck.lower()
+    t_rise = float(re.search(r"^Bc2p c2p0 0 V = .*\(time-(\S+?)\)\)\)", deck, re.M).group(1))
+    assert abs((t_rise - offset.MON_REF - 170e-12) / 400e-12 % 1) < 1e-6
+
+
+def test_smooth_square_known_answer():
+    import offset
+    per, edge, t_r = 200e-12, 40e-12, 50e-12
+    expr = offset.smooth_square(t_r, per, edge)
+    f = lambda t: eval(expr.replace("tanh", "np.tanh").replace("sin", "np.sin").replace("time", "t"))
+    # 0 at the rising crossing, the trapezoid's slope there (full swing 2 over the edge), +-1 at
+    # a quarter period after and before, falling through 0 half a period later
+    assert abs(f(t_r)) < 1e-9
+    h = 1e-15
+    assert (f(t_r + h) - f(t_r - h)) / (2 * h) == pytest.approx(2 / edge, rel=1e-4)
+    assert f(t_r + per / 4) == pytest.approx(1.0) and f(t_r - per / 4) == pytest.approx(-1.0)
+    assert abs(f(t_r + per / 2)) < 1e-9 and f(t_r + per / 2 + 5e-12) < 0 < f(t_r + 5e-12)
+    # a slow clock (3.2 ns) is a tanh of the time near its crossings: tanh(2) one edge after
+    # one, within 0.1 % of the rail 100 ps after
+    slow = offset.smooth_square(0.0, 3.2e-9, edge)
+    g = lambda t: eval(slow.replace("tanh", "np.tanh").replace("sin", "np.sin").replace("time", "t"))
+    assert g(40e-12) == pytest.approx(np.tanh(2.0), abs=1e-3) and g(-100e-12) < -0.999
+    with pytest.raises(ValueError):
+        offset.smooth_square(0.0, 100e-12, 40e-12)          # no square of that period and edge
+
+
+def test_bench_deck_without_the_fixed_cm_ramp(tmp_path, monkeypatch):
+    import offset
+    monkeypatch.setattr(offset, "FIXED_CM", False)
+    offset.write_deck(tmp_path, "/h/real.spice", "/n/cells.spice", [])
+    deck = (tmp_path / "offset.sp").read_text()
+    assert 'echo "RMP 1 fixed' not in deck and 'echo "RMP 1 found' in deck
+    assert deck.index('echo "SSG 1') < deck.index('echo "RMP 1 found') < deck.index("wrdata")
+    # the log then needs the sign-sign's ramp at each other pair, not the fixed-cm one
+    log = _bench_log(changed=True).replace("RMP 1 fixed", "XX").replace("RME 1 fixed", "XX")
+    assert ("RME", 1, "found") in offset.parse_log(log)
+    with pytest.raises(measure.MeasureError):
+        offset.parse_log(_bench_log())
 
 
 def _mon_wave(d_cap, c2_late=0.0, drop=None):
@@ -474,9 +539,10 @@ def test_ramp_figures_take_the_input_at_the_rising_clock_crossing():
             for k in ks]
     out, bad, weak = offset.ramp_figures(rows, wave, ["de"])
     assert bad == 0 and weak == 0
-    th, up, down = out["de"]
+    th, up, down, mem = out["de"]
     assert abs(up - u_of(np.argmax(u_of(ks) > thr))) < 1e-9        # the first 1 on the way up
     assert abs(th - thr) < step / 2                                  # an off-by-one step would miss
+    assert abs(mem) < step / 2                                       # no memory: 0 within a step
     # a loop read that the waveform does not show is counted
     rows[5][4]["de"] = 1 - rows[5][4]["de"]
     assert offset.ramp_figures(rows, wave, ["de"])[1] == 1

@@ -8,26 +8,28 @@ Run by signoff as a command bench (`signoff sim signoff/crestrx.toml offset --sa
 is one mismatch sample at one corner and temperature. One ngspice deck around $SIGNOFF_HEADER (the
 kit's models with their mismatch sections, .temp, vdd and vcc, the sample's seed) and
 $SIGNOFF_NETLIST (the leaf cells), with the lane's own levels (spice/slicers.sp, which includes
-spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX = 4 ps, KLU) in
+spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX = 6 ps, KLU) in
 which codes, cal and the summer input are changed by `alter` at pauses (`stop when time > t` /
 `resume`), so the sample keeps its mismatch; the searches and the ramps run in the control loop.
-A run that fails at 4 ps or under KLU (a "timestep too small", an operating point) is run again,
+A run that fails at 6 ps or under KLU (a "timestep too small", an operating point) is run again,
 whole, at 2 ps under Sparse (printed; cpu_s counts both).
 
 Circuit, wired as in spice/crestrx_lane.sp: dfe_half e (dfe_sum, its two tap_dac, tap_sel, the
 lat_in1 of D_e and E_e, D_e's latch with its trim_dac and L2), slicer_e E_e, the spare S (slicer_s,
 its two-input lat_in listening to summer e, edge1 = s_even high, edge2 = s_odd low), cm_replica e on
 the cm pins; clk_buf (ib 100 uA) from a 5 GHz clock of +-0.25 V a side behind 50 ohm and 100 nF
-(500 mVppd at its pins, clk_buf's 100 ohm), 40 ps edges (0 to 100 %), its cka into the three first
+(500 mVppd at its pins, clk_buf's 100 ohm), a smooth square (smooth_square: tanh of a sine, no
+breakpoints, the slope at its crossings a trapezoid's of 40 ps edges), its cka into the three first
 latches (D_e and E_e with cka swapped, as the lane), ckb into D_e's L2; D_e's output loads: half o's
 tap_sel a input (sel low, as at spare_pos 0) and mon0; mon (cells/mon.sch) on each simulated
 position's first-latch output (mon0 D_e, mon2 E_e, mon4 S), each mon into one sg13g2_inv_1 (the
 logic's input), wired as the lane's even monitors: its latch A on clk_buf's ckb (the L2's phase),
 its flip-flops on c2 (demux8's buffered first-divider phase mci, 2.5 GHz), c4 (buffered ck1g25,
 1.25 GHz), ck125 (falling edge) and ckl (312.5 MHz, rising edge). demux8, cml2cmos_l and wordclk
-are not simulated: c2 and c4 are CML-L pulses at cml_cbuf's level (vcc - 1.12 V +- 0.12 V a side,
-40 ps edges) behind 100 ohm, ck125 and ckl CMOS pulses (40 ps edges) behind 100 ohm through one
-sg13g2_inv_1 each, with benches/blocks/mon_tb.sp's delays after MON_REF (mon_clock_lines), the
+are not simulated: c2 and c4 are CML-L clocks at cml_cbuf's level (vcc - 1.12 V +- 0.12 V a side)
+behind 100 ohm, ck125 and ckl CMOS clocks behind 100 ohm through one sg13g2_inv_1 each, all
+smooth squares of 50 % duty with 40 ps edges' slope at their crossings (the bench's stimuli,
+outside the IP: B-sources without PULSE breakpoints), with benches/blocks/mon_tb.sp's delays after MON_REF (mon_clock_lines), the
 ckb rising edge 800 ps after the decision instant of the confirming period's middle read (the
 bench's 5 GHz source's rising crossing plus D_BUF for clk_buf), so that the word ckl loads
 carries that decision (2. below). Tap inputs: static decisions (CML-H levels behind 250 ohm)
@@ -74,7 +76,9 @@ Pair 0 (taps 0/0):
    after the code read; mon's clocks are placed so that the word ckl loads next carries the
    middle one (CONF_CAP: a capture one decision early or late still falls in the period), and mon
    is read MON_READ after that ckl edge's source edge (cal already low: the word holds it; the
-   ramps start MON_WAIT, 1.94 ns, after the period's last read, against SETTLE_OP 1.2 ns before).
+   ramps start after it, MON_WAIT, 1.64 ns, after the period's last read and cal's fall, against
+   SETTLE_OP 1.2 ns before pair 1's centring; a first ramp 0.44 ns earlier, inside mon's wait,
+   was tried and not kept: docs/notes/offset-bench-cost.md).
    The wave check (mon_timing, mon_capture) follows mon's capture back from the read: ckl's rising
    edge before it (the read at least MON_LATE after it), ck125's falling edge before that, c4's and
    c2's rising crossings before that, ckb's falling crossing before that (latch A closes, and c2's
@@ -109,7 +113,10 @@ reversed is counted, signsign_open, and keeps its last code). Then cal low at pa
 centred twice (the taps move the summer output by about 90 mV and it drifts for several ns
 after the step: its thermal tail; the ramp reads the latch input at each instant, so the drift
 enters only as an uneven step): the fixed-cm ramp; then, only if the sign-sign changed a code, a
-ramp at its codes. The residual at this pair is that ramp's, else the fixed-cm ramp's.
+ramp at its codes. The residual at this pair is that ramp's, else the fixed-cm ramp's. The
+fixed-cm ramp is read by the row offset_fixed_cm alone (typical corner): at the slow corner
+(FIXED_CM) cal goes low at the sign-sign's codes, centred twice in the same way, and the one
+ramp there gives the residual (the fixed-cm figure is not printed).
 
 Figures (mV at the latch input but start_drift_mk and the counts): residual_mv (worst |residual|
 at the found codes over positions and pairs: rows offset_trimmed, offset_trimmed_slow),
@@ -122,7 +129,13 @@ cal-high phase: at pair 1 about 3 ns after the taps' step, its tail included), t
 clocked trim step, mean over positions), search_at_rail (positions and pairs whose code is -32 or
 31), mon_disagree, mon_in_band, search_alternating, signsign_open, signsign_moved (the largest
 code change of the sign-sign), band_mv (widest |up - down| flip difference of a ramp: the
-latch's memory; up below down where the decisions alternate on the way up), unresolved_decisions, decision_mismatch, start_drift_mk/_mv, cpu_s (ngspice CPU
+latch's memory; up below down where the decisions alternate on the way up), and for each
+simulated position P (de, ee, s) at pair 0: untrimmed_P_mv (its clocked threshold at code 0,
+extrapolated), trim_step_P_mv (its clocked trim step) and memory_P_mv (from the ramp at the code
+found: the threshold after a run of 1s, the way down, minus the one after a run of 0s, the way
+up, each the mean of the flip's input and the input of the read before it,
+offset_measure.ramp_memory: negative where the last decision is favoured, positive in the band
+where decisions alternate), unresolved_decisions, decision_mismatch, start_drift_mk/_mv, cpu_s (ngspice CPU
 seconds, the start's included), runtime_s (wall), sim_ns (the transient's length). A search at a
 rail is a figure (the residual there); a ramp without a flip, a search or sign-sign the replay
 does not reproduce, a mon word that does not carry one of the confirming period's decisions (or
@@ -160,17 +173,32 @@ if os.environ.get("CRESTRX_OFFSET_PAIRS"):    # while designing only ("t1:t2,...
 MON_SEARCH = bool(os.environ.get("CRESTRX_OFFSET_MON_SEARCH"))   # the search on mon's samples
 #                        (one word of ckl a trial): a design option for a longer recorded run
 G_NOM = 0.42           # the summer's gain (tt), only to centre its output and size the ramp step
-# the transient's largest step and solver: 4 ps and KLU. At 2 ps (17.5 CPU s a simulated ns at
+# the transient's largest step and solver: 6 ps and KLU. At 2 ps (17.5 CPU s a simulated ns at
 # slow against 41 at 1 ps under Sparse, a 3 ns cost run; 1 ps gave the same figures) the monitors'
 # capture made a run 1.4 times as long; at 4 ps two tt 0 C samples (2026-12-20) found the same
 # codes and decisions as at 2 ps, their residuals within 0.37 mV (half a ramp step), in 0.70 to
-# 0.72 of the CPU time (docs/notes/offset-bench-cost.md). A run that fails so is run again, whole,
-# at TMAX_RETRY under Sparse. The two variables are for design runs only.
-TMAX = float(os.environ.get("CRESTRX_OFFSET_TMAX", "4e-12"))
+# 0.72 of the CPU time. With the smooth bench clocks (no breakpoints) 6 ps found the same codes,
+# decisions and mon words as 4 ps on the same samples, its figures within half a ramp step
+# (an 8 ps cap with the PULSE clocks had failed, "timestep too small"); the figures and costs are
+# in docs/notes/offset-bench-cost.md. A run that fails so is run again, whole, at TMAX_RETRY
+# under Sparse. The two variables are for design runs only.
+TMAX = float(os.environ.get("CRESTRX_OFFSET_TMAX", "6e-12"))
 TMAX_RETRY = 2e-12
 KLU = not os.environ.get("CRESTRX_OFFSET_SPARSE")    # `.option klu` in the run (not in the start)
 T_CK = 200e-12         # the 5 GHz period; the source's rising zero crossings at T_R0 + k T_CK
 T_R0 = 50e-12
+EDGE = 40e-12          # the bench clocks' edges (0 to 100 % of a trapezoid): their slope at the
+#                        crossings, 2 / EDGE of the full swing (smooth_square)
+SMOOTH = not os.environ.get("CRESTRX_OFFSET_PULSE")   # smooth bench clocks (design runs: the
+#                        earlier trapezoid and PULSE sources with CRESTRX_OFFSET_PULSE=1)
+# ---- waits for lat_in1's cal gates ----
+# CAL_LATE (inside CAL_SETTLE, hence TRD0, the first search trial's time, and inside TAP_SETTLE)
+# and SETTLE_OP exist for lat_in1's cal gates, which today take about 5 to 10 ns to settle after
+# cal rises or falls (the short on after 1.0 to 2.5 ns, the switch gate sa after cal falls 1.56 V
+# at 2 ns, 1.38 V at 5 ns, 1.30 V final): once the cells settle within 1 ns these can shrink
+# (CAL_LATE to that settling time; SETTLE_OP towards SETTLE_FINE), each change measured on the
+# same samples as docs/notes/offset-bench-cost.md records. The other waits (SETTLE_FINE, the
+# trim DAC's settling; MON_WAIT, mon's capture chain) are not lat_in1's.
 T_EN = 0.25e-9         # the clock starts (a rising zero crossing of the source: no step) with cal
 CAL_LATE = 3.0e-9      # lat_in1 shorts late after cal rises (cells/lat_in1.sch: its cal through
 #                        two inverters on cap_cmim before the level shifter flips): short_on_ps
@@ -216,15 +244,27 @@ TAP_SETTLE = CAL_LATE + 0.6e-9   # after the taps' step (cal high with it), befo
 #                        sign-sign's first trial: the short, then 0.6 ns
 SHIFT = 12             # the clocked trim step: a ramp at the codes found + SHIFT (- SHIFT above
 #                        31 - SHIFT); 12 codes keep the ramps' 0.7 mV steps to about 0.06 mV a code
-SETTLE_OP = 1.2e-9     # after cal low (lat_in back on the summer), before a second centring
+# the fixed-cm ramp (pair 0's codes at the other pairs) is read by the row offset_fixed_cm alone,
+# at the typical corner: at the slow corner (SIGNOFF_CORNER slow) each other pair has one ramp, at
+# the sign-sign's codes (its residual); CRESTRX_OFFSET_FIXED_CM=1 or 0 sets it (design runs only)
+FIXED_CM = (os.environ.get("CRESTRX_OFFSET_FIXED_CM", "") == "1" if os.environ.get("CRESTRX_OFFSET_FIXED_CM")
+            else os.environ.get("SIGNOFF_CORNER", "tt") != "slow")
+SETTLE_OP = 1.2e-9     # after cal low (lat_in back on the summer), before a second centring and
+#                        before pair 0's first ramp: a wait for lat_in1's gates (above)
 SETTLE_FINE = 0.5e-9   # after the second centring, and after a trim step before a ramp
 #                        (both measured in track mode: docs/notes/offset-bench-cost.md)
 RAMP_STEP = 0.7e-3     # latch input a decision (V), through G_NOM
 RAMP_PRE = 2.0e-3      # a ramp starts this far below its estimated threshold (V, latch input)
 RAMP_OVER = 1          # steps up after the last position's first 1
 RAMP_MAX = 60          # steps a ramp at most (by count): a ramp without both flips fails
-LSB_EST = 0.63e-3      # the clocked trim step (V a code), only to start the later ramps near
-#                        their thresholds
+LSB_EST = 0.78e-3      # the clocked trim step (V a code), only to start the later ramps near
+#                        their thresholds: about the smallest measured step (E_e 0.73 to 0.90,
+#                        D_e 0.97 to 1.25, S 1.13 to 1.34 mV a code, samples 1 and 2 at tt 0 C
+#                        and slow 100 C, 2026-12-20, schematic), so that the ramp at the codes +
+#                        SHIFT starts about RAMP_PRE below its lowest threshold (at E_e 0.73 mV a
+#                        code 1.4 mV below; its first phase walks down until every position
+#                        decides 0 in any case); the track-mode 0.63 started it up to 4 mV (6
+#                        steps) lower (docs/notes/offset-bench-cost.md)
 DREAD = 100e-12        # the loop reads a decision this long after the source's rising crossing
 Q_RESOLVED = 10e-3     # a decision whose latch output is below this at the read has not resolved
 #                        by the end of its hold (counted: unresolved; at slow the read falls
@@ -261,37 +301,74 @@ def code_src(name, value):
 LATCH = {"de": "xhe.xd.xl1", "ee": "xee.xl1", "s": "xsp.xl1"}    # each first latch (input pair xq1/xq2)
 
 
-def mon_clock_lines(ref):
+def smooth_a(per, edge=EDGE):
+    """The sharpness A of the smooth square tanh(A sin(2 pi t / per)) / tanh(A) whose slope at its
+    zero crossings is a trapezoid's of 0-to-100 % edge `edge` (2 / edge, full scale -1..1):
+    A / tanh(A) = per / (pi edge), solved by bisection (A / tanh(A) rises from 1 at A = 0)."""
+    k = per / (np.pi * edge)
+    if not k > 1:
+        raise ValueError(f"smooth clock: period {per:g} s too short for {edge:g} s edges")
+    lo, hi = 1e-9, k + 1.0
+    for _ in range(200):
+        a = 0.5 * (lo + hi)
+        lo, hi = (a, hi) if a / np.tanh(a) < k else (lo, a)
+    return 0.5 * (lo + hi)
+
+
+def smooth_square(t_rise, per, edge=EDGE):
+    """A B-source expression of a smooth 50 % square wave of period `per`, -1..1, rising through 0
+    at t_rise + k per and falling at t_rise + per/2 + k per, with a trapezoid's slope (2 / edge) at
+    its crossings: tanh(A sin) / tanh(A) (smooth_a), which has no breakpoints and no kinks."""
+    a = smooth_a(per, edge)
+    return (f"tanh({a:.8g}*sin({2 * np.pi / per:.10g}*(time-{t_rise:.10g})))/{np.tanh(a):.10g}")
+
+
+def mon_clock_lines(ref, smooth=False):
     """mon's clocks but ck (clk_buf's ckb) as benches/blocks/mon_tb.sp drives them, its t = 0 at
     `ref` (s): c2 (2.5 GHz, demux8's buffered first-divider phase) and c4 (1.25 GHz, buffered
     ck1g25) CML-L pulses at cml_cbuf's level (vcc - 1.12 V +- 0.12 V a side, 40 ps edges) behind
     100 ohm (a follower's output); ck125 (1.25 GHz) and ckl (312.5 MHz) CMOS pulses (40 ps edges)
     behind 100 ohm into a kit inverter each (mon_tb's 10 fF on the inverter's output left out:
     a bench capacitor would make the net the bench's, which the start then solves in every
-    partition instead of taking it from the inverter's)."""
+    partition instead of taking it from the inverter's). With `smooth` (the offset bench) each is
+    a B-source of smooth_square with the pulse's 50 % crossings, levels and slope at the crossings
+    (40 ps edges) behind the same 100 ohm: no PULSE breakpoints (docs/notes/offset-bench-cost.md)."""
     td = {name: (ref + d) % per for name, d, per in MON_CLOCKS}
     L = []
     for name, width in (("c2", 160e-12), ("c4", 360e-12)):
         per = dict((n, pp) for n, _, pp in MON_CLOCKS)[name]
-        L += [f"V{name}p {name}p0 0 pulse({{vcc-1.24}} {{vcc-1.00}} {td[name]:.6g} 40p 40p {width:g} {per:g})",
-              f"V{name}n {name}n0 0 pulse({{vcc-1.00}} {{vcc-1.24}} {td[name]:.6g} 40p 40p {width:g} {per:g})",
-              f"R{name}p {name}p0 {name}_p 100", f"R{name}n {name}n0 {name}_n 100"]
+        if smooth:      # the pulse's 50 % crossings: rising at td + 20 ps, falling per / 2 later
+            sq = smooth_square(td[name] + EDGE / 2, per)
+            L += [f"B{name}p {name}p0 0 V = {{vcc-1.12}} + 0.12*{sq}",
+                  f"B{name}n {name}n0 0 V = {{vcc-1.12}} - 0.12*{sq}"]
+        else:
+            L += [f"V{name}p {name}p0 0 pulse({{vcc-1.24}} {{vcc-1.00}} {td[name]:.6g} 40p 40p {width:g} {per:g})",
+                  f"V{name}n {name}n0 0 pulse({{vcc-1.00}} {{vcc-1.24}} {td[name]:.6g} 40p 40p {width:g} {per:g})"]
+        L += [f"R{name}p {name}p0 {name}_p 100", f"R{name}n {name}n0 {name}_n 100"]
     for name, inst, width, per in (("ck125", "xdrk", 360e-12, 800e-12), ("ckl", "xdrl", 1560e-12, 3200e-12)):
-        L += [f"V{name} {name}s 0 pulse({{vdd}} 0 {td[name]:.6g} 40p 40p {width:g} {per:g})",
-              f"R{name} {name}s {name}a 100", f"{inst} {name} {name}a vdd vss sg13g2_inv_1"]
+        if smooth:      # high, falling at td + 20 ps, rising per / 2 later
+            L += [f"B{name} {name}s 0 V = {{vdd/2}}*(1 - {smooth_square(td[name] + EDGE / 2, per)})"]
+        else:
+            L += [f"V{name} {name}s 0 pulse({{vdd}} 0 {td[name]:.6g} 40p 40p {width:g} {per:g})"]
+        L += [f"R{name} {name}s {name}a 100", f"{inst} {name} {name}a vdd vss sg13g2_inv_1"]
     return L
 
 
 def netlist_part():
     L = ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
-    # 5 GHz clock: a trapezoid of 40 ps edges from the time (no breakpoints), +-0.25 V a side,
-    # times v(cken) (0: the mid level, 1: running), behind 50 ohm and 100 nF into clk_buf
-    ph = f"(time/{T_CK:g} - floor(time/{T_CK:g}))"
-    trap = f"min(1, max(-1, 2.5*(1 - 4*abs({ph} - 0.5))))"
+    # 5 GHz clock, +-0.25 V a side times v(cken) (0: the mid level, 1: running), behind 50 ohm
+    # and 100 nF into clk_buf: smooth_square (rising zero crossings at T_R0 + k T_CK, the slope
+    # there of a trapezoid of 40 ps edges: no breakpoints, no kinks); with CRESTRX_OFFSET_PULSE
+    # (design runs only) the earlier trapezoid of 40 ps edges, whose kinks cut the step
+    if SMOOTH:
+        wave = smooth_square(T_R0, T_CK)
+    else:
+        ph = f"(time/{T_CK:g} - floor(time/{T_CK:g}))"
+        wave = f"min(1, max(-1, 2.5*(1 - 4*abs({ph} - 0.5))))"
     L += ["Vcken cken 0 0",
-          f"Bckp ckp_s 0 V = 0.25*v(cken)*{trap}", f"Bckn ckn_s 0 V = -0.25*v(cken)*{trap}",
+          f"Bckp ckp_s 0 V = 0.25*v(cken)*{wave}", f"Bckn ckn_s 0 V = -0.25*v(cken)*{wave}",
           "Rckp ckp_s ckp_r 50", "Rckn ckn_s ckn_r 50", "Cckp ckp_r ck_p 100n", "Cckn ckn_r ck_n 100n"]
-    L += mon_clock_lines(MON_REF)
+    L += mon_clock_lines(MON_REF, smooth=SMOOTH)
     L += code_src("t1_", PAIRS[0][0]) + code_src("t2_", PAIRS[0][1])
     for p in ALL:
         L += code_src(f"tr{p}", 0) if p in POS else []
@@ -455,6 +532,13 @@ def signsign_lines(j):
     return C
 
 
+def mon_read_lines(j, vdd):
+    """Read each simulated position's mon (its inverter's input above vdd / 2) and echo 'MON j
+    time mons'."""
+    return ([f"let m{p} = v(mon{MON[p]})[nl] gt {vdd / 2:g}" for p in POS]
+            + ['echo "MON %d $&tnow ' % j + " ".join(f"$&m{p}" for p in POS) + '"'])
+
+
 def ramp_lines(j, tag, start, pos=None):
     """One ramp of the summer input (see the docstring) from the latch input `start` (control
     expression, V) relative to the centred input vxe, for the positions `pos` (all by default);
@@ -537,9 +621,7 @@ def control_part(vdd):
     C += [f"let vxe = -rcs/{G_NOM:g}", "let vx0 = vxe", "alter vine dc = $&vxe", "alter vb_cal dc = 0"]
     # mon read MON_READ after the ckl edge whose word carries the confirming period's middle
     # decision (MON_WAIT after its last read; the ramps start after it)
-    C += until(f"tnow + {MON_WAIT:g}")
-    C += [f"let m{p} = v(mon{MON[p]})[nl] gt {vdd / 2:g}" for p in POS]
-    C.append('echo "MON 0 $&tnow ' + " ".join(f"$&m{p}" for p in POS) + '"')
+    C += until(f"tnow + {MON_WAIT:g}") + mon_read_lines(0, vdd)
     C += ramp_lines(0, "found", f"-{RAMP_PRE:g}")
     C += [f"let h{p} = th{p}" for p in POS]
     # the ramp at the codes found + SHIFT, one direction for all (one narrow ramp): - SHIFT when
@@ -560,6 +642,17 @@ def control_part(vdd):
         C += ["alter vine dc = $&vx0", "alter vb_cal dc = 1"]
         C += signsign_lines(j)
         C += ["let rcs = v(dse)[nl]", "let rcm = v(dcme)[nl]", f'echo "CAL {j} $&tnow $&rcs $&rcm"']
+        if not FIXED_CM:
+            # no fixed-cm ramp (no row reads it at this corner): one ramp at the sign-sign's
+            # codes, centred twice as the fixed-cm ramp is
+            C += [x for p in POS for x in set_code_lines(f"tr{p}", f"g{p}")]
+            C += [f"let vxe = vx0 - rcs/{G_NOM:g}", "alter vine dc = $&vxe", "alter vb_cal dc = 0"]
+            C += until(f"tnow + {SETTLE_OP:g}")
+            C += [f"let vxe = vxe - v(dse)[nl]/{G_NOM:g}", "alter vine dc = $&vxe"]
+            C += until(f"tnow + {SETTLE_FINE:g}")
+            C += min_start(lambda p: f"h{p}*{G_NOM:g} + (g{p} - c{p})*{LSB_EST:g} - {RAMP_PRE:g}")
+            C += ramp_lines(j, "found", "st")
+            continue
         # the fixed-cm ramp at pair 0's codes (centred twice: the gain is not known)
         C += [x for p in POS for x in set_code_lines(f"tr{p}", f"c{p}")]
         C += [f"let vxe = vx0 - rcs/{G_NOM:g}", "alter vine dc = $&vxe", "alter vb_cal dc = 0"]
@@ -746,7 +839,8 @@ def parse_log(text):
     need = [("TRL", 0), ("CNF", 0), ("MON", 0), ("CAL", 0)]
     need += [(x, 0, tag) for tag in ("found", "shift") for x in ("RMP", "RME")]
     for j in range(1, len(PAIRS)):
-        need += [("SSG", j), ("SSE", j), ("CAL", j), ("RMP", j, "fixed"), ("RME", j, "fixed")]
+        need += [("SSG", j), ("SSE", j), ("CAL", j)]
+        need += [(x, j, "fixed" if FIXED_CM else "found") for x in ("RMP", "RME")]
     for key in need:
         if key not in rec:
             raise measure.MeasureError(f"offset.log: no {key} record")
@@ -775,9 +869,10 @@ def read_wave(path):
 
 
 def ramp_figures(rows, wave, pos=None):
-    """Per position of `pos` (all by default): (threshold, up, down) of one ramp (V, latch
-    input), the number of decisions where the waveform at the loop's read disagrees with it (the
-    loop's bookkeeping), and the number not resolved at the read (|q| < Q_RESOLVED)."""
+    """Per position of `pos` (all by default): (threshold, up, down, memory) of one ramp (V, latch
+    input; memory = the threshold after 1s minus that after 0s, offset_measure.ramp_memory), the
+    number of decisions where the waveform at the loop's read disagrees with it (the loop's
+    bookkeeping), and the number not resolved at the read (|q| < Q_RESOLVED)."""
     pos = POS if pos is None else pos
     rows = sorted(rows)
     t_read = np.array([r[2] for r in rows])
@@ -796,7 +891,7 @@ def ramp_figures(rows, wave, pos=None):
         q = np.interp(t_read, wave["time"], wave[f"d{p}"])
         bad += int(np.sum(dl != (q > 0).astype(int)))
         weak += int(np.sum(np.abs(q) < Q_RESOLVED))
-        out[p] = measure.ramp_threshold(u, dl, ph)
+        out[p] = measure.ramp_threshold(u, dl, ph) + (measure.ramp_memory(u, dl, ph)[0],)
     return out, bad, weak
 
 
@@ -882,7 +977,7 @@ def replay(rows, p, what):
 
 def figures(rec, wave, vdd):
     """The bench's figures (V, see the docstring) from the log and the waveform."""
-    fig = {"residual": {}, "fixed": {}, "untrimmed": {}, "lsb": {}, "band": [], "codes": {},
+    fig = {"residual": {}, "fixed": {}, "untrimmed": {}, "lsb": {}, "memory": {}, "band": [], "codes": {},
            "mismatch": 0, "unresolved": 0, "rail": 0, "mon_disagree": 0, "mon_band": 0,
            "alternating": 0, "ss_open": 0, "ss_moved": 0, "changed": {}}
     trl = sorted(rec[("TRL", 0)])
@@ -923,11 +1018,12 @@ def figures(rec, wave, vdd):
             fig["mismatch"] += bad
             fig["unresolved"] += weak
         fig["changed"][j] = any(fig["codes"][(j, p)] != fig["codes"][(0, p)] for p in POS)
-        if fig["changed"][j] != (("RME", j, "found") in rec):
+        if FIXED_CM and fig["changed"][j] != (("RME", j, "found") in rec):
             raise measure.MeasureError(f"pair {j}: a ramp at the step's codes "
                                        + ("missing" if fig["changed"][j] else "where no code changed"))
     ramps = [(0, "found"), (0, "shift")] + [(j, t) for j in range(1, len(PAIRS))
-                                            for t in (("fixed", "found") if fig["changed"][j] else ("fixed",))]
+                                            for t in ((("fixed", "found") if fig["changed"][j] else ("fixed",))
+                                                      if FIXED_CM else ("found",))]
     thr = {}
     for j, tag in ramps:
         if not rec[("RME", j, tag)][1]:
@@ -938,6 +1034,8 @@ def figures(rec, wave, vdd):
         for p in POS:
             fig["band"].append(abs(out[p][1] - out[p][2]))
             thr[(j, tag, p)] = out[p][0]
+            if (j, tag) == (0, "found"):
+                fig["memory"][p] = out[p][3]
     sh = -SHIFT if any(fig["codes"][(0, p)] > 31 - SHIFT for p in POS) else SHIFT
     for p in POS:
         c = fig["codes"][(0, p)]
@@ -946,8 +1044,9 @@ def figures(rec, wave, vdd):
         fig["lsb"][p], fig["untrimmed"][p] = measure.extrapolate_untrimmed(
             thr[(0, "found", p)], thr[(0, "shift", p)], c, s)
         for j in range(1, len(PAIRS)):
-            fig["fixed"][(j, p)] = -thr[(j, "fixed", p)]
-            fig["residual"][(j, p)] = -thr[(j, "found" if fig["changed"][j] else "fixed", p)]
+            if FIXED_CM:
+                fig["fixed"][(j, p)] = -thr[(j, "fixed", p)]
+            fig["residual"][(j, p)] = -thr[(j, "found" if fig["changed"][j] or not FIXED_CM else "fixed", p)]
     return fig
 
 
@@ -1037,11 +1136,21 @@ def report(run, text, cpu, t0):
     mv = 1e3
     print(f"residual_mv = {mv * measure.worst_abs(fig['residual'].values()):.4g}")
     print(f"untrimmed_mv = {mv * measure.worst_abs(fig['untrimmed'].values()):.4g}")
-    print(f"fixed_cm_residual_mv = {mv * measure.worst_abs(fig['fixed'].values()):.4g}")
+    if FIXED_CM:
+        print(f"fixed_cm_residual_mv = {mv * measure.worst_abs(fig['fixed'].values()):.4g}")
+    else:
+        print("# fixed_cm_residual_mv: no fixed-cm ramp at this corner (no row reads it)")
     lsb = float(np.mean(list(fig["lsb"].values())))
     dith = list(fig["residual"].values()) + [r - lsb for r in fig["residual"].values()]
     print(f"residual_dither_mv = {mv * measure.worst_abs(dith):.4g}")
     print(f"trim_lsb_mv = {mv * lsb:.4g}")
+    # each simulated position at pair 0: its untrimmed offset (the clocked threshold at code 0,
+    # extrapolated), its clocked trim step, its memory (the found codes' ramp: threshold after
+    # 1s minus after 0s, with its sign)
+    for p in POS:
+        print(f"untrimmed_{p}_mv = {mv * fig['untrimmed'][p]:.4g}")
+        print(f"trim_step_{p}_mv = {mv * fig['lsb'][p]:.4g}")
+        print(f"memory_{p}_mv = {mv * fig['memory'][p]:.4g}")
     # summer e's output differential at zero input, codes 0/0: the last ns of pair 0's search
     tc = rec[("CAL", 0)][0]
     sel = (wave["time"] > tc - 1e-9) & (wave["time"] <= tc)
@@ -1076,7 +1185,8 @@ def report(run, text, cpu, t0):
                 f"/{mv * fig['lsb'][p]:.3f}" for p in POS))
         else:
             print(f"# pair {j} tap1 {a} tap2 {b}: code/residual/fixed-cm (mV) " + " ".join(
-                f"{p}:{fig['codes'][(j, p)]}/{mv * fig['residual'][(j, p)]:.2f}/{mv * fig['fixed'][(j, p)]:.2f}"
+                f"{p}:{fig['codes'][(j, p)]}/{mv * fig['residual'][(j, p)]:.2f}/"
+                + (f"{mv * fig['fixed'][(j, p)]:.2f}" if FIXED_CM else "-")
                 for p in POS))
     print("# pair 0 search trials (code:first:last decision): " + " | ".join(
         p + " " + " ".join(f"{r[2][p][0]}:{r[2][p][1]}:{r[2][p][2]}" for r in sorted(rec[("TRL", 0)]))

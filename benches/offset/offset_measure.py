@@ -72,6 +72,38 @@ def ramp_threshold(u, d, phase):
     return float(0.5 * (up + down)), float(up), float(down)
 
 
+def ramp_memory(u, d, phase):
+    """The latch's memory from one clocked ramp (ramp_threshold's record and flips): the threshold
+    after a run of 1s (the way down: the mean of u at the first 0 and at the last 1 before it) minus
+    the threshold after a run of 0s (the way up: the mean of u at the first 1 and at the last 0
+    before it). Negative: hysteresis (after 1s the latch keeps deciding 1 down to a lower input
+    than the one at which, after 0s, it starts deciding 1: the last decision is favoured);
+    positive: the last decision's opposite is favoured (the band where decisions alternate).
+    A ramp without memory reads 0 within a ramp step. Returns (memory, after_1, after_0); a record
+    that ramp_threshold refuses raises."""
+    u = np.asarray(u, dtype=float)
+    d = np.asarray(d)
+    phase = np.asarray(phase)
+    ramp_threshold(u, d, phase)                   # the same checks; raises on a garbled record
+    k_up = k_dn = None
+    seen0 = False
+    for k in np.nonzero(phase <= 1)[0]:
+        if d[k] == 0:
+            seen0 = True
+        elif seen0 and phase[k] == 1:
+            k_up = k
+            break
+    for k in np.nonzero(phase == 2)[0]:
+        if d[k] == 0:
+            k_dn = k
+            break
+    last0 = max(k for k in range(k_up) if d[k] == 0)
+    last1 = max(k for k in range(k_dn) if d[k] == 1)
+    after_0 = 0.5 * (u[k_up] + u[last0])
+    after_1 = 0.5 * (u[k_dn] + u[last1])
+    return float(after_1 - after_0), float(after_1), float(after_0)
+
+
 def sar_search(decide, bits=6, lo=-32):
     """The bench's search (a successive approximation on mon's samples): for each bit from the
     top, the trial code (the accepted bits plus this one) is set and mon read once; 1 (offset
