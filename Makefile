@@ -62,8 +62,9 @@ model: cells
 
 # the slicers' clocked offset bench (docs/calibration.md) at one corner, samples 1 and 2 side by
 # side (signoff refuses one sample alone), at 0 and 100 C and at the corner's own temperature
-# (the offset_trimmed_slow row's runs); 14 to 17 CPU minutes a run at tt, 18 to 20 at slow
-# 100 C (2026-12-20)
+# (the offset_trimmed_slow row's runs); 7.3 to 10.4 CPU minutes a run at tt and at slow 100 C
+# under a load of 9 to 11 (2026-12-20, docs/notes/offset-bench-cost.md). At slow the bench has no
+# fixed-cm ramp (no row reads it there), so this target reports offset_fixed_cm unmeasured there
 offset: cells
 	signoff sim signoff/crestrx.toml offset --corner $(CORNER) --samples 2 -j 2 --out build/signoff/offset_$(CORNER)
 
