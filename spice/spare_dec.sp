@@ -21,11 +21,13 @@
 * releases at once (cells/lat_in1.sch), so the selectors take S before the first decision of the
 * shorted slicer reaches them and give the position back after its first decision off the short.
 * Each select drives two tap_sel (data_sel and the other half's tap_sel: two select inverters and
-* 32 um of tail-switch gate each), so two and2_1 in parallel drive it.
-* Figures: benches/blocks/handover.py (the real data_sel e and tap_sel o as loads),
-* sel_de 364 / 483 / 284 ps after cal0 rises and 1688 / 2474 / 1129 ps after it falls (tt / slow / fast);
-* the selectors' own selb 519 / 705 / 389 and 1792 / 2627 / 1203 ps; lat_in1's short and release and the
-* margins: lat_in1's comment.
+* 32 um of tail-switch gate each), so one and2_2 (the kit's AND with the doubled output stage) drives
+* it: one gate a line, no two outputs tied together.
+* Figures: python3 benches/blocks/handover.py --corner C (the real data_sel e and tap_sel o as loads, one
+* and2_2 a select; 2026-12-20, schematic), sel_de 368 / 489 / 289 ps after cal0 rises and 1690 / 2475 / 1130 ps
+* after it falls (tt / slow / fast); the selectors' own selb 523 / 711 / 394 and 1794 / 2628 / 1204 ps; lat_in1's
+* short and release and the margins: lat_in1's comment. (Two and2_1 with tied outputs gave 364 / 483 / 284
+* and 1688 / 2474 / 1129 ps.)
 .subckt spare_dec p0 p1 p2 cal0 cal1 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + sel_de sel_do s_odd s_even s_err lev0 lev1 lev2 lev3 lev4 lev5 vdd vss
 xi0 np0 p0 vdd vss sg13g2_inv_1
@@ -45,10 +47,8 @@ xd1b cal1d c1a vdd vss sg13g2_inv_1
 xk1a c1a vss cap_cmim w=10u l=10u m=1
 xk1b cal1d vss cap_cmim w=10u l=10u m=1
 xe1 calx1 cal1 cal1d vdd vss sg13g2_or2_1
-xc0 sel_de pos1 calx0 vdd vss sg13g2_and2_1
-xc0p sel_de pos1 calx0 vdd vss sg13g2_and2_1
-xc1 sel_do pos2 calx1 vdd vss sg13g2_and2_1
-xc1p sel_do pos2 calx1 vdd vss sg13g2_and2_1
+xc0 sel_de pos1 calx0 vdd vss sg13g2_and2_2
+xc1 sel_do pos2 calx1 vdd vss sg13g2_and2_2
 xo1 s_odd pos2 pos4 vdd vss sg13g2_or2_1
 xo2 s_err pos3 pos4 vdd vss sg13g2_or2_1
 xi3 s_even s_odd vdd vss sg13g2_inv_1

@@ -17,7 +17,11 @@ tools/rundeck.sh's header):
                  tap_sel e (D_o's or S's) into the other summer's tap-1 pairs; each pair pair
                  as benches/blocks/tapsel_delay.sp (HBT bases, 88 ohm + 60 fF loads)
   spare_dec      spare_pos and cal0/cal1 into sel_de / sel_do, s_odd / s_even, s_err, lev
-  monitors       mon on qde and qs (ck312 held low), the latch outputs' real loads
+  monitors       mon on qde and qs (their CMOS clocks ck125m and ckl held low), the latch outputs'
+                 real loads, clocked by demux8's monitor clock buffers
+Every block's instance line is built from the level that defines it (spice/crestrx_lane.sp and
+spice/dfe_half.sp: lane_blocks), its lane ports tied as LANE_PORTS says, so that a port added to
+a block in the lane reaches this bench too.
   controls       codes, spare_pos and cal: CMOS steps 0 / vdd through 1 kohm, 50 ps ramps
 Start: supplies and the 100 uA bias currents ramped from 0 over 1 ns, uic; the step starts
 after T_POS.
@@ -84,24 +88,104 @@ def step_pwl(name, node, edges, vdd="{vdd}"):
     return [f"V{name} {node}_s 0 PWL({' '.join(pts)})", f"R{name} {node}_s {node} 1k"]
 
 
+LANE = ROOT / "spice" / "crestrx_lane.sp"
+HALF = ROOT / "spice" / "dfe_half.sp"
+# the lane's ports as the bench drives them: codes at 0 (tap codes, trims), dlev at the bench's
+# code, spare_pos from the step, the power-downs from their 1 kohm ties, ground 0
+LANE_PORTS = {**{f"tap{t}_{k}": "0" for t in (1, 2) for k in range(6)},
+              **{f"trim_{p}{k}": "0" for p in ("de", "do", "ee", "eo", "s") for k in range(6)},
+              **{f"spare_pos{k}": f"p{k}" for k in range(3)},
+              "pd_tap2": "pdt2", "pd_err": "pd", "vss": "0"}
+# the lane-level instances the bench takes whole (clock buffer, error slicers, spare, spare_dec,
+# data_sel, cm_replica, demux8, the monitors of D_e and S)
+LANE_INST = ["xckb", "xee", "xeo", "xsp", "xdec", "xdse", "xdso", "xcre", "xcro", "xdmx", "xmon0",
+             "xmon4"]
+# the parts of each dfe_half the bench takes (its summer is the bench's stand-in): the bench's
+# instance names, and dfe_half's inner nets as the bench names them
+HALF_INST = {"xhe": {"xts": "xtse", "xswd": "xswd", "xswe": "xswe", "xd": "xd"},
+             "xho": {"xts": "xtso", "xswd": "xswdo", "xswe": "xsweo", "xd": "xdo"}}
+HALF_NETS = {"xhe": {"t1_p": "t1e_p", "t1_n": "t1e_n", "ld_p": "lde_p", "ld_n": "lde_n"},
+             "xho": {"t1_p": "t1o_p", "t1_n": "t1o_n", "ld_p": "ldo_p", "ld_n": "ldo_n"}}
+
+
+def subckt_body(path, name):
+    """(ports, instance lines) of subcircuit NAME in a SPICE file, '+' continuations joined and
+    comments dropped; each instance line as its list of tokens."""
+    lines, cur = [], None
+    for raw in Path(path).read_text().splitlines():
+        ln = raw.split(";")[0].rstrip()
+        if not ln.strip() or ln.lstrip().startswith("*"):
+            continue
+        if ln.startswith("+"):
+            if cur is None:
+                raise ValueError(f"{path}: continuation without a line")
+            cur.extend(ln[1:].split())
+        else:
+            cur = ln.split()
+            lines.append(cur)
+    inside, ports, body = False, None, []
+    for tok in lines:
+        if tok[0].lower() == ".subckt" and tok[1] == name:
+            inside, ports = True, tok[2:]
+        elif inside and tok[0].lower() == ".ends":
+            return ports, body
+        elif inside:
+            body.append(tok)
+    raise ValueError(f"{path}: no subcircuit {name}")
+
+
+def instance(body, name):
+    hits = [t for t in body if t[0] == name]
+    if len(hits) != 1:
+        raise ValueError(f"instance {name}: {len(hits)} lines")
+    return hits[0]
+
+
+def lane_blocks():
+    """The instance lines of LANE_INST and HALF_INST, their nets renamed: a lane port by
+    LANE_PORTS (left as it is when the bench drives a net of that name), a dfe_half port through
+    the half's instance line in the lane, a dfe_half inner net by HALF_NETS."""
+    lports, lbody = subckt_body(LANE, "crestrx_lane")
+    lnet = lambda n: LANE_PORTS.get(n, n)
+    out = []
+    for name in LANE_INST:
+        tok = instance(lbody, name)
+        out.append(" ".join([tok[0]] + [lnet(n) for n in tok[1:-1]] + [tok[-1]]))
+    hports, hbody = subckt_body(HALF, "dfe_half")
+    for half, names in HALF_INST.items():
+        htok = instance(lbody, half)
+        if len(htok) - 2 != len(hports):
+            raise ValueError(f"{half}: {len(htok) - 2} nets for dfe_half's {len(hports)} ports")
+        formal = dict(zip(hports, htok[1:-1]))
+        for inner, bench_name in names.items():
+            tok = instance(hbody, inner)
+            nets = []
+            for n in tok[1:-1]:
+                if n in formal:
+                    nets.append(lnet(formal[n]))
+                elif n in HALF_NETS[half]:
+                    nets.append(HALF_NETS[half][n])
+                else:
+                    raise ValueError(f"{half}.{inner}: inner net {n} has no bench name")
+            out.append(" ".join([bench_name] + nets + [tok[-1]]))
+    return out
+
+
 def deck(pos):
     bits = tx.prbs7(NBITS, 0x7F)
     prbs = tx.pwl_points(bits, ui=UI, tr=30e-12, amp=1.0, vcm=0.0, t0=DATA_T0)
     pwl = " ".join(f"{t:.5e} {v:g}" for t, v in prbs)
-    z6 = " ".join(["0"] * 6)
-    dl = " ".join(f"dlev{k}" for k in range(6))
     L = [f"handover bench: spare rotation step into position {pos} and back"]
     L += [".include $ROOT/spice/slicers.sp", ".include $ROOT/spice/spare_dec.sp",
           ".include $ROOT/spice/demux8.sp"]
     L += ["Vvcc vcc 0 PWL(0 0 1n {vcc})", "Vvdd vdd 0 PWL(0 0 1n {vdd})"]
     for k in [7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28,
-              29, 30, 31, 32, 33, 34, 35, 36]:
+              29, 30, 31, 32, 33, 34, 35, 36, 37, 38, 39, 40, 44]:
         L.append(f"Iib{k} vdd ib{k} PWL(0 0 1n 100u)")
     # clock
     L += [f"Vckd ckd 0 PULSE(-0.25 0.25 {CK_T0:.4e} 30p 30p 70p 200p)",
           "Bckp ckp_s 0 V = 0.8*v(vcc) + v(ckd)", "Bckn ckn_s 0 V = 0.8*v(vcc) - v(ckd)",
-          "Rckp ckp_s ck_p 50", "Rckn ckn_s ck_n 50",
-          "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss_ clk_buf", "Vss vss_ 0 0"]
+          "Rckp ckp_s ck_p 50", "Rckn ckn_s ck_n 50"]
     # summer stand-ins
     L += [f"Vprbs prbs 0 PWL({pwl})"]
     for h in ("e", "o"):
@@ -113,7 +197,9 @@ def deck(pos):
     L += ["Vvddb vdd_b 0 PWL(0 0 1n {vdd})"]
     for k in range(6):
         L.append(f"Rdlev{k} {'vdd_b' if (DLEV >> k) & 1 else '0'} dlev{k} 1k")
-    L += ["Rpd 0 pd 1k", "Rpdt2 0 pdt2 1k", "Rck312 0 ck312 1k"]
+    # the monitors' CMOS clocks (deser4's ck125m and the word clock ckl) held low: the monitors
+    # load the latch outputs and demux8's monitor clock buffers, their words are not read
+    L += ["Rpd 0 pd 1k", "Rpdt2 0 pdt2 1k", "Rck125m 0 ck125m 1k", "Rckl 0 ckl 1k"]
     # the step
     cal = {1: 0, 3: 2}[pos]
     pbits = [(pos >> k) & 1 for k in range(3)]
@@ -121,41 +207,19 @@ def deck(pos):
         L += step_pwl(f"p{k}", f"p{k}", [(T_POS, 1), (T_END, 0)] if pbits[k] else [])
     for k in range(5):
         L += step_pwl(f"cal{k}", f"cal{k}", [(T_ON, 1), (T_OFF, 0)] if k == cal else [])
-    # replicas (tap codes 0)
-    L += [f"xcre {z6} {z6} pdt2 cme ib33 ib34 vcc vdd 0 cm_replica",
-          f"xcro {z6} {z6} pdt2 cmo ib35 ib36 vcc vdd 0 cm_replica"]
-    # positions
-    L += ["xswd se_p se_n cme cal0 lde_p lde_n vcc vdd 0 lat_in1",
-          f"xd lde_p lde_n cka_n cka_p ckb_p ckb_n qde_p qde_n q2de_p q2de_n {z6} pd ib11 ib12 ib19"
-          " vcc vdd 0 slicer_d",
-          "xswdo so_p so_n cmo cal1 ldo_p ldo_n vcc vdd 0 lat_in1",
-          f"xdo ldo_p ldo_n cka_p cka_n ckb_n ckb_p qdo_p qdo_n q2do_p q2do_n {z6} pd ib13 ib14 ib20"
-          " vcc vdd 0 slicer_d",
-          "xswe se_p se_n cme cal2 lee_p lee_n vcc vdd 0 lat_in1",
-          f"xee lee_p lee_n cka_n cka_p qee_p qee_n {z6} {dl} pd ib15 ib21 vcc vdd 0 slicer_e",
-          "xsweo so_p so_n cmo cal3 leo_p leo_n vcc vdd 0 lat_in1",
-          f"xeo leo_p leo_n cka_p cka_n qeo_p qeo_n {z6} {dl} pd ib16 ib22 vcc vdd 0 slicer_e",
-          "xsp se_p se_n so_p so_n cme s_odd cal4 cka_p cka_n s_even s_odd qs_p qs_n q2s_p q2s_n",
-          f"+ {z6} levs0 levs1 levs2 levs3 levs4 levs5 pd ib17 ib18 ib23 vcc vdd 0 slicer_s",
-          f"xdec p0 p1 p2 cal0 cal1 {dl} sel_de sel_do s_odd s_even s_err"
-          " levs0 levs1 levs2 levs3 levs4 levs5 vdd 0 spare_dec"]
-    # selectors and their loads
-    L += ["xdse q2de_p q2de_n q2s_p q2s_n sel_de de_p de_n ib9 vcc vdd 0 tap_sel",
-          "xdso q2do_p q2do_n q2s_p q2s_n sel_do do_p do_n ib10 vcc vdd 0 tap_sel",
-          "xtso qde_p qde_n qs_p qs_n sel_de t1o_p t1o_n ib8 vcc vdd 0 tap_sel",
-          "xtse qdo_p qdo_n qs_p qs_n sel_do t1e_p t1e_n ib7 vcc vdd 0 tap_sel",
-          ".subckt tapload t_p t_n vcc ia=0.47m ib=15u",
+    # the IP's blocks: every instance line built from the level that defines it (spice/crestrx_lane.sp,
+    # spice/dfe_half.sp), so that the bench's port lists follow the lane's
+    L += lane_blocks()
+    # the selectors' HBT loads (tap_sel's next stages: the other summer's tap-1 pairs, the own
+    # summer's tap-2 pairs, demux8)
+    L += [".subckt tapload t_p t_n vcc ia=0.47m ib=15u",
           "XQA1 cp t_p eA 0 npn13G2 Nx=1", "XQA2 cn t_n eA 0 npn13G2 Nx=1",
           "IA eA 0 PWL(0 0 1n {ia})",
           "XQB1 cn t_p eB 0 npn13G2 Nx=1", "XQB2 cp t_n eB 0 npn13G2 Nx=1",
           "IB eB 0 PWL(0 0 1n {ib})",
           "RLp vcc cp 88", "RLn vcc cn 88", "CLp cp 0 60f", "CLn cn 0 60f", ".ends tapload",
           "xl1o t1o_p t1o_n vcc tapload", "xl1e t1e_p t1e_n vcc tapload",
-          "xl2e de_p de_n vcc tapload", "xl2o do_p do_n vcc tapload",
-          "xdmx de_p de_n do_p do_n ckb_p ckb_n s0_p s0_n s1_p s1_n s2_p s2_n s3_p s3_n",
-          "+ s4_p s4_n s5_p s5_n s6_p s6_n s7_p s7_n c125_p c125_n ib25 ib26 ib27 ib28 ib29 ib30"
-          " ib31 ib32 vcc 0 demux8",
-          "xmon0 qde_p qde_n ck312 mon0 vcc vdd 0 mon", "xmon4 qs_p qs_n ck312 mon4 vcc vdd 0 mon"]
+          "xl2e de_p de_n vcc tapload", "xl2o do_p do_n vcc tapload"]
     sw = "xswd" if pos == 1 else "xswe"
     li = "lde" if pos == 1 else "lee"
     vecs = ["v(cka_p)", "v(cka_n)", "v(se_p)", "v(se_n)", f"v({li}_p)", f"v({li}_n)",
