@@ -38,10 +38,10 @@ after it falls. Settling to within 10 mV of the final value from the cal edge: s
 1066 / 437 ps after cal rises and 917 / 1494 / 676 ps after it falls; sc 880 / 1262 / 646 and 691 / 1155 / 501 ps:
 within 1 ns at tt and fast, not at slow (docs/notes/lat_in-cal-gates-slow.md).
 Largest voltage across two terminals of any lv MOS over both cal edges (lv_mos_max_v) 1.263 / 1.209 / 1.313 V, at
-the NOR's pull-down MNA3 / MNB3 (drain to source: ena, or enb with selb high, 53 mV over vdd at fast for a few ps
-as cal rises, cal's edge coupling into the NOR's output before the NOR pulls it low), within the 1.32 V (the review of 2026-12-20 saw 1.355 V at fast in the offset bench's circuit).
-Supply: SUPPLY_L from vcc at tt (the divider about 25 uA, RE about 100 uA; the earlier divider alone 25 uA), no
-other static current.} -800 -1600 0 0 0.25 0.25 {}
+the NOR's pull-down MNA3 / MNB3 (drain to source: ena, or enb with selb high, 53 mV over vdd at fast as
+cal rises, cal's edge coupling into the NOR's output before the NOR pulls it low), within the 1.32 V (the review of 2026-12-20 saw 1.355 V at fast in the offset bench's circuit).
+Supply: 121 / 112 / 160 uA from vcc tt / slow / fast (calgates, x1_vcc_current_ua / x2_vcc_current_ua;
+the divider about 25 uA, RE about 100 uA; the earlier divider alone 25 uA), no other static current.} -800 -1600 0 0 0.25 0.25 {}
 C {iopin.sym} -1000 -300 0 0 {name=p1 lab=a_p}
 C {iopin.sym} -1000 -280 0 0 {name=p2 lab=a_n}
 C {iopin.sym} -1000 -260 0 0 {name=p3 lab=b_p}

@@ -10,7 +10,7 @@ On: sa = vg (about vcc - 1.2 V), so Vgs = -0.8 .. -1.1 V over the 2.1 - 2.45 V s
 sa is driven by two hv PMOS: MPU (1.5u/0.4u, vcc -> sa, gate gc) and MPD (2u/0.4u, sa -> vg, gate gcb), both with
 0 / vcc gates from the hv level shifter of cal (MLC1..MLC5, hv PMOS loads MLC3/MLC4 0.5u/0.4u), so the switch has
 no static current and the rail only supplies gate charge. MPD's n-well (body) is tied to its source sa, not to vcc:
-with the body at vcc its |Vth| under 1.2 V of source-body bias left about 0.2 V of overdrive at the end of the pull-down,
+with the body at vcc its |Vth| under 1.2 V of source-body bias left little overdrive (about 0.2 V, an estimate) at the end,
 and sa crept to vg in sub-threshold (the review of 2026-12-20, tt: 1.56 V 2 ns after cal fell, 1.38 at 5, 1.31 at 10,
 final 1.30). The well is never below its p+ drain (vg <= sa <= vcc). Its capacitance to the substrate (not in the
 model) adds to sa, not to the summer node.
@@ -19,8 +19,8 @@ docs/notes/rotation-hand-over.md). gc's pull-down is a series pair of hv NMOS 6u
 over MLC5 (gate cald); cald is cal through two lv inverters MDP1/MDN1 and MDP2/MDN2 (1u / 0.5u, L 0.13u),
 each output on a cap_cmim (CD1, CD2, 6.3 x 6.3 um, about 60 fF). gcb's pull-down MLC2 (hv NMOS 6u/0.45u)
 takes calb straight, so on cal falling MLC1 opens and MLC2 flips the shifter back without the delay.
-MPU (1.5u) is stronger than MPDC (1.5u to vg, Vgs about 1.2 V less) and MPUC (1.5u) than MPD (2u): on cal rising sa
-leaves vg before sc leaves vcc, on cal falling sc leaves vg before sa leaves vcc, which keeps the order.
+MPU / MPUC 1.5u with MPD 2u / MPDC 1.5u keep the order (the crossings below: series off before short on, short
+off before series on, at every corner); with MPD and MPDC at 3u the short closed first at tt (a scratch run).
 calgates (python3 benches/blocks/calgates.py --cell lat_in1 --corner C: benches/blocks/latin1_cal.sp, cal from
 1 kohm, 6 fF on each output; 2026-12-20, schematic), tt / slow / fast:
 series switches off (sa through 0.76 vcc) 1304 / 2185 / 841 ps and short on (sc) 1412 / 2333 / 929 ps after cal
@@ -38,7 +38,9 @@ Hand-over (benches/blocks/handover.py, D_e = this cell + slicer_d, the selectors
 schematic): tt / slow / fast, the first decision of the shorted D_e 1452 / 2455 / 1049 ps after cal rises, the last
 one ending 651 / 855 / 449 ps after it falls; margins against the selectors 929 / 1744 / 655 ps taking S,
 1038 / 1620 / 681 ps giving it back; 0 wrong samples of 55 at data_sel e and tap_sel o at each corner.
-E_e (handover.py --pos 3): POS3.
+E_e (handover.py --pos 3), tt / slow / fast: 0 wrong samples of 55 at data_sel e and tap_sel o and 0 wrong
+decisions of D_e while E_e's lat_in1 shorts on summer e; E_e's shorted decisions from 1452 / 2455 / 1049 ps after
+cal2 rises to 651 / 1055 / 449 ps after it falls.
 Gate rail vg: a follower. R1 (rhigh w=1u l=9.86u), QD1 (npn13G2 Nx=1, diode: vb -> vm), R2 (rhigh w=1u
 l=11.84u) and QD2 (Nx=1, diode: vx -> vss) in series from vcc, about 25 uA; QF (npn13G2 Nx=4, collector vcc, base vb)
 with RE (rhigh w=1u l=9.6u, about 100 uA) to vss drives vg. With the two diodes vm = k vcc + VBE (1 - 2k),
@@ -48,8 +50,8 @@ dump of the gates' charge into vg when sa or sc moves to it (about 30 fC) is tak
 earlier rhigh divider (about 25 kohm Thevenin, 25 uA) with CG alone rose 0.36 - 0.48 V and recovered with
 about 2.5 ns (scratch runs of latin1_cal at tt, 2026-12-20). CG (cap_cmim 6 x 6 um, about 55 fF) stays from vg to vcc. HBT Vce: QF vcc - vg = 1.13 - 1.26 V,
 QD1 / QD2 one VBE (0.76 V at tt): inside the model card's 0.4 - 2.0 V.
-Every lv PMOS voltage (series and cal switches) stays within 1.32 V: gate to body (vcc) at most vcc - vg = 1.26 V,
-source and drain within 0.1 - 0.4 V of vcc.
+Every lv PMOS voltage (series and cal switches) stays within 1.32 V: statically gate to body (vcc) at most vcc - vg
+= 1.26 V, source and drain within 0.1 - 0.4 V of vcc; over the cal edges 1.305 V at fast (lv_mos_max_v above).
 Cal high: the series switches open (sa = vcc), MCP/MCN (hv PMOS 1u/0.4u, gate gc = 0) connect
 out_p/out_n to cm, and the short MCS1/MCS2 (lv PMOS W 2u L 0.13u each, one each way round so that
 out_p and out_n carry the same junctions) closes across them: the latch is auto-zeroed at cm with
@@ -57,8 +59,9 @@ its 5 GHz clock running. The short's gate sc is vg in cal and vcc otherwise, dri
 hv PMOS 1.5u/0.4u, MPUC (vcc -> sc, gate gcb) and MPDC (sc -> vg, gate gc, n-well on sc as MPD's on sa).
 sc has no resistor to vcc any more: RSC (rhigh 0.5u x 385u, about 1 Mohm, once added for dfe_loop's partitioned
 start) put about 18 fF of its own on sc (the kit model's area and perimeter terms), and with it sc settled 400 ps later (calgates at tt,
-sc after cal rises 2335 against 1865 ps); sc's DC path is MPUC (cal low) or MPDC (cal high), and the benches'
-starts set sc at vcc by a nodeset (benches/dfe/dfe_loop.py).
+sc after cal rises 2335 against 1865 ps); sc's DC path is MPUC (cal low) or MPDC (cal high), and dfe_loop's start sets sc
+at vcc by a nodeset (benches/dfe/dfe_loop.py); the lane's start (benches/lane/lane.py --op-check) converged on this
+cell at tt, slow and fast and held the whole lane through 0.5 ns (2026-12-20).
 Short size: each decision kicks charge back into the latch input (the input pair's and the
 neutralising dummies' Cbc), and with cal high only the short clears it before the next sampling
 instant. az_sweep (benches/offset/az_sweep.py): cal_short_rdiff_ohm 698 tt, 729 tt at 100 C, 1030
@@ -78,7 +81,7 @@ added delay 8.9 ps tt, 11.6 slow, 6.8 fast at the 50 % point, 14.5 / 23.0 / 9.6 
 of the old switch load. (latin_sw with the earlier vg divider: the switches and their node capacitance are
 unchanged, vcc - vg moved by less than 10 mV; not rerun.)
 Wire loads: Cwp/Cwn 2 fF on out_p/out_n (20 um to the latch input next to it, 0.1 fF/um).
-Supply: 121 uA from vcc at tt (calgates, x1_vcc_current_ua; the divider about 25 uA, RE about 100 uA; the earlier
+Supply: 121 / 112 / 160 uA from vcc tt / slow / fast (calgates, x1_vcc_current_ua, x2_vcc_current_ua; the divider about 25 uA, RE about 100 uA; the earlier
 divider alone 25 uA), the same with cal high and low; no other static current (the delay inverters are static CMOS).} -800 -1600 0 0 0.25 0.25 {}
 C {iopin.sym} -1000 -300 0 0 {name=p1 lab=a_p}
 C {iopin.sym} -1000 -280 0 0 {name=p2 lab=a_n}

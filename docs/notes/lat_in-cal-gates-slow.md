@@ -34,8 +34,12 @@ recovery time does not shrink with both (R C ln(Q / (C x 10 mV))).
   In lat_in1 the hand-over order needs MPU stronger than MPDC and MPUC stronger than MPD: at 3u /
   3u MPDC closed the short before the series switches opened (50 % points 1350 / 1384 ps at tt).
 - The short's gate resistor RSC (rhigh 0.5u x 385u, about 1 Mohm vcc -> sc) is gone: it put about
-  18 fF on sc and delayed sc's settling by about 400 ps. It had been added for dfe_loop's partitioned
-  start, whose failure a nodeset of sc at vcc mends (docs/notes/dfe_loop-start-cal-short.md).
+  18 fF on sc and delayed sc's settling by about 400 ps (calgates at tt: lat_in1's sc 2335 against
+  1865 ps after cal rises, lat_in's 1425 against 761 ps with MPDC 1.5u). It had been added for
+  dfe_loop's partitioned start, whose failure a nodeset of sc at vcc mends
+  (docs/notes/dfe_loop-start-cal-short.md). The lane's start on these cells (python3
+  benches/lane/lane.py --op-check C, 2026-12-20) converged in every partition and held the whole
+  lane through 0.5 ns at tt, slow and fast (lane_start_converged 1, lane_held_start 1).
 - Static current: 121 uA a cell from vcc at tt (was 25 uA): 5 cells x 96 uA x 2.5 V = 1.2 mW, about
   0.12 pJ/bit at 10 Gb/s (the lane's 13.31 pJ/bit of the review, against 15).
 
@@ -53,7 +57,7 @@ final value), tt / slow / fast:**
   docs/notes/handover-port-lists-rot.md): into D_e, margins 929 / 1744 / 655 ps taking S and
   1038 / 1620 / 681 ps giving it back (the earlier cells: 933 / 1550 / 660 and 837 / 1419 / 480),
   0 wrong samples of 55 at data_sel e and tap_sel o at each corner; sel_de 368 / 489 / 289 ps after
-  cal0 rises with one and2_2 (spice/spare_dec.sp). Into E_e (--pos 3): POS3N.
+  cal0 rises with one and2_2 (spice/spare_dec.sp). Into E_e (--pos 3): 0 wrong samples of 55 at data_sel e and tap_sel o and 0 wrong decisions of D_e while E_e's lat_in1 shorts on summer e, E_e's shorted decisions from 1452 / 2455 / 1049 ps after cal2 rises to 651 / 1055 / 449 ps after it falls (tt / slow / fast).
 - Largest lv MOS terminal voltage over both edges: lat_in1 1.238 / 1.184 / 1.305 V, lat_in 1.263 /
   1.209 / 1.313 V.
 
@@ -64,6 +68,9 @@ final value), tt / slow / fast:**
   cross-coupled loads) was not tried in this change.
 - lat_in1's short comes 929 ps after cal rises at fast, 71 ps earlier than the 1.0 ns of the
   hand-over's order (was 1048 ps); the hand-over bench's margins at fast are above.
+- spare_dec's truth table on one and2_2 a select (tools/rundeck.sh benches/blocks/spare_dec_tt.sp
+  tt): 0 wrong outputs of 352.
 - Not rerun on these cells: latin_sw (the switches and their summer-node capacitance are
   unchanged; vcc - vg moved by at most 8 mV), az_sweep, the offset bench (its waits after the cal
-  edges can follow the figures above), the lane, dfe_loop.
+  edges can follow the figures above; its CAL_LATE comment and docs/calibration.md still quote
+  latin1_cal's earlier crossings), the lane's transient, dfe_loop.
