@@ -89,6 +89,7 @@ def deck(pos):
     prbs = tx.pwl_points(bits, ui=UI, tr=30e-12, amp=1.0, vcm=0.0, t0=DATA_T0)
     pwl = " ".join(f"{t:.5e} {v:g}" for t, v in prbs)
     z6 = " ".join(["0"] * 6)
+    z7 = " ".join(["0"] * 7)          # a trim code (7 bits)
     dl = " ".join(f"dlev{k}" for k in range(6))
     L = [f"handover bench: spare rotation step into position {pos} and back"]
     L += [".include $ROOT/spice/slicers.sp", ".include $ROOT/spice/spare_dec.sp",
@@ -126,17 +127,17 @@ def deck(pos):
           f"xcro {z6} {z6} pdt2 cmo ib35 ib36 vcc vdd 0 cm_replica"]
     # positions
     L += ["xswd se_p se_n cme cal0 lde_p lde_n vcc vdd 0 lat_in1",
-          f"xd lde_p lde_n cka_n cka_p ckb_p ckb_n qde_p qde_n q2de_p q2de_n {z6} pd ib11 ib12 ib19"
+          f"xd lde_p lde_n cka_n cka_p ckb_p ckb_n qde_p qde_n q2de_p q2de_n {z7} pd ib11 ib12 ib19"
           " vcc vdd 0 slicer_d",
           "xswdo so_p so_n cmo cal1 ldo_p ldo_n vcc vdd 0 lat_in1",
-          f"xdo ldo_p ldo_n cka_p cka_n ckb_n ckb_p qdo_p qdo_n q2do_p q2do_n {z6} pd ib13 ib14 ib20"
+          f"xdo ldo_p ldo_n cka_p cka_n ckb_n ckb_p qdo_p qdo_n q2do_p q2do_n {z7} pd ib13 ib14 ib20"
           " vcc vdd 0 slicer_d",
           "xswe se_p se_n cme cal2 lee_p lee_n vcc vdd 0 lat_in1",
-          f"xee lee_p lee_n cka_n cka_p qee_p qee_n {z6} {dl} pd ib15 ib21 vcc vdd 0 slicer_e",
+          f"xee lee_p lee_n cka_n cka_p qee_p qee_n {z7} {dl} pd ib15 ib21 vcc vdd 0 slicer_e",
           "xsweo so_p so_n cmo cal3 leo_p leo_n vcc vdd 0 lat_in1",
-          f"xeo leo_p leo_n cka_p cka_n qeo_p qeo_n {z6} {dl} pd ib16 ib22 vcc vdd 0 slicer_e",
+          f"xeo leo_p leo_n cka_p cka_n qeo_p qeo_n {z7} {dl} pd ib16 ib22 vcc vdd 0 slicer_e",
           "xsp se_p se_n so_p so_n cme s_odd cal4 cka_p cka_n s_even s_odd qs_p qs_n q2s_p q2s_n",
-          f"+ {z6} levs0 levs1 levs2 levs3 levs4 levs5 pd ib17 ib18 ib23 vcc vdd 0 slicer_s",
+          f"+ {z7} levs0 levs1 levs2 levs3 levs4 levs5 pd ib17 ib18 ib23 vcc vdd 0 slicer_s",
           f"xdec p0 p1 p2 cal0 cal1 {dl} sel_de sel_do s_odd s_even s_err"
           " levs0 levs1 levs2 levs3 levs4 levs5 vdd 0 spare_dec"]
     # selectors and their loads

@@ -218,7 +218,7 @@ What the figures say:
   is taken as it stops. The range of ±32 codes covers about ±28 to ±39 mV of clocked offset; the
   clocked offsets reached 36.6 mV in the run of a0ab753 (extrapolated, E_e of sample 3 at tt
   100 °C, trimmed at +31) and 25.6 mV in that of 50eb828: a wider range (three units a code) is
-  the next step for margin.
+  the next step for margin (the 7-bit DAC since: the trim range, below).
 - The summer's own offset (`summer_offset_mv`, 0.8 to 5.3 mV here) adds to every position of
   that summer in operation and escapes the auto-zero at lat_in; no row covers it (signoff/pending:
   summer_offset).
@@ -230,6 +230,52 @@ What the figures say:
 Cost: 527 to 567 CPU s a run in the runs above (ngspice's own count, the start included; three
 runs side by side beside other work), 24 to 25 ns of transient; about 250 to 280 CPU minutes for
 the 30 runs of the rows.
+
+## The trim range (cells/trim_dac.sch: signed 7 bits, −64..+63)
+
+The review of 2026-12-20 (schematic, the offset bench with the kit's mismatch) fitted the
+clocked untrimmed offsets of the CI runs (the worst of three positions a run) with σ ≈ 11 to
+12.5 mV (14.7 mV on the draws of commit a0ab753; 9.0 mV rms over six per-position figures of two
+tt samples). The 6-bit trim's +31 codes reached +24.5 mV on E_e (0.79 mV a code, clocked) to
++38 mV elsewhere: 2.2 to 3.4 σ, so that about 7 % of lanes would have a slicer at a rail. What is
+asked: at least ±4 σ (50 mV at σ = 12.5 mV) at the smallest clocked step of any position, at tt
+and at slow, with the residual after trim (offset_trimmed, offset_trimmed_slow: at most 6 mV)
+kept.
+
+What sets the range: the number of codes times the smallest CLOCKED step. A code's current moves
+the threshold by I × RE only while the latch tracks; with the 5 GHz clock running a code moves
+the decision by about 0.6 of its track-mode step, and by different amounts at different
+positions (E_e's smallest, S's largest, in every run so far). The DAC now has a seventh bit and
+sinks of 9/8 of the reference unit (two sinks, 13.4 uA, a code; the cell's comment gives the
+choice's figures).
+
+Clocked steps (mV a code) from the bench's per-position lines (`# pair 0 ...: code/residual/
+untrimmed/trim step`), and the range they give (+63 / −64 codes), schematic, 2026-12-20:
+
+| run | D_e | E_e | S | smallest | range at the smallest step | in σ of 12.5 mV | residual_mv |
+|---|---|---|---|---|---|---|---|
+| tt 0 °C, sample 1 | 1.326 | 1.196 | 1.544 | 1.196 (E_e) | +75.3 / −76.5 mV | 6.0 | 2.339 |
+| tt 0 °C, sample 2 | 1.204 | 0.925 | 1.291 | 0.925 (E_e) | +58.3 / −59.2 mV | 4.7 | 1.825 |
+| slow 0 °C, sample 2 | 1.295 | 0.975 | 1.371 | 0.975 (E_e) | +61.4 / −62.4 mV | 4.9 | 2.187 |
+
+Commands: `signoff sim signoff/crestrx.toml offset --corner tt --samples 2 -j 1 --at temp=0` and
+`signoff sim signoff/crestrx.toml offset --corner slow --samples 2 -j 1` (its 0 °C runs; its
+100 °C runs were not run). Track mode for comparison (`tools/rundeck.sh
+benches/blocks/trim_lsb.sp C`): 2.01 mV a code at tt, 2.07 at slow (10 of 14 codes; the other
+four had no operating point there), 1.94 at fast.
+
+Each per-position step comes from one ramp 12 codes away, so the latch's memory band (`band_mv`,
+4.4 to 5.9 mV at tt in these runs) enters it by up to band / 12 ≈ 0.4 mV a code: the spread
+between positions and samples is partly that. The review's smallest step (E_e 0.79 mV) on this
+DAC (× 9/8) would give +56 / −57 mV.
+
+Per-position table of the CI run: **[to be added from the CI run of this commit: for each run
+and position, the clocked step, the range in mV and in σ; not invented here]**.
+
+The model takes the clocked step (model/blocks.py, TRIM_CLOCKED_PER_TRACK: the offset bench's
+mean clocked step over trim_lsb's track-mode step, 1.248 / 2.010 at tt), one step for all
+positions: 1.307 mV a code in tests/cases/model_params_tt.json (`make model-params`,
+2026-12-20, 10 min 25 s wall).
 
 ## In the lane (spice/crestrx_lane.sp)
 xcre/xcro (cm_replica, ib33/ib34 and ib35/ib36, fed tap1/tap2 and pd_tap2) drive the cm pins of
@@ -247,6 +293,7 @@ subcircuit expanded); no lane transient with cal high has been run.
   option run on transistors.
 - The latch's memory band (1.4 to 5.8 mV in the CI runs) itself: exact neutralisation (QN1/QN2 at Nx = 1) removes
   it but gives 6.3 mV of hysteresis in operation (docs/notes/calibration-clocked-kick.md).
-- The model's trim step is the track-mode one of its trim bench (docs/model.md), not the clocked
-  1.0 to 1.15 mV a code measured here.
+- The model's trim step is one clocked step for all five positions, derived from its track-mode
+  trim bench with the offset bench's ratio (the trim range, above); the per-position spread
+  (E_e's step the smallest) is not modelled.
 - D_o and E_o in the CI run (budget); a cm selector for the spare when it listens to summer o.
