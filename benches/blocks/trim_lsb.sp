@@ -73,8 +73,10 @@ RTL2 vcc tsn 100
 CLP qp 0 10f
 CLN qn 0 10f
 * 1 Gohm from every node to ground (about 1 nA): at slow no sweep of the 7-bit DAC's deck found
-* an operating point at its start (vd = -0.35 V, code 0 included: trouble with x1.xq1),
-* docs/notes/trim_dac-range-shortfall.md
+* an operating point at its start (vd = -0.35 V, code 0 included: trouble with x1.xq1); with it
+* 10 of 14 trim codes converge at slow, all 14 at tt and fast, and lev codes 2 and 8 at tt and 40
+* at fast have none (docs/notes/trim_dac-range-shortfall.md): a code without a threshold is
+* counted (trim_lsb_error) and spoils the bench's fits
 .option rshunt=1e9
 .control
 set num_threads=1

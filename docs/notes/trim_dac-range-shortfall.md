@@ -27,21 +27,26 @@ spice/crestrx_lane.sp, the benches, rtl/, model/). Figures (schematic, 2026-12-2
   per-position clocked step D_e 1.326 / 1.204, E_e 1.196 / 0.925, S 1.544 / 1.291 mV a code
   (samples 1 / 2); residual_mv 2.339 / 1.825 (offset_trimmed at most 6); search_at_rail 0; the
   range at the smallest step (E_e, 0.925 mV) +58.3 / −59.2 mV, 4.7 σ of 12.5 mV.
-- The slow corner's figures and the latch's operating point at the largest currents:
-  docs/calibration.md, trim range, and the cell's comment.
+- Slow, 0 °C (`signoff sim signoff/crestrx.toml offset --corner slow --samples 2 -j 1`):
+  D_e 1.388 / 1.295, E_e 1.227 / 0.975, S 1.565 / 1.371 mV a code; residual_mv 3.348 / 2.187;
+  search_at_rail 0; +61.4 / −62.4 mV at the smallest step (4.9 σ).
+- The latch's operating point at the largest currents: the cell's comment (trim_lsb's
+  operating-point cases; Vce of the tracking pair 0.55 V at trim +63 with the 200 mV level at
+  tt, 0.47 V with level 63).
 
 **Open.** The clocked step per position is read from one ramp 12 codes away, so the latch's
 memory band (4.4 to 5.9 mV in these runs) enters it by up to band / 12 ≈ 0.4 mV a code: the
-spread between positions (0.93 to 1.54 mV) is partly that. The largest clocked step (S, 1.54 mV)
+spread between positions (0.93 to 1.57 mV) is partly that. The largest clocked step (S, 1.57 mV)
 is above the 1.4 mV aimed at; the residual it costs is part of one step. A per-position unit
 (a larger one for E_e, a smaller one for S) would even the range out; not done.
 
 ## trim_lsb at slow: operating points missing at the sweeps' start
 
 **What failed.** `tools/rundeck.sh benches/blocks/trim_lsb.sp slow` on the 7-bit DAC
-(2026-12-20, schematic): no sweep found an operating point at its first point (vd = −0.35 V,
-and again at +0.35 V, the bench's second try), code 0 included ("Transient op failed,
-timestep too small", trouble with x1.xq1, the latch's tracking transistor), so no figure.
+(2026-12-20, schematic): the sweeps of code 0, −32 and −16 found no operating point at their
+first point (vd = −0.35 V, and again at +0.35 V, the bench's second try; "Transient op failed,
+timestep too small", trouble with x1.xq1, the latch's tracking transistor); −64 and −48 did.
+Without code 0 the bench has no figure (the run was stopped there).
 
 **Cause.** Not isolated: the latch's operating point at the sweep's end, where one side of the
 tracking pair is off, with the kit's HBT self-heating, at 100 °C. The bench's slow figures are
@@ -50,9 +55,11 @@ not in the cell's history before this DAC (its comment named tt and fast only), 
 
 **Fix (partial).** `.option rshunt=1e9` in the bench (1 Gohm from every node to ground, about
 1 nA, as model/blocks.py's decks have): code 0 and 10 of the 14 trim codes, 17 of the 18 level
-codes converge at slow; trim −32, +4, +32, +48 and level 56 still have none, and the
+codes converge at slow; trim −32, +4, +32, +48 and level 56 still have none (and with it level
+2 and 8 at tt, which converged without it, and 40 at fast have none), and the
 operating-point cases at the largest currents (trim +63 with level 44 or 63, trim −64 with level
-63) have none at slow. The slow figures in the cell's comment are least-squares fits over the
-codes that converged, computed from the run's log, not the bench's own fit (which counts the
+63) have none at slow. The slow figures in the cell's comment are least-squares fits through the
+origin (the bench's own formula) over the codes that converged, computed from the run's log,
+not the bench's printed fit (which counts the
 missing codes: trim_lsb_error). Open: a start for these sweeps at slow (a partitioned start as
 the lane's, benches/lane/start.py, or a sweep outward from vd = 0).
