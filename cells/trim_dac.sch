@@ -15,14 +15,15 @@ trim_ion_ua_codem64), 2.01 mV a code at tt and 2.07 at slow with the latch held 
 1.20, E_e 1.20 / 0.93, S 1.54 / 1.29 mV a code at tt 0 C (the offset bench's per-position figures,
 samples 1 / 2: `signoff sim signoff/crestrx.toml offset --corner tt --samples 2 -j 1 --at temp=0`,
 2026-12-20, schematic); slow 0 C: D_e 1.39 / 1.30, E_e 1.23 / 0.98, S 1.57 / 1.37
-(`signoff sim signoff/crestrx.toml offset --corner slow --samples 2 -j 1`, its 0 C runs).
+(`signoff sim signoff/crestrx.toml offset --corner slow --samples 2 -j 1`, its 0 C runs; at 100 C
+sample 1: 1.39, 1.30, 1.52).
 Why 7 bits and 9/8 of a unit: the clocked untrimmed offsets of the kit's mismatch spread with sigma
 11 to 12.5 mV (the review of 2026-12-20), and +-4 sigma (50 mV, 55 with margin) is asked at the
 smallest clocked step of any position. The 6-bit DAC's +31 codes reached 24.5 to 38 mV. 7 bits of the
 6-bit step: 63 x 0.79 mV (E_e's smallest clocked step in the review) = 50 mV, short; 9/8 of it: 56 mV
 at that step, and +58 / -59 mV at the smallest step measured on this DAC (E_e, 0.925 mV, tt sample 2).
 The largest clocked step grows with it (S 1.29 to 1.57 mV, against the review's 1.30): the residual
-after trim is about half the latch's memory band plus part of a step, 1.83 to 3.35 mV in those four
+after trim is about half the latch's memory band plus part of a step, 1.83 to 3.99 mV in those five
 runs (offset_trimmed, offset_trimmed_slow: at most 6 mV). docs/calibration.md (trim range), docs/notes/trim_dac-range-shortfall.md.
 Trim (two's complement, code6 the sign): bit k (k=0..5, 2^(k+1) sinks MSk) goes through MAk to node x
 when code_k = 1 and through MBk to node y when code_k = 0; the extra LSB MSX (2 sinks) goes to y when

@@ -258,21 +258,23 @@ untrimmed/trim step`), and the range they give (+63 / −64 codes), schematic, 2
 | tt 0 °C, sample 2 | 1.204 | 0.925 | 1.291 | 0.925 (E_e) | +58.3 / −59.2 mV | 4.7 | 1.825 |
 | slow 0 °C, sample 1 | 1.388 | 1.227 | 1.565 | 1.227 (E_e) | +77.3 / −78.5 mV | 6.2 | 3.348 |
 | slow 0 °C, sample 2 | 1.295 | 0.975 | 1.371 | 0.975 (E_e) | +61.4 / −62.4 mV | 4.9 | 2.187 |
+| slow 100 °C, sample 1 | 1.394 | 1.296 | 1.522 | 1.296 (E_e) | +81.6 / −82.9 mV | 6.5 | 3.989 |
 
 Commands: `signoff sim signoff/crestrx.toml offset --corner tt --samples 2 -j 1 --at temp=0` and
-`signoff sim signoff/crestrx.toml offset --corner slow --samples 2 -j 1` (its 0 °C runs; of its
-100 °C runs see below). Every run: search_at_rail 0, mon_disagree 0, decision_mismatch 0;
-band_mv 4.43 / 5.91 (tt), 5.89 / 5.93 (slow); 777 to 905 CPU s a run. Track mode for comparison (`tools/rundeck.sh
+`signoff sim signoff/crestrx.toml offset --corner slow --samples 2 -j 1` (its 0 °C runs and its
+first 100 °C run; the second 100 °C run was stopped unfinished). Every run: search_at_rail 0, mon_disagree 0, decision_mismatch 0;
+band_mv 4.43 / 5.91 (tt), 5.89 / 5.93 / 5.75 (slow); 777 to 905 CPU s a run. Track mode for comparison (`tools/rundeck.sh
 benches/blocks/trim_lsb.sp C`): 2.01 mV a code at tt, 2.07 at slow (10 of 14 codes; the other
 four had no operating point there), 1.94 at fast.
 
 Each per-position step comes from one ramp 12 codes away, so the latch's memory band (`band_mv`,
 4.4 to 5.9 mV at tt in these runs) enters it by up to band / 12 ≈ 0.4 mV a code: the spread
 between positions and samples is partly that. The review's smallest step (E_e 0.79 mV) on this
-DAC (× 9/8) would give +56 / −57 mV. In these four runs the smallest step of any position is
+DAC (× 9/8) would give +56 / −57 mV. In these five runs the smallest step of any position is
 0.925 mV (E_e, tt sample 2): +58.3 / −59.2 mV, 4.7 σ at σ = 12.5 mV; at slow 0.975 mV, 4.9 σ.
 The largest step is S's, 1.29 to 1.57 mV (1.30 at most in the review): the residual after trim
-stays 1.8 to 3.3 mV (at most 6).
+stays 1.8 to 4.0 mV (at most 6; 3.99 mV at slow 100 °C, against 4.02 worst in the CI rehearsal of
+commit 823df1a on the 6-bit DAC).
 
 Per-position table of the CI run: **[to be added from the CI run of this commit: for each run
 and position, the clocked step, the range in mV and in σ; not invented here]**.

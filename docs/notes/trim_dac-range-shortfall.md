@@ -29,7 +29,8 @@ spice/crestrx_lane.sp, the benches, rtl/, model/). Figures (schematic, 2026-12-2
   range at the smallest step (E_e, 0.925 mV) +58.3 / −59.2 mV, 4.7 σ of 12.5 mV.
 - Slow, 0 °C (`signoff sim signoff/crestrx.toml offset --corner slow --samples 2 -j 1`):
   D_e 1.388 / 1.295, E_e 1.227 / 0.975, S 1.565 / 1.371 mV a code; residual_mv 3.348 / 2.187;
-  search_at_rail 0; +61.4 / −62.4 mV at the smallest step (4.9 σ).
+  search_at_rail 0; +61.4 / −62.4 mV at the smallest step (4.9 σ). Slow 100 °C sample 1:
+  D_e 1.394, E_e 1.296, S 1.522; residual_mv 3.989; search_at_rail 0.
 - The latch's operating point at the largest currents: the cell's comment (trim_lsb's
   operating-point cases; Vce of the tracking pair 0.55 V at trim +63 with the 200 mV level at
   tt, 0.47 V with level 63).
