@@ -223,12 +223,7 @@ def test_model_block_decks(tmp_path, mode):
 
 
 # ---------------------------------------------------------------- the hand-over bench
-@pytest.mark.parametrize("pos", [
-    pytest.param(p, marks=pytest.mark.xfail(
-        strict=True, raises=dc.DeckError,
-        reason="handover.py's demux8 and mon port lists predate the monitors' stream-edge "
-               "capture (34 nodes for demux8's 43, 7 for mon's 15)"))
-    for p in (1, 3)])
+@pytest.mark.parametrize("pos", [1, 3])
 def test_handover_deck(pos, rundeck_header):
     import handover
     text, _ = handover.deck(pos)
