@@ -29,7 +29,14 @@ after the shift clock edge (local ckn) and 370 / 196 / 475 ps before the next (t
 register's data change a further clock-to-q later (125 to 145 ps at tt); vdd current of the nine cells
 0.85 / 0.78 / 0.93 mA. deserlean_hold.sp: a slow ckl, the output register holds for 7.2 ns.
 No HBT here. Wire loads: Cwq0..Cwq3 10 fF each (about 100 um from the output to the retiming logic, 0.1 fF/um);
-Cwck 3 fF (30 um of local ckn net), Cwcl 3 fF (30 um of local cklb net).} -200 -700 0 0 0.3 0.3 {}
+Cwck 3 fF (30 um of local ckn net), Cwcl 3 fF (30 um of local cklb net).
+Switching events (python3 benches/blocks/switch_stress.py benches/blocks/deserlean_tb.sp tt|slow|fast --top xd0 ...
+--top xd7 --top xw --from 1n, 2026-12-20, schematic, the bench's own time steps): a weakly held storage node rises
+above vdd (or below 0) by clock feedthrough through its transmission gate until its keeper pulls it back. Worst
+lv pair 1.379 / 1.305 / 1.445 V (tt / slow / fast), a shift master's node fNm (its keeper MFnMKN Vds, the inverter
+MFnMIN Vgs, the gate MFnMTN Vdb), above 1.32 V for at most 120 / 0 / 236 ps at a time; the output slave's o0s peaks
+at 1.329 / 1.262 / 1.398 V; masters' inverted nodes dip to -0.16 V at tt. No lv MOS of deser4 or wordclk exceeds
+the kit's 1.5 V (the DC rule's 1.32 V is not a rating for these events); so the cell is unchanged.} -200 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=d}
 C {iopin.sym} -400 -80 0 0 {name=p2 lab=ck}
 C {iopin.sym} -400 -60 0 0 {name=p3 lab=ckl}

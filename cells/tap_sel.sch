@@ -44,7 +44,8 @@ cascode: the switches are the same), and in a hand-over
 the selector must take S before the shorted slicer's first decision arrives: at 2u / 1u data_sel's selb came
 777 / 620 ps after cal0 (docs/notes/rotation-hand-over.md). Hand-over (benches/blocks/handover.py, tt / slow /
 fast, selb after sel through vdd/2, falling / rising): 155 / 104 ps tt, 222 / 153 slow, 105 / 75 fast
-(measured before the cascode; the inverter and its load are unchanged).} -700 -900 0 0 0.3 0.3 {}
+(measured before the cascode; the inverter and its load are unchanged; the hand-over bench does not run in
+this tree, docs/notes/handover-bench-old-mon-ports.md).} -700 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -900 -100 0 0 {name=p1 lab=a_p}
 C {iopin.sym} -900 -80 0 0 {name=p2 lab=a_n}
 C {iopin.sym} -900 -60 0 0 {name=p3 lab=b_p}

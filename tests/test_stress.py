@@ -167,3 +167,20 @@ def test_tran_ranking_missing_or_garbled_series_fails():
         stress.tran_ranking(devs, {"a": np.array([0.0, 1.0])}, t)
     with pytest.raises(stress.StressError, match="increasing"):
         stress.tran_ranking(devs, {"a": np.zeros(3)}, np.array([0.0, 0.0, 1e-12]))
+
+
+def test_switch_stress_wrdata_after_the_transient_and_missing_run_fails(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import switch_stress
+    deck = "t\n.tran 1p 1n\n.control\nrun\nlinearize v(a)\nmeas tran x max v(a)\n.endc\n.end\n"
+    nodes = [f"n{k}" for k in range(switch_stress.CHUNK + 1)]
+    text, files = switch_stress.with_wrdata(deck, nodes, tmp_path)
+    lines = text.splitlines()
+    assert len(files) == 2                                  # CHUNK vectors a file
+    k = lines.index("run")
+    assert lines[k + 4].startswith(f"wrdata {files[0]} v(n0) ")   # before linearize's new plot
+    assert lines.index("linearize v(a)") == k + 6
+    with pytest.raises(stress.StressError, match="no `run`"):
+        switch_stress.with_wrdata("t\n.control\nop\n.endc\n", nodes, tmp_path)
+    assert switch_stress._seconds("3n") == pytest.approx(3e-9)
+    assert switch_stress._seconds("250p") == pytest.approx(2.5e-10)

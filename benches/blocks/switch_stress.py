@@ -4,8 +4,8 @@ transient, against the kit's 1.5 V (docs/architecture.md keeps lv MOS within 1.3
 event over 1.32 V is judged against the kit's 1.5 V, and its length is printed).
 
 It runs an existing block bench deck (benches/blocks/mon_tb.sp, mon_chain.sp, deserlean_tb.sp,
-...) through tools/rundeck.sh at a corner, unchanged but for `wrdata` lines added before its
-`.endc` that write every node of the named instances' lv MOS, and reads them with
+...) through tools/rundeck.sh at a corner, unchanged but for `wrdata` lines added after its
+transient (`run` or `tran` in .control) that write every node of the named instances' lv MOS, and reads them with
 benches/lane/stress.py's measurement (the hierarchy into MOS and their terminal nodes,
 stress.tran_ranking). It prints, after --from (default 0):
   sw_worst_v = ...        the worst pair of any lv MOS under the instances (V)
@@ -14,7 +14,7 @@ stress.tran_ranking). It prints, after --from (default 0):
   # node NODE: min ... max ... V   for each --node asked
 
 usage: python3 benches/blocks/switch_stress.py DECK CORNER --top xdut [--top x2] [--node xdut.os]
-       [--from 3n] [--out DIR]
+       [--from 3n] [--out DIR] [--measure-only]
 """
 import argparse
 import subprocess
@@ -38,7 +38,7 @@ def _seconds(text):
 
 
 def with_wrdata(deck_text, nodes, run):
-    """The deck with wrdata lines (CHUNK vectors a file, run/sw_K.dat) before its last .endc."""
+    """The deck with wrdata lines (CHUNK vectors a file, run/sw_K.dat) after its transient."""
     lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     files = []
     nodes = sorted(nodes)
@@ -46,20 +46,30 @@ def with_wrdata(deck_text, nodes, run):
         f = Path(run) / f"sw_{k // CHUNK}.dat"
         files.append(f)
         lines.append(f"wrdata {f} " + " ".join(f"v({n})" for n in nodes[k:k + CHUNK]))
-    idx = deck_text.lower().rfind(".endc")
-    if idx < 0:
-        raise stress.StressError("the deck has no .endc")
-    return deck_text[:idx] + "\n".join(lines) + "\n" + deck_text[idx:], files
+    # right after the transient (`run` or `tran` in .control): a later `linearize` makes a new plot
+    out, done, inside = [], False, False
+    for line in deck_text.splitlines():
+        out.append(line)
+        low = line.strip().lower()
+        inside = inside or low.startswith(".control")
+        if inside and not done and (low == "run" or low.startswith("tran ")):
+            out += lines
+            done = True
+    if not done:
+        raise stress.StressError("the deck's .control has no `run` or `tran` line")
+    return "\n".join(out) + "\n", files
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("deck")
     ap.add_argument("corner")
-    ap.add_argument("--top", action="append", required=True, help="instance(s) whose lv MOS are read")
+    ap.add_argument("--top", action="append", required=True, help="instance(s) whose lv MOS are read; 'all': every top-level instance")
     ap.add_argument("--node", action="append", default=[], help="a node whose range is printed")
     ap.add_argument("--from", dest="t_from", default="0", help="start of the judged window")
     ap.add_argument("--out", help="run folder (default build/runs/switch/DECK-CORNER)")
+    ap.add_argument("--measure-only", action="store_true",
+                    help="read the run folder's tables again (another --from), without simulating")
     a = ap.parse_args(argv)
     deck = Path(a.deck).resolve()
     run = Path(a.out or ROOT / "build" / "runs" / "switch" / f"{deck.stem}-{a.corner}").resolve()
@@ -76,18 +86,20 @@ def main(argv=None):
         probe.write_text(text.splitlines()[0] + f"\n.include {header}\n"
                          + "\n".join(text.splitlines()[1:]) + "\n")
         subs = stress.read_deck(probe)
-        tops = stress.top_instances(probe.read_text(), names=tuple(t.lower() for t in a.top))
+        names = None if a.top == ["all"] else tuple(t.lower() for t in a.top)
+        tops = stress.top_instances(probe.read_text(), names=names)
         devices = stress.mos_devices(subs, tops)
         nodes = {n for _, m, nd in devices if m in stress.LV_MODELS for n in nd.values()} - {"0"}
         nodes |= {n.lower() for n in a.node}
         sw_deck, files = with_wrdata(deck.read_text(), nodes, run)
         (run / "sw_deck.sp").write_text(sw_deck)
-        for f in files:
-            f.unlink(missing_ok=True)
-        r = subprocess.run([str(ROOT / "tools" / "rundeck.sh"), str(run / "sw_deck.sp"), a.corner,
-                            str(run / "sim")], capture_output=True, text=True)
-        if r.returncode != 0:
-            raise stress.StressError(f"the bench failed: {r.stderr[-500:]}")
+        if not a.measure_only:
+            for f in files:
+                f.unlink(missing_ok=True)
+            r = subprocess.run([str(ROOT / "tools" / "rundeck.sh"), str(run / "sw_deck.sp"),
+                                a.corner, str(run / "sim")], capture_output=True, text=True)
+            if r.returncode != 0:
+                raise stress.StressError(f"the bench failed: {r.stderr[-500:]}")
         series, t = {}, None
         for f in files:
             w = measure.read_wrdata(f)

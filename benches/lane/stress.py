@@ -123,7 +123,8 @@ def parse_subckts(text, where="netlist", found=None, includes=None):
 
 
 def top_instances(text, names=TOP, where="deck"):
-    """[(instance, nets, cell)] of the deck's top level (outside any .subckt) named in names."""
+    """[(instance, nets, cell)] of the deck's top level (outside any .subckt) named in names
+    (names None: every top-level X instance)."""
     out, depth = [], 0
     for line, k in _logical_lines(text, where):
         tok = line.split()
@@ -131,7 +132,7 @@ def top_instances(text, names=TOP, where="deck"):
             depth += 1
         elif tok[0].startswith(".ends"):
             depth -= 1
-        elif depth == 0 and tok[0] in names:
+        elif depth == 0 and tok[0][0] == "x" and (names is None or tok[0] in names):
             nets = []
             for t in tok[1:]:
                 if "=" in t:
@@ -140,7 +141,7 @@ def top_instances(text, names=TOP, where="deck"):
             if len(nets) < 2:
                 raise StressError(f"{where}:{k}: instance {tok[0]} has no nets and cell")
             out.append((tok[0], nets[:-1], nets[-1]))
-    missing = set(names) - {i for i, _, _ in out}
+    missing = set(names or ()) - {i for i, _, _ in out}
     if missing:
         raise StressError(f"{where}: no top-level instance {sorted(missing)}")
     return out
@@ -287,7 +288,7 @@ def report(devices, volts, cellmap, show=SHOW):
         out.append(f"# {len(above)} lv MOS above vdd ({vdd:.3f} V) + 5 mV"
                    + (": " + ", ".join(f"{p} |V{pr}| {v:.4f}" for v, pr, p, _ in above[:show])
                       if above else ""))
-        below = [r for r in lv if r[0] <= vdd + 0.005 and r[0] < vdd - 0.005]
+        below = [r for r in lv if r[0] < vdd - 0.005]
         if below:
             v, pr, p, m = below[0]
             out.append(f"# worst lv pair off the rails' difference: {p} ({m} in "
@@ -301,8 +302,11 @@ def report(devices, volts, cellmap, show=SHOW):
     sels = sorted(p for p, c in cellmap.items() if c == "tap_sel")
     for p in sels:
         sel = volts.get(f"{p}.selb")      # the select inverter's output: pair A's switch gate
-        out.append(f"# tap_sel {p}: selb at {sel:.3f} V (pair A {'on' if sel is not None and sel > 0.5 else 'off'})"
-                   if sel is not None else f"# tap_sel {p}: no selb node")
+        if sel is None:
+            out.append(f"# tap_sel {p}: no selb node")
+            continue
+        on = vdd is not None and sel > vdd / 2
+        out.append(f"# tap_sel {p}: selb at {sel:.3f} V (pair A {'on, pair B off' if on else 'off, pair B on'})")
     return out
 
 

@@ -25,9 +25,13 @@ iref ─ bias ─ one 100 uA current into every ib / iref_in pin; vtt for the te
   at every corner (vcc up to 2.625 V, Vbe 0.75 V hot to 0.95 V cold), except the latch data and
   cross pairs of cml_demux12 and cml_div2 listed under open points; each cell says how. The
   0.4 V is the lower end of the model card's fitted Vce range, not a rating of the device.
-- MOS: lv devices keep |Vds|, |Vgs| ≤ 1.32 V (the kit allows 1.5 V); any MOS whose drain or gate
-  sits on a vcc-domain node above that uses `sg13_hv_nmos`/`sg13_hv_pmos` (L ≥ 0.45/0.40 um)
-  or an hv cascode.
+- MOS: lv devices keep every terminal pair (|Vds|, |Vgs|, |Vgd| and the bulk pairs) ≤ 1.32 V at DC
+  (the kit allows 1.5 V); any MOS whose drain or gate sits on a vcc-domain node above that uses
+  `sg13_hv_nmos`/`sg13_hv_pmos` (L ≥ 0.45/0.40 um) or an hv cascode. That includes a node that
+  only an unpowered path reaches: a deselected pair's tail (tap_sel's hv cascodes,
+  docs/notes/tap_sel-off-tail-rating.md). The lane's bench `stress` (benches/lane/stress.py, row
+  lv_rating) reads every lv MOS at the lane's operating point; short switching events are measured
+  with benches/blocks/switch_stress.py against the kit's 1.5 V.
 - Resistors are rppd (260 ohm/sq, 35 ohm.um per head; count the heads), capacitors cap_cmim.
 - Wire loads: every net that leaves a cell carries an estimated wire capacitance inside the
   driving cell, an xschem `capa.sym` named `Cw...`, with its length estimate in a comment

@@ -41,4 +41,5 @@ Figures (2026-12-20, schematic):
   codes, spare_pos 0: every selector with pair A on and pair B off): lv_worst_v 1.2000 / 1.1400 /
   1.2600 V (tt / slow / fast), each a device across a CMOS rail (vdd); data_sel e's off mirror
   drain (xlane.xdse.cb) 1.079 / 1.027 / 1.173 V.
-Not run: the lane bench's transient and the hand-over bench on the new cell.
+Not run: the lane bench's transient, the dfe_loop bench and the hand-over bench on the new cell
+(the hand-over deck stops on mon's old port list, docs/notes/handover-bench-old-mon-ports.md).
