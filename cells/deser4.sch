@@ -36,7 +36,9 @@ above vdd (or below 0) by clock feedthrough through its transmission gate until 
 lv pair 1.379 / 1.305 / 1.445 V (tt / slow / fast), a shift master's node fNm (its keeper MFnMKN Vds, the inverter
 MFnMIN Vgs, the gate MFnMTN Vdb), above 1.32 V for at most 120 / 0 / 236 ps at a time; the output slave's o0s peaks
 at 1.329 / 1.262 / 1.398 V; masters' inverted nodes dip to -0.16 V at tt. No lv MOS of deser4 or wordclk exceeds
-the kit's 1.5 V (the DC rule's 1.32 V is not a rating for these events); so the cell is unchanged.} -200 -700 0 0 0.3 0.3 {}
+the kit's 1.5 V (the DC rule's 1.32 V is not a rating for these events); so the cell is unchanged. On the lane's
+clocks (benches/blocks/mon_chain.sp, from 6 ns, the eight deser4 and wordclk): 1.345 / 1.267 / 1.412 V (tt / slow /
+fast, a shift master's f2m; at slow an output master's o1m), above 1.32 V for at most 61 / 0 / 185 ps.} -200 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=d}
 C {iopin.sym} -400 -80 0 0 {name=p2 lab=ck}
 C {iopin.sym} -400 -60 0 0 {name=p3 lab=ckl}

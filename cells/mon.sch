@@ -39,6 +39,13 @@ change (docs/notes/mon-ckl-load.md). ckl to mon 163 / 274 / 121 ps (mon_tb, mon 
 setup after the shift flip-flop's change, and its clock-to-output grows; on the lane's clocks at slow ckl comes
 about 500 ps after the shift clock, mon_chain).
 Every node has a DC path and one defined state for static clocks: the cell has a DC operating point.
+Switching events (python3 benches/blocks/switch_stress.py BENCH C --top ... --node xdut.os, 2026-12-20, schematic):
+the output flip-flop's slave node os, held by the weak keeper (MOSKN 0.15/2, MOSKP 0.15/1 um) while ckl couples
+through its transmission gate, rises above vdd until the keeper pulls it back: mon_tb (from 3 ns) os peaks at
+1.329 / 1.266 / 1.397 V (tt / slow / fast), min -0.05 V, over 1.32 V for at most 64 / 0 / 288 ps at a time (MOSIN
+Vgs, MOSKN Vds, MOSTN Vdb; the shift master's node fm 1.384 V for 126 ps at fast); mon_chain (the lane's clocks,
+from 6 ns, five monitors) mon's worst 1.330 / 1.265 / 1.396 V (xmon1's os; at slow xmon0's master node om), 66 / 0 / 288 ps. Under the kit's
+1.5 V at every corner (the DC rule's 1.32 V is not a rating for these events): the keeper is unchanged.
 While a position is shorted (cal high), its decision is the auto-zero sign, steady or toggling at the flip:
 mon gives the decision on one ckb edge a word.
 Load: one standard-cell input and Cwmon 20 fF (200 um of Metal2/3) at mon; at the input, one data pair's bases
