@@ -573,3 +573,33 @@ def test_start_nodeset_lines_and_the_mon_partition_plan():
     assert nodes["xmon0.n3_p"] == 0.0 and nodes["xmon0.n3_n"] == 0.24
     # a plan without nodesets keeps the field's default
     assert partstart.Plan(*plan[:8]).nodeset is None
+
+
+def test_cal_waits_known_answers_between_temperatures_and_bad_input():
+    import offset
+    # the slowest gate's settling plus 0.15 ns, up to the next 50 ps: tt 27 C 1865 / 1001 ps
+    assert offset.cal_waits("tt", 27) == pytest.approx((2.05e-9, 1.2e-9), abs=1e-15)
+    assert offset.cal_waits("slow", 100) == pytest.approx((2.95e-9, 1.65e-9), abs=1e-15)
+    assert offset.cal_waits("fast", 0) == pytest.approx((1.45e-9, 0.95e-9), abs=1e-15)
+    # the bench's own waits follow them (imported at tt 27 C unless SIGNOFF_* say otherwise)
+    r, f = offset.cal_waits(offset.CORNER, offset.TEMP)
+    assert offset.TAP_SETTLE == r and offset.SETTLE_OP == f and offset.MON_WAIT >= f
+    assert offset.CAL_SETTLE >= max(v[0] for v in offset.CAL_GATES_PS.values()) * 1e-12
+    # between two of a corner's temperatures: the larger figure of the two, whichever is larger
+    saved = dict(offset.CAL_GATES_PS)
+    try:
+        offset.CAL_GATES_PS.clear()
+        offset.CAL_GATES_PS.update({("tt", 0): (1000, "a", 2000, "b"), ("tt", 100): (3000, "c", 500, "d")})
+        assert offset.cal_waits("tt", 50) == pytest.approx((3.15e-9, 2.15e-9), abs=1e-15)
+        offset.CAL_GATES_PS.update({("tt", 0): (3000, "a", 500, "b"), ("tt", 100): (1000, "c", 2000, "d")})
+        assert offset.cal_waits("tt", 50) == pytest.approx((3.15e-9, 2.15e-9), abs=1e-15)
+        assert offset.cal_waits("tt", 0) == pytest.approx((3.15e-9, 0.65e-9), abs=1e-15)
+        with pytest.raises(ValueError):
+            offset.cal_waits("tt", 120)          # outside the measured temperatures
+        with pytest.raises(ValueError):
+            offset.cal_waits("ss", 27)           # no figures at that corner
+        with pytest.raises(ValueError):
+            offset.cal_waits("tt", "hot")        # garbled temperature
+    finally:
+        offset.CAL_GATES_PS.clear()
+        offset.CAL_GATES_PS.update(saved)

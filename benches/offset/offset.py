@@ -45,6 +45,9 @@ level in any case); the bench's run (self-heating on) holds every node there by 
 operating point and releases them at t = 0. The clock starts at T_EN (a zero crossing of the
 source waveform), cal goes high with it. The thermal nodes settle with about 12 ns after the
 release, so the search (4.35 to 9.95 ns) and pair 0's ramps (to about 16 ns) fall in that time.
+Waits after a cal edge (CAL_GATES_PS, cal_waits): the bench searches and ramps only where every
+cal gate is within 10 mV of its final value, per corner and temperature (the search's start at
+4.35 ns is kept for the thermal settling; it lies past the gates' settling at every corner).
 What is left is printed: start_drift_mk, the largest change of a simulated first latch's input-pair
 temperature difference from the search's fourth trial to the end of pair 0's ramps, and
 start_drift_mv = that times 1.8 mV/K (VBE at a fixed current): how far the drift can move an
@@ -77,8 +80,9 @@ Pair 0 (taps 0/0):
    after the code read; mon's clocks are placed so that the word ckl loads next carries the
    middle one (CONF_CAP: a capture one decision early or late still falls in the period), and mon
    is read MON_READ after that ckl edge's source edge (cal already low: the word holds it; the
-   ramps start after it, MON_WAIT, 1.64 ns, after the period's last read and cal's fall, against
-   SETTLE_OP 1.2 ns before pair 1's centring; a first ramp 0.44 ns earlier, inside mon's wait,
+   ramps start after it, MON_WAIT, 1.64 ns (1.65 at slow 100 C: SETTLE_OP), after the period's
+   last read and cal's fall, against SETTLE_OP before pair 1's centring; a first ramp 0.44 ns
+   earlier, inside mon's wait,
    was tried and not kept: docs/notes/offset-bench-cost.md).
    The wave check (mon_timing, mon_capture) follows mon's capture back from the read: ckl's rising
    edge before it (the read at least MON_LATE after it), ck125's falling edge before that, c4's and
@@ -107,7 +111,7 @@ Pair 0 (taps 0/0):
    ramp at code 0. A threshold moved by the latch's memory (band_mv) or by the ramp's step
    enters the step divided by SHIFT, and the untrimmed figure times c / SHIFT (up to 5.3).
 Each other pair (+31/+31): the taps step with cal high and the codes of pair 0; after TAP_SETTLE
-(lat_in1's late short, CAL_LATE, then 0.6 ns)
+(the cal gates' settling after cal rises, with a margin: CAL_GATES_PS, cal_waits)
 the logic's own sign-sign step from pair 0's codes on the decisions (offset_measure.sign_sign:
 up on 1, down on 0, until the decision reverses or a rail; SS_MAX trials, by count; a walk not
 reversed is counted, signsign_open, and keeps its last code). Then cal low at pair 0's codes,
@@ -193,23 +197,57 @@ EDGE = 40e-12          # the bench clocks' edges (0 to 100 % of a trapezoid): th
 #                        crossings, 2 / EDGE of the full swing (smooth_square)
 SMOOTH = not os.environ.get("CRESTRX_OFFSET_PULSE")   # smooth bench clocks (design runs: the
 #                        earlier trapezoid and PULSE sources with CRESTRX_OFFSET_PULSE=1)
-# ---- waits for lat_in1's cal gates ----
-# CAL_LATE (inside CAL_SETTLE, hence TRD0, the first search trial's time, and inside TAP_SETTLE)
-# and SETTLE_OP exist for lat_in1's cal gates, which today take about 5 to 10 ns to settle after
-# cal rises or falls (the short on after 1.0 to 2.5 ns, the switch gate sa after cal falls 1.56 V
-# at 2 ns, 1.38 V at 5 ns, 1.30 V final): once the cells settle within 1 ns these can shrink
-# (CAL_LATE to that settling time; SETTLE_OP towards SETTLE_FINE), each change measured on the
-# same samples as docs/notes/offset-bench-cost.md records. The other waits (SETTLE_FINE, the
-# trim DAC's settling; MON_WAIT, mon's capture chain) are not lat_in1's.
+# ---- the waits after the cal edges: the cal gates' settling ----
+# The bench searches (cal high) and ramps (cal low) only where every cal gate of lat_in1 (D_e,
+# E_e) and lat_in (S) is within 10 mV of its final value. CAL_GATES_PS: the slowest gate's
+# settling after each cal edge, ps, at the bench's corners and temperatures (python3
+# benches/blocks/calgates.py --cell lat_in1|lat_in --corner C, schematic, 2026-12-20; tt at
+# 0 and 100 C, where the rows' mismatch samples run: the same decks and calgates.analyse with
+# only tools/rundeck.sh's tt header's .temp changed, 2026-12-20, schematic; lat_in there: rise
+# 894 / 816, fall 1050 / 1033 ps at 0 / 100 C):
+#   corner, temp C: (after cal rises, gate; after cal falls, gate)
+CAL_GATES_PS = {
+    ("tt", 0): (1890, "lat_in1 sc", 1204, "lat_in1 sa"),
+    ("tt", 27): (1865, "lat_in1 sc", 1001, "lat_in1 sa"),
+    ("tt", 100): (1878, "lat_in1 sa", 1110, "lat_in1 sa"),
+    ("slow", 100): (2779, "lat_in1 sa", 1494, "lat_in sa/sb"),
+    ("fast", 0): (1281, "lat_in1 sc", 788, "lat_in1 sa"),
+}
+CAL_MARGIN = 0.15e-9   # added to each settling figure (then up to the next 50 ps)
+
+
+def cal_waits(corner, temp):
+    """(wait after cal rises, wait after cal falls), s, at a corner and temperature: the slowest
+    cal gate's settling (CAL_GATES_PS) plus CAL_MARGIN, up to the next 50 ps. At a temperature
+    between two of the corner's table entries the larger of the two; outside them, or at a corner
+    not in the table, it raises (a wait not backed by a settling figure is not guessed)."""
+    temps = sorted(t for c, t in CAL_GATES_PS if c == corner)
+    if not temps:
+        raise ValueError(f"cal_waits: no cal gate settling figures at corner {corner!r}")
+    temp = float(temp)
+    if not temps[0] - 0.5 <= temp <= temps[-1] + 0.5:
+        raise ValueError(f"cal_waits: {temp:g} C is outside the figures at {corner} ({temps} C)")
+    near = [t for t in temps if abs(t - temp) <= 0.5]
+    if not near:
+        near = [max(t for t in temps if t < temp), min(t for t in temps if t > temp)]
+    rise = max(CAL_GATES_PS[(corner, t)][0] for t in near) * 1e-12
+    fall = max(CAL_GATES_PS[(corner, t)][2] for t in near) * 1e-12
+    up = lambda x: np.ceil(round((x + CAL_MARGIN) / 50e-12, 6)) * 50e-12
+    return float(up(rise)), float(up(fall))
+
+
+CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
+TEMP = float(os.environ.get("SIGNOFF_TEMP", {"slow": 100, "fast": 0}.get(CORNER, 27)))
 T_EN = 0.25e-9         # the clock starts (a rising zero crossing of the source: no step) with cal
-CAL_LATE = 3.0e-9      # lat_in1 shorts late after cal rises (cells/lat_in1.sch: its cal through
-#                        two inverters on cap_cmim before the level shifter flips): short_on_ps
-#                        1563 tt, 2541 slow 100 C, 1048 fast (benches/blocks/latin1_cal.sp, cal
-#                        from 1 kohm); every wait from cal high starts with it. lat_in (S) shorts
-#                        at once and waits as well.
-CAL_SETTLE = CAL_LATE + 1.0e-9   # from the clock's start and cal high to trial 0's code: the
-#                        short, then 1.0 ns as with a short at once (trial 0 at the
-#                        start's code 0: at 0.9 ns after the start a decision was still wrong, slow)
+CAL_RISE, CAL_FALL = cal_waits(CORNER, TEMP)   # after cal rises / falls: tt 0 C 2.05 / 1.4 ns,
+#                        tt 27 C 2.05 / 1.2, tt 100 C 2.05 / 1.3, slow 100 C 2.95 / 1.65, fast 0 C
+#                        1.45 / 0.95
+CAL_SETTLE = 4.0e-9    # from the clock's start and cal high to trial 0's code (TRD0 = 4.35 ns): a
+#                        fixed time after the release, for the thermal nodes' settling (the search
+#                        and pair 0's ramps fall in their first 12 ns, above), past CAL_RISE at
+#                        every corner (checked below)
+if CAL_SETTLE < CAL_RISE:
+    raise ValueError(f"CAL_SETTLE {CAL_SETTLE:g} s is below the cal gates' settling {CAL_RISE:g} s")
 T_CKL = 3.2e-9         # ckl's period (312.5 MHz, one word of d): one mon sample a word
 # mon's clocks (cells/mon.sch), timed as benches/blocks/mon_tb.sp times them in the lane: mon_tb's
 # t = 0 is a rising edge of ckb, and the word that starts at ckl's rising edge 1430 + 3200k ps
@@ -244,8 +282,10 @@ CONF_CAP = 4           # mon's word carries the decision of the confirming perio
 #                        periods after the code, 0.71 ns), so that a capture one decision early or
 #                        late still falls on the period's decisions
 SS_MAX = 4             # sign-sign trials at most (by count); a walk not reversed is counted
-TAP_SETTLE = CAL_LATE + 0.6e-9   # after the taps' step (cal high with it), before the
-#                        sign-sign's first trial: the short, then 0.6 ns
+TAP_SETTLE = CAL_RISE   # after the taps' step (cal high with it), before the sign-sign's first
+#                        trial (its code, pair 0's, set at the first read after it; its decisions
+#                        0.51 and 0.71 ns later): every cal gate settled (CAL_GATES_PS); it was
+#                        3.6 ns (lat_in1's late short then, 3.0 ns, plus 0.6 ns)
 SHIFT = 12             # the clocked trim step: a ramp at the codes found + SHIFT (- SHIFT above
 #                        TRIM_HI - SHIFT); 12 codes keep the ramps' 0.7 mV steps to about 0.06 mV a code
 # the fixed-cm ramp (pair 0's codes at the other pairs) is read by the row offset_fixed_cm alone,
@@ -253,8 +293,10 @@ SHIFT = 12             # the clocked trim step: a ramp at the codes found + SHIF
 # the sign-sign's codes (its residual); CRESTRX_OFFSET_FIXED_CM=1 or 0 sets it (design runs only)
 FIXED_CM = (os.environ.get("CRESTRX_OFFSET_FIXED_CM", "") == "1" if os.environ.get("CRESTRX_OFFSET_FIXED_CM")
             else os.environ.get("SIGNOFF_CORNER", "tt") != "slow")
-SETTLE_OP = 1.2e-9     # after cal low (lat_in back on the summer), before a second centring and
-#                        before pair 0's first ramp: a wait for lat_in1's gates (above)
+SETTLE_OP = CAL_FALL   # after cal low (lat_in back on the summer), before a second centring and
+#                        before pair 0's first ramp (inside MON_WAIT there): every cal gate settled
+#                        (CAL_GATES_PS); it was 1.2 ns at every corner, below lat_in1 sa's 1353 and
+#                        lat_in sa/sb's 1494 ps at slow 100 C and lat_in1 sa's 1204 ps at tt 0 C
 SETTLE_FINE = 0.5e-9   # after the second centring, and after a trim step before a ramp
 #                        (both measured in track mode: docs/notes/offset-bench-cost.md)
 RAMP_STEP = 0.7e-3     # latch input a decision (V), through G_NOM
