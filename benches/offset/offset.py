@@ -185,7 +185,9 @@ G_NOM = 0.42           # the summer's gain (tt), only to centre its output and s
 # codes and decisions as at 2 ps, their residuals within 0.37 mV (half a ramp step), in 0.70 to
 # 0.72 of the CPU time. With the smooth bench clocks (no breakpoints) 6 ps found the same codes,
 # decisions and mon words as 4 ps on the same samples, its figures within half a ramp step
-# (an 8 ps cap with the PULSE clocks had failed, "timestep too small"); the figures and costs are
+# (an 8 ps cap with the PULSE clocks had failed, "timestep too small"); on the merged cells of
+# 2026-12-20 7 ps and 8 ps with the smooth clocks failed tt 0 C sample 1 ("timestep too small" at
+# mon4's HBT xq2n, 7.08 and 9.28 ns), so 6 ps stays; the figures and costs are
 # in docs/notes/offset-bench-cost.md. A run that fails so is run again, whole, at TMAX_RETRY
 # under Sparse. The two variables are for design runs only.
 TMAX = float(os.environ.get("CRESTRX_OFFSET_TMAX", "6e-12"))

@@ -21,10 +21,16 @@ summer's load carrying the summer's present tap currents.
   cal[p-1] switches data_sel/tap_sel to S (data positions) and shorts position p-1's lat_in1 at
   its summer's replica cm, its clock running. Within cal[p-1] the order is make before break
   both ways: the selectors take S at once (sel 0.3 to 0.5 ns after cal rises) and lat_in1 shorts
-  1.0 to 2.5 ns later (cal delayed through two inverters on cap_cmim); on cal low the short
-  releases at once (0.24 to 0.45 ns) and the selectors hand back 1.1 to 2.5 ns later (spare_dec's
-  delayed cal): benches/blocks/latin1_cal.sp and benches/blocks/handover.py, tt / slow / fast,
-  docs/notes/rotation-hand-over.md. The lane bench runs one such step into D_e and back, time-
+  0.93 to 2.33 ns after cal rises (cal delayed through two inverters on cap_cmim); on cal low the
+  short releases at once (0.19 to 0.41 ns after cal falls) and the selectors hand back 1.1 to 2.5
+  ns later (spare_dec's delayed cal): benches/blocks/calgates.py (benches/blocks/latin1_cal.sp)
+  and benches/blocks/handover.py, tt / slow / fast, schematic, 2026-12-20,
+  docs/notes/rotation-hand-over.md. Every cal gate of lat_in1 and lat_in is within 10 mV of its
+  final value 1.28 to 2.78 ns after cal rises (lat_in1's, the late short) and 0.79 to 1.49 ns after
+  it falls (`python3 benches/blocks/calgates.py --cell lat_in1|lat_in --corner C`, fast to slow;
+  at tt 0 / 27 / 100 °C 1.89 / 1.87 / 1.88 and 1.20 / 1.00 / 1.11 ns, the tt header's .temp
+  changed by hand, 2026-12-20, schematic): the offset bench waits that long after each cal edge
+  (below). The lane bench runs one such step into D_e and back, time-
   compressed (0 errors at every corner); the hand-over bench runs the steps into D_e and E_e;
   the steps into D_o and E_o (their mirror images on summer o) and the spare's own auto-zero in
   the lane are not simulated; mon[p-1] is then the sign of (offset - trim) at
@@ -124,11 +130,22 @@ loaded by half o's tap_sel and mon0 as in the lane. D_o and E_o (half o) are not
 - Start: the circuit solved in partitions with the HBTs' self-heating off (benches/offset/partstart.py,
   docs/notes/offset-bench-operating-point.md), held by `.ic` while the run, on the kit's real
   models, solves its own operating point; every figure comes from that run. Its largest step is
-  4 ps under KLU; a run that fails so is run again whole at 2 ps under Sparse (before the
-  monitors' capture the same sample at 1 ps and at 2 ps gave the same codes, decisions and figures
-  within 0.004 mV; at 4 ps against 2 ps two tt samples kept their codes and decisions and moved by
-  at most 0.37 mV, half a ramp step: docs/notes/offset-bench-cost.md).
-- Pair 0/0, cal high (each position shorted at the replica cm): a 6-bit successive approximation
+  6 ps under KLU with smooth bench clocks; a run that fails so is run again whole at 2 ps under
+  Sparse (before the monitors' capture the same sample at 1 ps and at 2 ps gave the same codes,
+  decisions and figures within 0.004 mV; at 4 ps against 2 ps two tt samples kept their codes and
+  decisions and moved by at most 0.37 mV, half a ramp step; 6 ps against 4 ps the same codes,
+  decisions and mon words; 7 ps and 8 ps failed tt 0 °C sample 1, "timestep too small" at mon4's
+  HBT, on the merged cells of 2026-12-20: docs/notes/offset-bench-cost.md).
+- Waits after a cal edge (benches/offset/offset.py, CAL_GATES_PS and cal_waits): the bench
+  searches and ramps only where every cal gate is within 10 mV of its final value: after cal
+  rises the slowest gate's settling (above) plus 0.15 ns, up to the next 50 ps (TAP_SETTLE, before
+  the sign-sign's first trial: 2.05 ns at tt 0 and 100 °C, 2.95 at slow 100 °C, 1.45 at fast;
+  it was 3.6 ns), and after cal falls the same (SETTLE_OP, before a second centring or a ramp:
+  1.4 / 1.3 ns at tt 0 / 100 °C, 1.65 at slow 100 °C, 0.95 at fast; it was 1.2 ns, short of the
+  gates' settling at tt 0 °C and at slow). The search's first trial stays 4.35 ns after the
+  release (the thermal settling), past every corner's settling after cal rises; pair 0's first
+  ramp starts after mon's read, 1.64 ns after cal falls (1.65 at slow 100 °C).
+- Pair 0/0, cal high (each position shorted at the replica cm): a 7-bit successive approximation
   on the latches' decisions, read in the control loop and checked against the waveform, 0.8 ns a
   trial; then one confirming period at the code found, timed so that a word of mon carries its
   middle decision (checked in the waveform, edge by edge back from mon's read):

@@ -139,3 +139,96 @@ runs are about 170 CPU minutes on an idle machine. Either way the 150 CPU minute
 to fit are not reached: what is left is mostly the waits for lat_in1's gates (about 8.8 ns of a
 31 to 40 ns run) and the ramps (61 to 103 steps of 200 ps, 12 to 21 ns).
 
+
+**Later (2026-12-20, night): the waits where the cal gates settle, a larger step tried, and the
+first runs on the merged cells** (the 7-bit trim, tap_sel's cascoded tails, lat_in1's and
+lat_in's npn-follower gate rail and body-tied pull-downs, the error slicers' dummy L2).
+
+What failed: SETTLE_OP (1.2 ns after cal falls, before a centring or a ramp) was shorter than
+the cal gates' settling to within 10 mV at tt 0 C (lat_in1 sa 1204 ps) and at slow 100 C (lat_in
+sa/sb 1494 ps, lat_in1 sa 1353 ps), so the ramps of the other pair could start on gates still
+moving; TAP_SETTLE (3.6 ns after the taps' step, cal high) was sized for lat_in1's earlier, later
+short and was 1.7 ns longer than needed at tt. Cause: the waits were fixed when the gates took
+5 to 10 ns. Fix (benches/offset/offset.py, CAL_GATES_PS and cal_waits): each wait after a cal
+edge is the slowest gate's settling at the run's corner and temperature plus 0.15 ns, up to the
+next 50 ps; a corner or temperature without figures raises. Figures (ps, slowest gate; `python3
+benches/blocks/calgates.py --cell lat_in1|lat_in --corner C`, schematic, 2026-12-20; tt 0 and
+100 C with the same decks and calgates.analyse, only tools/rundeck.sh's tt header's .temp
+changed, same date): after cal rises 1890 / 1865 / 1878 at tt 0 / 27 / 100 C, 2779 slow 100 C,
+1281 fast 0 C (lat_in1 sc or sa); after cal falls 1204 / 1001 / 1110, 1494 (lat_in sa/sb), 788.
+Waits: TAP_SETTLE 2.05 ns at tt (every temperature), 2.95 at slow, 1.45 at fast (was 3.6);
+SETTLE_OP 1.4 / 1.2 / 1.3 ns at tt 0 / 27 / 100 C, 1.65 at slow, 0.95 at fast (was 1.2);
+MON_WAIT (pair 0's first ramp after cal falls) max(SETTLE_OP, mon's capture) = 1.64 ns, 1.65 at
+slow. The search's first trial stays at 4.35 ns (CAL_SETTLE 4.0 ns after the clock starts: the
+thermal settling after the release), past every corner's settling after cal rises (checked at
+import).
+
+Runs, samples 1 and 2 on this tree: before = the bench as merged (commit d041b4b), after = the
+waits above (6 ps largest step, as before); `signoff sim signoff/crestrx.toml offset --corner tt
+--samples 2 -j 2 --at temp=0 --out build/signoff/o_tt0_X` and `--corner slow --samples 2 -j 1|2
+--at temp=100` (the row offset_trimmed_slow runs slow at the corner's 100 C; `signoff sim
+--corner slow` without `--at` ran 0 C here, folders slow_temp_0_sample_k, so the slow runs name
+100 C; the tt rows run 0 and 100 C, `--at temp=0|100`); 2026-12-20 23:25 to 2026-12-21 00:15
+UTC, schematic, under a machine load of about 5 to 7 on 8 cores (other work beside), so the CPU
+seconds carry some contention; sim ns is load-free. Every run ended with an operating point
+and no ngspice error, search_at_rail 0, mon_disagree 0, decision_mismatch 0, unresolved 0,
+every residual under 6 mV.
+
+| run | cpu_s (s1 / s2) | sim_ns | CPU s a sim ns | residual_mv | untrimmed_mv | fixed_cm_residual_mv | band_mv |
+|---|---|---|---|---|---|---|---|
+| tt 0 C before | 691.5 / 592.7 | 34.55 / 30.75 | 20.0 / 19.3 | 2.021 / 1.846 | 13.29 / 16.56 | 1.437 / 1.073 | 2.292 / 0.930 |
+| tt 0 C after | 588.0 / 473.1 | 32.35 / 27.75 | 18.2 / 17.0 | 2.021 / 2.022 | 13.29 / 16.56 | 1.376 / 1.247 | 2.292 / 1.631 |
+| slow 100 C before | 802.3 / 570.1 | 41.75 / 28.35 | 19.2 / 20.1 | 3.192 / 1.441 | 18.38 / 19.96 | - | 5.055 / 2.199 |
+| slow 100 C after | 711.3 / 475.7 | 40.95 / 27.95 | 17.4 / 17.0 | 3.192 / 1.442 | 18.38 / 19.96 | - | 5.055 / 2.199 |
+
+Pair 0 is unchanged by the waits (its search starts at 4.35 ns, its ramps after mon's read,
+1.64 ns after cal falls, 10 ps later at slow): the same codes, trials, confirming decisions and
+mon words, and the same figures (memory within 0.01 mV at slow). Per position at pair 0, code /
+residual / untrimmed (extrapolated) / clocked trim step / memory (mV at the latch input; before =
+after; these feed the trim range's table in docs/calibration.md):
+
+| run | D_e | E_e | S |
+|---|---|---|---|
+| tt 0 C sample 1 | -10 / 0.56 / 10.74 / 1.130 / -0.83 | 9 / 2.02 / -13.29 / 1.252 / -0.74 | -4 / -0.49 / 5.76 / 1.318 / -0.13 |
+| tt 0 C sample 2 | 11 / 1.46 / -16.56 / 1.373 / -0.09 | 8 / 1.00 / -9.70 / 1.087 / +0.37 | 0 / 1.46 / -1.46 / 1.404 / -0.09 |
+| slow 100 C sample 1 | -11 / -2.71 / 15.90 / 1.200 / -3.85 | 11 / 3.19 / -18.38 / 1.381 / -3.65 | -3 / -2.20 / 6.30 / 1.367 / -3.92 |
+| slow 100 C sample 2 | 13 / 1.44 / -19.96 / 1.425 / +0.41 | 8 / 1.19 / -10.04 / 1.106 / -0.48 | 0 / 1.38 / -1.38 / 1.442 / -1.01 |
+
+Pair 1 (+31/+31), code / residual / fixed-cm residual, before -> after:
+- tt 0 C sample 1: D_e -10 / 0.18 / 0.40 -> -10 / -0.01 / 0.33; E_e 9 / 1.22 / 1.44 -> 9 / 1.45 /
+  1.38; S -6 / 1.63 / -1.08 -> -5 / 0.31 / -1.16.
+- tt 0 C sample 2: D_e 9 / 1.85 / 0.03 -> 10 / 1.65 / 0.12; E_e 8 / 0.35 / 0.36 -> 7 / 1.25 / 0.48;
+  S 1 / 0.03 / 1.07 -> -1 / 2.02 / 1.25.
+- slow 100 C: the same sign-sign trials and codes; residuals sample 1 D_e -0.85 -> -0.97, E_e 2.42
+  -> 2.65, S 0.40 -> 0.27; sample 2 0.30 -> 0.55, 0.85 -> 0.98, 0.51 -> 0.73 (SETTLE_OP 1.65
+  against 1.2 ns and the sign-sign 0.65 ns earlier move the reads on the summer's thermal tail).
+At tt 0 C the sign-sign now starts 1.55 ns (7.75 periods) earlier, and its code moved by 1 or 2 at
+4 of 6 positions. Each move comes from a trial whose two decisions alternate (the latch's memory
+band, where the last read's phase decides the trial): sample 1 S at -5 read 1, 0 before and 1, 1
+after; sample 2 D_e at 10 read 1, 0 / 0, 1, E_e at 8 0, 1 / 1, 0, S at 0 0, 1 / 1, 0 (before /
+after); no trial outside such a band changed. The residuals there stay within 2.02 mV (S at -1,
+sample 2: 1.4 of its trim steps, the band's width); residual_mv 2.021 / 2.022 against 2.021 / 1.846.
+search_alternating (sign-sign trials included) 1 / 7 -> 0 / 5, signsign_moved 2 / 2 -> 1 / 1,
+replica_cm_err_mv (read at the end of pair 1's cal-high, now earlier) 2.555 / 1.086 -> 1.657 /
+1.770 at tt 0 C, 0.224 / 3.802 -> 0.224 / 3.943 at slow.
+
+The waits save 2.2 / 3.0 ns at tt 0 C (TAP_SETTLE -1.55 ns, SETTLE_OP +0.2 ns, one sign-sign
+trial fewer and a shorter last ramp on these samples) and 0.8 / 0.4 ns at slow 100 C (-0.65 +
+0.45 ns, 10 ps at mon's wait), -6 to -10 % and -1 to -2 % of sim ns.
+
+A larger largest step (CRESTRX_OFFSET_TMAX, on the after bench): 8 ps failed at tt 0 C sample 1,
+"doAnalyses: TRAN: Timestep too small; time = 9.27687e-09, timestep = 1e-23: trouble with
+xmon4.xq2n" (mon4's HBT, on S); 7 ps failed the same sample the same way at 7.0769 ns (xmon4.xq2n
+again). Each went on to the bench's retry at 2 ps under Sparse, which was stopped; the other
+runs of the trial (8 ps sample 2; 7 ps sample 2 and slow 100 C and tt 100 C) were stopped unfinished
+before any result. So the step stays 6 ps: a cap above it fails on mon's HBTs, and a failed run
+costs its failed part plus a whole run again at 2 ps under Sparse (at 2 ps a run took 754 and 933
+CPU s at tt 0 C on the earlier cells, above).
+
+Cost of the 30 runs of the rows (10 samples each at tt 0 C, tt 100 C, slow 100 C), about 10 x the
+sum of the three means under this load: not estimated here (the tt 100 C runs had not ended at this commit). The 150 CPU minutes in CI (8 ngspice at once,
+CPU about 1.7 times its idle figure) are not reached: what is left is the 4.35 ns before the
+search (the thermal settling), the search and confirming period (about 6.4 ns), the ramps and
+the cost a simulated ns at the 6 ps cap (17 to 18 CPU s under this load).
+Not run: the fast corner (no row reads the bench there; its waits, 1.45 / 0.95 ns, are from the
+cal gates bench only); the 30 runs themselves.
