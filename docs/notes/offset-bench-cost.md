@@ -180,6 +180,7 @@ every residual under 6 mV.
 | tt 0 C after | 588.0 / 473.1 | 32.35 / 27.75 | 18.2 / 17.0 | 2.021 / 2.022 | 13.29 / 16.56 | 1.376 / 1.247 | 2.292 / 1.631 |
 | slow 100 C before | 802.3 / 570.1 | 41.75 / 28.35 | 19.2 / 20.1 | 3.192 / 1.441 | 18.38 / 19.96 | - | 5.055 / 2.199 |
 | slow 100 C after | 711.3 / 475.7 | 40.95 / 27.95 | 17.4 / 17.0 | 3.192 / 1.442 | 18.38 / 19.96 | - | 5.055 / 2.199 |
+| tt 100 C after (not run before) | 498.3 / 511.2 | 30.75 / 30.35 | 16.2 / 16.8 | 2.384 / 1.274 | 19.50 / 20.45 | 0.582 / 0.995 | 2.207 / 1.044 |
 
 Pair 0 is unchanged by the waits (its search starts at 4.35 ns, its ramps after mon's read,
 1.64 ns after cal falls, 10 ps later at slow): the same codes, trials, confirming decisions and
@@ -193,6 +194,8 @@ after; these feed the trim range's table in docs/calibration.md):
 | tt 0 C sample 2 | 11 / 1.46 / -16.56 / 1.373 / -0.09 | 8 / 1.00 / -9.70 / 1.087 / +0.37 | 0 / 1.46 / -1.46 / 1.404 / -0.09 |
 | slow 100 C sample 1 | -11 / -2.71 / 15.90 / 1.200 / -3.85 | 11 / 3.19 / -18.38 / 1.381 / -3.65 | -3 / -2.20 / 6.30 / 1.367 / -3.92 |
 | slow 100 C sample 2 | 13 / 1.44 / -19.96 / 1.425 / +0.41 | 8 / 1.19 / -10.04 / 1.106 / -0.48 | 0 / 1.38 / -1.38 / 1.442 / -1.01 |
+| tt 100 C sample 1 (after only) | -13 / 1.27 / 15.10 / 1.259 / -0.88 | 13 / 1.27 / -19.50 / 1.402 / -0.88 | -4 / -0.02 / 5.30 / 1.319 / -0.86 |
+| tt 100 C sample 2 (after only) | 15 / -0.17 / -20.45 / 1.375 / -0.12 | 9 / 0.52 / -9.96 / 1.049 / +1.21 | 0 / 0.81 / -0.81 / 1.366 / +0.51 |
 
 Pair 1 (+31/+31), code / residual / fixed-cm residual, before -> after:
 - tt 0 C sample 1: D_e -10 / 0.18 / 0.40 -> -10 / -0.01 / 0.33; E_e 9 / 1.22 / 1.44 -> 9 / 1.45 /
@@ -226,7 +229,13 @@ costs its failed part plus a whole run again at 2 ps under Sparse (at 2 ps a run
 CPU s at tt 0 C on the earlier cells, above).
 
 Cost of the 30 runs of the rows (10 samples each at tt 0 C, tt 100 C, slow 100 C), about 10 x the
-sum of the three means under this load: not estimated here (the tt 100 C runs had not ended at this commit). The 150 CPU minutes in CI (8 ngspice at once,
+sum of the three means under this load: after, 10 x (530.6 + 504.8 + 593.5) s = 271 CPU
+minutes (tt 0 C, tt 100 C, slow 100 C means); before, 10 x (642.1 + 611 + 686.2) s = 323 CPU
+minutes, its tt 100 C not run and taken at tt 0 C's after / before ratio (0.826): -16 %. The CPU
+seconds fell by 13 to 20 % a run where the sim ns fell by 1 to 10 %, so part of that is the
+machine's load, which changed between the runs; by sim ns the waits save about 6 % of the
+30 runs. tt 100 C after: pair 1 residuals D_e 2.38 / 1.27, E_e 1.75 / 0.22, S 1.04 / -0.41 mV
+(samples 1 / 2), search_alternating 1 / 7, mon_in_band 0 / 2. The 150 CPU minutes in CI (8 ngspice at once,
 CPU about 1.7 times its idle figure) are not reached: what is left is the 4.35 ns before the
 search (the thermal settling), the search and confirming period (about 6.4 ns), the ramps and
 the cost a simulated ns at the 6 ps cap (17 to 18 CPU s under this load).
