@@ -40,7 +40,14 @@ def elements(text):
             out[name] = tok[1:3]
         elif name[0] in "vi":
             out[name] = tok[1:3] + [" ".join(tok[3:])]
+        elif name[0] == "b":
+            out[name] = tok[1:3] + [line.split("=", 1)[1].strip()]
     return out
+
+
+def b_value(expr, t):
+    """A B-source expression of `time` (tanh, sin) evaluated at the times t."""
+    return eval(expr, {"tanh": np.tanh, "sin": np.sin, "time": np.asarray(t, float)})
 
 
 def subckt_ports(text, name):
@@ -108,18 +115,54 @@ def test_a_missing_supply_fails():
 # ---- the deck's text ----
 def test_clock_polarity(tmp_path):
     els = elements(deck_of(tmp_path, ck_delay=57e-12))
-    # the source whose EMF rises at the delay reaches port ck_p through 50 ohm and a capacitor
-    for src, port, sign in (("vckp", "ck_p", 1), ("vckn", "ck_n", -1)):
-        node, gnd, wave = els[src]
+    assert "vckp" not in els and "pulse(" not in deck_of(tmp_path).lower()
+    # the smooth source whose EMF rises through 0 15 ps after the delay (the 50 % point of the
+    # 30 ps edge that the model's delay starts) reaches port ck_p through 50 ohm and a capacitor
+    t_x = 57e-12 + 15e-12
+    h = 1e-15
+    for src, port, sign in (("bckp", "ck_p", 1), ("bckn", "ck_n", -1)):
+        node, gnd, expr = els[src]
         assert gnd == "0"
-        v1, v2, td = [float(x.rstrip("p")) * (1e-12 if x.endswith("p") else 1)
-                      for x in wave[wave.index("(") + 1:].split()[:3]]
-        assert sign * v1 < 0 < sign * v2
-        assert td == pytest.approx(57e-12)
+        assert abs(b_value(expr, t_x)) < 1e-9
+        # a 30 ps edge's slope at the crossings (0.5 V in 30 ps a side), not a 15 or 60 ps one
+        slope = (b_value(expr, t_x + h) - b_value(expr, t_x - h)) / (2 * h)
+        assert sign * slope == pytest.approx(0.5 / 30e-12, rel=1e-3)
+        # +-0.25 V a quarter period after / before, falling through 0 half a period later
+        assert sign * b_value(expr, t_x + 50e-12) == pytest.approx(0.25, abs=1e-6)
+        assert sign * b_value(expr, t_x - 50e-12) == pytest.approx(-0.25, abs=1e-6)
+        assert abs(b_value(expr, t_x + 100e-12)) < 1e-9
+        assert sign * b_value(expr, t_x + 105e-12) < 0 < sign * b_value(expr, t_x + 5e-12)
+        # the period: 200 ps, mean 0 (the AC coupling holds no offset)
+        tt = np.linspace(0, 200e-12, 2001)[:-1]
+        assert np.allclose(b_value(expr, tt + 200e-12), b_value(expr, tt), atol=1e-9)
+        assert abs(np.mean(b_value(expr, tt))) < 1e-6
         (r_end,) = through(els, node, "r")
         assert lane_net(els, port) in through(els, r_end, "c")
     # the samplers' clock that the eyes are folded on: cka, p then n
     assert lane.VECTORS["clock"] == ("v(xlane.cka_p)", "v(xlane.cka_n)")
+
+
+def test_the_pulse_clock_for_design_comparisons():
+    """With pulse (CRESTRX_LANE_PULSE) the earlier trapezoid: its edge starts at the delay, 30 ps
+    edges, 70 ps flat, 200 ps period, so its 50 % crossing is the smooth clock's."""
+    p, n = lane.clock_sources(57e-12, pulse=True)
+    assert p == "vckp ckp_s 0 pulse(-0.25 0.25 5.7000e-11 3e-11 3e-11 7e-11 2e-10)"
+    assert n == "vckn ckn_s 0 pulse(0.25 -0.25 5.7000e-11 3e-11 3e-11 7e-11 2e-10)"
+    b = lane.clock_sources(57e-12, pulse=False)
+    assert [l.split()[:3] for l in b] == [["bckp", "ckp_s", "0"], ["bckn", "ckn_s", "0"]]
+    assert "(time-7.2e-11)" in b[0] and "(time-7.2e-11)" in b[1]
+    assert not lane.PULSE_CLOCK        # CI never sets CRESTRX_LANE_PULSE
+
+
+def test_the_rotation_inside_the_compared_edges():
+    # 380 bits at tt (about 6.7 to 32.2 ns): inside, 3.35 ns after the last step's ramp
+    inside, after = lane.rotation_inside((6.7e-9, 32.2e-9))
+    assert inside and after == pytest.approx(32.2e-9 - 28.85e-9)
+    # a window that ends inside the last step's ramp, or starts after the first step, is not
+    for w in ((6.7e-9, 28.82e-9), (9.7e-9, 35e-9)):
+        assert not lane.rotation_inside(w)[0]
+    # the steps in either order give the same answer
+    assert lane.rotation_inside((6.7e-9, 32.2e-9), lane.ROTATION[::-1]) == (inside, after)
 
 
 def test_the_clock_vectors_are_saved(tmp_path):
@@ -375,7 +418,7 @@ def test_the_run_on_the_pipeline_prints_the_eye_error(monkeypatch, tmp_path, cap
     assert "eye_height_error_pct = 25\n" in out
     assert "model pipeline" in out
     deck = (tmp_path / "lane.sp").read_text()
-    assert "pulse(-0.25 0.25 5.1000e-11" in deck
+    assert "*(time-6.6e-11)))" in deck      # the pipeline's 51 ps delay: the crossing at 66 ps
 
 
 def test_a_closed_eye_prints_the_figures_and_fails(monkeypatch, tmp_path, capsys):

@@ -120,3 +120,28 @@ def test_ngspice_swapped_polarity_is_detected(tmp_path):
     bits, t, v = run_tx_deck(tmp_path, n, swap=True)
     rx = tx.recover_bits(t, v, n)
     assert tx.bit_errors(rx, bits) == n
+
+
+def test_smooth_square_is_shared_with_the_offset_bench():
+    """One smooth clock for both benches (the offset bench imports it), its default edge 40 ps."""
+    sys.path.insert(0, str(ROOT / "benches" / "offset"))
+    import offset
+    assert offset.smooth_square is tx.smooth_square and offset.smooth_a is tx.smooth_a
+    assert tx.smooth_square(50e-12, 200e-12) == tx.smooth_square(50e-12, 200e-12, 40e-12)
+
+
+def test_smooth_square_lane_clock_known_answer():
+    per, edge, t_r = 200e-12, 30e-12, 66e-12
+    expr = tx.smooth_square(t_r, per, edge)
+    f = lambda t: eval(expr, {"tanh": np.tanh, "sin": np.sin, "time": t})
+    a = tx.smooth_a(per, edge)
+    assert a / np.tanh(a) == pytest.approx(per / (np.pi * edge), rel=1e-9)
+    h = 1e-15
+    assert abs(f(t_r)) < 1e-9
+    assert (f(t_r + h) - f(t_r - h)) / (2 * h) == pytest.approx(2 / edge, rel=1e-4)
+    assert f(t_r + per / 4) == pytest.approx(1.0) and f(t_r + 3 * per / 4) == pytest.approx(-1.0)
+    # sharper than a 40 ps clock of the same period: higher 10 ps after the crossing
+    slow = tx.smooth_square(t_r, per, 40e-12)
+    assert f(t_r + 10e-12) > eval(slow, {"tanh": np.tanh, "sin": np.sin, "time": t_r + 10e-12}) > 0
+    with pytest.raises(ValueError):
+        tx.smooth_square(0.0, 60e-12, 30e-12)            # no square of that period and edge

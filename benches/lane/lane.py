@@ -8,7 +8,10 @@ channel of channel/ and the bench's own sources:
 
   transmitter: PRBS7, 800 mVppd into a matched load (Thevenin +-0.4 V per side behind 50 ohm),
                30 ps edges, AC-coupled (board capacitors) into the channel
-  clock:       5 GHz differential, 50 ohm per side, 30 ps edges, into clk_buf
+  clock:       5 GHz differential, 50 ohm per side, AC-coupled into clk_buf: a smooth square
+               (tx.smooth_square, tanh of a sine) with a 30 ps edge's slope at its crossings and
+               no breakpoints (PULSE's held half the time steps), the rising crossing of
+               ck_p - ck_n 15 ps after the clock delay, as the trapezoid's was
   iref:        100 uA into the pin, with 1 Mohm of source resistance
   codes:       static 0 / vdd levels through 1 kohm each
   rotation:    one step of the spare's background rotation into D_e (ROTATION): spare_pos = 1,
@@ -70,13 +73,22 @@ import start  # noqa: E402
 import tx  # noqa: E402
 
 UI = 100e-12
-# 41.2 ns: 13 words at ck312; the first come before the pipeline is full. At 380 bits the
-# second cut compared 256 bits at tt and slow (11 words after the lane's latency of about 21 UI
-# and the three settling words), two above bits' least count of 254: one more word keeps 288.
-NBITS = 412
+# 38.0 ns: 11 or 12 words at ck312; the first three come before the pipeline is full. The lane
+# with the rotation step at 412 bits (2026-12-20, schematic, docs/notes/rotation-hand-over.md)
+# compared 288 bits at tt and slow (the edges deciding them 6.70 to 35.40 ns) and 320 at fast
+# (5.09 to 36.99 ns); a word (3.2 ns, 32 bits) less keeps 256 at tt and slow (8 whole words, two
+# above bits' least count of 254; the 380-bit run of 2026-12-19 compared 256 at tt and slow) and
+# the compared edges end about 32.2 ns, a word after the rotation's last step (28.8 ns).
+# Measured on today's cells in docs/notes/lane-simulation-cost.md.
+NBITS = 380
 # A shorter run while designing only (never in CI): CRESTRX_LANE_BITS=96 signoff sim ...
 NBITS = int(os.environ.get("CRESTRX_LANE_BITS", NBITS))
 SETTLE_WORDS = 3       # words skipped before counting (start-up, pipeline fill)
+T_CK = 200e-12         # the bench clock's period (5 GHz)
+CK_EDGE = 30e-12       # its 0-100 % edge (the smooth clock: the slope at the crossings)
+# The smooth bench clock (clock_sources) unless CRESTRX_LANE_PULSE is set (design comparisons
+# only, never in CI: the earlier PULSE clock, docs/notes/lane-simulation-cost.md)
+PULSE_CLOCK = bool(os.environ.get("CRESTRX_LANE_PULSE"))
 SEED = 0x7F            # PRBS7 start state
 BIT_RATE = 10e9
 # PRBS7 repeats every 127 bits, so lags a period apart compare the same bits: the search covers
@@ -87,9 +99,10 @@ CORNERS = ("tt", "slow", "fast")
 LANE_SP = ROOT / "spice" / "crestrx_lane.sp"
 MON_LOAD = "2f"        # a CMOS input of the logic on each mon output
 # One rotation step into D_e (p = 1), time-compressed (module docstring): (control, time s,
-# level) in order. The edges sit on word boundaries (3.2 ns) well inside the compared bits'
-# edges (about 3 to 31 ns at the lane's latency of about 9 ns); run_lane prints where they fall
-# against the compared window (info_rotation).
+# level) in order. The edges sit on word boundaries (3.2 ns) inside the compared bits' edges
+# (6.70 to 35.40 ns at tt and slow at 412 bits, NBITS' comment; about 6.7 to 32.2 ns at 380);
+# run_lane prints where they fall against the compared window and how long the compared edges
+# run on after the last step's ramp (info_rotation).
 ROTATION = (("spare_pos0", 9.6e-9, 1), ("cal0", 12.8e-9, 1), ("cal0", 25.6e-9, 0),
             ("spare_pos0", 28.8e-9, 0))
 ROT_RAMP = 50e-12      # the controls' 0-100 % ramps
@@ -174,6 +187,14 @@ def shorted_windows(steps=ROTATION):
             elif i in t_on:
                 out[i] = (t_on.pop(i), t + ROT_RAMP + MON_OFF_AFTER)
     return out
+
+
+def rotation_inside(window, steps=ROTATION):
+    """(every step inside, s of compared edges after the last step): each step's time and the
+    end of its ROT_RAMP strictly inside the compared edges' window (t0, t1)."""
+    t0, t1 = window
+    inside = all(t0 < t and t + ROT_RAMP < t1 for _, t, _ in steps)
+    return inside, t1 - max(t + ROT_RAMP for _, t, _ in steps)
 
 
 def check_codes(codes):
@@ -291,6 +312,25 @@ def lane_instance(ports):
     return [f"xlane {' '.join(nets)} crestrx_lane"] + loads
 
 
+def clock_sources(ck_delay_s, pulse=None):
+    """The bench clock's two EMFs (nodes ckp_s, ckn_s), +-0.25 V a side, period T_CK.
+
+    The smooth clock (tx.smooth_square: tanh of a sine, no breakpoints, no kinks, the slope of a
+    CK_EDGE 0-100 % edge at its crossings) has its rising crossing of ck_p - ck_n where the
+    trapezoid's is: CK_EDGE / 2 after the delay, at which the model's clock delay (model/blocks.py
+    _clock, model/pda.py) starts the edge. With `pulse` (default: CRESTRX_LANE_PULSE set; design
+    comparisons only, never in CI) the earlier PULSE trapezoids, whose breakpoints held the step."""
+    if pulse is None:
+        pulse = PULSE_CLOCK
+    d = ck_delay_s
+    if pulse:
+        hi = T_CK / 2 - CK_EDGE
+        return [f"vckp ckp_s 0 pulse(-0.25 0.25 {d:.4e} {CK_EDGE:g} {CK_EDGE:g} {hi:g} {T_CK:g})",
+                f"vckn ckn_s 0 pulse(0.25 -0.25 {d:.4e} {CK_EDGE:g} {CK_EDGE:g} {hi:g} {T_CK:g})"]
+    sq = tx.smooth_square(d + CK_EDGE / 2, T_CK, CK_EDGE)
+    return [f"bckp ckp_s 0 V = 0.25*{sq}", f"bckn ckn_s 0 V = -0.25*{sq}"]
+
+
 def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran", lane_text=None):
     """The lane deck in run/lane.sp (or run/lane_op.sp); returns the bits sent.
 
@@ -321,10 +361,10 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
         "xch txp txn chp chn channel",
         "ccp chp rxp 100n",
         "ccn chn rxn 100n",
-        "* 5 GHz clock: +-0.25 V a side behind 50 ohm (500 mVppd into clk_buf's 100 ohm), 30 ps edges,",
-        "* AC-coupled; ck_p - ck_n rises (the even half's sampling edge) at the delay, then every 200 ps",
-        f"vckp ckp_s 0 pulse(-0.25 0.25 {d:.4e} 30p 30p 70p 200p)",
-        f"vckn ckn_s 0 pulse(0.25 -0.25 {d:.4e} 30p 30p 70p 200p)",
+        "* 5 GHz clock: +-0.25 V a side behind 50 ohm (500 mVppd into clk_buf's 100 ohm), AC-coupled;",
+        "* ck_p - ck_n rises (the even half's sampling edge) through 0 at the delay + 15 ps (the 50 %",
+        "* point of a 30 ps edge starting at the delay), then every 200 ps",
+        *clock_sources(d),
         "rckp ckp_s ckp_r 50",
         "rckn ckn_s ckn_r 50",
         "cckp ckp_r ck_p 100n",
@@ -444,8 +484,8 @@ def preop_deck(run, deck_text, lane_path=LANE_SP):
             continue
         if line.startswith("xtx "):
             keep += ["rtx0p txp 0 50", "rtx0n txn 0 50"]
-        elif line.startswith(("vckp ", "vckn ")):
-            keep.append(" ".join(line.split()[:3]) + " 0")
+        elif line.startswith(("vckp ", "vckn ", "bckp ", "bckn ")):
+            keep.append("v" + " ".join(line.split()[:3])[1:] + " 0")   # a V source at 0 V
         else:
             keep.append(line)
     return "\n".join(keep) + "\n"
@@ -663,10 +703,11 @@ def run_lane(env, use_pipeline=True, importer=None):
            ["bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"]]
     out += mon_figures(run / "lane.dat", s["vdd"], shorted_windows())
     t0, t1 = res.get("window_s", (float("nan"), float("nan")))
-    inside = all(t0 < t < t1 for _, t, _ in ROTATION)
+    inside, after = rotation_inside((t0, t1))
     out.append("# info_rotation: " + ", ".join(f"{n} = {v} at {t * 1e9:.1f} ns" for n, t, v in ROTATION)
                + f"; compared edges {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns: "
-               + ("every step inside" if inside else "NOT every step inside"))
+               + ("every step inside" if inside else "NOT every step inside")
+               + f", {after * 1e9:.2f} ns of compared edges after the last step")
     closed = False
     if "model_eye_mv" in chosen:
         out.append(f"# model_eye_mv: {chosen['model_eye_mv']:.6g}, train_fail: {chosen['train_fail']}")

@@ -14,6 +14,10 @@ Thevenin transmitter.
   boundary and is a linear ramp of tr, 0 to 100 % (30 ps 0-100 % is 18 ps 20-80 %); the
   50 % crossing is tr/2 after the boundary, the middle of the eye is ui/2 + tr/2 after it.
   Before t0 and at t = 0 the source sits at the level of bit 0.
+- Smooth bench clock (smooth_a, smooth_square): a B-source expression of a 50 % square wave
+  without breakpoints or kinks, tanh(A sin) / tanh(A), whose slope at its zero crossings is a
+  trapezoid's of the same 0-100 % edge; the lane bench's 5 GHz clock (30 ps edges) and the
+  offset bench's clocks (benches/offset/offset.py, 40 ps edges, the default here) use it.
 - ngspice 45 does not accept `pwl file=` on a V source (tried: "Undefined parameter"), so
   the PWL is written inline, in a .subckt file that a bench includes:
       .include tx_prbs7.sp
@@ -25,10 +29,13 @@ import argparse
 import pathlib
 import sys
 
+import numpy as np
+
 UI = 100e-12
 TR = 30e-12
 AMP = 0.4
 RS = 50.0
+SMOOTH_EDGE = 40e-12   # smooth_square's default edge: the offset bench's clocks' (its EDGE)
 
 
 def prbs7(n, seed=0x7F):
@@ -117,6 +124,29 @@ def bit_errors(rx, tx):
     if len(rx) != len(tx) or not tx:
         raise ValueError("bit sequences missing or of unequal length")
     return sum(a != b for a, b in zip(rx, tx))
+
+
+
+def smooth_a(per, edge=SMOOTH_EDGE):
+    """The sharpness A of the smooth square tanh(A sin(2 pi t / per)) / tanh(A) whose slope at its
+    zero crossings is a trapezoid's of 0-to-100 % edge `edge` (2 / edge, full scale -1..1):
+    A / tanh(A) = per / (pi edge), solved by bisection (A / tanh(A) rises from 1 at A = 0)."""
+    k = per / (np.pi * edge)
+    if not k > 1:
+        raise ValueError(f"smooth clock: period {per:g} s too short for {edge:g} s edges")
+    lo, hi = 1e-9, k + 1.0
+    for _ in range(200):
+        a = 0.5 * (lo + hi)
+        lo, hi = (a, hi) if a / np.tanh(a) < k else (lo, a)
+    return 0.5 * (lo + hi)
+
+
+def smooth_square(t_rise, per, edge=SMOOTH_EDGE):
+    """A B-source expression of a smooth 50 % square wave of period `per`, -1..1, rising through 0
+    at t_rise + k per and falling at t_rise + per/2 + k per, with a trapezoid's slope (2 / edge) at
+    its crossings: tanh(A sin) / tanh(A) (smooth_a), which has no breakpoints and no kinks."""
+    a = smooth_a(per, edge)
+    return (f"tanh({a:.8g}*sin({2 * np.pi / per:.10g}*(time-{t_rise:.10g})))/{np.tanh(a):.10g}")
 
 
 def main(argv=None):

@@ -160,6 +160,7 @@ sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import offset_measure as measure  # noqa: E402
 import start as lane_start  # noqa: E402  (the lane's start: the HBT library without self-heating)
 import partstart  # noqa: E402  (the partitioned start of the half-e decks)
+from tx import smooth_a, smooth_square  # noqa: E402,F401  (the smooth bench clock, shared with the lane)
 from partstart import (flatten, hbt_paths, instance_nets, joined_lines, node_values,  # noqa: E402,F401
                        read_raw_op, source_nodes, start_ics, subckt_body, take_nodes, top_instances)
 
@@ -303,28 +304,6 @@ def code_src(name, value, n=6):
 
 
 LATCH = {"de": "xhe.xd.xl1", "ee": "xee.xl1", "s": "xsp.xl1"}    # each first latch (input pair xq1/xq2)
-
-
-def smooth_a(per, edge=EDGE):
-    """The sharpness A of the smooth square tanh(A sin(2 pi t / per)) / tanh(A) whose slope at its
-    zero crossings is a trapezoid's of 0-to-100 % edge `edge` (2 / edge, full scale -1..1):
-    A / tanh(A) = per / (pi edge), solved by bisection (A / tanh(A) rises from 1 at A = 0)."""
-    k = per / (np.pi * edge)
-    if not k > 1:
-        raise ValueError(f"smooth clock: period {per:g} s too short for {edge:g} s edges")
-    lo, hi = 1e-9, k + 1.0
-    for _ in range(200):
-        a = 0.5 * (lo + hi)
-        lo, hi = (a, hi) if a / np.tanh(a) < k else (lo, a)
-    return 0.5 * (lo + hi)
-
-
-def smooth_square(t_rise, per, edge=EDGE):
-    """A B-source expression of a smooth 50 % square wave of period `per`, -1..1, rising through 0
-    at t_rise + k per and falling at t_rise + per/2 + k per, with a trapezoid's slope (2 / edge) at
-    its crossings: tanh(A sin) / tanh(A) (smooth_a), which has no breakpoints and no kinks."""
-    a = smooth_a(per, edge)
-    return (f"tanh({a:.8g}*sin({2 * np.pi / per:.10g}*(time-{t_rise:.10g})))/{np.tanh(a):.10g}")
 
 
 def mon_clock_lines(ref, smooth=False):
