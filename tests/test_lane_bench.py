@@ -155,7 +155,7 @@ def test_the_pulse_clock_for_design_comparisons():
 
 
 def test_the_rotation_inside_the_compared_edges():
-    # 380 bits at tt (about 6.7 to 32.2 ns): inside, 3.35 ns after the last step's ramp
+    # a window of 6.7 to 32.2 ns: inside, 3.35 ns after the last step's ramp
     inside, after = lane.rotation_inside((6.7e-9, 32.2e-9))
     assert inside and after == pytest.approx(32.2e-9 - 28.85e-9)
     # a window that ends inside the last step's ramp, or starts after the first step, is not

@@ -73,13 +73,13 @@ import start  # noqa: E402
 import tx  # noqa: E402
 
 UI = 100e-12
-# 38.0 ns: 11 or 12 words at ck312; the first three come before the pipeline is full. The lane
-# with the rotation step at 412 bits (2026-12-20, schematic, docs/notes/rotation-hand-over.md)
-# compared 288 bits at tt and slow (the edges deciding them 6.70 to 35.40 ns) and 320 at fast
-# (5.09 to 36.99 ns); a word (3.2 ns, 32 bits) less keeps 256 at tt and slow (8 whole words, two
-# above bits' least count of 254; the 380-bit run of 2026-12-19 compared 256 at tt and slow) and
-# the compared edges end about 32.2 ns, a word after the rotation's last step (28.8 ns).
-# Measured on today's cells in docs/notes/lane-simulation-cost.md.
+# 38.0 ns: 12 words at ck312 at tt, the first three settling (pipeline fill). The run of
+# 2026-12-20 at tt (schematic, docs/notes/lane-simulation-cost.md) compared 288 bits (the 12th
+# ck312 edge at 37.655 ns, the compared edges 5.90 to 34.60 ns, 5.75 ns of them after the
+# rotation's last step); at 412 bits it compared 320. 350 bits would keep 256 at tt (the 11th
+# edge at 34.451 ns), but at slow the morning's 412-bit run held 12 words, not 13, which puts
+# slow's 11th edge after 34.8 ns and at or before 38.0 ns: 380 is the fewest that keeps 11 words
+# (256 bits, bits' least count 254) there on what was measured.
 NBITS = 380
 # A shorter run while designing only (never in CI): CRESTRX_LANE_BITS=96 signoff sim ...
 NBITS = int(os.environ.get("CRESTRX_LANE_BITS", NBITS))
@@ -100,7 +100,7 @@ LANE_SP = ROOT / "spice" / "crestrx_lane.sp"
 MON_LOAD = "2f"        # a CMOS input of the logic on each mon output
 # One rotation step into D_e (p = 1), time-compressed (module docstring): (control, time s,
 # level) in order. The edges sit on word boundaries (3.2 ns) inside the compared bits' edges
-# (6.70 to 35.40 ns at tt and slow at 412 bits, NBITS' comment; about 6.7 to 32.2 ns at 380);
+# (5.90 to 34.60 ns at tt at 380 bits, 2026-12-20, NBITS' comment);
 # run_lane prints where they fall against the compared window and how long the compared edges
 # run on after the last step's ramp (info_rotation).
 ROTATION = (("spare_pos0", 9.6e-9, 1), ("cal0", 12.8e-9, 1), ("cal0", 25.6e-9, 0),
