@@ -20,10 +20,11 @@ dfe_loop: the direct-feedback tap-1 loop of dfe_half, D_o -> tap_sel e -> dfe_su
 * crossing of D_o's clock at its pins to the last instant, before D_e samples 100 ps later, at which
 * D_e's latch input (behind lat_in1) is outside 5 % of its tap-1 step around the value a held
 * decision of that sign settles to (from the two clock stops).
-* Schematic, `signoff sim signoff/crestrx_dfe.toml dfe_loop --corner C` (2026-12-20, the cells with
-* lat_in1's lv cal short, docs/notes/calibration-clocked-kick.md): tap1_loop_ps 70.7 tt, 87.0 slow
-* (over the 80 ps limit), 55.5 fast; about 6 to 9 minutes of one core a corner
-* (docs/notes/dfe_loop-slow-over-limit.md, docs/notes/dfe_loop-start-cal-short.md).
+* Schematic, `signoff sim signoff/crestrx_dfe.toml dfe_loop --corner C` (2026-12-20, the merged cells:
+* signed 7-bit trim_dac, tap_sel's cascoded tails, lat_in1 without RSC, the error slicers' dummy L2):
+* tap1_loop_ps 71.0 tt, 87.9 slow (over the 80 ps limit), 55.3 fast; 21.6 / 23.5 / 9.4 CPU minutes
+* of one core at tt / slow / fast (signoff/crestrx_dfe.toml's dfe_loop comment)
+* (docs/notes/dfe_loop-slow-over-limit.md, docs/notes/dfe_loop-slow-tail-cause.md).
 .include $ROOT/spice/slicers.sp
 .param tdel=100p
 Vvcc vcc 0 {vcc}
