@@ -23,9 +23,8 @@ Every block's instance line is built from the level that defines it (spice/crest
 spice/dfe_half.sp: lane_blocks), its lane ports tied as LANE_PORTS says, so that a port added to
 a block in the lane reaches this bench too.
   controls       codes, spare_pos and cal: CMOS steps 0 / vdd through 1 kohm, 50 ps ramps
-Start: supplies and the 100 uA bias currents ramped from 0 over 1 ns, uic, with each tap_sel's
-cascode gate vcg started by .ic at its divider's value (docs/notes/handover-tapsel-vcg-start.md);
-the step starts after T_POS.
+Start: supplies and the 100 uA bias currents ramped from 0 over 1 ns, uic; the step starts
+after T_POS.
 
 Step (the order of rtl/crestrx_seq.sv, R_POS, R_TAKE, R_BACK, time-compressed): spare_pos = p at
 T_POS, cal[p-1] high at T_ON, low at T_OFF, spare_pos = 0 at T_END.
@@ -172,18 +171,6 @@ def lane_blocks():
     return out
 
 
-VCG_FRAC = 94 / (53 + 94)    # tap_sel's vcg / vcc: RG2 / (RG1 + RG2), the same width
-
-
-def instances_of(lines, cell):
-    """The instance names (lower case) of subcircuit cell among the deck's lines."""
-    out = [ln.split()[0].lower() for ln in lines
-           if ln[:1].lower() == "x" and ln.split()[-1].lower() == cell]
-    if not out:
-        raise ValueError(f"the deck has no instance of {cell}")
-    return out
-
-
 def deck(pos):
     bits = tx.prbs7(NBITS, 0x7F)
     prbs = tx.pwl_points(bits, ui=UI, tr=30e-12, amp=1.0, vcm=0.0, t0=DATA_T0)
@@ -223,12 +210,6 @@ def deck(pos):
     # the IP's blocks: every instance line built from the level that defines it (spice/crestrx_lane.sp,
     # spice/dfe_half.sp), so that the bench's port lists follow the lane's
     L += lane_blocks()
-    # the start of each tap_sel's cascode gate vcg (RG1 / RG2, rhigh 53u / 94u, about 92 kohm
-    # together, on CG's 0.22 pF and the cascodes' gates: an estimated time constant of 20 to
-    # 45 ns, longer than the bench): under uic it starts at 0 and the selectors' outputs stayed
-    # at +-8 to +-40 mV through the step (tt, 2026-12-20: 8 and 11 wrong samples; docs/notes/
-    # handover-tapsel-vcg-start.md). An .ic at the divider's value starts it where it settles.
-    L += [f".ic v({i}.vcg)={{{VCG_FRAC:.4f}*vcc}}" for i in instances_of(L, "tap_sel")]
     # the selectors' HBT loads (tap_sel's next stages: the other summer's tap-1 pairs, the own
     # summer's tap-2 pairs, demux8)
     L += [".subckt tapload t_p t_n vcc ia=0.47m ib=15u",
