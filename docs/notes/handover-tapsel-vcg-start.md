@@ -22,8 +22,9 @@ points and do not see it.
 rerun's figures equal the first run's to the last digit; in the scratch deck vcg with the .ic was
 the same 0.41 V at 7 ns): under uic the node's .ic did not hold on this cell. Not kept.
 A B-source hold in the scratch deck, `i = 1e-2*(v(vcg)-1.5988)*(1-u(time-1n))` (as the lane's
-start.hold_lines): vcg 1.617 V at 7 ns, but the output only 31.8 mV, so another slow node of the
-cell under uic (the mirror's or the cascodes' nodes) remains; not found.
+start.hold_lines): vcg 1.617 V at 7 ns, but the output only 31.8 mV against 130.1 mV in the same deck's `op` with DC
+supplies (vcg 1.598 V there), so another slow node of the cell under uic (the mirror's or the
+cascodes' nodes) remains; not found.
 
 **Fix.** Open: the hand-over bench needs a start that brings tap_sel to its operating point before
 T_POS (an `op` solved first and held, as the lane's start does, or a hold on every slow node found);
