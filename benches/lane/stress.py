@@ -109,17 +109,23 @@ def parse_subckts(text, where="netlist", found=None, includes=None):
                 raise StressError(f"{where}:{k}: .include without a file")
             includes.append(tok[1].strip("'\""))
         elif head[0] == "x" and cur is not None:
-            nets = []
-            for t in tok[1:]:
-                if "=" in t:
-                    break
-                nets.append(t)
-            if len(nets) < 2:
-                raise StressError(f"{where}:{k}: instance {head} has no nets and cell: {line!r}")
-            cur[2].append((head, nets[:-1], nets[-1]))
+            cur[2].append(_instance(tok, f"{where}:{k}"))
     if cur is not None:
         raise StressError(f"{where}: .subckt {cur[0]} has no .ends")
     return found
+
+
+def _instance(tok, where):
+    """(instance, nets, cell) of an X line's tokens: the nets up to the first parameter, the last
+    of them the cell; fewer than a net and a cell raises."""
+    nets = []
+    for t in tok[1:]:
+        if "=" in t:
+            break
+        nets.append(t)
+    if len(nets) < 2:
+        raise StressError(f"{where}: instance {tok[0]} has no nets and cell")
+    return tok[0], nets[:-1], nets[-1]
 
 
 def top_instances(text, names=TOP, where="deck"):
@@ -133,14 +139,7 @@ def top_instances(text, names=TOP, where="deck"):
         elif tok[0].startswith(".ends"):
             depth -= 1
         elif depth == 0 and tok[0][0] == "x" and (names is None or tok[0] in names):
-            nets = []
-            for t in tok[1:]:
-                if "=" in t:
-                    break
-                nets.append(t)
-            if len(nets) < 2:
-                raise StressError(f"{where}:{k}: instance {tok[0]} has no nets and cell")
-            out.append((tok[0], nets[:-1], nets[-1]))
+            out.append(_instance(tok, f"{where}:{k}"))
     missing = set(names or ()) - {i for i, _, _ in out}
     if missing:
         raise StressError(f"{where}: no top-level instance {sorted(missing)}")

@@ -672,25 +672,23 @@ def control_part(vdd):
         C += ["alter vine dc = $&vx0", "alter vb_cal dc = 1"]
         C += signsign_lines(j)
         C += ["let rcs = v(dse)[nl]", "let rcm = v(dcme)[nl]", f'echo "CAL {j} $&tnow $&rcs $&rcm"']
+        def centred_ramp(codes, start, tag):
+            """cal low at the codes (vector prefix: c pair 0's, g the sign-sign's), the summer
+            input centred twice (the gain is not known), then a ramp from start."""
+            R = [x for p in POS for x in set_code_lines(f"tr{p}", f"{codes}{p}")]
+            R += [f"let vxe = vx0 - rcs/{G_NOM:g}", "alter vine dc = $&vxe", "alter vb_cal dc = 0"]
+            R += until(f"tnow + {SETTLE_OP:g}")
+            R += [f"let vxe = vxe - v(dse)[nl]/{G_NOM:g}", "alter vine dc = $&vxe"]
+            R += until(f"tnow + {SETTLE_FINE:g}")
+            return R + min_start(start) + ramp_lines(j, tag, "st")
         if not FIXED_CM:
             # no fixed-cm ramp (no row reads it at this corner): one ramp at the sign-sign's
             # codes, centred twice as the fixed-cm ramp is
-            C += [x for p in POS for x in set_code_lines(f"tr{p}", f"g{p}")]
-            C += [f"let vxe = vx0 - rcs/{G_NOM:g}", "alter vine dc = $&vxe", "alter vb_cal dc = 0"]
-            C += until(f"tnow + {SETTLE_OP:g}")
-            C += [f"let vxe = vxe - v(dse)[nl]/{G_NOM:g}", "alter vine dc = $&vxe"]
-            C += until(f"tnow + {SETTLE_FINE:g}")
-            C += min_start(lambda p: f"h{p}*{G_NOM:g} + (g{p} - c{p})*{LSB_EST:g} - {RAMP_PRE:g}")
-            C += ramp_lines(j, "found", "st")
+            C += centred_ramp("g", lambda p: f"h{p}*{G_NOM:g} + (g{p} - c{p})*{LSB_EST:g} - {RAMP_PRE:g}",
+                              "found")
             continue
-        # the fixed-cm ramp at pair 0's codes (centred twice: the gain is not known)
-        C += [x for p in POS for x in set_code_lines(f"tr{p}", f"c{p}")]
-        C += [f"let vxe = vx0 - rcs/{G_NOM:g}", "alter vine dc = $&vxe", "alter vb_cal dc = 0"]
-        C += until(f"tnow + {SETTLE_OP:g}")
-        C += [f"let vxe = vxe - v(dse)[nl]/{G_NOM:g}", "alter vine dc = $&vxe"]
-        C += until(f"tnow + {SETTLE_FINE:g}")
-        C += min_start(lambda p: f"h{p}*{G_NOM:g} - {RAMP_PRE:g}")
-        C += ramp_lines(j, "fixed", "st")
+        # the fixed-cm ramp at pair 0's codes
+        C += centred_ramp("c", lambda p: f"h{p}*{G_NOM:g} - {RAMP_PRE:g}", "fixed")
         # the ramp at the sign-sign's codes, where any changed
         C += ["let chg = 0"] + [x for p in POS for x in (f"if g{p} ne c{p}", "  let chg = chg + 1", "end")]
         C += ["if chg gt 0"]
