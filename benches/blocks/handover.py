@@ -23,8 +23,15 @@ Every block's instance line is built from the level that defines it (spice/crest
 spice/dfe_half.sp: lane_blocks), its lane ports tied as LANE_PORTS says, so that a port added to
 a block in the lane reaches this bench too.
   controls       codes, spare_pos and cal: CMOS steps 0 / vdd through 1 kohm, 50 ps ramps
-Start: supplies and the 100 uA bias currents ramped from 0 over 1 ns, uic; the step starts
-after T_POS.
+Start: an operating point, the supplies and the 100 uA bias currents at their values from t = 0
+(the controls, the clock and the stand-ins at their t = 0 values). ngspice finds none for the deck
+as it is (NaN in the self-heating HBTs' temperatures, as the lane's start found: benches/lane/
+start.py), so operating_point solves it with the HBTs' self-heating off
+(start.no_selfheat_header) and the transient holds every electrical node there while it solves
+its own operating point with self-heating on, released at t = 0 (start.hold_lines, as the lane
+bench). tap_sel's cascode gate vcg and mirror gate ib thus start at their DC values (a uic start
+from zero left vcg at 0.41 V 7 ns in and the selectors' outputs at +-8 to +-40 mV:
+docs/notes/handover-tapsel-vcg-start.md). The step's timing is unchanged: it starts after T_POS.
 
 Step (the order of rtl/crestrx_seq.sv, R_POS, R_TAKE, R_BACK, time-compressed): spare_pos = p at
 T_POS, cal[p-1] high at T_ON, low at T_OFF, spare_pos = 0 at T_END.
@@ -51,6 +58,8 @@ usage: python3 benches/blocks/handover.py [--corner tt|slow|fast] [--pos 1|3] [-
 It writes DIR/handover.sp and runs it through tools/rundeck.sh (one ngspice thread).
 """
 import argparse
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -60,6 +69,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import measure  # noqa: E402
+import start  # noqa: E402
 import tx  # noqa: E402
 
 UI = 100e-12
@@ -69,8 +79,9 @@ DATA_T0 = 5e-12         # bit k of the stand-ins starts at DATA_T0 + k UI (the s
 #                         cka fall about 70 ps into a bit, the middle of its settled part)
 AMP = 0.04              # stand-in swing a side (V)
 CM_DROP = 0.105         # stand-in common mode below vcc (V)
-# the step starts at 6 ns: from the supplies' ramp the latches' outputs grow to full swing within
-# about 4 ns at tt but about 6 ns at slow (100 C; 14 mV at 2.7 ns, 100 mV at 5 ns, a first run)
+# the step starts at 6 ns, the timing chosen for the earlier start (supplies ramped from 0, uic:
+# the latches' outputs grew to full swing within about 4 ns at tt, 6 ns at slow); kept with the
+# operating-point start, where the first 6 ns are the latches' settling from the held point
 T_POS, T_ON, T_OFF, T_END = 6.0e-9, 8.0e-9, 14.0e-9, 16.0e-9
 T_STOP = 17.0e-9
 RAMP = 50e-12
@@ -178,10 +189,10 @@ def deck(pos):
     L = [f"handover bench: spare rotation step into position {pos} and back"]
     L += [".include $ROOT/spice/slicers.sp", ".include $ROOT/spice/spare_dec.sp",
           ".include $ROOT/spice/demux8.sp"]
-    L += ["Vvcc vcc 0 PWL(0 0 1n {vcc})", "Vvdd vdd 0 PWL(0 0 1n {vdd})"]
+    L += ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}"]
     for k in [7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28,
               29, 30, 31, 32, 33, 34, 35, 36, 37, 38, 39, 40, 44]:
-        L.append(f"Iib{k} vdd ib{k} PWL(0 0 1n 100u)")
+        L.append(f"Iib{k} vdd ib{k} 100u")
     # clock
     L += [f"Vckd ckd 0 PULSE(-0.25 0.25 {CK_T0:.4e} 30p 30p 70p 200p)",
           "Bckp ckp_s 0 V = 0.8*v(vcc) + v(ckd)", "Bckn ckn_s 0 V = 0.8*v(vcc) - v(ckd)",
@@ -194,7 +205,7 @@ def deck(pos):
               f"Rs{h}p s{h}p_x s{h}_p 88", f"Rs{h}n s{h}n_x s{h}_n 88",
               f"Cs{h}p s{h}_p 0 40f", f"Cs{h}n s{h}_n 0 40f"]
     # codes
-    L += ["Vvddb vdd_b 0 PWL(0 0 1n {vdd})"]
+    L += ["Vvddb vdd_b 0 {vdd}"]
     for k in range(6):
         L.append(f"Rdlev{k} {'vdd_b' if (DLEV >> k) & 1 else '0'} dlev{k} 1k")
     # the monitors' CMOS clocks (deser4's ck125m and the word clock ckl) held low: the monitors
@@ -214,9 +225,9 @@ def deck(pos):
     # summer's tap-2 pairs, demux8)
     L += [".subckt tapload t_p t_n vcc ia=0.47m ib=15u",
           "XQA1 cp t_p eA 0 npn13G2 Nx=1", "XQA2 cn t_n eA 0 npn13G2 Nx=1",
-          "IA eA 0 PWL(0 0 1n {ia})",
+          "IA eA 0 {ia}",
           "XQB1 cn t_p eB 0 npn13G2 Nx=1", "XQB2 cp t_n eB 0 npn13G2 Nx=1",
-          "IB eB 0 PWL(0 0 1n {ib})",
+          "IB eB 0 {ib}",
           "RLp vcc cp 88", "RLn vcc cn 88", "CLp cp 0 60f", "CLn cn 0 60f", ".ends tapload",
           "xl1o t1o_p t1o_n vcc tapload", "xl1e t1e_p t1e_n vcc tapload",
           "xl2e de_p de_n vcc tapload", "xl2o do_p do_n vcc tapload"]
@@ -229,7 +240,7 @@ def deck(pos):
     vecs = list(dict.fromkeys(vecs))
     L += [".option rshunt=1e9", ".control", "set num_threads=1", "set wr_singlescale",
           "set wr_vecnames", "option numdgt=9", "save " + " ".join(vecs),
-          f"tran 1p {T_STOP:.4e} 0 2p uic", "wrdata handover.dat " + " ".join(vecs),
+          f"tran 1p {T_STOP:.4e} 0 2p", "wrdata handover.dat " + " ".join(vecs),
           "rusage cputime", ".endc", ".end"]
     return "\n".join(L) + "\n", bits
 
@@ -333,6 +344,53 @@ def analyse(dat, bits, pos, vdd):
     return out
 
 
+def op_deck(text, raw):
+    """The bench's deck with its transient replaced by an `op` written to raw (ascii)."""
+    a, b = text.index(".control"), text.index(".endc")
+    return (text[:a] + f".control\nset num_threads=1\nop\nset filetype=ascii\nwrite {raw}\n"
+            + text[b:])
+
+
+def with_holds(text, holds):
+    """The bench's deck with the start's hold lines (start.hold_lines) before its .control."""
+    a = text.index(".control")
+    return text[:a] + "\n".join(holds) + "\n" + text[a:]
+
+
+def operating_point(run, text, corner):
+    """The start: the deck's operating point (supplies and currents at their values) solved with
+    the HBTs' self-heating off (start.no_selfheat_header, as the lane's partitions), and the hold
+    lines (start.hold_lines) that keep every electrical node there while the transient solves its
+    own operating point with self-heating on, released at t = 0. No operating point raises."""
+    run = Path(run)
+    raw = run / "handover_op.raw"
+    if raw.exists():
+        raw.unlink()
+    # the corner's header as tools/rundeck.sh writes it (run on a deck without an analysis,
+    # in run/header/), then without self-heating; the op deck composed as rundeck composes its
+    hdr = run / "header"
+    hdr.mkdir(exist_ok=True)
+    (hdr / "empty.sp").write_text("handover start: header only\n.end\n")
+    subprocess.run([str(ROOT / "tools" / "rundeck.sh"), str(hdr / "empty.sp"), corner, str(hdr)],
+                   capture_output=True, text=True)
+    if not (hdr / "header.spice").exists():
+        raise start.StartError(f"{hdr}: tools/rundeck.sh wrote no header.spice")
+    noheat = start.no_selfheat_header(hdr / "header.spice", run)
+    shutil.copy(hdr / ".spiceinit", run / ".spiceinit")      # the kit's OSDI models
+    body = op_deck(text, raw).replace("$ROOT", str(ROOT)).split("\n", 1)
+    (run / "op_noheat.sp").write_text(body[0] + f"\n.include {noheat}\n" + body[1])
+    with open(run / "op_noheat.log", "w") as fh:
+        r = subprocess.run(["ngspice", "-b", "op_noheat.sp"], cwd=run, stdout=fh,
+                           stderr=subprocess.STDOUT)
+    log = (run / "op_noheat.log").read_text(errors="replace")
+    if r.returncode != 0 or not raw.exists() or re.search(r"^Error", log, re.M):
+        raise start.StartError(f"handover: no operating point without self-heating, see "
+                               f"{run}/op_noheat.log")
+    joined = {k[2:-1]: v for k, v in start.read_raw_op(raw).items()
+              if k.startswith("v(") and "#" not in k and not start.hbt_internal(k[2:-1])}
+    return start.hold_lines(joined)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="tt", choices=("tt", "slow", "fast"))
@@ -345,7 +403,8 @@ def main(argv=None):
     run.mkdir(parents=True, exist_ok=True)
     text, bits = deck(a.pos)
     if not a.measure_only:
-        (run / "handover.sp").write_text(text)
+        holds = operating_point(run, text, a.corner)
+        (run / "handover.sp").write_text(with_holds(text, holds))
         r = subprocess.run([str(ROOT / "tools" / "rundeck.sh"), str(run / "handover.sp"),
                             a.corner, str(run)], capture_output=True, text=True)
         if r.returncode != 0:
