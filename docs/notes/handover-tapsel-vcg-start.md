@@ -1,4 +1,4 @@
-# handover: wrong samples at tt and slow on the merged cells (tap_sel's cascoded tails)
+# handover: wrong samples at tt and slow on the merged cells (tap_sel's cascoded tails), and the start that mends them
 
 **What failed.** `python3 benches/blocks/handover.py --corner tt` and `--corner slow` (2026-12-20,
 schematic, the merged cells with tap_sel's cascoded tails): wrong_data_sel = 8 / 10 and
@@ -26,8 +26,27 @@ start.hold_lines): vcg 1.617 V at 7 ns, but the output only 31.8 mV against 130.
 supplies (vcg 1.598 V there), so another slow node of the cell under uic (the mirror's or the
 cascodes' nodes) remains; not found.
 
-**Fix.** Open: the hand-over bench needs a start that brings tap_sel to its operating point before
-T_POS (an `op` solved first and held, as the lane's start does, or a hold on every slow node found);
-then the rerun at tt and slow, and with --pos 3. Not made in the time of this run; the hand-over
-figures in cells/lat_in1.sch and spice/spare_dec.sp were not changed (the margins moved by at most
-26 ps, the wrong samples are from the bench's start).
+**Fix: an operating-point start (benches/blocks/handover.py, operating_point).** The supplies,
+the bias currents and the selectors' loads' currents are DC sources at their values from t = 0
+and the transient has no `uic`. ngspice's own `op` of that deck found none (tt, 2026-12-21,
+schematic: gmin stepping failed, NaN in every branch current, "Timestep too small; initial
+timepoint: trouble with xckb.xqi1", the self-heating NaN that benches/lane/start.py describes).
+So the bench solves the deck's `op` with the HBTs' self-heating off (start.no_selfheat_header,
+one deck, no partitions needed: it converged after dynamic gmin stepping at tt) and the
+transient holds every electrical node there (start.hold_lines) while it solves its own operating
+point with self-heating on, released at t = 0, as the lane bench's start does. The step's timing
+(T_POS, T_ON, T_OFF, T_END) is unchanged. In the start's op at tt (run
+/tmp/h10-handover/p1tt, `python3 benches/blocks/handover.py --corner tt --out /tmp/h10-handover/p1tt`,
+2026-12-21, schematic): every tap_sel's vcg 1.597 V (the scratch deck's DC 1.598 V), data_sel e's
+output -257.3 mV, tap_sel o's -200.0 mV (a full swing, against +-8 mV 5.7 ns into the uic run).
+
+**Figures with the fix (2026-12-21, schematic).** `python3 benches/blocks/handover.py --corner tt`
+(run /tmp/h10-handover/p1tt): 55 samples, wrong_data_sel = 0, wrong_tap_sel = 0,
+own_wrong_outside_short = 0; handover_margin_on_ps 920.4, handover_margin_off_ps 1035.8 (942.4 /
+1030.4 under the uic start); 26 shorted decisions, sel_de 375.0 ps after cal's rise, both
+selectors' selb 532.5 ps after it. `python3 benches/blocks/handover.py --corner tt --pos 3` (run
+/tmp/h10-handover/p3tt): 55 samples, wrong_data_sel = 0, wrong_tap_sel = 0, d_e_wrong = 0; 26
+shorted decisions of E_e. Each transient took about 10 minutes on the shared machine.
+Not run: slow and fast (the run at slow, 10 / 11 wrong samples under the uic start, is open), so
+the fix is shown at tt only. The hand-over figures in cells/lat_in1.sch and spice/spare_dec.sp
+were not changed (the margins at tt moved by 22 and 5 ps).
