@@ -37,11 +37,11 @@ setup:
 test: setup
 	python3 -m pytest -q tests
 
-# signoff prints nothing until the bench ends (about 30 minutes); benches/lane/lane.py writes
+# signoff prints nothing until the bench ends (46 minutes at tt under a machine load of about 7; alone not measured); benches/lane/lane.py writes
 # its progress (the simulated time, the minutes to go) to progress.log in its run folder
 LANE_RUN := build/signoff/crestrx.sim.lane/spec/lane/tt
 lane: cells
-	@echo "lane: the lane bench at tt runs about 30 minutes; signoff prints nothing until it ends."
+	@echo "lane: the lane bench at tt runs about 46 minutes under load; signoff prints nothing until it ends."
 	@echo "lane: its progress, from $(LANE_RUN)/progress.log:"
 	@rm -f $(LANE_RUN)/progress.log; \
 	  signoff sim signoff/crestrx.toml lane --corner tt & pid=$$!; \
@@ -86,7 +86,7 @@ eye:
 	  "schematic, typical corner: make lane (signoff sim signoff/crestrx.toml lane --corner tt)"
 
 signoff: cells
-	@echo "signoff: every bench of signoff/crestrx.toml (the lane's about 30 minutes); signoff prints nothing until the end."
+	@echo "signoff: every bench of signoff/crestrx.toml (the lane's about 46 minutes under load); signoff prints nothing until the end."
 	@echo "signoff: the lane bench's progress: find build/signoff -name progress.log"
 	signoff run signoff/crestrx.toml
 

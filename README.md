@@ -107,13 +107,29 @@ Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plo
   models, solves its operating point
   ([docs/notes/lane-partitioned-start.md](docs/notes/lane-partitioned-start.md));
 - the slicers' offset bench, clocked: with the 5 GHz clock running through clk_buf, D_e, E_e
-  and the spare S are auto-zeroed at the common mode summer e's replica gives (a search on the
-  decisions, mon checked at the code found), and each one's clocked decision threshold is then
+  and the spare S are auto-zeroed at the common mode summer e's replica gives (a 7-bit search on
+  the decisions, mon checked at the code found), and each one's clocked decision threshold is then
   measured in operation at that code, at tap codes 0/0 and +31/+31; 10 mismatch samples at 0 and
-  100 °C at tt and 10 at slow ([docs/calibration.md](docs/calibration.md)). The positions of
-  half o (D_o, E_o) are not simulated. The slicers' cal short (lat_in1, lat_in) makes the
-  shorted latch's decision the sign of (offset − trim) outside a band of about 1.7 to 2.4 mV set
-  by the latch's own memory ([docs/notes/calibration-clocked-kick.md](docs/notes/calibration-clocked-kick.md));
+  100 °C at tt and 10 at slow ([docs/calibration.md](docs/calibration.md)). It prints each
+  position's untrimmed offset, clocked trim step and memory (threshold after a 1 minus after a 0,
+  signed). The positions of half o (D_o, E_o) are not simulated. Its waits after each cal edge
+  are the cal gates' settling to within 10 mV at that corner and temperature plus 0.15 ns
+  (benches/blocks/calgates.py); its bench clocks are smooth sources (no breakpoints) and its
+  largest step 6 ps ([docs/notes/offset-bench-cost.md](docs/notes/offset-bench-cost.md));
+- the slicers' trim: a signed 7-bit trim DAC (−64..+63, 9/8 of the earlier unit), sized for at
+  least ±4 σ of the clocked untrimmed offset at the smallest clocked step
+  ([docs/notes/trim_dac-range-shortfall.md](docs/notes/trim_dac-range-shortfall.md)); the error
+  slicers carry a dummy L2 so that their memory matches a data slicer's
+  ([docs/notes/error-slicer-memory.md](docs/notes/error-slicer-memory.md)); lat_in1's and
+  lat_in's cal gates are driven from an npn follower rail
+  ([docs/notes/lat_in-cal-gates-slow.md](docs/notes/lat_in-cal-gates-slow.md));
+- every lv MOS within 1.32 V in the lane's operating point at tt, slow and fast: tap_sel's tails
+  have hv cascodes ([docs/notes/tap_sel-off-tail-rating.md](docs/notes/tap_sel-off-tail-rating.md)),
+  and the stress bench (benches/lane/stress.py, row lv_rating) reads every lv MOS of the lane
+  from the lane's own start;
+- block benches under benches/blocks/, each of whose decks `make test` builds and checks for
+  unresolved subcircuits (tools/deckcheck.py); the hand-over bench (benches/blocks/handover.py)
+  runs one rotation step on the blocks that carry it;
 - the DFE half's tap-1 loop bench (signoff/crestrx_dfe.toml), on the schematic;
 - the logic `crestrx_ctrl` (rtl/, SystemVerilog): retime, sequencer with time-outs, SS-LMS,
   the spare's rotation, PRBS7/PRBS31, registers, low-power mode; its cocotb bench closes every
@@ -127,7 +143,8 @@ clock has slow edges and does not reach vdd, and no margin against its shift reg
 through is measured ([docs/notes/mon-ckl-load.md](docs/notes/mon-ckl-load.md)); the lane bench runs one
 rotation step of the spare, into D_e and back (the steps into D_o, E_e and E_o and the spare's own
 auto-zero are not in it: [docs/notes/rotation-hand-over.md](docs/notes/rotation-hand-over.md));
-the summer's own offset escapes the auto-zero and no row covers it; the layout, the flow, the
+the summer's own offset escapes the auto-zero and no row covers it; CI takes longer than its
+60 minutes and 360 CPU minutes (signoff/pending: ci_budget); the layout, the flow, the
 low-power lane, the circuit faults and the datasheet are not built. `signoff/pending` lists every open row and part.
 
 ## Set-up and use
@@ -143,10 +160,10 @@ Then:
 
     make test                  # the project's own tests (pytest; runs make setup first)
     make logic                 # the logic: yosys synthesis check, then its bench (signoff sim)
-    make model CORNER=tt       # the model's bench at one corner (about 10 minutes)
-    make offset CORNER=slow    # the clocked offset bench, mismatch samples 1 and 2 side by side (about 7 minutes)
+    make model CORNER=tt       # the model's bench at one corner (about 5 to 11 minutes)
+    make offset CORNER=slow    # the clocked offset bench, mismatch samples 1 and 2 side by side, at 0 and 100 C and the corner's own (8 to 12 CPU minutes a run)
     make az-sweep CORNER=slow  # D_e's clocked auto-zero over its trim range, no mismatch (about 25 minutes)
-    make lane                  # the lane at the typical corner (signoff sim, about 30 minutes;
+    make lane                  # the lane at the typical corner (signoff sim, about 46 minutes under load;
                                #   it prints where its progress log is, as signoff shows nothing until the end)
     bash .ci/run               # everything CI does: set-up, build, test, sign off, the pending list
 
