@@ -52,24 +52,31 @@ def ramp_threshold(u, d, phase):
         raise MeasureError("ramp record: non-finite input or a decision/phase out of range")
     if np.any(np.diff(phase) < 0):
         raise MeasureError("ramp record: phases out of order")
-    up = down = None
+    k_up, k_dn = _flips(d, phase)
+    up, down = u[k_up], u[k_dn]
+    return float(0.5 * (up + down)), float(up), float(down)
+
+
+def _flips(d, phase):
+    """Indices of a ramp's first 1 on the way up (after a 0) and its first 0 on the way down (the
+    way down starts above the flip to 1, a 1); a ramp without either flip raises."""
+    k_up = k_dn = None
     seen0 = False
     for k in np.nonzero(phase <= 1)[0]:
         if d[k] == 0:
             seen0 = True
         elif seen0 and phase[k] == 1:
-            up = u[k]
+            k_up = k
             break
-    if up is None:
+    if k_up is None:
         raise MeasureError("ramp: no flip to 1 on the way up")
-    # the way down starts above the flip to 1 (a 1): its first 0 is the flip down
     for k in np.nonzero(phase == 2)[0]:
         if d[k] == 0:
-            down = u[k]
+            k_dn = k
             break
-    if down is None:
+    if k_dn is None:
         raise MeasureError("ramp: no flip to 0 on the way down")
-    return float(0.5 * (up + down)), float(up), float(down)
+    return int(k_up), int(k_dn)
 
 
 def ramp_memory(u, d, phase):
@@ -85,18 +92,7 @@ def ramp_memory(u, d, phase):
     d = np.asarray(d)
     phase = np.asarray(phase)
     ramp_threshold(u, d, phase)                   # the same checks; raises on a garbled record
-    k_up = k_dn = None
-    seen0 = False
-    for k in np.nonzero(phase <= 1)[0]:
-        if d[k] == 0:
-            seen0 = True
-        elif seen0 and phase[k] == 1:
-            k_up = k
-            break
-    for k in np.nonzero(phase == 2)[0]:
-        if d[k] == 0:
-            k_dn = k
-            break
+    k_up, k_dn = _flips(d, phase)
     last0 = max(k for k in range(k_up) if d[k] == 0)
     last1 = max(k for k in range(k_dn) if d[k] == 1)
     after_0 = 0.5 * (u[k_up] + u[last0])
