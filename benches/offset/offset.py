@@ -45,9 +45,11 @@ level in any case); the bench's run (self-heating on) holds every node there by 
 operating point and releases them at t = 0. The clock starts at T_EN (a zero crossing of the
 source waveform), cal goes high with it. The thermal nodes settle with about 12 ns after the
 release, so the search (4.35 to 9.15 ns) and pair 0's ramps (to about 16 ns) fall in that time.
-Waits after a cal edge (CAL_GATES_PS, cal_waits): the bench searches and ramps only where every
-cal gate is within 10 mV of its final value, per corner and temperature (the search's start at
-4.35 ns is kept for the thermal settling; it lies past the gates' settling at every corner).
+Waits after a cal edge (CAL_GATES_PS, cal_waits): the cal gates' settling to within 10 mV per corner
+and temperature, as measured on lat_in1 / lat_in with the follower gate rail, never below the
+earlier fixed waits (CAL_FLOOR); this tree's cells, without that rail, settle in several ns, so the
+bench searches and ramps with the gates still moving (signoff/pending: cal_gates). The search's
+start at 4.35 ns is kept for the thermal settling.
 What is left is printed: start_drift_mk, the largest change of a simulated first latch's input-pair
 temperature difference from the search's fourth trial to the end of pair 0's ramps, and
 start_drift_mv = that times 1.8 mV/K (VBE at a fixed current): how far the drift can move an
@@ -111,7 +113,7 @@ Pair 0 (taps 0/0):
    ramp at code 0. A threshold moved by the latch's memory (band_mv) or by the ramp's step
    enters the step divided by SHIFT, and the untrimmed figure times c / SHIFT (up to 2.6).
 Each other pair (+31/+31): the taps step with cal high and the codes of pair 0; after TAP_SETTLE
-(the cal gates' settling after cal rises, with a margin: CAL_GATES_PS, cal_waits)
+(the cal gates' settling after cal rises, with a margin, never below CAL_FLOOR: CAL_GATES_PS, cal_waits)
 the logic's own sign-sign step from pair 0's codes on the decisions (offset_measure.sign_sign:
 up on 1, down on 0, until the decision reverses or a rail; SS_MAX trials, by count; a walk not
 reversed is counted, signsign_open, and keeps its last code). Then cal low at pair 0's codes,
