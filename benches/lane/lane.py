@@ -398,6 +398,11 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=12",
+            # Gear, not the trapezoidal rule: on the cells of commit 5b34b80 the trapezoidal
+            # transient at tt stopped at 0.399 ns (NaN in an HBT's thermal limiting, cml2cmos
+            # xc2cm.xq2n; docs/notes/lane-trapezoidal-nan-tt.md), as dfe_loop's and
+            # frontend_chan's had (docs/notes/dfe_loop-fast-trapezoidal-stall.md)
+            "option method=gear",
             "save " + " ".join(vecs),
         ]
         # the start's check runs the run's own control lines, progress marks and all
