@@ -10,6 +10,8 @@
 #   make logic     the logic: yosys synthesis check of rtl/, then its bench (signoff sim)
 #   make model     the model's bench at one corner: make model CORNER=slow
 #   make model-params  regenerate tests/cases/model_params_tt.json from the block benches
+#   make memory-cost   the logic trained on the model with E_e's and E_o's memory set case by case
+#                  (benches/model/memory_cost.py; no ngspice): make memory-cost MEMORY_PARAMS=FILE
 #   make offset    the clocked offset bench, two mismatch samples at one corner: make offset CORNER=slow
 #   make az-sweep  the clocked auto-zero of D_e over its trim range at one corner, no mismatch:
 #                  make az-sweep CORNER=slow (tt, slow, fast or tt100)
@@ -19,7 +21,7 @@ SCH := $(wildcard cells/*.sch)
 NETS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
 .PHONY: all setup cells test lane lane-op codes eye signoff clean logic logic-synth model model-params \
-        offset az-sweep
+        offset az-sweep memory-cost
 all: cells
 
 cells: $(NETS)
@@ -75,6 +77,16 @@ az-sweep: cells
 
 model-params: cells
 	python3 -m model.blocks --corner tt --out tests/cases/model_params_tt.json
+
+# what the error slicers' memory costs the training (docs/notes/error-slicer-memory.md): the model's
+# pipeline without the block benches on a parameter set, as given and with E_e's and E_o's memory
+# at each of MEMORIES (mV, threshold after a 1 minus after a 0; negative sticky); a training is
+# Icarus and the plant, one process
+MEMORY_PARAMS ?= tests/cases/model_params_tt.json
+MEMORIES ?= -2.75,-5.5,2.75,0
+MEMORY_OUT ?= build/runs/memory_cost
+memory-cost:
+	python3 benches/model/memory_cost.py --params $(MEMORY_PARAMS) --memories=$(MEMORIES) --out $(MEMORY_OUT)
 
 # first peak-distortion estimate of the codes (docs/codes.md), typical corner
 codes: cells

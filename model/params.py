@@ -36,7 +36,11 @@ Keys (unit; the bench of model/blocks.py that measures it):
                       below it the decision is random (bench "latch")
   latch_hyst_mv       the latch's hysteresis (mV): its threshold moves by half of it towards
                       its previous decision (bench "latch"); negative when the latch favours
-                      the opposite of its previous decision (a memory of the last one)
+                      the opposite of its previous decision (a memory of the last one). One
+                      number for all five positions (model.blocks measures D_e's), or five by
+                      position D_e D_o E_e E_o S. A memory figure as benches/blocks/latch_memory.py
+                      prints it (threshold after a 1 minus after a 0, negative sticky) is
+                      -latch_hyst_mv: hyst_from_memory_mv converts it
   clk_delay_s         from the bench clock source's delay (its rising edge starts at
                       ck_delay) to the even latches' sampling instant (s); bench "clock"
   offsets_mv          five input offsets (mV) by position D_e D_o E_e E_o S: model.blocks puts
@@ -68,11 +72,12 @@ SCALARS = {
     "trim_mv_per_lsb": (1e-3, 100.0),
     "dlev_mv_per_lsb": (1e-3, 100.0),
     "latch_sens_mv": (0.0, 100.0),
-    "latch_hyst_mv": (-100.0, 100.0),
     "clk_delay_s": (-500e-12, 500e-12),
     "noise_mv_rms": (0.0, 100.0),
     "jitter_s_rms": (0.0, 50e-12),
 }
+# one number for all five positions, or five numbers by position D_e D_o E_e E_o S
+PER_POSITION = {"latch_hyst_mv": (-100.0, 100.0)}
 SIGNS = ("tap1_sign", "tap2_sign", "trim_sign")
 INTS = {"dlev_lin_max": (0, 63), "mon_lag_words": (-8, 8), "mon_bit_e": (0, 31),
         "mon_bit_o": (0, 31)}
@@ -99,6 +104,19 @@ def _num(name, v):
     return float(v)
 
 
+def hyst_from_memory_mv(memory_mv):
+    """The model's latch_hyst_mv H (model/plant.py: u = ... + (H / 2) q(n-2), decision 1 if
+    u > 0) of a latch whose memory is memory_mv = (threshold after a 1) - (threshold after a 0)
+    in mV, the figure of benches/blocks/latch_memory.py (negative: sticky). The plant's
+    threshold is -H/2 after a 1 and +H/2 after a 0, so memory = -H and H = -memory_mv
+    (H > 0 sticky). ParamsError for anything but a finite number within +-100 mV."""
+    m = _num("memory_mv", memory_mv)
+    lo, hi = PER_POSITION["latch_hyst_mv"]
+    if not lo <= -m <= hi:
+        raise ParamsError(f"memory_mv = {m:g} outside [{lo:g}, {hi:g}]")
+    return 0.0 - m          # 0.0 - m: no -0.0 for a memory of 0
+
+
 def validate(p):
     """Returns a complete copy of parameter set p (defaults filled in) or raises ParamsError."""
     if not isinstance(p, dict):
@@ -116,6 +134,20 @@ def validate(p):
         x = _num(k, q[k])
         if not lo <= x <= hi:
             raise ParamsError(f"{k} = {x:g} outside [{lo:g}, {hi:g}]")
+        q[k] = x
+    for k, (lo, hi) in PER_POSITION.items():
+        if k not in q:
+            raise ParamsError(f"missing key {k}")
+        v = q[k]
+        if isinstance(v, (list, tuple)):
+            if len(v) != 5:
+                raise ParamsError(f"{k} must be a number or a list of 5 numbers")
+            x = [_num(k, y) for y in v]
+        else:
+            x = _num(k, v)
+        for y in (x if isinstance(x, list) else [x]):
+            if not lo <= y <= hi:
+                raise ParamsError(f"{k} = {y:g} outside [{lo:g}, {hi:g}]")
         q[k] = x
     for k in SIGNS:
         if q.get(k) not in (1, -1):

@@ -13,7 +13,8 @@ so with correct decisions the residual cursors are
 and the eye height 2 a (mV, differential peak to peak, at the latch input).
 Voltage budget: the latch needs
     b = latch_sens_mv + |latch_hyst_mv| / 2 + trim_mv_per_lsb / 2   (sensitivity, hysteresis
-        either way, the trim's residual offset)
+        either way, the trim's residual offset; with latch_hyst_mv given per position, the
+        largest |H| of the positions that carry data: D_e, D_o and S)
 Bathtub (an estimate, from the worst-case pattern, so pessimistic): with Gaussian input noise
 sigma_v (noise_mv_rms, 1 mV) and sampling jitter sigma_t (jitter_s_rms, 1 ps),
     BER(t) = E_d[ Q((a(t + d) - b) / sigma_v) ],   d ~ N(0, sigma_t^2),   Q(x) = erfc(x / sqrt 2) / 2
@@ -30,6 +31,7 @@ from . import pulse as PU
 
 BER = 1e-12
 STEP = 0.5e-12
+DATA_POSITIONS = (0, 1, 4)      # D_e, D_o, S (S stands in for a data slicer)
 
 
 def q_func(x):
@@ -67,7 +69,10 @@ def half_opening(r):
 
 def budget_mv(params):
     p = params
-    return p["latch_sens_mv"] + abs(p["latch_hyst_mv"]) / 2 + p["trim_mv_per_lsb"] / 2
+    hy = p["latch_hyst_mv"]
+    if isinstance(hy, (list, tuple, np.ndarray)):
+        hy = max(abs(float(hy[i])) for i in DATA_POSITIONS)
+    return p["latch_sens_mv"] + abs(hy) / 2 + p["trim_mv_per_lsb"] / 2
 
 
 def _span(mask, i0, step):
