@@ -110,20 +110,54 @@ def test_main_with_a_standin_trainer(tmp_path, capsys):
     pfile.write_text(json.dumps(with_steps(synthetic(latch_hyst_mv=-4.0))))
     seen = []
 
-    def train(params, ctle, run_dir, **kw):
-        seen.append(list(MC.five_hyst(params)))
-        return standin_train(params, ctle, run_dir, **kw)
-    rows = MC.main(["--params", str(pfile), "--memories=-2.75,5.5", "--out",
+    def train(params, ctle, run_dir, seed, **kw):
+        seen.append((list(MC.five_hyst(params)), seed))
+        r = standin_train(params, ctle, run_dir, **kw)
+        r["trace"] = [(0.0, 0, 0, 32), (1.5, 3, 0, 20), (2.25, 3, -1, 14), (7.0, 3, -1, 0)]
+        return r
+    rows = MC.main(["--params", str(pfile), "--memories=-2.75,5.5", "--seeds", "1,7", "--out",
                     str(tmp_path / "out")], train=train)
-    assert seen == [[-4.0] * 5, [-4.0, -4.0, 2.75, 2.75, -4.0], [-4.0, -4.0, -5.5, -5.5, -4.0]]
-    assert [r[0] for r in rows] == ["given", "mem-2.75", "mem+5.5"]
+    g, e, o = [-4.0] * 5, [-4.0, -4.0, 2.75, 2.75, -4.0], [-4.0, -4.0, -5.5, -5.5, -4.0]
+    assert seen == [(g, 1), (g, 7), (e, 1), (e, 7), (o, 1), (o, 7)]
+    assert [r[0] for r in rows] == ["given"] * 2 + ["mem-2.75"] * 2 + ["mem+5.5"] * 2
+    assert all(r[2]["taps_last_us"] == 2.25 for r in rows)
     assert all(r[2]["tap1"] == 20 and r[2]["tap2"] == 6 for r in rows)
     # the data slicers keep their H: the PDA's margin is the same in every case
     assert len({r[2]["h_margin_ui"] for r in rows}) == 1
     out = capsys.readouterr().out
     assert "commit" in out and "| mem-2.75 | -2.75 |" in out
     j = json.loads((tmp_path / "out" / "memory_cost.json").read_text())
-    assert [r["memory_mv"] for r in j["rows"]] == [None, -2.75, 5.5]
+    assert [r["memory_mv"] for r in j["rows"]] == [None, None, -2.75, -2.75, 5.5, 5.5]
+    assert [r["seed"] for r in j["rows"]] == [1, 7] * 3
+    sm = MC.summary(rows)
+    assert [(x[0], x[2], x[3]) for x in sm] == [("given", 2, 20.0), ("mem-2.75", 2, 20.0),
+                                                  ("mem+5.5", 2, 20.0)]
+
+
+def test_taps_last_us():
+    tr = [(0.0, 0, 0, 32), (0.5, 0, 0, 31), (1.5, 1, 0, 20), (3.25, 1, -1, 14), (4.0, 1, -1, 15),
+          (7.0, 1, -1, 0)]
+    assert MC.taps_last_us(tr) == 3.25                  # dlev's later steps do not count
+    assert MC.taps_last_us([(0.0, 0, 0, 32), (2.0, 0, 0, 0)]) == 0.0
+    assert MC.taps_last_us([]) == 0.0
+    for bad in (None, [(0.0, 1, 2)], [(1.0, 0, 0, 0), (0.5, 1, 0, 0)], [(0.0, "x", 0, 0)]):
+        with pytest.raises(ValueError):
+            MC.taps_last_us(bad)
+
+
+def test_parse_seeds():
+    assert MC.parse_seeds("1,2,3") == [1, 2, 3]
+    for bad in ("", "1,1", "-1", "a", "1.5"):
+        with pytest.raises(ValueError):
+            MC.parse_seeds(bad)
+
+
+def test_train_rejects_a_bad_seed(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl" / "bench"))
+    from train import train
+    for bad in (-1, 1.0, True, "1"):
+        with pytest.raises(ValueError):
+            train(synthetic(), 8, tmp_path, seed=bad)
 
 
 def test_main_missing_or_garbled_input_fails(tmp_path):

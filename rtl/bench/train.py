@@ -1,11 +1,12 @@
 """The logic's training harness for the model's pipeline.
 
-    train(params, ctle, run_dir, mode="full", pattern="prbs7", max_us=200.0) -> dict
+    train(params, ctle, run_dir, mode="full", pattern="prbs7", max_us=200.0, seed=1) -> dict
 
 runs crestrx_ctrl (rtl/) in Icarus through cocotb with model.plant.Lane(params, pattern)
 closing every loop: resets the logic, writes the mode (full or low power) and the CTLE code
 through the register port, and waits for train_done or train_fail, at most max_us of
-simulated time after the reset's release. Returns
+simulated time after the reset's release; seed seeds the plant's noise, jitter and coin draws
+(model.plant.Lane; 1 unless a caller asks for another). Returns
     codes          ctle, tap1, tap2, dlev, trim_de, trim_do, trim_ee, trim_eo, trim_s (ints,
                    signed codes as signed) as the logic drives them at the end
     train_done, train_fail
@@ -36,7 +37,7 @@ def _jsonable(x):
 
 
 def train(params: dict, ctle: int, run_dir, mode: str = "full", pattern: str = "prbs7",
-          max_us: float = 200.0) -> dict:
+          max_us: float = 200.0, seed: int = 1) -> dict:
     if mode not in ("full", "low_power"):
         raise ValueError(f"mode must be 'full' or 'low_power', got {mode!r}")
     if pattern not in ("prbs7", "prbs31"):
@@ -45,6 +46,8 @@ def train(params: dict, ctle: int, run_dir, mode: str = "full", pattern: str = "
         raise ValueError(f"ctle must be an int 0..15, got {ctle!r}")
     if not (isinstance(max_us, (int, float)) and 0 < max_us <= 10000):
         raise ValueError(f"max_us must be in (0, 10000], got {max_us!r}")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise ValueError(f"seed must be an int >= 0, got {seed!r}")
     from model import params as MP
     q = MP.validate(params)
     d = Path(run_dir).resolve() / "logic_train"
@@ -53,7 +56,7 @@ def train(params: dict, ctle: int, run_dir, mode: str = "full", pattern: str = "
     if out.exists():
         out.unlink()
     cfg = dict(params=json.loads(json.dumps(params, default=_jsonable)), ctle=ctle, mode=mode,
-               pattern=pattern, max_us=float(max_us), seed=1, out=str(out))
+               pattern=pattern, max_us=float(max_us), seed=seed, out=str(out))
     runner = sim.build(d, q)
     sim.run(runner, d, "train_tb", cfg)
     if not out.exists():
