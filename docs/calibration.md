@@ -241,6 +241,11 @@ What the figures say:
   dlev 14 (tt, 1 mV steps); the offset bench with it gave band_mv 1.50 / 2.31 and residual_mv
   0.88 / 1.71 at tt 0 °C, samples 1 / 2 (docs/notes/error-slicer-memory.md). Where the search ends inside the band is set by the last decision (as a single mon
   sample's would be); the residual is bounded by about half the band and a step.
+- What E's memory costs the training, on the model (benches/model/memory_cost.py, `make
+  memory-cost`; tt, seeds 1 to 5, 2026-12-21, commit 5929beb; an estimate with 1 mV rms noise and
+  1 ps rms jitter; docs/notes/error-slicer-memory.md): with E_e's and E_o's measured −2.75 mV
+  (sticky) dlev stays 14, tap1 8.6 and tap2 −1.0 against 8.0 / −1.6 without memory, the training
+  1.9 µs longer (11.55 against 9.69 µs), h_margin_ui 0.690 to 0.695 against 0.695; no training failed.
 - mon read what the latch decided at every steady confirming period; inside the band mon is not
   checked (`mon_in_band`).
 - The clocked trim step is about 1.0 to 1.15 mV a code (mean over positions), against 1.77 mV in

@@ -101,4 +101,95 @@ hand-over with the new slicer_e (xee / xeo are whole partitions in their starts,
 bench's, which solved); the offset bench's rows in full (two samples at tt 0 °C above);
 E_e before at slow and fast; E_o (the mirror image on summer o); a mismatch sample in
 latch_memory. The model's latch_hyst_mv still comes from D_e's latch bench for all five
-positions (docs/model.md); with E's memory within 1 mV the model's cost run was not made.
+positions (docs/model.md); the model's cost of E's memory in this tree (without the dummy) is the
+next section.
+
+## The model's cost: E's memory and the training (SS-LMS's dlev and taps)
+
+The dummy L2 is not in this tree, so E_e's first latch is the one measured above as "E_e before"
+(cml_latch + mon, −2.75 mV at tt). What that memory does to the training, on the model.
+
+Sign convention, from the code (line numbers at commit 5929beb):
+- model/plant.py:18–21 (docstring) and 214, 229–231 (code): slicer i deciding bit n sees
+  u_i = base_i + (H_i / 2) q_i(n−2) (line 230, hyst = 0.5 H at 214), q_i(n−2) = +1 or −1 its own
+  previous decision (229; every history starts at +1, line 111), and decides 1 when u_i > 0
+  (231). base_i = v − θ_i, θ_i its threshold without memory (offset, trim, level).
+- So it decides 1 when v > θ_i − (H_i / 2) q_i(n−2): its threshold is θ_i − H_i/2 after a 1 and
+  θ_i + H_i/2 after a 0. Threshold after a 1 minus after a 0 = −H_i. H_i > 0 lowers the threshold
+  after a 1 and raises it after a 0: **H_i > 0 is sticky**, and **H_i = −memory**.
+- The same as model/blocks.py:35 and 1029 (latch_hyst_mv = th_lo − th_hi, "> 0 favours the previous
+  decision"), model/params.py:37–43 and benches/blocks/latch_memory.py:3–7.
+- The conversion is in one place: model.params.hyst_from_memory_mv (model/params.py:107–117;
+  tests/test_memory_cost.py: −2.75 → +2.75, +1.0 → −1.0, a string, None, NaN, a bool, a list or
+  more than 100 mV raise ParamsError; and on the plant: E_e with its input shorted and a −1 mV
+  offset holds its starting 1 at a memory of −2.5 mV, not at −1.5 mV (a factor of 2 either way
+  would change one of the two), and alternates at +2.5 mV).
+
+E_e's −2.75 mV is thus H = +2.75 mV, its double H = +5.5 mV, the opposite sign H = −2.75 mV.
+The parameter set (tests/cases/model_params_tt.json, model.blocks, 2026-12-20 15:35 UTC) has one
+latch_hyst_mv, −4.44 mV, from model.blocks' own latch bench on D_e (not latch_memory), taken for
+all five positions: a memory of +4.44 mV, favouring the opposite of the last decision. So the
+model had put E_e and E_o at the other lean from the −2.75 mV measured here, and D_e / D_o / S "as
+given" below are that −4.44 mV H, not latch_memory's −1.00 mV (sticky) for D_e.
+
+What changed for this (commits fa97dc4, 5929beb): latch_hyst_mv may be five numbers by position
+(model/params.py); the PDA's voltage budget takes the largest |H| of the data positions D_e, D_o
+and S (model/pda.py), so E's memory changes neither the pick (CTLE 14, t_c 2088.9 ps) nor the
+budget of h_margin_ui; rtl/bench/train.py takes the plant's seed (1 by default, as before);
+benches/model/memory_cost.py (`make memory-cost`) runs model.pipeline.run with measure= returning
+the set, once as given and once per memory with E_e's and E_o's H set, D_e / D_o / S as given.
+E_o has not been measured: it is given E_e's figure (its mirror image on summer o).
+
+Run: `python3 benches/model/memory_cost.py --seeds 1,2,3,4,5 --out /tmp/em_runs/memory_cost_tt_s5`
+(2026-12-21 04:04 UTC, commit 5929beb, 4.0 CPU minutes for 25 trainings), the model at tt: an
+estimate with the set's 1 mV rms input noise and 1 ps rms jitter (assumptions), PRBS7, full
+mode; seed 1 is the pipeline's, seeds 2 to 5 show the training's own spread. The PDA's taps at the
+pick are tap1 8, tap2 −1. Seed 1 (the pipeline's seed; H by position D_e/D_o/E_e/E_o/S, mV):
+
+| case | E memory mV | H mV | dlev | tap1 | tap2 | trims de/do/ee/eo/s | train_time_us | train_fail | h_margin_ui | model eye mV / UI |
+|---|---|---|---|---|---|---|---|---|---|---|
+| as given | +4.44 | −4.44 all five | 14 | 7 | −2 | −1/0/0/0/0 | 10.64 | 0 | 0.675 | 114.0 / 0.926 |
+| measured, sticky | −2.75 | E +2.75 | 14 | 9 | −1 | 0/0/0/−1/−1 | 11.35 | 0 | 0.690 | 113.2 / 0.940 |
+| double | −5.50 | E +5.50 | 14 | 9 | −1 | −1/−1/−1/+1/−1 | 13.99 | 0 | 0.690 | 113.2 / 0.940 |
+| opposite | +2.75 | E −2.75 | 14 | 7 | −1 | 0/−1/−1/−1/−1 | 10.11 | 0 | 0.695 | 112.6 / 0.942 |
+| none | 0 | E 0 | 14 | 8 | −1 | −1/−1/−1/−1/0 | 8.61 | 0 | 0.695 | 113.2 / 0.942 |
+
+Over seeds 1 to 5 (mean, range in brackets; taps_last_us is the last step of either tap in the
+training's trace, the end of their LMS; every training ended with train_done, none failed):
+
+| E memory mV | tap1 | tap2 | dlev | trim_ee / trim_eo | train_time_us | taps_last_us | h_margin_ui | model eye mV |
+|---|---|---|---|---|---|---|---|---|
+| +4.44 (as given) | 7.0 (7..7) | −2.0 (−2..−2) | 14.4 (14..15) | −1..0 / −1..0 | 9.98 (9.19..10.64) | 4.38 | 0.675 | 114.0 |
+| −2.75 (measured) | 8.6 (8..9) | −1.0 (−1..−1) | 14.0 (14..14) | −1..0 / −1..0 | 11.55 (10.36..13.86) | 6.01 | 0.690..0.695 | 113.2 |
+| −5.50 (double) | 8.6 (8..9) | −0.6 (−1..0) | 14.0 (14..14) | −1..+1 / −1..+1 | 12.42 (11.06..13.99) | 6.26 | 0.680..0.695 | 110.5..113.2 |
+| +2.75 (opposite) | 7.6 (7..8) | −1.2 (−2..−1) | 14.2 (14..15) | −1..−1 / −1..0 | 12.10 (9.99..17.84) | 6.62 | 0.675..0.695 | 112.6..114.8 |
+| 0 (none) | 8.0 (8..8) | −1.6 (−2..−1) | 14.0 (14..14) | −1..−1 / −1..−1 | 9.69 (8.61..10.77) | 4.83 | 0.675..0.695 | 113.2..114.8 |
+
+What it shows, on the model:
+- dlev does not move: 14 (15 in some seeds) in every case. The model's dlev step is 4.56 mV (the
+  set's dlev_mv_per_lsb, track mode; the clocked step above is 1.96 mV a code), more than the
+  ±2.75 mV that even the double memory puts on E's threshold.
+- The taps lean with the memory's sign. tap1 goes from 7.0 (memory +4.44, the set as given) through
+  8.0 (none) to 8.6 (sticky −2.75 and −5.5); tap2 from −2.0 through −1.6 to −1.0 and −0.6. So a
+  sticky E moves tap1 up by about half an LSB and tap2 towards 0 by half an LSB to one LSB against
+  no memory; each seed's spread is one LSB. tap2's drift fits E's decision e(k) leaning
+  towards its own e(k−2), which is 0 whenever the data bit b(k−2) was 0: to the sign-sign
+  update it looks as if a 0 two bits back pulled the sample down, that is, a larger h2. That
+  reading has not been checked separately; tap1's drift (the other half's bit) has no cause
+  shown here.
+- The eye and margin hardly change: h_margin_ui 0.675 to 0.695 and model eye 110.5 to 114.8 mV
+  over every case and seed, no memory included (0.675 to 0.695, 113.2 to 114.8 mV). The lowest
+  (110.5 and 110.6 mV, 0.680 UI) are the double memory's two trainings that ended at tap2 0.
+- The training takes longer: with the measured −2.75 mV the taps' LMS ends 1.2 µs later on
+  average (6.01 against 4.83 µs) and train_time_us is 1.9 µs longer (11.55 against 9.69 µs); with
+  the double 2.7 µs longer. Any memory lengthens it; the opposite sign's seed 4 took 17.84 µs.
+- E's trims: with the double memory trim_ee and trim_eo end anywhere from −1 to +1 (the search's
+  dead band is |H|/2 = 2.75 mV, 1.5 of the 1.85 mV LSBs); with −2.75 mV within −1..0 as without.
+
+Not run: a slow corner. The repository holds no slow parameter set (tests/cases has tt only, and
+git history has none), and one can be made only by model.blocks --corner slow, the block benches
+in ngspice (about 23 CPU minutes at tt by the set's cpu_s; at slow the pulse deck's operating
+point is marginal, docs/notes/model-pulse-op-slow.md), which this work did not run: D_e's −5.0 mV
+at slow is not in the model's run. Not run either: E_o's memory (taken as E_e's), the lane with
+the memory, and the model with D_e / D_o / S at latch_memory's figures (−1.00 / −1.00 / +1.00 mV
+at tt) in place of the set's −4.44 mV H.
