@@ -113,7 +113,10 @@ def test_a_missing_supply_fails():
 
 
 # ---- the deck's text ----
-def test_clock_polarity(tmp_path):
+def test_clock_polarity(tmp_path, monkeypatch):
+    # CI's deck has the PULSE trapezoids (PULSE_CLOCK); the smooth clock (design runs) below
+    assert "vckp ckp_s 0 pulse(" in deck_of(tmp_path, ck_delay=57e-12)
+    monkeypatch.setattr(lane, "PULSE_CLOCK", False)
     els = elements(deck_of(tmp_path, ck_delay=57e-12))
     assert "vckp" not in els and "pulse(" not in deck_of(tmp_path).lower()
     # the smooth source whose EMF rises through 0 15 ps after the delay (the 50 % point of the
@@ -142,16 +145,17 @@ def test_clock_polarity(tmp_path):
     assert lane.VECTORS["clock"] == ("v(xlane.cka_p)", "v(xlane.cka_n)")
 
 
-def test_the_pulse_clock_for_design_comparisons():
-    """With pulse (CRESTRX_LANE_PULSE) the earlier trapezoid: its edge starts at the delay, 30 ps
-    edges, 70 ps flat, 200 ps period, so its 50 % crossing is the smooth clock's."""
+def test_the_pulse_clock_and_the_smooth_one():
+    """With pulse (the default, PULSE_CLOCK) the trapezoid: its edge starts at the delay, 30 ps
+    edges, 70 ps flat, 200 ps period, so its 50 % crossing is the smooth clock's (CRESTRX_LANE_SMOOTH,
+    design runs)."""
     p, n = lane.clock_sources(57e-12, pulse=True)
     assert p == "vckp ckp_s 0 pulse(-0.25 0.25 5.7000e-11 3e-11 3e-11 7e-11 2e-10)"
     assert n == "vckn ckn_s 0 pulse(0.25 -0.25 5.7000e-11 3e-11 3e-11 7e-11 2e-10)"
     b = lane.clock_sources(57e-12, pulse=False)
     assert [l.split()[:3] for l in b] == [["bckp", "ckp_s", "0"], ["bckn", "ckn_s", "0"]]
     assert "(time-7.2e-11)" in b[0] and "(time-7.2e-11)" in b[1]
-    assert not lane.PULSE_CLOCK        # CI never sets CRESTRX_LANE_PULSE
+    assert lane.PULSE_CLOCK            # CI never sets CRESTRX_LANE_SMOOTH
 
 
 def test_the_rotation_inside_the_compared_edges():
@@ -414,7 +418,8 @@ def test_the_run_on_the_pipeline_prints_the_eye_error(monkeypatch, tmp_path, cap
     assert "eye_height_error_pct = 25\n" in out
     assert "model pipeline" in out
     deck = (tmp_path / "lane.sp").read_text()
-    assert "*(time-6.6e-11)))" in deck      # the pipeline's 51 ps delay: the crossing at 66 ps
+    # the pipeline's 51 ps delay: the PULSE clock's edge starts there (its crossing at 66 ps)
+    assert "vckp ckp_s 0 pulse(-0.25 0.25 5.1000e-11 " in deck
 
 
 def test_a_closed_eye_prints_the_figures_and_fails(monkeypatch, tmp_path, capsys):

@@ -229,15 +229,20 @@ def test_bench_log_parsing_and_garbled_lines():
         offset.parse_log("\n".join(l for l in _bench_log().splitlines() if not l.startswith("TRL 0 5")))
 
 
-def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path):
+def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path, monkeypatch):
     import offset
+    # CI's clocks are the PULSE trapezoids (SMOOTH off); the smooth ones are checked below
+    assert not offset.SMOOTH
+    offset.write_deck(tmp_path, "/h/real.spice", "/n/cells.spice", [".ic v(a)=1"])
+    assert "pulse(" in (tmp_path / "offset.sp").read_text().lower()
+    monkeypatch.setattr(offset, "SMOOTH", True)
     offset.write_deck(tmp_path, "/h/real.spice", "/n/cells.spice", [".ic v(a)=1"])
     deck = (tmp_path / "offset.sp").read_text()
     assert ".include /h/real.spice" in deck and "noheat" not in deck
     assert deck.index(".ic v(a)=1") < deck.index(".control") < deck.index("\ntran ")
     # the largest step and its retry as measured against 2 ps (docs/notes/offset-bench-cost.md)
     assert f"tran {offset.TMAX:g} 10u 0 {offset.TMAX:g}" in deck
-    assert offset.TMAX == 6e-12 and offset.TMAX_RETRY == 2e-12
+    assert offset.TMAX == 4e-12 and offset.TMAX_RETRY == 2e-12
     assert "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf" in deck
     # mon as in the lane (an even position: latch A on ckb), its bias a current source
     assert "xmon0 qde_p qde_n ckb_p ckb_n c2_p c2_n c4_p c4_n ck125 ckl mon0 ib40 vcc vdd vss mon" in deck

@@ -86,9 +86,12 @@ NBITS = int(os.environ.get("CRESTRX_LANE_BITS", NBITS))
 SETTLE_WORDS = 3       # words skipped before counting (start-up, pipeline fill)
 T_CK = 200e-12         # the bench clock's period (5 GHz)
 CK_EDGE = 30e-12       # its 0-100 % edge (the smooth clock: the slope at the crossings)
-# The smooth bench clock (clock_sources) unless CRESTRX_LANE_PULSE is set (design comparisons
-# only, never in CI: the earlier PULSE clock, docs/notes/lane-simulation-cost.md)
-PULSE_CLOCK = bool(os.environ.get("CRESTRX_LANE_PULSE"))
+# The bench clock: the PULSE trapezoids, whose breakpoints hold the step, unless
+# CRESTRX_LANE_SMOOTH is set (design runs only, never in CI: the smooth clock,
+# docs/notes/lane-simulation-cost.md). With the smooth clock the transient stopped at 0.399 ns
+# at tt on this tree's cells (docs/notes/lane-trapezoidal-nan-tt.md); the PULSE clock is the one
+# with which every corner ran through in the CI run of commit 823df1a.
+PULSE_CLOCK = not os.environ.get("CRESTRX_LANE_SMOOTH")
 SEED = 0x7F            # PRBS7 start state
 BIT_RATE = 10e9
 # PRBS7 repeats every 127 bits, so lags a period apart compare the same bits: the search covers
@@ -318,8 +321,8 @@ def clock_sources(ck_delay_s, pulse=None):
     The smooth clock (tx.smooth_square: tanh of a sine, no breakpoints, no kinks, the slope of a
     CK_EDGE 0-100 % edge at its crossings) has its rising crossing of ck_p - ck_n where the
     trapezoid's is: CK_EDGE / 2 after the delay, at which the model's clock delay (model/blocks.py
-    _clock, model/pda.py) starts the edge. With `pulse` (default: CRESTRX_LANE_PULSE set; design
-    comparisons only, never in CI) the earlier PULSE trapezoids, whose breakpoints held the step."""
+    _clock, model/pda.py) starts the edge. With `pulse` (default: PULSE_CLOCK, which CI
+    takes) the PULSE trapezoids, whose breakpoints hold the step."""
     if pulse is None:
         pulse = PULSE_CLOCK
     d = ck_delay_s
@@ -398,11 +401,6 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=12",
-            # Gear, not the trapezoidal rule: on the cells of commit 5b34b80 the trapezoidal
-            # transient at tt stopped at 0.399 ns (NaN in an HBT's thermal limiting, cml2cmos
-            # xc2cm.xq2n; docs/notes/lane-trapezoidal-nan-tt.md), as dfe_loop's and
-            # frontend_chan's had (docs/notes/dfe_loop-fast-trapezoidal-stall.md)
-            "option method=gear",
             "save " + " ".join(vecs),
         ]
         # the start's check runs the run's own control lines, progress marks and all

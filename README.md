@@ -21,7 +21,7 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Figures from the clean-clone CI rehearsal of commit 823df1a (2026-12-20), schematic netlists (no block is drawn yet, so none is from an extracted layout); how they were made follows the table. The cells are those of that commit but spare_dec's select gates; since then the lane bench runs 380 bits on a smooth bench clock and the offset bench has new clocks, step and waits. No clean-clone CI rehearsal of this tree has ended: the one started on 2026-12-21 at 00:43 UTC (commit 5b8ce4f, with four cell fixes since taken back) was stopped after an hour, its slow lane held up in the model's pulse bench, and a second (commit 61aa06a) was stopped once its make test had passed (405 tests), when the taps bench's start failed at slow on the 7-bit trim ([docs/notes/model-pulse-op-slow.md](docs/notes/model-pulse-op-slow.md)).
+Figures from the clean-clone CI rehearsal of commit 823df1a (2026-12-20), schematic netlists (no block is drawn yet, so none is from an extracted layout); how they were made follows the table. The cells are those of that commit but spare_dec's select gates, and the lane and offset benches run on the same bench clocks and steps as then (PULSE trapezoids; 4 ps in the offset bench), with 380 bits in the lane and the offset bench's later waits, prints and ramps. The CI run of commit a566538 (2026-12-21) failed: on smooth bench clocks the lane at tt and three offset runs stopped on an HBT of a level shifter (docs/notes/lane-trapezoidal-nan-tt.md, docs/notes/offset-bench-trapezoidal-retries.md); its clean-clone rerun gave the lane at slow and fast 0 errors in 288 bits, eye 104.0 mVppd / 0.978 UI and 113.2 mVppd / 0.951 UI, and the 27 other offset runs residual_mv 1.53 to 4.21 mV.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
@@ -114,8 +114,10 @@ Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plo
   position's untrimmed offset, clocked trim step and memory (threshold after a 1 minus after a 0,
   signed). The positions of half o (D_o, E_o) are not simulated. Its waits after each cal edge
   follow the cal gates' settling measured on the follower-rail cells (benches/blocks/calgates.py),
-  never below the earlier fixed waits (this tree's gates settle in several ns); its bench clocks are smooth sources (no breakpoints) and its
-  largest step 6 ps ([docs/notes/offset-bench-cost.md](docs/notes/offset-bench-cost.md));
+  never below the earlier fixed waits (this tree's gates settle in several ns); its bench clocks are
+  the PULSE trapezoids and its largest step 4 ps, as in the CI run of commit 823df1a (with smooth
+  clocks at 6 ps some runs stopped on an HBT:
+  [docs/notes/offset-bench-trapezoidal-retries.md](docs/notes/offset-bench-trapezoidal-retries.md));
 - the slicers' trim: still the signed 6-bit DAC of the landed lane (±31 codes: 2.2 to 3.4 σ of
   the clocked untrimmed offset, signoff/pending: trim_range). A signed 7-bit DAC (−64..+63, 9/8 of
   the unit; 4.7 σ at the smallest clocked step in its runs) was built and measured on 2026-12-20
