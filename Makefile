@@ -39,11 +39,11 @@ setup:
 test: setup
 	python3 -m pytest -q tests
 
-# signoff prints nothing until the bench ends (46 minutes at tt under a machine load of about 7; alone not measured); benches/lane/lane.py writes
+# signoff prints nothing until the bench ends (about 55 minutes at tt on the PULSE clock in the clean-clone rehearsal of 2026-12-21, 8 cores; alone not measured); benches/lane/lane.py writes
 # its progress (the simulated time, the minutes to go) to progress.log in its run folder
 LANE_RUN := build/signoff/crestrx.sim.lane/spec/lane/tt
 lane: cells
-	@echo "lane: the lane bench at tt runs about 46 minutes under load; signoff prints nothing until it ends."
+	@echo "lane: the lane bench at tt runs about 55 minutes under load; signoff prints nothing until it ends."
 	@echo "lane: its progress, from $(LANE_RUN)/progress.log:"
 	@rm -f $(LANE_RUN)/progress.log; \
 	  signoff sim signoff/crestrx.toml lane --corner tt & pid=$$!; \
@@ -64,8 +64,8 @@ model: cells
 
 # the slicers' clocked offset bench (docs/calibration.md) at one corner, samples 1 and 2 side by
 # side (signoff refuses one sample alone), at 0 and 100 C and at the corner's own temperature
-# (the offset_trimmed_slow row's runs); 7.3 to 10.4 CPU minutes a run at tt and at slow 100 C
-# under a load of 9 to 11 (2026-12-20, docs/notes/offset-bench-cost.md). At slow the bench has no
+# (the offset_trimmed_slow row's runs); 643 to 910 CPU s a run on the PULSE clocks at 4 ps in the
+# CI run of commit 823df1a (docs/notes/offset-bench-cost.md). At slow the bench has no
 # fixed-cm ramp (no row reads it there), so this target reports offset_fixed_cm unmeasured there
 offset: cells
 	signoff sim signoff/crestrx.toml offset --corner $(CORNER) --samples 2 -j 2 --out build/signoff/offset_$(CORNER)

@@ -21,7 +21,7 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Figures from the clean-clone CI rehearsal of commit 823df1a (2026-12-20), schematic netlists (no block is drawn yet, so none is from an extracted layout); how they were made follows the table. The cells are those of that commit but spare_dec's select gates, and the lane and offset benches run on the same bench clocks and steps as then (PULSE trapezoids; 4 ps in the offset bench), with 380 bits in the lane and the offset bench's later waits, prints and ramps. The CI run of commit a566538 (2026-12-21) failed: on smooth bench clocks the lane at tt and three offset runs stopped on an HBT of a level shifter (docs/notes/lane-trapezoidal-nan-tt.md, docs/notes/offset-bench-trapezoidal-retries.md); its clean-clone rerun gave the lane at slow and fast 0 errors in 288 bits, eye 104.0 mVppd / 0.978 UI and 113.2 mVppd / 0.951 UI, and the 27 other offset runs residual_mv 1.53 to 4.21 mV.
+Figures from the clean-clone CI rehearsal of commit 823df1a (2026-12-20), schematic netlists (no block is drawn yet, so none is from an extracted layout); how they were made follows the table. The cells are those of that commit but spare_dec's select gates, and the lane and offset benches run on the same bench clocks and steps as then (PULSE trapezoids; 4 ps in the offset bench), with 380 bits in the lane and the offset bench's later waits, prints and ramps. The CI run of commit a566538 (2026-12-21) failed: on smooth bench clocks the lane at tt and three offset runs stopped on an HBT of a level shifter (docs/notes/lane-trapezoidal-nan-tt.md, docs/notes/offset-bench-trapezoidal-retries.md); its clean-clone rerun gave the lane at slow and fast 0 errors in 288 bits, eye 104.0 mVppd / 0.978 UI and 113.2 mVppd / 0.951 UI, and the 27 other offset runs residual_mv 1.53 to 4.21 mV. The clean-clone rehearsal of this tree's bench settings (commit b37067f, 2026-12-21 06:36 to 08:06 UTC, `.ci/run`, 8 cores: 89.9 minutes, 607 CPU minutes; both configurations SIGNOFF OPEN, every failure on the pending list) gave the same lane figures as the table at every corner (0 errors in 288 bits; eye 111.5 / 103.9 / 113.3 mVppd, 0.966 / 0.978 / 0.951 UI; 13.31 pJ/bit at tt; model eye error 2.3 / 5.1 / 3.7 %), offset_trimmed 3.42 mV worst in 20 runs at tt and 4.11 mV in 10 at slow, training 10.64 / 8.04 / 9.04 us, margin 0.675 / 0.71 / 0.68 UI, tap1_loop 70.5 / 87.0 / 55.7 ps, lv_rating 1.63 to 1.76 V (pending).
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|

@@ -43,3 +43,14 @@ commits that built them) and stand in signoff/pending (lv_rating, cal_gates, err
 until the pulse bench has a start that converges with them: the lane's own start (partitions, then
 the whole deck held) converged with all three at tt, slow and fast, so a pulse bench that takes its
 operating point from a held transient (or an .ac started from such a solution) is the next step.
+
+Since (2026-12-21, not in this tree): with the pulse bench's `.ac` operating point taken from a
+held start released in a DC sweep, and start partitions with several attempts (commit f5fd7b3,
+branch fx, docs/notes/model-pulse-released-start.md there), `python3 -m model.blocks` completed
+at tt, slow and fast with all four cell fixes (10.4 / 15.3 / 9.8 minutes of wall time, the tt
+figures equal to the old bench's to the digit), and the lane's stress bench read lv_worst_v
+1.200 / 1.140 / 1.260 V on them. But on those cells the offset bench's smooth-clock runs
+stopped in clean-clone rehearsals at 4 ps (every tt 0 °C run, at 4.950 ns) and at 6 ps (tt 0 °C
+sample 4, at 9.75 ns on lat_in1's short gate), and signoff voids a run with an ngspice error
+(docs/notes/offset-bench-trapezoidal-retries.md); so the fixes stay out until the offset bench
+runs every sample of them through.
