@@ -50,7 +50,10 @@ are loaded with BIAS_DUMMY_OHM (a bench load).
           to +0.45 V in TRIM_DV steps (vd = 0 had no operating point at slow, level 48); the
           latch held transparent; the threshold is the latch-input voltage where q_p = q_n, for
           trim codes -8, +8, +16 and level codes 8..63:
-              trim_mv_per_lsb = |th(+8) - th(-8)| / 16, sign +1 if th(+8) > th(-8)
+              trim_track_mv_per_lsb = |th(+8) - th(-8)| / 16, sign +1 if th(+8) > th(-8)
+              trim_mv_per_lsb = TRIM_CLOCKED_PER_TRACK x trim_track_mv_per_lsb: the CLOCKED
+              step (the trim current enters only while the latch tracks; the ratio is the
+              offset bench's clocked step over trim_lsb's track-mode step, see below)
               dlev_mv_per_lsb = (th(lev 16) - th(lev 8)) / 8, dlev_lin_max = the highest level
               code measured whose threshold is within 10 % of code x step from the level-0
               threshold extrapolated (no case has every code bit 0: see TRIM_CASES)
@@ -552,11 +555,11 @@ PORTS = {
     "dfe_half": "in_p in_n t2_p t2_n s_p s_n fb_p fb_n fbs_p fbs_n sel ckl_p ckl_n ck2_p ck2_n "
                 "q_p q_n q2_p q2_n cm cal_d cal_e le_p le_n tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 "
                 "tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2 trim0 trim1 trim2 trim3 "
-                "trim4 trim5 pd ib_sum ib_t1 ib_t2 ib_ts ib_l1 ib_l2 ib_tr vcc vdd vss",
-    "slicer_e": "li_p li_n ckl_p ckl_n q_p q_n t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5 pd ibl ibt "
+                "trim4 trim5 trim6 pd ib_sum ib_t1 ib_t2 ib_ts ib_l1 ib_l2 ib_tr vcc vdd vss",
+    "slicer_e": "li_p li_n ckl_p ckl_n q_p q_n t0 t1 t2 t3 t4 t5 t6 l0 l1 l2 l3 l4 l5 pd ibl ibt "
                 "vcc vdd vss",
     "slicer_s": "a_p a_n b_p b_n cm selb cal ck_p ck_n edge1 edge2 q_p q_n q2_p q2_n t0 t1 t2 t3 "
-                "t4 t5 l0 l1 l2 l3 l4 l5 pd ibl ib2 ibt vcc vdd vss",
+                "t4 t5 t6 l0 l1 l2 l3 l4 l5 pd ibl ib2 ibt vcc vdd vss",
     "tap_sel": "a_p a_n b_p b_n sel out_p out_n ib vcc vdd vss",
     "ctle": "in_p in_n out_p out_n ctle0 ctle1 ctle2 ctle3 ib vcc vdd vss",
     "rx_pad": "pad core vcc vss",
@@ -622,6 +625,7 @@ def _dfe(ine="ct", ino="ct", static=False, de_t2="q2de", spare=True, open_at_dc=
     clock (their load while sampling), else cka/ckb of clk_buf. de_t2: the net stem that
     data_sel e takes (q2de in the lane, or a stand-in)."""
     z6 = " ".join(["0"] * 6)
+    z7 = " ".join(["0"] * 7)          # a trim code (7 bits)
     t1 = " ".join(f"tap1_{k}" for k in range(6))
     t2 = " ".join(f"tap2_{k}" for k in range(6))
     if static:
@@ -634,16 +638,16 @@ def _dfe(ine="ct", ino="ct", static=False, de_t2="q2de", spare=True, open_at_dc=
     cle, clo = ce.split()[:2], co.split()[:2]
     lines += [
         f"xhe {ine}_p {ine}_n de_p de_n se_p se_n qdo_p qdo_n qs_p qs_n 0 {ce} qde_p qde_n"
-        f" q2de_p q2de_n vcc 0 0 lee_p lee_n {t1} {t2} pdt2 {z6} 0"
+        f" q2de_p q2de_n vcc 0 0 lee_p lee_n {t1} {t2} pdt2 {z7} 0"
         " ib1 ib3 ib5 ib7 ib11 ib12 ib19 vcc vdd 0 dfe_half",
         f"xho {ino}_p {ino}_n do_p do_n so_p so_n qde_p qde_n qs_p qs_n 0 {co} qdo_p qdo_n"
-        f" q2do_p q2do_n vcc 0 0 leo_p leo_n {t1} {t2} pdt2 {z6} 0"
+        f" q2do_p q2do_n vcc 0 0 leo_p leo_n {t1} {t2} pdt2 {z7} 0"
         " ib2 ib4 ib6 ib8 ib13 ib14 ib20 vcc vdd 0 dfe_half",
         f"xdse {de_t2}_p {de_t2}_n q2s_p q2s_n 0 de_p de_n ib9 vcc vdd 0 tap_sel",
         "xdso q2do_p q2do_n q2s_p q2s_n 0 do_p do_n ib10 vcc vdd 0 tap_sel",
-        f"xee lee_p lee_n {' '.join(cle)} qee_p qee_n {z6} {z6} 0 ib15 ib21 vcc vdd 0 slicer_e",
-        f"xeo leo_p leo_n {' '.join(clo)} qeo_p qeo_n {z6} {z6} 0 ib16 ib22 vcc vdd 0 slicer_e",
-        f"xsp se_p se_n so_p so_n vcc 0 0 {sp} hi 0 qs_p qs_n q2s_p q2s_n {z6} {z6}"
+        f"xee lee_p lee_n {' '.join(cle)} qee_p qee_n {z7} {z6} 0 ib15 ib21 vcc vdd 0 slicer_e",
+        f"xeo leo_p leo_n {' '.join(clo)} qeo_p qeo_n {z7} {z6} 0 ib16 ib22 vcc vdd 0 slicer_e",
+        f"xsp se_p se_n so_p so_n vcc 0 0 {sp} hi 0 qs_p qs_n q2s_p q2s_n {z7} {z6}"
         " 0 ib17 ib18 ib23 vcc vdd 0 slicer_s",
     ]
     if not spare:
@@ -817,8 +821,16 @@ AC_FMAX = 20e9
 AC_CODES = [0, 3, 6, 9, 12, 15]   # the others interpolated (model/pulse.py)
 
 
-def pulse_ac_deck(codes=AC_CODES):
-    """The pulse bench's circuit in .ac, one sweep per CTLE code (see pulse_ac_extract)."""
+# The pulse deck's solver by corner: KLU, but Sparse at slow, where the operating point from the
+# off hints alone ended in NaN under KLU on the 7-bit trim DAC and converged under Sparse; at fast
+# the off hints alone find none under either and the nodeset's run converges under KLU
+# (docs/notes/model-pulse-op-slow.md).
+PULSE_SPARSE = ("slow",)
+
+
+def pulse_ac_deck(codes=AC_CODES, klu=True):
+    """The pulse bench's circuit in .ac, one sweep per CTLE code (see pulse_ac_extract); klu:
+    the solver (PULSE_SPARSE)."""
     n = int(round(AC_FMAX / AC_DF))
     lines = [f".include {ROOT / 'channel' / 'channel.sp'}", *_includes(), *_supplies(),
              "* bench transmitter: 50 ohm a side; ac: EMF difference 1 V",
@@ -834,7 +846,7 @@ def pulse_ac_deck(codes=AC_CODES):
              *_dfe(static=True),
              "* keepopinfo: each ac's operating point kept as a plot (op1 ...): the common modes",
              "* come from the first code's, with no operating point solved for them alone",
-             ".option rshunt=1e9 klu keepopinfo", ".control", "set num_threads=1",
+             f".option rshunt=1e9 {'klu ' if klu else ''}keepopinfo", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     for i, c in enumerate(codes):
         # alter, not alterparam and reset: each sweep's operating point starts from the last
@@ -1148,6 +1160,19 @@ TRIM_CASES = [("trim", -8), ("trim", 8), ("trim", 16), ("lev", 8), ("lev", 16),
               ("lev", 24), ("lev", 32), ("lev", 48), ("lev", 63)]
 
 
+# The model's trim step is the CLOCKED one: this DC bench holds the latch transparent (track
+# mode), where a code moves the threshold by I x RE; with the 5 GHz clock running the current
+# enters only while the latch tracks, and a code moves the decision threshold by less. The
+# ratio, the offset bench's clocked step (its trim_lsb_mv, the mean over D_e, E_e and S) over
+# trim_lsb's track-mode step at the same corner, on the 7-bit DAC (cells/trim_dac.sch):
+# 1.248 / 2.010 = 0.621 at tt (`signoff sim signoff/crestrx.toml offset --corner tt --samples 2
+# -j 1 --at temp=0`: trim_lsb_mv 1.356 and 1.140, samples 1 and 2; `tools/rundeck.sh
+# benches/blocks/trim_lsb.sp tt`: trim_lsb_mv 2.010; 2026-12-20, schematic). On the 6-bit DAC
+# the review of 2026-12-20 had 1.055 / 1.77 = 0.596. Per position the clocked steps spread
+# 0.925 (E_e) to 1.544 (S) mV a code in those two samples: the model takes one step for all
+# five positions (docs/calibration.md, trim range).
+TRIM_CLOCKED_PER_TRACK = 1.248 / 2.010
+
 VDD = {"tt": 1.2, "slow": 1.14, "fast": 1.26}      # tools/rundeck.sh's corners
 # the trim sweep: from TRIM_V0 (its operating point, the start's point) to -TRIM_V0 in steps of
 # TRIM_DV; the level cases' thresholds reach 290 mV (level 63). The latch output is linear
@@ -1162,7 +1187,7 @@ def trim_deck(cm_sum, vdd, case):
     transparent by static CML-L levels (a DC analysis: no L2, no bistable latch here); one
     deck a case (kind, code) of TRIM_CASES, its codes as static levels."""
     kind, code = case
-    trim = code & 63 if kind == "trim" else 1       # level cases at trim code 1 (see TRIM_CASES)
+    trim = code & 127 if kind == "trim" else 1      # level cases at trim code 1 (see TRIM_CASES)
     lev = code & 63 if kind == "lev" else 0
     lines = [*_includes(), *_supplies(),
              f"* stand-in of summer e's output: common mode {cm_sum:.4f} V (pulse bench)",
@@ -1172,8 +1197,8 @@ def trim_deck(cm_sum, vdd, case):
              "* static CML-L clock through 50 ohm a pin (clk_buf's followers), as benches/blocks/trim_lsb.sp",
              "vckh ckhx 0 {vcc-0.9}", "vckl cklx 0 {vcc-1.1}", "rckh ckhx ckh 50", "rckl cklx ckl 50",
              f"* {kind} code {code}: trim {trim}, level {lev}",
-             *_codes("tc", trim, 6), *_codes("tl", lev, 6)]
-    tc = " ".join(f"tc{k}" for k in range(6))
+             *_codes("tc", trim, 7), *_codes("tl", lev, 6)]
+    tc = " ".join(f"tc{k}" for k in range(7))
     tl = " ".join(f"tl{k}" for k in range(6))
     lines += ["* lat_in1 (a switch, no DC current) left out: its operating point did not converge",
               "* here (singular gate node in its level shifter); the threshold is read at the latch",
@@ -1226,7 +1251,8 @@ def trim_extract(files):
     th = {c: _trim_threshold(files[c]) for c in TRIM_CASES}
     if any(v is None for v in th.values()):
         raise BenchError(f"trim: no single threshold crossing for {[c for c, v in th.items() if v is None]}")
-    step = abs(th[("trim", 8)] - th[("trim", -8)]) / 16
+    track = abs(th[("trim", 8)] - th[("trim", -8)]) / 16
+    step = TRIM_CLOCKED_PER_TRACK * track         # the clocked step (see TRIM_CLOCKED_PER_TRACK)
     sign = 1 if th[("trim", 8)] > th[("trim", -8)] else -1
     lstep = (th[("lev", 16)] - th[("lev", 8)]) / 8
     if lstep <= 0:
@@ -1240,7 +1266,8 @@ def trim_extract(files):
         if abs((x - lev0) - code * lstep) > 0.1 * code * lstep:
             break
         lin_max = code
-    return dict(trim_mv_per_lsb=step, trim_sign=sign, dlev_mv_per_lsb=lstep, dlev_lin_max=lin_max,
+    return dict(trim_mv_per_lsb=step, trim_track_mv_per_lsb=track, trim_sign=sign,
+                dlev_mv_per_lsb=lstep, dlev_lin_max=lin_max,
                 thresholds_mv={f"{k}{c}": v for (k, c), v in th.items()})
 
 
@@ -1266,7 +1293,7 @@ def measure_all(run_dir, corner=None, log=print, reuse=False):
         check_ports(R.netlists())
     rep = {}
     d = R.run("pulse", "model block bench: pulse responses per CTLE code (small-signal)",
-              pulse_ac_deck(), first_without_nodeset=True)
+              pulse_ac_deck(klu=R.corner not in PULSE_SPARSE), first_without_nodeset=True)
     log(f"# pulse: operating points {R.attempts['pulse']}")
     pu = pulse_ac_extract(d)
     cm = log_figure(R.last_log, "ctle_out_cm_v")

@@ -27,7 +27,9 @@ Keys (unit; the bench of model/blocks.py that measures it):
   tap_steps           optional (the model's summer eye needs it): the shapes of a tap step at
                       the summer output, 0 -> 1, sampled every dt_s: u1 from t0_s after D_o's
                       sampling instant, u2 from t0_2_s after the L2 stand-in's edge (bench "taps")
-  trim_mv_per_lsb     the trim DAC's input-referred step (mV per LSB); bench "trim"
+  trim_mv_per_lsb     the trim DAC's input-referred CLOCKED step (mV per LSB): bench "trim"
+                      (track mode) times model.blocks.TRIM_CLOCKED_PER_TRACK; the code is signed
+                      7 bits, -64..+63
   trim_sign           +1 when a positive trim code raises the slicer's threshold
   dlev_mv_per_lsb     the level DAC's input-referred step (mV per LSB, raises the threshold)
   dlev_lin_max        the highest dlev code inside the DAC's linear range (above it the level

@@ -38,8 +38,8 @@ from . import pulse as PU
 CTL_KEYS = ("ctle", "tap1", "tap2", "dlev", "trim_de", "trim_do", "trim_ee", "trim_eo",
             "trim_s", "spare_pos", "cal", "pd_tap2", "pd_err")
 CTL_RANGES = {"ctle": (0, 15), "tap1": (-32, 31), "tap2": (-32, 31), "dlev": (0, 63),
-              "trim_de": (-32, 31), "trim_do": (-32, 31), "trim_ee": (-32, 31),
-              "trim_eo": (-32, 31), "trim_s": (-32, 31), "spare_pos": (0, 7), "cal": (0, 31),
+              "trim_de": (-64, 63), "trim_do": (-64, 63), "trim_ee": (-64, 63),
+              "trim_eo": (-64, 63), "trim_s": (-64, 63), "spare_pos": (0, 7), "cal": (0, 31),
               "pd_tap2": (0, 1), "pd_err": (0, 1)}
 TRIM_KEYS = ("trim_de", "trim_do", "trim_ee", "trim_eo", "trim_s")
 PER_SLICER = ("trim_mv_per_lsb", "trim_sign", "latch_sens_mv", "latch_hyst_mv")

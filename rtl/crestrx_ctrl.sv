@@ -31,11 +31,11 @@ module crestrx_ctrl #(
     output logic [5:0]  tap1,
     output logic [5:0]  tap2,
     output logic [5:0]  dlev,
-    output logic [5:0]  trim_de,
-    output logic [5:0]  trim_do,
-    output logic [5:0]  trim_ee,
-    output logic [5:0]  trim_eo,
-    output logic [5:0]  trim_s,
+    output logic [6:0]  trim_de,
+    output logic [6:0]  trim_do,
+    output logic [6:0]  trim_ee,
+    output logic [6:0]  trim_eo,
+    output logic [6:0]  trim_s,
     output logic [2:0]  spare_pos,
     output logic [4:0]  cal,
     output logic        pd_tap2,
@@ -71,7 +71,8 @@ module crestrx_ctrl #(
     // ---- registers ----
     logic       mode_lp, prbs31, prbs_loop, prbs_inject, prbs_clear, restart, ctle_valid;
     logic [7:0] ovr_en;
-    logic [5:0] ovr_tap1, ovr_tap2, ovr_dlev, ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_s;
+    logic [5:0] ovr_tap1, ovr_tap2, ovr_dlev;
+    logic [6:0] ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_s;   // trim codes: 7 bits, -64..+63
     logic       prbs_inv;
     logic [3:0] phase, fail_phase;
 
@@ -88,8 +89,8 @@ module crestrx_ctrl #(
         .fail_phase(fail_phase));
 
     // ---- trim searches, one per position: 0 D_e, 1 D_o, 2 E_e, 3 E_o, 4 S ----
-    logic [5:0] trim_q [5];
-    logic [5:0] ovr_trim [5];
+    logic [6:0] trim_q [5];
+    logic [6:0] ovr_trim [5];
     assign ovr_trim[0] = ovr_de;
     assign ovr_trim[1] = ovr_do;
     assign ovr_trim[2] = ovr_ee;
@@ -97,8 +98,8 @@ module crestrx_ctrl #(
     assign ovr_trim[4] = ovr_s;
     generate
         for (genvar i = 0; i < 5; i++) begin : g_search
-            crestrx_search #(.WIN(8), .BLANK(BLANK), .REV(3)) u_search (
-                .clk(clk156), .rst_n(rst_s), .init(init), .init_val(6'sd0),
+            crestrx_search #(.W(7), .WIN(8), .BLANK(BLANK), .REV(3)) u_search (
+                .clk(clk156), .rst_n(rst_s), .init(init), .init_val(7'sd0),
                 .run(s_run[i]), .m({mon2[5 + i], mon2[i]}),
                 .hold(ovr_en[3 + i]), .hold_val(ovr_trim[i]),
                 .code(trim_q[i]), .done(s_done[i]));

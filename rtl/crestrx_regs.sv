@@ -12,7 +12,8 @@
 //   0x03 OVR_EN    rw  overrides held: [0] tap1 [1] tap2 [2] dlev [3] trim_de [4] trim_do
 //                      [5] trim_ee [6] trim_eo [7] trim_s
 //   0x04..0x0B     rw  override values: tap1, tap2, dlev, trim_de, trim_do, trim_ee, trim_eo,
-//                      trim_s; a write to one also sets its OVR_EN bit (the code is then held
+//                      trim_s (tap1, tap2 [5:0] signed, dlev [5:0], trims [6:0] signed: -64..+63);
+//                      a write to one also sets its OVR_EN bit (the code is then held
 //                      against its loop until that bit is cleared)
 //   0x10..0x18     ro  codes in use: ctle, tap1, tap2, dlev, trim_de, trim_do, trim_ee,
 //                      trim_eo, trim_s (signed codes sign-extended)
@@ -37,7 +38,7 @@ module crestrx_regs (
     output logic        ctle_valid,
     output logic [7:0]  ovr_en,
     output logic [5:0]  ovr_tap1, ovr_tap2, ovr_dlev,
-    output logic [5:0]  ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_s,
+    output logic [6:0]  ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_s,
     // status
     input  logic        train_done,
     input  logic        train_fail,
@@ -47,29 +48,30 @@ module crestrx_regs (
     input  logic [3:0]  fail_phase,
     input  logic [2:0]  lms_pinned,
     input  logic [15:0] prbs_errors,
-    input  logic [5:0]  tap1, tap2, dlev, trim_de, trim_do, trim_ee, trim_eo, trim_s,
+    input  logic [5:0]  tap1, tap2, dlev,
+    input  logic [6:0]  trim_de, trim_do, trim_ee, trim_eo, trim_s,
     input  logic [2:0]  spare_pos,
     input  logic [4:0]  cal,
     input  logic        pd_tap2,
     input  logic        pd_err
 );
-    // sign extension of the 6-bit signed codes for reading
+    // sign extension of the signed codes for reading (taps 6 bits, trims 7 bits)
     logic [15:0] x_tap1, x_tap2, x_de, x_do, x_ee, x_eo, x_s;
     logic [15:0] x_otap1, x_otap2, x_ode, x_odo, x_oee, x_oeo, x_os;
     assign x_tap1  = {{10{tap1[5]}}, tap1};
     assign x_tap2  = {{10{tap2[5]}}, tap2};
-    assign x_de    = {{10{trim_de[5]}}, trim_de};
-    assign x_do    = {{10{trim_do[5]}}, trim_do};
-    assign x_ee    = {{10{trim_ee[5]}}, trim_ee};
-    assign x_eo    = {{10{trim_eo[5]}}, trim_eo};
-    assign x_s     = {{10{trim_s[5]}}, trim_s};
+    assign x_de    = {{9{trim_de[6]}}, trim_de};
+    assign x_do    = {{9{trim_do[6]}}, trim_do};
+    assign x_ee    = {{9{trim_ee[6]}}, trim_ee};
+    assign x_eo    = {{9{trim_eo[6]}}, trim_eo};
+    assign x_s     = {{9{trim_s[6]}}, trim_s};
     assign x_otap1 = {{10{ovr_tap1[5]}}, ovr_tap1};
     assign x_otap2 = {{10{ovr_tap2[5]}}, ovr_tap2};
-    assign x_ode   = {{10{ovr_de[5]}}, ovr_de};
-    assign x_odo   = {{10{ovr_do[5]}}, ovr_do};
-    assign x_oee   = {{10{ovr_ee[5]}}, ovr_ee};
-    assign x_oeo   = {{10{ovr_eo[5]}}, ovr_eo};
-    assign x_os    = {{10{ovr_s[5]}}, ovr_s};
+    assign x_ode   = {{9{ovr_de[6]}}, ovr_de};
+    assign x_odo   = {{9{ovr_do[6]}}, ovr_do};
+    assign x_oee   = {{9{ovr_ee[6]}}, ovr_ee};
+    assign x_oeo   = {{9{ovr_eo[6]}}, ovr_eo};
+    assign x_os    = {{9{ovr_s[6]}}, ovr_s};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -97,11 +99,11 @@ module crestrx_regs (
                     8'h04: begin ovr_tap1 <= reg_wdata[5:0]; ovr_en[0] <= 1'b1; end
                     8'h05: begin ovr_tap2 <= reg_wdata[5:0]; ovr_en[1] <= 1'b1; end
                     8'h06: begin ovr_dlev <= reg_wdata[5:0]; ovr_en[2] <= 1'b1; end
-                    8'h07: begin ovr_de   <= reg_wdata[5:0]; ovr_en[3] <= 1'b1; end
-                    8'h08: begin ovr_do   <= reg_wdata[5:0]; ovr_en[4] <= 1'b1; end
-                    8'h09: begin ovr_ee   <= reg_wdata[5:0]; ovr_en[5] <= 1'b1; end
-                    8'h0A: begin ovr_eo   <= reg_wdata[5:0]; ovr_en[6] <= 1'b1; end
-                    8'h0B: begin ovr_s    <= reg_wdata[5:0]; ovr_en[7] <= 1'b1; end
+                    8'h07: begin ovr_de   <= reg_wdata[6:0]; ovr_en[3] <= 1'b1; end
+                    8'h08: begin ovr_do   <= reg_wdata[6:0]; ovr_en[4] <= 1'b1; end
+                    8'h09: begin ovr_ee   <= reg_wdata[6:0]; ovr_en[5] <= 1'b1; end
+                    8'h0A: begin ovr_eo   <= reg_wdata[6:0]; ovr_en[6] <= 1'b1; end
+                    8'h0B: begin ovr_s    <= reg_wdata[6:0]; ovr_en[7] <= 1'b1; end
                     default: ;
                 endcase
             end

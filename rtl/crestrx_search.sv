@@ -7,22 +7,24 @@
 // high once REV reversals were seen since run rose (the code dithers about the point where the
 // slicer's offset is cancelled), or while the code is held by an override. A code that keeps
 // running into its end (offset beyond the trim range, dead trim DAC) never reverses: the
-// sequencer's time-out then reports the failure.
+// sequencer's time-out then reports the failure. The code is W bits, two's complement:
+// -2^(W-1) .. 2^(W-1) - 1 (W = 7 on the lane: -64..+63).
 module crestrx_search #(
+    parameter int W     = 7,
     parameter int WIN   = 8,
     parameter int BLANK = 3,
     parameter int REV   = 3
 ) (
-    input  logic              clk,
-    input  logic              rst_n,
-    input  logic              init,      // load the code with init_val (training start)
-    input  logic signed [5:0] init_val,
-    input  logic              run,
-    input  logic [1:0]        m,         // this position's two monitor samples of the word
-    input  logic              hold,      // override: the code follows hold_val
-    input  logic signed [5:0] hold_val,
-    output logic signed [5:0] code,
-    output logic              done
+    input  logic                clk,
+    input  logic                rst_n,
+    input  logic                init,      // load the code with init_val (training start)
+    input  logic signed [W-1:0] init_val,
+    input  logic                run,
+    input  logic [1:0]          m,         // this position's two monitor samples of the word
+    input  logic                hold,      // override: the code follows hold_val
+    input  logic signed [W-1:0] hold_val,
+    output logic signed [W-1:0] code,
+    output logic                done
 );
     localparam int CW = $clog2(2 * WIN + 1);
     localparam int TW = $clog2(WIN + BLANK + 1);
@@ -37,8 +39,8 @@ module crestrx_search #(
     assign ones_n = ones + CW'(m[0]) + CW'(m[1]);
     assign up     = (ones_n > CW'(WIN));
     assign dn     = (ones_n < CW'(WIN));
-    assign at_top = (code == 6'sd31);
-    assign at_bot = (code == -6'sd32);
+    assign at_top = (code == W'((1 << (W - 1)) - 1));
+    assign at_bot = (code == W'(1 << (W - 1)));
     assign done   = hold || (rev >= 3'(REV));
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -76,8 +78,8 @@ module crestrx_search #(
                     if (last_valid && (last_up != up) && rev != 3'd7) rev <= rev + 1'b1;
                     last_up    <= up;
                     last_valid <= 1'b1;
-                    if (up && !at_top) code <= code + 6'sd1;
-                    if (dn && !at_bot) code <= code - 6'sd1;
+                    if (up && !at_top) code <= code + W'(1);
+                    if (dn && !at_bot) code <= code - W'(1);
                 end else if (rev != 3'd7) begin
                     rev <= rev + 1'b1;
                 end

@@ -11,11 +11,11 @@
 + tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5
 + tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5
 + dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
-+ trim_de0 trim_de1 trim_de2 trim_de3 trim_de4 trim_de5
-+ trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5
-+ trim_ee0 trim_ee1 trim_ee2 trim_ee3 trim_ee4 trim_ee5
-+ trim_eo0 trim_eo1 trim_eo2 trim_eo3 trim_eo4 trim_eo5
-+ trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 trim_s5
++ trim_de0 trim_de1 trim_de2 trim_de3 trim_de4 trim_de5 trim_de6
++ trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5 trim_do6
++ trim_ee0 trim_ee1 trim_ee2 trim_ee3 trim_ee4 trim_ee5 trim_ee6
++ trim_eo0 trim_eo1 trim_eo2 trim_eo3 trim_eo4 trim_eo5 trim_eo6
++ trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 trim_s5 trim_s6
 + spare_pos0 spare_pos1 spare_pos2 cal0 cal1 cal2 cal3 cal4 pd_tap2 pd_err
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 ck312
@@ -45,12 +45,12 @@ xctle in_p in_n ct_p ct_n ctle0 ctle1 ctle2 ctle3 ib0 vcc vdd vss ctle
 xhe ct_p ct_n de_p de_n se_p se_n qdo_p qdo_n qs_p qs_n sel_do
 + cka_n cka_p ckb_p ckb_n qde_p qde_n q2de_p q2de_n cme cal0 cal2 lee_p lee_n
 + tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2
-+ trim_de0 trim_de1 trim_de2 trim_de3 trim_de4 trim_de5 vss
++ trim_de0 trim_de1 trim_de2 trim_de3 trim_de4 trim_de5 trim_de6 vss
 + ib1 ib3 ib5 ib7 ib11 ib12 ib19 vcc vdd vss dfe_half
 xho ct_p ct_n do_p do_n so_p so_n qde_p qde_n qs_p qs_n sel_de
 + cka_p cka_n ckb_n ckb_p qdo_p qdo_n q2do_p q2do_n cmo cal1 cal3 leo_p leo_n
 + tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2
-+ trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5 vss
++ trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5 trim_do6 vss
 + ib2 ib4 ib6 ib8 ib13 ib14 ib20 vcc vdd vss dfe_half
 * data_sel: each half's L2 decision, or the spare's; feeds the demultiplexer and tap 2
 xdse q2de_p q2de_n q2s_p q2s_n sel_de de_p de_n ib9 vcc vdd vss tap_sel
@@ -60,14 +60,14 @@ xdso q2do_p q2do_n q2s_p q2s_n sel_do do_p do_n ib10 vcc vdd vss tap_sel
 * clocks: cka for the first latches, ckb for the L2s. E_e samples on the rising edge of ck (cka
 * swapped), E_o takes it straight ----
 xee lee_p lee_n cka_n cka_p qee_p qee_n
-+ trim_ee0 trim_ee1 trim_ee2 trim_ee3 trim_ee4 trim_ee5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
++ trim_ee0 trim_ee1 trim_ee2 trim_ee3 trim_ee4 trim_ee5 trim_ee6 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + pd_err ib15 ib21 vcc vdd vss slicer_e
 xeo leo_p leo_n cka_p cka_n qeo_p qeo_n
-+ trim_eo0 trim_eo1 trim_eo2 trim_eo3 trim_eo4 trim_eo5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
++ trim_eo0 trim_eo1 trim_eo2 trim_eo3 trim_eo4 trim_eo5 trim_eo6 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + pd_err ib16 ib22 vcc vdd vss slicer_e
 * spare: summer e (selb low) or o; edge1 high = transparent while ck low (an even position)
 xsp se_p se_n so_p so_n cme s_odd cal4 cka_p cka_n s_even s_odd qs_p qs_n q2s_p q2s_n
-+ trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 trim_s5 levs0 levs1 levs2 levs3 levs4 levs5
++ trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 trim_s5 trim_s6 levs0 levs1 levs2 levs3 levs4 levs5
 + vss ib17 ib18 ib23 vcc vdd vss slicer_s
 xdec spare_pos0 spare_pos1 spare_pos2 cal0 cal1 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + sel_de sel_do s_odd s_even s_err levs0 levs1 levs2 levs3 levs4 levs5 vdd vss spare_dec

@@ -20,7 +20,7 @@
 .subckt dfe_half in_p in_n t2_p t2_n s_p s_n fb_p fb_n fbs_p fbs_n sel
 + ckl_p ckl_n ck2_p ck2_n q_p q_n q2_p q2_n cm cal_d cal_e le_p le_n
 + tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2
-+ trim0 trim1 trim2 trim3 trim4 trim5 pd
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd
 + ib_sum ib_t1 ib_t2 ib_ts ib_l1 ib_l2 ib_tr vcc vdd vss
 xsum in_p in_n t1_p t1_n t2_p t2_n s_p s_n it1p it1n it2p it2n ib_sum vcc vss dfe_sum
 xt1 tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 vss ib_t1 it1p it1n vdd vss tap_dac
@@ -29,5 +29,5 @@ xts fb_p fb_n fbs_p fbs_n sel t1_p t1_n ib_ts vcc vdd vss tap_sel
 xswd s_p s_n cm cal_d ld_p ld_n vcc vdd vss lat_in1
 xswe s_p s_n cm cal_e le_p le_n vcc vdd vss lat_in1
 xd ld_p ld_n ckl_p ckl_n ck2_p ck2_n q_p q_n q2_p q2_n
-+ trim0 trim1 trim2 trim3 trim4 trim5 pd ib_l1 ib_l2 ib_tr vcc vdd vss slicer_d
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd ib_l1 ib_l2 ib_tr vcc vdd vss slicer_d
 .ends dfe_half

@@ -11,9 +11,9 @@
 
 * Data slicer D_e / D_o from its latch input (behind lat_in1): latch, trim DAC, L2.
 .subckt slicer_d li_p li_n ckl_p ckl_n ck2_p ck2_n q_p q_n q2_p q2_n
-+ t0 t1 t2 t3 t4 t5 pd ibl ib2 ibt vcc vdd vss
++ t0 t1 t2 t3 t4 t5 t6 pd ibl ib2 ibt vcc vdd vss
 xl1 li_p li_n ckl_p ckl_n q_p q_n io_p io_n pd ibl vcc vdd vss cml_latch
-xtrim t0 t1 t2 t3 t4 t5 vss vss vss vss vss vss ibt io_p io_n vdd vss trim_dac
+xtrim t0 t1 t2 t3 t4 t5 t6 vss vss vss vss vss vss ibt io_p io_n vdd vss trim_dac
 * L2 carries no trim: its input is the first latch's full-swing decision.
 xl2 q_p q_n ck2_p ck2_n q2_p q2_n q2_p q2_n pd ib2 vcc vdd vss cml_latch
 .ends slicer_d
@@ -21,18 +21,18 @@ xl2 q_p q_n ck2_p ck2_n q2_p q2_n q2_p q2_n pd ib2 vcc vdd vss cml_latch
 * Error slicer E_e / E_o from its latch input (behind lat_in1): threshold +dlev through the trim
 * DAC's lev input.
 .subckt slicer_e li_p li_n ckl_p ckl_n q_p q_n
-+ t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5 pd ibl ibt vcc vdd vss
++ t0 t1 t2 t3 t4 t5 t6 l0 l1 l2 l3 l4 l5 pd ibl ibt vcc vdd vss
 xl1 li_p li_n ckl_p ckl_n q_p q_n io_p io_n pd ibl vcc vdd vss cml_latch
-xtrim t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5 ibt io_p io_n vdd vss trim_dac
+xtrim t0 t1 t2 t3 t4 t5 t6 l0 l1 l2 l3 l4 l5 ibt io_p io_n vdd vss trim_dac
 .ends slicer_e
 
 * Spare S: input from summer e (a) or o (b), its clock edge chosen by edge1/edge2 (static),
 * its threshold from its own trim code plus lev (dlev when standing in for an error slicer).
 .subckt slicer_s a_p a_n b_p b_n cm selb cal ck_p ck_n edge1 edge2 q_p q_n q2_p q2_n
-+ t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5 pd ibl ib2 ibt vcc vdd vss
++ t0 t1 t2 t3 t4 t5 t6 l0 l1 l2 l3 l4 l5 pd ibl ib2 ibt vcc vdd vss
 xsw a_p a_n b_p b_n cm selb cal li_p li_n vcc vdd vss lat_in
 xl1 li_p li_n ck_p ck_n edge1 q_p q_n io_p io_n pd ibl vcc vdd vss cml_latch_sel
-xtrim t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5 ibt io_p io_n vdd vss trim_dac
+xtrim t0 t1 t2 t3 t4 t5 t6 l0 l1 l2 l3 l4 l5 ibt io_p io_n vdd vss trim_dac
 xl2 q_p q_n ck_p ck_n edge2 q2_p q2_n q2_p q2_n pd ib2 vcc vdd vss cml_latch_sel
 .ends slicer_s
 

@@ -195,13 +195,16 @@ def decoded(els, prefix, n, signed):
 
 @pytest.mark.parametrize("tap1, tap2", [(26, -5), (-7, 9), (0, -32)])
 def test_tap_codes_and_signs_reach_the_lane(tmp_path, tap1, tap2):
-    els = elements(deck_of(tmp_path, dict(tap1=tap1, tap2=tap2, ctle=12, dlev=40, trim_s=-3)))
+    els = elements(deck_of(tmp_path, dict(tap1=tap1, tap2=tap2, ctle=12, dlev=40, trim_s=-3, trim_ee=-50,
+                                          trim_eo=63)))
     assert decoded(els, "tap1_", 6, True) == tap1
     assert decoded(els, "tap2_", 6, True) == tap2
     assert decoded(els, "ctle", 4, False) == 12
     assert decoded(els, "dlev", 6, False) == 40
-    assert decoded(els, "trim_s", 6, True) == -3
-    assert decoded(els, "trim_de", 6, True) == 0
+    assert decoded(els, "trim_s", 7, True) == -3
+    assert decoded(els, "trim_de", 7, True) == 0
+    assert decoded(els, "trim_ee", 7, True) == -50          # beyond the 6-bit range
+    assert decoded(els, "trim_eo", 7, True) == 63
     for name in ["cal1", "cal2", "cal3", "cal4", "spare_pos1", "spare_pos2"]:
         assert through(els, lane_net(els, name), "r") == {"0"}
     for name in ["cal0", "spare_pos0"]:
@@ -226,7 +229,8 @@ def test_the_rotation_step_is_make_before_break(tmp_path):
 
 
 def test_codes_out_of_range_fail(tmp_path):
-    for bad in (dict(tap2=32), dict(ctle=16), dict(dlev=-1), dict(tap1=1.0)):
+    for bad in (dict(tap2=32), dict(ctle=16), dict(dlev=-1), dict(tap1=1.0), dict(trim_de=64),
+                dict(trim_s=-65)):
         with pytest.raises(lane.LaneError):
             deck_of(tmp_path, bad)
 
@@ -236,7 +240,7 @@ def test_the_lane_instance_follows_the_subckt_line():
             "+ " + " ".join(f"ctle{k}" for k in range(4)) + "\n"
             "* a comment between continuation lines\n"
             "+ " + " ".join(f"tap1_{k} tap2_{k} dlev{k}" for k in range(6)) + "\n"
-            "+ " + " ".join(f"trim_{p}{k}" for p in ("de", "do", "ee", "eo", "s") for k in range(6)) + "\n"
+            "+ " + " ".join(f"trim_{p}{k}" for p in ("de", "do", "ee", "eo", "s") for k in range(7)) + "\n"
             "+ spare_pos0 spare_pos1 spare_pos2 cal0 cal1 cal2 cal3 cal4 pd_tap2 pd_err\n"
             "+ " + " ".join(f"d{k}" for k in range(32)) + " ck312 mon0 mon1 mon2 mon3 mon4\n"
             "xbias iref ib0 bias\n.ends crestrx_lane\n")

@@ -139,7 +139,8 @@ def test_reset_test_sees_unknowns(tmp_path):
     good = sim.run(runner, tmp_path, "reset_tb", dict(out=str(tmp_path / "r0.jsonl")))
     bad = sim.run(runner, tmp_path, "reset_tb",
                   dict(out=str(tmp_path / "r1.jsonl"), no_reset=True))
-    assert good[0]["info"]["reset_unknowns"] == 0 and good[0]["info"]["output_bits"] == 162
+    # 167 output bits: the five trim codes are 7 bits each (162 with 6-bit trims)
+    assert good[0]["info"]["reset_unknowns"] == 0 and good[0]["info"]["output_bits"] == 167
     assert bad[0]["info"]["reset_unknowns"] > 100
 
 
@@ -163,3 +164,21 @@ def test_rotation_monitor():
     assert len(_rotation([(1, 0), (1, 0b00001), (1, 0b10001)])) == 1
     assert len(_rotation([(1, 0), (1, 0b00001), (2, 0)])) == 1
     assert len(_rotation([(1, 0), (2, 0b00010)])) == 1
+
+
+def test_train_trims_beyond_the_six_bit_range(tmp_path):
+    """Offsets that need more than 31 codes (the 6-bit trim's rail) train to their codes on the
+    7-bit trim (-64..+63): E_e +50 mV and S -55 mV at 1.1 mV a code, about +45 and -50 codes,
+    within the training time."""
+    import train as T
+    from model import provisional
+    from model.plant import Lane
+    p = dict(provisional.params(), offsets_mv=[0.0, 0.0, 50.0, 0.0, -55.0])
+    r = T.train(p, 8, tmp_path, max_us=150.0)
+    assert r["train_done"] and not r["train_fail"]
+    assert 0 < r["train_time_us"] <= 100.0
+    e = LB.expected_codes(Lane(p), 8)
+    assert e["trim_ee"][0] in (45, 46) and e["trim_s"][0] == -50
+    for k in ("trim_ee", "trim_s", "trim_de"):
+        v, tol = e[k]
+        assert abs(r["codes"][k] - v) <= tol, (k, r["codes"][k], v)

@@ -219,12 +219,16 @@ def _write_trim(d, step=1.1, sign=1, lstep=4.4, lin=24):
 
 def test_trim_steps_sign_and_range(tmp_path):
     r = B.trim_extract(_write_trim(tmp_path))
-    assert r["trim_mv_per_lsb"] == pytest.approx(1.1, rel=0.01)
+    # the track-mode step as swept; the model's step is the clocked one derived from it
+    assert r["trim_track_mv_per_lsb"] == pytest.approx(1.1, rel=0.01)
+    assert r["trim_mv_per_lsb"] == pytest.approx(1.1 * B.TRIM_CLOCKED_PER_TRACK, rel=0.01)
+    assert 0.5 < B.TRIM_CLOCKED_PER_TRACK < 0.7
     assert r["trim_sign"] == 1
     assert r["dlev_mv_per_lsb"] == pytest.approx(4.4, rel=0.01)
     assert r["dlev_lin_max"] == 24
     r = B.trim_extract(_write_trim(tmp_path, step=2.2, sign=-1, lin=63))
-    assert r["trim_mv_per_lsb"] == pytest.approx(2.2, rel=0.01)
+    assert r["trim_track_mv_per_lsb"] == pytest.approx(2.2, rel=0.01)
+    assert r["trim_mv_per_lsb"] == pytest.approx(2.2 * B.TRIM_CLOCKED_PER_TRACK, rel=0.01)
     assert r["trim_sign"] == -1
     assert r["dlev_lin_max"] == 63
 

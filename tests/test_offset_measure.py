@@ -128,11 +128,16 @@ def test_sar_search_known_answer_rails_and_bad_decision():
     lsb = 0.63e-3
     # a slicer with offset 7.4 LSB: mon = 1 while the code is below 7.4: the largest such is 7
     code, trials = measure.sar_search(lambda c: int(7.4 * lsb - c * lsb > 0))
+    assert code == 7 and [c for c, _ in trials] == [0, 32, 16, 8, 4, 6, 7]
+    # the 6-bit search of the earlier DAC, by its arguments
+    code, trials = measure.sar_search(lambda c: int(7.4 * lsb - c * lsb > 0), bits=6, lo=-32)
     assert code == 7 and [c for c, _ in trials] == [0, 16, 8, 4, 6, 7]
     code, _ = measure.sar_search(lambda c: int(-5.6 * lsb - c * lsb > 0))
     assert code == -6                                          # a swapped sign would give +5
-    assert measure.sar_search(lambda c: 1)[0] == 31            # rails
-    assert measure.sar_search(lambda c: 0)[0] == -32
+    assert measure.sar_search(lambda c: 1)[0] == 63            # rails of the 7-bit trim
+    assert measure.sar_search(lambda c: 0)[0] == -64
+    code, _ = measure.sar_search(lambda c: int(50.3 - c > 0))
+    assert code == 50                                          # beyond the 6-bit rail of 31
     with pytest.raises(measure.MeasureError):
         measure.sar_search(lambda c: 0.5)
 
@@ -152,14 +157,15 @@ def test_sign_sign_known_answers_rails_and_open_walks():
     assert (code, closed) == (7, True) and [c for c, _ in trials] == [9, 8, 7]
     assert measure.sign_sign(dec(-5.6), -6)[0] == -6             # a swapped sign would give +5
     assert measure.sign_sign(dec(3.5), 3)[:1] + measure.sign_sign(dec(3.5), 3)[2:] == (3, True)
-    assert measure.sign_sign(lambda c: 1, 31)[::2] == (31, True)     # rails stop the walk
-    assert measure.sign_sign(lambda c: 0, -32)[::2] == (-32, True)
+    assert measure.sign_sign(lambda c: 1, 63)[::2] == (63, True)     # rails stop the walk
+    assert measure.sign_sign(lambda c: 0, -64)[::2] == (-64, True)
+    assert measure.sign_sign(lambda c: 1, 31)[::2] == (34, False)    # no rail at 31 any more
     code, trials, closed = measure.sign_sign(dec(20.0), 3, max_trials=4)
     assert (code, closed, len(trials)) == (6, False, 4)          # not reversed: the last tried
     with pytest.raises(measure.MeasureError):
         measure.sign_sign(lambda c: 2, 0)
     with pytest.raises(measure.MeasureError):
-        measure.sign_sign(lambda c: 1, 32)
+        measure.sign_sign(lambda c: 1, 64)
 
 
 def test_mon_check_steady_alternating_and_garbled():
@@ -176,7 +182,7 @@ def test_mon_check_steady_alternating_and_garbled():
 def test_extrapolate_untrimmed_known_answer_both_orders():
     lsb, thr0 = measure.extrapolate_untrimmed(1.0e-3, 1.0e-3 + 12 * 0.6e-3, 5, 17)
     assert lsb == pytest.approx(0.6e-3) and thr0 == pytest.approx(-2.0e-3)
-    # the shift down (codes above 31 - SHIFT) gives the same answer
+    # the shift down (codes above TRIM_HI - SHIFT) gives the same answer
     lsb2, thr02 = measure.extrapolate_untrimmed(1.0e-3, 1.0e-3 - 12 * 0.6e-3, 25, 13)
     assert lsb2 == pytest.approx(0.6e-3) and thr02 == pytest.approx(1.0e-3 - 15e-3)
     with pytest.raises(measure.MeasureError):

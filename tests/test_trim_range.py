@@ -19,7 +19,7 @@ def _run(root, name, per):
 
 
 def test_known_answer(tmp_path):
-    # D_e +10 / -10 mV: sigma 14.142 (n - 1); E_e steps 0.9 and 1.2: the smallest is 0.9, 31 / 32 codes
+    # D_e +10 / -10 mV: sigma 14.142 (n - 1); E_e steps 0.9 and 1.2: the smallest is 0.9, 63 / 64 codes
     _run(tmp_path, "tt_temp_0.0_sample_1", {"de": (10, 1.3), "ee": (4, 1.2), "s": (-2, 1.5)})
     _run(tmp_path, "tt_temp_0.0_sample_2", {"de": (-10, 1.1), "ee": (-4, 0.9), "s": (2, 1.4)})
     g = T.collect([tmp_path])
@@ -27,12 +27,12 @@ def test_known_answer(tmp_path):
     st = T.stats([r["de"][0] for _, r in g["tt_temp_0.0"]], [r["de"][1] for _, r in g["tt_temp_0.0"]])
     assert st["sigma"] == pytest.approx(np.sqrt(200.0))
     assert st["step_min"] == pytest.approx(1.1) and st["step_max"] == pytest.approx(1.3)
-    assert st["range_up"] == pytest.approx(31 * 1.1) and st["range_down"] == pytest.approx(32 * 1.1)
-    assert st["range_sigma"] == pytest.approx(31 * 1.1 / np.sqrt(200.0))
+    assert st["range_up"] == pytest.approx(63 * 1.1) and st["range_down"] == pytest.approx(64 * 1.1)
+    assert st["range_sigma"] == pytest.approx(63 * 1.1 / np.sqrt(200.0))
     out = T.table(g)
-    assert "| tt_temp_0.0 | E_e | 2 | +0.00 | 5.66 | 4.00 | 0.900 / 1.200 | +27.9 / -28.8 |" in out
+    assert "| tt_temp_0.0 | E_e | 2 | +0.00 | 5.66 | 4.00 | 0.900 / 1.200 | +56.7 / -57.6 |" in out
     # every position together: the smallest step of any position (E_e's 0.9)
-    assert "| tt_temp_0.0 | all three | 6 |" in out and "0.900 / 1.500 | +27.9 / -28.8" in out
+    assert "| tt_temp_0.0 | all three | 6 |" in out and "0.900 / 1.500 | +56.7 / -57.6" in out
 
 
 def test_worst_and_smallest_in_both_orders():

@@ -24,7 +24,7 @@ import numpy as np
 
 POSITIONS = ("de", "ee", "s")
 NAMES = {"de": "D_e", "ee": "E_e", "s": "S"}
-TRIM_HI, TRIM_LO = 31, -32          # the signed 6-bit trim code (cells/trim_dac.sch)
+TRIM_HI, TRIM_LO = 63, -64          # the signed 7-bit trim code (cells/trim_dac.sch)
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 RUN = re.compile(r"^(?P<group>.+)_sample_(?P<k>\d+)$")
 

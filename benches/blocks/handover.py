@@ -106,7 +106,7 @@ HALF = ROOT / "spice" / "dfe_half.sp"
 # the lane's ports as the bench drives them: codes at 0 (tap codes, trims), dlev at the bench's
 # code, spare_pos from the step, the power-downs from their 1 kohm ties, ground 0
 LANE_PORTS = {**{f"tap{t}_{k}": "0" for t in (1, 2) for k in range(6)},
-              **{f"trim_{p}{k}": "0" for p in ("de", "do", "ee", "eo", "s") for k in range(6)},
+              **{f"trim_{p}{k}": "0" for p in ("de", "do", "ee", "eo", "s") for k in range(7)},
               **{f"spare_pos{k}": f"p{k}" for k in range(3)},
               "pd_tap2": "pdt2", "pd_err": "pd", "vss": "0"}
 # the lane-level instances the bench takes whole (clock buffer, error slicers, spare, spare_dec,

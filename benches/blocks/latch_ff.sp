@@ -26,7 +26,7 @@ X2 q1p q1n ckn ckp q2p q2n io2p io2n pd ib2 vcc vdd 0 cml_latch
 * L1 carries its trim DAC (codes 0, lev 0: the cascode drains load q_p/q_n unequally)
 Iref vdd iref 100u
 Rcz cz 0 1k
-XT cz cz cz cz cz cz cz cz cz cz cz cz iref io1p io1n vdd 0 trim_dac
+XT cz cz cz cz cz cz cz cz cz cz cz cz cz iref io1p io1n vdd 0 trim_dac
 Iio2p io2p 0 0
 Iio2n io2n 0 0
 XQA1 ca1 q1p ea 0 npn13G2 Nx=1

@@ -45,7 +45,7 @@ Iib1 vdd ib1 100u
 Iib2 vdd ib2 100u
 Rpd pd 0 1k
 X1 lp ln ckp ckn q1p q1n io1p io1n pd ib1 vcc vdd 0 cml_latch
-* trim_dac on X1 (lev 0; trim code tcode, 0..31)
+* trim_dac on X1 (lev 0; trim code tcode, 0..31 on bits 0..4, bits 5 and 6 at 0)
 Iref vdd iref 100u
 Vt0 t0x 0 {vdd*(floor(tcode/1)-2*floor(tcode/2))}
 Vt1 t1x 0 {vdd*(floor(tcode/2)-2*floor(tcode/4))}
@@ -58,7 +58,7 @@ Rt2 t2x tc2 1k
 Rt3 t3x tc3 1k
 Rt4 t4x tc4 1k
 Rcz cz 0 1k
-XT tc0 tc1 tc2 tc3 tc4 cz cz cz cz cz cz cz iref io1p io1n vdd 0 trim_dac
+XT tc0 tc1 tc2 tc3 tc4 cz cz cz cz cz cz cz cz iref io1p io1n vdd 0 trim_dac
 * L2 (opposite phase), io tied to q as in slicers.sp
 X2 q1p q1n ckn ckp q2p q2n q2p q2n pd ib2 vcc vdd 0 cml_latch
 XQC1 cc1 q2p ec 0 npn13G2 Nx=1

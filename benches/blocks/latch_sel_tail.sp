@@ -22,7 +22,7 @@ Red edge 0 1k
 XS dp dn ckp ckn edge qsp qsn iosp iosn pd ibs vls vdd 0 cml_latch_sel
 Irfs vdd irfs 100u
 Rcz cz 0 1k
-XTS cz cz cz cz cz cz cz cz cz cz cz cz irfs iosp iosn vdd 0 trim_dac
+XTS cz cz cz cz cz cz cz cz cz cz cz cz cz irfs iosp iosn vdd 0 trim_dac
 .control
 set num_threads=1
 op

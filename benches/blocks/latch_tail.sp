@@ -20,7 +20,7 @@ Rpd pd0 pd 1k
 X1 dp dn ckp ckn q1p q1n io1p io1n pd ib1 vl1 vdd 0 cml_latch
 Irf1 vdd irf1 100u
 Rcz cz 0 1k
-XT1 cz cz cz cz cz cz cz cz cz cz cz cz irf1 io1p io1n vdd 0 trim_dac
+XT1 cz cz cz cz cz cz cz cz cz cz cz cz cz irf1 io1p io1n vdd 0 trim_dac
 .control
 set num_threads=1
 op

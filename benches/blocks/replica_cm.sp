@@ -91,9 +91,9 @@ XL3 so_p so_n so_p so_n cm selb cal0 li3p li3n vcc vdd 0 lat_in
 XK1 li1p li1n ckp ckn q1p q1n io1p io1n 0 ibl1 vcc vdd 0 cml_latch
 XK2 li2p li2n ckp ckn q2p q2n io2p io2n 0 ibl2 vcc vdd 0 cml_latch
 XK3 li3p li3n ckp ckn q3p q3n io3p io3n 0 ibl3 vcc vdd 0 cml_latch
-XD1 0 0 0 0 0 0 0 0 0 0 0 0 ibt1 io1p io1n vdd 0 trim_dac
-XD2 0 0 0 0 0 0 0 0 0 0 0 0 ibt2 io2p io2n vdd 0 trim_dac
-XD3 0 0 0 0 0 0 0 0 0 0 0 0 ibt3 io3p io3n vdd 0 trim_dac
+XD1 0 0 0 0 0 0 0 0 0 0 0 0 0 ibt1 io1p io1n vdd 0 trim_dac
+XD2 0 0 0 0 0 0 0 0 0 0 0 0 0 ibt2 io2p io2n vdd 0 trim_dac
+XD3 0 0 0 0 0 0 0 0 0 0 0 0 0 ibt3 io3p io3n vdd 0 trim_dac
 * rshunt: 1 Gohm from every node to ground (the operating point with the latches' tail switches
 * and the lat_in level shifters did not converge without it).
 .option rshunt=1e9

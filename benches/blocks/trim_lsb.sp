@@ -13,7 +13,7 @@ trim_lsb: trim_dac into a cml_latch: input-referred trim and lev steps, their li
 * *_nonlin_pct = the largest |vth - lsb x code| over those codes, in % of lsb x (largest code);
 * lev_code_at_200mv = the first listed code at or above 200 mV; trim_sign_ok = 1 when code +8
 * raises the threshold. A threshold printed as 999 means q_p never crosses q_n in the sweep.
-.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 l0=0 l1=0 l2=0 l3=0 l4=0 l5=0
+.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 l0=0 l1=0 l2=0 l3=0 l4=0 l5=0
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Vckp ckp0 0 {vcc-0.9}
@@ -38,6 +38,7 @@ Vc2 c2 0 {c2*vdd}
 Vc3 c3 0 {c3*vdd}
 Vc4 c4 0 {c4*vdd}
 Vc5 c5 0 {c5*vdd}
+Vc6 c6 0 {c6*vdd}
 Vl0 l0 0 {l0*vdd}
 Vl1 l1 0 {l1*vdd}
 Vl2 l2 0 {l2*vdd}
@@ -50,13 +51,14 @@ Rc2 c2 cc2 1k
 Rc3 c3 cc3 1k
 Rc4 c4 cc4 1k
 Rc5 c5 cc5 1k
+Rc6 c6 cc6 1k
 Rl0 l0 ll0 1k
 Rl1 l1 ll1 1k
 Rl2 l2 ll2 1k
 Rl3 l3 ll3 1k
 Rl4 l4 ll4 1k
 Rl5 l5 ll5 1k
-XT cc0 cc1 cc2 cc3 cc4 cc5 ll0 ll1 ll2 ll3 ll4 ll5 iref iopd iond vdd 0 trim_dac
+XT cc0 cc1 cc2 cc3 cc4 cc5 cc6 ll0 ll1 ll2 ll3 ll4 ll5 iref iopd iond vdd 0 trim_dac
 * next stages: L2 (holding: clock pins swapped) and tap_sel, 10 fF of route per side
 X2 qp qn ckn ckp q2p q2n q2p q2n pd ib2 vcc vdd 0 cml_latch
 Iib3 vdd ib3 100u
@@ -70,6 +72,12 @@ RTL1 vcc tsp 100
 RTL2 vcc tsn 100
 CLP qp 0 10f
 CLN qn 0 10f
+* 1 Gohm from every node to ground (about 1 nA): at slow no sweep of the 7-bit DAC's deck found
+* an operating point at its start (vd = -0.35 V, code 0 included: trouble with x1.xq1); with it
+* 10 of 14 trim codes converge at slow, all 14 at tt and fast, and lev codes 2 and 8 at tt and 40
+* at fast have none (docs/notes/trim_dac-range-shortfall.md): a code without a threshold is
+* counted (trim_lsb_error) and spoils the bench's fits
+.option rshunt=1e9
 .control
 set num_threads=1
 * kind 0: trim codes (signed, lev 0); kind 1: lev codes (unsigned, trim 0)
@@ -86,18 +94,18 @@ let vth0 = 0
 let vtrim8 = 0
 let vlev63 = 0
 let nbad = 0
-* (compose would read '-32 -24' as one expression: the codes are listed offset by 32)
-compose tcu values 0 8 16 24 28 31 33 36 40 48 56 63
-let tcodes = tcu - 32
+* (compose would read '-64 -48' as one expression: the codes are listed offset by 64)
+compose tcu values 0 16 32 48 56 60 63 65 68 72 80 96 112 127
+let tcodes = tcu - 64
 compose lcodes values 1 2 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 63
-compose tv values 0 0 0 0 0 0 0 0 0 0 0 0
+compose tv values 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose lv values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 foreach kind 2 0 1
   if $kind = 2
     set clist = ( 0 )
   end
   if $kind = 0
-    set clist = ( -32 -24 -16 -8 -4 -1 1 4 8 16 24 31 )
+    set clist = ( -64 -48 -32 -16 -8 -4 -1 1 4 8 16 32 48 63 )
   end
   if $kind = 1
     set clist = ( 1 2 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 63 )
@@ -106,19 +114,23 @@ foreach kind 2 0 1
   foreach c $clist
     let u = $c
     if u < 0
-      let u = u + 64
+      let u = u + 128
     end
     let kb = 0
-    while kb < 6
+    while kb < 7
       let hh = floor(u/2)
       let bit = u - 2*hh
       let u = hh
       if $kind = 1
         alterparam c{$&kb}=0
-        alterparam l{$&kb}=$&bit
+        if kb < 6
+          alterparam l{$&kb}=$&bit
+        end
       else
         alterparam c{$&kb}=$&bit
-        alterparam l{$&kb}=0
+        if kb < 6
+          alterparam l{$&kb}=0
+        end
       end
       let kb = kb + 1
     end
@@ -178,7 +190,7 @@ foreach kind 2 0 1
 end
 * least-squares steps through the origin
 let k = 0
-while k < 12
+while k < 14
   let s_cv = s_cv + tcodes[k]*tv[k]
   let s_cc = s_cc + tcodes[k]*tcodes[k]
   let k = k + 1
@@ -200,8 +212,8 @@ while k < 18
 end
 let lev_lsb = l_cv/l_cc
 let k = 0
-while k < 12
-  let r = abs(tv[k] - trim_lsb*tcodes[k])/(trim_lsb*32)
+while k < 14
+  let r = abs(tv[k] - trim_lsb*tcodes[k])/(trim_lsb*64)
   if r > t_res
     let t_res = r
   end
@@ -221,7 +233,7 @@ let t_pct = 100*t_res
 let l_pct = 100*l_res
 let lev_fs = lv[17]
 let sign_ok = 0
-if tv[8] > 0
+if tv[9] > 0
   let sign_ok = 1
 end
 if nbad > 0
@@ -235,5 +247,111 @@ echo "lev_nonlin_pct = $&l_pct"
 echo "lev_fit_max_code = $&l_cmax"
 echo "lev_code_at_200mv = $&code200"
 echo "lev_vth_code63_mv = $&lev_fs"
+* operating point at the largest trim currents plus the level (the error slicer's worst case):
+* cases 1..4 = trim +63 / lev at 200 mV (lev_code_at_200mv), trim +63 / lev 63 (both on io_p),
+* trim -64 / lev 63 (io_n and io_p), trim -64 / lev 0; read where q_p = q_n (the tracking pair
+* balanced, as at the decision), the sweep widened to +-0.5 V (thresholds up to about 0.41 V).
+* op_*: qcm = output common mode while tracking; vce_q1/q2 tracking pair, q5 clock pair, q9/q11
+* steering pairs (e - io); x, y the DAC's summing nodes and s5 its largest unit's drain (the unit's
+* Vds); io_p/io_n; l5 the largest lev unit's drain.
+let lc200 = code200
+if lc200 > 63
+  let lc200 = 63
+end
+foreach ocase 1 2 3 4
+  let tcv = 63
+  let lcv = lc200
+  if $ocase = 2
+    let lcv = 63
+  end
+  if $ocase = 3
+    let tcv = -64
+    let lcv = 63
+  end
+  if $ocase = 4
+    let tcv = -64
+    let lcv = 0
+  end
+  let u = tcv
+  if u < 0
+    let u = u + 128
+  end
+  let w = lcv
+  let kb = 0
+  while kb < 7
+    let hh = floor(u/2)
+    let bit = u - 2*hh
+    let u = hh
+    alterparam c{$&kb}=$&bit
+    if kb < 6
+      let hw = floor(w/2)
+      let lbit = w - 2*hw
+      let w = hw
+      alterparam l{$&kb}=$&lbit
+    end
+    let kb = kb + 1
+  end
+  echo "op_trim_code_case$ocase = $&tcv"
+  echo "op_lev_code_case$ocase = $&lcv"
+  reset
+  dc Vd -0.5 0.5 1e-3
+  let vq = v(qp)-v(qn)
+  let ok = 0
+  if vecmax(vq) > 0
+    if vecmin(vq) < 0
+      let ok = 1
+    end
+  end
+  if ok = 0
+    echo "trim_lsb_error: operating-point case $ocase without a threshold"
+  else
+    meas dc o_vth when vq=0
+    let qcm = (v(qp)+v(qn))/2 - v(vcc)
+    let vq1 = v(qn)-v(x1.e1)
+    let vq2 = v(qp)-v(x1.e2)
+    let vq5 = v(x1.et)-v(x1.t)
+    let vq9 = v(x1.e2)-v(iop)
+    let vq11 = v(x1.e1)-v(ion)
+    let vx = v(xt.x)
+    let vy = v(xt.y)
+    let vs5 = v(xt.s5)
+    let vl5 = v(xt.l5)
+    let vio_p = v(iop)
+    let vio_n = v(ion)
+    meas dc o_qcm find qcm when vq=0
+    meas dc o_q1 find vq1 when vq=0
+    meas dc o_q2 find vq2 when vq=0
+    meas dc o_q5 find vq5 when vq=0
+    meas dc o_q9 find vq9 when vq=0
+    meas dc o_q11 find vq11 when vq=0
+    meas dc o_x find vx when vq=0
+    meas dc o_y find vy when vq=0
+    meas dc o_s5 find vs5 when vq=0
+    meas dc o_l5 find vl5 when vq=0
+    meas dc o_iop find vio_p when vq=0
+    meas dc o_ion find vio_n when vq=0
+    meas dc o_ip find i(Vmp) when vq=0
+    meas dc o_in find i(Vmn) when vq=0
+    let o_vth_mv = 1e3*o_vth
+    let o_ip_ua = 1e6*o_ip
+    let o_in_ua = 1e6*o_in
+    let o_qcm_vcc = o_qcm
+    echo "op_vth_mv_case$ocase = $&o_vth_mv"
+    echo "op_iop_ua_case$ocase = $&o_ip_ua"
+    echo "op_ion_ua_case$ocase = $&o_in_ua"
+    echo "op_qcm_below_vcc_case$ocase = $&o_qcm_vcc"
+    echo "op_vce_q1_case$ocase = $&o_q1"
+    echo "op_vce_q2_case$ocase = $&o_q2"
+    echo "op_vce_q5_case$ocase = $&o_q5"
+    echo "op_vce_q9_case$ocase = $&o_q9"
+    echo "op_vce_q11_case$ocase = $&o_q11"
+    echo "op_v_x_case$ocase = $&o_x"
+    echo "op_v_y_case$ocase = $&o_y"
+    echo "op_v_s5_case$ocase = $&o_s5"
+    echo "op_v_l5_case$ocase = $&o_l5"
+    echo "op_v_iop_case$ocase = $&o_iop"
+    echo "op_v_ion_case$ocase = $&o_ion"
+  end
+end
 .endc
 .end

@@ -98,20 +98,20 @@ Rinon inos_n ino_n 200
 xhe ine_p ine_n de_p de_n se_p se_n qdo_p qdo_n qs_p qs_n sel_do
 + cka_n cka_p ckb_p ckb_n qde_p qde_n q2de_p q2de_n vcc cal0 cal0 lee_p lee_n
 + ke1 ke1 ke1 ke1 ke1 k0 k0 k0 k0 k0 k0 k0 pdx
-+ k0 k0 k0 k0 k0 k0 pdx
++ k0 k0 k0 k0 k0 k0 k0 pdx
 + ibse ibt1e ibt2e ibtse ibl1e ibl2e ibtre vcc vdd 0 dfe_half
 * ---- half o: summer o, tap 1 from D_e (tap_sel o), D_o samples on the falling edge ----
 xho ino_p ino_n do_p do_n so_p so_n qde_p qde_n qs_p qs_n sel_de
 + cka_p cka_n ckb_n ckb_p qdo_p qdo_n q2do_p q2do_n vcc cal0 cal0 leo_p leo_n
 + k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 pdx
-+ k0 k0 k0 k0 k0 k0 pdx
++ k0 k0 k0 k0 k0 k0 k0 pdx
 + ibso ibt1o ibt2o ibtso ibl1o ibl2o ibtro vcc vdd 0 dfe_half
 * ---- error slicers behind their lat_in1 (in the halves) ----
-xee lee_p lee_n cka_n cka_p qee_p qee_n k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 pdx ibee ibeet vcc vdd 0 slicer_e
-xeo leo_p leo_n cka_p cka_n qeo_p qeo_n k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 pdx ibeo ibeot vcc vdd 0 slicer_e
+xee lee_p lee_n cka_n cka_p qee_p qee_n k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 pdx ibee ibeet vcc vdd 0 slicer_e
+xeo leo_p leo_n cka_p cka_n qeo_p qeo_n k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 pdx ibeo ibeot vcc vdd 0 slicer_e
 * ---- spare S on summer e (selb = s_odd low), even edge, as when idle ----
 xsp se_p se_n so_p so_n vcc s_odd cal0 cka_p cka_n s_even s_odd qs_p qs_n q2s_p q2s_n
-+ k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 pdx ibs1 ibs2 ibst vcc vdd 0 slicer_s
++ k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 k0 pdx ibs1 ibs2 ibst vcc vdd 0 slicer_s
 * ---- data_sel e / o: tap 2 of their summer and the demultiplexer (20 fF of route a side) ----
 xdse q2de_p q2de_n q2s_p q2s_n sel_de de_p de_n ibdse vcc vdd 0 tap_sel
 xdso q2do_p q2do_n q2s_p q2s_n sel_do do_p do_n ibdso vcc vdd 0 tap_sel

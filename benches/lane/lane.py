@@ -129,9 +129,9 @@ HAND_CODES = {
 CODE_KEYS = ("ctle", "tap1", "tap2", "dlev", "trim_de", "trim_do", "trim_ee", "trim_eo", "trim_s")
 # (code, bench net prefix, bits, signed)
 CODE_PINS = (("ctle", "ctle", 4, False), ("tap1", "tap1_", 6, True), ("tap2", "tap2_", 6, True),
-             ("dlev", "dlev", 6, False), ("trim_de", "trim_de", 6, True),
-             ("trim_do", "trim_do", 6, True), ("trim_ee", "trim_ee", 6, True),
-             ("trim_eo", "trim_eo", 6, True), ("trim_s", "trim_s", 6, True))
+             ("dlev", "dlev", 6, False), ("trim_de", "trim_de", 7, True),
+             ("trim_do", "trim_do", 7, True), ("trim_ee", "trim_ee", 7, True),
+             ("trim_eo", "trim_eo", 7, True), ("trim_s", "trim_s", 7, True))
 
 # The samplers' clock is cka at clk_buf's output: the even summer is sampled on its rising
 # edge, the odd one on its falling edge.

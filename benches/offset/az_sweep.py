@@ -68,7 +68,8 @@ CORNERS = {   # as tools/rundeck.sh, and typical process at 100 C
 TP = 200e-12           # the 5 GHz clock's period: one decision of D_e
 TDEL = 100e-12         # the source clock's first rising edge
 SETTLE = 10e-9         # cal high at the first code before the sweep (thermal nodes, about 10 ns)
-CODES = [-32, -26, -20, -14, -8, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 8, 14, 20, 26, 31]  # the range, finer near 0
+TRIM_BITS = 7          # trim_de: signed, -64..63 (cells/trim_dac.sch)
+CODES = [-64, -40, -20, -14, -8, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 8, 14, 20, 40, 63]  # the range, finer near 0
 NCAL = 7               # decisions a code (the first two not counted: the trim DAC settles)
 RAMP = [-10, 6]
 RAMP_SPAN = 15e-3      # +- at the latch input
@@ -153,11 +154,11 @@ def pwl_steps(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in out) + ")"
 
 
-def code_src(name, value):
-    """A 0/1 source times {vdd}, through 1 kohm into NAMEk (k = 0..5)."""
+def code_src(name, value, n=6):
+    """A 0/1 source times {vdd}, through 1 kohm into NAMEk (k = 0..n-1)."""
     out = []
-    for k in range(6):
-        b = ((value & 63) >> k) & 1
+    for k in range(n):
+        b = ((value & ((1 << n) - 1)) >> k) & 1
         out += [f"Vb_{name}{k} b_{name}{k} 0 {b}", f"Eb_{name}{k} x_{name}{k} 0 b_{name}{k} 0 {{vdd}}",
                 f"Rb_{name}{k} x_{name}{k} {name}{k} 1k"]
     return out
@@ -170,12 +171,13 @@ def netlist_part(ev=None):
     L += code_src("t1_", 31) + code_src("t2_", 31)
     first = ev[0][3] if ev else CODES_RUN[0]
     if ev is None:
-        L += ["Vb_cal b_cal 0 1"] + code_src("trde", first) + ["Vvin vin 0 0"]
+        L += ["Vb_cal b_cal 0 1"] + code_src("trde", first, TRIM_BITS) + ["Vvin vin 0 0"]
     else:
         off = -0.5 * TP
         L.append("Vb_cal b_cal 0 " + pwl_steps([(e[0] + off, e[2]) for e in ev]))
-        for k in range(6):
-            L += [f"Vb_trde{k} b_trde{k} 0 " + pwl_steps([(e[0] + off, ((e[3] & 63) >> k) & 1) for e in ev]),
+        for k in range(TRIM_BITS):
+            L += [f"Vb_trde{k} b_trde{k} 0 " + pwl_steps([(e[0] + off, ((e[3] & ((1 << TRIM_BITS) - 1)) >> k) & 1)
+                                                           for e in ev]),
                   f"Eb_trde{k} x_trde{k} 0 b_trde{k} 0 {{vdd}}", f"Rb_trde{k} x_trde{k} trde{k} 1k"]
         pts = [(0.0, 0.0)] + sorted(p for e in ev for p in ((e[0] + off, e[4]), (e[1] + off, e[5])))
         L.append("Vvin vin 0 pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")")
@@ -193,7 +195,7 @@ def netlist_part(ev=None):
           "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf"]
     t1 = " ".join(f"t1_{k}" for k in range(6))
     t2 = " ".join(f"t2_{k}" for k in range(6))
-    tr = " ".join(f"trde{k}" for k in range(6))
+    tr = " ".join(f"trde{k}" for k in range(TRIM_BITS))
     L += ["xhe ine_p ine_n t2e_p t2e_n se_p se_n fe_p fe_n qs_p qs_n selx",
           "+ cka_n cka_p ckb_p ckb_n qde_p qde_n q2de_p q2de_n cme cal0 cal2 lee_p lee_n",
           f"+ {t1} {t2} pdt2 {tr} pdl ib1 ib3 ib5 ib7 ib11 ib12 ib19 vcc vdd vss dfe_half",

@@ -44,12 +44,10 @@ mid level (clk_buf's inputs balanced; the source is AC-coupled, so its static le
 level in any case); the bench's run (self-heating on) holds every node there by .ic, solves its own
 operating point and releases them at t = 0. The clock starts at T_EN (a zero crossing of the
 source waveform), cal goes high with it. The thermal nodes settle with about 12 ns after the
-release, so the search (4.35 to 9.15 ns) and pair 0's ramps (to about 16 ns) fall in that time.
-Waits after a cal edge (CAL_GATES_PS, cal_waits): the cal gates' settling to within 10 mV per corner
-and temperature, as measured on lat_in1 / lat_in with the follower gate rail, never below the
-earlier fixed waits (CAL_FLOOR); this tree's cells, without that rail, settle in several ns, so the
-bench searches and ramps with the gates still moving (signoff/pending: cal_gates). The search's
-start at 4.35 ns is kept for the thermal settling.
+release, so the search (4.35 to 9.95 ns) and pair 0's ramps (to about 16 ns) fall in that time.
+Waits after a cal edge (CAL_GATES_PS, cal_waits): the bench searches and ramps only where every
+cal gate is within 10 mV of its final value, per corner and temperature (the search's start at
+4.35 ns is kept for the thermal settling; it lies past the gates' settling at every corner).
 What is left is printed: start_drift_mk, the largest change of a simulated first latch's input-pair
 temperature difference from the search's fourth trial to the end of pair 0's ramps, and
 start_drift_mv = that times 1.8 mV/K (VBE at a fixed current): how far the drift can move an
@@ -68,10 +66,10 @@ decides the trial, as a single mon sample's would; a sticky latch, E_e before sl
 L2, holds its last decision there instead: docs/notes/error-slicer-memory.md).
 
 Pair 0 (taps 0/0):
-1. Search (cal high: each position shorted at the replica cm; the clock running): a 6-bit
+1. Search (cal high: each position shorted at the replica cm; the clock running): a 7-bit
    successive approximation on the decisions read in the loop, all positions at once, one trial a
    bit (offset_measure.sar_search, replayed on the loop's own reads): 1 keeps the bit. The code
-   found is the largest code whose decision was 1 (-32 when none: the rail). CI's search reads the
+   found is the largest code whose decision was 1 (-64 when none: the rail). CI's search reads the
    decisions directly for its cost (0.8 ns a trial); it checks mon at the code found (2). The
    search on mon's samples (one word of ckl, 3.2 ns, a trial: CRESTRX_OFFSET_MON_SEARCH=1; not
    run on transistors) is kept as a design option for a longer recorded run. Neither is the
@@ -106,12 +104,12 @@ Pair 0 (taps 0/0):
    output differential (dse) at the decision instant (the rising zero crossing of cka_p - cka_n
    at clk_buf's output, from the run's waveform), so the summer's own offset and drift do not
    enter; residual = -threshold (a decision is 1 when v_in + v_offset - v_trim > 0).
-4. One ramp at the codes found + SHIFT (12 codes; - 12 for all when a code is above 19), all
+4. One ramp at the codes found + SHIFT (12 codes; - 12 for all when a code is above 51), all
    positions at once:
    the clocked trim step of each position, (thr(s) - thr(c)) / (s - c); the untrimmed offset is
    thr(c) EXTRAPOLATED to code 0 with that step (offset_measure.extrapolate_untrimmed), not a
    ramp at code 0. A threshold moved by the latch's memory (band_mv) or by the ramp's step
-   enters the step divided by SHIFT, and the untrimmed figure times c / SHIFT (up to 2.6).
+   enters the step divided by SHIFT, and the untrimmed figure times c / SHIFT (up to 5.3).
 Each other pair (+31/+31): the taps step with cal high and the codes of pair 0; after TAP_SETTLE
 (the cal gates' settling after cal rises, with a margin, never below CAL_FLOOR: CAL_GATES_PS, cal_waits)
 the logic's own sign-sign step from pair 0's codes on the decisions (offset_measure.sign_sign:
@@ -133,8 +131,8 @@ with the measured trim step), fixed_cm_residual_mv (worst |residual| at the othe
 (summer e's output differential at zero input, codes 0/0, mean over the last ns of pair 0's
 search, cal high), replica_cm_err_mv (worst |replica cm - summer cm| at the end of each pair's
 cal-high phase: at pair 1 about 3 ns after the taps' step, its tail included), trim_lsb_mv (the
-clocked trim step, mean over positions), search_at_rail (positions and pairs whose code is -32 or
-31), mon_disagree, mon_in_band, search_alternating, signsign_open, signsign_moved (the largest
+clocked trim step, mean over positions), search_at_rail (positions and pairs whose code is -64 or
+63), mon_disagree, mon_in_band, search_alternating, signsign_open, signsign_moved (the largest
 code change of the sign-sign), band_mv (widest |up - down| flip difference of a ramp: the
 latch's memory; up above down for a sticky latch, up below down where the latch favours the
 opposite of its last decision and the decisions alternate on the way up), and for each
@@ -284,7 +282,9 @@ MON_READ = 0.5e-9      # mon read this long after ckl's source edge: ckl to mon 
 #                        (cells/mon.sch, mon_tb)
 MON_LATE = 0.4e-9      # a mon read at least this long after ckl's edge at mon's pin (checked in
 #                        the wave)
-SAR_BITS = 6
+TRIM_BITS = 7          # the trim code: signed, TRIM_LO .. TRIM_HI (cells/trim_dac.sch)
+TRIM_LO, TRIM_HI = -(1 << (TRIM_BITS - 1)), (1 << (TRIM_BITS - 1)) - 1
+SAR_BITS = TRIM_BITS
 TRIAL_N = 4            # clock periods a search or sign-sign trial: the code set at a read, its
 #                        decisions read 3 and 4 periods later (instants 0.51 / 0.71 ns after the
 #                        code: the trim DAC within 0.8 mV after 0.3 ns, 0.06 mV after 0.6 ns,
@@ -300,7 +300,7 @@ TAP_SETTLE = CAL_RISE   # after the taps' step (cal high with it), before the si
 #                        0.51 and 0.71 ns later): every cal gate settled (CAL_GATES_PS); it was
 #                        3.6 ns (lat_in1's late short then, 3.0 ns, plus 0.6 ns)
 SHIFT = 12             # the clocked trim step: a ramp at the codes found + SHIFT (- SHIFT above
-#                        31 - SHIFT); 12 codes keep the ramps' 0.7 mV steps to about 0.06 mV a code
+#                        TRIM_HI - SHIFT); 12 codes keep the ramps' 0.7 mV steps to about 0.06 mV a code
 # the fixed-cm ramp (pair 0's codes at the other pairs) is read by the row offset_fixed_cm alone,
 # at the typical corner: at the slow corner (SIGNOFF_CORNER slow) each other pair has one ramp, at
 # the sign-sign's codes (its residual); CRESTRX_OFFSET_FIXED_CM=1 or 0 sets it (design runs only)
@@ -348,10 +348,10 @@ def bits(v, n=6):
     return [(u >> k) & 1 for k in range(n)]
 
 
-def code_src(name, value):
-    """A 0/1 source times {vdd}, through 1 kohm into NAMEk (k = 0..5)."""
+def code_src(name, value, n=6):
+    """A 0/1 source times {vdd}, through 1 kohm into NAMEk (k = 0..n-1)."""
     out = []
-    for k, b in enumerate(bits(value)):
+    for k, b in enumerate(bits(value, n)):
         out += [f"Vb_{name}{k} b_{name}{k} 0 {b}", f"Eb_{name}{k} x_{name}{k} 0 b_{name}{k} 0 {{vdd}}",
                 f"Rb_{name}{k} x_{name}{k} {name}{k} 1k"]
     return out
@@ -408,7 +408,7 @@ def netlist_part():
     L += mon_clock_lines(MON_REF, smooth=SMOOTH)
     L += code_src("t1_", PAIRS[0][0]) + code_src("t2_", PAIRS[0][1])
     for p in ALL:
-        L += code_src(f"tr{p}", 0) if p in POS else []
+        L += code_src(f"tr{p}", 0, TRIM_BITS) if p in POS else []
     L += ["Vb_cal b_cal 0 0", "Eb_cal x_cal 0 b_cal 0 {vdd}"] + [f"Rcal{i} x_cal cal{i} 1k" for i in (0, 2, 4)]
     L += ["Vine vine 0 0",
           "Biep iep0 0 V = {vcc-0.2} + 0.5*v(vine)", "Bien ien0 0 V = {vcc-0.2} - 0.5*v(vine)",
@@ -421,7 +421,8 @@ def netlist_part():
     t1 = " ".join(f"t1_{k}" for k in range(6))
     t2 = " ".join(f"t2_{k}" for k in range(6))
     z6 = " ".join(["vss"] * 6)
-    tr = {p: (" ".join(f"tr{p}{k}" for k in range(6)) if p in POS else z6) for p in ALL}
+    tr = {p: (" ".join(f"tr{p}{k}" for k in range(TRIM_BITS)) if p in POS else " ".join(["vss"] * TRIM_BITS))
+          for p in ALL}
     L += [
         "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf",
         # half e as in spice/crestrx_lane.sp: D_e samples on the rising edge (cka swapped)
@@ -455,9 +456,11 @@ def netlist_part():
 
 
 def set_code_lines(src, vec):
-    """Control lines that put the signed code in vector `vec` on sources Vb_SRC0..5."""
-    out = [f"let uu = {vec}", "if uu lt 0", "  let uu = uu + 64", "end"]
-    for k in range(6):
+    """Control lines that put the signed code in vector `vec` on sources Vb_SRC0..n-1 (a trim
+    code, src tr*, TRIM_BITS bits; a tap code 6)."""
+    n = TRIM_BITS if src.startswith("tr") else 6
+    out = [f"let uu = {vec}", "if uu lt 0", f"  let uu = uu + {1 << n}", "end"]
+    for k in range(n):
         out += [f"let bb = floor(uu/{2 ** k}) - 2*floor(uu/{2 ** (k + 1)})", f"alter vb_{src}{k} dc = $&bb"]
     return out
 
@@ -494,7 +497,7 @@ def decisions_lines(n, names):
 
 
 def search_lines(j, vdd):
-    """The 6-bit successive approximation of pair j for every position at once, on the
+    """The TRIM_BITS-bit successive approximation of pair j for every position at once, on the
     decisions read in the loop (TRIAL_N periods a trial, the last decision counts) or, with
     MON_SEARCH, on mon's samples (one word, T_CKL, a trial: the word read carries the decision
     T_CKL - MON_READ - MON_LAT = 1.06 ns after the trial's code); then the confirming period at
@@ -507,7 +510,7 @@ def search_lines(j, vdd):
         C += [f"let trd = {TRD0:g}"]
     for k, b in enumerate(range(SAR_BITS - 1, -1, -1)):
         for p in POS:
-            C += [f"let x{p} = u{p} + {1 << b} - 32"] + set_code_lines(f"tr{p}", f"x{p}")
+            C += [f"let x{p} = u{p} + {1 << b} - {-TRIM_LO}"] + set_code_lines(f"tr{p}", f"x{p}")
         if MON_SEARCH:
             C += [f"let tsar = tsar + {T_CKL:g}"] + until("tsar")
             C += [f"let m{p} = v(mon{MON[p]})[nl] gt {vdd / 2:g}" for p in POS]
@@ -516,7 +519,7 @@ def search_lines(j, vdd):
             C += decisions_lines(TRIAL_N, ["a", "m"])
         C += [x for p in POS for x in (f"if m{p} gt 0", f"  let u{p} = u{p} + {1 << b}", "end")]
         C.append(f'echo "TRL {j} {k} $&tnow ' + " ".join(f"$&x{p} $&a{p} $&m{p}" for p in POS) + '"')
-    C += [f"let c{p} = u{p} - 32" for p in POS]
+    C += [f"let c{p} = u{p} - {-TRIM_LO}" for p in POS]
     if MON_SEARCH:
         # the confirming period starts CONF_CAP periods before the next read whose decision a
         # word carries
@@ -553,8 +556,8 @@ def signsign_lines(j):
                  f"    let dr{p} = st",
                  f"    let nx = x{p} + st",
                  "    let rl = 0",
-                 "    if nx gt 31", "      let rl = 1", "    end",
-                 "    if nx lt -32", "      let rl = 1", "    end",
+                 f"    if nx gt {TRIM_HI}", "      let rl = 1", "    end",
+                 f"    if nx lt {TRIM_LO}", "      let rl = 1", "    end",
                  "    if rl gt 0",
                  f"      let ok{p} = 1", f"      let g{p} = x{p}",
                  "    else",
@@ -662,11 +665,11 @@ def control_part(vdd):
     C += ramp_lines(0, "found", f"-{RAMP_PRE:g}")
     C += [f"let h{p} = th{p}" for p in POS]
     # the ramp at the codes found + SHIFT, one direction for all (one narrow ramp): - SHIFT when
-    # a code is above 31 - SHIFT; a code the common shift would take past a rail shifts the other way
-    C += ["let sh = " + str(SHIFT)] + [x for p in POS for x in (f"if c{p} gt {31 - SHIFT}", f"  let sh = -{SHIFT}", "end")]
+    # a code is above TRIM_HI - SHIFT; a code the common shift would take past a rail shifts the other way
+    C += ["let sh = " + str(SHIFT)] + [x for p in POS for x in (f"if c{p} gt {TRIM_HI - SHIFT}", f"  let sh = -{SHIFT}", "end")]
     for p in POS:
-        C += [f"let s{p} = c{p} + sh", f"if s{p} gt 31", f"  let s{p} = c{p} - {SHIFT}", "end",
-              f"if s{p} lt -32", f"  let s{p} = c{p} + {SHIFT}", "end"]
+        C += [f"let s{p} = c{p} + sh", f"if s{p} gt {TRIM_HI}", f"  let s{p} = c{p} - {SHIFT}", "end",
+              f"if s{p} lt {TRIM_LO}", f"  let s{p} = c{p} + {SHIFT}", "end"]
         C += set_code_lines(f"tr{p}", f"s{p}")
     C += until(f"tnow + {SETTLE_FINE:g}")
     C += min_start(lambda p: f"h{p}*{G_NOM:g} + (s{p} - c{p})*{LSB_EST:g} - {RAMP_PRE:g}")
@@ -1017,7 +1020,7 @@ def figures(rec, wave, vdd):
            "alternating": 0, "ss_open": 0, "ss_moved": 0, "changed": {}}
     trl = sorted(rec[("TRL", 0)])
     for p in POS:
-        code, _ = measure.sar_search(replay(trl, p, "pair 0 search"), bits=SAR_BITS)
+        code, _ = measure.sar_search(replay(trl, p, "pair 0 search"), bits=SAR_BITS, lo=TRIM_LO)
         t_conf, conf = rec[("CNF", 0)]
         if conf[p][0] != code:
             raise measure.MeasureError(f"pair 0 {p}: the loop found {conf[p][0]}, the search {code}")
@@ -1026,7 +1029,7 @@ def figures(rec, wave, vdd):
         fig["mon_band"] += band
         fig["alternating"] += sum(int(r[2][p][1] != r[2][p][2]) for r in trl)
         fig["codes"][(0, p)] = code
-        fig["rail"] += int(code in (-32, 31))
+        fig["rail"] += int(code in (TRIM_LO, TRIM_HI))
     # the loop's decisions against the waveform: the search's (not mon's samples) and the
     # confirming period's
     for t_last, dec in ([] if MON_SEARCH else [(r[1], {p: r[2][p][1:] for p in POS}) for r in trl]) + \
@@ -1039,12 +1042,13 @@ def figures(rec, wave, vdd):
         ssg = sorted(rec[("SSG", j)])
         for p in POS:
             code, _, closed = measure.sign_sign(replay(ssg, p, f"pair {j} sign-sign"),
-                                                fig["codes"][(0, p)], max_trials=SS_MAX)
+                                                fig["codes"][(0, p)], max_trials=SS_MAX,
+                                                lo=TRIM_LO, hi=TRIM_HI)
             if rec[("SSE", j)][1][p] != (code, int(closed)):
                 raise measure.MeasureError(f"pair {j} {p}: the loop ended at {rec[('SSE', j)][1][p]}, "
                                            f"the step at {(code, int(closed))}")
             fig["codes"][(j, p)] = code
-            fig["rail"] += int(code in (-32, 31))
+            fig["rail"] += int(code in (TRIM_LO, TRIM_HI))
             fig["ss_open"] += int(not closed)
             fig["ss_moved"] = max(fig["ss_moved"], abs(code - fig["codes"][(0, p)]))
             fig["alternating"] += sum(int(r[2][p][1] != r[2][p][2]) for r in ssg)
@@ -1071,10 +1075,10 @@ def figures(rec, wave, vdd):
             thr[(j, tag, p)] = out[p][0]
             if (j, tag) == (0, "found"):
                 fig["memory"][p] = out[p][3]
-    sh = -SHIFT if any(fig["codes"][(0, p)] > 31 - SHIFT for p in POS) else SHIFT
+    sh = -SHIFT if any(fig["codes"][(0, p)] > TRIM_HI - SHIFT for p in POS) else SHIFT
     for p in POS:
         c = fig["codes"][(0, p)]
-        s = c + sh if -32 <= c + sh <= 31 else c - sh
+        s = c + sh if TRIM_LO <= c + sh <= TRIM_HI else c - sh
         fig["residual"][(0, p)] = -thr[(0, "found", p)]
         fig["lsb"][p], fig["untrimmed"][p] = measure.extrapolate_untrimmed(
             thr[(0, "found", p)], thr[(0, "shift", p)], c, s)

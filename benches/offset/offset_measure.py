@@ -100,7 +100,7 @@ def ramp_memory(u, d, phase):
     return float(after_1 - after_0), float(after_1), float(after_0)
 
 
-def sar_search(decide, bits=6, lo=-32):
+def sar_search(decide, bits=7, lo=-64):
     """The bench's search (a successive approximation on mon's samples): for each bit from the
     top, the trial code (the accepted bits plus this one) is set and mon read once; 1 (offset
     above trim) keeps the bit. Returns (code, trials): the largest code whose decision was 1 (lo
@@ -125,7 +125,7 @@ def thermal_to_offset(dk, tc=1.8e-3):
     return float(abs(dk) * tc)
 
 
-def sign_sign(decide, start, max_trials=4, lo=-32, hi=31):
+def sign_sign(decide, start, max_trials=4, lo=-64, hi=63):
     """The logic's sign-sign step from `start` on decisions: a 1 (offset above trim) moves the
     code up, a 0 down, until the decision reverses or a rail stops it. Returns (code, trials,
     closed): the code is the largest code that read 1 on the boundary found (walking up: the code

@@ -12,7 +12,7 @@ from cocotb.triggers import Timer
 
 from rig import (Rig, A_CTRL, A_CTLE, A_OVR_EN, A_OVR, A_CODE, A_PRBS_ERR, CTRL_LP,
                  CTRL_PRBS31, CTRL_LOOP, CTRL_INJECT, CTRL_CLEAR, CTRL_RESTART, TRAINED,
-                 signed6)
+                 signed16)
 
 CFG = json.load(open(os.environ["CRESTRX_CFG"]))
 
@@ -184,7 +184,7 @@ async def overrides(dut):
     readback = {}
     for k in TRAINED:
         v = await rig.rd(A_CODE[k])
-        readback[k] = v if k in ("ctle", "dlev") else signed6(v)
+        readback[k] = v if k in ("ctle", "dlev") else signed16(v)
     rb_ok = all(readback[k] == c[k] for k in TRAINED)
     others = {k: v for k, v in CFG["expect"].items() if k not in ovr and k != "tap1"
               and k != "dlev" and k != "tap2"}

@@ -19,6 +19,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
@@ -59,7 +61,7 @@ def expected_codes(lane, ctle):
         # |u| < sens + |hysteresis| / 2 its decisions carry no sign (random or alternating)
         band = float(sl.get("latch_sens_mv", [0.0] * 5)[i]) \
             + abs(float(sl.get("latch_hyst_mv", [0.0] * 5)[i])) / 2
-        e[k] = (clip(off[i] / step[i]), 2 + int(math.ceil(band / abs(step[i]) - 1e-9)))
+        e[k] = (clip(off[i] / step[i], -64, 63), 2 + int(math.ceil(band / abs(step[i]) - 1e-9)))
     return e
 
 
@@ -93,7 +95,9 @@ def main(argv=None):
     lane = Lane(params)
     expect = expected_codes(lane, CTLE)
     cfg = dict(params=params, ctle=CTLE, seed=1, expect=expect, out=str(run_dir / "cases.jsonl"),
-               fail_overrides={"offset_mv": {"1": 60.0}},
+               # D_o's offset at 1.5 times the 7-bit trim's reach (64 codes of its step)
+               fail_overrides={"offset_mv": {"1": round(1.5 * 64 * float(np.max(np.abs(
+                   params["trim_mv_per_lsb"]))), 1)}},
                dead_overrides={"trim_mv_per_lsb": [params["trim_mv_per_lsb"]] * 2 + [1e-3]
                                + [params["trim_mv_per_lsb"]] * 2,
                                "offset_mv": {"2": 8.0}},

@@ -29,9 +29,11 @@ PHASE = {0: "start", 1: "trim", 2: "ctle", 3: "lms", 4: "rot_pos", 5: "rot_spare
          6: "rot_spare_release", 7: "rot_take", 8: "rot_back", 15: "fail"}
 
 
-def signed6(v):
-    v &= 0x3F
-    return v - 64 if v & 0x20 else v
+def signed16(v):
+    """A 16-bit register read as a signed code (the signed codes read sign-extended: taps 6
+    bits, trims 7 bits)."""
+    v &= 0xFFFF
+    return v - 0x10000 if v & 0x8000 else v
 
 
 class Rig:

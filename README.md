@@ -21,7 +21,7 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Figures from the clean-clone CI rehearsal of commit 823df1a (2026-12-20), schematic netlists (no block is drawn yet, so none is from an extracted layout); how they were made follows the table. The cells are those of that commit but spare_dec's select gates; since then the lane bench runs 380 bits on a smooth bench clock and the offset bench has new clocks, step and waits. No clean-clone CI rehearsal of this tree has ended: the one started on 2026-12-21 at 00:43 UTC (commit 5b8ce4f, with four cell fixes since taken back) was stopped after an hour, its slow lane held up in the model's pulse bench, and a second (commit 61aa06a) was stopped once its make test had passed (405 tests), when the taps bench's start failed at slow on the 7-bit trim ([docs/notes/model-pulse-op-slow.md](docs/notes/model-pulse-op-slow.md)).
+Figures from the clean-clone CI rehearsal of commit 823df1a (2026-12-20), schematic netlists (no block is drawn yet, so none is from an extracted layout); how they were made follows the table. They are not of this tree: since then the trim is 7 bits, the lane bench runs 380 bits on a smooth bench clock, and the offset bench has new waits, clocks and step. No clean-clone CI rehearsal of this tree has ended: the one started on 2026-12-21 at 00:43 UTC (commit 5b8ce4f, with three cell fixes since taken back) was stopped after an hour, its slow lane held up in the model's pulse bench ([docs/notes/model-pulse-op-slow.md](docs/notes/model-pulse-op-slow.md)).
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
@@ -107,7 +107,7 @@ Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plo
   models, solves its operating point
   ([docs/notes/lane-partitioned-start.md](docs/notes/lane-partitioned-start.md));
 - the slicers' offset bench, clocked: with the 5 GHz clock running through clk_buf, D_e, E_e
-  and the spare S are auto-zeroed at the common mode summer e's replica gives (a 6-bit search on
+  and the spare S are auto-zeroed at the common mode summer e's replica gives (a 7-bit search on
   the decisions, mon checked at the code found), and each one's clocked decision threshold is then
   measured in operation at that code, at tap codes 0/0 and +31/+31; 10 mismatch samples at 0 and
   100 °C at tt and 10 at slow ([docs/calibration.md](docs/calibration.md)). It prints each
@@ -116,15 +116,12 @@ Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plo
   follow the cal gates' settling measured on the follower-rail cells (benches/blocks/calgates.py),
   never below the earlier fixed waits (this tree's gates settle in several ns); its bench clocks are smooth sources (no breakpoints) and its
   largest step 6 ps ([docs/notes/offset-bench-cost.md](docs/notes/offset-bench-cost.md));
-- the slicers' trim: still the signed 6-bit DAC of the landed lane (±31 codes: 2.2 to 3.4 σ of
-  the clocked untrimmed offset, signoff/pending: trim_range). A signed 7-bit DAC (−64..+63, 9/8 of
-  the unit; 4.7 σ at the smallest clocked step in its runs) was built and measured on 2026-12-20
-  and is not in this tree: with it the model's block benches found no operating point at slow
-  ([docs/notes/model-pulse-op-slow.md](docs/notes/model-pulse-op-slow.md)); tools/trim_range.py tabulates the range per position from the
-  offset bench's runs;
+- the slicers' trim: a signed 7-bit trim DAC (−64..+63, 9/8 of the earlier unit), sized for at
+  least ±4 σ of the clocked untrimmed offset at the smallest clocked step
+  ([docs/notes/trim_dac-range-shortfall.md](docs/notes/trim_dac-range-shortfall.md));
 - the stress bench (benches/lane/stress.py, row lv_rating, pending): every lv MOS of the lane read
   from the lane's own start. On this tree's cells tap_sel's deselected tail is over the 1.32 V rule.
-  Three more cell fixes were built and measured on 2026-12-20 and are NOT in this tree: tap_sel's hv
+  Three cell fixes were built and measured on 2026-12-20 and are NOT in this tree: tap_sel's hv
   cascodes (every lv MOS then within 1.32 V:
   [docs/notes/tap_sel-off-tail-rating.md](docs/notes/tap_sel-off-tail-rating.md)), lat_in1's and
   lat_in's cal gates from an npn follower rail (settled in 0.8 to 1.4 ns:

@@ -83,7 +83,7 @@ complement (bit 5 the sign).
 | `lat_in` | `a_p a_n b_p b_n cm selb cal out_p out_n vcc vdd vss` | MOS switches: out follows a (selb low) or b (selb high); cal high opens both, ties both outputs to cm and shorts them to each other through lv PMOS of about 0.5 to 1 kohm, so the same latch devices are auto-zeroed with their clock running (lat_in1: the same with one input, for D and E positions) |
 | `cml_latch` | `d_p d_n ck_p ck_n q_p q_n io_p io_n pd ib vcc vdd vss` | HBT CML latch; io_p/io_n take the trim DAC's sink currents at q_p/q_n; pd high parks it |
 | `cml_latch_sel` | `d_p d_n ck_p ck_n edge q_p q_n io_p io_n pd ib vcc vdd vss` | the spare's latch: two clock pairs, `edge` high swaps which clock phase is transparent, with the same delay |
-| `trim_dac` | `code0..code5 lev0..lev5 iref_in io_p io_n vdd vss` | signed trim: a positive code raises the slicer's threshold (sinks at io_p); lev (unsigned) adds a positive threshold for the error slicers |
+| `trim_dac` | `code0..code6 lev0..lev5 iref_in io_p io_n vdd vss` | signed 7-bit trim (−64..+63): a positive code raises the slicer's threshold (sinks at io_p); lev (unsigned, 6 bits) adds a positive threshold for the error slicers |
 | `clk_buf` | `ck_p ck_n cka_p cka_n ckb_p ckb_n ib vcc vss` | input from the bench; two CML-L outputs |
 | `cml_div2` | `ck_p ck_n q_p q_n qb_p qb_n ib vcc vss` | ÷2; q (master) and qb (slave) in quadrature, CML-L |
 | `cml_demux12` | `d_p d_n ck_p ck_n a_p a_n b_p b_n ib vcc vss` | CML 1:2; both outputs change on the same clock edge |

@@ -145,7 +145,7 @@ loaded by half o's tap_sel and mon0 as in the lane. D_o and E_o (half o) are not
   gates' settling at tt 0 °C and at slow). The search's first trial stays 4.35 ns after the
   release (the thermal settling), past every corner's settling after cal rises; pair 0's first
   ramp starts after mon's read, 1.64 ns after cal falls (1.65 at slow 100 °C). On this tree's cells (lat_in1 and lat_in without the follower rail, which those figures are of: docs/notes/model-pulse-op-slow.md) the gates settle in several ns, so the waits are never below the earlier fixed ones (CAL_FLOOR: 3.6 ns after the taps' step, 1.2 ns after cal falls) and the bench measures with the gates still moving (signoff/pending: cal_gates).
-- Pair 0/0, cal high (each position shorted at the replica cm): a 6-bit successive approximation
+- Pair 0/0, cal high (each position shorted at the replica cm): a 7-bit successive approximation
   on the latches' decisions, read in the control loop and checked against the waveform, 0.8 ns a
   trial; then one confirming period at the code found, timed so that a word of mon carries its
   middle decision (checked in the waveform, edge by edge back from mon's read):
@@ -248,7 +248,7 @@ What the figures say:
   is taken as it stops. The range of ±32 codes covers about ±28 to ±39 mV of clocked offset; the
   clocked offsets reached 36.6 mV in the run of a0ab753 (extrapolated, E_e of sample 3 at tt
   100 °C, trimmed at +31) and 25.6 mV in that of 50eb828: a wider range (three units a code) is
-  the next step for margin.
+  the next step for margin (the 7-bit DAC since: the trim range, below).
 - The summer's own offset (`summer_offset_mv`, 0.8 to 5.3 mV here) adds to every position of
   that summer in operation and escapes the auto-zero at lat_in; no row covers it (signoff/pending:
   summer_offset).
@@ -260,6 +260,59 @@ What the figures say:
 Cost: 527 to 567 CPU s a run in the runs above (ngspice's own count, the start included; three
 runs side by side beside other work), 24 to 25 ns of transient; about 250 to 280 CPU minutes for
 the 30 runs of the rows.
+
+## The trim range (cells/trim_dac.sch: signed 7 bits, −64..+63)
+
+The review of 2026-12-20 (schematic, the offset bench with the kit's mismatch) fitted the
+clocked untrimmed offsets of the CI runs (the worst of three positions a run) with σ ≈ 11 to
+12.5 mV (14.7 mV on the draws of commit a0ab753; 9.0 mV rms over six per-position figures of two
+tt samples). The 6-bit trim's +31 codes reached +24.5 mV on E_e (0.79 mV a code, clocked) to
++38 mV elsewhere: 2.2 to 3.4 σ, so that about 7 % of lanes would have a slicer at a rail. What is
+asked: at least ±4 σ (50 mV at σ = 12.5 mV) at the smallest clocked step of any position, at tt
+and at slow, with the residual after trim (offset_trimmed, offset_trimmed_slow: at most 6 mV)
+kept.
+
+What sets the range: the number of codes times the smallest CLOCKED step. A code's current moves
+the threshold by I × RE only while the latch tracks; with the 5 GHz clock running a code moves
+the decision by about 0.6 of its track-mode step, and by different amounts at different
+positions (E_e's smallest, S's largest, in every run so far). The DAC now has a seventh bit and
+sinks of 9/8 of the reference unit (two sinks, 13.4 uA, a code; the cell's comment gives the
+choice's figures).
+
+Clocked steps (mV a code) from the bench's per-position lines (`# pair 0 ...: code/residual/
+untrimmed/trim step`), and the range they give (+63 / −64 codes), schematic, 2026-12-20:
+
+| run | D_e | E_e | S | smallest | range at the smallest step | in σ of 12.5 mV | residual_mv |
+|---|---|---|---|---|---|---|---|
+| tt 0 °C, sample 1 | 1.326 | 1.196 | 1.544 | 1.196 (E_e) | +75.3 / −76.5 mV | 6.0 | 2.339 |
+| tt 0 °C, sample 2 | 1.204 | 0.925 | 1.291 | 0.925 (E_e) | +58.3 / −59.2 mV | 4.7 | 1.825 |
+| slow 0 °C, sample 1 | 1.388 | 1.227 | 1.565 | 1.227 (E_e) | +77.3 / −78.5 mV | 6.2 | 3.348 |
+| slow 0 °C, sample 2 | 1.295 | 0.975 | 1.371 | 0.975 (E_e) | +61.4 / −62.4 mV | 4.9 | 2.187 |
+| slow 100 °C, sample 1 | 1.394 | 1.296 | 1.522 | 1.296 (E_e) | +81.6 / −82.9 mV | 6.5 | 3.989 |
+
+Commands: `signoff sim signoff/crestrx.toml offset --corner tt --samples 2 -j 1 --at temp=0` and
+`signoff sim signoff/crestrx.toml offset --corner slow --samples 2 -j 1` (its 0 °C runs and its
+first 100 °C run; the second 100 °C run was stopped unfinished). Every run: search_at_rail 0, mon_disagree 0, decision_mismatch 0;
+band_mv 4.43 / 5.91 (tt), 5.89 / 5.93 / 5.75 (slow); 777 to 905 CPU s a run. Track mode for comparison (`tools/rundeck.sh
+benches/blocks/trim_lsb.sp C`): 2.01 mV a code at tt, 2.07 at slow (10 of 14 codes; the other
+four had no operating point there), 1.94 at fast.
+
+Each per-position step comes from one ramp 12 codes away, so the latch's memory band (`band_mv`,
+4.4 to 5.9 mV at tt in these runs) enters it by up to band / 12 ≈ 0.4 mV a code: the spread
+between positions and samples is partly that. The review's smallest step (E_e 0.79 mV) on this
+DAC (× 9/8) would give +56 / −57 mV. In these five runs the smallest step of any position is
+0.925 mV (E_e, tt sample 2): +58.3 / −59.2 mV, 4.7 σ at σ = 12.5 mV; at slow 0.975 mV, 4.9 σ.
+The largest step is S's, 1.29 to 1.57 mV (1.30 at most in the review): the residual after trim
+stays 1.8 to 4.0 mV (at most 6; 3.99 mV at slow 100 °C, against 4.02 worst in the CI rehearsal of
+commit 823df1a on the 6-bit DAC).
+
+Per-position table of the CI run: **[to be added from the CI run of this commit: for each run
+and position, the clocked step, the range in mV and in σ; not invented here]**.
+
+The model takes the clocked step (model/blocks.py, TRIM_CLOCKED_PER_TRACK: the offset bench's
+mean clocked step over trim_lsb's track-mode step, 1.248 / 2.010 at tt), one step for all
+positions: 1.307 mV a code in tests/cases/model_params_tt.json (`make model-params`,
+2026-12-20, 10 min 25 s wall).
 
 ## In the lane (spice/crestrx_lane.sp)
 xcre/xcro (cm_replica, ib33/ib34 and ib35/ib36, fed tap1/tap2 and pd_tap2) drive the cm pins of
@@ -281,6 +334,7 @@ subcircuit expanded); no lane transient with cal high has been run.
   not the 30 runs of the rows); S stays within 1 mV either way there (+1.0 / +0.5 / +1.0 mV tt / slow / fast), D_e at −1.0 / −5.0 / 0.0 mV
   tt / slow / fast (sticky at slow in that bench, whose tap_sel load is a stand-in; not examined). Exact neutralisation in cml_latch (QN1/QN2 at Nx = 1) gave 6.3 mV of
   hysteresis in operation (docs/notes/calibration-clocked-kick.md).
-- The model's trim step is the track-mode one of its trim bench (docs/model.md), not the clocked
-  1.0 to 1.15 mV a code measured here.
+- The model's trim step is one clocked step for all five positions, derived from its track-mode
+  trim bench with the offset bench's ratio (the trim range, above); the per-position spread
+  (E_e's step the smallest) is not modelled.
 - D_o and E_o in the CI run (budget); a cm selector for the spare when it listens to summer o.

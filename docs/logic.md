@@ -47,8 +47,8 @@ A write takes effect on the rising edge of `clk156` with `reg_we` high; `reg_rda
 | 0x01 | STATUS | ro | [0] train_done · [1] train_fail · [2] prbs_lock · [3] PRBS inverted · [7:4] phase · [11:8] the phase that failed · [14:12] SS-LMS ended pinned at a rail {dlev, tap2, tap1} |
 | 0x02 | CTLE | rw | [3:0] the CTLE code; a write marks it valid ([15] reads the valid flag) |
 | 0x03 | OVR_EN | rw | codes held against their loops: [0] tap1 [1] tap2 [2] dlev [3] trim_de [4] trim_do [5] trim_ee [6] trim_eo [7] trim_s |
-| 0x04 .. 0x0B | OVR_* | rw | override values of tap1, tap2, dlev, trim_de, trim_do, trim_ee, trim_eo, trim_s; a write also sets that code's OVR_EN bit |
-| 0x10 .. 0x18 | codes | ro | in use: ctle, tap1, tap2, dlev, trim_de, trim_do, trim_ee, trim_eo, trim_s |
+| 0x04 .. 0x0B | OVR_* | rw | override values of tap1, tap2 ([5:0], signed), dlev ([5:0]), trim_de, trim_do, trim_ee, trim_eo, trim_s ([6:0], signed, −64..+63); a write also sets that code's OVR_EN bit |
+| 0x10 .. 0x18 | codes | ro | in use: ctle, tap1, tap2, dlev, trim_de, trim_do, trim_ee, trim_eo, trim_s (the taps and trims sign-extended to 16 bits) |
 | 0x19 | PINS | ro | [2:0] spare_pos · [7:3] cal · [8] pd_tap2 · [9] pd_err |
 | 0x20 | PRBS_ERR | ro | `prbs_errors` |
 
@@ -80,8 +80,13 @@ about 92 us, so a failure is reported within the specification's 100 us of train
 offset against its trim: `mon[i]` = 1 asks for a higher code. Each step waits `BLANK` word
 cycles (the code's way through the lane and the monitor: `(|MON_LAG| + 1)/2 + 3`), then counts
 the ones among the 16 monitor samples of 8 word cycles: more than 8 raises the code by one,
-fewer lowers it, exactly 8 counts as a reversal. A code that runs into its end (an offset
-beyond the trim range, a dead trim DAC) never reverses, and the trim phase times out.
+fewer lowers it, exactly 8 counts as a reversal. The trim code is 7 bits, two's complement,
+−64..+63 (`crestrx_search` parameter `W` = 7; cells/trim_dac.sch). A code that runs into its end
+(an offset beyond the trim range, a dead trim DAC) never reverses, and the trim phase times out.
+Time: a step is `BLANK` + 8 = 11 word cycles at `MON_LAG` 0, so the foreground search from 0 to
+a rail (64 steps) and its three reversals take about 67 × 11 = 737 cycles (4.7 us), inside
+`TMO_TRIM` 1024; the 6-bit code's worst was 35 × 11 = 385. A rotation step's auto-zero starts
+from the code in use and moves a few LSB (`TMO_AZ` 512 = 46 steps, unchanged).
 
 **SS-LMS** (`crestrx_sslms`). Each word gives four error samples, E_e and E_o of both 32-bit
 words. A sample counts when its data bit is 1 (the error slicers' threshold is +dlev); with the
@@ -145,7 +150,7 @@ drives (rtl/bench/rig.py). It prints a line per case and `failures`, `cases`,
 | case | passes when |
 |---|---|
 | train_full | train_done, no train_fail, within 100 us; every code within its tolerance of the plant's expected code (logic_bench.expected_codes: the taps of the model's peak-distortion analysis, model.pda.tap_codes, which cancel h_1 on tap 1's settled part and h_2; dlev at h0, or 63 beyond the level DAC's linear range; each trim cancels its offset; ±2 LSB, a trim's widened by its latch's dead band, sensitivity plus half the hysteresis, inside which a decision carries no sign), and 10 us more of rotation over all four positions without a breach of the make-before-break order (rig.check_rotation) |
-| cal_fail | an offset of 60 mV on D_o (beyond the trim range, 31 × 1.1 mV): train_fail at the trim phase's time-out, never train_done |
+| cal_fail | an offset on D_o of 1.5 × 64 codes of the parameter set's trim step (beyond the 7-bit trim's reach; 60 mV before, against 31 codes): train_fail at the trim phase's time-out, never train_done |
 | cal_fail_dead | E_e's trim DAC dead (1 uV per LSB) with 8 mV of offset: the same |
 | no_ctle | the CTLE code is never written: train_fail at the CTLE phase |
 | low_power | trained in low-power mode: codes near expected, tap 1, tap 2, dlev and ctle unchanged 20 us after train_done, pd_tap2 and pd_err high throughout the background, spare_pos only 1 and 2, PRBS7 locked with 0 errors |

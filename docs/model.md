@@ -71,7 +71,7 @@ one changed.
 |---|---|---|
 | pulse h (latch input), hs (summer output), CTLE codes 0, 3, 6, 9, 12, 15 (others interpolated linearly) | pulse | `.ac` of transmitter (50 ohm a side), channel, board capacitors, pads, termination, CTLE, both halves (first latches held transparent), per code, 100 MHz to 20 GHz in 100 MHz steps; h = IFFT(H · P), P one symbol's EMF (a 0.8 V trapezoid of one UI with 30 ps edges), as `channel/pulse.py` does |
 | tap1_mv_per_lsb, tap1_sign, tap1_settled, tap2_mv_per_lsb, tap2_sign, tap_steps | taps | front end at rest, real tap DACs at +16, tap_sel, data_sel, clocked slicers; D_o's input toggles with its zero crossing UI/2 before its sampling instant; read at D_e's latch input at D_e's next sampling instant |
-| trim_mv_per_lsb, trim_sign, dlev_mv_per_lsb, dlev_lin_max | trim | a DC sweep, one deck a case, of E_e's latch (held transparent) fed by a stand-in of the summer output, from −0.45 V to +0.45 V in 5 mV steps (its operating point at −0.45 V: at vd = 0 level 48 had none at slow), for trim −8, +8, +16 and level 8..63 (at trim 1: with a trim code of 0 the DAC's outputs float and the operating point failed) |
+| trim_mv_per_lsb, trim_sign, dlev_mv_per_lsb, dlev_lin_max | trim | a DC sweep, one deck a case, of E_e's latch (held transparent) fed by a stand-in of the summer output, from −0.45 V to +0.45 V in 5 mV steps (its operating point at −0.45 V: at vd = 0 level 48 had none at slow), for trim −8, +8, +16 and level 8..63 (at trim 1: with a trim code of 0 the DAC's outputs float and the operating point failed); this track-mode step (`trim_track_mv_per_lsb` in the report) times `model.blocks.TRIM_CLOCKED_PER_TRACK` (the offset bench's clocked step over trim_lsb's track-mode step, docs/calibration.md, trim range) is `trim_mv_per_lsb`, the clocked step; the trim code is 7 bits, −64..+63 |
 | latch_sens_mv, latch_hyst_mv, offsets_mv | latch | clocked; D_e's summer alternates ±A with small x; thresholds after a 1 and after a 0; the mean threshold is the latch's own offset, taken for all five positions |
 | clk_delay_s | clock | clocked; D_e's and D_o's summers driven with edges drifting 5 ps a period: the sampling instant is where the decisions slip, against the hold phases seen at the latches' clock |
 

@@ -1,4 +1,4 @@
-# model block benches: no operating point at slow with the day's cell fixes
+# model pulse bench: no operating point at slow with the day's three cell fixes
 
 What failed: the clean-clone CI rehearsal of commit 5b8ce4f (2026-12-21, 00:43 UTC) stalled in the
 lane bench's model pipeline at the slow corner. The pulse bench (model/blocks.py, pulse_ac_deck: the
@@ -26,18 +26,13 @@ fixes (more HBTs on the emitter-follower rail and the dummy latch, the hv cascod
 selector) pushes it past what the stepping recovers; the start's nodeset makes it converge, but at
 minutes an iteration.
 
-Then, with the three taken back and the pulse deck under Sparse at slow, the model bench at slow
-passed the pulse bench ("operating points off hints alone", peaks 35.4 to 60.3 mV over the six
-CTLE codes) but stopped in the next block bench's start: the taps bench's half_e partition, with
-the 7-bit trim DAC, found no operating point ("Transient op failed, timestep too small ... trouble
-with xhe.xsum.xqm1"; `signoff sim signoff/crestrx.toml model --corner slow`, 2026-12-21).
-
-Fix in this tree: every cell is taken back to commit 5b34b80's (the 7-bit trim and its width in
-the logic, the model and the benches too; spare_dec's and2_2 stays), whose model and lane ran at
-every corner in the CI rehearsal of commit 823df1a, and the pulse deck keeps KLU. The four fixes
-are recorded (docs/notes/tap_sel-off-tail-rating.md, lat_in-cal-gates-slow.md,
-error-slicer-memory.md, and the commits of branch h3-trim7 for the 7-bit trim) and stand in
-signoff/pending (lv_rating, cal_gates, error_slicer_memory, trim_range). The three fixes are recorded
+Fix in this tree: the three cell fixes are taken back to the landed cells (cells/tap_sel.sch,
+cells/lat_in1.sch, cells/lat_in.sch, slicer_e in spice/slicers.sp), and the pulse deck runs under
+Sparse at slow (model/blocks.py, PULSE_SPARSE), with which that tree converges there from the off
+hints alone (`signoff sim signoff/crestrx.toml model --corner slow`, 2026-12-21: "operating points
+off hints alone", peaks 35.4 to 60.3 mV over the six CTLE codes). At fast the off hints alone find
+no operating point under Sparse either (the run was still in its transient op after five minutes),
+as under KLU, where the nodeset's run then converges: tt and fast keep KLU. The three fixes are recorded
 (docs/notes/tap_sel-off-tail-rating.md, lat_in-cal-gates-slow.md, error-slicer-memory.md, and the
 commits that built them) and stand in signoff/pending (lv_rating, cal_gates, error_slicer_memory)
 until the pulse bench has a start that converges with them: the lane's own start (partitions, then
