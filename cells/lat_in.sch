@@ -7,20 +7,21 @@ E {}
 T {lat_in: two-input switch network in front of the spare slicer S (summer e on a, summer o on b).
 Series switches: lv PMOS (W 6u L 0.13u ng=2, body vcc) a_p/a_n -> out_p/out_n (MSAP/MSAN, gate sa)
 and b_p/b_n -> out_p/out_n (MSBP/MSBN, gate sb). On: gate at vg (about vcc - 1.2 V); off: vcc.
-Each gate is driven by two hv PMOS with 0 / vcc gates from its level shifter: MPUA (vcc -> sa, gate gab),
-MPDA (sa -> vg, gate ga); likewise MPUB/MPDB from gb/gbb. No static current in the switches.
-Gate rail vg: divider R1/R2 (rhigh w=1u l=35u / l=38u, about 25 uA) from vcc, vg = 0.52 vcc, so
-vcc - vg = 1.14 V slow (2.375) .. 1.20 V tt .. 1.26 V fast (2.625) (latin_sw); CG (cap_cmim 6 x 6 um,
-about 55 fF) holds vg to vcc. rhigh because only the ratio matters (both resistors move together over corners) and rppd would
-need about 400 squares for the same current. Every lv PMOS voltage (series and cal switches) stays within
+Each gate is driven by two hv PMOS with 0 / vcc gates from its level shifter: MPUA (1.5u/0.4u, vcc -> sa, gate gab),
+MPDA (2.5u/0.4u, sa -> vg, gate ga, its n-well on its source sa: no body effect at the end of the pull-down, as
+lat_in1's MPD); likewise MPUB/MPDB from gb/gbb. No static current in the switches.
+Gate rail vg: the follower of lat_in1 (its comment has the reasons): R1 (rhigh w=1u l=9.86u), QD1 (npn13G2 diode),
+R2 (rhigh w=1u l=11.84u), QD2 (diode) from vcc, about 25 uA; QF (npn13G2 Nx=4) with RE (rhigh w=1u l=9.6u, about
+100 uA) drives vg; CG (cap_cmim 6 x 6 um, about 55 fF) from vg to vcc. vg 1.302 / 1.243 / 1.367 V, vcc - vg
+1.198 / 1.132 / 1.258 V tt / slow / fast (calgates, below). Every lv PMOS voltage (series and cal switches) stays within
 1.32 V: gate to body (vcc) at most vcc - vg = 1.26 V, source and drain within 0.1 - 0.4 V of vcc.
 Control logic (lv, vdd): ena = NOR(selb, cal), enb = NOR(NOT selb, cal), and cal; each with its
 complement drives a cross-coupled hv level shifter (hv NMOS pull-downs w=2u with vdd gates, hv PMOS
 0.5u loads to vcc): ga = 0 when a is on, gb = 0 when b is on, gc = 0 when cal is high.
 Cal high: both inputs open, MCP/MCN (hv PMOS 1u/0.4u, gate gc = 0) connect out_p/out_n to cm and the
 short MCS1/MCS2 (lv PMOS W 2u L 0.13u each, one each way round) closes across them, gate sc at vg in cal
-and vcc otherwise (MPUC vcc -> sc, gate gcb; MPDC sc -> vg, gate gc; hv PMOS 1u/0.4u; RSC rhigh about
-1 Mohm vcc -> sc): the latch is auto-zeroed at cm with its clock running. The same short as lat_in1's,
+and vcc otherwise (MPUC 1.5u/0.4u vcc -> sc, gate gcb; MPDC 2.5u/0.4u sc -> vg, gate gc, n-well on sc; no resistor
+on sc any more: lat_in1's comment): the latch is auto-zeroed at cm with its clock running. The same short as lat_in1's,
 for the same reason (lat_in1's comment: az_sweep (benches/offset/az_sweep.py) measured it on D_e's
 lat_in1); on the spare S the offset bench (benches/offset/offset.py) prints its clocked residual.
 Switch size: the same as lat_in1 (latin_sw: 17.8 fF added at the summer node with the other input's off
@@ -30,7 +31,17 @@ Wire loads: Cwp/Cwn 2 fF on out_p/out_n (20 um to the latch input next to it, 0.
 Cal timing: this short comes at once with cal (cal4), unlike lat_in1's late short: S carries no
 position while cal4 is high (spare_dec's selects need cal0 / cal1, and the rotation raises cal4 only in
 R_SAZ, before R_TAKE, rtl/crestrx_seq.sv), so no hand-over runs through it.
-Supply: the divider (about 25 uA from vcc), no other static current.} -800 -1600 0 0 0.25 0.25 {}
+calgates (python3 benches/blocks/calgates.py --cell lat_in --corner C: benches/blocks/latin_cal.sp, cal from
+1 kohm, selb low and high; 2026-12-20, schematic), tt / slow / fast: series off (sa through 0.76 vcc) 414 / 754 /
+283 ps and short on 499 / 966 / 331 ps after cal rises, short off 326 / 639 / 213 and series on 540 / 976 / 363 ps
+after it falls. Settling to within 10 mV of the final value from the cal edge: sa (or sb with selb high) 610 /
+1066 / 437 ps after cal rises and 917 / 1494 / 676 ps after it falls; sc 880 / 1262 / 646 and 691 / 1155 / 501 ps:
+within 1 ns at tt and fast, not at slow (docs/notes/lat_in-cal-gates-slow.md).
+Largest voltage across two terminals of any lv MOS over both cal edges (lv_mos_max_v) 1.263 / 1.209 / 1.313 V, at
+the NOR's pull-down MNA3 / MNB3 (drain to source: ena, or enb with selb high, 53 mV over vdd at fast as
+cal rises, cal's edge coupling into the NOR's output before the NOR pulls it low), within the 1.32 V (the review of 2026-12-20 saw 1.355 V at fast in the offset bench's circuit).
+Supply: 121 / 112 / 160 uA from vcc tt / slow / fast (calgates, x1_vcc_current_ua / x2_vcc_current_ua;
+the divider about 25 uA, RE about 100 uA; the earlier divider alone 25 uA), no other static current.} -800 -1600 0 0 0.25 0.25 {}
 C {iopin.sym} -1000 -300 0 0 {name=p1 lab=a_p}
 C {iopin.sym} -1000 -280 0 0 {name=p2 lab=a_n}
 C {iopin.sym} -1000 -260 0 0 {name=p3 lab=b_p}
@@ -63,32 +74,32 @@ C {lab_pin.sym} 820 -30 0 0 {name=l13 lab=b_n}
 C {lab_pin.sym} 820 30 0 0 {name=l14 lab=out_n}
 C {lab_pin.sym} 780 0 0 0 {name=l15 lab=sb}
 C {lab_pin.sym} 820 0 0 0 {name=l16 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MPUA l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MPUA l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1020 30 0 0 {name=l18 lab=sa}
 C {lab_pin.sym} 980 0 0 0 {name=l19 lab=gab}
 C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPDA l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPDA l=0.4u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l21 lab=sa}
 C {lab_pin.sym} 1220 30 0 0 {name=l22 lab=vg}
 C {lab_pin.sym} 1180 0 0 0 {name=l23 lab=ga}
-C {lab_pin.sym} 1220 0 0 0 {name=l24 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MPUB l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 0 0 0 {name=l24 lab=sa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MPUB l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l25 lab=vcc}
 C {lab_pin.sym} 1420 30 0 0 {name=l26 lab=sb}
 C {lab_pin.sym} 1380 0 0 0 {name=l27 lab=gbb}
 C {lab_pin.sym} 1420 0 0 0 {name=l28 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MPDB l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MPDB l=0.4u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l29 lab=sb}
 C {lab_pin.sym} 1620 30 0 0 {name=l30 lab=vg}
 C {lab_pin.sym} 1580 0 0 0 {name=l31 lab=gb}
-C {lab_pin.sym} 1620 0 0 0 {name=l32 lab=vcc}
-C {sg13g2_pr/rhigh.sym} 1800 0 0 0 {name=R1 w=1e-6 l=35e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1620 0 0 0 {name=l32 lab=sb}
+C {sg13g2_pr/rhigh.sym} 1800 0 0 0 {name=R1 w=1e-6 l=9.86e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l33 lab=vcc}
-C {lab_pin.sym} 1800 30 0 0 {name=l34 lab=vg}
-C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R2 w=1e-6 l=38e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 170 0 0 {name=l35 lab=vg}
-C {lab_pin.sym} 0 230 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 1800 30 0 0 {name=l34 lab=vb}
+C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R2 w=1e-6 l=11.84e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 170 0 0 {name=l35 lab=vm}
+C {lab_pin.sym} 0 230 0 0 {name=l36 lab=vx}
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CG model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l37 lab=vg}
 C {lab_pin.sym} 200 230 0 0 {name=l38 lab=vcc}
@@ -253,21 +264,36 @@ C {lab_pin.sym} 600 830 0 0 {name=l164 lab=vss}
 C {capa.sym} 800 800 0 0 {name=Cwn m=1 value=2f}
 C {lab_pin.sym} 800 770 0 0 {name=l165 lab=out_n}
 C {lab_pin.sym} 800 830 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPUC l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPUC l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=lc1 lab=vcc}
 C {lab_pin.sym} 20 1030 0 0 {name=lc2 lab=sc}
 C {lab_pin.sym} -20 1000 0 0 {name=lc3 lab=gcb}
 C {lab_pin.sym} 20 1000 0 0 {name=lc4 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1000 0 0 {name=MPDC l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1000 0 0 {name=MPDC l=0.4u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=lc5 lab=sc}
 C {lab_pin.sym} 220 1030 0 0 {name=lc6 lab=vg}
 C {lab_pin.sym} 180 1000 0 0 {name=lc7 lab=gc}
-C {lab_pin.sym} 220 1000 0 0 {name=lc8 lab=vcc}
+C {lab_pin.sym} 220 1000 0 0 {name=lc8 lab=sc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MCS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=lc9 lab=out_n}
 C {lab_pin.sym} 420 1030 0 0 {name=lc10 lab=out_p}
 C {lab_pin.sym} 380 1000 0 0 {name=lc11 lab=sc}
 C {lab_pin.sym} 420 1000 0 0 {name=lc12 lab=vcc}
-C {sg13g2_pr/rhigh.sym} 600 1000 0 0 {name=RSC w=0.5e-6 l=385e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 970 0 0 {name=lc13 lab=vcc}
-C {lab_pin.sym} 600 1030 0 0 {name=lc14 lab=sc}
+C {sg13g2_pr/npn13G2.sym} 0 1400 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 1370 0 0 {name=lf1 lab=vb}
+C {lab_pin.sym} -20 1400 0 0 {name=lf2 lab=vb}
+C {lab_pin.sym} 20 1430 0 0 {name=lf3 lab=vm}
+C {lab_pin.sym} 20 1400 0 0 {name=lf4 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 1400 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 1370 0 0 {name=lf5 lab=vx}
+C {lab_pin.sym} 180 1400 0 0 {name=lf6 lab=vx}
+C {lab_pin.sym} 220 1430 0 0 {name=lf7 lab=vss}
+C {lab_pin.sym} 220 1400 0 0 {name=lf8 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 1400 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 420 1370 0 0 {name=lf9 lab=vcc}
+C {lab_pin.sym} 380 1400 0 0 {name=lf10 lab=vb}
+C {lab_pin.sym} 420 1430 0 0 {name=lf11 lab=vg}
+C {lab_pin.sym} 420 1400 0 0 {name=lf12 lab=vss}
+C {sg13g2_pr/rhigh.sym} 600 1400 0 0 {name=RE w=1e-6 l=9.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1370 0 0 {name=lf13 lab=vg}
+C {lab_pin.sym} 600 1430 0 0 {name=lf14 lab=vss}

@@ -6,25 +6,46 @@ S {}
 E {}
 T {tap_sel: static-select CML 2:1 (sel low: a, sel high: b), HBT, CML-H in and out.
 Topology: pair A (Q1 a_p->out_n, Q2 a_n->out_p) and pair B (Q3 b_p->out_n, Q4 b_n->out_p)
-on one rppd load pair R1/R2 to vcc. Each pair has its own tail: lv NMOS mirror (MA, MB, 8 x the
-ib diode MD) under a series rppd RtA/RtB, with a series lv switch (SWA gate selb, SWB gate sel;
-SWD always on beside the diode so the drops match). Only the selected pair carries current.
-Sizes: tail 0.85 - 0.92 mA over corners (8 x 100 uA plus the tail's higher Vds; Nx=1 HBTs, fT about 310 GHz);
-loads 284 ohm (rppd w=2u l=1.92u, 2 heads = 35 ohm of it) give 246 - 271 mV single-ended swing, CM vcc - 0.12 .. - 0.14 V.
-RtA/RtB 600 ohm (w=2u l=4.35u) drop 0.54 V so the lv tail drains sit at or below 1.25 V when the
-pair emitters are at vcc - Vbe (1.76 V at vcc 2.625 V cold); the lv devices keep |Vds| <= 1.32 V.
+on one rppd load pair R1/R2 to vcc. Each pair has its own tail: series rppd RtA/RtB, an hv NMOS cascode
+MCA/MCB (gate vcg), an lv NMOS mirror MA/MB (9 x the ib diode MD), a series lv switch (SWA gate selb,
+SWB gate sel; SWD always on beside the diode so the drops match). Only the selected pair carries current.
+Rating (docs/notes/tap_sel-off-tail-rating.md): the deselected pair's tail carries nothing, so its RtB drops
+nothing and dB rises to the off emitter, about vcc - Vbe (1.72 / 1.77 / 1.86 V slow / tt / fast, tapsel op deck
+of the note). Without the cascode that node was MB's drain: Vdb 1.665 V at tt in the lane (stress bench on the
+old cell), over the 1.32 V of docs/architecture.md. The hv cascode (sg13_hv_nmos 12 x 5 um, L 0.45 um, rated
+3.3 V) takes it; the lv mirror's drain under the off cascode stops at vcg less an hv threshold: 1.048 / 1.113 /
+1.197 V (the cell alone, DC), 1.027 / 1.079 / 1.173 V in the lane (xlane.xdse.cb, python3 benches/lane/stress.py
+--corner slow|tt|fast, lv_worst_v 1.140 / 1.200 / 1.260 V: a CMOS rail, no tail device). vcg = 0.639 vcc from
+RG1/RG2 (rhigh w 0.5u, l 53u / 94u, 400 kohm, 6 uA from vcc) with CG (cap_cmim 12 x 12 um) to hold it: 1.52 /
+1.60 / 1.68 V. A gate at vdd leaves too little: the hv NMOS needs about 1 V of Vgs at 0.9 mA (its source at 0.05 V
+at slow for 40 um), as in cml_latch (docs/notes/cml_latch-tail-switch-headroom.md).
+Sizes: tail 0.855 / 0.886 / 0.912 mA slow / tt / fast (MA's drain current, the cell alone at DC, 100 uA into ib,
+either sel state; before the cascode 0.857 / 0.891 / 0.925 mA). With the cascode the mirror's drain sits at
+0.42 / 0.55 / 0.69 V, near the diode's, not at about 1.1 V: at the old 8 : 1 and L 1 um the tail fell to
+0.80 mA at tt, so the mirror is 9 : 1 and MA, MB, MD have L 2 um (at L 1 um the tail spread 0.858 - 0.936 mA
+with the drain's 0.27 V over the corners). Nx=1 HBTs, fT about 310 GHz.
+Loads 284 ohm (rppd w=2u l=1.92u, 2 heads = 35 ohm of it) give 261 / 272 mV single-ended swing (tt / slow),
+CM vcc - 0.135 / - 0.141 V (tapsel_delay). RtA/RtB 600 ohm (w=2u l=4.35u) drop 0.54 V on the selected pair
+and keep its cascode's drain at 0.98 - 1.10 V (tapsel_delay vds_tail_max, slow / tt).
 Vce of the HBTs (on side: base high at vcc, collector at vcc - 0.25 V; off side: collector vcc):
 vcc 2.625 V cold (Vbe 0.87): on 0.62 V, off 0.87 V; vcc 2.375 V hot (Vbe 0.82, swing 0.275): on 0.55 V, off 0.82 V.
 The deselected pair has no tail current: the bleeds RB1/RB2 (rhigh w=0.5u l=40u, about 110 kohm: 14 - 16 uA
 at 1.6 - 1.8 V) keep a DC path on each pair's emitter, so the off pair's emitter does not float; an
 off pair's bleed is steered by its inputs, about 15 uA x 284 ohm = 4 mV at the output (1.7 % of the swing).
-ib: 100 uA into the diode MD (W 10u L 1u), pin at 0.45 - 0.55 V. Supply: 0.85 - 0.92 mA from vcc (tapsel_delay).
+ib: 100 uA into the diode MD (W 10u L 2u), pin at 0.52 - 0.65 V (fast - slow, tapsel_delay v_ib 0.576 V tt,
+0.653 V slow), inside the bias rule's 0.75 V. Supply 0.916 / 0.881 mA from vcc at tt / slow (tapsel_delay ivcc:
+tail, bleeds and the divider).
+Delay (tools/rundeck.sh benches/blocks/tapsel_delay.sp tt|slow, 2026-12-20, schematic, dfe_sum tap-pair load):
+rise / fall 6.050 / 5.210 ps tt, 7.320 / 6.532 ps slow; before the cascode 6.053 / 5.212 ps tt, 7.320 / 6.532 ps slow.
 Wire load: Cw1/Cw2 5 fF each stand for 50 um of Metal2/3 to the next stage (summer tap bases
 or the demux input), 0.1 fF/um.
-Select inverter MPI/MNI (lv PMOS 8u / NMOS 4u, L 0.13u): selb drives SWA's 32 um of gate, and in a hand-over
+Select inverter MPI/MNI (lv PMOS 8u / NMOS 4u, L 0.13u): selb drives SWA's 32 um of gate (unchanged by the
+cascode: the switches are the same), and in a hand-over
 the selector must take S before the shorted slicer's first decision arrives: at 2u / 1u data_sel's selb came
 777 / 620 ps after cal0 (docs/notes/rotation-hand-over.md). Hand-over (benches/blocks/handover.py, tt / slow /
-fast, selb after sel through vdd/2, falling / rising): 155 / 104 ps tt, 222 / 153 slow, 105 / 75 fast.} -700 -900 0 0 0.3 0.3 {}
+fast, selb after sel through vdd/2, falling / rising; 2026-12-20, schematic, with that day's lat_in1 and
+spare_dec, before the tail cascodes, which leave the inverter and its load unchanged): 155 / 104 ps tt, 222 / 153 slow,
+105 / 75 fast.} -700 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -900 -100 0 0 {name=p1 lab=a_p}
 C {iopin.sym} -900 -80 0 0 {name=p2 lab=a_n}
 C {iopin.sym} -900 -60 0 0 {name=p3 lab=b_p}
@@ -68,8 +89,8 @@ C {lab_pin.sym} 100 30 0 0 {name=l22 lab=dA}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RtB w=2e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l23 lab=eB}
 C {lab_pin.sym} 500 30 0 0 {name=l24 lab=dB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MA l=1u w=10u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 170 0 0 {name=l25 lab=dA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MA l=2u w=10u ng=2 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 170 0 0 {name=l25 lab=cA}
 C {lab_pin.sym} 80 200 0 0 {name=l26 lab=ib}
 C {lab_pin.sym} 120 230 0 0 {name=l27 lab=sA}
 C {lab_pin.sym} 120 200 0 0 {name=l28 lab=vss}
@@ -78,8 +99,8 @@ C {lab_pin.sym} 120 370 0 0 {name=l29 lab=sA}
 C {lab_pin.sym} 80 400 0 0 {name=l30 lab=selb}
 C {lab_pin.sym} 120 430 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 120 400 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MB l=1u w=10u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 170 0 0 {name=l33 lab=dB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MB l=2u w=10u ng=2 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 170 0 0 {name=l33 lab=cB}
 C {lab_pin.sym} 480 200 0 0 {name=l34 lab=ib}
 C {lab_pin.sym} 520 230 0 0 {name=l35 lab=sB}
 C {lab_pin.sym} 520 200 0 0 {name=l36 lab=vss}
@@ -88,7 +109,7 @@ C {lab_pin.sym} 520 370 0 0 {name=l37 lab=sB}
 C {lab_pin.sym} 480 400 0 0 {name=l38 lab=sel}
 C {lab_pin.sym} 520 430 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 520 400 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=MD l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=MD l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 170 0 0 {name=l41 lab=ib}
 C {lab_pin.sym} -220 200 0 0 {name=l42 lab=ib}
 C {lab_pin.sym} -180 230 0 0 {name=l43 lab=sD}
@@ -120,3 +141,22 @@ C {lab_pin.sym} 1200 -370 0 0 {name=lb2 lab=vss}
 C {sg13g2_pr/rhigh.sym} 1400 -400 0 0 {name=RB2 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -430 0 0 {name=lb3 lab=eB}
 C {lab_pin.sym} 1400 -370 0 0 {name=lb4 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MCA l=0.45u w=5u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 0 {name=lc1 lab=dA}
+C {lab_pin.sym} 80 100 0 0 {name=lc2 lab=vcg}
+C {lab_pin.sym} 120 130 0 0 {name=lc3 lab=cA}
+C {lab_pin.sym} 120 100 0 0 {name=lc4 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MCB l=0.45u w=5u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 70 0 0 {name=lc5 lab=dB}
+C {lab_pin.sym} 480 100 0 0 {name=lc6 lab=vcg}
+C {lab_pin.sym} 520 130 0 0 {name=lc7 lab=cB}
+C {lab_pin.sym} 520 100 0 0 {name=lc8 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1600 -400 0 0 {name=RG1 w=0.5e-6 l=53e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -430 0 0 {name=lg1 lab=vcc}
+C {lab_pin.sym} 1600 -370 0 0 {name=lg2 lab=vcg}
+C {sg13g2_pr/rhigh.sym} 1600 -200 0 0 {name=RG2 w=0.5e-6 l=94e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -230 0 0 {name=lg3 lab=vcg}
+C {lab_pin.sym} 1600 -170 0 0 {name=lg4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=CG model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -230 0 0 {name=lg5 lab=vcg}
+C {lab_pin.sym} 1800 -170 0 0 {name=lg6 lab=vss}

@@ -821,16 +821,8 @@ AC_FMAX = 20e9
 AC_CODES = [0, 3, 6, 9, 12, 15]   # the others interpolated (model/pulse.py)
 
 
-# The pulse deck's solver by corner: KLU, but Sparse at slow, where the operating point from the
-# off hints alone ended in NaN under KLU on the 7-bit trim DAC and converged under Sparse; at fast
-# the off hints alone find none under either and the nodeset's run converges under KLU
-# (docs/notes/model-pulse-op-slow.md).
-PULSE_SPARSE = ("slow",)
-
-
-def pulse_ac_deck(codes=AC_CODES, klu=True):
-    """The pulse bench's circuit in .ac, one sweep per CTLE code (see pulse_ac_extract); klu:
-    the solver (PULSE_SPARSE)."""
+def pulse_ac_deck(codes=AC_CODES):
+    """The pulse bench's circuit in .ac, one sweep per CTLE code (see pulse_ac_extract)."""
     n = int(round(AC_FMAX / AC_DF))
     lines = [f".include {ROOT / 'channel' / 'channel.sp'}", *_includes(), *_supplies(),
              "* bench transmitter: 50 ohm a side; ac: EMF difference 1 V",
@@ -846,7 +838,7 @@ def pulse_ac_deck(codes=AC_CODES, klu=True):
              *_dfe(static=True),
              "* keepopinfo: each ac's operating point kept as a plot (op1 ...): the common modes",
              "* come from the first code's, with no operating point solved for them alone",
-             f".option rshunt=1e9 {'klu ' if klu else ''}keepopinfo", ".control", "set num_threads=1",
+             ".option rshunt=1e9 klu keepopinfo", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     for i, c in enumerate(codes):
         # alter, not alterparam and reset: each sweep's operating point starts from the last
@@ -1293,7 +1285,7 @@ def measure_all(run_dir, corner=None, log=print, reuse=False):
         check_ports(R.netlists())
     rep = {}
     d = R.run("pulse", "model block bench: pulse responses per CTLE code (small-signal)",
-              pulse_ac_deck(klu=R.corner not in PULSE_SPARSE), first_without_nodeset=True)
+              pulse_ac_deck(), first_without_nodeset=True)
     log(f"# pulse: operating points {R.attempts['pulse']}")
     pu = pulse_ac_extract(d)
     cm = log_figure(R.last_log, "ctle_out_cm_v")

@@ -20,10 +20,26 @@ xl2 q_p q_n ck2_p ck2_n q2_p q2_n q2_p q2_n pd ib2 vcc vdd vss cml_latch
 
 * Error slicer E_e / E_o from its latch input (behind lat_in1): threshold +dlev through the trim
 * DAC's lev input.
+* xl2d, a dummy L2 (cml_latch on the opposite phase of the first latch's own clock, io tied to its
+* outputs as L2's, outputs unused), gives the first latch the kick of a data position's L2. The
+* monitor's latch A (cells/mon.sch, input pair not neutralised), the first latch's only other
+* load, made it sticky; L2's over-neutralised input pushes the other way. memory = threshold
+* after a 1 minus after a 0, negative sticky (benches/blocks/latch_memory.py, tt, lev 0, trim 0,
+* schematic, 2026-12-20): cml_latch with mon alone -2.75 mV, with no load +0.25, with a full L2
+* and mon +1.00; this slicer_e with mon +0.25 / -0.75 / +0.75 mV at tt / slow / fast
+* (docs/notes/error-slicer-memory.md). The dummy's tail is about 0.72 mA, not L2's 1.0 (whose kick
+* overshoots): its ib, 76 uA, comes from vcc through xrbd (rppd 2 x 209 um, 27 kohm; 64 / 76 /
+* 91 uA at slow / tt / fast, an operating point of the resistor into the latch's ib diode), so
+* its swing, tail x RL, follows vcc - Vgs and not the rppd corner (RL is rppd too), and slicer_e
+* keeps its ports. Parked with the slicer (pd); xrbd's current stays. Cost (an operating point of
+* the dummy and xrbd alone, clock static, 2026-12-20): 0.70 / 0.86 / 1.07 mA from vcc, 1.66 /
+* 2.16 / 2.81 mW a slicer at slow / tt / fast; one more clock pair on ckl_p/ckl_n.
 .subckt slicer_e li_p li_n ckl_p ckl_n q_p q_n
 + t0 t1 t2 t3 t4 t5 t6 l0 l1 l2 l3 l4 l5 pd ibl ibt vcc vdd vss
 xl1 li_p li_n ckl_p ckl_n q_p q_n io_p io_n pd ibl vcc vdd vss cml_latch
 xtrim t0 t1 t2 t3 t4 t5 t6 l0 l1 l2 l3 l4 l5 ibt io_p io_n vdd vss trim_dac
+xl2d q_p q_n ckl_n ckl_p qd_p qd_n qd_p qd_n pd ibd vcc vdd vss cml_latch
+xrbd vcc ibd vss rppd w=2e-6 l=209e-6 b=0 m=1
 .ends slicer_e
 
 * Spare S: input from summer e (a) or o (b), its clock edge chosen by edge1/edge2 (static),

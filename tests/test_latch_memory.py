@@ -91,6 +91,17 @@ def test_deck_first_stage_choice():
         lm.deck(("mon",), vals, first="slicer_d")
 
 
+def test_slicer_e_carries_its_dummy_l2():
+    """spice/slicers.sp: E's first latch drives a dummy L2 on the opposite phase, parked with pd."""
+    text = (Path(__file__).resolve().parents[1] / "spice" / "slicers.sp").read_text()
+    body = text.split(".subckt slicer_e", 1)[1].split(".ends slicer_e", 1)[0]
+    lines = [ln.split() for ln in body.splitlines() if ln.startswith("x")]
+    d = {ln[0]: ln for ln in lines}
+    assert d["xl2d"][1:5] == ["q_p", "q_n", "ckl_n", "ckl_p"] and d["xl2d"][-1] == "cml_latch"
+    assert d["xl2d"][9] == "pd" and d["xl2d"][10] == "ibd"
+    assert d["xrbd"][1:4] == ["vcc", "ibd", "vss"] and d["xrbd"][4] == "rppd"
+
+
 def test_forcing_bits_must_decide_as_forced():
     dec, _ = fake_decisions(LEVELS, 0.5e-3, 0.5e-3, 15e-3)
     scan = dec[lm.WARM:].reshape(-1, 4).copy()

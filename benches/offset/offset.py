@@ -208,11 +208,6 @@ SMOOTH = not os.environ.get("CRESTRX_OFFSET_PULSE")   # smooth bench clocks (des
 # 0 and 100 C, where the rows' mismatch samples run: the same decks and calgates.analyse with
 # only tools/rundeck.sh's tt header's .temp changed, 2026-12-20, schematic; lat_in there: rise
 # 894 / 816, fall 1050 / 1033 ps at 0 / 100 C):
-# These figures are of lat_in1 / lat_in with the npn follower gate rail, which is NOT in this tree
-# (docs/notes/model-pulse-op-slow.md): on the present cells the gates settle in several ns (the
-# review of 2026-12-20: lat_in1's sa 1.56 V at 2 ns, 1.38 at 5 ns, 1.31 at 10 ns after cal falls,
-# final 1.30), so these waits leave the bench measuring with the gates still moving
-# (signoff/pending: cal_gates), as it did before them.
 #   corner, temp C: (after cal rises, gate; after cal falls, gate)
 CAL_GATES_PS = {
     ("tt", 0): (1890, "lat_in1 sc", 1204, "lat_in1 sa"),

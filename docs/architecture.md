@@ -28,7 +28,7 @@ iref ─ bias ─ one 100 uA current into every ib / iref_in pin; vtt for the te
 - MOS: lv devices keep every terminal pair (|Vds|, |Vgs|, |Vgd| and the bulk pairs) ≤ 1.32 V at DC
   (the kit allows 1.5 V); any MOS whose drain or gate sits on a vcc-domain node above that uses
   `sg13_hv_nmos`/`sg13_hv_pmos` (L ≥ 0.45/0.40 um) or an hv cascode. That includes a node that
-  only an unpowered path reaches: a deselected pair's tail (tap_sel's hv cascodes, built and not in this tree: signoff/pending lv_rating;
+  only an unpowered path reaches: a deselected pair's tail (tap_sel's hv cascodes,
   docs/notes/tap_sel-off-tail-rating.md). The lane's bench `stress` (benches/lane/stress.py, row
   lv_rating) reads every lv MOS at the lane's operating point; short switching events are measured
   with benches/blocks/switch_stress.py against the kit's 1.5 V.

@@ -39,7 +39,7 @@ summer's load carrying the summer's present tap currents.
   own memory sets the decision and mon carries it (az_sweep and the offset bench below): a
   latch that favours the opposite of its last decision alternates there, one that favours its
   last decision (sticky) holds it; E_e's first latch, whose only load was the monitor, was sticky
-  by 2.75 mV until slicer_e's dummy L2 (docs/notes/error-slicer-memory.md; the dummy is not in this tree, docs/notes/model-pulse-op-slow.md). The logic's sign-sign
+  by 2.75 mV until slicer_e's dummy L2 (docs/notes/error-slicer-memory.md). The logic's sign-sign
   search moves trim[p-1] (mon = 1 raises it). cal[4] shorts S itself at the replica cm of the
   summer it listens to. With spare_pos = 0 every cal bit shorts only its own position (the
   foreground trim: all five at once).

@@ -1,7 +1,5 @@
 # Error slicer E_e sticky: the monitor's first latch was its first latch's only load
 
-Status (2026-12-21): slicer_e's dummy L2, measured below, is not in this tree: with it (and the day's other two cell fixes) the model's pulse bench found no operating point in time at the slow corner, so the cells were taken back to those of commit 5b34b80 (docs/notes/model-pulse-op-slow.md); signoff/pending holds the row.
-
 What failed: the review of 2026-12-20 measured, with the previous decision forced (a ±15 mV bit
 before each test input, a 7-round bisection, 0.125 mV; the offset bench's circuit, mismatch
 sample 1 at tt 0 °C, at the codes the bench found), E_e's threshold 3.4 mV apart after a 1 and

@@ -1,7 +1,5 @@
 # lat_in1 / lat_in: the cal gates crept to their final values for nanoseconds
 
-Status (2026-12-21): the follower gate rail and body-tied pull-downs of lat_in1 and lat_in, measured below, is not in this tree: with it (and the day's other two cell fixes) the model's pulse bench found no operating point in time at the slow corner, so the cells were taken back to those of commit 5b34b80 (docs/notes/model-pulse-op-slow.md); signoff/pending holds the row.
-
 **What failed.** The review of 2026-12-20 (schematic, tt) measured lat_in1's series gate sa
 after cal fell at 1.56 V 2 ns later, 1.38 V at 5 ns, 1.31 V at 10 ns (final 1.30 V), and the short's
 gate sc after cal rose at 1.73 / 1.46 / 1.37 V (final 1.35 V), while the cell's comment claimed the

@@ -1,7 +1,5 @@
 # tap_sel: the deselected pair's lv tail sat above the 1.32 V rating
 
-Status (2026-12-21): tap_sel's hv cascodes, measured below, is not in this tree: with it (and the day's other two cell fixes) the model's pulse bench found no operating point in time at the slow corner, so the cells were taken back to those of commit 5b34b80 (docs/notes/model-pulse-op-slow.md); signoff/pending holds the row.
-
 What failed: in every tap_sel and data_sel (cells/tap_sel.sch), the tail NMOS of the deselected
 pair (MB at sel low, MA at sel high) had its drain at the off pair's emitter, about vcc - Vbe:
 the review of 2026-12-20 measured Vdb 1.68-1.76 V (tt), 1.71 V (slow), 1.79-1.86 V (fast) and
