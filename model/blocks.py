@@ -9,13 +9,16 @@ compared (check_ports). Where a bench needs a controlled input it drives a summe
 from a stand-in of the CTLE output (differential PWL around the CTLE's measured output common
 mode, through R_CTLE a side, 30 ps edges). One ngspice process at a time, one thread. Every
 deck runs in two steps, as the lane starts (Runner.run; docs/notes/model-bench-operating-point.md):
-its operating point with the HBTs' self-heating off, solved in partitions (START_PARTITIONS),
-then the deck itself on the corner's real models (self-heating on, `.option rshunt=1e9 klu`)
-with every node so found held by `.ic` (a transient) or given as `.nodeset` (`.ac`, `.dc`),
-and every HBT found off there flagged `off` for the operating point's first iterations
-(off_hints; docs/notes/model-bench-cost.md). A step that fails is
-the bench's failure; there is no retry. The bias block's outputs that no block of a deck takes
-are loaded with BIAS_DUMMY_OHM (a bench load).
+its operating point with the HBTs' self-heating off, solved in partitions (START_PARTITIONS,
+each trying START_ATTEMPTS in order until one converges), then the deck itself on the corner's
+real models (self-heating on, `.option rshunt=1e9 klu`) with every node so found held by `.ic`
+(a transient) or given as `.nodeset` (`.dc`), and every HBT found off there flagged `off` for
+the operating point's first iterations (off_hints; docs/notes/model-bench-cost.md). The pulse
+bench's `.ac` instead holds the start and releases it in a DC sweep, then holds each code's
+released point through inductors for the `.ac`'s own operating point (Runner.run_ac_released;
+docs/notes/model-pulse-released-start.md). A step that fails is the bench's failure; there is
+no retry of a deck. The bias block's outputs that no block of a deck takes are loaded with
+BIAS_DUMMY_OHM (a bench load).
 
   pulse   (.ac, one sweep per CTLE code of AC_CODES) transmitter 50 ohm a side, channel, board
           capacitors, pads, termination, CTLE, both halves with the tap DACs at code 0 and every
@@ -135,10 +138,13 @@ class Runner:
             self.vdd = VDD[self.corner]
             self.header = str(hand_header(self.run_dir, self.corner, self.pdk_root))
             self.includes = [self.header] + self.netlists()
-        self.cpu_s = {}
+        self.cpu_s = {}                  # each deck's CPU seconds (ngspice, all its runs)
+        self.wall_s = {}
         self.attempts = {}
         self.last_log = ""
         self.reusing = False
+        self.start_attempts = {}         # {deck: [its partitions that needed a later attempt]}
+        self.powers = {}                 # {HBT path: W} at the last start's partitions
 
     def netlists(self):
         if self.signoff:
@@ -157,30 +163,40 @@ class Runner:
         if not (d / f"{name}.log").is_file():
             raise BenchError(f"no earlier run of {name} in {d}")
         self.last_log = (d / f"{name}.log").read_text(errors="replace")
-        self.cpu_s[name] = 0.0
+        self.cpu_s[name] = self.wall_s[name] = 0.0
         return d
 
-    def run(self, name, title, body, nodeset=True, first_without_nodeset=False):
+    def run(self, name, title, body, nodeset=True):
         """Runs a deck in two steps (docs/notes/model-bench-operating-point.md), the recipe of
         the lane's start (benches/lane/start.py): (1) its operating point with the HBTs'
         self-heating off (start.no_selfheat_header: the kit's VBIC cards with selft = 0, rth
         kept), each HBT's rise p x rth printed; (2) the deck itself on the corner's real header
         (self-heating on) with every node of (1), thermal nodes at their rise, held by .ic (a
-        transient: released at t = 0) or started by .nodeset (.ac, .dc; none with
-        nodeset=False), and every HBT that (1) found off (below OFF_W) flagged `off` for the
-        operating point's first iterations (off_hints). Its wrdata files land in the returned
-        folder. Either step failing is the bench's failure: no retry, but for
-        first_without_nodeset (the pulse bench, docs/notes/model-bench-cost.md): step (2) first
-        runs from the off hints alone (its operating points converge by gmin stepping at a few
-        ms an iteration at tt and slow, where the nodeset makes each iteration cost about
-        0.27 s), and only if that run fails, again with the nodeset (fast, where the hints
-        alone find no operating point); self.attempts[name] says which run gave the figures,
-        and the failed run's log is kept as NAME_hints_only.log."""
+        transient: released at t = 0) or started by .nodeset (.dc; none with nodeset=False),
+        and every HBT that (1) found off (below OFF_W) flagged `off` for the operating point's
+        first iterations (off_hints). Its wrdata files land in the returned folder. Either
+        step failing is the bench's failure: no retry. An .ac deck runs through
+        run_ac_released instead."""
         if self.reusing:
             return self.reuse(name)
         d = self.run_dir / name
         d.mkdir(parents=True, exist_ok=True)
-        t0 = time.time()
+        t0, c0 = time.time(), _child_cpu()
+        circuit, control = self._split(name, body)
+        tran = any(ln.startswith("tran ") for ln in control)
+        if any(ln.startswith("ac ") for ln in control):
+            raise BenchError(f"{name}: an .ac deck runs through run_ac_released")
+        held, off = self.start_lines(d, name, title, circuit, ".ic" if tran else ".nodeset")
+        if not tran and not nodeset:
+            held = []
+        cwd = self._exec(d, name, title, [*circuit, *held, *off_hints(control, off)])
+        self.attempts[name] = "as started"
+        self._cost(name, t0, c0)
+        return cwd
+
+    def _split(self, name, body):
+        """(circuit, control) of a bench deck: the lines before its first .option line and the
+        rest; the circuit gets BIAS_DUMMY_OHM on every bias output that no block takes."""
         i = next((k for k, ln in enumerate(body) if ln.startswith(".option")), None)
         if i is None or ".control" not in body[i:]:
             raise BenchError(f"{name}: the deck has no .option line before its .control block")
@@ -188,38 +204,96 @@ class Runner:
         circuit = circuit + ["* the bias block's outputs that no block here takes: a load each",
                              *[f"rbias_unused_{n} {n} 0 {BIAS_DUMMY_OHM:g}"
                                for n in unused_bias_outputs(circuit)]]
-        tran = any(ln.startswith("tran ") for ln in control)
-        held, off = self.start_lines(d, name, title, circuit, ".ic" if tran else ".nodeset")
-        if not tran and not nodeset:
-            # the operating point from the off hints alone (a test of the start; no bench
-            # deck: the pulse deck's failed so at fast, docs/notes/model-bench-cost.md)
-            held = []
-        hinted = off_hints(control, off)
-        if first_without_nodeset and not tran and held:
-            try:
-                cwd = self._exec(d, name, title, [*circuit, *hinted])
-                self.attempts[name] = "off hints alone"
-                self.cpu_s[name] = time.time() - t0
-                return cwd
-            except BenchError as e:
-                if (d / f"{name}.log").is_file():
-                    shutil.copy(d / f"{name}.log", d / f"{name}_hints_only.log")
-                self.attempts[name] = f"with the nodeset (the off hints alone failed: {e})"
-        cwd = self._exec(d, name, title, [*circuit, *held, *hinted])
-        self.attempts.setdefault(name, "as started")
-        self.cpu_s[name] = time.time() - t0
-        return cwd
+        return circuit, control
+
+    def _cost(self, name, t0, c0):
+        self.wall_s[name] = time.time() - t0
+        self.cpu_s[name] = _child_cpu() - c0
+
+    def run_ac_released(self, name, title, circuit, cases, option=".option rshunt=1e9 klu"):
+        """An .ac bench whose operating points are found by a held start released in DC
+        (docs/notes/model-pulse-released-start.md; the .ac's own operating point from the
+        start's nodeset took 11 to 16 minutes a case at slow, from the off hints alone it had
+        none: docs/notes/model-pulse-op-slow.md):
+        (1) the start (start_solution: partitions, self-heating off); (2) the release run
+        (NAME_release), on the corner's real header: every node of (1) held by a current
+        source of release_lines, HOLD_G at full strength, released by a DC sweep of its
+        strength to 0 in HOLD_STEPS steps over HOLD_DECADES decades, each point Newton from the
+        last, once for each case; the last point of each sweep (no hold left) is the deck's own
+        operating point for that case, written to NAME_release_K.raw; (3) the .ac, a run a
+        case (NAME_acK): every held node held at that case's point by ac_hold_lines (HOLD_G_AC
+        through HOLD_L: in DC a short, in the .ac 1 / (2 pi f HOLD_L), 1.6e-11 S at 100 MHz,
+        under rshunt's 1e-9 S), so that the operating point converges at once to that point;
+        every hold's current there is checked (hold_limit: the held point must be the deck's
+        own). The cases' logs are joined in NAME.log.
+        cases: [(lines that set the case, e.g. alters; the lines that measure it: the ac and
+        its wrdata)]. Every HBT found off by (1) is flagged off in (2) and (3). Any step
+        failing fails the bench; self.attempts[name] says how it ran."""
+        if self.reusing:
+            return self.reuse(name)
+        d = self.run_dir / name
+        d.mkdir(parents=True, exist_ok=True)
+        t0, c0 = time.time(), _child_cpu()
+        circuit, _ = self._split(name, [*circuit, option, ".control", ".endc"])
+        self.powers = {}
+        joined, off = self.start_solution(d, name, title, circuit)
+        values = {k: v for k, v in joined.items() if k not in source_nodes(circuit)}
+        # (2) the release, every case from the start
+        raws = [d / f"{name}_release_{k}.raw" for k in range(len(cases))]
+        for f in raws:
+            if f.exists():
+                f.unlink()
+        ctl = [option, ".control", "set num_threads=1", "set filetype=ascii"]
+        for (setup, _), raw in zip(cases, raws):
+            ctl += [*setup, f"dc vhold_ctl 0 1 {1.0 / HOLD_STEPS:.6g}", f"write {raw}"]
+        ctl += [".endc", ".end"]
+        self._exec(d, f"{name}_release", f"{title} (start released in DC)",
+                   [*circuit, *release_lines(values), *off_hints(ctl, off)])
+        points = [release_point(f, list(values), HOLD_STEPS) for f in raws]
+        # (3) the .ac, each case in a run of its own, held at its own point (one run for all,
+        # the holds moved by alter, cost 8 s for the first case and 67 s for the sixth at tt)
+        ops = [d / f"{name}_op_{k}.raw" for k in range(len(cases))]
+        logs = []
+        for k, ((setup, measure_lines), pt, op) in enumerate(zip(cases, points, ops)):
+            if op.exists():
+                op.unlink()
+            ctl = [option + " keepopinfo", ".control", "set num_threads=1", "set wr_singlescale",
+                   "set wr_vecnames", "option numdgt=12", *setup, *measure_lines,
+                   "setplot op1", "set filetype=ascii", f"write {op}", ".endc", ".end"]
+            self._exec(d, f"{name}_ac{k}", f"{title} (case {k + 1} of {len(cases)})",
+                       [*circuit, *ac_hold_lines(pt), *off_hints(ctl, off)])
+            logs.append(self.last_log)
+        # the cases' logs in one (the bench's figures and --reuse read it)
+        self.last_log = "".join(logs)
+        (d / f"{name}.log").write_text(self.last_log)
+        worst = [hold_check(f, list(values), self.powers) for f in ops]
+        bad = [w for w in worst if w[0] > 1.0]
+        if bad:
+            raise BenchError(f"{name}: the held operating point is not the deck's own: the hold "
+                             f"at {bad[0][1]} carries {bad[0][2]:.3g} (limit {bad[0][3]:.3g})")
+        w = max(worst)
+        self.attempts[name] = (f"start released in DC, .ac held there (the largest hold "
+                               f"current {w[0]:.2g} of its limit, {w[2]:.2g} at {w[1]})")
+        self._cost(name, t0, c0)
+        return d
 
     def start_lines(self, d, name, title, circuit, kind):
-        """Step (1) of run(): `kind` lines (.ic or .nodeset) for every node of the deck's
-        operating point with self-heating off, solved in partitions (START_PARTITIONS, in
-        signal order, as benches/lane/start.py solves the lane): each partition is the deck's
-        own sources and loads, the bias block and the partition's instances; its inputs from
-        earlier partitions are driven at their solved values behind 100 ohm, feedback inputs
-        from later ones at vcc - 0.12 V. The HBTs' thermal nodes are held at p x rth. The deck
-        as a whole has no operating point even with self-heating off (the clock bench: singular
-        matrix in clk_buf); every partition must converge. Returns (those lines, the HBTs
-        found off: off_hbts)."""
+        """Step (1) of run(): `kind` lines (.ic or .nodeset) for every node of start_solution.
+        Returns (those lines, the HBTs found off: off_hbts)."""
+        joined, off = self.start_solution(d, name, title, circuit)
+        items = [f"v({k})={v:.6g}" for k, v in joined.items()]
+        return [f"{kind} " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)], off
+
+    def start_solution(self, d, name, title, circuit):
+        """The deck's operating point with self-heating off, solved in partitions
+        (START_PARTITIONS, in signal order, as benches/lane/start.py solves the lane): each
+        partition is the deck's own sources and loads, the bias block and the partition's
+        instances; its inputs from earlier partitions are driven at their solved values behind
+        100 ohm, feedback inputs from later ones at a CML guess below vcc. The HBTs' thermal
+        nodes are given at p x rth. The deck as a whole has no operating point even with
+        self-heating off (the clock bench: singular matrix in clk_buf). A partition tries
+        START_ATTEMPTS in order until one converges (partition_attempts), and fails the bench
+        when none does. Returns ({node: V}, the HBTs found off: off_hbts)."""
         noheat = START.no_selfheat_header(self.header, d)
         inc = [f".include {noheat}", *[f".include {f}" for f in self.includes[1:]]]
         found = START.subckts("\n".join([title, *inc, *circuit]), self.pdk_root)
@@ -227,46 +301,59 @@ class Runner:
         parts = assign_partitions(insts)
         unused = set(unused_bias_outputs(circuit))
         solved, joined, notes, vcc, off = {}, {}, [], None, []
+        own = {}                         # each partition's own solution (for its mirror)
         first = True
         for pname, mine, outputs in parts:
             nets = set(n for i in mine for n in insts[i][0]) - DECK_SUPPLIES
-            drive = {}
-            for n in sorted(nets - set(outputs)):
-                if n in solved:
-                    drive[n] = solved[n]
-                elif n in START_GUESS_BELOW_VCC and vcc is not None:
-                    drive[n] = vcc - START_GUESS_BELOW_VCC[n]
             lines = [*bench, *[insts[i][1] for i in insts if i in mine or i in START_ALWAYS]]
             # the bias outputs into the other partitions' blocks: a temporary load each (an
             # unloaded output made the half_e partition singular at ib8 at slow)
             mine_nets = set(n for i in mine for n in insts[i][0])
             lines += [f"rstartld_{n} {n} 0 {BIAS_DUMMY_OHM:g}" for n in bias_outputs(insts)
                       if n not in mine_nets and n not in unused]
-            # the other partitions' pins that only the bench's own elements reach here: a DC
-            # path each (the clock bench's ck_p, behind its coupling capacitor, made the half_e
-            # partition singular at slow)
-            others = set(n for i in insts if i not in mine and i not in START_ALWAYS
-                         for n in insts[i][0])
-            lines += [f"rstartfl_{n} {n} 0 {START_FLOAT_OHM:g}" for n in sorted(
-                others - mine_nets - DECK_SUPPLIES - set(bias_outputs(insts)) - set(drive))]
-            for n, v in sorted(drive.items()):
-                lines += [f"vstart_{n} {n}_start 0 {v:.9g}", f"rstart_{n} {n}_start {n} 100"]
             paths = hbt_paths_top([insts[i][1] for i in insts
                                    if i in mine or (first and i in START_ALWAYS)], found)
             raw = d / f"{name}_start_{pname}.raw"
-            if raw.exists():
-                raw.unlink()
-            # no KLU here, as in the lane's start: with KLU the half_e partition of the pulse
-            # deck found no operating point at slow; without it, 7 s
-            pre = [*lines, ".option rshunt=1e9", ".control", "set num_threads=1", "op",
-                   "set filetype=ascii", f"write {raw}", START.thermal_prints(paths), ".endc", ".end"]
-            self._exec(d, f"{name}_start_{pname}",
-                       f"{title} (start, partition {pname}: operating point, self-heating off)",
-                       pre, includes=inc)
-            if not raw.is_file():
-                raise BenchError(f"{name}: partition {pname} of the start wrote no {raw.name}")
-            vals = {k[2:-1]: v for k, v in read_raw_op(raw).items()
-                    if k.startswith("v(") and "#" not in k and not START.hbt_internal(k[2:-1])}
+            mirror = START_MIRRORS.get(pname)
+            mirror_ns = []
+            if mirror and mirror[0] in own:
+                mirror_ns = mirror_nodeset(own[mirror[0]], mirror[1], mirror[2])
+
+            def deck_for(guess, solver, extra, nets=nets, outputs=outputs, lines=lines,
+                         mine_nets=mine_nets, mine=mine, raw=raw, paths=paths,
+                         mirror_ns=mirror_ns):
+                drive = {}
+                for n in sorted(nets - set(outputs)):
+                    if n in solved:
+                        drive[n] = solved[n]
+                    elif n in START_GUESS_BELOW_VCC and vcc is not None:
+                        drive[n] = vcc - guess
+                out = list(lines)
+                # the other partitions' pins that only the bench's own elements reach here: a
+                # DC path each (the clock bench's ck_p, behind its coupling capacitor, made the
+                # half_e partition singular at slow)
+                others = set(n for i in insts if i not in mine and i not in START_ALWAYS
+                             for n in insts[i][0])
+                out += [f"rstartfl_{n} {n} 0 {START_FLOAT_OHM:g}" for n in sorted(
+                    others - mine_nets - DECK_SUPPLIES - set(bias_outputs(insts)) - set(drive))]
+                for n, v in sorted(drive.items()):
+                    out += [f"vstart_{n} {n}_start 0 {v:.9g}", f"rstart_{n} {n}_start {n} 100"]
+                if extra == "mirror":
+                    out += ["* the mirror partition's solution as a first guess", *mirror_ns]
+                # no KLU by default, as in the lane's start: with KLU the half_e partition of
+                # the pulse deck found no operating point at slow; without it, 7 s
+                opt = ".option rshunt=1e9" + (" klu" if solver == "klu" else "")
+                return drive, [*out, opt, ".control", "set num_threads=1", "op",
+                               "set filetype=ascii", f"write {raw}", START.thermal_prints(paths),
+                               ".endc", ".end"]
+
+            k, (guess, solver, extra), drive = self.partition_attempts(
+                d, f"{name}_start_{pname}",
+                f"{title} (start, partition {pname}: operating point, self-heating off)",
+                deck_for, raw, inc, bool(mirror_ns))
+            vals = {key[2:-1]: v for key, v in read_raw_op(raw).items()
+                    if key.startswith("v(") and "#" not in key and not START.hbt_internal(key[2:-1])}
+            own[pname] = vals
             if vcc is None:
                 if "vcc" not in vals:
                     raise BenchError(f"{name}: partition {pname} has no vcc in its solution")
@@ -274,6 +361,7 @@ class Runner:
             rise = START.thermal_rise(self.last_log, paths)
             joined.update(rise)
             mine_off = off_hbts(self.last_log, paths)
+            self.powers.update(hbt_powers(self.last_log, paths))
             off += [q for q in mine_off if q not in off]
             for node, v in vals.items():
                 top = node.split(".")[0]
@@ -293,13 +381,42 @@ class Runner:
                         if n in vals and n not in DECK_SUPPLIES and not any(
                                 n in insts[j][0] for j in insts if j not in START_ALWAYS):
                             joined[n] = vals[n]
+            how = "" if k == 1 else (f", attempt {k} ({solver}, guess vcc - {guess:g} V"
+                                     + (", the mirror's nodeset" if extra == "mirror" else "") + ")")
             notes.append(f"{pname}: {len(mine)} instances, {len(drive)} inputs driven, "
                          f"{len(paths)} HBTs, hottest {max(rise.values(), default=0.0):.2f} K, "
-                         f"{len(mine_off)} off")
+                         f"{len(mine_off)} off{how}")
+            if k > 1:
+                self.start_attempts.setdefault(name, []).append(f"{pname} at attempt {k}")
             first = False
         (d / f"{name}_start.txt").write_text("\n".join(notes) + "\n")
-        items = [f"v({k})={v:.6g}" for k, v in joined.items()]
-        return [f"{kind} " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)], off
+        return joined, off
+
+    def partition_attempts(self, d, name, title, deck_for, raw, includes, have_mirror):
+        """One start partition's operating point, tried with each of START_ATTEMPTS in order
+        until one converges (deck_for(guess, solver, extra) -> (drive, body)); an attempt with
+        the mirror's nodeset is skipped when the partition has no solved mirror. A failed
+        attempt's log is kept as NAME.attemptK.failed.log. Returns (attempt number from 1, the
+        attempt, its drive); BenchError when every attempt fails."""
+        errors = []
+        for k, att in enumerate(START_ATTEMPTS, 1):
+            guess, solver, extra = att
+            if extra == "mirror" and not have_mirror:
+                continue
+            drive, body = deck_for(guess, solver, extra)
+            if raw.exists():
+                raw.unlink()
+            try:
+                self._exec(d, name, title, body, includes=includes)
+                if not raw.is_file():
+                    raise BenchError(f"{name} wrote no {raw.name}")
+                return k, att, drive
+            except BenchError as e:
+                errors.append(f"attempt {k}: {e}")
+                if (d / f"{name}.log").is_file():
+                    shutil.move(d / f"{name}.log", d / f"{name}.attempt{k}.failed.log")
+        raise BenchError(f"partition {name} found no operating point in {len(errors)} attempts: "
+                         + " || ".join(errors))
 
     def _exec(self, d, name, title, body, includes=None):
         includes = self.includes if includes is None else includes
@@ -321,6 +438,147 @@ class Runner:
         return d
 
 
+def _child_cpu():
+    """CPU seconds (user + system) of this process's finished children (the ngspice runs)."""
+    t = os.times()
+    return t.children_user + t.children_system
+
+
+# ---------------------------------------------------------------- a held start, released in DC
+# (Runner.run_ac_released, docs/notes/model-pulse-released-start.md)
+HOLD_G = 1e4          # S: the release run's hold at full strength (the lane's, start.HOLD_G)
+HOLD_STEPS = 20       # the release: its control from 0 to 1 in this many DC steps ...
+HOLD_DECADES = 8      # ... the hold's conductance falling over this many decades (2.5 x a step)
+                      # and to 0 at the last point
+HOLD_G_AC = 100.0     # S: the .ac run's hold (its current, a difference of two 1e2 A terms,
+                      # is then resolved to 1e-14 A, below ngspice's abstol on a branch current)
+HOLD_L = 100.0        # H: the .ac run's hold in series: 1 / (2 pi 100 MHz 100 H) = 1.6e-11 S
+# the largest current a hold may carry at the .ac's operating point (hold_limit): 0.1 uA, ngspice's
+# reltol (1e-3) on a 100 uA branch, at an electrical node; at a thermal node (its current is a
+# power) reltol on the HBT's power. At tt the electrical holds carried 0.19 nA at most, the
+# thermal ones 0.28 uW (the CTLE's pair, 3.0 mW each: 9e-5 of it)
+HOLD_I_MAX = 1e-7
+HOLD_P_REL = 1e-3
+
+
+def source_nodes(circuit):
+    """The nets that the deck's own ideal sources set (V, E, H and B voltage sources at the top
+    level) and the supplies: the held start leaves them to their sources."""
+    out = set(DECK_SUPPLIES)
+    for ln in circuit:
+        tok = ln.split()
+        if len(tok) < 3 or ln.startswith(("*", "+", ".")):
+            continue
+        c = tok[0][0].lower()
+        if c in "veh" or (c == "b" and re.match(r"\s*v\s*=", " ".join(tok[3:]), re.I)):
+            out.update(t.lower() for t in tok[1:3])
+    return out
+
+
+def release_lines(values, g=HOLD_G, decades=HOLD_DECADES):
+    """The release run's holds: each node of values ({node: V}) pulled to its value by a
+    current source s(h) x (v(node) - V), s(h) = g (e^(a (1 - h)) - 1) / (e^a - 1), a = decades
+    x ln 10, of the control h = v(hold_ctl) that the release sweeps from 0 to 1: g at h = 0,
+    g / 10^decades near h = 1 and exactly 0 at h = 1 (no hold left: the deck's own circuit).
+    The strength is written into each source (no node of its own) and is full at h = 0, the
+    sweep's first point, where ngspice's first iteration starts every node at 0: each node is
+    pulled to its value from the first iteration on (a strength that is itself a node, or that
+    is full at h = 1, is 0 in that iteration and the held start then had no operating point:
+    singular matrix at xhe.xts.xrta at tt)."""
+    a = decades * np.log(10.0)
+    s_h = f"{g:g}*(exp({a:.9g}*(1-v(hold_ctl)))-1)/{np.expm1(a):.9g}"
+    out = ["* the start's hold: released by a DC sweep of vhold_ctl from 0 (held) to 1 (free)",
+           "vhold_ctl hold_ctl 0 dc 0"]
+    for k, (node, v) in enumerate(values.items()):
+        if not np.isfinite(v) or abs(v) > 1e3:
+            raise BenchError(f"the start's value of {node} is {v!r}")
+        out.append(f"bhold{k} {node} 0 i = {s_h}*(v({node})-({v:.9g}))")
+    return out
+
+
+def ac_hold_lines(values, g=HOLD_G_AC, ind=HOLD_L):
+    """The .ac run's holds: each node of values ({node: V}) to a Norton source of V behind
+    1 / g (a current g V into 1 / g), through an inductor ind: in DC the node is held at V, in
+    the .ac it sees 1 / (j w ind) to ground."""
+    out = ["* the released start's point held for the .ac's operating point; in the .ac itself",
+           f"* each hold is {ind:g} H to ground"]
+    for k, (node, v) in enumerate(values.items()):
+        out += [f"lhold{k} {node} nhold{k} {ind:g}", f"rhold{k} nhold{k} 0 {1 / g:g}",
+                f"ihold{k} 0 nhold{k} dc {g * v:.15g}"]
+    return out
+
+
+def read_raw_points(path):
+    """(names, rows) of an ascii raw file of a real analysis with one or more points (rows: a
+    list of value lists in names' order). BenchError if garbled."""
+    if not Path(path).is_file():
+        raise BenchError(f"missing {path}")
+    names, tokens, part, npts = [], [], None, None
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            part = "vars"
+        elif line.startswith("Values:"):
+            part = "vals"
+        elif part == "vars" and len(line.split()) >= 3:
+            names.append(line.split()[1])
+        elif part == "vals":
+            tokens += line.split()
+    n = len(names)
+    if not n or npts is None or len(tokens) != npts * (n + 1):
+        raise BenchError(f"{path}: garbled raw file ({n} names, {npts} points, "
+                         f"{len(tokens)} values)")
+    try:
+        rows = [[float(x) for x in tokens[p * (n + 1) + 1:(p + 1) * (n + 1)]] for p in range(npts)]
+    except ValueError as e:
+        raise BenchError(f"{path}: garbled value ({e})") from None
+    return names, rows
+
+
+def release_point(path, nodes, steps=HOLD_STEPS):
+    """{node: V} for nodes at the last point of a release sweep (the raw file of its DC sweep
+    from 0 to 1 in `steps` steps): BenchError unless the sweep is whole, ends at 1 and every
+    node has a finite value there."""
+    names, rows = read_raw_points(path)
+    if len(rows) != steps + 1 or abs(rows[0][0]) > 1e-9 or abs(rows[-1][0] - 1.0) > 1e-9:
+        raise BenchError(f"{path}: the release sweep is not 0 to 1 in {steps + 1} points "
+                         f"({len(rows)} points, last {rows[-1][0]:g})")
+    last = dict(zip(names, rows[-1]))
+    out = {}
+    for n in nodes:
+        v = last.get(f"v({n})", last.get(n))
+        if v is None or not np.isfinite(v):
+            raise BenchError(f"{path}: no value of {n} at the released point")
+        out[n] = v
+    return out
+
+
+def hold_limit(node, powers):
+    """The largest current that the .ac run's hold at node may carry (HOLD_I_MAX; at an HBT's
+    thermal node PATH.t, a power: HOLD_P_REL of the HBT's power at the start, powers = {PATH:
+    W}, and at least HOLD_I_MAX)."""
+    if node.endswith(".t") and node[:-2] in powers:
+        return max(HOLD_P_REL * abs(powers[node[:-2]]), HOLD_I_MAX)
+    return HOLD_I_MAX
+
+
+def hold_check(path, nodes, powers):
+    """(the largest |current| / hold_limit of the .ac run's holds at its operating point, its
+    node, its current, its limit): the raw file of that operating point, hold k on nodes[k].
+    BenchError if a hold's current is missing or not a number."""
+    vals = START.read_raw_op(path, BenchError)
+    worst = (-1.0, None, 0.0, 0.0)
+    for k, n in enumerate(nodes):
+        i = vals.get(f"i(lhold{k})", vals.get(f"lhold{k}#branch"))
+        if i is None or not np.isfinite(i):
+            raise BenchError(f"{path}: no current of hold {k} ({n})")
+        lim = hold_limit(n, powers)
+        if abs(i) / lim > worst[0]:
+            worst = (abs(i) / lim, n, abs(i), lim)
+    return worst
+
+
 # An HBT whose power at the start's operating point is below this is off (the gap at tt: the
 # off ones, the latches' neutralising dummies with base and emitter on one net and the L2s'
 # idle trim steering, 5e-15 to 1.2e-14 W; the least of the others 1.1e-6 W; at slow the
@@ -329,9 +587,9 @@ OFF_W = 1e-9
 _POWER = re.compile(r"^@q\.(\S+)\.qnpn13g2\[p\]\s*=\s*(\S+)\s*$", re.M)
 
 
-def off_hbts(log_text, paths, below=OFF_W):
-    """The HBT paths whose power printed in a start partition's log (start.thermal_prints) is
-    below `below` W. BenchError if a path has no power printed or it is not a number."""
+def hbt_powers(log_text, paths):
+    """{path: W} of each HBT's power printed in a start partition's log (start.thermal_prints).
+    BenchError if a path has no power printed or it is not a number."""
     power = {}
     for m in _POWER.finditer(log_text):
         try:
@@ -343,6 +601,13 @@ def off_hbts(log_text, paths, below=OFF_W):
     missing = [q for q in paths if q not in power]
     if missing:
         raise BenchError(f"no power printed for {len(missing)} HBTs, first {missing[0]}")
+    return {q: power[q] for q in paths}
+
+
+def off_hbts(log_text, paths, below=OFF_W):
+    """The HBT paths whose power printed in a start partition's log (start.thermal_prints) is
+    below `below` W. BenchError if a path has no power printed or it is not a number."""
+    power = hbt_powers(log_text, paths)
     return [q for q in paths if abs(power[q]) < below]
 
 
@@ -408,11 +673,29 @@ START_BIAS_OUTPUTS = ("xbias.xo",)  # bias_out8's inner nodes: left to the real 
 # feedback from a later partition, driven at vcc minus this (a CML level) in an earlier one
 START_GUESS_BELOW_VCC = {n: 0.12 for n in ("qdo_p", "qdo_n", "de_p", "de_n", "do_p", "do_n",
                                             "qs_p", "qs_n", "q2s_p", "q2s_n")}
+# The attempts a start partition makes, in order, until one converges (Runner.
+# partition_attempts): (the feedback guess's depth below vcc in V, the linear solver, extra).
+# extra "mirror": the solution of the partition's mirror (START_MIRRORS), solved before it, given
+# as .nodeset on its own instance's nodes. The lane's start (benches/lane/start.py ATTEMPTS)
+# found at slow a half_o that failed at the 0.12 V guess and converged at 0.10 or 0.20 V, and a
+# half_e that failed under KLU and converged under Sparse, or the other way round.
+START_ATTEMPTS = ((0.12, "sparse", None), (0.12, "sparse", "mirror"), (0.10, "sparse", None),
+                  (0.20, "sparse", None), (0.12, "klu", None))
+# a partition that is another's copy: {partition: (the one solved before it, its instance, this
+# partition's instance)}: dfe_half o is dfe_half e with the other clock phase and inputs
+START_MIRRORS = {"half_o": ("half_e", "xhe", "xho")}
 DECK_SUPPLIES = {"0", "vcc", "vdd", "vdd_b", "gnd"}
 START_FLOAT_OHM = 1e6              # a DC path for another partition's pin, in the start only
 
 
 BIAS_DUMMY_OHM = 6.2e3     # about a block's diode-connected NMOS at 100 uA (spice/bias.sp)
+
+
+def mirror_nodeset(vals, src, dst):
+    """.nodeset lines (eight nodes a line) giving instance dst's nodes the values that a solved
+    partition found for the same nodes of instance src ({node: V}; src's own nodes only)."""
+    items = [f"v({dst}{k[len(src):]})={v:.6g}" for k, v in vals.items() if k.startswith(src + ".")]
+    return [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
 
 
 def bias_outputs(insts):
@@ -821,37 +1104,54 @@ AC_FMAX = 20e9
 AC_CODES = [0, 3, 6, 9, 12, 15]   # the others interpolated (model/pulse.py)
 
 
-def pulse_ac_deck(codes=AC_CODES):
-    """The pulse bench's circuit in .ac, one sweep per CTLE code (see pulse_ac_extract)."""
+def pulse_ac_circuit(codes=AC_CODES):
+    """The pulse bench's circuit (its first code's CTLE bits set), without control lines."""
+    return [f".include {ROOT / 'channel' / 'channel.sp'}", *_includes(), *_supplies(),
+            "* bench transmitter: 50 ohm a side; ac: EMF difference 1 V",
+            "vtxp ep 0 dc 0 ac 0.5", "vtxn en 0 dc 0 ac 0.5 180",
+            "rtxp ep txp 50", "rtxn en txn 50",
+            "xch txp txn chp chn channel", "ccp chp rxp 100n", "ccn chn rxn 100n",
+            *_frontend(),
+            "* CTLE code bits: 1 kohm to vdd (a 1) or to 0 (a 0); the other resistor 1 Gohm",
+            *[f"rcth{k} vdd_b ct{k} {'1k' if (codes[0] >> k) & 1 else '1e9'}" for k in range(4)],
+            *[f"rctl{k} ct{k} 0 {'1e9' if (codes[0] >> k) & 1 else '1k'}" for k in range(4)],
+            "* tap DACs at code 0 (their outputs off); tap inputs as in the lane",
+            *_codes("tap1_", 0, 6), *_codes("tap2_", 0, 6), "rpdt2 0 pdt2 1k",
+            *_dfe(static=True)]
+
+
+def pulse_ac_cases(codes=AC_CODES):
+    """[(the alters that set code c's CTLE bits, the ac and its wrdata)] for each code; the
+    first code's also echoes the common modes of its operating point (keepopinfo's op1)."""
     n = int(round(AC_FMAX / AC_DF))
-    lines = [f".include {ROOT / 'channel' / 'channel.sp'}", *_includes(), *_supplies(),
-             "* bench transmitter: 50 ohm a side; ac: EMF difference 1 V",
-             "vtxp ep 0 dc 0 ac 0.5", "vtxn en 0 dc 0 ac 0.5 180",
-             "rtxp ep txp 50", "rtxn en txn 50",
-             "xch txp txn chp chn channel", "ccp chp rxp 100n", "ccn chn rxn 100n",
-             *_frontend(),
-             "* CTLE code bits: 1 kohm to vdd (a 1) or to 0 (a 0); the other resistor 1 Gohm",
-             *[f"rcth{k} vdd_b ct{k} {'1k' if (codes[0] >> k) & 1 else '1e9'}" for k in range(4)],
-             *[f"rctl{k} ct{k} 0 {'1e9' if (codes[0] >> k) & 1 else '1k'}" for k in range(4)],
-             "* tap DACs at code 0 (their outputs off); tap inputs as in the lane",
-             *_codes("tap1_", 0, 6), *_codes("tap2_", 0, 6), "rpdt2 0 pdt2 1k",
-             *_dfe(static=True),
+    out = []
+    for i, c in enumerate(codes):
+        setup = []
+        for k in range(4):
+            b = (c >> k) & 1
+            setup += [f"alter rcth{k} = {'1k' if b else '1e9'}", f"alter rctl{k} = {'1e9' if b else '1k'}"]
+        meas = [f"ac lin {n} {AC_DF:g} {n * AC_DF:g}",
+                "let hli = v(xhe.ld_p) - v(xhe.ld_n)", "let hs = v(se_p) - v(se_n)",
+                f"wrdata ac_c{c}.dat hli hs"]
+        if i == 0:
+            meas += ["setplot op1", "let ctcm = (v(ct_p) + v(ct_n)) / 2",
+                     'echo "ctle_out_cm_v = $&ctcm"', "let secm = (v(se_p) + v(se_n)) / 2",
+                     'echo "sum_out_cm_v = $&secm"']
+        out.append((setup, meas))
+    return out
+
+
+def pulse_ac_deck(codes=AC_CODES):
+    """The pulse bench's circuit in .ac, one sweep per CTLE code (see pulse_ac_extract), as one
+    plain deck (each ac's operating point its own; the bench runs pulse_ac_circuit and
+    pulse_ac_cases through Runner.run_ac_released)."""
+    lines = [*pulse_ac_circuit(codes),
              "* keepopinfo: each ac's operating point kept as a plot (op1 ...): the common modes",
              "* come from the first code's, with no operating point solved for them alone",
              ".option rshunt=1e9 klu keepopinfo", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    for i, c in enumerate(codes):
-        # alter, not alterparam and reset: each sweep's operating point starts from the last
-        for k in range(4):
-            b = (c >> k) & 1
-            lines += [f"alter rcth{k} = {'1k' if b else '1e9'}", f"alter rctl{k} = {'1e9' if b else '1k'}"]
-        lines += [f"ac lin {n} {AC_DF:g} {n * AC_DF:g}",
-                  "let hli = v(xhe.ld_p) - v(xhe.ld_n)", "let hs = v(se_p) - v(se_n)",
-                  f"wrdata ac_c{c}.dat hli hs"]
-        if i == 0:
-            lines += ["setplot op1", "let ctcm = (v(ct_p) + v(ct_n)) / 2",
-                      'echo "ctle_out_cm_v = $&ctcm"', "let secm = (v(se_p) + v(se_n)) / 2",
-                      'echo "sum_out_cm_v = $&secm"']
+    for setup, meas in pulse_ac_cases(codes):
+        lines += [*setup, *meas]
     return lines + [".endc", ".end"]
 
 
@@ -1284,8 +1584,8 @@ def measure_all(run_dir, corner=None, log=print, reuse=False):
     if not reuse:
         check_ports(R.netlists())
     rep = {}
-    d = R.run("pulse", "model block bench: pulse responses per CTLE code (small-signal)",
-              pulse_ac_deck(), first_without_nodeset=True)
+    d = R.run_ac_released("pulse", "model block bench: pulse responses per CTLE code (small-signal)",
+                          pulse_ac_circuit(), pulse_ac_cases())
     log(f"# pulse: operating points {R.attempts['pulse']}")
     pu = pulse_ac_extract(d)
     cm = log_figure(R.last_log, "ctle_out_cm_v")
@@ -1339,7 +1639,9 @@ def measure_all(run_dir, corner=None, log=print, reuse=False):
         offsets_mv=[la["offset_mv"]] * 5,
     )
     rep["cpu_s"] = R.cpu_s
+    rep["wall_s"] = R.wall_s
     rep["attempts"] = R.attempts
+    rep["start_attempts"] = R.start_attempts
     return P.validate(p), rep
 
 
@@ -1369,7 +1671,9 @@ def main(argv=None):
     rep["pick"] = {k: v for k, v in pk.items() if k not in ("ts", "a", "ber")}
     p["report"] = rep
     P.dump(p, a.out)
-    print(f"wrote {a.out}; bench seconds {json.dumps(rep['cpu_s'])}")
+    print(f"wrote {a.out}")
+    print("bench CPU seconds (ngspice) " + json.dumps({k: round(v, 1) for k, v in rep["cpu_s"].items()}))
+    print("bench wall seconds " + json.dumps({k: round(v, 1) for k, v in rep["wall_s"].items()}))
     return 0
 
 

@@ -1,5 +1,6 @@
 """Tests of the model's block-bench measurements (model/blocks.py) on synthetic waveforms with
 known answers: no ngspice."""
+import re
 from pathlib import Path
 
 import numpy as np
@@ -390,8 +391,8 @@ CIRCUIT = ["vvcc vcc 0 {vcc}", "xbias iref ib0 ib1 vtt vcc vdd 0 bias",
 
 
 @pytest.mark.parametrize("analysis,kind,nodeset", [
-    ("tran 1p 1n", ".ic ", True), ("tran 1p 1n", ".ic ", False), ("ac lin 10 1e8 1e9", None, False),
-    ("ac lin 10 1e8 1e9", ".nodeset ", True), ("dc vd 0 1 1m", ".nodeset ", True)])
+    ("tran 1p 1n", ".ic ", True), ("tran 1p 1n", ".ic ", False), ("dc vd 0 1 1m", None, False),
+    ("dc vd 0 1 1m", ".nodeset ", True)])
 def test_run_holds_the_start_in_the_real_deck(tmp_path, monkeypatch, analysis, kind, nodeset):
     R = _runner(tmp_path, monkeypatch)
     fake = _FakeRun(R)
@@ -417,7 +418,7 @@ def test_run_holds_the_start_in_the_real_deck(tmp_path, monkeypatch, analysis, k
     assert deck.index(analysis) > k + 1
     assert not any("xhe.xq1.qnpn13g2[off]" in ln for ln in deck)
     assert not any(ln.startswith(".ic" if kind == ".nodeset " else ".nodeset") for ln in deck)
-    if kind is None:                                 # .ac without a nodeset: no .ic either
+    if kind is None:                                 # .dc without a nodeset: no .ic either
         assert not any(ln.startswith(".ic") for ln in deck)
         return
     held = " ".join(ln for ln in deck if ln.startswith(kind))
@@ -435,8 +436,56 @@ def test_run_fails_without_a_retry(tmp_path, monkeypatch, where):
     with pytest.raises(B.BenchError):
         R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", "tran 1p 1n", ".endc", ".end"])
     names = [n for n, _ in fake.decks]
-    assert names.count(where) == 1                   # tried once
+    # the deck itself is tried once; a start partition once with each of its attempts
+    assert names.count(where) == (1 if where == "x" else len(B.START_ATTEMPTS))
     assert names[-1] == where                        # nothing after the failure
+
+
+def test_a_partition_tries_its_attempts_in_order(tmp_path, monkeypatch):
+    R = _runner(tmp_path, monkeypatch)
+    fake = _FakeRun(R)
+    tries = []
+
+    def exec_(d, name, title, body, includes=None):
+        if name == "x_start_half_o":
+            tries.append(body)
+            (d / f"{name}.log").write_text("failed\n")
+            if len(tries) < 3:
+                raise B.BenchError(f"{name}: ngspice failed")
+        return fake(d, name, title, body, includes)
+    monkeypatch.setattr(R, "_exec", exec_)
+    R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", "tran 1p 1n", ".endc", ".end"])
+    assert len(tries) == 3
+    # attempt 2 gives half_e's solution of its own nodes as half_o's nodeset
+    assert not any(ln.startswith(".nodeset") for ln in tries[0])
+    ns = " ".join(ln for ln in tries[1] if ln.startswith(".nodeset"))
+    assert "v(xho.n1)=" in ns and "xhe." not in ns
+    # attempt 3 (the 0.10 V guess, no feedback input to guess here) stays under Sparse
+    assert all("klu" not in ln for ln in tries[2] if ln.startswith(".option"))
+    d = tmp_path / "run" / "x"
+    assert (d / "x_start_half_o.attempt1.failed.log").is_file()
+    assert (d / "x_start_half_o.attempt2.failed.log").is_file()
+    assert "half_o at attempt 3" in R.start_attempts["x"]
+    assert "attempt 3" in (d / "x_start.txt").read_text()
+
+
+def test_a_partition_without_a_mirror_skips_that_attempt(tmp_path, monkeypatch):
+    R = _runner(tmp_path, monkeypatch)
+    fake = _FakeRun(R, fail="x_start_half_e")
+    monkeypatch.setattr(R, "_exec", fake)
+    with pytest.raises(B.BenchError, match="attempts"):
+        R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", "tran 1p 1n", ".endc", ".end"])
+    n_mirror = sum(1 for a in B.START_ATTEMPTS if a[2] == "mirror")
+    assert [n for n, _ in fake.decks].count("x_start_half_e") == len(B.START_ATTEMPTS) - n_mirror
+    solvers = [ln for n, b in fake.decks if n == "x_start_half_e" for ln in b if ln.startswith(".option")]
+    assert any("klu" in ln for ln in solvers) and any("klu" not in ln for ln in solvers)
+
+
+def test_mirror_nodeset():
+    vals = {"xhe.n1": 1.5, "xhe.xl1.q_p": 2.25, "se_p": 2.4, "xhex.n2": 0.1}
+    lines = B.mirror_nodeset(vals, "xhe", "xho")
+    assert lines == [".nodeset v(xho.n1)=1.5 v(xho.xl1.q_p)=2.25"]
+    assert B.mirror_nodeset({"a": 1.0}, "xhe", "xho") == []
 
 
 def test_standins_start_balanced():
@@ -482,36 +531,203 @@ def test_off_hints_come_before_every_analysis():
         B.off_hints([".option klu", "op"], ["xa.xq1"])
 
 
-@pytest.mark.parametrize("first_fails", [False, True])
-def test_the_pulse_deck_tries_the_hints_alone_first(tmp_path, monkeypatch, first_fails):
+# ---------------------------------------------------------------- the .ac's released start
+def test_source_nodes():
+    circuit = ["vvcc vcc 0 {vcc}", "vtxp ep 0 dc 0 ac 0.5", "rtxp ep txp 50",
+               "bct0 ctv0 0 V = {vdd} * v(ctu0)", "bx a 0 i = v(b)", "e1 o1 0 a 0 2",
+               "* vfoo x y 1", "xhe a b q_p q_n ib0 vcc 0 dfe_half"]
+    got = B.source_nodes(circuit)
+    assert {"vcc", "ep", "ctv0", "o1"} <= got and "0" in got
+    assert not {"txp", "a", "b", "x", "q_p"} & got
+
+
+def _hold_g(line, h):
+    expr = line.split(" i = ", 1)[1].rsplit("*(v(", 1)[0].replace("v(hold_ctl)", repr(h))
+    return eval(expr, {"exp": np.exp})
+
+
+def test_release_lines_hold_then_let_go():
+    vals = {"a": 1.25, "xhe.xq1.t": 10.0}
+    lines = B.release_lines(vals)
+    h0 = next(ln for ln in lines if ln.startswith("bhold0 "))
+    assert h0.startswith("bhold0 a 0 i = ") and h0.endswith("*(v(a)-(1.25))")
+    assert _hold_g(h0, 0.0) == pytest.approx(B.HOLD_G)                # held at the first point
+    assert _hold_g(h0, 1.0) == 0.0                                    # no hold at the last
+    assert _hold_g(h0, 1.0 - 1.0 / B.HOLD_STEPS) < B.HOLD_G * 10 ** (-B.HOLD_DECADES + 1)
+    h1 = next(ln for ln in lines if ln.startswith("bhold1 "))
+    assert h1.startswith("bhold1 xhe.xq1.t 0 i = ") and h1.endswith("*(v(xhe.xq1.t)-(10))")
+    assert "vhold_ctl hold_ctl 0 dc 0" in lines
+    # the strength is no node of its own: only the control and the held node appear
+    assert set(re.findall(r"v\((\S+?)\)", h0)) == {"hold_ctl", "a"}
+    with pytest.raises(B.BenchError):
+        B.release_lines({"a": float("nan")})
+
+
+def test_ac_hold_lines():
+    vals = {"a": 1.25, "b": 2.0}
+    lines = B.ac_hold_lines(vals)
+    assert f"lhold0 a nhold0 {B.HOLD_L:g}" in lines
+    assert f"rhold1 nhold1 0 {1 / B.HOLD_G_AC:g}" in lines
+    ih = [ln for ln in lines if ln.startswith("ihold0 ")][0]
+    assert float(ih.split()[-1]) / B.HOLD_G_AC == pytest.approx(1.25, abs=1e-12)
+    # in DC the node sits at its value; in the .ac the hold is the inductor alone, nearly open
+    y = 1 / (2j * np.pi * B.AC_DF * B.HOLD_L + 1 / B.HOLD_G_AC)
+    assert abs(y) < 2e-11
+
+
+def _raw_points(names, rows):
+    txt = (f"Title: t\nPlotname: DC transfer characteristic\nNo. Variables: {len(names)}\n"
+           f"No. Points: {len(rows)}\nVariables:\n"
+           + "".join(f"\t{k}\t{n}\tvoltage\n" for k, n in enumerate(names)) + "Values:\n")
+    for p, r in enumerate(rows):
+        txt += f" {p}\t{r[0]:.15e}\n" + "".join(f"\t{x:.15e}\n" for x in r[1:])
+    return txt
+
+
+def test_release_point_is_the_sweeps_last(tmp_path):
+    names = ["v(v-sweep)", "v(a)", "v(xhe.n1)"]
+    n = B.HOLD_STEPS
+    rows = [[k / n, 1.0 + 0.001 * k, 2.0 - 0.001 * k] for k in range(n + 1)]
+    rows[-1][0] = 1.0 + 1e-16
+    f = tmp_path / "rel.raw"
+    f.write_text(_raw_points(names, rows))
+    assert B.release_point(f, ["a", "xhe.n1"]) == {"a": pytest.approx(1.0 + 0.001 * n),
+                                                    "xhe.n1": pytest.approx(2.0 - 0.001 * n)}
+    with pytest.raises(B.BenchError):                # a node the release does not have
+        B.release_point(f, ["a", "c"])
+    f.write_text(_raw_points(names, rows[:-1]))      # the sweep stopped short of 1
+    with pytest.raises(B.BenchError):
+        B.release_point(f, ["a"])
+    bad = [list(r) for r in rows]
+    bad[-1][1] = float("nan")
+    f.write_text(_raw_points(names, bad))
+    with pytest.raises(B.BenchError):
+        B.release_point(f, ["a"])
+    f.write_text(_raw_points(names, rows).replace("Values:\n", "Values:\n 0\n"))
+    with pytest.raises(B.BenchError):
+        B.release_point(f, ["a"])
+
+
+def _op_raw(path, nodes, currents):
+    names = [f"v(n{k})" for k in range(20)] + [f"lhold{k}#branch" for k in range(len(nodes))]
+    vals = [1.0] * 20 + list(currents)
+    path.write_text("Title: t\nNo. Variables: %d\nNo. Points: 1\nVariables:\n" % len(names)
+                    + "".join(f"\t{k}\t{n}\tcurrent\n" for k, n in enumerate(names))
+                    + "Values:\n 0\t" + "\n\t".join(f"{v:g}" for v in vals) + "\n")
+
+
+def test_hold_check_against_each_holds_limit(tmp_path):
+    f = tmp_path / "op.raw"
+    powers = {"xa.xq1": 3e-3}
+    _op_raw(f, ["a", "xa.xq1.t", "c"], [1e-12, -2.7e-7, 2e-10])
+    # the thermal hold carries 0.27 uW of a 3 mW HBT (limit 3 uW, 9 % of it), the electrical
+    # ones 0.2 nA at most (0.2 % of theirs)
+    r, node, i, lim = B.hold_check(f, ["a", "xa.xq1.t", "c"], powers)
+    assert node == "xa.xq1.t" and i == pytest.approx(2.7e-7) and lim == pytest.approx(3e-6)
+    assert r == pytest.approx(0.09)
+    _op_raw(f, ["a", "xa.xq1.t", "c"], [1e-12, -2.7e-7, 2e-8])
+    assert B.hold_check(f, ["a", "xa.xq1.t", "c"], powers)[:3] == (
+        pytest.approx(0.2), "c", pytest.approx(2e-8))
+    _op_raw(f, ["a", "xa.xq1.t", "c"], [1e-12, -4e-6, 2e-10])          # over 1e-3 of 3 mW
+    assert B.hold_check(f, ["a", "xa.xq1.t", "c"], powers)[:2] == (pytest.approx(4e-6 / 3e-6), "xa.xq1.t")
+    assert B.hold_limit("xb.xq9.t", powers) == B.HOLD_I_MAX            # no power known
+    with pytest.raises(B.BenchError):                # a hold with no current in the file
+        B.hold_check(f, ["a", "xa.xq1.t", "c", "d"], powers)
+
+
+class _FakeAc(_FakeRun):
+    """_FakeRun, and for the release and .ac runs their raw files: every case's sweep ends at
+    1 with the nodes' values; the .ac's holds carry `current`."""
+
+    def __init__(self, R, current=1e-12, fail=None):
+        super().__init__(R, fail)
+        self.current = current
+
+    def __call__(self, d, name, title, body, includes=None):
+        if name.endswith("_release") or re.fullmatch(r"x_ac\d", name):
+            self.decks.append((name, body))
+            if self.fail == name:
+                raise B.BenchError(f"{name}: ngspice failed")
+            holds = [ln.split()[1] for ln in body if re.match(r"(bhold\d|lhold)", ln)]
+            for ln in body:
+                if ln.startswith("write ") and "_release_" in ln:
+                    n = B.HOLD_STEPS
+                    rows = [[k / n] + [1.0] * len(holds) for k in range(n + 1)]
+                    Path(ln.split()[1]).write_text(_raw_points(
+                        ["v(v-sweep)", *[f"v({h})" for h in holds]], rows))
+                elif ln.startswith("write ") and "_op_" in ln:
+                    _op_raw(Path(ln.split()[1]), holds, [self.current] * len(holds))
+            self.R.last_log = f"{name}: ctle_out_cm_v = 2.2\n"
+            return d
+        return super().__call__(d, name, title, body, includes)
+
+
+CASES = [(["alter rct0 = 1k"], ["ac lin 10 1e8 1e9", "wrdata a.dat v(a)"]),
+         (["alter rct0 = 1e9"], ["ac lin 10 1e8 1e9", "wrdata b.dat v(a)"])]
+
+
+def test_ac_released_runs_start_release_and_held_ac(tmp_path, monkeypatch):
     R = _runner(tmp_path, monkeypatch)
-    fake = _FakeRun(R)
-    calls = []
-
-    def exec_(d, name, title, body, includes=None):
-        if name == "x":
-            calls.append(body)
-            if first_fails and len(calls) == 1:
-                raise B.BenchError("x: ngspice failed")
-        return fake(d, name, title, body, includes)
-    monkeypatch.setattr(R, "_exec", exec_)
-    R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", "ac lin 10 1e8 1e9",
-                                   ".endc", ".end"], first_without_nodeset=True)
-    with_ns = [any(ln.startswith(".nodeset") for ln in b) for b in calls]
-    hints = [any("[off] = 1" in ln for ln in b) for b in calls]
-    if first_fails:
-        assert with_ns == [False, True] and hints == [True, True]
-        assert R.attempts["x"].startswith("with the nodeset (the off hints alone failed")
-    else:
-        assert with_ns == [False] and hints == [True]
-        assert R.attempts["x"] == "off hints alone"
-
-
-def test_a_transient_never_drops_its_hold(tmp_path, monkeypatch):
-    R = _runner(tmp_path, monkeypatch)
-    fake = _FakeRun(R)
+    fake = _FakeAc(R)
     monkeypatch.setattr(R, "_exec", fake)
-    R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", "tran 1p 1n", ".endc",
-                                   ".end"], first_without_nodeset=True)
-    deck = [b for n, b in fake.decks if n == "x"]
-    assert len(deck) == 1 and any(ln.startswith(".ic ") for ln in deck[0])
+    R.run_ac_released("x", "title", CIRCUIT, CASES)
+    names = [n for n, _ in fake.decks]
+    assert names == ["x_start_half_e", "x_start_half_o", "x_release", "x_ac0", "x_ac1"]
+    rel, ac0, ac1 = fake.decks[2][1], fake.decks[3][1], fake.decks[4][1]
+    # the release: every start node but the supplies held, one DC sweep a case after its setup
+    assert any(ln.startswith("bhold") and " q_p 0 " in ln for ln in rel)
+    assert not any(ln.startswith("bhold") and " vcc 0 " in ln for ln in rel)
+    k = rel.index(".control")
+    assert rel[k + 1] == "alter @q.xho.xq1.qnpn13g2[off] = 1"
+    dcs = [i for i, ln in enumerate(rel) if ln.startswith("dc vhold_ctl 0 1 ")]
+    assert len(dcs) == 2 and rel.index("alter rct0 = 1k") < dcs[0] < rel.index("alter rct0 = 1e9") < dcs[1]
+    assert not any(ln.startswith(("ac ", ".nodeset", ".ic")) for ln in rel)
+    # each case's .ac: held through inductors at its own point, its own setup, no nodeset
+    for ac, setup in ((ac0, "alter rct0 = 1k"), (ac1, "alter rct0 = 1e9")):
+        assert any(ln.startswith("lhold") for ln in ac) and not any(ln.startswith("bhold") for ln in ac)
+        assert not any(ln.startswith((".nodeset", ".ic")) for ln in ac)
+        assert setup in ac and sum(ln.startswith("ac ") for ln in ac) == 1
+        assert ac[ac.index(".control") + 1] == "alter @q.xho.xq1.qnpn13g2[off] = 1"
+        assert any("keepopinfo" in ln for ln in ac if ln.startswith(".option"))
+    # the cases' logs joined (the figures are read from the first case's)
+    assert (tmp_path / "run" / "x" / "x.log").read_text() == R.last_log
+    assert "x_ac0: ctle_out_cm_v" in R.last_log and "x_ac1:" in R.last_log
+    assert R.attempts["x"].startswith("start released in DC")
+    assert "x" in R.cpu_s and "x" in R.wall_s
+
+
+def test_ac_released_fails_on_a_hold_carrying_current(tmp_path, monkeypatch):
+    R = _runner(tmp_path, monkeypatch)
+    monkeypatch.setattr(R, "_exec", _FakeAc(R, current=1e-3))
+    with pytest.raises(B.BenchError, match="not the deck's own"):
+        R.run_ac_released("x", "title", CIRCUIT, CASES)
+
+
+@pytest.mark.parametrize("where", ["x_release", "x_ac0", "x_ac1"])
+def test_ac_released_fails_with_its_run(tmp_path, monkeypatch, where):
+    R = _runner(tmp_path, monkeypatch)
+    fake = _FakeAc(R, fail=where)
+    monkeypatch.setattr(R, "_exec", fake)
+    with pytest.raises(B.BenchError):
+        R.run_ac_released("x", "title", CIRCUIT, CASES)
+    assert [n for n, _ in fake.decks][-1] == where
+
+
+def test_an_ac_deck_does_not_go_through_run(tmp_path, monkeypatch):
+    R = _runner(tmp_path, monkeypatch)
+    monkeypatch.setattr(R, "_exec", _FakeRun(R))
+    with pytest.raises(B.BenchError, match="run_ac_released"):
+        R.run("x", "title", CIRCUIT + [".option rshunt=1e9 klu", ".control", "ac lin 10 1e8 1e9",
+                                       ".endc", ".end"])
+
+
+def test_the_pulse_cases_set_each_code():
+    cases = B.pulse_ac_cases([0, 5])
+    assert len(cases) == 2
+    s1, m1 = cases[1]
+    assert "alter rcth0 = 1k" in s1 and "alter rctl1 = 1k" in s1 and "alter rcth2 = 1k" in s1
+    assert m1[0].startswith("ac lin ") and "wrdata ac_c5.dat hli hs" in m1
+    assert any(ln.startswith('echo "ctle_out_cm_v') for ln in cases[0][1])
+    assert not any("ctle_out_cm_v" in ln for ln in m1)
+    deck = B.pulse_ac_deck([0, 5])
+    assert deck[:len(B.pulse_ac_circuit([0, 5]))] == B.pulse_ac_circuit([0, 5])

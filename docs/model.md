@@ -224,20 +224,21 @@ own corner before it runs the transistor lane on those codes (benches/lane/lane.
 above named benches/model/model.toml: the same bench in a configuration of its own, outside
 CI, while its three corners cost about 57 CPU minutes, 29 of them slow's pulse bench.
 
-## The pulse bench's operating points: the off hints alone first
-Since commit 7b8f2b2 the pulse bench (`.ac`, Runner.run with first_without_nodeset) runs its
-deck first from the off hints alone, without the start's nodeset, and only if that run fails
-again with the nodeset; the report's `attempts` and the model log say which run gave the
-figures, and the failed run's log stays as pulse_hints_only.log. Run by hand on this tree's
-cells (model.blocks.Runner with tools/rundeck.sh's corner header, schematic, 2026-12-19
-22:20 to 22:27 UTC, one thread each, two at a time):
-- slow: the hints alone converged; 88 s for the deck (about 29 minutes with the nodeset);
-  pulse peaks at the latch input 35.68 / 41.29 / 47.18 / 52.45 / 57.02 / 60.93 mV, CTLE
-  output cm 2.074 V, the same to 0.01 mV as the nodeset run of d0ab3ba in the table above;
-- fast: the hints alone failed ("Transient op failed, timestep too small", trouble with
-  xctle.xq1), then the nodeset run converged; 408 s in all; peaks 41.39 / 45.69 / 51.28 /
-  56.90 / 62.23 / 67.03 mV, CTLE output cm 2.333 V, as before.
-At tt the hints alone converged in 12 s an operating point (docs/notes/model-bench-cost.md). The committed typical-corner
-parameter set tests/cases/model_params_tt.json, which the logic's bench runs on, was measured
+## The pulse bench's operating points: a held start released in DC
+The pulse bench (`.ac`) runs through Runner.run_ac_released (docs/notes/model-pulse-released-start.md):
+the start's partitions, then one release run in which every node of the start is held by a
+current source whose strength a DC sweep takes from 1e4 S to 0 (each point Newton from the
+last; the last point is the deck's own operating point, one sweep a CTLE code), then one `.ac`
+run a code with every such node held at its code's released point through 100 H (a short in DC,
+1.6e-11 S or less in the `.ac`); each hold's current there is checked against the free circuit's
+tolerance. Until then (commit 7b8f2b2 to 6c15411) the deck ran first from the off hints alone
+and, if that failed, with the start's nodeset: on the cells of 5b34b80 that gave at slow peaks of
+35.68 / 41.29 / 47.18 / 52.45 / 57.02 / 60.93 mV in 88 s, and at fast (hints alone failed, the
+nodeset run converged) 41.39 / 45.69 / 51.28 / 56.90 / 62.23 / 67.03 mV in 408 s; with this
+tree's cell fixes the hints alone had no operating point at slow and the nodeset run took 11 to
+16 minutes a code (docs/notes/model-pulse-op-slow.md). On this tree's cells at tt the two ways
+give the same pulses to 0.0001 mV.
+
+The committed typical-corner parameter set tests/cases/model_params_tt.json, which the logic's bench runs on, was measured
 on an earlier state of the second-cut cells (its `source` field gives the runs); the bench's
 own figures above are this tree's.

@@ -43,3 +43,8 @@ commits that built them) and stand in signoff/pending (lv_rating, cal_gates, err
 until the pulse bench has a start that converges with them: the lane's own start (partitions, then
 the whole deck held) converged with all three at tt, slow and fast, so a pulse bench that takes its
 operating point from a held transient (or an .ac started from such a solution) is the next step.
+
+Fixed on branch fx (2026-12-21, schematic): the pulse bench holds its start and releases it in a
+DC sweep, then holds each code's released point through inductors for the `.ac`, and every start
+partition tries several attempts; at slow with all four fixes the whole model bench ran in 15
+minutes (docs/notes/model-pulse-released-start.md).
