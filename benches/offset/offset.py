@@ -111,7 +111,7 @@ Pair 0 (taps 0/0):
    ramp at code 0. A threshold moved by the latch's memory (band_mv) or by the ramp's step
    enters the step divided by SHIFT, and the untrimmed figure times c / SHIFT (up to 5.3).
 Each other pair (+31/+31): the taps step with cal high and the codes of pair 0; after TAP_SETTLE
-(the cal gates' settling after cal rises, with a margin, never below CAL_FLOOR: CAL_GATES_PS, cal_waits)
+(the cal gates' settling after cal rises, with a margin: CAL_GATES_PS, cal_waits)
 the logic's own sign-sign step from pair 0's codes on the decisions (offset_measure.sign_sign:
 up on 1, down on 0, until the decision reverses or a rail; SS_MAX trials, by count; a walk not
 reversed is counted, signsign_open, and keeps its last code). Then cal low at pair 0's codes,
