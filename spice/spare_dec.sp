@@ -24,8 +24,7 @@
 * 32 um of tail-switch gate each), so one and2_2 (the kit's AND with the doubled output stage) drives
 * it: one gate a line, no two outputs tied together.
 * Figures: python3 benches/blocks/handover.py --corner C (the real data_sel e and tap_sel o as loads, one
-* and2_2 a select; 2026-12-20, schematic, with that day's lat_in1 / lat_in on a follower gate rail and
-* the cascoded tap_sel, which are not in this tree: docs/notes/model-pulse-op-slow.md), sel_de 368 / 489 / 289 ps after cal0 rises and 1690 / 2475 / 1130 ps
+* and2_2 a select; 2026-12-20, schematic), sel_de 368 / 489 / 289 ps after cal0 rises and 1690 / 2475 / 1130 ps
 * after it falls (tt / slow / fast); the selectors' own selb 523 / 711 / 394 and 1794 / 2628 / 1204 ps; lat_in1's
 * short and release and the margins: lat_in1's comment. (Two and2_1 with tied outputs gave 364 / 483 / 284
 * and 1688 / 2474 / 1129 ps.)
