@@ -23,9 +23,7 @@ dfe_loop: the direct-feedback tap-1 loop of dfe_half, D_o -> tap_sel e -> dfe_su
 * Schematic, `signoff sim signoff/crestrx_dfe.toml dfe_loop --corner C` (2026-12-20, the merged cells:
 * signed 7-bit trim_dac, tap_sel's cascoded tails, lat_in1 without RSC, the error slicers' dummy L2):
 * tap1_loop_ps 71.0 tt, 87.9 slow (over the 80 ps limit), 55.3 fast; 21.6 / 23.5 / 9.4 CPU minutes
-* of one core at tt / slow / fast (signoff/crestrx_dfe.toml's dfe_loop comment). Those cells are not
-* this tree's, which are commit 5b34b80's (docs/notes/model-pulse-op-slow.md), on which it gave 70.5 /
-* 87.0 / 55.7 ps in the CI rehearsal of commit 823df1a
+* of one core at tt / slow / fast (signoff/crestrx_dfe.toml's dfe_loop comment)
 * (docs/notes/dfe_loop-slow-over-limit.md, docs/notes/dfe_loop-slow-tail-cause.md).
 .include $ROOT/spice/slicers.sp
 .param tdel=100p
