@@ -29,11 +29,9 @@ as it is (NaN in the self-heating HBTs' temperatures, as the lane's start found:
 start.py), so operating_point solves it with the HBTs' self-heating off
 (start.no_selfheat_header) and the transient holds every electrical node there while it solves
 its own operating point with self-heating on, released at t = 0 (start.hold_lines, as the lane
-bench). Every slow bias node (the selectors' mirror gates, and the cascode gate vcg of the
-cascoded tap_sel this start was made for, which is not in this tree: docs/notes/model-pulse-op-
-slow.md) thus starts at its DC value (a uic start from zero left that vcg at 0.41 V 7 ns in and
-the selectors' outputs at +-8 to +-40 mV: docs/notes/handover-tapsel-vcg-start.md). The step's
-timing is unchanged: it starts after T_POS.
+bench). tap_sel's cascode gate vcg and mirror gate ib thus start at their DC values (a uic start
+from zero left vcg at 0.41 V 7 ns in and the selectors' outputs at +-8 to +-40 mV:
+docs/notes/handover-tapsel-vcg-start.md). The step's timing is unchanged: it starts after T_POS.
 
 Step (the order of rtl/crestrx_seq.sv, R_POS, R_TAKE, R_BACK, time-compressed): spare_pos = p at
 T_POS, cal[p-1] high at T_ON, low at T_OFF, spare_pos = 0 at T_END.
