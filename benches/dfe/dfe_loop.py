@@ -65,9 +65,8 @@ GUESSED = ("qde_p", "qde_n", "qs_p", "qs_n", "q2s_p", "q2s_n", "de_p", "de_n", "
 # attempt the start made before (docs/notes/dfe_loop-start-cal-short.md).
 ATTEMPTS = start.ATTEMPTS
 # A nodeset in every partition deck: each lat_in1 / lat_in cell's node sc (the cal short's gate)
-# at vcc, its DC value with cal low (MPUC is on; lat_in1's RSC, back in this tree's cell, is a
-# second, 1 Mohm path). It was added for the follower-rail cells, which had no resistor on sc
-# (not in this tree: docs/notes/model-pulse-op-slow.md), and is harmless here. It only starts the
+# at vcc, its DC value with cal low (MPUC is on and is sc's only DC path to vcc: the cells have no
+# resistor on sc since RSC was removed from lat_in1). It only starts the
 # Newton iteration there: ngspice releases it before the operating point converges. Without it
 # half o's gain-pass partition at slow found no operating point (Sparse, 0.12 V guess); with it
 # that partition converged (docs/notes/dfe_loop-start-cal-short.md).
