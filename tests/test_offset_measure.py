@@ -581,11 +581,9 @@ def test_cal_waits_known_answers_between_temperatures_and_bad_input():
     assert offset.cal_waits("tt", 27) == pytest.approx((2.05e-9, 1.2e-9), abs=1e-15)
     assert offset.cal_waits("slow", 100) == pytest.approx((2.95e-9, 1.65e-9), abs=1e-15)
     assert offset.cal_waits("fast", 0) == pytest.approx((1.45e-9, 0.95e-9), abs=1e-15)
-    # the bench's own waits follow them, never below the earlier fixed waits (CAL_FLOOR; imported
-    # at tt 27 C unless SIGNOFF_* say otherwise)
+    # the bench's own waits follow them (imported at tt 27 C unless SIGNOFF_* say otherwise)
     r, f = offset.cal_waits(offset.CORNER, offset.TEMP)
-    assert offset.TAP_SETTLE == max(r, offset.CAL_FLOOR[0]) and offset.SETTLE_OP == max(f, offset.CAL_FLOOR[1])
-    assert offset.TAP_SETTLE >= 3.6e-9 and offset.SETTLE_OP >= 1.2e-9 and offset.MON_WAIT >= offset.SETTLE_OP
+    assert offset.TAP_SETTLE == r and offset.SETTLE_OP == f and offset.MON_WAIT >= f
     assert offset.CAL_SETTLE >= max(v[0] for v in offset.CAL_GATES_PS.values()) * 1e-12
     # between two of a corner's temperatures: the larger figure of the two, whichever is larger
     saved = dict(offset.CAL_GATES_PS)

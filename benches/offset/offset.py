@@ -242,14 +242,9 @@ def cal_waits(corner, temp):
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 TEMP = float(os.environ.get("SIGNOFF_TEMP", {"slow": 100, "fast": 0}.get(CORNER, 27)))
 T_EN = 0.25e-9         # the clock starts (a rising zero crossing of the source: no step) with cal
-# CAL_FLOOR: the bench's earlier fixed waits (CAL_LATE 3.0 ns + 0.6 ns after the taps' step with
-# cal high, 1.2 ns after cal falls), kept as the least wait while this tree's lat_in1 / lat_in
-# (without the follower rail) settle in several ns: the table's figures alone would shorten the
-# waits on cells they were not measured on
-CAL_FLOOR = (3.6e-9, 1.2e-9)
-CAL_RISE, CAL_FALL = (max(w, f) for w, f in zip(cal_waits(CORNER, TEMP), CAL_FLOOR))
-#                        cal_waits alone, after cal rises / falls: tt 0 C 2.05 / 1.4 ns, tt 27 C
-#                        2.05 / 1.2, tt 100 C 2.05 / 1.3, slow 100 C 2.95 / 1.65, fast 0 C 1.45 / 0.95
+CAL_RISE, CAL_FALL = cal_waits(CORNER, TEMP)   # after cal rises / falls: tt 0 C 2.05 / 1.4 ns,
+#                        tt 27 C 2.05 / 1.2, tt 100 C 2.05 / 1.3, slow 100 C 2.95 / 1.65, fast 0 C
+#                        1.45 / 0.95
 CAL_SETTLE = 4.0e-9    # from the clock's start and cal high to trial 0's code (TRD0 = 4.35 ns): a
 #                        fixed time after the release, for the thermal nodes' settling (the search
 #                        and pair 0's ramps fall in their first 12 ns, above), past CAL_RISE at

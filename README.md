@@ -113,8 +113,8 @@ Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plo
   100 °C at tt and 10 at slow ([docs/calibration.md](docs/calibration.md)). It prints each
   position's untrimmed offset, clocked trim step and memory (threshold after a 1 minus after a 0,
   signed). The positions of half o (D_o, E_o) are not simulated. Its waits after each cal edge
-  follow the cal gates' settling measured on the follower-rail cells (benches/blocks/calgates.py),
-  never below the earlier fixed waits (this tree's gates settle in several ns); its bench clocks are smooth sources (no breakpoints) and its
+  are the cal gates' settling to within 10 mV at that corner and temperature plus 0.15 ns
+  (benches/blocks/calgates.py); its bench clocks are smooth sources (no breakpoints) and its
   largest step 6 ps ([docs/notes/offset-bench-cost.md](docs/notes/offset-bench-cost.md));
 - the slicers' trim: a signed 7-bit trim DAC (−64..+63, 9/8 of the earlier unit), sized for at
   least ±4 σ of the clocked untrimmed offset at the smallest clocked step

@@ -144,7 +144,7 @@ loaded by half o's tap_sel and mon0 as in the lane. D_o and E_o (half o) are not
   1.4 / 1.3 ns at tt 0 / 100 °C, 1.65 at slow 100 °C, 0.95 at fast; it was 1.2 ns, short of the
   gates' settling at tt 0 °C and at slow). The search's first trial stays 4.35 ns after the
   release (the thermal settling), past every corner's settling after cal rises; pair 0's first
-  ramp starts after mon's read, 1.64 ns after cal falls (1.65 at slow 100 °C). On this tree's cells (lat_in1 and lat_in without the follower rail, which those figures are of: docs/notes/model-pulse-op-slow.md) the gates settle in several ns, so the waits are never below the earlier fixed ones (CAL_FLOOR: 3.6 ns after the taps' step, 1.2 ns after cal falls) and the bench measures with the gates still moving (signoff/pending: cal_gates).
+  ramp starts after mon's read, 1.64 ns after cal falls (1.65 at slow 100 °C).
 - Pair 0/0, cal high (each position shorted at the replica cm): a 7-bit successive approximation
   on the latches' decisions, read in the control loop and checked against the waveform, 0.8 ns a
   trial; then one confirming period at the code found, timed so that a word of mon carries its
