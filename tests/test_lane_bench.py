@@ -478,7 +478,7 @@ def test_progress_marks_leave_the_transient_unchanged(tmp_path):
     # ngspice itself: the marked run writes one mark a tenth and the same waveform as one
     # uninterrupted run; a mark not reached writes the waveform so far and quits (no rerun)
     t_stop = 20e-9
-    plain, _ = _rc(tmp_path, "plain", f"tran 1p {t_stop:.4e} 0 5p\nwrdata {tmp_path / 'plain.dat'} v(b)")
+    plain, _ = _rc(tmp_path, "plain", f"tran 1p {t_stop:.4e} 0 {lane.TMAX}\nwrdata {tmp_path / 'plain.dat'} v(b)")
     wr = f"wrdata {tmp_path / 'marked.dat'} v(b)"
     marked, _ = _rc(tmp_path, "marked", "\n".join(
         lane.progress_tran_lines(t_stop, tmp_path / "st.log", wr) + [wr]))
@@ -518,7 +518,7 @@ def test_the_start_check_deck_runs_half_a_nanosecond(tmp_path):
     lane.write_deck(tmp_path, "h.spice", "n.spice", "tt", lane.HAND_CODES["tt"]["codes"],
                     73.4e-12, analysis="start")
     text = (tmp_path / "lane_start.sp").read_text()
-    assert "tran 1p 5.0000e-10 0 5p" in text and "rusage everything" in text
+    assert "tran 1p 5.0000e-10 0 4p" in text and "rusage everything" in text
     assert f"wrdata {tmp_path / 'lane_start.dat'} " in text
     assert not (tmp_path / "lane.sp").exists()
 

@@ -398,11 +398,6 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=12",
-            # Gear, not the trapezoidal rule: on the cells of commit 5b34b80 the trapezoidal
-            # transient at tt stopped at 0.399 ns (NaN in an HBT's thermal limiting, cml2cmos
-            # xc2cm.xq2n; docs/notes/lane-trapezoidal-nan-tt.md), as dfe_loop's and
-            # frontend_chan's had (docs/notes/dfe_loop-fast-trapezoidal-stall.md)
-            "option method=gear",
             "save " + " ".join(vecs),
         ]
         # the start's check runs the run's own control lines, progress marks and all
@@ -504,6 +499,11 @@ def preop_deck(run, deck_text, lane_path=LANE_SP):
 # then fails on it; without that check a `resume` would start the whole transient again.
 PROGRESS_MARKS = 10
 SIM_TIME = "sim_time.log"
+# The transient's largest step. At 5 ps the transient stopped at 0.399 ns at tt (the cells of
+# commit 5b34b80) and, under Gear too, at 4.09 ns at fast (this tree's cells), each time on
+# xc2cm.xq2n, cml2cmos_l's follower (NaN in its thermal limiting); both decks ran through at
+# 4 ps (docs/notes/lane-trapezoidal-nan-tt.md)
+TMAX = "4p"
 
 
 def progress_tran_lines(t_stop, sim_time, wrdata):
@@ -512,7 +512,7 @@ def progress_tran_lines(t_stop, sim_time, wrdata):
     out = []
     for k, tk in enumerate(marks):
         out.append(f"stop when time > {tk:.4e}")
-        out.append(f"tran 1p {t_stop:.4e} 0 5p" if k == 0 else "resume")
+        out.append(f"tran 1p {t_stop:.4e} 0 {TMAX}" if k == 0 else "resume")
         out += ["let tnow = time[length(time)-1]",
                 f"echo $&tnow >> {sim_time}",
                 f"if tnow < {tk:.4e}",

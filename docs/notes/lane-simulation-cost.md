@@ -79,3 +79,8 @@ somewhere after 34.8 ns and at or before 38.0 ns: only a stop at 38.0 ns keeps 1
 on what was measured, so 380 stays. Not run: (b) at slow and fast, and any run alone (the
 CPU alone is estimated as about 1,998 / 1.7, about 20 minutes, from the 1.7 load factor named in
 the review of 2026-12-20; not measured).
+
+**Later (2026-12-21): the step cap is 4 ps.** At 5 ps the lane's transient stopped on
+cml2cmos_l's follower at tt (the cells of commit 5b34b80) and at fast (this tree's cells, under
+Gear too); both decks ran through at 4 ps (docs/notes/lane-trapezoidal-nan-tt.md). The figures
+above are of 5 ps runs; a 4 ps run costs more (not yet measured over a whole run).
