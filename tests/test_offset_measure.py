@@ -243,7 +243,7 @@ def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path):
     assert deck.index(".ic v(a)=1") < deck.index(".control") < deck.index("\ntran ")
     # the largest step and its retry as measured against 2 ps (docs/notes/offset-bench-cost.md)
     assert f"tran {offset.TMAX:g} 10u 0 {offset.TMAX:g}" in deck
-    assert offset.TMAX == 4e-12 and offset.TMAX_RETRY == 2e-12
+    assert offset.TMAX == 6e-12 and offset.TMAX_RETRY == 2e-12
     assert "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf" in deck
     # mon as in the lane (an even position: latch A on ckb), its bias a current source
     assert "xmon0 qde_p qde_n ckb_p ckb_n c2_p c2_n c4_p c4_n ck125 ckl mon0 ib40 vcc vdd vss mon" in deck

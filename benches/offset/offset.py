@@ -8,13 +8,12 @@ Run by signoff as a command bench (`signoff sim signoff/crestrx.toml offset --sa
 is one mismatch sample at one corner and temperature. One ngspice deck around $SIGNOFF_HEADER (the
 kit's models with their mismatch sections, .temp, vdd and vcc, the sample's seed) and
 $SIGNOFF_NETLIST (the leaf cells), with the lane's own levels (spice/slicers.sp, which includes
-spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX = 4 ps, KLU) in
+spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX = 6 ps, KLU) in
 which codes, cal and the summer input are changed by `alter` at pauses (`stop when time > t` /
 `resume`), so the sample keeps its mismatch; the searches and the ramps run in the control loop.
-A run that fails at 4 ps or under KLU (a "timestep too small", an operating point) is run again,
+A run that fails at 6 ps or under KLU (a "timestep too small", an operating point) is run again,
 whole, at 2 ps under Sparse (printed, with ngspice's message; cpu_s counts both). Under signoff
-such a run is void (its output carries an ngspice error), so the step is set where no run of the
-rows failed (docs/notes/offset-bench-trapezoidal-retries.md).
+such a run is void (its output carries an ngspice error): docs/notes/offset-bench-trapezoidal-retries.md.
 
 Circuit, wired as in spice/crestrx_lane.sp: dfe_half e (dfe_sum, its two tap_dac, tap_sel, the
 lat_in1 of D_e and E_e, D_e's latch with its trim_dac and L2), slicer_e E_e, the spare S (slicer_s,
@@ -182,7 +181,7 @@ if os.environ.get("CRESTRX_OFFSET_PAIRS"):    # while designing only ("t1:t2,...
 MON_SEARCH = bool(os.environ.get("CRESTRX_OFFSET_MON_SEARCH"))   # the search on mon's samples
 #                        (one word of ckl a trial): a design option for a longer recorded run
 G_NOM = 0.42           # the summer's gain (tt), only to centre its output and size the ramp step
-# the transient's largest step and solver: 4 ps and KLU. At 2 ps (17.5 CPU s a simulated ns at
+# the transient's largest step and solver: 6 ps and KLU. At 2 ps (17.5 CPU s a simulated ns at
 # slow against 41 at 1 ps under Sparse, a 3 ns cost run; 1 ps gave the same figures) the monitors'
 # capture made a run 1.4 times as long; at 4 ps two tt 0 C samples (2026-12-20) found the same
 # codes and decisions as at 2 ps, their residuals within 0.37 mV (half a ramp step), in 0.70 to
@@ -194,10 +193,12 @@ G_NOM = 0.42           # the summer's gain (tt), only to centre its output and s
 # docs/notes/offset-bench-cost.md. At 6 ps 3 of the rows' 30 runs failed so in the clean-clone
 # run of commit a566538 (tt 0 C sample 5, tt 100 C samples 5 and 8, at 11.06, 1.46 and 10.36 ns,
 # the same HBT) and under Gear at 6 ps tt 100 C sample 4 (7.66 ns); their decks at 4 ps ran
-# through (docs/notes/offset-bench-trapezoidal-retries.md), so the step is 4 ps again. A run that
-# fails is run again, whole, at TMAX_RETRY under Sparse (under signoff it is void: its output
-# carries ngspice's error). The two variables are for design runs only.
-TMAX = float(os.environ.get("CRESTRX_OFFSET_TMAX", "4e-12"))
+# through; but on this tree's cells every tt 0 C run at 4 ps, and at 2 ps under Sparse, stopped
+# at 4.950 ns (the search's first read; "trouble with node vvss#branch"), where the runs of these
+# cells at 6 ps had not (docs/notes/offset-bench-trapezoidal-retries.md), so the step stays 6 ps.
+# A run that fails is run again, whole, at TMAX_RETRY under Sparse (under signoff it is void: its
+# output carries ngspice's error). The two variables are for design runs only.
+TMAX = float(os.environ.get("CRESTRX_OFFSET_TMAX", "6e-12"))
 TMAX_RETRY = 2e-12
 KLU = not os.environ.get("CRESTRX_OFFSET_SPARSE")    # `.option klu` in the run (not in the start)
 T_CK = 200e-12         # the 5 GHz period; the source's rising zero crossings at T_R0 + k T_CK

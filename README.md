@@ -115,7 +115,8 @@ Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plo
   signed). The positions of half o (D_o, E_o) are not simulated. Its waits after each cal edge
   are the cal gates' settling to within 10 mV at that corner and temperature plus 0.15 ns
   (benches/blocks/calgates.py); its bench clocks are smooth sources (no breakpoints) and its
-  largest step 6 ps ([docs/notes/offset-bench-cost.md](docs/notes/offset-bench-cost.md));
+  largest step 6 ps ([docs/notes/offset-bench-cost.md](docs/notes/offset-bench-cost.md),
+  [docs/notes/offset-bench-trapezoidal-retries.md](docs/notes/offset-bench-trapezoidal-retries.md));
 - the slicers' trim: a signed 7-bit trim DAC (−64..+63, 9/8 of the earlier unit), sized for at
   least ±4 σ of the clocked untrimmed offset at the smallest clocked step
   ([docs/notes/trim_dac-range-shortfall.md](docs/notes/trim_dac-range-shortfall.md)); the error

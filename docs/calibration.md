@@ -130,8 +130,10 @@ loaded by half o's tap_sel and mon0 as in the lane. D_o and E_o (half o) are not
 - Start: the circuit solved in partitions with the HBTs' self-heating off (benches/offset/partstart.py,
   docs/notes/offset-bench-operating-point.md), held by `.ic` while the run, on the kit's real
   models, solves its own operating point; every figure comes from that run. Its largest step is
-  6 ps under KLU with smooth bench clocks; a run that fails so is run again whole at 2 ps under
-  Sparse (before the monitors' capture the same sample at 1 ps and at 2 ps gave the same codes,
+  6 ps under KLU with smooth bench clocks (on the cells of commit 5b34b80 three of the rows' 30
+  runs stopped at mon4's HBT at 6 ps, and on this tree's cells every tt 0 °C run at 4 ps:
+  docs/notes/offset-bench-trapezoidal-retries.md); a run that fails is run again whole at 2 ps
+  under Sparse, and under signoff it is void, since its output carries ngspice's error (before the monitors' capture the same sample at 1 ps and at 2 ps gave the same codes,
   decisions and figures within 0.004 mV; at 4 ps against 2 ps two tt samples kept their codes and
   decisions and moved by at most 0.37 mV, half a ramp step; 6 ps against 4 ps the same codes,
   decisions and mon words; 7 ps and 8 ps failed tt 0 °C sample 1, "timestep too small" at mon4's

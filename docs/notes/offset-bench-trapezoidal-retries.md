@@ -19,13 +19,24 @@ place of the trapezoidal rule at 6 ps is no cure: tt 100 °C samples 1 to 6 unde
 through under the trapezoidal rule. The lane's transient failed the same way at tt, on another
 copy of the same level shifter (docs/notes/lane-trapezoidal-nan-tt.md).
 
-Fix: the largest step is 4 ps again (benches/offset/offset.py TMAX), the step of the CI run of
-commit 823df1a, whose 30 runs all ran through. The failing decks of the run above, rerun by hand
-at 4 ps under KLU with the trapezoidal rule (ngspice-45, one thread, 2026-12-21 05:27 UTC, each
-run's own deck with its header and mismatch, only the step changed): tt 0 °C sample 5 and tt
-100 °C samples 5 and 8 ran past their failure points to the end, as did tt 100 °C sample 4
-(Gear's failure) at 4 ps under either method. What it costs: a run at 4 ps took 0.70 to 0.72 of
-a 2 ps run's CPU time and about 1.33 times a 6 ps run's on the same samples
-(docs/notes/offset-bench-cost.md); the rows' 30 runs rise from about 345 CPU minutes (this run,
-retries included, under a load of 9 to 14 on 8 cores) by about a third, and signoff/pending's
-ci_budget says so.
+First fix, not kept: the largest step 4 ps again (the step of the CI run of commit 823df1a, whose
+30 runs all ran through). The failing decks of the run above, rerun by hand at 4 ps under KLU
+with the trapezoidal rule (ngspice-45, one thread, 2026-12-21 05:27 UTC, each run's own deck with
+its header and mismatch, only the step changed): tt 0 °C sample 5 and tt 100 °C samples 5 and 8
+ran to their end, as did tt 100 °C sample 4 (Gear's failure) at 4 ps under either method. But in
+the clean-clone rehearsal of this tree's cells (tap_sel's hv cascodes, the follower cal-gate
+rail, the error slicers' dummy L2, the 7-bit trim; commit e8f8198 then b77a5df, 2026-12-21 05:56
+UTC) every tt 0 °C run at 4 ps stopped at 4.9504 ns ("Timestep too small ... trouble with node
+vvss#branch"), and so did its retry at 2 ps under Sparse (4.9502 ns), in all ten samples; the
+tt 100 °C runs ran through. 4.95 ns is the search's first read: the transient is paused there
+(`stop when time > 4.95e-9`, then `resume`), and that instant is a falling zero crossing of the
+5 GHz clock with mon's ck125 rising through its edge (every node written at the failure, a
+scratch copy of sample 1 at 4 ps with `save all`: ck125 from -0.04 to 0.92 V, ckp_s crossing 0,
+clk_buf's outputs switching, in the last 16 points). The same deck at 6 ps ran past it to its end
+(06:20 UTC), as the six runs of these cells at 6 ps on 2026-12-20/21 had (samples 1 and 2 at tt
+0 °C, tt 100 °C and slow 100 °C, docs/notes/offset-bench-cost.md).
+
+Where it stands: the step stays 6 ps. On the cells of commit 5b34b80 3 of 30 runs failed so at
+6 ps; on this tree's cells 7 runs at 6 ps ran through and the rows' 30 are in the CI run. A
+bench whose pauses fall off the clock edges (its reads moved within the latch's hold) would take
+the pause out of the failure; it was not built here.
