@@ -29,11 +29,9 @@ as it is (NaN in the self-heating HBTs' temperatures, as the lane's start found:
 start.py), so operating_point solves it with the HBTs' self-heating off
 (start.no_selfheat_header) and the transient holds every electrical node there while it solves
 its own operating point with self-heating on, released at t = 0 (start.hold_lines, as the lane
-bench). Every slow bias node (the selectors' mirror gates, and the cascode gate vcg of the
-cascoded tap_sel this start was made for, which is not in this tree: docs/notes/model-pulse-op-
-slow.md) thus starts at its DC value (a uic start from zero left that vcg at 0.41 V 7 ns in and
-the selectors' outputs at +-8 to +-40 mV: docs/notes/handover-tapsel-vcg-start.md). The step's
-timing is unchanged: it starts after T_POS.
+bench). tap_sel's cascode gate vcg and mirror gate ib thus start at their DC values (a uic start
+from zero left vcg at 0.41 V 7 ns in and the selectors' outputs at +-8 to +-40 mV:
+docs/notes/handover-tapsel-vcg-start.md). The step's timing is unchanged: it starts after T_POS.
 
 Step (the order of rtl/crestrx_seq.sv, R_POS, R_TAKE, R_BACK, time-compressed): spare_pos = p at
 T_POS, cal[p-1] high at T_ON, low at T_OFF, spare_pos = 0 at T_END.
@@ -106,7 +104,7 @@ HALF = ROOT / "spice" / "dfe_half.sp"
 # the lane's ports as the bench drives them: codes at 0 (tap codes, trims), dlev at the bench's
 # code, spare_pos from the step, the power-downs from their 1 kohm ties, ground 0
 LANE_PORTS = {**{f"tap{t}_{k}": "0" for t in (1, 2) for k in range(6)},
-              **{f"trim_{p}{k}": "0" for p in ("de", "do", "ee", "eo", "s") for k in range(6)},
+              **{f"trim_{p}{k}": "0" for p in ("de", "do", "ee", "eo", "s") for k in range(7)},
               **{f"spare_pos{k}": f"p{k}" for k in range(3)},
               "pd_tap2": "pdt2", "pd_err": "pd", "vss": "0"}
 # the lane-level instances the bench takes whole (clock buffer, error slicers, spare, spare_dec,

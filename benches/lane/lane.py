@@ -89,8 +89,8 @@ CK_EDGE = 30e-12       # its 0-100 % edge (the smooth clock: the slope at the cr
 # The bench clock: the PULSE trapezoids, whose breakpoints hold the step, unless
 # CRESTRX_LANE_SMOOTH is set (design runs only, never in CI: the smooth clock,
 # docs/notes/lane-simulation-cost.md). With the smooth clock the transient stopped at 0.399 ns
-# at tt on this tree's cells (docs/notes/lane-trapezoidal-nan-tt.md); the PULSE clock is the one
-# with which every corner ran through in the CI run of commit 823df1a.
+# at tt on the cells of commit 5b34b80 (docs/notes/lane-trapezoidal-nan-tt.md); the PULSE clock
+# is the one with which every corner ran through in the CI runs of commits 823df1a and b37067f.
 PULSE_CLOCK = not os.environ.get("CRESTRX_LANE_SMOOTH")
 SEED = 0x7F            # PRBS7 start state
 BIT_RATE = 10e9
@@ -132,9 +132,9 @@ HAND_CODES = {
 CODE_KEYS = ("ctle", "tap1", "tap2", "dlev", "trim_de", "trim_do", "trim_ee", "trim_eo", "trim_s")
 # (code, bench net prefix, bits, signed)
 CODE_PINS = (("ctle", "ctle", 4, False), ("tap1", "tap1_", 6, True), ("tap2", "tap2_", 6, True),
-             ("dlev", "dlev", 6, False), ("trim_de", "trim_de", 6, True),
-             ("trim_do", "trim_do", 6, True), ("trim_ee", "trim_ee", 6, True),
-             ("trim_eo", "trim_eo", 6, True), ("trim_s", "trim_s", 6, True))
+             ("dlev", "dlev", 6, False), ("trim_de", "trim_de", 7, True),
+             ("trim_do", "trim_do", 7, True), ("trim_ee", "trim_ee", 7, True),
+             ("trim_eo", "trim_eo", 7, True), ("trim_s", "trim_s", 7, True))
 
 # The samplers' clock is cka at clk_buf's output: the even summer is sampled on its rising
 # edge, the odd one on its falling edge.
@@ -502,6 +502,13 @@ def preop_deck(run, deck_text, lane_path=LANE_SP):
 # then fails on it; without that check a `resume` would start the whole transient again.
 PROGRESS_MARKS = 10
 SIM_TIME = "sim_time.log"
+# The transient's largest step: 5 ps with the PULSE clock and the trapezoidal rule, with which
+# every corner ran through in the CI runs of commits 823df1a and b37067f. With the smooth clock
+# at 5 ps the transient stopped at 0.399 ns at tt (the cells of commit 5b34b80) and, under Gear,
+# at 4.09 ns at fast (this tree's cells), each time on xc2cm.xq2n, cml2cmos_l's follower (NaN in
+# its thermal limiting); both smooth-clock decks ran through at 4 ps; this tree's fast deck on the
+# PULSE clock at 5 ps ran past 4.09 ns to 12 ns (120 bits, 2026-12-21; docs/notes/lane-trapezoidal-nan-tt.md)
+TMAX = os.environ.get("CRESTRX_LANE_TMAX", "5p")   # the variable: design runs only
 
 
 def progress_tran_lines(t_stop, sim_time, wrdata):
@@ -510,7 +517,7 @@ def progress_tran_lines(t_stop, sim_time, wrdata):
     out = []
     for k, tk in enumerate(marks):
         out.append(f"stop when time > {tk:.4e}")
-        out.append(f"tran 1p {t_stop:.4e} 0 5p" if k == 0 else "resume")
+        out.append(f"tran 1p {t_stop:.4e} 0 {TMAX}" if k == 0 else "resume")
         out += ["let tnow = time[length(time)-1]",
                 f"echo $&tnow >> {sim_time}",
                 f"if tnow < {tk:.4e}",

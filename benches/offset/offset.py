@@ -8,19 +8,21 @@ Run by signoff as a command bench (`signoff sim signoff/crestrx.toml offset --sa
 is one mismatch sample at one corner and temperature. One ngspice deck around $SIGNOFF_HEADER (the
 kit's models with their mismatch sections, .temp, vdd and vcc, the sample's seed) and
 $SIGNOFF_NETLIST (the leaf cells), with the lane's own levels (spice/slicers.sp, which includes
-spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX = 4 ps, KLU) in
-which codes, cal and the summer input are changed by `alter` at pauses (`stop when time > t` /
-`resume`), so the sample keeps its mismatch; the searches and the ramps run in the control loop.
-A run that fails at 4 ps or under KLU (a "timestep too small", an operating point) is run again,
-whole, at 2 ps under Sparse (printed with ngspice's message; cpu_s counts both); under signoff
-such a run is void (docs/notes/offset-bench-trapezoidal-retries.md).
+spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX = 4 ps, KLU, Gear:
+GEAR) in which codes, cal and the summer input are changed by `alter` at pauses (`stop when
+time > t` / `resume`), so the sample keeps its mismatch; the searches and the ramps run in the
+control loop. A run that fails at 4 ps or under KLU (a "timestep too small", an operating point)
+is run again, whole, at 2 ps under Sparse (printed, with ngspice's message; cpu_s counts both).
+Under signoff such a run is void (its output carries an ngspice error):
+docs/notes/offset-bench-trapezoidal-retries.md, docs/notes/offset-bench-resume-trapezoidal.md.
 
 Circuit, wired as in spice/crestrx_lane.sp: dfe_half e (dfe_sum, its two tap_dac, tap_sel, the
 lat_in1 of D_e and E_e, D_e's latch with its trim_dac and L2), slicer_e E_e, the spare S (slicer_s,
 its two-input lat_in listening to summer e, edge1 = s_even high, edge2 = s_odd low), cm_replica e on
 the cm pins; clk_buf (ib 100 uA) from a 5 GHz clock of +-0.25 V a side behind 50 ohm and 100 nF
-(500 mVppd at its pins, clk_buf's 100 ohm), a smooth square (smooth_square: tanh of a sine, no
-breakpoints, the slope at its crossings a trapezoid's of 40 ps edges), its cka into the three first
+(500 mVppd at its pins, clk_buf's 100 ohm), a trapezoid of 40 ps edges (a B-source: its kinks
+cut the step; with CRESTRX_OFFSET_SMOOTH a smooth square, smooth_square: tanh of a sine, the same
+slope at its crossings), its cka into the three first
 latches (D_e and E_e with cka swapped, as the lane), ckb into D_e's L2; D_e's output loads: half o's
 tap_sel a input (sel low, as at spare_pos 0) and mon0; mon (cells/mon.sch) on each simulated
 position's first-latch output (mon0 D_e, mon2 E_e, mon4 S), each mon into one sg13g2_inv_1 (the
@@ -29,8 +31,9 @@ its flip-flops on c2 (demux8's buffered first-divider phase mci, 2.5 GHz), c4 (b
 1.25 GHz), ck125 (falling edge) and ckl (312.5 MHz, rising edge). demux8, cml2cmos_l and wordclk
 are not simulated: c2 and c4 are CML-L clocks at cml_cbuf's level (vcc - 1.12 V +- 0.12 V a side)
 behind 100 ohm, ck125 and ckl CMOS clocks behind 100 ohm through one sg13g2_inv_1 each, all
-smooth squares of 50 % duty with 40 ps edges' slope at their crossings (the bench's stimuli,
-outside the IP: B-sources without PULSE breakpoints), with benches/blocks/mon_tb.sp's delays after MON_REF (mon_clock_lines), the
+PULSE sources of 50 % duty and 40 ps edges (the bench's stimuli, outside the IP; with
+CRESTRX_OFFSET_SMOOTH smooth squares of the same slope at their crossings, without breakpoints),
+with benches/blocks/mon_tb.sp's delays after MON_REF (mon_clock_lines), the
 ckb rising edge 800 ps after the decision instant of the confirming period's middle read (the
 bench's 5 GHz source's rising crossing plus D_BUF for clk_buf), so that the word ckl loads
 carries that decision (2. below). Tap inputs: static decisions (CML-H levels behind 250 ohm)
@@ -45,12 +48,10 @@ mid level (clk_buf's inputs balanced; the source is AC-coupled, so its static le
 level in any case); the bench's run (self-heating on) holds every node there by .ic, solves its own
 operating point and releases them at t = 0. The clock starts at T_EN (a zero crossing of the
 source waveform), cal goes high with it. The thermal nodes settle with about 12 ns after the
-release, so the search (4.35 to 9.15 ns) and pair 0's ramps (to about 16 ns) fall in that time.
-Waits after a cal edge (CAL_GATES_PS, cal_waits): the cal gates' settling to within 10 mV per corner
-and temperature, as measured on lat_in1 / lat_in with the follower gate rail, never below the
-earlier fixed waits (CAL_FLOOR); this tree's cells, without that rail, settle in several ns, so the
-bench searches and ramps with the gates still moving (signoff/pending: cal_gates). The search's
-start at 4.35 ns is kept for the thermal settling.
+release, so the search (4.35 to 9.95 ns) and pair 0's ramps (to about 16 ns) fall in that time.
+Waits after a cal edge (CAL_GATES_PS, cal_waits): the bench searches and ramps only where every
+cal gate is within 10 mV of its final value, per corner and temperature (the search's start at
+4.35 ns is kept for the thermal settling; it lies past the gates' settling at every corner).
 What is left is printed: start_drift_mk, the largest change of a simulated first latch's input-pair
 temperature difference from the search's fourth trial to the end of pair 0's ramps, and
 start_drift_mv = that times 1.8 mV/K (VBE at a fixed current): how far the drift can move an
@@ -69,10 +70,10 @@ decides the trial, as a single mon sample's would; a sticky latch, E_e before sl
 L2, holds its last decision there instead: docs/notes/error-slicer-memory.md).
 
 Pair 0 (taps 0/0):
-1. Search (cal high: each position shorted at the replica cm; the clock running): a 6-bit
+1. Search (cal high: each position shorted at the replica cm; the clock running): a 7-bit
    successive approximation on the decisions read in the loop, all positions at once, one trial a
    bit (offset_measure.sar_search, replayed on the loop's own reads): 1 keeps the bit. The code
-   found is the largest code whose decision was 1 (-32 when none: the rail). CI's search reads the
+   found is the largest code whose decision was 1 (-64 when none: the rail). CI's search reads the
    decisions directly for its cost (0.8 ns a trial); it checks mon at the code found (2). The
    search on mon's samples (one word of ckl, 3.2 ns, a trial: CRESTRX_OFFSET_MON_SEARCH=1; not
    run on transistors) is kept as a design option for a longer recorded run. Neither is the
@@ -107,14 +108,14 @@ Pair 0 (taps 0/0):
    output differential (dse) at the decision instant (the rising zero crossing of cka_p - cka_n
    at clk_buf's output, from the run's waveform), so the summer's own offset and drift do not
    enter; residual = -threshold (a decision is 1 when v_in + v_offset - v_trim > 0).
-4. One ramp at the codes found + SHIFT (12 codes; - 12 for all when a code is above 19), all
+4. One ramp at the codes found + SHIFT (12 codes; - 12 for all when a code is above 51), all
    positions at once:
    the clocked trim step of each position, (thr(s) - thr(c)) / (s - c); the untrimmed offset is
    thr(c) EXTRAPOLATED to code 0 with that step (offset_measure.extrapolate_untrimmed), not a
    ramp at code 0. A threshold moved by the latch's memory (band_mv) or by the ramp's step
-   enters the step divided by SHIFT, and the untrimmed figure times c / SHIFT (up to 2.6).
+   enters the step divided by SHIFT, and the untrimmed figure times c / SHIFT (up to 5.3).
 Each other pair (+31/+31): the taps step with cal high and the codes of pair 0; after TAP_SETTLE
-(the cal gates' settling after cal rises, with a margin, never below CAL_FLOOR: CAL_GATES_PS, cal_waits)
+(the cal gates' settling after cal rises, with a margin: CAL_GATES_PS, cal_waits)
 the logic's own sign-sign step from pair 0's codes on the decisions (offset_measure.sign_sign:
 up on 1, down on 0, until the decision reverses or a rail; SS_MAX trials, by count; a walk not
 reversed is counted, signsign_open, and keeps its last code). Then cal low at pair 0's codes,
@@ -134,8 +135,8 @@ with the measured trim step), fixed_cm_residual_mv (worst |residual| at the othe
 (summer e's output differential at zero input, codes 0/0, mean over the last ns of pair 0's
 search, cal high), replica_cm_err_mv (worst |replica cm - summer cm| at the end of each pair's
 cal-high phase: at pair 1 about 3 ns after the taps' step, its tail included), trim_lsb_mv (the
-clocked trim step, mean over positions), search_at_rail (positions and pairs whose code is -32 or
-31), mon_disagree, mon_in_band, search_alternating, signsign_open, signsign_moved (the largest
+clocked trim step, mean over positions), search_at_rail (positions and pairs whose code is -64 or
+63), mon_disagree, mon_in_band, search_alternating, signsign_open, signsign_moved (the largest
 code change of the sign-sign), band_mv (widest |up - down| flip difference of a ramp: the
 latch's memory; up above down for a sticky latch, up below down where the latch favours the
 opposite of its last decision and the decisions alternate on the way up), and for each
@@ -183,31 +184,32 @@ if os.environ.get("CRESTRX_OFFSET_PAIRS"):    # while designing only ("t1:t2,...
 MON_SEARCH = bool(os.environ.get("CRESTRX_OFFSET_MON_SEARCH"))   # the search on mon's samples
 #                        (one word of ckl a trial): a design option for a longer recorded run
 G_NOM = 0.42           # the summer's gain (tt), only to centre its output and size the ramp step
-# the transient's largest step and solver: 4 ps and KLU (see SMOOTH below). At 2 ps (17.5 CPU
-# s a simulated ns at slow against 41 at 1 ps under Sparse, a 3 ns cost run; 1 ps gave the same figures) the monitors'
-# capture made a run 1.4 times as long; at 4 ps two tt 0 C samples (2026-12-20) found the same
-# codes and decisions as at 2 ps, their residuals within 0.37 mV (half a ramp step), in 0.70 to
-# 0.72 of the CPU time. With the smooth bench clocks (no breakpoints) 6 ps found the same codes,
-# decisions and mon words as 4 ps on the same samples, its figures within half a ramp step
-# (an 8 ps cap with the PULSE clocks had failed, "timestep too small"); on the merged cells of
-# 2026-12-20 7 ps and 8 ps with the smooth clocks failed tt 0 C sample 1 ("timestep too small" at
-# mon4's HBT xq2n, 7.08 and 9.28 ns); the figures and costs are in docs/notes/offset-bench-cost.md.
-# With the smooth clocks at 6 ps 3 of the rows' 30 runs stopped so in the clean-clone run of commit
-# a566538 (docs/notes/offset-bench-trapezoidal-retries.md), so the step is 4 ps with the PULSE
-# clocks again (SMOOTH). A run that fails is run again, whole, at TMAX_RETRY under Sparse (under
-# signoff it is void). The variables are for design runs only.
+# the transient's largest step, solver and integration: 4 ps, KLU and Gear. At 2 ps (17.5 CPU s
+# a simulated ns at slow against 41 at 1 ps under Sparse, a 3 ns cost run; 1 ps gave the same
+# figures) the monitors' capture made a run 1.4 times as long; at 4 ps two tt 0 C samples
+# (2026-12-20) found the same codes and decisions as at 2 ps, their residuals within 0.37 mV
+# (half a ramp step), in 0.70 to 0.72 of the CPU time. Larger steps failed: an 8 ps cap with the
+# PULSE clocks ("timestep too small"); 7 and 8 ps with the smooth clocks (mon4's HBT xq2n); 6 ps
+# with the smooth clocks in 3 of the rows' 30 runs of the clean-clone run of commit a566538 and
+# under Gear in one more (docs/notes/offset-bench-trapezoidal-retries.md, offset-bench-cost.md).
+# Gear, not the trapezoidal rule: on this tree's cells the trapezoidal rule failed to resume from
+# the bench's pauses (every tt 0 C run at 4 ps, at its first read after 4.95 ns; a resume there
+# failed at 7 of 11 pause times tried between 4.86 and 5.10 ns); Gear resumed where it had failed,
+# and on the cells before (commit 5b34b80) gave tt 0 C samples 1 and 2 the same codes, their
+# residuals within 0.33 mV and memories within 0.7 mV (one ramp step) of the trapezoidal run's
+# (docs/notes/offset-bench-resume-trapezoidal.md). A run that fails is run again, whole, at
+# TMAX_RETRY under Sparse (under signoff it is void: its output carries ngspice's error). The
+# variables are for design runs only.
 TMAX = float(os.environ.get("CRESTRX_OFFSET_TMAX", "4e-12"))
 TMAX_RETRY = 2e-12
+GEAR = not os.environ.get("CRESTRX_OFFSET_TRAP")   # `.option method=gear` (design runs: the trapezoidal rule)
 KLU = not os.environ.get("CRESTRX_OFFSET_SPARSE")    # `.option klu` in the run (not in the start)
 T_CK = 200e-12         # the 5 GHz period; the source's rising zero crossings at T_R0 + k T_CK
 T_R0 = 50e-12
 EDGE = 40e-12          # the bench clocks' edges (0 to 100 % of a trapezoid): their slope at the
 #                        crossings, 2 / EDGE of the full swing (smooth_square)
-# The bench clocks: the 5 GHz trapezoid and mon's PULSE sources, unless CRESTRX_OFFSET_SMOOTH is
-# set (design runs only: smooth squares). With the smooth clocks at 6 ps 3 of the rows' 30 runs
-# stopped at mon4's xq2n (docs/notes/offset-bench-trapezoidal-retries.md); the trapezoids at 4 ps
-# are the configuration with which all 30 ran through in the CI run of commit 823df1a.
-SMOOTH = bool(os.environ.get("CRESTRX_OFFSET_SMOOTH"))
+SMOOTH = bool(os.environ.get("CRESTRX_OFFSET_SMOOTH"))   # the trapezoid and PULSE bench clocks
+#                        unless set (design runs: smooth squares)
 # ---- the waits after the cal edges: the cal gates' settling ----
 # The bench searches (cal high) and ramps (cal low) only where every cal gate of lat_in1 (D_e,
 # E_e) and lat_in (S) is within 10 mV of its final value. CAL_GATES_PS: the slowest gate's
@@ -216,11 +218,6 @@ SMOOTH = bool(os.environ.get("CRESTRX_OFFSET_SMOOTH"))
 # 0 and 100 C, where the rows' mismatch samples run: the same decks and calgates.analyse with
 # only tools/rundeck.sh's tt header's .temp changed, 2026-12-20, schematic; lat_in there: rise
 # 894 / 816, fall 1050 / 1033 ps at 0 / 100 C):
-# These figures are of lat_in1 / lat_in with the npn follower gate rail, which is NOT in this tree
-# (docs/notes/model-pulse-op-slow.md): on the present cells the gates settle in several ns (the
-# review of 2026-12-20: lat_in1's sa 1.56 V at 2 ns, 1.38 at 5 ns, 1.31 at 10 ns after cal falls,
-# final 1.30), so these waits leave the bench measuring with the gates still moving
-# (signoff/pending: cal_gates), as it did before them.
 #   corner, temp C: (after cal rises, gate; after cal falls, gate)
 CAL_GATES_PS = {
     ("tt", 0): (1890, "lat_in1 sc", 1204, "lat_in1 sa"),
@@ -255,14 +252,9 @@ def cal_waits(corner, temp):
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 TEMP = float(os.environ.get("SIGNOFF_TEMP", {"slow": 100, "fast": 0}.get(CORNER, 27)))
 T_EN = 0.25e-9         # the clock starts (a rising zero crossing of the source: no step) with cal
-# CAL_FLOOR: the bench's earlier fixed waits (CAL_LATE 3.0 ns + 0.6 ns after the taps' step with
-# cal high, 1.2 ns after cal falls), kept as the least wait while this tree's lat_in1 / lat_in
-# (without the follower rail) settle in several ns: the table's figures alone would shorten the
-# waits on cells they were not measured on
-CAL_FLOOR = (3.6e-9, 1.2e-9)
-CAL_RISE, CAL_FALL = (max(w, f) for w, f in zip(cal_waits(CORNER, TEMP), CAL_FLOOR))
-#                        cal_waits alone, after cal rises / falls: tt 0 C 2.05 / 1.4 ns, tt 27 C
-#                        2.05 / 1.2, tt 100 C 2.05 / 1.3, slow 100 C 2.95 / 1.65, fast 0 C 1.45 / 0.95
+CAL_RISE, CAL_FALL = cal_waits(CORNER, TEMP)   # after cal rises / falls: tt 0 C 2.05 / 1.4 ns,
+#                        tt 27 C 2.05 / 1.2, tt 100 C 2.05 / 1.3, slow 100 C 2.95 / 1.65, fast 0 C
+#                        1.45 / 0.95
 CAL_SETTLE = 4.0e-9    # from the clock's start and cal high to trial 0's code (TRD0 = 4.35 ns): a
 #                        fixed time after the release, for the thermal nodes' settling (the search
 #                        and pair 0's ramps fall in their first 12 ns, above), past CAL_RISE at
@@ -290,7 +282,9 @@ MON_READ = 0.5e-9      # mon read this long after ckl's source edge: ckl to mon 
 #                        (cells/mon.sch, mon_tb)
 MON_LATE = 0.4e-9      # a mon read at least this long after ckl's edge at mon's pin (checked in
 #                        the wave)
-SAR_BITS = 6
+TRIM_BITS = 7          # the trim code: signed, TRIM_LO .. TRIM_HI (cells/trim_dac.sch)
+TRIM_LO, TRIM_HI = -(1 << (TRIM_BITS - 1)), (1 << (TRIM_BITS - 1)) - 1
+SAR_BITS = TRIM_BITS
 TRIAL_N = 4            # clock periods a search or sign-sign trial: the code set at a read, its
 #                        decisions read 3 and 4 periods later (instants 0.51 / 0.71 ns after the
 #                        code: the trim DAC within 0.8 mV after 0.3 ns, 0.06 mV after 0.6 ns,
@@ -306,7 +300,7 @@ TAP_SETTLE = CAL_RISE   # after the taps' step (cal high with it), before the si
 #                        0.51 and 0.71 ns later): every cal gate settled (CAL_GATES_PS); it was
 #                        3.6 ns (lat_in1's late short then, 3.0 ns, plus 0.6 ns)
 SHIFT = 12             # the clocked trim step: a ramp at the codes found + SHIFT (- SHIFT above
-#                        31 - SHIFT); 12 codes keep the ramps' 0.7 mV steps to about 0.06 mV a code
+#                        TRIM_HI - SHIFT); 12 codes keep the ramps' 0.7 mV steps to about 0.06 mV a code
 # the fixed-cm ramp (pair 0's codes at the other pairs) is read by the row offset_fixed_cm alone,
 # at the typical corner: at the slow corner (SIGNOFF_CORNER slow) each other pair has one ramp, at
 # the sign-sign's codes (its residual); CRESTRX_OFFSET_FIXED_CM=1 or 0 sets it (design runs only)
@@ -354,10 +348,10 @@ def bits(v, n=6):
     return [(u >> k) & 1 for k in range(n)]
 
 
-def code_src(name, value):
-    """A 0/1 source times {vdd}, through 1 kohm into NAMEk (k = 0..5)."""
+def code_src(name, value, n=6):
+    """A 0/1 source times {vdd}, through 1 kohm into NAMEk (k = 0..n-1)."""
     out = []
-    for k, b in enumerate(bits(value)):
+    for k, b in enumerate(bits(value, n)):
         out += [f"Vb_{name}{k} b_{name}{k} 0 {b}", f"Eb_{name}{k} x_{name}{k} 0 b_{name}{k} 0 {{vdd}}",
                 f"Rb_{name}{k} x_{name}{k} {name}{k} 1k"]
     return out
@@ -373,7 +367,7 @@ def mon_clock_lines(ref, smooth=False):
     100 ohm (a follower's output); ck125 (1.25 GHz) and ckl (312.5 MHz) CMOS pulses (40 ps edges)
     behind 100 ohm into a kit inverter each (mon_tb's 10 fF on the inverter's output left out:
     a bench capacitor would make the net the bench's, which the start then solves in every
-    partition instead of taking it from the inverter's). With `smooth` (the offset bench) each is
+    partition instead of taking it from the inverter's). With `smooth` (SMOOTH: design runs) each is
     a B-source of smooth_square with the pulse's 50 % crossings, levels and slope at the crossings
     (40 ps edges) behind the same 100 ohm: no PULSE breakpoints (docs/notes/offset-bench-cost.md)."""
     td = {name: (ref + d) % per for name, d, per in MON_CLOCKS}
@@ -400,9 +394,9 @@ def mon_clock_lines(ref, smooth=False):
 def netlist_part():
     L = ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
     # 5 GHz clock, +-0.25 V a side times v(cken) (0: the mid level, 1: running), behind 50 ohm
-    # and 100 nF into clk_buf: smooth_square (rising zero crossings at T_R0 + k T_CK, the slope
-    # there of a trapezoid of 40 ps edges: no breakpoints, no kinks); with CRESTRX_OFFSET_PULSE
-    # (design runs only) the earlier trapezoid of 40 ps edges, whose kinks cut the step
+    # and 100 nF into clk_buf: a trapezoid of 40 ps edges (rising zero crossings at T_R0 + k T_CK),
+    # whose kinks cut the step; with SMOOTH (CRESTRX_OFFSET_SMOOTH, design runs only)
+    # smooth_square, the slope at the crossings a trapezoid's of 40 ps edges, no kinks
     if SMOOTH:
         wave = smooth_square(T_R0, T_CK)
     else:
@@ -414,7 +408,7 @@ def netlist_part():
     L += mon_clock_lines(MON_REF, smooth=SMOOTH)
     L += code_src("t1_", PAIRS[0][0]) + code_src("t2_", PAIRS[0][1])
     for p in ALL:
-        L += code_src(f"tr{p}", 0) if p in POS else []
+        L += code_src(f"tr{p}", 0, TRIM_BITS) if p in POS else []
     L += ["Vb_cal b_cal 0 0", "Eb_cal x_cal 0 b_cal 0 {vdd}"] + [f"Rcal{i} x_cal cal{i} 1k" for i in (0, 2, 4)]
     L += ["Vine vine 0 0",
           "Biep iep0 0 V = {vcc-0.2} + 0.5*v(vine)", "Bien ien0 0 V = {vcc-0.2} - 0.5*v(vine)",
@@ -427,7 +421,8 @@ def netlist_part():
     t1 = " ".join(f"t1_{k}" for k in range(6))
     t2 = " ".join(f"t2_{k}" for k in range(6))
     z6 = " ".join(["vss"] * 6)
-    tr = {p: (" ".join(f"tr{p}{k}" for k in range(6)) if p in POS else z6) for p in ALL}
+    tr = {p: (" ".join(f"tr{p}{k}" for k in range(TRIM_BITS)) if p in POS else " ".join(["vss"] * TRIM_BITS))
+          for p in ALL}
     L += [
         "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf",
         # half e as in spice/crestrx_lane.sp: D_e samples on the rising edge (cka swapped)
@@ -461,9 +456,11 @@ def netlist_part():
 
 
 def set_code_lines(src, vec):
-    """Control lines that put the signed code in vector `vec` on sources Vb_SRC0..5."""
-    out = [f"let uu = {vec}", "if uu lt 0", "  let uu = uu + 64", "end"]
-    for k in range(6):
+    """Control lines that put the signed code in vector `vec` on sources Vb_SRC0..n-1 (a trim
+    code, src tr*, TRIM_BITS bits; a tap code 6)."""
+    n = TRIM_BITS if src.startswith("tr") else 6
+    out = [f"let uu = {vec}", "if uu lt 0", f"  let uu = uu + {1 << n}", "end"]
+    for k in range(n):
         out += [f"let bb = floor(uu/{2 ** k}) - 2*floor(uu/{2 ** (k + 1)})", f"alter vb_{src}{k} dc = $&bb"]
     return out
 
@@ -500,7 +497,7 @@ def decisions_lines(n, names):
 
 
 def search_lines(j, vdd):
-    """The 6-bit successive approximation of pair j for every position at once, on the
+    """The TRIM_BITS-bit successive approximation of pair j for every position at once, on the
     decisions read in the loop (TRIAL_N periods a trial, the last decision counts) or, with
     MON_SEARCH, on mon's samples (one word, T_CKL, a trial: the word read carries the decision
     T_CKL - MON_READ - MON_LAT = 1.06 ns after the trial's code); then the confirming period at
@@ -513,7 +510,7 @@ def search_lines(j, vdd):
         C += [f"let trd = {TRD0:g}"]
     for k, b in enumerate(range(SAR_BITS - 1, -1, -1)):
         for p in POS:
-            C += [f"let x{p} = u{p} + {1 << b} - 32"] + set_code_lines(f"tr{p}", f"x{p}")
+            C += [f"let x{p} = u{p} + {1 << b} - {-TRIM_LO}"] + set_code_lines(f"tr{p}", f"x{p}")
         if MON_SEARCH:
             C += [f"let tsar = tsar + {T_CKL:g}"] + until("tsar")
             C += [f"let m{p} = v(mon{MON[p]})[nl] gt {vdd / 2:g}" for p in POS]
@@ -522,7 +519,7 @@ def search_lines(j, vdd):
             C += decisions_lines(TRIAL_N, ["a", "m"])
         C += [x for p in POS for x in (f"if m{p} gt 0", f"  let u{p} = u{p} + {1 << b}", "end")]
         C.append(f'echo "TRL {j} {k} $&tnow ' + " ".join(f"$&x{p} $&a{p} $&m{p}" for p in POS) + '"')
-    C += [f"let c{p} = u{p} - 32" for p in POS]
+    C += [f"let c{p} = u{p} - {-TRIM_LO}" for p in POS]
     if MON_SEARCH:
         # the confirming period starts CONF_CAP periods before the next read whose decision a
         # word carries
@@ -559,8 +556,8 @@ def signsign_lines(j):
                  f"    let dr{p} = st",
                  f"    let nx = x{p} + st",
                  "    let rl = 0",
-                 "    if nx gt 31", "      let rl = 1", "    end",
-                 "    if nx lt -32", "      let rl = 1", "    end",
+                 f"    if nx gt {TRIM_HI}", "      let rl = 1", "    end",
+                 f"    if nx lt {TRIM_LO}", "      let rl = 1", "    end",
                  "    if rl gt 0",
                  f"      let ok{p} = 1", f"      let g{p} = x{p}",
                  "    else",
@@ -668,11 +665,11 @@ def control_part(vdd):
     C += ramp_lines(0, "found", f"-{RAMP_PRE:g}")
     C += [f"let h{p} = th{p}" for p in POS]
     # the ramp at the codes found + SHIFT, one direction for all (one narrow ramp): - SHIFT when
-    # a code is above 31 - SHIFT; a code the common shift would take past a rail shifts the other way
-    C += ["let sh = " + str(SHIFT)] + [x for p in POS for x in (f"if c{p} gt {31 - SHIFT}", f"  let sh = -{SHIFT}", "end")]
+    # a code is above TRIM_HI - SHIFT; a code the common shift would take past a rail shifts the other way
+    C += ["let sh = " + str(SHIFT)] + [x for p in POS for x in (f"if c{p} gt {TRIM_HI - SHIFT}", f"  let sh = -{SHIFT}", "end")]
     for p in POS:
-        C += [f"let s{p} = c{p} + sh", f"if s{p} gt 31", f"  let s{p} = c{p} - {SHIFT}", "end",
-              f"if s{p} lt -32", f"  let s{p} = c{p} + {SHIFT}", "end"]
+        C += [f"let s{p} = c{p} + sh", f"if s{p} gt {TRIM_HI}", f"  let s{p} = c{p} - {SHIFT}", "end",
+              f"if s{p} lt {TRIM_LO}", f"  let s{p} = c{p} + {SHIFT}", "end"]
         C += set_code_lines(f"tr{p}", f"s{p}")
     C += until(f"tnow + {SETTLE_FINE:g}")
     C += min_start(lambda p: f"h{p}*{G_NOM:g} + (s{p} - c{p})*{LSB_EST:g} - {RAMP_PRE:g}")
@@ -735,6 +732,7 @@ def write_deck(run, header, netlist, ics=()):
     lines = deck_head("offset bench: clocked slicer offsets before and after the trim at the replica "
                       "common mode", header, netlist)
     lines += [".option klu"] if KLU else []
+    lines += [".option method=gear"] if GEAR else []
     lines += netlist_part()
     lines += ["* the start's solution (self-heating off, start_deck), held for the operating point only"]
     lines += list(ics)
@@ -1023,7 +1021,7 @@ def figures(rec, wave, vdd):
            "alternating": 0, "ss_open": 0, "ss_moved": 0, "changed": {}}
     trl = sorted(rec[("TRL", 0)])
     for p in POS:
-        code, _ = measure.sar_search(replay(trl, p, "pair 0 search"), bits=SAR_BITS)
+        code, _ = measure.sar_search(replay(trl, p, "pair 0 search"), bits=SAR_BITS, lo=TRIM_LO)
         t_conf, conf = rec[("CNF", 0)]
         if conf[p][0] != code:
             raise measure.MeasureError(f"pair 0 {p}: the loop found {conf[p][0]}, the search {code}")
@@ -1032,7 +1030,7 @@ def figures(rec, wave, vdd):
         fig["mon_band"] += band
         fig["alternating"] += sum(int(r[2][p][1] != r[2][p][2]) for r in trl)
         fig["codes"][(0, p)] = code
-        fig["rail"] += int(code in (-32, 31))
+        fig["rail"] += int(code in (TRIM_LO, TRIM_HI))
     # the loop's decisions against the waveform: the search's (not mon's samples) and the
     # confirming period's
     for t_last, dec in ([] if MON_SEARCH else [(r[1], {p: r[2][p][1:] for p in POS}) for r in trl]) + \
@@ -1045,12 +1043,13 @@ def figures(rec, wave, vdd):
         ssg = sorted(rec[("SSG", j)])
         for p in POS:
             code, _, closed = measure.sign_sign(replay(ssg, p, f"pair {j} sign-sign"),
-                                                fig["codes"][(0, p)], max_trials=SS_MAX)
+                                                fig["codes"][(0, p)], max_trials=SS_MAX,
+                                                lo=TRIM_LO, hi=TRIM_HI)
             if rec[("SSE", j)][1][p] != (code, int(closed)):
                 raise measure.MeasureError(f"pair {j} {p}: the loop ended at {rec[('SSE', j)][1][p]}, "
                                            f"the step at {(code, int(closed))}")
             fig["codes"][(j, p)] = code
-            fig["rail"] += int(code in (-32, 31))
+            fig["rail"] += int(code in (TRIM_LO, TRIM_HI))
             fig["ss_open"] += int(not closed)
             fig["ss_moved"] = max(fig["ss_moved"], abs(code - fig["codes"][(0, p)]))
             fig["alternating"] += sum(int(r[2][p][1] != r[2][p][2]) for r in ssg)
@@ -1077,10 +1076,10 @@ def figures(rec, wave, vdd):
             thr[(j, tag, p)] = out[p][0]
             if (j, tag) == (0, "found"):
                 fig["memory"][p] = out[p][3]
-    sh = -SHIFT if any(fig["codes"][(0, p)] > 31 - SHIFT for p in POS) else SHIFT
+    sh = -SHIFT if any(fig["codes"][(0, p)] > TRIM_HI - SHIFT for p in POS) else SHIFT
     for p in POS:
         c = fig["codes"][(0, p)]
-        s = c + sh if -32 <= c + sh <= 31 else c - sh
+        s = c + sh if TRIM_LO <= c + sh <= TRIM_HI else c - sh
         fig["residual"][(0, p)] = -thr[(0, "found", p)]
         fig["lsb"][p], fig["untrimmed"][p] = measure.extrapolate_untrimmed(
             thr[(0, "found", p)], thr[(0, "shift", p)], c, s)

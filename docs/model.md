@@ -71,7 +71,7 @@ one changed.
 |---|---|---|
 | pulse h (latch input), hs (summer output), CTLE codes 0, 3, 6, 9, 12, 15 (others interpolated linearly) | pulse | `.ac` of transmitter (50 ohm a side), channel, board capacitors, pads, termination, CTLE, both halves (first latches held transparent), per code, 100 MHz to 20 GHz in 100 MHz steps; h = IFFT(H · P), P one symbol's EMF (a 0.8 V trapezoid of one UI with 30 ps edges), as `channel/pulse.py` does |
 | tap1_mv_per_lsb, tap1_sign, tap1_settled, tap2_mv_per_lsb, tap2_sign, tap_steps | taps | front end at rest, real tap DACs at +16, tap_sel, data_sel, clocked slicers; D_o's input toggles with its zero crossing UI/2 before its sampling instant; read at D_e's latch input at D_e's next sampling instant |
-| trim_mv_per_lsb, trim_sign, dlev_mv_per_lsb, dlev_lin_max | trim | a DC sweep, one deck a case, of E_e's latch (held transparent) fed by a stand-in of the summer output, from −0.45 V to +0.45 V in 5 mV steps (its operating point at −0.45 V: at vd = 0 level 48 had none at slow), for trim −8, +8, +16 and level 8..63 (at trim 1: with a trim code of 0 the DAC's outputs float and the operating point failed) |
+| trim_mv_per_lsb, trim_sign, dlev_mv_per_lsb, dlev_lin_max | trim | a DC sweep, one deck a case, of E_e's latch (held transparent) fed by a stand-in of the summer output, from −0.45 V to +0.45 V in 5 mV steps (its operating point at −0.45 V: at vd = 0 level 48 had none at slow), for trim −8, +8, +16 and level 8..63 (at trim 1: with a trim code of 0 the DAC's outputs float and the operating point failed); this track-mode step (`trim_track_mv_per_lsb` in the report) times `model.blocks.TRIM_CLOCKED_PER_TRACK` (the offset bench's clocked step over trim_lsb's track-mode step, docs/calibration.md, trim range) is `trim_mv_per_lsb`, the clocked step; the trim code is 7 bits, −64..+63 |
 | latch_sens_mv, latch_hyst_mv, offsets_mv | latch | clocked; D_e's summer alternates ±A with small x; thresholds after a 1 and after a 0; the mean threshold is the latch's own offset, taken for all five positions |
 | clk_delay_s | clock | clocked; D_e's and D_o's summers driven with edges drifting 5 ps a period: the sampling instant is where the decisions slip, against the hold phases seen at the latches' clock |
 
@@ -224,20 +224,21 @@ own corner before it runs the transistor lane on those codes (benches/lane/lane.
 above named benches/model/model.toml: the same bench in a configuration of its own, outside
 CI, while its three corners cost about 57 CPU minutes, 29 of them slow's pulse bench.
 
-## The pulse bench's operating points: the off hints alone first
-Since commit 7b8f2b2 the pulse bench (`.ac`, Runner.run with first_without_nodeset) runs its
-deck first from the off hints alone, without the start's nodeset, and only if that run fails
-again with the nodeset; the report's `attempts` and the model log say which run gave the
-figures, and the failed run's log stays as pulse_hints_only.log. Run by hand on this tree's
-cells (model.blocks.Runner with tools/rundeck.sh's corner header, schematic, 2026-12-19
-22:20 to 22:27 UTC, one thread each, two at a time):
-- slow: the hints alone converged; 88 s for the deck (about 29 minutes with the nodeset);
-  pulse peaks at the latch input 35.68 / 41.29 / 47.18 / 52.45 / 57.02 / 60.93 mV, CTLE
-  output cm 2.074 V, the same to 0.01 mV as the nodeset run of d0ab3ba in the table above;
-- fast: the hints alone failed ("Transient op failed, timestep too small", trouble with
-  xctle.xq1), then the nodeset run converged; 408 s in all; peaks 41.39 / 45.69 / 51.28 /
-  56.90 / 62.23 / 67.03 mV, CTLE output cm 2.333 V, as before.
-At tt the hints alone converged in 12 s an operating point (docs/notes/model-bench-cost.md). The committed typical-corner
-parameter set tests/cases/model_params_tt.json, which the logic's bench runs on, was measured
+## The pulse bench's operating points: a held start released in DC
+The pulse bench (`.ac`) runs through Runner.run_ac_released (docs/notes/model-pulse-released-start.md):
+the start's partitions, then one release run in which every node of the start is held by a
+current source whose strength a DC sweep takes from 1e4 S to 0 (each point Newton from the
+last; the last point is the deck's own operating point, one sweep a CTLE code), then one `.ac`
+run a code with every such node held at its code's released point through 100 H (a short in DC,
+1.6e-11 S or less in the `.ac`); each hold's current there is checked against the free circuit's
+tolerance. Until then (commit 7b8f2b2 to 6c15411) the deck ran first from the off hints alone
+and, if that failed, with the start's nodeset: on the cells of 5b34b80 that gave at slow peaks of
+35.68 / 41.29 / 47.18 / 52.45 / 57.02 / 60.93 mV in 88 s, and at fast (hints alone failed, the
+nodeset run converged) 41.39 / 45.69 / 51.28 / 56.90 / 62.23 / 67.03 mV in 408 s; with this
+tree's cell fixes the hints alone had no operating point at slow and the nodeset run took 11 to
+16 minutes a code (docs/notes/model-pulse-op-slow.md). On this tree's cells at tt the two ways
+give the same pulses to 0.0001 mV.
+
+The committed typical-corner parameter set tests/cases/model_params_tt.json, which the logic's bench runs on, was measured
 on an earlier state of the second-cut cells (its `source` field gives the runs); the bench's
 own figures above are this tree's.

@@ -1,7 +1,5 @@
 # Error slicer E_e sticky: the monitor's first latch was its first latch's only load
 
-Status (2026-12-21): slicer_e's dummy L2, measured below, is not in this tree: with it (and the day's other two cell fixes) the model's block benches found no operating point in time at the slow corner, so the cells were taken back to those of commit 5b34b80 (docs/notes/model-pulse-op-slow.md); signoff/pending holds the row.
-
 What failed: the review of 2026-12-20 measured, with the previous decision forced (a ±15 mV bit
 before each test input, a 7-round bisection, 0.125 mV; the offset bench's circuit, mismatch
 sample 1 at tt 0 °C, at the codes the bench found), E_e's threshold 3.4 mV apart after a 1 and
@@ -96,18 +94,20 @@ tt, 0.43 pJ/bit at 10 Gb/s (the lane's 13.31 pJ/bit at tt would be about 13.74 a
 15.23 about 15.79, where the row is not checked). Parked (pd_err), xrbd's 76 uA stays (0.19 mW a
 slicer). Loads added: one cml_latch input on E's outputs, one clock pair on cka per error slicer.
 
-Not run: the lane (its start and its energy with the dummies), the model and dfe_loop benches and
-hand-over with the new slicer_e (xee / xeo are whole partitions in their starts, as in the offset
-bench's, which solved); the offset bench's rows in full (two samples at tt 0 °C above);
+Not run when this was written (2026-12-20): the lane (its start and its energy with the dummies),
+the model and dfe_loop benches and hand-over with the new slicer_e (xee / xeo are whole partitions
+in their starts, as in the offset bench's, which solved); the offset bench's rows in full (two
+samples at tt 0 °C above); since run: the model's block benches at every corner
+(docs/notes/model-pulse-released-start.md) and the CI run of this tree;
 E_e before at slow and fast; E_o (the mirror image on summer o); a mismatch sample in
 latch_memory. The model's latch_hyst_mv still comes from D_e's latch bench for all five
-positions (docs/model.md); the model's cost of E's memory in this tree (without the dummy) is the
-next section.
+positions (docs/model.md); the model's cost of E's memory without the dummy is the next section.
 
 ## The model's cost: E's memory and the training (SS-LMS's dlev and taps)
 
-The dummy L2 is not in this tree, so E_e's first latch is the one measured above as "E_e before"
-(cml_latch + mon, −2.75 mV at tt). What that memory does to the training, on the model.
+This tree's slicer_e has the dummy L2 (+0.25 / −0.75 / +0.75 mV). What E's memory without it
+("E_e before": cml_latch + mon, −2.75 mV at tt) would do to the training, on the model: what the
+dummy's 2.16 mW a slicer buys.
 
 Sign convention, from the code (line numbers at commit 5929beb):
 - model/plant.py:18–21 (docstring) and 214, 229–231 (code): slicer i deciding bit n sees

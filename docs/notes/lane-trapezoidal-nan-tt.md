@@ -26,6 +26,13 @@ gate rail, the error slicers' dummy L2, the 7-bit trim) the lane under Gear at 5
 Fix: the lane bench's clock is the PULSE trapezoid again by default (benches/lane/lane.py
 PULSE_CLOCK; the smooth one with CRESTRX_LANE_SMOOTH for design runs), the trapezoidal rule and
 5 ps kept: the configuration with which the lane ran through at every corner in the CI run of
-commit 823df1a, on this tree's cells. It costs the smooth clock's saving (about 18 % of the
-lane's transient, docs/notes/lane-simulation-cost.md). Not tried on these cells: the smooth
-clock at 4 ps over a whole run.
+commit 823df1a, on the cells of commit 5b34b80. It costs the smooth clock's saving (about 18 % of
+the lane's transient, docs/notes/lane-simulation-cost.md). Not tried: the smooth clock at 4 ps
+over a whole run.
+
+Later (2026-12-21, the cells with the day's fixes, which are now this tree's): on the PULSE
+clock at 5 ps under the trapezoidal rule the fast lane ran past the 4.09 ns where the smooth
+clock under Gear had stopped, to the end of a 120-bit run (12 ns; `CRESTRX_LANE_BITS=120 signoff
+sim signoff/crestrx.toml lane --corner fast`, 10:19 to 10:33 UTC, schematic; too few bits to
+compare, so it gave no figures). The whole lane at tt, slow and fast on these cells is the CI
+run's.
