@@ -64,9 +64,8 @@ model: cells
 
 # the slicers' clocked offset bench (docs/calibration.md) at one corner, samples 1 and 2 side by
 # side (signoff refuses one sample alone), at 0 and 100 C and at the corner's own temperature
-# (the offset_trimmed_slow row's runs); 476 and 545 CPU s a run at tt 0 C on the PULSE clocks at
-# 4 ps under Gear, under a load of about 5 (2026-12-21, docs/notes/offset-bench-resume-trapezoidal.md;
-# 622 to 936 in the CI rehearsal of commit b37067f, on the cells before). At slow the bench has no
+# (the offset_trimmed_slow row's runs); 525 to 821 CPU s a run in the clean-clone CI rehearsal
+# of commit a4c17fe (2026-12-21, 8 ngspice at once; docs/notes/offset-bench-cost.md). At slow the bench has no
 # fixed-cm ramp (no row reads it there), so this target reports offset_fixed_cm unmeasured there
 offset: cells
 	signoff sim signoff/crestrx.toml offset --corner $(CORNER) --samples 2 -j 2 --out build/signoff/offset_$(CORNER)

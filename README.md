@@ -21,36 +21,40 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Figures from the clean-clone CI rehearsal of commit 823df1a (2026-12-20), schematic netlists (no block is drawn yet, so none is from an extracted layout); how they were made follows the table. The cells are those of that commit but spare_dec's select gates, and the lane and offset benches run on the same bench clocks and steps as then (PULSE trapezoids; 4 ps in the offset bench), with 380 bits in the lane and the offset bench's later waits, prints and ramps. The CI run of commit a566538 (2026-12-21) failed: on smooth bench clocks the lane at tt and three offset runs stopped on an HBT of a level shifter (docs/notes/lane-trapezoidal-nan-tt.md, docs/notes/offset-bench-trapezoidal-retries.md); its clean-clone rerun gave the lane at slow and fast 0 errors in 288 bits, eye 104.0 mVppd / 0.978 UI and 113.2 mVppd / 0.951 UI, and the 27 other offset runs residual_mv 1.53 to 4.21 mV. The clean-clone rehearsal of this tree's bench settings (commit b37067f, 2026-12-21 06:36 to 08:06 UTC, `.ci/run`, 8 cores: 89.9 minutes, 607 CPU minutes; both configurations SIGNOFF OPEN, every failure on the pending list) gave the same lane figures as the table at every corner (0 errors in 288 bits; eye 111.5 / 103.9 / 113.3 mVppd, 0.966 / 0.978 / 0.951 UI; 13.31 pJ/bit at tt; model eye error 2.3 / 5.1 / 3.7 %), offset_trimmed 3.42 mV worst in 20 runs at tt and 4.11 mV in 10 at slow, training 10.64 / 8.04 / 9.04 us, margin 0.675 / 0.71 / 0.68 UI, tap1_loop 70.5 / 87.0 / 55.7 ps, lv_rating 1.63 to 1.76 V (pending).
+Figures from the clean-clone CI rehearsal of commit a4c17fe (`.ci/run`, 2026-12-21 10:59 to
+12:27 UTC, 8 cores: exit 0, 87.7 minutes, 571 CPU minutes; crestrx and crestrx_dfe SIGNOFF OPEN,
+every failure on the pending list), schematic netlists: no block is drawn yet, so none is from an
+extracted layout. The cells are this tree's (tap_sel's hv cascodes, the follower cal-gate rail of
+lat_in1 and lat_in, the error slicers' dummy L2, the signed 7-bit trim). How the figures were
+made follows the table.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
-| PRBS7 bit errors through the channel, the rotation step included (`prbs`, `prbs_tt`) | 0 | 0 in 320 / 320 / 320 bits | tt / slow / fast | schematic, lane bench |
-| bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 320 / 320 / 320 | tt / slow / fast | as above |
-| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 111.5 mVppd, 0.965 UI / 104.0, 0.978 / 113.3, 0.951 | tt / slow / fast | as above |
-| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 2.3 / 5.1 / 3.7 % (model 114.0 / 109.2 / 117.4 mVppd) | tt / slow / fast | model and schematic, lane bench |
-| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 13.31 pJ/bit (stretch 10: missed); 11.74 slow, 15.23 fast (the row is at tt) | tt | schematic, lane bench |
-| codes the logic trained on the model (lane bench) | | CTLE 14, taps 7 / −2, dlev 14, trims −1 (D_e) and 0, clock delay 70.9 ps / CTLE 15, taps 10 / −2, dlev 12, trims 0, 73.3 ps / CTLE 15, taps 8 / −1, dlev 15, trims −1 (D_e, D_o, E_e, E_o) and 0 (S), 63.8 ps | tt / slow / fast | model |
-| reset to trained on the model (`training_time`) | ≤ 100 us | 10.64 / 8.04 / 9.04 us | tt / slow / fast | logic on the model, model bench |
-| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.675 / 0.71 / 0.68 UI | tt / slow / fast | model |
-| monitors against d (not a row) | | mon0 and mon4 carry bit 30 and mon1 bit 31 of the same word of d at tt, slow and fast (0 of 15 and 0 of 10 bits disagree; the next best place 5 of 10 and 3 of 10): the logic's and the model's places; while D_e was shorted, mon0 read 0 1 1 0 1 / 0 1 0 0 0 / 0 1 0 0 1 (the lane simulates no mismatch: its decisions are inside the latch's memory band) | tt / slow / fast | schematic, lane bench |
-| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.42 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 25.8 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.38 mV | tt | schematic with mismatch, offset bench |
-| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 4.02 mV worst (10 samples; before trim up to 24.3 mV) | slow | as above |
-| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 70.5 / **87.0** / 55.7 ps: missed at slow (three attempts recorded) | tt / slow / fast | schematic, dfe_loop |
+| PRBS7 bit errors through the channel, the rotation step included (`prbs`, `prbs_tt`) | 0 | 0 in 288 / 288 / 288 bits | tt / slow / fast | schematic, lane bench |
+| bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 288 / 288 / 288 | tt / slow / fast | as above |
+| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 111.5 mVppd, 0.966 UI / 102.5, 0.977 / 111.5, 0.954 | tt / slow / fast | as above |
+| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 3.0 / 5.8 / 3.5 % | tt / slow / fast | model and schematic, lane bench |
+| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 13.94 pJ/bit (stretch 10: missed); 12.20 slow, 15.99 fast (the row is at tt) | tt | schematic, lane bench |
+| codes the logic trained on the model (lane bench) | | CTLE 14, taps 8 / −2, dlev 15, trims −2, clock delay 67.4 ps / CTLE 15, taps 11 / −2, dlev 12, trims 0, 70.9 ps / CTLE 15, taps 7 / −2, dlev 15, trims +1 (D_e, E_o) and −2, 58.5 ps | tt / slow / fast | model |
+| reset to trained on the model (`training_time`) | ≤ 100 us | 11.54 / 7.02 / 11.78 us | tt / slow / fast | logic on the model, model bench |
+| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.68 / 0.715 / 0.67 UI | tt / slow / fast | model |
+| monitors against d (not a row) | | mon0 and mon4 carry bit 30 and mon1 bit 31 of the same word of d at tt, slow and fast (0 of 13 and 0 of 9 bits disagree; the next best place 4 of 9 and 3 of 9) | tt / slow / fast | schematic, lane bench |
+| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.26 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 27.5 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.08 mV | tt | schematic with mismatch, offset bench |
+| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 4.83 mV worst (10 samples; before trim up to 26.2 mV) | slow | as above |
+| trim range at the smallest clocked step, in σ of the clocked untrimmed offsets (not a row) | ±4 σ (the design's aim) | ±5.2 σ worst (tt 100 °C: E_e 0.889 mV a code, +56.0 / −56.9 mV, σ 10.8 mV); 6.9 at tt 0 °C, 5.6 at slow | tt / slow | schematic with mismatch, offset bench ([docs/calibration.md](docs/calibration.md)) |
+| every lv MOS within its rating in the lane's operating point (`lv_rating`) | ≤ 1.32 V | 1.200 / 1.140 / 1.260 V (a device across the CMOS rail) | tt / slow / fast | schematic, stress bench |
+| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 71.0 / **87.9** / 55.3 ps: missed at slow (three attempts recorded) | tt / slow / fast | schematic, dfe_loop |
 | input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow; 11.04 to 12.62) | tt, slow, fast | schematic, block bench |
 | CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench |
 | logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | 0 failures in 8 cases; 0 | tt | logic on the model |
 
 ### How these figures were made
 
-Every figure below is from the clean-clone CI rehearsal of commit 823df1a (`.ci/run` on a fresh
-clone with ../shared beside it, an empty HOME, 8 cores, 2026-12-20 16:35 to 17:58 UTC), on the
-schematic netlists: no block is drawn, so nothing here is from an extracted layout. The commits
-after 823df1a change documents and comments, benches/offset/az_sweep.py (a make target that CI
-does not run), and, without changing what they do, two helpers of the lane and offset benches
-(`make test` passed on them; a CI run on them had not ended when this was written). The lane run is one ngspice transient of the
+Every figure above is from the clean-clone CI rehearsal of commit a4c17fe (`.ci/run` on a fresh
+clone with ../shared beside it, an empty HOME, 8 cores), on the schematic netlists: no block is
+drawn, so nothing here is from an extracted layout. The lane run is one ngspice transient of the
 whole receiver (transmitter, channel, pads, every block of the data path and the CMOS
-deserialiser as transistors), 412 bits of PRBS7, of which the first three 32-bit words are
+deserialiser as transistors), 380 bits of PRBS7, of which the first three 32-bit words are
 start-up, on the codes that the logic found on the model of the same corner in the same bench
 (the model pipeline: its block benches at that corner, then the CTLE code and clock phase, then
 SS-LMS in the RTL), with one step of the spare's rotation in it: spare_pos = 1 (S takes D_e's
@@ -67,26 +71,22 @@ the bit counts are given.
 
 The offset bench is clocked (docs/calibration.md): the spare S, D_e and E_e of half e are
 auto-zeroed with the 5 GHz clock running, and the residual is each one's clocked decision
-threshold in operation at the code found. The positions of half o are not simulated. Its cal
-steps wait for lat_in1's late short (CAL_LATE, 3 ns); its largest time step is 4 ps (at 2 ps,
-with the monitors' capture in it, the slow runs did not end in 25 minutes; at 4 ps two tt samples
-kept their codes and decisions and moved by at most 0.37 mV: docs/notes/offset-bench-cost.md).
-No search ended at a trim rail in these 30 runs (search_at_rail 0). In the run at commit a0ab753 sample 3's E_e ended at +31 at tt 100 °C
-and at slow (36.6 mV of clocked offset, extrapolated); here it trims at −10 (8.1 mV untrimmed).
-A circuit change to the cal path does not move a latch's offset by 28 mV: the sample numbers most
-likely name other chips now (lat_in1's new devices shift the mismatch draws, which follow the
-netlist; not checked), so the trim range's margin is not shown to be larger. mon agreed with the shorted latch at the code found in all 30
-(mon_disagree 0). The summer's own offset (up to 5.5 mV in these runs) escapes the auto-zero at
-lat_in and no row covers it.
+threshold in operation at the code found. The positions of half o are not simulated. Its waits
+after the cal edges are the cal gates' settling (benches/blocks/calgates.py); its largest time
+step is 4 ps, under Gear. No search ended at a trim rail in these 30 runs (search_at_rail 0), and
+mon agreed with the shorted latch at the code found in all 30 (mon_disagree 0). The summer's own
+offset (up to 5.5 mV in these runs) escapes the auto-zero at lat_in and no row covers it; every
+position's memory is sticky at slow, by up to 7.8 mV at S (signoff/pending: slicer_memory).
 
-**That CI run**: exit 0; `make test` 283 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
-OPEN, spec 17 of 26 items passed (4,730 s), faults PASS (the logic fault caught), lock PASS;
+**That CI run**: exit 0; `make test` 437 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
+OPEN, spec 18 of 27 items passed (5,050 s), faults PASS (the logic fault caught), lock PASS;
 `signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN (tap1_loop missed at slow; not drawn). The
-two configurations ran side by side. Wall time 83.4 minutes on 8 cores, 600 CPU minutes (user
-and system time of the whole run, by the shell's `time`): over the 240 CPU minutes that a 2-core
-machine has in CI's 120 minutes, and over the 30 minutes CI aims at (signoff/pending:
-ci_budget). The offset bench's 30 runs took 388 CPU minutes (643 to 910 CPU s a run, ngspice's
-count); the three lane runs took 53 to 58 minutes each; the model bench's three ran last.
+two configurations ran side by side, crestrx on 7 cores and crestrx_dfe on one. Wall time 87.7
+minutes on 8 cores, 571 CPU minutes (user and system time of the whole run, by the shell's
+`time`): over the 60 minutes and 360 CPU minutes CI is to take (signoff/pending: ci_budget,
+docs/attempts/ci_budget-1.md to -3.md). The offset bench's 30 runs took 346 CPU minutes (525 to
+821 CPU s a run); the three lane runs 51 to 57 minutes each; the model bench's
+three ran last.
 
 Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
 (the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
@@ -107,34 +107,28 @@ Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plo
   models, solves its operating point
   ([docs/notes/lane-partitioned-start.md](docs/notes/lane-partitioned-start.md));
 - the slicers' offset bench, clocked: with the 5 GHz clock running through clk_buf, D_e, E_e
-  and the spare S are auto-zeroed at the common mode summer e's replica gives (a 6-bit search on
+  and the spare S are auto-zeroed at the common mode summer e's replica gives (a 7-bit search on
   the decisions, mon checked at the code found), and each one's clocked decision threshold is then
   measured in operation at that code, at tap codes 0/0 and +31/+31; 10 mismatch samples at 0 and
   100 °C at tt and 10 at slow ([docs/calibration.md](docs/calibration.md)). It prints each
   position's untrimmed offset, clocked trim step and memory (threshold after a 1 minus after a 0,
   signed). The positions of half o (D_o, E_o) are not simulated. Its waits after each cal edge
-  follow the cal gates' settling measured on the follower-rail cells (benches/blocks/calgates.py),
-  never below the earlier fixed waits (this tree's gates settle in several ns); its bench clocks are
-  the PULSE trapezoids and its largest step 4 ps, as in the CI run of commit 823df1a (with smooth
-  clocks at 6 ps some runs stopped on an HBT:
-  [docs/notes/offset-bench-trapezoidal-retries.md](docs/notes/offset-bench-trapezoidal-retries.md));
-- the slicers' trim: still the signed 6-bit DAC of the landed lane (±31 codes: 2.2 to 3.4 σ of
-  the clocked untrimmed offset, signoff/pending: trim_range). A signed 7-bit DAC (−64..+63, 9/8 of
-  the unit; 4.7 σ at the smallest clocked step in its runs) was built and measured on 2026-12-20
-  and is not in this tree: with it the model's block benches found no operating point at slow
-  ([docs/notes/model-pulse-op-slow.md](docs/notes/model-pulse-op-slow.md)); tools/trim_range.py tabulates the range per position from the
-  offset bench's runs;
-- the stress bench (benches/lane/stress.py, row lv_rating, pending): every lv MOS of the lane read
-  from the lane's own start. On this tree's cells tap_sel's deselected tail is over the 1.32 V rule.
-  Three more cell fixes were built and measured on 2026-12-20 and are NOT in this tree: tap_sel's hv
-  cascodes (every lv MOS then within 1.32 V:
-  [docs/notes/tap_sel-off-tail-rating.md](docs/notes/tap_sel-off-tail-rating.md)), lat_in1's and
-  lat_in's cal gates from an npn follower rail (settled in 0.8 to 1.4 ns:
+  follow the cal gates' settling (benches/blocks/calgates.py). Its control loop changes the codes,
+  cal and the summer input by `alter` at pauses of one transient, on the PULSE bench clocks,
+  Gear (the trapezoidal rule failed to resume from the pauses on these cells), a 4 ps largest
+  step ([docs/notes/offset-bench-resume-trapezoidal.md](docs/notes/offset-bench-resume-trapezoidal.md));
+- the slicers' trim: a signed 7-bit DAC (−64..+63, 9/8 of the earlier unit); tools/trim_range.py
+  tabulates its range per position against the clocked untrimmed offsets of the offset bench's
+  runs ([docs/calibration.md](docs/calibration.md));
+- the stress bench (benches/lane/stress.py, row lv_rating): every lv MOS of the lane read from
+  the lane's own start, within docs/architecture.md's 1.32 V with tap_sel's hv cascodes
+  ([docs/notes/tap_sel-off-tail-rating.md](docs/notes/tap_sel-off-tail-rating.md)); lat_in1's and
+  lat_in's cal gates are driven from an npn follower rail (settled in 0.8 to 1.4 ns:
   [docs/notes/lat_in-cal-gates-slow.md](docs/notes/lat_in-cal-gates-slow.md)) and the error
-  slicers' dummy L2 (memory under 1 mV:
-  [docs/notes/error-slicer-memory.md](docs/notes/error-slicer-memory.md)): with them the model's
-  pulse bench found no operating point in time at the slow corner
-  ([docs/notes/model-pulse-op-slow.md](docs/notes/model-pulse-op-slow.md)); signoff/pending lists each;
+  slicers carry a dummy L2 (memory under 1 mV:
+  [docs/notes/error-slicer-memory.md](docs/notes/error-slicer-memory.md)); the model's pulse
+  bench takes its operating point from a held start released in DC
+  ([docs/notes/model-pulse-released-start.md](docs/notes/model-pulse-released-start.md));
 - block benches under benches/blocks/, each of whose decks `make test` builds and checks for
   unresolved subcircuits (tools/deckcheck.py); the hand-over bench (benches/blocks/handover.py)
   runs one rotation step on the blocks that carry it;

@@ -264,9 +264,21 @@ What the figures say:
   measurable benefit over a trim at one common mode; the slicer's offset moves little with its
   common mode over the 50 to 55 mV that the taps give.
 
-Cost: 527 to 567 CPU s a run in the runs above (ngspice's own count, the start included; three
-runs side by side beside other work), 24 to 25 ns of transient; about 250 to 280 CPU minutes for
-the 30 runs of the rows.
+- In the 30 runs of the clean-clone CI rehearsal of commit a4c17fe (2026-12-21, this tree's
+  cells: tap_sel's cascodes, the follower cal-gate rail, the error slicers' dummy L2, the 7-bit
+  trim; schematic with the kit's mismatch): residual_mv 0.99 to 3.26 mV at tt (20 runs: 0 and
+  100 °C) and 1.41 to 4.83 mV at slow 100 °C (limit 6); untrimmed_mv 3.3 to 27.5 mV; the clocked
+  trim step 0.86 to 1.71 mV a code (E_e the smallest, S the largest); fixed_cm_residual_mv 0.79 to
+  3.08 mV (tt); summer_offset_mv 0.01 to 5.50 mV; band_mv 1.34 to 4.80 mV at tt and 1.52 to
+  8.54 mV at slow; the memory (memory_P_mv, threshold after a 1 minus after a 0: negative where
+  the last decision is favoured, sticky) D_e −2.34 to +1.99, E_e −2.22 to +0.71, S −3.57 to
+  +0.64 mV at tt and D_e −5.12 to +0.52, E_e −4.48 to +0.12, S −7.78 to −0.98 mV at slow: sticky
+  at every position at slow, by more than the dummy L2's bench (latch_memory, no mismatch) shows
+  (signoff/pending: slicer_memory). mon_disagree, decision_mismatch and search_at_rail 0 in every
+  run.
+
+Cost: 525 to 821 CPU s a run in that rehearsal (the start included; 8 ngspice at once), the 30
+runs 346 CPU minutes (signoff/pending: ci_budget; docs/attempts/ci_budget-3.md).
 
 ## The trim range (cells/trim_dac.sch: signed 7 bits, −64..+63)
 
@@ -313,8 +325,32 @@ The largest step is S's, 1.29 to 1.57 mV (1.30 at most in the review): the resid
 stays 1.8 to 4.0 mV (at most 6; 3.99 mV at slow 100 °C, against 4.02 worst in the CI rehearsal of
 commit 823df1a on the 6-bit DAC).
 
-Per-position table of the CI run: **[to be added from the CI run of this commit: for each run
-and position, the clocked step, the range in mV and in σ; not invented here]**.
+Per position, from the 30 runs of the clean-clone CI rehearsal of commit a4c17fe (2026-12-21
+10:59 to 12:27 UTC, `.ci/run`, schematic with the kit's mismatch, 10 samples a row's corner and
+temperature; `python3 tools/trim_range.py build/signoff/crestrx`): the clocked untrimmed offset
+(extrapolated to code 0 with each run's own clocked step), its σ over the samples, and the range
+that the smallest clocked step of the position gives (+63 / −64 codes):
+
+| corner, temp | position | samples | mean mV | sigma mV | worst mV | step min / max mV | range at the smallest step mV | range / sigma |
+|---|---|---|---|---|---|---|---|---|
+| slow | D_e | 10 | +1.32 | 11.57 | 20.59 | 1.141 / 1.475 | +71.9 / -73.0 | 6.2 |
+| slow | E_e | 10 | -1.30 | 10.82 | 18.02 | 0.967 / 1.380 | +60.9 / -61.9 | 5.6 |
+| slow | S | 10 | -1.94 | 10.87 | 26.16 | 1.340 / 1.600 | +84.4 / -85.8 | 7.8 |
+| slow | all three | 30 | -0.64 | 10.80 | 26.16 | 0.967 / 1.600 | +60.9 / -61.9 | 5.6 |
+| tt_temp_0 | D_e | 10 | +0.56 | 8.31 | 14.69 | 0.979 / 1.273 | +61.7 / -62.7 | 7.4 |
+| tt_temp_0 | E_e | 10 | -0.86 | 7.87 | 12.23 | 0.861 / 1.219 | +54.2 / -55.1 | 6.9 |
+| tt_temp_0 | S | 10 | -1.76 | 8.02 | 20.35 | 1.303 / 1.707 | +82.1 / -83.4 | 10.2 |
+| tt_temp_0 | all three | 30 | -0.68 | 7.85 | 20.35 | 0.861 / 1.707 | +54.2 / -55.1 | 6.9 |
+| tt_temp_100 | D_e | 10 | +1.32 | 11.36 | 20.10 | 1.052 / 1.372 | +66.3 / -67.3 | 5.8 |
+| tt_temp_100 | E_e | 10 | -1.62 | 10.90 | 18.78 | 0.889 / 1.372 | +56.0 / -56.9 | 5.1 |
+| tt_temp_100 | S | 10 | -2.46 | 11.06 | 27.52 | 1.296 / 1.652 | +81.6 / -82.9 | 7.4 |
+| tt_temp_100 | all three | 30 | -0.92 | 10.84 | 27.52 | 0.889 / 1.652 | +56.0 / -56.9 | 5.2 |
+
+The smallest step of any position is E_e's, 0.861 mV a code (tt 0 °C): +54.2 / −55.1 mV. The
+range in σ of the chip's spread (all three positions together) is 6.9 at tt 0 °C, 5.2 at tt
+100 °C and 5.6 at slow 100 °C: at least ±4 σ at every corner and temperature the rows run. No
+search ended at a rail (search_at_rail 0 in every run). These σ (7.9 to 10.8 mV) are below the
+review's 11 to 12.5 mV, which were fitted to the worst of three positions a run.
 
 The model takes the clocked step (model/blocks.py, TRIM_CLOCKED_PER_TRACK: the offset bench's
 mean clocked step over trim_lsb's track-mode step, 1.248 / 2.010 at tt), one step for all
@@ -329,17 +365,17 @@ mismatch only (2 to 4 mV above), which moves a slicer's offset by much less than
 bench's fixed-cm figures). xmon0..xmon4 (mon) read the first-latch outputs of D_e, D_o, E_e, E_o
 and S; mon0..mon4 follow ck312 in the port list; the monitors take ckb, demux8's buffered mci /
 mcq / mck, ck125m (their own cml2cmos_l) and ckl. The lane parses with them (ngspice, every
-subcircuit expanded); no lane transient with cal high has been run.
+subcircuit expanded); the lane bench's run has one step of the rotation, with cal0 high while S
+holds D_e's place (benches/lane/lane.py, ROTATION).
 
 ## Not done
 - The logic's own search on mon's samples on transistors (too long to simulate: the bench's
   search reads the decisions and checks mon at the code found), and the bench's mon-fed design
   option run on transistors.
-- The latch's memory band itself (1.4 to 5.8 mV in the CI runs before the monitors' stream-edge
-  capture, 5.05 to 7.96 with it): E_e's sticky part is met by slicer_e's dummy L2 in latch_memory
-  (docs/notes/error-slicer-memory.md; two offset-bench samples run with it, band_mv 1.50 and 2.31,
-  not the 30 runs of the rows); S stays within 1 mV either way there (+1.0 / +0.5 / +1.0 mV tt / slow / fast), D_e at −1.0 / −5.0 / 0.0 mV
-  tt / slow / fast (sticky at slow in that bench, whose tap_sel load is a stand-in; not examined). Exact neutralisation in cml_latch (QN1/QN2 at Nx = 1) gave 6.3 mV of
+- The latch's memory band itself: band_mv 1.34 to 4.80 mV at tt and 1.52 to 8.54 mV at slow in
+  the 30 runs of the rehearsal of commit a4c17fe (with slicer_e's dummy L2; 5.05 to 7.96 mV before
+  it), every position sticky at slow (S down to −7.8 mV; signoff/pending: slicer_memory); its cost
+  on SS-LMS is shown on the model for E_e's −2.75 mV at tt only. Exact neutralisation in cml_latch (QN1/QN2 at Nx = 1) gave 6.3 mV of
   hysteresis in operation (docs/notes/calibration-clocked-kick.md).
 - The model's trim step is one clocked step for all five positions, derived from its track-mode
   trim bench with the offset bench's ratio (the trim range, above); the per-position spread

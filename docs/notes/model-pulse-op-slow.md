@@ -32,25 +32,16 @@ CTLE codes) but stopped in the next block bench's start: the taps bench's half_e
 the 7-bit trim DAC, found no operating point ("Transient op failed, timestep too small ... trouble
 with xhe.xsum.xqm1"; `signoff sim signoff/crestrx.toml model --corner slow`, 2026-12-21).
 
-Fix in this tree: every cell is taken back to commit 5b34b80's (the 7-bit trim and its width in
-the logic, the model and the benches too; spare_dec's and2_2 stays), whose model and lane ran at
-every corner in the CI rehearsal of commit 823df1a, and the pulse deck keeps KLU. The four fixes
-are recorded (docs/notes/tap_sel-off-tail-rating.md, lat_in-cal-gates-slow.md,
-error-slicer-memory.md, and the commits of branch h3-trim7 for the 7-bit trim) and stand in
-signoff/pending (lv_rating, cal_gates, error_slicer_memory, trim_range). The three fixes are recorded
-(docs/notes/tap_sel-off-tail-rating.md, lat_in-cal-gates-slow.md, error-slicer-memory.md, and the
-commits that built them) and stand in signoff/pending (lv_rating, cal_gates, error_slicer_memory)
-until the pulse bench has a start that converges with them: the lane's own start (partitions, then
-the whole deck held) converged with all three at tt, slow and fast, so a pulse bench that takes its
-operating point from a held transient (or an .ac started from such a solution) is the next step.
+First fix (commits c0fb0ec and f460553, 2026-12-21): every cell was taken back to commit
+5b34b80's (the 7-bit trim and its width in the logic, the model and the benches too; spare_dec's
+and2_2 stayed), and the four fixes stood in signoff/pending (lv_rating, cal_gates,
+error_slicer_memory, trim_range). The lane's own start (partitions, then the whole deck held)
+had converged with all of them at tt, slow and fast, which pointed to the bench, not the cells.
 
-Since (2026-12-21, not in this tree): with the pulse bench's `.ac` operating point taken from a
-held start released in a DC sweep, and start partitions with several attempts (commit f5fd7b3,
-branch fx, docs/notes/model-pulse-released-start.md there), `python3 -m model.blocks` completed
-at tt, slow and fast with all four cell fixes (10.4 / 15.3 / 9.8 minutes of wall time, the tt
-figures equal to the old bench's to the digit), and the lane's stress bench read lv_worst_v
-1.200 / 1.140 / 1.260 V on them. But on those cells the offset bench's smooth-clock runs
-stopped in clean-clone rehearsals at 4 ps (every tt 0 °C run, at 4.950 ns) and at 6 ps (tt 0 °C
-sample 4, at 9.75 ns on lat_in1's short gate), and signoff voids a run with an ngspice error
-(docs/notes/offset-bench-trapezoidal-retries.md); so the fixes stay out until the offset bench
-runs every sample of them through.
+Fix (commit f5fd7b3, 2026-12-21, schematic): the pulse bench holds its start and releases it in a
+DC sweep, then holds each code's released point through inductors for the `.ac`, and every start
+partition tries several attempts in a fixed order; with all four cell fixes back, the model's
+block benches ran at slow in 15.3 minutes, tt 10.4 and fast 9.8 (wall, under a load of about 9
+on 8 cores; docs/notes/model-pulse-released-start.md), and the cells are those of the fixes again.
+Those cells then stopped the offset bench's trapezoidal transient at its pauses; they came into
+the tree with the bench on Gear (docs/notes/offset-bench-resume-trapezoidal.md).

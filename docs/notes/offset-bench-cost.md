@@ -241,3 +241,19 @@ search (the thermal settling), the search and confirming period (about 6.4 ns), 
 the cost a simulated ns at the 6 ps cap (17 to 18 CPU s under this load).
 Not run: the fast corner (no row reads the bench there; its waits, 1.45 / 0.95 ns, are from the
 cal gates bench only); the 30 runs themselves.
+
+**Later (2026-12-21): where a run's time goes, and the pauses.** A tt 0 °C run of the
+bench then (sample 1, commit 5b34b80's cells, 4 ps, trapezoidal rule, KLU; its CI deck rerun
+by hand with `rusage all` added, 10:06 to 10:16 UTC, beside four other ngspice): 566 s of
+analysis, of which the transient 458 s; 9,974 time points over 31.55 ns (3.16 ps on average
+against the 4 ps cap), 41,709 iterations (4.2 a point), the device load 388 s (9.3 ms an
+iteration: 733 PSP MOS, 204 HBTs and the kit's resistors), the matrix factor 34 s and solve 10 s.
+The other 108 s were the roughly 160 pauses: a scratch deck with 10 pauses in 2 ns took 9 to
+12 s more than without (about 1 s a `resume`; `perf`: the PSP model's setup_model and
+setup_instance 12 % of its samples). The monitors are a third of the devices (three of 46 MOS
+and 34 HBTs each) and were 1.4 times a run at 2 ps (above). A loop beside one uninterrupted
+transient (branch nc, not in this tree: docs/notes/offset-bench-resume-trapezoidal.md) gave the
+same figures and took the 30 runs of its CI rehearsal to 300 CPU minutes against the pausing
+loop's 346, but failed one run's decision check. What a run still costs at this step is the transient itself, about 14.5 CPU s a simulated ns alone and 31 to
+41 ns a run: the 30 runs stay above 150 CPU minutes (about 250 even without load) unless a run
+simulates less time or fewer devices.

@@ -43,3 +43,23 @@ residuals 1.81 against 1.82 mV and 1.79 against 2.12 mV (within half a ramp step
 -4.38 against -4.38 mV and -3.82 against -3.11 mV (one ramp step), 497 and 582 CPU s against
 622 and 742 in the CI run (a different load: no cost figure is drawn from that). Gear at 6 ps is
 no cure for the continuous failures at mon4's HBT (docs/notes/offset-bench-trapezoidal-retries.md).
+
+Tried after (the same day, branch nc, not in this tree): a control loop beside one
+uninterrupted transient (benches/offset/offset_ctl.py there): ngspice's shared library calls
+back at every accepted point with the saved vectors, the loop reads the decisions at the first
+point past each read time (where `stop when time > t` had stopped), and sets the codes, cal, the
+clock's enable and the summer input through EXTERNAL sources from that point on (a 10 ps edge
+each); `stop when v(xdone) > 0.5` ends the run when the schedule is done. On tt 0 °C sample 1 of
+these cells (its own header, mismatch and start, Gear, 4 ps, KLU, one thread, 2026-12-21 11:09
+to 11:19 UTC, beside the 8 processes of a CI rehearsal): the same codes, trials and sign-sign
+decisions as the pausing bench's run of that sample, residual_mv 1.263 against 1.264,
+untrimmed_mv 12.23 against 12.23, every per-position untrimmed offset, trim step and memory
+within 0.001 mV, sim_ns 31.15 against 31.15; 510.5 CPU s against 545.1 (the pausing run under a
+load of about 5, this one of about 10). Its clean-clone rehearsal (commit cc9a098, 12:30 to 13:50
+UTC) took 80.1 minutes and 548 CPU minutes (the pausing bench's 87.7 and 571), the 30 offset runs
+300 CPU minutes against 346, and failed one run: at slow sample 10 the loop read a decision
+within 10 mV of 0 (unresolved_decisions 2) at the first point after its read time, where the
+bench's check interpolates the waveform at the read time, and the two signs differed
+(decision_mismatch 1; the run exits non-zero). The pausing loop's stop put a point at the read
+time, so its read and the check agree. The cure, reading the loop's decisions at the read time
+from the last two points as the check does, was not rehearsed here, so the pausing loop stays.

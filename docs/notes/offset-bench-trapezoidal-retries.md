@@ -34,7 +34,8 @@ of the smooth-clock bench ran every run of either cell set through.
 Fix: the bench's clocks are the PULSE trapezoids again by default (benches/offset/offset.py
 SMOOTH; the smooth squares with CRESTRX_OFFSET_SMOOTH for design runs) and the largest step 4 ps
 (TMAX): the configuration with which all 30 runs of the rows ran through in the CI run of commit
-823df1a, on this tree's cells. It costs the smooth clocks' and the 6 ps step's savings (about
+823df1a, on the cells of then. It costs the smooth clocks' and the 6 ps step's savings (about
 15 % and 25 % of a run, docs/notes/offset-bench-cost.md); signoff/pending's ci_budget says so.
-A bench whose pauses fall off the clock edges (its reads moved within the latch's hold) would take
-the pause out of these failures; it was not built here.
+On the cells with the day's fixes, which are now this tree's, the stop at 4.95 ns was the
+trapezoidal rule failing to resume from the bench's pause (docs/notes/offset-bench-resume-trapezoidal.md):
+the bench integrates with Gear.
