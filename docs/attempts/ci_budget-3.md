@@ -26,7 +26,9 @@ commit cc9a098 (`.ci/run`, 2026-12-21 12:30 to 13:50 UTC, 8 cores): 80.1 minutes
 minutes (user and system), the 30 offset runs 300 CPU minutes (492 to 728 CPU s a run) against
 346; exit 1: slow sample 10 failed the bench's own check (decision_mismatch 1: the loop read a
 decision within 10 mV of 0 at the first time point after its read time, the check interpolates
-the waveform at the read time; docs/notes/offset-bench-resume-trapezoidal.md).
+the waveform at the read time; docs/notes/offset-bench-resume-trapezoidal.md). With the loop's
+reads interpolated at the read time (commit 54708d9) that sample ran through by hand with the
+pausing bench's residual; not rehearsed.
 
 **Figure.** Best CI run: 80.1 minutes, 548 CPU minutes, the offset runs 300 (failed); best that
 passed: 87.7 minutes, 571 CPU minutes, the offset runs 346 (commit a4c17fe).

@@ -62,4 +62,7 @@ within 10 mV of 0 (unresolved_decisions 2) at the first point after its read tim
 bench's check interpolates the waveform at the read time, and the two signs differed
 (decision_mismatch 1; the run exits non-zero). The pausing loop's stop put a point at the read
 time, so its read and the check agree. The cure, reading the loop's decisions at the read time
-from the last two points as the check does, was not rehearsed here, so the pausing loop stays.
+from the last two points as the check does (branch nc, commit 54708d9), ran that sample through
+by hand (its rehearsal's header and netlist, 13:58 to 14:05 UTC): residual_mv 2.166 as the
+pausing bench's run of it, decision_mismatch 0, 388.7 CPU s; the 30 runs with it were not
+rehearsed, so the pausing loop stays.
