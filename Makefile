@@ -13,13 +13,19 @@
 #   make memory-cost   the logic trained on the model with E_e's and E_o's memory set case by case
 #                  (benches/model/memory_cost.py; no ngspice): make memory-cost MEMORY_PARAMS=FILE
 #   make offset    the clocked offset bench, two mismatch samples at one corner: make offset CORNER=slow
+#   make layout    the drawn dfe_half: build/layout/dfe_half.gds from layout/dfe_half.tcl (Magic),
+#                  with the kit's KLayout PCells it places (layout/kit_cells.py)
+#   make extract   its netlist for the benches: signoff's extraction, parallel fingers merged
+#   make layout-plot  docs/plots/layout.png from the built GDS
 #   make az-sweep  the clocked auto-zero of D_e over its trim range at one corner, no mismatch:
 #                  make az-sweep CORNER=slow (tt, slow, fast or tt100)
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
 SCH := $(wildcard cells/*.sch)
 NETS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
+.PHONY: layout layout-plot extract
 .PHONY: all setup cells test lane lane-op codes eye signoff clean logic logic-synth model model-params \
         offset az-sweep memory-cost
 all: cells
@@ -104,6 +110,31 @@ signoff: cells
 
 clean:
 	rm -rf build
+
+# the drawn dfe_half (layout/dfe_half.tcl, Magic in batch): the kit's HBTs and poly resistors are
+# its KLayout PCells (layout/kit_cells.py: Magic's own npn generator fails the kit's DRC, and its
+# resistors lack EXTBlock), read by Magic after `gds readonly true`
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/dfe_half.gds
+
+build/layout/kit_cells.gds: layout/kit_cells.py
+	@mkdir -p build/layout
+	klayout -b -zz -r layout/kit_cells.py -rd out=$@ > build/layout/kit_cells.log 2>&1 || { cat build/layout/kit_cells.log; exit 1; }
+
+build/layout/dfe_half.gds: layout/dfe_half.tcl build/layout/kit_cells.gds
+	cd build/layout && $(MAGIC) ../../layout/dfe_half.tcl > dfe_half.log 2>&1 < /dev/null || { cat dfe_half.log; exit 1; }
+	@grep -q '^dfe_half: wrote' build/layout/dfe_half.log || { cat build/layout/dfe_half.log; echo "layout: Magic wrote no dfe_half.gds" >&2; exit 1; }
+
+# the netlist that the benches simulate: Magic's capacitance extraction of the drawn half
+# (signoff extract) with its parallel MOS fingers merged (layout/merge_fingers.py)
+extract: build/layout/dfe_half_pex.spice
+
+build/layout/dfe_half_pex.spice: build/layout/dfe_half.gds layout/merge_fingers.py
+	signoff extract signoff/crestrx_dfe.toml dfe_half
+	python3 layout/merge_fingers.py build/extracted/dfe_half.spice $@
+
+layout-plot: build/layout/dfe_half.gds
+	python3 layout/plot_layout.py build/layout/dfe_half.gds docs/plots/layout.png
 
 # the logic (rtl/): synthesis in yosys must pass its checks with no latch; then the bench
 # (rtl/bench/logic_bench.py: cocotb cases on the model's plant and the reset test)

@@ -39,7 +39,8 @@ latch_clk2q, which measures Q1/Q3/Q5/Q6, was not rerun on this version:
  Q9/Q11 e - io = 0.45..0.8 V; Q10/Q12 dmp - io = 0.75..1.0 V; Q13 Vbe (diode).
  (Vce of an HBT does not depend on vcc here: every node is referred to vcc.)
 MOS: tail node at vcc - 0.9 - Vbe = 0.73 V hot .. 0.78 V cold.
-Wire loads: Cwp/Cwn 5 fF on q_p/q_n, 50 um of Metal2 to the cell edge.
+No wire load in the cell: in dfe_half it is drawn (layout/dfe_half.tcl: the extraction gives its
+wires); elsewhere the level above adds 5 fF on q_p/q_n (50 um of Metal2, spice/slicers.sp).
 Supply: 1.0 mA tail + the DAC's current + 15 uA (RP1/RP2, RB) from vcc; 0.1 mA into ib.} -600 -1100 0 0 0.25 0.25 {}
 C {iopin.sym} -800 -100 0 0 {name=p1 lab=d_p}
 C {iopin.sym} -800 -80 0 0 {name=p2 lab=d_n}
@@ -60,12 +61,6 @@ C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=q_p}
 C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=RL2 w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l3 lab=vcc}
 C {lab_pin.sym} 200 -370 0 0 {name=l4 lab=q_n}
-C {capa.sym} 800 -400 0 0 {name=Cwp value=5f m=1}
-C {lab_pin.sym} 800 -430 0 0 {name=l9 lab=q_p}
-C {lab_pin.sym} 800 -370 0 0 {name=l10 lab=vss}
-C {capa.sym} 1000 -400 0 0 {name=Cwn value=5f m=1}
-C {lab_pin.sym} 1000 -430 0 0 {name=l11 lab=q_n}
-C {lab_pin.sym} 1000 -370 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -230 0 0 {name=l13 lab=q_n}
 C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=d_p}
@@ -117,7 +112,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l49 lab=ib}
 C {lab_pin.sym} 780 0 0 0 {name=l50 lab=ib}
 C {lab_pin.sym} 820 30 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=RG w=0.5e-6 l=80e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=RG w=0.5e-6 l=39.66e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l53 lab=vcc}
 C {lab_pin.sym} 1000 30 0 0 {name=l54 lab=gsw}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MPD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -136,7 +131,7 @@ C {lab_pin.sym} 220 670 0 0 {name=lg5 lab=q_n}
 C {lab_pin.sym} 180 700 0 0 {name=lg6 lab=d_n}
 C {lab_pin.sym} 220 730 0 0 {name=lg7 lab=d_n}
 C {lab_pin.sym} 220 700 0 0 {name=lg8 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1600 900 0 0 {name=RB w=0.5e-6 l=72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1600 900 0 0 {name=RB w=0.5e-6 l=35.66e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1600 870 0 0 {name=lg9 lab=dmp}
 C {lab_pin.sym} 1600 930 0 0 {name=lg10 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1400 900 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}

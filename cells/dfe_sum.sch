@@ -29,8 +29,8 @@ pair's current is off (code 0, or tap 2 parked); A and B bleeds are equal on cro
 differentially (docs/notes/dfe_sum-floating-tap-emitters.md).
 ib: 100 uA into the diode MD (W 10u L 1u), pin at 0.44 - 0.53 V. Supply: 2.31 - 2.52 mA at code 0 plus the
 tap currents sunk by the tap DACs at it1p/it1n/it2p/it2n.
-Wire load: Cw1/Cw2 5 fF each stand for 50 um of Metal2/3: 20 um to the two lat_in1 of the half (beside the
-summer, one each side) and 30 um to the spare's lat_in at the half's edge, 0.1 fF/um.} -800 -1000 0 0 0.3 0.3 {}
+No wire load here: the cell is drawn in dfe_half (layout/dfe_half.tcl), whose extraction gives its
+wires; the route to the spare's lat_in at the half's edge is the level above's (spice/crestrx_lane.sp).} -800 -1000 0 0 0.3 0.3 {}
 C {iopin.sym} -1000 -160 0 0 {name=p1 lab=in_p}
 C {iopin.sym} -1000 -140 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -1000 -120 0 0 {name=p3 lab=t1_p}
@@ -52,12 +52,6 @@ C {lab_pin.sym} 0 -470 0 0 {name=l2 lab=out_p}
 C {sg13g2_pr/rppd.sym} 200 -500 0 0 {name=RLn w=2e-6 l=1.08e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 200 -530 0 0 {name=l3 lab=vcc}
 C {lab_pin.sym} 200 -470 0 0 {name=l4 lab=out_n}
-C {capa.sym} 400 -500 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 400 -530 0 0 {name=l5 lab=out_p}
-C {lab_pin.sym} 400 -470 0 0 {name=l6 lab=vss}
-C {capa.sym} 500 -500 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 500 -530 0 0 {name=l7 lab=out_n}
-C {lab_pin.sym} 500 -470 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=QM1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -330 0 0 {name=l9 lab=out_n}
 C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=in_p}

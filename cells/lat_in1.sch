@@ -80,7 +80,7 @@ added delay 8.9 ps tt, 11.6 slow, 6.8 fast at the 50 % point, 14.5 / 23.0 / 9.6 
 5.2 - 6.7 fF, the cal switches and the wire) stays a few ps while the summer node, 88 ohm, sees a third
 of the old switch load. (latin_sw with the earlier vg divider: the switches and their node capacitance are
 unchanged, vcc - vg moved by less than 10 mV; not rerun.)
-Wire loads: Cwp/Cwn 2 fF on out_p/out_n (20 um to the latch input next to it, 0.1 fF/um).
+No wire load in the cell: it is drawn in dfe_half (layout/dfe_half.tcl), whose extraction gives its wires.
 Supply: 121 / 112 / 160 uA from vcc tt / slow / fast (calgates, x1_vcc_current_ua, x2_vcc_current_ua; the divider about 25 uA, RE about 100 uA; the earlier
 divider alone 25 uA), the same with cal high and low; no other static current (the delay inverters are static CMOS).} -800 -1600 0 0 0.25 0.25 {}
 C {iopin.sym} -1000 -300 0 0 {name=p1 lab=a_p}
@@ -166,12 +166,6 @@ C {lab_pin.sym} 1220 170 0 0 {name=l55 lab=vcc}
 C {lab_pin.sym} 1220 230 0 0 {name=l56 lab=gcb}
 C {lab_pin.sym} 1180 200 0 0 {name=l57 lab=gc}
 C {lab_pin.sym} 1220 200 0 0 {name=l58 lab=vcc}
-C {capa.sym} 1400 200 0 0 {name=Cwp m=1 value=2f}
-C {lab_pin.sym} 1400 170 0 0 {name=l59 lab=out_p}
-C {lab_pin.sym} 1400 230 0 0 {name=l60 lab=vss}
-C {capa.sym} 1600 200 0 0 {name=Cwn m=1 value=2f}
-C {lab_pin.sym} 1600 170 0 0 {name=l61 lab=out_n}
-C {lab_pin.sym} 1600 230 0 0 {name=l62 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPUC l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=lc1 lab=vcc}
 C {lab_pin.sym} 20 1030 0 0 {name=lc2 lab=sc}

@@ -28,7 +28,7 @@ iref_in through Mpass, so M0's drain xr sits at the cells' drain level and the m
 pd high: HC and the pass switch Mpass open the diode and Mpd grounds the mirror gate line g: no cell current, and
 iref_in floats up so the bias block's 100 uA stops. pd low: iref_in sits at about 0.45 V.
 Parked or at code 0, the outputs keep a DC path through dfe_sum's emitter bleeds.
-Wire load: Cw1/Cw2 5 fF each stand for 50 um of Metal2/3 to the summer's tap emitters, 0.1 fF/um.} -900 -1100 0 0 0.3 0.3 {}
+No wire load here: the cell is drawn in dfe_half (layout/dfe_half.tcl), whose extraction gives its wires.} -900 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} -1200 -200 0 0 {name=p1 lab=code0}
 C {iopin.sym} -1200 -180 0 0 {name=p2 lab=code1}
 C {iopin.sym} -1200 -160 0 0 {name=p3 lab=code2}
@@ -210,9 +210,3 @@ C {lab_pin.sym} 2020 170 0 0 {name=l123 lab=xx}
 C {lab_pin.sym} 1980 200 0 0 {name=l124 lab=g}
 C {lab_pin.sym} 2020 230 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 2020 200 0 0 {name=l126 lab=vss}
-C {capa.sym} 2300 0 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 2300 -30 0 0 {name=l127 lab=it_p}
-C {lab_pin.sym} 2300 30 0 0 {name=l128 lab=vss}
-C {capa.sym} 2400 0 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 2400 -30 0 0 {name=l129 lab=it_n}
-C {lab_pin.sym} 2400 30 0 0 {name=l130 lab=vss}

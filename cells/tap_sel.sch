@@ -16,7 +16,8 @@ old cell), over the 1.32 V of docs/architecture.md. The hv cascode (sg13_hv_nmos
 3.3 V) takes it; the lv mirror's drain under the off cascode stops at vcg less an hv threshold: 1.048 / 1.113 /
 1.197 V (the cell alone, DC), 1.027 / 1.079 / 1.173 V in the lane (xlane.xdse.cb, python3 benches/lane/stress.py
 --corner slow|tt|fast, lv_worst_v 1.140 / 1.200 / 1.260 V: a CMOS rail, no tail device). vcg = 0.639 vcc from
-RG1/RG2 (rhigh w 0.5u, l 53u / 94u, 400 kohm, 6 uA from vcc) with CG (cap_cmim 12 x 12 um) to hold it: 1.52 /
+RG1/RG2 (rhigh w 0.5u, 53u / 94u long, drawn once bent: b=1, segments 26.16u / 46.66u of the same
+leff; 400 kohm, 6 uA from vcc) with CG (cap_cmim 12 x 12 um) to hold it: 1.52 /
 1.60 / 1.68 V. A gate at vdd leaves too little: the hv NMOS needs about 1 V of Vgs at 0.9 mA (its source at 0.05 V
 at slow for 40 um), as in cml_latch (docs/notes/cml_latch-tail-switch-headroom.md).
 Sizes: tail 0.855 / 0.886 / 0.912 mA slow / tt / fast (MA's drain current, the cell alone at DC, 100 uA into ib,
@@ -37,8 +38,8 @@ ib: 100 uA into the diode MD (W 10u L 2u), pin at 0.52 - 0.65 V (fast - slow, ta
 tail, bleeds and the divider).
 Delay (tools/rundeck.sh benches/blocks/tapsel_delay.sp tt|slow, 2026-12-20, schematic, dfe_sum tap-pair load):
 rise / fall 6.050 / 5.210 ps tt, 7.320 / 6.532 ps slow; before the cascode 6.053 / 5.212 ps tt, 7.320 / 6.532 ps slow.
-Wire load: Cw1/Cw2 5 fF each stand for 50 um of Metal2/3 to the next stage (summer tap bases
-or the demux input), 0.1 fF/um.
+No wire load in the cell: in dfe_half it is drawn (layout/dfe_half.tcl: the extraction gives its
+wires); as data_sel the level above (spice/crestrx_lane.sp) adds its 5 fF (50 um to the demux input).
 Select inverter MPI/MNI (lv PMOS 8u / NMOS 4u, L 0.13u): selb drives SWA's 32 um of gate (unchanged by the
 cascode: the switches are the same), and in a hand-over
 the selector must take S before the shorted slicer's first decision arrives: at 2u / 1u data_sel's selb came
@@ -129,12 +130,6 @@ C {lab_pin.sym} -480 370 0 0 {name=l53 lab=selb}
 C {lab_pin.sym} -520 400 0 0 {name=l54 lab=sel}
 C {lab_pin.sym} -480 430 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} -480 400 0 0 {name=l56 lab=vss}
-C {capa.sym} 800 -400 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 800 -430 0 0 {name=l57 lab=out_p}
-C {lab_pin.sym} 800 -370 0 0 {name=l58 lab=vss}
-C {capa.sym} 900 -400 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 900 -430 0 0 {name=l59 lab=out_n}
-C {lab_pin.sym} 900 -370 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/rhigh.sym} 1200 -400 0 0 {name=RB1 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -430 0 0 {name=lb1 lab=eA}
 C {lab_pin.sym} 1200 -370 0 0 {name=lb2 lab=vss}
@@ -151,10 +146,10 @@ C {lab_pin.sym} 520 70 0 0 {name=lc5 lab=dB}
 C {lab_pin.sym} 480 100 0 0 {name=lc6 lab=vcg}
 C {lab_pin.sym} 520 130 0 0 {name=lc7 lab=cB}
 C {lab_pin.sym} 520 100 0 0 {name=lc8 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1600 -400 0 0 {name=RG1 w=0.5e-6 l=53e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1600 -400 0 0 {name=RG1 w=0.5e-6 l=26.16e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1600 -430 0 0 {name=lg1 lab=vcc}
 C {lab_pin.sym} 1600 -370 0 0 {name=lg2 lab=vcg}
-C {sg13g2_pr/rhigh.sym} 1600 -200 0 0 {name=RG2 w=0.5e-6 l=94e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1600 -200 0 0 {name=RG2 w=0.5e-6 l=46.66e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1600 -230 0 0 {name=lg3 lab=vcg}
 C {lab_pin.sym} 1600 -170 0 0 {name=lg4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=CG model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}

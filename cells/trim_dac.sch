@@ -48,7 +48,8 @@ fast, the same cases: Q1 0.57 / 0.49 / 0.61 V, common mode vcc - 0.38 / -0.43 / 
  (`tools/rundeck.sh benches/blocks/trim_lsb.sp C`, op_*_caseN, 2026-12-20, schematic.)
 The io nodes sit at a clock level minus one Vbe (0.5..0.95 V over corners): every device here is
 lv (|Vds| <= vdd), no hv cascode. The DAC's drain capacitance does not load the latch outputs.
-Wire loads: Cwp/Cwn 3 fF on io_p/io_n (30 um to the latch next to it).
+No wire load in the cell: in dfe_half it is drawn (layout/dfe_half.tcl: the extraction gives its
+wires); elsewhere the level above adds 3 fF on io_p/io_n (30 um to the latch, spice/slicers.sp).
 Supply: 100 uA in iref_in plus the sink currents (from vcc through the latch's steering pairs).} -600 -1500 0 0 0.25 0.25 {}
 C {iopin.sym} -800 -300 0 0 {name=p1 lab=code0}
 C {iopin.sym} -800 -280 0 0 {name=p2 lab=code1}
@@ -303,12 +304,6 @@ C {lab_pin.sym} 1520 470 0 0 {name=lk5d lab=io_p}
 C {lab_pin.sym} 1480 500 0 0 {name=lk5g lab=lev5}
 C {lab_pin.sym} 1520 530 0 0 {name=lk5s lab=l5}
 C {lab_pin.sym} 1520 500 0 0 {name=lk5b lab=vss}
-C {capa.sym} 2100 500 0 0 {name=Cwp value=3f m=1}
-C {lab_pin.sym} 2100 470 0 0 {name=lwp1 lab=io_p}
-C {lab_pin.sym} 2100 530 0 0 {name=lwp2 lab=vss}
-C {capa.sym} 2300 500 0 0 {name=Cwn value=3f m=1}
-C {lab_pin.sym} 2300 470 0 0 {name=lwn1 lab=io_n}
-C {lab_pin.sym} 2300 530 0 0 {name=lwn2 lab=vss}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MCP l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 0 {name=lg1 lab=io_p}

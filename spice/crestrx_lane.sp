@@ -55,6 +55,26 @@ xho ct_p ct_n do_p do_n so_p so_n qde_p qde_n qs_p qs_n sel_de
 * data_sel: each half's L2 decision, or the spare's; feeds the demultiplexer and tap 2
 xdse q2de_p q2de_n q2s_p q2s_n sel_de de_p de_n ib9 vcc vdd vss tap_sel
 xdso q2do_p q2do_n q2s_p q2s_n sel_do do_p do_n ib10 vcc vdd vss tap_sel
+* wire estimates between the drawn halves and their neighbours (0.1 fF/um of Metal2/3; inside a
+* half the extraction has its wires): 50 um of tap-1 feedback from each half's data latch to the
+* other half's tap_sel, 50 um from each L2 to its data_sel, 30 um from each summer to the spare's
+* lat_in, 50 um from each data_sel to its demultiplexer input and tap 2
+cwqde1 qde_p vss 5f
+cwqde2 qde_n vss 5f
+cwqdo1 qdo_p vss 5f
+cwqdo2 qdo_n vss 5f
+cwq2e1 q2de_p vss 5f
+cwq2e2 q2de_n vss 5f
+cwq2o1 q2do_p vss 5f
+cwq2o2 q2do_n vss 5f
+cwse1 se_p vss 3f
+cwse2 se_n vss 3f
+cwso1 so_p vss 3f
+cwso2 so_n vss 3f
+cwde1 de_p vss 5f
+cwde2 de_n vss 5f
+cwdo1 do_p vss 5f
+cwdo2 do_n vss 5f
 
 * ---- the error slicers (their lat_in1 is in the half: lee/leo is the latch input) and the spare;
 * clocks: cka for the first latches, ckb for the L2s. E_e samples on the rising edge of ck (cka

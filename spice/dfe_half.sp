@@ -1,6 +1,8 @@
-* dfe_half: one half of the half-rate two-tap direct-feedback DFE, the block that is to be drawn
-* (Magic) and judged alone by signoff/crestrx_dfe.toml (row tap1_loop). Hand-written SPICE level
-* above the xschem leaf cells; included by spice/slicers.sp.
+* dfe_half: one half of the half-rate two-tap direct-feedback DFE, the drawn block (layout/
+* dfe_half.tcl, Magic) judged alone by signoff/crestrx_dfe.toml (row tap1_loop on its extraction)
+* and simulated extracted in the lane. Hand-written SPICE level above the xschem leaf cells: the
+* schematic that the layout matches (LVS), included by spice/slicers.sp for the benches that
+* simulate the schematic half (a deck whose netlist holds the extraction drops that include).
 *
 * Contents (blocks.md: one summer with its tap DACs, its tap-1 feedback, its positions' lat_in and
 * its two data latches; here the two data latches are the data latch and its L2):
@@ -13,10 +15,21 @@
 *          outside the half: le_p/le_n is that latch's input
 *   xd     slicer_d: the data latch (clock ckl, trim code trim*), its trim DAC and L2 (clock ck2)
 * The summer's output s_p/s_n leaves the half for the spare's two-input lat_in (and nothing else):
-* dfe_sum's wire estimate covers that route.
+* the level above (spice/crestrx_lane.sp) carries that route's wire estimate. The half itself has
+* none: it is drawn (layout/dfe_half.tcl) and the lane simulates its extraction.
 * Outputs: q_p/q_n (the data latch: the other half's tap_sel a input and this L2), q2_p/q2_n (L2:
 * data_sel, then tap 2 and the demultiplexer). t2_p/t2_n is tap 2's input (data_sel's output).
 * Bias: ib_sum summer, ib_t1/ib_t2 tap DACs, ib_ts tap_sel, ib_l1 data latch, ib_l2 L2, ib_tr trim.
+* The data slicer D_e / D_o from its latch input (behind lat_in1): latch, trim DAC, L2 (drawn in
+* the half: no wire estimates, the extraction has them).
+.subckt slicer_d li_p li_n ckl_p ckl_n ck2_p ck2_n q_p q_n q2_p q2_n
++ t0 t1 t2 t3 t4 t5 t6 pd ibl ib2 ibt vcc vdd vss
+xl1 li_p li_n ckl_p ckl_n q_p q_n io_p io_n pd ibl vcc vdd vss cml_latch
+xtrim t0 t1 t2 t3 t4 t5 t6 vss vss vss vss vss vss ibt io_p io_n vdd vss trim_dac
+* L2 carries no trim: its input is the first latch's full-swing decision.
+xl2 q_p q_n ck2_p ck2_n q2_p q2_n q2_p q2_n pd ib2 vcc vdd vss cml_latch
+.ends slicer_d
+
 .subckt dfe_half in_p in_n t2_p t2_n s_p s_n fb_p fb_n fbs_p fbs_n sel
 + ckl_p ckl_n ck2_p ck2_n q_p q_n q2_p q2_n cm cal_d cal_e le_p le_n
 + tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 pd_tap2

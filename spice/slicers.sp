@@ -9,14 +9,8 @@
 * Clock pins: ckl is the clock as the first latch must see it (transparent while ckl_p > ckl_n),
 * ck2 the clock for L2 (the opposite phase). The lane wires the phases; see docs/architecture.md.
 
-* Data slicer D_e / D_o from its latch input (behind lat_in1): latch, trim DAC, L2.
-.subckt slicer_d li_p li_n ckl_p ckl_n ck2_p ck2_n q_p q_n q2_p q2_n
-+ t0 t1 t2 t3 t4 t5 t6 pd ibl ib2 ibt vcc vdd vss
-xl1 li_p li_n ckl_p ckl_n q_p q_n io_p io_n pd ibl vcc vdd vss cml_latch
-xtrim t0 t1 t2 t3 t4 t5 t6 vss vss vss vss vss vss ibt io_p io_n vdd vss trim_dac
-* L2 carries no trim: its input is the first latch's full-swing decision.
-xl2 q_p q_n ck2_p ck2_n q2_p q2_n q2_p q2_n pd ib2 vcc vdd vss cml_latch
-.ends slicer_d
+* The data slicer D_e / D_o (slicer_d: latch, trim DAC, L2) is part of the drawn dfe_half and lives
+* in spice/dfe_half.sp.
 
 * Error slicer E_e / E_o from its latch input (behind lat_in1): threshold +dlev through the trim
 * DAC's lev input.
@@ -40,6 +34,14 @@ xl1 li_p li_n ckl_p ckl_n q_p q_n io_p io_n pd ibl vcc vdd vss cml_latch
 xtrim t0 t1 t2 t3 t4 t5 t6 l0 l1 l2 l3 l4 l5 ibt io_p io_n vdd vss trim_dac
 xl2d q_p q_n ckl_n ckl_p qd_p qd_n qd_p qd_n pd ibd vcc vdd vss cml_latch
 xrbd vcc ibd vss rppd w=2e-6 l=209e-6 b=0 m=1
+* wire estimates (0.1 fF/um; the leaf cells carry none, as the drawn dfe_half's own have none):
+* 50 um of Metal2 on each latch's q (to the cell edge), 30 um from the trim DAC to the latch
+cwq1 q_p vss 5f
+cwq2 q_n vss 5f
+cwd1 qd_p vss 5f
+cwd2 qd_n vss 5f
+cwi1 io_p vss 3f
+cwi2 io_n vss 3f
 .ends slicer_e
 
 * Spare S: input from summer e (a) or o (b), its clock edge chosen by edge1/edge2 (static),
@@ -50,8 +52,13 @@ xsw a_p a_n b_p b_n cm selb cal li_p li_n vcc vdd vss lat_in
 xl1 li_p li_n ck_p ck_n edge1 q_p q_n io_p io_n pd ibl vcc vdd vss cml_latch_sel
 xtrim t0 t1 t2 t3 t4 t5 t6 l0 l1 l2 l3 l4 l5 ibt io_p io_n vdd vss trim_dac
 xl2 q_p q_n ck_p ck_n edge2 q2_p q2_n q2_p q2_n pd ib2 vcc vdd vss cml_latch_sel
+* wire estimate: 30 um from the trim DAC to the latch (cml_latch_sel carries its own on q)
+cwi1 io_p vss 3f
+cwi2 io_n vss 3f
 .ends slicer_s
 
 * dfe_half (one summer with its tap DACs, tap_sel, its positions' lat_in1 and its data slicer):
-* resolved beside this file, so every deck that includes the slicers has it.
+* resolved beside this file, so every deck that includes the slicers has it. A deck that
+* simulates the drawn half's extraction (the netlist then defines dfe_half) drops this line
+* (benches/lane/lane.py, benches/dfe/dfe_loop.py).
 .include dfe_half.sp

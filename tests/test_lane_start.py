@@ -223,3 +223,36 @@ def test_hold_lines_garbled_node_or_value_fails():
     for bad in ({"a b": 1.0}, {"v(x)": 1.0}, {"0": 0.0}, {"x": float("nan")}, {"x": "1.2"}):
         with pytest.raises(start.StartError):
             start.hold_lines(bad)
+
+
+def test_slicers_include_schematic_half_when_the_netlist_has_none(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt dfe_sum a b\n.ends\n.subckt dfe_half_x a\n.ends\n")
+    line = start.slicers_include(net, tmp_path, ROOT)
+    assert line == f".include {ROOT / 'spice' / 'slicers.sp'}"
+    assert not (tmp_path / "slicers_extracted_half.sp").exists()
+    assert start.slicers_include(None, tmp_path, ROOT) == line
+
+
+def test_slicers_include_drops_the_schematic_half_under_an_extraction(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text("* extracted\n.SUBCKT dfe_half in_p in_n\nXQ1 a b c vss npn13G2\n.ends\n")
+    line = start.slicers_include(net, tmp_path, ROOT)
+    copy = tmp_path / "slicers_extracted_half.sp"
+    assert line == f".include {copy}"
+    text = copy.read_text()
+    assert not [ln for ln in text.splitlines() if ln.strip().startswith(".include")]
+    assert ".subckt slicer_e" in text and ".subckt slicer_s" in text
+
+
+def test_slicers_include_fails_without_the_line(tmp_path):
+    root = tmp_path / "root"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice" / "slicers.sp").write_text(".subckt slicer_e a\n.ends\n")
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt dfe_half a\n.ends\n")
+    with pytest.raises(start.StartError):
+        start.slicers_include(net, tmp_path, root)
+    # no netlist file: the schematic half (the deck's own include of the netlist then fails)
+    assert start.slicers_include(tmp_path / "missing.spice", tmp_path, root) == \
+        f".include {root / 'spice' / 'slicers.sp'}"

@@ -441,6 +441,9 @@ xv m c cell_v
         offset.flatten(["xq n1 n2 n3 pair"], "xp", ports, body)       # no such instance
     with pytest.raises(offset.lane_start.StartError):
         offset.subckt_body(".subckt s a\nr1 a 0 1k\n.ends\n", "s")  # not an instance
+    # a wire-estimate capacitor is left out (open in the partitions' operating points)
+    assert offset.subckt_body(".subckt s a\nxu a 0 cell_u\ncw1 a 0 5f\n.ends\n", "s") == (
+        ["a"], ["xu a 0 cell_u"])
     with pytest.raises(offset.lane_start.StartError):
         offset.subckt_body(text, "nope")
 

@@ -359,6 +359,11 @@ def main():
     ngspice = ("ngspice", "-b")
     try:
         deck_text = DECK.read_text().replace("$ROOT", str(ROOT))
+        # the schematic dfe_half, or the drawn half's extraction where the netlist has it
+        slicers = f".include {ROOT / 'spice' / 'slicers.sp'}"
+        if deck_text.count(slicers) != 1:
+            raise BenchError(f"{DECK} has no single '{slicers}' line")
+        deck_text = deck_text.replace(slicers, start.slicers_include(netlist, run, ROOT))
         noheat = start.no_selfheat_header(header, run)
         amp0 = float(AMP_LINE.search(deck_text).group(0).split()[3])
         (run / "gain").mkdir(exist_ok=True)

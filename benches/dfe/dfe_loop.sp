@@ -117,6 +117,22 @@ Cdep de_p 0 20f
 Cden de_n 0 20f
 Cdop do_p 0 20f
 Cdon do_n 0 20f
+* wire estimates between the drawn halves and their neighbours (0.1 fF/um of Metal2/3; inside a
+* half the extraction has its wires): 50 um of tap-1 feedback from each half's data latch to the
+* other half's tap_sel, 50 um from each L2 to its data_sel, 30 um from each summer to the spare's
+* lat_in (as in spice/crestrx_lane.sp; the 20 fF above stand for the route to the demultiplexer)
+cwqde1 qde_p 0 5f
+cwqde2 qde_n 0 5f
+cwqdo1 qdo_p 0 5f
+cwqdo2 qdo_n 0 5f
+cwq2e1 q2de_p 0 5f
+cwq2e2 q2de_n 0 5f
+cwq2o1 q2do_p 0 5f
+cwq2o2 q2do_n 0 5f
+cwse1 se_p 0 3f
+cwse2 se_n 0 3f
+cwso1 so_p 0 3f
+cwso2 so_n 0 3f
 .control
 set num_threads=1
 * gear: the trapezoidal rule crawled at the fast corner (docs/notes/dfe_loop-fast-trapezoidal-stall.md)

@@ -349,7 +349,9 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
     t_stop = NBITS * UI
     lines = [f"crestrx lane ({corner}): PRBS7 through the channel, every block on transistors"]
     lines += [f".include {f}" for f in (header, netlist) if f]
-    for f in ["slicers.sp", "spare_dec.sp", "demux8.sp", "bias.sp", "crestrx_lane.sp"]:
+    # the schematic dfe_half, or the drawn half's extraction where the netlist has it
+    lines.append(start.slicers_include(netlist, run, ROOT))
+    for f in ["spare_dec.sp", "demux8.sp", "bias.sp", "crestrx_lane.sp"]:
         lines.append(f".include {ROOT / 'spice' / f}")
     lines.append(f".include {ROOT / 'channel' / 'channel.sp'}")
     d = ck_delay_s

@@ -85,6 +85,35 @@ ATTEMPTS = ((0.12, "sparse"), (0.12, "klu"), (0.10, "sparse"), (0.20, "sparse"),
 SOLVERS = tuple(dict.fromkeys(s for _, s in ATTEMPTS))
 
 
+def defines_subckt(netlist_path, name):
+    """True when the netlist file defines .subckt NAME (the drawn dfe_half's extraction does).
+    No file (None, or a path not there): False; the deck's own `.include` of it then fails in
+    ngspice."""
+    text = Path(netlist_path).read_text() if netlist_path and Path(netlist_path).is_file() else ""
+    return re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.M | re.I) is not None
+
+
+def slicers_include(netlist_path, run, root):
+    """The .include line for spice/slicers.sp in a deck whose cells come from netlist_path.
+
+    spice/slicers.sp ends with `.include dfe_half.sp`, the schematic half. Where the netlist
+    defines dfe_half (the drawn half's extraction, signoff's pex), a copy of slicers.sp without
+    that line is written to the run folder and included instead, so that the deck has one
+    dfe_half, the extracted one.
+    """
+    src = Path(root) / "spice" / "slicers.sp"
+    if not defines_subckt(netlist_path, "dfe_half"):
+        return f".include {src}"
+    text = src.read_text()
+    line = re.compile(r"^\.include\s+dfe_half\.sp\s*$", re.M)
+    if len(line.findall(text)) != 1:
+        raise StartError(f"{src} has no single '.include dfe_half.sp' line to drop")
+    dst = Path(run) / "slicers_extracted_half.sp"
+    dst.write_text("* spice/slicers.sp without its '.include dfe_half.sp': the netlist holds the drawn "
+                   "dfe_half's extraction (benches/lane/start.py slicers_include)\n" + line.sub("", text))
+    return f".include {dst}"
+
+
 def _with_solver(deck, solver):
     """The deck with its `.option rshunt=1e9 klu` line set for the solver."""
     m = re.search(r"^\.option rshunt=1e9 klu\s*$", deck, re.M)

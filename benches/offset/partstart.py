@@ -125,7 +125,8 @@ def partition_plan(lines, parts, guess, probes):
 
 def subckt_body(text, name):
     """(ports, X lines) of subckt `name` in a SPICE text; only subcircuit instances are
-    expected in it (a hand-written level)."""
+    expected in it (a hand-written level), and capacitors (wire estimates), which are left out:
+    the partitions solve operating points, where a capacitor is open."""
     ports, body, cur = None, [], False
     for line in joined_lines(text.splitlines()):
         tok = line.split()
@@ -136,6 +137,8 @@ def subckt_body(text, name):
         elif cur and tok[0].lower().startswith(".ends"):
             break
         elif cur:
+            if tok[0][0] in "cC":
+                continue
             if tok[0][0] not in "xX":
                 raise lane_start.StartError(f"subckt {name}: {tok[0]} is not a subcircuit instance")
             body.append(line)
