@@ -130,7 +130,7 @@ build/layout/dfe_half.gds: layout/dfe_half.tcl build/layout/kit_cells.gds
 extract: build/layout/dfe_half_pex.spice
 
 build/layout/dfe_half_pex.spice: build/layout/dfe_half.gds layout/merge_fingers.py
-	signoff extract signoff/crestrx_dfe.toml dfe_half
+	signoff extract -D pex= signoff/crestrx_dfe.toml dfe_half
 	python3 layout/merge_fingers.py build/extracted/dfe_half.spice $@
 
 layout-plot: build/layout/dfe_half.gds
