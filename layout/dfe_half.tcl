@@ -2898,11 +2898,14 @@ proc draw_trim_dac {} {
 
 # ================================================================ dfe_half
 # ---- the block: dfe_half ----
-# Floorplan: the leaf cells in one row, in signal order along the tap-1 loop, bottoms aligned at
-# y = 0, their Metal3 pins along their top edges; above them a channel of Metal5 tracks, one a
+# Floorplan: the leaf cells in one row, in signal order along the tap-1 loop (tap 2's and tap 1's
+# DACs, tap_sel, the summer, E's and D's lat_in1, the data latch, L2, the trim DAC), their tops
+# on one line, where their Metal3 signal pins are; above them a channel of Metal5 tracks, one a
 # net, joined to the pins by Metal4 columns (via3 on the pin, via4 on the track). The fast nets
-# (the loop: t1, s, ld, q; and io, it1/it2) take the tracks nearest the row, so their columns
-# are the shortest. Supplies take wide tracks at the channel's top.
+# (the loop: t1, s, ld, q, fb; then io, it1/it2) take the tracks nearest the row, 1 um apart.
+# Pins in a cell's lower half (the supplies on their rails) go down to a second channel below
+# the row; a net with pins in both joins its two tracks past the row's right end. Supplies take
+# 3 um tracks.
 set GAP 3.0
 set ROW {
   xt2  tap_dac
@@ -2983,16 +2986,22 @@ proc dfe_half_draw {} {
   leaf_pins
   load dfe_half -silent
   # the row
-  set x 2.0
+  # the row's cells hang from one top line, where their signal pins are: every signal column
+  # from a pin up to its track is then a few um long, whatever the cell's height
   set top 0
   foreach {inst cell} $::ROW {
     lassign $::LSIZE($cell) cx0 cy0 cx1 cy1
-    box_um $x 0 $x 0
+    set top [expr {max($top, $cy1)}]
+  }
+  set x 2.0
+  foreach {inst cell} $::ROW {
+    lassign $::LSIZE($cell) cx0 cy0 cx1 cy1
+    set oy [expr {$top - $cy1}]
+    box_um $x $oy $x $oy
     getcell $cell child 0 0
     identify $inst
-    set ::AT($inst) [list $cell $x 0 $cy1]
+    set ::AT($inst) [list $cell $x $oy $cy1]
     set x [expr {$x + $cx1 + $::GAP}]
-    set top [expr {max($top, $cy1)}]
   }
   set xend [expr {$x + 1.0}]
   # each net's pins, upper (to the channel above the row) or lower (to the one below)
@@ -3005,7 +3014,7 @@ proc dfe_half_draw {} {
         if {$n ne $net} continue
         lassign [lpin $inst $port] px0 py0 px1 py1
         set p [list [expr {($px0 + $px1) / 2.0}] [expr {($py0 + $py1) / 2.0}]]
-        if {[lindex $p 1] > $h / 2.0} { lappend UP($net) $p } else { lappend DN($net) $p }
+        if {[lindex $p 1] > $oy + $h / 2.0} { lappend UP($net) $p } else { lappend DN($net) $p }
       }
     }
     if {$UP($net) eq "" && $DN($net) eq ""} { error "dfe_half: net $net reaches no pin" }
@@ -3022,9 +3031,12 @@ proc dfe_half_draw {} {
     foreach side {UP DN} {
       set pins [set ${side}($net)]
       if {$pins eq ""} continue
+      # a fast net's track keeps 1 um from the next (its pair's other half among them): less
+      # coupling between the two sides of a differential pair, which their opposite swings double
+      set sp [expr {$net in $::FAST ? 1.0 : 0.5}]
       if {$side eq "UP"} {
         set yt [expr {$yu + $tw / 2.0}]
-        set yu [expr {$yu + $tw + 0.5}]
+        set yu [expr {$yu + $tw + $sp}]
       } else {
         set yt [expr {$yd - $tw / 2.0}]
         set yd [expr {$yd - $tw - 0.5}]

@@ -796,7 +796,13 @@ HAND_CORNERS = {
 
 
 def _includes():
-    return [f".include {ROOT / 'spice' / f}" for f in ("bias.sp", "slicers.sp")]
+    """The hand-written levels: bias.sp and slicers.sp, whose dfe_half is the schematic half, or,
+    under a signoff netlist that holds the drawn half's extraction (the lane bench's), a copy of
+    slicers.sp without it in $SIGNOFF_DIR (benches/lane/start.py slicers_include)."""
+    net = os.environ.get("SIGNOFF_NETLIST")
+    run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "model"))
+    run.mkdir(parents=True, exist_ok=True)
+    return [f".include {ROOT / 'spice' / 'bias.sp'}", START.slicers_include(net, run, ROOT)]
 
 
 def _supplies():

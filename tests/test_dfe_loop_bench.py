@@ -229,3 +229,12 @@ def test_start_exit_0_with_an_error_line_or_no_raw_is_a_failure(tmp_path, monkey
         call()
     assert len(list(run.glob("start_pa.*.failed.log"))) == len(B.ATTEMPTS)
     assert not (run / "start_pa.raw").exists() or mode == "error"
+
+
+def test_extracted_names_of_the_real_deck():
+    deck = B.DECK.read_text()
+    out = B.extracted_names(deck)
+    assert "v(xhe.xsum_em1)" in out and "v(xhe.xsum.em1)" not in out
+    assert out.count("v(xhe.ld_p)") == deck.count("v(xhe.ld_p)")   # the half's own nets stay
+    with pytest.raises(B.BenchError):
+        B.extracted_names(deck.replace("v(xhe.xsum.em1)", "v(xhe.xsum.em2)"))

@@ -185,6 +185,21 @@ def hbt_paths(keep, cells, found):
     return start.hbt_paths_under({i: cells[i] for i in keep}, found, BenchError)
 
 
+# inner nets of a dfe_half that the deck reads, as named on the schematic and in the flat
+# extraction
+EXTRACTED_NAMES = {"v(xhe.xsum.em1)": "v(xhe.xsum_em1)"}
+
+
+def extracted_names(deck_text):
+    """The deck with EXTRACTED_NAMES's schematic names of inner nets put as the extraction names
+    them; each must be there."""
+    for old, new in EXTRACTED_NAMES.items():
+        if old not in deck_text:
+            raise BenchError(f"the deck reads no {old}")
+        deck_text = deck_text.replace(old, new)
+    return deck_text
+
+
 def includes(title, header, netlist, body_lines):
     return [title, f".include {header}", f".include {netlist}"] + body_lines
 
@@ -364,6 +379,10 @@ def main():
         if deck_text.count(slicers) != 1:
             raise BenchError(f"{DECK} has no single '{slicers}' line")
         deck_text = deck_text.replace(slicers, start.slicers_include(netlist, run, ROOT))
+        if start.defines_subckt(netlist, "dfe_half"):
+            # the extraction is flat: summer e's QM1 emitter, xhe.xsum.em1 on the schematic, is
+            # its net xsum_em1 (signoff: x1/n becomes x1_n)
+            deck_text = extracted_names(deck_text)
         noheat = start.no_selfheat_header(header, run)
         amp0 = float(AMP_LINE.search(deck_text).group(0).split()[3])
         (run / "gain").mkdir(exist_ok=True)

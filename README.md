@@ -153,11 +153,14 @@ low-power lane, the circuit faults and the datasheet are not built. `signoff/pen
 ## Set-up and use
 
 On a fresh machine of this kind (Debian 13, with the kit under `$PDK_ROOT`, and ngspice 45,
-xschem, Icarus Verilog, `signoff` and a python3 with pip on PATH), from the project's root,
-two commands do all the set-up, with any HOME, even an empty one:
+xschem, Magic 8.3, KLayout 0.30 (its `klayout` binary and the Python module `klayout.db`),
+Icarus Verilog, `signoff` and a python3 with pip on PATH), from the project's root, four
+commands do all the set-up, with any HOME, even an empty one:
 
     make setup                 # the pinned Python packages of requirements.txt, by pip, into the python3 on PATH
     make cells                 # netlist every xschem leaf cell into build/cells/
+    make layout                # the drawn dfe_half: build/layout/dfe_half.gds (Magic, layout/dfe_half.tcl)
+    make extract               # its netlist for the benches: signoff's extraction, parallel MOS fingers merged
 
 Then:
 
@@ -166,6 +169,7 @@ Then:
     make model CORNER=tt       # the model's bench at one corner (about 5 to 11 minutes)
     make offset CORNER=slow    # the clocked offset bench, mismatch samples 1 and 2 side by side, at 0 and 100 C and the corner's own (8 to 12 CPU minutes a run)
     make az-sweep CORNER=slow  # D_e's clocked auto-zero over its trim range, no mismatch (about 25 minutes)
+    make layout-plot           # docs/plots/layout.png from the built GDS
     make lane                  # the lane at the typical corner (signoff sim, about 46 minutes under load;
                                #   it prints where its progress log is, as signoff shows nothing until the end)
     bash .ci/run               # everything CI does: set-up, build, test, sign off, the pending list
@@ -185,7 +189,7 @@ outside.
 
 Python packages (requirements.txt, from PyPI): numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2,
 pytest 9.2.0, cocotb 2.1.0. Debian packages: none beyond the machine's own tools above (the
-project installs nothing with apt).
+project installs nothing with apt). No GDS is committed: `make layout` builds it.
 
 ## Layout of the project
 | folder | what |
@@ -196,6 +200,7 @@ project installs nothing with apt).
 | `benches/blocks/` | block benches (plain ngspice decks; `tools/rundeck.sh DECK CORNER` runs one by hand) |
 | `benches/lane/` | the lane bench, its start (start.py), its transmitter and its measurements |
 | `benches/dfe/` | the DFE half's tap-1 loop bench (signoff/crestrx_dfe.toml) |
+| `layout/` | the drawn dfe_half (dfe_half.tcl, Magic), the kit's PCells it places (kit_cells.py, KLayout), its netlist's finger merge (merge_fingers.py) and its plot (plot_layout.py) |
 | `benches/offset/` | the slicers' offset bench |
 | `benches/model/` | the model's bench (model_bench.py) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
