@@ -2902,7 +2902,8 @@ proc draw_trim_dac {} {
 # DACs, tap_sel, the summer, E's and D's lat_in1, the data latch, L2, the trim DAC), their tops
 # on one line, where their Metal3 signal pins are; above them a channel of Metal5 tracks, one a
 # net, joined to the pins by Metal4 columns (via3 on the pin, via4 on the track). The fast nets
-# (the loop: t1, s, ld, q, fb; then io, it1/it2) take the tracks nearest the row, 1 um apart.
+# take the tracks nearest the row, 1.5 um apart: first the quiet ones (s, ld, le, in, it1, it2),
+# then, 5 um further, the loud ones (t1, q, fb, io, t2, q2, fbs and the clocks).
 # Pins in a cell's lower half (the supplies on their rails) go down to a second channel below
 # the row; a net with pins in both joins its two tracks past the row's right end. Supplies take
 # 3 um tracks.
@@ -2932,8 +2933,15 @@ array set CONN {
   xl2 {d_p q_p d_n q_n ck_p ck2_p ck_n ck2_n q_p q2_p q_n q2_n io_p q2_p io_n q2_n pd pd ib ib_l2 vcc vcc vss vss}
 }
 # block nets in track order (nearest the row first); the block's ports are labelled on their track
-set FAST {t1_p t1_n s_p s_n ld_p ld_n q_p q_n fb_p fb_n io_p io_n it1p it1n it2p it2n}
-set SLOW {in_p in_n t2_p t2_n fbs_p fbs_n q2_p q2_n le_p le_n ckl_p ckl_n ck2_p ck2_n cm
+# QUIET: the small-swing nets (the summer's output, the latches' inputs, the summer's input, the
+# tap pairs' tails: tens of mV), nearest the row; LOUD: the CML decisions, tap inputs and clocks
+# (about 0.5 Vpp), after a 5 um gap: a loud track beside a quiet one put its swing on it (the
+# first drawing had t1_n beside s_p: dfe_loop's summer output overshot, docs/notes/
+# dfe_half-loop-coupling.md); then the static nets
+set QUIET {s_p s_n ld_p ld_n le_p le_n in_p in_n it1p it1n it2p it2n}
+set LOUD {t1_p t1_n q_p q_n fb_p fb_n io_p io_n t2_p t2_n q2_p q2_n fbs_p fbs_n ckl_p ckl_n ck2_p ck2_n}
+set FAST [concat $QUIET $LOUD]
+set SLOW {cm
   sel cal_d cal_e pd pd_tap2 tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2
   tap2_3 tap2_4 tap2_5 trim0 trim1 trim2 trim3 trim4 trim5 trim6
   ib_sum ib_t1 ib_t2 ib_ts ib_l1 ib_l2 ib_tr}
@@ -3031,9 +3039,11 @@ proc dfe_half_draw {} {
     foreach side {UP DN} {
       set pins [set ${side}($net)]
       if {$pins eq ""} continue
-      # a fast net's track keeps 1 um from the next (its pair's other half among them): less
-      # coupling between the two sides of a differential pair, which their opposite swings double
-      set sp [expr {$net in $::FAST ? 1.0 : 0.5}]
+      # a fast net's track keeps 1.5 um from the next (its pair's other half among them): less
+      # coupling between the two sides of a differential pair, which their opposite swings double;
+      # 5 um more between the quiet tracks and the loud ones
+      set sp [expr {$net in $::FAST ? 1.5 : 0.5}]
+      if {$side eq "UP" && $net eq [lindex $::LOUD 0]} { set yu [expr {$yu + 5.0}] }
       if {$side eq "UP"} {
         set yt [expr {$yu + $tw / 2.0}]
         set yu [expr {$yu + $tw + $sp}]
