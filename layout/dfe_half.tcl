@@ -2901,9 +2901,9 @@ proc draw_trim_dac {} {
 # Floorplan: the leaf cells in one row, in signal order along the tap-1 loop (tap 2's and tap 1's
 # DACs, tap_sel, the summer, E's and D's lat_in1, the data latch, L2, the trim DAC), their tops
 # on one line, where their Metal3 signal pins are; above them a channel of Metal5 tracks, one a
-# net, joined to the pins by Metal4 columns (via3 on the pin, via4 on the track). The fast nets
-# take the tracks nearest the row, 1.5 um apart: first the quiet ones (s, ld, le, in, it1, it2),
-# then, 5 um further, the loud ones (t1, q, fb, io, t2, q2, fbs and the clocks).
+# net (two nets whose spans are apart may share one), joined to the pins by Metal4 columns
+# (via3 on the pin, via4 on the track). The fast nets take the tracks nearest the row, 1.5 um
+# apart, the data latch's q first (FAST below).
 # Pins in a cell's lower half (the supplies on their rails) go down to a second channel below
 # the row; a net with pins in both joins its two tracks past the row's right end. Supplies take
 # 3 um tracks.
@@ -2933,14 +2933,18 @@ array set CONN {
   xl2 {d_p q_p d_n q_n ck_p ck2_p ck_n ck2_n q_p q2_p q_n q2_n io_p q2_p io_n q2_n pd pd ib ib_l2 vcc vcc vss vss}
 }
 # block nets in track order (nearest the row first); the block's ports are labelled on their track
-# QUIET: the small-swing nets (the summer's output, the latches' inputs, the summer's input, the
-# tap pairs' tails: tens of mV), nearest the row; LOUD: the CML decisions, tap inputs and clocks
-# (about 0.5 Vpp), after a 5 um gap: a loud track beside a quiet one put its swing on it (the
-# first drawing had t1_n beside s_p: dfe_loop's summer output overshot, docs/notes/
-# dfe_half-loop-coupling.md); then the static nets
-set QUIET {s_p s_n ld_p ld_n le_p le_n in_p in_n it1p it1n it2p it2n}
-set LOUD {t1_p t1_n q_p q_n fb_p fb_n io_p io_n t2_p t2_n q2_p q2_n fbs_p fbs_n ckl_p ckl_n ck2_p ck2_n}
-set FAST [concat $QUIET $LOUD]
+# The fast nets in track order, nearest the row first: the data latch's q, whose load sets the
+# latch's clock-to-q in the tap-1 loop (dfe_loop: each fF on q costs about 1 ps,
+# docs/notes/dfe_half-loop-coupling.md), then tap_sel's output t1 on the same two tracks (its
+# span, tap_sel to the summer, is clear of q's, the data latch to L2), the summer's output s,
+# the latch input ld, then the rest of the loop and the tap and clock nets.
+set FAST {q_p q_n t1_p t1_n s_p s_n ld_p ld_n fb_p fb_n le_p le_n in_p in_n it1p it1n it2p it2n
+  io_p io_n t2_p t2_n q2_p q2_n fbs_p fbs_n ckl_p ckl_n ck2_p ck2_n}
+# a net drawn on another's track, beside it on the row
+array set SHARE {t1_p q_p t1_n q_n}
+# the tracks 3 um after these (not 1.5 um): q_p to q_n, whose opposite swings double the
+# coupling between them
+set WIDE_AFTER {q_p}
 set SLOW {cm
   sel cal_d cal_e pd pd_tap2 tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2
   tap2_3 tap2_4 tap2_5 trim0 trim1 trim2 trim3 trim4 trim5 trim6
@@ -3039,12 +3043,16 @@ proc dfe_half_draw {} {
     foreach side {UP DN} {
       set pins [set ${side}($net)]
       if {$pins eq ""} continue
-      # a fast net's track keeps 1.5 um from the next (its pair's other half among them): less
-      # coupling between the two sides of a differential pair, which their opposite swings double;
-      # 5 um more between the quiet tracks and the loud ones
-      set sp [expr {$net in $::FAST ? 1.5 : 0.5}]
-      if {$side eq "UP" && $net eq [lindex $::LOUD 0]} { set yu [expr {$yu + 5.0}] }
-      if {$side eq "UP"} {
+      # a fast net's track keeps 1.5 um from the next (3 um after WIDE_AFTER's)
+      set sp [expr {$net in $::FAST ? ($net in $::WIDE_AFTER ? 3.0 : 1.5) : 0.5}]
+      set xa [expr {[tcl::mathfunc::min {*}[lmap p $pins {lindex $p 0}]] - $cw / 2.0}]
+      set xb [expr {[tcl::mathfunc::max {*}[lmap p $pins {lindex $p 0}]] + $cw / 2.0}]
+      if {$side eq "UP" && [info exists ::SHARE($net)]} {
+        lassign $::UPTRACK($::SHARE($net)) yt ta tb
+        if {!($xb + 2.0 < $ta || $tb + 2.0 < $xa)} {
+          error "dfe_half: $net ($xa to $xb) cannot share the track of $::SHARE($net) ($ta to $tb)"
+        }
+      } elseif {$side eq "UP"} {
         set yt [expr {$yu + $tw / 2.0}]
         set yu [expr {$yu + $tw + $sp}]
       } else {
@@ -3059,6 +3067,7 @@ proc dfe_half_draw {} {
       }
       set x0 [expr {[tcl::mathfunc::min {*}$xs] - $cw / 2.0}]
       set x1 [expr {[tcl::mathfunc::max {*}$xs] + $cw / 2.0}]
+      if {$side eq "UP"} { set ::UPTRACK($net) [list $yt $x0 $x1] }
       lappend tracks [list $side $yt $x0 $x1]
     }
     # a net with pins above and below: both tracks run to a column past the row's right end
