@@ -91,6 +91,48 @@ three ran last.
 Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
 (the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
 
+## The drawn block: dfe_half
+
+One half of the half-rate DFE (the summer, its two tap DACs, tap_sel, its two positions' lat_in1,
+the data latch, its L2 and its trim DAC; spice/dfe_half.sp) is drawn by one Magic Tcl script,
+[layout/dfe_half.tcl](layout/dfe_half.tcl) ([plot](docs/plots/layout.png), `make layout-plot`):
+six leaf cells, each drawn device by device with its floorplan and reasons in its procedure's
+comments, in one row in the tap-1 loop's order, their tops on one line, joined by Metal4 columns
+and Metal5 tracks in a channel above the row (signals) and one below it (supplies). Its HBTs and
+poly resistors are the kit's KLayout PCells (layout/kit_cells.py: Magic's own generators draw
+them wrong, [docs/notes/layout-kit-cells.md](docs/notes/layout-kit-cells.md)), its MOS and MIM
+devices Magic's generators. No GDS is committed: `make layout` builds it.
+
+| item | figure | from |
+|---|---|---|
+| size, area (`dfe_half.area_um2`) | 497.7 × 172.3 um, 85,752 um² | signoff run signoff/crestrx_dfe.toml --only drc,lvs,pex (2026-12-21, this tree) |
+| wiring capacitance (`dfe_half.wiring_fF`) | 4,347 fF (capacitance only) | as above |
+| DRC, kit's KLayout deck | no violation | as above |
+| LVS against spice/dfe_half.sp (Magic and netgen) | 357 devices and 55 ports match | as above |
+| the layout fault (`fault_layout`: the tap-1 feedback pair crossed into tap_sel) | caught by lvs | signoff run signoff/crestrx_dfe.toml --only faults |
+
+The benches simulate the extraction with its parallel MOS fingers merged (layout/merge_fingers.py:
+Magic gives each of the 1,397 fingers its own device; merged they are 274, every wiring capacitor
+kept), through crestrx_dfe.toml's `extracted`. In the lane bench both halves are the extraction;
+the other blocks, and the offset, model and stress benches, keep the schematic half. The leaf
+cells inside the half lost their wire estimates; the level above keeps estimates for the other
+instances of those cells and for the routes between the halves (spice/crestrx_lane.sp).
+
+What the extraction changed (`signoff sim` runs of 2026-12-21, one corner each; the schematic
+runs on this tree's cells, with a copy of the configuration without dfe_half's layout):
+
+| figure | schematic | extracted (drawing of c62efc2) | extracted (this tree's drawing) |
+|---|---|---|---|
+| tap-1 loop (`tap1_loop`, ≤ 80 ps), tt / slow / fast | 66.6 / not run / 52.0 ps | 96.0 / 100 (not settled) / 75.3 ps | TT_FINAL / SLOW_FINAL / FAST_FINAL ps |
+| lane at tt: errors, eye, energy, model's eye error | 0 in 288 bits, 111.9 mVppd, 0.965 UI, 13.93 pJ/bit, 3.2 % | 0 in 288, 113.2 mVppd, 0.949 UI, 13.88 pJ/bit, 3.3 % | the CI rehearsal's (above) |
+| lane at slow | not run | 0 in 288, 83.0 mVppd, 0.923 UI, 12.23 pJ/bit, 15.3 % | as above |
+| lane at fast | not run | 0 in 288, 112.2 mVppd, 0.953 UI, 15.97 pJ/bit, 3.6 % | as above |
+
+The drawing slowed the tap-1 loop by 20 to 30 ps: nearly all of it is the data latch's
+clock-to-q, whose q now carries 15 to 17 fF of wiring where the schematic had a 5 fF estimate
+([docs/notes/dfe_half-loop-coupling.md](docs/notes/dfe_half-loop-coupling.md),
+docs/attempts/tap1_loop-4.md to -6.md). At slow the late tap 1 costs the lane about 20 mV of eye.
+
 ## What this tree holds
 
 - the lane's second cut, every block as transistors: the CTLE's gain plan, the pads' wire
@@ -132,7 +174,8 @@ Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plo
 - block benches under benches/blocks/, each of whose decks `make test` builds and checks for
   unresolved subcircuits (tools/deckcheck.py); the hand-over bench (benches/blocks/handover.py)
   runs one rotation step on the blocks that carry it;
-- the DFE half's tap-1 loop bench (signoff/crestrx_dfe.toml), on the schematic;
+- the drawn DFE half (layout/, above) and its tap-1 loop bench on its extraction
+  (signoff/crestrx_dfe.toml: drc, lvs, pex, tap1_loop and the layout fault);
 - the logic `crestrx_ctrl` (rtl/, SystemVerilog): retime, sequencer with time-outs, SS-LMS,
   the spare's rotation, PRBS7/PRBS31, registers, low-power mode; its cocotb bench closes every
   loop around the model ([docs/logic.md](docs/logic.md));
@@ -140,15 +183,15 @@ Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plo
   distortion, bathtub, the CTLE code and clock phase it picks, the pipeline that trains the
   logic on it ([docs/model.md](docs/model.md)); its bench runs in CI at every corner.
 
-Not done: the tap-1 loop misses its 80 ps at slow; at slow the deserialiser's 1.25 GHz CMOS
+Not done: the tap-1 loop misses its 80 ps on the drawn half's extraction at tt and slow (met at
+fast; on the schematic it missed at slow only); at slow the deserialiser's 1.25 GHz CMOS
 clock has slow edges and does not reach vdd, and no margin against its shift registers' race-
 through is measured ([docs/notes/mon-ckl-load.md](docs/notes/mon-ckl-load.md)); the lane bench runs one
 rotation step of the spare, into D_e and back (the steps into D_o, E_e and E_o and the spare's own
 auto-zero are not in it: [docs/notes/rotation-hand-over.md](docs/notes/rotation-hand-over.md));
-the summer's own offset escapes the auto-zero and no row covers it; the three cell fixes above
-wait for a pulse-bench start that converges with them; CI takes longer than its
-60 minutes and 360 CPU minutes (signoff/pending: ci_budget); the layout, the flow, the
-low-power lane, the circuit faults and the datasheet are not built. `signoff/pending` lists every open row and part.
+the summer's own offset escapes the auto-zero and no row covers it; CI takes longer than its
+60 minutes and 360 CPU minutes (signoff/pending: ci_budget); the flow, the low-power lane, the
+circuit faults and the datasheet are not built. `signoff/pending` lists every open row and part.
 
 ## Set-up and use
 
