@@ -1902,21 +1902,8 @@ proc draw_lat_in1 {} {
 #   right io_p ck_n vcc pd gsw (mirror positions).
 #
 # Layers: Metal1 device terminals and short links, Metal2 verticals, Metal3 horizontal tracks
-# and the rails; Metal4 and up are left free. Magic orientations 90/270 turn clockwise, the
-# prelude's xf counterclockwise: cml_latch_kit maps one to the other so that kpin stays right.
-
-# RG (80 um straight equivalent) and RB (72 um), each bent once: of the kit cells of that size
-# that kit_cells.py writes, the on-grid one (l39p66 / l35p66; the older l39p661 / l35p661 lie off
-# the 5 nm grid and fail the deck's offgrid rules)
-proc cml_latch_bent {pattern} {
-  set best {}
-  foreach k [array names ::KITBOX] {
-    # the shorter name is the rounder (on-grid) length
-    if {[string match $pattern $k] && ($best eq {} || [string length $k] < [string length $best])} { set best $k }
-  }
-  if {$best eq {}} { error "cml_latch: no kit cell $pattern in the pins file" }
-  return $best
-}
+# and the rails; Metal4 and up are left free. Orientations are the drawing words' (kit: 90 is
+# counterclockwise, as kpin's transform).
 
 proc cml_latch_g {v} { expr {round($v / 0.005) * 0.005} }
 
@@ -2005,8 +1992,8 @@ proc draw_cml_latch {} {
   cml_latch_kit RP1 rhigh_w0p5_l36_b0 55.5 0.61 h
   # the bent rhigh lie along the bottom: RG with its ends at the right (vcc, gsw near MPD),
   # RB with its ends at the left (dmp near Q13, vss)
-  cml_latch_kit RG [cml_latch_bent rhigh_w0p5_l39p66*_b1] 50.3 0.5 90
-  cml_latch_kit RB [cml_latch_bent rhigh_w0p5_l35p66*_b1] 5.3 3.7 270
+  cml_latch_kit RG rhigh_w0p5_l39p66_b1 50.3 0.5 90
+  cml_latch_kit RB rhigh_w0p5_l35p66_b1 5.3 3.7 270
   # MOS row: MT (w 5 x 20 fingers = 100 um) centred, MD (2 x 5.25 um) one finger at each end
   set yM 8.4
   set yMD [expr {$yM - 0.125}]   ;# its gate contacts at the height of MT's

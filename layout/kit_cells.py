@@ -35,10 +35,6 @@ RES = [
     # bent once: 80, 72, 53 and 94 um straight (the segment on the 5 nm grid: 2 nm shorter)
     ("rhigh", 0.5, 39.66, 1), ("rhigh", 0.5, 35.66, 1), ("rhigh", 0.5, 26.16, 1),
     ("rhigh", 0.5, 46.66, 1),
-    # the same 1 nm longer, off the 5 nm grid (the kit's deck refuses them): kept only while
-    # the leaf parts still name them
-    ("rhigh", 0.5, 39.661, 1), ("rhigh", 0.5, 35.661, 1), ("rhigh", 0.5, 26.161, 1),
-    ("rhigh", 0.5, 46.661, 1),
 ]
 
 

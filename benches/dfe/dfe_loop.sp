@@ -1,5 +1,6 @@
 dfe_loop: the direct-feedback tap-1 loop of dfe_half, D_o -> tap_sel e -> dfe_sum e -> lat_in1 D_e -> D_e
-* Two dfe_half (e and o, spice/dfe_half.sp) wired as in the lane, with their real next stages: the
+* Two dfe_half (e and o: the drawn half's extraction, which the netlist of signoff/crestrx_dfe.toml
+* holds, or spice/dfe_half.sp where it does not) wired as in the lane, with their real next stages: the
 * other half's tap_sel, the error slicers E_e/E_o behind their lat_in1, the spare S (two-input
 * lat_in on both summers, listening to summer e as when idle: an on switch on e, an off one on o),
 * data_sel e/o (tap_sel cells) feeding tap 2 and 20 fF per side of route to the demultiplexer.
@@ -20,11 +21,11 @@ dfe_loop: the direct-feedback tap-1 loop of dfe_half, D_o -> tap_sel e -> dfe_su
 * crossing of D_o's clock at its pins to the last instant, before D_e samples 100 ps later, at which
 * D_e's latch input (behind lat_in1) is outside 5 % of its tap-1 step around the value a held
 * decision of that sign settles to (from the two clock stops).
-* Schematic, `signoff sim signoff/crestrx_dfe.toml dfe_loop --corner C` (2026-12-20, the merged cells:
-* signed 7-bit trim_dac, tap_sel's cascoded tails, lat_in1 without RSC, the error slicers' dummy L2):
-* tap1_loop_ps 71.0 tt, 87.9 slow (over the 80 ps limit), 55.3 fast; 21.6 / 23.5 / 9.4 CPU minutes
-* of one core at tt / slow / fast (signoff/crestrx_dfe.toml's dfe_loop comment)
-* (docs/notes/dfe_loop-slow-over-limit.md, docs/notes/dfe_loop-slow-tail-cause.md).
+* `signoff sim signoff/crestrx_dfe.toml dfe_loop --corner C` (2026-12-21): on this tree's schematic
+* half tap1_loop_ps 66.6 tt, 52.0 fast; on the drawn half's extraction (the drawing of commit
+* 4ea0142) 96.2 tt, 100 slow (not settled within the UI), 75.2 fast: over the 80 ps limit at tt
+* and slow (docs/notes/dfe_half-loop-coupling.md; on the schematic cells of 2026-12-20: 71.0 /
+* 87.9 / 55.3, docs/notes/dfe_loop-slow-tail-cause.md). Cost: signoff/crestrx_dfe.toml's comment.
 .include $ROOT/spice/slicers.sp
 .param tdel=100p
 Vvcc vcc 0 {vcc}

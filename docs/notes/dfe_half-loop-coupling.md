@@ -25,6 +25,6 @@ on the schematic 66.6 at tt, 52.0 at fast.
    for the route to the other half. The stages after it lost 3 to 5 ps each.
 4. **Fix so far**: q on the two tracks nearest the row, 3 um apart, with tap_sel's t1 sharing
    those tracks over its own span: q 15 / 17 fF (p / n), t1 8 / 11 fF. Its figures are in
-   docs/attempts/tap1_loop-6.md. What is left is the latch itself: a shorter q inside the cell
+   docs/attempts/tap1_loop-6.md (from the CI rehearsal of this tree). What is left is the latch itself: a shorter q inside the cell
    (its pins, now at the cell's middle, beside the collectors) or a latch sized for the drawn
    load; both are changes to the leaf cells before the block is drawn again.
