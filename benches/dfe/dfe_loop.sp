@@ -22,10 +22,11 @@ dfe_loop: the direct-feedback tap-1 loop of dfe_half, D_o -> tap_sel e -> dfe_su
 * D_e's latch input (behind lat_in1) is outside 5 % of its tap-1 step around the value a held
 * decision of that sign settles to (from the two clock stops).
 * `signoff sim signoff/crestrx_dfe.toml dfe_loop --corner C` (2026-12-21): on this tree's schematic
-* half tap1_loop_ps 66.6 tt, 52.0 fast; on the drawn half's extraction (the drawing of commit
-* 4ea0142) 96.2 tt, 100 slow (not settled within the UI), 75.2 fast: over the 80 ps limit at tt
-* and slow (docs/notes/dfe_half-loop-coupling.md; on the schematic cells of 2026-12-20: 71.0 /
-* 87.9 / 55.3, docs/notes/dfe_loop-slow-tail-cause.md). Cost: signoff/crestrx_dfe.toml's comment.
+* half tap1_loop_ps 66.6 tt, 52.0 fast; on the drawn half's extraction (this tree's drawing, in
+* the clean-clone CI rehearsal of commit 0e37317) 93.4 tt, 100 slow (not settled within the UI),
+* 73.1 fast: over the 80 ps limit at tt and slow (docs/notes/dfe_half-loop-coupling.md; on the
+* schematic cells of 2026-12-20: 71.0 / 87.9 / 55.3, docs/notes/dfe_loop-slow-tail-cause.md).
+* Cost: signoff/crestrx_dfe.toml's comment.
 .include $ROOT/spice/slicers.sp
 .param tdel=100p
 Vvcc vcc 0 {vcc}

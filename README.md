@@ -21,38 +21,41 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Figures from the clean-clone CI rehearsal of commit a4c17fe (`.ci/run`, 2026-12-21 10:59 to
-12:27 UTC, 8 cores: exit 0, 87.7 minutes, 571 CPU minutes; crestrx and crestrx_dfe SIGNOFF OPEN,
-every failure on the pending list), schematic netlists: no block is drawn yet, so none is from an
-extracted layout. The cells are this tree's (tap_sel's hv cascodes, the follower cal-gate rail of
-lat_in1 and lat_in, the error slicers' dummy L2, the signed 7-bit trim). How the figures were
-made follows the table.
+Figures from the clean-clone CI rehearsal of commit 0e37317 (`.ci/run`, 2026-12-21 18:24 to
+19:57 UTC, 8 cores: exit 0, 92.3 minutes, 635 CPU minutes; crestrx and crestrx_dfe SIGNOFF OPEN,
+every failure on the pending list). The lane bench's two DFE halves are the drawn dfe_half's
+extraction (capacitance only, below); every other block, and the offset, model and stress
+benches, are schematic. The commits after it change documents and comments, and one Tcl
+procedure and two unused kit cells of the layout script whose rebuilt GDS is the same layer by
+layer. How the figures were made follows the table.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
-| PRBS7 bit errors through the channel, the rotation step included (`prbs`, `prbs_tt`) | 0 | 0 in 288 / 288 / 288 bits | tt / slow / fast | schematic, lane bench |
+| PRBS7 bit errors through the channel, the rotation step included (`prbs`, `prbs_tt`) | 0 | 0 in 288 / 288 / 288 bits | tt / slow / fast | lane bench: extracted dfe_half, the rest schematic |
 | bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 288 / 288 / 288 | tt / slow / fast | as above |
-| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 111.5 mVppd, 0.966 UI / 102.5, 0.977 / 111.5, 0.954 | tt / slow / fast | as above |
-| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 3.0 / 5.8 / 3.5 % | tt / slow / fast | model and schematic, lane bench |
-| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 13.94 pJ/bit (stretch 10: missed); 12.20 slow, 15.99 fast (the row is at tt) | tt | schematic, lane bench |
-| codes the logic trained on the model (lane bench) | | CTLE 14, taps 8 / −2, dlev 15, trims −2, clock delay 67.4 ps / CTLE 15, taps 11 / −2, dlev 12, trims 0, 70.9 ps / CTLE 15, taps 7 / −2, dlev 15, trims +1 (D_e, E_o) and −2, 58.5 ps | tt / slow / fast | model |
-| reset to trained on the model (`training_time`) | ≤ 100 us | 11.54 / 7.02 / 11.78 us | tt / slow / fast | logic on the model, model bench |
-| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.68 / 0.715 / 0.67 UI | tt / slow / fast | model |
-| monitors against d (not a row) | | mon0 and mon4 carry bit 30 and mon1 bit 31 of the same word of d at tt, slow and fast (0 of 13 and 0 of 9 bits disagree; the next best place 4 of 9 and 3 of 9) | tt / slow / fast | schematic, lane bench |
-| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.26 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 27.5 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.08 mV | tt | schematic with mismatch, offset bench |
-| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 4.83 mV worst (10 samples; before trim up to 26.2 mV) | slow | as above |
-| trim range at the smallest clocked step, in σ of the clocked untrimmed offsets (not a row) | ±4 σ (the design's aim) | ±5.2 σ worst (tt 100 °C: E_e 0.889 mV a code, +56.0 / −56.9 mV, σ 10.8 mV); 6.9 at tt 0 °C, 5.6 at slow | tt / slow | schematic with mismatch, offset bench ([docs/calibration.md](docs/calibration.md)) |
-| every lv MOS within its rating in the lane's operating point (`lv_rating`) | ≤ 1.32 V | 1.200 / 1.140 / 1.260 V (a device across the CMOS rail) | tt / slow / fast | schematic, stress bench |
-| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | 71.0 / **87.9** / 55.3 ps: missed at slow (three attempts recorded) | tt / slow / fast | schematic, dfe_loop |
-| input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow; 11.04 to 12.62) | tt, slow, fast | schematic, block bench |
+| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 104.4 mVppd, 0.989 UI / 85.5, 0.933 / 109.6, 0.964 | tt / slow / fast | as above |
+| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 6.4 / 17.3 / 4.0 % | tt / slow / fast | model and lane bench (as above) |
+| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 13.90 pJ/bit (stretch 10: missed); 12.24 slow, 16.00 fast (the row is at tt) | tt | lane bench (as above) |
+| codes the logic trained on the model (lane bench) | | CTLE 14, taps 11 / −2, dlev 13, trims 0, clock delay 61.9 ps / CTLE 15, taps 12 / −1, dlev 13, trims 0 (D_e) and −2, 77.0 ps / CTLE 15, taps 10 / −1, dlev 15, trims −1, 59.0 ps | tt / slow / fast | model (its block benches on the extracted half) |
+| reset to trained on the model (`training_time`) | ≤ 100 us | 11.61 / 8.12 / 13.98 us | tt / slow / fast | logic on the model, model bench (schematic half) |
+| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.685 / 0.715 / 0.67 UI | tt / slow / fast | model (schematic half) |
+| monitors against d (not a row) | | 0 mismatches at tt, slow and fast (mon_even, mon_odd) | tt / slow / fast | lane bench |
+| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.28 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 28.3 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.04 mV | tt | schematic with mismatch, offset bench |
+| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 4.60 mV worst (10 samples; before trim up to 26.4 mV) | slow | as above |
+| every lv MOS within its rating in the lane's operating point (`lv_rating`) | ≤ 1.32 V | 1.200 / 1.140 / 1.260 V (a device across the CMOS rail; 2,384 lv MOS) | tt / slow / fast | schematic, stress bench |
+| tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | **93.4** / **100** (not settled) / 73.1 ps: missed at tt and slow (six attempts recorded) | tt / slow / fast | extracted dfe_half, schematic neighbours, dfe_loop |
+| input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow) | tt, slow, fast | schematic, block bench |
 | CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench |
 | logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | 0 failures in 8 cases; 0 | tt | logic on the model |
 
+signoff names the tap-1 loop's item `tap1_loop/schematic`: its bench's neighbour cells (the
+error slicers, the spare, data_sel, clk_buf) have no layout; the drawn half in it is the
+extraction.
+
 ### How these figures were made
 
-Every figure above is from the clean-clone CI rehearsal of commit a4c17fe (`.ci/run` on a fresh
-clone with ../shared beside it, an empty HOME, 8 cores), on the schematic netlists: no block is
-drawn, so nothing here is from an extracted layout. The lane run is one ngspice transient of the
+Every figure above is from the clean-clone CI rehearsal of commit 0e37317 (`.ci/run` on a fresh
+clone with ../shared beside it, an empty HOME, 8 cores). The lane run is one ngspice transient of the
 whole receiver (transmitter, channel, pads, every block of the data path and the CMOS
 deserialiser as transistors), 380 bits of PRBS7, of which the first three 32-bit words are
 start-up, on the codes that the logic found on the model of the same corner in the same bench
@@ -78,15 +81,15 @@ mon agreed with the shorted latch at the code found in all 30 (mon_disagree 0). 
 offset (up to 5.5 mV in these runs) escapes the auto-zero at lat_in and no row covers it; every
 position's memory is sticky at slow, by up to 7.8 mV at S (signoff/pending: slicer_memory).
 
-**That CI run**: exit 0; `make test` 437 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
-OPEN, spec 18 of 27 items passed (5,050 s), faults PASS (the logic fault caught), lock PASS;
-`signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN (tap1_loop missed at slow; not drawn). The
-two configurations ran side by side, crestrx on 7 cores and crestrx_dfe on one. Wall time 87.7
-minutes on 8 cores, 571 CPU minutes (user and system time of the whole run, by the shell's
-`time`): over the 60 minutes and 360 CPU minutes CI is to take (signoff/pending: ci_budget,
-docs/attempts/ci_budget-1.md to -3.md). The offset bench's 30 runs took 346 CPU minutes (525 to
-821 CPU s a run); the three lane runs 51 to 57 minutes each; the model bench's
-three ran last.
+**That CI run**: exit 0; `make test` 445 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
+OPEN, spec 18 of 27 items passed (5,269 s), faults PASS (the logic fault caught), lock PASS;
+`signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN: drc, lvs, pex and faults (the layout fault
+caught by lvs) PASS, lock PASS, tap1_loop missed at tt and slow. The two configurations ran side
+by side, crestrx on 7 cores and crestrx_dfe on one. Wall time 92.3 minutes on 8 cores, 635 CPU
+minutes (user and system time of the whole run, by the shell's `time`): over the 60 minutes and
+360 CPU minutes CI is to take (signoff/pending: ci_budget). The offset bench's 30 runs took 379
+CPU minutes (592 to 889 CPU s a run); the three lane runs, on the extracted halves, and the model
+bench's three ran beside them.
 
 Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
 (the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
@@ -118,15 +121,19 @@ the other blocks, and the offset, model and stress benches, keep the schematic h
 cells inside the half lost their wire estimates; the level above keeps estimates for the other
 instances of those cells and for the routes between the halves (spice/crestrx_lane.sp).
 
-What the extraction changed (`signoff sim` runs of 2026-12-21, one corner each; the schematic
-runs on this tree's cells, with a copy of the configuration without dfe_half's layout):
+What the extraction changed (2026-12-21; the schematic runs with a copy of the configuration
+without dfe_half's layout):
 
-| figure | schematic | extracted (drawing of c62efc2) | extracted (this tree's drawing) |
+| figure | schematic | extracted, drawing of c62efc2 | extracted, this tree's drawing |
 |---|---|---|---|
-| tap-1 loop (`tap1_loop`, ≤ 80 ps), tt / slow / fast | 66.6 / not run / 52.0 ps | 96.0 / 100 (not settled) / 75.3 ps | TT_FINAL / SLOW_FINAL / FAST_FINAL ps |
-| lane at tt: errors, eye, energy, model's eye error | 0 in 288 bits, 111.9 mVppd, 0.965 UI, 13.93 pJ/bit, 3.2 % | 0 in 288, 113.2 mVppd, 0.949 UI, 13.88 pJ/bit, 3.3 % | the CI rehearsal's (above) |
-| lane at slow | not run | 0 in 288, 83.0 mVppd, 0.923 UI, 12.23 pJ/bit, 15.3 % | as above |
-| lane at fast | not run | 0 in 288, 112.2 mVppd, 0.953 UI, 15.97 pJ/bit, 3.6 % | as above |
+| tap-1 loop (`tap1_loop`, ≤ 80 ps), tt / slow / fast | 66.6 / not run / 52.0 ps | 96.0 / 100 (not settled) / 75.3 ps | 93.4 / 100 (not settled) / 73.1 ps |
+| lane at tt: errors, eye, energy, model's eye error | 0 in 288 bits, 111.9 mVppd, 0.965 UI, 13.93 pJ/bit, 3.2 % | 0 in 288, 113.2 mVppd, 0.949 UI, 13.88 pJ/bit, 3.3 % | 0 in 288, 104.4 mVppd, 0.989 UI, 13.90 pJ/bit, 6.4 % |
+| lane at slow | not run | 0 in 288, 83.0 mVppd, 0.923 UI, 12.23 pJ/bit, 15.3 % | 0 in 288, 85.5 mVppd, 0.933 UI, 12.24 pJ/bit, 17.3 % |
+| lane at fast | not run | 0 in 288, 112.2 mVppd, 0.953 UI, 15.97 pJ/bit, 3.6 % | 0 in 288, 109.6 mVppd, 0.964 UI, 16.00 pJ/bit, 4.0 % |
+
+The last column is from the clean-clone CI rehearsal of commit 0e37317 (Results, above); the others from
+`signoff sim` runs (schematic: this tree's cells; c62efc2: an earlier drawing, its q and t1 4 fF
+heavier). Each lane figure is one run of 380 bits, 288 compared: no low error rate is shown.
 
 The drawing slowed the tap-1 loop by 20 to 30 ps: nearly all of it is the data latch's
 clock-to-q, whose q now carries 15 to 17 fF of wiring where the schematic had a 5 fF estimate

@@ -9,9 +9,10 @@ same two tracks over its own span (tap_sel to the summer, clear of q's, the data
 then s, ld and the rest. Extraction: q 15.2 / 17.2 fF (p / n; 19.4 / 20.9 before), their mutual
 2.15 fF (2.85), t1 8.3 / 10.6 fF (12.2 / 14.4); s 19.2 / 22.8, ld 10.4 / 12.3 fF.
 
-**The run**: the clean-clone CI rehearsal of the commit that carries it (signoff run
-signoff/crestrx_dfe.toml, 2026-12-21): tap1_loop_ps RESULT_TT tt, RESULT_SLOW slow,
-RESULT_FAST fast.
+**The run**: the clean-clone CI rehearsal of commit 0e37317, which carries it (`.ci/run`:
+signoff run signoff/crestrx_dfe.toml, 2026-12-21 18:24 UTC on): tap1_loop_ps 93.4 tt (rise 93.4,
+fall 89.7; 96.2 before), 100 slow (5 of 6 edges not settled within the UI), 73.1 fast (75.2);
+tap-1 step 83.9 / 88.0 / 81.8 mV.
 
 **Analysis.** What is left is inside the data latch: its q runs about 8.6 fF of wiring in the
 cell (its pins sit at the cell's middle, above the collectors), and the tap-1 DAC's output it1
