@@ -26,7 +26,7 @@ Figures from the clean-clone CI rehearsal of commit 0e37317 (`.ci/run`, 2026-12-
 every failure on the pending list). The lane bench's two DFE halves are the drawn dfe_half's
 extraction (capacitance only, below); every other block, and the offset, model and stress
 benches, are schematic. The commits after it change documents and comments, and one Tcl
-procedure and two unused kit cells of the layout script whose rebuilt GDS is the same layer by
+procedure and four unused kit cells of the layout script, whose rebuilt GDS is the same layer by
 layer. How the figures were made follows the table.
 
 | row | limit | figure | corner | from |
