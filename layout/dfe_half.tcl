@@ -68,8 +68,8 @@ proc pinlabel {name layer x0 y0 x1 y1} {
 
 # ================================================================ dfe_sum
 # dfe_sum: the DFE summer of dfe_half (schematic cells/dfe_sum.sch), drawn by explicit placements
-# and wires. Needs layout/prelude.tcl, the kit cells of build/layout/kit_cells.gds and their pins
-# file already read (build/lx_dfe_sum/run.tcl does that).
+# and wires. Needs the drawing words above, the kit cells of kit_cells.gds and their pins file
+# already read (this script's main part does that).
 #
 # Floorplan (cell 46.8 x 43.3 um; C = vertical centre line x = 23.4; every left-half part has its
 # mirror image about C on the right, with the _p and _n nets exchanged):
@@ -1530,9 +1530,9 @@ proc lat_in1_stack {a b x y} {
   }
 }
 
-# gencell placement with the bounding box's lower-left at x y.  (layout/prelude.tcl's mos
-# re-loads [cellname list self], which after a gencell call is the new device, not the edit
-# cell: this version returns to the window's root cell.)
+# gencell placement with the bounding box's lower-left at x y.  (A word that re-loads
+# [cellname list self] after a gencell call finds the new device, not the edit cell: this one
+# returns to the window's root cell; docs/notes/layout-kit-cells.md item 6.)
 proc lat_in1_mos {inst dev x y args} {
   set parent [cellname list window]
   box_um $x $y $x $y
@@ -1875,8 +1875,8 @@ proc draw_lat_in1 {} {
 # ================================================================ cml_latch
 # cml_latch: the HBT CML data latch of the 10 Gb/s DFE (schematic build/cells/cml_latch.spice).
 # Drawn by explicit placements and wires; `draw_cml_latch` builds the Magic cell `cml_latch`
-# (the caller saves it). Needs layout/prelude.tcl, the kit cells of build/layout/kit_cells.gds
-# (read with `gds readonly true`) and their pins file.
+# (the caller saves it). Needs the drawing words above, the kit cells of kit_cells.gds (read
+# with `gds readonly true`) and their pins file.
 #
 # Floorplan (56.0 x 37.5 um, origin lower-left, centre line XC = 28.0; every pair is mirrored
 # about XC, the left half holding d_p, e1 and io_n, the right half d_n, e2 and io_p):
@@ -1929,9 +1929,9 @@ proc cml_latch_npn {inst nx xc y orient} {
   cml_latch_kit $inst npn13G2_nx$nx [cml_latch_g $ox] $y $orient
 }
 
-# one of Magic's MOS generators, its own origin (the device centre) put at XC YC. (The prelude's
-# `mos` reads the parent's name while the new instance is still selected, so that every later
-# device lands inside the previous one: this one clears the selection first.)
+# one of Magic's MOS generators, its own origin (the device centre) put at XC YC. (A word that
+# reads the parent's name while the new instance is still selected puts every later device
+# inside the previous one: this one clears the selection first.)
 proc cml_latch_mos {inst dev xc yc args} {
   select clear
   set parent [cellname list self]
