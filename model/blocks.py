@@ -67,6 +67,7 @@ Under signoff (a command bench) the decks include $SIGNOFF_HEADER and $SIGNOFF_N
 """
 import argparse
 import datetime
+import functools
 import json
 import os
 import re
@@ -800,9 +801,16 @@ def _includes():
     under a signoff netlist that holds the drawn half's extraction (the lane bench's), a copy of
     slicers.sp without it in $SIGNOFF_DIR (benches/lane/start.py slicers_include)."""
     net = os.environ.get("SIGNOFF_NETLIST")
-    run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "model"))
-    run.mkdir(parents=True, exist_ok=True)
-    return [f".include {ROOT / 'spice' / 'bias.sp'}", START.slicers_include(net, run, ROOT)]
+    run = os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "runs" / "model"))
+    return [f".include {ROOT / 'spice' / 'bias.sp'}", _slicers_line(net, run)]
+
+
+@functools.lru_cache(maxsize=None)
+def _slicers_line(net, run):
+    """slicers.sp's include line for this netlist, once a process: every deck builder asks for it,
+    and the netlist is read (and the copy written) only the first time."""
+    Path(run).mkdir(parents=True, exist_ok=True)
+    return START.slicers_include(net, Path(run), ROOT)
 
 
 def _supplies():

@@ -60,5 +60,5 @@ cwi2 io_n vss 3f
 * dfe_half (one summer with its tap DACs, tap_sel, its positions' lat_in1 and its data slicer):
 * resolved beside this file, so every deck that includes the slicers has it. A deck that
 * simulates the drawn half's extraction (the netlist then defines dfe_half) drops this line
-* (benches/lane/lane.py, benches/dfe/dfe_loop.py).
+* (benches/lane/start.py slicers_include: the lane bench, the model's block benches, dfe_loop).
 .include dfe_half.sp
