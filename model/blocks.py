@@ -105,6 +105,14 @@ X_LIST_MV = [0.0, 2.0, -2.0, 5.0, -5.0, 10.0, -10.0, 20.0, -20.0]
 A_BIG_MV = 100.0
 TAPS_DRIVE_MV = 200.0
 TAP_CODE = 16
+# the tap-1 fraction settled at the next latch's instant that the taps bench accepts, each edge
+# (params.SCALARS holds a parameter set to the same): 0 is a loop that has not moved by the
+# instant, 1 settled, above 1 an overshoot still ringing there (1.116 to 1.143 at slow on the
+# drawn half, the lane bench's pipeline, 2026-12-21); the loop's largest peak measured anywhere
+# was 1.52 of its step, about 30 ps after the decision, not at the instant (dfe_loop, schematic,
+# 2026-12-20). Below 0 (the wrong way) or at twice the step or more, the read took a wrong edge
+# or level: the bench fails rather than the model taking it
+TAP1_SETTLED_RANGE = (0.0, 2.0)
 
 
 class BenchError(RuntimeError):
@@ -165,6 +173,8 @@ class Runner:
             raise BenchError(f"no earlier run of {name} in {d}")
         self.last_log = (d / f"{name}.log").read_text(errors="replace")
         self.cpu_s[name] = self.wall_s[name] = 0.0
+        # every deck's entry, the .ac ones (run_ac_released) included: measure_all logs it
+        self.attempts[name] = f"reused: the earlier run in {d}, not simulated again"
         return d
 
     def run(self, name, title, body, nodeset=True):
@@ -1439,7 +1449,14 @@ def taps_extract(w, t_s_o):
         raise BenchError(f"taps: tap-2 step of {step2:.2f} mV only")
     g2 = step2 / (2 * TAP_CODE)
     sign2 = +1 if np.mean([si * d for si, d in lv2]) < 0 else -1
-    f1 = float(np.clip(np.mean(fr), 0.0, 1.0))
+    # kept as measured: at slow the drawn half's loop overshoots at the instant (1.116 to 1.143
+    # read there), and the model must carry that tap 1 feeds back more than its settled weight
+    # then; a read outside TAP1_SETTLED_RANGE is a wrong edge or level, not a loop
+    bad = [x for x in fr if not TAP1_SETTLED_RANGE[0] <= x <= TAP1_SETTLED_RANGE[1]]
+    if bad:
+        raise BenchError(f"taps: tap-1 fraction at the instant {bad[0]:.3f} outside "
+                         f"{list(TAP1_SETTLED_RANGE)}: a garbled read")
+    f1 = float(np.mean(fr))
     # the steps' shapes at the summer output, 0 -> 1 (for the model's summer eye)
     vs = 1e3 * (w["v(se_p)"] - w["v(se_n)"])
     dt = 2e-12

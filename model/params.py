@@ -22,7 +22,9 @@ Keys (unit; the bench of model/blocks.py that measures it):
   tap1_sign           +1 when a positive tap-1 code subtracts from the summer output for a
                       previous decision 1 (cancels positive post-cursor ISI), -1 if swapped
   tap1_settled        the fraction of a tap-1 step settled at the next latch's sampling
-                      instant (0..1); the rest still carries the decision before (bench "taps")
+                      instant (0 to 2: above 1 the loop still overshoots there, and the
+                      decision before enters with the opposite sign); the rest still carries
+                      the decision before (bench "taps")
   tap2_mv_per_lsb, tap2_sign   the same for tap 2 (L2 holds it a whole period: settled)
   tap_steps           optional (the model's summer eye needs it): the shapes of a tap step at
                       the summer output, 0 -> 1, sampled every dt_s: u1 from t0_s after D_o's
@@ -70,7 +72,7 @@ SCALARS = {
     "ui_s": (50e-12, 200e-12),
     "tap1_mv_per_lsb": (1e-3, 100.0),
     "tap2_mv_per_lsb": (1e-3, 100.0),
-    "tap1_settled": (0.0, 1.0),
+    "tap1_settled": (0.0, 2.0),      # model.blocks.TAP1_SETTLED_RANGE: above 1 an overshoot
     "trim_mv_per_lsb": (1e-3, 100.0),
     "dlev_mv_per_lsb": (1e-3, 100.0),
     "latch_sens_mv": (0.0, 100.0),

@@ -67,6 +67,21 @@ def test_pda_unsettled_tap1_moves_to_h3():
     assert r["a_mv"] == pytest.approx(93.0, abs=1e-6)
 
 
+def test_pda_overshooting_tap1_takes_the_measured_fraction():
+    """Tap 1 overshooting at the instant (f1 = 1.25, as the drawn half at slow, 1.12 to 1.14):
+    the code is h1 / (G f1) and the decision before q(n-3) enters with 1 - f1 < 0; a fraction
+    clipped to 1 gives the code 20 and leaves h3 at 5."""
+    r = pda.analyse(synthetic(tap1_settled=1.25), 8, T_PK)
+    assert r["tap1"] == 16                               # 40 / (2 * 1.25)
+    # r3 = 5 - 2 * 16 * (1 - 1.25) = 13, r1 = 40 - 2 * 16 * 1.25 = 0
+    assert r["residual"][PU.PRE + 1] == pytest.approx(0.0, abs=1e-9)
+    assert r["residual"][PU.PRE + 3] == pytest.approx(13.0, abs=1e-9)
+    q = dict(synthetic())
+    for bad in (2.5, -0.1):
+        with pytest.raises(P.ParamsError):
+            P.validate(dict(q, tap1_settled=bad))
+
+
 def test_pda_factor_two_and_sign():
     r2 = pda.analyse(synthetic(tap1_mv_per_lsb=4.0, tap2_mv_per_lsb=4.0), 8, T_PK)
     assert (r2["tap1"], r2["tap2"]) == (10, 3)

@@ -195,6 +195,56 @@ def test_taps_gain_sign_and_settling(g1, s1, g2, s2):
     assert u1[0] == pytest.approx(0.0, abs=0.01) and u1[-1] == pytest.approx(1.0, abs=0.01)
 
 
+def _taps_wave_overshoot(t_s_o, f1, g1=2.0, sign1=1):
+    """Tap 1 alone: each of D_o's steps rises linearly to f1 of its settled size at D_e's next
+    instant (one UI after D_o's), then moves linearly to 1 over the next UI and stays there: an
+    overshoot at the instant for f1 > 1."""
+    t1, _ = B.taps_schedule(t_s_o)
+    t = np.arange(0, t1[-1] + 2e-9, 1e-12)
+    v = np.zeros_like(t)
+    q = -1.0
+    for tk, qn in zip(t1, [1.0, -1.0, 1.0]):
+        t_o = tk + UI / 2
+        x = (t - (t_o - 20e-12)) / (UI + 20e-12)        # 1 at t_o + UI, D_e's next instant
+        shape = np.where(x <= 1, f1 * np.clip(x, 0, 1), f1 + (1 - f1) * np.clip(x - 1, 0, 1))
+        v += -sign1 * g1 * B.TAP_CODE * (qn - q) * shape
+        q = qn
+    v += -sign1 * g1 * B.TAP_CODE * (-1.0)
+    return t, v
+
+
+def _with_tap2(t_s_o, t, v, g2=1.5):
+    _, t2 = B.taps_schedule(t_s_o)
+    q = -1.0
+    for tk, qn in zip(t2, [1.0, -1.0]):
+        v = v - g2 * B.TAP_CODE * (qn - q) * np.clip((t - tk) / 60e-12, 0, 1)
+        q = qn
+    v = v + g2 * B.TAP_CODE
+    return {"time": t, B.LI_E[0]: 0.5e-3 * v, B.LI_E[1]: -0.5e-3 * v,
+            "v(se_p)": 0.5e-3 * v, "v(se_n)": -0.5e-3 * v}
+
+
+@pytest.mark.parametrize("f1", [1.13, 0.7])
+def test_taps_fraction_kept_as_measured(f1):
+    """The drawn half's loop overshoots at the instant at slow (1.116 to 1.143): the fraction is
+    the one measured, over 1 too (the bench once clipped it to 1 and under-counted tap 1)."""
+    t_s_o = 202e-12
+    t, v = _taps_wave_overshoot(t_s_o, f1)
+    r = B.taps_extract(_with_tap2(t_s_o, t, v), t_s_o)
+    assert r["tap1_settled"] == pytest.approx(f1, abs=0.01)
+    assert r["f1_each"] == pytest.approx([f1] * 3, abs=0.01)
+    assert r["tap1_mv_per_lsb"] == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("f1", [2.4, -0.3])
+def test_taps_garbled_fraction_fails(f1):
+    """A read at twice the step or more, or the wrong way, is a wrong edge or level: refused."""
+    t_s_o = 202e-12
+    t, v = _taps_wave_overshoot(t_s_o, f1)
+    with pytest.raises(B.BenchError, match="garbled"):
+        B.taps_extract(_with_tap2(t_s_o, t, v), t_s_o)
+
+
 def test_taps_no_step_fails():
     t_s_o = 202e-12
     w = _taps_wave(t_s_o, 0.0, 1, 1.5, 1)
@@ -731,3 +781,35 @@ def test_the_pulse_cases_set_each_code():
     assert not any("ctle_out_cm_v" in ln for ln in m1)
     deck = B.pulse_ac_deck([0, 5])
     assert deck[:len(B.pulse_ac_circuit([0, 5]))] == B.pulse_ac_circuit([0, 5])
+
+
+class _StopAfterPulseLog(Exception):
+    pass
+
+
+def test_reuse_records_the_pulse_bench(tmp_path, monkeypatch):
+    """measure_all(..., reuse=True) on an earlier run: the pulse bench (an .ac deck, through
+    run_ac_released) has its entry in attempts, which measure_all logs (a KeyError 'pulse'
+    once)."""
+    (tmp_path / "pdk" / "ihp-sg13g2").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(k, raising=False)
+    monkeypatch.setattr(B.Runner, "netlists", lambda self: [])     # no build/cells needed
+    run = tmp_path / "run"
+    (run / "pulse").mkdir(parents=True)
+    (run / "pulse" / "pulse.log").write_text("ctle_out_cm_v = 1.9\nsum_out_cm_v = 2.0\n")
+    logged = []
+
+    def stop(d):
+        raise _StopAfterPulseLog(d)
+    monkeypatch.setattr(B, "pulse_ac_extract", stop)
+    with pytest.raises(_StopAfterPulseLog) as e:
+        B.measure_all(run, corner="tt", log=logged.append, reuse=True)
+    assert Path(str(e.value)) == run / "pulse"
+    assert any(ln.startswith("# pulse: operating points reused") for ln in logged), logged
+    # an earlier run that is not there is no reuse
+    R2 = B.Runner(tmp_path / "empty", corner="tt")
+    R2.reusing = True
+    with pytest.raises(B.BenchError, match="no earlier run of pulse"):
+        R2.run_ac_released("pulse", "t", [], [])

@@ -31,6 +31,12 @@ deciding bit n at t = n T + t_s sees the cursors h_k = h(t_s + k T):
 q is the data stream that really feeds back (a wrong decision feeds back wrongly); tap 1 of a
 half comes from the other half's latch, which held q(n−3) before it took q(n−1), and f1 is the
 part of that step settled at the decision; tap 2 comes from this half's L2 and is settled.
+f1 is taken as the taps bench measures it, above 1 where the loop still overshoots at the
+decision (at slow the drawn half's read 1.126 / 1.143 / 1.116 on its three edges in the lane
+bench's pipeline, 2026-12-21, extracted half): then q(n−3) enters with 1 − f1 < 0. A read below
+0 or at twice the step or more is a wrong edge or level, and the bench fails
+(model.blocks.TAP1_SETTLED_RANGE). Until 2026-12-22 the bench clipped f1 to 1: the "tap-1
+settled 1.00" of the tables below may stand for an overshoot.
 δt and w are the jitter and the noise (Gaussian, seeded). Slicer i (0 D_e, 1 D_o, 2 E_e, 3 E_o,
 4 S) decides 1 when
 
