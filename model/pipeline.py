@@ -33,8 +33,9 @@ def logic_train():
 
 
 def run(run_dir, mode: str = "full", train=None, measure=None, log=None) -> dict:
-    """See the module docstring. train and measure replace the logic's harness and the
-    block benches (tests only)."""
+    """See the module docstring. train replaces the logic's harness (step 3): the lane_lp
+    bench's benches/lane/lp_switch.py (trained in full mode, then switched to low power), and
+    tests; measure replaces the block benches (tests only)."""
     log = log or (lambda s: None)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)

@@ -375,6 +375,8 @@ def stand_in(monkeypatch, tmp_path, t_end_fraction=1.0, eye=100.0):
     monkeypatch.setattr(measure, "lane_figures", fake_figures)
     monkeypatch.setattr(lane, "start_hold", lambda run, deck, header: [HOLD])
     monkeypatch.setattr(lane, "mon_figures", lambda dat, vdd, shorted=None: ["mon_even_mismatches = 0"])
+    monkeypatch.setattr(lane, "mon0_short_figures",
+                        lambda dat, vdd: ["mon0_short_compared = 4", "mon0_short_mismatches = 0"])
     return dict(ENV, SIGNOFF_DIR=str(tmp_path)), seen
 
 

@@ -13,7 +13,8 @@ channel of channel/ and the bench's own sources:
                no breakpoints (PULSE's held half the time steps), the rising crossing of
                ck_p - ck_n 15 ps after the clock delay, as the trapezoid's was
   iref:        100 uA into the pin, with 1 Mohm of source resistance
-  codes:       static 0 / vdd levels through 1 kohm each
+  codes:       static 0 / vdd levels through 1 kohm each; pd_tap2 and pd_err too (0 in full mode,
+               vdd in low-power mode)
   rotation:    one step of the spare's background rotation into D_e (ROTATION): spare_pos = 1,
                then cal0 high, cal0 low, spare_pos = 0 (make-before-break, the order of
                rtl/crestrx_seq.sv's R_POS, R_TAKE, R_BACK), CMOS steps 0 / vdd through 1 kohm
@@ -27,6 +28,14 @@ which trains the logic on the model of this corner; `--hand-codes` runs the lane
 codes of HAND_CODES instead (a design run, never a figure of the trained lane). If the pipeline
 is asked for and missing or failing, the bench fails: it never falls back to the hand codes.
 
+`--low-power` runs the lane_lp bench: the same pipeline, whose training step is
+benches/lane/lp_switch.py's (the logic trained on the model in full mode, then its mode register
+written to low power; the codes and pd_tap2 / pd_err it drives on the first cycle of its first
+low-power rotation step: tap 2 and the error slicers parked, the trained codes kept), and the lane
+on those codes with pd_tap2 = pd_err = vdd, the same rotation step into D_e. It prints
+bit_errors, bits_checked, energy_pj_per_bit and the monitors' figures; its eye and the model's
+eye with tap 2 parked are info lines (no row reads them).
+
 The operating point is found by the start of benches/lane/start.py: the lane in twelve
 partitions, each solved with self-heating off, joined and held (start.hold_lines: a current
 source a node, on only at t = 0) while the lane's own run (self-heating on) solves its operating
@@ -37,7 +46,10 @@ It runs ngspice (one thread) and writes its progress to progress.log in the run 
 path is printed first), recovers the bits from d[31:0] at ck312, aligns them with those sent
 and prints `name = number` figures: bit_errors, bits_checked, eye_height_mv, eye_width_ui
 (summer outputs, worse half), energy_pj_per_bit and, on the pipeline's codes,
-eye_height_error_pct (the model's eye against the transistor lane's). It exits non-zero when
+eye_height_error_pct (the model's eye against the transistor lane's); the monitors against d
+(mon_even_mismatches, mon_odd_mismatches) and mon0 against D_e's own decisions over its short
+(mon0_short_compared, mon0_short_mismatches, mon0_short_alternating, mon0_short_unresolved:
+mon0_short_figures). It exits non-zero when
 the simulation ends before its stop time, on an unknown corner, or when a measurement fails.
 
 The rotation step is time-compressed against the logic's own schedule: the logic holds each
@@ -46,7 +58,12 @@ then the freed slicer (R_TAKE) for up to TMO_AZ = 512 word cycles each; here R_P
 after R_BACK last one word (3.2 ns), R_SAZ / R_SREL are left out (cal4 stays low, the spare
 keeps its trim code) and cal0 is high for four words (12.8 ns). While cal0 is high D_e is
 shorted at cme and its monitor mon0 reads its auto-zero decisions, not data: mon_figures leaves
-mon0 out over that window and prints what it read there as an info line.
+mon0 out over that window and prints what it read there as an info line, and mon0_short_figures
+compares each of those words with D_e's own first-latch decision (q_p - q_n) at the instant that
+the word carries, found along mon0's capture chain in the waveform (the words whose instant lies
+in the short; those where D_e's decisions around the instant are not all equal, its memory band
+or flip, are counted apart as alternating). D_e keeps its code here (no search runs), so the
+check covers mon0's capture of D_e's shorted decisions, not the logic's search on them.
 
 `--op-check CORNER` (make lane-op CORNER=...) runs the start's partitions at a corner on the
 hand codes, with tools/rundeck.sh's header, and prints lane_start_converged = 1 or 0; then the
@@ -135,6 +152,23 @@ CODE_PINS = (("ctle", "ctle", 4, False), ("tap1", "tap1_", 6, True), ("tap2", "t
              ("dlev", "dlev", 6, False), ("trim_de", "trim_de", 7, True),
              ("trim_do", "trim_do", 7, True), ("trim_ee", "trim_ee", 7, True),
              ("trim_eo", "trim_eo", 7, True), ("trim_s", "trim_s", 7, True))
+
+# pd_tap2 and pd_err: 0 in full mode; in low-power mode (--low-power, the lane_lp bench) the
+# levels the logic drives after its switch to low power (both 1: benches/lane/lp_switch.py)
+PD_PINS = ("pd_tap2", "pd_err")
+FULL_PD = dict(pd_tap2=0, pd_err=0)
+HAND_LP_PD = dict(pd_tap2=1, pd_err=1)      # --hand-codes --low-power (design runs only)
+# mon0's capture chain and D_e's own first-latch output, for the check of mon0 against D_e's
+# decisions over the short (mon0_short_figures): D_e's latch output is dfe_half's port q_p/q_n
+# (the data latch's q, the same net in the drawn half's flat extraction), the lane's qde_p/qde_n;
+# mon0's clocks at its pins (spice/crestrx_lane.sp xmon0): ckb (latch A), mci (c2), mck (c4),
+# ck125m (the shift flip-flop) and ckl (the output flip-flop); the decision instant is cka's
+# rising crossing (VECTORS' clock, saved already)
+MON0_CHAIN = dict(q=("v(xlane.qde_p)", "v(xlane.qde_n)"), ckb=("v(xlane.ckb_p)", "v(xlane.ckb_n)"),
+                  c2=("v(xlane.mci_p)", "v(xlane.mci_n)"), c4=("v(xlane.mck_p)", "v(xlane.mck_n)"),
+                  ck125="v(xlane.ck125m)", ckl="v(xlane.ckl)")
+MON0_CHAIN_VECTORS = (*MON0_CHAIN["q"], *MON0_CHAIN["ckb"], *MON0_CHAIN["c2"], *MON0_CHAIN["c4"],
+                      MON0_CHAIN["ck125"], MON0_CHAIN["ckl"])
 
 # The samplers' clock is cka at clk_buf's output: the even summer is sampled on its rising
 # edge, the odd one on its falling edge.
@@ -235,8 +269,10 @@ def hand_codes(corner):
     return dict(codes=dict(h["codes"]), ck_delay_s=h["ck_delay_s"], source="hand codes")
 
 
-def pipeline_codes(run_dir, importer=None, log=None):
+def pipeline_codes(run_dir, importer=None, log=None, train=None):
     """model.pipeline.run(run_dir): the trained codes, the clock delay and the model's eye.
+    train: the pipeline's training step in place of rtl/bench/train.py's (the lane_lp bench's
+    lp_switch.LowPowerSwitch); None: the pipeline's own.
 
     Fails (LaneError) when model/pipeline.py is missing, when it raises, or when its answer
     lacks a key: the bench never falls back to the hand codes.
@@ -253,7 +289,8 @@ def pipeline_codes(run_dir, importer=None, log=None):
                         "run with --hand-codes for a design run on the hand codes") from None
     Path(run_dir).mkdir(parents=True, exist_ok=True)
     try:
-        res = pipeline.run(run_dir, log=log)
+        res = pipeline.run(run_dir, log=log) if train is None else pipeline.run(run_dir, log=log,
+                                                                                train=train)
     except Exception as e:
         raise LaneError(f"model.pipeline.run failed: {type(e).__name__}: {e}") from e
     for key in ("codes", "ck_delay_s", "model_eye_mv"):
@@ -267,7 +304,60 @@ def pipeline_codes(run_dir, importer=None, log=None):
     if not 0 <= ck_delay < 200e-12:
         raise LaneError(f"clock delay {ck_delay:g} s is outside one 5 GHz period")
     return dict(codes=codes, ck_delay_s=ck_delay, model_eye_mv=float(res["model_eye_mv"]),
-                train_fail=res.get("train_fail"), source="model pipeline")
+                train_fail=res.get("train_fail"), source="model pipeline",
+                params=res.get("params"), t_sample_s=res.get("t_sample_s"))
+
+
+def low_power_codes(run_dir, importer=None, log=None, switch=None):
+    """The lane_lp bench's codes: the model's pipeline with its training step replaced by
+    lp_switch.LowPowerSwitch (the logic trained in full mode, then switched to low power; the
+    codes and pd_tap2 / pd_err it drives on the first cycle of low power). Adds `pd` and `lp`
+    (the switch's record) to pipeline_codes' answer; fails as it does, and when the switch
+    gives no pd_tap2 = pd_err = 1."""
+    if switch is None:
+        import lp_switch
+        switch = lp_switch.LowPowerSwitch()
+    chosen = pipeline_codes(run_dir, importer, log=log, train=switch)
+    r = getattr(switch, "result", None)
+    if not r or r.get("pd") != HAND_LP_PD:
+        raise LaneError(f"the low-power switch gave no pd_tap2 = pd_err = 1: {r and r.get('pd')}")
+    if any(chosen["codes"][k] != r["codes"][k] for k in CODE_KEYS):
+        raise LaneError("the pipeline's codes are not the low-power switch's")
+    return dict(chosen, pd=dict(r["pd"]), lp=r, source="model pipeline, then low power")
+
+
+def model_eye_lp(chosen, eye_fn=None):
+    """The model's eye at the summer output with tap 2 parked (its code at 0, as the plant parks
+    it: model/plant.py), on the pipeline's parameters, instant and codes; None without them (hand
+    codes). Taken before the lane's run, so a failure shows before the transient."""
+    if not chosen.get("params") or chosen.get("t_sample_s") is None:
+        return None
+    if eye_fn is None:
+        sys.path.insert(0, str(ROOT))
+        from model.eye import summer_eye as eye_fn
+    c = chosen["codes"]
+    return float(eye_fn(chosen["params"], c["ctle"], chosen["t_sample_s"], c["tap1"], 0)["height_mv"])
+
+
+def low_power_info(chosen, pd, res):
+    """Info lines of the lane_lp bench: the levels of pd_tap2 / pd_err, the low-power switch's
+    record (lp_switch) and the model's eye with tap 2 parked (model_eye_lp, in chosen as
+    model_eye_lp_mv) against the transistors' (an estimate, never a row)."""
+    out = [f"# info_low_power: pd_tap2 {pd['pd_tap2']}, pd_err {pd['pd_err']} (through 1 kohm)"]
+    lp = chosen.get("lp")
+    if lp:
+        full = lp["codes_full"]
+        out.append(f"# info_low_power_switch: trained in full mode, train_done at "
+                   f"{lp['train_time_us']:.3f} us; low power written at {lp['t_switch_us']:.3f} us, "
+                   f"first low-power step at {lp['t_lp_us']:.3f} us (spare_pos {lp['codes_lp']['spare_pos']}); "
+                   "codes at train_done " + ", ".join(f"{k} {full[k]}" for k in CODE_KEYS)
+                   + f"; then spare_pos {lp['spare_seen']}, (pd_tap2, pd_err) {lp['pd_seen']}")
+    m = chosen.get("model_eye_lp_mv")
+    if m is not None:
+        err = (f", {100 * abs(m - res['eye_height_mv']) / res['eye_height_mv']:.1f} % from the "
+               "transistors'" if res["eye_height_mv"] > 0 else "")
+        out.append(f"# info_model_eye_lp_mv: {m:.1f} (the model, tap 2 parked{err})")
+    return out
 
 
 def lane_ports(text):
@@ -334,8 +424,22 @@ def clock_sources(ck_delay_s, pulse=None):
     return [f"bckp ckp_s 0 V = 0.25*{sq}", f"bckn ckn_s 0 V = -0.25*{sq}"]
 
 
-def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran", lane_text=None):
-    """The lane deck in run/lane.sp (or run/lane_op.sp); returns the bits sent.
+def pd_sources(pd, vdd_node="vdd_b"):
+    """pd_tap2 and pd_err, each 1 kohm-fed from 0 or vdd: pd = {"pd_tap2": 0/1, "pd_err": 0/1}
+    (full mode both 0; low-power mode both 1, as the logic drives them after the switch)."""
+    lines = []
+    for name in PD_PINS:
+        v = pd.get(name) if isinstance(pd, dict) else None
+        if v not in (0, 1) or isinstance(v, bool):
+            raise LaneError(f"{name} = {v!r}: 0 or 1")
+        lines.append(f"r_{name} {vdd_node if v else '0'} {name} 1k")
+    return lines
+
+
+def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran", lane_text=None,
+               pd=None):
+    """The lane deck in run/lane.sp (or run/lane_op.sp); returns the bits sent. pd: the levels of
+    pd_tap2 and pd_err (pd_sources; default FULL_PD, both 0).
 
     analysis "tran": the transient that the figures come from; "op": the operating point alone
     (header and netlist None: tools/rundeck.sh puts its own header after the title); "start"
@@ -382,13 +486,13 @@ def write_deck(run, header, netlist, corner, codes, ck_delay_s, analysis="tran",
     for key, prefix, n, _ in CODE_PINS:
         lines += code_sources(prefix, codes[key], n)
     lines += rotation_sources()
-    lines += ["r_pd_tap2 0 pd_tap2 1k", "r_pd_err 0 pd_err 1k"]
+    lines += pd_sources(FULL_PD if pd is None else pd)
     lane_text = LANE_SP.read_text() if lane_text is None else lane_text
     lines += lane_instance(lane_ports(lane_text))
     vecs = ([f"v(d{k})" for k in range(32)] + ["v(ck312)",
             "v(xlane.se_p)", "v(xlane.se_n)", "v(xlane.so_p)", "v(xlane.so_n)",
             "v(xlane.cka_p)", "v(xlane.cka_n)", "i(vvcc)", "i(vvdd)"]
-            + [f"v(mon{k})" for k in range(5)])
+            + [f"v(mon{k})" for k in range(5)] + list(MON0_CHAIN_VECTORS))
     lines += [
         "* 1 Gohm from every node to ground (nA at these voltages) keeps no node floating, and KLU",
         "* solves the large matrix faster (docs/notes/lane-simulation-cost.md)",
@@ -666,18 +770,78 @@ def mon_figures(dat, vdd, shorted=None):
     return out
 
 
+def short_window(steps=ROTATION, cal=0):
+    """(t_from, t_to): cal[cal] high in the rotation step, from the end of its rising ramp to the
+    start of its fall (the freed slicer's inputs shorted at its replica common mode)."""
+    t_on = t_off = None
+    for name, t, lev in steps:
+        if name == f"cal{cal}":
+            if lev and t_on is None:
+                t_on = t + ROT_RAMP
+            elif not lev and t_on is not None:
+                t_off = t
+                break
+    if t_on is None or t_off is None:
+        raise LaneError(f"the rotation step has no cal{cal} rise and fall")
+    return t_on, t_off
+
+
+def mon0_short_figures(dat, vdd, steps=ROTATION):
+    """Lines for the lane's output: mon0's words read over D_e's short (cal0 high, short_window)
+    against D_e's own first-latch decisions. Each word read at a rising edge of ck312 (as
+    mon_figures reads mon) is followed back along mon0's capture chain to the decision instant it
+    carries (measure.mon_capture_instants on mon0's own clocks, MON0_CHAIN); the words whose
+    instant lies inside the short are compared with the sign of D_e's q_p - q_n at that instant
+    (measure.mon_short_check), those in D_e's memory band or flip (the decisions around the
+    instant not all equal) and those unresolved counted apart. Prints mon0_short_compared,
+    mon0_short_mismatches, mon0_short_alternating, mon0_short_unresolved and an info line a word.
+    A missing column, a broken chain or no word inside the short fails (MeasureError)."""
+    ch = MON0_CHAIN
+    names = (["v(ck312)", "v(mon0)", *VECTORS["clock"]] + list(MON0_CHAIN_VECTORS))
+    w = measure.read_wrdata(dat, names)
+    t = w["time"]
+    w0, w1 = short_window(steps, 0)
+    t_reads = measure.crossings(t, w["v(ck312)"], vdd / 2, rising=True)
+    # the words that may carry a decision of the short: read after it starts, and within two
+    # words of its end (a word carries a decision about 2.5 to 3 ns before its read)
+    cand = t_reads[(t_reads > w0) & (t_reads < w1 + 6.4e-9)]
+    diff = lambda pn: w[pn[0]] - w[pn[1]]                       # noqa: E731
+    ck = diff(VECTORS["clock"])
+    chain = measure.mon_capture_instants(t, cand, w[ch["ckl"]], w[ch["ck125"]], diff(ch["c4"]),
+                                         diff(ch["c2"]), diff(ch["ckb"]), ck, vdd)
+    mons = (np.interp(cand, t, w["v(mon0)"]) > vdd / 2).astype(int)
+    r = measure.mon_short_check(t, diff(ch["q"]), ck, diff(ch["ckb"]), cand, mons, chain[:, 0],
+                                (w0, w1))
+    out = [f"mon0_short_compared = {r['compared']}", f"mon0_short_mismatches = {r['mismatches']}",
+           f"mon0_short_alternating = {r['alternating']}",
+           f"mon0_short_unresolved = {r['unresolved']}"]
+    lag = np.median([tr - ti for tr, ti, *_ in r["words"]])
+    out.append(f"# info_mon0_short: cal0 high {w0 * 1e9:.2f} to {w1 * 1e9:.2f} ns (D_e shorted at "
+               f"cme); mon0's words whose decision instant lies inside, against D_e's first latch "
+               f"(q_p - q_n {measure.Q_READ * 1e12:.0f} ps after the instant, or at mon's latch A "
+               f"closing): {len(r['words'])} words, each read {lag * 1e9:.2f} ns after its instant")
+    for tr, ti, m, (db, d, da), kind in r["words"]:
+        out.append(f"# info_mon0_short_word: read {tr * 1e9:.3f} ns, instant {ti * 1e9:.3f} ns, "
+                   f"mon0 {m}, D_e {db} {d} {da} (before, at, after): {kind}"
+                   + (" MISMATCH" if kind == "compared" and m != d else ""))
+    return out
+
+
 def lane_figures(dat, sent, vcc, vdd, t_stop):
     """measure.lane_figures on this bench's settings; it too fails on a table short of t_stop."""
     return measure.lane_figures(dat, sent, vcc=vcc, vdd=vdd, ui=UI, settle_words=SETTLE_WORDS,
                                 bit_rate=BIT_RATE, vectors=VECTORS, lags=LAGS, t_stop=t_stop)
 
 
-def run_lane(env, use_pipeline=True, importer=None):
+def run_lane(env, use_pipeline=True, importer=None, low_power=False, switch=None):
+    """The lane bench (low_power: the lane_lp bench, module docstring); switch stands in for
+    lp_switch.LowPowerSwitch (tests only)."""
     s = settings(env)
     run = s["run"]
     run.mkdir(parents=True, exist_ok=True)
     progress = run / "progress.log"
-    progress.write_text(f"{_now()} lane bench, corner {s['corner']}, {NBITS} bits\n")
+    progress.write_text(f"{_now()} lane bench{' (low power)' if low_power else ''}, corner "
+                        f"{s['corner']}, {NBITS} bits\n")
     print(f"# progress: {progress}", flush=True)
     if use_pipeline:
         with open(progress, "a") as pr:
@@ -687,14 +851,22 @@ def run_lane(env, use_pipeline=True, importer=None):
             def mlog(line):
                 ml.write(line + "\n")
                 ml.flush()
-            chosen = pipeline_codes(run / "model", importer, log=mlog)
+            if low_power:
+                chosen = low_power_codes(run / "model", importer, log=mlog, switch=switch)
+            else:
+                chosen = pipeline_codes(run / "model", importer, log=mlog)
     else:
         chosen = hand_codes(s["corner"])
+        if low_power:
+            chosen.update(pd=dict(HAND_LP_PD), source="hand codes, low power")
     codes, ck_delay = chosen["codes"], chosen["ck_delay_s"]
+    pd = chosen.get("pd", FULL_PD)
+    if low_power:
+        chosen["model_eye_lp_mv"] = model_eye_lp(chosen)
     with open(progress, "a") as pr:
-        pr.write(f"{_now()} codes ({chosen['source']}): {codes}, clock delay "
+        pr.write(f"{_now()} codes ({chosen['source']}): {codes}, {pd}, clock delay "
                  f"{ck_delay * 1e12:.1f} ps\n")
-    sent = write_deck(run, s["header"], s["netlist"], s["corner"], codes, ck_delay)
+    sent = write_deck(run, s["header"], s["netlist"], s["corner"], codes, ck_delay, pd=pd)
     deck = (run / "lane.sp").read_text()
     with open(progress, "a") as pr:
         pr.write(f"{_now()} the start: operating point in partitions (start.log)\n")
@@ -711,9 +883,15 @@ def run_lane(env, use_pipeline=True, importer=None):
         raise LaneError(f"ngspice wrote no lane.dat, see {log}")
     check_complete(run / "lane.dat", t_stop, text)
     res = lane_figures(run / "lane.dat", sent, s["vcc"], s["vdd"], t_stop)
-    out = [f"{k} = {res[k]:.6g}" for k in
-           ["bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"]]
+    # lane_lp: no row reads its eye, printed as info (the same fold as the lane's)
+    eyes = ["eye_height_mv", "eye_width_ui"]
+    out = [f"{k} = {res[k]:.6g}" for k in ["bit_errors", "bits_checked"]
+           + ([] if low_power else eyes) + ["energy_pj_per_bit"]]
+    if low_power:
+        out.append(f"# info_eye (summer outputs, worse half; no row reads it in low power): "
+                   f"{res['eye_height_mv']:.1f} mVppd, {res['eye_width_ui']:.3f} UI")
     out += mon_figures(run / "lane.dat", s["vdd"], shorted_windows())
+    out += mon0_short_figures(run / "lane.dat", s["vdd"])
     t0, t1 = res.get("window_s", (float("nan"), float("nan")))
     inside, after = rotation_inside((t0, t1))
     out.append("# info_rotation: " + ", ".join(f"{n} = {v} at {t * 1e9:.1f} ns" for n, t, v in ROTATION)
@@ -721,7 +899,9 @@ def run_lane(env, use_pipeline=True, importer=None):
                + ("every step inside" if inside else "NOT every step inside")
                + f", {after * 1e9:.2f} ns of compared edges after the last step")
     closed = False
-    if "model_eye_mv" in chosen:
+    if low_power:
+        out += low_power_info(chosen, pd, res)
+    elif "model_eye_mv" in chosen:
         out.append(f"# model_eye_mv: {chosen['model_eye_mv']:.6g}, train_fail: {chosen['train_fail']}")
         if res["eye_height_mv"] > 0:
             err = 100 * abs(chosen["model_eye_mv"] - res["eye_height_mv"]) / res["eye_height_mv"]
@@ -730,6 +910,7 @@ def run_lane(env, use_pipeline=True, importer=None):
             closed = True
     out.append(f"# corner {s['corner']}, {NBITS} bits, codes ({chosen['source']}): "
                + ", ".join(f"{k} {codes[k]}" for k in CODE_KEYS)
+               + f", pd_tap2 {pd['pd_tap2']}, pd_err {pd['pd_err']}"
                + f", clock delay {ck_delay * 1e12:.1f} ps")
     out += [f"# {k}: {v}" for k, v in res.items() if k.startswith("info_")]
     with open(progress, "a") as pr:
@@ -767,14 +948,16 @@ def held_op_cost(log_text):
     return int(total - tran), found["Total analysis time (seconds)"]
 
 
-def op_check(corner, run=None):
+def op_check(corner, run=None, low_power=False):
     """The lane's start at a corner, alone (make lane-op CORNER=...): the partitions of
     start.PARTITIONS on the hand codes, with tools/rundeck.sh's header, then the whole lane held
     by them through its operating point and the first START_CHECK_S of its transient. Returns 0
     if every partition converged and the held lane ran to START_CHECK_S."""
     if corner not in CORNERS:
         raise LaneError(f"unknown corner {corner!r}: the lane knows {CORNERS}")
-    run = Path(run or ROOT / "build" / "runs" / "lane" / f"op-{corner}")
+    pd = HAND_LP_PD if low_power else FULL_PD
+    run = Path(run or ROOT / "build" / "runs" / ("lane_lp" if low_power else "lane") / f"op-{corner}")
+    run = run.resolve()      # the start's decks run in their own folder
     run.mkdir(parents=True, exist_ok=True)
     r = subprocess.run([str(ROOT / "tools" / "rundeck.sh"), "/dev/null", corner, str(run / "rd")],
                        capture_output=True, text=True)
@@ -783,7 +966,7 @@ def op_check(corner, run=None):
         raise LaneError(f"tools/rundeck.sh wrote no header: {r.stderr[-500:]}")
     shutil.copy(run / "rd" / ".spiceinit", run / ".spiceinit")
     h = hand_codes(corner)
-    write_deck(run, str(header), None, corner, h["codes"], h["ck_delay_s"])
+    write_deck(run, str(header), None, corner, h["codes"], h["ck_delay_s"], pd=pd)
     t0 = time.time()
     try:
         holds = start_hold(run, (run / "lane.sp").read_text(), str(header))
@@ -797,7 +980,7 @@ def op_check(corner, run=None):
     print(f"# {len(holds)} nodes held")
     print("\n".join(f"# {l}" for l in (run / "start.log").read_text().splitlines()))
     # the whole lane from the start: its held operating point, then its release at t = 0
-    write_deck(run, str(header), None, corner, h["codes"], h["ck_delay_s"], analysis="start")
+    write_deck(run, str(header), None, corner, h["codes"], h["ck_delay_s"], analysis="start", pd=pd)
     deck = (run / "lane_start.sp").read_text()
     (run / "lane_start.sp").write_text(deck.replace(".control", "\n".join(holds) + "\n.control", 1))
     t1 = time.time()
@@ -827,11 +1010,15 @@ def main(argv=None):
     ap.add_argument("--hand-codes", action="store_true",
                     help="run on the hand codes of HAND_CODES, not the model pipeline's")
     ap.add_argument("--op-check", metavar="CORNER", help="solve the lane's operating point alone")
+    ap.add_argument("--low-power", action="store_true",
+                    help="the lane_lp bench: trained in full mode, then switched to low power "
+                         "(pd_tap2 and pd_err high, the codes the logic then drives)")
+    ap.add_argument("--run", help="the run folder of --op-check (default build/runs/lane[_lp]/op-CORNER)")
     a = ap.parse_args(argv)
     try:
         if a.op_check:
-            return op_check(a.op_check)
-        run_lane(os.environ, use_pipeline=not a.hand_codes)
+            return op_check(a.op_check, run=a.run, low_power=a.low_power)
+        run_lane(os.environ, use_pipeline=not a.hand_codes, low_power=a.low_power)
     except (LaneError, measure.MeasureError) as e:
         sys.exit(f"lane: {e}")
     return 0

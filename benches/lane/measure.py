@@ -510,3 +510,119 @@ def mon_alignment(words, mons, skip_words, parity, lags=range(-4, 5)):
     nxt = others[0]
     return dict(lag=best[3], bit=best[4], mismatches=best[2], compared=-best[1],
                 next_mismatches=nxt[2], next_compared=-nxt[1])
+
+
+# ---- mon's capture of a latch's decision (cells/mon.sch), and the check over a short ----
+
+MON_LATE = 0.4e-9      # a mon read at least this long after the ckl edge that loaded it (the
+                       # output flip-flop's clock to mon: 121 to 274 ps, cells/mon.sch)
+Q_READ = 90e-12        # a latch's decision: the sign of q_p - q_n this long after its instant
+                       # (near the end of its 100 ps hold, as benches/offset/offset.py reads it),
+                       # or when mon's latch A closes, if that is earlier
+Q_RESOLVED = 10e-3     # a decision whose |q_p - q_n| is below this there has not resolved
+
+
+def _last_before(edges, t, what):
+    k = np.searchsorted(edges, t, side="left") - 1
+    if k < 0:
+        raise MeasureError(f"mon capture: no {what} before {t * 1e9:.4f} ns")
+    return float(edges[k])
+
+
+def mon_capture_instants(t, t_reads, ckl, ck125, c4, c2, ckb, ck, vdd, late=MON_LATE):
+    """The decision instant that each mon read carries, mon's capture chain (cells/mon.sch)
+    followed back from the read as benches/offset/offset.py's mon_capture does: the rising edge
+    of ckl (CMOS, through vdd/2) before the read, which must be `late` or more before it; the
+    falling edge of ck125 (CMOS) before that (deser4's shift flip-flop); the rising zero crossing
+    of c4 (differential) before that, of c2 before that; the falling crossing of ckb (latch A
+    closes) before that, with no rising crossing of ckb between it and c2's edge (A holds while
+    c2's flip-flop takes it); and the rising crossing of ck (the latch's clock: its decision
+    instant) before that. ckb, c2, c4, ck are differential (p - n) arrays on t.
+    Returns an array (reads, 6): instant, A's close, c2, c4, ck125, ckl edge times. Raises
+    MeasureError when an edge is missing or the order breaks."""
+    t = np.asarray(t, float)
+    e_l = crossings(t, ckl, vdd / 2, rising=True)
+    e_k = crossings(t, ck125, vdd / 2, rising=False)
+    e_4 = crossings(t, c4, 0.0, rising=True)
+    e_2 = crossings(t, c2, 0.0, rising=True)
+    e_af = crossings(t, ckb, 0.0, rising=False)
+    e_ar = crossings(t, ckb, 0.0, rising=True)
+    e_d = crossings(t, ck, 0.0, rising=True)
+    rows = []
+    for tr in np.atleast_1d(np.asarray(t_reads, float)):
+        l_ = _last_before(e_l, tr, "rising edge of ckl")
+        if tr < l_ + late:
+            raise MeasureError(f"mon capture: read at {tr * 1e9:.4f} ns, {(tr - l_) * 1e12:.0f} ps "
+                               f"after ckl's edge (at least {late * 1e12:.0f} ps)")
+        k_ = _last_before(e_k, l_, "falling edge of ck125")
+        c4_ = _last_before(e_4, k_, "rising crossing of c4")
+        c2_ = _last_before(e_2, c4_, "rising crossing of c2")
+        a_ = _last_before(e_af, c2_, "falling crossing of ckb")
+        if np.any((e_ar > a_) & (e_ar < c2_)):
+            raise MeasureError(f"mon capture: c2's edge at {c2_ * 1e9:.4f} ns after ckb rose again "
+                               "(latch A open)")
+        d_ = _last_before(e_d, a_, "decision instant (rising crossing of ck)")
+        rows.append((d_, a_, c2_, c4_, k_, l_))
+    return np.array(rows, float).reshape(-1, 6)
+
+
+def mon_short_check(t, q, ck, ckb, t_reads, mons, instants, window, read_after=Q_READ,
+                    resolved=Q_RESOLVED):
+    """mon's words against the latch's own decisions over a window (a short): the words whose
+    decision instant (mon_capture_instants' first column, one a read) lies inside window =
+    (t0, t1). The latch decides at each rising crossing of ck (differential, on t); its decision
+    is q > 0 (q = q_p - q_n) read_after the crossing, or at the next falling crossing of ckb
+    (mon's latch A closes) if that is earlier. A word is
+      alternating  when the decisions at its instant and at the instants before and after it
+                   are not all equal (the latch's memory band or its flip: one instant's error in
+                   the chain would read another value), counted apart;
+      unresolved   when |q| < resolved at its read (not alternating), counted apart;
+      compared     otherwise: a mismatch where mon differs from the decision at its instant.
+    mons: mon's value at each read (0/1). Returns dict(compared, mismatches, alternating,
+    unresolved, words: [(t_read, instant, mon, (d_before, d, d_after), kind)]). Raises
+    MeasureError when no word's instant lies in the window, when an instant is not a crossing of
+    ck or lacks a neighbour, or on inputs of unequal length."""
+    t = np.asarray(t, float)
+    q = np.asarray(q, float)
+    t_reads = np.asarray(t_reads, float)
+    mons = np.asarray(mons)
+    instants = np.asarray(instants, float)
+    if not (len(q) == len(t) == len(np.asarray(ck)) == len(np.asarray(ckb))):
+        raise MeasureError("q, ck and ckb must be on the time base t")
+    if not len(t_reads) == len(mons) == len(instants):
+        raise MeasureError(f"{len(t_reads)} reads, {len(mons)} mon values, {len(instants)} instants")
+    if set(np.unique(mons)) - {0, 1}:
+        raise MeasureError("mon values must be 0 or 1")
+    t0, t1 = window
+    inside = (instants > t0) & (instants < t1)
+    if not inside.any():
+        raise MeasureError(f"no mon word carries a decision inside {t0 * 1e9:.3f} to "
+                           f"{t1 * 1e9:.3f} ns")
+    inst = crossings(t, ck, 0.0, rising=True)
+    falls = crossings(t, ckb, 0.0, rising=False)
+
+    def decision(k):
+        ti = inst[k]
+        j = np.searchsorted(falls, ti, side="right")
+        tq = min(ti + read_after, falls[j]) if j < len(falls) else ti + read_after
+        v = float(np.interp(tq, t, q))
+        return int(v > 0), abs(v) >= resolved
+
+    out = dict(compared=0, mismatches=0, alternating=0, unresolved=0, words=[])
+    for tr, m, ti in zip(t_reads[inside], mons[inside], instants[inside]):
+        k = int(np.argmin(np.abs(inst - ti)))
+        if abs(inst[k] - ti) > 1e-13:
+            raise MeasureError(f"the instant {ti * 1e9:.4f} ns is not a rising crossing of ck")
+        if k == 0 or k + 1 >= len(inst):
+            raise MeasureError(f"the instant {ti * 1e9:.4f} ns has no decision before or after it")
+        (db, _), (d, ok), (da, _) = decision(k - 1), decision(k), decision(k + 1)
+        if not db == d == da:
+            kind = "alternating"
+        elif not ok:
+            kind = "unresolved"
+        else:
+            kind = "compared"
+            out["mismatches"] += int(int(m) != d)
+        out[kind] += 1
+        out["words"].append((float(tr), float(ti), int(m), (db, d, da), kind))
+    return out

@@ -127,6 +127,37 @@ their trained codes kept in the registers, and the rotation goes over D_e and D_
 mode is taken at the start of each rotation step, so a change between modes never parks a
 slicer that is being auto-zeroed. `train_done` rises after the first round over D_e, D_o.
 
+### The two modes side by side
+
+| | full mode (CTRL[0] = 0) | low-power mode (CTRL[0] = 1) |
+|---|---|---|
+| training | trim, CTLE, SS-LMS on tap 1, tap 2 and dlev (the error slicers' signs), first rotation round | the same; or trained in full mode and switched later (below) |
+| `pd_tap2`, `pd_err` | 0 | 1 on every cycle of the rotation (from the first low-power step on) |
+| tap 1, CTLE | trained codes on the pins | the same codes, kept |
+| tap 2 | trained code, its DAC on | the trained code kept on the pins and in the register, its DAC parked (`pd_tap2`; cm_replica parks its tap-2 share with it) |
+| dlev, trim_ee, trim_eo | trained codes, the error slicers on | kept as trained (the error slicers parked by `pd_err`, not auto-zeroed) |
+| rotation | p = 1, 2, 3, 4 (the spare in D_e's, D_o's, E_e's, E_o's place; `cal[0..3]`, `cal[4]`) | p = 1, 2 (the data slicers only; `cal[0]`, `cal[1]`, `cal[4]`) |
+| `train_done` | after the first round over four positions | after the first round over D_e, D_o |
+| transistor lane | bench `lane`: every corner | bench `lane_lp`: typical corner (its rows' corner) |
+
+**How the lane benches take them.** Both run the model's pipeline of their corner (block
+benches, CTLE code and instant, the logic on the model). `lane` takes the codes that
+rtl/bench/train.py's full-mode training ends with, `pd_tap2` = `pd_err` = 0. `lane_lp`
+(benches/lane/lp_switch.py) trains the logic in full mode to `train_done`, then writes CTRL[0] = 1
+and runs on until the first low-power rotation step (the sequencer takes the mode at the start of
+each step); the codes and `pd_tap2` / `pd_err` the logic drives on that step's first cycle go to
+the transistor lane, `pd_tap2` = `pd_err` = vdd through 1 kohm. The switch fails the bench unless
+both pins are high on every cycle of the 10 us that follow, spare_pos stays in {1, 2}, ctle, tap 1,
+tap 2 and dlev equal their values at `train_done`, and the make-before-break order holds. The
+trims of D_e, D_o and the spare are those of the rotation at that step (a background step moves
+them by a few LSB). Both lanes then run the same rotation step into D_e and back.
+
+On the committed typical-corner set (tests/cases/model_params_tt.json) at the model's pick (CTLE
+15): train_done at 12.02 us, CTRL[0] written at 12.04 us, the first low-power step (p = 2, D_o) at
+14.11 us, codes tap 1 9, tap 2 −3, dlev 15 kept, trims −2 (D_e, D_o, E_e, E_o) and 1 (S), then
+spare_pos 1 and 2 only and `pd_tap2` = `pd_err` = 1 throughout (lp_switch, 2026-12-21, Icarus on
+the model; tests/test_lane_lp.py runs it).
+
 ## PRBS
 The generator (`crestrx_prbs_gen`) and the checker (`crestrx_prbs_chk`) take PRBS7
 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), 64 bits a word clock, bit 0 the earliest: the
