@@ -138,6 +138,14 @@ def test_alternating_and_unresolved_words_are_counted_apart(tmp_path):
     dat = _table(tmp_path / "e.dat", flip={124: 0})
     out = lane.mon0_short_figures(dat, VDD)
     assert _fig(out, "mon0_short_alternating") == 1 and _fig(out, "mon0_short_mismatches") == 0
+    assert "1 of the 1 alternating words read D_e's decision at their own instant" in " ".join(out)
+    # word 7's instant (n = 108) flipped to 1 between two 0s: mon0 on time reads it, mon0 a word
+    # late reads word 6's 0 there (and at word 8 the flipped 1, which matches: 2 of 3 miss)
+    out = lane.mon0_short_figures(_table(tmp_path / "f.dat", flip={108: 1}), VDD)
+    assert "1 of the 1 alternating words" in " ".join(out)
+    out = lane.mon0_short_figures(_table(tmp_path / "g.dat", flip={108: 1}, mon_lag_words=1), VDD)
+    assert "0 of the 1 alternating words" in " ".join(out)
+    assert _fig(out, "mon0_short_compared") == 3 and _fig(out, "mon0_short_mismatches") == 2
 
 
 @pytest.mark.parametrize("col", ["v(xlane.ckl)", "v(xlane.qde_n)", "v(mon0)", "v(xlane.mci_p)",

@@ -819,7 +819,9 @@ def mon0_short_figures(dat, vdd, steps=ROTATION):
     out.append(f"# info_mon0_short: cal0 high {w0 * 1e9:.2f} to {w1 * 1e9:.2f} ns (D_e shorted at "
                f"cme); mon0's words whose decision instant lies inside, against D_e's first latch "
                f"(q_p - q_n {measure.Q_READ * 1e12:.0f} ps after the instant, or at mon's latch A "
-               f"closing): {len(r['words'])} words, each read {lag * 1e9:.2f} ns after its instant")
+               f"closing): {len(r['words'])} words, each read {lag * 1e9:.2f} ns after its instant; "
+               f"{r['alternating_agree']} of the {r['alternating']} alternating words read D_e's "
+               "decision at their own instant")
     for tr, ti, m, (db, d, da), kind in r["words"]:
         out.append(f"# info_mon0_short_word: read {tr * 1e9:.3f} ns, instant {ti * 1e9:.3f} ns, "
                    f"mon0 {m}, D_e {db} {d} {da} (before, at, after): {kind}"

@@ -579,7 +579,9 @@ def mon_short_check(t, q, ck, ckb, t_reads, mons, instants, window, read_after=Q
       unresolved   when |q| < resolved at its read (not alternating), counted apart;
       compared     otherwise: a mismatch where mon differs from the decision at its instant.
     mons: mon's value at each read (0/1). Returns dict(compared, mismatches, alternating,
-    unresolved, words: [(t_read, instant, mon, (d_before, d, d_after), kind)]). Raises
+    unresolved, alternating_agree (the alternating words where mon equals the decision at its
+    instant: where both neighbours differ from it, only that instant's decision gives that
+    value), words: [(t_read, instant, mon, (d_before, d, d_after), kind)]). Raises
     MeasureError when no word's instant lies in the window, when an instant is not a crossing of
     ck or lacks a neighbour, or on inputs of unequal length."""
     t = np.asarray(t, float)
@@ -608,7 +610,8 @@ def mon_short_check(t, q, ck, ckb, t_reads, mons, instants, window, read_after=Q
         v = float(np.interp(tq, t, q))
         return int(v > 0), abs(v) >= resolved
 
-    out = dict(compared=0, mismatches=0, alternating=0, unresolved=0, words=[])
+    out = dict(compared=0, mismatches=0, alternating=0, unresolved=0, alternating_agree=0,
+               words=[])
     for tr, m, ti in zip(t_reads[inside], mons[inside], instants[inside]):
         k = int(np.argmin(np.abs(inst - ti)))
         if abs(inst[k] - ti) > 1e-13:
@@ -618,6 +621,7 @@ def mon_short_check(t, q, ck, ckb, t_reads, mons, instants, window, read_after=Q
         (db, _), (d, ok), (da, _) = decision(k - 1), decision(k), decision(k + 1)
         if not db == d == da:
             kind = "alternating"
+            out["alternating_agree"] += int(int(m) == d)
         elif not ok:
             kind = "unresolved"
         else:
