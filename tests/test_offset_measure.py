@@ -199,8 +199,7 @@ def _bench_log(changed=False):
     lines = []
     for k in range(offset.SAR_BITS):
         lines.append(f"TRL 0 {k} {1e-9 * (k + 1)} " + " ".join("0 1 1" for _ in pos))
-    lines.append("CNF 0 7e-9 " + " ".join("31 1 1 1" for _ in pos))
-    lines.append("MON 0 8e-9 " + " ".join("1" for _ in pos))
+    lines.append("FND 0 7e-9 " + " ".join("31" for _ in pos))
     lines.append("CAL 0 8e-9 0.001 0.002")
     for j in range(1, len(offset.PAIRS)):
         lines.append(f"SSG {j} 0 2e-8 " + " ".join("31 1 1" for _ in pos))
@@ -219,8 +218,7 @@ def test_bench_log_parsing_and_garbled_lines():
     rec = offset.parse_log(_bench_log())
     assert rec[("CAL", 0)] == (8e-9, 0.001, 0.002)
     assert rec[("TRL", 0)][0][2][offset.POS[0]] == (0, 1, 1)
-    assert rec[("CNF", 0)] == (7e-9, {p: (31, 1, 1, 1) for p in offset.POS})
-    assert rec[("MON", 0)] == (8e-9, {p: 1 for p in offset.POS})
+    assert rec[("FND", 0)] == (7e-9, {p: 31 for p in offset.POS})
     assert rec[("SSE", 1)][1][offset.POS[-1]] == (31, 1)
     assert rec[("RMP", 0, "shift")][0][4] == {p: 0 for p in offset.POS}
     assert rec[("RMP", 0, "found")][0][:4] == (0, 0, 3e-8, 0.01)
@@ -228,57 +226,141 @@ def test_bench_log_parsing_and_garbled_lines():
     with pytest.raises(measure.MeasureError):
         offset.parse_log(_bench_log().replace("CAL 0 8e-9", "CAL 0 condition"))     # garbled
     with pytest.raises(measure.MeasureError):
-        offset.parse_log(_bench_log().replace("MON 0 8e-9 1", "MON 0 8e-9"))        # a value short
+        offset.parse_log(_bench_log().replace("FND 0 7e-9 31", "FND 0 7e-9"))       # a value short
+    with pytest.raises(measure.MeasureError):
+        offset.parse_log("\n".join(l for l in _bench_log().splitlines() if not l.startswith("FND")))
     with pytest.raises(measure.MeasureError):
         offset.parse_log("\n".join(l for l in _bench_log().splitlines() if not l.startswith("RME 1")))
     with pytest.raises(measure.MeasureError):
         offset.parse_log("\n".join(l for l in _bench_log().splitlines() if not l.startswith("TRL 0 5")))
 
 
+MON_DEVICES = [  # a mon subckt as cells/mon.sch netlists it, its later stages cut short
+    "XMD ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4",
+    "XRA1 vcc n1_p vss rppd w=1e-6 l=5.73e-6 m=1 b=0", "XRA2 vcc n1_n vss rppd w=1e-6 l=5.73e-6 m=1 b=0",
+    "XQAD1 n1_n in_p ae vss npn13G2 nx=1", "XQAD2 n1_p in_n ae vss npn13G2 nx=1",
+    "XQAL1 n1_n n1_p ah vss npn13G2 nx=1", "XQAL2 n1_p n1_n ah vss npn13G2 nx=1",
+    "XQAC1 ae ck_p at vss npn13G2 nx=1", "XQAC2 ah ck_n at vss npn13G2 nx=1",
+    "XMTA at ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=6",
+    "XRB1 vcc n2_p vss rppd w=1e-6 l=5.73e-6 m=1 b=0", "XRB2 vcc n2_n vss rppd w=1e-6 l=5.73e-6 m=1 b=0",
+    "XQBD1 n2_n n1_p be vss npn13G2 nx=1", "XQBD2 n2_p n1_n be vss npn13G2 nx=1",
+    "XQBL1 n2_n n2_p bh vss npn13G2 nx=1", "XQBL2 n2_p n2_n bh vss npn13G2 nx=1",
+    "XQBC1 be c2_n bt vss npn13G2 nx=1", "XQBC2 bh c2_p bt vss npn13G2 nx=1",
+    "XMTB bt ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=6",
+    "XRC1 vcc n3_p vss rppd w=1e-6 l=5.73e-6 m=1 b=0",
+    "XQCD1 n3_n n2_p ce vss npn13G2 nx=1",
+    "XMOSIN mon os vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1",
+    "Cwmon mon vss 20f m=1", "Cwin1 in_p vss 5f m=1", "Cwin2 in_n vss 5f m=1"]
+
+
+def _mon_netlist(devices=MON_DEVICES):
+    return ("* cells\n.subckt other a b\nXMD a b vss vss sg13_lv_nmos\n.ends\n"
+            ".subckt mon in_p in_n ck_p ck_n c2_p c2_n c4_p c4_n ck125 ckl mon ib vcc vdd vss\n"
+            + "\n".join(devices) + "\n.ends\n")
+
+
+def test_mon_input_stage_keeps_latches_a_and_b_only():
+    import offset
+    sub = offset.mon_input_stage(_mon_netlist())
+    assert sub[0] == ".subckt mon_in in_p in_n ck_p ck_n c2_p c2_n ib vcc vss" and sub[-1] == ".ends mon_in"
+    names = [l.split()[0] for l in sub[1:-1] if not l.startswith("*")]
+    # latch A with its bias diode and input wires, latch B; in mon's order, as the netlist has them
+    assert names == ["XMD", "XRA1", "XRA2", "XQAD1", "XQAD2", "XQAL1", "XQAL2", "XQAC1", "XQAC2", "XMTA",
+                     "XRB1", "XRB2", "XQBD1", "XQBD2", "XQBL1", "XQBL2", "XQBC1", "XQBC2", "XMTB",
+                     "Cwin1", "Cwin2"]
+    assert "XQAD1 n1_n in_p ae vss npn13G2 nx=1" in sub                # the other subckt's XMD not taken
+    assert not any(l.split()[0] in ("XRC1", "XQCD1", "XMOSIN", "Cwmon") for l in sub[1:-1])
+    # a device missing, repeated or wired to mon's later stages, or no mon at all, fails
+    for bad in ([d for d in MON_DEVICES if not d.startswith("XQBD2")],
+                MON_DEVICES + ["XQAD1 n1_n in_p ae vss npn13G2 nx=1"],
+                [d.replace("XQBD1 n2_n n1_p", "XQBD1 n3_n n1_p") for d in MON_DEVICES]):
+        with pytest.raises(ValueError):
+            offset.mon_input_stage(_mon_netlist(bad))
+    with pytest.raises(ValueError):
+        offset.mon_input_stage("* cells\n.subckt other a b\n.ends\n")
+    with pytest.raises(ValueError):                                   # mon without its c2 pins
+        offset.mon_input_stage(_mon_netlist().replace(" c2_p c2_n c4_p", " c4_p"))
+
+
+def test_mismatch_draws_subckt_takes_the_count():
+    import offset
+    sub = offset.mismatch_draws_subckt(250, per=100)
+    assert sub[0] == ".subckt mismatch_draws a" and sub[-1] == ".ends mismatch_draws"
+    body = sub[1:-1]
+    assert [l.count("agauss(0,1,1)") for l in body] == [100, 100, 50]
+    assert all(l.split()[1:3] == ["a", "0"] and "{1e9+0*(" in l for l in body)
+    assert sum(l.count("agauss") for l in offset.mismatch_draws_subckt()[1:-1]) == offset.MON_REST_DRAWS == 1135
+    with pytest.raises(ValueError):
+        offset.mismatch_draws_subckt(-1)
+
+
 def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path, monkeypatch):
     import offset
-    # CI's clocks are the PULSE trapezoids (SMOOTH off) and its integration Gear (GEAR: the
-    # trapezoidal rule did not resume from the pauses on these cells); the smooth clocks below
-    assert not offset.SMOOTH and offset.GEAR
-    offset.write_deck(tmp_path, "/h/real.spice", "/n/cells.spice", [".ic v(a)=1"])
+    net = tmp_path / "cells.spice"
+    net.write_text(_mon_netlist())
+    # CI's 5 GHz source is the smooth square (SMOOTH) and its integration Gear (GEAR: the
+    # trapezoidal rule did not resume from the pauses on these cells); the trapezoid below
+    assert offset.SMOOTH and offset.GEAR
+    offset.write_deck(tmp_path, "/h/real.spice", str(net), [".ic v(a)=1"])
     deck = (tmp_path / "offset.sp").read_text()
-    assert "pulse(" in deck.lower()
+    assert "pulse(" not in deck.lower() and "floor(time" not in deck
     assert ".option method=gear" in deck and deck.index(".option method=gear") < deck.index(".control")
-    monkeypatch.setattr(offset, "SMOOTH", True)
-    offset.write_deck(tmp_path, "/h/real.spice", "/n/cells.spice", [".ic v(a)=1"])
-    deck = (tmp_path / "offset.sp").read_text()
     assert ".include /h/real.spice" in deck and "noheat" not in deck
     assert deck.index(".ic v(a)=1") < deck.index(".control") < deck.index("\ntran ")
-    # the largest step and its retry as measured against 2 ps (docs/notes/offset-bench-cost.md)
+    # the largest step and its retry (docs/notes/offset-bench-larger-step.md)
     assert f"tran {offset.TMAX:g} 10u 0 {offset.TMAX:g}" in deck
     assert offset.TMAX == 4e-12 and offset.TMAX_RETRY == 2e-12
     assert "xckb ck_p ck_n cka_p cka_n ckb_p ckb_n ib24 vcc vss clk_buf" in deck
-    # mon as in the lane (an even position: latch A on ckb), its bias a current source
-    assert "xmon0 qde_p qde_n ckb_p ckb_n c2_p c2_n c4_p c4_n ck125 ckl mon0 ib40 vcc vdd vss mon" in deck
+    # mon's input stage on each position as in the lane (an even monitor: latch A on ckb, latch
+    # B on c2), its bias a current source; no mon, no capture clocks but c2
+    assert ".subckt mon_in in_p in_n ck_p ck_n c2_p c2_n ib vcc vss" in deck
+    assert "xmi0 qde_p qde_n ckb_p ckb_n c2_p c2_n ib40 vcc vss mon_in" in deck
+    assert "xmi4 qs_p qs_n ckb_p ckb_n c2_p c2_n ib44 vcc vss mon_in" in deck
+    assert " mon\n" not in deck and "c4_p" not in deck and "Bc4" not in deck
     assert "Iib40 vdd ib40 100u" in deck and "Iib44 vdd ib44 100u" in deck
-    assert "xdrl ckl ckla vdd vss sg13g2_inv_1" in deck and "Rc2p c2p0 c2_p 100" in deck
     assert "xlts qde_p qde_n" in deck                                    # half o's tap_sel load
-    # the clock starts with cal high before the first trial; the confirming period, mon's read
-    # and the ramps come after the search; pair 1's sign-sign before its ramps
-    assert deck.index("alter vcken dc = 1") < deck.index('echo "TRL 0 0') < deck.index('echo "CNF 0')
-    assert deck.index('echo "CNF 0') < deck.index('echo "MON 0') < deck.index('echo "RMP 0 found')
+    # the draws: the kit inverters of mon's ck125 / ckl before the circuit, static; the later
+    # stages' draws between the input stages (each mon's, but the last's)
+    assert deck.index("xdrk ck125 ck125a vdd vss sg13g2_inv_1") < deck.index("xckb ")
+    assert "Vck125 ck125s 0 {vdd}" in deck and "Vckl ckls 0 0" in deck
+    assert deck.index("xmi0 ") < deck.index("xdraw0 vss mismatch_draws") < deck.index("xmi2 ")
+    assert deck.index("xmi2 ") < deck.index("xdraw2 vss mismatch_draws") < deck.index("xmi4 ")
+    assert "xdraw4" not in deck and ".subckt mismatch_draws a" in deck
+    # c2 at its mid level until its first crossing after the clock starts, then rising 170 ps
+    # after a ckb edge (mon_tb), modulo its period
+    m = re.search(r"^Bc2p c2p0 0 V = \{vcc-1.12\} \+ 0.12\*u\(time-(\S+?)\)\*tanh\(.*\(time-(\S+?)\)\)\)", deck, re.M)
+    t_on, t_rise = float(m.group(1)), float(m.group(2))
+    ph = lambda x, per: min(x / per % 1, 1 - x / per % 1)              # distance to a whole period
+    assert ph(t_rise - offset.C2_REF - 170e-12, 400e-12) < 1e-6
+    assert offset.T_EN <= t_on < offset.T_EN + 200e-12 and ph(t_on - t_rise, 200e-12) < 1e-6
+    # the clock starts with cal high; the search, the code found, the ramps after SETTLE_OP;
+    # pair 1's sign-sign before its ramps
+    assert deck.index("alter vcken dc = 1") < deck.index('echo "TRL 0 0') < deck.index('echo "FND 0')
+    assert deck.index('echo "FND 0') < deck.index("alter vb_cal dc = 0") < deck.index('echo "RMP 0 found')
+    assert 'echo "CNF' not in deck and 'echo "MON' not in deck
+    tail = deck[deck.index('echo "FND 0'):deck.index('echo "RMP 0 found')]
+    assert f"let tnow = tnow + {offset.SETTLE_OP:g}" in tail
     assert deck.index('echo "RMP 0 found') < deck.index('echo "RMP 0 shift') < deck.index('echo "SSG 1')
     assert deck.index('echo "SSG 1') < deck.index('echo "RMP 1 fixed') < deck.index('echo "RMP 1 found')
     assert deck.index('echo "RMP 1 found') < deck.index("wrdata")
-    # mon's word carries the confirming period's middle read (the schedule by count): its clocks'
-    # reference (mon_tb's t = 0) is ckb's rising edge at that read's decision, and
-    # mon is read MON_READ after the ckl edge that loads that word, before the ramps
-    cap = offset.TRD0 + (offset.SAR_BITS * offset.TRIAL_N + offset.CONF_CAP) * offset.T_CK
-    assert offset.CONF_N - 2 <= offset.CONF_CAP <= offset.CONF_N and abs(offset.T_CAP - cap) < 1e-15
-    assert abs(offset.MON_REF - (cap - offset.DREAD + offset.D_BUF)) < 1e-15
-    last = offset.TRD0 + (offset.SAR_BITS * offset.TRIAL_N + offset.CONF_N) * offset.T_CK
-    assert abs(last + offset.MON_WAIT - (cap + offset.MON_LAT + offset.MON_READ)) < 1e-15
-    assert f"let tnow = tnow + {offset.MON_WAIT:g}" in deck
-    # c2's source rises 170 ps after ckb's edge at MON_REF (mon_tb), modulo its period: a smooth
-    # source whose rising crossing is the pulse's 50 % point, 20 ps into its edge
-    assert offset.SMOOTH and "pulse(" not in deck.lower()
-    t_rise = float(re.search(r"^Bc2p c2p0 0 V = .*\(time-(\S+?)\)\)\)", deck, re.M).group(1))
-    assert abs((t_rise - offset.MON_REF - 170e-12) / 400e-12 % 1) < 1e-6
+    # the first trial's code at the first read after the cal gates' settling
+    assert offset.CAL_SETTLE == offset.CAL_RISE
+    assert offset.T_EN + offset.CAL_SETTLE < offset.TRD0 <= offset.T_EN + offset.CAL_SETTLE + offset.T_CK
+    assert f"let trd = {offset.TRD0:g}" in deck
+    # the shift ramp starts from each position's own clocked step
+    shift = deck[deck.index('echo "RMP 0 found'):deck.index('echo "RMP 0 shift')]
+    for p in offset.POS:
+        assert f"(s{p} - c{p})*{offset.LSB_EST[p]:g}" in shift
+    assert offset.LSB_EST["s"] > offset.LSB_EST["de"] > offset.LSB_EST["ee"]
+    # design runs: the trapezoid and c2 a PULSE from t = 0
+    monkeypatch.setattr(offset, "SMOOTH", False)
+    offset.write_deck(tmp_path, "/h/real.spice", str(net), [".ic v(a)=1"])
+    deck = (tmp_path / "offset.sp").read_text()
+    assert "floor(time/2e-10" in deck and "Vc2p c2p0 0 pulse(" in deck
+    # a netlist without mon fails (the load can't be built)
+    net.write_text("* no mon\n")
+    with pytest.raises(offset.lane_start.StartError):
+        offset.write_deck(tmp_path, "/h/real.spice", str(net), [])
 
 
 def test_smooth_square_known_answer():
@@ -305,7 +387,9 @@ def test_smooth_square_known_answer():
 def test_bench_deck_without_the_fixed_cm_ramp(tmp_path, monkeypatch):
     import offset
     monkeypatch.setattr(offset, "FIXED_CM", False)
-    offset.write_deck(tmp_path, "/h/real.spice", "/n/cells.spice", [])
+    net = tmp_path / "cells.spice"
+    net.write_text(_mon_netlist())
+    offset.write_deck(tmp_path, "/h/real.spice", str(net), [])
     deck = (tmp_path / "offset.sp").read_text()
     assert 'echo "RMP 1 fixed' not in deck and 'echo "RMP 1 found' in deck
     assert deck.index('echo "SSG 1') < deck.index('echo "RMP 1 found') < deck.index("wrdata")
@@ -316,79 +400,59 @@ def test_bench_deck_without_the_fixed_cm_ramp(tmp_path, monkeypatch):
         offset.parse_log(_bench_log())
 
 
-def _mon_wave(d_cap, c2_late=0.0, drop=None):
-    """A waveform with the 5 GHz decision instants at 60 + 200k ps and mon's clocks timed as
-    mon_tb times them (t = 0 at ckb's edge d_cap): the word that starts at ckl's edge
-    carries the decision at d_cap. c2_late delays c2 alone; drop leaves a column out."""
+def test_read_checks_known_answers():
     import offset
-    t = np.arange(0, 20e-9, 1e-12)
-    t0, vdd = 60e-12, 1.2
-    ref = d_cap
-
-    def square(rise, per, width):                  # CMOS: high for width after each rise
-        return np.where(((t - rise) / per) % 1.0 < width / per, vdd, 0.0)
-    w = {"time": t, "dck": np.sin(2 * np.pi * 5e9 * (t - t0)), "dckb": np.sin(2 * np.pi * 5e9 * (t - t0)),
-         "dc2": np.sin(2 * np.pi * 2.5e9 * (t - ref - 170e-12 - c2_late)),
-         "dc4": np.sin(2 * np.pi * 1.25e9 * (t - ref - 420e-12)),
-         "ck125": square(ref + 620e-12, 800e-12, 400e-12), "ckl": square(ref + offset.MON_CKL, 3200e-12, 1600e-12),
-         "dde": np.where(t > 5e-9, 0.2, -0.2)}
-    if drop:
-        del w[drop]
-    return w, ref + offset.MON_CKL
-
-
-def test_mon_timing_known_answers_and_read_checks():
-    import offset
-    vdd = 1.2
-    t_last = 10.15e-9                                       # the confirming period's reads 9.75 / 9.95 / 10.15 ns
-    inst = [9.66e-9, 9.86e-9, 10.06e-9]                     # their decision instants
-    # a word on each of the period's decisions passes, and names the read
-    for k, d in enumerate(inst):
-        wave, e_l = _mon_wave(d)
-        chain, hit = offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 0.5e-9, {})}, wave, vdd)
-        assert hit == k and abs(chain[0] - d) < 2e-12 and abs(chain[5] - e_l) < 2e-12
-        assert abs(chain[2] - (d + 170e-12)) < 2e-12 and abs(chain[4] - (d + 1020e-12)) < 2e-12
-    # a word on the decision before the period or after it fails
-    for d in (inst[0] - 200e-12, inst[-1] + 200e-12):
-        wave, e_l = _mon_wave(d)
-        with pytest.raises(measure.MeasureError):
-            offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 0.5e-9, {})}, wave, vdd)
-    wave, e_l = _mon_wave(inst[1])
-    with pytest.raises(measure.MeasureError):               # mon read too soon after ckl's edge
-        offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 0.2e-9, {})}, wave, vdd)
-    # a read in the next word follows that word's chain: on a decision after the period
-    with pytest.raises(measure.MeasureError):
-        offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 3.7e-9, {})}, wave, vdd)
-    # c2's edge after ckb rose again (latch A transparent): the capture is not one decision's
-    wave, e_l = _mon_wave(inst[1], c2_late=50e-12)
-    with pytest.raises(measure.MeasureError):
-        offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 0.5e-9, {})}, wave, vdd)
-    # a wave column missing fails
-    for col in ("dckb", "dc2", "dc4", "ck125", "ckl", "dck"):
-        wave, e_l = _mon_wave(inst[1], drop=col)
-        with pytest.raises(measure.MeasureError):
-            offset.mon_timing({("CNF", 0): (t_last, {}), ("MON", 0): (e_l + 0.5e-9, {})}, wave, vdd)
-    # the loop's reads against the waveform: one wrong, none unresolved
-    wave, _ = _mon_wave(inst[1])
+    t = np.arange(0, 10e-9, 1e-12)
+    wave = {"time": t, "dde": np.where(t > 5e-9, 0.2, -0.2), "dee": np.where(t > 5e-9, 0.005, -0.2)}
+    # the loop's reads against the waveform: none wrong, then one wrong (in either order), and an
+    # output still under Q_RESOLVED at its read counted
     assert offset.read_checks([4.8e-9, 5.2e-9], {"de": [0, 1]}, wave) == (0, 0)
     assert offset.read_checks([4.8e-9, 5.2e-9], {"de": [1, 1]}, wave) == (1, 0)
+    assert offset.read_checks([4.8e-9, 5.2e-9], {"de": [0, 0]}, wave) == (1, 0)
+    assert offset.read_checks([4.8e-9, 5.2e-9], {"ee": [0, 1]}, wave) == (0, 1)
+    with pytest.raises(KeyError):
+        offset.read_checks([4.8e-9], {"s": [0]}, wave)                 # no such column
 
 
-def test_read_wave_needs_mon_and_its_clocks(tmp_path):
+def test_read_wave_needs_every_column(tmp_path):
     import offset
-    cols = ["time", "v(dck)", "v(dse)", "v(dcme)"] + [f"v({c})" for c in offset.MON_COLS] + \
-        [f"v({x}{p})" for p in offset.POS for x in ("d", "dt")] + [f"v(mon{offset.MON[p]})" for p in offset.POS]
+    cols = ["time", "v(dck)", "v(dse)", "v(dcme)"] + [f"v({x}{p})" for p in offset.POS for x in ("d", "dt")]
     rows = [" ".join(f"{k * 1e-12 + 0.1 * j:g}" if j == 0 else "0.5" for j in range(len(cols))) for k in range(3)]
     (tmp_path / "w.txt").write_text(" ".join(cols) + "\n" + "\n".join(rows) + "\n")
     w = offset.read_wave(tmp_path / "w.txt")
-    assert set(offset.MON_COLS) <= set(w) and len(w["time"]) == 3
-    for gone in ("v(ckl)", "v(mon0)"):
+    assert {"dck", "dse", "dcme", "dde", "dtde"} <= set(w) and len(w["time"]) == 3
+    for gone in ("v(dck)", "v(dtee)"):
         keep = [k for k, c in enumerate(cols) if c != gone]
         text = " ".join(cols[k] for k in keep) + "\n" + "\n".join(
             " ".join(r.split()[k] for k in keep) for r in rows) + "\n"
         (tmp_path / "w.txt").write_text(text)
         with pytest.raises(measure.MeasureError):
             offset.read_wave(tmp_path / "w.txt")
+    (tmp_path / "w.txt").write_text("")
+    with pytest.raises(measure.MeasureError):
+        offset.read_wave(tmp_path / "w.txt")
+
+
+def test_mon_clock_sources_known_answers():
+    import monclocks
+    # c2 (400 ps) at mon_tb's delay 150 ps after its t = 0, its 50 % crossing 20 ps into the edge
+    ref = 0.26e-9
+    assert monclocks.first_crossing("c2", ref, 0.25e-9) == pytest.approx(0.43e-9, abs=1e-15)
+    assert monclocks.first_crossing("c2", ref, 0.44e-9) == pytest.approx(0.63e-9, abs=1e-15)
+    assert monclocks.first_crossing("c2", ref, 0.0) == pytest.approx(0.03e-9, abs=1e-15)
+    assert monclocks.first_crossing("c4", ref, 0.0) == pytest.approx((0.26e-9 + 0.42e-9) % 0.8e-9, abs=1e-15)
+    lines = monclocks.cml_clock_lines("c2", ref, smooth=True, start=0.25e-9)
+    assert lines[0].startswith("Bc2p c2p0 0 V = {vcc-1.12} + 0.12*u(time-4.3e-10)*tanh(")
+    assert lines[1].startswith("Bc2n c2n0 0 V = {vcc-1.12} - 0.12*u(time-4.3e-10)*tanh(")
+    assert lines[2:] == ["Rc2p c2p0 c2_p 100", "Rc2n c2n0 c2_n 100"]
+    pulse = monclocks.cml_clock_lines("c2", ref)
+    assert pulse[0] == "Vc2p c2p0 0 pulse({vcc-1.24} {vcc-1.00} 1e-11 40p 40p 1.6e-10 4e-10)"
+    with pytest.raises(ValueError):
+        monclocks.cml_clock_lines("c2", ref, smooth=False, start=0.25e-9)
+    # az_sweep's four clocks as before: c2 and c4 CML, ck125 and ckl into a kit inverter each
+    four = monclocks.mon_clock_lines(ref)
+    assert pulse[0] in four and "xdrl ckl ckla vdd vss sg13g2_inv_1" in four
+    assert sum(l.startswith("Vc4") for l in four) == 2
 
 
 # ---- the start (offset.py: an operating point with self-heating off, in partitions, held by
@@ -396,7 +460,9 @@ def test_read_wave_needs_mon_and_its_clocks(tmp_path):
 
 def test_start_deck_no_self_heating_op_and_prints(tmp_path):
     import offset
-    offset.start_deck(tmp_path / "s.sp", tmp_path / "header_noheat.spice", "/n/cells.spice",
+    net = tmp_path / "cells.spice"
+    net.write_text(_mon_netlist())
+    offset.start_deck(tmp_path / "s.sp", tmp_path / "header_noheat.spice", str(net),
                       ["v1 a 0 1"], ["xa.xq1"], tmp_path / "s.raw")
     st = (tmp_path / "s.sp").read_text()
     assert f".include {tmp_path / 'header_noheat.spice'}" in st
@@ -412,11 +478,13 @@ def test_instances_sources_and_bench_nets_of_the_bench():
     assert inst["xhe"] == "dfe_half" and inst["xee"] == "slicer_e"
     assert inst["xsp"] == "slicer_s" and inst["xre"] == "cm_replica"
     src = offset.source_nodes(part)
-    assert {"vcc", "vdd", "vss", "ckp_s", "c2p0", "c4n0", "ck125s", "ckls", "b_cal", "x_cal", "dse"} <= src
+    assert {"vcc", "vdd", "vss", "ckp_s", "c2p0", "c2n0", "ck125s", "ckls", "b_cal", "x_cal", "dse"} <= src
+    assert not {"c4n0", "c4p0"} & src
     assert not {"ck_p", "cka_p", "cal0", "cme", "se_p", "qee_p"} & src
     bench = offset.bench_nets(part)
-    assert {"ck_p", "ck_n", "cal0", "ine_p", "t1_0", "ib11", "fe_p", "ib40", "c2_p", "c4_n"} <= bench
-    assert not {"cka_p", "ckb_p", "ck125", "ckl", "mon0"} & bench
+    assert {"ck_p", "ck_n", "cal0", "ine_p", "t1_0", "ib11", "fe_p", "ib40", "c2_p", "ck125a"} <= bench
+    assert not {"cka_p", "ckb_p", "ck125", "ckl", "mon0", "c4_n"} & bench
+    assert inst["xmi0"] == "mon_in" and inst["xdraw0"] == "mismatch_draws" and "xmon0" not in inst
     # the circuit's own nets are not the bench's (the probes that read them are left out)
     assert not {"cme", "se_p", "se_n", "qee_p", "lee_p", "qs_p"} & bench
 
@@ -464,12 +532,12 @@ def test_partition_plan_inputs_in_signal_order():
     import offset
     plan = {name: (mine, inputs) for name, mine, inputs in offset.partition_plan(offset.flat_part())}
     assert list(plan) == ["clock", "replica", "summer", "lat_in", "data", "l2", "error", "spare_in",
-                          "spare", "spare_l2", "load", "monclk", "mon"]
-    assert plan["clock"][1] == {} and plan["monclk"][1] == {}
+                          "spare", "spare_l2", "load", "keepers", "mon"]
+    assert plan["clock"][1] == {} and plan["keepers"][1] == {}
     assert plan["data"][1]["cka_p"] == "clock" and plan["l2"][1]["ckb_p"] == "clock"
-    assert plan["mon"][1]["ck125"] == "monclk" and plan["mon"][1]["ckl"] == "monclk"
-    assert plan["mon"][1]["ckb_p"] == "clock" and plan["mon"][1]["qde_p"] == "data"
-    assert plan["mon"][1]["qs_p"] == "spare" and "c2_p" not in plan["mon"][1]      # a bench net
+    assert plan["mon"][0] == ["xmi0", "xdraw0", "xmi2", "xdraw2", "xmi4"]
+    assert plan["mon"][1] == {"ckb_n": "clock", "ckb_p": "clock", "qde_n": "data", "qde_p": "data",
+                              "qee_n": "error", "qee_p": "error", "qs_n": "spare", "qs_p": "spare"}
     assert plan["replica"][1] == {}
     assert plan["summer"][1] == {"qs_p": "guess", "qs_n": "guess"}           # feedback: a guess
     assert plan["lat_in"][1] == {"cme": "replica", "se_p": "summer", "se_n": "summer"}
@@ -578,10 +646,10 @@ def test_start_nodeset_lines_and_the_mon_partition_plan():
         ".nodeset v(xa.n1_p)=2.5 v(xa.n1_n)=2.26"]
     assert len(partstart.nodeset_lines([(f"n{k}", 0.1) for k in range(9)], 2.0)) == 3   # four a line
     plan = offset.start_plan()
-    assert set(plan.nodeset) == {"mon"}                         # only mon's latches, one state each
+    assert set(plan.nodeset) == {"mon"}             # only mon's input latches A and B, one state each
     nodes = dict(plan.nodeset["mon"])
-    assert len(nodes) == 2 * 5 * len(offset.POS)
-    assert nodes["xmon0.n3_p"] == 0.0 and nodes["xmon0.n3_n"] == 0.24
+    assert len(nodes) == 2 * 2 * len(offset.POS)
+    assert nodes["xmi0.n2_p"] == 0.0 and nodes["xmi4.n1_n"] == 0.24 and "xmi0.n3_p" not in nodes
     # a plan without nodesets keeps the field's default
     assert partstart.Plan(*plan[:8]).nodeset is None
 
@@ -594,8 +662,7 @@ def test_cal_waits_known_answers_between_temperatures_and_bad_input():
     assert offset.cal_waits("fast", 0) == pytest.approx((1.45e-9, 0.95e-9), abs=1e-15)
     # the bench's own waits follow them (imported at tt 27 C unless SIGNOFF_* say otherwise)
     r, f = offset.cal_waits(offset.CORNER, offset.TEMP)
-    assert offset.TAP_SETTLE == r and offset.SETTLE_OP == f and offset.MON_WAIT >= f
-    assert offset.CAL_SETTLE >= max(v[0] for v in offset.CAL_GATES_PS.values()) * 1e-12
+    assert offset.TAP_SETTLE == r and offset.SETTLE_OP == f and offset.CAL_SETTLE == r
     # between two of a corner's temperatures: the larger figure of the two, whichever is larger
     saved = dict(offset.CAL_GATES_PS)
     try:
@@ -614,3 +681,13 @@ def test_cal_waits_known_answers_between_temperatures_and_bad_input():
     finally:
         offset.CAL_GATES_PS.clear()
         offset.CAL_GATES_PS.update(saved)
+
+
+def test_inline_subckts_of_a_head():
+    import partstart
+    head = ["title", ".include /h.spice", ".subckt mon_in a b", "XQAD1 n1 a e vss npn13G2 nx=1",
+            "+ m=1", "XMD b b vss vss sg13_lv_nmos w=2u", "Cwin1 a vss 5f", ".ends mon_in",
+            ".subckt mismatch_draws a", "rd0 a 0 {1e9}", ".ends mismatch_draws"]
+    found = partstart.inline_subckts(head)
+    assert found == {"mon_in": [("xqad1", "npn13g2"), ("xmd", "sg13_lv_nmos")], "mismatch_draws": []}
+    assert partstart.inline_subckts(["title", "x1 a b cell"]) == {}     # an instance outside a subckt

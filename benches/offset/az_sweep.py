@@ -10,7 +10,7 @@ usage: python3 benches/offset/az_sweep.py --corner tt|tt100|slow|fast [--out DIR
 Circuit, as the lane wires half e (spice/crestrx_lane.sp): dfe_half e (dfe_sum, both tap_dac,
 tap_sel, the lat_in1 of D_e and E_e, D_e's cml_latch with its trim_dac and L2), cm_replica e on
 the cm pins, mon on D_e's first-latch output (wired as the lane's mon0: latch A on clk_buf's ckb,
-its other clocks the offset bench's sources, offset.mon_clock_lines) into a kit inverter, half o's
+its other clocks bench sources, benches/offset/monclocks.py) into a kit inverter, half o's
 tap_sel (a input) as D_e's load, 20 fF a side on L2's output;
 clk_buf from a 5 GHz clock of 500 mVppd at its pins (50 ohm a side, 40 ps edges, AC-coupled).
 Tap 1 = tap 2 = +31, their data static and balanced (both pins at vcc - 0.125 V behind 250 ohm);
@@ -24,7 +24,7 @@ decisions (the first two not counted); then cal low and the summer input ramped 
 operating threshold there is the mean of the first flip up and the first flip down, as the
 summer output differential (the latch input at DC: lat_in1 carries no DC current). The
 decision is the sign of D_e's latch output 90 ps after each sampling instant (cka's rising zero
-crossing), the latch input is read at that instant; mon0 is read MON_READ (offset.py) after each
+crossing), the latch input is read at that instant; mon0 is read MON_READ (monclocks.py) after each
 rising edge of ckl at mon's pin, and carries the decision of the ckb edge MON_AT before that edge.
 
 Start: as the offset bench's (benches/offset/offset.py, docs/notes/offset-bench-operating-point.md):
@@ -57,7 +57,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
 import start as lane_start  # noqa: E402  (the HBT library without self-heating, thermal prints)
 import partstart  # noqa: E402  (the partitioned start of the half-e decks)
-import offset  # noqa: E402  (mon's clock sources and their timing, shared with the offset bench)
+import monclocks  # noqa: E402  (mon's clock sources and their timing)
 
 CORNERS = {   # as tools/rundeck.sh, and typical process at 100 C
     "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", 1.2, 2.5, 27),
@@ -85,8 +85,8 @@ PARTS = (("replica", ("xre",)), ("clock", ("xckb",)), ("monclk", ("xdrk", "xdrl"
 GUESS_BELOW_VCC = {}
 # mon's clocks: mon_tb's t = 0 on a rising edge of ckb (the source's rising crossing, 20 ps into its
 # edge, and clk_buf's delay); the word that ckl loads at MON_AT after such an edge carries its decision
-MON_REF = TDEL + 20e-12 + offset.D_BUF
-MON_AT = offset.MON_CKL     # ckb's edge to the ckl edge whose word carries its decision
+MON_REF = TDEL + 20e-12 + monclocks.D_BUF
+MON_AT = monclocks.MON_CKL     # ckb's edge to the ckl edge whose word carries its decision
 PROBES_B = ("bd", "bcm")
 
 
@@ -202,7 +202,7 @@ def netlist_part(ev=None):
           f"xre {t1} {t2} pdt2 cme ib33 ib34 vcc vdd vss cm_replica",
           "xtso qde_p qde_n fs_p fs_n selx tso_p tso_n ib8 vcc vdd vss tap_sel",
           "Ctsop tso_p 0 10f", "Ctson tso_n 0 10f", "Cq2p q2de_p 0 20f", "Cq2n q2de_n 0 20f",
-          *offset.mon_clock_lines(MON_REF),
+          *monclocks.mon_clock_lines(MON_REF),
           "xmon0 qde_p qde_n ckb_p ckb_n c2_p c2_n c4_p c4_n ck125 ckl mon0 ib40 vcc vdd vss mon",
           "xml0 ml0 mon0 vdd vss sg13g2_inv_1"]
     return L
@@ -219,8 +219,8 @@ def deck_head(title, header, netlist):
 # ---- the start: benches/offset/partstart.py, the offset bench's, on this deck's plan ----
 def start_plan():
     texts = "\n".join((ROOT / "spice" / f).read_text() for f in ("dfe_half.sp", "slicers.sp"))
-    # mon's latch outputs set one way where its partition fails at once, as the offset bench does
-    nodeset = {"mon": offset.mon_latch_nodeset(["xmon0"])}
+    # mon's latch outputs set one way where its partition fails at once, as the offset bench's start did
+    nodeset = {"mon": monclocks.mon_latch_nodeset(["xmon0"])}
     return partstart.Plan(netlist_part(), FLATTEN, texts, PARTS, GUESS_BELOW_VCC, PROBES_B,
                           deck_head, "az_sweep start: operating point with self-heating off", nodeset)
 
@@ -278,7 +278,7 @@ def analyse(run, ev):
     c3 = v["ckl"] - vdd / 2
     i3 = np.where((c3[:-1] < 0) & (c3[1:] >= 0))[0]
     t3 = t[i3] - MON_AT            # the ckb edge whose decision each ckl edge's word carries
-    mon = (at("mon0", t[i3] + offset.MON_READ) > vdd / 2).astype(int)
+    mon = (at("mon0", t[i3] + monclocks.MON_READ) > vdd / 2).astype(int)
     # D_e's decision at that edge: the sampling instant nearest to it
     dprev = np.array([dec[np.argmin(np.abs(ts - x))] if len(ts) else -1 for x in t3])
     lines, cal, ramps, agree = [], {}, {}, []

@@ -14,31 +14,32 @@ time > t` / `resume`), so the sample keeps its mismatch; the searches and the ra
 control loop. A run that fails at 4 ps or under KLU (a "timestep too small", an operating point)
 is run again, whole, at 2 ps under Sparse (printed, with ngspice's message; cpu_s counts both).
 Under signoff such a run is void (its output carries an ngspice error):
-docs/notes/offset-bench-trapezoidal-retries.md, docs/notes/offset-bench-resume-trapezoidal.md.
+docs/notes/offset-bench-trapezoidal-retries.md, docs/notes/offset-bench-resume-trapezoidal.md,
+docs/notes/offset-bench-larger-step.md.
 
 Circuit, wired as in spice/crestrx_lane.sp: dfe_half e (dfe_sum, its two tap_dac, tap_sel, the
 lat_in1 of D_e and E_e, D_e's latch with its trim_dac and L2), slicer_e E_e, the spare S (slicer_s,
 its two-input lat_in listening to summer e, edge1 = s_even high, edge2 = s_odd low), cm_replica e on
 the cm pins; clk_buf (ib 100 uA) from a 5 GHz clock of +-0.25 V a side behind 50 ohm and 100 nF
-(500 mVppd at its pins, clk_buf's 100 ohm), a trapezoid of 40 ps edges (a B-source: its kinks
-cut the step; with CRESTRX_OFFSET_SMOOTH a smooth square, smooth_square: tanh of a sine, the same
-slope at its crossings), its cka into the three first
-latches (D_e and E_e with cka swapped, as the lane), ckb into D_e's L2; D_e's output loads: half o's
-tap_sel a input (sel low, as at spare_pos 0) and mon0; mon (cells/mon.sch) on each simulated
-position's first-latch output (mon0 D_e, mon2 E_e, mon4 S), each mon into one sg13g2_inv_1 (the
-logic's input), wired as the lane's even monitors: its latch A on clk_buf's ckb (the L2's phase),
-its flip-flops on c2 (demux8's buffered first-divider phase mci, 2.5 GHz), c4 (buffered ck1g25,
-1.25 GHz), ck125 (falling edge) and ckl (312.5 MHz, rising edge). demux8, cml2cmos_l and wordclk
-are not simulated: c2 and c4 are CML-L clocks at cml_cbuf's level (vcc - 1.12 V +- 0.12 V a side)
-behind 100 ohm, ck125 and ckl CMOS clocks behind 100 ohm through one sg13g2_inv_1 each, all
-PULSE sources of 50 % duty and 40 ps edges (the bench's stimuli, outside the IP; with
-CRESTRX_OFFSET_SMOOTH smooth squares of the same slope at their crossings, without breakpoints),
-with benches/blocks/mon_tb.sp's delays after MON_REF (mon_clock_lines), the
-ckb rising edge 800 ps after the decision instant of the confirming period's middle read (the
-bench's 5 GHz source's rising crossing plus D_BUF for clk_buf), so that the word ckl loads
-carries that decision (2. below). Tap inputs: static decisions (CML-H levels behind 250 ohm)
-into tap_sel a and tap 2. Summer input: the CTLE's common mode vcc - 0.2 V behind 200 ohm a side.
-Codes and controls: a 0/1 source times {vdd} through 1 kohm. Bias: 100 uA each (every ib, mon's
+(500 mVppd at its pins, clk_buf's 100 ohm), a smooth square (smooth_square: tanh of a sine, the
+slope at its crossings a trapezoid's of 40 ps edges, no kinks; with CRESTRX_OFFSET_PULSE, design
+runs only, the trapezoid of 40 ps edges, a B-source whose kinks cut the step), its cka into the
+three first latches (D_e and E_e with cka swapped, as the lane), ckb into D_e's L2; D_e's output
+loads: half o's tap_sel a input (sel low, as at spare_pos 0) and mon0's input stage. Each
+simulated first latch's output carries the input stage of its monitor as in the lane (mon0 D_e,
+mon2 E_e, mon4 S; mon_input_stage): cells/mon.sch's latch A on clk_buf's ckb (the L2's phase) and
+latch B, A's load, on c2 (demux8's buffered first-divider phase mci, 2.5 GHz, a CML-L clock at
+cml_cbuf's level, vcc - 1.12 V +- 0.12 V a side behind 100 ohm, timed after ckb as
+benches/blocks/mon_tb.sp times it, at its mid level until its first crossing after T_EN), their
+devices taken from the mon subckt of the run's netlist. mon's later stages (latches C to E, the
+level shifter, the CMOS flip-flops), their clocks c4, ck125 and ckl and the logic's inverter are
+not in the deck: mon's check over the short is the lane bench's. The kit's mismatch draws follow
+the order of the devices in the netlist: the two kit inverters that drove ck125 and ckl stay at
+their place with static inputs (draw_keepers) and mismatch_draws takes the draws of mon0's and
+mon2's later stages, so that every device has the draws it had with mon in the deck (a sample is
+the same chip). Tap inputs: static decisions (CML-H levels behind 250 ohm) into tap_sel a and tap
+2. Summer input: the CTLE's common mode vcc - 0.2 V behind 200 ohm a side. Codes and controls: a
+0/1 source times {vdd} through 1 kohm. Bias: 100 uA each (every ib, each mon input stage's
 included: a current source from vdd). Half o is not simulated (S's b input and cmo at fixed
 levels). Positions simulated: POS (D_e, E_e and S; all three are searched and ramped at once).
 
@@ -47,12 +48,12 @@ HBT self-heating off finds the starting point in partitions (PARTS), with the cl
 mid level (clk_buf's inputs balanced; the source is AC-coupled, so its static level is the mid
 level in any case); the bench's run (self-heating on) holds every node there by .ic, solves its own
 operating point and releases them at t = 0. The clock starts at T_EN (a zero crossing of the
-source waveform), cal goes high with it. The thermal nodes settle with about 12 ns after the
-release, so the search (4.35 to 9.95 ns) and pair 0's ramps (to about 16 ns) fall in that time.
-Waits after a cal edge (CAL_GATES_PS, cal_waits): the bench searches and ramps only where every
-cal gate is within 10 mV of its final value, per corner and temperature (the search's start at
-4.35 ns is kept for the thermal settling; it lies past the gates' settling at every corner).
-What is left is printed: start_drift_mk, the largest change of a simulated first latch's input-pair
+source waveform), cal goes high with it. Waits after a cal edge (CAL_GATES_PS, cal_waits): the
+bench searches and ramps only where every cal gate is within 10 mV of its final value, per corner
+and temperature; the search's first code is set at the first read after that settling
+(CAL_SETTLE). The thermal nodes do not settle within the run: the first latches' input-pair
+temperature difference follows the decisions (the search's, the ramps') for tens of ns. What is
+left is printed: start_drift_mk, the largest change of a simulated first latch's input-pair
 temperature difference from the search's fourth trial to the end of pair 0's ramps, and
 start_drift_mv = that times 1.8 mV/K (VBE at a fixed current): how far the drift can move an
 input-referred figure between the search and the ramps.
@@ -73,43 +74,24 @@ Pair 0 (taps 0/0):
 1. Search (cal high: each position shorted at the replica cm; the clock running): a 7-bit
    successive approximation on the decisions read in the loop, all positions at once, one trial a
    bit (offset_measure.sar_search, replayed on the loop's own reads): 1 keeps the bit. The code
-   found is the largest code whose decision was 1 (-64 when none: the rail). CI's search reads the
-   decisions directly for its cost (0.8 ns a trial); it checks mon at the code found (2). The
-   search on mon's samples (one word of ckl, 3.2 ns, a trial: CRESTRX_OFFSET_MON_SEARCH=1; not
-   run on transistors) is kept as a design option for a longer recorded run. Neither is the
-   logic's search (rtl/crestrx_search.sv: a majority of 2 mon samples a word, 8 words a step,
-   one LSB a step), which is far too long to simulate; both find the same flip when the decision
-   is the sign of (offset - trim).
-2. Confirming period at the code found: CONF_N = 5 periods, the decisions 0.51, 0.71 and 0.91 ns
-   after the code read; mon's clocks are placed so that the word ckl loads next carries the
-   middle one (CONF_CAP: a capture one decision early or late still falls in the period), and mon
-   is read MON_READ after that ckl edge's source edge (cal already low: the word holds it; the
-   ramps start after it, MON_WAIT, 1.64 ns (1.65 at slow 100 C: SETTLE_OP), after the period's
-   last read and cal's fall, against SETTLE_OP before pair 1's centring; a first ramp 0.44 ns
-   earlier, inside mon's wait,
-   was tried and not kept: docs/notes/offset-bench-cost.md).
-   The wave check (mon_timing, mon_capture) follows mon's capture back from the read: ckl's rising
-   edge before it (the read at least MON_LATE after it), ck125's falling edge before that, c4's and
-   c2's rising crossings before that, ckb's falling crossing before that (latch A closes, and c2's
-   edge must come before ckb rises again) and dck's rising crossing before that: the decision the
-   word carries, which must be one of the period's three read decisions, or the run fails (which
-   read it is is printed). mon_disagree counts the positions whose three decisions agree and
-   whose mon reads otherwise: mon then does not carry the latch's decision to
-   the logic, whose search would not stop at the code this bench trims to, so the trimmed rows
-   would not be what the chip gets. Where the three decisions alternate (the latch's memory
-   band) mon is not checked (mon_in_band counts them).
-3. Operation (cal low, the clock running, the codes found; the summer input centred for zero
-   output from the cal-high reading): the summer input is ramped in steps of RAMP_STEP (about 0.7
-   mV of latch input) a decision (200 ps), first down until every position decides 0, then up
-   until each has decided 1 and then RAMP_OVER more steps, then down until each has decided 0 (the
-   walks make the range as wide as the thresholds need: a ramp starts RAMP_PRE below its expected
-   threshold and has RAMP_MAX steps, by count). Threshold = the mean of the latch input at the
-   first flip on the way up and at the first on the way down, the latch input being the summer's
-   output differential (dse) at the decision instant (the rising zero crossing of cka_p - cka_n
-   at clk_buf's output, from the run's waveform), so the summer's own offset and drift do not
-   enter; residual = -threshold (a decision is 1 when v_in + v_offset - v_trim > 0).
-4. One ramp at the codes found + SHIFT (12 codes; - 12 for all when a code is above 51), all
-   positions at once:
+   found is the largest code whose decision was 1 (-64 when none: the rail); it is set at the last
+   trial's last read (FND). This is not the logic's search (rtl/crestrx_search.sv: a majority of 2
+   mon samples a word, 8 words a step, one LSB a step), which is far too long to simulate; both
+   find the same flip when the decision is the sign of (offset - trim). Whether mon carries the
+   shorted latch's decision to the logic is the lane bench's check (its rotation step's short).
+2. Operation (cal low, the clock running, the codes found; the summer input centred for zero
+   output from the cal-high reading; SETTLE_OP after cal's fall): the summer input is ramped in
+   steps of RAMP_STEP (about 0.7 mV of latch input) a decision (200 ps), first down until every
+   position decides 0, then up until each has decided 1 and then RAMP_OVER more steps, then down
+   until each has decided 0 (the walks make the range as wide as the thresholds need: a ramp
+   starts RAMP_PRE below its expected threshold and has RAMP_MAX steps, by count). Threshold =
+   the mean of the latch input at the first flip on the way up and at the first on the way down,
+   the latch input being the summer's output differential (dse) at the decision instant (the
+   rising zero crossing of cka_p - cka_n at clk_buf's output, from the run's waveform), so the
+   summer's own offset and drift do not enter; residual = -threshold (a decision is 1 when v_in +
+   v_offset - v_trim > 0).
+3. One ramp at the codes found + SHIFT (12 codes; - 12 for all when a code is above 51), all
+   positions at once, started from each position's own clocked step (LSB_EST):
    the clocked trim step of each position, (thr(s) - thr(c)) / (s - c); the untrimmed offset is
    thr(c) EXTRAPOLATED to code 0 with that step (offset_measure.extrapolate_untrimmed), not a
    ramp at code 0. A threshold moved by the latch's memory (band_mv) or by the ramp's step
@@ -136,20 +118,20 @@ with the measured trim step), fixed_cm_residual_mv (worst |residual| at the othe
 search, cal high), replica_cm_err_mv (worst |replica cm - summer cm| at the end of each pair's
 cal-high phase: at pair 1 about 3 ns after the taps' step, its tail included), trim_lsb_mv (the
 clocked trim step, mean over positions), search_at_rail (positions and pairs whose code is -64 or
-63), mon_disagree, mon_in_band, search_alternating, signsign_open, signsign_moved (the largest
-code change of the sign-sign), band_mv (widest |up - down| flip difference of a ramp: the
-latch's memory; up above down for a sticky latch, up below down where the latch favours the
-opposite of its last decision and the decisions alternate on the way up), and for each
-simulated position P (de, ee, s) at pair 0: untrimmed_P_mv (its clocked threshold at code 0,
-extrapolated), trim_step_P_mv (its clocked trim step) and memory_P_mv (from the ramp at the code
-found: the threshold after a run of 1s, the way down, minus the one after a run of 0s, the way
-up, each the mean of the flip's input and the input of the read before it,
-offset_measure.ramp_memory: negative where the last decision is favoured, positive in the band
-where decisions alternate), unresolved_decisions, decision_mismatch, start_drift_mk/_mv, cpu_s (ngspice CPU
-seconds, the start's included), runtime_s (wall), sim_ns (the transient's length). A search at a
-rail is a figure (the residual there); a ramp without a flip, a search or sign-sign the replay
-does not reproduce, a mon word that does not carry one of the confirming period's decisions (or
-its read too soon after ckl's edge), a mismatch between the loop's and the waveform's decisions, or an ngspice error (after the retry) exits non-zero.
+63), search_alternating, signsign_open, signsign_moved (the largest code change of the
+sign-sign), band_mv (widest |up - down| flip difference of a ramp: the latch's memory; up above
+down for a sticky latch, up below down where the latch favours the opposite of its last decision
+and the decisions alternate on the way up), and for each simulated position P (de, ee, s) at
+pair 0: untrimmed_P_mv (its clocked threshold at code 0, extrapolated), trim_step_P_mv (its
+clocked trim step) and memory_P_mv (from the ramp at the code found: the threshold after a run
+of 1s, the way down, minus the one after a run of 0s, the way up, each the mean of the flip's
+input and the input of the read before it, offset_measure.ramp_memory: negative where the last
+decision is favoured, positive in the band where decisions alternate), unresolved_decisions,
+decision_mismatch, start_drift_mk/_mv, cpu_s (ngspice CPU seconds, the start's included),
+runtime_s (wall), sim_ns (the transient's length). A search at a rail is a figure (the residual
+there); a ramp without a flip, a search or sign-sign the replay does not reproduce, a code found
+that the replay does not give, a netlist without mon's input stage, a mismatch between the
+loop's and the waveform's decisions, or an ngspice error (after the retry) exits non-zero.
 """
 import hashlib
 import os
@@ -169,6 +151,7 @@ import offset_measure as measure  # noqa: E402
 import start as lane_start  # noqa: E402  (the lane's start: the HBT library without self-heating)
 import partstart  # noqa: E402  (the partitioned start of the half-e decks)
 from tx import smooth_a, smooth_square  # noqa: E402,F401  (the smooth bench clock, shared with the lane)
+from monclocks import cml_clock_lines, mon_latch_nodeset  # noqa: E402  (mon's c2; its latches' start)
 from partstart import (flatten, hbt_paths, instance_nets, joined_lines, node_values,  # noqa: E402,F401
                        read_raw_op, source_nodes, start_ics, subckt_body, take_nodes, top_instances)
 
@@ -177,21 +160,23 @@ HALF = {"de": "e", "do": "o", "ee": "e", "eo": "o", "s": "e"}
 POS = ["de", "ee", "s"]                       # simulated: D_e, E_e, the spare S on summer e
 if os.environ.get("CRESTRX_OFFSET_POS"):      # while designing only ("de,ee")
     POS = [p for p in ALL if p in os.environ["CRESTRX_OFFSET_POS"].split(",")]
-MON = {p: ALL.index(p) for p in ALL}          # mon index = position index
+MON = {p: ALL.index(p) for p in ALL}          # mon index = position index (its bias ib40 + i)
 PAIRS = [(0, 0), (31, 31)]    # pair 0 is searched; every other pair starts from pair 0's codes
 if os.environ.get("CRESTRX_OFFSET_PAIRS"):    # while designing only ("t1:t2,...")
     PAIRS = [tuple(int(x) for x in p.split(":")) for p in os.environ["CRESTRX_OFFSET_PAIRS"].split(",")]
-MON_SEARCH = bool(os.environ.get("CRESTRX_OFFSET_MON_SEARCH"))   # the search on mon's samples
-#                        (one word of ckl a trial): a design option for a longer recorded run
 G_NOM = 0.42           # the summer's gain (tt), only to centre its output and size the ramp step
-# the transient's largest step, solver and integration: 4 ps, KLU and Gear. At 2 ps (17.5 CPU s
-# a simulated ns at slow against 41 at 1 ps under Sparse, a 3 ns cost run; 1 ps gave the same
-# figures) the monitors' capture made a run 1.4 times as long; at 4 ps two tt 0 C samples
-# (2026-12-20) found the same codes and decisions as at 2 ps, their residuals within 0.37 mV
-# (half a ramp step), in 0.70 to 0.72 of the CPU time. Larger steps failed: an 8 ps cap with the
-# PULSE clocks ("timestep too small"); 7 and 8 ps with the smooth clocks (mon4's HBT xq2n); 6 ps
-# with the smooth clocks in 3 of the rows' 30 runs of the clean-clone run of commit a566538 and
-# under Gear in one more (docs/notes/offset-bench-trapezoidal-retries.md, offset-bench-cost.md).
+# the transient's largest step, solver and integration: 4 ps, KLU and Gear, on the smooth 5 GHz
+# source. At 2 ps (17.5 CPU s a simulated ns at slow against 41 at 1 ps under Sparse, a 3 ns cost
+# run; 1 ps gave the same figures) the monitors' capture made a run 1.4 times as long; at 4 ps two
+# tt 0 C samples (2026-12-20) found the same codes and decisions as at 2 ps, their residuals
+# within 0.37 mV (half a ramp step). Larger steps failed: with mon's capture chain in the deck an
+# 8 ps cap on the PULSE clocks ("timestep too small"), 7 and 8 ps on the smooth clocks, and 6 ps
+# in 3 of the rows' 30 runs of the clean-clone run of commit a566538, at mon4's level-shifter HBT
+# xq2n (docs/notes/offset-bench-trapezoidal-retries.md, offset-bench-cost.md); without it (mon's
+# input stage only, 2026-12-22, docs/notes/offset-bench-larger-step.md) 6 ps at tt 0 C samples 1
+# and 2 at 0.47 and 0.67 ns, at mon4's input stage (xmi4.xqbc2; xmi4.xqac2 with latch B left out;
+# on the smooth and on the trapezoid clock), and 5 ps at slow 100 C sample 2 at 4.95 ns, at
+# tap_sel's HBT (xhe.xts.xq1), the first resume after the search's first code.
 # Gear, not the trapezoidal rule: on this tree's cells the trapezoidal rule failed to resume from
 # the bench's pauses (every tt 0 C run at 4 ps, at its first read after 4.95 ns; a resume there
 # failed at 7 of 11 pause times tried between 4.86 and 5.10 ns); Gear resumed where it had failed,
@@ -208,8 +193,8 @@ T_CK = 200e-12         # the 5 GHz period; the source's rising zero crossings at
 T_R0 = 50e-12
 EDGE = 40e-12          # the bench clocks' edges (0 to 100 % of a trapezoid): their slope at the
 #                        crossings, 2 / EDGE of the full swing (smooth_square)
-SMOOTH = bool(os.environ.get("CRESTRX_OFFSET_SMOOTH"))   # the trapezoid and PULSE bench clocks
-#                        unless set (design runs: smooth squares)
+SMOOTH = not os.environ.get("CRESTRX_OFFSET_PULSE")   # the 5 GHz source a smooth square
+#                        (smooth_square) unless set (design runs: the trapezoid of 40 ps edges)
 # ---- the waits after the cal edges: the cal gates' settling ----
 # The bench searches (cal high) and ramps (cal low) only where every cal gate of lat_in1 (D_e,
 # E_e) and lat_in (S) is within 10 mV of its final value. CAL_GATES_PS: the slowest gate's
@@ -255,33 +240,18 @@ T_EN = 0.25e-9         # the clock starts (a rising zero crossing of the source:
 CAL_RISE, CAL_FALL = cal_waits(CORNER, TEMP)   # after cal rises / falls: tt 0 C 2.05 / 1.4 ns,
 #                        tt 27 C 2.05 / 1.2, tt 100 C 2.05 / 1.3, slow 100 C 2.95 / 1.65, fast 0 C
 #                        1.45 / 0.95
-CAL_SETTLE = 4.0e-9    # from the clock's start and cal high to trial 0's code (TRD0 = 4.35 ns): a
-#                        fixed time after the release, for the thermal nodes' settling (the search
-#                        and pair 0's ramps fall in their first 12 ns, above), past CAL_RISE at
-#                        every corner (checked below)
+CAL_SETTLE = CAL_RISE  # from the clock's start and cal high to trial 0's code (TRD0 = 2.35 ns at
+#                        tt, 3.35 at slow, 1.75 at fast): the cal gates' settling, no more. It was
+#                        4.0 ns (TRD0 4.35 ns) for the thermal nodes, which do not settle in that
+#                        time in any case: their input-pair temperature difference follows the
+#                        decisions (the search's, the ramps') for tens of ns. What the cut can add:
+#                        on the bench of commit d848d0e (tt 0 C and slow 100 C samples 1 and 2,
+#                        2026-12-21) that difference moved by at most 104 mK (0.19 mV at 1.8 mV/K)
+#                        at any first latch over the 2.0 ns (tt) and 1.0 ns (slow) cut, against
+#                        354 to 553 mK (start_drift_mk) from the search's fourth trial to the end
+#                        of pair 0's ramps; start_drift_mv stays printed
 if CAL_SETTLE < CAL_RISE:
     raise ValueError(f"CAL_SETTLE {CAL_SETTLE:g} s is below the cal gates' settling {CAL_RISE:g} s")
-T_CKL = 3.2e-9         # ckl's period (312.5 MHz, one word of d): one mon sample a word
-# mon's clocks (cells/mon.sch), timed as benches/blocks/mon_tb.sp times them in the lane: mon_tb's
-# t = 0 is a rising edge of ckb, and the word that starts at ckl's rising edge 1430 + 3200k ps
-# carries the decision held from ckb's rising edge at 0 + 3200k ps (its latch A closes at 100,
-# c2's flip-flop takes it at 170, c4's at 420, ck125's shift flip-flop on its falling edge at
-# 1020, ckl's output flip-flop at 1430). Here ck is clk_buf's ckb (as in the lane) and the other
-# four are the bench's sources with mon_tb's delays after MON_REF, the ckb rising edge at the
-# decision instant that a word is to carry.
-D_BUF = 10e-12         # the 5 GHz source's rising crossing to clk_buf's outputs' (the decision
-#                        instant; at slow 11 ps: DREAD below); only to place mon's sources, the
-#                        capture itself is checked in the wave (mon_timing)
-MON_CKL = 1430e-12     # ckl's rising edge at mon's pin after mon_tb's t = 0 (its source's 50 %
-#                        crossing 20 ps into a 40 ps edge; the word it loads carries the decision
-#                        at t = 0)
-MON_CLOCKS = (         # (name, mon_tb's PULSE delay after its t = 0, period): mon_tb's sources
-    ("c2", 150e-12, 400e-12), ("c4", 400e-12, 800e-12),
-    ("ck125", 600e-12, 800e-12), ("ckl", MON_CKL - 20e-12, 3200e-12))
-MON_READ = 0.5e-9      # mon read this long after ckl's source edge: ckl to mon 274 ps slow
-#                        (cells/mon.sch, mon_tb)
-MON_LATE = 0.4e-9      # a mon read at least this long after ckl's edge at mon's pin (checked in
-#                        the wave)
 TRIM_BITS = 7          # the trim code: signed, TRIM_LO .. TRIM_HI (cells/trim_dac.sch)
 TRIM_LO, TRIM_HI = -(1 << (TRIM_BITS - 1)), (1 << (TRIM_BITS - 1)) - 1
 SAR_BITS = TRIM_BITS
@@ -289,11 +259,6 @@ TRIAL_N = 4            # clock periods a search or sign-sign trial: the code set
 #                        decisions read 3 and 4 periods later (instants 0.51 / 0.71 ns after the
 #                        code: the trim DAC within 0.8 mV after 0.3 ns, 0.06 mV after 0.6 ns,
 #                        docs/notes/offset-bench-cost.md); the LAST decides
-CONF_N = 5             # the confirming period at the code found: decisions read 3, 4 and 5
-#                        periods after the code
-CONF_CAP = 4           # mon's word carries the decision of the confirming period's middle read (4
-#                        periods after the code, 0.71 ns), so that a capture one decision early or
-#                        late still falls on the period's decisions
 SS_MAX = 4             # sign-sign trials at most (by count); a walk not reversed is counted
 TAP_SETTLE = CAL_RISE   # after the taps' step (cal high with it), before the sign-sign's first
 #                        trial (its code, pair 0's, set at the first read after it; its decisions
@@ -307,7 +272,7 @@ SHIFT = 12             # the clocked trim step: a ramp at the codes found + SHIF
 FIXED_CM = (os.environ.get("CRESTRX_OFFSET_FIXED_CM", "") == "1" if os.environ.get("CRESTRX_OFFSET_FIXED_CM")
             else os.environ.get("SIGNOFF_CORNER", "tt") != "slow")
 SETTLE_OP = CAL_FALL   # after cal low (lat_in back on the summer), before a second centring and
-#                        before pair 0's first ramp (inside MON_WAIT there): every cal gate settled
+#                        before pair 0's first ramp: every cal gate settled
 #                        (CAL_GATES_PS); it was 1.2 ns at every corner, below lat_in1 sa's 1353 and
 #                        lat_in sa/sb's 1494 ps at slow 100 C and lat_in1 sa's 1204 ps at tt 0 C
 SETTLE_FINE = 0.5e-9   # after the second centring, and after a trim step before a ramp
@@ -316,32 +281,28 @@ RAMP_STEP = 0.7e-3     # latch input a decision (V), through G_NOM
 RAMP_PRE = 2.0e-3      # a ramp starts this far below its estimated threshold (V, latch input)
 RAMP_OVER = 1          # steps up after the last position's first 1
 RAMP_MAX = 60          # steps a ramp at most (by count): a ramp without both flips fails
-LSB_EST = 0.78e-3      # the clocked trim step (V a code), only to start the later ramps near
-#                        their thresholds: about the smallest measured step (E_e 0.73 to 0.90,
-#                        D_e 0.97 to 1.25, S 1.13 to 1.34 mV a code, samples 1 and 2 at tt 0 C
-#                        and slow 100 C, 2026-12-20, schematic), so that the ramp at the codes +
-#                        SHIFT starts about RAMP_PRE below its lowest threshold (at E_e 0.73 mV a
-#                        code 1.4 mV below; its first phase walks down until every position
-#                        decides 0 in any case); the track-mode 0.63 started it up to 4 mV (6
-#                        steps) lower (docs/notes/offset-bench-cost.md)
+LSB_EST = {"de": 0.97e-3, "ee": 0.86e-3, "s": 1.29e-3, "do": 0.97e-3, "eo": 0.86e-3}
+#                        the clocked trim step of each position (V a code), only to start the
+#                        later ramps near their thresholds: each position's smallest measured step
+#                        (D_e 0.979, E_e 0.861, S 1.296 mV a code in the 30 runs of the clean-clone
+#                        rehearsal of commit a4c17fe, 2026-12-21, schematic with mismatch: the 7-bit
+#                        trim, docs/calibration.md; D_o and E_o taken as D_e and E_e), so that the
+#                        ramp at the codes + SHIFT starts about RAMP_PRE below its lowest threshold.
+#                        A position whose step is below its figure is found all the same: a ramp's
+#                        first phase walks down until every position decides 0. It was one 0.78
+#                        mV for all, which started that ramp up to 6 mV (9 steps) below S's
+#                        threshold; the track-mode 0.63 before that
+#                        (docs/notes/offset-bench-cost.md)
 DREAD = 100e-12        # the loop reads a decision this long after the source's rising crossing
 Q_RESOLVED = 10e-3     # a decision whose latch output is below this at the read has not resolved
 #                        by the end of its hold (counted: unresolved; at slow the read falls
 #                        89 ps after the instant, 11 ps before the end of the hold)
 VBE_TC = 1.8e-3        # V/K, for start_drift_mv
 COST_NS = float(os.environ.get("CRESTRX_OFFSET_COST_NS", "0"))   # while designing only: a cost run
+PAUSE_FREE = bool(os.environ.get("CRESTRX_OFFSET_PAUSE_FREE"))   # the loop beside one uninterrupted
+#                        transient (benches/offset/offset_ctl.py, ngspice's shared library)
 # the schedule (by count): the first read after the clock starts, where trial 0's code is set
 TRD0 = T_R0 + DREAD + T_CK * (int((T_EN + CAL_SETTLE - T_R0 - DREAD) / T_CK - 1e-6) + 1)
-# the read whose decision a word of mon carries (one each T_CKL): the confirming period's middle
-# read; with MON_SEARCH only the phase matters (the trials follow mon's words)
-T_CAP = TRD0 + ((0 if MON_SEARCH else SAR_BITS * TRIAL_N) + CONF_CAP) * T_CK
-MON_REF = T_CAP - DREAD + D_BUF    # mon_tb's t = 0: a rising edge of ckb
-MON_LAT = MON_REF + MON_CKL - T_CAP   # from the read of the decision a word carries to ckl's
-#                        rising edge at its source
-MON_COLS = ["dckb", "dc2", "dc4", "ck125", "ckl"]    # mon's clocks at its pins, in the wave
-MON_WAVE = " ".join(f"v({c})" for c in MON_COLS)
-# from the confirming period's last read to mon's read (after cal falls), SETTLE_OP at least
-MON_WAIT = max(SETTLE_OP, MON_LAT + MON_READ - (CONF_N - CONF_CAP) * T_CK)
 
 def bits(v, n=6):
     u = v & ((1 << n) - 1)
@@ -359,44 +320,144 @@ def code_src(name, value, n=6):
 
 LATCH = {"de": "xhe.xd.xl1", "ee": "xee.xl1", "s": "xsp.xl1"}    # each first latch (input pair xq1/xq2)
 
+# ---- mon's input stage: each first latch's load where mon was ----
+# The first latch's output in the lane drives mon's latch A (cells/mon.sch: the data pair XQAD1/2
+# on in_p/in_n, its hold pair, its clock pair on ckb, its tail XMTA from the bias diode XMD, its
+# loads XRA1/2 and the input wires Cwin1/2), whose outputs n1 drive latch B's data pair. The bench
+# keeps exactly those devices, taken from the mon subckt of the run's own netlist
+# ($SIGNOFF_NETLIST, so as cells/mon.sch is netlisted): latch A clocked by ckb and latch B (its
+# data pair A's load) by c2, as in the lane (an even monitor: c2 is demux8's buffered mci, 2.5
+# GHz; its source as benches/blocks/mon_tb.sp times it after a ckb edge, C2_REF). B with c2 held
+# static (B holding or transparent) left one of its emitter nodes (be or bh) without a path, and
+# the 6 ps run stopped at once ("timestep too small" at xmi4.xqbc2, tt 0 C samples 1 and 2,
+# 2026-12-22). B's outputs n2 and mon's later stages (latches C to E, the level shifter, the CMOS
+# flip-flops) and their clocks c4, ck125, ckl are left out: they load only B. mon's check over
+# the short is the lane bench's.
+MON_IN_A = ("XMD", "XRA1", "XRA2", "XQAD1", "XQAD2", "XQAL1", "XQAL2", "XQAC1", "XQAC2", "XMTA",
+            "Cwin1", "Cwin2")
+MON_IN_B = ("XRB1", "XRB2", "XQBD1", "XQBD2", "XQBL1", "XQBL2", "XQBC1", "XQBC2", "XMTB")
+MON_IN_PORTS = ("in_p", "in_n", "ck_p", "ck_n", "c2_p", "c2_n", "ib", "vcc", "vss")
+MON_IN_NODES = ("n1_p", "n1_n", "ae", "ah", "at", "n2_p", "n2_n", "be", "bh", "bt")   # its own
+D_BUF = 10e-12         # the 5 GHz source's rising crossing to clk_buf's outputs' (at slow 11 ps)
+C2_REF = T_R0 + T_CK + D_BUF   # mon_tb's t = 0 for c2 (a ckb rising edge): the phase the bench's
+#                        mon clocks had (their reference then an odd number of periods after T_R0)
 
-def mon_clock_lines(ref, smooth=False):
-    """mon's clocks but ck (clk_buf's ckb) as benches/blocks/mon_tb.sp drives them, its t = 0 at
-    `ref` (s): c2 (2.5 GHz, demux8's buffered first-divider phase) and c4 (1.25 GHz, buffered
-    ck1g25) CML-L pulses at cml_cbuf's level (vcc - 1.12 V +- 0.12 V a side, 40 ps edges) behind
-    100 ohm (a follower's output); ck125 (1.25 GHz) and ckl (312.5 MHz) CMOS pulses (40 ps edges)
-    behind 100 ohm into a kit inverter each (mon_tb's 10 fF on the inverter's output left out:
-    a bench capacitor would make the net the bench's, which the start then solves in every
-    partition instead of taking it from the inverter's). With `smooth` (SMOOTH: design runs) each is
-    a B-source of smooth_square with the pulse's 50 % crossings, levels and slope at the crossings
-    (40 ps edges) behind the same 100 ohm: no PULSE breakpoints (docs/notes/offset-bench-cost.md)."""
-    td = {name: (ref + d) % per for name, d, per in MON_CLOCKS}
-    L = []
-    for name, width in (("c2", 160e-12), ("c4", 360e-12)):
-        per = dict((n, pp) for n, _, pp in MON_CLOCKS)[name]
-        if smooth:      # the pulse's 50 % crossings: rising at td + 20 ps, falling per / 2 later
-            sq = smooth_square(td[name] + EDGE / 2, per)
-            L += [f"B{name}p {name}p0 0 V = {{vcc-1.12}} + 0.12*{sq}",
-                  f"B{name}n {name}n0 0 V = {{vcc-1.12}} - 0.12*{sq}"]
+
+def draw_keepers():
+    """The two kit inverters that drove mon's ck125 and ckl when the capture chain was in the
+    deck (xdrk, xdrl), kept at their place in the netlist with their inputs static (ck125 high, ckl
+    low, behind the same 100 ohm) and their outputs unloaded: the kit's mismatch draws follow the
+    order in which the netlist instantiates its devices (a gauss() a parameter, in turn), and
+    every device after them (clk_buf, the half, the slicers, the replica, tap_sel, mon0's input
+    stage) keeps the draws it had, so that a sample is the same chip as on the bench with mon's
+    capture chain. The draws of mon0's and mon2's later stages and output inverters, which came
+    before mon2's and mon4's input stages, are taken by mismatch_draws."""
+    return ["Vck125 ck125s 0 {vdd}", "Rck125 ck125s ck125a 100", "xdrk ck125 ck125a vdd vss sg13g2_inv_1",
+            "Vckl ckls 0 0", "Rckl ckls ckla 100", "xdrl ckl ckla vdd vss sg13g2_inv_1"]
+
+
+MON_REST_DRAWS = 1135  # the kit's mismatch draws (gauss() calls) of one mon's devices after latch
+#                        B (XRC1 on) and of its output inverter (sg13g2_inv_1) on this tree's
+#                        cells, counted 2026-12-22 from ngspice's expanded listing (`listing e`)
+#                        of the bench's deck with a probe of one agauss() a resistor after xmi0:
+#                        mon2's first draw came 1135 + 96 (mon's latches A and B) after mon0's
+#                        latch B; with it every device of xmi2 and xmi4 has the values it had as
+#                        xmon2 / xmon4 (docs/notes/offset-bench-cost.md). A change of mon.sch or
+#                        of the kit's mismatch models changes the count: the samples are then
+#                        other chips, as with any change of the cells.
+
+
+def mismatch_draws_subckt(n=MON_REST_DRAWS, per=100):
+    """A subckt that takes n of the kit's mismatch draws and does nothing: resistors of 1 Gohm
+    from its one port to ground (the deck ties it to vss, a source), each value 1e9 + 0 x (a sum
+    of up to `per` agauss() terms), evaluated once as the netlist is expanded."""
+    if n < 0:
+        raise ValueError(f"mismatch_draws: {n} draws")
+    L = [".subckt mismatch_draws a"]
+    k = 0
+    while n > 0:
+        m = min(per, n)
+        L.append(f"rd{k} a 0 {{1e9+0*(" + "+".join(["agauss(0,1,1)"] * m) + ")}")
+        n -= m
+        k += 1
+    return L + [".ends mismatch_draws"]
+
+
+def netlist_text(path, seen=None):
+    """A netlist's text with the files it .includes (recursively, relative to each file's
+    folder) in their places: signoff's netlist holds the cells' subckts, a test's may include
+    them."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return ""
+    seen.add(path.resolve())
+    out = []
+    for line in path.read_text(errors="replace").splitlines():
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".include":
+            inc = Path(tok[1].strip("'\""))
+            out.append(netlist_text(inc if inc.is_absolute() else path.parent / inc, seen))
         else:
-            L += [f"V{name}p {name}p0 0 pulse({{vcc-1.24}} {{vcc-1.00}} {td[name]:.6g} 40p 40p {width:g} {per:g})",
-                  f"V{name}n {name}n0 0 pulse({{vcc-1.00}} {{vcc-1.24}} {td[name]:.6g} 40p 40p {width:g} {per:g})"]
-        L += [f"R{name}p {name}p0 {name}_p 100", f"R{name}n {name}n0 {name}_n 100"]
-    for name, inst, width, per in (("ck125", "xdrk", 360e-12, 800e-12), ("ckl", "xdrl", 1560e-12, 3200e-12)):
-        if smooth:      # high, falling at td + 20 ps, rising per / 2 later
-            L += [f"B{name} {name}s 0 V = {{vdd/2}}*(1 - {smooth_square(td[name] + EDGE / 2, per)})"]
+            out.append(line)
+    return "\n".join(out)
+
+
+def mon_input_stage(text):
+    """The subckt mon_in (ports MON_IN_PORTS): the devices MON_IN_A + MON_IN_B of the subckt mon
+    in a netlist's text, each as the netlist has it. Raises ValueError when mon or one of those
+    ports is missing, a device is missing or repeated, or a kept device touches a net outside
+    mon_in's ports and own nodes (a device of mon's later stages renamed into it)."""
+    lines = joined_lines(text.splitlines())
+    body, ports, inside = [], None, False
+    for line in lines:
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == "mon":
+            ports, inside = [t.lower() for t in tok[2:]], True
+        elif inside and tok[0].lower().startswith(".ends"):
+            break
+        elif inside and not tok[0].startswith("*"):
+            body.append(line)
+    if ports is None:
+        raise ValueError("mon_input_stage: no subckt mon in the netlist")
+    missing = [p for p in MON_IN_PORTS if p not in ports]
+    if missing:
+        raise ValueError(f"mon_input_stage: mon has no port {missing}")
+    want = {d.lower(): d for d in MON_IN_A + MON_IN_B}
+    kept, seen = [], {}
+    allowed = set(MON_IN_PORTS) | set(MON_IN_NODES)
+    for line in body:
+        tok = line.split()
+        name = tok[0].lower()
+        if name not in want:
+            continue
+        seen[name] = seen.get(name, 0) + 1
+        if name[0] == "x":
+            nodes = [t for t in tok[1:] if "=" not in t][:-1]
+        elif name[0] == "c":
+            nodes = tok[1:3]
         else:
-            L += [f"V{name} {name}s 0 pulse({{vdd}} 0 {td[name]:.6g} 40p 40p {width:g} {per:g})"]
-        L += [f"R{name} {name}s {name}a 100", f"{inst} {name} {name}a vdd vss sg13g2_inv_1"]
-    return L
+            raise ValueError(f"mon_input_stage: {tok[0]} is neither an instance nor a capacitor")
+        outside = [n for n in nodes if n.lower() not in allowed]
+        if outside:
+            raise ValueError(f"mon_input_stage: {tok[0]} touches {outside}, outside mon's input stage")
+        kept.append(line)
+    bad = sorted(d for d in want if seen.get(d, 0) != 1)
+    if bad:
+        raise ValueError(f"mon_input_stage: devices {bad} not found once each in mon")
+    return ([f".subckt mon_in {' '.join(MON_IN_PORTS)}",
+             "* mon's latch A and latch B (cells/mon.sch), from the run's netlist: benches/offset/offset.py"]
+            + kept + [".ends mon_in"])
 
 
 def netlist_part():
     L = ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
     # 5 GHz clock, +-0.25 V a side times v(cken) (0: the mid level, 1: running), behind 50 ohm
-    # and 100 nF into clk_buf: a trapezoid of 40 ps edges (rising zero crossings at T_R0 + k T_CK),
-    # whose kinks cut the step; with SMOOTH (CRESTRX_OFFSET_SMOOTH, design runs only)
-    # smooth_square, the slope at the crossings a trapezoid's of 40 ps edges, no kinks
+    # and 100 nF into clk_buf: smooth_square (SMOOTH), the slope at its crossings a trapezoid's of
+    # 40 ps edges, no kinks; with CRESTRX_OFFSET_PULSE (design runs only) the trapezoid of 40 ps
+    # edges (rising zero crossings at T_R0 + k T_CK), whose kinks cut the step
     if SMOOTH:
         wave = smooth_square(T_R0, T_CK)
     else:
@@ -405,7 +466,12 @@ def netlist_part():
     L += ["Vcken cken 0 0",
           f"Bckp ckp_s 0 V = 0.25*v(cken)*{wave}", f"Bckn ckn_s 0 V = -0.25*v(cken)*{wave}",
           "Rckp ckp_s ckp_r 50", "Rckn ckn_s ckn_r 50", "Cckp ckp_r ck_p 100n", "Cckn ckn_r ck_n 100n"]
-    L += mon_clock_lines(MON_REF, smooth=SMOOTH)
+    # mon's latch B (latch A's load, mon_input_stage) on c2 as in the lane (2.5 GHz, demux8's
+    # buffered first-divider phase, timed after ckb as benches/blocks/mon_tb.sp times it), at its
+    # mid level until its first crossing after T_EN, as the 5 GHz clock is until T_EN (with
+    # CRESTRX_OFFSET_PULSE a PULSE from t = 0)
+    L += cml_clock_lines("c2", C2_REF, smooth=SMOOTH, start=T_EN if SMOOTH else None)
+    L += draw_keepers()
     L += code_src("t1_", PAIRS[0][0]) + code_src("t2_", PAIRS[0][1])
     for p in ALL:
         L += code_src(f"tr{p}", 0, TRIM_BITS) if p in POS else []
@@ -433,22 +499,20 @@ def netlist_part():
         "xsp se_p se_n so_p so_n cme sodd cal4 cka_p cka_n seven sodd qs_p qs_n q2s_p q2s_n",
         f"+ {tr['s']} {z6} pdl ib17 ib18 ib23 vcc vdd vss slicer_s",
         f"xre {t1} {t2} pdt2 cme ib33 ib34 vcc vdd vss cm_replica",
-        # D_e's next stages in the lane: half o's tap_sel a input (sel low) and mon0
+        # D_e's next stages in the lane: half o's tap_sel a input (sel low) and mon0's input stage
         "xlts qde_p qde_n qs_p qs_n selx t1o_p t1o_n ib8 vcc vdd vss tap_sel"]
     qn = {"de": "qde", "ee": "qee", "s": "qs"}
-    # each simulated position's mon as in the lane (all three even: latch A on ckb_p/ckb_n, c2 =
-    # demux8's mci), bias ib40 + i, into a kit inverter (the logic's input)
-    for p in POS:
+    # each simulated position's mon input stage (mon_input_stage: mon's latch A as in the lane, an
+    # even monitor's, on ckb_p/ckb_n, with latch B, held, as its load), bias ib40 + i as mon's
+    for k, p in enumerate(POS):
         i = MON[p]
-        L += [f"xmon{i} {qn[p]}_p {qn[p]}_n ckb_p ckb_n c2_p c2_n c4_p c4_n ck125 ckl mon{i} ib{40 + i} "
-              "vcc vdd vss mon",
-              f"xml{i} ml{i} mon{i} vdd vss sg13g2_inv_1"]
+        L += [f"xmi{i} {qn[p]}_p {qn[p]}_n ckb_p ckb_n c2_p c2_n ib{40 + i} vcc vss mon_in"]
+        if k < len(POS) - 1:      # the draws of this mon's later stages and output inverter
+            L += [f"xdraw{i} vss mismatch_draws"]
     # S's lat_in b input (summer o) and the o half's cm: the o summer's output level, fixed
     L += ["Rsop vcc so_p 1k", "Rson vcc so_n 1k", "Rcmo vcc cmo 1k"]
     # the differences the control loop reads (bench-side probes, no load on the circuit)
-    L += ["Bdse dse 0 V = v(se_p)-v(se_n)", "Bdck dck 0 V = v(cka_p)-v(cka_n)",
-          "Bdckb dckb 0 V = v(ckb_p)-v(ckb_n)", "Bdc2 dc2 0 V = v(c2_p)-v(c2_n)",
-          "Bdc4 dc4 0 V = v(c4_p)-v(c4_n)"]
+    L += ["Bdse dse 0 V = v(se_p)-v(se_n)", "Bdck dck 0 V = v(cka_p)-v(cka_n)"]
     L += [f"Bd{p} d{p} 0 V = v({qn[p]}_p)-v({qn[p]}_n)" for p in POS]
     L += [f"Bdt{p} dt{p} 0 V = v({LATCH[p]}.xq1.t)-v({LATCH[p]}.xq2.t)" for p in POS]
     L += ["Bcme dcme 0 V = v(cme)-0.5*(v(se_p)+v(se_n))"]
@@ -471,12 +535,6 @@ def until(expr):
             "let nl = length(time) - 1"]
 
 
-def next_mon():
-    """The next mon read time (MON_READ after a rising edge of ckl's source) after tnow."""
-    off = (T_CAP + MON_LAT + MON_READ) % T_CKL
-    return [f"let kk = floor((tnow - {off:g})/{T_CKL:g}) + 1", f"let tsar = {off:g} + kk*{T_CKL:g}"]
-
-
 def next_rise():
     """The next decision read (DREAD after a source rising crossing) after tnow."""
     off = T_R0 + DREAD
@@ -496,39 +554,20 @@ def decisions_lines(n, names):
     return C
 
 
-def search_lines(j, vdd):
+def search_lines(j):
     """The TRIM_BITS-bit successive approximation of pair j for every position at once, on the
-    decisions read in the loop (TRIAL_N periods a trial, the last decision counts) or, with
-    MON_SEARCH, on mon's samples (one word, T_CKL, a trial: the word read carries the decision
-    T_CKL - MON_READ - MON_LAT = 1.06 ns after the trial's code); then the confirming period at
-    the code found, whose middle read (CONF_CAP) is the decision that a word of mon carries."""
-    C = [f"let u{p} = 0" for p in POS]
-    if MON_SEARCH:
-        # the first trial's code at the first mon read after the short and its settle
-        C += [f"let tnow = {T_EN + CAL_SETTLE:g}"] + next_mon() + until("tsar")
-    else:
-        C += [f"let trd = {TRD0:g}"]
+    decisions read in the loop (TRIAL_N periods a trial, the last decision counts); the code
+    found is set at the last trial's last read and echoed (FND)."""
+    C = [f"let u{p} = 0" for p in POS] + [f"let trd = {TRD0:g}"]
     for k, b in enumerate(range(SAR_BITS - 1, -1, -1)):
         for p in POS:
             C += [f"let x{p} = u{p} + {1 << b} - {-TRIM_LO}"] + set_code_lines(f"tr{p}", f"x{p}")
-        if MON_SEARCH:
-            C += [f"let tsar = tsar + {T_CKL:g}"] + until("tsar")
-            C += [f"let m{p} = v(mon{MON[p]})[nl] gt {vdd / 2:g}" for p in POS]
-            C += [f"let a{p} = m{p}" for p in POS]
-        else:
-            C += decisions_lines(TRIAL_N, ["a", "m"])
+        C += decisions_lines(TRIAL_N, ["a", "m"])
         C += [x for p in POS for x in (f"if m{p} gt 0", f"  let u{p} = u{p} + {1 << b}", "end")]
         C.append(f'echo "TRL {j} {k} $&tnow ' + " ".join(f"$&x{p} $&a{p} $&m{p}" for p in POS) + '"')
     C += [f"let c{p} = u{p} - {-TRIM_LO}" for p in POS]
-    if MON_SEARCH:
-        # the confirming period starts CONF_CAP periods before the next read whose decision a
-        # word carries
-        off = T_CKL - MON_READ - MON_LAT - CONF_CAP * T_CK
-        off += T_CKL if off < 0 else 0
-        C += [f"let trd = tsar + {off:g}"] + until("trd")
     C += [x for p in POS for x in set_code_lines(f"tr{p}", f"c{p}")]
-    C += decisions_lines(CONF_N, ["a", "b", "m"])
-    C.append(f'echo "CNF {j} $&tnow ' + " ".join(f"$&c{p} $&a{p} $&b{p} $&m{p}" for p in POS) + '"')
+    C.append(f'echo "FND {j} $&tnow ' + " ".join(f"$&c{p}" for p in POS) + '"')
     return C
 
 
@@ -570,13 +609,6 @@ def signsign_lines(j):
     C += ["  " + x for x in body] + ["end"]
     C.append(f'echo "SSE {j} $&tnow ' + " ".join(f"$&g{p} $&ok{p}" for p in POS) + '"')
     return C
-
-
-def mon_read_lines(j, vdd):
-    """Read each simulated position's mon (its inverter's input above vdd / 2) and echo 'MON j
-    time mons'."""
-    return ([f"let m{p} = v(mon{MON[p]})[nl] gt {vdd / 2:g}" for p in POS]
-            + ['echo "MON %d $&tnow ' % j + " ".join(f"$&m{p}" for p in POS) + '"'])
 
 
 def ramp_lines(j, tag, start, pos=None):
@@ -638,14 +670,13 @@ def min_start(expr_of):
 
 def control_part(vdd):
     C = [".control", "set num_threads=1", "option numdgt=8"]
-    vecs = ["uu", "bb", "tnow", "nl", "kk", "tsar", "trd", "vr", "ph", "n", "over", "done", "st", "sx",
+    vecs = ["uu", "bb", "tnow", "nl", "kk", "trd", "vr", "ph", "n", "over", "done", "st", "sx",
             "vxe", "vx0", "rcs", "rcm", "t1", "t2", "nph", "nx", "rl", "rv", "chg", "sh"]
     for p in POS:
         vecs += [f"{x}{p}" for x in ("u", "x", "m", "a", "b", "c", "s", "g", "h", "dr", "ok", "k", "up",
                                      "dn", "vu", "vd", "th")]
     C += [f"let {v} = 0" for v in dict.fromkeys(vecs)]
-    C.append(f"save v(dse) v(dck) v(dcme) {MON_WAVE} "
-             + " ".join(f"v(d{p}) v(dt{p}) v(mon{MON[p]})" for p in POS))
+    C.append("save v(dse) v(dck) v(dcme) " + " ".join(f"v(d{p}) v(dt{p})" for p in POS))
     C += [f"let tnow = {T_EN:g}", "stop when time > $&tnow", f"tran {TMAX:g} 10u 0 {TMAX:g}",
           "let nl = length(time) - 1", "alter vcken dc = 1", "alter vb_cal dc = 1"]
     if COST_NS:
@@ -654,14 +685,13 @@ def control_part(vdd):
             C += until(f"{T_EN + k * 1e-9:g}") + ['echo "COST $&tnow"', "rusage cputime"]
         C += ['echo "END"', ".endc", ".end"]
         return C
-    # ---- pair 0: the search (cal high), mon's check, then the ramps (cal low) ----
+    # ---- pair 0: the search (cal high), then the ramps (cal low) ----
     C.append(f"* ---- pair 0: tap1 {PAIRS[0][0]}, tap2 {PAIRS[0][1]}: the search ----")
-    C += search_lines(0, vdd)
+    C += search_lines(0)
     C += ["let rcs = v(dse)[nl]", "let rcm = v(dcme)[nl]", 'echo "CAL 0 $&tnow $&rcs $&rcm"']
     C += [f"let vxe = -rcs/{G_NOM:g}", "let vx0 = vxe", "alter vine dc = $&vxe", "alter vb_cal dc = 0"]
-    # mon read MON_READ after the ckl edge whose word carries the confirming period's middle
-    # decision (MON_WAIT after its last read; the ramps start after it)
-    C += until(f"tnow + {MON_WAIT:g}") + mon_read_lines(0, vdd)
+    # the ramps start once every cal gate has settled after cal's fall (SETTLE_OP)
+    C += until(f"tnow + {SETTLE_OP:g}")
     C += ramp_lines(0, "found", f"-{RAMP_PRE:g}")
     C += [f"let h{p} = th{p}" for p in POS]
     # the ramp at the codes found + SHIFT, one direction for all (one narrow ramp): - SHIFT when
@@ -672,7 +702,7 @@ def control_part(vdd):
               f"if s{p} lt {TRIM_LO}", f"  let s{p} = c{p} + {SHIFT}", "end"]
         C += set_code_lines(f"tr{p}", f"s{p}")
     C += until(f"tnow + {SETTLE_FINE:g}")
-    C += min_start(lambda p: f"h{p}*{G_NOM:g} + (s{p} - c{p})*{LSB_EST:g} - {RAMP_PRE:g}")
+    C += min_start(lambda p: f"h{p}*{G_NOM:g} + (s{p} - c{p})*{LSB_EST[p]:g} - {RAMP_PRE:g}")
     C += ramp_lines(0, "shift", "st")
     # ---- the other pairs: the taps' step, the sign-sign (cal high), the ramps (cal low) ----
     for j, (a, b) in enumerate(PAIRS[1:], start=1):
@@ -694,7 +724,7 @@ def control_part(vdd):
         if not FIXED_CM:
             # no fixed-cm ramp (no row reads it at this corner): one ramp at the sign-sign's
             # codes, centred twice as the fixed-cm ramp is
-            C += centred_ramp("g", lambda p: f"h{p}*{G_NOM:g} + (g{p} - c{p})*{LSB_EST:g} - {RAMP_PRE:g}",
+            C += centred_ramp("g", lambda p: f"h{p}*{G_NOM:g} + (g{p} - c{p})*{LSB_EST[p]:g} - {RAMP_PRE:g}",
                               "found")
             continue
         # the fixed-cm ramp at pair 0's codes
@@ -704,12 +734,11 @@ def control_part(vdd):
         C += ["if chg gt 0"]
         C += ["  " + x for p in POS for x in set_code_lines(f"tr{p}", f"g{p}")]
         C += ["  " + x for x in until(f"tnow + {SETTLE_FINE:g}")]
-        C += ["  " + x for x in min_start(lambda p: f"th{p}*{G_NOM:g} + (g{p} - c{p})*{LSB_EST:g} - {RAMP_PRE:g}")]
+        C += ["  " + x for x in min_start(lambda p: f"th{p}*{G_NOM:g} + (g{p} - c{p})*{LSB_EST[p]:g} - {RAMP_PRE:g}")]
         C += ["  " + x for x in ramp_lines(j, "found", "st")]
         C += ["end"]
     C += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-          "wrdata {RUN}/wave.txt v(dck) v(dse) v(dcme) " + MON_WAVE + " "
-          + " ".join(f"v(d{p}) v(dt{p}) v(mon{MON[p]})" for p in POS),
+          "wrdata {RUN}/wave.txt v(dck) v(dse) v(dcme) " + " ".join(f"v(d{p}) v(dt{p})" for p in POS),
           'echo "END"', ".endc", ".end"]
     return C
 
@@ -720,10 +749,16 @@ if os.environ.get("CRESTRX_OFFSET_RSHUNT"):      # while designing only
 
 
 def deck_head(title, header, netlist):
+    """The deck's first lines: the title, the header, the netlist, the lane's slicer levels and
+    mon's input stage from the netlist's mon (mon_input_stage)."""
+    try:
+        mon_in = mon_input_stage(netlist_text(netlist))
+    except (OSError, ValueError) as e:
+        raise lane_start.StartError(f"offset: mon's input stage: {e}") from None
     return [title, f".include {header}", f".include {netlist}",
             f".include {ROOT / 'spice' / 'slicers.sp'}",
             "* rshunt: a shunt from every node to ground (as in the lane's deck)",
-            f".option rshunt={RSHUNT:g}"]
+            f".option rshunt={RSHUNT:g}"] + mon_in + mismatch_draws_subckt()
 
 
 def write_deck(run, header, netlist, ics=()):
@@ -733,12 +768,39 @@ def write_deck(run, header, netlist, ics=()):
                       "common mode", header, netlist)
     lines += [".option klu"] if KLU else []
     lines += [".option method=gear"] if GEAR else []
-    lines += netlist_part()
+    lines += external_sources(netlist_part()) if PAUSE_FREE else netlist_part()
     lines += ["* the start's solution (self-heating off, start_deck), held for the operating point only"]
     lines += list(ics)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    lines += [x.replace("{RUN}", str(run)) for x in control_part(vdd)]
+    if PAUSE_FREE:
+        if COST_NS:
+            raise ValueError("a cost run needs the pausing loop")
+        lines += [".control", "set num_threads=1", "option numdgt=8",
+                  "save v(dse) v(dck) v(dcme) " + " ".join(f"v(d{p}) v(dt{p})" for p in POS), ".endc",
+                  f".tran {TMAX:g} 10u 0 {TMAX:g}", ".end"]
+    else:
+        lines += [x.replace("{RUN}", str(run)) for x in control_part(vdd)]
     (run / "offset.sp").write_text("\n".join(lines) + "\n")
+
+
+CONTROLLED = re.compile(r"^(Vb_\S+|Vcken|Vine) (\S+) 0 (\S+)$")
+
+
+def external_sources(lines):
+    """The loop's sources (every code bit Vb_*, the clock's enable Vcken, the summer input Vine)
+    as EXTERNAL sources of the shared library (offset_ctl.py), each at its deck value until the
+    loop changes it."""
+    out, n = [], 0
+    for line in lines:
+        m = CONTROLLED.match(line)
+        if m:
+            out.append(f"{m.group(1)} {m.group(2)} 0 dc {m.group(3)} external")
+            n += 1
+        else:
+            out.append(line)
+    if not n:
+        raise ValueError("external_sources: no source of the loop in the deck")
+    return out
 
 
 # ---- the start (docs/notes/offset-bench-operating-point.md, benches/lane/start.py) ----
@@ -770,23 +832,19 @@ PARTS = (("clock", ("xckb",)),
          ("spare", ("xsp.xl1", "xsp.xtrim")),
          ("spare_l2", ("xsp.xl2",)),
          ("load", ("xlts",)),
-         ("monclk", ("xdrk", "xdrl")),
-         ("mon", tuple(f"{x}{i}" for i in range(5) for x in ("xmon", "xml"))))
+         ("keepers", ("xdrk", "xdrl")),
+         ("mon", tuple(f"{x}{i}" for i in range(5) for x in ("xmi", "xdraw"))))
 # feedback from a later partition: net -> (the partition that drives it, guess below vcc): the
 # spare's outputs into tap_sel's fbs input (the off input: sel is low)
 GUESS_BELOW_VCC = {"qs_p": ("spare", 0.12), "qs_n": ("spare", 0.12)}
 PROBES_B = ("bd", "bcm")                            # the control loop's probes: not in the start
-# mon's five CML latches (A..E: outputs n1..n5) at t = 0: A's clock (ckb, the 5 GHz clock at its
-# mid level) and input (the first latch's output) are balanced, C and E hold; at tt 27 C the mon
-# partition found no operating point from there (samples 1 and 2, `make offset CORNER=tt` of
-# 2026-12-20, commit 7b9cbb6), with every latch output .nodeset one way (p at vcc, n 0.24 V below:
-# CML-H) it did (docs/notes/offset-bench-operating-point.md). Only where the partition fails at once.
-def mon_latch_nodeset(monitors):
-    """(node, depth below vcc) for the five CML latch outputs of each mon instance named."""
-    return [(f"{x}.n{k}_{s}", d) for x in monitors for k in range(1, 6) for s, d in (("p", 0.0), ("n", 0.24))]
-
-
-NODESET_BELOW_VCC = {"mon": mon_latch_nodeset([f"xmon{MON[p]}" for p in POS])}
+# mon's input stage's two CML latches (A, B: outputs n1, n2) at t = 0: A's clock (ckb, the 5 GHz
+# clock at its mid level) and input (the first latch's output) are balanced, B holds; with all five
+# of mon's latches the mon partition found no operating point from there at tt 27 C (samples 1 and
+# 2, `make offset CORNER=tt` of 2026-12-20, commit 7b9cbb6), with every latch output .nodeset one
+# way (p at vcc, n 0.24 V below: CML-H) it did (docs/notes/offset-bench-operating-point.md). Only
+# where the partition fails at once.
+NODESET_BELOW_VCC = {"mon": mon_latch_nodeset([f"xmi{MON[p]}" for p in POS], latches=2)}
 
 
 # The start's machinery is benches/offset/partstart.py (shared with benches/offset/az_sweep.py);
@@ -826,14 +884,13 @@ def solve_start(run, header, netlist, env):
     return partstart.solve_start(run, header, netlist, env, start_plan())
 
 
-TAGS = ("TRL", "CNF", "MON", "SSG", "SSE", "CAL", "RMP", "RME")
-WIDTH = {"TRL": 3, "CNF": 4, "MON": 1, "SSG": 3, "SSE": 2}    # numbers a position in each record
+TAGS = ("TRL", "FND", "SSG", "SSE", "CAL", "RMP", "RME")
+WIDTH = {"TRL": 3, "FND": 1, "SSG": 3, "SSE": 2}    # numbers a position in each record
 
 
 def parse_log(text):
     """The control loop's echoes: {('TRL'|'SSG', j): [(k, t, {p: (code, first, last)})],
-    ('CNF', j): (t, {p: (code, d1, d2, d3)}), ('MON', j): (t, {p: mon}), ('SSE', j): (t, {p: (code,
-    reversed)}), ('CAL', j): (t, summer diff, replica cm error), ('RMP', j, tag): [(n, phase, t,
+    ('FND', j): (t, {p: code found}), ('SSE', j): (t, {p: (code, reversed)}), ('CAL', j): (t, summer diff, replica cm error), ('RMP', j, tag): [(n, phase, t,
     vin, {p: decision})], ('RME', j, tag): (t, done, n)}. A garbled or missing record raises."""
     rec = {}
     npos = len(POS)
@@ -848,7 +905,7 @@ def parse_log(text):
         except ValueError:
             raise measure.MeasureError(f"garbled line in offset.log: {line!r}") from None
         tag = f[0]
-        if tag in ("TRL", "SSG", "CNF", "MON", "SSE"):
+        if tag in ("TRL", "SSG", "FND", "SSE"):
             lead = 2 if tag in ("TRL", "SSG") else 1
             w = WIDTH[tag]
             if len(vals) != lead + w * npos:
@@ -857,7 +914,7 @@ def parse_log(text):
                    for i, p in enumerate(POS)}
             if tag in ("TRL", "SSG"):
                 rec.setdefault((tag, j), []).append((int(vals[0]), vals[1], per))
-            elif tag == "MON":
+            elif tag == "FND":
                 rec[(tag, j)] = (vals[0], {p: v[0] for p, v in per.items()})
             else:
                 rec[(tag, j)] = (vals[0], per)
@@ -875,7 +932,7 @@ def parse_log(text):
             if len(vals) != 3:
                 raise measure.MeasureError(f"garbled line in offset.log: {line!r}")
             rec[("RME", j, f[2])] = (vals[0], int(vals[1]), int(vals[2]))
-    need = [("TRL", 0), ("CNF", 0), ("MON", 0), ("CAL", 0)]
+    need = [("TRL", 0), ("FND", 0), ("CAL", 0)]
     need += [(x, 0, tag) for tag in ("found", "shift") for x in ("RMP", "RME")]
     for j in range(1, len(PAIRS)):
         need += [("SSG", j), ("SSE", j), ("CAL", j)]
@@ -898,7 +955,7 @@ def read_wave(path):
     if data.shape[1] != len(names):
         raise measure.MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} names")
     w = {n.replace("v(", "").replace(")", ""): data[:, k] for k, n in enumerate(names)}
-    need = ["time", "dck", "dse", "dcme"] + MON_COLS + [x for p in POS for x in (f"d{p}", f"dt{p}", f"mon{MON[p]}")]
+    need = ["time", "dck", "dse", "dcme"] + [x for p in POS for x in (f"d{p}", f"dt{p}")]
     missing = [n for n in need if n not in w]
     if missing:
         raise measure.MeasureError(f"{path}: no {missing}")
@@ -945,54 +1002,6 @@ def read_checks(t_reads, dec, wave):
     return bad, weak
 
 
-def mon_capture(wave, t_read, vdd):
-    """mon's capture chain, followed back in the waveform from a mon read at t_read: ckl's rising
-    edge before the read (at mon's pin, through vdd/2; the read MON_LATE or more after it), the
-    falling edge of ck125 before that (the shift flip-flop), the rising zero crossing of c4 before
-    that, of c2 before that, the falling crossing of ckb before that (latch A closes; c2's edge
-    must come before ckb rises again, while A holds) and the decision instant (dck's rising
-    crossing) before that: the decision the word carries. Returns those six times, the decision
-    instant first; a missing wave column or edge raises."""
-    missing = [c for c in ["time", "dck"] + MON_COLS if c not in wave]
-    if missing:
-        raise measure.MeasureError(f"mon capture: the wave has no {missing}")
-    t = wave["time"]
-
-    def last(x, before, what):
-        c = measure.rising_crossings(t, x, -np.inf, before)
-        c = c[c < before]
-        if not len(c):
-            raise measure.MeasureError(f"mon capture: no {what} before {before:.5g} s")
-        return float(c[-1])
-    e_l = last(wave["ckl"] - vdd / 2, t_read, "rising edge of ckl")
-    if t_read < e_l + MON_LATE:
-        raise measure.MeasureError(f"mon capture: mon read at {t_read:.5g} s, ckl's edge at {e_l:.5g} s")
-    e_k = last(vdd / 2 - wave["ck125"], e_l, "falling edge of ck125")
-    e_4 = last(wave["dc4"], e_k, "rising crossing of c4")
-    e_2 = last(wave["dc2"], e_4, "rising crossing of c2")
-    e_a = last(-wave["dckb"], e_2, "falling crossing of ckb")
-    if len(measure.rising_crossings(t, wave["dckb"], e_a, e_2)):
-        raise measure.MeasureError(f"mon capture: c2's edge at {e_2:.5g} s after ckb rose again (latch A open)")
-    return [last(wave["dck"], e_a, "decision instant"), e_a, e_2, e_4, e_k, e_l]
-
-
-def mon_timing(rec, wave, vdd):
-    """The decision that mon's word carries at the confirming period (mon_capture from the loop's
-    mon read) must be one of the period's read decisions (the last dck rising crossing before each
-    of its three reads), else the check is void (raises). Returns (mon_capture's times, the index
-    of the read whose decision the word carries, 0..2)."""
-    t_last = rec[("CNF", 0)][0]
-    chain = mon_capture(wave, rec[("MON", 0)][0], vdd)
-    reads = trial_reads(t_last, 3)
-    inst = measure.rising_crossings(wave["time"], wave["dck"], reads[0] - T_CK, t_last)
-    ours = [inst[inst < r][-1] if np.any(inst < r) else np.nan for r in reads]
-    hit = [k for k, x in enumerate(ours) if abs(x - chain[0]) < 1e-12]
-    if len(hit) != 1:
-        raise measure.MeasureError(f"confirm: mon's word carries the decision at {chain[0]:.5g} s, not one "
-                                   f"of the confirming period's (" + ", ".join(f"{x:.5g}" for x in ours) + " s)")
-    return chain, hit[0]
-
-
 def trial_reads(t_last, n):
     """The loop's read times of a trial whose last read is t_last: the last n reads."""
     return [t_last - k * T_CK for k in range(n - 1, -1, -1)]
@@ -1014,31 +1023,25 @@ def replay(rows, p, what):
     return decide
 
 
-def figures(rec, wave, vdd):
+def figures(rec, wave):
     """The bench's figures (V, see the docstring) from the log and the waveform."""
     fig = {"residual": {}, "fixed": {}, "untrimmed": {}, "lsb": {}, "memory": {}, "band": [], "codes": {},
-           "mismatch": 0, "unresolved": 0, "rail": 0, "mon_disagree": 0, "mon_band": 0,
+           "mismatch": 0, "unresolved": 0, "rail": 0,
            "alternating": 0, "ss_open": 0, "ss_moved": 0, "changed": {}}
     trl = sorted(rec[("TRL", 0)])
     for p in POS:
         code, _ = measure.sar_search(replay(trl, p, "pair 0 search"), bits=SAR_BITS, lo=TRIM_LO)
-        t_conf, conf = rec[("CNF", 0)]
-        if conf[p][0] != code:
-            raise measure.MeasureError(f"pair 0 {p}: the loop found {conf[p][0]}, the search {code}")
-        dis, band = measure.mon_check(conf[p][1:], rec[("MON", 0)][1][p])
-        fig["mon_disagree"] += dis
-        fig["mon_band"] += band
+        found = rec[("FND", 0)][1][p]
+        if found != code:
+            raise measure.MeasureError(f"pair 0 {p}: the loop found {found}, the search {code}")
         fig["alternating"] += sum(int(r[2][p][1] != r[2][p][2]) for r in trl)
         fig["codes"][(0, p)] = code
         fig["rail"] += int(code in (TRIM_LO, TRIM_HI))
-    # the loop's decisions against the waveform: the search's (not mon's samples) and the
-    # confirming period's
-    for t_last, dec in ([] if MON_SEARCH else [(r[1], {p: r[2][p][1:] for p in POS}) for r in trl]) + \
-                       [(t_conf, {p: conf[p][1:] for p in POS})]:
-            bad, weak = read_checks(trial_reads(t_last, len(next(iter(dec.values())))), dec, wave)
-            fig["mismatch"] += bad
-            fig["unresolved"] += weak
-    fig["mon_edge"] = mon_timing(rec, wave, vdd)
+    # the loop's search decisions against the waveform
+    for r in trl:
+        bad, weak = read_checks(trial_reads(r[1], 2), {p: r[2][p][1:] for p in POS}, wave)
+        fig["mismatch"] += bad
+        fig["unresolved"] += weak
     for j in range(1, len(PAIRS)):
         ssg = sorted(rec[("SSG", j)])
         for p in POS:
@@ -1114,8 +1117,10 @@ def cells_state(netlist):
 def run_deck(run, env):
     """Run the bench's deck; returns (ngspice's return code, log text, err text, error lines)."""
     log, err = run / "offset.log", run / "offset.err"
+    cmd = ([sys.executable, str(ROOT / "benches" / "offset" / "offset_ctl.py"), str(run)] if PAUSE_FREE
+           else ["ngspice", "-b", str(run / "offset.sp")])
     with open(log, "w") as fo, open(err, "w") as fe:
-        r = subprocess.run(["ngspice", "-b", str(run / "offset.sp")], cwd=run, stdout=fo, stderr=fe, env=env)
+        r = subprocess.run(cmd, cwd=run, stdout=fo, stderr=fe, env=env)
     text = log.read_text(errors="replace")
     etext = err.read_text(errors="replace")
     errs = [l for l in (text + "\n" + etext).splitlines() if re.match(r"^\s*Error", l) or "fatal" in l.lower()
@@ -1140,7 +1145,7 @@ def main():
         write_deck(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ics)
         rc, text, etext, errs = run_deck(run, env)
         ok = rc == 0 and not errs and "\nEND" in text
-        if not ok and (TMAX > TMAX_RETRY or KLU):
+        if not ok and not COST_NS and (TMAX > TMAX_RETRY or KLU):   # (a cost run is not retried)
             # a run that failed at the larger step or under KLU (its operating point or a
             # "timestep too small") is run again, whole, at TMAX_RETRY under Sparse
             print(f"# tmax {TMAX * 1e12:g} ps {'KLU' if KLU else 'Sparse'} failed "
@@ -1155,7 +1160,7 @@ def main():
         sys.stderr.write("\n".join(errs[:20]) + "\n" + text[-2000:] + etext[-1000:])
         sys.exit("offset: ngspice failed, see offset.log and offset.err")
     print(f"# tmax {TMAX * 1e12:g} ps, {'KLU' if KLU else 'Sparse'}, "
-          + ("search on mon's samples" if MON_SEARCH else "search on the loop's decisions"))
+          + ("smooth" if SMOOTH else "trapezoid") + " bench clock, " + ("Gear" if GEAR else "trapezoidal rule"))
     if COST_NS:
         print(f"cpu_s = {cpu:.4g}")
         return
@@ -1165,11 +1170,10 @@ def main():
 def report(run, text, cpu, t0):
     """Print the figures of a finished run (its log text and wave.txt); exits non-zero where a
     measurement fails."""
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         rec = parse_log(text)
         wave = read_wave(run / "wave.txt")
-        fig = figures(rec, wave, vdd)
+        fig = figures(rec, wave)
         drift = start_drift(rec, wave)
     except measure.MeasureError as e:
         sys.exit(f"offset: {e}")
@@ -1199,8 +1203,6 @@ def report(run, text, cpu, t0):
     print(f"summer_offset_mv = {mv * abs(mean):.4g}")
     print(f"replica_cm_err_mv = {mv * measure.worst_abs([rec[('CAL', j)][2] for j in range(len(PAIRS))]):.4g}")
     print(f"search_at_rail = {fig['rail']}")
-    print(f"mon_disagree = {fig['mon_disagree']}")
-    print(f"mon_in_band = {fig['mon_band']}")
     print(f"search_alternating = {fig['alternating']}")
     print(f"signsign_open = {fig['ss_open']}")
     print(f"signsign_moved = {fig['ss_moved']}")
@@ -1212,12 +1214,6 @@ def report(run, text, cpu, t0):
     print(f"cpu_s = {cpu:.4g}")
     print(f"runtime_s = {time.time() - t0:.4g}")
     print(f"sim_ns = {1e9 * float(wave['time'][-1]):.4g}")
-    chain, hit = fig["mon_edge"]
-    print(f"# mon's word carries the confirming period's read {hit + 1} of 3 (decision instant "
-          f"{chain[0] * 1e9:.4f} ns); its capture: ckb falls +{(chain[1] - chain[0]) * 1e12:.0f} ps, c2 "
-          f"+{(chain[2] - chain[1]) * 1e12:.0f}, c4 +{(chain[3] - chain[2]) * 1e12:.0f}, ck125 falls "
-          f"+{(chain[4] - chain[3]) * 1e12:.0f}, ckl rises +{(chain[5] - chain[4]) * 1e12:.0f} ps; mon read "
-          f"{(rec[('MON', 0)][0] - chain[5]) * 1e12:.0f} ps after ckl's edge, at {rec[('MON', 0)][0] * 1e9:.4f} ns")
     for j, (a, b) in enumerate(PAIRS):
         if j == 0:
             print(f"# pair 0 tap1 {a} tap2 {b}: code/residual/untrimmed (extrapolated)/trim step (mV) " + " ".join(
@@ -1230,7 +1226,7 @@ def report(run, text, cpu, t0):
                 for p in POS))
     print("# pair 0 search trials (code:first:last decision): " + " | ".join(
         p + " " + " ".join(f"{r[2][p][0]}:{r[2][p][1]}:{r[2][p][2]}" for r in sorted(rec[("TRL", 0)]))
-        + " confirm " + ":".join(str(x) for x in rec[("CNF", 0)][1][p]) + f" mon {rec[('MON', 0)][1][p]}"
+        + f" found {rec[('FND', 0)][1][p]}"
         for p in POS))
     for j in range(1, len(PAIRS)):
         print(f"# pair {j} sign-sign trials (code:first:last): " + " | ".join(

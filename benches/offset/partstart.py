@@ -200,6 +200,25 @@ def partition_lines(lines, keep, drive, probes):
     return out
 
 
+def inline_subckts(lines):
+    """{subckt name: [(instance, subckt or model name)]} of the subckts written in the deck's own
+    lines (a head's, as lane_start.subckts reads them from the included files)."""
+    found, cur = {}, None
+    for line in joined_lines(lines):
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        low = tok[0].lower()
+        if low == ".subckt":
+            cur = tok[1].lower()
+            found[cur] = []
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur and low[0] == "x":
+            found[cur].append((low, [t for t in tok[1:] if "=" not in t][-1].lower()))
+    return found
+
+
 def hbt_paths(instances, found):
     """Hierarchical paths (xhe.xsum.xq1, ...) of every npn13G2 under the top instances
     ({instance: subckt}; lane_start.hbt_paths_under)."""
@@ -275,8 +294,9 @@ def solve_start(run, header, netlist, env, plan):
     start has the sample's own mismatch (the header's sections and seed) at self-heating off."""
     noheat = lane_start.no_selfheat_header(header, run)
     part = flat_part(plan.lines, plan.flatten, plan.texts)
-    found = lane_start.subckts("\n".join(plan.head("", header, netlist)),
-                               os.environ.get("PDK_ROOT", "/nonexistent"))
+    head = plan.head("", header, netlist)
+    found = lane_start.subckts("\n".join(head), os.environ.get("PDK_ROOT", "/nonexistent"))
+    found.update(inline_subckts(head))
     insts, nets = top_instances(part), instance_nets(part)
     joined, solved, report, nhbt = {}, {}, [], 0
     vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
