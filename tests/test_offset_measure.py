@@ -294,10 +294,33 @@ def test_mismatch_draws_subckt_takes_the_count():
         offset.mismatch_draws_subckt(-1)
 
 
+def test_bench_deck_for_the_shared_library_loop(tmp_path):
+    import offset
+    net = tmp_path / "cells.spice"
+    net.write_text(_mon_netlist())
+    # CI's loop runs beside one uninterrupted transient (offset_ctl.py): the loop's sources
+    # EXTERNAL at their deck values, the transient a .tran card after the start's .ic, no pause
+    assert offset.PAUSE_FREE
+    offset.write_deck(tmp_path, "/h/real.spice", str(net), [".ic v(a)=1"])
+    deck = (tmp_path / "offset.sp").read_text()
+    assert "Vcken cken 0 dc 0 external" in deck and "Vine vine 0 dc 0 external" in deck
+    assert "Vb_trde6 b_trde6 0 dc 0 external" in deck and "Vb_t2_5 b_t2_5 0 dc 0 external" in deck
+    assert "Vb_cal b_cal 0 dc 0 external" in deck
+    assert sum(l.endswith(" external") for l in deck.splitlines()) == 3 + 7 * len(offset.POS) + 12
+    assert "stop when" not in deck and "alter " not in deck and "resume" not in deck
+    assert deck.index(".ic v(a)=1") < deck.index(f"\n.tran {offset.TMAX:g} 10u 0 {offset.TMAX:g}\n")
+    assert "set num_threads=1" in deck and "save v(dse) v(dck) v(dcme) v(dde) v(dtde)" in deck
+    # the start's partitions keep the plain sources (they run ngspice -b)
+    assert not any(l.endswith("external") for l in offset.start_plan().lines)
+    with pytest.raises(ValueError):
+        offset.external_sources(["R1 a 0 1k"])                        # no source of the loop
+
+
 def test_bench_deck_is_clocked_with_the_search_before_the_ramps(tmp_path, monkeypatch):
     import offset
     net = tmp_path / "cells.spice"
     net.write_text(_mon_netlist())
+    monkeypatch.setattr(offset, "PAUSE_FREE", False)        # the pausing loop (design runs)
     # CI's 5 GHz source is the smooth square (SMOOTH) and its integration Gear (GEAR: the
     # trapezoidal rule did not resume from the pauses on these cells); the trapezoid below
     assert offset.SMOOTH and offset.GEAR
@@ -387,6 +410,7 @@ def test_smooth_square_known_answer():
 def test_bench_deck_without_the_fixed_cm_ramp(tmp_path, monkeypatch):
     import offset
     monkeypatch.setattr(offset, "FIXED_CM", False)
+    monkeypatch.setattr(offset, "PAUSE_FREE", False)
     net = tmp_path / "cells.spice"
     net.write_text(_mon_netlist())
     offset.write_deck(tmp_path, "/h/real.spice", str(net), [])

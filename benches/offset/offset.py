@@ -299,8 +299,10 @@ Q_RESOLVED = 10e-3     # a decision whose latch output is below this at the read
 #                        89 ps after the instant, 11 ps before the end of the hold)
 VBE_TC = 1.8e-3        # V/K, for start_drift_mv
 COST_NS = float(os.environ.get("CRESTRX_OFFSET_COST_NS", "0"))   # while designing only: a cost run
-PAUSE_FREE = bool(os.environ.get("CRESTRX_OFFSET_PAUSE_FREE"))   # the loop beside one uninterrupted
-#                        transient (benches/offset/offset_ctl.py, ngspice's shared library)
+PAUSE_FREE = not (os.environ.get("CRESTRX_OFFSET_PAUSES") or COST_NS)   # the loop beside one
+#                        uninterrupted transient (benches/offset/offset_ctl.py, ngspice's shared
+#                        library); with CRESTRX_OFFSET_PAUSES (design runs, and cost runs) the
+#                        loop in the deck's control section, pausing the transient (control_part)
 # the schedule (by count): the first read after the clock starts, where trial 0's code is set
 TRD0 = T_R0 + DREAD + T_CK * (int((T_EN + CAL_SETTLE - T_R0 - DREAD) / T_CK - 1e-6) + 1)
 

@@ -21,7 +21,12 @@ The loop waits (the simulator's thread stays in SendData) until it has taken eve
 last accepted point. Each change is a linear ramp of T_RAMP (TMAX) from the value before, with a
 breakpoint at its start and its end (ngSpice_SetBkpt): the pausing loop's `alter` made the same
 change over the one time step after a pause. The clock's enable changes at T_EN itself (no read
-before it; the source's zero crossing).
+before it; the source's zero crossing). When the loop is done, wave.txt (every accepted point of
+the saved vectors, as the pausing deck's wrdata wrote them) and the log are written and the
+process ends: no time is simulated past the loop's last read's point.
+
+The shared library does not read a .spiceinit: its commands (signoff's OSDI models and settings,
+from SPICE_USERINIT_DIR as ngspice -b reads it) are given before the deck (init_lines).
 """
 import ctypes
 import os
@@ -97,6 +102,15 @@ class Sources:
         st.append(t0)
         mv.append((t0, a, v))
         return True
+
+
+def interpolate(t0, v0, t1, v1, t):
+    """The vectors at t, linear between the accepted points (t0, v0) and (t1, v1), t0 < t <= t1
+    (the read's time between them); t outside that raises."""
+    if not t0 < t <= t1:
+        raise ValueError(f"interpolate: {t:g} s not in ({t0:g}, {t1:g}]")
+    f = (t - t0) / (t1 - t0)
+    return {k: v0[k] + f * (v1[k] - v0[k]) for k in v1}
 
 
 class Loop:
@@ -320,6 +334,9 @@ class Run:
         self.done = threading.Event()
         self.failed = None
         self.names = None
+        self.points = []
+        self.wave = ["dck", "dse", "dcme"] + [f"{x}{p}" for p in B.POS for x in ("d", "dt")]
+        self.run_dir = Path(deck).resolve().parent
         self._keep = [_SendChar(self._char), _SendStat(lambda s, i, u: 0), _Exit(self._exit),
                       _SendData(self._data), _SendInit(lambda p, i, u: 0), _BGRun(self._bg),
                       _GetV(self._getv)]
@@ -364,22 +381,19 @@ class Run:
         t = vals["time"]
         if self.prev is not None and t <= self.prev[0]:
             self.prev = (t, vals)          # a repeated point (a breakpoint's): keep the last
+            self.points.append((t, [vals[n] for n in self.wave]))
             return 0
         try:
             while self.pending is not None and self.pending <= t:
                 tr = self.pending
-                if self.prev is None or self.prev[0] >= tr:
-                    got = vals
-                else:
-                    t0, v0 = self.prev
-                    f = (tr - t0) / (t - t0)        # t0 < tr <= t
-                    got = {k: v0[k] + f * (vals[k] - v0[k]) for k in vals}
+                got = vals if self.prev is None else interpolate(self.prev[0], self.prev[1], t, vals, tr)
                 self.loop.now = tr
                 try:
                     self.pending = self.gen.send(got)
                 except StopIteration:
                     self.pending = None
-                    self.done.set()
+                    self.points.append((t, [vals[n] for n in self.wave]))
+                    self.finish()           # ends the process: no time simulated past the loop
                     break
                 if self.pending is not None and self.pending < tr:
                     raise RuntimeError(f"the loop asked for {self.pending:g} s after {tr:g} s")
@@ -388,27 +402,36 @@ class Run:
             self.pending = None
             self.done.set()
         self._flush_breaks()
+        self.points.append((t, [vals[n] for n in self.wave]))
         self.prev = (t, vals)
         return 0
 
-    def run(self, run_dir, wave_vectors):
+    def finish(self):
+        """The loop is done: write wave.txt (every accepted point of the saved vectors, as
+        wrdata would), the log on stdout (ngspice's lines, the loop's records, END) and
+        ngspice's errors on stderr, and end the process at once (os._exit: the transient is
+        not halted, it stops with the process)."""
+        head = "time " + " ".join(f"v({n})" for n in self.wave)
+        rows = "\n".join(" ".join(f"{x:.9e}" for x in (t, *row)) for t, row in self.points)
+        (self.run_dir / "wave.txt").write_text(head + "\n" + rows + "\n")
+        sys.stdout.write("\n".join(self.out + self.loop.log) + "\nEND\n")
+        sys.stderr.write("\n".join(self.err) + "\n")
+        sys.stdout.flush()
+        sys.stderr.flush()
+        os._exit(0)
+
+    def run(self):
+        """Source the deck and run its transient in the background; returns when the loop
+        failed or the transient ended before it (a loop that ends ends the process: finish)."""
         cmd = self.lib.ngSpice_Command
         for line in init_lines():
             cmd(line.encode())
         cmd(f"source {self.deck}".encode())
         cmd(b"bg_run")
         self.done.wait()
-        while self.lib.ngSpice_running() and self.pending is None:
+        while self.lib.ngSpice_running():
             cmd(b"bg_halt")
             time.sleep(0.05)
-        t_end = self.prev[0] if self.prev else 0.0
-        while self.lib.ngSpice_running():
-            time.sleep(0.05)
-        cmd(b"set wr_singlescale")
-        cmd(b"set wr_vecnames")
-        cmd(b"option numdgt=9")
-        cmd(f"wrdata {run_dir}/wave.txt {wave_vectors}".encode())
-        return t_end
 
 
 def init_lines():
@@ -434,18 +457,11 @@ def main(argv):
     if not initial:
         sys.exit("offset_ctl: no external sources in the deck")
     r = Run(deck, initial, B.TMAX)
-    vectors = "v(dck) v(dse) v(dcme) " + " ".join(f"v(d{p}) v(dt{p})" for p in B.POS)
-    r.run(run_dir, vectors)
-    sys.stdout.write("\n".join(r.out) + "\n")
-    sys.stdout.write("\n".join(r.loop.log) + "\n")
+    r.run()
+    sys.stdout.write("\n".join(r.out + r.loop.log) + "\n")
     sys.stderr.write("\n".join(r.err) + "\n")
-    if r.failed:
-        sys.stdout.write(f"Error: {r.failed}\n")
-        sys.exit(1)
-    if r.pending is not None:
-        sys.stdout.write("Error: the transient ended before the control loop\n")
-        sys.exit(1)
-    sys.stdout.write("END\n")
+    sys.stdout.write(f"Error: {r.failed or 'the transient ended before the control loop'}\n")
+    sys.exit(1)
 
 
 if __name__ == "__main__":
