@@ -158,6 +158,26 @@ On the committed typical-corner set (tests/cases/model_params_tt.json) at the mo
 spare_pos 1 and 2 only and `pd_tap2` = `pd_err` = 1 throughout (lp_switch, 2026-12-21, Icarus on
 the model; tests/test_lane_lp.py runs it).
 
+**The two lanes at tt** (`signoff sim signoff/crestrx.toml lane --corner tt` and `... lane_lp
+--corner tt`, side by side, 2026-12-22 00:21 to 00:49 UTC, commit 031fde8; transistors: both
+dfe_half the drawn half's extraction, the other blocks schematic; one run of 380 bits each, 288
+compared: no low error rate is shown):
+
+| | `lane` (full mode) | `lane_lp` (low power) |
+|---|---|---|
+| codes the logic drove | CTLE 14, tap 1 11, tap 2 −2, dlev 13, trims 0, pd 0 / 0 | the same codes (tap 2 −2 and dlev 13 on the pins, parked), pd_tap2 = pd_err = 1; train_done at 6.19 us in full mode, low power written at 6.21 us, first low-power step (p = 2) at 6.94 us |
+| clock delay | 61.9 ps | 61.9 ps |
+| PRBS7 bit errors / bits compared | 0 / 288 | 0 / 288 |
+| eye at the summer output, worse half | 104.4 mVppd, 0.989 UI | 102.8 mVppd, 1.005 UI (info: no row) |
+| model's eye against the transistors' | 111.1 mV, 6.4 % | 107.7 mV with tap 2 parked, 4.8 % (info) |
+| energy, pads to the 32-bit word | 13.90 pJ/bit | 13.01 pJ/bit |
+| monitors against d (mon_even, mon_odd) | 0 / 0 mismatches | 0 / 0 |
+| mon0 over D_e's short: compared, mismatches, alternating | 2, 0, 2 (both alternating words read D_e's decision at their own instant) | 2, 0, 2 (the same) |
+
+Low power saves 0.9 pJ/bit (6.4 %): the two tap-2 DACs, the two error slicers and the replicas'
+tap-2 share. The error positions' monitors (mon2, mon3, about 2.9 mW each in mon_tb at tt) and
+their lat_in1 have no pd pin and stay on in low power (spice/crestrx_lane.sp).
+
 ## PRBS
 The generator (`crestrx_prbs_gen`) and the checker (`crestrx_prbs_chk`) take PRBS7
 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), 64 bits a word clock, bit 0 the earliest: the
