@@ -9,10 +9,16 @@ is one mismatch sample at one corner and temperature. One ngspice deck around $S
 kit's models with their mismatch sections, .temp, vdd and vcc, the sample's seed) and
 $SIGNOFF_NETLIST (the leaf cells), with the lane's own levels (spice/slicers.sp, which includes
 spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX = 4 ps, KLU, Gear:
-GEAR) in which codes, cal and the summer input are changed by `alter` at pauses (`stop when
-time > t` / `resume`), so the sample keeps its mismatch; the searches and the ramps run in the
-control loop. A run that fails at 4 ps or under KLU (a "timestep too small", an operating point)
-is run again, whole, at 2 ps under Sparse (printed, with ngspice's message; cpu_s counts both).
+GEAR), so the sample keeps its mismatch; the searches and the ramps run in the control loop,
+which changes codes, cal and the summer input as the transient runs. The loop runs beside the
+uninterrupted transient in ngspice's shared library (PAUSE_FREE, benches/offset/offset_ctl.py:
+the loop's sources EXTERNAL, each read interpolated at its time between the accepted points
+around it, each change a ramp of TMAX starting 2 x TMAX after the read it answers); with
+CRESTRX_OFFSET_PAUSES (design runs) the same loop in the deck's control section, which changes
+them by `alter` at pauses (`stop when time > t` / `resume`, control_part) and reads the first
+point after each read time. A run that fails at 4 ps or under KLU (a "timestep too small", an
+operating point) is run again, whole, at 2 ps under Sparse (printed, with ngspice's message;
+cpu_s counts both, the loop's own Python included).
 Under signoff such a run is void (its output carries an ngspice error):
 docs/notes/offset-bench-trapezoidal-retries.md, docs/notes/offset-bench-resume-trapezoidal.md,
 docs/notes/offset-bench-larger-step.md.
@@ -275,8 +281,15 @@ SETTLE_OP = CAL_FALL   # after cal low (lat_in back on the summer), before a sec
 #                        before pair 0's first ramp: every cal gate settled
 #                        (CAL_GATES_PS); it was 1.2 ns at every corner, below lat_in1 sa's 1353 and
 #                        lat_in sa/sb's 1494 ps at slow 100 C and lat_in1 sa's 1204 ps at tt 0 C
-SETTLE_FINE = 0.5e-9   # after the second centring, and after a trim step before a ramp
-#                        (both measured in track mode: docs/notes/offset-bench-cost.md)
+SETTLE_FINE = 0.2e-9   # after the second centring, and after a trim step before a ramp. The
+#                        ramp's first read is the first after that (0.4 ns after the step), its
+#                        first decision in the walk down (phase 0), so its first step up is
+#                        decided 0.5 ns after a trim step, where the trim DAC is within about
+#                        0.14 mV (0.8 mV after 0.3 ns, 0.06 after 0.6: docs/notes/
+#                        offset-bench-cost.md; an exponential between them), within 0.03 mV at
+#                        the second. What the cut from 0.5 ns can add: up to 0.14 mV to a
+#                        threshold that lies within one ramp step above the ramp's start (RAMP_PRE
+#                        below its estimate), nothing measurable to the others
 RAMP_STEP = 0.7e-3     # latch input a decision (V), through G_NOM
 RAMP_PRE = 2.0e-3      # a ramp starts this far below its estimated threshold (V, latch input)
 RAMP_OVER = 1          # steps up after the last position's first 1

@@ -74,6 +74,8 @@ class Sources:
 
     def value(self, name, t):
         st = self.starts[name]
+        if not st:
+            return self.init[name]
         k = bisect_right(st, t) - 1
         if k < 0:
             return self.init[name]
@@ -335,6 +337,7 @@ class Run:
         self.failed = None
         self.names = None
         self.points = []
+        self._names = {}           # the sources' names as ngspice passes them (bytes) -> ours
         self.wave = ["dck", "dse", "dcme"] + [f"{x}{p}" for p in B.POS for x in ("d", "dt")]
         self.run_dir = Path(deck).resolve().parent
         self._keep = [_SendChar(self._char), _SendStat(lambda s, i, u: 0), _Exit(self._exit),
@@ -368,7 +371,10 @@ class Run:
         return 0
 
     def _getv(self, val, t, name, i, u):
-        val[0] = self.sources.value(name.decode().lower(), t)
+        n = self._names.get(name)
+        if n is None:
+            n = self._names[name] = name.decode().lower()
+        val[0] = self.sources.value(n, t)
         return 0
 
     def _data(self, p, n, i, u):
