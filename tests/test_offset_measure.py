@@ -715,3 +715,15 @@ def test_inline_subckts_of_a_head():
     found = partstart.inline_subckts(head)
     assert found == {"mon_in": [("xqad1", "npn13g2"), ("xmd", "sg13_lv_nmos")], "mismatch_draws": []}
     assert partstart.inline_subckts(["title", "x1 a b cell"]) == {}     # an instance outside a subckt
+
+
+def test_largest_step_per_corner_and_temperature():
+    import offset
+    # the step at which all of a row's samples ran through (6 ps at 100 C, 5 ps at tt 0 C), 4 ps
+    # elsewhere
+    assert offset.tmax_at("slow", 100) == 6e-12 and offset.tmax_at("tt", 100.0) == 6e-12
+    assert offset.tmax_at("slow", 100.4) == 6e-12 and offset.tmax_at("slow", 99) == 4e-12
+    assert offset.tmax_at("tt", 0) == 5e-12 and offset.tmax_at("fast", 0) == 4e-12
+    assert offset.tmax_at("tt", 27) == offset.TMAX_DEFAULT == offset.TMAX_RETRY * 2
+    with pytest.raises(ValueError):
+        offset.tmax_at("tt", "hot")

@@ -8,15 +8,16 @@ Run by signoff as a command bench (`signoff sim signoff/crestrx.toml offset --sa
 is one mismatch sample at one corner and temperature. One ngspice deck around $SIGNOFF_HEADER (the
 kit's models with their mismatch sections, .temp, vdd and vcc, the sample's seed) and
 $SIGNOFF_NETLIST (the leaf cells), with the lane's own levels (spice/slicers.sp, which includes
-spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX = 4 ps, KLU, Gear:
-GEAR), so the sample keeps its mismatch; the searches and the ramps run in the control loop,
+spice/dfe_half.sp). One operating point, then ONE transient (largest step TMAX: 5 ps at tt 0 C, 6 ps
+at tt 100 C and slow 100 C, 4 ps elsewhere, tmax_at; KLU, Gear: GEAR), so the sample keeps its
+mismatch; the searches and the ramps run in the control loop,
 which changes codes, cal and the summer input as the transient runs. The loop runs beside the
 uninterrupted transient in ngspice's shared library (PAUSE_FREE, benches/offset/offset_ctl.py:
 the loop's sources EXTERNAL, each read interpolated at its time between the accepted points
 around it, each change a ramp of TMAX starting 2 x TMAX after the read it answers); with
 CRESTRX_OFFSET_PAUSES (design runs) the same loop in the deck's control section, which changes
 them by `alter` at pauses (`stop when time > t` / `resume`, control_part) and reads the first
-point after each read time. A run that fails at 4 ps or under KLU (a "timestep too small", an
+point after each read time. A run that fails at its TMAX or under KLU (a "timestep too small", an
 operating point) is run again, whole, at 2 ps under Sparse (printed, with ngspice's message;
 cpu_s counts both, the loop's own Python included).
 Under signoff such a run is void (its output carries an ngspice error):
@@ -171,18 +172,21 @@ PAIRS = [(0, 0), (31, 31)]    # pair 0 is searched; every other pair starts from
 if os.environ.get("CRESTRX_OFFSET_PAIRS"):    # while designing only ("t1:t2,...")
     PAIRS = [tuple(int(x) for x in p.split(":")) for p in os.environ["CRESTRX_OFFSET_PAIRS"].split(",")]
 G_NOM = 0.42           # the summer's gain (tt), only to centre its output and size the ramp step
-# the transient's largest step, solver and integration: 4 ps, KLU and Gear, on the smooth 5 GHz
-# source. At 2 ps (17.5 CPU s a simulated ns at slow against 41 at 1 ps under Sparse, a 3 ns cost
-# run; 1 ps gave the same figures) the monitors' capture made a run 1.4 times as long; at 4 ps two
-# tt 0 C samples (2026-12-20) found the same codes and decisions as at 2 ps, their residuals
-# within 0.37 mV (half a ramp step). Larger steps failed: with mon's capture chain in the deck an
-# 8 ps cap on the PULSE clocks ("timestep too small"), 7 and 8 ps on the smooth clocks, and 6 ps
-# in 3 of the rows' 30 runs of the clean-clone run of commit a566538, at mon4's level-shifter HBT
-# xq2n (docs/notes/offset-bench-trapezoidal-retries.md, offset-bench-cost.md); without it (mon's
-# input stage only, 2026-12-22, docs/notes/offset-bench-larger-step.md) 6 ps at tt 0 C samples 1
-# and 2 at 0.47 and 0.67 ns, at mon4's input stage (xmi4.xqbc2; xmi4.xqac2 with latch B left out;
-# on the smooth and on the trapezoid clock), and 5 ps at slow 100 C sample 2 at 4.95 ns, at
-# tap_sel's HBT (xhe.xts.xq1), the first resume after the search's first code.
+# the transient's largest step, solver and integration: tmax_at (5 ps at tt 0 C, 6 ps at tt
+# 100 C and slow 100 C, 4 ps elsewhere), KLU and Gear, on the smooth 5 GHz source. At 2 ps (17.5 CPU s a
+# simulated ns at slow against 41 at 1 ps under Sparse, a 3 ns cost run; 1 ps gave the same
+# figures) the monitors' capture made a run 1.4 times as long; at 4 ps two tt 0 C samples
+# (2026-12-20) found the same codes and decisions as at 2 ps, their residuals within 0.37 mV (half
+# a ramp step). Larger steps failed: with mon's capture chain in the deck an 8 ps cap on the PULSE
+# clocks ("timestep too small"), 7 and 8 ps on the smooth clocks, and 6 ps in 3 of the rows' 30
+# runs of the clean-clone run of commit a566538, at mon4's level-shifter HBT xq2n
+# (docs/notes/offset-bench-trapezoidal-retries.md, offset-bench-cost.md); without it (mon's input
+# stage only, 2026-12-22, docs/notes/offset-bench-larger-step.md) 6 ps at tt 0 C samples 1 and 2
+# at 0.47 ns, at mon4's input stage (xmi4.xqbc2), with the pausing loop and beside one
+# transient; 5 ps, pausing, at slow 100 C sample 2 at 4.95 ns (tap_sel's xhe.xts.xq1). Beside one
+# transient every one of the rows' 10 samples at tt 100 C and at slow 100 C ran through at 6 ps
+# (slow samples 1 and 2: the same codes as at 4 ps, figures within 0.05 mV but band_mv 0.2 mV),
+# and at tt 0 C at 5 ps.
 # Gear, not the trapezoidal rule: on this tree's cells the trapezoidal rule failed to resume from
 # the bench's pauses (every tt 0 C run at 4 ps, at its first read after 4.95 ns; a resume there
 # failed at 7 of 11 pause times tried between 4.86 and 5.10 ns); Gear resumed where it had failed,
@@ -191,7 +195,24 @@ G_NOM = 0.42           # the summer's gain (tt), only to centre its output and s
 # (docs/notes/offset-bench-resume-trapezoidal.md). A run that fails is run again, whole, at
 # TMAX_RETRY under Sparse (under signoff it is void: its output carries ngspice's error). The
 # variables are for design runs only.
-TMAX = float(os.environ.get("CRESTRX_OFFSET_TMAX", "4e-12"))
+CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
+TEMP = float(os.environ.get("SIGNOFF_TEMP", {"slow": 100, "fast": 0}.get(CORNER, 27)))
+TMAX_AT = {("tt", 0): 5e-12, ("tt", 100): 6e-12, ("slow", 100): 6e-12}   # the largest step where
+#                        every one of the rows' 10 samples ran through at it (the loop beside one
+#                        transient, 2026-12-22, signoff sim --samples 10; at tt 0 C 6 ps stopped
+#                        samples 1 and 2 at 0.47 ns: docs/notes/offset-bench-larger-step.md)
+TMAX_DEFAULT = 4e-12   # at any other corner and temperature
+
+
+def tmax_at(corner, temp):
+    """The largest step at a corner and temperature: TMAX_AT's within 0.5 C, else TMAX_DEFAULT."""
+    for (c, t), v in TMAX_AT.items():
+        if c == corner and abs(t - float(temp)) <= 0.5:
+            return v
+    return TMAX_DEFAULT
+
+
+TMAX = float(os.environ["CRESTRX_OFFSET_TMAX"]) if os.environ.get("CRESTRX_OFFSET_TMAX") else tmax_at(CORNER, TEMP)
 TMAX_RETRY = 2e-12
 GEAR = not os.environ.get("CRESTRX_OFFSET_TRAP")   # `.option method=gear` (design runs: the trapezoidal rule)
 KLU = not os.environ.get("CRESTRX_OFFSET_SPARSE")    # `.option klu` in the run (not in the start)
@@ -240,8 +261,6 @@ def cal_waits(corner, temp):
     return float(up(rise)), float(up(fall))
 
 
-CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
-TEMP = float(os.environ.get("SIGNOFF_TEMP", {"slow": 100, "fast": 0}.get(CORNER, 27)))
 T_EN = 0.25e-9         # the clock starts (a rising zero crossing of the source: no step) with cal
 CAL_RISE, CAL_FALL = cal_waits(CORNER, TEMP)   # after cal rises / falls: tt 0 C 2.05 / 1.4 ns,
 #                        tt 27 C 2.05 / 1.2, tt 100 C 2.05 / 1.3, slow 100 C 2.95 / 1.65, fast 0 C
