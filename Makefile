@@ -70,9 +70,13 @@ model: cells
 
 # the slicers' clocked offset bench (docs/calibration.md) at one corner, samples 1 and 2 side by
 # side (signoff refuses one sample alone), at 0 and 100 C and at the corner's own temperature
-# (the offset_trimmed_slow row's runs); 525 to 821 CPU s a run in the clean-clone CI rehearsal
-# of commit a4c17fe (2026-12-21, 8 ngspice at once; docs/notes/offset-bench-cost.md). At slow the bench has no
-# fixed-cm ramp (no row reads it there), so this target reports offset_fixed_cm unmeasured there
+# (the offset_trimmed_slow row's runs). At slow its 0 C runs stop at once (the bench's cal-gate
+# waits have no slow 0 C figures: offset.py's cal_waits), so the target fails there; `signoff sim
+# signoff/crestrx.toml offset --corner slow --samples 2 -j 2 --at temp=100` runs the row's two.
+# 97 to 168 CPU s a run in the rows' 30 runs (4 at once on an 8-vCPU machine, 2026-12-22;
+# side by side the bench of commit d848d0e took 2.3 times as long: docs/calibration.md). At slow
+# the bench has no fixed-cm ramp (no row reads it there), so this target reports offset_fixed_cm
+# unmeasured there
 offset: cells
 	signoff sim signoff/crestrx.toml offset --corner $(CORNER) --samples 2 -j 2 --out build/signoff/offset_$(CORNER)
 

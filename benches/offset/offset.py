@@ -134,7 +134,8 @@ clocked trim step) and memory_P_mv (from the ramp at the code found: the thresho
 of 1s, the way down, minus the one after a run of 0s, the way up, each the mean of the flip's
 input and the input of the read before it, offset_measure.ramp_memory: negative where the last
 decision is favoured, positive in the band where decisions alternate), unresolved_decisions,
-decision_mismatch, start_drift_mk/_mv, cpu_s (ngspice CPU seconds, the start's included),
+decision_mismatch, start_drift_mk/_mv, cpu_s (the CPU seconds of the run's child processes:
+the start's ngspice, the transient's with its loop, any retry),
 runtime_s (wall), sim_ns (the transient's length). A search at a rail is a figure (the residual
 there); a ramp without a flip, a search or sign-sign the replay does not reproduce, a code found
 that the replay does not give, a netlist without mon's input stage, a mismatch between the
@@ -396,7 +397,7 @@ MON_REST_DRAWS = 1135  # the kit's mismatch draws (gauss() calls) of one mon's d
 #                        of the bench's deck with a probe of one agauss() a resistor after xmi0:
 #                        mon2's first draw came 1135 + 96 (mon's latches A and B) after mon0's
 #                        latch B; with it every device of xmi2 and xmi4 has the values it had as
-#                        xmon2 / xmon4 (docs/notes/offset-bench-cost.md). A change of mon.sch or
+#                        xmon2 / xmon4 (docs/notes/offset-bench-mon-input-stage.md). A change of mon.sch or
 #                        of the kit's mismatch models changes the count: the samples are then
 #                        other chips, as with any change of the cells.
 

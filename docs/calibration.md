@@ -121,41 +121,45 @@ code that the search found. One ngspice session a mismatch sample and corner (th
 the locked rows ask). Circuit: half e of the lane's slicer section as spice/crestrx_lane.sp wires
 it (dfe_half e: summer, both tap_dac, tap_sel, the lat_in1 of D_e and E_e, D_e's latch with its
 trim_dac and L2; slicer_e E_e; the spare S with its two-input lat_in on summer e; cm_replica e on
-the cm pins); clk_buf from a 5 GHz clock of 500 mVppd at its pins (50 ohm a side, 40 ps edges,
-AC-coupled); mon on each simulated position (mon0, mon2, mon4), wired as the lane's even
-monitors (latch A on clk_buf's ckb; c2 and c4 CML-L pulses at cml_cbuf's level behind 100 ohm;
-ck125 and ckl CMOS pulses behind 100 ohm into a kit inverter each, placed after the bench's 5 GHz
-source as benches/blocks/mon_tb.sp places them), each mon into a kit inverter; D_e's output
-loaded by half o's tap_sel and mon0 as in the lane. D_o and E_o (half o) are not simulated. Method, in full in the bench's docstring:
+the cm pins); clk_buf from a 5 GHz clock of 500 mVppd at its pins (50 ohm a side, a smooth square
+with the slope of 40 ps edges at its crossings, AC-coupled); on each simulated position's
+first-latch output its monitor's input stage as in the lane (mon0, mon2, mon4: mon's latch A on
+clk_buf's ckb and latch B, A's load, on c2, a CML-L clock at cml_cbuf's level timed after ckb as
+benches/blocks/mon_tb.sp times it; their devices taken from the mon subckt of the run's netlist);
+D_e's output loaded by half o's tap_sel and mon0's input stage as in the lane. mon's later stages
+and clocks are not in the deck: mon's check over the short (does mon carry the shorted latch's
+decision to the logic) has moved to the lane bench. The kit's mismatch draws follow the netlist's
+order; the deck keeps them device by device as they were with mon's capture chain, so a sample is
+the same chip (docs/notes/offset-bench-mon-input-stage.md). D_o and E_o (half o) are not
+simulated. Method, in full in the bench's docstring:
 - Start: the circuit solved in partitions with the HBTs' self-heating off (benches/offset/partstart.py,
   docs/notes/offset-bench-operating-point.md), held by `.ic` while the run, on the kit's real
-  models, solves its own operating point; every figure comes from that run. Its largest step is
-  6 ps under KLU with smooth bench clocks (on the cells of commit 5b34b80 three of the rows' 30
-  runs stopped at mon4's HBT at 6 ps, and on this tree's cells every tt 0 °C run at 4 ps:
-  docs/notes/offset-bench-trapezoidal-retries.md); a run that fails is run again whole at 2 ps
-  under Sparse, and under signoff it is void, since its output carries ngspice's error (before the monitors' capture the same sample at 1 ps and at 2 ps gave the same codes,
-  decisions and figures within 0.004 mV; at 4 ps against 2 ps two tt samples kept their codes and
-  decisions and moved by at most 0.37 mV, half a ramp step; 6 ps against 4 ps the same codes,
-  decisions and mon words; 7 ps and 8 ps failed tt 0 °C sample 1, "timestep too small" at mon4's
-  HBT, on the merged cells of 2026-12-20: docs/notes/offset-bench-cost.md).
+  models, solves its own operating point; every figure comes from that run. One uninterrupted
+  transient under KLU and Gear, its largest step the one at which every one of the rows' samples
+  at that corner and temperature ran through (5 ps at tt 0 °C, 6 ps at tt 100 °C and slow
+  100 °C, 4 ps elsewhere); the control loop runs beside it in
+  ngspice's shared library (benches/offset/offset_ctl.py: the loop's sources EXTERNAL, each read
+  interpolated at its time, each change a ramp of one largest step, two largest steps after the
+  read it answers). A run that
+  fails is run again whole at 2 ps under Sparse, and under signoff it is void, since its output
+  carries ngspice's error (before the monitors' capture the same sample at 1 ps and at 2 ps gave
+  the same codes, decisions and figures within 0.004 mV; at 4 ps against 2 ps two tt samples kept
+  their codes and decisions and moved by at most 0.37 mV, half a ramp step: docs/notes/
+  offset-bench-cost.md). Larger steps failed (docs/notes/offset-bench-larger-step.md).
 - Waits after a cal edge (benches/offset/offset.py, CAL_GATES_PS and cal_waits): the bench
   searches and ramps only where every cal gate is within 10 mV of its final value: after cal
   rises the slowest gate's settling (above) plus 0.15 ns, up to the next 50 ps (TAP_SETTLE, before
-  the sign-sign's first trial: 2.05 ns at tt 0 and 100 °C, 2.95 at slow 100 °C, 1.45 at fast;
-  it was 3.6 ns), and after cal falls the same (SETTLE_OP, before a second centring or a ramp:
-  1.4 / 1.3 ns at tt 0 / 100 °C, 1.65 at slow 100 °C, 0.95 at fast; it was 1.2 ns, short of the
-  gates' settling at tt 0 °C and at slow). The search's first trial stays 4.35 ns after the
-  release (the thermal settling), past every corner's settling after cal rises; pair 0's first
-  ramp starts after mon's read, 1.64 ns after cal falls (1.65 at slow 100 °C).
+  the sign-sign's first trial, and CAL_SETTLE, before the search's first trial: 2.05 ns at tt 0
+  and 100 °C, 2.95 at slow 100 °C, 1.45 at fast), and after cal falls the same (SETTLE_OP, before
+  a second centring or a ramp: 1.4 / 1.3 ns at tt 0 / 100 °C, 1.65 at slow 100 °C, 0.95 at fast).
+  The search's first trial was 4.35 ns after the release for the thermal nodes, which follow the
+  decisions for tens of ns in any case (start_drift_mv, printed: up to about 1 mV between the
+  search and the ramps).
 - Pair 0/0, cal high (each position shorted at the replica cm): a 7-bit successive approximation
   on the latches' decisions, read in the control loop and checked against the waveform, 0.8 ns a
-  trial; then one confirming period at the code found, timed so that a word of mon carries its
-  middle decision (checked in the waveform, edge by edge back from mon's read):
-  `mon_disagree` counts the positions whose decisions were steady there and whose mon read
-  otherwise. The logic's own search (rtl/crestrx_search.sv: 2 mon samples a word, 8 words a step,
+  trial. The logic's own search (rtl/crestrx_search.sv: 2 mon samples a word, 8 words a step,
   one LSB a step) is far too long to simulate; both stop at the same flip where the decision is
-  the sign of (offset − trim). A search on mon's own samples (`CRESTRX_OFFSET_MON_SEARCH=1`, one
-  3.2 ns ck312 cycle a trial) is kept as a design option; it has not been run on transistors.
+  the sign of (offset − trim).
 - Operation, cal low, at the codes found: the summer input ramped in steps of about 0.7 mV of
   latch input a decision, down, up and down through every position's threshold; the threshold is
   the mean of the latch input (the summer's output differential at the decision instant, so the
@@ -170,7 +174,9 @@ Figures (mV at the latch input): `residual_mv` (worst |residual| over positions 
 rows offset_trimmed, offset_trimmed_slow), `untrimmed_mv` (extrapolated, pair 0),
 `fixed_cm_residual_mv`, `summer_offset_mv` (the summer's own offset, invisible to an auto-zero at
 lat_in), `band_mv` (the widest up-minus-down difference of a ramp: the latch's memory),
-`trim_lsb_mv`, `mon_disagree`, `start_drift_mv` and more (the docstring lists them).
+`trim_lsb_mv`, `start_drift_mv` and more (the docstring lists them). The runs below before
+2026-12-22 also printed `mon_disagree` (mon against the confirming period's decisions), which
+the lane bench now covers.
 
 Runs of the bench of commit 2adfdf5 on the cells of commit a0ab753 (trim_dac at two units a
 code), schematic, 2026-12-20, run in the work tree with those files:
@@ -248,8 +254,9 @@ What the figures say:
   1 ps rms jitter; docs/notes/error-slicer-memory.md): with E_e's and E_o's −2.75 mV (sticky)
   of the error slicer without its dummy L2, dlev stays 14, tap1 8.6 and tap2 −1.0 against 8.0 / −1.6 without memory, the training
   1.9 µs longer (11.55 against 9.69 µs), h_margin_ui 0.690 to 0.695 against 0.695; no training failed.
-- mon read what the latch decided at every steady confirming period; inside the band mon is not
-  checked (`mon_in_band`).
+- mon read what the latch decided at every steady confirming period in those runs; inside the
+  band mon was not checked (`mon_in_band`). mon's check over the short has moved to the lane
+  bench (since 2026-12-22; the offset bench keeps mon's input stage as each latch's load).
 - The clocked trim step is about 1.0 to 1.15 mV a code (mean over positions), against 1.77 mV in
   track mode (trim_lsb): the trim current enters only while the latch tracks, and the decision
   is taken as it stops. The range of ±32 codes covers about ±28 to ±39 mV of clocked offset; the
@@ -279,6 +286,93 @@ What the figures say:
 
 Cost: 525 to 821 CPU s a run in that rehearsal (the start included; 8 ngspice at once), the 30
 runs 346 CPU minutes (signoff/pending: ci_budget; docs/attempts/ci_budget-3.md).
+
+### The bench without mon's capture chain, before and after (2026-12-22)
+
+The bench of commit d848d0e (before: mon on each position, its capture clocks, the confirming
+period and mon's read, the pausing loop, PULSE and trapezoid clocks, 4 ps, the search 4.35 ns after
+the release) against that of commit ba4242e (after: each first latch's load is mon's input stage,
+mon's latches A and B, the kit's mismatch draws kept device by device so that a sample is the same
+chip; no confirming period; the smooth 5 GHz source; the search right after the cal gates'
+settling; each position's own step to start the shift ramp; SETTLE_FINE 0.2 ns; the loop beside
+one uninterrupted transient, benches/offset/offset_ctl.py; the largest step 5 ps at tt 0 °C and
+6 ps at slow 100 °C; Gear in both). Runs, schematic with the kit's mismatch: before, `signoff sim
+signoff/crestrx.toml offset --corner tt --samples 2 -j 2 --at temp=0 --out
+build/signoff/offset_before_tt0` and `--corner slow --samples 2 -j 2 --out
+build/signoff/offset_before_slow` side by side (4 runs at once, 23:49 to 23:57 UTC; without
+`--at` the slow command adds the corner's 0 °C runs, which stop at once: cal_waits has no slow
+0 °C figures); after, samples 1 and 2 of `signoff sim signoff/crestrx.toml offset --corner tt
+--samples 10 -j 2 --at temp=0` and `--corner slow --samples 10 -j 2 --at temp=100` (01:04 to
+01:27 UTC, with CRESTRX_OFFSET_TMAX=5e-12 and 6e-12 on the bench of commit c973bca, which commit
+ba4242e makes its defaults). mon's check over the short has moved to the lane bench (its rotation
+step's short; the lane bench's own figures say what it covers). Figures before / after (one
+figure where they are equal; mV at the latch input, codes in LSB; pair 0 taps 0/0, pair 1
++31/+31; at slow no fixed-cm ramp):
+
+| run | position | pair 0: code | residual | untrimmed | trim step | memory | pair 1: code | residual | fixed-cm |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 0 °C, sample 1 | D_e | -10 | 0.60 | 10.70 / 10.94 | 1.129 / 1.154 | 0.59 / 0.60 | -10 | 0.58 / 0.16 | 0.48 / 0.65 |
+| tt 0 °C, sample 1 | E_e | 9 | 1.28 / 1.29 | -12.79 / -12.70 | 1.278 / 1.268 | -0.83 / -0.82 | 8 | 2.01 / 2.34 | 0.39 / 0.96 |
+| tt 0 °C, sample 1 | S | -5 | 0.95 | 5.44 / 5.40 | 1.278 / 1.270 | -0.14 / -0.13 | -5 / -4 | 0.54 / -0.20 | 0.80 / 0.96 |
+| tt 0 °C, sample 2 | D_e | 12 | -0.04 / -0.05 | -15.26 / -15.55 | 1.275 / 1.299 | -0.06 | 9 | 2.06 / 1.77 | -0.38 / -0.50 |
+| tt 0 °C, sample 2 | E_e | 8 | 0.35 | -8.60 / -8.78 | 1.031 / 1.055 | 0.68 | 7 | 0.91 / 1.29 | 0.72 / 0.61 |
+| tt 0 °C, sample 2 | S | 0 | 0.32 / 0.31 | -0.32 / -0.31 | 1.307 / 1.332 | 2.12 / 2.13 | -1 / 1 | 2.80 / 0.94 | 1.50 / 1.05 |
+| slow 100 °C, sample 1 | D_e | -12 | -0.51 / -0.71 | 15.64 / 16.24 | 1.261 / 1.294 | -2.96 / -2.54 | -13 | 0.62 / 0.56 | - |
+| slow 100 °C, sample 1 | E_e | 11 | 2.55 / 2.90 | -17.43 / -18.30 | 1.353 / 1.400 | -3.63 / -2.93 | 10 / 11 | 3.53 / 2.47 | - |
+| slow 100 °C, sample 1 | S | -3 / -4 | -1.98 / -0.70 | 6.22 / 6.16 | 1.414 / 1.365 | -3.74 / -3.79 | -5 | 0.56 / 0.48 | - |
+| slow 100 °C, sample 2 | D_e | 14 | 0.70 / 0.44 | -20.96 / -20.74 | 1.447 / 1.450 | 0.16 / 1.01 | 13 | 0.90 | - |
+| slow 100 °C, sample 2 | E_e | 8 | 1.28 / 1.31 | -10.37 / -10.14 | 1.137 / 1.104 | -0.84 / -0.81 | 8 | 0.68 / 0.65 | - |
+| slow 100 °C, sample 2 | S | 0 | 0.70 / 0.51 | -0.70 / -0.51 | 1.448 / 1.455 | 0.26 / -0.23 | 0 | 0.79 / 0.77 | - |
+
+| run | residual_mv | untrimmed_mv | fixed_cm_residual_mv | band_mv | summer_offset_mv | replica_cm_err_mv | start_drift_mv | cpu_s | sim_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 0 °C, sample 1 | 2.007 / 2.342 | 12.79 / 12.7 | 0.7986 / 0.964 | 1.543 / 1.891 | 0.83 / 0.8272 | 1.407 / 1.698 | 0.6379 / 0.6395 | 266.6 / 110.1 | 28.55 / 25.35 |
+| tt 0 °C, sample 2 | 2.797 / 1.768 | 15.26 / 15.55 | 1.501 / 1.05 | 1.394 / 2.282 | 3.759 / 3.822 | 1.192 / 0.9918 | 0.995 / 0.9965 | 286.5 / 112.3 | 30.15 / 25.55 |
+| slow 100 °C, sample 1 | 3.531 / 2.901 | 17.43 / 18.3 | - | 4.904 / 4.4 | 0.9178 / 0.9159 | 0.09943 / 0.09517 | 0.8968 / 0.8706 | 386.7 / 131.3 | 40.35 / 34.36 |
+| slow 100 °C, sample 2 | 1.28 / 1.309 | 20.96 / 20.74 | - | 1.79 / 1.734 | 4.371 / 4.403 | 4.003 / 3.978 | 0.9771 / 1.001 | 251.7 / 105.5 | 28.95 / 26.96 |
+
+Every pair-0 code is the same but S's at slow sample 1, and every pair-0 figure within 0.5 mV but
+these: at slow sample 1 S's search trial at −3 read 1, 1 before (its confirming decisions right
+after read 0, 0, 0: the code is on S's flip, inside its memory band, band_mv 4.9 mV, memory −3.7 mV)
+and 0, 0 after, so S trims at −4 (residual −0.70 against −1.98 mV at −3: both trims of the same
+chip); there E_e's residual is 2.90 against 2.55 mV, its untrimmed offset −18.30 against −17.43
+(its trim step 1.400 against 1.353 mV a code, times 11 codes) and its memory −2.93 against −3.63,
+D_e's untrimmed offset 16.24 against 15.64 mV (its step 1.294 against 1.261, times 12); at slow
+sample 2 D_e's memory 1.01 against 0.16 mV. Each is a ramp's flip one step (0.7 mV at the latch
+input) away, or a decision at a code in a latch's memory band: the after bench's pair-0 ramps
+start 3.2 ns earlier after the release at tt and 2.0 ns at slow (the search 2.0 / 1.0 ns earlier;
+no confirming period and mon wait, 1.24 ns), on a latch whose input pair's temperature has drifted
+less (start_drift_mv 0.6 to 1.0 mV between the search and the ramps, equal before and after).
+Pair 1's ramps start 2.0 to 5.2 ns earlier and read on another part of the summer's thermal tail
+after the taps' step: its residuals and fixed-cm residuals move by up to 0.57 mV at an unchanged
+code; its sign-sign ended elsewhere where a trial read at a code in the latch's band: S at tt 0 °C
+(sample 1: the trial at −4 read 0, 0 before and 1, 1 after, ending at −4 against −5; sample 2:
+at 0 the trial read 1, 0 before and 0, 1 after, S's memory +2.1 mV, alternating, ending at 1
+against −1) and E_e at slow sample 1 (at 11, its pair-0 code, 0 before and 1 after, ending at 11
+against 10). residual_mv (the rows' figure) 2.007 / 2.797 / 3.531 / 1.280 before and 2.342 /
+1.768 / 2.901 / 1.309 mV after (tt 0 °C samples 1 and 2, slow 100 °C samples 1 and 2); the
+largest change is sample 2's at tt, S's pair-1 residual at the sign-sign's other code (2.80 mV at
+−1 before, 0.94 at 1 after). decision_mismatch 0 and search_at_rail 0 in every run,
+unresolved_decisions 0 but 1 in each slow run after. The same bench at 4 ps throughout (commit
+c973bca, the same commands at 00:47 to 00:53 UTC) found every pair-0 code of the 5 / 6 ps runs
+and pair-0 figures within 0.37 mV of them (D_e's untrimmed offset, its step's extrapolation); the loop beside one transient against the pausing loop on the same bench (tt 0 °C
+samples 1 and 2, 4 ps, SETTLE_FINE 0.5 ns, offset.py by hand with signoff's headers): the same
+codes and decisions, pair 0's figures within 0.04 mV and pair 1's within 0.48 mV. All 30 of the
+rows' runs at these steps (samples 1 to 10 at tt 0 °C, tt 100 °C and slow 100 °C, 01:04 to 01:27
+UTC): residual_mv 0.87 to 2.40 mV at tt 0 °C, 1.54 to 3.11 at tt 100 °C, 1.31 to 4.26 at slow
+(limit 6), every run through without a retry.
+
+Cost: those 30 runs took 62.0 CPU minutes, 97 to 168 CPU s a run (tt 0 °C 108 to 144, tt 100 °C
+97 to 139, slow 106 to 168), on this machine (a KVM guest of 8 vCPUs) with 4 of them at once, wall
+time at most 2.8 minutes a run. The machine's speed itself moved by a factor of 1.6 within
+minutes (the same deck at 00:45 and at 00:50 UTC), so the before's and after's signoff runs above
+are not compared for cost; side by side instead, each sample's before and after started
+together (offset.py by hand with signoff's headers, 4 at once, 01:16 to 01:32 UTC): tt 0 °C
+sample 1 234.9 / 104.6, tt 100 °C sample 1 275.4 / 134.4, slow 100 °C sample 1 319.8 / 128.0,
+sample 2 222.8 / 98.6 CPU s (cpu_s; sim_ns 28.55 / 25.35, 33.15 / 28.56, 40.35 / 34.36, 28.95 /
+26.96): after / before 0.44 over the four (0.44 to 0.49 each). At that ratio the rows' 30 runs,
+346 and 379 CPU minutes in the clean-clone rehearsals of commits a4c17fe and 0e37317, would take
+about 153 to 168 CPU minutes in CI, over the 150 it is to take: docs/attempts/ci_budget-4.md.
 
 ## The trim range (cells/trim_dac.sch: signed 7 bits, −64..+63)
 

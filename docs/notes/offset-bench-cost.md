@@ -257,3 +257,13 @@ same figures and took the 30 runs of its CI rehearsal to 300 CPU minutes against
 loop's 346, but failed one run's decision check. What a run still costs at this step is the transient itself, about 14.5 CPU s a simulated ns alone and 31 to
 41 ns a run: the 30 runs stay above 150 CPU minutes (about 250 even without load) unless a run
 simulates less time or fewer devices.
+
+**Later (2026-12-22): mon's capture chain out of the deck, the loop beside one transient.** Each
+first latch keeps mon's latches A and B as its load (docs/notes/offset-bench-mon-input-stage.md),
+the confirming period and mon's read left with the rest of mon (mon's check over the short is
+the lane bench's), the search starts right after the cal gates' settling, SETTLE_FINE is 0.2 ns,
+the loop runs beside one uninterrupted transient (benches/offset/offset_ctl.py) and the largest
+step is 5 ps at tt 0 °C and 6 ps at tt 100 °C and slow 100 °C (docs/notes/
+offset-bench-larger-step.md). The rows' 30 runs: 62.0 CPU minutes on this 8-vCPU machine with 4
+at once; side by side with the bench before, 0.44 of its CPU seconds, about 153 to 168 CPU minutes
+in CI by that ratio (docs/calibration.md, docs/attempts/ci_budget-4.md).
