@@ -9,7 +9,9 @@ smooth 5 GHz source):
   clock, and, with latch B left out, at xmi4.xqac2 (latch A's clock pair).
 - 6 ps, the loop beside one uninterrupted transient (offset_ctl.py): tt 0 °C samples 1 and 2
   stopped at 0.473 ns at xmi4.xqbc2 as well, so the pauses are not the cause; slow 100 °C sample
-  2 ran through (119.7 CPU s, the same codes as at 4 ps).
+  2 ran through (119.7 CPU s, the same codes as at 4 ps). With a breakpoint every 4 ps from the
+  clock's start to 1.25 ns (steps of 4 ps there) the tt 0 °C runs stopped at 1.27 / 1.67 ns, at
+  xmi4.xqbc2 again: not the start's transient.
 - 5 ps, pausing loop: tt 0 °C samples 1 and 2 ran through; slow 100 °C sample 2 stopped at
   4.950 ns at tap_sel's HBT (xhe.xts.xq1), the first resume after the search's first code.
 - 6 ps under the trapezoidal rule, beside one uninterrupted transient: tt 0 °C sample 1 ran
