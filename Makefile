@@ -3,6 +3,7 @@
 #   make cells     netlist every xschem leaf cell into build/cells/
 #   make test      the project's own tests (runs make setup first)
 #   make lane      the lane at the typical corner, through signoff
+#   make lane-lp   the lane in low-power mode at the typical corner (bench lane_lp)
 #   make lane-op   the lane's start (its operating point in partitions, then the whole lane held by
 #                  it through 0.5 ns of transient): make lane-op CORNER=fast
 #   make codes     the pulse run behind the lane's first codes
@@ -26,7 +27,7 @@ SCH := $(wildcard cells/*.sch)
 NETS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
 .PHONY: layout layout-plot extract
-.PHONY: all setup cells test lane lane-op codes eye signoff clean logic logic-synth model model-params \
+.PHONY: all setup cells test lane lane-lp lane-op codes eye signoff clean logic logic-synth model model-params \
         offset az-sweep memory-cost
 all: cells
 
@@ -48,6 +49,15 @@ test: setup
 # signoff prints nothing until the bench ends (about 55 minutes at tt on the PULSE clock in the clean-clone rehearsal of 2026-12-21, 8 cores; alone not measured); benches/lane/lane.py writes
 # its progress (the simulated time, the minutes to go) to progress.log in its run folder
 LANE_RUN := build/signoff/crestrx.sim.lane/spec/lane/tt
+# the lane in low-power mode at tt (the lane_lp bench: the same script, --low-power; about 28
+# minutes beside the lane's tt run, 2026-12-22); its progress as `make lane`'s
+LANE_LP_RUN := build/signoff/crestrx.sim.lane_lp/spec/lane_lp/tt
+lane-lp: cells
+	@rm -f $(LANE_LP_RUN)/progress.log; \
+	  signoff sim signoff/crestrx.toml lane_lp --corner tt & pid=$$!; \
+	  tail --pid=$$pid -n +1 -F $(LANE_LP_RUN)/progress.log 2>/dev/null & \
+	  wait $$pid
+
 lane: cells
 	@echo "lane: the lane bench at tt runs about 55 minutes under load; signoff prints nothing until it ends."
 	@echo "lane: its progress, from $(LANE_RUN)/progress.log:"
@@ -70,15 +80,15 @@ model: cells
 
 # the slicers' clocked offset bench (docs/calibration.md) at one corner, samples 1 and 2 side by
 # side (signoff refuses one sample alone), at 0 and 100 C and at the corner's own temperature
-# (the offset_trimmed_slow row's runs). At slow its 0 C runs stop at once (the bench's cal-gate
-# waits have no slow 0 C figures: offset.py's cal_waits), so the target fails there; `signoff sim
-# signoff/crestrx.toml offset --corner slow --samples 2 -j 2 --at temp=100` runs the row's two.
+# (the offset_trimmed_slow row's runs); at slow at 100 C alone (OFFSET_AT: the bench's cal-gate
+# waits have no slow 0 C figures, offset.py's cal_waits, and no row runs there).
 # 97 to 168 CPU s a run in the rows' 30 runs (4 at once on an 8-vCPU machine, 2026-12-22;
 # side by side the bench of commit d848d0e took 2.3 times as long: docs/calibration.md). At slow
 # the bench has no fixed-cm ramp (no row reads it there), so this target reports offset_fixed_cm
 # unmeasured there
+OFFSET_AT = $(if $(filter slow,$(CORNER)),--at temp=100,)
 offset: cells
-	signoff sim signoff/crestrx.toml offset --corner $(CORNER) --samples 2 -j 2 --out build/signoff/offset_$(CORNER)
+	signoff sim signoff/crestrx.toml offset --corner $(CORNER) --samples 2 -j 2 $(OFFSET_AT) --out build/signoff/offset_$(CORNER)
 
 # the clocked auto-zero of D_e over its trim range (docs/notes/calibration-clocked-kick.md): one
 # ngspice run, about 24 CPU minutes; CORNER tt, slow, fast or tt100 (typical at 100 C)
