@@ -178,6 +178,22 @@ lat_in), `band_mv` (the widest up-minus-down difference of a ramp: the latch's m
 2026-12-22 also printed `mon_disagree` (mon against the confirming period's decisions), which
 the lane bench now covers.
 
+What the lane's check covers (benches/lane/lane.py, `mon0_short_*`; docs/notes/lane-mon0-short.md):
+in the lane's one rotation step D_e is shorted at cme for four words, and each of mon0's words
+whose decision instant lies in the short is compared with D_e's own first-latch decision at the
+instant that word carries (mon's capture chain through ckb, c2, c4, ck125 and ckl, read about
+3.16 ns after the instant); a word at which D_e's decisions alternate around it (its memory band)
+is counted apart (`mon0_short_alternating`), and one that reads D_e's decision at its own instant
+there is counted as read right in the info line. At tt (signoff sim, 2026-12-22, commit 031fde8,
+the drawn half extracted): 2 words compared, 0 mismatches, 2 alternating, both of which read D_e's
+decision at their own instant, in `lane` and in `lane_lp`. It covers one position, D_e, in its
+shorted state at the one trim code the pipeline gave, over the four words of one run a corner,
+with the lane's own clocks, dividers and monitors. It does not cover E_e, E_o, D_o or S, the codes
+a search passes through, the mismatch samples (the lane has none), nor the logic's use of the
+words (no search runs in the lane); and where D_e holds one value throughout, a match confirms the
+word's value, not its instant. Since 2026-12-22 the offset bench checks no monitor: its samples'
+first latches carry mon's input stage only as their load.
+
 Runs of the bench of commit 2adfdf5 on the cells of commit a0ab753 (trim_dac at two units a
 code), schematic, 2026-12-20, run in the work tree with those files:
 `signoff sim signoff/crestrx.toml offset --corner tt --samples 3 -j 3 --at temp=0` and
