@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "benches" / "lane"))
 sys.path.insert(0, str(ROOT))
 import lane  # noqa: E402
 import lp_switch  # noqa: E402
-import measure  # noqa: E402
-from test_lane_bench import ENV, GOOD, HOLD, elements, full_dat  # noqa: E402
+from test_lane_bench import GOOD, elements  # noqa: E402
+from test_lane_bench import stand_in as lane_stand_in  # noqa: E402
 
 PINS = dict(spare_pos=2, cal=0)
 LP_RESULT = dict(
@@ -141,21 +141,8 @@ def test_a_switch_that_fails_fails_the_bench(tmp_path):
 
 
 def stand_in(monkeypatch, tmp_path, eye=100.0):
-    def fake_ngspice(deck, log, progress, t_stop, poll_s=20.0):
-        Path(log).write_text(" Reference value :  1.0e-09\n")
-        full_dat(deck.parent / "lane.dat", t_stop)
-        return 0
-
-    def fake_figures(path, sent, **kw):
-        return dict(bit_errors=0, bits_checked=288, eye_height_mv=eye, eye_width_ui=0.9,
-                    energy_pj_per_bit=11.5, info_lag="-90")
-    monkeypatch.setattr(lane, "run_ngspice", fake_ngspice)
-    monkeypatch.setattr(measure, "lane_figures", fake_figures)
-    monkeypatch.setattr(lane, "start_hold", lambda run, deck, header: [HOLD])
-    monkeypatch.setattr(lane, "mon_figures", lambda dat, vdd, shorted=None: ["mon_even_mismatches = 0"])
-    monkeypatch.setattr(lane, "mon0_short_figures",
-                        lambda dat, vdd: ["mon0_short_compared = 4", "mon0_short_mismatches = 0"])
-    return dict(ENV, SIGNOFF_DIR=str(tmp_path))
+    """test_lane_bench's stand-ins for ngspice, the start and the measurements."""
+    return lane_stand_in(monkeypatch, tmp_path, eye=eye)[0]
 
 
 def _figures(out):
@@ -170,7 +157,7 @@ def test_the_low_power_run_prints_its_figures(monkeypatch, tmp_path, capsys):
     lane.run_lane(env, use_pipeline=True, importer=lp_pipeline, low_power=True, switch=sw)
     out = capsys.readouterr().out
     f = _figures(out)
-    assert f == dict(bit_errors=0, bits_checked=288, energy_pj_per_bit=11.5, mon_even_mismatches=0,
+    assert f == dict(bit_errors=0, bits_checked=256, energy_pj_per_bit=10.0, mon_even_mismatches=0,
                      mon0_short_compared=4, mon0_short_mismatches=0)
     # the eye and the model's eye error are info only in low power (no row reads them)
     assert "# info_eye (summer outputs" in out and "100.0 mVppd" in out
@@ -209,7 +196,6 @@ def test_the_command_line_flag(monkeypatch):
 def test_the_switch_on_the_logic(tmp_path):
     # crestrx_ctrl in Icarus on the model's typical-corner set: trained in full mode, then low
     # power: pd_tap2 and pd_err high from the first low-power step, the trained taps kept
-    pytest.importorskip("cocotb")
     from model import pda
     p = json.loads((ROOT / "tests" / "cases" / "model_params_tt.json").read_text())
     pk = pda.pick(p)
