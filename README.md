@@ -21,28 +21,31 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Figures from the clean-clone CI rehearsal of commit 0e37317 (`.ci/run`, 2026-12-21 18:24 to
-19:57 UTC, 8 cores: exit 0, 92.3 minutes, 635 CPU minutes; crestrx and crestrx_dfe SIGNOFF OPEN,
-every failure on the pending list). The lane bench's two DFE halves are the drawn dfe_half's
+Figures from the clean-clone CI rehearsal of commit b58c73e (`.ci/run`, 2026-12-22 01:38 to
+02:04 UTC, 8 cores: exit 0, 26.2 minutes, 174 CPU minutes; crestrx and crestrx_dfe SIGNOFF OPEN,
+every failure on the pending list). The lane benches' two DFE halves are the drawn dfe_half's
 extraction (capacitance only, below); every other block, and the offset, model and stress
-benches, are schematic. The commits after it change documents and comments, and one Tcl
-procedure and four unused kit cells of the layout script, whose rebuilt GDS is the same layer by
-layer. How the figures were made follows the table.
+benches, are schematic. The commits after it change documents, comments and one test file's
+stand-ins (tests/test_lane_lp.py). How the figures were made follows the table.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
 | PRBS7 bit errors through the channel, the rotation step included (`prbs`, `prbs_tt`) | 0 | 0 in 288 / 288 / 288 bits | tt / slow / fast | lane bench: extracted dfe_half, the rest schematic |
 | bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 288 / 288 / 288 | tt / slow / fast | as above |
-| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 104.4 mVppd, 0.989 UI / 85.5, 0.933 / 109.6, 0.964 | tt / slow / fast | as above |
-| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 6.4 / 17.3 / 4.0 % | tt / slow / fast | model and lane bench (as above) |
-| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 13.90 pJ/bit (stretch 10: missed); 12.24 slow, 16.00 fast (the row is at tt) | tt | lane bench (as above) |
-| codes the logic trained on the model (lane bench) | | CTLE 14, taps 11 / −2, dlev 13, trims 0, clock delay 61.9 ps / CTLE 15, taps 12 / −1, dlev 13, trims 0 (D_e) and −2, 77.0 ps / CTLE 15, taps 10 / −1, dlev 15, trims −1, 59.0 ps | tt / slow / fast | model (its block benches on the extracted half) |
-| reset to trained on the model (`training_time`) | ≤ 100 us | 11.61 / 8.12 / 13.98 us | tt / slow / fast | logic on the model, model bench (schematic half) |
-| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.685 / 0.715 / 0.67 UI | tt / slow / fast | model (schematic half) |
+| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 104.4 mVppd, 0.989 UI / 92.7, 0.923 / 112.8, 0.956 | tt / slow / fast | as above |
+| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 6.4 / 14.1 / 3.3 % | tt / slow / fast | model and lane bench (as above) |
+| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 13.90 pJ/bit (stretch 10: missed); 12.19 slow, 15.96 fast (the row is at tt) | tt | lane bench (as above) |
+| low-power mode: PRBS7 bit errors, bits compared (`prbs_low_power`, `bits_low_power`) | 0, ≥ 254 | 0 in 288 bits | tt | lane_lp bench (as the lane bench) |
+| low-power mode: energy (`energy_low_power`, reported) | | 13.01 pJ/bit (full mode 13.90); eye 102.8 mVppd, 1.005 UI (info) | tt | lane_lp bench |
+| codes the logic trained on the model (lane bench) | | CTLE 14, taps 11 / −2, dlev 13, trims 0, clock delay 61.9 ps / CTLE 15, taps 10 / −1, dlev 12, trims 0 (D) and −2 (E), 80.0 ps / CTLE 15, taps 8 / −1, dlev 15, trims 0 (D) and −1 (E), 62.0 ps | tt / slow / fast | model (its block benches on the extracted half) |
+| low-power codes (lane_lp bench) | | the same as tt's, with pd_tap2 = pd_err = 1: trained in full mode (train_done 6.19 us), switched at 6.21 us, the first low-power step at 6.94 us | tt | logic on the model |
+| reset to trained on the model (`training_time`) | ≤ 100 us | 11.61 / 8.12 / 13.20 us | tt / slow / fast | logic on the model, model bench (schematic half) |
+| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.685 / 0.715 / 0.69 UI | tt / slow / fast | model (schematic half) |
 | monitors against d (not a row) | | 0 mismatches at tt, slow and fast (mon_even, mon_odd) | tt / slow / fast | lane bench |
-| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.28 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 28.3 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.04 mV | tt | schematic with mismatch, offset bench |
-| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 4.60 mV worst (10 samples; before trim up to 26.4 mV) | slow | as above |
-| every lv MOS within its rating in the lane's operating point (`lv_rating`) | ≤ 1.32 V | 1.200 / 1.140 / 1.260 V (a device across the CMOS rail; 2,384 lv MOS) | tt / slow / fast | schematic, stress bench |
+| mon0 against D_e's own decisions over its short (not a row) | | 0 mismatches: 2 words compared and 2 alternating (both read D_e at their own instant) / 4 and 0 / 2 and 2 | tt / slow / fast | lane bench |
+| residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.11 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 28.2 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.03 mV | tt | schematic with mismatch, offset bench |
+| the same at the slow corner (`offset_trimmed_slow`) | ≤ 6 mV | 4.26 mV worst (10 samples; before trim up to 25.9 mV) | slow | as above |
+| every lv MOS within its rating in the lane's operating point (`lv_rating`) | ≤ 1.32 V | 1.200 / 1.140 / 1.260 V (a device across the CMOS rail) | tt / slow / fast | schematic, stress bench |
 | tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | **93.4** / **100** (not settled) / 73.1 ps: missed at tt and slow (six attempts recorded) | tt / slow / fast | extracted dfe_half, schematic neighbours, dfe_loop |
 | input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow) | tt, slow, fast | schematic, block bench |
 | CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench |
@@ -54,7 +57,7 @@ extraction.
 
 ### How these figures were made
 
-Every figure above is from the clean-clone CI rehearsal of commit 0e37317 (`.ci/run` on a fresh
+Every figure above is from the clean-clone CI rehearsal of commit b58c73e (`.ci/run` on a fresh
 clone with ../shared beside it, an empty HOME, 8 cores). The lane run is one ngspice transient of the
 whole receiver (transmitter, channel, pads, every block of the data path and the CMOS
 deserialiser as transistors), 380 bits of PRBS7, of which the first three 32-bit words are
@@ -72,24 +75,44 @@ the start of the bench clock's rising edge (ck_p − ck_n, the even half's sampl
 source before clk_buf), modulo the 200 ps clock period. A short run proves no low error rate:
 the bit counts are given.
 
+The lane_lp bench is the lane bench's script with `--low-power`: the same pipeline, whose
+logic is trained in full mode and then switched to low power through its mode register; the
+lane then runs on the codes the logic drives in its first low-power rotation step, pd_tap2 and
+pd_err high (tap 2 and the error slicers parked), with the same rotation step into D_e. Low
+power saves 0.9 pJ/bit: the error positions' monitors stay on (signoff/pending:
+low_power_monitors). The mon0 row: each of mon0's words whose decision instant lies in D_e's
+short against D_e's own first-latch decision at that instant, those where D_e's decisions
+around the instant alternate counted apart (docs/calibration.md says what this covers).
+
+The model's tap-1 fraction at the decision is taken as measured since commit 0267f87 (before,
+the taps bench clipped it to 1; at slow the drawn half overshoots there, 1.12 to 1.14): at slow
+the pipeline now picks tap 1 at 10 (12 before), and the lane's eye there is 92.7 mVppd against
+85.5 in the rehearsal before, the model's error 14.1 % against 17.3.
+
 The offset bench is clocked (docs/calibration.md): the spare S, D_e and E_e of half e are
 auto-zeroed with the 5 GHz clock running, and the residual is each one's clocked decision
 threshold in operation at the code found. The positions of half o are not simulated. Its waits
-after the cal edges are the cal gates' settling (benches/blocks/calgates.py); its largest time
-step is 4 ps, under Gear. No search ended at a trim rail in these 30 runs (search_at_rail 0), and
-mon agreed with the shorted latch at the code found in all 30 (mon_disagree 0). The summer's own
-offset (up to 5.5 mV in these runs) escapes the auto-zero at lat_in and no row covers it; every
-position's memory is sticky at slow, by up to 7.8 mV at S (signoff/pending: slicer_memory).
+after the cal edges are the cal gates' settling (benches/blocks/calgates.py); its control loop
+runs beside one uninterrupted transient (ngspice's shared library), its largest step 5 ps at tt
+0 °C and 6 ps at tt and slow 100 °C, under Gear; mon's capture chain is not in the deck (each
+first latch keeps mon's input stage as its load). No search ended at a trim rail in these 30
+runs (search_at_rail 0), and every decision the loop read agreed with the waveform
+(decision_mismatch 0). The summer's own offset (up to 5.6 mV in these runs) escapes the
+auto-zero at lat_in and no row covers it; every position's memory is sticky at slow, by up to
+7.8 mV at S (signoff/pending: slicer_memory).
 
-**That CI run**: exit 0; `make test` 445 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
-OPEN, spec 18 of 27 items passed (5,269 s), faults PASS (the logic fault caught), lock PASS;
-`signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN: drc, lvs, pex and faults (the layout fault
-caught by lvs) PASS, lock PASS, tap1_loop missed at tt and slow. The two configurations ran side
-by side, crestrx on 7 cores and crestrx_dfe on one. Wall time 92.3 minutes on 8 cores, 635 CPU
-minutes (user and system time of the whole run, by the shell's `time`): over the 60 minutes and
-360 CPU minutes CI is to take (signoff/pending: ci_budget). The offset bench's 30 runs took 379
-CPU minutes (592 to 889 CPU s a run); the three lane runs, on the extracted halves, and the model
-bench's three ran beside them.
+**That CI run**: exit 0; `make test` 503 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
+OPEN, spec 20 of 27 items passed (1,465 s; the seven open ones are the flow's), faults PASS (the
+logic fault caught), lock PASS; `signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN: drc, lvs,
+pex and faults (the layout fault caught by lvs) PASS, lock PASS, tap1_loop missed at tt and
+slow. The two configurations ran side by side, crestrx on 7 cores and crestrx_dfe on one. Wall
+time 26.2 minutes on 8 cores, 174 CPU minutes (user and system time of the whole run, by the
+shell's `times`), within the 60 minutes and 360 CPU minutes CI is to take; the offset bench's 30
+runs took 58.2 CPU minutes (93 to 151 CPU s a run), within their 150. The lane runs took 19.8 to
+22.2 minutes each against 51 to 62 in the rehearsals before, with the same circuit and
+transient: the machine ran 2.3 to 3 times as fast as then, and at that speed the offset runs
+would take about 150 to 170 CPU minutes (docs/attempts/ci_budget-4.md). The logic's flow and the
+two circuit faults are not in CI yet (signoff/pending: ci_budget).
 
 Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
 (the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
@@ -131,9 +154,10 @@ without dfe_half's layout):
 | lane at slow | not run | 0 in 288, 83.0 mVppd, 0.923 UI, 12.23 pJ/bit, 15.3 % | 0 in 288, 85.5 mVppd, 0.933 UI, 12.24 pJ/bit, 17.3 % |
 | lane at fast | not run | 0 in 288, 112.2 mVppd, 0.953 UI, 15.97 pJ/bit, 3.6 % | 0 in 288, 109.6 mVppd, 0.964 UI, 16.00 pJ/bit, 4.0 % |
 
-The last column is from the clean-clone CI rehearsal of commit 0e37317 (Results, above); the others from
-`signoff sim` runs (schematic: this tree's cells; c62efc2: an earlier drawing, its q and t1 4 fF
-heavier). Each lane figure is one run of 380 bits, 288 compared: no low error rate is shown.
+The last column is from the clean-clone CI rehearsal of commit 0e37317, the one before that of
+Results, above (its tt lane gave the figures of b58c73e's; its slow lane's 85.5 mVppd and 17.3 %
+came on the clipped tap-1 fraction); the others from `signoff sim` runs (schematic: this tree's
+cells; c62efc2: an earlier drawing, its q and t1 4 fF heavier). Each lane figure is one run of 380 bits, 288 compared: no low error rate is shown.
 
 The drawing slowed the tap-1 loop by 20 to 30 ps: nearly all of it is the data latch's
 clock-to-q, whose q now carries 15 to 17 fF of wiring where the schematic had a 5 fF estimate
@@ -157,15 +181,19 @@ docs/attempts/tap1_loop-4.md to -6.md). At slow the late tap 1 costs the lane ab
   ([docs/notes/lane-partitioned-start.md](docs/notes/lane-partitioned-start.md));
 - the slicers' offset bench, clocked: with the 5 GHz clock running through clk_buf, D_e, E_e
   and the spare S are auto-zeroed at the common mode summer e's replica gives (a 7-bit search on
-  the decisions, mon checked at the code found), and each one's clocked decision threshold is then
-  measured in operation at that code, at tap codes 0/0 and +31/+31; 10 mismatch samples at 0 and
-  100 °C at tt and 10 at slow ([docs/calibration.md](docs/calibration.md)). It prints each
-  position's untrimmed offset, clocked trim step and memory (threshold after a 1 minus after a 0,
-  signed). The positions of half o (D_o, E_o) are not simulated. Its waits after each cal edge
-  follow the cal gates' settling (benches/blocks/calgates.py). Its control loop changes the codes,
-  cal and the summer input by `alter` at pauses of one transient, on the PULSE bench clocks,
-  Gear (the trapezoidal rule failed to resume from the pauses on these cells), a 4 ps largest
-  step ([docs/notes/offset-bench-resume-trapezoidal.md](docs/notes/offset-bench-resume-trapezoidal.md));
+  the decisions), and each one's clocked decision threshold is then measured in operation at that
+  code, at tap codes 0/0 and +31/+31; 10 mismatch samples at 0 and 100 °C at tt and 10 at slow
+  ([docs/calibration.md](docs/calibration.md)). It prints each position's untrimmed offset,
+  clocked trim step and memory (threshold after a 1 minus after a 0, signed). The positions of
+  half o (D_o, E_o) are not simulated. Each first latch carries its monitor's input stage (mon's
+  latches A and B) as its load; mon's capture chain is not in the deck, and the check that mon
+  carries the shorted latch's decision is the lane bench's (`mon0_short_*`). Its waits after each
+  cal edge follow the cal gates' settling (benches/blocks/calgates.py). Its control loop runs
+  beside one uninterrupted transient in ngspice's shared library (benches/offset/offset_ctl.py:
+  EXTERNAL sources, each read interpolated at its time), on a smooth 5 GHz bench clock, Gear,
+  a largest step of 5 ps at tt 0 °C and 6 ps at tt and slow 100 °C, each the step at which all
+  of that temperature's ten samples ran through
+  ([docs/notes/offset-bench-larger-step.md](docs/notes/offset-bench-larger-step.md));
 - the slicers' trim: a signed 7-bit DAC (−64..+63, 9/8 of the earlier unit); tools/trim_range.py
   tabulates its range per position against the clocked untrimmed offsets of the offset bench's
   runs ([docs/calibration.md](docs/calibration.md));
@@ -186,6 +214,11 @@ docs/attempts/tap1_loop-4.md to -6.md). At slow the late tap 1 costs the lane ab
 - the logic `crestrx_ctrl` (rtl/, SystemVerilog): retime, sequencer with time-outs, SS-LMS,
   the spare's rotation, PRBS7/PRBS31, registers, low-power mode; its cocotb bench closes every
   loop around the model ([docs/logic.md](docs/logic.md));
+- the lane in low-power mode (bench `lane_lp`, the lane bench's script with `--low-power`, at
+  tt): the logic trained on the model in full mode, then switched to low power through its mode
+  register (benches/lane/lp_switch.py), and the transistor lane on the codes it then drives, with
+  pd_tap2 and pd_err high (tap 2 and the error slicers parked) and the same rotation step into
+  D_e; both modes side by side in [docs/logic.md](docs/logic.md);
 - the model (model/, numpy and scipy): its block benches on this tree's cells, bit by bit, peak
   distortion, bathtub, the CTLE code and clock phase it picks, the pipeline that trains the
   logic on it ([docs/model.md](docs/model.md)); its bench runs in CI at every corner.
@@ -196,14 +229,17 @@ clock has slow edges and does not reach vdd, and no margin against its shift reg
 through is measured ([docs/notes/mon-ckl-load.md](docs/notes/mon-ckl-load.md)); the lane bench runs one
 rotation step of the spare, into D_e and back (the steps into D_o, E_e and E_o and the spare's own
 auto-zero are not in it: [docs/notes/rotation-hand-over.md](docs/notes/rotation-hand-over.md));
-the summer's own offset escapes the auto-zero and no row covers it; CI takes longer than its
-60 minutes and 360 CPU minutes (signoff/pending: ci_budget); the flow, the low-power lane, the
-circuit faults and the datasheet are not built. `signoff/pending` lists every open row and part.
+the summer's own offset escapes the auto-zero and no row covers it; CI's 60 minutes and 360 CPU
+minutes are met without the flow and the circuit faults, on a machine faster than the
+rehearsals' before (signoff/pending: ci_budget); the flow, the circuit faults and the datasheet
+are not built; in low-power mode the error positions' monitors stay on
+(signoff/pending: low_power_monitors). `signoff/pending` lists every open row and part.
 
 ## Set-up and use
 
-On a fresh machine of this kind (Debian 13, with the kit under `$PDK_ROOT`, and ngspice 45,
-xschem, Magic 8.3, KLayout 0.30 (its `klayout` binary and the Python module `klayout.db`),
+On a fresh machine of this kind (Debian 13, with the kit under `$PDK_ROOT`, and ngspice 45 with
+its shared library at /usr/local/lib/libngspice.so (the offset bench's control loop,
+benches/offset/offset_ctl.py), xschem, Magic 8.3, KLayout 0.30 (its `klayout` binary and the Python module `klayout.db`),
 Icarus Verilog, `signoff` and a python3 with pip on PATH), from the project's root, four
 commands do all the set-up, with any HOME, even an empty one:
 
@@ -217,11 +253,12 @@ Then:
     make test                  # the project's own tests (pytest; runs make setup first)
     make logic                 # the logic: yosys synthesis check, then its bench (signoff sim)
     make model CORNER=tt       # the model's bench at one corner (about 5 to 11 minutes)
-    make offset CORNER=slow    # the clocked offset bench, mismatch samples 1 and 2 side by side, at 0 and 100 C and the corner's own (8 to 12 CPU minutes a run)
+    make offset CORNER=slow    # the clocked offset bench, mismatch samples 1 and 2 side by side: at tt at 0 and 100 C, at slow at 100 C (about 2 CPU minutes a run)
     make az-sweep CORNER=slow  # D_e's clocked auto-zero over its trim range, no mismatch (about 25 minutes)
     make layout-plot           # docs/plots/layout.png from the built GDS
     make lane                  # the lane at the typical corner (signoff sim, about 46 minutes under load;
                                #   it prints where its progress log is, as signoff shows nothing until the end)
+    make lane-lp               # the lane in low-power mode at the typical corner (about 28 minutes)
     bash .ci/run               # everything CI does: set-up, build, test, sign off, the pending list
 
 `make test` is the project's test command. `make setup` stops with pip's own error when an

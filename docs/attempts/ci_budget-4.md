@@ -48,10 +48,22 @@ headers, 4 at once, 01:16 to 01:32 UTC): tt 0 °C sample 1 234.9 / 104.6, tt 100
 0.44 over the four. Earlier pairs on the bench at 4 ps everywhere (c973bca, 00:53 to 01:06):
 0.44, 0.51, 0.50, 0.66 (tt 0 °C samples 1, 2, slow 1, 2).
 
-**Figure.** Not a CI run: the 30 runs at about 0.44 of the bench before, so about 153 to 168 CPU
-minutes in CI at the 346 to 379 its 30 runs took there (the ratio measured with 4 runs at once,
-CI runs 8; the pause-free loop alone, measured both ways, gave 0.87 in CI, branch nc, and 0.84
-here). Over 150, under 200.
+**Figure.** Projected before the CI run: the 30 runs at about 0.44 of the bench before, so about
+153 to 168 CPU minutes in CI at the 346 to 379 its 30 runs took there (the ratio measured with 4
+runs at once, CI runs 8; the pause-free loop alone, measured both ways, gave 0.87 in CI, branch
+nc, and 0.84 here).
+
+In CI: the clean-clone rehearsal of commit b58c73e (`.ci/run` on a fresh clone with shared/
+beside it and an empty HOME, 2026-12-22 01:38 to 02:04 UTC, 8 cores, both configurations side by
+side, at most 8 processes at once) took 26.2 minutes of wall time and 174 CPU minutes (user and
+system, the shell's `times`), exit 0; the offset bench's 30 runs 58.2 CPU minutes by their own
+cpu_s (93 to 151 CPU s a run, at most 152 s of wall time a run), every run through without a
+retry, residual_mv at most 3.105 mV at tt and 4.258 at slow. That is within the 150 and the
+whole run within its 60 minutes and 360 CPU minutes. The projection's 153 to 168 did not
+foresee the machine: in that run the lane bench's runs (the same circuit and transient as in
+the rehearsals before) took 19.8 to 22.2 minutes against 51 to 62 there, so this machine ran
+2.3 to 3 times as fast as in those rehearsals; at the rehearsals' speed the 30 runs would take
+about 150 to 170. The flow and the two circuit faults are not in CI yet.
 
 **Analysis.** What is left is the transient itself: 25 to 39 simulated ns a run at 4 to 5 CPU s
 a simulated ns here (2 to 2.5 times that in CI), the design's own 600 PSP MOS (trim and tap DACs,
