@@ -26,7 +26,9 @@ Figures from the clean-clone CI rehearsal of commit b58c73e (`.ci/run`, 2026-12-
 every failure on the pending list). The lane benches' two DFE halves are the drawn dfe_half's
 extraction (capacitance only, below); every other block, and the offset, model and stress
 benches, are schematic. The commits after it change documents, comments and one test file's
-stand-ins (tests/test_lane_lp.py). How the figures were made follows the table.
+stand-ins (tests/test_lane_lp.py); a second clean-clone rehearsal, of commit 0ca58a0 (02:13 to
+02:42 UTC: exit 0, 29.0 minutes, 194 CPU minutes, the offset runs 66.1), gave every row's figure
+of the table below again. How the figures were made follows the table.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
