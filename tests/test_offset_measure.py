@@ -707,14 +707,19 @@ def test_cal_waits_known_answers_between_temperatures_and_bad_input():
         offset.CAL_GATES_PS.update(saved)
 
 
-def test_inline_subckts_of_a_head():
-    import partstart
-    head = ["title", ".include /h.spice", ".subckt mon_in a b", "XQAD1 n1 a e vss npn13G2 nx=1",
+def test_inline_subckts_of_a_head(tmp_path):
+    import partstart   # puts benches/lane on the path for the lane's start
+    lane_start = partstart.lane_start
+    inc = tmp_path / "h.spice"
+    inc.write_text(".subckt cell a b\nx1 a b sub\n.ends cell\n")
+    head = ["title", f".include {inc}", ".subckt mon_in a b", "XQAD1 n1 a e vss npn13G2 nx=1",
             "+ m=1", "XMD b b vss vss sg13_lv_nmos w=2u", "Cwin1 a vss 5f", ".ends mon_in",
             ".subckt mismatch_draws a", "rd0 a 0 {1e9}", ".ends mismatch_draws"]
-    found = partstart.inline_subckts(head)
-    assert found == {"mon_in": [("xqad1", "npn13g2"), ("xmd", "sg13_lv_nmos")], "mismatch_draws": []}
-    assert partstart.inline_subckts(["title", "x1 a b cell"]) == {}     # an instance outside a subckt
+    found = lane_start.subckts("\n".join(head), "/kit", inline=True)
+    assert found == {"cell": [("x1", "sub")],
+                     "mon_in": [("xqad1", "npn13g2"), ("xmd", "sg13_lv_nmos")], "mismatch_draws": []}
+    assert lane_start.subckts("\n".join(head), "/kit") == {"cell": [("x1", "sub")]}   # included only
+    assert lane_start.subckts("title\nx1 a b cell", "/kit", inline=True) == {}   # an instance outside a subckt
 
 
 def test_largest_step_per_corner_and_temperature():

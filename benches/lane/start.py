@@ -252,9 +252,40 @@ def no_selfheat_header(header, run):
     return out
 
 
-def subckts(deck_text, pdk_root):
+def subckt_instances(lines, found, include=None):
+    """Adds {subckt name: [(instance, subckt or model name)]} of the .subckt blocks in `lines`
+    (`+` continuations joined) to found; include(path) is called at each .include line."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    cur = None
+    for line in joined:
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        low = tok[0].lower()
+        if low == ".include":
+            if include is not None:
+                include(tok[1])
+        elif low == ".subckt":
+            cur = tok[1].lower()
+            found[cur] = []
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur and low[0] == "x":
+            name = [t for t in tok[1:] if "=" not in t][-1].lower()
+            found[cur].append((low, name))
+    return found
+
+
+def subckts(deck_text, pdk_root, inline=False):
     """{subckt name: [(instance, subckt or model name)]} from every file the deck includes,
-    recursively, except the kit's own files (under pdk_root): the lane's cells and levels."""
+    recursively, except the kit's own files (under pdk_root): the lane's cells and levels.
+    inline: the .subckt blocks written in deck_text itself too (over an included one of the same
+    name)."""
     seen, found = set(), {}
 
     def read(path):
@@ -262,35 +293,16 @@ def subckts(deck_text, pdk_root):
         if path in seen or str(path).startswith(str(pdk_root)):
             return
         seen.add(path)
-        lines = path.read_text(errors="replace").splitlines()
-        joined = []
-        for line in lines:
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            else:
-                joined.append(line)
-        cur = None
-        for line in joined:
-            tok = line.split()
-            if not tok or tok[0].startswith("*"):
-                continue
-            low = tok[0].lower()
-            if low == ".include":
-                inc = Path(tok[1])
-                read(inc if inc.is_absolute() else path.parent / inc)
-            elif low == ".subckt":
-                cur = tok[1].lower()
-                found[cur] = []
-            elif low.startswith(".ends"):
-                cur = None
-            elif cur and low[0] == "x":
-                name = [t for t in tok[1:] if "=" not in t][-1].lower()
-                found[cur].append((low, name))
+        subckt_instances(path.read_text(errors="replace").splitlines(), found,
+                         include=lambda inc: read(Path(inc) if Path(inc).is_absolute()
+                                                  else path.parent / inc))
 
     for line in deck_text.splitlines():
         tok = line.split()
         if len(tok) >= 2 and tok[0].lower() == ".include":
             read(tok[1])
+    if inline:
+        found.update(subckt_instances(deck_text.splitlines(), {}))
     return found
 
 

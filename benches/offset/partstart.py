@@ -200,25 +200,6 @@ def partition_lines(lines, keep, drive, probes):
     return out
 
 
-def inline_subckts(lines):
-    """{subckt name: [(instance, subckt or model name)]} of the subckts written in the deck's own
-    lines (a head's, as lane_start.subckts reads them from the included files)."""
-    found, cur = {}, None
-    for line in joined_lines(lines):
-        tok = line.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        low = tok[0].lower()
-        if low == ".subckt":
-            cur = tok[1].lower()
-            found[cur] = []
-        elif low.startswith(".ends"):
-            cur = None
-        elif cur and low[0] == "x":
-            found[cur].append((low, [t for t in tok[1:] if "=" not in t][-1].lower()))
-    return found
-
-
 def hbt_paths(instances, found):
     """Hierarchical paths (xhe.xsum.xq1, ...) of every npn13G2 under the top instances
     ({instance: subckt}; lane_start.hbt_paths_under)."""
@@ -295,8 +276,7 @@ def solve_start(run, header, netlist, env, plan):
     noheat = lane_start.no_selfheat_header(header, run)
     part = flat_part(plan.lines, plan.flatten, plan.texts)
     head = plan.head("", header, netlist)
-    found = lane_start.subckts("\n".join(head), os.environ.get("PDK_ROOT", "/nonexistent"))
-    found.update(inline_subckts(head))
+    found = lane_start.subckts("\n".join(head), os.environ.get("PDK_ROOT", "/nonexistent"), inline=True)
     insts, nets = top_instances(part), instance_nets(part)
     joined, solved, report, nhbt = {}, {}, [], 0
     vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
