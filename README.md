@@ -28,7 +28,9 @@ extraction (capacitance only, below); every other block, and the offset, model a
 benches, are schematic. The commits after it change documents, comments and one test file's
 stand-ins (tests/test_lane_lp.py); a second clean-clone rehearsal, of commit 0ca58a0 (02:13 to
 02:42 UTC: exit 0, 29.0 minutes, 194 CPU minutes, the offset runs 66.1), gave every row's figure
-of the table below again. How the figures were made follows the table.
+of the table below again, and so did a third, of commit 45fa66a (one subckt parser for the
+lane's and the offset bench's starts; 02:44 to 03:12 UTC: exit 0, 27.4 minutes, 180 CPU minutes,
+the offset runs 60.7). How the figures were made follows the table.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
