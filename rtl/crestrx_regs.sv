@@ -4,10 +4,12 @@
 //   0x00 CTRL      rw  [0] mode: 1 low power  [1] PRBS31 (0 PRBS7)  [2] PRBS loopback
 //                      [3] inject one error (write 1, self-clearing)
 //                      [4] clear prbs_errors (write 1, self-clearing)
+//                      [5] clear STATUS[15] (write 1, self-clearing)
 //                      [8] restart training (write 1, self-clearing)
 //   0x01 STATUS    ro  [0] train_done [1] train_fail [2] prbs_lock [3] PRBS inverted
 //                      [7:4] phase [11:8] phase that failed
 //                      [14:12] SS-LMS ended pinned at a rail: {dlev, tap2, tap1}
+//                      [15] a write was refused (sticky until CTRL[5] or reset)
 //   0x02 CTLE      rw  [3:0] CTLE code; a write marks it valid ([15] reads the valid flag)
 //   0x03 OVR_EN    rw  overrides held: [0] tap1 [1] tap2 [2] dlev [3] trim_de [4] trim_do
 //                      [5] trim_ee [6] trim_eo [7] trim_s
@@ -18,8 +20,13 @@
 //   0x10..0x18     ro  codes in use: ctle, tap1, tap2, dlev, trim_de, trim_do, trim_ee,
 //                      trim_eo, trim_s (signed codes sign-extended)
 //   0x19           ro  [2:0] spare_pos [7:3] cal [8] pd_tap2 [9] pd_err
+//   0x1A FAIL      ro  [3:0] fail code [8:4] monitors that failed the monitor check
 //   0x20           ro  prbs_errors
-// Any other address reads 0.
+// Any other address reads 0. A write is refused (nothing changes, STATUS[15] is set) when its
+// address is not a writable one, when a value lies outside its field's range (CTLE 0..15,
+// OVR_EN 0..255, tap overrides -32..31 and trim overrides -64..63 as 16-bit two's complement,
+// dlev 0..63), or when CTRL has a reserved bit ([7:6], [15:9]) set. A restart (CTRL[8]) during
+// training starts it again from the trim.
 module crestrx_regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -47,6 +54,8 @@ module crestrx_regs (
     input  logic [3:0]  phase,
     input  logic [3:0]  fail_phase,
     input  logic [2:0]  lms_pinned,
+    input  logic [3:0]  fail_code,
+    input  logic [4:0]  mon_bad,
     input  logic [15:0] prbs_errors,
     input  logic [5:0]  tap1, tap2, dlev,
     input  logic [6:0]  trim_de, trim_do, trim_ee, trim_eo, trim_s,
@@ -73,6 +82,28 @@ module crestrx_regs (
     assign x_oeo   = {{9{ovr_eo[6]}}, ovr_eo};
     assign x_os    = {{9{ovr_s[6]}}, ovr_s};
 
+    // a write's value within its field's range (16-bit two's complement for signed fields)
+    logic ok6s, ok7s, ok6u, ok4u, ok8u, okctrl, wr_ok;
+    assign ok6s   = (reg_wdata[15:5] == '0) || (reg_wdata[15:5] == '1);
+    assign ok7s   = (reg_wdata[15:6] == '0) || (reg_wdata[15:6] == '1);
+    assign ok6u   = (reg_wdata[15:6] == '0);
+    assign ok4u   = (reg_wdata[15:4] == '0);
+    assign ok8u   = (reg_wdata[15:8] == '0);
+    assign okctrl = (reg_wdata[7:6] == '0) && (reg_wdata[15:9] == '0);
+    always_comb begin
+        case (reg_addr)
+            8'h00:               wr_ok = okctrl;
+            8'h02:               wr_ok = ok4u;
+            8'h03:               wr_ok = ok8u;
+            8'h04, 8'h05:        wr_ok = ok6s;
+            8'h06:               wr_ok = ok6u;
+            8'h07, 8'h08, 8'h09,
+            8'h0A, 8'h0B:        wr_ok = ok7s;
+            default:             wr_ok = 1'b0;    // unknown or read-only
+        endcase
+    end
+    logic reg_err;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mode_lp <= 1'b0; prbs31 <= 1'b0; prbs_loop <= 1'b0;
@@ -80,11 +111,14 @@ module crestrx_regs (
             ctle <= '0; ctle_valid <= 1'b0; ovr_en <= '0;
             ovr_tap1 <= '0; ovr_tap2 <= '0; ovr_dlev <= '0;
             ovr_de <= '0; ovr_do <= '0; ovr_ee <= '0; ovr_eo <= '0; ovr_s <= '0;
+            reg_err <= 1'b0;
         end else begin
             prbs_inject <= 1'b0;
             prbs_clear  <= 1'b0;
             restart     <= 1'b0;
-            if (reg_we) begin
+            if (reg_we && !wr_ok) reg_err <= 1'b1;
+            if (reg_we && wr_ok && reg_addr == 8'h00 && reg_wdata[5]) reg_err <= 1'b0;
+            if (reg_we && wr_ok) begin
                 case (reg_addr)
                     8'h00: begin
                         mode_lp     <= reg_wdata[0];
@@ -113,7 +147,7 @@ module crestrx_regs (
     always_comb begin
         case (reg_addr)
             8'h00: reg_rdata = {7'd0, 1'b0, 3'd0, 1'b0, 1'b0, prbs_loop, prbs31, mode_lp};
-            8'h01: reg_rdata = {1'b0, lms_pinned, fail_phase, phase, prbs_inv, prbs_lock,
+            8'h01: reg_rdata = {reg_err, lms_pinned, fail_phase, phase, prbs_inv, prbs_lock,
                                 train_fail, train_done};
             8'h02: reg_rdata = {ctle_valid, 11'd0, ctle};
             8'h03: reg_rdata = {8'd0, ovr_en};
@@ -135,6 +169,7 @@ module crestrx_regs (
             8'h17: reg_rdata = x_eo;
             8'h18: reg_rdata = x_s;
             8'h19: reg_rdata = {6'd0, pd_err, pd_tap2, cal, spare_pos};
+            8'h1A: reg_rdata = {7'd0, mon_bad, fail_code};
             8'h20: reg_rdata = prbs_errors;
             default: reg_rdata = '0;
         endcase

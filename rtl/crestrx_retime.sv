@@ -7,23 +7,45 @@
 //   words ahead of d);
 // - pairs two successive 32-bit words into word[63:0] (word[31:0] the earlier, word[0] the
 //   earliest bit) and their two mon samples into mon2[9:0] (mon2[4:0] with word[31:0]).
-// word and mon2 are loaded on the clk312 edge on which clk156 falls, so they are stable for a
-// whole clk312 period on each side of the rising edge of clk156 that samples them: the
-// crossing holds with any skew between the two clocks below 3.2 ns.
+// - synchronises the release of rst_n: two flip-flops on clk312 (rst312_n, this module's own
+//   reset) and, cleared by it, two on clk156 (rst156_n, the word clock's reset).
+// The pair is built on clk312 and loaded into pair_w / pair_m on the clk312 edge on which
+// clk156 falls, so it is stable for a whole clk312 period on each side of the rising edge of
+// clk156 that takes it into word / mon2: that crossing holds with any skew between the two
+// clocks below 3.2 ns (the SDC states it: rtl/sta/crestrx_ctrl.sdc). word and mon2 are
+// flip-flops on clk156, so every path from them into the word-clock logic has a whole word
+// period.
 module crestrx_retime #(
     parameter int MON_LAG = 0   // clk312 cycles (words) by which mon runs ahead of d
 ) (
     input  logic        clk312,
-    input  logic        rst_n,     // asynchronous assert, deasserted on clk312
+    input  logic        rst_n,     // asynchronous, unsynchronised
     input  logic [31:0] d,
     input  logic [4:0]  mon,
     output logic        clk156,
+    output logic        rst156_n,  // rst_n's release synchronised to clk156
     output logic [63:0] word,
     output logic [9:0]  mon2
 );
     logic [31:0] d_q, d_first;
     logic [4:0]  mon_q, mon_al, mon_first;
     logic        div;
+    logic [63:0] pair_w;
+    logic [9:0]  pair_m;
+
+    // reset synchronisers: clk312 first, then clk156 (clk156 runs only once rst312_n is high)
+    logic [1:0] rs312, rs156;
+    logic       rst312_n;
+    always_ff @(posedge clk312 or negedge rst_n) begin
+        if (!rst_n) rs312 <= 2'b00;
+        else        rs312 <= {rs312[0], 1'b1};
+    end
+    assign rst312_n = rs312[1];
+    always_ff @(posedge clk156 or negedge rst312_n) begin
+        if (!rst312_n) rs156 <= 2'b00;
+        else           rs156 <= {rs156[0], 1'b1};
+    end
+    assign rst156_n = rs156[1];
 
     // Lining up: mon is delayed by MON_LAG stages behind its capture flip-flop; a negative
     // MON_LAG (d ahead of mon) delays d by -MON_LAG stages instead.
@@ -35,8 +57,8 @@ module crestrx_retime #(
             assign mon_al = mon_q;
         end else begin : g_mon_lag
             logic [4:0] dl [LM];
-            always_ff @(posedge clk312 or negedge rst_n) begin
-                if (!rst_n) begin
+            always_ff @(posedge clk312 or negedge rst312_n) begin
+                if (!rst312_n) begin
                     for (int k = 0; k < LM; k++) dl[k] <= '0;
                 end else begin
                     dl[0] <= mon_q;
@@ -49,8 +71,8 @@ module crestrx_retime #(
             assign d_al = d_q;
         end else begin : g_d_lag
             logic [31:0] dd [LD];
-            always_ff @(posedge clk312 or negedge rst_n) begin
-                if (!rst_n) begin
+            always_ff @(posedge clk312 or negedge rst312_n) begin
+                if (!rst312_n) begin
                     for (int k = 0; k < LD; k++) dd[k] <= '0;
                 end else begin
                     dd[0] <= d_q;
@@ -61,15 +83,15 @@ module crestrx_retime #(
         end
     endgenerate
 
-    always_ff @(posedge clk312 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk312 or negedge rst312_n) begin
+        if (!rst312_n) begin
             d_q       <= '0;
             mon_q     <= '0;
             div       <= 1'b0;
             d_first   <= '0;
             mon_first <= '0;
-            word      <= '0;
-            mon2      <= '0;
+            pair_w    <= '0;
+            pair_m    <= '0;
         end else begin
             d_q   <= d;
             mon_q <= mon;
@@ -80,9 +102,20 @@ module crestrx_retime #(
                 mon_first <= mon_al;
             end else begin
                 // clk156 falls at this edge: load the pair, stable around the next rise
-                word <= {d_al, d_first};
-                mon2 <= {mon_al, mon_first};
+                pair_w <= {d_al, d_first};
+                pair_m <= {mon_al, mon_first};
             end
+        end
+    end
+
+    // the pair onto the word clock
+    always_ff @(posedge clk156 or negedge rst156_n) begin
+        if (!rst156_n) begin
+            word <= '0;
+            mon2 <= '0;
+        end else begin
+            word <= pair_w;
+            mon2 <= pair_m;
         end
     end
 

@@ -9,22 +9,31 @@
 //   tap1 += (e == b(k-1)) ? +1 : -1      (a positive code cancels positive post-cursor ISI)
 //   tap2 += (e == b(k-2)) ? +1 : -1
 // Each code integrates its votes in an accumulator and steps by one when it reaches +-K_TAP
-// (taps) or +-K_LEV (dlev). done is high once every code that is not held has reversed its
-// step direction REV times since run rose, or sits at the end of its range with REV steps
-// in a row asking to go beyond it (pinned: the level DAC, for one, can be too short for a
-// large eye), or has not stepped for QUIET word cycles (its votes cancel: with dlev pinned
-// below the bit's level the error sign is nearly always 1 and the tap votes follow the data,
-// which balance). A held code (override) follows its value.
+// (taps) or +-K_LEV (dlev).
+// Ends (docs/logic.md, SS-LMS, gives each limit's reason). Time runs in windows of WIN word
+// cycles from run's rise.
+//   done      at the end of a window in which every code that is not held dithered: it
+//             stepped both up and down and stayed within BAND codes (max - min <= BAND). A
+//             code that walks, or stands still, is not converged.
+//   fail_pin  a code sits at the end of its range with REV steps in a row asking beyond it
+//             (pinned reports which, {dlev, tap2, tap1}).
+//   fail_cor  the error sign does not follow the data: in a window, more than 1/8 of the
+//             samples whose data bit is 0 (where the error slicer, at +dlev above a data 0,
+//             must say 0) read 1; a monitor that alternates, is stuck at 1 or is noise does.
+// A held code (override) follows its value and counts as converged. The sequencer's time-out
+// (TMO_LMS) ends a walk that neither converges nor fails.
 // Bit places: the monitors of the even positions carry bit MON_BIT_E of each 32-bit word of d,
 // those of the odd positions bit MON_BIT_O (the lane's capture fixes them: the model's
-// mon_bit_e and mon_bit_o, which the logic bench and the model's pipeline pass in). b(k-1) and
-// b(k-2) are the bits before it in time: for bit 0 or 1 of the earlier word they are the
-// previous pair's bits 63 and 62.
+// mon_bit_e and mon_bit_o, which the logic bench and the model's pipeline pass in; the
+// sequencer's monitor check, crestrx_moncheck, fails training before SS-LMS when a monitor does
+// not carry its bit). b(k-1) and b(k-2) are the bits before it in time: for bit 0 or 1 of the
+// earlier word they are the previous pair's bits 63 and 62.
 module crestrx_sslms #(
     parameter int K_TAP = 16,
     parameter int K_LEV = 16,
-    parameter int REV   = 3,
-    parameter int QUIET = 1024,
+    parameter int REV   = 3,      // steps in a row beyond a rail: pinned
+    parameter int WIN   = 512,    // convergence window, word cycles
+    parameter int BAND  = 3,      // a converged code's excursion in a window, codes
     parameter int MON_BIT_E = 30,  // even bit of d[31:0] that mon of an even position carries
     parameter int MON_BIT_O = 31   // odd bit ... of an odd position
 ) (
@@ -42,6 +51,8 @@ module crestrx_sslms #(
     output logic signed [5:0] tap2,
     output logic [5:0]        dlev,
     output logic              done,
+    output logic              fail_pin,   // a code pinned at a rail
+    output logic              fail_cor,   // the error sign does not follow the data
     output logic [2:0]        pinned      // {dlev, tap2, tap1} ended at a rail, pushing on
 );
     localparam logic [5:0] DLEV_START = 6'd32;
@@ -90,31 +101,76 @@ module crestrx_sslms #(
     assign n_t1  = a_t1 + AW'(v_t1);
     assign n_t2  = a_t2 + AW'(v_t2);
 
-    logic [2:0] rv_lev, rv_t1, rv_t2;
-    logic       d_lev, d_t1, d_t2;     // last step direction: 1 up
-    logic       s_lev, s_t1, s_t2;     // a step was seen
     logic [2:0] pn_lev, pn_t1, pn_t2;  // steps in a row asking beyond the end of the range
-    localparam int QW = $clog2(QUIET + 1);
-    logic [QW-1:0] qt_lev, qt_t1, qt_t2;   // word cycles since the code's last step
-    logic       st_lev, st_t1, st_t2;      // the code steps now
+    logic       st_lev, st_t1, st_t2;  // the code steps now
     assign st_t1  = !hold[0] && (n_t1 >= AW'(K_TAP) || n_t1 <= -AW'(K_TAP));
     assign st_t2  = !hold[1] && (n_t2 >= AW'(K_TAP) || n_t2 <= -AW'(K_TAP));
     assign st_lev = !hold[2] && (n_lev >= AW'(K_LEV) || n_lev <= -AW'(K_LEV));
-
     assign pinned = {pn_lev >= 3'(REV), pn_t2 >= 3'(REV), pn_t1 >= 3'(REV)};
-    assign done = (hold[0] || rv_t1 >= 3'(REV) || pn_t1 >= 3'(REV) || qt_t1 >= QW'(QUIET))
-               && (hold[1] || rv_t2 >= 3'(REV) || pn_t2 >= 3'(REV) || qt_t2 >= QW'(QUIET))
-               && (hold[2] || rv_lev >= 3'(REV) || pn_lev >= 3'(REV) || qt_lev >= QW'(QUIET));
+
+    // ---- convergence and correlation, per window of WIN word cycles ----
+    localparam int WW = $clog2(WIN);
+    localparam int NW = $clog2(4 * WIN + 1);
+    logic [WW-1:0] wc;                          // word cycles into the window
+    logic          w_end;
+    logic [5:0]    mn_t1, mx_t1, mn_t2, mx_t2;  // the window's extremes (offset binary)
+    logic [5:0]    mn_lev, mx_lev;
+    logic [2:0]    up_seen, dn_seen;            // {dlev, tap2, tap1} stepped up / down
+    logic [NW-1:0] n0, n01;                     // samples with data bit 0; of them, e = 1
+    logic [2:0]    z0, z01;                     // this pair's
+    logic [2:0]    conv;
+    logic [5:0]    o_t1, o_t2;                  // offset binary of the taps
+    assign o_t1  = {~tap1[5], tap1[4:0]};
+    assign o_t2  = {~tap2[5], tap2[4:0]};
+    assign w_end = (wc == WW'(WIN - 1));
+    always_comb begin
+        z0 = '0; z01 = '0;
+        for (int s = 0; s < 4; s++) begin
+            if (!bk[s]) begin
+                z0  = z0 + 3'd1;
+                z01 = z01 + 3'(e[s]);
+            end
+        end
+    end
+    // a code converged in this window: held, or stepped both ways within BAND
+    assign conv[0] = hold[0] || (up_seen[0] && dn_seen[0] && (mx_t1 - mn_t1) <= 6'(BAND));
+    assign conv[1] = hold[1] || (up_seen[1] && dn_seen[1] && (mx_t2 - mn_t2) <= 6'(BAND));
+    assign conv[2] = hold[2] || (up_seen[2] && dn_seen[2] && (mx_lev - mn_lev) <= 6'(BAND));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            qt_lev <= '0; qt_t1 <= '0; qt_t2 <= '0;
+            wc <= '0; up_seen <= '0; dn_seen <= '0; n0 <= '0; n01 <= '0;
+            mn_t1 <= '0; mx_t1 <= '0; mn_t2 <= '0; mx_t2 <= '0; mn_lev <= '0; mx_lev <= '0;
+            done <= 1'b0; fail_pin <= 1'b0; fail_cor <= 1'b0;
         end else if (init || !run) begin
-            qt_lev <= '0; qt_t1 <= '0; qt_t2 <= '0;
-        end else begin
-            qt_t1  <= st_t1  ? '0 : (qt_t1  == QW'(QUIET) ? qt_t1  : qt_t1  + 1'b1);
-            qt_t2  <= st_t2  ? '0 : (qt_t2  == QW'(QUIET) ? qt_t2  : qt_t2  + 1'b1);
-            qt_lev <= st_lev ? '0 : (qt_lev == QW'(QUIET) ? qt_lev : qt_lev + 1'b1);
+            wc <= '0; up_seen <= '0; dn_seen <= '0; n0 <= '0; n01 <= '0;
+            mn_t1 <= o_t1; mx_t1 <= o_t1; mn_t2 <= o_t2; mx_t2 <= o_t2;
+            mn_lev <= dlev; mx_lev <= dlev;
+            done <= 1'b0; fail_pin <= 1'b0; fail_cor <= 1'b0;
+        end else if (!done && !fail_pin && !fail_cor) begin
+            if (|pinned) fail_pin <= 1'b1;
+            if (w_end) begin
+                wc <= '0;
+                if (n01 > (n0 >> 3)) fail_cor <= 1'b1;
+                else if (&conv) done <= 1'b1;
+                // the next window starts from the codes as they are now
+                up_seen <= '0; dn_seen <= '0; n0 <= '0; n01 <= '0;
+                mn_t1 <= o_t1; mx_t1 <= o_t1; mn_t2 <= o_t2; mx_t2 <= o_t2;
+                mn_lev <= dlev; mx_lev <= dlev;
+            end else begin
+                wc  <= wc + 1'b1;
+                n0  <= n0 + NW'(z0);
+                n01 <= n01 + NW'(z01);
+                if (o_t1 < mn_t1) mn_t1 <= o_t1;
+                if (o_t1 > mx_t1) mx_t1 <= o_t1;
+                if (o_t2 < mn_t2) mn_t2 <= o_t2;
+                if (o_t2 > mx_t2) mx_t2 <= o_t2;
+                if (dlev < mn_lev) mn_lev <= dlev;
+                if (dlev > mx_lev) mx_lev <= dlev;
+                if (st_t1)  begin up_seen[0] <= up_seen[0] | (n_t1 > 0);  dn_seen[0] <= dn_seen[0] | (n_t1 < 0);  end
+                if (st_t2)  begin up_seen[1] <= up_seen[1] | (n_t2 > 0);  dn_seen[1] <= dn_seen[1] | (n_t2 < 0);  end
+                if (st_lev) begin up_seen[2] <= up_seen[2] | (n_lev > 0); dn_seen[2] <= dn_seen[2] | (n_lev < 0); end
+            end
         end
     end
 
@@ -130,20 +186,13 @@ module crestrx_sslms #(
         if (!rst_n) begin
             tap1 <= '0; tap2 <= '0; dlev <= DLEV_START;
             a_lev <= '0; a_t1 <= '0; a_t2 <= '0;
-            rv_lev <= '0; rv_t1 <= '0; rv_t2 <= '0;
-            d_lev <= 1'b0; d_t1 <= 1'b0; d_t2 <= 1'b0;
-            s_lev <= 1'b0; s_t1 <= 1'b0; s_t2 <= 1'b0;
             pn_lev <= '0; pn_t1 <= '0; pn_t2 <= '0;
         end else if (init) begin
             tap1 <= '0; tap2 <= '0; dlev <= DLEV_START;
             a_lev <= '0; a_t1 <= '0; a_t2 <= '0;
-            rv_lev <= '0; rv_t1 <= '0; rv_t2 <= '0;
-            s_lev <= 1'b0; s_t1 <= 1'b0; s_t2 <= 1'b0;
             pn_lev <= '0; pn_t1 <= '0; pn_t2 <= '0;
         end else if (!run) begin
             a_lev <= '0; a_t1 <= '0; a_t2 <= '0;
-            rv_lev <= '0; rv_t1 <= '0; rv_t2 <= '0;
-            s_lev <= 1'b0; s_t1 <= 1'b0; s_t2 <= 1'b0;
             // pn_* stay: pinned reports how the last SS-LMS run ended
             if (hold[0]) tap1 <= hold_tap1;
             if (hold[1]) tap2 <= hold_tap2;
@@ -154,9 +203,6 @@ module crestrx_sslms #(
                 tap1 <= hold_tap1; a_t1 <= '0;
             end else if (n_t1 >= AW'(K_TAP) || n_t1 <= -AW'(K_TAP)) begin
                 a_t1 <= '0;
-                if (s_t1 && (d_t1 != (n_t1 > 0)) && rv_t1 != 3'd7) rv_t1 <= rv_t1 + 1'b1;
-                s_t1 <= 1'b1;
-                d_t1 <= (n_t1 > 0);
                 if (n_t1 > 0 && tap1 != 6'sd31)  tap1 <= tap1 + 6'sd1;
                 if (n_t1 < 0 && tap1 != -6'sd32) tap1 <= tap1 - 6'sd1;
                 if ((n_t1 > 0 && tap1 == 6'sd31) || (n_t1 < 0 && tap1 == -6'sd32)) begin
@@ -172,9 +218,6 @@ module crestrx_sslms #(
                 tap2 <= hold_tap2; a_t2 <= '0;
             end else if (n_t2 >= AW'(K_TAP) || n_t2 <= -AW'(K_TAP)) begin
                 a_t2 <= '0;
-                if (s_t2 && (d_t2 != (n_t2 > 0)) && rv_t2 != 3'd7) rv_t2 <= rv_t2 + 1'b1;
-                s_t2 <= 1'b1;
-                d_t2 <= (n_t2 > 0);
                 if (n_t2 > 0 && tap2 != 6'sd31)  tap2 <= tap2 + 6'sd1;
                 if (n_t2 < 0 && tap2 != -6'sd32) tap2 <= tap2 - 6'sd1;
                 if ((n_t2 > 0 && tap2 == 6'sd31) || (n_t2 < 0 && tap2 == -6'sd32)) begin
@@ -190,9 +233,6 @@ module crestrx_sslms #(
                 dlev <= hold_dlev; a_lev <= '0;
             end else if (n_lev >= AW'(K_LEV) || n_lev <= -AW'(K_LEV)) begin
                 a_lev <= '0;
-                if (s_lev && (d_lev != (n_lev > 0)) && rv_lev != 3'd7) rv_lev <= rv_lev + 1'b1;
-                s_lev <= 1'b1;
-                d_lev <= (n_lev > 0);
                 if (n_lev > 0 && dlev != 6'd63) dlev <= dlev + 6'd1;
                 if (n_lev < 0 && dlev != 6'd0)  dlev <= dlev - 6'd1;
                 if ((n_lev > 0 && dlev == 6'd63) || (n_lev < 0 && dlev == 6'd0)) begin

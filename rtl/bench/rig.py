@@ -29,6 +29,9 @@ PHASE = {0: "start", 1: "trim", 2: "ctle", 3: "lms", 4: "rot_pos", 5: "rot_spare
          6: "rot_spare_release", 7: "rot_take", 8: "rot_back", 15: "fail"}
 
 
+RESET_WORDS = 4   # clk156 cycles after rst_n's release before the first register write
+
+
 def signed16(v):
     """A 16-bit register read as a signed code (the signed codes read sign-extended: taps 6
     bits, trims 7 bits)."""
@@ -117,6 +120,10 @@ class Rig:
         await FallingEdge(dut.clk312)
         dut.rst_n.value = 1
         self.t0_us = get_sim_time("ns") / 1000.0
+        # the word clock's reset is released two clk312 and then two clk156 cycles later
+        # (crestrx_retime's synchronisers): the register port takes writes from then on
+        for _ in range(RESET_WORDS):
+            await RisingEdge(dut.clk156)
 
     async def wr(self, addr, data):
         dut = self.dut
