@@ -43,9 +43,12 @@ summer's load carrying the summer's present tap currents.
   search moves trim[p-1] (mon = 1 raises it). cal[4] shorts S itself at the replica cm of the
   summer it listens to. With spare_pos = 0 every cal bit shorts only its own position (the
   foreground trim: all five at once).
-- The search in the logic (rtl/crestrx_search.sv): majority of the monitor samples of a window,
-  one LSB a step, done after three reversals (the code then dithers between the flip code and the
-  one before it).
+- The search in the logic (rtl/crestrx_search.sv): only a saturated window of monitor samples
+  (15 or more of 16 alike) counts, since inside that band the latch's memory, not the offset,
+  sets the decision (and an alternating latch looks constant on a monitor that sees one decision
+  in 16); the code sweeps one LSB a window, turns on a saturated window of the other sign, and
+  after two reversals ends at the middle of the highest code that read "raise" and the lowest
+  that read "lower" (docs/logic.md, Trim search).
 
 ## The replica (cells/cm_replica.sch, one a summer)
 The summer's output common mode is vcc - R_L (I_main + |I_t1| + |I_t2| + I_bleed)/2: each tap
