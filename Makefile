@@ -27,8 +27,8 @@ SCH := $(wildcard cells/*.sch)
 NETS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
 .PHONY: layout layout-plot extract
-.PHONY: all setup cells test lane lane-lp lane-op codes eye signoff clean logic logic-synth model model-params \
-        offset az-sweep memory-cost
+.PHONY: all setup cells test lane lane-lp lane-op codes eye signoff clean logic logic-synth logic-sta model \
+        model-params offset az-sweep memory-cost
 all: cells
 
 cells: $(NETS)
@@ -150,12 +150,45 @@ build/layout/dfe_half_pex.spice: build/layout/dfe_half.gds layout/merge_fingers.
 layout-plot: build/layout/dfe_half.gds
 	python3 layout/plot_layout.py build/layout/dfe_half.gds docs/plots/layout.png
 
+# the logic on the kit's cells (rtl/sta/, docs/logic_timing.md): yosys synthesis of rtl/*.sv
+# (rtl/sta/synth.tcl: the project's checks, check -assert and no latch; the kit's flip-flops,
+# logic and tie cells under the typical Liberty), the cells, flip-flops and area; buffer trees
+# for the high-fanout nets before placement (rtl/sta/buffer.tcl, OpenROAD); then the check that
+# every bit of the lines into the lane comes straight from a flip-flop (rtl/sta/check_ports.py).
+# About 15 s. Netlists and logs in build/runs/logic/
+LOGIC_RUN := build/runs/logic
+KIT_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
+logic-synth:
+	@mkdir -p $(LOGIC_RUN)
+	@rm -f $(LOGIC_RUN)/crestrx_ctrl.v $(LOGIC_RUN)/crestrx_ctrl_yosys.v $(LOGIC_RUN)/crestrx_ctrl_yosys.json
+	@echo "logic-synth: yosys -c rtl/sta/synth.tcl (log $(LOGIC_RUN)/yosys.log)"
+	@yosys -c rtl/sta/synth.tcl > $(LOGIC_RUN)/yosys.log 2>&1 || { tail -25 $(LOGIC_RUN)/yosys.log; \
+	  echo "logic-synth: yosys failed (the log: $(LOGIC_RUN)/yosys.log)" >&2; exit 1; }
+	@awk '/ cells$$/{c=$$1} /sg13g2_[a-z]*df/{ff+=$$1} /Chip area for module/{a=$$NF} \
+	  END{printf "logic-synth: %d cells, %d flip-flops, %.0f um2 (typical Liberty)\n", c, ff, a}' \
+	  $(LOGIC_RUN)/synth_stat.txt
+	@echo "logic-synth: openroad -no_init -exit rtl/sta/buffer.tcl (log $(LOGIC_RUN)/buffer.log)"
+	@openroad -no_init -exit rtl/sta/buffer.tcl > $(LOGIC_RUN)/buffer.log 2>&1 || { tail -25 $(LOGIC_RUN)/buffer.log; \
+	  echo "logic-synth: buffering failed (the log: $(LOGIC_RUN)/buffer.log)" >&2; exit 1; }
+	@grep -h -E 'RSZ-0038|^Design area' $(LOGIC_RUN)/buffer.log | sed 's/^/logic-synth: buffer trees: /'
+	python3 rtl/sta/check_ports.py $(LOGIC_RUN)/crestrx_ctrl_yosys.json \
+	  --liberty $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# the logic's static timing (docs/logic_timing.md): OpenSTA on make logic-synth's netlist at the
+# kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with rtl/sta/crestrx_ctrl.sdc and
+# the Liberty's 1k wire-load model; the worst setup and hold slack a corner, the derate, the
+# worst paths and the clock edges of the clk312-to-clk156 crossing's checks; fails on a negative
+# slack, an unconstrained endpoint or a check_setup warning, a stale or missing netlist. About 20 s
+LOGIC_SRC := $(wildcard rtl/*.sv) rtl/sta/synth.tcl rtl/sta/buffer.tcl rtl/sta/crestrx_ctrl.sdc
+logic-sta:
+	@python3 rtl/sta/sta_report.py --netlist $(LOGIC_RUN)/crestrx_ctrl.v --sdc rtl/sta/crestrx_ctrl.sdc \
+	  --corner slow=$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib \
+	  --corner fast=$(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib \
+	  --wire-load 1k --out $(LOGIC_RUN) --newer-than $(LOGIC_SRC) \
+	  --edges 'u_retime.pair_w* u_retime.pair_m*' 'u_retime.word* u_retime.mon2*' \
+	  --edge-setup 3.2 --edge-hold -3.2 | tee $(LOGIC_RUN)/sta.txt; exit $${PIPESTATUS[0]}
+
 # the logic (rtl/): synthesis in yosys must pass its checks with no latch; then the bench
 # (rtl/bench/logic_bench.py: cocotb cases on the model's plant and the reset test)
-logic-synth:
-	@mkdir -p build/runs/logic
-	yosys -p 'read_slang rtl/*.sv; synth -top crestrx_ctrl; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR_*; stat' > build/runs/logic/yosys.log
-	@grep -E '^ +[0-9]+ +cells$$' build/runs/logic/yosys.log | tail -1
-
 logic: logic-synth
 	signoff sim signoff/crestrx.toml logic --corner tt
