@@ -69,7 +69,8 @@ module crestrx_ctrl #(
         .clk156(clk156), .rst156_n(rst_s), .word(word), .mon2(mon2));
 
     // ---- registers ----
-    logic       mode_lp, prbs31, prbs_loop, prbs_inject, prbs_clear, restart, ctle_valid;
+    logic       mode_lp, prbs31, prbs_loop, prbs_inject, prbs_clear, restart, ctle_valid,
+                ctle_wr;
     logic [7:0] ovr_en;
     logic [5:0] ovr_tap1, ovr_tap2, ovr_dlev;
     logic [6:0] ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_s;   // trim codes: 7 bits, -64..+63
@@ -84,7 +85,8 @@ module crestrx_ctrl #(
     crestrx_seq #(.SETTLE(SETTLE), .TMO_TRIM(TMO_TRIM), .TMO_CTLE(TMO_CTLE),
                   .TMO_LMS(TMO_LMS), .TMO_AZ(TMO_AZ)) u_seq (
         .clk(clk156), .rst_n(rst_s), .restart(restart), .mode_lp(mode_lp),
-        .ctle_valid(ctle_valid), .word(word), .s_done(s_done), .lms_done(lms_done),
+        .ctle_valid(ctle_valid), .ctle_wr(ctle_wr), .word(word), .s_done(s_done),
+        .lms_done(lms_done),
         .lms_fail_pin(lms_fail_pin), .lms_fail_cor(lms_fail_cor), .mchk_done(mchk_done),
         .mchk_bad(mchk_bad), .init(init), .s_run(s_run), .lms_run(lms_run),
         .mchk_run(mchk_run), .spare_pos(spare_pos), .cal(cal),
@@ -150,6 +152,7 @@ module crestrx_ctrl #(
         .reg_we(reg_we), .reg_rdata(reg_rdata),
         .mode_lp(mode_lp), .prbs31(prbs31), .prbs_loop(prbs_loop), .prbs_inject(prbs_inject),
         .prbs_clear(prbs_clear), .restart(restart), .ctle(ctle), .ctle_valid(ctle_valid),
+        .ctle_wr(ctle_wr),
         .ovr_en(ovr_en), .ovr_tap1(ovr_tap1), .ovr_tap2(ovr_tap2), .ovr_dlev(ovr_dlev),
         .ovr_de(ovr_de), .ovr_do(ovr_do), .ovr_ee(ovr_ee), .ovr_eo(ovr_eo), .ovr_s(ovr_s),
         .train_done(train_done), .train_fail(train_fail), .prbs_lock(prbs_lock),

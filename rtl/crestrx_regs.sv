@@ -43,6 +43,7 @@ module crestrx_regs (
     output logic        restart,
     output logic [3:0]  ctle,
     output logic        ctle_valid,
+    output logic        ctle_wr,     // one cycle after each accepted write of the CTLE code
     output logic [7:0]  ovr_en,
     output logic [5:0]  ovr_tap1, ovr_tap2, ovr_dlev,
     output logic [6:0]  ovr_de, ovr_do, ovr_ee, ovr_eo, ovr_s,
@@ -108,7 +109,7 @@ module crestrx_regs (
         if (!rst_n) begin
             mode_lp <= 1'b0; prbs31 <= 1'b0; prbs_loop <= 1'b0;
             prbs_inject <= 1'b0; prbs_clear <= 1'b0; restart <= 1'b0;
-            ctle <= '0; ctle_valid <= 1'b0; ovr_en <= '0;
+            ctle <= '0; ctle_valid <= 1'b0; ctle_wr <= 1'b0; ovr_en <= '0;
             ovr_tap1 <= '0; ovr_tap2 <= '0; ovr_dlev <= '0;
             ovr_de <= '0; ovr_do <= '0; ovr_ee <= '0; ovr_eo <= '0; ovr_s <= '0;
             reg_err <= 1'b0;
@@ -116,6 +117,7 @@ module crestrx_regs (
             prbs_inject <= 1'b0;
             prbs_clear  <= 1'b0;
             restart     <= 1'b0;
+            ctle_wr     <= 1'b0;
             if (reg_we && !wr_ok) reg_err <= 1'b1;
             if (reg_we && wr_ok && reg_addr == 8'h00 && reg_wdata[5]) reg_err <= 1'b0;
             if (reg_we && wr_ok) begin
@@ -128,7 +130,7 @@ module crestrx_regs (
                         prbs_clear  <= reg_wdata[4];
                         restart     <= reg_wdata[8];
                     end
-                    8'h02: begin ctle <= reg_wdata[3:0]; ctle_valid <= 1'b1; end
+                    8'h02: begin ctle <= reg_wdata[3:0]; ctle_valid <= 1'b1; ctle_wr <= 1'b1; end
                     8'h03: ovr_en <= reg_wdata[7:0];
                     8'h04: begin ovr_tap1 <= reg_wdata[5:0]; ovr_en[0] <= 1'b1; end
                     8'h05: begin ovr_tap2 <= reg_wdata[5:0]; ovr_en[1] <= 1'b1; end

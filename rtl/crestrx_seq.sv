@@ -5,9 +5,10 @@
 //   TRIM  foreground trim: spare_pos = 0, cal = 11111 (every position shorted at its own
 //         summer's replica common mode), dlev driven 0; the five searches run together
 //         until each has bracketed its code (crestrx_search).      time-out TMO_TRIM: F_TRIM_TMO
-//   CTLE  the CTLE code comes from the register port: wait until it has been written, then
-//         SETTLE word cycles, then until the data show transitions at both the even and the
-//         odd bits (a signal is there).                            time-out TMO_CTLE: F_CTLE_TMO
+//   CTLE  the CTLE code comes from the register port: wait until it has been written and
+//         SETTLE word cycles have passed since the phase began and since the last write of
+//         the code, then until the data show transitions at both the even and the odd bits
+//         (a signal is there).                                     time-out TMO_CTLE: F_CTLE_TMO
 //   MCHK  the monitors checked (crestrx_moncheck): every slicer on data (cal 0, spare_pos 0),
 //         dlev driven 0, SETTLE cycles, then a window in which each monitor must agree with
 //         the bit of the word it is paired with; a monitor that does not: F_MON (which ones:
@@ -48,6 +49,7 @@ module crestrx_seq #(
     input  logic        restart,      // register command: start training again
     input  logic        mode_lp,      // low-power mode
     input  logic        ctle_valid,   // the CTLE code has been written
+    input  logic        ctle_wr,      // ... just now (a one-cycle pulse a write)
     input  logic [63:0] word,
     input  logic [4:0]  s_done,       // the five searches
     input  logic        lms_done,
@@ -87,6 +89,8 @@ module crestrx_seq #(
     logic        lp;      // low-power mode of this rotation step
     logic        failing; // a rotation step timed out: release the position, then FAIL
     logic        sig_e, sig_o;
+    localparam int SW = $clog2(SETTLE + 1);
+    logic [SW-1:0] c_set;  // word cycles since the last write of the CTLE code (saturating)
 
     // a signal is there: both values seen at the even and at the odd bits of the word
     assign sig_e = (|{word[62], word[60], word[34], word[32], word[2], word[0]})
@@ -156,6 +160,12 @@ module crestrx_seq #(
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)       c_set <= '0;
+        else if (ctle_wr) c_set <= '0;
+        else if (c_set != SW'(SETTLE)) c_set <= c_set + 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st         <= S_START;
             tmo        <= '0;
@@ -204,7 +214,8 @@ module crestrx_seq #(
                 S_TRIM: if (&s_done && tmo >= 14'(SETTLE)) begin
                     st <= S_CTLE; tmo <= '0;
                 end
-                S_CTLE: if (ctle_valid && tmo >= 14'(SETTLE) && sig_e && sig_o) begin
+                S_CTLE: if (ctle_valid && tmo >= 14'(SETTLE) && c_set == SW'(SETTLE)
+                            && sig_e && sig_o) begin
                     st <= S_MCHK; tmo <= '0;
                 end
                 S_MCHK: if (mchk_done && mchk_run) begin
