@@ -46,7 +46,8 @@ SEARCH_CASES = [
     "model_inside_dead_band", "model_near_top_rail", "model_near_bottom_rail",
     "alternating_word_to_word_never_done", "alternating_cycle_to_cycle_never_done",
     "noise_never_done", "stuck_never_done", "offset_beyond_range_sits_at_rail",
-    "scripted_windows", "half_windows_are_no_reversal", "hold_follows_hold_val_and_reads_done",
+    "scripted_windows", "bracket_keeps_highest_raise_and_lowest_lower", "a_new_run_starts_afresh",
+    "half_windows_are_no_reversal", "hold_follows_hold_val_and_reads_done",
     "init_loads_init_val", "run_falling_before_done_restores_start",
 ]
 
@@ -67,12 +68,15 @@ def test_logic_unit_search(search_results, case):
 # BAND 3 as on the lane; MON_BIT_E 6, MON_BIT_O 17, places that do not overlap, so that the
 # test can set each sample's bits alone. Build "edge": the same with MON_BIT_E 0, MON_BIT_O 31,
 # the places that reach into the previous word pair (bit 0's b(k-1), b(k-2) are bits 63, 62 of
-# the pair before) and across the 32-bit words. Build "lane": the lane's parameters (K 16,
-# WIN 512, bits 30 and 31), for what the time constants decide.
+# the pair before) and across the 32-bit words, under the channel model. Build "votes0": the
+# small one with MON_BIT_E 0, MON_BIT_O 17, the previous pair's bits under set votes. Build
+# "lane": the lane's parameters (K 16, WIN 512, bits 30 and 31), for what the time constants
+# decide (which of fail_pin and fail_cor a stuck error sign gives).
 SSLMS_SMALL = dict(K_TAP=4, K_LEV=4, REV=3, WIN=32, BAND=3)
 SSLMS_BUILDS = {
     "votes": dict(SSLMS_SMALL, MON_BIT_E=6, MON_BIT_O=17),
     "edge": dict(SSLMS_SMALL, MON_BIT_E=0, MON_BIT_O=31),
+    "votes0": dict(SSLMS_SMALL, MON_BIT_E=0, MON_BIT_O=17),
     "lane": dict(K_TAP=16, K_LEV=16, REV=3, WIN=512, BAND=3, MON_BIT_E=30, MON_BIT_O=31),
 }
 SSLMS_CHANNEL = ["channel_converges", "channel_negative_h1_moves_tap1_down",
@@ -85,6 +89,7 @@ SSLMS_CASES = {
               "pinned_needs_rev_in_a_row", "fail_cor_more_than_an_eighth",
               "init_restores_start_codes_and_run_low_keeps_codes"] + SSLMS_CHANNEL,
     "edge": SSLMS_CHANNEL,
+    "votes0": ["prev_pair_bits_vote_for_bit_0"],
     "lane": ["channel_converges", "lane_stuck_error_sign_pins_dlev_first"],
 }
 
@@ -135,7 +140,7 @@ SEQ_CASES = ["full_mode_order", "low_power_order", "mode_taken_at_each_step_star
              "restart_from_each_phase", "fail_1_trim_timeout", "fail_2_ctle_timeout",
              "ctle_late_write_passes", "ctle_settles_after_the_write", "fail_3_monitor_check",
              "fail_4_lms_timeout", "fail_5_6_lms_pin_cor", "fail_7_az_timeout_spare",
-             "fail_7_az_timeout_take", "fail_holds_until_restart"]
+             "fail_7_az_timeout_take", "stale_done_waits_for_the_run", "fail_holds_until_restart"]
 SEQ_XFAIL = {
     "ctle_settles_after_the_write":
         "crestrx_seq counts CTLE's SETTLE from the phase's start, not from the write: a code "

@@ -251,6 +251,46 @@ async def scripted_windows(dut):
     assert all(c == -1 for c in codes[k:]) and all(dones[k:])
 
 
+async def scripted_case(dut, wins, expect, extra=3):
+    await setup(dut)
+    await init_to(dut, 0)
+    code0, codes, dones = await run(dut, scripted(wins), len(wins) * STEP + extra * STEP,
+                                    stop_at_done=False, drop=False)
+    got = [codes[(w + 1) * STEP - 1] for w in range(len(wins))]
+    assert got == expect, f"windows {wins}: codes after each {got}, expected {expect}"
+    k = first_done(dones)
+    assert k == len(wins) * STEP - 1, f"done after edge {k}, expected {len(wins) * STEP - 1}"
+    dut.run.value = 0
+    await FallingEdge(dut.clk)
+
+
+@cocotb.test()
+async def bracket_keeps_highest_raise_and_lowest_lower(dut):
+    """lo is the highest code that read raise, hi the lowest that read lower, not the last:
+    raises at 0 and 1, a lower at 2 (reversal 1), down through two undecided windows to a raise
+    at -1 (reversal 2): the end is (1 + 2 + 1) >> 1 = 2, not (-1 + 2 + 1) >> 1 = 1. And the
+    mirror: lowers at 0 and -1, a raise at -2, up to a lower at 1: (-2 - 1 + 1) >> 1 = -1."""
+    await scripted_case(dut, [16, 16, 0, 8, 8, 16, 8], [1, 2, 1, 0, -1, 0, 2])
+    await scripted_case(dut, [0, 0, 16, 8, 8, 0, 8], [-1, -2, -1, 0, 1, 0, -1])
+
+
+@cocotb.test()
+async def a_new_run_starts_afresh(dut):
+    """A run abandoned after its first reversal, then a new run from the restored code: the new
+    one takes as many windows as a first one ((B - start) + 3): nothing of the old run's
+    reversals, direction or bracket is kept."""
+    await setup(dut)
+    await init_to(dut, 0)
+    B = 5
+    code0, codes, dones = await run(dut, Slicer(B - 0.5).samples, (B + 1) * STEP + 2,
+                                    stop_at_done=False)
+    assert 1 not in dones and s(dut.code) == 0
+    code0, codes, dones = await run(dut, Slicer(B - 0.5).samples, 40 * STEP)
+    k = first_done(dones)
+    assert k == (B + 3) * STEP - 1, f"done after edge {k}, expected {(B + 3) * STEP - 1}"
+    assert codes[k] == B
+
+
 @cocotb.test()
 async def half_windows_are_no_reversal(dut):
     """After a lower and a raise (one reversal), windows of exactly half ones: the code

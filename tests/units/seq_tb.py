@@ -43,12 +43,13 @@ class Env:
     mchk_delay, mchk_bad   cycles of mchk_run before mchk_done; the monitors that fail
     lms_delay   cycles of lms_run before lms_done (None: never)
     lms_fail    None, "pin", "cor", "both", after lms_fail_delay cycles of lms_run
+    stale       mchk_done and lms_done high on every cycle (a stale done)
     hook(env, t, rec)  may set env.mode, env.restart for the next edge"""
 
     def __init__(self, seed=1, **cfg):
         self.cfg = dict(trim_delay=[4, 6, 5, 7, 9], rot_delay=3, never=set(), ctle_at=0,
                         word="good", mchk_delay=4, mchk_bad=0, lms_delay=6, lms_fail=None,
-                        lms_fail_delay=5, hook=None)
+                        lms_fail_delay=5, hook=None, stale=False)
         self.cfg.update(cfg)
         self.rng = random.Random(seed)
         self.cnt = dict(s=[0] * 5, m=0, l=0)
@@ -94,6 +95,8 @@ class Env:
         mchk_done = int(self.cnt["m"] >= c["mchk_delay"])
         lms_done = int(c["lms_delay"] is not None and self.cnt["l"] >= c["lms_delay"]
                        and not c["lms_fail"])
+        if c["stale"]:
+            mchk_done, lms_done = 1, 1
         failing = c["lms_fail"] and self.cnt["l"] >= c["lms_fail_delay"]
         self.restart = 0
         if c["hook"]:
@@ -490,6 +493,16 @@ async def fail_7_az_timeout_take(dut):
     sc = [(r["spare_pos"], r["cal"]) for r in recs[t - SETTLE - 2:t + 2]]
     assert sc == [(3, 4), (3, 4)] + [(3, 0)] * (SETTLE + 1) + [(0, 0)], sc
     assert all(r["dlev_zero"] for r in recs[t - 2 * SETTLE:t - SETTLE - 1])
+
+
+@cocotb.test()
+async def stale_done_waits_for_the_run(dut):
+    """mchk_done and lms_done high on every cycle: the monitor check still waits its SETTLE
+    cycles and its window's run (SETTLE + 2 cycles in MCHK: mchk_run is registered), SS-LMS its
+    run (2 cycles), and a monitor that failed is still reported."""
+    recs, steps = await traced(dut, Env(seed=8, stale=True), 300)
+    assert phases(recs)[:6] == TRAIN + [RPOS]
+    assert runs(recs, MCHK) == [SETTLE + 2] and runs(recs, LMS) == [2], (runs(recs, MCHK), runs(recs, LMS))
 
 
 @cocotb.test()

@@ -252,15 +252,22 @@ async def done_needs_every_code_within_band(dut):
         out = await drive(dut, vd, plan, rule=Rule())
         assert out[WIN - 1]["done"] == want, f"tap1 excursion {amp}: done {out[WIN - 1]['done']}"
         dut.run.value = 0
-    # dlev only up (never down) in a window; then a window where tap2 does not step
-    await setup(dut)
-    vd = Votes(seed=8)
-    plan = dither(1, 1, K_TAP) + dither(2, 1, K_TAP) + const((4, 0, 0), 2 * K_LEV // 4)
-    plan += const((0, 0, 0), WIN - len(plan))
-    plan2 = dither(1, 1, K_TAP) + dither(0, 1, K_LEV)
-    plan2 += const((0, 0, 0), WIN - len(plan2))
-    out = await drive(dut, vd, plan + plan2, rule=Rule())
-    assert not any(o["done"] for o in out), "done with a code that walked or stood still"
+    # each code in turn: a window in which it only rises by one (the others dither), and one
+    # in which it does not step at all: no done
+    for i, name in enumerate(NAMES):
+        others = [j for j in range(3) if j != i]
+        up = [0, 0, 0]
+        up[i] = 4
+        kk = K_LEV if name == "dlev" else K_TAP
+        for plan_i in (const(tuple(up), kk // 4), []):
+            await setup(dut)
+            vd = Votes(seed=8 + i)
+            plan = plan_i + dither(others[0], 1, K_TAP) + dither(others[1], 1, K_TAP)
+            plan += const((0, 0, 0), WIN + 2 - len(plan))
+            out = await drive(dut, vd, plan, rule=Rule())
+            assert not any(o["done"] for o in out), \
+                f"done with {name} {'only rising' if plan_i else 'standing still'}"
+            dut.run.value = 0
 
 
 @cocotb.test()
@@ -394,6 +401,59 @@ async def fail_cor_more_than_an_eighth(dut):
     fc, out = await cor_case(dut, lim + 1, 42)
     assert fc.index(1) == WIN - 1, f"fail_cor after edge {fc.index(1) if 1 in fc else None}, expected the window end {WIN - 1}"
     assert not any(o["fail_pin"] or o["done"] for o in out)
+
+
+@cocotb.test()
+async def prev_pair_bits_vote_for_bit_0(dut):
+    """Built with MON_BIT_E 0: the earlier word's even sample is bit 0, its b(k-1) and b(k-2)
+    bits 63 and 62 of the word pair before; the later word's even sample is bit 32, with bits
+    31 and 30. Each cycle those two samples vote with random bits (the odd ones have data bit
+    0), and the codes follow the rule for 300 cycles."""
+    assert E == 0 and O >= 3 and O + 34 < 62 + 2, "a build with MON_BIT_E 0"
+    await setup(dut)
+    rng = random.Random(77)
+    n = 300
+    smp = [[(rng.getrandbits(1), rng.getrandbits(1), rng.getrandbits(1)) for _ in range(2)]
+           for _ in range(n + 1)]               # (e, b1, b2) of samples 0 and 2
+    words, mons, votes = [], [], []
+    for j in range(n + 1):
+        w = rng.getrandbits(64)
+        m = rng.getrandbits(10)
+        v = [0, 0, 0]
+        for (e, b1, b2), sl in zip(smp[j], (0, 2)):
+            bk_i, b1_i, b2_i, mb = PLACES[sl]
+            for x, b in ((bk_i, 1), (b1_i, b1), (b2_i, b2)):
+                if x >= 2:
+                    w = (w | (1 << (x - 2))) if b else (w & ~(1 << (x - 2)))
+            m = (m & ~(1 << mb)) | (e << mb)
+            v[0] += 1 if e else -1
+            v[1] += 1 if e == b1 else -1
+            v[2] += 1 if e == b2 else -1
+        for sl in (1, 3):
+            bk_i, _, _, mb = PLACES[sl]
+            w &= ~(1 << (bk_i - 2))
+            m &= ~(1 << mb)
+        words.append(w)
+        mons.append(m)
+        votes.append(tuple(v))
+    # bits 63:62 of each word are the next pair's b(k-1), b(k-2) of bit 0
+    for j in range(n + 1):
+        e, b1, b2 = smp[j][0]
+        if j:
+            words[j - 1] = (words[j - 1] & ~(3 << 62)) | (b1 << 63) | (b2 << 62)
+    # the pair before the first: a cycle with run low
+    dut.word.value = (smp[0][0][1] << 63) | (smp[0][0][2] << 62)
+    await FallingEdge(dut.clk)
+    rule = Rule()
+    dut.run.value = 1
+    for j in range(n):
+        dut.word.value = words[j]
+        dut.mon2.value = mons[j]
+        rule.step(votes[j])
+        await FallingEdge(dut.clk)
+        got = codes(dut)
+        assert got == rule.c, f"edge {j}: codes {got}, the rule's {rule.c} (votes {votes[j]})"
+    dut.run.value = 0
 
 
 @cocotb.test()
