@@ -27,6 +27,31 @@ set_dont_use {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2}
 set_wire_load_mode top
 set_wire_load_model -name $wire_load
 repair_design -pre_placement
+
+# A clock net that data pins read too (clk156: crestrx_retime takes div as data as well) would
+# load those pins with every clock pin of its domain, unbuffered until clock-tree synthesis. The
+# tree will hang the clock pins behind its own buffers and leave the data pins on div's Q: one
+# buffer in front of the clock pins stands for its root here (the clocks are ideal, so their
+# timing at the flip-flops does not change; the flow's own tree replaces it).
+foreach clk [get_clocks *] {
+    foreach src [get_property $clk sources] {
+        if {[sta::object_type $src] ne "Pin"} { continue }
+        set net [get_nets -of_objects $src]
+        set clock_pins {}
+        set data_pins 0
+        foreach p [get_pins -of_objects $net] {
+            if {[get_property $p direction] ne "input"} { continue }
+            if {[get_property $p is_register_clock]} { lappend clock_pins $p } else { incr data_pins }
+        }
+        if {$data_pins > 0 && [llength $clock_pins] > 0} {
+            set name [get_name $clk]
+            insert_buffer -buffer_cell sg13g2_buf_16 -net $net -load_pins $clock_pins \
+                -buffer_name ${name}_tree_root -net_name ${name}_tree
+            puts "buffer.tcl: $name: [llength $clock_pins] clock pins behind ${name}_tree_root,\
+                $data_pins data pins left on [get_full_name $src]"
+        }
+    }
+}
 report_design_area
 write_verilog [file join $out crestrx_ctrl.v]
 puts "buffer.tcl: wrote [file join $out crestrx_ctrl.v]"
