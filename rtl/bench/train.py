@@ -13,6 +13,10 @@ simulated time after the reset's release; seed seeds the plant's noise, jitter a
     train_time_us  reset release to train_done; without train_done, the time at which the
                    run stopped (train_fail or max_us)
     trace          (t_us, tap1, tap2, dlev) at every change of one of them
+    status         STATUS and FAIL read through the register port at the end (rig.decode_status:
+                   phase, fail_phase, fail (the fail code's name: none, trim_timeout,
+                   ctle_timeout, mon_check, lms_timeout, lms_pinned, lms_uncorrelated,
+                   az_timeout), mon_bad, pinned, write_refused)
 It raises RuntimeError when the simulation fails (no result). One training of about 25 us
 takes a few CPU seconds (Icarus and the plant, single-threaded). Everything it builds and
 writes stays in run_dir/logic_train.
