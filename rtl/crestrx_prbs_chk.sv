@@ -89,7 +89,9 @@ module crestrx_prbs_chk #(
     logic [4:0]  quart [4]; logic [4:0] quart_q [4]; logic v2;
     logic [6:0]  nmiss, nmiss_q; logic v3;
     logic        drop, kill;
-    logic [16:0] sum;
+    logic [7:0]  sum_lo;            // errors[6:0] + the count, and its carry
+    logic [9:0]  sum_hi;            // errors[15:7] + that carry, and the overflow
+    logic [15:0] sum_sat;           // errors + the count, saturated at 16'hffff
 
     // number of ones in 16 bits, as a balanced tree of small adders
     function automatic logic [4:0] ones16(logic [15:0] x);
@@ -109,7 +111,11 @@ module crestrx_prbs_chk #(
                  + 7'({1'b0, quart_q[2]} + {1'b0, quart_q[3]});
     assign drop  = v3 && (nmiss_q >= 7'(UNLOCK_BITS));
     assign kill  = drop || clear;
-    assign sum   = {1'b0, errors} + 17'(nmiss_q);
+    // errors + nmiss_q (below 128) as a 7-bit add and a 9-bit increment: the overflow is the
+    // low add's carry into an all-ones upper part, which takes no carry chain along the word
+    assign sum_lo  = {1'b0, errors[6:0]} + {1'b0, nmiss_q};
+    assign sum_hi  = {1'b0, errors[15:7]} + 10'(sum_lo[7]);
+    assign sum_sat = {sum_hi[8:0], sum_lo[6:0]} | {16{sum_hi[9]}};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -169,7 +175,7 @@ module crestrx_prbs_chk #(
             if (clear) begin
                 errors <= '0;
             end else if (v3 && !drop) begin
-                errors <= sum[16] ? 16'hffff : sum[15:0];
+                errors <= sum_sat;
             end
             if (drop) begin
                 lock <= 1'b0;
