@@ -91,7 +91,7 @@ def cases():
     w[50] = flip(w[50], 1, 2, 3)
     for k in (98, 100, 101, 150):           # 98 still in the pipeline and 100 (clear's own
         w[k] = flip(w[k], 7)                # cycle): not counted; 101 and 150 counted
-    c["clear"] = dict(sel31=False, words=w, clear_at=100, probe=99)
+    c["clear"] = dict(sel31=False, words=w, clear_at=100, probe=97)
     c["stuck0"] = dict(sel31=False, words=[0] * 200)
     c["stuck1_31"] = dict(sel31=True, words=[2 ** 64 - 1] * 200)
     n = 4800

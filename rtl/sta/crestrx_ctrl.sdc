@@ -18,7 +18,7 @@ create_generated_clock -name clk156 -source [get_ports clk312] -divide_by 2 \
     [get_pins {u_retime.div*/Q}]
 
 # Before clock-tree synthesis both clocks are ideal. Uncertainty (setup): 0.10 ns for the skew
-# of the clock trees still to be built (about 1000 sinks on clk156, 200 on clk312) and 0.05 ns
+# of the clock trees still to be built (about 1000 sinks on clk156, 150 on clk312) and 0.05 ns
 # for ck312's cycle-to-cycle jitter (a divider of the lane's 1.25 GHz CMOS clock, cells/wordclk.sch).
 # Hold checks a launch and a capture on the same edge, so the jitter drops out: 0.10 ns of skew.
 set_clock_uncertainty -setup 0.15 [get_clocks {clk312 clk156}]
