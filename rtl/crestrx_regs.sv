@@ -1,5 +1,7 @@
 // crestrx_regs: the register port of crestrx_ctrl, on the word clock. A write takes effect
-// at the rising edge of clk156 with reg_we high; reg_rdata follows reg_addr combinationally.
+// at the rising edge of clk156 with reg_we high; reg_rdata is a flip-flop: at each rising edge
+// of clk156 it takes the register that reg_addr names (so a read's data are there one edge
+// after its address, and show the register as it was before that edge).
 // Address map (docs/logic.md):
 //   0x00 CTRL      rw  [0] mode: 1 low power  [1] PRBS31 (0 PRBS7)  [2] PRBS loopback
 //                      [3] inject one error (write 1, self-clearing)
@@ -146,34 +148,40 @@ module crestrx_regs (
         end
     end
 
+    logic [15:0] rdata_c;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reg_rdata <= '0;
+        else        reg_rdata <= rdata_c;
+    end
+
     always_comb begin
         case (reg_addr)
-            8'h00: reg_rdata = {7'd0, 1'b0, 3'd0, 1'b0, 1'b0, prbs_loop, prbs31, mode_lp};
-            8'h01: reg_rdata = {reg_err, lms_pinned, fail_phase, phase, prbs_inv, prbs_lock,
+            8'h00: rdata_c = {7'd0, 1'b0, 3'd0, 1'b0, 1'b0, prbs_loop, prbs31, mode_lp};
+            8'h01: rdata_c = {reg_err, lms_pinned, fail_phase, phase, prbs_inv, prbs_lock,
                                 train_fail, train_done};
-            8'h02: reg_rdata = {ctle_valid, 11'd0, ctle};
-            8'h03: reg_rdata = {8'd0, ovr_en};
-            8'h04: reg_rdata = x_otap1;
-            8'h05: reg_rdata = x_otap2;
-            8'h06: reg_rdata = {10'd0, ovr_dlev};
-            8'h07: reg_rdata = x_ode;
-            8'h08: reg_rdata = x_odo;
-            8'h09: reg_rdata = x_oee;
-            8'h0A: reg_rdata = x_oeo;
-            8'h0B: reg_rdata = x_os;
-            8'h10: reg_rdata = {12'd0, ctle};
-            8'h11: reg_rdata = x_tap1;
-            8'h12: reg_rdata = x_tap2;
-            8'h13: reg_rdata = {10'd0, dlev};
-            8'h14: reg_rdata = x_de;
-            8'h15: reg_rdata = x_do;
-            8'h16: reg_rdata = x_ee;
-            8'h17: reg_rdata = x_eo;
-            8'h18: reg_rdata = x_s;
-            8'h19: reg_rdata = {6'd0, pd_err, pd_tap2, cal, spare_pos};
-            8'h1A: reg_rdata = {7'd0, mon_bad, fail_code};
-            8'h20: reg_rdata = prbs_errors;
-            default: reg_rdata = '0;
+            8'h02: rdata_c = {ctle_valid, 11'd0, ctle};
+            8'h03: rdata_c = {8'd0, ovr_en};
+            8'h04: rdata_c = x_otap1;
+            8'h05: rdata_c = x_otap2;
+            8'h06: rdata_c = {10'd0, ovr_dlev};
+            8'h07: rdata_c = x_ode;
+            8'h08: rdata_c = x_odo;
+            8'h09: rdata_c = x_oee;
+            8'h0A: rdata_c = x_oeo;
+            8'h0B: rdata_c = x_os;
+            8'h10: rdata_c = {12'd0, ctle};
+            8'h11: rdata_c = x_tap1;
+            8'h12: rdata_c = x_tap2;
+            8'h13: rdata_c = {10'd0, dlev};
+            8'h14: rdata_c = x_de;
+            8'h15: rdata_c = x_do;
+            8'h16: rdata_c = x_ee;
+            8'h17: rdata_c = x_eo;
+            8'h18: rdata_c = x_s;
+            8'h19: rdata_c = {6'd0, pd_err, pd_tap2, cal, spare_pos};
+            8'h1A: rdata_c = {7'd0, mon_bad, fail_code};
+            8'h20: rdata_c = prbs_errors;
+            default: rdata_c = '0;
         endcase
     end
 endmodule

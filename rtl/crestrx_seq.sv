@@ -26,7 +26,9 @@
 //          2) and the freed slicer p-1 is auto-zeroed at its replica common mode (mon[p-1]).
 //                                                                 time-out TMO_AZ: F_AZ_TMO
 //   R_BACK cal[p-1] = 0: the regular slicer is back; SETTLE cycles; then the next p.
-// An auto-zero that times out leaves its code where it began (crestrx_search).
+// An auto-zero that times out leaves its code where it began (crestrx_search). A restart goes
+// to START at once, except while a position is handed over (R_TAKE, R_BACK): it is handed back
+// through R_BACK first, so the make-before-break order holds on a restart too.
 // The first complete round raises train_done; the rotation then goes on in the background.
 // While an error slicer, or the spare standing in for one, is auto-zeroed (TRIM, and the
 // rotation steps of p = 3, 4) dlev is driven 0, so the search finds the slicer's own offset
@@ -88,6 +90,7 @@ module crestrx_seq #(
     logic [2:0]  p;       // rotation position 1..4
     logic        lp;      // low-power mode of this rotation step
     logic        failing; // a rotation step timed out: release the position, then FAIL
+    logic        restarting; // a restart came while a position was handed over: release it first
     logic        sig_e, sig_o;
     localparam int SW = $clog2(SETTLE + 1);
     logic [SW-1:0] c_set;  // word cycles since the last write of the CTLE code (saturating)
@@ -177,8 +180,16 @@ module crestrx_seq #(
             fail_code  <= F_NONE;
             mon_bad    <= '0;
             failing    <= 1'b0;
+            restarting <= 1'b0;
         end else if (restart) begin
-            st         <= S_START;
+            // a position handed over (R_TAKE, or R_BACK's first cycles) is handed back first
+            if (st == S_RTAKE || st == S_RBACK) begin
+                st         <= S_RBACK;
+                restarting <= 1'b1;
+            end else begin
+                st         <= S_START;
+                restarting <= 1'b0;
+            end
             tmo        <= '0;
             p          <= 3'd1;
             lp         <= 1'b0;
@@ -245,7 +256,9 @@ module crestrx_seq #(
                 S_RTAKE: if (s_done[p - 3'd1] && tmo >= 14'(SETTLE)) begin
                     st <= S_RBACK; tmo <= '0;
                 end
-                S_RBACK: if (tmo >= 14'(SETTLE) && failing) begin
+                S_RBACK: if (tmo >= 14'(SETTLE) && restarting) begin
+                    st <= S_START; tmo <= '0; restarting <= 1'b0; p <= 3'd1;
+                end else if (tmo >= 14'(SETTLE) && failing) begin
                     st <= S_FAIL; tmo <= '0;
                 end else if (tmo >= 14'(SETTLE)) begin
                     st <= S_RPOS; tmo <= '0;

@@ -84,6 +84,7 @@ module crestrx_sslms #(
 
     // votes of this pair, each in -4..4
     logic signed [3:0] v_lev, v_t1, v_t2;
+    logic [2:0]        z0, z01;   // this pair's samples with data bit 0; of them, e = 1
     always_comb begin
         v_lev = '0; v_t1 = '0; v_t2 = '0;
         for (int s = 0; s < 4; s++) begin
@@ -97,9 +98,20 @@ module crestrx_sslms #(
 
     logic signed [AW-1:0] a_lev, a_t1, a_t2;
     logic signed [AW-1:0] n_lev, n_t1, n_t2;
-    assign n_lev = a_lev + AW'(v_lev);
-    assign n_t1  = a_t1 + AW'(v_t1);
-    assign n_t2  = a_t2 + AW'(v_t2);
+    // the votes and the correlation counts are registered (one word cycle of latency) before
+    // they are integrated, so that the vote logic and the accumulators each have a word period
+    logic signed [3:0] v_lev_q, v_t1_q, v_t2_q;
+    logic [2:0]        z0_q, z01_q;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            v_lev_q <= '0; v_t1_q <= '0; v_t2_q <= '0; z0_q <= '0; z01_q <= '0;
+        end else begin
+            v_lev_q <= v_lev; v_t1_q <= v_t1; v_t2_q <= v_t2; z0_q <= z0; z01_q <= z01;
+        end
+    end
+    assign n_lev = a_lev + AW'(v_lev_q);
+    assign n_t1  = a_t1 + AW'(v_t1_q);
+    assign n_t2  = a_t2 + AW'(v_t2_q);
 
     logic [2:0] pn_lev, pn_t1, pn_t2;  // steps in a row asking beyond the end of the range
     logic       st_lev, st_t1, st_t2;  // the code steps now
@@ -117,7 +129,6 @@ module crestrx_sslms #(
     logic [5:0]    mn_lev, mx_lev;
     logic [2:0]    up_seen, dn_seen;            // {dlev, tap2, tap1} stepped up / down
     logic [NW-1:0] n0, n01;                     // samples with data bit 0; of them, e = 1
-    logic [2:0]    z0, z01;                     // this pair's
     logic [2:0]    conv;
     logic [5:0]    o_t1, o_t2;                  // offset binary of the taps
     assign o_t1  = {~tap1[5], tap1[4:0]};
@@ -137,40 +148,41 @@ module crestrx_sslms #(
     assign conv[1] = hold[1] || (up_seen[1] && dn_seen[1] && (mx_t2 - mn_t2) <= 6'(BAND));
     assign conv[2] = hold[2] || (up_seen[2] && dn_seen[2] && (mx_lev - mn_lev) <= 6'(BAND));
 
+    // Each window is the WIN cycles whose samples and steps its registers took; it is judged on
+    // the cycle after its last (judge), from those registers, while that cycle's samples, code
+    // and step start the next window.
+    logic judge;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            wc <= '0; up_seen <= '0; dn_seen <= '0; n0 <= '0; n01 <= '0;
+            wc <= '0; judge <= 1'b0; up_seen <= '0; dn_seen <= '0; n0 <= '0; n01 <= '0;
             mn_t1 <= '0; mx_t1 <= '0; mn_t2 <= '0; mx_t2 <= '0; mn_lev <= '0; mx_lev <= '0;
             done <= 1'b0; fail_pin <= 1'b0; fail_cor <= 1'b0;
         end else if (init || !run) begin
-            wc <= '0; up_seen <= '0; dn_seen <= '0; n0 <= '0; n01 <= '0;
+            wc <= '0; judge <= 1'b0; up_seen <= '0; dn_seen <= '0; n0 <= '0; n01 <= '0;
             mn_t1 <= o_t1; mx_t1 <= o_t1; mn_t2 <= o_t2; mx_t2 <= o_t2;
             mn_lev <= dlev; mx_lev <= dlev;
             done <= 1'b0; fail_pin <= 1'b0; fail_cor <= 1'b0;
         end else if (!done && !fail_pin && !fail_cor) begin
             if (|pinned) fail_pin <= 1'b1;
-            if (w_end) begin
-                wc <= '0;
+            if (judge) begin
                 if (n01 > (n0 >> 3)) fail_cor <= 1'b1;
                 else if (&conv) done <= 1'b1;
-                // the next window starts from the codes as they are now
-                up_seen <= '0; dn_seen <= '0; n0 <= '0; n01 <= '0;
-                mn_t1 <= o_t1; mx_t1 <= o_t1; mn_t2 <= o_t2; mx_t2 <= o_t2;
-                mn_lev <= dlev; mx_lev <= dlev;
-            end else begin
-                wc  <= wc + 1'b1;
-                n0  <= n0 + NW'(z0);
-                n01 <= n01 + NW'(z01);
-                if (o_t1 < mn_t1) mn_t1 <= o_t1;
-                if (o_t1 > mx_t1) mx_t1 <= o_t1;
-                if (o_t2 < mn_t2) mn_t2 <= o_t2;
-                if (o_t2 > mx_t2) mx_t2 <= o_t2;
-                if (dlev < mn_lev) mn_lev <= dlev;
-                if (dlev > mx_lev) mx_lev <= dlev;
-                if (st_t1)  begin up_seen[0] <= up_seen[0] | (n_t1 > 0);  dn_seen[0] <= dn_seen[0] | (n_t1 < 0);  end
-                if (st_t2)  begin up_seen[1] <= up_seen[1] | (n_t2 > 0);  dn_seen[1] <= dn_seen[1] | (n_t2 < 0);  end
-                if (st_lev) begin up_seen[2] <= up_seen[2] | (n_lev > 0); dn_seen[2] <= dn_seen[2] | (n_lev < 0); end
             end
+            judge <= w_end;
+            wc    <= w_end ? '0 : wc + 1'b1;
+            // this cycle into the window (a fresh one on a judge cycle)
+            n0  <= (judge ? '0 : n0) + NW'(z0_q);
+            n01 <= (judge ? '0 : n01) + NW'(z01_q);
+            mn_t1  <= (judge || o_t1 < mn_t1)  ? o_t1 : mn_t1;
+            mx_t1  <= (judge || o_t1 > mx_t1)  ? o_t1 : mx_t1;
+            mn_t2  <= (judge || o_t2 < mn_t2)  ? o_t2 : mn_t2;
+            mx_t2  <= (judge || o_t2 > mx_t2)  ? o_t2 : mx_t2;
+            mn_lev <= (judge || dlev < mn_lev) ? dlev : mn_lev;
+            mx_lev <= (judge || dlev > mx_lev) ? dlev : mx_lev;
+            up_seen <= (judge ? 3'b000 : up_seen)
+                     | {st_lev && (n_lev > 0), st_t2 && (n_t2 > 0), st_t1 && (n_t1 > 0)};
+            dn_seen <= (judge ? 3'b000 : dn_seen)
+                     | {st_lev && (n_lev < 0), st_t2 && (n_t2 < 0), st_t1 && (n_t1 < 0)};
         end
     end
 

@@ -644,8 +644,7 @@ async def reg_port(dut):
 
 @cocotb.test()
 async def restart_in_rotation(dut):
-    """(Not in the default list: it shows an RTL question, docs/logic.md's rotation.) A restart
-    written while a rotation step has a position handed over (rot_take, cal[p-1] high with the
+    """A restart written while a rotation step has a position handed over (rot_take, cal[p-1] high with the
     spare at p) must keep the make-before-break order as a time-out does: the pins go
     (p, cal[p-1]) -> (p, 0) -> (0, 0) before the trim shorts every position (0, 11111), and
     the make-before-break monitor sees no breach."""

@@ -13,7 +13,7 @@ given by --params, with PLANT_OFFSETS_MV as every case's slicer offsets; the cas
 lms_pinned_provisional runs on model/provisional.py's set. The cases run on one build of the
 logic with the set's monitor places, but lms_timeout, which runs on a second build whose TMO_LMS
 is shorter than SS-LMS can take (BUILDS, CASE_BUILD; its files in DIR/sim_tmo_lms). EXTRA_CASES
-run only when named in --cases. As a signoff command bench it opens $SIGNOFF_NETLIST (the logic
+(none at present) run only when named in --cases. As a signoff command bench it opens $SIGNOFF_NETLIST (the logic
 is RTL: no transistor netlist enters it) and works in $SIGNOFF_DIR. About 95 s on one core.
 """
 import argparse
@@ -35,11 +35,9 @@ import sim  # noqa: E402
 CASES = ["train_full", "cal_fail", "cal_fail_dead", "no_ctle", "lms_timeout", "mon_place",
          "mon_lag", "trim_mon_alt", "trim_mon_noise", "az_mon_alt", "az_spare_noise",
          "lms_err_alt", "lms_err_one", "lms_err_noise", "lms_pinned_provisional", "low_power",
-         "prbs7", "prbs31", "overrides", "overrides_all", "reg_port"]
-# cases that can be run by name (--cases) but are not in the default list: they show a question
-# about the RTL rather than judge the logic for signoff (restart_in_rotation: a restart during
-# a rotation step's hand-over drops cal[p-1] and spare_pos on the same edge)
-EXTRA_CASES = ["restart_in_rotation"]
+         "prbs7", "prbs31", "overrides", "overrides_all", "reg_port", "restart_in_rotation"]
+# cases that can be run by name (--cases) but are not in the default list (none at present)
+EXTRA_CASES = []
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 CTLE = 8          # the bench's CTLE code (docs/logic.md: the model's pipeline picks its own)
 # every case's plant: offsets well away from 0 and of both signs (D_e D_o E_e E_o S), so that a

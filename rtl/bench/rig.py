@@ -364,10 +364,12 @@ class Rig:
         dut.reg_we.value = 0
 
     async def rd(self, addr):
+        """Read a register: the address goes out at a falling edge of clk156, and reg_rdata (a
+        flip-flop) shows that register from the next rising edge on."""
         dut = self.dut
         await FallingEdge(dut.clk156)
         dut.reg_addr.value = addr
-        await Timer(1, unit="ns")
+        await RisingEdge(dut.clk156)
         await ReadOnly()
         return dut.reg_rdata.value.to_unsigned()
 
