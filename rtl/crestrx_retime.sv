@@ -1,7 +1,7 @@
 // crestrx_retime: the 312.5 MHz side of crestrx_ctrl.
 // - makes the word clock clk156 = clk312 / 2 (one toggle flip-flop);
-// - captures d[31:0] and mon[4:0] on the rising edge of clk312 (the lane changes both just
-//   after the rising edge of ck312 and holds them for the next one);
+// - captures d[31:0] and mon[4:0] on the rising edge of clk312 (the lane's ck312 rises in the
+//   middle of the 3.2 ns during which both are stable: cells/wordclk.sch);
 // - delays mon by MON_LAG cycles of clk312 (or d by -MON_LAG when it is negative), so that
 //   each mon bit lines up with the word of d that carries the same bit (mon runs MON_LAG
 //   words ahead of d);

@@ -79,13 +79,12 @@ The reasons are in the file's comments. In short:
 
 There is no setup multicycle and no other false path.
 
-**The lane's d and mon: the wording differs.** docs/logic.md (and the brief for this work) say
-the lane changes d and mon "just after the rising edge of ck312". cells/wordclk.sch and
-docs/architecture.md say ck312 rises in the middle of the 3.2 ns during which d is stable, i.e.
-d changes about 1.7 ns after a ck312 edge. The SDC takes the schematic's figure with margin
-(min 1.0 ns). If d really changed just after the edge, the earliest change would be about
-0.1 ns: the hold check on `u_retime.d_q` then sits at 0 ns before the clock tree (−0.001 ns at
-fast, tried) and needs hold buffers after it.
+**The lane's d and mon.** ck312 rises in the middle of the 3.2 ns during which d is stable
+(cells/wordclk.sch: 1.61 ns after ckl, whose edge moves every deser4's outputs; docs/architecture.md),
+so d and mon change about 1.7 ns after a ck312 edge and hold until about 1.5 ns after the next.
+The SDC takes that figure with margin (min 1.0 ns, max 2.0 ns). Were d to change just after the
+edge (about 0.1 ns), the hold check on `u_retime.d_q` would sit at 0 ns before the clock tree
+(−0.001 ns at fast, tried) and need hold buffers.
 
 ## Wire load
 The kit's Liberty has wire-load models (`0_1k` ... `500k`), `default_wire_load "1k"`,
