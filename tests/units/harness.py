@@ -13,6 +13,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 UNITS = Path(__file__).resolve().parent
+# the RTL's folder: rtl/ of this repository, or CRESTRX_UNIT_RTL (another version of it, e.g.
+# a copy with a planted slip)
+RTL = Path(os.environ.get("CRESTRX_UNIT_RTL", ROOT / "rtl"))
 
 
 def _paths():
@@ -21,14 +24,14 @@ def _paths():
 
 
 def run_module(toplevel, tb_module, work_dir, params=None, cfg=None, sources=None, cases=None):
-    """Build rtl/<toplevel>.sv alone (or the given sources) with the HDL parameters params and
+    """Build <RTL>/<toplevel>.sv alone (or the given sources) with the HDL parameters params and
     run the cases of tests/units/<tb_module>.py on it (every one, or those named in cases). Returns {case: (ok, message)}; a case
     that left no result (the simulator died) is absent, which the caller counts as a failure."""
     from cocotb_tools.runner import get_runner
     _paths()
     work_dir = Path(work_dir).resolve()
     work_dir.mkdir(parents=True, exist_ok=True)
-    srcs = sources or [ROOT / "rtl" / f"{toplevel}.sv"]
+    srcs = sources or [RTL / f"{toplevel}.sv"]
     runner = get_runner("icarus")
     runner.build(sources=[str(s) for s in srcs], hdl_toplevel=toplevel, build_args=["-g2012"],
                  parameters=dict(params or {}), build_dir=str(work_dir),

@@ -1,10 +1,10 @@
 """cocotb cases of crestrx_regs, built alone (it has no parameters). A write is set up after a
-falling edge and taken by the next rising edge; a read sets reg_addr and looks 0.1 ns later,
-with no clock edge between (reg_rdata follows reg_addr without a clock)."""
+falling edge and taken by the next rising edge; a read sets reg_addr and takes reg_rdata (a
+flip-flop) after the next rising edge, then waits for the falling edge after it."""
 import random
 
 import cocotb
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from common import start, u
 
@@ -13,7 +13,7 @@ STATUS_IN = dict(train_done=1, train_fail=1, prbs_lock=1, prbs_inv=1, phase=4, f
                  trim_de=7, trim_do=7, trim_ee=7, trim_eo=7, trim_s=7, spare_pos=3, cal=5,
                  pd_tap2=1, pd_err=1)                    # input: width
 CTRL_OUT = ["mode_lp", "prbs31", "prbs_loop", "prbs_inject", "prbs_clear", "restart", "ctle",
-            "ctle_valid", "ovr_en", "ovr_tap1", "ovr_tap2", "ovr_dlev", "ovr_de", "ovr_do",
+            "ctle_valid", "ctle_wr", "ovr_en", "ovr_tap1", "ovr_tap2", "ovr_dlev", "ovr_de", "ovr_do",
             "ovr_ee", "ovr_eo", "ovr_s"]
 # override values: address, output, width, signed, OVR_EN bit
 OVR = [(0x04, "ovr_tap1", 6, True, 0), (0x05, "ovr_tap2", 6, True, 1),
@@ -52,8 +52,11 @@ async def write(dut, addr, data):
 
 async def read(dut, addr):
     dut.reg_addr.value = addr
-    await Timer(100, unit="ps")
-    return u(dut.reg_rdata)
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    v = u(dut.reg_rdata)
+    await FallingEdge(dut.clk)
+    return v
 
 
 async def snapshot(dut):
@@ -190,7 +193,8 @@ def readback(addr, data):
 @cocotb.test()
 async def self_clearing_bits_last_one_cycle(dut):
     """CTRL[3], [4], [8]: their lines high for the one cycle after the write's edge, then low;
-    CTRL reads them (and [5]) as 0; the mode bits written with them stay."""
+    CTRL reads them (and [5]) as 0; the mode bits written with them stay. ctle_wr likewise
+    after each accepted write of CTLE, and only then."""
     await setup(dut)
     for b, name in ((3, "prbs_inject"), (4, "prbs_clear"), (8, "restart")):
         dut.reg_addr.value = 0x00
@@ -210,6 +214,14 @@ async def self_clearing_bits_last_one_cycle(dut):
         assert (u(dut.mode_lp), u(dut.prbs_loop)) == (1, 1)
     await write(dut, 0x00, 1 << 5)
     assert await read(dut, 0x00) == 0
+    # ctle_wr: one cycle after each accepted write of the CTLE code, not after a refused one or
+    # another register's
+    for addr, data, want in ((0x02, 9, 1), (0x02, 9, 1), (0x02, 16, 0), (0x03, 1, 0),
+                             (0x00, 0b101, 0), (0x04, 2, 0)):
+        await write(dut, addr, data)
+        assert u(dut.ctle_wr) == want, f"0x{addr:02x} <- {data}: ctle_wr {u(dut.ctle_wr)}"
+        await FallingEdge(dut.clk)
+        assert u(dut.ctle_wr) == 0, "ctle_wr high for more than one cycle"
 
 
 @cocotb.test()
@@ -250,3 +262,19 @@ async def write_at_the_rising_edge(dut):
     await FallingEdge(dut.clk)
     dut.reg_we.value = 0
     assert u(dut.ovr_tap1) == 17 and await read(dut, 0x04) == 17
+
+
+@cocotb.test()
+async def read_data_one_edge_after_the_address(dut):
+    """reg_rdata is a flip-flop: a new address shows on reg_rdata only after the next rising
+    edge of clk, and until then reg_rdata keeps the register the old address named."""
+    await setup(dut)
+    await write(dut, 0x04, 9)            # OVR_TAP1 = 9
+    await write(dut, 0x06, 40)           # OVR_DLEV = 40
+    assert await read(dut, 0x04) == 9
+    dut.reg_addr.value = 0x06
+    await Timer(1, unit="ns")
+    assert u(dut.reg_rdata) == 9, "reg_rdata followed the address without a clock edge"
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    assert u(dut.reg_rdata) == 40, "reg_rdata did not take the new address at the edge"

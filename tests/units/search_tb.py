@@ -328,6 +328,26 @@ async def hold_follows_hold_val_and_reads_done(dut):
 
 
 @cocotb.test()
+async def one_cycle_hold_is_the_start_code(dut):
+    """An override held for a single cycle during a run: the code is hold_val, and a search
+    abandoned after it goes back to hold_val (the code it had when it started), not to the code
+    before the override."""
+    await setup(dut)
+    await init_to(dut, 5)
+    dut.run.value = 1
+    dut.m.value = 0b11
+    for _ in range(3):
+        await FallingEdge(dut.clk)
+    dut.hold.value, dut.hold_val.value = 1, 20
+    await FallingEdge(dut.clk)
+    dut.hold.value = 0
+    assert s(dut.code) == 20
+    code0, codes, dones = await run(dut, Slicer(40.5).samples, 3 * STEP + 2, stop_at_done=False)
+    assert codes[-1] == 23, codes[-1]
+    assert s(dut.code) == 20, f"abandoned after a one-cycle hold: code {s(dut.code)}, expected 20"
+
+
+@cocotb.test()
 async def init_loads_init_val(dut):
     await setup(dut)
     for v in (-37, TOP, BOT, 12):

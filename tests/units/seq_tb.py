@@ -38,7 +38,9 @@ class Env:
     rot_delay   the same in the rotation
     never       {("trim", i)} or {("rot", i, p)}: search i never done (in trim; in rotation
                 with spare_pos p)
-    ctle_at     the record from which ctle_valid is high (None: never)
+    ctle_at     the record of the CTLE code's first write: ctle_valid high from it on, ctle_wr
+                a one-cycle pulse there (None: never written)
+    ctle_rewrites  records of further writes (ctle_wr pulses)
     word        "good", "even_only", "odd_only", "none"
     mchk_delay, mchk_bad   cycles of mchk_run before mchk_done; the monitors that fail
     lms_delay   cycles of lms_run before lms_done (None: never)
@@ -48,6 +50,7 @@ class Env:
 
     def __init__(self, seed=1, **cfg):
         self.cfg = dict(trim_delay=[4, 6, 5, 7, 9], rot_delay=3, never=set(), ctle_at=0,
+                        ctle_rewrites=(),
                         word="good", mchk_delay=4, mchk_bad=0, lms_delay=6, lms_fail=None,
                         lms_fail_delay=5, hook=None, stale=False)
         self.cfg.update(cfg)
@@ -103,6 +106,7 @@ class Env:
             c["hook"](self, t, rec)
         return dict(restart=self.restart, mode_lp=self.mode,
                     ctle_valid=int(c["ctle_at"] is not None and t >= c["ctle_at"]),
+                    ctle_wr=int(t == c["ctle_at"] or t in c["ctle_rewrites"]),
                     word=self.word(), s_done=s_done, lms_done=lms_done,
                     lms_fail_pin=int(bool(failing) and c["lms_fail"] in ("pin", "both")),
                     lms_fail_cor=int(bool(failing) and c["lms_fail"] in ("cor", "both")),
@@ -118,7 +122,7 @@ def read(dut):
 async def run(dut, env, cycles, until=None):
     """Reset, then `cycles` edges with the stubs; record 0 is read at reset's release (before
     the first edge), record t after edge t. Each record holds the inputs set after it."""
-    await start(dut, dict(restart=0, mode_lp=0, ctle_valid=0, word=0, s_done=0, lms_done=0,
+    await start(dut, dict(restart=0, mode_lp=0, ctle_valid=0, ctle_wr=0, word=0, s_done=0, lms_done=0,
                           lms_fail_pin=0, lms_fail_cor=0, mchk_done=0, mchk_bad=0))
     recs = []
     for t in range(cycles + 1):
@@ -152,8 +156,8 @@ def check_trace(recs):
     """Every record against the header: the phase after each edge, the outputs (the decode of
     the state before the edge: registered), the flags. Returns the rotation steps as
     [(record of the step's first cycle, p, lp)]."""
-    g = dict(ph=START, tin=0, p=1, lp=0, failing=0, train_done=0, train_fail=0,
-             fail_phase=0, fail_code=0, mon_bad=0)
+    g = dict(ph=START, tin=0, p=1, lp=0, failing=0, restarting=0, train_done=0, train_fail=0,
+             fail_phase=0, fail_code=0, mon_bad=0, since_wr=0)
     steps = []
     r0 = recs[0]
     assert r0["phase"] == START and all(r0[k] == 0 for k in OUTS + FLAGS), f"after reset: {r0}"
@@ -162,13 +166,26 @@ def check_trace(recs):
         ph, tin = g["ph"], g["tin"]
         want_out = decode(ph, g["p"], g["lp"], tin)
         got_out = {k: cur[k] for k in OUTS}
+        if g["restarting"] and ph == RBACK and got_out["pd_tap2"] == got_out["pd_err"] == 0:
+            # a restart's hand-back: the header does not say whether the step's mode holds
+            want_out.update(pd_tap2=0, pd_err=0)
         assert got_out == want_out, \
             f"record {t}: outputs {got_out}, expected {want_out} (one cycle after phase {ph}, p {g['p']})"
         nxt = ph
+        # CTLE: SETTLE cycles since the last write (the edge that takes its pulse counts 0);
+        # the module may take one cycle more (SETTLE + 1), not less
+        since = 0 if i["ctle_wr"] else g["since_wr"] + 1
         if i["restart"]:
-            nxt = START
-            g.update(p=1, lp=0, failing=0, train_done=0, train_fail=0, fail_phase=0,
-                     fail_code=0, mon_bad=0)
+            # to START at once, but a position handed over (R_TAKE, R_BACK) is handed back
+            # through R_BACK first (the same p: spare_pos held while cal drops)
+            if ph in (RTAKE, RBACK):
+                nxt = RBACK
+                g.update(restarting=1)
+            else:
+                nxt = START
+                g.update(p=1, lp=0, restarting=0)
+            g.update(failing=0, train_done=0, train_fail=0, fail_phase=0, fail_code=0,
+                     mon_bad=0)
         elif ph in TMO and tin >= TMO[ph]:
             g.update(train_fail=1, fail_phase=ph,
                      fail_code={TRIM: 1, CTLE: 2, LMS: 4}.get(ph, 7))
@@ -182,7 +199,11 @@ def check_trace(recs):
             if i["s_done"] == 31 and tin >= SETTLE:
                 nxt = CTLE
         elif ph == CTLE:
-            if i["ctle_valid"] and tin >= SETTLE and sig(i["word"], EVEN) and sig(i["word"], ODD):
+            # written, SETTLE cycles since the phase began and since the last write, a signal
+            ready = (i["ctle_valid"] and tin >= SETTLE and sig(i["word"], EVEN)
+                     and sig(i["word"], ODD))
+            may, must = ready and since >= SETTLE, ready and since >= SETTLE + 1
+            if must or (may and cur["phase"] == MCHK):
                 nxt = MCHK
         elif ph == MCHK:
             if i["mchk_done"] and prev["mchk_run"]:
@@ -212,7 +233,10 @@ def check_trace(recs):
                 nxt = RBACK
         elif ph == RBACK:
             if tin >= SETTLE:
-                if g["failing"]:
+                if g["restarting"]:
+                    nxt = START
+                    g.update(p=1, lp=0, restarting=0)
+                elif g["failing"]:
                     nxt = FAIL
                 else:
                     nxt = RPOS
@@ -231,6 +255,7 @@ def check_trace(recs):
             steps.append((t, g["p"], g["lp"]))
         g["tin"] = 0 if (nxt != ph or i["restart"]) else tin + 1
         g["ph"] = nxt
+        g["since_wr"] = since
     return steps
 
 
@@ -238,8 +263,8 @@ def check_mbb(recs):
     """The make-before-break order on (spare_pos, cal): while the spare carries a position p,
     cal[3:0] is 0 or cal[p-1] alone and cal[4] only with cal[3:0] = 0; with spare_pos 0, cal is
     0 or all five (the trim); spare_pos moves only with cal 0 before and after, but on the
-    cycle a restart reaches the lines (training starts again from the trim, which shorts
-    every position next: crestrx_seq's header gives a restart no hand-back)."""
+    cycle a restart from a phase that hands no position over (R_POS, R_SAZ, R_SREL: the spare
+    carries nothing there) reaches the lines: the header sends those to START at once."""
     for t in range(len(recs)):
         sp, cal = recs[t]["spare_pos"], recs[t]["cal"]
         if sp:
@@ -248,7 +273,8 @@ def check_mbb(recs):
             assert not (cal & 16 and cal & 15), f"record {t}: cal {cal:05b}: spare shorted while carrying"
         else:
             assert cal in (0, 31), f"record {t}: cal {cal:05b} with spare_pos 0"
-        restarted = t >= 2 and recs[t - 2]["in"]["restart"]
+        restarted = (t >= 2 and recs[t - 2]["in"]["restart"]
+                     and recs[t - 2]["phase"] not in (RTAKE, RBACK))
         if t and recs[t - 1]["spare_pos"] != sp and not restarted:
             assert recs[t - 1]["cal"] == 0 and cal == 0, \
                 f"record {t}: spare_pos {recs[t - 1]['spare_pos']} -> {sp} with cal {recs[t - 1]['cal']:05b} -> {cal:05b}"
@@ -352,45 +378,78 @@ async def mode_taken_at_each_step_start(dut):
     assert pd == list(range(a + 1, b + 1)), (pd[:3], pd[-3:], a, b)
 
 
+async def restart_case(dut, target, p=None, nth=2):
+    """Reset, train with the stubs, and pulse restart on the nth cycle of phase `target` (of
+    the step at position p for a rotation phase; "fail": FAIL after an SS-LMS pin; "round2":
+    R_TAKE after train_done). Returns the records and the record whose inputs carry it."""
+    st = dict(seen=0, done=False, t=None)
+
+    def hook(env, t, rec):
+        if st["done"]:
+            return
+        if target == "round2":
+            hit = rec["train_done"] and rec["phase"] == RTAKE
+        elif target == "fail":
+            hit = rec["phase"] == FAIL
+        else:
+            hit = rec["phase"] == target and (p is None or rec["spare_pos"] == p)
+        if hit:
+            st["seen"] += 1
+            if st["seen"] == nth:
+                env.restart, st["done"], st["t"] = 1, True, t
+    env = Env(seed=4, hook=hook, **(dict(lms_fail="pin") if target == "fail" else {}))
+    if target == START:
+        # START lasts one cycle: restart held over the first three, START stays
+        def hook0(env, t, rec):
+            if t in (0, 1, 2):
+                env.restart = 1
+                st["t"] = t
+        env.cfg["hook"] = hook0
+    recs, steps = await traced(dut, env, 400)
+    assert st["t"] is not None, f"{target}: never reached"
+    dut.rst_n.value = 0
+    await FallingEdge(dut.clk)
+    return recs, st["t"]
+
+
+def check_restart(recs, t, target, p):
+    """After a restart: every flag cleared at once; from R_TAKE or R_BACK the position handed
+    back first (R_BACK for SETTLE + 1 cycles, spare_pos still p and cal 0 on its lines), then
+    START; from anywhere else START at once; then TRIM with init."""
+    r = recs[t + 1]
+    assert all(r[k] == 0 for k in FLAGS), (target, r)
+    n = 0
+    if target in (RTAKE, RBACK, "round2"):
+        assert [x["phase"] for x in recs[t + 1:t + 3 + SETTLE]] == [RBACK] * (SETTLE + 1) + [START], \
+            (target, [x["phase"] for x in recs[t + 1:t + 3 + SETTLE]])
+        sc = [(x["spare_pos"], x["cal"]) for x in recs[t + 2:t + 3 + SETTLE]]
+        assert sc == [(p, 0)] * (SETTLE + 1), f"{target} at p {p}: hand-back lines {sc}"
+        n = SETTLE + 1
+    assert recs[t + 1 + n]["phase"] == START, (target, recs[t + 1 + n])
+    assert recs[t + 2 + n]["phase"] == TRIM and recs[t + 2 + n]["init"] == 1, (target, recs[t + 2 + n])
+
+
 @cocotb.test()
 async def restart_from_each_phase(dut):
-    """restart for one cycle in each phase (its second cycle, or its first for START): the
-    next record is phase 0 with every flag cleared, then training again from the trim; from
-    FAIL and from the second round too (train_done cleared)."""
-    targets = [START, TRIM, CTLE, MCHK, LMS, RPOS, RSAZ, RSREL, RTAKE, RBACK]
-    for target in targets + ["fail", "round2"]:
-        st = dict(seen=0, done=False, t=None)
+    """restart for one cycle in each phase (its second cycle, or its first for START; the
+    rotation's at p = 1), from FAIL, and from R_TAKE in the second round (train_done cleared):
+    every flag cleared at once, START at once or after the hand-back, then the trim."""
+    for target in [START, TRIM, CTLE, MCHK, LMS, RPOS, RSAZ, RSREL, RTAKE, RBACK, "fail",
+                   "round2"]:
+        p = 1 if target in ROT or target == "round2" else None
+        recs, t = await restart_case(dut, target, p, nth=1 if target in (START, "round2") else 2)
+        check_restart(recs, t, target, p)
 
-        def hook(env, t, rec, target=target, st=st):
-            if st["done"]:
-                return
-            if target == "round2":
-                hit = rec["train_done"] and rec["phase"] == RTAKE
-            elif target == "fail":
-                hit = rec["phase"] == FAIL
-            else:
-                hit = rec["phase"] == target and (target != START or t > 0)
-            if hit:
-                st["seen"] += 1
-                if st["seen"] == (1 if target in (START, "round2") else 2):
-                    env.restart, st["done"], st["t"] = 1, True, t
-        kw = dict(lms_fail="pin") if target == "fail" else {}
-        env = Env(seed=4, hook=hook, **kw)
-        if target == START:
-            # START lasts one cycle: restart held over the first three, START stays
-            def hook0(env, t, rec, st=st):
-                if t in (0, 1, 2):
-                    env.restart = 1
-                    st["t"] = t
-            env.cfg["hook"] = hook0
-        recs, steps = await traced(dut, env, 350)
-        t = st["t"]
-        assert t is not None, f"{target}: never reached"
-        r = recs[t + 1]
-        assert r["phase"] == START and all(r[k] == 0 for k in FLAGS), (target, r)
-        assert recs[t + 2]["phase"] == TRIM and recs[t + 2]["init"] == 1, (target, recs[t + 2])
-        dut.rst_n.value = 0
-        await FallingEdge(dut.clk)
+
+@cocotb.test()
+async def restart_in_handover_keeps_the_position(dut):
+    """The header: a restart while a position is handed over (R_TAKE, R_BACK) hands it back
+    through R_BACK first, so the make-before-break order holds on a restart too. At p = 3 in
+    R_TAKE, p = 2 on R_BACK's first cycle and p = 4 in R_TAKE: spare_pos stays p while cal
+    drops and through R_BACK."""
+    for target, p, nth in ((RTAKE, 3, 2), (RBACK, 2, 1), (RTAKE, 4, 3)):
+        recs, t = await restart_case(dut, target, p, nth=nth)
+        check_restart(recs, t, target, p)
 
 
 async def fail_case(dut, phase, code, cycles=400, **kw):
@@ -419,13 +478,6 @@ async def fail_2_ctle_timeout(dut):
         assert runs(recs, CTLE) == [TMO_CTLE + 1], (kw, runs(recs, CTLE))
 
 
-@cocotb.test()
-async def ctle_late_write_passes(dut):
-    """ctle_valid written 20 cycles into the CTLE phase: no failure, the monitor check next."""
-    recs, steps = await traced(dut, Env(seed=6, ctle_at=None, hook=_late_ctle(20)), 200)
-    assert phases(recs)[:6] == TRAIN + [RPOS], phases(recs)[:6]
-
-
 def _late_ctle(k):
     st = dict(n=0)
 
@@ -439,13 +491,33 @@ def _late_ctle(k):
 
 @cocotb.test()
 async def ctle_settles_after_the_write(dut):
-    """The header: wait until the CTLE code has been written, THEN SETTLE word cycles, then
-    until the data show transitions. With the write 20 cycles into the phase, the phase must
-    last at least SETTLE cycles after ctle_valid rose."""
-    recs, steps = await traced(dut, Env(seed=7, ctle_at=None, hook=_late_ctle(20)), 200)
+    """The header: wait until the CTLE code has been written and SETTLE word cycles have passed
+    since the phase began and since the last write. The first write 20 cycles into the phase:
+    the phase lasts SETTLE cycles after it (the write's pulse, then SETTLE cycles, then the
+    edge that leaves: SETTLE to SETTLE + 2 records after the record that carries the write's
+    pulse, as the module counts). Then, from a code valid from the start, a rewrite on the
+    phase's SETTLE-th cycle holds the phase SETTLE cycles more. No failure either way."""
+    recs = await run(dut, Env(seed=7, ctle_at=None, hook=_late_ctle(20)), 200)
     t_w = first(recs, lambda r: r["in"]["ctle_valid"])         # set after this record
     t_out = first(recs, lambda r: r["phase"] == MCHK)
-    assert t_out - t_w > SETTLE,         f"left CTLE {t_out - t_w} cycle(s) after ctle_valid rose, SETTLE is {SETTLE}"
+    assert t_out is not None and SETTLE <= t_out - t_w <= SETTLE + 2, \
+        f"left CTLE {t_out - t_w} cycle(s) after the first write, SETTLE is {SETTLE}"
+    check_trace(recs)
+    check_mbb(recs)
+    dut.rst_n.value = 0
+    await FallingEdge(dut.clk)
+    st = dict(n=0)
+
+    def rewrite(env, t, rec):
+        if rec["phase"] == CTLE:
+            st["n"] += 1
+            if st["n"] == SETTLE:
+                env.cfg["ctle_rewrites"] = (t,)
+    recs = await run(dut, Env(seed=9, hook=rewrite), 200)
+    t_w = recs.index([r for r in recs if r["in"]["ctle_wr"] and r["phase"] == CTLE][0])
+    t_out = first(recs, lambda r: r["phase"] == MCHK)
+    assert SETTLE <= t_out - t_w <= SETTLE + 2, f"left CTLE {t_out - t_w} cycle(s) after a rewrite"
+    check_trace(recs)
 
 
 @cocotb.test()

@@ -32,15 +32,78 @@ RANGES = {"tap1": (-32, 31), "tap2": (-32, 31), "dlev": (0, 63)}
 NAMES = ("dlev", "tap1", "tap2")
 HOLD_BIT = {"tap1": 0, "tap2": 1, "dlev": 2}
 
-IDLE = dict(init=0, run=0, word=0, mon2=0, hold=0, hold_tap1=0, hold_tap2=0, hold_dlev=0)
+# no sample votes and none has data bit 0: every data bit 1, every b(k-1), b(k-2) 1, the even
+# samples' error bits 1 and the odd ones' 0 (votes +1 +1 -1 -1 on every code)
+NEUTRAL_WORD, NEUTRAL_MON2 = (1 << 64) - 1, (1 << 2) | (1 << 7)
+IDLE = dict(init=0, run=0, word=NEUTRAL_WORD, mon2=NEUTRAL_MON2, hold=0, hold_tap1=0,
+            hold_tap2=0, hold_dlev=0)
+
+
+LAT = None      # word cycles from a pair's samples to the codes they move (probe_latency)
+JUDGE = None    # cycles from a window's last edge to the edge that raises done or fail_cor
+
+
+def halt(dut):
+    """run low, and the word and mon2 neutral (no votes, no data-0 sample: nothing left in a
+    pipeline)."""
+    dut.run.value = 0
+    dut.word.value = NEUTRAL_WORD
+    dut.mon2.value = NEUTRAL_MON2
+
+
+async def init(dut):
+    dut.init.value = 1
+    await FallingEdge(dut.clk)
+    dut.init.value = 0
+
+
+def odd_sample(e):
+    """(word, mon2) with the earlier odd sample alone voting: its data bit 1 (bit MON_BIT_O of
+    the word), the two before it 0, its error bit e: votes (dlev, tap1, tap2) = (-1, +1, +1)
+    for e = 0, (+1, -1, -1) for e = 1. Every other sample has data bit 0 and error bit 0 (the
+    bits set are no other sample's data bit, whatever the places)."""
+    return 1 << O, e << 3
+
+
+async def probe_latency(dut):
+    """The header gives the update rule and the windows, not the pipeline: the cycles from a
+    word pair's samples to the step they cause (LAT) and from a window's last edge to the done
+    it gives (JUDGE) are measured once a build, each must be 0 or 1, and every exact check
+    allows just that many. The probe: the earlier odd sample alone votes +1 on the taps and -1
+    on dlev for K cycles, then the other way for K: each code steps both ways; then no votes:
+    done at the first window's end."""
+    global LAT, JUDGE
+    halt(dut)
+    await FallingEdge(dut.clk)
+    K = max(K_TAP, K_LEV)
+    assert K_TAP == K_LEV and 2 * K + 2 < WIN
+    plan = [odd_sample(0)] * K + [odd_sample(1)] * K
+    dut.run.value = 1
+    step_at, done_at = None, None
+    for j in range(WIN + 4):
+        dut.word.value, dut.mon2.value = plan[j] if j < len(plan) else (0, 0)  # 0: data-0, e 0
+        await FallingEdge(dut.clk)
+        if step_at is None and s(dut.tap1) != 0:
+            step_at = j
+        if done_at is None and int(dut.done.value):
+            done_at = j
+    halt(dut)
+    await FallingEdge(dut.clk)
+    assert step_at is not None, "tap1 never stepped on K_TAP votes"
+    LAT = step_at - (K_TAP - 1)
+    assert LAT in (0, 1), f"vote latency {LAT} cycles"
+    assert done_at is not None, "no done after every code stepped up and down"
+    JUDGE = done_at - (WIN - 1)
+    assert JUDGE in (0, 1), f"done {JUDGE} cycles after the window's last edge"
+    await init(dut)
 
 
 async def setup(dut):
     await start(dut, IDLE)
     await FallingEdge(dut.clk)
-    dut.init.value = 1
-    await FallingEdge(dut.clk)
-    dut.init.value = 0
+    await init(dut)
+    if LAT is None:
+        await probe_latency(dut)
 
 
 def codes(dut):
@@ -112,8 +175,18 @@ class Rule:
         self.c = dict(dlev=dlev, tap1=tap1, tap2=tap2)
         self.a = dict(dlev=0, tap1=0, tap2=0)
         self.pn = dict(dlev=0, tap1=0, tap2=0)
+        self.q = [(0, 0, 0)] * LAT          # votes on their way (the module's latency)
+
+    def halt(self):
+        """run low: the accumulators and the votes on their way dropped; codes kept."""
+        self.a = dict(dlev=0, tap1=0, tap2=0)
+        self.q = [(0, 0, 0)] * LAT
 
     def step(self, v, hold=None):
+        """One edge with run high: the votes of this cycle's samples go in, those of LAT cycles
+        ago are integrated; a held code follows its value at once."""
+        self.q.append(tuple(v))
+        v = self.q.pop(0)
         hold = hold or {}
         for name, x in zip(NAMES, v):
             if name in hold:
@@ -156,6 +229,7 @@ async def drive(dut, vd, plan, hold=None, rule=None, check=True, stop=None):
         if check and rule is not None:
             got = {k: st[k] for k in NAMES}
             assert got == rule.c, f"edge {j}: codes {got}, the rule's {rule.c} (votes {v})"
+            assert st["pinned"] == rule.pinned(), f"edge {j}: pinned {st['pinned']:03b}, the rule's {rule.pinned():03b}"
         if stop and stop(st):
             break
     return out
@@ -179,9 +253,9 @@ async def votes_step_each_code_at_k(dut):
             v[NAMES.index(name)] = 2 * sign
             await drive(dut, vd, const(v, 3 * K_TAP), rule=rule)
             # run low between pushes clears the accumulators, keeps the codes
-            dut.run.value = 0
+            halt(dut)
             await FallingEdge(dut.clk)
-            rule.a = dict(dlev=0, tap1=0, tap2=0)
+            rule.halt()
             assert codes(dut) == rule.c
     st = codes(dut)
     assert st == dict(dlev=DLEV_START, tap1=0, tap2=0), st
@@ -223,9 +297,23 @@ async def done_at_window_end_when_every_code_dithers(dut):
             v[i] = sgn
             plan += const(v, K_TAP // 4 if i else K_LEV // 4)
     plan += const((0, 0, 0), WIN + 4 - len(plan))
-    out = await drive(dut, vd, plan, rule=Rule(), check=True)
+    rule = Rule()
+    out = await drive(dut, vd, plan, rule=rule, check=True)
     dones = [o["done"] for o in out]
-    assert dones.index(1) == WIN - 1, f"done after edge {dones.index(1)}, window end {WIN - 1}"
+    assert dones.index(1) == WIN - 1 + JUDGE, f"done after edge {dones.index(1)}, window end {WIN - 1}"
+    assert all(dones[WIN - 1 + JUDGE:]), "done fell with run still high"
+    # run low clears done; a new run whose codes stand still gives no done; nor after init
+    halt(dut)
+    await FallingEdge(dut.clk)
+    assert int(dut.done.value) == 0, "done kept with run low"
+    rule.halt()
+    out = await drive(dut, vd, const((0, 0, 0), WIN + 4), rule=rule)
+    assert not any(o["done"] for o in out), "done in a new run whose codes stood still"
+    dut.init.value = 1
+    await FallingEdge(dut.clk)
+    dut.init.value = 0
+    assert int(dut.done.value) == 0
+    halt(dut)
 
 
 def dither(i, amp, k=4):
@@ -248,10 +336,11 @@ async def done_needs_every_code_within_band(dut):
         vd = Votes(seed=3 + amp)
         plan = dither(1, amp, K_TAP) + dither(2, 1, K_TAP) + dither(0, 1, K_LEV)
         assert len(plan) < WIN - 2
-        plan += const((0, 0, 0), WIN - len(plan))
+        plan += const((0, 0, 0), WIN + 1 - len(plan))
         out = await drive(dut, vd, plan, rule=Rule())
-        assert out[WIN - 1]["done"] == want, f"tap1 excursion {amp}: done {out[WIN - 1]['done']}"
-        dut.run.value = 0
+        assert out[WIN - 1 + JUDGE]["done"] == want, f"tap1 excursion {amp}: done {out[WIN - 1 + JUDGE]['done']}"
+        assert not any(o["done"] for o in out[:WIN - 1 + JUDGE])
+        halt(dut)
     # each code in turn: a window in which it only rises by one (the others dither), and one
     # in which it does not step at all: no done
     for i, name in enumerate(NAMES):
@@ -267,7 +356,7 @@ async def done_needs_every_code_within_band(dut):
             out = await drive(dut, vd, plan, rule=Rule())
             assert not any(o["done"] for o in out), \
                 f"done with {name} {'only rising' if plan_i else 'standing still'}"
-            dut.run.value = 0
+            halt(dut)
 
 
 @cocotb.test()
@@ -286,11 +375,11 @@ async def held_code_follows_its_value_and_counts_converged(dut):
     for i in range(12):
         plan.append((0, 4, 0))           # tap1's votes push up: held, it stays
     plan += dither(2, 1, K_TAP) + dither(0, 1, K_LEV)
-    plan += const((0, 4, 0), WIN - len(plan))
+    plan += const((0, 4, 0), WIN + 1 - len(plan))
     out = await drive(dut, vd, plan, hold={"tap1": 5}, rule=rule)
-    assert out[WIN - 1]["done"] == 1, "a held code does not count as converged"
+    assert out[WIN - 1 + JUDGE]["done"] == 1, "a held code does not count as converged"
     assert all(o["pinned"] == 0 and o["fail_pin"] == 0 for o in out)
-    dut.run.value = 0
+    halt(dut)
     await FallingEdge(dut.clk)
     # held tap2 and dlev too, with run low and high
     dut.hold.value = 0b111
@@ -305,8 +394,27 @@ async def held_code_follows_its_value_and_counts_converged(dut):
     for _ in range(3):
         await FallingEdge(dut.clk)
     assert codes(dut) == dict(tap1=5, tap2=-20, dlev=1), codes(dut)
-    dut.run.value = 0
+    halt(dut)
     dut.hold.value = 0
+    # each code held in turn, the other two dithering: done at the window end
+    for i, name in enumerate(NAMES):
+        await setup(dut)
+        vd = Votes(seed=40 + i)
+        hv = {"dlev": 50, "tap1": -9, "tap2": 12}[name]
+        dut.hold.value = 1 << HOLD_BIT[name]
+        getattr(dut, "hold_" + name).value = hv
+        others = [j for j in range(3) if j != i]
+        plan = dither(others[0], 1, K_TAP) + dither(others[1], 1, K_TAP)
+        push = [0, 0, 0]
+        push[i] = 4                          # the held code's votes push it: it stays
+        plan += const(tuple(push), WIN + 1 - len(plan))
+        st = dict(dlev=DLEV_START, tap1=0, tap2=0)
+        st[name] = hv
+        out = await drive(dut, vd, plan, hold={name: hv}, rule=Rule(**st))
+        assert out[WIN - 1 + JUDGE]["done"] == 1, f"held {name}: no done"
+        assert not any(o["done"] for o in out[:WIN - 1 + JUDGE])
+        halt(dut)
+        dut.hold.value = 0
 
 
 async def pin_case(dut, name, sign, seed):
@@ -324,7 +432,7 @@ async def pin_case(dut, name, sign, seed):
     # K/4 cycles a step: the REV-th step beyond the rail is at edge (to_rail + REV) * K/4 - 1
     per = (K_LEV if name == "dlev" else K_TAP) // 4
     assert per == 1
-    j_pin = to_rail + REV - 1
+    j_pin = to_rail + REV - 1 + LAT
     pins = [o["pinned"] for o in out]
     fails = [o["fail_pin"] for o in out]
     assert pins.index(bit) == j_pin, f"{name}: pinned {bit:03b} after edge {pins.index(bit)}, expected {j_pin}"
@@ -332,7 +440,7 @@ async def pin_case(dut, name, sign, seed):
     assert fails.index(1) == j_pin + 1, f"fail_pin after edge {fails.index(1)}, expected {j_pin + 1}"
     assert not any(o["fail_cor"] or o["done"] for o in out)
     # pinned still reads after run falls (STATUS[14:12]); init clears it
-    dut.run.value = 0
+    halt(dut)
     await FallingEdge(dut.clk)
     assert u(dut.pinned) == bit and int(dut.fail_pin.value) == 0
     dut.init.value = 1
@@ -369,37 +477,39 @@ async def pinned_needs_rev_in_a_row(dut):
     await setup(dut)
     vd = Votes(seed=31)
     plan = const((0, 4, 0), 31 + REV - 1) + const((0, -4, 0), 1) + const((0, 4, 0), 1 + REV - 1)
-    out = await drive(dut, vd, plan, rule=Rule())
+    rule = Rule()
+    out = await drive(dut, vd, plan + const((0, 0, 0), LAT), rule=rule)
     assert not any(o["pinned"] or o["fail_pin"] for o in out), "pinned without REV in a row"
-    out = await drive(dut, vd, const((0, 4, 0), 2), rule=None, check=False)
-    assert out[0]["pinned"] == 1 and out[1]["fail_pin"] == 1
+    out = await drive(dut, vd, const((0, 4, 0), 1) + const((0, 0, 0), LAT + 1), rule=rule)
+    assert out[LAT]["pinned"] == 1 and out[LAT + 1]["fail_pin"] == 1, out
 
 
 async def cor_case(dut, n_e1, seed):
-    """Window 1: two samples a cycle whose data bit is 0 (none in the window's last cycle,
-    whose samples the header's window does not pin down): n0 = 2 (WIN - 1); n_e1 of them read
-    1, in the window's first cycles; the other two samples vote and cancel."""
+    """Window 1: two samples a cycle whose data bit is 0 (none in the window's last cycle or
+    two, which the module's window takes or drops after its latency): n0 = 2 (WIN - 1 - LAT);
+    n_e1 of them read 1, in the window's first cycles; the other two samples vote and cancel."""
     await setup(dut)
     vd = Votes(seed=seed)
     plan, left = [], n_e1
-    for j in range(WIN - 1):
+    for j in range(WIN - 1 - LAT):
         ez = min(2, left)
         left -= ez
         plan.append(((0, 0, 0), ez, 2))
     assert left == 0
-    plan += [((0, 0, 0), 0, 4)] * 4        # the window's last cycle and after: 4 voting samples
+    plan += [((0, 0, 0), 0, 4)] * (4 + LAT)  # the window's last cycles and after: 4 voting samples
     out = await drive(dut, vd, plan, rule=Rule())
     return [o["fail_cor"] for o in out], out
 
 
 @cocotb.test()
 async def fail_cor_more_than_an_eighth(dut):
-    n0 = 2 * (WIN - 1)
+    await setup(dut)                 # measures LAT
+    n0 = 2 * (WIN - 1 - LAT)        # the window's last cycle (of samples LAT cycles old) not counted
     lim = n0 // 8
     fc, out = await cor_case(dut, lim, 41)
     assert not any(fc), f"fail_cor with {lim} of {n0} data-0 samples reading 1"
     fc, out = await cor_case(dut, lim + 1, 42)
-    assert fc.index(1) == WIN - 1, f"fail_cor after edge {fc.index(1) if 1 in fc else None}, expected the window end {WIN - 1}"
+    assert fc.index(1) == WIN - 1 + JUDGE, f"fail_cor after edge {fc.index(1) if 1 in fc else None}, expected the window end {WIN - 1}"
     assert not any(o["fail_pin"] or o["done"] for o in out)
 
 
@@ -453,7 +563,39 @@ async def prev_pair_bits_vote_for_bit_0(dut):
         await FallingEdge(dut.clk)
         got = codes(dut)
         assert got == rule.c, f"edge {j}: codes {got}, the rule's {rule.c} (votes {votes[j]})"
-    dut.run.value = 0
+    halt(dut)
+
+
+@cocotb.test()
+async def fail_cor_counts_the_windows_last_cycle(dut):
+    """The header: fail_cor when, in a window, more than 1/8 of the samples whose data bit is
+    0 read 1. A window whose only data-0 samples (2, both reading 1) are in its last cycle has
+    2 of 2: fail_cor at its end."""
+    await setup(dut)
+    vd = Votes(seed=91)
+    # the samples that reach the window's last edge: those of cycle WIN - 1 - LAT
+    plan = ([((0, 0, 0), 0, 4)] * (WIN - 1 - LAT) + [((0, 0, 0), 2, 2)]
+            + [((0, 0, 0), 0, 4)] * (WIN + 2 + LAT))
+    out = await drive(dut, vd, plan, rule=Rule())
+    fc = [o["fail_cor"] for o in out]
+    assert 1 in fc[:WIN + JUDGE], \
+        f"no fail_cor for the window's last cycle (first at {fc.index(1) if 1 in fc else None})"
+
+
+@cocotb.test()
+async def done_sees_the_windows_last_step(dut):
+    """The header: done when every code stepped both ways and stayed within BAND codes in the
+    window. tap1 dithers at the window's start, then climbs BAND + 1 codes, the last step on the
+    window's second-to-last edge (its code held through the window's last cycle): tap1 did not
+    stay within BAND, no done."""
+    await setup(dut)
+    vd = Votes(seed=92)
+    plan = dither(1, 1, K_TAP) + dither(2, 1, K_TAP) + dither(0, 1, K_LEV)
+    climb = const((0, 4, 0), (BAND + 1) * K_TAP // 4)
+    plan += const((0, 0, 0), WIN - 1 - LAT - len(plan) - len(climb)) + climb + const((0, 0, 0), 3 + LAT)
+    out = await drive(dut, vd, plan, rule=Rule())
+    assert out[WIN - 2]["tap1"] == BAND + 1 and min(o["tap1"] for o in out[:WIN]) == 0
+    assert not any(o["done"] for o in out), "done with tap1 BAND + 1 codes apart in the window"
 
 
 @cocotb.test()
@@ -462,7 +604,7 @@ async def init_restores_start_codes_and_run_low_keeps_codes(dut):
     vd = Votes(seed=51)
     rule = Rule()
     await drive(dut, vd, const((4, 4, -4), 9) + const((0, 2, 0), 6), rule=rule)
-    dut.run.value = 0
+    halt(dut)
     for _ in range(3):
         await FallingEdge(dut.clk)
         assert codes(dut) == rule.c, "run low changed a code"
@@ -532,7 +674,7 @@ async def run_channel(dut, ch, cycles, stop_on_end=True):
         out.append(st)
         if stop_on_end and (st["done"] or st["fail_pin"] or st["fail_cor"]):
             break
-    dut.run.value = 0
+    halt(dut)
     return out
 
 
@@ -558,8 +700,8 @@ async def converge_case(dut, h0, h1, h2, seed, max_windows=60):
     last = out[-1]
     assert last["done"] and not last["fail_pin"] and not last["fail_cor"], \
         f"no done in {len(out)} cycles: {last}"
-    k = len(out) - 1
-    assert (k + 1) % WIN == 0, f"done after edge {k}: not a window end"
+    k = len(out) - 1 - JUDGE
+    assert (k + 1) % WIN == 0, f"done after edge {k + JUDGE}: not a window end"
     w_done = k // WIN
     for name in NAMES:
         assert dithered(out, w_done, name, strict=False), f"done with {name} not dithering"
@@ -612,7 +754,7 @@ async def error_sign_not_following_data_fail_cor(dut):
         out = await bad_error_case(dut, err, seed)
         last = out[-1]
         assert last["fail_cor"] == 1 and last["fail_pin"] == 0 and last["done"] == 0, (err, last)
-        assert len(out) == WIN, f"{err}: fail_cor after edge {len(out) - 1}, expected {WIN - 1}"
+        assert len(out) == WIN + JUDGE, f"{err}: fail_cor after edge {len(out) - 1}, expected {WIN - 1 + JUDGE}"
 
 
 @cocotb.test()
@@ -627,4 +769,4 @@ async def lane_stuck_error_sign_pins_dlev_first(dut):
     assert last["fail_cor"] == 0 and len(out) < WIN, (len(out), last)
     out = await bad_error_case(dut, "random", 72)
     last = out[-1]
-    assert last["fail_cor"] == 1 and last["fail_pin"] == 0 and len(out) == WIN, (len(out), last)
+    assert last["fail_cor"] == 1 and last["fail_pin"] == 0 and len(out) == WIN + JUDGE, (len(out), last)
