@@ -184,14 +184,14 @@ module crestrx_seq #(
         end else if (restart) begin
             // a position handed over (R_TAKE, or R_BACK's first cycles) is handed back first
             if (st == S_RTAKE || st == S_RBACK) begin
-                st         <= S_RBACK;
+                st         <= S_RBACK;       // spare_pos stays at p while cal drops
                 restarting <= 1'b1;
             end else begin
                 st         <= S_START;
                 restarting <= 1'b0;
+                p          <= 3'd1;
             end
             tmo        <= '0;
-            p          <= 3'd1;
             lp         <= 1'b0;
             train_done <= 1'b0;
             train_fail <= 1'b0;
@@ -225,7 +225,7 @@ module crestrx_seq #(
                 S_TRIM: if (&s_done && tmo >= 14'(SETTLE)) begin
                     st <= S_CTLE; tmo <= '0;
                 end
-                S_CTLE: if (ctle_valid && tmo >= 14'(SETTLE) && c_set == SW'(SETTLE)
+                S_CTLE: if (ctle_valid && !ctle_wr && tmo >= 14'(SETTLE) && c_set == SW'(SETTLE)
                             && sig_e && sig_o) begin
                     st <= S_MCHK; tmo <= '0;
                 end
