@@ -17,7 +17,7 @@ import pytest
 UNITS = Path(__file__).resolve().parent / "units"
 sys.path.insert(0, str(UNITS))
 
-import harness  # noqa: E402
+import unit_harness as harness  # noqa: E402
 
 pytest.importorskip("cocotb_tools.runner")
 
@@ -87,19 +87,12 @@ def build_cases(build):
     return list(sel)
 
 
-# a module's case that breaks its header: xfail, with the reason
-XFAIL = {
-    ("seq", "ctle_settles_after_the_write"):
-        "crestrx_seq compares its cycles-since-the-write count (c_set) before the write's pulse "
-        "clears it: the edge that takes ctle_wr (ctle_valid rising with it) still sees the old, "
-        "saturated count, so a write late in the CTLE phase (or a rewrite) is taken on the next "
-        "cycle, with no SETTLE cycles after it (its header: SETTLE cycles since the last write)",
-    ("seq", "restart_in_handover_keeps_the_position"):
-        "crestrx_seq's restart sets p to 1 on the edge that sends R_TAKE / R_BACK to R_BACK: "
-        "for p = 2..4 spare_pos jumps to 1 while cal[p-1] drops (the spare no longer stands in "
-        "for the position being handed back; the make-before-break order its header promises "
-        "on a restart is broken)",
-}
+# a module's case that breaks its header: xfail, with the reason. None now: the five such
+# cases found (SS-LMS's window dropping its last cycle's samples and its last step's code,
+# fixed in 98ba78a; the CTLE phase counting SETTLE from its start and not from a late write,
+# fixed in 99c5de4; then leaving on the write's own cycle, and a restart in a hand-over moving
+# spare_pos to 1, fixed in 7f9d500) pass as plain tests.
+XFAIL = {}
 
 _CACHE = {}
 

@@ -10,8 +10,8 @@ import random
 import cocotb
 from cocotb.triggers import FallingEdge
 
-import harness
-from common import start, u, bit
+import unit_harness as harness
+from unit_common import start, u, bit
 
 P = harness.cfg()["params"]
 WIN, MAX, E, O = P["WIN"], P["MAX"], P["MON_BIT_E"], P["MON_BIT_O"]

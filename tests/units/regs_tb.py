@@ -6,7 +6,7 @@ import random
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from common import start, u
+from unit_common import start, u
 
 STATUS_IN = dict(train_done=1, train_fail=1, prbs_lock=1, prbs_inv=1, phase=4, fail_phase=4,
                  lms_pinned=3, fail_code=4, mon_bad=5, prbs_errors=16, tap1=6, tap2=6, dlev=6,

@@ -11,8 +11,8 @@ import random
 import cocotb
 from cocotb.triggers import FallingEdge
 
-import harness
-from common import start, s
+import unit_harness as harness
+from unit_common import start, s
 
 P = harness.cfg()["params"]
 W, WIN, BLANK, SAT, REV = P["W"], P["WIN"], P["BLANK"], P["SAT"], P["REV"]

@@ -14,8 +14,8 @@ import random
 import cocotb
 from cocotb.triggers import FallingEdge
 
-import harness
-from common import start, u
+import unit_harness as harness
+from unit_common import start, u
 
 P = harness.cfg()["params"]
 SETTLE, TMO_TRIM, TMO_CTLE, TMO_LMS, TMO_AZ = (P["SETTLE"], P["TMO_TRIM"], P["TMO_CTLE"],

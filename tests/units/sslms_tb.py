@@ -17,8 +17,8 @@ import random
 import cocotb
 from cocotb.triggers import FallingEdge
 
-import harness
-from common import start, s, u
+import unit_harness as harness
+from unit_common import start, s, u
 
 P = harness.cfg()["params"]
 K_TAP, K_LEV, REV, WIN, BAND = P["K_TAP"], P["K_LEV"], P["REV"], P["WIN"], P["BAND"]
