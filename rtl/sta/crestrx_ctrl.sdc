@@ -99,8 +99,9 @@ set_output_delay -max 3.2 -clock clk156 $lane_lines
 set_output_delay -min 0.0 -clock clk156 $lane_lines
 # word, the status outputs and reg_rdata go to the register port's master, which samples them on
 # the next rising edge of clk156: 2.0 ns for its setup time and the wire (as its inputs). reg_rdata
-# follows reg_addr through the read multiplexer, so a read has 6.4 - 2.0 - 2.0 = 2.4 ns. Hold at
-# the master: its flip-flop's hold time, about 0 in the kit's Liberty.
+# is a flip-flop (crestrx_regs: a read's data one clk156 edge after its address), so reg_addr has
+# 6.4 - 2.0 ns to the read flip-flop and the flip-flop 6.4 - 2.0 ns to the master. Hold at the
+# master: its flip-flop's hold time, about 0 in the kit's Liberty.
 set host_outputs [get_ports {word[*] prbs_lock prbs_errors[*] train_done train_fail reg_rdata[*]}]
 set_output_delay -max 2.0 -clock clk156 $host_outputs
 set_output_delay -min 0.0 -clock clk156 $host_outputs

@@ -4,7 +4,9 @@
 every line into the lane comes from a flip-flop. `make logic-sta` times that netlist with OpenSTA
 at the kit's slow and fast corners against `rtl/sta/crestrx_ctrl.sdc`. Both run in CI
 (`.ci/run`, build section). The figures below are for the **synthesised netlist, no placement**:
-commit 86655d5, 2026-12-22 04:28 UTC, yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0.
+`make logic-synth` and `make logic-sta` at commit 279bacb (its RTL that of 7f9d500), 2026-12-22
+05:05 UTC, yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, unless another commit is named (86655d5, of
+04:28 UTC, is the RTL before the SS-LMS votes and the register read were registered).
 
 | step | command | files |
 |---|---|---|
@@ -25,8 +27,9 @@ flow's dont-use list (`/opt/orfs/flow/platforms/ihp-sg13g2/config.mk`, read, not
 typical, is the 6.4 ns word period at slow (the slow Liberty's delays are about twice the
 typical's) and clk312's period.
 
-At 86655d5: **7097 cells, 1119 flip-flops (all `sg13g2_dfrbpq_1`), 115,363 um²** (typical
-Liberty), 47.5 % of it in flip-flops; one `sg13g2_tiehi` (the synchronisers' constant 1), the rest
+At 279bacb: **7212 cells, 1152 flip-flops, 117,923 um²** (typical Liberty); after the buffer
+trees below 8408 cells and 138,396 um². At 86655d5: 7097 cells, 1119 flip-flops (all
+`sg13g2_dfrbpq_1`), 115,363 um² (typical Liberty), 47.5 % of it in flip-flops; one `sg13g2_tiehi` (the synchronisers' constant 1), the rest
 mostly `o21ai`, `a21oi`, `nand2`, `nor2`, `xnor2`, `xor2`.
 
 **Buffer trees before placement** (`rtl/sta/buffer.tcl`). abc maps with the smallest drive and
@@ -50,7 +53,7 @@ pd_err` must be driven straight by a flip-flop's output. A constant bit (a const
 cell) passes and is printed. Any other driver fails, named with the port bit, the driving cell,
 its pin and its input nets: a gate, a latch, an input port, no driver or several.
 
-- 86655d5: **67 bits of 13 lane ports: 67 from flip-flops, 0 constant: pass.**
+- 279bacb (and 86655d5): **67 bits of 13 lane ports: 67 from flip-flops, 0 constant: pass.**
 - The tree before e5fb3e2 (4cb21d3, synthesised the same way in /tmp) fails on 16 bits, exactly
   the decoded ones: `cal[4:0]` (inv / a21o), `spare_pos[2:0]`, `pd_tap2`, `pd_err` (a21oi),
   `dlev[5:0]` (and2 / nor2b with input `dlev_q[i]`). e5fb3e2 moved them onto flip-flops.
@@ -72,7 +75,7 @@ The reasons are in the file's comments. In short:
 | `set_input_delay` d, mon vs clk312 | max 2.0, min 1.0 ns | the lane's output registers load on ckl, 1.61 ns before ck312 rises, and settle 0.12 to 0.19 ns later (cells/wordclk.sch, deser4.sch): d changes 1.70 to 1.81 ns after a ck312 edge. Budget: latest 2.0, earliest 1.0 (0.7 ns below the schematic's 1.70, for the wire, the extraction and the logic's clock tree) |
 | `set_input_delay` reg_addr, reg_wdata, reg_we vs clk156 | max 2.0, min 0.2 ns | the register master launches them on clk156: a third of the word period for its clock-to-output and the wire; at least a flip-flop's clock-to-output at fast |
 | `set_output_delay` lane lines vs clk156 | max 3.2, min 0 ns | the DACs and switches take the codes without a clock: half the word period for the wire and the settling in the lane; no hold there |
-| `set_output_delay` word, prbs_lock, prbs_errors, train_done, train_fail, reg_rdata vs clk156 | max 2.0, min 0 ns | the register master samples them on the next clk156 rise: its setup time and the wire. reg_rdata follows reg_addr through the read multiplexer, so a read has 6.4 − 2.0 − 2.0 = 2.4 ns |
+| `set_output_delay` word, prbs_lock, prbs_errors, train_done, train_fail, reg_rdata vs clk156 | max 2.0, min 0 ns | the register master samples them on the next clk156 rise: its setup time and the wire. reg_rdata is a flip-flop since commit 98ba78a (a read's data one clk156 edge after its address; before, it followed reg_addr through the read multiplexer and a read had 6.4 − 2.0 − 2.0 = 2.4 ns) |
 | `set_output_delay` + `set_false_path -to clk156` | | the port is the word clock itself; no data check on it |
 | `set_driving_cell`, `set_load` | inv_2 (d, mon), buf_2 (the rest); 20 fF an output | deser4's output inverter; about 100 um of wire and a gate |
 | `set_timing_derate -early 0.95 -late 1.05` | | on-chip variation. OpenSTA derates cell and net delays with no type given; the Liberty's setup, hold, recovery and removal times are not derated |
@@ -117,24 +120,24 @@ pre-placement estimates, not a placed timing.
 `rtl/sta/sta_report.py` runs `rtl/sta/sta.tcl` once a corner, reads each log and prints:
 
 ```
-logic-sta: build/runs/logic/crestrx_ctrl.v: synthesised netlist, no placement; 8260 cells, 135799 um2
+logic-sta: build/runs/logic/crestrx_ctrl.v: synthesised netlist, no placement; 8408 cells, 138396 um2
 logic-sta: wire load: the Liberty's model 1k (mode top); SDC rtl/sta/crestrx_ctrl.sdc
 logic-sta: derate: set_timing_derate -early 0.9500; set_timing_derate -late 1.0500
-setup_slack_slow_ns = -0.187
+setup_slack_slow_ns = 0.879
 hold_slack_slow_ns = 0.219
 setup_slack_fast_ns = 0.988
 hold_slack_fast_ns = 0.031
 unconstrained_endpoints_slow = 0
-worst setup path at slow:   -0.187  clk156  u_retime.word[30]$_DFF_PN0_/Q -> u_lms.tap2[4]$_DFFE_PN0P_/D
-worst hold path at slow:     0.219  clk156  u_retime.rs156[0]$_DFF_PN0_/Q -> u_retime.rs156[1]$_DFF_PN0_/D
+worst setup path at slow:    0.879  clk312       d[0] -> u_retime.d_q[0]$_DFF_PN0_/D
+worst hold path at slow:     0.219  clk156       u_retime.rs156[0]$_DFF_PN0_/Q -> u_retime.rs156[1]$_DFF_PN0_/D
 crossing setup check at slow: launch clk312 rise 3.200 ns, capture clk156 rise 6.400 ns (+3.200 ns)
 crossing hold check at slow: launch clk312 rise 0.000 ns, capture clk156 rise -3.200 ns (-3.200 ns)
 unconstrained_endpoints_fast = 0
-worst setup path at fast:    0.988  clk312  d[0] -> u_retime.d_q[0]$_DFF_PN0_/D
-worst hold path at fast:     0.031  clk312  u_retime.div$_DFF_PN0_/Q -> u_retime.div$_DFF_PN0_/D
+worst setup path at fast:    0.988  clk312       d[0] -> u_retime.d_q[0]$_DFF_PN0_/D
+worst hold path at fast:     0.031  clk312       u_retime.div$_DFF_PN0_/Q -> u_retime.div$_DFF_PN0_/D
 crossing setup check at fast: launch clk312 rise 3.200 ns, capture clk156 rise 6.400 ns (+3.200 ns)
 crossing hold check at fast: launch clk312 rise 0.000 ns, capture clk156 rise -3.200 ns (-3.200 ns)
-logic-sta: FAIL: slow: setup slack -0.187 ns (u_retime.word[30]$_DFF_PN0_/Q -> u_lms.tap2[4]$_DFFE_PN0P_/D)
+logic-sta: pass
 ```
 
 "Setup" includes recovery and "hold" includes removal (OpenSTA's max and min checks). Lists of
@@ -167,21 +170,27 @@ clk156-falling edge against the clk156 rise that came before it, the real margin
 
 **The problems of the trial on an older tree:**
 - word's paths into the word-clock logic are whole word periods: word is a clk156 flip-flop.
-  The worst such path is word[30] → u_lms.tap2[4], −0.187 ns at slow against 6.4 ns (below).
-- the PRBS checker's count: pipelined (below), worst slack 1.40 ns at slow.
+- the PRBS checker's count: pipelined (below), worst slack 1.40 ns at slow at 86655d5; its error
+  count is the word clock's worst register-to-register path at 279bacb, 1.72 ns at slow.
 - hold on word's paths at fast: the multicycle statement puts the check on the edges above,
   2.76 ns at fast.
 - reset release: recovery from rst312_n 2.00 ns at slow (the worst recovery); removal 0.65 /
   0.22 ns at slow / fast.
 
-**What fails at 86655d5: 16 endpoints at slow, all setup, none in the files of this work; none
-at fast.** The same paths moved by 0.1 to 0.2 ns from one synthesis of this session to the next
-as the rest of the design changed: pre-placement figures near zero are not more precise than that.
+**At 279bacb nothing fails.** The worst setup at both corners is the lane's d into its capture
+flip-flop (the input budget of 2.0 ns: 0.879 ns at slow, 0.988 at fast); the worst hold is the
+synchronisers' second flip-flop at slow (0.219 ns) and div's own toggle at fast (0.031 ns). The
+word clock's register-to-register paths have at least 1.72 ns at slow (u_chk.errors) and 2.36 at
+fast, the lane lines at their ports 2.58 / 2.83 ns (`report_checks -group_path_count` on the same
+netlist, SDC and wire load, 2026-12-22). Pre-placement figures near zero are not more precise than
+0.1 to 0.2 ns: the same paths moved by that much from one synthesis of this session to the next.
 
-| slack at slow (ns) | start → end | file | what would fix it |
+**What failed at 86655d5, and what was done: 16 endpoints at slow, all setup; none at fast.**
+
+| slack at slow (ns) | start → end | file | cause, and the change (commit 98ba78a) |
 |---|---|---|---|
-| −0.187, −0.184 | u_retime.word[30] → u_lms.tap2[4], tap2[5] | crestrx_sslms.sv | the four samples' votes, the accumulator and its ±K compare, and the code's step in one word cycle: register the votes (v_t2, v_t1, v_lev) one stage before the accumulators. The trial placement found these paths 0.6 to 0.8 ns better than `1k` |
-| −0.096, −0.093, −0.093 | reg_addr[2] → reg_rdata[8], [6], [7] | crestrx_regs.sv | the combinational read (12 cells from reg_addr to the port) has 2.4 ns of the period. Register reg_rdata: a read one clk156 cycle later, with 6.4 − 2.0 ns for reg_addr → flip-flop and for flip-flop → port. Or decode reg_addr into a registered one-hot select. Or, if the master takes reg_rdata two clk156 edges after reg_addr, a `-setup 2` / `-hold 1` multicycle reg_addr → reg_rdata in the SDC with that protocol as its reason |
+| −0.187, −0.184 | u_retime.word[30] → u_lms.tap2[4], tap2[5] | crestrx_sslms.sv | the four samples' votes, the accumulator and its ±K compare, and the code's step in one word cycle: the votes (and the correlation counts) are now registered one stage before the accumulators |
+| −0.096, −0.093, −0.093 | reg_addr[2] → reg_rdata[8], [6], [7] | crestrx_regs.sv | the combinational read (12 cells from reg_addr to the port) had 2.4 ns of the period: reg_rdata is now a flip-flop, a read's data one clk156 edge after its address |
 | −0.064, −0.063, −0.063 | u_retime.word[29] → u_lms.tap1[5], [3], [4] | crestrx_sslms.sv | as tap2 |
 | −0.032, −0.019 | u_retime.word[29] → u_lms.pn_t1[1], [0] | crestrx_sslms.sv | as tap2 |
 | −0.024 ×3 | u_retime.word[29] → u_lms.tap1[0], [1], [2] | crestrx_sslms.sv | as tap2 |
