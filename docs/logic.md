@@ -339,7 +339,7 @@ release; a bit ever x or z counts once (`reset_unknowns`).
 
 `rtl/bench/train.py` gives `train()` to the model's pipeline (one training, a few CPU
 seconds). A planted slip (`tests/faults/logic_lms_sign.patch`: tap 1's sign-sign update with
-the error sign inverted) must fail the bench's row `logic_bench`; on a copy of commit 0e57fe0 with
+the error sign inverted) must fail the bench's row `logic_bench`; on a copy of commit c9145d0 with
 it, 12 of the 22 cases failed (tap 1 walks to its rail: failure 5; `python3
 rtl/bench/logic_bench.py` in the copy, 2026-12-22).
 
