@@ -215,9 +215,14 @@ docs/attempts/tap1_loop-4.md to -6.md). At slow the late tap 1 costs the lane ab
   runs one rotation step on the blocks that carry it;
 - the drawn DFE half (layout/, above) and its tap-1 loop bench on its extraction
   (signoff/crestrx_dfe.toml: drc, lvs, pex, tap1_loop and the layout fault);
-- the logic `crestrx_ctrl` (rtl/, SystemVerilog): retime, sequencer with time-outs, SS-LMS,
-  the spare's rotation, PRBS7/PRBS31, registers, low-power mode; its cocotb bench closes every
-  loop around the model ([docs/logic.md](docs/logic.md));
+- the logic `crestrx_ctrl` (rtl/, SystemVerilog): retime, sequencer with time-outs and failure
+  codes, a check of the monitors before SS-LMS, SS-LMS that ends only on convergence, trim
+  searches that bracket their codes, the spare's rotation, PRBS7/PRBS31, registers that refuse
+  bad writes, low-power mode; every line into the lane from a flip-flop; its cocotb bench (22
+  cases) closes every loop around the model, and unit tests of its modules run in `make test`
+  ([docs/logic.md](docs/logic.md)); synthesised onto the kit's cells and timed with OpenSTA at
+  the kit's slow and fast corners with a 5 % derate before placement (`make logic-synth`, `make
+  logic-sta`: [docs/logic_timing.md](docs/logic_timing.md));
 - the lane in low-power mode (bench `lane_lp`, the lane bench's script with `--low-power`, at
   tt): the logic trained on the model in full mode, then switched to low power through its mode
   register (benches/lane/lp_switch.py), and the transistor lane on the codes it then drives, with
@@ -244,7 +249,8 @@ are not built; in low-power mode the error positions' monitors stay on
 On a fresh machine of this kind (Debian 13, with the kit under `$PDK_ROOT`, and ngspice 45 with
 its shared library at /usr/local/lib/libngspice.so (the offset bench's control loop,
 benches/offset/offset_ctl.py), xschem, Magic 8.3, KLayout 0.30 (its `klayout` binary and the Python module `klayout.db`),
-Icarus Verilog, `signoff` and a python3 with pip on PATH), from the project's root, four
+Icarus Verilog, Yosys with read_slang, OpenROAD and OpenSTA (`sta`), `signoff` and a python3
+with pip on PATH), from the project's root, four
 commands do all the set-up, with any HOME, even an empty one:
 
     make setup                 # the pinned Python packages of requirements.txt, by pip, into the python3 on PATH
@@ -255,7 +261,9 @@ commands do all the set-up, with any HOME, even an empty one:
 Then:
 
     make test                  # the project's own tests (pytest; runs make setup first)
-    make logic                 # the logic: yosys synthesis check, then its bench (signoff sim)
+    make logic-synth           # the logic on the kit's cells (yosys, OpenROAD's buffering) and the check that every line into the lane is a flip-flop
+    make logic-sta             # its worst setup and hold slack at the kit's slow and fast corners (OpenSTA, 5 % derate; after logic-synth)
+    make logic                 # logic-synth, then the logic's bench (signoff sim)
     make model CORNER=tt       # the model's bench at one corner (about 5 to 11 minutes)
     make offset CORNER=slow    # the clocked offset bench, mismatch samples 1 and 2 side by side: at tt at 0 and 100 C, at slow at 100 C (about 2 CPU minutes a run)
     make az-sweep CORNER=slow  # D_e's clocked auto-zero over its trim range, no mismatch (about 25 minutes)
@@ -295,7 +303,7 @@ project installs nothing with apt). No GDS is committed: `make layout` builds it
 | `benches/offset/` | the slicers' offset bench |
 | `benches/model/` | the model's bench (model_bench.py) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `rtl/` | the logic `crestrx_ctrl` (SystemVerilog, one module a file) and its cocotb benches (`rtl/bench/`) |
+| `rtl/` | the logic `crestrx_ctrl` (SystemVerilog, one module a file), its cocotb benches (`rtl/bench/`), its synthesis, SDC and timing scripts (`rtl/sta/`) |
 | `model/` | the Python model: plant, peak distortion, bathtub, pipeline |
 | `docs/` | architecture, logic, model, notes on design failures, attempts at missed rows, plots |
 | `tests/` | the project's own tests; `tests/cases/` inputs the project writes, `tests/faults/` planted bugs |
