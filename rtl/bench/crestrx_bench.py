@@ -125,6 +125,20 @@ async def restart_from_rotation(rig):
     return t
 
 
+async def restart_and_retrain(rig):
+    """Write a restart (CTRL[8]) now and wait for the training after it. Returns (t, r, st,
+    codes, miss, phases): the write's time, wait_trained's result, the status, the codes and
+    their misses against the expected ones, and the first two phases after the write."""
+    t = rig.now_us()
+    await rig.wr(A_CTRL, CTRL_RESTART)
+    await Timer(100, unit="ns")
+    r = await rig.wait_trained(t + max_us())
+    st = await rig.status()
+    c = rig.codes()
+    after = [PHASE.get(p) for tt, p, _ in rig.phase_log if tt > t][:2]
+    return t, r, st, c, near(c, CFG["expect"]), after
+
+
 async def fail_run(dut, lane_obj, forces=(), ctle=True):
     """Train (or only start, with no CTLE code written) with the given mon forcing and wait
     for train_fail or the time limit. Returns (rig, result)."""
@@ -231,14 +245,7 @@ async def no_ctle(dut):
     ok_p, codes, st = await parked(rig)
     jok, why = judge_fail(st, rig.rises["train_done"], "ctle_timeout", "ctle")
     await rig.wr(A_CTLE, CFG["ctle"])
-    t_rs = rig.now_us()
-    await rig.wr(A_CTRL, CTRL_RESTART)
-    await Timer(100, unit="ns")
-    r2 = await rig.wait_trained(t_rs + max_us())
-    st2 = await rig.status()
-    c2 = rig.codes()
-    miss2 = near(c2, CFG["expect"])
-    after = [PHASE.get(p) for t, p, _ in rig.phase_log if t > t_rs][:2]
+    t_rs, r2, st2, c2, miss2, after = await restart_and_retrain(rig)
     ok2 = (r2["train_done"] and not r2["train_fail"] and not miss2 and st2["fail"] == "none"
            and st2["fail_phase"] == "start" and after == ["start", "trim"])
     record("no_ctle", jok and tc["ok"] and ok_p and ok2, why=why, t_fail_us=r["t_fail_us"],
@@ -621,14 +628,7 @@ async def reg_port(dut):
     in_lms = await rig.wait_phase("lms", t1 + max_us())
     await rig.words(64)
     st_before = PHASE.get(int(dut.u_seq.st.value))
-    t2 = rig.now_us()
-    await rig.wr(A_CTRL, CTRL_RESTART)
-    await Timer(100, unit="ns")
-    r2 = await rig.wait_trained(t2 + max_us())
-    st2 = await rig.status()
-    c2 = rig.codes()
-    miss2 = near(c2, CFG["expect"])
-    after2 = [PHASE.get(p) for t, p, _ in rig.phase_log if t > t2][:2]
+    t2, r2, st2, c2, miss2, after2 = await restart_and_retrain(rig)
     ok = (r["train_done"] and not bad_acc and not bad_ref and n_ref == len(refused_writes())
           and not restarted and in_lms and st_before == "lms" and after2 == ["start", "trim"]
           and r2["train_done"] and not r2["train_fail"] and not miss2
