@@ -138,7 +138,9 @@ divider's start-up state moves the word boundary only (a lag), never the order.
 
 ## The logic and the model
 - `crestrx_ctrl` (rtl/, SystemVerilog, one module a file): the 2:1 retime, the sequencer with
-  its time-outs, SS-LMS, the spare's rotation, PRBS7/PRBS31, registers and the low-power mode;
+  its time-outs and failure codes, the monitor check, SS-LMS, the trim searches, the spare's
+  rotation, PRBS7/PRBS31, registers and the low-power mode, every line into the lane from a
+  flip-flop;
   docs/logic.md has the register map and the sequence. Its bench closes every loop around the
   model's plant (model/plant.py).
 - The model (model/, numpy and scipy): docs/model.md. Its block benches (model/blocks.py) run

@@ -155,7 +155,10 @@ The trims stay at 0 against the latch's −2.9 mV offset: with the input shorted
 −5 mV memory makes it alternate its decisions, and mon carries one decision a word, always of
 the same phase of that alternation, so the foreground trim sees a constant sign near the
 offset. Whether the real latch alternates so (a one-cycle memory) or averages it (a thermal
-one) is not settled by the latch bench's two-cycle pattern.
+one) is not settled by the latch bench's two-cycle pattern. (That was the logic's majority search of the
+time; its search since commit e5fb3e2 decides only on saturated windows and ends at the middle
+of the highest code that read "raise" and the lowest that read "lower", which that aliasing no
+longer biases: docs/logic.md, Trim search.)
 
 Block-bench cost. Before (tt, `signoff sim signoff/crestrx.toml model --corner tt`, 2026-12-19
 13:10 to 13:34 UTC, commit 82d41b9, 8 cores shared with three lane runs): pulse 1051 s (seven
