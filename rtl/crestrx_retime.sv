@@ -29,7 +29,9 @@ module crestrx_retime #(
 );
     logic [31:0] d_q, d_first;
     logic [4:0]  mon_q, mon_al, mon_first;
-    logic        div;
+    logic        div;      // the word clock: its Q drives clock pins only
+    logic        ph;       // always the inverse of div: the pairing's select and div's next
+                           // value, so that no data path starts on the clock net
     logic [63:0] pair_w;
     logic [9:0]  pair_m;
 
@@ -88,6 +90,7 @@ module crestrx_retime #(
             d_q       <= '0;
             mon_q     <= '0;
             div       <= 1'b0;
+            ph        <= 1'b1;
             d_first   <= '0;
             mon_first <= '0;
             pair_w    <= '0;
@@ -95,8 +98,9 @@ module crestrx_retime #(
         end else begin
             d_q   <= d;
             mon_q <= mon;
-            div   <= ~div;
-            if (!div) begin
+            div   <= ph;
+            ph    <= ~ph;
+            if (ph) begin
                 // clk156 rises at this edge: keep the earlier word of the pair
                 d_first   <= d_al;
                 mon_first <= mon_al;

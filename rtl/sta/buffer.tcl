@@ -28,11 +28,12 @@ set_wire_load_mode top
 set_wire_load_model -name $wire_load
 repair_design -pre_placement
 
-# A clock net that data pins read too (clk156: crestrx_retime takes div as data as well) would
-# load those pins with every clock pin of its domain, unbuffered until clock-tree synthesis. The
-# tree will hang the clock pins behind its own buffers and leave the data pins on div's Q: one
-# buffer in front of the clock pins stands for its root here (the clocks are ideal, so their
-# timing at the flip-flops does not change; the flow's own tree replaces it).
+# A clock net that data pins read too would load those pins with every clock pin of its domain,
+# unbuffered until clock-tree synthesis. The tree will hang the clock pins behind its own buffers
+# and leave the data pins on the source: one buffer in front of the clock pins stands for its
+# root here (the clocks are ideal, so their timing at the flip-flops does not change; the flow's
+# own tree replaces it). No net needs it since crestrx_retime's selects take ph, div's inverse
+# twin, instead of div (clk156); it stays for a clock net that a change gives data pins again.
 foreach clk [get_clocks *] {
     foreach src [get_property $clk sources] {
         if {[sta::object_type $src] ne "Pin"} { continue }

@@ -27,10 +27,11 @@ set_clock_uncertainty -hold  0.10 [get_clocks {clk312 clk156}]
 # clk312's edge (0.15 to 0.4 ns, fast to slow: the kit's dfrbpq_1 into a tree's first buffer)
 # and has its own tree, but ideal clocks put both edges at the same instant. clk312 to clk156
 # (pair_w / pair_m into word / mon2, the reset synchronisers): 0.6 ns covers that lag for setup
-# and for hold (the crossing has 3.2 ns on each side, below). clk156 to clk312: the only such
-# paths start at div's Q itself, where crestrx_retime takes div as data too; the timing starts
-# them at the clock's edge without div's clock-to-output, which 0.6 ns covers for setup; for
-# hold that missing delay is margin, so hold keeps the skew term alone.
+# and for hold (the crossing has 3.2 ns on each side, below). clk156 to clk312: no path today
+# (crestrx_retime's selects and div's next value come from ph, a clk312 flip-flop, so div's Q
+# drives clock pins only); a path a change adds there would start on the clock net without div's
+# clock-to-output, which 0.6 ns covers for setup; for hold that missing delay is margin, so hold
+# keeps the skew term alone.
 set_clock_uncertainty -setup 0.6 -from [get_clocks clk312] -to [get_clocks clk156]
 set_clock_uncertainty -hold  0.6 -from [get_clocks clk312] -to [get_clocks clk156]
 set_clock_uncertainty -setup 0.6 -from [get_clocks clk156] -to [get_clocks clk312]
