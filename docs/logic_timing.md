@@ -4,8 +4,7 @@
 every line into the lane comes from a flip-flop. `make logic-sta` times that netlist with OpenSTA
 at the kit's slow and fast corners against `rtl/sta/crestrx_ctrl.sdc`. Both run in CI
 (`.ci/run`, build section). The figures below are for the **synthesised netlist, no placement**:
-`make logic-synth` and `make logic-sta` at commit 279bacb (its RTL that of 7f9d500), 2026-12-22
-05:05 UTC, yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, unless another commit is named (86655d5, of
+`make logic-synth` and `make logic-sta` at commit 120d24f, 2026-12-22 05:40 UTC, yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, unless another commit is named (86655d5, of
 04:28 UTC, is the RTL before the SS-LMS votes and the register read were registered).
 
 | step | command | files |
@@ -27,8 +26,8 @@ flow's dont-use list (`/opt/orfs/flow/platforms/ihp-sg13g2/config.mk`, read, not
 typical, is the 6.4 ns word period at slow (the slow Liberty's delays are about twice the
 typical's) and clk312's period.
 
-At 279bacb: **7212 cells, 1152 flip-flops, 117,923 um²** (typical Liberty); after the buffer
-trees below 8408 cells and 138,396 um². At 86655d5: 7097 cells, 1119 flip-flops (all
+At 120d24f: **7210 cells, 1153 flip-flops, 117,963 um²** (typical Liberty); after the buffer
+trees below 8415 cells and 138,899 um² (1205 buffers in 1725 nets). At 86655d5: 7097 cells, 1119 flip-flops (all
 `sg13g2_dfrbpq_1`), 115,363 um² (typical Liberty), 47.5 % of it in flip-flops; one `sg13g2_tiehi` (the synchronisers' constant 1), the rest
 mostly `o21ai`, `a21oi`, `nand2`, `nor2`, `xnor2`, `xor2`.
 
@@ -38,12 +37,13 @@ each from one flip-flop. Timed so, the reset's recovery came out at −19 ns at 
 nothing about the logic. OpenSTA 3.1 takes `set_ideal_network` but it changes no delay (tried),
 so the nets are buffered instead: OpenROAD's `repair_design -pre_placement` (the kit flow's
 resizer) under the same wire load as the timing: **1162 buffers in 1765 nets, 135,808 um²,
-8260 cells**; clock nets are left alone. One more stand-in: clk156 (div's Q) also feeds 112
-data pins (crestrx_retime's `if (!div)` selects and div's own toggle). Clock-tree synthesis will
-put its 968 clock pins behind the tree and leave the data pins on div's Q; one `sg13g2_buf_16`
-(`clk156_tree_root…`) in front of the clock pins stands for that tree's root. The clocks are
-ideal, so their timing at the flip-flops is unchanged. Without it those data paths read the
-clock pins' load and came out at −2.2 ns at slow.
+8260 cells** (at 86655d5); clock nets are left alone. At 86655d5 clk156 (div's Q) also fed 112
+data pins (crestrx_retime's `if (!div)` selects and div's own toggle), and buffer.tcl put one
+`sg13g2_buf_16` (`clk156_tree_root…`) in front of its 968 clock pins as a stand-in for the
+clock tree's root, since timed unbuffered those data paths read every clock pin's load (−2.2 ns
+at slow). Since commit 120d24f the selects and div's next value come from ph, a clk312
+flip-flop that is always div's inverse, so div's Q drives clock pins only and buffer.tcl finds
+no clock net with data pins (it keeps the stand-in for one that a change would make).
 
 ## The port check
 `rtl/sta/check_ports.py` reads yosys's JSON netlist and the Liberty (a flip-flop is a cell with
@@ -53,7 +53,7 @@ pd_err` must be driven straight by a flip-flop's output. A constant bit (a const
 cell) passes and is printed. Any other driver fails, named with the port bit, the driving cell,
 its pin and its input nets: a gate, a latch, an input port, no driver or several.
 
-- 279bacb (and 86655d5): **67 bits of 13 lane ports: 67 from flip-flops, 0 constant: pass.**
+- 120d24f (and 86655d5): **67 bits of 13 lane ports: 67 from flip-flops, 0 constant: pass.**
 - The tree before e5fb3e2 (4cb21d3, synthesised the same way in /tmp) fails on 16 bits, exactly
   the decoded ones: `cal[4:0]` (inv / a21o), `spare_pos[2:0]`, `pd_tap2`, `pd_err` (a21oi),
   `dlev[5:0]` (and2 / nor2b with input `dlev_q[i]`). e5fb3e2 moved them onto flip-flops.
@@ -120,13 +120,13 @@ pre-placement estimates, not a placed timing.
 `rtl/sta/sta_report.py` runs `rtl/sta/sta.tcl` once a corner, reads each log and prints:
 
 ```
-logic-sta: build/runs/logic/crestrx_ctrl.v: synthesised netlist, no placement; 8408 cells, 138396 um2
+logic-sta: build/runs/logic/crestrx_ctrl.v: synthesised netlist, no placement; 8415 cells, 138899 um2
 logic-sta: wire load: the Liberty's model 1k (mode top); SDC rtl/sta/crestrx_ctrl.sdc
 logic-sta: derate: set_timing_derate -early 0.9500; set_timing_derate -late 1.0500
 setup_slack_slow_ns = 0.879
 hold_slack_slow_ns = 0.219
 setup_slack_fast_ns = 0.988
-hold_slack_fast_ns = 0.031
+hold_slack_fast_ns = 0.045
 unconstrained_endpoints_slow = 0
 worst setup path at slow:    0.879  clk312       d[0] -> u_retime.d_q[0]$_DFF_PN0_/D
 worst hold path at slow:     0.219  clk156       u_retime.rs156[0]$_DFF_PN0_/Q -> u_retime.rs156[1]$_DFF_PN0_/D
@@ -134,7 +134,7 @@ crossing setup check at slow: launch clk312 rise 3.200 ns, capture clk156 rise 6
 crossing hold check at slow: launch clk312 rise 0.000 ns, capture clk156 rise -3.200 ns (-3.200 ns)
 unconstrained_endpoints_fast = 0
 worst setup path at fast:    0.988  clk312       d[0] -> u_retime.d_q[0]$_DFF_PN0_/D
-worst hold path at fast:     0.031  clk312       u_retime.div$_DFF_PN0_/Q -> u_retime.div$_DFF_PN0_/D
+worst hold path at fast:     0.045  clk156       u_retime.rs156[0]$_DFF_PN0_/Q -> u_retime.rs156[1]$_DFF_PN0_/D
 crossing setup check at fast: launch clk312 rise 3.200 ns, capture clk156 rise 6.400 ns (+3.200 ns)
 crossing hold check at fast: launch clk312 rise 0.000 ns, capture clk156 rise -3.200 ns (-3.200 ns)
 logic-sta: pass
@@ -171,15 +171,15 @@ clk156-falling edge against the clk156 rise that came before it, the real margin
 **The problems of the trial on an older tree:**
 - word's paths into the word-clock logic are whole word periods: word is a clk156 flip-flop.
 - the PRBS checker's count: pipelined (below), worst slack 1.40 ns at slow at 86655d5; its error
-  count is the word clock's worst register-to-register path at 279bacb, 1.72 ns at slow.
+  count is the word clock's worst register-to-register path at 120d24f, 1.72 ns at slow.
 - hold on word's paths at fast: the multicycle statement puts the check on the edges above,
   2.76 ns at fast.
 - reset release: recovery from rst312_n 2.00 ns at slow (the worst recovery); removal 0.65 /
   0.22 ns at slow / fast.
 
-**At 279bacb nothing fails.** The worst setup at both corners is the lane's d into its capture
+**At 120d24f nothing fails.** The worst setup at both corners is the lane's d into its capture
 flip-flop (the input budget of 2.0 ns: 0.879 ns at slow, 0.988 at fast); the worst hold is the
-synchronisers' second flip-flop at slow (0.219 ns) and div's own toggle at fast (0.031 ns). The
+reset synchronisers' second flip-flop (0.219 ns at slow, 0.045 at fast). The
 word clock's register-to-register paths have at least 1.72 ns at slow (u_chk.errors) and 2.36 at
 fast, the lane lines at their ports 2.58 / 2.83 ns (`report_checks -group_path_count` on the same
 netlist, SDC and wire load, 2026-12-22). Pre-placement figures near zero are not more precise than
@@ -196,67 +196,14 @@ netlist, SDC and wire load, 2026-12-22). Pre-placement figures near zero are not
 | −0.024 ×3 | u_retime.word[29] → u_lms.tap1[0], [1], [2] | crestrx_sslms.sv | as tap2 |
 | −0.002 ×3 | reg_addr[2] → reg_rdata[12], [13], [15] | crestrx_regs.sv | as reg_rdata above |
 
-Near zero without failing: at fast, div's own toggle (div → div, hold +0.031). That check starts
-at div's Q, the clock clk156, and leaves out div's clock-to-output; the real margin is about
-0.15 ns more. A twin of div for crestrx_retime's selects (`ph <= ~ph`, `if (!ph)`; tried in a
-copy) takes the 111 select pins off the clock net but leaves this toggle alone; with the
-clock-root stand-in it is not needed for timing.
-
-## The PRBS checker (rtl/crestrx_prbs_chk.sv)
-Unpipelined, its 64-bit mismatch count and 16-bit saturating add took about 7.3 ns at slow after
-placement in the trial, against the 6.4 ns word period. It is now four stages, one a clock:
-- S1: the hunt flags and the 64-bit mismatch vector;
-- S2: lock, inv, the hunt counter and the flywheel; the mismatches counted in four 16-bit
-  quarters (balanced adder trees);
-- S3: their sum;
-- S4: the saturating add, or the drop of the lock at UNLOCK_BITS or more mismatches. The add is
-  a 7-bit add of the count into the low bits and an increment of the upper 9. The overflow is
-  the low carry into all-ones upper bits, and saturation is an OR. As one 16-bit add and select
-  it left 0.70 ns at slow; now 1.40.
-
-crestrx_prbs_next now builds each bit as one balanced xor of the previous word's bits (masks
-worked out at elaboration), with a WORDS parameter for the flywheel's two-word load.
-
-Behaviour kept: lock on LOCK_WORDS words predicted without a miss; inverted lock; the flywheel
-(one flipped bit, one error); a word of UNLOCK_BITS or more mismatches drops the lock and is not
-counted; clear; saturation at 0xffff; a change of sel31 hunts again. The word right after the
-locking word is counted, as before.
-
-Latency (the file's header): a word's count reaches errors 3 word cycles later than before;
-lock rises 1 later; a dropping word drops the lock 3 later. The two words behind a dropping word
-are not counted, and the hunt restarts on the third after it (before: on the first). clear zeroes
-errors at once, and the words still in the pipeline are not counted: up to and including clear's
-own cycle, as before for clear's own word.
-
-Timing at 86655d5, worst setup / hold of each register (ns):
-- slow: errors 1.40 / 0.49, nmiss 2.73 / 0.36, quarters 2.19 / 0.36, mismatch vector
-  3.30 / 0.60, flywheel 3.37 / 0.39, lock 4.46 / 0.55, generator 3.64 / 0.34;
-- fast: setup at least 4.23 everywhere; hold at least 0.087 (v2, the count's valid flag).
-
-tests/test_logic_prbs.py builds the checker alone in Icarus (cocotb's runner) and checks exact
-counts on known inputs:
-- clean PRBS7 and PRBS31 lock within 10 words and count 0;
-- one flipped bit counts 1, arriving 4 reads after its word;
-- two flips in a word count 2 (and one more later, 3);
-- the inverted sequence locks with inv and one flip counts 1;
-- 15 mismatches count 15 with the lock kept; 16 drop it uncounted and it locks again;
-- clear: the flips of the words in flight and of clear's own word are not counted, later ones
-  are;
-- all-zero and all-one words never lock;
-- 14 mismatches a word run exactly to 0xffff and hold there;
-- a sel31 change drops the lock, and it locks on PRBS31 with 0 errors.
-
-The same cases passed on the unpipelined checker with its latency of 1. Planted slips (a doubled
-count, a subtracted count, no drop, the recurrence's miss counted instead of the flywheel's) each
-fail 1 to 6 of them. The generator (same step module) is checked too: its words continue PRBS7 and
-PRBS31 from its seed, and one inject flips bit 0 of one word. In the whole design the logic
-bench's prbs7 and prbs31 cases pass: lock, 0 errors in 192,000 bits, one flip counted 1, loopback
-inject 1 (`rtl/bench/logic_bench.py --cases prbs7,prbs31`, 2026-12-22).
+At 86655d5 the nearest to failing was div's own toggle at fast (div → div, hold +0.031 ns): that
+check started at div's Q, on the clock network, and left out div's clock-to-output. With div's
+next value taken from ph (120d24f) that path is gone: ph → div is an ordinary clk312 path.
 
 ## What this does not cover
 - **No placement, no clock tree, no routing**: the routed flow comes later (it is to read the
   same SDC; after clock-tree synthesis the uncertainty's skew share should go). The wire
-  capacitance is the Liberty's 1k model. The buffer trees and the clock-root stand-in are
+  capacitance is the Liberty's 1k model. The buffer trees are
   OpenROAD's pre-placement guesses, not the flow's, and no gate is sized for timing.
 - Corners: the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty only. The typical Liberty
   maps the netlist but is not timed. No on-chip variation beyond the 5 % derate.
