@@ -19,7 +19,7 @@ sys.path.insert(0, str(UNITS))
 
 import unit_harness as harness  # noqa: E402
 
-pytest.importorskip("cocotb_tools.runner")
+import cocotb_tools.runner  # noqa: E402,F401  (a missing cocotb fails, not skips)
 
 
 def tb_cases(tb):
