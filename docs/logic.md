@@ -371,8 +371,18 @@ clean-clone rehearsal of commit 45fa66a (the sets and CTLE codes of its model be
 codes tap 1 9 / 10 / 7, tap 2 −2 / −3 / −2, dlev 14 / 13 / 15, every trim 0 (their offsets are
 −0.75, +0.09 and −0.77 mV, under one code; the logic before ended its trims at −2 to +1).
 
-**Timing** of the synthesised netlist at the kit's slow and fast corners, 5 % derate:
-[logic_timing.md](logic_timing.md).
+**Timing** (`make logic-synth && make logic-sta`, 2026-12-22 05:40 UTC, commit 120d24f; the
+netlist synthesised onto the kit's cells, no placement, the Liberty's 1k wire-load model, ideal
+clocks, `set_timing_derate -early 0.95 -late 1.05`; OpenSTA 3.1.0):
+
+| corner (Liberty) | worst setup slack | worst hold slack |
+|---|---|---|
+| slow (sg13g2_stdcell_slow_1p08V_125C) | 0.879 ns (d[0] → its capture flip-flop, against the 2.0 ns input budget) | 0.219 ns (reset synchroniser) |
+| fast (sg13g2_stdcell_fast_1p32V_m40C) | 0.988 ns (the same path) | 0.045 ns (reset synchroniser) |
+
+The word clock's register-to-register paths have at least 1.72 ns at slow (the PRBS checker's
+error count). The SDC, each constraint's reason, and what this does not cover (placement, clock
+tree, routing: the flow's rows): [logic_timing.md](logic_timing.md).
 
 Not run: the kit's OpenROAD flow (placement, clock tree, routing: its timing, routing and power
 rows are open), and the bench at the slow and fast corners' parameter sets (the bench has no
