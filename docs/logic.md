@@ -249,14 +249,17 @@ first low-power step (p = 2, D_o) at 17.67 us, codes tap 1 9, tap 2 −2, dlev 1
 then spare_pos 1 and 2 only and `pd_tap2` = `pd_err` = 1 throughout (lp_switch.LowPowerSwitch,
 2026-12-22, Icarus on the model, commit 98ba78a's RTL; tests/test_lane_lp.py runs it).
 
-**The two lanes at tt** (`signoff sim signoff/crestrx.toml lane --corner tt` and `... lane_lp
---corner tt`, side by side, 2026-12-22 00:21 to 00:49 UTC, commit 031fde8; transistors: both
-dfe_half the drawn half's extraction, the other blocks schematic; one run of 380 bits each, 288
-compared: no low error rate is shown):
+**The two lanes at tt** (the clean-clone CI rehearsal of commit 18d3dfc, `.ci/run`, 2026-12-22
+05:15 to 05:45 UTC: the benches `lane` and `lane_lp` at tt, side by side with the rest;
+transistors: both dfe_half the drawn half's extraction, the other blocks schematic; one run of
+380 bits each, 288 compared: no low error rate is shown). The lane benches' pipeline runs its
+block benches on the extracted half, so its codes differ from the model bench's (below). At tt
+the logic of this commit trained the same codes as the logic before it, so every figure below
+equals that of the runs of commit 031fde8 but the training's times:
 
 | | `lane` (full mode) | `lane_lp` (low power) |
 |---|---|---|
-| codes the logic drove | CTLE 14, tap 1 11, tap 2 −2, dlev 13, trims 0, pd 0 / 0 | the same codes (tap 2 −2 and dlev 13 on the pins, parked), pd_tap2 = pd_err = 1; train_done at 6.19 us in full mode, low power written at 6.21 us, first low-power step (p = 2) at 6.94 us |
+| codes the logic drove | CTLE 14, tap 1 11, tap 2 −2, dlev 13, trims 0, pd 0 / 0 | the same codes (tap 2 −2 and dlev 13 on the pins, parked), pd_tap2 = pd_err = 1; train_done at 11.93 us in full mode, low power written at 11.95 us, first low-power step (p = 2) at 12.75 us |
 | clock delay | 61.9 ps | 61.9 ps |
 | PRBS7 bit errors / bits compared | 0 / 288 | 0 / 288 |
 | eye at the summer output, worse half | 104.4 mVppd, 0.989 UI | 102.8 mVppd, 1.005 UI (info: no row) |
@@ -347,7 +350,9 @@ rtl/bench/logic_bench.py` in the copy, 2026-12-22).
 **The bench** (`python3 rtl/bench/logic_bench.py`, 2026-12-22, commit 090cc5a; logic on the
 model, the measured typical-corner set with the offsets above, CTLE 8): `failures = 0`,
 `cases = 22`, `reset_unknowns = 0` (167 output bits), `train_time_us = 16.539`; about 95 s on
-one core.
+one core. The same four figures in the clean-clone CI rehearsal of commit 18d3dfc (the bench
+`logic` under `signoff run`, 90 s), rows logic_bench, logic_cases and reset_unknowns met, and
+the planted slip caught there (faults PASS).
 - train_full: trim 0.02 to 1.65 us, CTLE to 1.71, monitor check to 3.41 (0 disagreements in 512
   samples at every position), SS-LMS to 9.99 (converged in its second window), first rotation
   round to train_done at 16.54 us. Codes tap 1 10, tap 2 1, dlev 12, trims 9, −7, 12, −8, 6
