@@ -21,30 +21,30 @@ Blocks, levels, ports and clocking: [docs/architecture.md](docs/architecture.md)
 
 ## Results
 
-Figures from the clean-clone CI rehearsal of commit b58c73e (`.ci/run`, 2026-12-22 01:38 to
-02:04 UTC, 8 cores: exit 0, 26.2 minutes, 174 CPU minutes; crestrx and crestrx_dfe SIGNOFF OPEN,
-every failure on the pending list). The lane benches' two DFE halves are the drawn dfe_half's
-extraction (capacitance only, below); every other block, and the offset, model and stress
-benches, are schematic. The commits after it change documents, comments and one test file's
-stand-ins (tests/test_lane_lp.py); a second clean-clone rehearsal, of commit 0ca58a0 (02:13 to
-02:42 UTC: exit 0, 29.0 minutes, 194 CPU minutes, the offset runs 66.1), gave every row's figure
-of the table below again, and so did a third, of commit 45fa66a (one subckt parser for the
-lane's and the offset bench's starts; 02:44 to 03:12 UTC: exit 0, 27.4 minutes, 180 CPU minutes,
-the offset runs 60.7). How the figures were made follows the table.
+Figures from the clean-clone CI rehearsal of commit 18d3dfc (`.ci/run`, 2026-12-22 05:15 to
+05:45 UTC, 8 cores: exit 0, 29.7 minutes, 189 CPU minutes; crestrx and crestrx_dfe SIGNOFF OPEN,
+every failure on the pending list), the logic with its training checks, registered lines and
+timing fixes in. The lane benches' two DFE halves are the drawn dfe_half's extraction
+(capacitance only, below); every other block, and the offset, model and stress benches, are
+schematic. A second clean-clone rehearsal, of commit 71bd6a3 (the final logic: the word clock's
+net on clock pins only, one bench helper for restarts, a missing cocotb failing the unit tests;
+05:51 to 06:23 UTC: exit 0, 31.7 minutes, 207 CPU minutes, the offset runs 68.9), gave every
+figure of the table below again; the commits after it change documents only. How the figures
+were made follows the table.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
 | PRBS7 bit errors through the channel, the rotation step included (`prbs`, `prbs_tt`) | 0 | 0 in 288 / 288 / 288 bits | tt / slow / fast | lane bench: extracted dfe_half, the rest schematic |
 | bits compared after settling (`bits`, `bits_tt`) | ≥ 254 | 288 / 288 / 288 | tt / slow / fast | as above |
-| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 104.4 mVppd, 0.989 UI / 92.7, 0.923 / 112.8, 0.956 | tt / slow / fast | as above |
-| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 6.4 / 14.1 / 3.3 % | tt / slow / fast | model and lane bench (as above) |
-| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 13.90 pJ/bit (stretch 10: missed); 12.19 slow, 15.96 fast (the row is at tt) | tt | lane bench (as above) |
+| eye at the summer output, worse half, on the bit each half decides | ≥ 50 mVppd, ≥ 0.4 UI | 104.4 mVppd, 0.989 UI / 89.2, 0.908 / 111.3, 0.960 | tt / slow / fast | as above |
+| the model's eye against the transistors' (`model_eye_error`) | ≤ 20 % | 6.4 / 15.5 / 4.1 % | tt / slow / fast | model and lane bench (as above) |
+| energy, full mode, pads to the 32-bit word, clock buffers included | ≤ 15 pJ/bit | 13.90 pJ/bit (stretch 10: missed); 12.19 slow, 15.97 fast (the row is at tt) | tt | lane bench (as above) |
 | low-power mode: PRBS7 bit errors, bits compared (`prbs_low_power`, `bits_low_power`) | 0, ≥ 254 | 0 in 288 bits | tt | lane_lp bench (as the lane bench) |
 | low-power mode: energy (`energy_low_power`, reported) | | 13.01 pJ/bit (full mode 13.90); eye 102.8 mVppd, 1.005 UI (info) | tt | lane_lp bench |
-| codes the logic trained on the model (lane bench) | | CTLE 14, taps 11 / −2, dlev 13, trims 0, clock delay 61.9 ps / CTLE 15, taps 10 / −1, dlev 12, trims 0 (D) and −2 (E), 80.0 ps / CTLE 15, taps 8 / −1, dlev 15, trims 0 (D) and −1 (E), 62.0 ps | tt / slow / fast | model (its block benches on the extracted half) |
-| low-power codes (lane_lp bench) | | the same as tt's, with pd_tap2 = pd_err = 1: trained in full mode (train_done 6.19 us), switched at 6.21 us, the first low-power step at 6.94 us | tt | logic on the model |
-| reset to trained on the model (`training_time`) | ≤ 100 us | 11.61 / 8.12 / 13.20 us | tt / slow / fast | logic on the model, model bench (schematic half) |
-| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.685 / 0.715 / 0.69 UI | tt / slow / fast | model (schematic half) |
+| codes the logic trained on the model (lane bench) | | CTLE 14, taps 11 / −2, dlev 13, trims 0, clock delay 61.9 ps / CTLE 15, taps 10 / 0, dlev 12, trims −1, 80.0 ps / CTLE 15, taps 9 / −1, dlev 15, trims 0, 62.0 ps | tt / slow / fast | model (its block benches on the extracted half) |
+| low-power codes (lane_lp bench) | | the same as tt's, with pd_tap2 = pd_err = 1: trained in full mode (train_done 11.93 us), switched at 11.95 us, the first low-power step at 12.75 us | tt | logic on the model |
+| reset to trained on the model (`training_time`) | ≤ 100 us | 16.01 / 12.62 / 16.01 us | tt / slow / fast | logic on the model, model bench (schematic half) |
+| horizontal margin at 1e-12 (stretch; an estimate assuming 1 ps rms jitter and 1 mV rms noise) | ≥ 0.3 UI | 0.685 / 0.695 / 0.67 UI | tt / slow / fast | model (schematic half) |
 | monitors against d (not a row) | | 0 mismatches at tt, slow and fast (mon_even, mon_odd) | tt / slow / fast | lane bench |
 | mon0 against D_e's own decisions over its short (not a row) | | 0 mismatches: 2 words compared and 2 alternating (both read D_e at their own instant) / 4 and 0 / 2 and 2 | tt / slow / fast | lane bench |
 | residual slicer offset after trim, clocked, at the replica common mode, tap codes 0/0 and +31/+31 (`offset_trimmed`) | ≤ 6 mV | 3.11 mV worst (20 runs: 10 samples at 0 and 100 °C; D_e, E_e, S); before trim up to 28.2 mV; trimmed at the 0/0 common mode and measured at +31/+31, up to 3.03 mV | tt | schematic with mismatch, offset bench |
@@ -53,7 +53,8 @@ the offset runs 60.7). How the figures were made follows the table.
 | tap-1 loop settled at the decision (`tap1_loop`, crestrx_dfe) | ≤ 80 ps | **93.4** / **100** (not settled) / 73.1 ps: missed at tt and slow (six attempts recorded) | tt / slow / fast | extracted dfe_half, schematic neighbours, dfe_loop |
 | input return loss, 10 MHz to 5 GHz | ≥ 10 dB | 11.04 dB worst (slow) | tt, slow, fast | schematic, block bench |
 | CTLE boost at 5 GHz, code 0 / code 15 | ≤ 1 dB / ≥ 6 dB | 0.034 dB worst (slow) / 7.24 dB worst (slow) | tt, slow, fast | schematic, block bench |
-| logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | 0 failures in 8 cases; 0 | tt | logic on the model |
+| logic bench around the model (`logic_bench`, `logic_cases`), reset (`reset_unknowns`) | 0 failures, ≥ 5 cases; 0 | 0 failures in 22 cases (training; every failure code and time-out; monitors moved, alternating, stuck or noisy; every override; bad register writes; restarts); 0 | tt | logic on the model |
+| the logic's worst setup / hold slack, 5 % derate (not the flow's rows: before placement) | | 0.879 / 0.219 ns at slow, 0.988 / 0.045 ns at fast (commit 120d24f) | kit's slow and fast Liberty | synthesised netlist, `make logic-sta` |
 
 signoff names the tap-1 loop's item `tap1_loop/schematic`: its bench's neighbour cells (the
 error slicers, the spare, data_sel, clk_buf) have no layout; the drawn half in it is the
@@ -61,7 +62,7 @@ extraction.
 
 ### How these figures were made
 
-Every figure above is from the clean-clone CI rehearsal of commit b58c73e (`.ci/run` on a fresh
+Every figure above is from the clean-clone CI rehearsal of commit 18d3dfc (`.ci/run` on a fresh
 clone with ../shared beside it, an empty HOME, 8 cores). The lane run is one ngspice transient of the
 whole receiver (transmitter, channel, pads, every block of the data path and the CMOS
 deserialiser as transistors), 380 bits of PRBS7, of which the first three 32-bit words are
@@ -105,18 +106,19 @@ runs (search_at_rail 0), and every decision the loop read agreed with the wavefo
 auto-zero at lat_in and no row covers it; every position's memory is sticky at slow, by up to
 7.8 mV at S (signoff/pending: slicer_memory).
 
-**That CI run**: exit 0; `make test` 503 passed; `signoff run signoff/crestrx.toml`: SIGNOFF
-OPEN, spec 20 of 27 items passed (1,465 s; the seven open ones are the flow's), faults PASS (the
-logic fault caught), lock PASS; `signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN: drc, lvs,
-pex and faults (the layout fault caught by lvs) PASS, lock PASS, tap1_loop missed at tt and
-slow. The two configurations ran side by side, crestrx on 7 cores and crestrx_dfe on one. Wall
-time 26.2 minutes on 8 cores, 174 CPU minutes (user and system time of the whole run, by the
-shell's `times`), within the 60 minutes and 360 CPU minutes CI is to take; the offset bench's 30
-runs took 58.2 CPU minutes (93 to 151 CPU s a run), within their 150. The lane runs took 19.8 to
-22.2 minutes each against 51 to 62 in the rehearsals before, with the same circuit and
-transient: the machine ran 2.3 to 3 times as fast as then, and at that speed the offset runs
-would take about 150 to 170 CPU minutes (docs/attempts/ci_budget-4.md). The logic's flow and the
-two circuit faults are not in CI yet (signoff/pending: ci_budget).
+**That CI run**: exit 0; `make test` 613 passed; `make logic-synth` and `make logic-sta`
+passed; `signoff run signoff/crestrx.toml`: SIGNOFF OPEN, spec 20 of 27 items passed (1,604 s;
+the seven open ones are the flow's), faults PASS (the logic fault caught, 80 s), lock PASS;
+`signoff run signoff/crestrx_dfe.toml`: SIGNOFF OPEN: drc, lvs, pex and faults (the layout fault
+caught by lvs) PASS, lock PASS, tap1_loop missed at tt and slow. The two configurations ran side
+by side, crestrx on 7 cores and crestrx_dfe on one. Wall time 29.7 minutes on 8 cores, 189 CPU
+minutes (user and system time of the whole run, by the shell's `times`), within the 60 minutes
+and 360 CPU minutes CI is to take; the offset bench's 30 runs took 63.0 CPU minutes (103 to 166
+CPU s a run), within their 150; the lane runs 21.2 to 23.9 minutes each, the logic bench 1.5
+minutes. The machine ran the lane bench 2.3 to 3 times as fast as the rehearsals before commit
+b58c73e did (51 to 62 minutes a lane run then), and at that speed the offset runs would take
+about 150 to 170 CPU minutes (docs/attempts/ci_budget-4.md). The logic's flow and the two circuit
+faults are not in CI yet (signoff/pending: ci_budget).
 
 Plots: [channel loss](docs/plots/channel_loss.png), [summer eyes at tt](docs/plots/eye_tt.png)
 (the eye plot is from an earlier tt lane run of the first cut, plot_eye.py's best-phase fold).
@@ -158,9 +160,10 @@ without dfe_half's layout):
 | lane at slow | not run | 0 in 288, 83.0 mVppd, 0.923 UI, 12.23 pJ/bit, 15.3 % | 0 in 288, 85.5 mVppd, 0.933 UI, 12.24 pJ/bit, 17.3 % |
 | lane at fast | not run | 0 in 288, 112.2 mVppd, 0.953 UI, 15.97 pJ/bit, 3.6 % | 0 in 288, 109.6 mVppd, 0.964 UI, 16.00 pJ/bit, 4.0 % |
 
-The last column is from the clean-clone CI rehearsal of commit 0e37317, the one before that of
-Results, above (its tt lane gave the figures of b58c73e's; its slow lane's 85.5 mVppd and 17.3 %
-came on the clipped tap-1 fraction); the others from `signoff sim` runs (schematic: this tree's
+The last column is from the clean-clone CI rehearsal of commit 0e37317, of 2026-12-21, before
+the logic's training checks (its tt lane gave the figures of the Results' tt lane; its slow lane's
+85.5 mVppd and 17.3 % came on the clipped tap-1 fraction, and the slow lane of the Results has
+other codes); the others from `signoff sim` runs (schematic: this tree's
 cells; c62efc2: an earlier drawing, its q and t1 4 fF heavier). Each lane figure is one run of 380 bits, 288 compared: no low error rate is shown.
 
 The drawing slowed the tap-1 loop by 20 to 30 ps: nearly all of it is the data latch's
