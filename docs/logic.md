@@ -302,6 +302,18 @@ corners (logic_timing.md). `make test` runs, besides the bench's own measurement
 crestrx_seq and crestrx_regs each built alone (tests/test_logic_units.py), of the PRBS checker
 (tests/test_logic_prbs.py) and of the timing scripts (tests/test_logic_sta.py).
 
+**What the unit tests catch.** 101 slips were planted one at a time in scratch copies of rtl/
+(never in the tree; 2026-12-22, the unit tests run on each copy through `CRESTRX_UNIT_RTL`): a
+sign, a comparison's edge, an off-by-one in a window or a time-out, a missing reset or clear, a
+time-out removed or doubled, a search that stops early, a wrong bit place, an output left
+combinational, a wrong failure code or priority, a register's range or layout. tests/test_logic_units.py
+caught 98: search 18 of 19, SS-LMS 23 of 25, monitor check 8 of 8, sequencer 31 of 31, registers
+18 of 18. Missed: `running` in crestrx_search ignoring hold and a rewrite of SS-LMS's `judge`,
+both equivalent to the design (nothing observable changes); and SS-LMS's data-0 count taken one
+cycle off its votes, an alignment its header does not fix. The scripts and logs of that run are
+not committed. The sequencer's and the new code's slips ran on commit 7f9d500's RTL, the other
+modules' on the RTL just before it (unchanged since for them).
+
 **Expected codes** (logic_bench.expected_codes): the taps of the model's peak-distortion
 analysis (model.pda.tap_codes: they cancel h_1 on tap 1's settled part and h_2), ±2; dlev at
 h0 (or 63 beyond the level DAC's linear range), ±2; each trim the code that cancels its
