@@ -1,5 +1,6 @@
 // crestrx_retime: the 312.5 MHz side of crestrx_ctrl.
-// - makes the word clock clk156 = clk312 / 2 (one toggle flip-flop);
+// - makes the word clock clk156 = clk312 / 2 (div, a flip-flop that takes the value of its
+//   inverse twin ph each cycle, so that div's Q drives clock pins only);
 // - captures d[31:0] and mon[4:0] on the rising edge of clk312 (the lane's ck312 rises in the
 //   middle of the 3.2 ns during which both are stable: cells/wordclk.sch);
 // - delays mon by MON_LAG cycles of clk312 (or d by -MON_LAG when it is negative), so that
