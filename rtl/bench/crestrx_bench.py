@@ -20,7 +20,7 @@ from rig import (Rig, Force, A_CTRL, A_STATUS, A_CTLE, A_OVR_EN, A_OVR, A_CODE,
                  A_PRBS_ERR, CTRL_LP, CTRL_PRBS31, CTRL_LOOP, CTRL_INJECT, CTRL_CLEAR,
                  CTRL_RESTART, CTRL_CLR_REFUSED, TRAINED, PHASE, PHASE_NUM, POSITIONS,
                  signed16, judge_fail, timeout_check, handback, moved_positions,
-                 refused_writes, accepted_writes)
+                 refused_writes, accepted_writes, words_since_entry)
 
 CFG = json.load(open(os.environ["CRESTRX_CFG"]))
 PARK_US = 2.0          # a failed lane is watched this long in phase 15
@@ -54,6 +54,12 @@ def hdl(dut, name):
 
 def max_us():
     return CFG.get("max_us", 200.0)
+
+
+def words_in_phase(rig, t_us, phase):
+    """Word cycles from the last entry into `phase` to t_us, to 0.01 (None without either)."""
+    dt = words_since_entry(rig.phase_log, t_us, phase)[0]
+    return None if dt is None else round(dt, 2)
 
 
 def entry_codes(rig, phase, before_us):
@@ -280,9 +286,7 @@ async def mon_case(dut, name, **plant):
     rig, r = await fail_run(dut, lo)
     ok_p, codes, st = await parked(rig)
     jok, why = judge_fail(st, rig.rises["train_done"], "mon_check", "mon_check")
-    ts = [t for t, p, _ in rig.phase_log if p == PHASE_NUM["mon_check"]]
-    dt = (round((r["t_fail_us"] - ts[-1]) * 1000.0 / 6.4, 2)
-          if ts and r["t_fail_us"] is not None else None)
+    dt = words_in_phase(rig, r["t_fail_us"], "mon_check")
     ok = bool(want) and jok and st["mon_bad"] == want and ok_p
     record(name, ok, why=why, plant=plant, built=built, mon_bad=st["mon_bad"], expected=want,
            disagreements=rig.mchk_cnt, of_samples=2 * hdl(dut, "MCHK_WIN"),
@@ -351,9 +355,7 @@ async def lms_err_case(dut, name, kind, code, pinned=()):
     never train_done."""
     forces = [dict(bit=b, kind=kind, phases=["lms"], seed=20 + b) for b in (2, 3)]
     rig, r = await fail_run(dut, lane(), forces)
-    ts = [t for t, p, _ in rig.phase_log if p == PHASE_NUM["lms"]]
-    dt = (round((r["t_fail_us"] - ts[-1]) * 1000.0 / 6.4, 2)
-          if ts and r["t_fail_us"] is not None else None)
+    dt = words_in_phase(rig, r["t_fail_us"], "lms")
     ok_p, codes, st = await parked(rig)
     jok, why = judge_fail(st, rig.rises["train_done"], code, "lms")
     ok = jok and st["pinned"] == list(pinned) and ok_p
@@ -396,11 +398,9 @@ async def lms_pinned_provisional(dut):
     jok, why = judge_fail(st, rig.rises["train_done"], "lms_pinned", "lms")
     premise = list(pe["dlev"]) == [63, 0]
     ok = premise and jok and st["pinned"] == ["dlev"] and codes["dlev"] == 63 and ok_p
-    ts = [t for t, p, _ in rig.phase_log if p == PHASE_NUM["lms"]]
     record("lms_pinned_provisional", ok, why=why, premise_dlev_pins=premise,
            pinned=st["pinned"], t_fail_us=r["t_fail_us"],
-           words_in_lms=(round((r["t_fail_us"] - ts[-1]) * 1000.0 / 6.4, 2)
-                         if ts and r["t_fail_us"] is not None else None),
+           words_in_lms=words_in_phase(rig, r["t_fail_us"], "lms"),
            codes=codes, expected=pe, parked=ok_p, status=st)
 
 

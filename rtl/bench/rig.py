@@ -98,10 +98,26 @@ def decode_status(status, fail):
                 fail_reserved=f >> 9)
 
 
+def phase_num(phase):
+    """A phase as the sequencer's state number, from a number or a name (PHASE)."""
+    return PHASE_NUM[phase] if isinstance(phase, str) else int(phase)
+
+
 def phase_entries(phase_log, phase):
     """Times at which the sequencer entered `phase` (a number or a name)."""
-    ph = PHASE_NUM[phase] if isinstance(phase, str) else int(phase)
+    ph = phase_num(phase)
     return [t for t, p, *_ in phase_log if p == ph]
+
+
+def words_since_entry(phase_log, t_us, phase):
+    """(word cycles, entry time): from the last entry into `phase` at or before t_us to t_us,
+    unrounded; (None, None) when t_us is None or no such entry was logged."""
+    if t_us is None:
+        return None, None
+    ts = [t for t in phase_entries(phase_log, phase) if t <= t_us]
+    if not ts:
+        return None, None
+    return (t_us - ts[-1]) * 1000.0 / WORD_NS, ts[-1]
 
 
 def timeout_check(phase_log, t_fail_us, phase, tmo_words, tol_words=2):
@@ -110,14 +126,11 @@ def timeout_check(phase_log, t_fail_us, phase, tmo_words, tol_words=2):
     decides on the count's next edge (TMO + 1 cycles); the log sees the state on the clk312 edge
     after it changed (a quarter of a word later): the firing is taken as within tol_words of TMO.
     Returns dict(ok, dt_words, t_enter_us); no entry before t_fail: not ok."""
-    if t_fail_us is None or tmo_words <= 0:
+    dt, t_enter = words_since_entry(phase_log, t_fail_us, phase)
+    if dt is None or tmo_words <= 0:
         return dict(ok=False, dt_words=None, t_enter_us=None)
-    ts = [t for t in phase_entries(phase_log, phase) if t <= t_fail_us]
-    if not ts:
-        return dict(ok=False, dt_words=None, t_enter_us=None)
-    dt = (t_fail_us - ts[-1]) * 1000.0 / WORD_NS
     return dict(ok=abs(dt - tmo_words) <= tol_words, dt_words=round(dt, 2),
-                t_enter_us=round(ts[-1], 4))
+                t_enter_us=round(t_enter, 4))
 
 
 def handback(pin_log, t_fail_us, p, cal_bit):
@@ -182,7 +195,7 @@ class Force:
         if not 0 <= int(bit) <= 4:
             raise ValueError(f"mon has bits 0..4, got {bit!r}")
         self.bit, self.kind = int(bit), kind
-        self.phases = {PHASE_NUM[x] if isinstance(x, str) else int(x) for x in phases}
+        self.phases = {phase_num(x) for x in phases}
         if not self.phases:
             raise ValueError("no phase to force in")
         self.spare_pos = spare_pos
@@ -300,7 +313,7 @@ class Rig:
                     if v and not self._lv[k]:
                         self.rises[k].append(round(t, 4))
                     self._lv[k] = v
-                if st == 9:
+                if st == PHASE_NUM["mon_check"]:
                     self.mchk_cnt = [int(dut.u_mchk.cnt[i].value) for i in range(5)]
                 self._dz = self._dz[1:] + [int(dut.dlev_zero.value)]
                 if self.holds:
@@ -386,7 +399,7 @@ class Rig:
     async def wait_phase(self, phase, max_us):
         """Wait (word by word) until the sequencer is in `phase`, at most until max_us after
         the reset's release. Returns whether it got there."""
-        ph = PHASE_NUM[phase] if isinstance(phase, str) else int(phase)
+        ph = phase_num(phase)
         while self.now_us() < max_us:
             if int(self.dut.u_seq.st.value) == ph:
                 return True
