@@ -65,6 +65,23 @@ def test_hierarchy_into_mos_with_terminal_nodes(tmp_path):
     assert byname["xlane.x1.xm3"][0] == "sg13_hv_nmos"
 
 
+def test_include_paths_keep_their_case(tmp_path):
+    """Names are case-blind, file paths are not: a deck in a folder with capitals (as mktemp's
+    names have) that includes files by absolute and relative paths with capitals reads them."""
+    d = tmp_path / "Run.AbC"
+    (d / "Sub").mkdir(parents=True)
+    (d / "Sub" / "Cell.spice").write_text(CELL)
+    (d / "Level.spice").write_text(LEVEL)
+    deck = DECK.replace(".include cell.spice", f".include {d / 'Sub' / 'Cell.spice'}")
+    deck = deck.replace(".include level.spice", ".include 'Level.spice'")
+    (d / "deck.sp").write_text(deck)
+    subs = stress.read_deck(d / "deck.sp")
+    assert set(subs) == {"cell", "level"}
+    (d / "Level.spice").rename(d / "level_gone.spice")
+    with pytest.raises(stress.StressError, match="Level.spice does not exist"):
+        stress.read_deck(d / "deck.sp")
+
+
 def test_known_answer_worst_pair_and_device(tmp_path):
     subs, tops, devs = _devices(tmp_path)
     rows = stress.ranking(devs, VOLTS)

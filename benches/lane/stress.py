@@ -63,7 +63,8 @@ class StressError(Exception):
 
 
 def _logical_lines(text, where):
-    """Lines with '+' continuations joined, comments dropped, lower case."""
+    """(line, number, as written): lines with '+' continuations joined, comments dropped, in
+    lower case (SPICE names are case-blind) and as written (a file path keeps its case)."""
     out = []
     for k, raw in enumerate(text.splitlines(), 1):
         line = raw.split("$ ")[0].rstrip() if "$ " in raw else raw.rstrip()
@@ -76,7 +77,7 @@ def _logical_lines(text, where):
             out[-1] = (out[-1][0] + " " + s[1:], out[-1][1])
         else:
             out.append((s, k))
-    return [(l.lower(), k) for l, k in out]
+    return [(l.lower(), k, l) for l, k in out]
 
 
 def parse_subckts(text, where="netlist", found=None, includes=None):
@@ -86,7 +87,7 @@ def parse_subckts(text, where="netlist", found=None, includes=None):
     .subckt, an X line without a cell, an unclosed .subckt, or a subckt defined twice differently."""
     found = {} if found is None else found
     cur = None
-    for line, k in _logical_lines(text, where):
+    for line, k, raw in _logical_lines(text, where):
         tok = line.split()
         head = tok[0]
         if head == ".subckt":
@@ -107,7 +108,7 @@ def parse_subckts(text, where="netlist", found=None, includes=None):
         elif head == ".include" and includes is not None:
             if len(tok) < 2:
                 raise StressError(f"{where}:{k}: .include without a file")
-            includes.append(tok[1].strip("'\""))
+            includes.append(raw.split()[1].strip("'\""))
         elif head[0] == "x" and cur is not None:
             cur[2].append(_instance(tok, f"{where}:{k}"))
     if cur is not None:
@@ -132,7 +133,7 @@ def top_instances(text, names=TOP, where="deck"):
     """[(instance, nets, cell)] of the deck's top level (outside any .subckt) named in names
     (names None: every top-level X instance)."""
     out, depth = [], 0
-    for line, k in _logical_lines(text, where):
+    for line, k, _ in _logical_lines(text, where):
         tok = line.split()
         if tok[0] == ".subckt":
             depth += 1
