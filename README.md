@@ -29,8 +29,12 @@ timing fixes in. The lane benches' two DFE halves are the drawn dfe_half's extra
 schematic. A second clean-clone rehearsal, of commit 71bd6a3 (the final logic: the word clock's
 net on clock pins only, one bench helper for restarts, a missing cocotb failing the unit tests;
 05:51 to 06:23 UTC: exit 0, 31.7 minutes, 207 CPU minutes, the offset runs 68.9), gave every
-figure of the table below again; the commits after it change documents only. How the figures
-were made follows the table.
+figure of the table below again. A clean-clone run of commit 717c784 (bench helpers shared) in a
+`mktemp -d` folder with capitals in its name failed: the stress bench read its include paths in
+lower case and `lv_rating` had no figure (docs/notes/stress-include-case.md); after the fix, the
+run of commit 5ac8ef2 in such a folder (/tmp/tmp.5A0Dlhvfzl, 07:10 to 07:46 UTC: exit 0, 35.7
+minutes, 233 CPU minutes, the offset runs 79.0) gave every figure again; the commits after it
+change documents only. How the figures were made follows the table.
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
