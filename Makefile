@@ -108,7 +108,7 @@ MEMORY_OUT ?= build/runs/memory_cost
 memory-cost:
 	python3 benches/model/memory_cost.py --params $(MEMORY_PARAMS) --memories=$(MEMORIES) --out $(MEMORY_OUT)
 
-# first peak-distortion estimate of the codes (docs/codes.md), typical corner
+# first peak-distortion estimate of the codes (docs/codes.md: the first cut's tap step), typical corner
 codes: cells
 	python3 benches/lane/pulse_codes.py tt 8 10 12 15
 

@@ -56,8 +56,8 @@ def test_missing_or_garbled_waveform_fails(tmp_path):
 
 # ---- the codes and the eye from the cursors (h = [h-1, h0, h1, ..., h5], mV) ----
 
-def test_tap_lsb_is_the_dac_step_at_the_summer():
-    # tap_dac's I_lsb 30 uA times dfe_sum's tap gain 0.108 mV/uA (docs/codes.md)
+def test_tap_lsb_is_the_first_cuts_dac_step_at_the_summer():
+    # the first cut's tap_dac I_lsb 30 uA times its dfe_sum's tap gain 0.108 mV/uA (docs/codes.md)
     assert pulse_codes.TAP_LSB_MV == pytest.approx(3.24, abs=1e-9)
     assert pulse_codes.TAP_LSB_MV == pytest.approx(pulse_codes.TAP_I_LSB_UA * pulse_codes.TAP_GAIN_MV_PER_UA)
 

@@ -8,7 +8,9 @@ response to one symbol is h(t) = (y(t) - y(before the pulse)) / 2. Its cursors a
 UI, h0 at the peak, give the tap codes (tap k cancels h_k: code = round(h_k / tap LSB)) and
 the residual peak distortion after two taps:
     eye_pd = 2 * (h0 - sum over k != 0, 1, 2 of |h_k|)     (differential, peak to peak)
-The tap LSB at the summer output is dfe_sum's tap gain times tap_dac's I_lsb (docs/codes.md).
+The tap LSB is the first cut's, 3.24 mV at the summer output (its tap_dac's 30 uA times its
+dfe_sum's 0.108 mV/uA at tt; docs/codes.md), so the tap codes printed are the first cut's:
+tap_dac now sinks 15 uA a code, 1.32 to 1.42 mV at the data latch's input (cells/tap_dac.sch).
 
 usage: python3 benches/lane/pulse_codes.py [tt|slow|fast] [CTLE codes ...]
 Runs with tools/rundeck.sh (the corner's models, every cell in build/cells/); `make cells` first.
@@ -26,7 +28,8 @@ import tx  # noqa: E402
 
 UI = 100e-12
 PRE, POST = 30, 40          # zeros before and after the pulse
-# The tap LSB at the summer output: tap_dac's I_lsb times dfe_sum's tap gain at tt (docs/codes.md)
+# The first cut's tap LSB at the summer output: its tap_dac's I_lsb times its dfe_sum's tap gain
+# at tt (docs/codes.md); not today's tap_dac (15 uA a code, cells/tap_dac.sch)
 TAP_I_LSB_UA = 30.0
 TAP_GAIN_MV_PER_UA = 0.108
 TAP_LSB_MV = TAP_I_LSB_UA * TAP_GAIN_MV_PER_UA      # 3.24 mV
