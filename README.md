@@ -141,9 +141,10 @@ devices Magic's generators. No GDS is committed: `make layout` builds it.
 
 | item | figure | from |
 |---|---|---|
-| size, area (`dfe_half.area_um2`) | 497.7 × 172.3 um, 85,752 um² | signoff run signoff/crestrx_dfe.toml --only drc,lvs,pex (2026-12-21, this tree) |
+| size, area (`dfe_half.area_um2`) | 497.7 × 172.3 um, 85,752 um² | signoff run signoff/crestrx_dfe.toml --only drc,lvs,pex,faults (2026-12-24, this tree) |
 | wiring capacitance (`dfe_half.wiring_fF`) | 4,347 fF (capacitance only) | as above |
 | DRC, kit's KLayout deck | no violation | as above |
+| M1.e to M5.e and M1.f to M5.f (space beside a wide line), which the kit's deck never reports ([note](docs/notes/dfe_sum-m2e-space.md)) | no violation | a scratch KLayout Python script, not committed (2026-12-24, this tree) |
 | LVS against spice/dfe_half.sp (Magic and netgen) | 357 devices and 55 ports match | as above |
 | the layout fault (`fault_layout`: the tap-1 feedback pair crossed into tap_sel) | caught by lvs | signoff run signoff/crestrx_dfe.toml --only faults |
 
