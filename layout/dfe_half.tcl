@@ -242,12 +242,13 @@ proc draw_dfe_sum {} {
   # stubs of Q2B1 / Q2B2 pass outside the ends of track B). it2p runs 0.27 um above the Metal2
   # emitter pads of QM1 QM2 Q2A1 Q2A2 (their top at 29.48), 1.85 um wide, along more than 1 um of
   # each: the kit's M2.e asks 0.24 um beside a line wider than 0.39 um (M2.b's 0.21 is for narrow ones).
-  dfe_sum_rc metal2 -10.7 29.75 10.7 30.15
+  set yP0 29.75; set yP1 30.15; set yP 29.95
+  dfe_sum_rc metal2 -10.7 $yP0 10.7 $yP1
   dfe_sum_rc metal2 -17.4 32.6 17.4 33.0
   foreach {n dx row cn bn en} $npns {
     set s [expr {$dx < 0 ? -1 : 1}]
     set xe [expr {$dx + $s * 0.45}]
-    if {$row eq "L" && $en eq "it2p"} { dfe_sum_rc metal2 [expr {$xe - 0.2}] 29.3 [expr {$xe + 0.2}] 30.15 }
+    if {$row eq "L" && $en eq "it2p"} { dfe_sum_rc metal2 [expr {$xe - 0.2}] 29.3 [expr {$xe + 0.2}] $yP1 }
     if {$row eq "L" && $en eq "it2n"} { dfe_sum_rc metal2 [expr {$xe - 0.2}] 29.3 [expr {$xe + 0.2}] 33.0 }
   }
   # row U: it1p joins the two inner emitter pads directly (Q1A1 - Q1A2, across C); it1n runs on
@@ -278,8 +279,8 @@ proc draw_dfe_sum {} {
   dfe_sum_rc metal3 -0.25 [expr {$ypU - 0.25}] 0.25 $H
   dfe_sum_via via2 -10.05 38.17
   dfe_sum_rc metal3 -10.3 37.92 -9.8 $H
-  dfe_sum_via via2 10.05 29.95
-  dfe_sum_rc metal3 9.8 29.7 10.3 $H
+  dfe_sum_via via2 10.05 $yP
+  dfe_sum_rc metal3 9.8 [expr {$yP - 0.25}] 10.3 $H
   dfe_sum_via via2 1.7 32.8
   dfe_sum_rc metal3 1.45 32.55 1.95 $H
   # ---------------- RB1..RB4 (rhigh 0.5 x 40 um) along the two sides ----------------
